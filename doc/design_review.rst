@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, with no circuit
+simulation. The table keeps each finding, its severity, the fix that the plan and the
+circuits now carry, and the bench or test that covers it. Where that bench or test is
+not built yet, the item stands in ``signoff/pending`` under the key given in the last
+column, and it is open.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A NAND SR latch behind the PMOS-input StrongARM sees set and reset together
+       during every reset phase, drives both outputs high, and the demux reads every
+       zero as a one.
+     - high
+     - ``rx_sr_latch`` is a NOR latch.
+     - ``slicer_latch`` bench at tt (row ``review_r1_hold``), 5 mV and 300 mV of both
+       signs at both common modes. The slow and fast corners are open
+       (``review_r1_corners``).
+   * - R2
+     - The model had no clock path, so a code trained on the model could put the
+       transistor sample near the eye crossing. The clock pair skipped the predriver.
+     - high
+     - ``tx_clock`` passes the forwarded clock through the same half-rate mux,
+       predriver and segments as the data. The model is to take the clock-path delays
+       per corner from transistor benches.
+     - Rows ``model_sampling_long`` and ``model_sampling_short`` and a fault that adds
+       15 ps in ``clk_buffer``. Both open: the model is not built.
+   * - R3
+     - Four 400 ohm segments on the short route give only 0.61 VDD in the first wave
+       at ss_hot, and the eye width falls to about 0.53 UI.
+     - high
+     - Four main and four assist segments on the short route (about 57 ohm in the UI
+       after a transition, 100 ohm steady).
+     - ``lane_short`` runs with the assist segments at every corner. Row
+       ``eye_width_short`` at ss_hot and ss_cold is open until it is met, and the
+       model's short-route width is open with the model.
+   * - R4
+     - A 1.25 UI deskew range lets the centre of the widest window pick a cut-off eye
+       at ff_cold.
+     - high
+     - Range of one UI plus the widest window plus two steps (about 115 ps at
+       ff_cold), a 7-bit code, a coarse then fine sweep, whole windows only.
+     - ``clk_deskew`` has a 7-bit code. Rows ``deskew_range`` and ``deskew_step`` and the
+       logic case that moves the clock delay across one UI are open.
+   * - R5
+     - A coupling of 0.03 gives -31.6 dB between 50 ohm ports, outside the locked
+       window.
+     - high
+     - Crosstalk is defined between 50 ohm ports like the loss, with inductive coupling
+       about 0.057 above capacitive coupling.
+     - ``channel`` bench, row ``channel_fext_long``. The model's eye with and without
+       crosstalk is open.
+   * - R6
+     - With true crosstalk the long route at ss loses its eye height and width margins.
+     - high
+     - One post segment (seven main, one post) is the long-route baseline.
+     - ``lane_long`` runs seven main and one post segment at every corner. Row
+       ``eye_height_long`` and the model's margins are open until met.
+   * - R7
+     - The timing budget undercounted duty error, deskew quantisation and clock-line
+       crosstalk, leaving about 0.16 UI.
+     - high
+     - One duty target of 2 ps for receiver, buffer and deskew, a 7-bit deskew, the post
+       segment, and clock-line crosstalk in the model.
+     - Row ``timing_margin_long`` and a logic case with an even number of codes in the
+       window. Both open.
+   * - R8
+     - The PMOS slicer has little overdrive at the short route's common mode cold, and
+       a capacitive trim loses span there.
+     - high
+     - ss_cold is a corner, the slicer uses the lowest-threshold PMOS, and the trim is a
+       voltage DAC at the reference input.
+     - Rows ``slicer_offset_trimmed``, ``slicer_offset_samples`` and
+       ``slicer_trim_span`` (open: the ``slicer_offset`` bench is not built).
+   * - R9
+     - Seventeen per-bit dividers with unknown phase feed one clock domain, so one bit
+       lands in the capture window with a probability near 0.9.
+     - high
+     - The dividers have a reset and are released together. Each bit's outputs leave
+       with its own 2 GHz clock into a FIFO in the logic.
+     - ``divider_phase`` bench at tt: two dividers started in opposite states are in
+       phase after reset (row ``review_r9_phase``). The cocotb case with random divider
+       phases is open with the logic.
+   * - R10
+     - A most-significant-bit-first search never tests code 0, so +48 mV is repaired
+       needlessly while -48 mV passes.
+     - medium
+     - The final code is tested too, and a slicer is out of range only if that code is
+       0 or 31 and the decision still points outward.
+     - cocotb cases at plus and minus 48.5 mV and 55 mV. Open with the logic.
+   * - R11
+     - The voltage budget's cursors did not add up to the DC level.
+     - medium
+     - The budget was rebuilt from a computed pulse.
+     - The model checks that every pulse's cursors sum to its DC level within 2%. Open
+       with the model.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The long-route reference is a fixed fraction of the receiver's supply, but the
+       received level follows the transmitting die's supply and resistors. A
+       transmitter at 0.665 V with 57.5 ohm against a receiver at 0.735 V with
+       42.5 ohm puts the eye centre at 127 mV and the reference at 166 mV, an error
+       about as large as the half-eye at the slow corners.
+     - high
+     - Not built yet. The long-route reference is to become adjustable and be trained
+       to the centre of the received eye by the logic.
+     - A lane case with the two dies at opposite supply and resistor extremes. Open
+       (``review_s1_split_dies``).
+   * - S2
+     - The long tap was defined as half the received one level with de-emphasis. With
+       seven main and one post segment a steady zero is not 0 V, so the tap sat about
+       18 mV below the eye centre at the slow corners.
+     - high
+     - The long tap is the midpoint of the received steady one and steady zero, half
+       the full swing without de-emphasis: 0.5 x VDD x 50/111 = 0.225 VDD.
+     - ``lane_long`` prints ``reference_offset_mv``, the reference less the midpoint
+       of the steady levels seen at the slicer input (row ``review_s2_reference``).
+   * - S3
+     - Every wire between the dies runs from transmitter to receiver, so a repair map
+       found on the receiving die never reaches the transmitting die, which keeps
+       sending the failed bit on its old line.
+     - high
+     - Not built yet. A sideband handshake is to carry training start, pattern, repair
+       map and completion between the two halves of the logic.
+     - The repair case with separate transmitter and receiver instances joined only by
+       the lane and the sideband. Open with the logic (``review_s3_sideband``).
