@@ -1,0 +1,173 @@
+* viepp lane bench, shared by both routes
+
+* SUPPLIES, ONE A BLOCK GROUP
+Vtx_ser vdd_ser 0 pwl(0 0 100p {vdd})
+Vtx_pre vdd_pre 0 pwl(0 0 100p {vdd})
+Vtx_drv vdd_drv 0 pwl(0 0 100p {vdd})
+Vck_ser vdd_cser 0 pwl(0 0 100p {vdd})
+Vck_pre vdd_cpre 0 pwl(0 0 100p {vdd})
+Vck_drv vdd_cdrv 0 pwl(0 0 100p {vdd})
+Vrx_fe vdd_fe 0 pwl(0 0 100p {vdd})
+Vrx_slc vdd_slc 0 pwl(0 0 100p {vdd})
+Vrx_dmx vdd_dmx 0 pwl(0 0 100p {vdd})
+Vrx_dsk vdd_dsk 0 pwl(0 0 100p {vdd})
+Vck_crx vdd_crx 0 pwl(0 0 100p {vdd})
+Vck_cbuf vdd_cbuf 0 pwl(0 0 100p {vdd})
+
+* Bench drivers and the sixteen dummy bits are not the lane's, so their supply is not counted
+Vbench vdd_bench 0 pwl(0 0 100p {vdd})
+
+* BENCH CLOCKS, 8, 4 AND 2 GHZ
+* Every bench source passes one INVx2 kit cell, so the sources are inverted. The kit's
+* BUFx2, with its extracted parasitics, slows ngspice by orders of magnitude.
+Vck8_src ck8_src 0 pulse({vdd} 0 120p 10p 10p 52.5p 125p)
+Vck8b_src ck8b_src 0 pulse({vdd} 0 57.5p 10p 10p 52.5p 125p)
+Vck4_src ck4_src 0 pulse({vdd} 0 69p 10p 10p 115p 250p)
+Vck4b_src ck4b_src 0 pulse({vdd} 0 194p 10p 10p 115p 250p)
+Vck2_src ck2_src 0 pulse({vdd} 0 174p 10p 10p 240p 500p)
+Vck2b_src ck2b_src 0 pulse({vdd} 0 424p 10p 10p 240p 500p)
+Xdrv_ck8 0 vdd_bench ck8_src ck8 INVx2_ASAP7_75t_SL
+Xdrv_ck8b 0 vdd_bench ck8b_src ck8b INVx2_ASAP7_75t_SL
+Xdrv_ck4 0 vdd_bench ck4_src ck4 INVx2_ASAP7_75t_SL
+Xdrv_ck4b 0 vdd_bench ck4b_src ck4b INVx2_ASAP7_75t_SL
+Xdrv_ck2 0 vdd_bench ck2_src ck2 INVx2_ASAP7_75t_SL
+Xdrv_ck2b 0 vdd_bench ck2b_src ck2b INVx2_ASAP7_75t_SL
+
+* DATA STREAMS, CHANGING ON THE FALLING EDGE OF CK2
+Xdrv_s0 0 vdd_bench stream0 s0 INVx2_ASAP7_75t_SL
+Xdrv_s1 0 vdd_bench stream1 s1 INVx2_ASAP7_75t_SL
+Xdrv_s2 0 vdd_bench stream2 s2 INVx2_ASAP7_75t_SL
+Xdrv_s3 0 vdd_bench stream3 s3 INVx2_ASAP7_75t_SL
+Xdrv_s4 0 vdd_bench stream4 s4 INVx2_ASAP7_75t_SL
+Xdrv_s5 0 vdd_bench stream5 s5 INVx2_ASAP7_75t_SL
+Xdrv_s6 0 vdd_bench stream6 s6 INVx2_ASAP7_75t_SL
+Xdrv_s7 0 vdd_bench stream7 s7 INVx2_ASAP7_75t_SL
+
+* STATIC SETTINGS
+Vhigh high 0 pwl(0 0 100p {vdd})
+Vfn15 fn15 0 {route_fn15*vdd}
+Vfn14 fn14 0 {route_fn14*vdd}
+Vfn13 fn13 0 {route_fn13*vdd}
+Vfn12 fn12 0 {route_fn12*vdd}
+Vfn11 fn11 0 {route_fn11*vdd}
+Vfn10 fn10 0 {route_fn10*vdd}
+Vfn9 fn9 0 {route_fn9*vdd}
+Vfn8 fn8 0 {route_fn8*vdd}
+Vfn7 fn7 0 {route_fn7*vdd}
+Vfn6 fn6 0 {route_fn6*vdd}
+Vfn5 fn5 0 {route_fn5*vdd}
+Vfn4 fn4 0 {route_fn4*vdd}
+Vfn3 fn3 0 {route_fn3*vdd}
+Vfn2 fn2 0 {route_fn2*vdd}
+Vfn1 fn1 0 {route_fn1*vdd}
+Vfn0 fn0 0 {route_fn0*vdd}
+Vcfn15 cfn15 0 {0*vdd}
+Vcfn14 cfn14 0 {1*vdd}
+Vcfn13 cfn13 0 {0*vdd}
+Vcfn12 cfn12 0 {1*vdd}
+Vcfn11 cfn11 0 {0*vdd}
+Vcfn10 cfn10 0 {1*vdd}
+Vcfn9 cfn9 0 {0*vdd}
+Vcfn8 cfn8 0 {1*vdd}
+Vcfn7 cfn7 0 {0*vdd}
+Vcfn6 cfn6 0 {1*vdd}
+Vcfn5 cfn5 0 {0*vdd}
+Vcfn4 cfn4 0 {1*vdd}
+Vcfn3 cfn3 0 {0*vdd}
+Vcfn2 cfn2 0 {1*vdd}
+Vcfn1 cfn1 0 {0*vdd}
+Vcfn0 cfn0 0 {1*vdd}
+Vcode6 code6 0 {route_code6*vdd}
+Vcode5 code5 0 {route_code5*vdd}
+Vcode4 code4 0 {route_code4*vdd}
+Vcode3 code3 0 {route_code3*vdd}
+Vcode2 code2 0 {route_code2*vdd}
+Vcode1 code1 0 {route_code1*vdd}
+Vcode0 code0 0 {route_code0*vdd}
+Vte4 te4 0 {1*vdd}
+Vte3 te3 0 {0*vdd}
+Vte2 te2 0 {0*vdd}
+Vte1 te1 0 {0*vdd}
+Vte0 te0 0 {0*vdd}
+Vto4 to4 0 {1*vdd}
+Vto3 to3 0 {0*vdd}
+Vto2 to2 0 {0*vdd}
+Vto1 to1 0 {0*vdd}
+Vto0 to0 0 {0*vdd}
+Vcal_en cal_en 0 0
+Vref_sel ref_sel 0 {route_ref_sel*vdd}
+Vterm_en term_en 0 {route_term_en*vdd}
+
+* RESET, RELEASED ONCE THE FORWARDED CLOCK HAS SETTLED
+Vrst_src rst_src 0 pwl(0 0 1.5n 0 1.51n {vdd})
+Xdrv_rst 0 vdd_bench rst_src rst INVx2_ASAP7_75t_SL
+
+* THE LANE
+Xlane s0 s1 s2 s3 s4 s5 s6 s7 ck8 ck8b ck4 ck4b ck2 ck2b
++ fn15 fn14 fn13 fn12 fn11 fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
++ cfn15 cfn14 cfn13 cfn12 cfn11 cfn10 cfn9 cfn8 cfn7 cfn6 cfn5 cfn4 cfn3 cfn2 cfn1 cfn0
++ tx_pad tx_ckp tx_ckn rx_pad rx_ckp rx_ckn
++ code6 code5 code4 code3 code2 code1 code0 te4 te3 te2 te1 te0 to4 to3 to2 to1 to0
++ cal_en ref_sel term_en rst q0 q1 q2 q3 q4 q5 q6 q7 ck2o ck ckb
++ vdd_ser vdd_pre vdd_drv vdd_cser vdd_cpre vdd_cdrv
++ vdd_fe vdd_slc vdd_dmx vdd_dsk vdd_crx vdd_cbuf 0 lane
+
+* BUMP AND ESD, 150 FF AT EACH END OF EVERY LINE
+Cpad_tx tx_pad 0 150f
+Cpad_rx rx_pad 0 150f
+Cpad_tx_ckp tx_ckp 0 150f
+Cpad_tx_ckn tx_ckn 0 150f
+Cpad_rx_ckp rx_ckp 0 150f
+Cpad_rx_ckn rx_ckn 0 150f
+Cpad_aggressor1_near aggressor1_near 0 150f
+Cpad_aggressor1_far aggressor1_far 0 150f
+Cpad_aggressor3_near aggressor3_near 0 150f
+Cpad_aggressor3_far aggressor3_far 0 150f
+Cpad_clock_aggressor_near clock_aggressor_near 0 150f
+Cpad_clock_aggressor_far clock_aggressor_far 0 150f
+
+* AGGRESSORS, 50 OHM SOURCES
+Raggressor1 aggressor1_source aggressor1_near 50
+Raggressor3 aggressor3_source aggressor3_near 50
+Rclock_aggressor clock_aggressor_source clock_aggressor_near 50
+
+* SIXTEEN DUMMY BITS ON EACH CLOCK PHASE
+* Each stands for the input stage of another bit's clk_deskew, a one-fin inverter
+* loaded by the first delay stage, so the clock buffer sees its whole fan-out.
+.subckt deskew_input ck vdd vss
+Nin_p s0 ck vdd vdd pmos_lvt l=20n nfin=1
+Nin_n s0 ck vss vss nmos_lvt l=20n nfin=1
+Cload s0 vss 0.5f
+.ends deskew_input
+Xdummy_ck0 ck vdd_bench 0 deskew_input
+Xdummy_ck1 ck vdd_bench 0 deskew_input
+Xdummy_ck2 ck vdd_bench 0 deskew_input
+Xdummy_ck3 ck vdd_bench 0 deskew_input
+Xdummy_ck4 ck vdd_bench 0 deskew_input
+Xdummy_ck5 ck vdd_bench 0 deskew_input
+Xdummy_ck6 ck vdd_bench 0 deskew_input
+Xdummy_ck7 ck vdd_bench 0 deskew_input
+Xdummy_ck8 ck vdd_bench 0 deskew_input
+Xdummy_ck9 ck vdd_bench 0 deskew_input
+Xdummy_ck10 ck vdd_bench 0 deskew_input
+Xdummy_ck11 ck vdd_bench 0 deskew_input
+Xdummy_ck12 ck vdd_bench 0 deskew_input
+Xdummy_ck13 ck vdd_bench 0 deskew_input
+Xdummy_ck14 ck vdd_bench 0 deskew_input
+Xdummy_ck15 ck vdd_bench 0 deskew_input
+Xdummy_ckb0 ckb vdd_bench 0 deskew_input
+Xdummy_ckb1 ckb vdd_bench 0 deskew_input
+Xdummy_ckb2 ckb vdd_bench 0 deskew_input
+Xdummy_ckb3 ckb vdd_bench 0 deskew_input
+Xdummy_ckb4 ckb vdd_bench 0 deskew_input
+Xdummy_ckb5 ckb vdd_bench 0 deskew_input
+Xdummy_ckb6 ckb vdd_bench 0 deskew_input
+Xdummy_ckb7 ckb vdd_bench 0 deskew_input
+Xdummy_ckb8 ckb vdd_bench 0 deskew_input
+Xdummy_ckb9 ckb vdd_bench 0 deskew_input
+Xdummy_ckb10 ckb vdd_bench 0 deskew_input
+Xdummy_ckb11 ckb vdd_bench 0 deskew_input
+Xdummy_ckb12 ckb vdd_bench 0 deskew_input
+Xdummy_ckb13 ckb vdd_bench 0 deskew_input
+Xdummy_ckb14 ckb vdd_bench 0 deskew_input
+Xdummy_ckb15 ckb vdd_bench 0 deskew_input

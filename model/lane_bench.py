@@ -1,0 +1,278 @@
+import argparse
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import bits as bitstream
+from model.energy import energy_per_bit
+from model.eye import measure_eye
+from model.waveform import WaveformError, load
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+OSDI_MODEL = "asap7/models/osdi/bsimcmg.osdi"
+PARENTS = ["tx_driver", "tx_bit", "tx_clock", "rx_clock", "rx_bit", "lane"]
+CHANNELS = ["channel_section", "channel_short", "channel_long"]
+
+UI = 62.5e-12
+SIMULATED_BITS = 200  # the run's bound, start-up and pipeline included
+MAX_STEP = 2e-12
+EDGE = 10e-12  # bench PWL edges into the kit-cell drivers
+AGGRESSOR_EDGE = 15e-12
+AGGRESSOR_OHMS = 50.0
+
+# Bench timing. The streams change on the falling edges of ck2 (424 ps plus
+# whole periods) and word m is taken by the ck2 rising edge near 174 ps + m*500 ps,
+# so serial bit k leaves the final mux near FIRST_BIT + k*UI plus the
+# transmitter's latency, which the eye search finds as its lag.
+STREAM_SHIFT = 424e-12
+SERIAL_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]  # s index of serial bit k within its word of eight
+FIRST_BIT = 174e-12
+
+# Receive side: q0..q7 change just after a rising edge of ck2o and are read at
+# its falling edges after RX_VALID, q0 the earliest bit of the word
+RX_VALID = 3.5e-9
+
+ENERGY_START = 4.5e-9  # one whole PRBS period from here
+PRBS_PERIOD = 127
+
+DATA_GROUPS = ["tx_ser", "tx_pre", "tx_drv", "rx_fe", "rx_slc", "rx_dmx", "rx_dsk"]
+CLOCK_GROUPS = ["ck_ser", "ck_pre", "ck_drv", "ck_crx", "ck_cbuf"]
+
+
+@dataclass
+class Route:
+    name: str
+    deck: str
+    segments: str  # fn15..fn0
+    reference: str  # node probed as the slicer threshold
+
+
+ROUTES = {
+    "long": Route("long", "benches/lane_long.sp", "01" * 7 + "10", "xlane.xrx.vref"),
+    "short": Route("short", "benches/lane_short.sp", "01" * 4 + "11" * 4, "xlane.xrx.vref"),
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+# ENVIRONMENT
+
+def environment():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run through signoff")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT not set")
+    osdi = Path(pdk) / OSDI_MODEL
+    for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], osdi):
+        if not Path(path).is_file():
+            raise BenchError(f"{path}: no such file")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "osdi": osdi,
+    }
+
+
+# STIMULUS
+
+def serial_bits(count):
+    period = bitstream.prbs7(PRBS_PERIOD)
+    return [period[k % PRBS_PERIOD] for k in range(count)]
+
+
+def lfsr(count, taps, length, seed):
+    state = seed
+    sequence = []
+    for _ in range(count):
+        bit = 0
+        for tap in taps:
+            bit ^= (state >> (length - tap)) & 1
+        state = ((state << 1) | bit) & ((1 << length) - 1)
+        sequence.append(bit)
+    return sequence
+
+
+def pwl(name, node, times, levels, edge, high):
+    points = [(0.0, levels[0] * high)]
+    for time, previous, level in zip(times[1:], levels, levels[1:]):
+        if level != previous:
+            points.append((time, previous * high))
+            points.append((time + edge, level * high))
+    text = " ".join(f"{time:.6e} {volts:.4f}" for time, volts in points)
+    return f"V{name} {node} 0 pwl({text})"
+
+
+def stimulus(vdd):
+    words = SIMULATED_BITS // 8 + 2
+    serial = serial_bits(words * 8)
+    lines = ["* DATA STREAMS, 2 Gb/s"]
+    for stream in range(8):
+        position = SERIAL_ORDER.index(stream)
+        # inverted, because each stream passes one INVx2 kit cell
+        levels = [1 - serial[8 * word + position] for word in range(words)]
+        times = [STREAM_SHIFT + (word - 1) * 8 * UI for word in range(words)]
+        times[0] = 0.0
+        lines.append(pwl(f"stream{stream}", f"stream{stream}", times, levels, EDGE, vdd))
+
+    # Aggressors carry PRBS9 and PRBS15 at other seeds than the victim
+    count = SIMULATED_BITS + 8
+    times = [FIRST_BIT + bit * UI for bit in range(count)]
+    patterns = {
+        "aggressor1": lfsr(count, (9, 5), 9, 0x1A5),
+        "aggressor3": lfsr(count, (15, 14), 15, 0x2B3D),
+        "clock_aggressor": lfsr(count, (9, 5), 9, 0x0F3),
+    }
+    lines.append("* AGGRESSORS, 15 ps edges")
+    for name, levels in patterns.items():
+        lines.append(pwl(name, f"{name}_source", times, levels, AGGRESSOR_EDGE, vdd))
+    return "\n".join(lines) + "\n", serial
+
+
+# DECK
+
+def write_deck(route, env, waveform_file):
+    stop = SIMULATED_BITS * UI
+    includes = [env["header"], env["netlist"]]
+    includes += [REPOSITORY / "spice" / f"{name}.sp" for name in PARENTS + CHANNELS]
+    includes += [env["folder"] / "stimulus.sp", REPOSITORY / route.deck, REPOSITORY / "benches" / "lane_common.sp"]
+    probes = ["v(rx_pad)", f"v({route.reference})", "v(ck2o)", "v(xlane.xrx.ckd)"]
+    probes += [f"v(q{index})" for index in range(8)]
+    probes += [f"i(v{group})" for group in DATA_GROUPS + CLOCK_GROUPS]
+
+    deck = [f"* viepp lane, {route.name} route"]
+    deck += [f".include {path}" for path in includes]
+    deck += [
+        ".control",
+        "set num_threads=1",
+        f"pre_osdi {env['osdi']}",
+        # The supplies ramp from zero, because the operating point of the whole
+        # lane does not converge with its mid-biased clock receiver and loads
+        f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"wrdata {waveform_file} {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    path = env["folder"] / f"lane_{route.name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path, probes, stop
+
+
+def simulate(deck, log):
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT,
+                                cwd=deck.parent)
+    text = Path(log).read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text.split("Circuit:")[-1].split("Initial Transient")[0]:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
+
+
+# MEASUREMENTS
+
+def crossings(time, volts, threshold, rising):
+    above = volts > threshold
+    edges = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return np.array([np.interp(threshold, volts[index:index + 2][::1 if rising else -1],
+                               time[index:index + 2][::1 if rising else -1]) for index in edges])
+
+
+def recover_words(time, wave, t_from, vdd):
+    threshold = vdd / 2
+    instants = crossings(time, wave["v(ck2o)"], threshold, rising=False)
+    instants = instants[instants > t_from]
+    if len(instants) < 16:
+        raise BenchError(f"only {len(instants)} falling ck2o edges after {t_from:.3g} s")
+    received = []
+    for instant in instants:
+        for output in range(8):
+            q = wave[f"v(q{output})"]
+            received.append(int(np.interp(instant, time, q) > threshold))
+    return received
+
+
+def reference_offset(time, volts, eye, serial, threshold):
+    # Midpoint of the steady levels: the last bit of every run of four or more
+    sampling = FIRST_BIT + (np.arange(len(serial)) + eye.lag_ui + eye.phase_ui) * UI
+    inside = (sampling > RX_VALID) & (sampling < time[-1])
+    ones, zeros = [], []
+    for index in range(4, len(serial)):
+        run = serial[index - 3:index + 1]
+        if inside[index] and len(set(run)) == 1 and (index + 1 >= len(serial) or serial[index + 1] != run[0]):
+            (ones if run[0] else zeros).append(np.interp(sampling[index], time, volts))
+    if not ones or not zeros:
+        raise BenchError("no steady ones or zeros in the window")
+    return threshold - 0.5 * (np.mean(ones) + np.mean(zeros))
+
+
+def sampling_offset(time, clock, eye, vdd):
+    # Even slicer samples at the rising edge of the deskewed CK; the result is
+    # folded into one UI around the eye centre (positive: sampling late)
+    edges = crossings(time, clock, vdd / 2, rising=True)
+    edges = edges[edges > RX_VALID]
+    if len(edges) < 8:
+        raise BenchError("the deskewed clock has too few edges")
+    centre = FIRST_BIT + (eye.lag_ui + eye.phase_ui) * UI
+    folded = (edges - centre + UI / 2) % UI - UI / 2
+    return float(np.median(folded))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.lane_bench")
+    parser.add_argument("route", choices=sorted(ROUTES))
+    args = parser.parse_args(argv)
+    route = ROUTES[args.route]
+
+    try:
+        env = environment()
+        text, serial = stimulus(env["vdd"])
+        (env["folder"] / "stimulus.sp").write_text(text)
+        waveform_file = env["folder"] / f"lane_{route.name}.txt"
+        deck, probes, stop = write_deck(route, env, waveform_file)
+        simulate(deck, env["folder"] / f"lane_{route.name}.log")
+        wave = load(waveform_file, probes, stop_time=stop)
+        time = wave["time"]
+
+        received = recover_words(time, wave, RX_VALID, env["vdd"])
+        errors, compared, rotation = bitstream.compare(received, serial[:PRBS_PERIOD])
+
+        threshold = float(np.mean(wave[f"v({route.reference})"][time > RX_VALID]))
+        eye = measure_eye(time, wave["v(rx_pad)"], UI, serial, FIRST_BIT, threshold,
+                          (RX_VALID, stop), max_lag_ui=64)
+        offset = reference_offset(time, wave["v(rx_pad)"], eye, serial, threshold)
+        sampling = sampling_offset(time, wave["v(xlane.xrx.ckd)"], eye, env["vdd"])
+
+        energy_stop = ENERGY_START + PRBS_PERIOD * UI
+        supplies = {group: (env["vdd"], wave[f"i(v{group})"], 1.0) for group in DATA_GROUPS}
+        supplies.update({group: (env["vdd"], wave[f"i(v{group})"], 1 / 16) for group in CLOCK_GROUPS})
+        energy, breakdown = energy_per_bit(time, supplies, ENERGY_START, energy_stop, PRBS_PERIOD)
+    except (BenchError, WaveformError, ValueError) as error:
+        sys.exit(f"lane_{args.route}: error: {error}")
+
+    print(f"bits_compared = {compared}")
+    print(f"bit_errors = {errors}")
+    print(f"eye_height_mv = {eye.height_v * 1e3:.2f}")
+    print(f"eye_width_ui = {eye.width_ui:.4f}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    print(f"reference_offset_mv = {offset * 1e3:.2f}")
+    print(f"sampling_offset_ps = {sampling * 1e12:.2f}")
+    for group, value in breakdown.items():
+        print(f"energy_{group}_fj = {value * 1e15:.2f}")
+    print(f"# prbs rotation {rotation}, eye lag {eye.lag_ui} UI, phase {eye.phase_ui:.3f} UI, threshold {threshold * 1e3:.1f} mV")
+
+
+if __name__ == "__main__":
+    main()

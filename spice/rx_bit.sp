@@ -1,0 +1,72 @@
+.subckt rx_bit pad ck ckb code6 code5 code4 code3 code2 code1 code0 te4 te3 te2 te1 te0
++ to4 to3 to2 to1 to0 cal_en ref_sel term_en rst q0 q1 q2 q3 q4 q5 q6 q7 ck2o
++ vdd_fe vdd_slc vdd_dmx vdd_dsk vss
+
+* OUTPUT TIMING
+* Rising edges of the deskewed CK (ckd) are counted from 0, the first one after rst falls.
+* E(k) is the bit that the even slicer decides at rising edge k, O(k) the bit that the odd
+* slicer decides at the falling edge after it. ck2o rises about 108 ps (tt) after rising
+* edges 1, 5, 9 and so on. q0 to q7 change about 40 ps after every rising edge of ck2o and
+* are captured at the next falling edge of ck2o. Group p is the one captured at the first
+* falling edge of ck2o after rising edge 7+4p:
+*
+*   output  bit        slicer
+*   q0      O(4p)      odd
+*   q1      E(4p+1)    even
+*   q2      O(4p+1)    odd
+*   q3      E(4p+2)    even
+*   q4      O(4p+2)    odd
+*   q5      E(4p+3)    even
+*   q6      O(4p+3)    odd
+*   q7      E(4p+4)    even
+
+* FRONT END
+Xterm pad term_en vdd_fe vss rx_termination
+Xref ref_sel vref vdd_fe vss rx_reference
+
+* DESKEW
+Xdsk_ck ck code6 code5 code4 code3 code2 code1 code0 ckd vdd_dsk vss clk_deskew
+Xdsk_ckb ckb code6 code5 code4 code3 code2 code1 code0 ckbd vdd_dsk vss clk_deskew
+
+* SLICERS AND LATCHES
+* The even slicer takes the deskewed ckb, so it evaluates while CK is high.
+Xslc_even pad vref cal_en ckbd te4 te3 te2 te1 te0 outp_even outn_even vdd_slc vss rx_slicer
+Xslc_odd pad vref cal_en ckd to4 to3 to2 to1 to0 outp_odd outn_odd vdd_slc vss rx_slicer
+Xlat_even outp_even outn_even q_even vdd_slc vss rx_sr_latch
+Xlat_odd outp_odd outn_odd q_odd vdd_slc vss rx_sr_latch
+
+* DIVIDERS
+* The 2 GHz divider toggles on the falling edge of ck4, half a 4 GHz period away from the
+* moment the first demux stage changes its outputs.
+Xdiv4 ckd ckbd rst ck4 ck4b vdd_dmx vss rx_divider2
+Xdiv2 ck4b ck4 rst ck2o ck2b vdd_dmx vss rx_divider2
+
+* DEMUX, 4 GHZ
+Xdmx4_even q_even ck4 even_a even_b vdd_dmx vss rx_demux2
+Xdmx4_odd q_odd ck4 odd_a odd_b vdd_dmx vss rx_demux2
+
+* DEMUX, 2 GHZ
+Xdmx2_odd_a odd_a ck2o q0 q4 vdd_dmx vss rx_demux2
+Xdmx2_even_a even_a ck2o q1 q5 vdd_dmx vss rx_demux2
+Xdmx2_odd_b odd_b ck2o q2 q6 vdd_dmx vss rx_demux2
+Xdmx2_even_b even_b ck2o q3 q7 vdd_dmx vss rx_demux2
+
+* WIRE LOADS
+Cw_vref vref vss {0.15f*wire_scale}
+Cw_ckd ckd vss {0.15f*wire_scale}
+Cw_ckbd ckbd vss {0.15f*wire_scale}
+Cw_outp_even outp_even vss {0.15f*wire_scale}
+Cw_outn_even outn_even vss {0.15f*wire_scale}
+Cw_outp_odd outp_odd vss {0.15f*wire_scale}
+Cw_outn_odd outn_odd vss {0.15f*wire_scale}
+Cw_q_even q_even vss {0.15f*wire_scale}
+Cw_q_odd q_odd vss {0.15f*wire_scale}
+Cw_ck4 ck4 vss {0.15f*wire_scale}
+Cw_ck4b ck4b vss {0.15f*wire_scale}
+Cw_ck2b ck2b vss {0.15f*wire_scale}
+Cw_even_a even_a vss {0.15f*wire_scale}
+Cw_even_b even_b vss {0.15f*wire_scale}
+Cw_odd_a odd_a vss {0.15f*wire_scale}
+Cw_odd_b odd_b vss {0.15f*wire_scale}
+
+.ends rx_bit
