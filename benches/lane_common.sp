@@ -171,3 +171,13 @@ Xdummy_ckb12 ckb vdd_bench 0 deskew_input
 Xdummy_ckb13 ckb vdd_bench 0 deskew_input
 Xdummy_ckb14 ckb vdd_bench 0 deskew_input
 Xdummy_ckb15 ckb vdd_bench 0 deskew_input
+
+* SLOW BIAS NODES START AT THEIR OPERATING VALUES
+* The run starts from zero (uic), and the reference divider behind its decoupling, the
+* trim nodes behind 128k and the receiver's coupling nodes behind 100k would take
+* several nanoseconds to settle. Their DC values are given here instead.
+.ic v(xlane.xrx.xref.half)={0.5*vdd} v(xlane.xrx.xref.long)={0.225*vdd}
+.ic v(xlane.xrx.vref)={route_vref*vdd}
+.ic v(xlane.xrx.xslc_even.trim_out)={route_vref*vdd} v(xlane.xrx.xslc_odd.trim_out)={route_vref*vdd}
+.ic v(xlane.xrx_clock.xreceiver.ap)={0.5*vdd} v(xlane.xrx_clock.xreceiver.an)={0.5*vdd}
+.ic v(xlane.xrx_clock.xreceiver.bp)={0.5*vdd} v(xlane.xrx_clock.xreceiver.bn)={0.5*vdd}

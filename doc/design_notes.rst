@@ -51,6 +51,12 @@ Receiver front end
   the two common modes (+2.2 mV long, -6.0 mV short at tt) moved the spread only from
   8.2 to 6.7 mV for nine more fins. It was left out, and calibration takes the offset.
 
+- **Reference pulled by the slicers.** In the first typical lane run the long-route
+  reference averaged 163.0 mV against its DC value of 157.9 mV, 6.5 mV above the
+  midpoint of the received steady levels (lane_long at tt). The clocked slicers pump
+  charge into vref, and the 35k divider left a tap impedance of about 6k. The divider is
+  now 7k (100 uA at tt, about 4 fJ/b) with four-fin tap switches.
+
 Receiver back end
 -----------------
 

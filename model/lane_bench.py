@@ -141,14 +141,19 @@ def stimulus(vdd):
 
 # DECK
 
+def probe_names(route):
+    probes = ["v(rx_pad)", f"v({route.reference})", "v(ck2o)", "v(xlane.xrx.ckd)"]
+    probes += [f"v(q{index})" for index in range(8)]
+    probes += [f"i(v{group})" for group in DATA_GROUPS + CLOCK_GROUPS]
+    return probes
+
+
 def write_deck(route, env, waveform_file):
     stop = SIMULATED_BITS * UI
     includes = [env["header"], env["netlist"]]
     includes += [REPOSITORY / "spice" / f"{name}.sp" for name in PARENTS + CHANNELS]
     includes += [env["folder"] / "stimulus.sp", REPOSITORY / route.deck, REPOSITORY / "benches" / "lane_common.sp"]
-    probes = ["v(rx_pad)", f"v({route.reference})", "v(ck2o)", "v(xlane.xrx.ckd)"]
-    probes += [f"v(q{index})" for index in range(8)]
-    probes += [f"i(v{group})" for group in DATA_GROUPS + CLOCK_GROUPS]
+    probes = probe_names(route)
 
     deck = [f"* viepp lane, {route.name} route"]
     deck += [f".include {path}" for path in includes]
@@ -230,48 +235,65 @@ def sampling_offset(time, clock, eye, vdd):
     return float(np.median(folded))
 
 
+def analyse(route, env, wave, serial):
+    time = wave["time"]
+    received = recover_words(time, wave, RX_VALID, env["vdd"])
+    errors, compared, rotation = bitstream.compare(received, serial[:PRBS_PERIOD])
+
+    threshold = float(np.mean(wave[f"v({route.reference})"][time > RX_VALID]))
+    eye = measure_eye(time, wave["v(rx_pad)"], UI, serial, FIRST_BIT, threshold,
+                      (RX_VALID, time[-1]), max_lag_ui=32)
+    offset = reference_offset(time, wave["v(rx_pad)"], eye, serial, threshold)
+    sampling = sampling_offset(time, wave["v(xlane.xrx.ckd)"], eye, env["vdd"])
+
+    energy_stop = ENERGY_START + PRBS_PERIOD * UI
+    supplies = {group: (env["vdd"], wave[f"i(v{group})"], 1.0) for group in DATA_GROUPS}
+    supplies.update({group: (env["vdd"], wave[f"i(v{group})"], 1 / 16) for group in CLOCK_GROUPS})
+    energy, breakdown = energy_per_bit(time, supplies, ENERGY_START, energy_stop, PRBS_PERIOD)
+
+    figures = {
+        "bits_compared": f"{compared}",
+        "bit_errors": f"{errors}",
+        "eye_height_mv": f"{eye.height_v * 1e3:.2f}",
+        "eye_width_ui": f"{eye.width_ui:.4f}",
+        "energy_pj_per_bit": f"{energy * 1e12:.4f}",
+        "reference_offset_mv": f"{offset * 1e3:.2f}",
+        "sampling_offset_ps": f"{sampling * 1e12:.2f}",
+    }
+    figures.update({f"energy_{group}_fj": f"{value * 1e15:.2f}" for group, value in breakdown.items()})
+    note = (f"prbs rotation {rotation}, eye lag {eye.lag_ui} UI, phase {eye.phase_ui:.3f} UI,"
+            f" threshold {threshold * 1e3:.1f} mV")
+    return figures, note
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.lane_bench")
     parser.add_argument("route", choices=sorted(ROUTES))
+    parser.add_argument("--waveform", type=Path,
+                        help="measure this earlier run's waveform file instead of simulating")
     args = parser.parse_args(argv)
     route = ROUTES[args.route]
 
     try:
         env = environment()
         text, serial = stimulus(env["vdd"])
-        (env["folder"] / "stimulus.sp").write_text(text)
-        waveform_file = env["folder"] / f"lane_{route.name}.txt"
-        deck, probes, stop = write_deck(route, env, waveform_file)
-        simulate(deck, env["folder"] / f"lane_{route.name}.log")
+        stop = SIMULATED_BITS * UI
+        if args.waveform:
+            waveform_file = args.waveform
+            probes = probe_names(route)
+        else:
+            (env["folder"] / "stimulus.sp").write_text(text)
+            waveform_file = env["folder"] / f"lane_{route.name}.txt"
+            deck, probes, stop = write_deck(route, env, waveform_file)
+            simulate(deck, env["folder"] / f"lane_{route.name}.log")
         wave = load(waveform_file, probes, stop_time=stop)
-        time = wave["time"]
-
-        received = recover_words(time, wave, RX_VALID, env["vdd"])
-        errors, compared, rotation = bitstream.compare(received, serial[:PRBS_PERIOD])
-
-        threshold = float(np.mean(wave[f"v({route.reference})"][time > RX_VALID]))
-        eye = measure_eye(time, wave["v(rx_pad)"], UI, serial, FIRST_BIT, threshold,
-                          (RX_VALID, stop), max_lag_ui=64)
-        offset = reference_offset(time, wave["v(rx_pad)"], eye, serial, threshold)
-        sampling = sampling_offset(time, wave["v(xlane.xrx.ckd)"], eye, env["vdd"])
-
-        energy_stop = ENERGY_START + PRBS_PERIOD * UI
-        supplies = {group: (env["vdd"], wave[f"i(v{group})"], 1.0) for group in DATA_GROUPS}
-        supplies.update({group: (env["vdd"], wave[f"i(v{group})"], 1 / 16) for group in CLOCK_GROUPS})
-        energy, breakdown = energy_per_bit(time, supplies, ENERGY_START, energy_stop, PRBS_PERIOD)
+        figures, note = analyse(route, env, wave, serial)
     except (BenchError, WaveformError, ValueError) as error:
         sys.exit(f"lane_{args.route}: error: {error}")
 
-    print(f"bits_compared = {compared}")
-    print(f"bit_errors = {errors}")
-    print(f"eye_height_mv = {eye.height_v * 1e3:.2f}")
-    print(f"eye_width_ui = {eye.width_ui:.4f}")
-    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"reference_offset_mv = {offset * 1e3:.2f}")
-    print(f"sampling_offset_ps = {sampling * 1e12:.2f}")
-    for group, value in breakdown.items():
-        print(f"energy_{group}_fj = {value * 1e15:.2f}")
-    print(f"# prbs rotation {rotation}, eye lag {eye.lag_ui} UI, phase {eye.phase_ui:.3f} UI, threshold {threshold * 1e3:.1f} mV")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"# {note}")
 
 
 if __name__ == "__main__":

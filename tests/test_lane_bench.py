@@ -1,0 +1,105 @@
+import re
+
+import numpy as np
+import pytest
+
+from model import lane_bench
+from model.bits import prbs7
+from model.eye import Eye
+
+UI = lane_bench.UI
+VDD = 0.7
+
+
+def square(time, period, first_rise, high=VDD, edge=5e-12):
+    phase = ((time - first_rise) % period) / period
+    level = np.where(phase < 0.5, high, 0.0)
+    return np.convolve(level, np.ones(5) / 5, mode="same") if edge else level
+
+
+# RECEIVED WORDS
+
+def received_wave(words, shift=0.0):
+    period = 8 * UI
+    time = np.arange(0, len(words) * period, 1e-12)
+    wave = {"time": time, "v(ck2o)": square(time, period, 0.25e-9 + shift)}
+    since_rise = (time - 0.25e-9 - shift) % period
+    index = np.clip(np.floor((time - 0.25e-9 - shift) / period).astype(int), 0, len(words) - 1)
+    for output in range(8):
+        # q carries its bit from 40 ps to 400 ps after each rising edge of ck2o and the
+        # complement elsewhere, so only the falling edge reads it
+        bit = np.array([words[i][output] for i in index])
+        valid = (since_rise > 40e-12) & (since_rise < 400e-12)
+        wave[f"v(q{output})"] = np.where(valid, bit, 1 - bit) * VDD
+    return wave
+
+
+def test_words_are_read_on_falling_edges_in_order():
+    serial = prbs7(8 * 40)
+    words = [serial[8 * word: 8 * word + 8] for word in range(40)]
+    wave = received_wave(words)
+    received = lane_bench.recover_words(wave["time"], wave, 1e-9, VDD)
+    start = next(index for index in range(len(serial)) if serial[index:index + 64] == received[:64])
+    assert start % 8 == 0
+    assert received == serial[start:start + len(received)]
+
+
+def test_words_need_enough_clock_edges():
+    wave = received_wave([[0] * 8] * 4)
+    with pytest.raises(lane_bench.BenchError, match="falling ck2o edges"):
+        lane_bench.recover_words(wave["time"], wave, 1e-9, VDD)
+
+
+# SAMPLING INSTANT AGAINST THE EYE CENTRE
+
+@pytest.mark.parametrize("offset", [-12e-12, 7e-12])
+def test_sampling_offset_keeps_its_sign(offset):
+    eye = Eye(height_v=0.1, width_ui=0.7, phase_ui=0.25, lag_ui=6)
+    centre = lane_bench.FIRST_BIT + (eye.lag_ui + eye.phase_ui) * UI
+    time = np.arange(0, 6e-9, 0.5e-12)
+    clock = square(time, 2 * UI, centre + offset, edge=0)
+    measured = lane_bench.sampling_offset(time, clock, eye, VDD)
+    assert measured == pytest.approx(offset, abs=1e-12)
+
+
+def test_sampling_offset_folds_into_one_ui():
+    eye = Eye(height_v=0.1, width_ui=0.7, phase_ui=0.5, lag_ui=3)
+    centre = lane_bench.FIRST_BIT + (eye.lag_ui + eye.phase_ui) * UI
+    time = np.arange(0, 6e-9, 0.5e-12)
+    clock = square(time, 2 * UI, centre + 3 * UI + 10e-12, edge=0)
+    assert lane_bench.sampling_offset(time, clock, eye, VDD) == pytest.approx(10e-12, abs=1e-12)
+
+
+# REFERENCE AGAINST THE STEADY LEVELS
+
+@pytest.mark.parametrize("one, zero", [(0.30, 0.04), (0.26, 0.08)])
+def test_reference_offset_is_threshold_less_midpoint(one, zero):
+    serial = prbs7(200)
+    eye = Eye(height_v=0.1, width_ui=0.8, phase_ui=0.5, lag_ui=2)
+    time = np.arange(0, 200 * UI, 1e-12)
+    bit = np.floor((time - lane_bench.FIRST_BIT) / UI).astype(int) - eye.lag_ui
+    volts = np.where(np.array(serial)[np.clip(bit, 0, 199)] == 1, one, zero)
+    threshold = 0.16
+    offset = lane_bench.reference_offset(time, volts, eye, serial, threshold)
+    assert offset == pytest.approx(threshold - (one + zero) / 2, abs=1e-6)
+
+
+# STIMULUS
+
+def test_streams_are_inverted_and_take_the_serial_order():
+    text, serial = lane_bench.stimulus(VDD)
+    for stream in (0, 3, 7):
+        line = next(line for line in text.splitlines() if line.startswith(f"Vstream{stream} "))
+        points = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
+        times, levels = points[0::2], points[1::2]
+        for word in (2, 5, 9):
+            middle = lane_bench.STREAM_SHIFT + (word - 0.5) * 8 * UI
+            level = np.interp(middle, times, levels)
+            assert level == pytest.approx((1 - serial[8 * word + stream]) * VDD)
+
+
+def test_missing_environment_is_an_error(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(lane_bench.BenchError, match="not set"):
+        lane_bench.environment()
