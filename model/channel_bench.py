@@ -1,14 +1,14 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from model.spice_run import BenchError, osdi_model, run_ngspice
+
 REPOSITORY = Path(__file__).resolve().parent.parent
 CHANNEL_FILES = [REPOSITORY / "spice" / f"channel_{part}.sp" for part in ("section", "short", "long")]
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-OSDI_MODEL = "asap7/models/osdi/bsimcmg.osdi"
 
 PORT_OHMS = 50.0
 NYQUIST_HZ = 8e9
@@ -29,10 +29,6 @@ RECONSTRUCTION_STEP = 0.05e-12
 
 ROUTES = {"short": "channel_short", "long": "channel_long", "aggressor1": "channel_long", "aggressor3": "channel_long"}
 DRIVEN_LINE = {"short": 2, "long": 2, "aggressor1": 1, "aggressor3": 3}
-
-
-class BenchError(Exception):
-    pass
 
 
 # SIGNAL PROCESSING
@@ -111,22 +107,9 @@ def port_network(prefix, subcircuit, driven_line, source):
 
 def deck(title, header, netlist, circuit, analyses):
     includes = [f".include {path}" for path in [header, netlist, *CHANNEL_FILES]]
-    control = [".control", "set num_threads=1", f"pre_osdi {Path(os.environ['PDK_ROOT']) / OSDI_MODEL}",
+    control = [".control", "set num_threads=1", f"pre_osdi {osdi_model()}",
                "set wr_singlescale", "set wr_vecnames", *analyses, "quit", ".endc"]
     return "\n".join([title, *includes, "", *circuit, "", *control, ".end", ""])
-
-
-def run_ngspice(directory, name, text):
-    path = directory / f"{name}.sp"
-    path.write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path} with exit code {result.returncode}, see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        if "error" in line.lower() and "no error" not in line.lower():
-            raise BenchError(f"ngspice reported an error on {path}: {line.strip()}")
 
 
 def check_stop(values, stop, what):

@@ -1,6 +1,5 @@
 import argparse
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,10 +9,10 @@ import numpy as np
 from model import bits as bitstream
 from model.energy import energy_per_bit
 from model.eye import measure_eye
-from model.waveform import WaveformError, load
+from model.spice_run import BenchError, osdi_model, run_ngspice
+from model.waveform import WaveformError, crossings, load
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-OSDI_MODEL = "asap7/models/osdi/bsimcmg.osdi"
 PARENTS = ["tx_driver", "tx_bit", "tx_clock", "rx_clock", "rx_bit", "lane"]
 CHANNELS = ["channel_section", "channel_short", "channel_long"]
 
@@ -57,10 +56,6 @@ ROUTES = {
 }
 
 
-class BenchError(Exception):
-    pass
-
-
 # ENVIRONMENT
 
 def environment():
@@ -68,19 +63,17 @@ def environment():
                if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; run through signoff")
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT not set")
-    osdi = Path(pdk) / OSDI_MODEL
-    for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], osdi):
+    for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]):
         if not Path(path).is_file():
             raise BenchError(f"{path}: no such file")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
     return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+        "folder": folder.resolve(),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "osdi": osdi,
+        "osdi": osdi_model(),
     }
 
 
@@ -172,28 +165,10 @@ def write_deck(route, env, waveform_file):
         ".endc",
         ".end",
     ]
-    path = env["folder"] / f"lane_{route.name}.sp"
-    path.write_text("\n".join(deck) + "\n")
-    return path, probes, stop
-
-
-def simulate(deck, log):
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT,
-                                cwd=deck.parent)
-    text = Path(log).read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text.split("Circuit:")[-1].split("Initial Transient")[0]:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
+    return "\n".join(deck) + "\n", probes, stop
 
 
 # MEASUREMENTS
-
-def crossings(time, volts, threshold, rising):
-    above = volts > threshold
-    edges = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return np.array([np.interp(threshold, volts[index:index + 2][::1 if rising else -1],
-                               time[index:index + 2][::1 if rising else -1]) for index in edges])
-
 
 def recover_words(time, wave, t_from, vdd):
     threshold = vdd / 2
@@ -285,7 +260,7 @@ def main(argv=None):
             (env["folder"] / "stimulus.sp").write_text(text)
             waveform_file = env["folder"] / f"lane_{route.name}.txt"
             deck, probes, stop = write_deck(route, env, waveform_file)
-            simulate(deck, env["folder"] / f"lane_{route.name}.log")
+            run_ngspice(env["folder"], f"lane_{route.name}", deck)
         wave = load(waveform_file, probes, stop_time=stop)
         figures, note = analyse(route, env, wave, serial)
     except (BenchError, WaveformError, ValueError) as error:

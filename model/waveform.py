@@ -95,6 +95,18 @@ def load(path, names, stop_time=None):
     return waveform
 
 
+def crossings(times, values, level, rising):
+    """Interpolated times at which a waveform crosses a level in one direction."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float) - level
+    if rising:
+        index = np.nonzero((values[:-1] < 0.0) & (values[1:] >= 0.0))[0]
+    else:
+        index = np.nonzero((values[:-1] >= 0.0) & (values[1:] < 0.0))[0]
+    fraction = values[index] / (values[index] - values[index + 1])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.waveform")
     parser.add_argument("file")
