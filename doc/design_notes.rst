@@ -88,6 +88,28 @@ Clocking
 - **Heavy stages at ss_hot.** After that calibration the line was monotonic at tt, but at
   ss_hot it stopped toggling for codes 63 and above, because the code 6 and code 5 stages
   carry about 2.1 fF each.
+- **Ideal capacitors as switched loads.** Ideal switched capacitors on the stages added
+  2.4 to 2.5 times more delay at ss_hot than at ff_cold, so a range of 115 ps at ff_cold
+  meant steps near 2.3 ps at ss_hot before any error. Each load is now the gate of an
+  NMOS whose source and drain go to ground through the code switch, which brought the
+  ratio to about 1.35.
+- **Shared code switches.** One switch shared by the seven in-phase code 6 stages left the
+  loads connected when it was off, because the shared node sat near the average of seven
+  staggered edges. Code 6 added 39 ps instead of about 60 at tt. Every load now has its
+  own switch.
+- **Gate loads and duty error.** With P3/N2 stages and gate loads, cko gained 6.9 ps of
+  high time at code 127 at ss_hot, because the gate load slows the falling edge more than
+  the rising one. P3/N3 stages keep it between -2.0 and +0.6 ps over the code range at
+  ss_hot. P2/N2 stages lost pulses there.
+- **Floating load nodes at ss_cold.** The rebuilt line failed its operating point at
+  ss_cold code 67, because a load node whose switch is off has no DC path but the
+  switch's leakage, which is too small at 0 C. A 10 Mohm bleed from every load node to
+  ground fixed it and moved the ss_cold delays by at most 0.04 ps.
+- **Edge count in the deskew bench.** The first deskew bench counted cko edges from the
+  start of the run, and at ss_hot the first pulse through the line was swallowed, so one
+  code read a whole period late (a 118 ps jump that the line did not have). The bench now
+  widens its first clock pulse to one and a half periods and checks every later cko edge
+  against its ck edge.
 - **Operating point with mid-biased loads.** The receiver bench stopped at the operating
   point (every node NaN) once 34 deskew input stages hung on the two buffers, although the
   receiver alone solved. Ramping the bench supplies from 0 V lets the transient start from

@@ -52,8 +52,9 @@ First review of the plan
      - high
      - Range of one UI plus the widest window plus two steps (about 115 ps at
        ff_cold), a 7-bit code, a coarse then fine sweep, whole windows only.
-     - ``clk_deskew`` has a 7-bit code. Rows ``deskew_range`` and ``deskew_step`` and the
-       logic case that moves the clock delay across one UI are open.
+     - ``deskew`` bench, all 128 codes, rows ``deskew_range`` at ff_cold and
+       ``deskew_step`` at ss_hot and ss_cold. The logic case that moves the clock delay
+       across one UI is open with the logic.
    * - R5
      - A coupling of 0.03 gives -31.6 dB between 50 ohm ports, outside the locked
        window.

@@ -21,7 +21,6 @@ SIMULATED_BITS = 200  # the run's bound, start-up and pipeline included
 MAX_STEP = 2e-12
 EDGE = 10e-12  # bench PWL edges into the kit-cell drivers
 AGGRESSOR_EDGE = 15e-12
-AGGRESSOR_OHMS = 50.0
 
 # Bench timing. The streams change on the falling edges of ck2 (424 ps plus
 # whole periods) and word m is taken by the ck2 rising edge near 174 ps + m*500 ps,
@@ -45,14 +44,13 @@ CLOCK_GROUPS = ["ck_ser", "ck_pre", "ck_drv", "ck_crx", "ck_cbuf"]
 @dataclass
 class Route:
     name: str
-    deck: str
-    segments: str  # fn15..fn0
+    deck: str  # segment functions, termination, reference tap and codes
     reference: str  # node probed as the slicer threshold
 
 
 ROUTES = {
-    "long": Route("long", "benches/lane_long.sp", "01" * 7 + "10", "xlane.xrx.vref"),
-    "short": Route("short", "benches/lane_short.sp", "01" * 4 + "11" * 4, "xlane.xrx.vref"),
+    "long": Route("long", "benches/lane_long.sp", "xlane.xrx.vref"),
+    "short": Route("short", "benches/lane_short.sp", "xlane.xrx.vref"),
 }
 
 

@@ -69,6 +69,29 @@ Energy at tt breaks down as follows (fJ/b, the clock groups already divided by 1
 
 Energy per bit is one data bit's path plus one sixteenth of the forwarded clock path, clock buffers included, from a separate supply source for each block group, over one PRBS period (127 UI) after start-up. Bench drivers and the sixteen dummy clock loads are not counted.
 
+The same benches run at the other corners with the codes fixed at tt. The first cut is not tuned there, and these rows stay open.
+
+| corner | long route: errors, eye height, width, sampling offset | short route: errors, eye height, width, sampling offset |
+|---|---|---|
+| ss_hot (0.665 V, 105 C) | 0 of 144, 110.0 mV, 0.80 UI, -8.9 ps | 1 of 144, 286.6 mV, 0.59 UI, +1.0 ps |
+| ss_cold (0.665 V, 0 C) | 7 of 144, 106.9 mV, 0.81 UI, -9.7 ps | 1 of 144, 297.6 mV, 0.69 UI, -15.5 ps |
+| ff_cold (0.735 V, 0 C) | 7 of 144, 176.2 mV, 0.78 UI, +18.1 ps | 32 of 144, 558.7 mV, 0.84 UI, +24.1 ps |
+
+These come from the schematic, from the lane benches of one whole `signoff run signoff/lane.toml`. The sampling offset is the even slicer's clock edge less the eye centre. The clock path on the receiving die holds about 180 ps of silicon delay that the data path does not, so with a deskew code fixed at tt the sampling point moves by up to a third of a UI across the corners. The errors at the fast corner follow from it, and the trained codes are to remove it.
+
+With every wire load doubled (`wire_scale = 2`, the specification's stretch rows), the same run gives 0.235 and 0.135 pJ/b at tt, 0.007 and 0.005 pJ/b more than the plain loads. At ss_hot the long route's eye closes (-83.9 mV) and the short route's width falls to 0 UI with the codes fixed at tt. These rows gate nothing and are reported as they stand.
+
+Block benches that CI runs beside the lane:
+
+| bench | what it shows | result (schematic) |
+|---|---|---|
+| `slicer_latch` | slicer, NOR latch and 1:4 demux with 5 mV and 300 mV inputs of both signs at both common modes, at tt: each decision is held through the next reset phase and delivered | 32 decisions, 0 not held |
+| `divider_phase` | two `rx_divider2` pairs started in opposite states are in phase after one reset, at tt | 0 ps apart after reset (125 ps before) |
+| `deskew` | delay of `clk_deskew` at all 128 codes | range 117.0 ps at ff_cold, largest step 1.83 ps at ss_hot and 1.86 ps at ss_cold, monotonic |
+| `channel` | the bare ladders between 50 ohm ports, and the pulse check | the channel table above |
+
+The `slicer_latch` bench also counts 4 decisions of the 32 against the sign of a 5 mV input, because the slicer's offset at trim code 16 is up to about 7 mV at the short route's common mode. Calibration is to take it out. The duty error of the deskew line reaches 4.8 ps at ss_hot, above the plan's 2 ps for receiver, buffer and deskew together.
+
 Open rows, benches and faults are listed, each with its reason, in `signoff/pending`. The slow and fast corners are run and printed but not yet tuned.
 
 ## Use
