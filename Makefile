@@ -18,15 +18,15 @@ lane: setup
 	$(SIGNOFF) sim $(CONFIG) lane_long --corner tt
 	$(SIGNOFF) sim $(CONFIG) lane_short --corner tt
 	$(SIGNOFF) sim $(CONFIG) channel
-	$(PYTHON) -m model.results_table build/signoff
+	$(PYTHON) -m benches.results_table build/signoff
 
 # Plots from the last typical runs of make lane
 RUNS = build/signoff
 plots: setup
-	$(PYTHON) -m model.plot_channel $(RUNS)/lane.sim.channel/spec/channel/tt/channel_response.csv
-	$(PYTHON) -m model.plot_eye $(RUNS)/lane.sim.lane_long/spec/lane_long/tt/lane_long.txt doc/plots/eye_long_tt.png \
+	$(PYTHON) -m benches.plot_channel $(RUNS)/lane.sim.channel/spec/channel/tt/channel_response.csv
+	$(PYTHON) -m benches.plot_eye $(RUNS)/lane.sim.lane_long/spec/lane_long/tt/lane_long.txt doc/plots/eye_long_tt.png \
 		--title "Long route at tt, slicer input (lane_long bench, schematic)"
-	$(PYTHON) -m model.plot_eye $(RUNS)/lane.sim.lane_short/spec/lane_short/tt/lane_short.txt doc/plots/eye_short_tt.png \
+	$(PYTHON) -m benches.plot_eye $(RUNS)/lane.sim.lane_short/spec/lane_short/tt/lane_short.txt doc/plots/eye_short_tt.png \
 		--title "Short route at tt, slicer input (lane_short bench, schematic)"
 
 signoff: setup

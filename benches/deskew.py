@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.spice_run import BenchError, osdi_model, run_ngspice
+from benches.spice_run import BenchError, osdi_model, run_ngspice
 from model.waveform import crossings
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")

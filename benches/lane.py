@@ -9,7 +9,7 @@ import numpy as np
 from model import bits as bitstream
 from model.energy import energy_per_bit
 from model.eye import measure_eye
-from model.spice_run import BenchError, osdi_model, run_ngspice
+from benches.spice_run import BenchError, osdi_model, run_ngspice
 from model.waveform import WaveformError, crossings, load
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -240,7 +240,7 @@ def analyse(route, env, wave, serial):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.lane_bench")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.lane")
     parser.add_argument("route", choices=sorted(ROUTES))
     parser.add_argument("--waveform", type=Path,
                         help="measure this earlier run's waveform file instead of simulating")

@@ -8,7 +8,7 @@ import pytest
 REPOSITORY = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPOSITORY))
 
-from model.deskew_bench import (CLOCK_PERIOD, CLOCK_START, CODES, STOP_TIME, BenchError,  # noqa: E402
+from benches.deskew import (CLOCK_PERIOD, CLOCK_START, CODES, STOP_TIME, BenchError,  # noqa: E402
                                 build_deck, clock_source, code_figures, code_levels, crossings, delay_figures,
                                 read_waveforms, worst_magnitude)
 
@@ -177,7 +177,7 @@ def test_missing_environment_exits_non_zero(run_cli, tmp_path, monkeypatch, name
     for key, value in values.items():
         monkeypatch.setenv(key, str(value))
     monkeypatch.delenv(name)
-    result = run_cli("model.deskew_bench")
+    result = run_cli("benches.deskew")
     assert result.returncode != 0
     assert name in result.stderr
     assert "range_ps" not in result.stdout

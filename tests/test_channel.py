@@ -9,7 +9,7 @@ import pytest
 REPOSITORY = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPOSITORY))
 
-from model.channel_bench import (BenchError, loss_db, pulse_error_pct, read_wrdata, reconstruct_pulse,  # noqa: E402
+from benches.channel import (BenchError, loss_db, pulse_error_pct, read_wrdata, reconstruct_pulse,  # noqa: E402
                                  s_parameter, stronger_db, trapezoid_spectrum)
 
 WIDTH = 62.5e-12
@@ -111,7 +111,7 @@ def test_missing_environment_variable_fails(tmp_path, missing):
     netlist.write_text("")
     environment.update(SIGNOFF_HEADER=str(netlist), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"))
     environment.pop(missing)
-    result = subprocess.run([sys.executable, "-m", "model.channel_bench"], cwd=REPOSITORY, env=environment,
+    result = subprocess.run([sys.executable, "-m", "benches.channel"], cwd=REPOSITORY, env=environment,
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert missing in result.stderr

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from model import lane_bench
+from benches import lane as lane_bench
 from model.bits import prbs7
 from model.eye import Eye
 

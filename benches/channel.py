@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.spice_run import BenchError, osdi_model, run_ngspice
+from benches.spice_run import BenchError, osdi_model, run_ngspice
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CHANNEL_FILES = [REPOSITORY / "spice" / f"channel_{part}.sp" for part in ("section", "short", "long")]

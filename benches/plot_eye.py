@@ -8,12 +8,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from model.lane_bench import RX_VALID, UI
+from benches.lane import RX_VALID, UI
 from model.waveform import WaveformError, load
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.plot_eye")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.plot_eye")
     parser.add_argument("waveform", type=Path, help="lane_long.txt or lane_short.txt from a lane run")
     parser.add_argument("output", type=Path)
     parser.add_argument("--title", required=True)

@@ -42,7 +42,7 @@ def plot(table, output):
 
 def main(arguments):
     if len(arguments) not in (1, 2):
-        print("usage: python3 -m model.plot_channel RESPONSE_CSV [OUTPUT_PNG]", file=sys.stderr)
+        print("usage: python3 -m benches.plot_channel RESPONSE_CSV [OUTPUT_PNG]", file=sys.stderr)
         return 2
     output = Path(arguments[1]) if len(arguments) == 2 else DEFAULT_OUTPUT
     plot(read_response(arguments[0]), output)

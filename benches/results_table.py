@@ -33,7 +33,7 @@ def figures(log):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.results_table")
+    parser = argparse.ArgumentParser(prog="python3 -m benches.results_table")
     parser.add_argument("build", type=Path, help="signoff's build folder, for example build/signoff")
     args = parser.parse_args(argv)
 

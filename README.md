@@ -33,7 +33,7 @@ Each leaf block is one subcircuit in `spice/`, with the reason for each size bes
 
 ## Results
 
-The figures below come from the schematic: ngspice 45 transient runs of the whole lane on the ASAP7 models, with one data bit and the forwarded clock path on transistors, both channels with their aggressors, at the typical corner (tt, 0.70 V, 25 C). Each lane run simulates 200 bits of PRBS7 at 16 Gb/s and compares 144 of them. It is a short run and shows no low error rate. The lane figures come from the benches' own command (`python3 -m model.lane_bench long` and `short`) with the tt corner's header, which is what `signoff sim signoff/lane.toml lane_long --corner tt` runs, and the channel figures from `signoff sim signoff/lane.toml channel`.
+The figures below come from the schematic: ngspice 45 transient runs of the whole lane on the ASAP7 models, with one data bit and the forwarded clock path on transistors, both channels with their aggressors, at the typical corner (tt, 0.70 V, 25 C). Each lane run simulates 200 bits of PRBS7 at 16 Gb/s and compares 144 of them. It is a short run and shows no low error rate. The lane figures come from the benches' own command (`python3 -m benches.lane long` and `short`) with the tt corner's header, which is what `signoff sim signoff/lane.toml lane_long --corner tt` runs, and the channel figures from `signoff sim signoff/lane.toml channel`.
 
 | figure at tt | long route (11 mm) | short route (3.5 mm) | source |
 |---|---|---|---|
@@ -116,8 +116,8 @@ make test
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, the parents, and the channel ladders |
-| `benches/` | the lane decks and the review benches |
-| `model/` | bench scripts and measurement code (bit compare, eye, energy) |
+| `benches/` | the bench decks and their Python drivers |
+| `model/` | the link model and the measurement code (bit compare, eye, energy) |
 | `tests/` | pytest tests of the measurement code, with `tests/cases/` for inputs written here |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
