@@ -7,26 +7,40 @@ import numpy as np
 from model.waveform import WaveformError, load
 
 
-def prbs7(count, seed=0x7F):
-    """PRBS7 from x^7 + x^6 + 1 in Fibonacci form.
+# Feedback taps of x^order + x^tap + 1
+POLYNOMIALS = {7: (7, 6), 9: (9, 5), 15: (15, 14)}
 
-    Each step computes x[n] = x[n-7] xor x[n-6] from the seven-bit state,
-    returns it and shifts it into the state's LSB. The first bit returned is
-    the first feedback bit, so the default seed gives 0, 0, 0, 0, 0, 0, 1, ...
-    Bit 6 of the seed is the oldest bit, x[n-7].
+
+def prbs(order, count, seed=None):
+    """PRBS of the given order in Fibonacci form.
+
+    Bit 0 of the state is the newest bit x[n-1] and bit t-1 is x[n-t], so the
+    polynomial x^a + x^b + 1 gives x[n] = x[n-a] xor x[n-b] from bits a-1 and
+    b-1. Each step returns the feedback bit and shifts it into bit 0. The
+    default seed is all ones.
     """
+    if order not in POLYNOMIALS:
+        raise ValueError(f"no polynomial for PRBS{order}; orders are {sorted(POLYNOMIALS)}")
     if count < 0:
         raise ValueError(f"count must not be negative, got {count}")
-    if not 0 < seed < 0x80:
-        raise ValueError(f"seed must be a nonzero 7-bit value, got {seed:#x}")
+    mask = (1 << order) - 1
+    if seed is None:
+        seed = mask
+    if not 0 < seed <= mask:
+        raise ValueError(f"seed must be a nonzero {order}-bit value, got {seed:#x}")
 
+    first, second = POLYNOMIALS[order]
     state = seed
     sequence = []
     for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
+        bit = ((state >> (first - 1)) ^ (state >> (second - 1))) & 1
+        state = ((state << 1) | bit) & mask
         sequence.append(bit)
     return sequence
+
+
+def prbs7(count, seed=0x7F):
+    return prbs(7, count, seed)
 
 
 def _binary(values, what):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.bits import compare, decide, prbs7
+from model.bits import compare, decide, prbs, prbs7
 
 PERIOD = prbs7(127)
 UI = 62.5e-12
@@ -182,3 +182,47 @@ def test_cli_rejects(run_cli, decisions, tmp_path, case):
 
     assert result.returncode != 0
     assert "error" in result.stderr
+
+
+# PRBS OF EVERY ORDER
+
+def recurrence(order, count, seed):
+    # x[n] = x[n-a] xor x[n-b], with the seed's bit t-1 as x[-t]
+    first, second = {7: (7, 6), 9: (9, 5), 15: (15, 14)}[order]
+    history = [(seed >> (t - 1)) & 1 for t in range(order, 0, -1)]
+    for _ in range(count):
+        history.append(history[-first] ^ history[-second])
+    return history[order:]
+
+
+@pytest.mark.parametrize("order, period", [(7, 127), (9, 511), (15, 32767)])
+def test_prbs_period(order, period):
+    sequence = prbs(order, 2 * period)
+
+    assert sequence[:period] == sequence[period:]
+    assert sum(sequence[:period]) == (period + 1) // 2
+    for divisor in (3, 7, 21, 73):
+        if period % divisor == 0:
+            shorter = period // divisor
+            assert sequence[:shorter] != sequence[shorter:2 * shorter]
+
+
+@pytest.mark.parametrize("order, seed, first_bits", [
+    (7, 0x7F, [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1]),
+    (9, 0x1FF, [0, 0, 0, 0, 0, 1, 1, 1, 1, 0, 1, 1, 1, 1]),
+    (15, 0x7FFF, [0] * 14 + [1, 0]),
+    (9, 0x001, [0, 0, 0, 0, 1, 0, 0, 0, 1, 1, 0, 0, 0, 0]),
+])
+def test_prbs_first_bits(order, seed, first_bits):
+    assert prbs(order, len(first_bits), seed) == first_bits
+
+
+@pytest.mark.parametrize("order, seed", [(7, 0x15), (9, 0x1A5), (15, 0x2B3D)])
+def test_prbs_follows_its_recurrence(order, seed):
+    assert prbs(order, 600, seed) == recurrence(order, 600, seed)
+
+
+@pytest.mark.parametrize("order, seed", [(8, 1), (9, 0), (9, 0x200), (15, 0x8000)])
+def test_prbs_rejects_bad_order_or_seed(order, seed):
+    with pytest.raises(ValueError):
+        prbs(order, 10, seed)
