@@ -14,19 +14,20 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# Both routes side by side at the plain loads, then the channel. The table is printed
+# whatever signoff says of the rows; it fails only on a run that did not finish or a wrong bit.
+LANE_RUNS = build/signoff/lane.tt
 lane: setup
-	$(SIGNOFF) sim $(CONFIG) lane_long --corner tt
-	$(SIGNOFF) sim $(CONFIG) lane_short --corner tt
-	$(SIGNOFF) sim $(CONFIG) channel
-	$(PYTHON) -m benches.results_table build/signoff
+	-$(SIGNOFF) sim $(CONFIG) lane_long lane_short channel --corner tt --at wire_scale=1 -j 3 --out $(LANE_RUNS)
+	$(PYTHON) -m benches.results_table $(LANE_RUNS)
 
 # Plots from the last typical runs of make lane
-RUNS = build/signoff
+RUNS = $(LANE_RUNS)/spec
 plots: setup
-	$(PYTHON) -m benches.plot_channel $(RUNS)/lane.sim.channel/spec/channel/tt/channel_response.csv
-	$(PYTHON) -m benches.plot_eye $(RUNS)/lane.sim.lane_long/spec/lane_long/tt/lane_long.txt doc/plots/eye_long_tt.png \
+	$(PYTHON) -m benches.plot_channel $(RUNS)/channel/tt_wire_scale_1.0/channel_response.csv
+	$(PYTHON) -m benches.plot_eye $(RUNS)/lane_long/tt_wire_scale_1.0/lane_long.txt doc/plots/eye_long_tt.png \
 		--title "Long route at tt, slicer input (lane_long bench, schematic)"
-	$(PYTHON) -m benches.plot_eye $(RUNS)/lane.sim.lane_short/spec/lane_short/tt/lane_short.txt doc/plots/eye_short_tt.png \
+	$(PYTHON) -m benches.plot_eye $(RUNS)/lane_short/tt_wire_scale_1.0/lane_short.txt doc/plots/eye_short_tt.png \
 		--title "Short route at tt, slicer input (lane_short bench, schematic)"
 
 signoff: setup

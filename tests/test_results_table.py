@@ -1,0 +1,62 @@
+import pytest
+
+from benches.results_table import NOT_PRINTED, main, table
+
+
+def write_run(runs, bench, text, folder="tt_wire_scale_1.0"):
+    path = runs / "spec" / bench / folder / "command.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+LANE = "bits_compared = 127\nbit_errors = {errors}\neye_height_mv = 150.5\n# note line\n"
+CHANNEL = "short_loss_db = 2.059\nlong_loss_db = 6.46\nlong_fext_db = -26.0\npulse_error_pct = 0.008\n"
+
+
+@pytest.fixture
+def runs(tmp_path):
+    write_run(tmp_path, "lane_long", LANE.format(errors=0))
+    write_run(tmp_path, "lane_short", LANE.format(errors=0))
+    write_run(tmp_path, "channel", CHANNEL, folder="tt")
+    return tmp_path
+
+
+def test_complete_run_has_no_problem(runs):
+    lines, problems = table(runs)
+
+    assert problems == []
+    assert "| bit errors | 0 | 0 |  |" in lines
+    assert "| eye height at the slicer input | 150.5 | 150.5 | mV |" in lines
+    assert f"| trained deskew code | {NOT_PRINTED} | {NOT_PRINTED} |  |" in lines
+
+
+def test_bit_error_fails(runs, capsys):
+    write_run(runs, "lane_short", LANE.format(errors=3))
+
+    with pytest.raises(SystemExit) as exit_info:
+        main([str(runs)])
+    assert "lane_short at tt: 3 bit errors" in str(exit_info.value)
+    assert "| bit errors | 0 | 3 |  |" in capsys.readouterr().out
+
+
+def test_crashed_lane_run_fails_but_the_table_prints(runs, capsys):
+    write_run(runs, "lane_long", "lane_long: error: ngspice failed\n")
+
+    with pytest.raises(SystemExit) as exit_info:
+        main([str(runs)])
+    assert "lane_long at tt did not finish" in str(exit_info.value)
+    assert f"| bit errors | {NOT_PRINTED} | 0 |  |" in capsys.readouterr().out
+
+
+def test_missing_bench_folder_fails(tmp_path):
+    write_run(tmp_path, "lane_long", LANE.format(errors=0))
+
+    _, problems = table(tmp_path)
+    assert len(problems) == 2
+
+
+def test_two_tt_runs_of_one_bench_are_refused(runs):
+    write_run(runs, "lane_long", LANE.format(errors=0), folder="tt_wire_scale_2.0")
+
+    with pytest.raises(SystemExit):
+        main([str(runs)])
