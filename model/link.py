@@ -1,0 +1,158 @@
+import math
+import operator
+
+import numpy as np
+
+from model.pda import aggressor_pulses, sampling_phase, victim_pulse
+
+GROUP = 8  # serial bits a call
+REFERENCE_TRIM_CENTRE = 16
+REFERENCE_TRIM_STEP_V = 1e-3
+ODD_SLICER = np.array([True, False] * (GROUP // 2))  # q[0], q[2], q[4], q[6]
+EVEN_SLICER = ~ODD_SLICER
+
+
+class LaneModel:
+    """One received bit of the slice, a group of eight serial bits a call.
+
+    Each call to step pushes the next eight bits of the victim and of both
+    neighbours and returns the eight decisions of the group pushed exactly
+    two calls before (lag_groups = 2, 16 UI), whatever the codes. The first
+    two calls return decisions on the idle line, which holds zeros. The
+    neighbours' bits leave on the same ck8 edges as the victim's.
+
+    The sampling instant of each slicer is folded onto the data eye, so bit n
+    is sampled at data_crossing_s + (n + phase)*ui_s. A deskew code that moves
+    the instant past the end of the eye therefore wraps to the start of the
+    same bit's eye, where the transistor receiver would slip a bit. The
+    codes, calibrate and the offsets act on the group that the call returns.
+
+    Jitter moves every cursor along the local slope of its pulse (first
+    order), to keep a call at a few tens of microseconds. Crosstalk on the
+    forwarded clock is not modelled here but in the budget's timing margin.
+    """
+
+    lag_groups = 2
+
+    def __init__(self, parameters, seed, *, offset_even_v=0.0, offset_odd_v=0.0,
+                 clock_shift_s=0.0, reference_error_v=0.0,
+                 noise_v=1e-3, jitter_s=0.4e-12):
+        parameters.validate()
+        settings = {"offset_even_v": offset_even_v, "offset_odd_v": offset_odd_v,
+                    "clock_shift_s": clock_shift_s, "reference_error_v": reference_error_v,
+                    "noise_v": noise_v, "jitter_s": jitter_s}
+        for name, value in settings.items():
+            if not math.isfinite(value):
+                raise ValueError(f"LaneModel: {name} must be finite, got {value}")
+        if noise_v < 0 or jitter_s < 0:
+            raise ValueError("LaneModel: noise_v and jitter_s must not be negative")
+
+        self.parameters = parameters
+        self.offset_even_v = float(offset_even_v)
+        self.offset_odd_v = float(offset_odd_v)
+        self.clock_shift_s = float(clock_shift_s)
+        self.reference_error_v = float(reference_error_v)
+        self.noise_v = float(noise_v)
+        self.jitter_s = float(jitter_s)
+        self._rng = np.random.default_rng(seed)
+        self._trim_offset_v = np.asarray(parameters.trim_offset_v, dtype=float)
+
+        # CURSOR RANGE OVER EVERY PHASE
+        self._pulses = (victim_pulse(parameters), *aggressor_pulses(parameters))
+        ui, crossing = parameters.ui_s, parameters.data_crossing_s
+        first = min(math.floor((pulse.start_s - crossing - ui) / ui) for pulse in self._pulses)
+        last = max(math.ceil((pulse.end_s - crossing) / ui) for pulse in self._pulses)
+        reach = self.lag_groups * GROUP
+        if -first > reach:
+            raise ValueError(
+                f"LaneModel: the pulses start {-first} UI before the data crossing,"
+                f" more than the pipeline's {reach} UI")
+        self._cursor_index = np.arange(first, last + 1)
+
+        # HISTORY
+        # Column i of the history holds serial bit (newest - length + 1 + i) of
+        # the victim, line 1 and line 3. The gather table picks bit n - k of each
+        # for position j of the returned group, flattened to one row per position.
+        length = GROUP * (self.lag_groups + 1) + max(last, 0)
+        self._history = np.zeros((3, length))
+        position = np.arange(GROUP)[:, None] - self._cursor_index[None, :]
+        position = length - GROUP * (self.lag_groups + 1) + position
+        self._gather = np.concatenate([line * length + position for line in range(3)], axis=1)
+
+        self._cursors = {}
+
+    def phase_ui(self, slicer, deskew):
+        return sampling_phase(self.parameters, slicer, deskew, self.clock_shift_s)
+
+    def _cursor_table(self, deskew):
+        # cursors and their slopes, one row of all three pulses per position
+        table = self._cursors.get(deskew)
+        if table is not None:
+            return table
+
+        count = len(self._cursor_index)
+        table = np.empty((2, GROUP, 3 * count))
+        ui = self.parameters.ui_s
+        for slicer, rows in (("odd", ODD_SLICER), ("even", EVEN_SLICER)):
+            instant = self.parameters.data_crossing_s + self.phase_ui(slicer, deskew) * ui
+            times = instant + self._cursor_index * ui
+            for line, pulse in enumerate(self._pulses):
+                columns = slice(line * count, (line + 1) * count)
+                table[0, rows, columns] = pulse.at(times)
+                table[1, rows, columns] = pulse.slope_at(times)
+        self._cursors[deskew] = table
+        return table
+
+    def step(self, sent, aggressor_low, aggressor_high, *, deskew, trim_even, trim_odd,
+             reference_trim, calibrate):
+        deskew = _code(deskew, "deskew", len(self.parameters.sample_even_s))
+        trim_even = _code(trim_even, "trim_even", len(self._trim_offset_v))
+        trim_odd = _code(trim_odd, "trim_odd", len(self._trim_offset_v))
+        reference_trim = _code(reference_trim, "reference_trim", 2 * REFERENCE_TRIM_CENTRE)
+
+        # PUSH
+        for name, bits in (("sent", sent), ("aggressor_low", aggressor_low),
+                           ("aggressor_high", aggressor_high)):
+            _check_bits(bits, name)
+        history = self._history
+        history[:, :-GROUP] = history[:, GROUP:]
+        history[:, -GROUP:] = (sent, aggressor_low, aggressor_high)
+
+        # Both draws are made on every call, so that the stream of random numbers
+        # does not depend on calibrate.
+        draws = self._rng.standard_normal(2 * GROUP)
+        jitter = draws[:GROUP] * self.jitter_s
+        noise = draws[GROUP:] * self.noise_v
+
+        offset = np.empty(GROUP)
+        offset[0::2] = self._trim_offset_v[trim_odd] + self.offset_odd_v
+        offset[1::2] = self._trim_offset_v[trim_even] + self.offset_even_v
+        if calibrate:
+            decisions = noise - offset > 0
+        else:
+            bits = history.ravel()[self._gather]
+            received, slope = np.einsum("ijk,jk->ij", self._cursor_table(deskew), bits)
+            received += self.parameters.zero_v + jitter * slope
+            threshold = (self.parameters.reference_v + self.reference_error_v
+                         + (reference_trim - REFERENCE_TRIM_CENTRE) * REFERENCE_TRIM_STEP_V
+                         + offset)
+            decisions = received + noise - threshold > 0
+        return decisions.astype(int).tolist()
+
+
+def _code(value, name, count):
+    try:
+        code = operator.index(value)
+    except TypeError:
+        raise ValueError(f"LaneModel: {name} must be a whole number, got {value!r}") from None
+    if not 0 <= code < count:
+        raise ValueError(f"LaneModel: {name} must lie in 0 to {count - 1}, got {code}")
+    return code
+
+
+def _check_bits(values, name):
+    if len(values) != GROUP:
+        raise ValueError(f"LaneModel: {name} must hold {GROUP} bits, got {len(values)}")
+    for bit in values:
+        if bit != 0 and bit != 1:
+            raise ValueError(f"LaneModel: {name} holds {bit!r}, not 0 or 1")

@@ -1,0 +1,323 @@
+import argparse
+import math
+import operator
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.parameters import Parameters, cursor_sum_error_pct
+
+Q_1E15 = 7.94
+NOISE_V = 1e-3  # rms at the slicer
+JITTER_S = 0.4e-12  # rms, data against clock
+SCAN_UI = (-0.5, 1.5)  # phases scanned around the data crossing
+SLICERS = ("even", "odd")
+
+
+@dataclass(frozen=True)
+class Pulse:
+    start_s: float
+    step_s: float
+    volts: np.ndarray
+
+    def __post_init__(self):
+        try:
+            volts = np.asarray(self.volts, dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError("pulse must be a list of numbers") from None
+        if volts.ndim != 1 or len(volts) == 0:
+            raise ValueError("pulse is empty")
+        if not np.all(np.isfinite(volts)):
+            raise ValueError("pulse holds a non-finite sample")
+        if not (math.isfinite(self.start_s) and math.isfinite(self.step_s) and self.step_s > 0):
+            raise ValueError("pulse start must be finite and its step positive")
+        object.__setattr__(self, "volts", volts)
+        object.__setattr__(self, "_index", np.arange(len(volts), dtype=float))
+
+    @property
+    def end_s(self):
+        return self.start_s + (len(self.volts) - 1) * self.step_s
+
+    def at(self, times):
+        position = (np.asarray(times, dtype=float) - self.start_s) / self.step_s
+        return np.interp(position, self._index, self.volts, left=0.0, right=0.0)
+
+    def slope_at(self, times):
+        half = self.step_s / 2
+        return (self.at(np.asarray(times) + half) - self.at(np.asarray(times) - half)) / self.step_s
+
+
+# PULSES OF A PARAMETER SET
+
+def victim_pulse(parameters):
+    return Pulse(parameters.victim_start_s, parameters.step_s, parameters.victim_v)
+
+
+def aggressor_pulses(parameters):
+    return (Pulse(parameters.aggressor_start_s, parameters.step_s, parameters.aggressor_low_v),
+            Pulse(parameters.aggressor_start_s, parameters.step_s, parameters.aggressor_high_v))
+
+
+def clock_aggressor_pulse(parameters):
+    return Pulse(parameters.clock_aggressor_start_s, parameters.step_s,
+                 parameters.clock_aggressor_v)
+
+
+def sampling_phase(parameters, slicer, code, clock_shift_s=0.0):
+    """Sampling instant of one slicer in UI after the data crossing, folded onto [0, 1)."""
+    if slicer not in SLICERS:
+        raise ValueError(f"slicer must be 'even' or 'odd', got {slicer!r}")
+    table = parameters.sample_even_s if slicer == "even" else parameters.sample_odd_s
+    try:
+        code = operator.index(code)
+    except TypeError:
+        raise ValueError(f"deskew code must be a whole number, got {code!r}") from None
+    if not 0 <= code < len(table):
+        raise ValueError(f"deskew code must lie in 0 to {len(table) - 1}, got {code}")
+    instant = table[code] + clock_shift_s
+    return ((instant - parameters.data_crossing_s) / parameters.ui_s) % 1.0
+
+
+# CURSORS
+
+def cursors(pulse, time_s, ui_s):
+    """Indices k and cursors pulse(time_s + k*ui_s) for every k that reaches the pulse.
+
+    k = 0 is the main cursor of the bit sampled at time_s, and negative k are
+    the pre-cursors (later bits).
+    """
+    first = min(math.floor((pulse.start_s - time_s) / ui_s), 0)
+    last = max(math.ceil((pulse.end_s - time_s) / ui_s), 0)
+    index = np.arange(first, last + 1)
+    return index, pulse.at(time_s + index * ui_s)
+
+
+def victim_cursors(parameters, phase_ui):
+    """Victim cursors for a bit sampled phase_ui after its data crossing."""
+    time_s = parameters.data_crossing_s + phase_ui * parameters.ui_s
+    return cursors(victim_pulse(parameters), time_s, parameters.ui_s)
+
+
+def worst_crosstalk(pulse, ui_s):
+    """Fall and rise that one aggressor adds to the eye at its worst alignment.
+
+    The alignment taken is the one with the largest sum of cursor magnitudes.
+    With a pulse that is linear between samples that sum peaks where a cursor
+    falls on a sample, so only those alignments are tried. Returns (fall_v,
+    rise_v): the pull-down on the upper eye and the push-up on the lower eye,
+    both positive.
+    """
+    offsets = np.unique((pulse.start_s + np.arange(len(pulse.volts)) * pulse.step_s) % ui_s)
+    first = math.floor((pulse.start_s - ui_s) / ui_s)
+    last = math.ceil(pulse.end_s / ui_s)
+    index = np.arange(first, last + 1)
+    table = pulse.at(offsets[:, None] + index[None, :] * ui_s)
+    worst = int(np.argmax(np.abs(table).sum(axis=1)))
+    return float(-np.minimum(table[worst], 0).sum()), float(np.maximum(table[worst], 0).sum())
+
+
+def _crosstalk(aggressors, ui_s):
+    # each aggressor at its own worst alignment
+    worst = [worst_crosstalk(aggressor, ui_s) for aggressor in aggressors]
+    return sum(fall for fall, _ in worst), sum(rise for _, rise in worst)
+
+
+# PEAK DISTORTION
+
+@dataclass(frozen=True)
+class Opening:
+    top_v: float  # lowest one, from the zero level
+    bottom_v: float  # highest zero, from the zero level
+
+    @property
+    def height_v(self):
+        return self.top_v - self.bottom_v
+
+
+def eye_at(victim, aggressors, time_s, ui_s):
+    """Worst-case eye of the bit sampled at time_s (from its launch)."""
+    index, values = cursors(victim, time_s, ui_s)
+    main = values[index == 0][0]
+    others = values[index != 0]
+    fall, rise = _crosstalk(aggressors, ui_s)
+    top = main + np.minimum(others, 0).sum() - fall
+    bottom = np.maximum(others, 0).sum() + rise
+    return Opening(float(top), float(bottom))
+
+
+def eye_height(victim, aggressors, time_s, ui_s):
+    return eye_at(victim, aggressors, time_s, ui_s).height_v
+
+
+@dataclass(frozen=True)
+class EyeScan:
+    phase_ui: np.ndarray  # from the data crossing
+    top_v: np.ndarray  # lowest one, absolute
+    bottom_v: np.ndarray  # highest zero, absolute
+
+    @property
+    def height_v(self):
+        return self.top_v - self.bottom_v
+
+
+def eye_scan(parameters, phases_ui=None):
+    """Worst-case eye against phase, on the victim's sample grid unless phases are given."""
+    parameters.validate()
+    victim = victim_pulse(parameters)
+    aggressors = aggressor_pulses(parameters)
+    ui, crossing = parameters.ui_s, parameters.data_crossing_s
+    if phases_ui is None:
+        # phases that put the main cursor on a victim sample
+        lowest = crossing + SCAN_UI[0] * ui
+        first = math.ceil((lowest - victim.start_s) / victim.step_s)
+        count = math.floor((SCAN_UI[1] - SCAN_UI[0]) * ui / victim.step_s) + 1
+        times = victim.start_s + (first + np.arange(count)) * victim.step_s
+        phases_ui = (times - crossing) / ui
+    phases_ui = np.asarray(phases_ui, dtype=float)
+    if phases_ui.ndim != 1 or len(phases_ui) < 2 or np.any(np.diff(phases_ui) <= 0):
+        raise ValueError("phases must be an increasing list of at least 2 values")
+
+    fall, rise = _crosstalk(aggressors, ui)
+    times = crossing + phases_ui * ui
+    first = min(math.floor((victim.start_s - times[-1]) / ui), 0)
+    last = max(math.ceil((victim.end_s - times[0]) / ui), 0)
+    index = np.arange(first, last + 1)
+    table = victim.at(times[:, None] + index[None, :] * ui)
+    main = table[:, index == 0][:, 0]
+    others = table[:, index != 0]
+    top = parameters.zero_v + main + np.minimum(others, 0).sum(axis=1) - fall
+    bottom = parameters.zero_v + np.maximum(others, 0).sum(axis=1) + rise
+    return EyeScan(phases_ui, top, bottom)
+
+
+def _open_interval(phases, margin):
+    """Edges of the open run of margin > 0 around its largest value, interpolated.
+
+    A closed eye gives both edges at the phase of the largest margin.
+    """
+    best = int(np.argmax(margin))
+    if margin[best] <= 0:
+        return float(phases[best]), float(phases[best])
+    left = best
+    while left > 0 and margin[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < len(margin) - 1 and margin[right + 1] > 0:
+        right += 1
+
+    def crossing(inside, outside):
+        fraction = margin[inside] / (margin[inside] - margin[outside])
+        return phases[inside] + fraction * (phases[outside] - phases[inside])
+
+    left_edge = phases[left] if left == 0 else crossing(left, left - 1)
+    right_edge = phases[right] if right == len(margin) - 1 else crossing(right, right + 1)
+    return float(left_edge), float(right_edge)
+
+
+def eye_width(scan, threshold_v):
+    """Width in UI of the worst-case eye at the threshold."""
+    margin = np.minimum(scan.top_v - threshold_v, threshold_v - scan.bottom_v)
+    left, right = _open_interval(scan.phase_ui, margin)
+    return right - left
+
+
+# 1E-15 CONTOUR
+
+@dataclass(frozen=True)
+class Contour:
+    left_ui: float  # phases from the data crossing, right < left when closed
+    right_ui: float
+    height_v: float  # largest vertical opening
+
+    @property
+    def width_ui(self):
+        return max(self.right_ui - self.left_ui, 0.0)
+
+    @property
+    def centre_ui(self):
+        return (self.left_ui + self.right_ui) / 2
+
+
+def contour(parameters, threshold_v=None, noise_v=NOISE_V, jitter_s=JITTER_S, q=Q_1E15):
+    """The 1e-15 contour of the worst-case eye.
+
+    Noise takes q*noise_v from each side of the threshold, so the height falls
+    by 2*q*noise_v. Jitter then takes q*jitter_s from each edge.
+    """
+    for name, value in (("noise_v", noise_v), ("jitter_s", jitter_s), ("q", q)):
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name} must be finite and not negative, got {value}")
+    scan = eye_scan(parameters)
+    threshold_v = parameters.reference_v if threshold_v is None else threshold_v
+    vertical = q * noise_v
+    margin = np.minimum(scan.top_v - threshold_v - vertical, threshold_v - scan.bottom_v - vertical)
+    left, right = _open_interval(scan.phase_ui, margin)
+    horizontal = q * jitter_s / parameters.ui_s
+    height = float(np.max(scan.height_v)) - 2 * vertical
+    return Contour(left + horizontal, right - horizontal, height)
+
+
+def clock_crosstalk_s(parameters):
+    """Worst shift of the sampling instant by crosstalk on the forwarded clock."""
+    fall, rise = worst_crosstalk(clock_aggressor_pulse(parameters), parameters.ui_s)
+    return (fall + rise) / abs(parameters.clock_slope_v_per_s)
+
+
+def timing_margin(parameters, phase_ui, edges=None, **contour_options):
+    """Smaller distance in UI from a sampling phase to either edge of the 1e-15 contour.
+
+    The worst clock-line crosstalk is taken off, as a shift of the sampling
+    instant. A phase outside the contour gives a negative margin.
+    """
+    if not math.isfinite(phase_ui):
+        raise ValueError(f"phase must be finite, got {phase_ui}")
+    edges = contour(parameters, **contour_options) if edges is None else edges
+    phase_ui += round(edges.centre_ui - phase_ui)
+    distance = min(phase_ui - edges.left_ui, edges.right_ui - phase_ui)
+    return distance - clock_crosstalk_s(parameters) / parameters.ui_s
+
+
+# BUDGET
+
+def budget(parameters, sampling_phase, noise_v=NOISE_V, jitter_s=JITTER_S):
+    """Figures of the model bench for one route at one corner, at a trained phase in UI."""
+    parameters.validate()
+    edges = contour(parameters, noise_v=noise_v, jitter_s=jitter_s)
+    scan = eye_scan(parameters)
+    return {
+        "eye_height_mv": edges.height_v * 1e3,
+        "eye_width_ui": edges.width_ui,
+        "timing_margin_ui": timing_margin(parameters, sampling_phase, edges),
+        "cursor_sum_error_pct": cursor_sum_error_pct(parameters),
+        "pda_eye_height_mv": float(np.max(scan.height_v)) * 1e3,
+        "pda_eye_width_ui": eye_width(scan, parameters.reference_v),
+        "clock_crosstalk_ps": clock_crosstalk_s(parameters) * 1e12,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.pda")
+    parser.add_argument("parameters", help="parameter set of one route at one corner (JSON)")
+    where = parser.add_mutually_exclusive_group(required=True)
+    where.add_argument("--phase", type=float, help="sampling phase, UI after the data crossing")
+    where.add_argument("--deskew", type=int, help="deskew code, the worse slicer counts")
+    args = parser.parse_args(argv)
+
+    try:
+        parameters = Parameters.load(args.parameters)
+        if args.phase is not None:
+            phases = [args.phase]
+        else:
+            phases = [sampling_phase(parameters, slicer, args.deskew) for slicer in SLICERS]
+        figures = min((budget(parameters, phase) for phase in phases),
+                      key=lambda result: result["timing_margin_ui"])
+    except ValueError as error:
+        sys.exit(f"model.pda: error: {error}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
