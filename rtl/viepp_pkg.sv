@@ -1,0 +1,111 @@
+`timescale 1ps/1ps
+
+// Constants and helpers shared by both dies of the slice.
+package viepp_pkg;
+
+    /* verilator lint_off UNUSEDPARAM */
+
+    // SEGMENT FUNCTIONS
+    localparam logic [15:0] SEGMENTS_LONG  = 16'b01_01_01_01_01_01_01_10;
+    localparam logic [15:0] SEGMENTS_SHORT = 16'b01_01_01_01_11_11_11_11;
+
+    localparam logic ROUTE_LONG  = 1'b0;
+    localparam logic ROUTE_SHORT = 1'b1;
+
+    // TRANSMIT PATTERNS
+    localparam logic [1:0] PATTERN_USER  = 2'd0;
+    localparam logic [1:0] PATTERN_PRBS  = 2'd1;
+    localparam logic [1:0] PATTERN_ALIGN = 2'd2;
+
+    // Alignment frame, four words, bit 0 first. The first word is the marker, and every
+    // other 16-bit window of the repeated frame differs from it in at least 6 bits.
+    localparam logic [15:0] ALIGN_MARKER = 16'he7d5;
+
+    function automatic logic [15:0] align_word(input logic [1:0] index);
+        case (index)
+            2'd0:    return ALIGN_MARKER;
+            2'd1:    return 16'h6286;
+            2'd2:    return 16'h29ae;
+            default: return 16'h86e1;
+        endcase
+    endfunction
+
+    // SIDEBAND MESSAGES
+    localparam logic [2:0] MESSAGE_TRAIN_START = 3'd1;
+    localparam logic [2:0] MESSAGE_PATTERN     = 3'd2;
+    localparam logic [2:0] MESSAGE_CAL_DONE    = 3'd3;
+    localparam logic [2:0] MESSAGE_DESKEW_DONE = 3'd4;
+    localparam logic [2:0] MESSAGE_REPAIR      = 3'd5;
+    localparam logic [2:0] MESSAGE_LINK_UP     = 3'd6;
+    localparam logic [2:0] MESSAGE_ANSWER      = 3'd7;
+
+    localparam int FRAME_BITS = 18;                     // tag, type, payload and CRC
+
+    // CRC-8, x^8 + x^2 + x + 1, zero initial value, message sent MSB first
+    function automatic logic [7:0] crc8(input logic [9:0] message);
+        logic [7:0] crc;
+        logic       feedback;
+        crc = 8'h00;
+        for (int i = 9; i >= 0; i--) begin
+            feedback = crc[7] ^ message[i];
+            crc = {crc[6:0], 1'b0} ^ (feedback ? 8'h07 : 8'h00);
+        end
+        return crc;
+    endfunction
+
+    // PRBS7
+    // The state holds the last seven bits with the newest in bit 0, and x^7 + x^6 + 1
+    // gives x[n] = x[n-7] ^ x[n-6].
+    function automatic logic [6:0] prbs7_advance(input logic [6:0] state, input int steps);
+        logic [6:0] next;
+        next = state;
+        for (int i = 0; i < steps; i++) next = {next[5:0], next[6] ^ next[5]};
+        return next;
+    endfunction
+
+    // Next sixteen bits of the sequence, bit 0 first. The last seven of them are the new state,
+    // newest (bit 15) in state bit 0.
+    function automatic logic [15:0] prbs7_word(input logic [6:0] state);
+        logic [6:0]  next;
+        logic [15:0] bits;
+        next = state;
+        bits = '0;
+        for (int i = 0; i < 16; i++) begin
+            bits[i] = next[6] ^ next[5];
+            next    = {next[5:0], bits[i]};
+        end
+        return bits;
+    endfunction
+
+    function automatic logic [15:0] popcount_mask(input logic [15:0] value);
+        logic [15:0] count;
+        count = '0;
+        for (int i = 0; i < 16; i++) count = count + 16'(value[i]);
+        return count;
+    endfunction
+
+    function automatic logic [5:0] count_ones(input logic [31:0] value);
+        logic [5:0] count;
+        count = '0;
+        for (int i = 0; i < 32; i++) count = count + 6'(value[i]);
+        return count;
+    endfunction
+
+    // TRAINING STATES
+    localparam logic [3:0] STATE_RESET       = 4'd0;
+    localparam logic [3:0] STATE_START       = 4'd1;
+    localparam logic [3:0] STATE_CALIBRATE   = 4'd2;
+    localparam logic [3:0] STATE_DESKEW      = 4'd3;
+    localparam logic [3:0] STATE_REPAIR      = 4'd4;
+    localparam logic [3:0] STATE_VSCAN       = 4'd5;
+    localparam logic [3:0] STATE_ALIGN_SEND  = 4'd6;
+    localparam logic [3:0] STATE_ALIGN       = 4'd7;
+    localparam logic [3:0] STATE_CHECK_SEND  = 4'd8;
+    localparam logic [3:0] STATE_CHECK       = 4'd9;
+    localparam logic [3:0] STATE_LINK_SEND   = 4'd10;
+    localparam logic [3:0] STATE_LINK_UP     = 4'd11;
+    localparam logic [3:0] STATE_FAILED      = 4'd15;
+
+    /* verilator lint_on UNUSEDPARAM */
+
+endpackage

@@ -1,0 +1,153 @@
+`timescale 1ps/1ps
+
+// Vertical scan of one bit's reference trim, at the trained phase or, when the eye is taller than the span, at its crossing.
+module viepp_vertical_scan #(
+    parameter int DECISIONS  = 128,                    // decisions of both slicers in one window
+    parameter int MIN_ERRORS = 16,                     // checker errors that mark the crossing
+    parameter int MAX_STEPS  = 16                      // codes moved left of the window at most
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       clear,
+    input  logic       start,
+    input  logic       slot_done,
+    input  logic [6:0] left_edge,
+    input  logic [7:0] errors,
+    input  logic [7:0] ones_even,
+    input  logic [7:0] ones_odd,
+    output logic [6:0] phase_code,
+    output logic       phase_active,
+    output logic [4:0] reference_trim,
+    output logic       busy,
+    output logic       at_trained_phase,               // both onsets lay inside the span
+    output logic       no_crossing
+);
+
+    typedef enum logic [2:0] {IDLE, END_LOW, END_HIGH, ONSET_UP, ONSET_DOWN, FIND, BALANCE} phase_t;
+
+    phase_t     phase;
+    logic       clean, low_end_errors, reads_low;
+    logic [4:0] low, high, upper_onset, probe;
+    logic [4:0] steps;
+    logic [2:0] bit_index;
+    logic [4:0] kept, next_kept, step;
+
+    assign clean     = errors == 8'd0;
+    assign probe     = 5'((6'(low) + 6'(high)) >> 1);
+    // PRBS7 holds 64 ones in 127 bits, which sets the balance.
+    assign reads_low = 17'(ones_even) * 17'd127 + 17'(ones_odd) * 17'd127 > 17'(DECISIONS * 64);
+    assign next_kept = reads_low ? reference_trim : kept;
+    assign step      = bit_index == 3'd0 ? 5'd0 : 5'd1 << (bit_index - 3'd1);
+
+    assign busy         = phase != IDLE;
+    assign phase_active = phase == FIND || phase == BALANCE;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase            <= IDLE;
+            low_end_errors   <= 1'b0;
+            low              <= '0;
+            high             <= '0;
+            upper_onset      <= '0;
+            steps            <= '0;
+            bit_index        <= '0;
+            kept             <= '0;
+            phase_code       <= '0;
+            reference_trim   <= 5'd16;
+            at_trained_phase <= 1'b0;
+            no_crossing      <= 1'b0;
+        end else if (clear) begin
+            phase            <= IDLE;
+            reference_trim   <= 5'd16;
+            at_trained_phase <= 1'b0;
+            no_crossing      <= 1'b0;
+        end else if (start) begin
+            phase            <= END_LOW;
+            reference_trim   <= 5'd0;
+            at_trained_phase <= 1'b0;
+            no_crossing      <= 1'b0;
+        end else if (slot_done) begin
+            case (phase)
+                // SPAN ENDS AT THE TRAINED PHASE
+                END_LOW: begin
+                    low_end_errors <= !clean;
+                    reference_trim <= 5'd31;
+                    phase          <= END_HIGH;
+                end
+
+                END_HIGH: begin
+                    if (low_end_errors && !clean) begin
+                        low            <= 5'd16;
+                        high           <= 5'd31;
+                        reference_trim <= 5'd23;
+                        phase          <= ONSET_UP;
+                    end else if (left_edge == 7'd0) begin
+                        reference_trim <= 5'd16;
+                        no_crossing    <= 1'b1;
+                        phase          <= IDLE;
+                    end else begin
+                        reference_trim <= 5'd16;
+                        phase_code     <= left_edge - 7'd1;
+                        steps          <= '0;
+                        phase          <= FIND;
+                    end
+                end
+
+                // ERROR ONSETS ABOVE AND BELOW
+                // low and high bracket the onset, with errors on the far side of the span.
+                ONSET_UP: begin
+                    if (clean) low <= probe;
+                    else       high <= probe;
+                    if ((clean ? high - probe : probe - low) <= 5'd1) begin
+                        upper_onset    <= clean ? high : probe;
+                        low            <= 5'd0;
+                        high           <= 5'd16;
+                        reference_trim <= 5'd8;
+                        phase          <= ONSET_DOWN;
+                    end else begin
+                        reference_trim <= clean ? 5'((6'(probe) + 6'(high)) >> 1) : 5'((6'(low) + 6'(probe)) >> 1);
+                    end
+                end
+
+                ONSET_DOWN: begin
+                    if (clean) high <= probe;
+                    else       low <= probe;
+                    if ((clean ? probe - low : high - probe) <= 5'd1) begin
+                        reference_trim   <= 5'((6'(clean ? low : probe) + 6'(upper_onset)) >> 1);
+                        at_trained_phase <= 1'b1;
+                        phase            <= IDLE;
+                    end else begin
+                        reference_trim <= clean ? 5'((6'(low) + 6'(probe)) >> 1) : 5'((6'(probe) + 6'(high)) >> 1);
+                    end
+                end
+
+                // CROSSING LEFT OF THE WINDOW
+                FIND: begin
+                    if (errors >= 8'(MIN_ERRORS)) begin
+                        bit_index      <= 3'd4;
+                        kept           <= '0;
+                        reference_trim <= 5'd16;
+                        phase          <= BALANCE;
+                    end else if (phase_code == 7'd0 || steps == 5'(MAX_STEPS - 1)) begin
+                        no_crossing <= 1'b1;
+                        phase       <= IDLE;
+                    end else begin
+                        phase_code <= phase_code - 7'd1;
+                        steps      <= steps + 5'd1;
+                    end
+                end
+
+                // Highest code at which the slicers still read more ones than the pattern holds
+                BALANCE: begin
+                    kept           <= next_kept;
+                    reference_trim <= next_kept | step;
+                    if (bit_index == 3'd0) phase <= IDLE;
+                    else                   bit_index <= bit_index - 3'd1;
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule
