@@ -1,0 +1,1200 @@
+import os
+import re
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from benches.lane import environment, pwl
+from benches.spice_run import BenchError, run_ngspice
+from model.energy import energy_per_bit
+from model.parameters import Parameters, cursor_sum_error_pct
+from model.waveform import WaveformError, crossings, load
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+
+UI = 62.5e-12
+PERIOD = 2 * UI  # ck8
+STEP = 0.5e-12  # sample spacing of every stored pulse
+MAX_STEP = 2e-12  # as the lane
+EDGE = 10e-12  # bench PWL edges into the kit-cell drivers
+AGGRESSOR_EDGE = 15e-12
+
+# Bench clock as in the lane: the ck8 source falls at CLOCK_DELAY + n*PERIOD, so ck8
+# rises there behind its INVx2 driver. Rising edge n launches serial bit 2n (even
+# stream) and the falling edge after it serial bit 2n+1 (odd stream).
+CLOCK_DELAY = 120e-12
+# Both streams change in the low half of ck8, because mux_d takes them at the rising
+# edge and mux_dp, clocked the other way, at the falling edge after it.
+STREAM_CHANGE = 85e-12  # source time of the change for edge n, less n*PERIOD
+
+TRIM_CODES = 32
+TRIM_MIDDLE = 16
+DESKEW_CODES = 128
+DESKEW_BITS = 7
+
+
+@dataclass
+class Route:
+    name: str
+    deck: str  # the lane's route deck, read for its settings and channel lines
+    channel: str
+    victim_window_s: float  # stored length of the victim pulse
+    aggressor_window_s: float  # and of each crosstalk pulse
+
+
+# The long line's skin-effect ladder has a branch of about 1.2 ns, so the long pulse
+# keeps a slow tail worth about 1% of the cursor sum after 2.5 ns
+ROUTES = {
+    "long": Route("long", "benches/lane_long.sp", "channel_long", 2.5e-9, 1.0e-9),
+    "short": Route("short", "benches/lane_short.sp", "channel_short", 1.0e-9, 0.75e-9),
+}
+SETTLE_PERIODS = 3  # ck8 periods before the pulse
+STEP_WINDOW = 0.3e-9  # after the step into ones
+AGGRESSOR_LEAD = 50e-12  # operating point to the first aggressor edge
+
+
+# ROUTE SETTINGS
+
+def route_settings(route):
+    """The route deck's .param values and its element lines, by instance name."""
+    text = (REPOSITORY / route.deck).read_text()
+    params = {}
+    elements = {}
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", stripped[6:]):
+                params[name] = float(value)
+        elif stripped and stripped[0] in "XxRr":
+            elements[stripped.split()[0].lower()] = stripped
+    needed = [f"route_fn{bit}" for bit in range(16)] + ["route_ref_sel", "route_term_en", "route_vref"]
+    needed += [f"route_code{bit}" for bit in range(DESKEW_BITS)]
+    missing = [name for name in needed if name not in params]
+    if missing:
+        raise BenchError(f"{route.deck}: no .param for {', '.join(missing)}")
+    for name in ("xdata_channel", "xclock_channel"):
+        if name not in elements:
+            raise BenchError(f"{route.deck}: no {name} line")
+    return params, elements
+
+
+def route_code(params):
+    return sum(int(params[f"route_code{bit}"]) << bit for bit in range(DESKEW_BITS))
+
+
+def function_sources(prefix="fn"):
+    return [f"V{prefix}{bit} {prefix}{bit} 0 {{route_fn{bit}*vdd}}" for bit in reversed(range(16))]
+
+
+def function_pins(prefix="fn"):
+    return " ".join(f"{prefix}{bit}" for bit in reversed(range(16)))
+
+
+def trim_sources(prefix, code, vdd):
+    return [f"V{prefix}{bit} {prefix}{bit} 0 {vdd if (code >> bit) & 1 else 0:g}" for bit in reversed(range(5))]
+
+
+def trim_pins(prefix):
+    return " ".join(f"{prefix}{bit}" for bit in reversed(range(5)))
+
+
+def includes(env, names):
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {REPOSITORY / 'spice' / f'{name}.sp'}" for name in names]
+    return lines
+
+
+def control(env, analysis, waveform_file, probes):
+    return [
+        ".control",
+        "set num_threads=1",
+        f"pre_osdi {env['osdi']}",
+        analysis,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"wrdata {waveform_file} {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+# DATA PULSE
+
+@dataclass
+class DataPlan:
+    """Times of the data and crosstalk benches, all in bench time."""
+    pulse_edge: int  # ck8 rising edge that launches the isolated 1
+    step_edge: int  # ck8 rising edge from which every bit is 1
+    stop: float
+    victim_window: float
+    aggressor_low: float  # start of the aggressor edges, in the crosstalk run
+    aggressor_high: float
+    aggressor_stop: float
+    aggressor_window: float
+
+
+def data_plan(route):
+    victim_edges = int(np.ceil(route.victim_window_s / PERIOD))
+    aggressor_edges = int(np.ceil(route.aggressor_window_s / PERIOD))
+    pulse_edge = SETTLE_PERIODS
+    step_edge = pulse_edge + victim_edges
+    stop = CLOCK_DELAY + step_edge * PERIOD + STEP_WINDOW
+    aggressor_low = AGGRESSOR_LEAD
+    aggressor_high = aggressor_low + aggressor_edges * PERIOD
+    aggressor_stop = aggressor_high + aggressor_edges * PERIOD
+    return DataPlan(pulse_edge, step_edge, stop, victim_edges * PERIOD,
+                    aggressor_low, aggressor_high, aggressor_stop, aggressor_edges * PERIOD)
+
+
+def serial_pattern(plan, count):
+    """Serial bits by index: bit 2n leaves on rising edge n, bit 2n+1 on the falling edge after it."""
+    bits = [0] * count
+    bits[2 * plan.pulse_edge] = 1
+    for index in range(2 * plan.step_edge, count):
+        bits[index] = 1
+    return bits
+
+
+def stream_sources(bits, vdd):
+    edges = len(bits) // 2
+    times = [0.0] + [STREAM_CHANGE + edge * PERIOD for edge in range(1, edges)]
+    lines = []
+    for name, offset in (("even", 0), ("odd", 1)):
+        # inverted, because each stream passes one INVx2 kit cell
+        levels = [1 - bits[2 * edge + offset] for edge in range(edges)]
+        lines.append(pwl(f"{name}_src", f"{name}_src", times, levels, EDGE, vdd))
+    return lines
+
+
+def aggressor_source(name, start, vdd):
+    return f"V{name} {name}_source 0 pwl(0 0 {start:.6e} 0 {start + AGGRESSOR_EDGE:.6e} {vdd:g}" \
+           f" {start + UI:.6e} {vdd:g} {start + UI + AGGRESSOR_EDGE:.6e} 0)"
+
+
+def clock_sources():
+    return [
+        f"Vck8_src ck8_src 0 pulse({{vdd}} 0 {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {UI - EDGE:.4e} {PERIOD:.4e})",
+        # The complement starts high, so ck8 and ck8b are never low together (the lane's
+        # source is low for its first 57.5 ps, which leaves the final muxes in a false state)
+        f"Vck8b_src ck8b_src 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {UI - EDGE:.4e} {PERIOD:.4e})",
+        "Xdrv_ck8 0 vdd_bench ck8_src ck8 INVx2_ASAP7_75t_SL",
+        "Xdrv_ck8b 0 vdd_bench ck8b_src ck8b INVx2_ASAP7_75t_SL",
+    ]
+
+
+DATA_GROUPS = ["tx_ser", "tx_pre", "tx_drv", "rx_fe"]
+DATA_PROBES = ["v(ck8)", "v(rx_pad)"] + [f"i(v{group})" for group in DATA_GROUPS]
+
+
+def data_supplies():
+    return [
+        "* SUPPLIES, ONE A BLOCK GROUP",
+        "Vtx_ser vdd_ser 0 {vdd}",
+        "Vtx_pre vdd_pre 0 {vdd}",
+        "Vtx_drv vdd_drv 0 {vdd}",
+        "Vrx_fe vdd_fe 0 {vdd}",
+        "Vrx_slc vdd_slc 0 {vdd}",
+        "Vbench vdd_bench 0 {vdd}",
+    ]
+
+
+def line_and_receiver(elements, vdd, aggressors, driver=None):
+    """Driver, data channel with its aggressors, pads, front end and the slicers as the pad load."""
+    if driver is None:
+        driver = [f"Xdriver d dp {function_pins()} tx_pad vdd_pre vdd_drv 0 tx_driver", *function_sources()]
+    return [
+        "* DRIVER",
+        *driver,
+        "",
+        "* CHANNEL AND PADS",
+        elements["xdata_channel"],
+        *(elements[name] for name in ("raggressor1_far", "raggressor3_far") if name in elements),
+        *(f"Cpad_{net} {net} 0 150f" for net in ("tx_pad", "rx_pad", "aggressor1_near", "aggressor1_far",
+                                                  "aggressor3_near", "aggressor3_far")),
+        "",
+        "* AGGRESSORS, 50 OHM SOURCES",
+        *aggressors,
+        "Raggressor1 aggressor1_source aggressor1_near 50",
+        "Raggressor3 aggressor3_source aggressor3_near 50",
+        "",
+        "* RECEIVER FRONT END",
+        "Vref_sel ref_sel 0 {route_ref_sel*vdd}",
+        "Vterm_en term_en 0 {route_term_en*vdd}",
+        "Xterm rx_pad term_en vdd_fe 0 rx_termination",
+        "Xref ref_sel vref vdd_fe 0 rx_reference",
+        "Cw_vref vref 0 {0.15f*wire_scale}",
+        "",
+        "* SLICERS AS THE PAD LOAD",
+        # Held in reset (ck high), so the pad sees their input switches and gates but
+        # no kickback, which does not scale with the data and would spoil the superposition
+        "Vcal_en cal_en 0 0",
+        *trim_sources("te", TRIM_MIDDLE, vdd),
+        f"Xslc_even rx_pad vref cal_en vdd_slc {trim_pins('te')} outp_even outn_even vdd_slc 0 rx_slicer",
+        f"Xslc_odd rx_pad vref cal_en vdd_slc {trim_pins('te')} outp_odd outn_odd vdd_slc 0 rx_slicer",
+        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp_even", "outn_even", "outp_odd", "outn_odd")),
+        "",
+    ]
+
+
+def data_deck(route, env, plan, waveform_file):
+    params, elements = route_settings(route)
+    vdd = env["vdd"]
+    count = 2 * (int(plan.stop / PERIOD) + 2)
+    bits = serial_pattern(plan, count)
+    aggressors = ["Vaggressor1 aggressor1_source 0 0", "Vaggressor3 aggressor3_source 0 0"]
+
+    deck = [f"* viepp block bench, data pulse, {route.name} route"]
+    deck += includes(env, ["tx_driver", "channel_section", route.channel])
+    deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
+    deck += data_supplies()
+    deck += [
+        "",
+        "* BENCH CLOCK AND STREAMS",
+        *clock_sources(),
+        *stream_sources(bits, vdd),
+        "Xdrv_even 0 vdd_bench even_src even INVx2_ASAP7_75t_SL",
+        "Xdrv_odd 0 vdd_bench odd_src odd INVx2_ASAP7_75t_SL",
+        "",
+        "* FINAL MUXES",
+        "Xbuf_ck8 ck8 k8 vdd_ser 0 tx_clock_buffer",
+        "Xbuf_ck8b ck8b k8b vdd_ser 0 tx_clock_buffer",
+        "Xmux_d even odd k8 k8b d vdd_ser 0 tx_mux2_half_rate",
+        "Xmux_dp even odd k8b k8 dp vdd_ser 0 tx_mux2_half_rate",
+        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("k8", "k8b", "d", "dp")),
+        # The closed latches of the final muxes are dynamic nodes with no operating point.
+        # At ss_hot they came out holding a 1, which reached the pad and left a slow tail,
+        # so each storage node (which holds its own data bit) starts at the steady zero.
+        ".ic " + " ".join(f"v(xmux_{mux}.{node})=0" for mux in ("d", "dp")
+                          for node in ("d0_latch", "d1_master", "d1_slave")),
+        "",
+    ]
+    deck += line_and_receiver(elements, vdd, aggressors)
+    deck += control(env, f"tran 1p {plan.stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, DATA_PROBES)
+    return "\n".join(deck) + "\n"
+
+
+SEGMENTS = 8
+CROSSTALK_PROBES = ["v(rx_pad)"]
+
+
+def held_segments(params):
+    """Gate levels of each segment while the line holds a steady zero (d = dp = 0).
+
+    Main pulls down, post pulls up (dp low), assist and off drive neither leg.
+    """
+    pull_up = {"01": False, "10": True, "11": False, "00": False}
+    pull_down = {"01": True, "10": False, "11": False, "00": False}
+    lines = []
+    for segment in reversed(range(SEGMENTS)):
+        function = f"{int(params[f'route_fn{2 * segment + 1}'])}{int(params[f'route_fn{2 * segment}'])}"
+        if function not in pull_up:
+            raise BenchError(f"segment {segment} has function bits {function}")
+        pu = "gate_low" if pull_up[function] else "gate_high"
+        pd = "gate_high" if pull_down[function] else "gate_low"
+        lines.append(f"Xsegment{segment} {pu} {pd} tx_pad vdd_drv 0 tx_driver_segment")
+    return lines
+
+
+def crosstalk_data_deck(route, env, plan, waveform_file):
+    """Victim held at its steady zero while one aggressor bit passes on line 1, then one on line 3."""
+    params, elements = route_settings(route)
+    vdd = env["vdd"]
+    aggressors = [aggressor_source("aggressor1", plan.aggressor_low, vdd),
+                  aggressor_source("aggressor3", plan.aggressor_high, vdd)]
+    driver = [
+        # Only the segments set the victim's source impedance while it is held, so kit
+        # cells hold their gates in place of the idle predriver
+        "Vgate_low gate_low_src 0 {vdd}",
+        "Vgate_high gate_high_src 0 0",
+        "Xhold_low 0 vdd_bench gate_low_src gate_low INVx2_ASAP7_75t_SL",
+        "Xhold_high 0 vdd_bench gate_high_src gate_high INVx2_ASAP7_75t_SL",
+        *held_segments(params),
+    ]
+    deck = [f"* viepp block bench, data-line crosstalk, {route.name} route"]
+    deck += includes(env, ["channel_section", route.channel])
+    deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
+    deck += data_supplies() + [""]
+    deck += line_and_receiver(elements, vdd, aggressors, driver)
+    deck += control(env, f"tran 1p {plan.aggressor_stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, CROSSTALK_PROBES)
+    return "\n".join(deck) + "\n"
+
+
+def crosstalk_figures(wave, plan, zero_v):
+    time, pad = wave["time"], wave["v(rx_pad)"]
+    held = mean_level(time, pad, 0.0, plan.aggressor_low)
+    if abs(held - zero_v) > BASELINE_TOLERANCE:
+        raise BenchError(f"the held victim sits at {held * 1e3:.2f} mV, its steady zero is {zero_v * 1e3:.2f} mV")
+    pulses = []
+    for start in (plan.aggressor_low, plan.aggressor_high):
+        base = mean_level(time, pad, start - min(BASELINE_SPAN, plan.aggressor_low), start)
+        pulses.append(window(time, pad, start, plan.aggressor_window) - base)
+    return {"aggressor_low_v": pulses[0], "aggressor_high_v": pulses[1]}
+
+
+LEVEL_PROBES = ["v(rx_pad)", "v(vref)", "i(vtx_pre)", "i(vtx_drv)", "i(vrx_fe)"]
+STATIC_GROUPS = ["tx_pre", "tx_drv", "rx_fe"]
+
+
+def steady_levels(route, env):
+    """Steady zero and one at the pad, vref, and the static groups' power at steady one."""
+    log = run_ngspice(env["folder"], f"blocks_levels_{route.name}", level_deck(route, env))
+    values = print_values(log, LEVEL_PROBES)
+    if any(len(column) != 2 for column in values.values()):
+        raise BenchError(f"{log}: the two steady operating points were not printed")
+    pad, vref = values["v(rx_pad)"], values["v(vref)"]
+    currents = [values[f"i(v{group})"] for group in STATIC_GROUPS]
+    one_power = {group: -env["vdd"] * current[1] for group, current in zip(STATIC_GROUPS, currents)}
+    return {"zero_v": pad[0], "one_v": pad[1], "reference_v": vref[0], "one_power": one_power}
+
+
+def level_deck(route, env):
+    """Steady zero and one at the slicer input, as operating points with d and dp held."""
+    params, elements = route_settings(route)
+    vdd = env["vdd"]
+    aggressors = ["Vaggressor1 aggressor1_source 0 0", "Vaggressor3 aggressor3_source 0 0"]
+
+    deck = [f"* viepp block bench, steady levels, {route.name} route"]
+    deck += includes(env, ["tx_driver", "channel_section", route.channel])
+    deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
+    deck += data_supplies()
+    deck += [
+        "",
+        "* D AND DP HELD, THROUGH KIT CELLS",
+        "Vdata_src data_src 0 0",
+        "Xdrv_d 0 vdd_bench data_src d INVx2_ASAP7_75t_SL",
+        "Xdrv_dp 0 vdd_bench data_src dp INVx2_ASAP7_75t_SL",
+        "",
+    ]
+    deck += line_and_receiver(elements, vdd, aggressors)
+    deck += [
+        ".control",
+        "set num_threads=1",
+        f"pre_osdi {env['osdi']}",
+        # d and dp are the inverse of data_src
+        f"alter vdata_src dc={vdd:g}",
+        "op",
+        f"print {' '.join(LEVEL_PROBES)}",
+        "alter vdata_src dc=0",
+        "op",
+        f"print {' '.join(LEVEL_PROBES)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(deck) + "\n"
+
+
+# SLICER
+
+SLICER_FALL = 100e-12  # first falling edge of the slicer clock; the second one decides
+SLICER_STOP = SLICER_FALL + PERIOD + UI - 2e-12  # just before the second reset
+SLICER_EDGE = 10e-12
+SLICER_PROBES = ["v(ck)", "v(in)", "v(vref)", "v(outp)", "v(outn)"]
+PAD_SOURCE = 50.0  # ohm, the slicer input is the pad
+
+
+def slicer_clock(vdd):
+    # inverted, because the clock passes one INVx2 kit cell; the slicer evaluates while ck is low
+    rise = SLICER_FALL - SLICER_EDGE / 2
+    return (f"Vck_src ck_src 0 pulse(0 {vdd:g} {rise:.4e} {SLICER_EDGE:.4e} {SLICER_EDGE:.4e}"
+            f" {UI - SLICER_EDGE:.4e} {PERIOD:.4e})")
+
+
+def slicer_deck(route, env, code, input_source, analysis, waveform_file=None, trim_sweep=False):
+    params, _ = route_settings(route)
+    vdd = env["vdd"]
+    deck = [f"* viepp block bench, slicer, {route.name} route"]
+    deck += includes(env, [])
+    deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
+    deck += [
+        "Vslc vdd_slc 0 {vdd}",
+        "Vfe vdd_fe 0 {vdd}",
+        "Vbench vdd_bench 0 {vdd}",
+        "",
+        "* REFERENCE",
+        "Vref_sel ref_sel 0 {route_ref_sel*vdd}",
+        "Xref ref_sel vref vdd_fe 0 rx_reference",
+        "Cw_vref vref 0 {0.15f*wire_scale}",
+        "",
+        "* INPUT, THE PAD THROUGH 50 OHM",
+        input_source,
+        f"Rsrc in_src in {PAD_SOURCE:g}",
+        "Cpad in 0 150f",
+        "",
+        "* CLOCK",
+        slicer_clock(vdd),
+        "Xdrv_ck 0 vdd_bench ck_src ck INVx2_ASAP7_75t_SL",
+        "",
+        "* SLICER AND ITS LATCH",
+        "Vcal_en cal_en 0 0",
+        *trim_sources("trim", code, vdd),
+        f"Xslc in vref cal_en ck {trim_pins('trim')} outp outn vdd_slc 0 rx_slicer",
+        "Xlat outp outn q vdd_slc 0 rx_sr_latch",
+        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp", "outn", "q")),
+        "",
+    ]
+    if trim_sweep:
+        lines = [".control", "set num_threads=1", f"pre_osdi {env['osdi']}"]
+        for trim in range(TRIM_CODES):
+            lines += [f"alter vtrim{bit} dc={vdd if (trim >> bit) & 1 else 0:g}" for bit in reversed(range(5))]
+            lines += ["op", f"print v(xslc.trim_out) v(vref)"]
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(deck + lines) + "\n"
+    deck += control(env, analysis, waveform_file, SLICER_PROBES)
+    return "\n".join(deck) + "\n"
+
+
+def print_values(log, names):
+    """Values of `print` lines in an ngspice log, in order, for each name."""
+    text = Path(log).read_text(errors="replace")
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, flags=re.MULTILINE)
+        try:
+            values[name] = [float(value) for value in found]
+        except ValueError:
+            raise BenchError(f"{log}: {name} is not a number") from None
+    return values
+
+
+def trim_levels(route, env):
+    """Reference gate node and vref at every trim code, from operating points."""
+    deck = slicer_deck(route, env, TRIM_MIDDLE, "Vin in_src 0 {route_vref*vdd}", None, trim_sweep=True)
+    log = run_ngspice(env["folder"], f"blocks_trim_{route.name}", deck)
+    values = print_values(log, ["v(xslc.trim_out)", "v(vref)"])
+    gate, vref = values["v(xslc.trim_out)"], values["v(vref)"]
+    if len(gate) != TRIM_CODES or len(vref) != TRIM_CODES:
+        raise BenchError(f"{log}: {len(gate)} trim operating points, {TRIM_CODES} expected")
+    return np.array(gate), np.array(vref)
+
+
+def decision(wave, vdd):
+    """1 or 0 from the slicer outputs at the end of the second evaluation."""
+    outp, outn = wave["v(outp)"][-1], wave["v(outn)"][-1]
+    # Next to the boundary the outputs are still resolving, so their sign is taken
+    if max(outp, outn) < 0.2 * vdd or outp == outn:
+        raise BenchError(f"the slicer did not evaluate (outp {outp:.3f} V, outn {outn:.3f} V)")
+    return 1 if outp > outn else 0
+
+
+def slicer_run(route, env, name, input_source, code=TRIM_MIDDLE):
+    waveform = f"{name}.txt"
+    deck = slicer_deck(route, env, code, input_source, f"tran 0.2p {SLICER_STOP:.4e} 0 1p", waveform)
+    (env["folder"] / waveform).unlink(missing_ok=True)
+    run_ngspice(env["folder"], name, deck)
+    return load(env["folder"] / waveform, SLICER_PROBES, stop_time=SLICER_STOP)
+
+
+def second_fall(wave, vdd):
+    falls = crossings(wave["time"], wave["v(ck)"], vdd / 2, rising=False)
+    if len(falls) != 2:
+        raise BenchError(f"the slicer clock has {len(falls)} falling edges, 2 expected")
+    return falls[1]
+
+
+def bisect(decide, low, high, steps):
+    """Boundary between decide(low) == 0 and decide(high) == 1."""
+    if decide(low) != 0 or decide(high) != 1:
+        raise BenchError(f"no decision boundary between {low:.4g} and {high:.4g}")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+OFFSET_SPAN = 0.03  # V each way, searched for the intrinsic offset
+OFFSET_STEPS = 10
+APERTURE_STEP_V = 0.02  # each way about the threshold
+APERTURE_SPAN = 40e-12  # searched each way about the clock edge
+APERTURE_STEPS = 10
+INPUT_EDGE = 5e-12
+DECISION_INPUT = 5e-3
+
+
+def characterise_slicer(route, env):
+    vdd = env["vdd"]
+    gate, vref = trim_levels(route, env)
+    reference = vref[TRIM_MIDDLE]
+    name = f"blocks_slicer_{route.name}"
+
+    # Intrinsic offset at the middle code, against the reference at that code
+    clocks = []
+
+    def decide_level(offset):
+        wave = slicer_run(route, env, name, f"Vin in_src 0 {reference + offset:.9g}")
+        clocks.append(second_fall(wave, vdd))
+        return decision(wave, vdd)
+
+    offset = bisect(decide_level, -OFFSET_SPAN, OFFSET_SPAN, OFFSET_STEPS)
+    threshold = reference + offset
+    trim_offset = offset + (gate - gate[TRIM_MIDDLE])
+
+    # Aperture: time of a rising input step, at the slicer pin, that decides exactly at the threshold
+    clock = clocks[-1]
+    low, high = threshold - APERTURE_STEP_V, threshold + APERTURE_STEP_V
+
+    def step_source(start):
+        return (f"Vin in_src 0 pwl(0 {low:.9g} {start:.6e} {low:.9g}"
+                f" {start + INPUT_EDGE:.6e} {high:.9g})")
+
+    def decide_time(delay):
+        return 1 - decision(slicer_run(route, env, name, step_source(clock + delay)), vdd)
+
+    delay = bisect(decide_time, -APERTURE_SPAN, APERTURE_SPAN, APERTURE_STEPS)
+    wave = slicer_run(route, env, name, step_source(clock + delay))
+    arrival = first_after(crossings(wave["time"], wave["v(in)"], threshold, rising=True), clock + delay,
+                          "input step at the threshold")
+    aperture = arrival - second_fall(wave, vdd)
+
+    # Decision time for 5 mV either side of the threshold
+    times = []
+    for sign in (1, -1):
+        wave = slicer_run(route, env, name, f"Vin in_src 0 {threshold + sign * DECISION_INPUT:.9g}")
+        fall = second_fall(wave, vdd)
+        winner = wave["v(outp)" if sign > 0 else "v(outn)"]
+        if decision(wave, vdd) != (1 if sign > 0 else 0):
+            raise BenchError(f"the slicer decided against a {sign * DECISION_INPUT * 1e3:+.0f} mV input")
+        edges = crossings(wave["time"], winner, vdd / 2, rising=True)
+        edges = edges[edges > fall]
+        if not len(edges):
+            raise BenchError("the winning slicer output never reaches vdd/2")
+        times.append(edges[0] - fall)
+    return {"trim_offset_v": trim_offset, "aperture_s": aperture, "decision_time_s": max(times),
+            "slicer_offset_v": offset}
+
+
+# CLOCK PATH
+
+CLOCK_GROUPS = ["ck_ser", "ck_pre", "ck_drv", "ck_crx", "ck_cbuf", "rx_dsk", "rx_slc", "rx_dmx"]
+CLOCK_PROBES = (["v(ck8)", "v(tx_ckp)", "v(tx_ckn)", "v(rx_ckp)", "v(rx_ckn)", "v(ck)", "v(ckb)", "v(ckd)", "v(ckbd)"]
+                + [f"i(v{group})" for group in CLOCK_GROUPS])
+CLOCK_FUNCTIONS = [1 - bit % 2 for bit in reversed(range(16))]  # every segment main (01), cfn15 first
+SUPPLY_RAMP = 100e-12
+# The receiver's delay settles to 0.2 ps about 1.2 ns after the supplies ramp
+MEASURED_EDGE = 9  # ck8 rising edge whose sampling instants are taken
+CLOCK_PATH_BOUND = 400e-12  # launch to the deskew input, with room for the slow corners
+POWER_PERIODS = 2
+RECEIVER_NODES = ("xrx_clock.xreceiver.ap", "xrx_clock.xreceiver.an")
+
+
+# Each stands for the input stage of another bit's clk_deskew, a one-fin inverter
+# loaded by the first delay stage, as in the lane bench
+DUMMY_DESKEW = """.subckt deskew_input ck vdd vss
+Nin_p s0 ck vdd vdd pmos_lvt l=20n nfin=1
+Nin_n s0 ck vss vss nmos_lvt l=20n nfin=1
+Cload s0 vss 0.5f
+.ends deskew_input"""
+
+
+def code_sources(code, vdd, prefix="code"):
+    return [f"V{prefix}{bit} {prefix}{bit} 0 {vdd if (code >> bit) & 1 else 0:g}" for bit in reversed(range(DESKEW_BITS))]
+
+
+def code_pins(prefix="code"):
+    return " ".join(f"{prefix}{bit}" for bit in reversed(range(DESKEW_BITS)))
+
+
+def clock_stop(anchor_delay):
+    launch = CLOCK_DELAY + MEASURED_EDGE * PERIOD
+    return launch + UI + CLOCK_PATH_BOUND + anchor_delay + POWER_PERIODS * PERIOD
+
+
+def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
+    params, elements = route_settings(route)
+    vdd = env["vdd"]
+    deck = [f"* viepp block bench, forwarded clock to the slicers, {route.name} route"]
+    deck += includes(env, ["tx_driver", "tx_clock", "rx_clock", "channel_section", route.channel])
+    deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
+    deck += [
+        "* SUPPLIES, ONE A BLOCK GROUP, RAMPED AS IN THE LANE",
+        *(f"V{group} vdd_{group} 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})" for group in CLOCK_GROUPS),
+        f"Vbench vdd_bench 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
+        "",
+        "* BENCH CLOCK",
+        *clock_sources(),
+        "",
+        "* TRANSMITTER",
+        *(f"Vcfn{bit} cfn{bit} 0 {level * vdd:g}" for bit, level in zip(reversed(range(16)), CLOCK_FUNCTIONS)),
+        f"Xtx_clock ck8 ck8b {function_pins('cfn')} tx_ckp tx_ckn vdd_ck_ser vdd_ck_pre vdd_ck_drv 0 tx_clock",
+        "",
+        "* CHANNEL AND PADS",
+        elements["xclock_channel"],
+        *(elements[name] for name in ("rclock_aggressor_far",) if name in elements),
+        *(f"Cpad_{net} {net} 0 150f" for net in ("tx_ckp", "tx_ckn", "rx_ckp", "rx_ckn",
+                                                  "clock_aggressor_near", "clock_aggressor_far")),
+        "Rclock_aggressor 0 clock_aggressor_near 50",
+        "",
+        "* RECEIVER AND DISTRIBUTION",
+        "Vterm_en term_en 0 {route_term_en*vdd}",
+        "Xterm_ckp rx_ckp term_en vdd_ck_crx 0 rx_termination",
+        "Xterm_ckn rx_ckn term_en vdd_ck_crx 0 rx_termination",
+        "Xrx_clock rx_ckp rx_ckn ck ckb vdd_ck_crx vdd_ck_cbuf 0 rx_clock",
+        "",
+        "* SIXTEEN DUMMY BITS ON EACH PHASE",
+        DUMMY_DESKEW,
+        *(f"Xdummy_{phase}{index} {phase} vdd_bench 0 deskew_input" for phase in ("ck", "ckb") for index in range(16)),
+        "",
+        "* DESKEW, SLICERS, LATCHES AND THE FIRST DIVIDER, AS IN RX_BIT",
+        *code_sources(code, vdd),
+        f"Xdsk_ck ck {code_pins()} ckd vdd_rx_dsk 0 clk_deskew",
+        f"Xdsk_ckb ckb {code_pins()} ckbd vdd_rx_dsk 0 clk_deskew",
+        "Vref_sel ref_sel 0 {route_ref_sel*vdd}",
+        "Xref ref_sel vref vdd_bench 0 rx_reference",
+        "Vin in_src 0 {route_vref*vdd}",
+        f"Rin in_src in {PAD_SOURCE:g}",
+        "Cpad_in in 0 150f",
+        "Vcal_en cal_en 0 0",
+        *trim_sources("te", TRIM_MIDDLE, vdd),
+        f"Xslc_even in vref cal_en ckbd {trim_pins('te')} outp_even outn_even vdd_rx_slc 0 rx_slicer",
+        f"Xslc_odd in vref cal_en ckd {trim_pins('te')} outp_odd outn_odd vdd_rx_slc 0 rx_slicer",
+        "Xlat_even outp_even outn_even q_even vdd_rx_slc 0 rx_sr_latch",
+        "Xlat_odd outp_odd outn_odd q_odd vdd_rx_slc 0 rx_sr_latch",
+        "Vrst rst 0 0",
+        "Xdiv4 ckd ckbd rst ck4 ck4b vdd_rx_dmx 0 rx_divider2",
+        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("vref", "ckd", "ckbd", "outp_even", "outn_even",
+                                                               "outp_odd", "outn_odd", "q_even", "q_odd", "ck4", "ck4b")),
+        "",
+    ]
+    # The run starts from zero, as the lane does, because the clock path has no operating
+    # point: with the clock stopped the self-biased receiver sits at its trip point and
+    # every stage behind it with it. Slow bias nodes start at their operating values.
+    deck += [
+        ".ic v(xref.half)={0.5*vdd} v(xref.long)={0.225*vdd} v(vref)={route_vref*vdd}",
+        ".ic v(xslc_even.trim_out)={route_vref*vdd} v(xslc_odd.trim_out)={route_vref*vdd}",
+        ".ic v(in)={route_vref*vdd}",
+        ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in receiver_ic.items()),
+        "",
+    ]
+    deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic", waveform_file, CLOCK_PROBES)
+    return "\n".join(deck) + "\n"
+
+
+def receiver_start(route, env):
+    """Start values of the receiver's input nodes, from the clock pads' static levels and the receiver's trip points."""
+    params, elements = route_settings(route)
+    vdd = env["vdd"]
+    deck = [f"* viepp block bench, forwarded clock levels, {route.name} route"]
+    deck += includes(env, ["tx_driver", "channel_section", route.channel])
+    deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
+    deck += [
+        "Vsupply vdd 0 {vdd}",
+        # The replica muxes hold their output on a dynamic node, which has no operating
+        # point, so the two drivers take static inputs through kit cells here
+        "Vlow low_src 0 {vdd}",
+        "Vhigh high_src 0 0",
+        "Xdrv_low 0 vdd low_src clock_p INVx2_ASAP7_75t_SL",
+        "Xdrv_high 0 vdd high_src clock_n INVx2_ASAP7_75t_SL",
+        *(f"Vcfn{bit} cfn{bit} 0 {level * vdd:g}" for bit, level in zip(reversed(range(16)), CLOCK_FUNCTIONS)),
+        f"Xdriver_p clock_p 0 {function_pins('cfn')} tx_ckp vdd vdd 0 tx_driver",
+        f"Xdriver_n clock_n 0 {function_pins('cfn')} tx_ckn vdd vdd 0 tx_driver",
+        elements["xclock_channel"],
+        *(elements[name] for name in ("rclock_aggressor_far",) if name in elements),
+        *(f"Cpad_{net} {net} 0 150f" for net in ("tx_ckp", "tx_ckn", "rx_ckp", "rx_ckn",
+                                                  "clock_aggressor_near", "clock_aggressor_far")),
+        "Rclock_aggressor 0 clock_aggressor_near 50",
+        "Vterm_en term_en 0 {route_term_en*vdd}",
+        "Xterm_ckp rx_ckp term_en vdd 0 rx_termination",
+        "Xterm_ckn rx_ckn term_en vdd 0 rx_termination",
+        "Xreceiver rx_ckp rx_ckn ckr ckbr vdd 0 clk_receiver",
+        "Cw_ckr ckr 0 {0.15f*wire_scale}",
+        "Cw_ckbr ckbr 0 {0.15f*wire_scale}",
+        ".control", "set num_threads=1", f"pre_osdi {env['osdi']}", "op",
+        "print v(rx_ckp) v(rx_ckn) v(xreceiver.ap) v(xreceiver.an)",
+        "quit", ".endc", ".end",
+    ]
+    log = run_ngspice(env["folder"], f"blocks_clock_levels_{route.name}", "\n".join(deck) + "\n")
+    names = ["v(rx_ckp)", "v(rx_ckn)", "v(xreceiver.ap)", "v(xreceiver.an)"]
+    values = print_values(log, names)
+    if any(len(values[name]) != 1 for name in names):
+        raise BenchError(f"{log}: the clock levels were not printed")
+    low, high, trip_p, trip_n = (values[name][0] for name in names)
+    if high - low < 0.05 * vdd:
+        raise BenchError(f"the clock pads sit at {low:.3f} and {high:.3f} V with the clock stopped")
+    # The pads start at zero, so each coupling capacitor starts at the charge it holds
+    # with the clock running, the pads' mean less the trip point
+    mean = 0.5 * (high + low)
+    return {RECEIVER_NODES[0]: trip_p - mean, RECEIVER_NODES[1]: trip_n - mean}
+
+
+# DESKEW LINE AGAINST CODE
+
+DESKEW_STRIDE = 4  # codes measured: every fourth, both ends and the route's own
+DESKEW_LEAD = 20e-12  # slot start to the first falling input edge
+DESKEW_MARGIN = 30e-12
+# A load switched off at a code change keeps its node at ground, and the first edge
+# through it comes out up to 14 ps late. The second edge is within 0.3 ps of the
+# fourth, so each slot sends one conditioning pulse and measures the second.
+DESKEW_PULSES = 2
+DESKEW_PROBE_SLOT = 800e-12  # slots of the first run, which finds the longest delay
+DESKEW_PROBES = ["v(line_in)", "v(cko)", "i(vrx_dsk)"]
+
+
+def measured_codes(extra=()):
+    codes = set(range(0, DESKEW_CODES, DESKEW_STRIDE)) | {DESKEW_CODES - 1} | set(extra)
+    return sorted(codes)
+
+
+def deskew_deck(env, codes, slots, waveform_file, pulses=DESKEW_PULSES):
+    """One clk_deskew loaded by a slicer clock pin, one clock pulse per code slot."""
+    vdd = env["vdd"]
+    starts = np.concatenate(([0.0], np.cumsum(slots)))
+    stop = starts[-1]
+
+    # code bits change at each slot start, the clock pulse follows once they settle
+    code_lines = []
+    for bit in reversed(range(DESKEW_BITS)):
+        levels = [(code >> bit) & 1 for code in codes]
+        code_lines.append(pwl(f"code{bit}", f"code{bit}", list(starts[:-1]), levels, EDGE, vdd))
+    points = [(0.0, vdd)]
+    for start in starts[:-1]:
+        for pulse in range(pulses):
+            fall = start + DESKEW_LEAD + pulse * PERIOD
+            points += [(fall, vdd), (fall + EDGE, 0.0), (fall + UI, 0.0), (fall + UI + EDGE, vdd)]
+    source = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+
+    deck = ["* viepp block bench, clk_deskew delay against code"]
+    deck += includes(env, [])
+    deck += [
+        "Vrx_dsk vdd_dsk 0 {vdd}",
+        "Vrx_slc vdd_slc 0 {vdd}",
+        "Vbench vdd_bench 0 {vdd}",
+        "",
+        "* CLOCK PULSES THROUGH TWO KIT CELLS",
+        f"Vclock clock_src 0 pwl({source})",
+        "Xdrv1 0 vdd_bench clock_src clock_b INVx2_ASAP7_75t_SL",
+        "Xdrv2 0 vdd_bench clock_b line_in INVx2_ASAP7_75t_SL",
+        "",
+        "* CODE",
+        *code_lines,
+        "",
+        "* LINE AND THE SLICER IT CLOCKS",
+        f"Xline line_in {code_pins()} cko vdd_dsk 0 clk_deskew",
+        "Vref ref 0 {0.5*vdd}",
+        "Vcal_en cal_en 0 0",
+        *trim_sources("trim", TRIM_MIDDLE, vdd),
+        f"Xslc ref ref cal_en cko {trim_pins('trim')} outp outn vdd_slc 0 rx_slicer",
+        "Xlat outp outn q vdd_slc 0 rx_sr_latch",
+        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("cko", "outp", "outn", "q")),
+        "",
+    ]
+    deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, DESKEW_PROBES)
+    return "\n".join(deck) + "\n", starts
+
+
+def slot_delays(wave, starts, vdd, pulses=DESKEW_PULSES):
+    """Falling-edge delay of the line in each slot; the edge must leave within its slot."""
+    time = wave["time"]
+    inputs = crossings(time, wave["v(line_in)"], vdd / 2, rising=False)
+    outputs = crossings(time, wave["v(cko)"], vdd / 2, rising=False)
+    delays = []
+    for index, (start, end) in enumerate(zip(starts[:-1], starts[1:])):
+        entering = inputs[(inputs > start) & (inputs < end)]
+        if len(entering) != pulses:
+            raise BenchError(f"deskew slot {index}: {len(entering)} falling edges at the line input")
+        leaving = outputs[(outputs > entering[0]) & (outputs < end)]
+        if len(leaving) != pulses:
+            raise BenchError(f"deskew slot {index}: {len(leaving)} of {pulses} falling edges leave the line"
+                             " within the slot")
+        delays.append(leaving[-1] - entering[-1])
+    return np.array(delays)
+
+
+def deskew_table(codes, delays):
+    """Delay at all 128 codes from a monotonic subset, interpolated between the measured codes."""
+    codes = np.asarray(codes)
+    delays = np.asarray(delays, dtype=float)
+    if len(codes) != len(delays) or len(codes) < 2:
+        raise BenchError("the deskew table needs a delay for each measured code")
+    if codes[0] != 0 or codes[-1] != DESKEW_CODES - 1 or np.any(np.diff(codes) <= 0):
+        raise BenchError("the measured deskew codes must rise from 0 to 127")
+    if not np.all(np.isfinite(delays)):
+        raise BenchError("the deskew table holds a non-finite delay")
+    steps = np.diff(delays)
+    if np.any(steps <= 0):
+        bad = int(np.argmax(steps <= 0))
+        raise BenchError(f"deskew delay is not monotonic: {delays[bad] * 1e12:.2f} ps at code {codes[bad]},"
+                         f" {delays[bad + 1] * 1e12:.2f} ps at code {codes[bad + 1]}")
+    return np.interp(np.arange(DESKEW_CODES), codes, delays)
+
+
+def characterise_deskew(env, extra_codes=()):
+    vdd = env["vdd"]
+    folder = env["folder"]
+
+    # Longest delay first, so the slots of the sweep can be cut to fit
+    ends = [0, DESKEW_CODES - 1]
+    deck, starts = deskew_deck(env, ends, [DESKEW_PROBE_SLOT] * 2, "blocks_deskew_ends.txt")
+    run_ngspice(folder, "blocks_deskew_ends", deck)
+    wave = load(folder / "blocks_deskew_ends.txt", DESKEW_PROBES, stop_time=starts[-1])
+    shortest, longest = slot_delays(wave, starts, vdd)
+
+    codes = measured_codes(extra_codes)
+    lead = DESKEW_LEAD + (DESKEW_PULSES - 1) * PERIOD
+    slots = [lead + shortest + (longest - shortest) * code / (DESKEW_CODES - 1) + DESKEW_MARGIN for code in codes]
+    deck, starts = deskew_deck(env, codes, slots, "blocks_deskew_sweep.txt")
+    run_ngspice(folder, "blocks_deskew_sweep", deck)
+    wave = load(folder / "blocks_deskew_sweep.txt", DESKEW_PROBES, stop_time=starts[-1])
+    delays = slot_delays(wave, starts, vdd)
+    return codes, delays, deskew_table(codes, delays)
+
+
+# CLOCK PATH MEASUREMENTS
+
+def first_after(edges, time, what):
+    later = edges[edges > time]
+    if not len(later):
+        raise BenchError(f"no {what} after {time * 1e12:.1f} ps")
+    return later[0]
+
+
+def nearest(edges, time, what):
+    if not len(edges):
+        raise BenchError(f"no {what}")
+    index = int(np.argmin(np.abs(edges - time)))
+    if abs(edges[index] - time) > PERIOD / 4:
+        raise BenchError(f"no {what} within a quarter period of {time * 1e12:.1f} ps")
+    return edges[index]
+
+
+def launch_edge(time, ck8, vdd, edge):
+    """vdd/2 crossing of ck8 rising edge number `edge` of the bench clock."""
+    nominal = CLOCK_DELAY + edge * PERIOD
+    rises = crossings(time, ck8, vdd / 2, rising=True)
+    rises = rises[(rises > nominal - PERIOD / 4) & (rises < nominal + PERIOD / 4)]
+    if len(rises) != 1:
+        raise BenchError(f"ck8 rising edge {edge} not found near {nominal * 1e12:.1f} ps")
+    return rises[0]
+
+
+def clock_slope(time, differential, instant, span=2e-12):
+    inside = (time > instant - span) & (time < instant + span)
+    if np.count_nonzero(inside) < 3:
+        inside = np.argsort(np.abs(time - instant))[:3]
+    return float(np.polyfit(time[inside], differential[inside], 1)[0])
+
+
+def clock_edges(wave, vdd, anchor_delay):
+    """Launch edge and the deskew-output edges that it and the following ck8 fall cause."""
+    time = wave["time"]
+    half = vdd / 2
+    launch = launch_edge(time, wave["v(ck8)"], vdd, MEASURED_EDGE)
+    fall = first_after(crossings(time, wave["v(ck8)"], half, rising=False), launch, "falling ck8 edge")
+    transmit = wave["v(tx_ckp)"] - wave["v(tx_ckn)"]
+    receive = wave["v(rx_ckp)"] - wave["v(rx_ckn)"]
+
+    # Each step of the chain is shorter than a period, except the deskew line, whose
+    # delay from the line bench picks the edge
+    edges = {}
+    for name, start, rising, phase, delayed in (("even", launch, True, "v(ckb)", "v(ckbd)"),
+                                                 ("odd", fall, False, "v(ck)", "v(ckd)")):
+        sent = first_after(crossings(time, transmit, 0.0, rising), start, "transmit clock crossing")
+        received = first_after(crossings(time, receive, 0.0, rising), sent, "receive clock crossing")
+        local = first_after(crossings(time, wave[phase], half, rising=False), received, f"falling {phase}")
+        sampling = nearest(crossings(time, wave[delayed], half, rising=False), local + anchor_delay, f"falling {delayed}")
+        edges[name] = {"transmit": sent, "receive": received, "local": local, "deskew": sampling,
+                       "slope": clock_slope(time, receive, received)}
+    return launch, edges
+
+
+def group_power(wave, groups, vdd, start, stop):
+    """Mean power of each supply group over a window."""
+    time = wave["time"]
+    if start < time[0] or stop > time[-1]:
+        raise BenchError(f"power window {start * 1e12:.1f} to {stop * 1e12:.1f} ps lies outside the run")
+    supplies = {group: (vdd, wave[f"i(v{group})"], 1.0) for group in groups}
+    _, energy = energy_per_bit(time, supplies, start, stop, 1)
+    return {group: value / (stop - start) for group, value in energy.items()}
+
+
+# CLOCK-LINE CROSSTALK
+
+CLOCK_CROSSTALK_PROBES = ["v(rx_ckp)", "v(rx_ckn)"]
+CROSSTALK_START = 20e-12  # start of the aggressor edge
+
+
+def crosstalk_deck(route, env, waveform_file):
+    """The clock pair held (ckp low, ckn high) while one aggressor bit passes beside it."""
+    params, elements = route_settings(route)
+    vdd = env["vdd"]
+    stop = CROSSTALK_START + route.aggressor_window_s
+    deck = [f"* viepp block bench, clock-line crosstalk, {route.name} route"]
+    deck += includes(env, ["channel_section", route.channel])
+    deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
+    deck += [
+        "Vsupply vdd 0 {vdd}",
+        "",
+        "* SEGMENTS WITH THEIR GATES HELD",
+        # Only the segments set the pair's source impedance while the clock is held, so
+        # kit cells hold their gates in place of the idle predrivers
+        "Vgate_on gate_on_src 0 0",
+        "Vgate_off gate_off_src 0 {vdd}",
+        "Xhold_on 0 vdd gate_on_src gate_on INVx2_ASAP7_75t_SL",
+        "Xhold_off 0 vdd gate_off_src gate_off INVx2_ASAP7_75t_SL",
+        *(f"Xsegment_p{index} gate_on gate_on tx_ckp vdd 0 tx_driver_segment" for index in range(8)),
+        *(f"Xsegment_n{index} gate_off gate_off tx_ckn vdd 0 tx_driver_segment" for index in range(8)),
+        "",
+        "* CHANNEL, PADS AND AGGRESSOR",
+        elements["xclock_channel"],
+        *(elements[name] for name in ("rclock_aggressor_far",) if name in elements),
+        *(f"Cpad_{net} {net} 0 150f" for net in ("tx_ckp", "tx_ckn", "rx_ckp", "rx_ckn",
+                                                  "clock_aggressor_near", "clock_aggressor_far")),
+        aggressor_source("clock_aggressor", CROSSTALK_START, vdd),
+        "Rclock_aggressor clock_aggressor_source clock_aggressor_near 50",
+        "",
+        "* RECEIVER",
+        "Vterm_en term_en 0 {route_term_en*vdd}",
+        "Xterm_ckp rx_ckp term_en vdd 0 rx_termination",
+        "Xterm_ckn rx_ckn term_en vdd 0 rx_termination",
+        "Xreceiver rx_ckp rx_ckn ckr ckbr vdd 0 clk_receiver",
+        "Cw_ckr ckr 0 {0.15f*wire_scale}",
+        "Cw_ckbr ckbr 0 {0.15f*wire_scale}",
+        "",
+    ]
+    deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, CLOCK_CROSSTALK_PROBES)
+    return "\n".join(deck) + "\n", stop
+
+
+# DATA MEASUREMENTS
+
+def window(time, values, start, length, step=STEP):
+    """Samples step apart from start over length; the run must cover them."""
+    count = int(round(length / step)) + 1
+    grid = start + step * np.arange(count)
+    if grid[0] < time[0] or grid[-1] > time[-1] * (1 + 1e-9):
+        raise BenchError(f"window {start * 1e12:.1f} to {grid[-1] * 1e12:.1f} ps lies outside the run")
+    return np.interp(grid, time, values)
+
+
+def mean_level(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"no samples between {start * 1e12:.1f} and {stop * 1e12:.1f} ps")
+    return float(np.mean(values[inside]))
+
+
+BASELINE_SPAN = 100e-12
+BASELINE_TOLERANCE = 0.5e-3  # V, the line must sit this close to its steady zero before the pulse
+
+
+def data_figures(wave, vdd, plan, zero_v, one_v):
+    time, pad = wave["time"], wave["v(rx_pad)"]
+
+    pulse_launch = launch_edge(time, wave["v(ck8)"], vdd, plan.pulse_edge)
+    before = mean_level(time, pad, pulse_launch - BASELINE_SPAN, pulse_launch)
+    if abs(before - zero_v) > BASELINE_TOLERANCE:
+        raise BenchError(f"the pad sits at {before * 1e3:.2f} mV before the pulse, its steady zero is"
+                         f" {zero_v * 1e3:.2f} mV")
+    victim = window(time, pad, pulse_launch, plan.victim_window) - zero_v
+
+    step_launch = launch_edge(time, wave["v(ck8)"], vdd, plan.step_edge)
+    middle = 0.5 * (zero_v + one_v)
+    rising = crossings(time, pad, middle, rising=True)
+    crossing = first_after(rising, step_launch, "data crossing after the step") - step_launch
+    if crossing > 8 * UI:
+        raise BenchError(f"the data crossing comes {crossing * 1e12:.1f} ps after its launch edge")
+    return {"pulse_launch": pulse_launch, "victim_v": victim, "data_crossing_s": crossing,
+            "victim_tail_v": float(np.max(np.abs(victim[-int(BASELINE_SPAN / STEP):])))}
+
+
+def data_energy(wave, vdd, plan, pulse_launch, steady_one_power):
+    """PRBS energy per bit of the data groups from the pulse run.
+
+    With P00 and P11 the steady powers and E the pulse's energy over steady zero,
+    a random bit costs UI*(3*P00 + P11)/4 + E/4: each bit holds each (d, dp) state a
+    quarter of the time and each of the pulse's four edges a quarter of the time.
+    The final muxes (tx_ser) are clocked, so they have no operating point and their
+    steady-one power is taken equal to their steady-zero power.
+    """
+    zero = group_power(wave, DATA_GROUPS, vdd, pulse_launch - POWER_PERIODS * PERIOD, pulse_launch)
+    span = plan.victim_window
+    pulse = group_power(wave, DATA_GROUPS, vdd, pulse_launch, pulse_launch + span)
+    energy = {}
+    for group in DATA_GROUPS:
+        one = steady_one_power.get(group, zero[group])
+        extra = (pulse[group] - zero[group]) * span
+        energy[group] = UI * (3 * zero[group] + one) / 4 + extra / 4
+    return energy
+
+
+# PARAMETER SET
+
+_deskew_runs = {}  # one deskew sweep serves both routes of a bench process
+
+
+def deskew_delays(env):
+    key = (str(env["header"]), str(env["netlist"]), env["vdd"])
+    if key not in _deskew_runs:
+        anchors = [route_code(route_settings(route)[0]) for route in ROUTES.values()]
+        _deskew_runs[key] = characterise_deskew(env, anchors)
+    return _deskew_runs[key]
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def corner_name():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER not set; run through signoff")
+    return corner
+
+
+def characterise(route_name, env, command=None, figures=None):
+    """The model's parameter set of one route at the corner of env, from transistor runs."""
+    if route_name not in ROUTES:
+        raise BenchError(f"unknown route {route_name}")
+    route = ROUTES[route_name]
+    params, _ = route_settings(route)
+    anchor = route_code(params)
+    vdd = env["vdd"]
+    folder = env["folder"]
+    cpu = {}
+    figures = {} if figures is None else figures
+
+    # LEVELS
+    started = child_cpu()
+    levels = steady_levels(route, env)
+
+    # DATA AND CROSSTALK PULSES
+    plan = data_plan(route)
+    waveform = folder / f"blocks_data_{route.name}.txt"
+    waveform.unlink(missing_ok=True)
+    run_ngspice(folder, f"blocks_data_{route.name}", data_deck(route, env, plan, waveform.name))
+    wave = load(waveform, DATA_PROBES, stop_time=plan.stop)
+    data = data_figures(wave, vdd, plan, levels["zero_v"], levels["one_v"])
+    data_energy_fj = data_energy(wave, vdd, plan, data["pulse_launch"], levels["one_power"])
+    cpu["data"] = child_cpu() - started
+
+    started = child_cpu()
+    waveform = folder / f"blocks_aggressors_{route.name}.txt"
+    waveform.unlink(missing_ok=True)
+    run_ngspice(folder, f"blocks_aggressors_{route.name}", crosstalk_data_deck(route, env, plan, waveform.name))
+    wave = load(waveform, CROSSTALK_PROBES, stop_time=plan.aggressor_stop)
+    data.update(crosstalk_figures(wave, plan, levels["zero_v"]))
+    cpu["aggressors"] = child_cpu() - started
+
+    # SLICER
+    started = child_cpu()
+    slicer = characterise_slicer(route, env)
+    cpu["slicer"] = child_cpu() - started
+
+    # DESKEW LINE
+    started = child_cpu()
+    _, _, line = deskew_delays(env)
+    cpu["deskew"] = child_cpu() - started
+
+    # CLOCK PATH
+    started = child_cpu()
+    start_values = receiver_start(route, env)
+    stop = clock_stop(line[anchor])
+    waveform = folder / f"blocks_clock_{route.name}.txt"
+    waveform.unlink(missing_ok=True)
+    run_ngspice(folder, f"blocks_clock_{route.name}", clock_deck(route, env, anchor, waveform.name, stop, start_values))
+    wave = load(waveform, CLOCK_PROBES, stop_time=stop)
+    launch, edges = clock_edges(wave, vdd, line[anchor])
+    shift = line - line[anchor]
+    sample_even = edges["even"]["deskew"] - launch + slicer["aperture_s"] + shift
+    sample_odd = edges["odd"]["deskew"] - launch + slicer["aperture_s"] + shift
+    slope = 0.5 * (abs(edges["even"]["slope"]) + abs(edges["odd"]["slope"]))
+    clock_power = group_power(wave, CLOCK_GROUPS, vdd, launch, launch + POWER_PERIODS * PERIOD)
+    cpu["clock"] = child_cpu() - started
+
+    # CLOCK-LINE CROSSTALK
+    started = child_cpu()
+    waveform = folder / f"blocks_crosstalk_{route.name}.txt"
+    waveform.unlink(missing_ok=True)
+    deck, stop = crosstalk_deck(route, env, waveform.name)
+    run_ngspice(folder, f"blocks_crosstalk_{route.name}", deck)
+    wave = load(waveform, CLOCK_CROSSTALK_PROBES, stop_time=stop)
+    differential = wave["v(rx_ckp)"] - wave["v(rx_ckn)"]
+    base = mean_level(wave["time"], differential, 0.0, CROSSTALK_START)
+    clock_crosstalk = window(wave["time"], differential, CROSSTALK_START, route.aggressor_window_s) - base
+    cpu["crosstalk"] = child_cpu() - started
+
+    # ENERGY
+    # The block benches do not hold the 4:1 serializer trees with their ck4 and ck2
+    # buffers (part of tx_ser), the rx_demux2 stages and the second divider (part of
+    # rx_dmx), so those are missing here and the lane's own figure holds them.
+    breakdown = {group: value * 1e15 for group, value in data_energy_fj.items()}
+    for group in ("rx_dsk", "rx_slc", "rx_dmx"):
+        breakdown[group] = clock_power[group] * UI * 1e15
+    for group in ("ck_ser", "ck_pre", "ck_drv", "ck_crx", "ck_cbuf"):
+        breakdown[group] = clock_power[group] * UI / 16 * 1e15
+
+    parameters = Parameters(
+        route=route.name,
+        corner=corner_name(),
+        generated_by=command or f"python3 -m benches.blocks {route.name}",
+        vdd=vdd,
+        ui_s=UI,
+        step_s=STEP,
+        zero_v=levels["zero_v"],
+        one_v=levels["one_v"],
+        reference_v=levels["reference_v"],
+        victim_start_s=0.0,
+        victim_v=data["victim_v"],
+        aggressor_start_s=0.0,
+        aggressor_low_v=data["aggressor_low_v"],
+        aggressor_high_v=data["aggressor_high_v"],
+        clock_aggressor_start_s=0.0,
+        clock_aggressor_v=clock_crosstalk,
+        clock_slope_v_per_s=slope,
+        trim_offset_v=slicer["trim_offset_v"],
+        aperture_s=slicer["aperture_s"],
+        decision_time_s=slicer["decision_time_s"],
+        sample_even_s=sample_even,
+        sample_odd_s=sample_odd,
+        data_crossing_s=data["data_crossing_s"],
+        energy_pj_per_bit=sum(breakdown.values()) * 1e-3,
+        energy_breakdown_fj=breakdown,
+    )
+    parameters.validate()
+
+    anchor_even = edges["even"]["deskew"]
+    anchor_odd = edges["odd"]["deskew"]
+    figures.update({
+        "cursor_sum_error_pct": cursor_sum_error_pct(parameters),
+        "victim_tail_mv": data["victim_tail_v"] * 1e3,
+        "slicer_offset_mv": slicer["slicer_offset_v"] * 1e3,
+        # review V4: falling ckbd less the falling ckd before it, less half a period
+        "sampling_skew_ps": (anchor_even - (anchor_odd - PERIOD) - UI) * 1e12,
+        "clock_anchor_code": anchor,
+        "deskew_range_ps": (line[-1] - line[0]) * 1e12,
+        "deskew_max_step_ps": float(np.max(np.diff(line))) * 1e12,
+    })
+    figures.update({f"cpu_{part}_s": value for part, value in cpu.items()})
+    return parameters
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ROUTES:
+        sys.exit(f"usage: python3 -m benches.blocks {{{','.join(ROUTES)}}}")
+    route = argv[0]
+    figures = {}
+    try:
+        env = environment()
+        parameters = characterise(route, env, figures=figures)
+        parameters.save(env["folder"] / f"parameters_{route}.json")
+    except (BenchError, WaveformError, ValueError) as error:
+        sys.exit(f"blocks {route}: error: {error}")
+    print(f"energy_pj_per_bit = {parameters.energy_pj_per_bit:.4f}")
+    print(f"data_crossing_ps = {parameters.data_crossing_s * 1e12:.2f}")
+    print(f"aperture_ps = {parameters.aperture_s * 1e12:.2f}")
+    print(f"decision_time_ps = {parameters.decision_time_s * 1e12:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,69 @@
+import sys
+
+from benches.blocks import ROUTES, characterise
+from benches.lane import environment
+from benches.spice_run import BenchError
+from model.pda import SLICERS, budget, sampling_phase
+from model.waveform import WaveformError
+
+COMMAND = "python3 -m benches.model"
+CODES = ("deskew", "trim_even", "trim_odd", "reference_trim")
+
+
+def trained_codes(parameters, folder):
+    """Codes that the logic trains on this parameter set; there is no default."""
+    try:
+        from benches.train import train
+    except ImportError as error:
+        raise BenchError(f"the logic's training (benches.train) cannot be loaded: {error}") from None
+    codes = train(parameters, folder)
+    missing = [name for name in CODES if name not in codes]
+    if missing:
+        raise BenchError(f"training gave no {', '.join(missing)}")
+    return codes
+
+
+def route_figures(parameters, codes):
+    """Budget at the trained deskew code, the worse of the two slicers."""
+    results = [budget(parameters, sampling_phase(parameters, slicer, codes["deskew"])) for slicer in SLICERS]
+    return min(results, key=lambda result: result["timing_margin_ui"])
+
+
+def main():
+    lines = []
+    try:
+        env = environment()
+        for route in ROUTES:
+            details = {}
+            parameters = characterise(route, env, command=f"{COMMAND} ({route} route)", figures=details)
+            parameters.save(env["folder"] / f"parameters_{route}.json")
+            codes = trained_codes(parameters, env["folder"] / f"train_{route}")
+            result = route_figures(parameters, codes)
+
+            lines += [
+                f"{route}_eye_height_mv = {result['eye_height_mv']:.2f}",
+                f"{route}_eye_width_ui = {result['eye_width_ui']:.4f}",
+                f"{route}_timing_margin_ui = {result['timing_margin_ui']:.4f}",
+                f"{route}_energy_pj_per_bit = {parameters.energy_pj_per_bit:.4f}",
+                f"{route}_cursor_sum_error_pct = {details['cursor_sum_error_pct']:.2f}",
+                f"{route}_sampling_skew_ps = {details['sampling_skew_ps']:.2f}",
+                f"{route}_pda_eye_height_mv = {result['pda_eye_height_mv']:.2f}",
+                f"{route}_pda_eye_width_ui = {result['pda_eye_width_ui']:.4f}",
+                f"{route}_clock_crosstalk_ps = {result['clock_crosstalk_ps']:.2f}",
+                f"{route}_aperture_ps = {parameters.aperture_s * 1e12:.2f}",
+                f"{route}_decision_time_ps = {parameters.decision_time_s * 1e12:.2f}",
+                f"{route}_data_crossing_ps = {parameters.data_crossing_s * 1e12:.2f}",
+                f"{route}_deskew_range_ps = {details['deskew_range_ps']:.2f}",
+            ]
+            lines += [f"{route}_{name}_code = {codes[name]}" for name in CODES]
+            lines += [f"{route}_{name} = {value:.1f}" for name, value in details.items() if name.startswith("cpu_")]
+    except (BenchError, WaveformError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,305 @@
+import numpy as np
+import pytest
+
+from benches.blocks import (AGGRESSOR_EDGE, CLOCK_DELAY, DATA_GROUPS, DESKEW_CODES, PERIOD, ROUTES, STEP, UI, DataPlan,
+                            bisect, clock_edges, crosstalk_figures, data_energy, data_figures, decision, deskew_table, launch_edge,
+                            held_segments, print_values, route_code, route_settings, slot_delays, window)
+from benches.spice_run import BenchError
+from model.waveform import WaveformError, load
+
+VDD = 0.7
+PS = 1e-12
+TIME = np.arange(0.0, 3e-9 + 0.1 * PS, 0.25 * PS)
+
+
+def ramp(times, start, width, low=0.0, high=VDD):
+    """Linear edge from low to high that starts at `start`."""
+    return low + (high - low) * np.clip((np.asarray(times) - start) / width, 0.0, 1.0)
+
+
+def square(times, first_rise, high_time, edge=10 * PS):
+    """Clock with PERIOD, rising crossings at first_rise + n*PERIOD, high for high_time between crossings."""
+    wave = np.zeros_like(times)
+    rise = first_rise
+    while rise < times[-1] + PERIOD:
+        wave += ramp(times, rise - edge / 2, edge) - ramp(times, rise + high_time - edge / 2, edge)
+        rise += PERIOD
+    return wave
+
+
+# PULSE AND STEP WITH KNOWN ANSWERS
+
+ZERO, ONE = 0.04, 0.28
+PLAN = DataPlan(pulse_edge=2, step_edge=16, stop=2.6e-9, victim_window=0.5e-9, aggressor_low=1.2e-9,
+                aggressor_high=1.6e-9, aggressor_stop=2.0e-9, aggressor_window=0.25e-9)
+LAUNCH = CLOCK_DELAY + 4 * PS  # kit-cell delay of the bench clock
+
+
+def triangle(times, start, rise, fall, height):
+    up = np.clip((times - start) / rise, 0.0, 1.0)
+    down = np.clip((times - start - rise) / fall, 0.0, 1.0)
+    return height * (up - down)
+
+
+def data_wave(pulse_height=0.2, baseline_error=0.0, low_height=0.01, high_height=-0.02):
+    pulse_launch = LAUNCH + PLAN.pulse_edge * PERIOD
+    step_launch = LAUNCH + PLAN.step_edge * PERIOD
+    pad = np.full_like(TIME, ZERO + baseline_error)
+    pad[TIME < pulse_launch - 150 * PS] = ZERO
+    pad += triangle(TIME, pulse_launch + 100 * PS, 80 * PS, 100 * PS, pulse_height)
+    pad += triangle(TIME, PLAN.aggressor_low + 80 * PS, 20 * PS, 20 * PS, low_height)
+    pad += triangle(TIME, PLAN.aggressor_high + 80 * PS, 20 * PS, 20 * PS, high_height)
+    # step crosses the mid-level 130 ps after its launch edge
+    pad += ramp(TIME, step_launch + 110 * PS, 40 * PS, 0.0, ONE - ZERO)
+    return {"time": TIME, "v(ck8)": square(TIME, LAUNCH, UI), "v(rx_pad)": pad}
+
+
+def test_launch_edge_is_the_named_rise():
+    clock = square(TIME, LAUNCH, UI)
+    assert launch_edge(TIME, clock, VDD, 3) == pytest.approx(LAUNCH + 3 * PERIOD, abs=0.01 * PS)
+
+
+def test_launch_edge_missing_fails():
+    with pytest.raises(BenchError):
+        launch_edge(TIME, np.zeros_like(TIME), VDD, 3)
+
+
+def test_pulse_and_step_with_known_answers():
+    wave = data_wave()
+    figures = data_figures(wave, VDD, PLAN, ZERO, ONE)
+    figures.update(crosstalk_figures(crosstalk_wave(wave), PLAN, ZERO))
+    victim = figures["victim_v"]
+
+    # the pulse is stored from its launch edge, zero_v taken off, one sample each STEP
+    assert len(victim) == round(PLAN.victim_window / STEP) + 1
+    assert np.argmax(victim) * STEP == pytest.approx(180 * PS, abs=STEP)
+    assert victim.max() == pytest.approx(0.2, rel=1e-9)
+    assert victim[0] == pytest.approx(0.0, abs=1e-12)
+
+    # cursors at the peak phase: 0.2 and the samples a UI either side
+    peak = int(np.argmax(victim))
+    cursors = victim[peak - 125::125][:3]
+    assert cursors == pytest.approx([0.2 * 17.5 / 80, 0.2, 0.2 * 37.5 / 100], abs=1e-9)
+
+    assert figures["aggressor_low_v"].max() == pytest.approx(0.01, rel=1e-9)
+    assert figures["aggressor_high_v"].min() == pytest.approx(-0.02, rel=1e-9)
+    assert figures["data_crossing_s"] == pytest.approx(130 * PS, abs=0.01 * PS)
+
+
+def crosstalk_wave(wave):
+    """The aggressor part of a data wave, the victim held at its steady zero."""
+    pad = np.full_like(TIME, ZERO)
+    inside = (TIME > PLAN.aggressor_low - 10 * PS) & (TIME < PLAN.aggressor_stop)
+    pad[inside] = wave["v(rx_pad)"][inside]
+    return {"time": TIME, "v(rx_pad)": pad}
+
+
+def test_held_victim_off_its_steady_zero_fails():
+    wave = crosstalk_wave(data_wave())
+    wave["v(rx_pad)"] = wave["v(rx_pad)"] + 1e-3
+    with pytest.raises(BenchError, match="held victim"):
+        crosstalk_figures(wave, PLAN, ZERO)
+
+
+def test_swapped_aggressors_come_back_swapped():
+    figures = crosstalk_figures(crosstalk_wave(data_wave(low_height=-0.02, high_height=0.01)), PLAN, ZERO)
+    assert figures["aggressor_low_v"].min() == pytest.approx(-0.02, rel=1e-9)
+    assert figures["aggressor_high_v"].max() == pytest.approx(0.01, rel=1e-9)
+
+
+def test_pad_off_its_steady_zero_fails():
+    with pytest.raises(BenchError, match="steady zero"):
+        data_figures(data_wave(baseline_error=2e-3), VDD, PLAN, ZERO, ONE)
+
+
+def test_step_that_never_crosses_fails():
+    wave = data_wave()
+    wave["v(rx_pad)"] = np.minimum(wave["v(rx_pad)"], 0.5 * (ZERO + ONE) - 1e-3)
+    with pytest.raises(BenchError):
+        data_figures(wave, VDD, PLAN, ZERO, ONE)
+
+
+def test_window_outside_the_run_fails():
+    with pytest.raises(BenchError):
+        window(TIME, np.zeros_like(TIME), TIME[-1] - 10 * PS, 20 * PS)
+
+
+# ENERGY
+
+def test_prbs_energy_from_steady_and_pulse_powers():
+    # steady zero 1 mW, pulse adds 0.2 pJ, steady one 3 mW
+    pulse_launch = LAUNCH + PLAN.pulse_edge * PERIOD
+    extra = 0.2e-12 / PLAN.victim_window
+    current = np.full_like(TIME, -1e-3 / VDD)
+    inside = (TIME >= pulse_launch) & (TIME <= pulse_launch + PLAN.victim_window)
+    current[inside] -= extra / VDD
+    wave = {"time": TIME, **{f"i(v{group})": current for group in DATA_GROUPS}}
+    energy = data_energy(wave, VDD, PLAN, pulse_launch, {"tx_drv": 3e-3})
+
+    assert energy["tx_drv"] == pytest.approx(UI * (3 * 1e-3 + 3e-3) / 4 + 0.2e-12 / 4, rel=1e-3)
+    # no steady-one power given: taken equal to steady zero
+    assert energy["tx_ser"] == pytest.approx(UI * 1e-3 + 0.2e-12 / 4, rel=1e-3)
+
+
+# DESKEW TABLE
+
+CODES = [0, 4, 8, 127]
+
+
+def test_table_interpolates_between_measured_codes():
+    table = deskew_table(CODES, [100e-12, 104e-12, 112e-12, 250e-12])
+    assert len(table) == DESKEW_CODES
+    assert table[4] == pytest.approx(104e-12)
+    assert table[6] == pytest.approx(108e-12)
+    assert table[127] == pytest.approx(250e-12)
+
+
+def test_table_that_steps_back_fails():
+    with pytest.raises(BenchError, match="not monotonic"):
+        deskew_table(CODES, [100e-12, 104e-12, 103e-12, 250e-12])
+
+
+def test_table_with_a_flat_step_fails():
+    with pytest.raises(BenchError, match="not monotonic"):
+        deskew_table(CODES, [100e-12, 104e-12, 104e-12, 250e-12])
+
+
+def test_table_missing_a_delay_or_an_end_fails():
+    with pytest.raises(BenchError):
+        deskew_table(CODES, [100e-12, 104e-12, 112e-12])
+    with pytest.raises(BenchError):
+        deskew_table([0, 4, 8, 120], [100e-12, 104e-12, 112e-12, 250e-12])
+    with pytest.raises(BenchError):
+        deskew_table(CODES, [100e-12, np.nan, 112e-12, 250e-12])
+
+
+def slot_wave(delays, starts, pulses=2):
+    time = np.arange(0.0, starts[-1], 0.25 * PS)
+    line_in = np.full_like(time, VDD)
+    output = np.full_like(time, VDD)
+    for start, delay in zip(starts[:-1], delays):
+        for pulse in range(pulses):
+            fall = start + 20 * PS + pulse * PERIOD
+            line_in -= ramp(time, fall, 10 * PS) - ramp(time, fall + UI, 10 * PS)
+            output -= ramp(time, fall + delay, 10 * PS) - ramp(time, fall + UI + delay, 10 * PS)
+    return {"time": time, "v(line_in)": line_in, "v(cko)": output}
+
+
+def test_slot_delays_with_known_delays():
+    starts = np.array([0.0, 400e-12, 800e-12])
+    wave = slot_wave([120e-12, 180e-12], starts)
+    assert slot_delays(wave, starts, VDD) == pytest.approx([120e-12, 180e-12], abs=0.01 * PS)
+
+
+def test_edge_that_leaves_after_its_slot_fails():
+    starts = np.array([0.0, 300e-12, 600e-12])
+    wave = slot_wave([120e-12, 260e-12], starts)
+    with pytest.raises(BenchError, match="within the slot"):
+        slot_delays(wave, starts, VDD)
+
+
+# CLOCK CHAIN
+
+def test_clock_chain_follows_each_edge_causally():
+    time = np.arange(0.0, 2.5e-9, 0.25 * PS)
+    launch = CLOCK_DELAY + 4 * PS
+    ck8 = square(time, launch, UI)
+    # transmit 60 ps, channel 75 ps, receiver 45 ps, deskew 170 ps (more than a period)
+    transmit = square(time, launch + 60 * PS, UI) - VDD / 2
+    receive = square(time, launch + 135 * PS, UI) - VDD / 2
+    ck = square(time, launch + 180 * PS, UI)
+    ckd = square(time, launch + 350 * PS, UI)
+    wave = {"time": time, "v(ck8)": ck8, "v(tx_ckp)": transmit, "v(tx_ckn)": np.zeros_like(time),
+            "v(rx_ckp)": receive, "v(rx_ckn)": np.zeros_like(time), "v(ck)": ck, "v(ckb)": VDD - ck,
+            "v(ckd)": ckd, "v(ckbd)": VDD - ckd}
+    found, edges = clock_edges(wave, VDD, 170 * PS)
+
+    measured = launch + 9 * PERIOD
+    assert found == pytest.approx(measured, abs=0.01 * PS)
+    # even slicer: falling ckbd caused by the launch edge itself
+    assert edges["even"]["deskew"] - found == pytest.approx(350 * PS, abs=0.01 * PS)
+    # odd slicer: falling ckd caused by the ck8 fall half a period later
+    assert edges["odd"]["deskew"] - found == pytest.approx(350 * PS + UI, abs=0.01 * PS)
+    assert edges["even"]["slope"] > 0 > edges["odd"]["slope"]
+
+
+def test_clock_chain_with_a_wrong_deskew_delay_fails():
+    time = np.arange(0.0, 2.5e-9, 0.25 * PS)
+    launch = CLOCK_DELAY + 4 * PS
+    clock = square(time, launch, UI)
+    wave = {"time": time, "v(ck8)": clock, "v(tx_ckp)": clock - VDD / 2, "v(tx_ckn)": np.zeros_like(time),
+            "v(rx_ckp)": clock - VDD / 2, "v(rx_ckn)": np.zeros_like(time), "v(ck)": clock, "v(ckb)": VDD - clock,
+            "v(ckd)": np.zeros_like(time), "v(ckbd)": np.zeros_like(time)}
+    with pytest.raises(BenchError):
+        clock_edges(wave, VDD, 170 * PS)
+
+
+# SLICER SEARCH
+
+def test_bisect_finds_a_known_boundary():
+    assert bisect(lambda value: int(value > 3.3e-3), -0.03, 0.03, 20) == pytest.approx(3.3e-3, abs=1e-7)
+
+
+def test_bisect_without_a_boundary_fails():
+    with pytest.raises(BenchError):
+        bisect(lambda value: 1, -0.03, 0.03, 10)
+    with pytest.raises(BenchError):
+        bisect(lambda value: int(value < 0), -0.03, 0.03, 10)
+
+
+def test_decision_reads_the_winning_output():
+    assert decision({"v(outp)": np.array([0.0, 0.69]), "v(outn)": np.array([0.0, 0.01])}, VDD) == 1
+    assert decision({"v(outp)": np.array([0.0, 0.30]), "v(outn)": np.array([0.0, 0.32])}, VDD) == 0
+    with pytest.raises(BenchError):
+        decision({"v(outp)": np.array([0.0, 0.01]), "v(outn)": np.array([0.0, 0.02])}, VDD)
+
+
+# GARBLED OUTPUT
+
+def test_print_values_reads_ngspice_prints(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("v(rx_pad) = 3.795924e-02\nv(vref) = 1.574867e-01\nv(rx_pad) = 2.782610e-01\n")
+    values = print_values(log, ["v(rx_pad)", "v(vref)"])
+    assert values == {"v(rx_pad)": [0.03795924, 0.278261], "v(vref)": [0.1574867]}
+
+
+def test_print_values_garbled_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("v(rx_pad) = 3.79e-02x\n")
+    with pytest.raises(BenchError):
+        print_values(log, ["v(rx_pad)"])
+
+
+def test_garbled_waveform_fails(write_wrdata, tmp_path):
+    path = write_wrdata("data.txt", {"time": [0.0, 1e-12, 2e-12], "v(ck8)": [0.0, 0.1, 0.2],
+                                     "v(rx_pad)": [0.0, 0.0, 0.0]})
+    text = path.read_text().splitlines()
+    text[2] = text[2].replace("0.00000000e+00", "nan", 1)
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(WaveformError):
+        load(path, ["v(ck8)", "v(rx_pad)"])
+    with pytest.raises(WaveformError):
+        load(tmp_path / "missing.txt", ["v(ck8)"])
+
+
+def test_aggressor_edge_is_the_lane_edge():
+    assert AGGRESSOR_EDGE == pytest.approx(15 * PS)
+
+
+# ROUTE SETTINGS
+
+def test_route_decks_give_the_segment_functions():
+    long_params, long_elements = route_settings(ROUTES["long"])
+    short_params, _ = route_settings(ROUTES["short"])
+    assert route_code(long_params) == 55 and route_code(short_params) == 68
+    assert "xdata_channel" in long_elements and "raggressor1_far" in long_elements
+
+    # long route: seven main segments pull down, the post segment (0) pulls up
+    long_lines = held_segments(long_params)
+    assert long_lines[-1] == "Xsegment0 gate_low gate_low tx_pad vdd_drv 0 tx_driver_segment"
+    assert all(line.split()[1:3] == ["gate_high", "gate_high"] for line in long_lines[:-1])
+
+    # short route: four main segments pull down, the four assist segments drive neither leg
+    short_lines = held_segments(short_params)
+    assert all(line.split()[1:3] == ["gate_high", "gate_high"] for line in short_lines[:4])
+    assert all(line.split()[1:3] == ["gate_high", "gate_low"] for line in short_lines[4:])
