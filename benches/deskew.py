@@ -17,20 +17,61 @@ CLOCK_EDGE = 10e-12
 CLOCK_START = 20e-12
 LOAD = 2e-15
 MAX_STEP = 1e-12
-STOP_TIME = 1.05e-9
 
 # The first clock pulse is held high for one and a half periods. It survives whatever state the line starts in,
 # so the first rising edge at cko belongs to the first one at ck and the edge count is never off by a period.
 FIRST_HIGH = 1.5 * CLOCK_PERIOD
 
-SETTLED_EDGES = 3  # rising edges at cko before the one that is measured
+# One transient steps the code through 0 to 127. Each code holds for WINDOW clock periods and
+# changes CODE_LEAD before a rising edge of the clock source. Only edges that enter the line
+# after the code has settled, and whose whole output pulse leaves before the next change, are
+# measured. Five periods leave two such edges for delays up to about 370 ps.
+WINDOW = 5
+LEAD_PERIODS = 4  # extra periods for code 0, from the operating point
+CODE_LEAD = 50e-12
+CODE_SETTLED = 20e-12  # after the code source's edge, through its kit inverter
+EXIT_MARGIN = 10e-12
+CODE_EDGE = 10e-12
+
+# A change of five or more code bits moves the pulses in flight by up to half the range, and
+# at ss_hot the first edge after 63 to 64 came out 1.6 ps late behind them. Such codes get
+# one more period for each bit beyond four, so the two measured edges follow a settled one.
+MANY_BITS = 4
+
 FULL_SWING = 0.9  # fraction of the supply that cko must reach at both rails
-SETTLING_TOLERANCE = 0.5e-12  # change of delay over the last period
+SETTLING_TOLERANCE = 0.5e-12  # change of delay between the two measured edges of a code
+MEASURED_EDGES = 2
+
+
+# SCHEDULE
+
+def regular_rise(index):
+    """Rising edge of the clock source after the widened first pulse."""
+    return CLOCK_START + 2 * CLOCK_PERIOD + index * CLOCK_PERIOD
+
+
+def code_periods(codes=CODES):
+    """Clock periods that each code holds."""
+    periods = [LEAD_PERIODS + WINDOW]
+    for earlier, later in zip(codes, codes[1:]):
+        periods.append(WINDOW + max(0, bin(earlier ^ later).count("1") - MANY_BITS))
+    return periods
+
+
+def code_change(position, codes=CODES):
+    """Time at which the code sources step to the code at this position (the first holds from the start)."""
+    if position == 0:
+        return 0.0
+    return regular_rise(sum(code_periods(codes)[:position])) - CODE_LEAD
+
+
+def stop_time(codes=CODES):
+    return code_change(len(codes), codes) + CODE_LEAD
 
 
 # WAVEFORMS
 
-def clock_source(vdd, stop=STOP_TIME):
+def clock_source(vdd, stop):
     """PWL points of the bench clock: rising edges every period, the first pulse widened."""
     points = [(0.0, 0.0)]
     rise = CLOCK_START
@@ -41,13 +82,52 @@ def clock_source(vdd, stop=STOP_TIME):
     return points
 
 
-def code_figures(times, clock, output, current, vdd):
-    """Settled delay, duty error and supply power of one code from its waveforms."""
+def code_levels(code, vdd):
+    """Level of each code pin, code6 first."""
+    if code not in CODES:
+        raise BenchError(f"code {code} is outside 0 to {CODES[-1]}")
+    return [vdd if (code >> bit) & 1 else 0.0 for bit in reversed(range(CODE_BITS))]
+
+
+def code_sources(vdd, codes=CODES):
+    """PWL points of each code source, code6 first. The sources are inverted, as each passes one kit inverter."""
+    sources = []
+    for position in range(CODE_BITS):
+        levels = [vdd - code_levels(code, vdd)[position] for code in codes]
+        points = [(0.0, levels[0])]
+        for position, (previous, level) in enumerate(zip(levels, levels[1:]), start=1):
+            if level != previous:
+                start = code_change(position, codes) - CODE_EDGE / 2
+                points += [(start, previous), (start + CODE_EDGE, level)]
+        sources.append(points)
+    return sources
+
+
+def clean_edges(clock_rises, output_rises, output_falls, offset, settled, ends):
+    """ck edges that enter after the code has settled and whose cko pulse leaves before it changes."""
+    clean = []
+    for edge, clock_rise in enumerate(clock_rises):
+        paired = edge + offset
+        if clock_rise < settled or paired < 0:
+            continue
+        if paired >= len(output_rises):
+            break
+        later_falls = output_falls[output_falls > output_rises[paired]]
+        if not len(later_falls) or later_falls[0] + EXIT_MARGIN > ends:
+            break
+        clean.append(edge)
+    return clean
+
+
+def code_figures(times, clock, output, current, vdd, codes=CODES):
+    """Settled delay, duty error and supply power of every code from the stepped run."""
     times = np.asarray(times, dtype=float)
-    if times[-1] < STOP_TIME * (1.0 - 1e-6):
-        raise BenchError(f"the run stopped at {times[-1]:.4g} s")
+    stop = stop_time(codes)
+    if times[-1] < stop * (1.0 - 1e-6):
+        raise BenchError(f"the run stopped at {times[-1]:.4g} s of {stop:.4g} s")
     half = vdd / 2
     output = np.asarray(output, dtype=float)
+    current = np.asarray(current, dtype=float)
     if output[0] > half:
         raise BenchError("cko does not start low")
 
@@ -55,32 +135,66 @@ def code_figures(times, clock, output, current, vdd):
     clock_falls = crossings(times, clock, half, False)
     output_rises = crossings(times, output, half, True)
     output_falls = crossings(times, output, half, False)
+    if len(output_rises) < 2:
+        raise BenchError(f"cko has {len(output_rises)} rising edges")
 
-    # the measured pulse is the last whole one at cko
-    complete = [index for index, rise in enumerate(output_rises) if np.any(output_falls > rise)]
-    if not complete or complete[-1] < SETTLED_EDGES:
-        raise BenchError(f"cko has {len(output_rises)} rising edges, too few to settle")
-    last = complete[-1]
-    if last >= len(clock_rises):
-        raise BenchError("cko has more rising edges than ck")
+    # Each cko edge is paired with its own ck edge by count. A code change moves the pulses in
+    # flight (by up to 82 ps at ss_hot from 63 to 64) and could merge two of them, so after each
+    # change the pairing is taken again from the first edge that sees the new code, as the cko
+    # edge nearest the previous code's delay.
+    results = {}
+    offset = 0
+    for position, code in enumerate(codes):
+        settled = code_change(position, codes) + CODE_SETTLED if position else 0.0
+        ends = code_change(position + 1, codes) if position + 1 < len(codes) else stop
+        if position:
+            first = int(np.searchsorted(clock_rises, settled))
+            if first >= len(clock_rises):
+                raise BenchError(f"code {code}: ck has no edge after the code change")
+            expected = clock_rises[first] + results[codes[position - 1]]["delay"]
+            paired = [first + offset + shift for shift in range(-2, 3)
+                      if 0 <= first + offset + shift < len(output_rises)]
+            if not paired:
+                raise BenchError(f"code {code}: cko has no edge after the code change")
+            nearest = min(paired, key=lambda index: abs(output_rises[index] - expected))
+            if abs(output_rises[nearest] - expected) > CLOCK_PERIOD / 2:
+                raise BenchError(f"cko lost or gained an edge between codes {codes[position - 1]} and {code}")
+            offset = nearest - first
 
-    delays = output_rises[:last + 1] - clock_rises[:last + 1]
-    if np.any(np.abs(delays - delays[-1]) > CLOCK_PERIOD / 2):
-        raise BenchError(f"cko lost or gained an edge (delays {np.round(delays * 1e12, 1)} ps)")
-    if abs(delays[-1] - delays[-2]) > SETTLING_TOLERANCE:
-        raise BenchError(f"delay still moves by {(delays[-1] - delays[-2]) * 1e12:.2f} ps a period")
+        clean = clean_edges(clock_rises, output_rises, output_falls, offset, settled, ends)
+        if position == 0:
+            # from the operating point on, no pulse may be lost before the measured ones
+            start_delays = output_rises[:clean[-1] + 1] - clock_rises[:clean[-1] + 1] if clean else []
+            if len(clean) and np.any(np.abs(start_delays - start_delays[-1]) > CLOCK_PERIOD / 2):
+                raise BenchError(f"cko lost or gained an edge at start-up (delays "
+                                 f"{np.round(np.asarray(start_delays) * 1e12, 1)} ps)")
+            clean = clean[-MEASURED_EDGES:]
+        if len(clean) < MEASURED_EDGES:
+            raise BenchError(f"code {code}: {len(clean)} edges pass the line between code changes,"
+                             f" {MEASURED_EDGES} are needed (window too short for the delay)")
 
-    output_fall = output_falls[output_falls > output_rises[last]][0]
-    clock_fall = clock_falls[clock_falls > clock_rises[last]][0]
-    duty_error = (output_fall - output_rises[last]) - (clock_fall - clock_rises[last])
+        last, previous = clean[-1], clean[-2]
+        rise, earlier_rise = output_rises[last + offset], output_rises[previous + offset]
+        delay = rise - clock_rises[last]
+        if delay <= 0:
+            raise BenchError(f"code {code}: cko gained an edge (delay {delay * 1e12:.1f} ps)")
+        change = delay - (earlier_rise - clock_rises[previous])
+        if abs(change) > SETTLING_TOLERANCE:
+            raise BenchError(f"code {code}: delay still moves by {change * 1e12:.2f} ps a period")
 
-    window = (times >= output_rises[last] - CLOCK_PERIOD) & (times <= output_rises[last])
-    span = times[window][-1] - times[window][0]
-    charge = np.trapezoid(np.asarray(current, dtype=float)[window], times[window])
-    swing = output[times >= output_rises[last] - CLOCK_PERIOD]
-    if swing.max() < FULL_SWING * vdd or swing.min() > (1.0 - FULL_SWING) * vdd:
-        raise BenchError(f"cko swings only from {swing.min():.3f} to {swing.max():.3f} V")
-    return {"delay": delays[-1], "duty_error": duty_error, "power": -charge * vdd / span}
+        output_fall = output_falls[output_falls > rise][0]
+        clock_fall = clock_falls[clock_falls > clock_rises[last]][0]
+        duty_error = (output_fall - rise) - (clock_fall - clock_rises[last])
+
+        window = (times >= rise - CLOCK_PERIOD) & (times <= rise)
+        span = times[window][-1] - times[window][0]
+        charge = np.trapezoid(current[window], times[window])
+        swing = output[(times >= earlier_rise) & (times <= output_fall)]
+        if swing.max() < FULL_SWING * vdd or swing.min() > (1.0 - FULL_SWING) * vdd:
+            raise BenchError(f"code {code}: cko swings only from {swing.min():.3f} to {swing.max():.3f} V")
+        results[code] = {"delay": delay, "duty_error": duty_error, "power": -charge * vdd / span,
+                         "pairing": offset}
+    return results
 
 
 # RESULTS
@@ -118,40 +232,37 @@ def worst_magnitude(values):
 
 # DECK
 
-def code_levels(code, vdd):
-    """Level of each code pin, code6 first."""
-    if code not in CODES:
-        raise BenchError(f"code {code} is outside 0 to {CODES[-1]}")
-    return [vdd if (code >> bit) & 1 else 0.0 for bit in reversed(range(CODE_BITS))]
+WAVEFORM_FILE = "deskew_steps.txt"
 
 
-def waveform_file(code):
-    return f"deskew_code{code:03d}.txt"
+def pwl_text(points):
+    return " ".join(f"{time:.9g} {level:g}" for time, level in points)
 
 
 def build_deck(header, netlist, osdi, vdd, codes=CODES):
+    stop = stop_time(codes)
     pins = " ".join(f"code{bit}" for bit in reversed(range(CODE_BITS)))
-    source = " ".join(f"{time:.4g} {level:g}" for time, level in clock_source(vdd))
     circuit = [
         f"vsupply vdd 0 {vdd:g}",
         f"vline vline 0 {vdd:g}",
-        f"vclock source 0 pwl({source})",
+        f"vclock source 0 pwl({pwl_text(clock_source(vdd, stop))})",
         "xdriver1 0 vdd source clock_b INVx2_ASAP7_75t_SL",
         "xdriver2 0 vdd clock_b clock INVx1_ASAP7_75t_SL",
-        *(f"vcode{bit} code{bit} 0 0" for bit in reversed(range(CODE_BITS))),
-        f"xline clock {pins} output vline 0 clk_deskew",
-        f"cload output 0 {LOAD:g}",
     ]
-    control = [".control", "set num_threads=1", f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames"]
-    for code in codes:
-        for bit, level in zip(reversed(range(CODE_BITS)), code_levels(code, vdd)):
-            control.append(f"alter vcode{bit} dc={level:g}")
-        control += [f"tran {MAX_STEP:g} {STOP_TIME:g} 0 {MAX_STEP:g}",
-                    f"wrdata {waveform_file(code)} v(clock) v(output) i(vline)",
-                    "destroy all"]
-    control += ["quit", ".endc"]
+    for bit, points in zip(reversed(range(CODE_BITS)), code_sources(vdd, codes)):
+        circuit += [f"vcode{bit} code{bit}_source 0 pwl({pwl_text(points)})",
+                    f"xcode{bit} 0 vdd code{bit}_source code{bit} INVx1_ASAP7_75t_SL"]
+    circuit += [f"xline clock {pins} output vline 0 clk_deskew", f"cload output 0 {LOAD:g}"]
+    control = [
+        ".control", "set num_threads=1", f"pre_osdi {osdi}",
+        f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        f"wrdata {WAVEFORM_FILE} v(clock) v(output) i(vline)",
+        "quit", ".endc",
+    ]
     includes = [f".include {header}", f".include {netlist}"]
-    return "\n".join(["* clk_deskew delay against code", *includes, "", *circuit, "", *control, ".end", ""])
+    return "\n".join(["* clk_deskew delay against code, one stepped transient", *includes, "",
+                      *circuit, "", *control, ".end", ""])
 
 
 # BENCH
@@ -174,16 +285,9 @@ def environment():
 
 
 def sweep(directory, header, netlist, osdi, vdd, codes=CODES):
-    for code in codes:
-        (directory / waveform_file(code)).unlink(missing_ok=True)
+    (directory / WAVEFORM_FILE).unlink(missing_ok=True)
     run_ngspice(directory, "deskew_sweep", build_deck(header, netlist, osdi, vdd, codes))
-    results = {}
-    for code in codes:
-        try:
-            results[code] = code_figures(*read_waveforms(directory / waveform_file(code)), vdd)
-        except BenchError as failure:
-            raise BenchError(f"code {code}: {failure}") from None
-    return results
+    return code_figures(*read_waveforms(directory / WAVEFORM_FILE), vdd, codes)
 
 
 def write_table(path, results):
@@ -208,7 +312,10 @@ def main():
     print(f"max_step_ps = {figures['max_step'] * 1e12:.3f}")
     print(f"worst_decrease_ps = {figures['worst_decrease'] * 1e12:.3f}")
     print(f"duty_error_ps = {worst_magnitude(row['duty_error'] for row in results.values()) * 1e12:.3f}")
-    print(f"deskew bench: {len(results)} codes in {time.monotonic() - start:.0f} s", file=sys.stderr)
+    pairings = [row["pairing"] for _, row in sorted(results.items())]
+    moved = sum(later != earlier for earlier, later in zip(pairings, pairings[1:]))
+    print(f"deskew bench: {len(results)} codes in {time.monotonic() - start:.0f} s, {moved} code changes"
+          " swallowed or added a pulse in flight", file=sys.stderr)
     return 0
 
 

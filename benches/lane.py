@@ -1,5 +1,7 @@
 import argparse
 import os
+import re
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,7 +19,7 @@ PARENTS = ["tx_driver", "tx_bit", "tx_clock", "rx_clock", "rx_bit", "lane"]
 CHANNELS = ["channel_section", "channel_short", "channel_long"]
 
 UI = 62.5e-12
-SIMULATED_BITS = 200  # the run's bound, start-up and pipeline included
+SIMULATED_BITS = 160  # the run's bound, start-up and pipeline included
 MAX_STEP = 2e-12
 EDGE = 10e-12  # bench PWL edges into the kit-cell drivers
 AGGRESSOR_EDGE = 15e-12
@@ -31,10 +33,13 @@ SERIAL_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]  # s index of serial bit k within its wo
 FIRST_BIT = 174e-12
 
 # Receive side: q0..q7 change just after a rising edge of ck2o and are read at
-# its falling edges after RX_VALID, q0 the earliest bit of the word
-RX_VALID = 3.5e-9
+# its falling edges after RX_VALID, q0 the earliest bit of the word. Reset is released
+# at 1 ns. At tt the first falling edge of ck2o after it (1.57 ns) still holds a stale
+# bit and the second (2.07 ns) holds a whole word, and RX_VALID sits half way between,
+# so the run keeps its 16 words (128 bits) if the clock path moves by up to 230 ps either way.
+RX_VALID = 1.8e-9
 
-ENERGY_START = 4.5e-9  # one whole PRBS period from here
+ENERGY_START = 2.0e-9  # one whole PRBS period from here, ending before the run's stop
 PRBS_PERIOD = 127
 
 DATA_GROUPS = ["tx_ser", "tx_pre", "tx_drv", "rx_fe", "rx_slc", "rx_dmx", "rx_dsk"]
@@ -77,21 +82,24 @@ def environment():
 
 # STIMULUS
 
+# PRBS order and seed of every line. Bit k of each pattern is timed from FIRST_BIT + k*UI
+# (the victim's at the final mux, before the transmitter's latency), so the model can
+# superpose the same victim and aggressor alignments.
+PATTERNS = {
+    "victim": (7, 0x7F),
+    "aggressor1": (9, 0x1A5),
+    "aggressor3": (15, 0x2B3D),
+    "clock_aggressor": (9, 0x0F3),
+}
+AGGRESSORS = ["aggressor1", "aggressor3", "clock_aggressor"]
+
+
+def patterns(count):
+    return {name: bitstream.prbs(order, count, seed) for name, (order, seed) in PATTERNS.items()}
+
+
 def serial_bits(count):
-    period = bitstream.prbs7(PRBS_PERIOD)
-    return [period[k % PRBS_PERIOD] for k in range(count)]
-
-
-def lfsr(count, taps, length, seed):
-    state = seed
-    sequence = []
-    for _ in range(count):
-        bit = 0
-        for tap in taps:
-            bit ^= (state >> (length - tap)) & 1
-        state = ((state << 1) | bit) & ((1 << length) - 1)
-        sequence.append(bit)
-    return sequence
+    return patterns(count)["victim"]
 
 
 def pwl(name, node, times, levels, edge, high):
@@ -116,17 +124,12 @@ def stimulus(vdd):
         times[0] = 0.0
         lines.append(pwl(f"stream{stream}", f"stream{stream}", times, levels, EDGE, vdd))
 
-    # Aggressors carry PRBS9 and PRBS15 at other seeds than the victim
     count = SIMULATED_BITS + 8
     times = [FIRST_BIT + bit * UI for bit in range(count)]
-    patterns = {
-        "aggressor1": lfsr(count, (9, 5), 9, 0x1A5),
-        "aggressor3": lfsr(count, (15, 14), 15, 0x2B3D),
-        "clock_aggressor": lfsr(count, (9, 5), 9, 0x0F3),
-    }
+    aggressors = patterns(count)
     lines.append("* AGGRESSORS, 15 ps edges")
-    for name, levels in patterns.items():
-        lines.append(pwl(name, f"{name}_source", times, levels, AGGRESSOR_EDGE, vdd))
+    for name in AGGRESSORS:
+        lines.append(pwl(name, f"{name}_source", times, aggressors[name], AGGRESSOR_EDGE, vdd))
     return "\n".join(lines) + "\n", serial
 
 
@@ -164,6 +167,91 @@ def write_deck(route, env, waveform_file):
         ".end",
     ]
     return "\n".join(deck) + "\n", probes, stop
+
+
+# COST
+
+def netlist_lines(path, seen=None):
+    """Element and dot lines of a deck and its includes, continuations joined, comments dropped."""
+    title = seen is None
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    joined = []
+    for line in text.splitlines()[1 if title else 0:]:
+        line = re.split(r"\s[$;]", line)[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    lines, control = [], False
+    for line in joined:
+        keyword = line.split()[0].lower()
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        elif control:
+            continue
+        elif keyword == ".include":
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            lines += netlist_lines(path.parent / name, seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit_name(line):
+    names = [token for token in line.split()[1:] if "=" not in token and token.lower() != "params:"]
+    if not names:
+        raise BenchError(f"instance without a subcircuit: {line}")
+    return names[-1].lower()
+
+
+def count_devices(deck):
+    """BSIM-CMG devices (elements named N) in the flattened deck."""
+    bodies, top, current = {}, [], None
+    for line in netlist_lines(deck):
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            current = line.split()[1].lower()
+            bodies[current] = []
+        elif keyword == ".ends":
+            current = None
+        else:
+            (top if current is None else bodies[current]).append(line)
+
+    totals = {}
+
+    def devices(lines, trail):
+        count = 0
+        for line in lines:
+            kind = line[0].lower()
+            if kind == "n":
+                count += 1
+            elif kind == "x":
+                name = subcircuit_name(line)
+                if name not in bodies:
+                    raise BenchError(f"subcircuit {name} is not defined")
+                if name in trail:
+                    raise BenchError(f"subcircuit {name} instances itself")
+                if name not in totals:
+                    totals[name] = devices(bodies[name], trail | {name})
+                count += totals[name]
+        return count
+
+    return devices(top, frozenset())
+
+
+def children_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # MEASUREMENTS
@@ -251,6 +339,7 @@ def main(argv=None):
         env = environment()
         text, serial = stimulus(env["vdd"])
         stop = SIMULATED_BITS * UI
+        cost = {}
         if args.waveform:
             waveform_file = args.waveform
             probes = probe_names(route)
@@ -258,14 +347,25 @@ def main(argv=None):
             (env["folder"] / "stimulus.sp").write_text(text)
             waveform_file = env["folder"] / f"lane_{route.name}.txt"
             deck, probes, stop = write_deck(route, env, waveform_file)
+            deck_file = env["folder"] / f"lane_{route.name}.sp"
+            deck_file.write_text(deck)
+            cost["devices"] = f"{count_devices(deck_file)}"
+
+            # ngspice's own rusage times are wall clock, so the CPU time is the
+            # operating system's account of the ngspice process
+            cpu_before = children_cpu_seconds()
             run_ngspice(env["folder"], f"lane_{route.name}", deck)
+            cost["cpu_seconds_per_bit"] = f"{(children_cpu_seconds() - cpu_before) / SIMULATED_BITS:.3f}"
         wave = load(waveform_file, probes, stop_time=stop)
         figures, note = analyse(route, env, wave, serial)
+        figures.update(cost)
     except (BenchError, WaveformError, ValueError) as error:
         sys.exit(f"lane_{args.route}: error: {error}")
 
     for name, value in figures.items():
         print(f"{name} = {value}")
+    if args.waveform:
+        note += ", devices and CPU time are printed only by a simulated run"
     print(f"# {note}")
 
 

@@ -99,7 +99,9 @@ Vref_sel ref_sel 0 {route_ref_sel*vdd}
 Vterm_en term_en 0 {route_term_en*vdd}
 
 * RESET, RELEASED ONCE THE FORWARDED CLOCK HAS SETTLED
-Vrst_src rst_src 0 pwl(0 0 1.5n 0 1.51n {vdd})
+* At tt the deskewed clock holds its period within 1 ps from about 0.9 ns. The release keeps the
+* phase against ckd that 1.5 ns had, four clock periods later.
+Vrst_src rst_src 0 pwl(0 0 1.0n 0 1.01n {vdd})
 Xdrv_rst 0 vdd_bench rst_src rst INVx2_ASAP7_75t_SL
 
 * THE LANE
@@ -132,45 +134,15 @@ Raggressor3 aggressor3_source aggressor3_near 50
 Rclock_aggressor clock_aggressor_source clock_aggressor_near 50
 
 * SIXTEEN DUMMY BITS ON EACH CLOCK PHASE
-* Each stands for the input stage of another bit's clk_deskew, a one-fin inverter
-* loaded by the first delay stage, so the clock buffer sees its whole fan-out.
-.subckt deskew_input ck vdd vss
-Nin_p s0 ck vdd vdd pmos_lvt l=20n nfin=1
-Nin_n s0 ck vss vss nmos_lvt l=20n nfin=1
-Cload s0 vss 0.5f
-.ends deskew_input
-Xdummy_ck0 ck vdd_bench 0 deskew_input
-Xdummy_ck1 ck vdd_bench 0 deskew_input
-Xdummy_ck2 ck vdd_bench 0 deskew_input
-Xdummy_ck3 ck vdd_bench 0 deskew_input
-Xdummy_ck4 ck vdd_bench 0 deskew_input
-Xdummy_ck5 ck vdd_bench 0 deskew_input
-Xdummy_ck6 ck vdd_bench 0 deskew_input
-Xdummy_ck7 ck vdd_bench 0 deskew_input
-Xdummy_ck8 ck vdd_bench 0 deskew_input
-Xdummy_ck9 ck vdd_bench 0 deskew_input
-Xdummy_ck10 ck vdd_bench 0 deskew_input
-Xdummy_ck11 ck vdd_bench 0 deskew_input
-Xdummy_ck12 ck vdd_bench 0 deskew_input
-Xdummy_ck13 ck vdd_bench 0 deskew_input
-Xdummy_ck14 ck vdd_bench 0 deskew_input
-Xdummy_ck15 ck vdd_bench 0 deskew_input
-Xdummy_ckb0 ckb vdd_bench 0 deskew_input
-Xdummy_ckb1 ckb vdd_bench 0 deskew_input
-Xdummy_ckb2 ckb vdd_bench 0 deskew_input
-Xdummy_ckb3 ckb vdd_bench 0 deskew_input
-Xdummy_ckb4 ckb vdd_bench 0 deskew_input
-Xdummy_ckb5 ckb vdd_bench 0 deskew_input
-Xdummy_ckb6 ckb vdd_bench 0 deskew_input
-Xdummy_ckb7 ckb vdd_bench 0 deskew_input
-Xdummy_ckb8 ckb vdd_bench 0 deskew_input
-Xdummy_ckb9 ckb vdd_bench 0 deskew_input
-Xdummy_ckb10 ckb vdd_bench 0 deskew_input
-Xdummy_ckb11 ckb vdd_bench 0 deskew_input
-Xdummy_ckb12 ckb vdd_bench 0 deskew_input
-Xdummy_ckb13 ckb vdd_bench 0 deskew_input
-Xdummy_ckb14 ckb vdd_bench 0 deskew_input
-Xdummy_ckb15 ckb vdd_bench 0 deskew_input
+* The other bits' clk_deskew inputs, each a one-fin inverter loaded by 0.5 fF, are lumped into
+* one instance with m=16 a phase. The clock buffer sees the same gate load, and the multiplied
+* device gave the same charge and delay to 0.1 fs as sixteen separate ones at tt.
+Nload_ck_p load_ck ck vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=16
+Nload_ck_n load_ck ck 0 0 nmos_lvt l=20n nfin=1 m=16
+Cload_ck load_ck 0 8f
+Nload_ckb_p load_ckb ckb vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=16
+Nload_ckb_n load_ckb ckb 0 0 nmos_lvt l=20n nfin=1 m=16
+Cload_ckb load_ckb 0 8f
 
 * SLOW BIAS NODES START AT THEIR OPERATING VALUES
 * The run starts from zero (uic), and the reference divider behind its decoupling, the

@@ -5,8 +5,8 @@
 * OUTPUT TIMING
 * Rising edges of the deskewed CK (ckd) are counted from 0, the first one after rst falls.
 * E(k) is the bit that the even slicer decides at rising edge k, O(k) the bit that the odd
-* slicer decides at the falling edge after it. ck2o rises about 108 ps (tt) after rising
-* edges 1, 5, 9 and so on. q0 to q7 change about 40 ps after every rising edge of ck2o and
+* slicer decides at the falling edge after it. ck2o rises about 96 ps (tt) after rising
+* edges 1, 5, 9 and so on. q0 to q7 change about 25 ps after every rising edge of ck2o and
 * are captured at the next falling edge of ck2o. Group p is the one captured at the first
 * falling edge of ck2o after rising edge 7+4p:
 *

@@ -8,37 +8,35 @@ import pytest
 REPOSITORY = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPOSITORY))
 
-from benches.deskew import (CLOCK_PERIOD, CLOCK_START, CODES, STOP_TIME, BenchError,  # noqa: E402
-                                build_deck, clock_source, code_figures, code_levels, crossings, delay_figures,
-                                read_waveforms, worst_magnitude)
+from benches.deskew import (CLOCK_PERIOD, CLOCK_START, CODE_BITS, CODE_LEAD, CODES, WINDOW, BenchError,  # noqa: E402
+                            build_deck, clock_source, code_change, code_periods, code_figures, code_levels, code_sources,
+                            crossings, delay_figures, read_waveforms, stop_time, worst_magnitude)
 
 VDD = 0.7
 PS = 1e-12
+STEPPED = range(4)  # a short stepped run keeps the synthetic waveforms small
 
 
-def square(times, rises, high, edge=10 * PS, vdd=VDD):
-    """Trapezoid clock with linear edges, centred on the given rising crossings."""
-    wave = np.zeros_like(times)
-    for rise in rises:
-        up = np.clip((times - rise + edge / 2) / edge, 0.0, 1.0)
-        down = np.clip((times - rise - high + edge / 2) / edge, 0.0, 1.0)
-        wave += up - down
-    return vdd * wave
+def ramp(times, start, edge=10 * PS):
+    return np.clip((times - start + edge / 2) / edge, 0.0, 1.0)
 
 
-def clock_rises():
-    return np.array([CLOCK_START, CLOCK_START + 2 * CLOCK_PERIOD]
-                    + [CLOCK_START + k * CLOCK_PERIOD for k in range(3, 9)])
-
-
-def waveforms(delay=200 * PS, output_high=None, lost=None, drift=0.0):
-    times = np.arange(0.0, STOP_TIME + 0.25 * PS, 0.25 * PS)
-    rises = clock_rises()
-    highs = [1.5 * CLOCK_PERIOD] + [CLOCK_PERIOD / 2] * (len(rises) - 1)
-    clock = sum(square(times, [rise], high) for rise, high in zip(rises, highs))
-    out_highs = list(highs) if output_high is None else [highs[0]] + [output_high] * (len(rises) - 1)
-    kept = [index for index in range(len(rises)) if index != lost]
-    output = sum(square(times, [rises[index] + delay + drift * index], out_highs[index]) for index in kept)
+def stepped_waveforms(delay_of, codes=STEPPED, high=None, lost=None, drift=0.0, stop=None):
+    """Clock from the bench source and a cko whose delay follows the code held when each edge enters."""
+    stop = stop_time(codes) if stop is None else stop
+    times = np.arange(0.0, stop + 0.25 * PS, 0.25 * PS)
+    points = clock_source(VDD, stop)
+    clock = np.interp(times, [time for time, _ in points], [level for _, level in points])
+    rises = crossings(times, clock, VDD / 2, True)
+    falls = crossings(times, clock, VDD / 2, False)
+    output = np.zeros_like(times)
+    for index, rise in enumerate(rises):
+        if index == lost:
+            continue
+        position = max(p for p in range(len(codes)) if code_change(p, codes) <= rise)
+        delay = delay_of(position) + drift * index
+        width = falls[falls > rise][0] - rise if high is None else high
+        output += VDD * (ramp(times, rise + delay) - ramp(times, rise + delay + width))
     current = np.full_like(times, -1e-4)
     return times, clock, output, current
 
@@ -60,7 +58,7 @@ def test_crossings_interpolate_both_directions():
 
 
 def test_clock_source_widens_only_the_first_pulse():
-    points = clock_source(VDD)
+    points = clock_source(VDD, 2e-9)
     times = np.array([time for time, _ in points])
     levels = np.array([level for _, level in points])
     rises = crossings(times, levels, VDD / 2, True)
@@ -70,40 +68,110 @@ def test_clock_source_widens_only_the_first_pulse():
     assert falls[1] - rises[1] == pytest.approx(CLOCK_PERIOD / 2)
 
 
-def test_delay_larger_than_a_period_is_counted_from_the_first_edge():
-    figures = code_figures(*waveforms(delay=310 * PS), VDD)
-    assert figures["delay"] == pytest.approx(310 * PS, abs=0.01 * PS)
-    assert figures["duty_error"] == pytest.approx(0.0, abs=0.01 * PS)
-    assert figures["power"] == pytest.approx(1e-4 * VDD, rel=1e-6)
+def test_code_changes_fall_between_clock_edges():
+    for position in range(1, len(CODES)):
+        offset = (code_change(position) - CLOCK_START) % CLOCK_PERIOD
+        assert 0.5 * CLOCK_PERIOD < offset < CLOCK_PERIOD
+    assert code_change(2) - code_change(1) == pytest.approx(WINDOW * CLOCK_PERIOD)
+
+
+def test_codes_after_changes_of_many_bits_hold_longer():
+    periods = code_periods()
+    assert periods[1] == periods[2] == WINDOW
+    assert periods[16] == periods[112] == WINDOW + 1
+    assert periods[32] == periods[96] == WINDOW + 2
+    assert periods[64] == WINDOW + 3
+    assert stop_time() == pytest.approx(code_change(127) + periods[127] * CLOCK_PERIOD + CODE_LEAD)
+
+
+def test_code_sources_hold_each_code_through_its_window():
+    sources = code_sources(VDD)
+    for position in (0, 1, 63, 64, 127):
+        middle = code_change(position) + WINDOW * CLOCK_PERIOD / 2
+        levels = [np.interp(middle, [t for t, _ in points], [v for _, v in points]) for points in sources]
+        # inverted, because each code source passes one kit inverter
+        assert levels == pytest.approx([VDD - level for level in code_levels(position, VDD)])
+
+
+def test_stepped_delays_are_recovered_per_code():
+    results = code_figures(*stepped_waveforms(lambda position: (180 + 3 * position) * PS), VDD, STEPPED)
+    assert sorted(results) == list(STEPPED)
+    for position, row in results.items():
+        assert row["delay"] == pytest.approx((180 + 3 * position) * PS, abs=0.01 * PS)
+        assert row["duty_error"] == pytest.approx(0.0, abs=0.01 * PS)
+        assert row["power"] == pytest.approx(1e-4 * VDD, rel=1e-6)
+
+
+def test_delay_longer_than_a_period_is_counted_from_its_own_edge():
+    results = code_figures(*stepped_waveforms(lambda position: 310 * PS), VDD, STEPPED)
+    assert results[3]["delay"] == pytest.approx(310 * PS, abs=0.01 * PS)
 
 
 def test_duty_error_sign():
-    figures = code_figures(*waveforms(output_high=CLOCK_PERIOD / 2 + 3 * PS), VDD)
-    assert figures["duty_error"] == pytest.approx(3 * PS, abs=0.01 * PS)
+    waves = stepped_waveforms(lambda position: 200 * PS, high=CLOCK_PERIOD / 2 + 3 * PS)
+    assert code_figures(*waves, VDD, STEPPED)[2]["duty_error"] == pytest.approx(3 * PS, abs=0.01 * PS)
 
 
-def test_lost_pulse_is_caught():
-    with pytest.raises(BenchError, match="lost or gained"):
-        code_figures(*waveforms(lost=2), VDD)
+def test_delay_too_long_for_the_window_is_caught():
+    with pytest.raises(BenchError, match="window too short"):
+        code_figures(*stepped_waveforms(lambda position: 450 * PS), VDD, STEPPED)
+
+
+def first_edge_of(position, codes=STEPPED):
+    rises = crossings(*stepped_waveforms(lambda p: 200 * PS, codes)[:2], VDD / 2, True)
+    return int(np.searchsorted(rises, code_change(position, codes) + 20 * PS))
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_lost_pulse_in_a_measured_window_is_caught(which):
+    lost = first_edge_of(2) + which
+    with pytest.raises(BenchError, match="lost or gained|still moves"):
+        code_figures(*stepped_waveforms(lambda position: 200 * PS, lost=lost), VDD, STEPPED)
+
+
+def test_lost_pulse_at_start_up_is_caught():
+    with pytest.raises(BenchError, match="start-up"):
+        code_figures(*stepped_waveforms(lambda position: 200 * PS, lost=2), VDD, STEPPED)
+
+
+def test_pulse_lost_in_flight_at_a_code_change_is_allowed():
+    lost = first_edge_of(2) - 1
+    results = code_figures(*stepped_waveforms(lambda position: 200 * PS, lost=lost), VDD, STEPPED)
+    assert results[3]["delay"] == pytest.approx(200 * PS, abs=0.01 * PS)
+
+
+def test_edges_in_flight_at_a_code_change_may_jump():
+    # the edge that enters just before code 2 sees part of the old loads and part of the new
+    waves = list(stepped_waveforms(lambda position: 200 * PS))
+    times, clock, output = waves[0], waves[1], waves[2]
+    rises = crossings(times, clock, VDD / 2, True)
+    inflight = rises[rises < code_change(2)][-1]
+    start = inflight + 200 * PS
+    pulse = (times > start - 6 * PS) & (times < start + CLOCK_PERIOD / 2 + 6 * PS)
+    output[pulse] = 0.0
+    output += VDD * (ramp(times, start + 90 * PS) - ramp(times, start + 90 * PS + CLOCK_PERIOD / 2))
+    results = code_figures(times, clock, output, waves[3], VDD, STEPPED)
+    assert results[2]["delay"] == pytest.approx(200 * PS, abs=0.01 * PS)
 
 
 def test_unsettled_delay_is_caught():
     with pytest.raises(BenchError, match="still moves"):
-        code_figures(*waveforms(drift=1 * PS), VDD)
-    assert code_figures(*waveforms(drift=0.1 * PS), VDD)["delay"] > 200 * PS
+        code_figures(*stepped_waveforms(lambda position: 200 * PS, drift=1 * PS), VDD, STEPPED)
+    results = code_figures(*stepped_waveforms(lambda position: 200 * PS, drift=0.1 * PS), VDD, STEPPED)
+    assert results[1]["delay"] > 200 * PS
 
 
 def test_stuck_output_is_caught():
-    times, clock, _, current = waveforms()
-    with pytest.raises(BenchError, match="too few"):
-        code_figures(times, clock, np.full_like(times, 0.01), current, VDD)
+    times, clock, _, current = stepped_waveforms(lambda position: 200 * PS)
+    with pytest.raises(BenchError, match="rising edges"):
+        code_figures(times, clock, np.full_like(times, 0.01), current, VDD, STEPPED)
 
 
 def test_short_run_is_caught():
-    times, clock, output, current = waveforms()
-    keep = times < STOP_TIME / 2
+    times, clock, output, current = stepped_waveforms(lambda position: 200 * PS)
+    keep = times < stop_time(STEPPED) / 2
     with pytest.raises(BenchError, match="stopped"):
-        code_figures(times[keep], clock[keep], output[keep], current[keep], VDD)
+        code_figures(times[keep], clock[keep], output[keep], current[keep], VDD, STEPPED)
 
 
 # RESULTS
@@ -158,12 +226,14 @@ def test_read_waveforms_rejects_garbled_file(tmp_path):
         read_waveforms(tmp_path / "absent.txt")
 
 
-def test_deck_runs_every_code_once():
+def test_deck_is_one_transient_over_every_code():
     deck = build_deck("header.sp", "netlist.sp", "bsimcmg.osdi", VDD)
-    assert deck.count("\ntran ") == len(CODES)
+    assert deck.count("\ntran ") == 1
+    assert f"tran 1e-12 {stop_time():.6g} " in deck
     assert "set num_threads=1" in deck
-    assert "wrdata deskew_code127.txt" in deck
-    assert "alter vcode6 dc=0.7" in deck
+    assert "alter" not in deck
+    for bit in range(CODE_BITS):
+        assert f"\nxcode{bit} 0 vdd code{bit}_source code{bit} INVx1_ASAP7_75t_SL" in deck
 
 
 # COMMAND

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import lane as lane_bench
-from model.bits import prbs7
+from model.bits import prbs, prbs7
 from model.eye import Eye
 
 UI = lane_bench.UI
@@ -103,3 +103,83 @@ def test_missing_environment_is_an_error(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(lane_bench.BenchError, match="not set"):
         lane_bench.environment()
+
+
+def smallest_period(sequence):
+    return next(period for period in range(1, len(sequence) + 1)
+                if all(sequence[k] == sequence[k + period] for k in range(len(sequence) - period)))
+
+
+def test_victim_and_aggressors_are_true_prbs():
+    count = lane_bench.SIMULATED_BITS + 8
+    patterns = lane_bench.patterns(count)
+    assert patterns["victim"] == prbs(7, count, 0x7F)
+    assert smallest_period(patterns["victim"]) == 127
+    orders = {name: order for name, (order, _) in lane_bench.PATTERNS.items()}
+    assert orders == {"victim": 7, "aggressor1": 9, "aggressor3": 15, "clock_aggressor": 9}
+    for name in lane_bench.AGGRESSORS:
+        order, seed = lane_bench.PATTERNS[name]
+        assert patterns[name] == prbs(order, count, seed)
+        # no aggressor repeats within the run
+        assert smallest_period(patterns[name]) > count // 2
+    seeds = [seed for _, seed in lane_bench.PATTERNS.values()]
+    assert len(set(seeds)) == len(seeds)
+
+
+def test_aggressor_sources_follow_their_patterns():
+    text, _ = lane_bench.stimulus(VDD)
+    patterns = lane_bench.patterns(lane_bench.SIMULATED_BITS + 8)
+    for name in lane_bench.AGGRESSORS:
+        line = next(line for line in text.splitlines() if line.startswith(f"V{name} "))
+        points = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
+        times, levels = points[0::2], points[1::2]
+        for bit in (3, 50, 150):
+            middle = lane_bench.FIRST_BIT + (bit + 0.5) * UI
+            assert np.interp(middle, times, levels) == pytest.approx(patterns[name][bit] * VDD)
+
+
+# COST
+
+def test_devices_are_counted_through_includes_and_subcircuits(tmp_path):
+    (tmp_path / "cells.sp").write_text(
+        ".subckt inv a y vdd vss\n"
+        "Np y a vdd vdd pmos_lvt l=20n nfin=1 $ comment\n"
+        "Nn y a vss vss nmos_lvt\n+ l=20n nfin=1\n"
+        "Cw y vss 0.15f\n"
+        ".ends inv\n"
+        ".subckt pair a y vdd vss\n"
+        "X1 a m vdd vss inv\n"
+        "X2 m y vdd vss inv params: k=1\n"
+        ".ends pair\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(
+        "* title line\n"
+        f".include {tmp_path / 'cells.sp'}\n"
+        "Xa in out vdd 0 pair\n"
+        "Xb in out2 vdd 0 inv\n"
+        "Nload out 0 0 0 nmos_lvt l=20n nfin=16 m=16\n"
+        "* Nnot a device\n"
+        ".control\nnoise v(out) vin dec 10 1 10\n.endc\n"
+        ".end\n")
+    assert lane_bench.count_devices(deck) == 4 + 2 + 1
+
+
+def test_undefined_subcircuit_is_an_error(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\nXa in out vdd 0 nowhere\n.end\n")
+    with pytest.raises(lane_bench.BenchError, match="nowhere"):
+        lane_bench.count_devices(deck)
+    missing = tmp_path / "missing.sp"
+    missing.write_text(f"* title\n.include {tmp_path / 'absent.sp'}\n.end\n")
+    with pytest.raises(lane_bench.BenchError, match="cannot read"):
+        lane_bench.count_devices(missing)
+
+
+# START-UP
+
+def test_run_holds_a_whole_energy_period_and_enough_words():
+    stop = lane_bench.SIMULATED_BITS * UI
+    assert lane_bench.ENERGY_START >= lane_bench.RX_VALID
+    assert lane_bench.ENERGY_START + lane_bench.PRBS_PERIOD * UI <= stop
+    # a word is read every 8 UI after RX_VALID, and at least 127 bits must be compared
+    assert (stop - lane_bench.RX_VALID) // (8 * UI) * 8 >= 127
