@@ -2,11 +2,19 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lane.toml
 
-.PHONY: all setup test lane plots signoff clean
+.PHONY: all rtl setup test lane plots signoff clean
 
-# Nothing is compiled yet: the blocks are SPICE and the benches build their decks at run time
-all:
-	@echo "sources are SPICE and Python; nothing to compile"
+# The blocks are SPICE and the benches write their decks at run time, so only the logic is built
+all: rtl
+
+# Icarus elaborates both dies and Yosys's SystemVerilog front end reads each top
+RTL = $(shell cat rtl/sources.f)
+rtl: build/rtl/viepp.vvp
+build/rtl/viepp.vvp: rtl/sources.f $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -f rtl/sources.f
+	TMPDIR=/tmp yosys -q -p "read_slang -f rtl/sources.f --top viepp_tx; hierarchy -check -top viepp_tx"
+	TMPDIR=/tmp yosys -q -p "read_slang -f rtl/sources.f --top viepp_rx; hierarchy -check -top viepp_rx"
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.lane import environment, pwl
+from benches.spice_run import environment, pwl
 from benches.spice_run import BenchError, run_ngspice
 from model.energy import energy_per_bit
 from model.parameters import Parameters, cursor_sum_error_pct
@@ -71,7 +71,6 @@ def route_settings(route):
         elif stripped and stripped[0] in "XxRr":
             elements[stripped.split()[0].lower()] = stripped
     needed = [f"route_fn{bit}" for bit in range(16)] + ["route_ref_sel", "route_term_en", "route_vref"]
-    needed += [f"route_code{bit}" for bit in range(DESKEW_BITS)]
     missing = [name for name in needed if name not in params]
     if missing:
         raise BenchError(f"{route.deck}: no .param for {', '.join(missing)}")
@@ -81,8 +80,9 @@ def route_settings(route):
     return params, elements
 
 
-def route_code(params):
-    return sum(int(params[f"route_code{bit}"]) << bit for bit in range(DESKEW_BITS))
+# The clock path is run whole at one code and the deskew sweep gives the rest. The middle
+# code keeps the measured edge clear of the run's start at every corner.
+ANCHOR_CODE = 64
 
 
 def function_sources(prefix="fn"):
@@ -585,13 +585,11 @@ POWER_PERIODS = 2
 RECEIVER_NODES = ("xrx_clock.xreceiver.ap", "xrx_clock.xreceiver.an")
 
 
-# Each stands for the input stage of another bit's clk_deskew, a one-fin inverter
-# loaded by the first delay stage, as in the lane bench
-DUMMY_DESKEW = """.subckt deskew_input ck vdd vss
-Nin_p s0 ck vdd vdd pmos_lvt l=20n nfin=1
-Nin_n s0 ck vss vss nmos_lvt l=20n nfin=1
-Cload s0 vss 0.5f
-.ends deskew_input"""
+# The other sixteen bits' clk_deskew inputs on one phase, lumped as in the lane bench
+def dummy_deskew_inputs(phase):
+    return [f"Nload_{phase}_p load_{phase} {phase} vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=16",
+            f"Nload_{phase}_n load_{phase} {phase} 0 0 nmos_lvt l=20n nfin=1 m=16",
+            f"Cload_{phase} load_{phase} 0 8f"]
 
 
 def code_sources(code, vdd, prefix="code"):
@@ -639,8 +637,8 @@ def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
         "Xrx_clock rx_ckp rx_ckn ck ckb vdd_ck_crx vdd_ck_cbuf 0 rx_clock",
         "",
         "* SIXTEEN DUMMY BITS ON EACH PHASE",
-        DUMMY_DESKEW,
-        *(f"Xdummy_{phase}{index} {phase} vdd_bench 0 deskew_input" for phase in ("ck", "ckb") for index in range(16)),
+        *dummy_deskew_inputs("ck"),
+        *dummy_deskew_inputs("ckb"),
         "",
         "* DESKEW, SLICERS, LATCHES AND THE FIRST DIVIDER, AS IN RX_BIT",
         *code_sources(code, vdd),
@@ -1032,8 +1030,7 @@ _deskew_runs = {}  # one deskew sweep serves both routes of a bench process
 def deskew_delays(env):
     key = (str(env["header"]), str(env["netlist"]), env["vdd"])
     if key not in _deskew_runs:
-        anchors = [route_code(route_settings(route)[0]) for route in ROUTES.values()]
-        _deskew_runs[key] = characterise_deskew(env, anchors)
+        _deskew_runs[key] = characterise_deskew(env, [ANCHOR_CODE])
     return _deskew_runs[key]
 
 
@@ -1054,8 +1051,7 @@ def characterise(route_name, env, command=None, figures=None):
     if route_name not in ROUTES:
         raise BenchError(f"unknown route {route_name}")
     route = ROUTES[route_name]
-    params, _ = route_settings(route)
-    anchor = route_code(params)
+    anchor = ANCHOR_CODE
     vdd = env["vdd"]
     folder = env["folder"]
     cpu = {}

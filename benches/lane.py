@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import resource
@@ -8,10 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import blocks, lane_compare, train
+from benches.spice_run import BenchError, environment, pwl, run_ngspice
 from model import bits as bitstream
 from model.energy import energy_per_bit
 from model.eye import measure_eye
-from benches.spice_run import BenchError, osdi_model, run_ngspice
+from model.parameters import Parameters
 from model.waveform import WaveformError, crossings, load
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -59,27 +62,6 @@ ROUTES = {
 }
 
 
-# ENVIRONMENT
-
-def environment():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; run through signoff")
-    for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]):
-        if not Path(path).is_file():
-            raise BenchError(f"{path}: no such file")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-        "folder": folder.resolve(),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "osdi": osdi_model(),
-    }
-
-
 # STIMULUS
 
 # PRBS order and seed of every line. Bit k of each pattern is timed from FIRST_BIT + k*UI
@@ -100,16 +82,6 @@ def patterns(count):
 
 def serial_bits(count):
     return patterns(count)["victim"]
-
-
-def pwl(name, node, times, levels, edge, high):
-    points = [(0.0, levels[0] * high)]
-    for time, previous, level in zip(times[1:], levels, levels[1:]):
-        if level != previous:
-            points.append((time, previous * high))
-            points.append((time + edge, level * high))
-    text = " ".join(f"{time:.6e} {volts:.4f}" for time, volts in points)
-    return f"V{name} {node} 0 pwl({text})"
 
 
 def stimulus(vdd):
@@ -136,7 +108,7 @@ def stimulus(vdd):
 # DECK
 
 def probe_names(route):
-    probes = ["v(rx_pad)", f"v({route.reference})", "v(ck2o)", "v(xlane.xrx.ckd)"]
+    probes = ["v(rx_pad)", f"v({route.reference})", "v(ck2o)", "v(xlane.xrx.ckd)", "v(xlane.xrx.ckbd)", "v(ck8)"]
     probes += [f"v(q{index})" for index in range(8)]
     probes += [f"i(v{group})" for group in DATA_GROUPS + CLOCK_GROUPS]
     return probes
@@ -146,7 +118,8 @@ def write_deck(route, env, waveform_file):
     stop = SIMULATED_BITS * UI
     includes = [env["header"], env["netlist"]]
     includes += [REPOSITORY / "spice" / f"{name}.sp" for name in PARENTS + CHANNELS]
-    includes += [env["folder"] / "stimulus.sp", REPOSITORY / route.deck, REPOSITORY / "benches" / "lane_common.sp"]
+    includes += [env["folder"] / "stimulus.sp", env["folder"] / "codes.sp", REPOSITORY / route.deck,
+                 REPOSITORY / "benches" / "lane_common.sp"]
     probes = probe_names(route)
 
     deck = [f"* viepp lane, {route.name} route"]
@@ -167,6 +140,29 @@ def write_deck(route, env, waveform_file):
         ".end",
     ]
     return "\n".join(deck) + "\n", probes, stop
+
+
+# TRAINED CODES
+
+def codes_deck(codes):
+    """The .param lines that set the lane's deskew and trim inputs from the trained codes."""
+    names = {"deskew": ("trained_code", 7), "trim_even": ("trained_te", 5), "trim_odd": ("trained_to", 5)}
+    lines = ["* Trained by the logic on the model of this corner"]
+    for key, (prefix, width) in names.items():
+        code = int(codes[key])
+        if not 0 <= code < 2 ** width:
+            raise BenchError(f"trained {key} code {code} does not fit {width} bits")
+        lines.append(".param " + " ".join(f"{prefix}{bit}={(code >> bit) & 1}" for bit in reversed(range(width))))
+    return "\n".join(lines) + "\n"
+
+
+def trained_codes(route, env):
+    """Block benches at this corner, then the logic's training on their model."""
+    parameters = blocks.characterise(route.name, env)
+    parameters.save(env["folder"] / f"parameters_{route.name}.json")
+    codes = train.train(parameters, env["folder"] / f"train_{route.name}")
+    (env["folder"] / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
+    return parameters, codes
 
 
 # COST
@@ -296,7 +292,26 @@ def sampling_offset(time, clock, eye, vdd):
     return float(np.median(folded))
 
 
-def analyse(route, env, wave, serial):
+def even_sampling_instants(time, wave, vdd, aperture):
+    # The even slicer decides on the falling edge of the deskewed ckb
+    edges = crossings(time, wave["v(xlane.xrx.ckbd)"], vdd / 2, rising=False)
+    edges = edges[edges > RX_VALID]
+    if len(edges) < 8:
+        raise BenchError("the deskewed ckb has too few edges")
+    return edges + aperture
+
+
+def model_comparison(env, wave, eye, parameters, codes):
+    time = wave["time"]
+    launch = lane_compare.launch_grid(time, wave["v(ck8)"], env["vdd"])
+    instants = even_sampling_instants(time, wave, env["vdd"], parameters.aperture_s)
+    count = SIMULATED_BITS + 8
+    figures, note = lane_compare.compare(parameters, patterns(count), FIRST_BIT, (RX_VALID, time[-1]),
+                                         eye, launch, instants, int(codes["deskew"]))
+    return figures, note
+
+
+def analyse(route, env, wave, serial, parameters=None, codes=None):
     time = wave["time"]
     received = recover_words(time, wave, RX_VALID, env["vdd"])
     errors, compared, rotation = bitstream.compare(received, serial[:PRBS_PERIOD])
@@ -324,6 +339,11 @@ def analyse(route, env, wave, serial):
     figures.update({f"energy_{group}_fj": f"{value * 1e15:.2f}" for group, value in breakdown.items()})
     note = (f"prbs rotation {rotation}, eye lag {eye.lag_ui} UI, phase {eye.phase_ui:.3f} UI,"
             f" threshold {threshold * 1e3:.1f} mV")
+
+    if parameters is not None:
+        compared, model_note = model_comparison(env, wave, eye, parameters, codes)
+        figures.update({name: f"{value:.3f}" for name, value in compared.items()})
+        note += ", " + model_note
     return figures, note
 
 
@@ -343,7 +363,13 @@ def main(argv=None):
         if args.waveform:
             waveform_file = args.waveform
             probes = probe_names(route)
+            parameters = Parameters.load(args.waveform.parent / f"parameters_{route.name}.json")
+            codes = json.loads((args.waveform.parent / "codes.json").read_text())
         else:
+            started = children_cpu_seconds()
+            parameters, codes = trained_codes(route, env)
+            cost["training_cpu_seconds"] = f"{children_cpu_seconds() - started:.1f}"
+            (env["folder"] / "codes.sp").write_text(codes_deck(codes))
             (env["folder"] / "stimulus.sp").write_text(text)
             waveform_file = env["folder"] / f"lane_{route.name}.txt"
             deck, probes, stop = write_deck(route, env, waveform_file)
@@ -357,9 +383,16 @@ def main(argv=None):
             run_ngspice(env["folder"], f"lane_{route.name}", deck)
             cost["cpu_seconds_per_bit"] = f"{(children_cpu_seconds() - cpu_before) / SIMULATED_BITS:.3f}"
         wave = load(waveform_file, probes, stop_time=stop)
-        figures, note = analyse(route, env, wave, serial)
+        figures, note = analyse(route, env, wave, serial, parameters, codes)
+        figures.update({
+            "deskew_code": f"{int(codes['deskew'])}",
+            "trim_even_code": f"{int(codes['trim_even'])}",
+            "trim_odd_code": f"{int(codes['trim_odd'])}",
+            "reference_trim_code": f"{int(codes['reference_trim'])}",
+            "training_time_us": f"{float(codes['training_time_us']):.3f}",
+        })
         figures.update(cost)
-    except (BenchError, WaveformError, ValueError) as error:
+    except (BenchError, WaveformError, ValueError, OSError) as error:
         sys.exit(f"lane_{args.route}: error: {error}")
 
     for name, value in figures.items():

@@ -77,23 +77,25 @@ Vcfn3 cfn3 0 {0*vdd}
 Vcfn2 cfn2 0 {1*vdd}
 Vcfn1 cfn1 0 {0*vdd}
 Vcfn0 cfn0 0 {1*vdd}
-Vcode6 code6 0 {route_code6*vdd}
-Vcode5 code5 0 {route_code5*vdd}
-Vcode4 code4 0 {route_code4*vdd}
-Vcode3 code3 0 {route_code3*vdd}
-Vcode2 code2 0 {route_code2*vdd}
-Vcode1 code1 0 {route_code1*vdd}
-Vcode0 code0 0 {route_code0*vdd}
-Vte4 te4 0 {1*vdd}
-Vte3 te3 0 {0*vdd}
-Vte2 te2 0 {0*vdd}
-Vte1 te1 0 {0*vdd}
-Vte0 te0 0 {0*vdd}
-Vto4 to4 0 {1*vdd}
-Vto3 to3 0 {0*vdd}
-Vto2 to2 0 {0*vdd}
-Vto1 to1 0 {0*vdd}
-Vto0 to0 0 {0*vdd}
+
+* TRAINED CODES, FROM THE LOGIC ON THE MODEL OF THIS CORNER
+Vcode6 code6 0 {trained_code6*vdd}
+Vcode5 code5 0 {trained_code5*vdd}
+Vcode4 code4 0 {trained_code4*vdd}
+Vcode3 code3 0 {trained_code3*vdd}
+Vcode2 code2 0 {trained_code2*vdd}
+Vcode1 code1 0 {trained_code1*vdd}
+Vcode0 code0 0 {trained_code0*vdd}
+Vte4 te4 0 {trained_te4*vdd}
+Vte3 te3 0 {trained_te3*vdd}
+Vte2 te2 0 {trained_te2*vdd}
+Vte1 te1 0 {trained_te1*vdd}
+Vte0 te0 0 {trained_te0*vdd}
+Vto4 to4 0 {trained_to4*vdd}
+Vto3 to3 0 {trained_to3*vdd}
+Vto2 to2 0 {trained_to2*vdd}
+Vto1 to1 0 {trained_to1*vdd}
+Vto0 to0 0 {trained_to0*vdd}
 Vcal_en cal_en 0 0
 Vref_sel ref_sel 0 {route_ref_sel*vdd}
 Vterm_en term_en 0 {route_term_en*vdd}

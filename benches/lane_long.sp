@@ -1,11 +1,7 @@
 * viepp lane, long route: 11 mm, seven main and one post segment, 50 ohm termination
 
 * ROUTE SETTINGS
-* Trim code 16 on both slicers. Deskew code 55: the deskew bench at tt gives it 181 ps, which
-* puts the sampling clock edge on the centre of the eye seen in the typical lane run. The
-* logic is to train both codes on the model instead.
 .param route_fn15=0 route_fn14=1 route_fn13=0 route_fn12=1 route_fn11=0 route_fn10=1 route_fn9=0 route_fn8=1 route_fn7=0 route_fn6=1 route_fn5=0 route_fn4=1 route_fn3=0 route_fn2=1 route_fn1=1 route_fn0=0
-.param route_code6=0 route_code5=1 route_code4=1 route_code3=0 route_code2=1 route_code1=1 route_code0=1
 .param route_ref_sel=1 route_term_en=1 route_vref=0.225
 
 * CHANNEL, DATA LINE BETWEEN ITS TWO AGGRESSORS

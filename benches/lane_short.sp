@@ -1,11 +1,7 @@
 * viepp lane, short route: 3.5 mm, four main and four assist segments, no termination
 
 * ROUTE SETTINGS
-* Trim code 16 on both slicers. Deskew code 68: the deskew bench at tt gives it 195 ps, which
-* puts the sampling clock edge on the centre of the eye seen in the typical lane run. The
-* logic is to train both codes on the model instead.
 .param route_fn15=0 route_fn14=1 route_fn13=0 route_fn12=1 route_fn11=0 route_fn10=1 route_fn9=0 route_fn8=1 route_fn7=1 route_fn6=1 route_fn5=1 route_fn4=1 route_fn3=1 route_fn2=1 route_fn1=1 route_fn0=1
-.param route_code6=1 route_code5=0 route_code4=0 route_code3=0 route_code2=1 route_code1=0 route_code0=0
 .param route_ref_sel=0 route_term_en=0 route_vref=0.5
 
 * CHANNEL, DATA LINE BETWEEN ITS TWO AGGRESSORS

@@ -1,7 +1,7 @@
 import sys
 
 from benches.blocks import ROUTES, characterise
-from benches.lane import environment
+from benches.spice_run import environment
 from benches.spice_run import BenchError
 from model.pda import SLICERS, budget, sampling_phase
 from model.waveform import WaveformError

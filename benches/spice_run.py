@@ -19,6 +19,35 @@ def osdi_model():
     return path
 
 
+def environment():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run through signoff")
+    for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]):
+        if not Path(path).is_file():
+            raise BenchError(f"{path}: no such file")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+        "folder": folder.resolve(),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "osdi": osdi_model(),
+    }
+
+
+def pwl(name, node, times, levels, edge, high):
+    points = [(0.0, levels[0] * high)]
+    for time, previous, level in zip(times[1:], levels, levels[1:]):
+        if level != previous:
+            points.append((time, previous * high))
+            points.append((time + edge, level * high))
+    text = " ".join(f"{time:.6e} {volts:.4f}" for time, volts in points)
+    return f"V{name} {node} 0 pwl({text})"
+
+
 def run_ngspice(directory, name, text):
     path = directory / f"{name}.sp"
     path.write_text(text)

@@ -73,6 +73,15 @@ Receiver back end
   tripped a "measure failed" marker of -1. The deck now compares with ``gt`` and ``lt``
   and marks a failed measure with -9.
 
+- **Divider released half a period off.** With dynamic latches in ``rx_divider2`` the
+  second divider started ck2o half a period late after reset, because its clock (ck4b)
+  stands high through reset and its master node floated, so it toggled at release. A
+  reset pull-up gated by the inverted reset and ckb sets the master node.
+- **Dynamic latches with no DC path.** The keeperless demux and divider latches left their
+  storage nodes with no DC path, and the operating point failed at ss_cold with "timestep
+  too small". A 100 Mohm bleed to ground on each storage node fixed it. A held high level
+  drops by about 5 mV in 250 ps.
+
 Clocking
 --------
 
@@ -110,10 +119,71 @@ Clocking
   code read a whole period late (a 118 ps jump that the line did not have). The bench now
   widens its first clock pulse to one and a half periods and checks every later cko edge
   against its ck edge.
+- **Code steps inside one transient.** The deskew bench now steps its code through one
+  transient. At ss_hot the 63 to 64 change moved pulses already in the line by up to
+  82 ps, the first check reported a lost edge, and the first edge after a change read
+  1.6 ps late. Edges are now paired again after every code change, only edges that enter
+  after the code settles count, and codes with five or more changed bits hold for extra
+  periods.
+- **First edge after a code change.** A load switched off keeps its node at ground, so
+  the first edge after a change comes out up to 14 ps late (code 0: 132 against 118.8 ps
+  at tt in the block bench). One conditioning pulse a code is discarded in the benches,
+  and the logic waits ``SETTLE_WORDS`` after every code change.
 - **Operating point with mid-biased loads.** The receiver bench stopped at the operating
   point (every node NaN) once 34 deskew input stages hung on the two buffers, although the
   receiver alone solved. Ramping the bench supplies from 0 V lets the transient start from
   an all-zero state.
+
+Model and block benches
+-----------------------
+
+- **ck8b source starting low.** The lane's ck8b source starts low for its first 57.5 ps,
+  so ck8 and ck8b start low together. From an operating point that put a false 1 on d
+  between 88 and 146 ps, and its slow tail moved the long route's baseline by 2.3 mV.
+  The block benches start ck8b high.
+- **Final-mux latches with no operating point.** At ss_hot the dynamic latches of the
+  half-rate mux came out of the operating point holding a 1, and the pad started at
+  300 mV instead of 34 mV. The data pulse bench sets their storage nodes to the steady
+  zero with ``.ic`` and checks the baseline before it measures.
+- **No DC solution of the clock path.** The self-biased clock receiver sits at its trip
+  point with every stage behind it at mid-rail, and the deskew loads leave singular
+  nodes. Gmin and source stepping failed, and one ``rshunt`` attempt ran 8.5 minutes
+  and failed. The clock bench starts from zero as the lane does, with the coupling nodes
+  at the trip point less the pads' mean, and measures an edge about 1.25 ns in.
+- **Skin-effect tail.** The long line's skin branch (0.328 ohm, 376 pH, about 1.2 ns)
+  leaves a steady one 1.7 mV short 2.8 ns after a step. The steady levels come from
+  operating points, and the long pulse is kept for 2.5 ns, which leaves about 1% of the
+  cursor sum out.
+- **Assist segments do not superpose.** The short route's assist function drives only in
+  the UI after a transition, so an isolated 1 sees assist on both of its edges and a run
+  of ones on its first edge only. The cursors of the isolated 1 then sum to 10.9% more
+  than the steady level at tt (R11 asks for 2%), and peak distortion on that pulse
+  overstates the short route's inter-symbol interference (PDA width 0.25 UI at ss_hot
+  against 0.59 UI in the lane). A single pulse cannot carry this. The model needs the
+  response of each edge on its own, and that is not built yet.
+
+Logic
+-----
+
+- **Vertical scan by error type.** The first reference scan balanced "expected 1, read 0"
+  against "expected 0, read 1". The self-synchronising checker's extra flag six bits after
+  a transition error always lands on a received 1 (x[n+6] = x[n-1] xor x[n] = 1), so one
+  type dominated at every threshold. The scan now counts received ones against the 64 in
+  127 that PRBS7 holds.
+- **Vertical scan at the trained phase.** The plan centres vref between the trim codes
+  where errors start above and below at the trained phase. Every eye of the slice is taller
+  than the trim's plus or minus 16 mV there, so no code shows errors. The scan checks codes
+  0 and 31 at the trained phase first and uses that method only if both show errors.
+  Otherwise it moves to the eye crossing just left of the window and takes the code where
+  the slicers read as many ones as PRBS7 holds.
+- **Residual offset after calibration.** The search keeps the highest code that still
+  reads 1, so the leftover offset lies between minus one step and zero. The vertical scan
+  then pulls the reference up by about half a step on average.
+- **Icarus 13.** A non-blocking write to an element of a packed two-dimensional array
+  inside a ``for`` loop failed to elaborate, so the logic uses ``generate`` blocks and
+  ``assign``. ``checker`` and ``cross`` are reserved words. ``$isunknown`` over a wide
+  concatenation of packed two-dimensional outputs returned 1 while every part returned 0,
+  so the reset test checks each output on its own.
 
 Channel
 -------
@@ -137,6 +207,9 @@ Lane
   after 10 minutes. The mid-biased clock receiver and its loads, the dynamic muxes and the
   sub-microamp trim DAC together leave Newton no good start. The lane now starts from
   zero with ``uic`` and ramps every supply over 100 ps.
+- **CPU time from ngspice.** ngspice 45 reports its transient time from rusage, but that
+  figure is wall clock: two runs pinned to one core each reported 11.6 s for 5.5 s of CPU.
+  The lane bench takes the CPU time of the ngspice process from the operating system.
 - **Simulation cost.** The plan budgeted about one CPU second a bit. The first-cut lane
   holds about 2,100 BSIM-CMG devices (the three predrivers alone hold about 1,000), and at
   tt it ran at about 100 CPU seconds a nanosecond, about six seconds a bit. The run is

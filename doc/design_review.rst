@@ -127,25 +127,116 @@ Second review of the plan
        42.5 ohm puts the eye centre at 127 mV and the reference at 166 mV, an error
        about as large as the half-eye at the slow corners.
      - high
-     - Not built yet. The long-route reference is to become adjustable and be trained
-       to the centre of the received eye by the logic.
-     - A lane case with the two dies at opposite supply and resistor extremes. Open
-       (``review_s1_split_dies``).
+     - rx_reference is to take the received clock pair's common mode through a
+       low-pass filter on both routes, with a trained 5-bit trim. The logic already
+       runs the vertical scan of that trim, and the model carries it. The circuit is
+       not built yet.
+     - A lane case on each route with the two dies at opposite supply and resistor
+       extremes. Open (``review_s1_split_dies``).
    * - S2
      - The long tap was defined as half the received one level with de-emphasis. With
        seven main and one post segment a steady zero is not 0 V, so the tap sat about
        18 mV below the eye centre at the slow corners.
-     - high
+     - medium
      - The long tap is the midpoint of the received steady one and steady zero, half
        the full swing without de-emphasis: 0.5 x VDD x 50/111 = 0.225 VDD.
      - ``lane_long`` prints ``reference_offset_mv``, the reference less the midpoint
        of the steady levels seen at the slicer input (row ``review_s2_reference``).
    * - S3
-     - Every wire between the dies runs from transmitter to receiver, so a repair map
-       found on the receiving die never reaches the transmitting die, which keeps
+     - Every data wire between the dies runs from transmitter to receiver, so a repair
+       map found on the receiving die never reaches the transmitting die, which keeps
        sending the failed bit on its old line.
      - high
-     - Not built yet. A sideband handshake is to carry training start, pattern, repair
-       map and completion between the two halves of the logic.
-     - The repair case with separate transmitter and receiver instances joined only by
-       the lane and the sideband. Open with the logic (``review_s3_sideband``).
+     - A sideband of one clock and one data wire each way carries training start
+       with the route mode, pattern select, calibration and deskew done, the repair
+       map and link-up. Every message has a check and an answer, and every wait for
+       the far die has a time-out (``rtl/README.rst``).
+     - ``logic`` bench, case ``sideband``: separate transmitting and receiving
+       instances joined only by the model and the sideband repair a bit onto the
+       spare, and a far die that never answers times out.
+
+Review of the first lane at tt
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The lane costs about 6 CPU seconds a bit inside a whole sign-off run, so the run
+       takes 43 to 48 minutes on 8 cores. About 1,000 of the 2,100 devices sit in the
+       three predrivers.
+     - high
+     - One predriver slice instanced eight times with fewer devices, leaner demux,
+       divider and deskew, one equivalent load for the sixteen dummy deskew inputs a
+       phase, a shorter start-up, and the deskew bench in one ngspice session.
+     - The lane benches print ``devices`` and ``cpu_seconds_per_bit``. The whole
+       run's wall time is recorded with each landing.
+   * - V2
+     - The clock buffer drives its 17 deskew inputs as lumped gates with no spine wire,
+       so the clock path's delay, spread and energy are understated.
+     - high
+     - An estimated RC spine with 17 taps in rx_clock, the buffer sized for it and the
+       lane's bit at the far end. Not built yet.
+     - Open (``review_v2_spine``).
+   * - V3
+     - The receive clock path holds about 180 ps more silicon delay than the data path,
+       so after training the sampling point drifts with supply and temperature.
+     - medium
+     - The model is to print the drift at the trained code per 10 mV and per 10 C, and
+       the datasheet the retraining interval. Not built yet.
+     - Open (``review_v3_drift``).
+   * - V4
+     - The interval between the falling edges of ckd and ckbd, not either clock's high
+       time, sets the two sampling points, and mismatch at the spine's far tap can use
+       the whole 2 ps budget.
+     - medium
+     - The block benches give the model each slicer's own sampling instant at every
+       code, and the model bench prints their interval less half a period. The
+       mismatch run and its row are not built yet.
+     - ``model`` bench (information). Open (``clk_deskew_duty``,
+       ``review_v4_skew_mismatch``).
+   * - V5
+     - At ss_hot the transmitter shrinks isolated zeros. With every wire load doubled
+       an isolated 0 no longer reaches the pad.
+     - high
+     - The rebuilt predriver balances the rising and falling delays from the half-rate
+       mux to the pad at the slow corners.
+     - ``tx_pulse`` bench: widths of an isolated 1 and 0 at the pad, into 50 ohm and
+       into the open short route, at every corner and both wire scales (rows
+       ``review_v5_*``).
+   * - V6
+     - The lane bench's aggressor generator took its taps from the newest end of the
+       state, so the patterns named PRBS9 and PRBS15 repeated every 7, 3 and 21 bits.
+     - high
+     - One PRBS generator (``model.bits.prbs``) with the taps of each polynomial read
+       from the right bits serves the victim and the aggressors.
+     - pytest known-answer tests (periods 127, 511 and 32767, first bits from stated
+       seeds, the recurrence). Every lane row re-run with true PRBS aggressors.
+   * - V7
+     - The clock pair's average does not cancel a rise-fall delay difference of the
+       transmit path, about 5.5 mV a ps on the short route.
+     - high
+     - A trained 5-bit reference trim of about plus or minus 16 mV, set by a vertical
+       eye scan at the trained phase. The logic and the model carry it. The circuit
+       comes with the tracking reference.
+     - ``logic`` bench, case ``reference_scan`` (a 12 mV reference error removed), and
+       the ``tx_pulse`` rows. The circuit is open (``review_s1_split_dies``).
+   * - V8
+     - The trim DAC's undegenerated sink mirror sets a random trim centre and pushes
+       about 0.5 uA sigma into vref.
+     - high
+     - Sinks degenerated like the sources and weights steered to a local return. Not
+       built yet.
+     - Open (``slicer_offset``, ``review_v8_trim_current``).
+   * - V9
+     - The split-die short tap of 0.3675 V on a 0.665 V supply leaves the PMOS slicer
+       little overdrive, so a 5 mV decision can outlast the evaluation phase.
+     - medium
+     - The slicer is to be sized and benched at a third common mode. Not built yet.
+     - Open (``review_r8_decision_time``, ``slicer_offset``).

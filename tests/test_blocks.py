@@ -3,7 +3,7 @@ import pytest
 
 from benches.blocks import (AGGRESSOR_EDGE, CLOCK_DELAY, DATA_GROUPS, DESKEW_CODES, PERIOD, ROUTES, STEP, UI, DataPlan,
                             bisect, clock_edges, crosstalk_figures, data_energy, data_figures, decision, deskew_table, launch_edge,
-                            held_segments, print_values, route_code, route_settings, slot_delays, window)
+                            held_segments, print_values, route_settings, slot_delays, window)
 from benches.spice_run import BenchError
 from model.waveform import WaveformError, load
 
@@ -291,7 +291,7 @@ def test_aggressor_edge_is_the_lane_edge():
 def test_route_decks_give_the_segment_functions():
     long_params, long_elements = route_settings(ROUTES["long"])
     short_params, _ = route_settings(ROUTES["short"])
-    assert route_code(long_params) == 55 and route_code(short_params) == 68
+    assert long_params["route_term_en"] == 1 and short_params["route_term_en"] == 0
     assert "xdata_channel" in long_elements and "raggressor1_far" in long_elements
 
     # long route: seven main segments pull down, the post segment (0) pulls up

@@ -1,0 +1,289 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.bits import prbs
+
+LANES = 17
+DATA_BITS = 16
+SPARE = 16
+GROUP = 8  # decisions a bit delivers on each ck2o rising edge
+HALF_PERIOD_PS = 250  # ck2o high time
+CK2O_PERIOD_PS = 500
+
+# segment_fn, segments 7 down to 0, two bits a segment
+SEGMENTS = {
+    "long": 0b01_01_01_01_01_01_01_10,
+    "short": 0b01_01_01_01_11_11_11_11,
+}
+
+
+def route_of(segment_fn):
+    """Route whose segment functions the transmitting die drives, or None."""
+    for route, functions in SEGMENTS.items():
+        if segment_fn == functions:
+            return route
+    return None
+
+
+# PACKED VECTORS
+
+def unpack(value, count, width):
+    mask = (1 << width) - 1
+    return [(value >> (index * width)) & mask for index in range(count)]
+
+
+def pack(fields, width):
+    value = 0
+    for index, field_value in enumerate(fields):
+        if not 0 <= field_value < (1 << width):
+            raise ValueError(f"field {index} is {field_value}, wider than {width} bits")
+        value |= field_value << (index * width)
+    return value
+
+
+def group_bits(group):
+    """Eight decisions of one group, index 0 first in time."""
+    return GROUP_BITS[group]
+
+
+def bits_group(bits):
+    return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
+GROUP_BITS = [[(group >> index) & 1 for index in range(GROUP)] for group in range(1 << GROUP)]
+
+
+# CAPTURE MODEL
+
+@dataclass(frozen=True)
+class CaptureTiming:
+    """rx_q of one bit changes clock_to_output_ps after its ck2o rises.
+
+    A flop that samples it needs setup_ps before its clock edge and hold_ps after,
+    so rx_q reads X from hold_ps before the change until setup_ps after it.
+    """
+    clock_to_output_ps: int = 40
+    setup_ps: int = 40
+    hold_ps: int = 20
+
+    def __post_init__(self):
+        if min(self.clock_to_output_ps, self.setup_ps, self.hold_ps) < 0:
+            raise ValueError("capture timing must not be negative")
+        start, end = self.window()
+        if start <= 0:
+            raise ValueError("the unknown window must start after the ck2o rising edge")
+        if end >= HALF_PERIOD_PS:
+            raise ValueError("the unknown window must end before the ck2o falling edge")
+
+    def window(self):
+        """Unknown window after each ck2o rising edge (ps)."""
+        return self.clock_to_output_ps - self.hold_ps, self.clock_to_output_ps + self.setup_ps
+
+    def reads_unknown(self, capture_ps, rise_ps):
+        """True if a capture at capture_ps falls in the unknown window after the ck2o rising edge at rise_ps."""
+        start, end = self.window()
+        offset = (capture_ps - rise_ps) % CK2O_PERIOD_PS
+        return start <= offset < end
+
+
+def unknown_captures(timing, capture_ps, rises_ps):
+    """Bits whose rx_q is X at a capture edge, for ck2o rising at rises_ps[b] plus whole periods."""
+    return [bit for bit, rise in enumerate(rises_ps) if timing.reads_unknown(capture_ps, rise)]
+
+
+# IMPAIRMENTS
+
+@dataclass
+class Impairment:
+    offset_even_v: float = 0.0
+    offset_odd_v: float = 0.0
+    clock_shift_s: float = 0.0
+    reference_error_v: float = 0.0
+
+
+@dataclass
+class BitLog:
+    """Decisions of one bit against what it was sent, while not calibrating."""
+    errors: int = 0
+    bits: int = 0
+
+
+# LINK
+
+TRAFFIC_GROUPS = 40  # groups of training traffic kept for replays
+WARM_UP_GROUPS = 8  # replayed but not compared, while the model's history fills
+
+
+class Link:
+    """The 17 bits' lane models of both routes, driven by the transmit streams."""
+
+    def __init__(self, parameters, seed, impairments=None, model_class=None, *,
+                 noise_v=1e-3, jitter_s=0.4e-12):
+        if model_class is None:
+            from model.link import LaneModel as model_class
+        impairments = impairments or {}
+        self.parameters = parameters
+        self.models = {}
+        for route, route_parameters in parameters.items():
+            self.models[route] = [
+                model_class(route_parameters, seed + 101 * bit + (0 if route == "long" else 5003),
+                            noise_v=noise_v, jitter_s=jitter_s,
+                            **vars(impairments.get(bit, Impairment())))
+                for bit in range(LANES)]
+        self.lag = {route: models[0].lag_groups for route, models in self.models.items()}
+        self.sent = {route: [[] for _ in range(LANES)] for route in self.models}
+        self.logs = {route: [BitLog() for _ in range(LANES)] for route in self.models}
+        self.steps = 0
+        self.route_mismatches = 0
+        self.model_class = model_class
+        self.impairments = impairments
+        self.traffic = {route: [] for route in self.models}
+        self.calibrated = {route: False for route in self.models}
+
+        # bench PRBS aggressors beside the two outer bits
+        self.outer = [prbs(9, 511), prbs(15, 32767)]
+
+    def outer_group(self, side):
+        pattern = self.outer[side]
+        start = (self.steps - 1) * GROUP
+        return [pattern[(start + index) % len(pattern)] for index in range(GROUP)]
+
+    def step(self, streams, codes, route, matched=True):
+        """One 2 GHz cycle: streams[b] is the transmitted group of bit b, codes[b] its receive codes.
+
+        route is the receiving front end's route, None when term_en and ref_sel name none.
+        matched is False while the transmitter drives the other route's segment functions.
+        Returns the decision groups of the 17 bits. Without a route every bit reads zeros.
+        With an unmatched route the bits that are not calibrating read zeros, as from a
+        closed eye, while calibration, which does not see the channel, goes on.
+        """
+        groups = [GROUP_BITS[stream] for stream in streams]
+        self.steps += 1
+        if route is None:
+            self.route_mismatches += 1
+            return [0] * LANES
+        if not matched:
+            self.route_mismatches += 1
+
+        models = self.models[route]
+        lag = self.lag[route]
+        # training traffic is what follows calibration
+        calibrating = any(code["calibrate"] for code in codes)
+        self.calibrated[route] |= calibrating
+        if matched and self.calibrated[route] and not calibrating and len(self.traffic[route]) < TRAFFIC_GROUPS:
+            self.traffic[route].append((groups, self.outer_group(0), self.outer_group(1)))
+        decisions = []
+        for bit in range(LANES):
+            low = groups[bit - 1] if bit > 0 else self.outer_group(0)
+            high = groups[bit + 1] if bit < LANES - 1 else self.outer_group(1)
+            code = codes[bit]
+            received = models[bit].step(groups[bit], low, high, deskew=code["deskew"],
+                                        trim_even=code["trim_even"], trim_odd=code["trim_odd"],
+                                        reference_trim=code["reference_trim"],
+                                        calibrate=bool(code["calibrate"]))
+            decision = bits_group(received) if matched or code["calibrate"] else 0
+            decisions.append(decision)
+
+            # the codes of a call act on the group that it returns
+            history = self.sent[route][bit]
+            history.append(streams[bit])
+            if len(history) > lag:
+                if matched and not code["calibrate"]:
+                    log = self.logs[route][bit]
+                    log.errors += (history[-1 - lag] ^ decision).bit_count()
+                    log.bits += GROUP
+                del history[:-lag - 1]
+        return decisions
+
+    def replay(self, route, bit, settings, trims):
+        """Bit errors of one bit over the recorded training traffic, noise-free, at each setting.
+
+        settings holds (deskew, reference_trim) pairs and trims the slicer trims (even, odd).
+        The traffic is the first TRAFFIC_GROUPS groups after calibration, which carry the
+        deskew patterns. A new model starts from an idle line, so the first WARM_UP_GROUPS
+        groups are not compared, to keep the idle line's ISI out of the count.
+        """
+        traffic = self.traffic[route]
+        if len(traffic) < TRAFFIC_GROUPS:
+            raise ValueError(f"only {len(traffic)} groups of training traffic were recorded")
+        parameters = self.parameters[route]
+        impairment = self.impairments.get(bit, Impairment())
+        counts = []
+        for deskew, reference_trim in settings:
+            model = self.model_class(parameters, 1, **{**vars(impairment), "noise_v": 0.0, "jitter_s": 0.0})
+            lag = model.lag_groups
+            errors = 0
+            for index, (groups, low_outer, high_outer) in enumerate(traffic):
+                low = groups[bit - 1] if bit > 0 else low_outer
+                high = groups[bit + 1] if bit < LANES - 1 else high_outer
+                received = model.step(groups[bit], low, high, deskew=deskew, trim_even=trims[0],
+                                       trim_odd=trims[1], reference_trim=reference_trim, calibrate=False)
+                if index >= lag + WARM_UP_GROUPS:
+                    errors += sum(int(a != b) for a, b in zip(traffic[index - lag][0][bit], received))
+            counts.append(errors)
+        return counts
+
+    def reset_logs(self):
+        self.logs = {route: [BitLog() for _ in range(LANES)] for route in self.models}
+
+
+# USER DATA
+
+def random_words(seed):
+    """Endless 16-bit words for the 16 data bits, one list a word clock."""
+    generator = np.random.default_rng(seed)
+    while True:
+        yield generator.integers(0, 1 << 16, size=DATA_BITS).tolist()
+
+
+def prbs_words(offset=9):
+    """PRBS7 on every data bit as 16-bit words (bit 0 first), bit b offset*b bits along the sequence."""
+    sequence = prbs(7, 127)
+    position = 0
+    while True:
+        yield [sum(sequence[(position + offset * bit + index) % 127] << index for index in range(16))
+               for bit in range(DATA_BITS)]
+        position += 16
+
+
+def compare_words(sent, received, words, search=64, run=8):
+    """Words received against words sent, at one latency for every data bit.
+
+    sent[i] holds the 16 data bits' words of word i, received[j] the packed rx_word
+    (None where X or Z). The latency is the smallest whole number of words at which
+    bit 0 matches for run words in a row within the first search words. Returns
+    (compared, errors, latency), with latency None when none is found.
+    """
+    def field(value, bit):
+        return None if value is None else (value >> (16 * bit)) & 0xFFFF
+
+    latency = None
+    for start in range(min(search, len(received))):
+        value = field(received[start], 0)
+        if value is None:
+            continue
+        for candidate in range(0, start + 1):
+            if all(start + k < len(received) and start - candidate + k < len(sent)
+                   and field(received[start + k], 0) == sent[start - candidate + k][0]
+                   for k in range(run)):
+                latency = candidate
+                break
+        if latency is not None:
+            first = start
+            break
+    if latency is None:
+        return 0, words, None
+
+    compared = errors = 0
+    for index in range(first, len(received)):
+        if compared == words:
+            break
+        source = index - latency
+        if source >= len(sent):
+            break
+        compared += 1
+        if any(field(received[index], bit) != sent[source][bit] for bit in range(DATA_BITS)):
+            errors += 1
+    errors += words - compared
+    return compared, errors, latency

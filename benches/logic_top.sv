@@ -1,0 +1,190 @@
+`timescale 1ps/1ps
+
+// Simulation-only wrapper that places both dies side by side for the cocotb logic bench.
+module viepp_logic_top #(
+    parameter int LANES = 17,
+    parameter int DEPTH = 8                              // decision groups held per bit
+) (
+    input  logic                    rst_n_tx,
+    input  logic                    rst_n_rx,
+    input  logic                    far_silent,          // cuts the transmitting die's sideband answers
+    input  logic [15:0]             rx_clock_phase_ps,   // receiving die's word clock against the transmitting die's
+    input  logic [LANES*16-1:0]     ck2o_phase_ps,       // each bit's ck2o rising edge after each multiple of 500 ps
+    input  logic [15:0]             unknown_start_ps,    // rx_q is X from here after each ck2o rising edge
+    input  logic [15:0]             unknown_end_ps,      // ... until here, when it takes the new group
+    input  logic [2*LANES*8-1:0]    model_q,             // decisions from the lane model, two groups a bit, earlier group low
+    input  logic [15:0][15:0]       tx_word,
+    input  logic [7:0]              reg_addr,
+    input  logic [31:0]             reg_wdata,
+    input  logic                    reg_write,
+    input  logic                    reg_read
+);
+
+    // CLOCKS
+
+    logic clk_word_tx = 1'b0;
+    logic clk_half = 1'b0;
+    logic clk_word_rx = 1'b0;
+    logic clocks_on = 1'b0;
+
+    // clk_half and clk_word_tx rise together, first at 250 ps
+    initial begin
+        forever begin
+            #250 clk_half = 1'b1; clk_word_tx = 1'b1;
+            #250 clk_half = 1'b0;
+            #250 clk_half = 1'b1; clk_word_tx = 1'b0;
+            #250 clk_half = 1'b0;
+        end
+    end
+
+    // The phase inputs are read once cocotb has written them at time zero.
+    initial begin
+        #1;
+        clocks_on = 1'b1;
+        #(rx_clock_phase_ps);
+        forever begin
+            clk_word_rx = 1'b1;
+            #500 clk_word_rx = 1'b0;
+            #500;
+        end
+    end
+
+    // DIES
+
+    logic [LANES-1:0][7:0] tx_stream;
+    logic [15:0]           segment_fn;
+    logic                  tx_sb_out_clk, tx_sb_out_data;
+    logic                  rx_sb_out_clk, rx_sb_out_data;
+    logic                  tx_link_up;
+
+    logic [LANES-1:0]      ck2o;
+    logic [LANES-1:0][7:0] rx_q;
+    logic [15:0][15:0]     rx_word;
+    logic [LANES-1:0][4:0] trim_even, trim_odd, reference_trim;
+    logic [LANES-1:0][6:0] deskew;
+    logic [LANES-1:0]      calibrate;
+    logic                  term_en, ref_sel;
+    logic [31:0]           reg_rdata;
+    logic                  rx_link_up, slice_failed;
+
+    viepp_tx #(.LANES(LANES)) tx (
+        .clk_word    (clk_word_tx),
+        .clk_half    (clk_half),
+        .rst_n       (rst_n_tx),
+        .tx_word     (tx_word),
+        .tx_stream   (tx_stream),
+        .segment_fn  (segment_fn),
+        .sb_out_clk  (tx_sb_out_clk),
+        .sb_out_data (tx_sb_out_data),
+        .sb_in_clk   (rx_sb_out_clk),
+        .sb_in_data  (rx_sb_out_data),
+        .link_up     (tx_link_up)
+    );
+
+    viepp_rx #(.LANES(LANES)) rx (
+        .clk_word       (clk_word_rx),
+        .rst_n          (rst_n_rx),
+        .ck2o           (ck2o),
+        .rx_q           (rx_q),
+        .rx_word        (rx_word),
+        .trim_even      (trim_even),
+        .trim_odd       (trim_odd),
+        .deskew         (deskew),
+        .reference_trim (reference_trim),
+        .calibrate      (calibrate),
+        .term_en        (term_en),
+        .ref_sel        (ref_sel),
+        .reg_addr       (reg_addr),
+        .reg_wdata      (reg_wdata),
+        .reg_write      (reg_write),
+        .reg_read       (reg_read),
+        .reg_rdata      (reg_rdata),
+        .sb_out_clk     (rx_sb_out_clk),
+        .sb_out_data    (rx_sb_out_data),
+        .sb_in_clk      (far_silent ? 1'b0 : tx_sb_out_clk),
+        .sb_in_data     (far_silent ? 1'b0 : tx_sb_out_data),
+        .link_up        (rx_link_up),
+        .slice_failed   (slice_failed)
+    );
+
+    // DECISION QUEUES
+
+    // The streams are sampled at each falling edge of clk_half, and cocotb reads the last two
+    // groups of every bit at each rising edge of clk_word_tx. It writes their decisions to
+    // model_q at once, and they are pushed at the next falling edge of clk_word_tx.
+    // Three groups of zeros are held from the start, so a bit's ck2o can rise before the first push.
+    logic [1:0][LANES*8-1:0] stream_pair = '0;
+    logic [7:0] queue [LANES][DEPTH];
+    int unsigned write_count = 3;
+    int unsigned read_count [LANES];
+    int unsigned queue_faults = 0;                       // underflows and overflows, read by cocotb
+
+    initial begin
+        for (int b = 0; b < LANES; b++) begin
+            read_count[b] = 0;
+            for (int k = 0; k < DEPTH; k++) queue[b][k] = 8'h00;
+        end
+    end
+
+    always @(negedge clk_half) stream_pair <= {tx_stream, stream_pair[1]};
+
+    always @(negedge clk_word_tx) begin
+        for (int g = 0; g < 2; g++) begin
+            for (int b = 0; b < LANES; b++) begin
+                queue[b][write_count % DEPTH] = model_q[(g*LANES + b)*8 +: 8];
+                if (write_count + 1 - read_count[b] > DEPTH) queue_faults = queue_faults + 1;
+            end
+            write_count = write_count + 1;
+        end
+    end
+
+    // CK2O AND CAPTURE MODEL
+
+    // Each bit's ck2o rises at a multiple of 500 ps plus its own phase. A phase that moves
+    // stretches or shortens one period, and a rising edge that would land before the last
+    // falling edge moves on by a whole period.
+    // rx_q is X over the setup and hold window around each change, so a capture clocked
+    // by anything but the bit's own ck2o can read X.
+    for (genvar b = 0; b < LANES; b++) begin : bits
+        longint period_start;
+        longint rise;
+        logic [7:0] group;
+
+        initial begin
+            ck2o[b] = 1'b0;
+            rx_q[b] = 8'h00;
+            period_start = 0;
+            wait (clocks_on);
+            forever begin
+                period_start = period_start + 500;
+                rise = period_start + ck2o_phase_ps[b*16 +: 16];
+                while (rise <= $time) begin
+                    period_start = period_start + 500;
+                    rise = rise + 500;
+                end
+                #(rise - $time);
+                ck2o[b] = 1'b1;
+
+                if (read_count[b] >= write_count) begin
+                    queue_faults = queue_faults + 1;
+                    group = 8'hxx;
+                end else begin
+                    group = queue[b][read_count[b] % DEPTH];
+                end
+                read_count[b] = read_count[b] + 1;
+
+                #(unknown_start_ps) rx_q[b] = 8'hxx;
+                #(unknown_end_ps - unknown_start_ps) rx_q[b] = group;
+                #(250 - unknown_end_ps) ck2o[b] = 1'b0;
+            end
+        end
+    end
+
+    // OBSERVED SIGNALS
+
+    // One vector for cocotb to read at each word: stream groups, codes, route
+    logic [2*LANES*8 + LANES*(5+5+7+5+1) + 18 - 1:0] observed;
+    assign observed = {ref_sel, term_en, segment_fn, calibrate, reference_trim, deskew,
+                       trim_odd, trim_even, stream_pair};
+
+endmodule
