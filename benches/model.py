@@ -1,8 +1,8 @@
 import sys
 
 from benches.blocks import ROUTES, characterise
-from benches.spice_run import environment
-from benches.spice_run import BenchError
+from benches.spice_run import BenchError, environment
+from benches.train import train
 from model.pda import SLICERS, budget, sampling_phase
 from model.waveform import WaveformError
 
@@ -12,10 +12,6 @@ CODES = ("deskew", "trim_even", "trim_odd", "reference_trim")
 
 def trained_codes(parameters, folder):
     """Codes that the logic trains on this parameter set; there is no default."""
-    try:
-        from benches.train import train
-    except ImportError as error:
-        raise BenchError(f"the logic's training (benches.train) cannot be loaded: {error}") from None
     codes = train(parameters, folder)
     missing = [name for name in CODES if name not in codes]
     if missing:
@@ -56,6 +52,7 @@ def main():
                 f"{route}_deskew_range_ps = {details['deskew_range_ps']:.2f}",
             ]
             lines += [f"{route}_{name}_code = {codes[name]}" for name in CODES]
+            lines.append(f"{route}_training_time_us = {codes['training_time_us']:.3f}")
             lines += [f"{route}_{name} = {value:.1f}" for name, value in details.items() if name.startswith("cpu_")]
     except (BenchError, WaveformError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -27,13 +27,17 @@ def environment():
     for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]):
         if not Path(path).is_file():
             raise BenchError(f"{path}: no such file")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}") from None
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     return {
         "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
         "folder": folder.resolve(),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vdd": vdd,
         "osdi": osdi_model(),
     }
 

@@ -1,0 +1,176 @@
+import numpy as np
+import pytest
+
+from benches import tx_pulse
+from benches.spice_run import BenchError
+from model.waveform import WaveformError
+
+UI = tx_pulse.UI
+LATENCY = 47e-12
+LOW = 0.04
+HIGH = 0.30
+RAMP = 12e-12
+
+
+def synthetic_pad(pattern, skew=0.0, low=LOW, high=HIGH):
+    """PWL pad waveform of a pattern, rising edges skew early and falling edges skew late."""
+    levels = [low if bit == 0 else high for bit in pattern]
+    points = [(0.0, levels[0])]
+    for index in range(1, len(pattern)):
+        if pattern[index] == pattern[index - 1]:
+            continue
+        centre = tx_pulse.bit_start(index) + LATENCY + (-skew if pattern[index] else skew)
+        points += [(centre - RAMP / 2, levels[index - 1]), (centre + RAMP / 2, levels[index])]
+    stop = tx_pulse.stop_time(pattern)
+    points.append((stop, levels[-1]))
+    times, volts = zip(*points)
+    grid = np.arange(0.0, stop, 0.25e-12)
+    return grid, np.interp(grid, times, volts)
+
+
+# KNOWN WIDTHS
+
+def test_balanced_pulses_are_one_ui():
+    result = tx_pulse.pulse_widths(*synthetic_pad(tx_pulse.PATTERN))
+    assert result["one_width"] == pytest.approx(UI, abs=0.05e-12)
+    assert result["zero_width"] == pytest.approx(UI, abs=0.05e-12)
+    assert result["latency"] == pytest.approx(LATENCY, abs=0.5e-12)
+
+
+def test_skew_widens_ones_and_narrows_zeros():
+    result = tx_pulse.pulse_widths(*synthetic_pad(tx_pulse.PATTERN, skew=1.5e-12))
+    assert result["one_width"] == pytest.approx(UI + 3e-12, abs=0.05e-12)
+    assert result["zero_width"] == pytest.approx(UI - 3e-12, abs=0.05e-12)
+
+
+def test_mid_level_follows_the_steady_levels():
+    result = tx_pulse.pulse_widths(*synthetic_pad(tx_pulse.PATTERN, low=0.1, high=0.6))
+    assert result["low"] == pytest.approx(0.1, abs=1e-6)
+    assert result["high"] == pytest.approx(0.6, abs=1e-6)
+
+
+# FAULTS THAT MUST STOP THE BENCH
+
+def isolated(pattern, value):
+    return [index for index in range(1, len(pattern) - 1)
+            if pattern[index] == value and pattern[index - 1] == pattern[index + 1] != value]
+
+
+def test_swapped_edge_fails():
+    pattern = list(tx_pulse.PATTERN)
+    second = isolated(pattern, 1)[1]
+    pattern[second - 1:second + 2] = [1, 0, 1]  # the pad falls where it should rise
+    with pytest.raises(BenchError, match=f"rising edge of bit {second} .*fall at"):
+        tx_pulse.pulse_widths(*synthetic_pad(pattern), pattern=tx_pulse.PATTERN)
+
+
+def test_early_first_edge_fails():
+    pattern = list(tx_pulse.PATTERN)
+    first = isolated(pattern, 1)[0]
+    pattern[first - 1:first + 2] = [1, 0, 1]
+    with pytest.raises(BenchError, match="first edge"):
+        tx_pulse.pulse_widths(*synthetic_pad(pattern), pattern=tx_pulse.PATTERN)
+
+
+def test_missing_isolated_zero_fails():
+    pattern = list(tx_pulse.PATTERN)
+    zero = isolated(pattern, 0)[-1]
+    pattern[zero] = 1
+    with pytest.raises(BenchError, match=f"falling edge of bit {zero} .*no crossing"):
+        tx_pulse.pulse_widths(*synthetic_pad(pattern), pattern=tx_pulse.PATTERN)
+
+
+def test_flat_waveform_fails():
+    times, _ = synthetic_pad(tx_pulse.PATTERN)
+    with pytest.raises(BenchError):
+        tx_pulse.pulse_widths(times, np.full_like(times, 0.2))
+
+
+def test_values_that_are_not_finite_fail():
+    times, volts = synthetic_pad(tx_pulse.PATTERN)
+    volts[len(volts) // 2] = np.nan
+    with pytest.raises(BenchError, match="not finite"):
+        tx_pulse.pulse_widths(times, volts)
+
+
+def test_time_that_does_not_increase_fails():
+    times, volts = synthetic_pad(tx_pulse.PATTERN)
+    times[100] = times[99]
+    with pytest.raises(BenchError, match="does not increase"):
+        tx_pulse.pulse_widths(times, volts)
+
+
+def test_columns_of_unequal_length_fail():
+    times, volts = synthetic_pad(tx_pulse.PATTERN)
+    with pytest.raises(BenchError):
+        tx_pulse.pulse_widths(times, volts[:-1])
+
+
+# WAVEFORM FILES
+
+def test_garbled_waveform_file_fails(tmp_path):
+    path = tmp_path / "tx_pulse_long.txt"
+    path.write_text("time v(pad)\n0 0.1\n1e-12 abc\n")
+    with pytest.raises(WaveformError):
+        tx_pulse.read_pad(path, "pad", 1e-12)
+
+
+def test_short_run_fails(tmp_path):
+    path = tmp_path / "tx_pulse_long.txt"
+    path.write_text("time v(pad)\n0 0.1\n1e-12 0.2\n2e-12 0.2\n")
+    with pytest.raises(WaveformError, match="short of the stop time"):
+        tx_pulse.read_pad(path, "pad", tx_pulse.stop_time())
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no such file"):
+        tx_pulse.read_pad(tmp_path / "absent.txt", "pad", 1e-12)
+
+
+# DEVICE COUNT
+
+NETLIST = """* two levels
+.subckt leaf a b vss
+N1 a b vss vss nmos_lvt l=20n nfin=1
+N2 a b vss vss nmos_lvt l=20n nfin=1
+R1 a b 1k
+.ends leaf
+.subckt tx_predriver a b vss
+N3 a b vss vss nmos_lvt l=20n nfin=2
+Xone a b vss leaf
+Xtwo a b
++ vss leaf
+.ends tx_predriver
+"""
+
+
+def test_device_count_follows_instances(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    assert tx_pulse.count_devices(tx_pulse.subcircuits(path), "tx_predriver") == 5
+
+
+def test_device_count_without_the_predriver_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST.replace("tx_predriver", "other"))
+    with pytest.raises(BenchError, match="no subcircuit tx_predriver"):
+        tx_pulse.count_devices(tx_pulse.subcircuits(path), "tx_predriver")
+
+
+# STIMULUS
+
+def test_sources_change_between_the_sampling_edges():
+    # even and odd must hold from each rising edge of ck to the falling edge after it
+    for line in tx_pulse.data_sources(0.7):
+        values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+        for time in values[2::2]:
+            phase = (time - tx_pulse.CLOCK_START) % tx_pulse.PERIOD
+            assert UI < phase < tx_pulse.PERIOD
+
+
+def test_environment_is_required(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit) as stop:
+        tx_pulse.main([])
+    assert stop.value.code not in (0, None)
