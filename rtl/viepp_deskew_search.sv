@@ -1,7 +1,9 @@
 `timescale 1ps/1ps
 
-// Deskew of one bit by eye centring: coarse sweep, binary refinement of both window edges, centre.
-module viepp_deskew_search (
+// Deskew of one bit by eye centring: coarse sweep, refinement of both window edges, centre.
+module viepp_deskew_search
+    import viepp_pkg::*;
+(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       clear,
@@ -11,15 +13,19 @@ module viepp_deskew_search (
     output logic [6:0] code,
     output logic       busy,
     output logic       no_window,
-    output logic [6:0] left_edge,                      // first error-free code of the window
-    output logic [6:0] right_edge                      // last error-free code of the window
+    output logic [6:0] left_edge,                      // first code of the window
+    output logic [6:0] right_edge                      // last code of the window
 );
 
-    localparam logic [5:0] LAST_POINT = 6'd32;
+    localparam logic [5:0] LAST_POINT = 6'(DESKEW_COARSE_POINTS - 1);
 
     // Coarse points are every fourth code, and the last one is code 127.
     function automatic logic [6:0] point_code(input logic [5:0] point);
         return point == LAST_POINT ? 7'd127 : {point[4:0], 2'b00};
+    endfunction
+
+    function automatic logic [6:0] middle(input logic [6:0] low, input logic [6:0] high);
+        return 7'((8'(low) + 8'(high)) >> 1);
     endfunction
 
     typedef enum logic [2:0] {IDLE, COARSE, LEFT, RIGHT, DONE} phase_t;
@@ -31,9 +37,13 @@ module viepp_deskew_search (
     assign clean = errors == 8'd0;
 
     // WINDOW TRACKING
-    // A run of error-free points counts only when errored points bound it on both sides.
-    logic       in_run, run_bounded;
+    // A run of error-free points counts only when errored points bound it on both sides,
+    // and only when a point at the eye crossing lies close enough on its left for the
+    // reference scan to reach.
+    logic       in_run, run_bounded, run_reachable;
     logic [5:0] run_start;
+    logic       crossing_seen;
+    logic [5:0] crossing_point;
     logic       best_valid;
     logic [5:0] best_start, best_end;
     logic [6:0] best_length;
@@ -49,7 +59,7 @@ module viepp_deskew_search (
         next_best_start  = best_start;
         next_best_end    = best_end;
         next_best_length = best_length;
-        if (!clean && in_run && run_bounded && (!best_valid || run_length > best_length)) begin
+        if (!clean && in_run && run_bounded && run_reachable && (!best_valid || run_length > best_length)) begin
             next_best_valid  = 1'b1;
             next_best_start  = run_start;
             next_best_end    = point - 6'd1;
@@ -58,41 +68,119 @@ module viepp_deskew_search (
     end
 
     // EDGE REFINEMENT
-    // low is the code known on the left of the edge and high the one on its right.
-    logic [6:0] low, high, probe;
+    // low and high bracket the edge, and a code passes with at most EDGE_ERRORS errors over
+    // the long count. Both coarse points were counted over a short window, so each is
+    // measured again before the edge is taken next to it, and the bracket moves one coarse
+    // step if the point reads the other way.
+    logic [6:0] low, high, inner;
+    logic       low_checked, high_checked;
+    logic       pass;
+    logic [6:0] next_low, next_high;
+    logic       next_low_checked, next_high_checked, settled, lost;
+    logic [7:0] stepped_up;
 
-    assign probe = 7'((8'(low) + 8'(high)) >> 1);
+    assign pass       = errors <= 8'(EDGE_ERRORS);
+    assign inner      = point_code(best_end);
+    assign stepped_up = 8'(high) + 8'd4;
+
+    always_comb begin
+        next_low          = low;
+        next_high         = high;
+        next_low_checked  = low_checked;
+        next_high_checked = high_checked;
+        lost              = 1'b0;
+        if (phase == LEFT) begin
+            if (code == high && !pass) begin
+                lost              = code >= inner;
+                next_low          = code;
+                next_low_checked  = 1'b1;
+                next_high         = stepped_up >= 8'(inner) ? inner : stepped_up[6:0];
+                next_high_checked = 1'b0;
+            end else if (code == low && pass) begin
+                lost              = code == 7'd0;
+                next_high         = code;
+                next_high_checked = 1'b1;
+                next_low          = code >= 7'd4 ? code - 7'd4 : 7'd0;
+                next_low_checked  = 1'b0;
+            end else if (pass) begin
+                next_high         = code;
+                next_high_checked = 1'b1;
+            end else begin
+                next_low         = code;
+                next_low_checked = 1'b1;
+            end
+        end else begin
+            if (code == low && !pass) begin
+                next_high         = code;
+                next_high_checked = 1'b1;
+                next_low          = code >= left_edge + 7'd4 ? code - 7'd4 : left_edge;
+                next_low_checked  = code < left_edge + 7'd4;
+            end else if (code == high && pass) begin
+                lost              = code == 7'd127;
+                next_low          = code;
+                next_low_checked  = 1'b1;
+                next_high         = stepped_up >= 8'd127 ? 7'd127 : stepped_up[6:0];
+                next_high_checked = 1'b0;
+            end else if (pass) begin
+                next_low         = code;
+                next_low_checked = 1'b1;
+            end else begin
+                next_high         = code;
+                next_high_checked = 1'b1;
+            end
+        end
+    end
+
+    assign settled = next_high - next_low <= 7'd1 && next_low_checked && next_high_checked;
+
+    // Next code to measure: the middle of a wide bracket, else the unchecked end, window side first.
+    logic [6:0] next_probe;
+
+    always_comb begin
+        if (next_high - next_low >= 7'd2)
+            next_probe = middle(next_low, next_high);
+        else if (phase == LEFT)
+            next_probe = next_high_checked ? next_low : next_high;
+        else
+            next_probe = next_low_checked ? next_high : next_low;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase       <= IDLE;
-            point       <= '0;
-            in_run      <= 1'b0;
-            run_bounded <= 1'b0;
-            run_start   <= '0;
-            best_valid  <= 1'b0;
-            best_start  <= '0;
-            best_end    <= '0;
-            best_length <= '0;
-            low         <= '0;
-            high        <= '0;
-            code        <= '0;
-            no_window   <= 1'b0;
-            left_edge   <= '0;
-            right_edge  <= '0;
+            phase          <= IDLE;
+            point          <= '0;
+            in_run         <= 1'b0;
+            run_bounded    <= 1'b0;
+            run_reachable  <= 1'b0;
+            run_start      <= '0;
+            crossing_seen  <= 1'b0;
+            crossing_point <= '0;
+            best_valid     <= 1'b0;
+            best_start     <= '0;
+            best_end       <= '0;
+            best_length    <= '0;
+            low            <= '0;
+            high           <= '0;
+            low_checked    <= 1'b0;
+            high_checked   <= 1'b0;
+            code           <= '0;
+            no_window      <= 1'b0;
+            left_edge      <= '0;
+            right_edge     <= '0;
         end else if (clear) begin
             phase     <= IDLE;
             code      <= '0;
             no_window <= 1'b0;
         end else if (start) begin
-            phase      <= COARSE;
-            point      <= '0;
-            in_run     <= 1'b0;
-            best_valid <= 1'b0;
-            code       <= '0;
-            no_window  <= 1'b0;
-            left_edge  <= '0;
-            right_edge <= '0;
+            phase         <= COARSE;
+            point         <= '0;
+            in_run        <= 1'b0;
+            crossing_seen <= 1'b0;
+            best_valid    <= 1'b0;
+            code          <= '0;
+            no_window     <= 1'b0;
+            left_edge     <= '0;
+            right_edge    <= '0;
         end else if (slot_done) begin
             case (phase)
                 COARSE: begin
@@ -101,21 +189,30 @@ module viepp_deskew_search (
                     best_end    <= next_best_end;
                     best_length <= next_best_length;
                     if (clean && !in_run) begin
-                        in_run      <= 1'b1;
-                        run_start   <= point;
-                        run_bounded <= point != 6'd0;
+                        in_run        <= 1'b1;
+                        run_start     <= point;
+                        run_bounded   <= point != 6'd0;
+                        run_reachable <= crossing_seen
+                                         && point_code(point) - point_code(crossing_point) <= 7'(CROSSING_REACH);
                     end else if (!clean) begin
                         in_run <= 1'b0;
+                    end
+                    // Code 0 may sit on the flank of a crossing that lies beyond the range.
+                    if (errors >= 8'(CROSSING_ERRORS) && point != 6'd0) begin
+                        crossing_seen  <= 1'b1;
+                        crossing_point <= point;
                     end
 
                     if (point != LAST_POINT) begin
                         point <= point + 6'd1;
                         code  <= point_code(point + 6'd1);
                     end else if (next_best_valid) begin
-                        phase <= LEFT;
-                        low   <= point_code(next_best_start - 6'd1);
-                        high  <= point_code(next_best_start);
-                        code  <= 7'((8'(point_code(next_best_start - 6'd1)) + 8'(point_code(next_best_start))) >> 1);
+                        phase        <= LEFT;
+                        low          <= point_code(next_best_start - 6'd1);
+                        high         <= point_code(next_best_start);
+                        low_checked  <= 1'b0;
+                        high_checked <= 1'b0;
+                        code         <= middle(point_code(next_best_start - 6'd1), point_code(next_best_start));
                     end else begin
                         phase     <= DONE;
                         no_window <= 1'b1;
@@ -124,29 +221,44 @@ module viepp_deskew_search (
                 end
 
                 LEFT: begin
-                    if (clean) high <= probe;
-                    else       low <= probe;
-                    if ((clean ? probe - low : high - probe) <= 7'd1) begin
-                        left_edge <= clean ? probe : high;
-                        phase     <= RIGHT;
-                        low       <= point_code(best_end);
-                        high      <= point_code(best_end + 6'd1);
-                        code      <= 7'((8'(point_code(best_end)) + 8'(point_code(best_end + 6'd1))) >> 1);
+                    if (lost) begin
+                        phase     <= DONE;
+                        no_window <= 1'b1;
+                        code      <= '0;
+                    end else if (settled) begin
+                        left_edge    <= next_high;
+                        phase        <= RIGHT;
+                        low          <= inner;
+                        high         <= point_code(best_end + 6'd1);
+                        low_checked  <= 1'b0;
+                        high_checked <= 1'b0;
+                        code         <= middle(inner, point_code(best_end + 6'd1));
                     end else begin
-                        code <= clean ? 7'((8'(low) + 8'(probe)) >> 1) : 7'((8'(probe) + 8'(high)) >> 1);
+                        low          <= next_low;
+                        high         <= next_high;
+                        low_checked  <= next_low_checked;
+                        high_checked <= next_high_checked;
+                        code         <= next_probe;
                     end
                 end
 
                 RIGHT: begin
-                    if (clean) low <= probe;
-                    else       high <= probe;
-                    if ((clean ? high - probe : probe - low) <= 7'd1) begin
-                        right_edge <= clean ? probe : low;
+                    if (lost) begin
+                        phase     <= DONE;
+                        no_window <= 1'b1;
+                        code      <= '0;
+                    end else if (settled) begin
+                        right_edge <= next_low;
                         phase      <= DONE;
-                        // lower of the two middle codes when the window holds an even count
-                        code       <= 7'((8'(left_edge) + 8'(clean ? probe : low)) >> 1);
+                        // Lower of the two middle codes when the window holds an even count,
+                        // because noise erodes the early edge, bounded by the ISI tail, more.
+                        code       <= 7'((8'(left_edge) + 8'(next_low)) >> 1);
                     end else begin
-                        code <= clean ? 7'((8'(probe) + 8'(high)) >> 1) : 7'((8'(low) + 8'(probe)) >> 1);
+                        low          <= next_low;
+                        high         <= next_high;
+                        low_checked  <= next_low_checked;
+                        high_checked <= next_high_checked;
+                        code         <= next_probe;
                     end
                 end
 

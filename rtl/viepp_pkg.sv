@@ -91,6 +91,13 @@ package viepp_pkg;
         return count;
     endfunction
 
+    // DESKEW AND REFERENCE SCAN
+    localparam int DESKEW_COARSE_POINTS = 33;           // codes 0, 4, ..., 124 and 127
+    localparam int EDGE_ERRORS          = 1;            // errors a code may show in the long edge count
+    localparam int CROSSING_ERRORS      = 16;           // checker errors in one window at the eye crossing
+    localparam int CROSSING_REACH       = 16;           // codes from a window to a coarse point at the crossing
+    localparam int CROSSING_STEPS       = 24;           // codes the reference scan moves left of a window
+
     // TRAINING STATES
     localparam logic [3:0] STATE_RESET       = 4'd0;
     localparam logic [3:0] STATE_START       = 4'd1;

@@ -8,6 +8,7 @@ module viepp_rx_sequencer
     parameter int SETTLE_WORDS    = 10,
     parameter int VOTE_WORDS      = 1,
     parameter int SCAN_WORDS      = 8,
+    parameter int EDGE_WORDS      = 32,                // four PRBS7 periods, so each slicer sees every phase twice
     parameter int CHECK_WORDS     = 16,
     parameter int MESSAGE_TIMEOUT = 1024,              // all tries of one message
     parameter int RESET_TIMEOUT   = 128,
@@ -67,10 +68,12 @@ module viepp_rx_sequencer
     localparam int TIMER_BITS = 16;
     localparam int SLOT_BITS = 8;
 
-    // Deskew takes at most 37 slots and the vertical scan 23, and each of the three states
-    // may also wait out one message.
-    localparam int SLOT_CYCLES   = SETTLE_WORDS + SCAN_WORDS + 2;
-    localparam int TRAIN_TIMEOUT = 40 * SLOT_CYCLES + MESSAGE_TIMEOUT;
+    // Deskew takes 33 coarse slots and usually four to six long edge slots (12 are allowed), the
+    // vertical scan at most 31 slots, and each of the three states may also wait out one message.
+    localparam int SLOT_CYCLES      = SETTLE_WORDS + SCAN_WORDS + 2;
+    localparam int EDGE_SLOT_CYCLES = SETTLE_WORDS + EDGE_WORDS + 2;
+    localparam int TRAIN_TIMEOUT    = DESKEW_COARSE_POINTS * SLOT_CYCLES + 12 * EDGE_SLOT_CYCLES
+                                      + MESSAGE_TIMEOUT;
 
     // STATE TIMER
     logic [TIMER_BITS-1:0] timer;
@@ -92,6 +95,7 @@ module viepp_rx_sequencer
     logic [SLOT_BITS-1:0] slot_count, window_words;
     logic [1:0]           hold;                        // lets the engines raise busy after a start
     logic                 any_busy, slot_start;
+    logic [5:0]           deskew_slots;                // slots since deskew started, saturating
 
     always_comb begin
         case (state)
@@ -99,9 +103,12 @@ module viepp_rx_sequencer
                 any_busy     = |cal_busy;
                 window_words = SLOT_BITS'(VOTE_WORDS);
             end
+            // Every engine starts together and sweeps the same coarse points, so the edge
+            // refinement of all bits begins on the same slot.
             STATE_DESKEW: begin
                 any_busy     = |deskew_busy;
-                window_words = SLOT_BITS'(SCAN_WORDS);
+                window_words = deskew_slots < 6'(DESKEW_COARSE_POINTS) ? SLOT_BITS'(SCAN_WORDS)
+                                                                        : SLOT_BITS'(EDGE_WORDS);
             end
             STATE_VSCAN: begin
                 any_busy     = |vscan_busy;
@@ -156,6 +163,7 @@ module viepp_rx_sequencer
             slot_active         <= 1'b0;
             slot_count          <= '0;
             hold                <= '0;
+            deskew_slots        <= '0;
             engine_clear        <= 1'b1;
             cal_start           <= 1'b0;
             deskew_start        <= '0;
@@ -196,6 +204,11 @@ module viepp_rx_sequencer
             if (state != STATE_RESET && state != STATE_LINK_UP && state != STATE_FAILED
                 && training_cycles != '1)
                 training_cycles <= training_cycles + 16'd1;
+
+            if (state != STATE_DESKEW)
+                deskew_slots <= '0;
+            else if (slot_done && deskew_slots != '1)
+                deskew_slots <= deskew_slots + 6'd1;
 
             if (slot_start) begin
                 slot_active <= 1'b1;

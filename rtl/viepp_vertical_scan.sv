@@ -1,10 +1,12 @@
 `timescale 1ps/1ps
 
 // Vertical scan of one bit's reference trim, at the trained phase or, when the eye is taller than the span, at its crossing.
-module viepp_vertical_scan #(
+module viepp_vertical_scan
+    import viepp_pkg::*;
+#(
     parameter int DECISIONS  = 128,                    // decisions of both slicers in one window
-    parameter int MIN_ERRORS = 16,                     // checker errors that mark the crossing
-    parameter int MAX_STEPS  = 16                      // codes moved left of the window at most
+    parameter int MIN_ERRORS = CROSSING_ERRORS,        // checker errors that mark the crossing
+    parameter int MAX_STEPS  = CROSSING_STEPS          // codes moved left of the window at most
 ) (
     input  logic       clk,
     input  logic       rst_n,
