@@ -113,8 +113,8 @@ class BitLog:
 
 WARM_UP_GROUPS = 8  # replayed but not compared, while the model's history fills
 # Replays cover twice the bits that the logic counts at a code in its edge refinement
-# (EDGE_WORDS = 32 words of 16 bits), so a replayed window is no wider than the logic's
-TRAFFIC_GROUPS = WARM_UP_GROUPS + 2 * 32 * 16 // 8
+# (EDGE_WORDS = 64 words of 16 bits), so a replayed window is no wider than the logic's
+TRAFFIC_GROUPS = WARM_UP_GROUPS + 2 * 64 * 16 // 8
 
 
 class Link:

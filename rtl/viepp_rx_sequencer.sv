@@ -8,7 +8,7 @@ module viepp_rx_sequencer
     parameter int SETTLE_WORDS    = 10,
     parameter int VOTE_WORDS      = 1,
     parameter int SCAN_WORDS      = 8,
-    parameter int EDGE_WORDS      = 32,                // four PRBS7 periods, so each slicer sees every phase twice
+    parameter int EDGE_WORDS      = 64,                // eight PRBS7 periods, so each slicer meets every pattern four times
     parameter int CHECK_WORDS     = 16,
     parameter int MESSAGE_TIMEOUT = 1024,              // all tries of one message
     parameter int RESET_TIMEOUT   = 128,
