@@ -29,6 +29,29 @@ Transmitter
 - **Pull-up against pull-down edges.** After that the pd rising edge led the pu rising
   edge by about 5 ps at tt. Two-fin NMOS data devices in the pd gate and four-fin ones in
   the pu gate brought every pu and pd edge pair within 1.4 ps in main and post.
+- **Charge sharing in the final mux's select.** The half-rate mux selected with clocked
+  inverters whose clock device sat at the select node, so the inner stack node was shared
+  onto the select at every clock edge. At ss_hot with doubled wire loads an edge after a
+  single bit came 4 to 7 ps earlier than one after a run, which shrank isolated bits at
+  the mux output itself (review V5). Swapping the stack order made it worse (23 to 32 ps,
+  still pattern-dependent). A pass-gate select fed from static inverters gives 16.9 to
+  18.2 ps for every edge.
+- **Setup of the final mux's input latch.** The even and odd streams change about 30 ps
+  before ck rises. The one-fin latch and its restore settled 4 to 5 ps after the edge at
+  ss_hot with doubled wire loads. A two-fin pass-gate latch and one inverter settle 22 ps
+  before it.
+- **Post delay in the rebuilt predriver.** In post, the bypassed group's inner node rides
+  on pu and pd, and with 40-fin bypass devices post came 2 to 3 ps after main. Narrower
+  bypass devices brought it to 1 to 2 ps.
+- **The dp chain.** After the rebuild the dp pass gate was slower than the inverter it
+  stood in for. The dp chain now has one inverter fewer and no pass gate.
+- **Predriver size.** The rebuilt predriver is one 28-device slice instanced eight times
+  behind two shared chains, 238 devices against 332. The four functions in static CMOS
+  take 24 to 28 devices a slice, and sharing the function logic across slices would load
+  the shared nets differently for each segment setting. Its pull-up and pull-down gate
+  edges are 2.4 to 3.1 ps apart at tt, above the plan's 2 ps, and it costs about 8 fJ/b
+  more than the first one. The isolated 1 and 0 at the pad are within 3 ps of each other
+  at every corner and both wire scales (``tx_pulse``), which is what V5 needed.
 - **Ideal line in a driver bench.** A lossless T line (50 ohm, 22.7 ps) behind the pad in
   the short-route driver bench aborted at 3.2 ns with "timestep too small". A seven-section
   LC ladder of the same impedance and delay replaced it.
@@ -179,6 +202,38 @@ Logic
 - **Residual offset after calibration.** The search keeps the highest code that still
   reads 1, so the leftover offset lies between minus one step and zero. The vertical scan
   then pulls the reference up by about half a step on average.
+- **Deskew centre off by up to 1.9 ps.** With eight words a code, each slicer meets
+  only about half of the 127 PRBS7 patterns, so rare edge errors were missed, and the
+  coarse point next to an edge was taken as known from its short count. Both edges are
+  now refined over a long count with the same rule, and the coarse point next to a found
+  edge is counted again. With 32 words the outer bit's left edge still stopped three
+  codes short of rare errors from its PRBS9 neighbour (1.5 ps off centre, case
+  ``even_window``). The long count is now 64 words, which brought the worst case to
+  0.6 ps and the training of 17 bits from 1.97 to 2.24 us, over the 2 us stretch aim.
+- **Reference scan kept code 16.** With two windows of equal width in the code range the
+  deskew took the first, whose left crossing lies below code 0. The scan walked left from
+  the window, reached code 0 having seen only the crossing's low-error tail, and stopped.
+  A window now counts only with a coarse point of at least 16 errors within 16 codes on
+  its left, and code 0 never counts as that point.
+- **No deskew window at ff_cold.** At an eight-word count PRBS7 traffic errs only within
+  about 0.06 UI of the eye crossing, so the coarse sweep bounds a window between two
+  crossings, not at the 1e-15 contour. The line's 112.8 ps at ff_cold (1.81 UI, block
+  bench) holds only one crossing for about a tenth of the clock phases, the typical
+  lane's phase among them, and training found no window on any bit. The range the plan
+  sized (one UI plus the widest window plus two steps) must count the window as the
+  sweep sees it, crossing to crossing, so about 1.95 UI (122 ps) is needed. Not fixed
+  yet (``deskew_range_fast``).
+- **Narrow crossings between coarse points.** The crossing test asks for 16 errors at one
+  coarse point, and a narrow crossing can fall between two points that each show fewer
+  (14 and 1, for example). On the noise-free typical model this rejects a bounded window
+  on 4 of 61 clock phases, which another window then serves. Counting the errors of the
+  whole errored run left of the window would fix it, and that is not built yet.
+- **Bench's reference window shorter than the logic's count.** The logic bench finds the
+  model's own eye by replaying the training traffic noise-free. When the edge count grew,
+  the replay (then 256 bits) covered less than half of the outer neighbour's PRBS9 period
+  and read windows wider than the logic, so a correct code failed ``centring_sweep``. The
+  replay now covers twice the bits the logic counts at an edge code, as the bench
+  intended.
 - **Icarus 13.** A non-blocking write to an element of a packed two-dimensional array
   inside a ``for`` loop failed to elaborate, so the logic uses ``generate`` blocks and
   ``assign``. ``checker`` and ``cross`` are reserved words. ``$isunknown`` over a wide
@@ -214,3 +269,14 @@ Lane
   holds about 2,100 BSIM-CMG devices (the three predrivers alone hold about 1,000), and at
   tt it ran at about 100 CPU seconds a nanosecond, about six seconds a bit. The run is
   therefore bounded at 200 bits, and the lane benches are allowed 90 minutes a run.
+- **Cost after the rebuild.** The rebuilt predriver (238 devices against 332), the
+  keeperless demux (26 against 46) and divider (30 against 44), and one equivalent load
+  for the sixteen dummy deskew inputs a phase brought the lane deck from 2,181 to 1,675
+  devices, and a shorter start-up brought a run to 160 bits. Inside one whole sign-off
+  run a lane costs 3.9 to 4.7 CPU seconds a bit (about 6 before). Each lane run now also
+  repeats its block benches and the training, 3.4 to 4.7 CPU minutes, so the whole
+  ``.ci/run`` took 48 minutes on 8 cores, over the specification's 30. The deskew line
+  kept its 112 devices, because its range per load is set by each stage's settling and
+  shared switches failed before.
+- **No default codes.** A lane run fails when training fails, because there is no code
+  to fall back on. At ff_cold that stops both lane benches and the model bench.

@@ -33,10 +33,12 @@ First review of the plan
        transistor sample near the eye crossing. The clock pair skipped the predriver.
      - high
      - ``tx_clock`` passes the forwarded clock through the same half-rate mux,
-       predriver and segments as the data. The model is to take the clock-path delays
-       per corner from transistor benches.
-     - Rows ``model_sampling_long`` and ``model_sampling_short`` and a fault that adds
-       15 ps in ``clk_buffer``. Both open: the model is not built.
+       predriver and segments as the data. The block benches give the model each
+       slicer's sampling instant at every deskew code and the data crossing, both from
+       the same transmit clock edge, at the lane run's own corner.
+     - Rows ``model_sampling_long`` and ``model_sampling_short`` in the lane benches
+       (1.5 and 2.9 ps at tt). The fault that adds 15 ps in ``clk_buffer`` is open
+       (``fault_clk_buffer_delay``).
    * - R3
      - Four 400 ohm segments on the short route give only 0.61 VDD in the first wave
        at ss_hot, and the eye width falls to about 0.53 UI.
@@ -52,9 +54,12 @@ First review of the plan
      - high
      - Range of one UI plus the widest window plus two steps (about 115 ps at
        ff_cold), a 7-bit code, a coarse then fine sweep, whole windows only.
-     - ``deskew`` bench, all 128 codes, rows ``deskew_range`` at ff_cold and
-       ``deskew_step`` at ss_hot and ss_cold. The logic case that moves the clock delay
-       across one UI is open with the logic.
+     - ``deskew`` bench, all 128 codes in one transient, rows ``deskew_range`` at
+       ff_cold and ``deskew_step`` at ss_hot and ss_cold. ``logic`` bench, case
+       ``centring_sweep``: the clock delay moved across one UI in 1 ps steps, every
+       trained code within one step of the model's eye centre. At ff_cold the line's
+       112.8 ps holds only one eye crossing, so training finds no window there
+       (``deskew_range_fast``).
    * - R5
      - A coupling of 0.03 gives -31.6 dB between 50 ohm ports, outside the locked
        window.
@@ -75,8 +80,8 @@ First review of the plan
      - high
      - One duty target of 2 ps for receiver, buffer and deskew, a 7-bit deskew, the post
        segment, and clock-line crosstalk in the model.
-     - Row ``timing_margin_long`` and a logic case with an even number of codes in the
-       window. Both open.
+     - Row ``timing_margin_long`` (open: 0.153 UI at tt, with 4.6 ps of clock-line
+       crosstalk) and ``logic`` bench, case ``even_window``.
    * - R8
      - The PMOS slicer has little overdrive at the short route's common mode cold, and
        a capacitive trim loses span there.
@@ -92,21 +97,25 @@ First review of the plan
      - The dividers have a reset and are released together. Each bit's outputs leave
        with its own 2 GHz clock into a FIFO in the logic.
      - ``divider_phase`` bench at tt: two dividers started in opposite states are in
-       phase after reset (row ``review_r9_phase``). The cocotb case with random divider
-       phases is open with the logic.
+       phase after reset (row ``review_r9_phase``). ``logic`` bench, case
+       ``random_phases``: random divider phases and deskew delays through a capture model
+       that gives X inside setup and hold.
    * - R10
      - A most-significant-bit-first search never tests code 0, so +48 mV is repaired
        needlessly while -48 mV passes.
      - medium
      - The final code is tested too, and a slicer is out of range only if that code is
        0 or 31 and the decision still points outward.
-     - cocotb cases at plus and minus 48.5 mV and 55 mV. Open with the logic.
+     - ``logic`` bench, case ``trim_range_ends``, on both slicers of a bit. The
+       typical trim table spans -72 to +77 mV, so the case places its offsets 1.5 mV
+       inside and 5 mV beyond the table's own ends rather than at 48.5 and 55 mV.
    * - R11
      - The voltage budget's cursors did not add up to the DC level.
      - medium
      - The budget was rebuilt from a computed pulse.
-     - The model checks that every pulse's cursors sum to its DC level within 2%. Open
-       with the model.
+     - ``model`` bench, rows ``review_r11_cursor_sum_long`` (-0.4% at tt) and
+       ``review_r11_cursor_sum_short`` (open: 10.9% at tt, because the assist segments
+       do not superpose).
 
 Second review of the plan
 -------------------------
