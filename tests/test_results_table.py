@@ -1,3 +1,8 @@
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from benches.results_table import NOT_PRINTED, main, table
@@ -60,3 +65,18 @@ def test_two_tt_runs_of_one_bench_are_refused(runs):
 
     with pytest.raises(SystemExit):
         main([str(runs)])
+
+
+def test_make_lane_runs_the_benches_it_tabulates():
+    # The recipe is checked without running it: its sim names real benches, and the
+    # table reads the folder that the sim writes
+    root = Path(__file__).resolve().parents[1]
+    recipe = subprocess.run(["make", "-n", "lane"], cwd=root, capture_output=True, text=True, check=True).stdout
+    sim = next(line for line in recipe.splitlines() if " sim " in line)
+    table = next(line for line in recipe.splitlines() if "benches.results_table" in line)
+    benches = {bench["name"] for bench in tomllib.loads((root / "signoff/lane.toml").read_text())["bench"]}
+
+    named = sim.split(" sim ")[1].split()[1:4]
+    assert set(named) == {"lane_long", "lane_short", "channel"} <= benches
+    assert "--corner tt" in sim and "--at wire_scale=1" in sim
+    assert re.search(r"--out (\S+)", sim).group(1) == table.split()[-1]
