@@ -78,7 +78,7 @@ Energy per bit is one data bit's path plus one sixteenth of the forwarded clock 
 
 ### Every corner
 
-The lane figures below come from the lane benches of one whole `signoff run signoff/lane.toml` (schematic, each run with the codes that the logic trained on the model of its own corner), and the model figures from the model bench of the same run (model, on parameters measured by the block benches at that corner). The eye figures are at the slicer input, and the model's eye height and width are at the 1e-15 contour.
+The lane figures below come from the lane benches of one whole `signoff run signoff/lane.toml` (schematic, each run with the codes that the logic trained on the model of its own corner), and the model figures from the model bench of the same run (model, on parameters measured by the block benches at that corner). The eye figures are at the slicer input. The comparison rows measure the model's eye over each lane run's own patterns, and the model bench's eye height and width are at the 1e-15 contour.
 
 | corner | long route: errors, eye height, width, trained deskew code | short route: errors, eye height, width, trained deskew code |
 |---|---|---|
