@@ -166,7 +166,7 @@ The model is Python under `model/`. At each corner the block benches (`benches/b
 
 ## Use
 
-Two commands do the whole set-up on a fresh machine with the tools below installed. The first runs the typical lane on both routes side by side at the plain wire loads, and the channel bench, then prints the typical table above. It takes about 20 minutes on three cores and fails only when a run does not finish or a bit is wrong. The second runs the tests of the model, the measurement code and the bench drivers.
+Two commands do the whole set-up on a fresh machine with the tools below installed. The first runs the typical lane on both routes side by side at the plain wire loads, and the channel bench, then prints the typical table above. It took 13 minutes on a fresh clone here (three cores) and fails only when a run does not finish or a bit is wrong. The second runs the tests of the model, the measurement code and the bench drivers.
 
 ```
 make lane
