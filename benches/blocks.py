@@ -7,8 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.spice_run import environment, pwl
-from benches.spice_run import BenchError, run_ngspice
+from benches.spice_run import BenchError, control, environment, pwl, run_ngspice
 from model.energy import energy_per_bit
 from model.parameters import Parameters, cursor_sum_error_pct
 from model.waveform import WaveformError, crossings, load
@@ -105,22 +104,6 @@ def includes(env, names):
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
     lines += [f".include {REPOSITORY / 'spice' / f'{name}.sp'}" for name in names]
     return lines
-
-
-def control(env, analysis, waveform_file, probes):
-    return [
-        ".control",
-        "set num_threads=1",
-        f"pre_osdi {env['osdi']}",
-        analysis,
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"wrdata {waveform_file} {' '.join(probes)}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
 
 
 # DATA PULSE
@@ -442,7 +425,7 @@ def slicer_deck(route, env, code, input_source, analysis, waveform_file=None, tr
         lines = [".control", "set num_threads=1", f"pre_osdi {env['osdi']}"]
         for trim in range(TRIM_CODES):
             lines += [f"alter vtrim{bit} dc={vdd if (trim >> bit) & 1 else 0:g}" for bit in reversed(range(5))]
-            lines += ["op", f"print v(xslc.trim_out) v(vref)"]
+            lines += ["op", "print v(xslc.trim_out) v(vref)"]
         lines += ["quit", ".endc", ".end"]
         return "\n".join(deck + lines) + "\n"
     deck += control(env, analysis, waveform_file, SLICER_PROBES)

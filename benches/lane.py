@@ -1,7 +1,5 @@
 import argparse
 import json
-import os
-import re
 import resource
 import sys
 from dataclasses import dataclass
@@ -10,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import blocks, lane_compare, train
-from benches.spice_run import BenchError, environment, pwl, run_ngspice
+from benches.spice_run import BenchError, control, count_devices, environment, pwl, run_ngspice
 from model import bits as bitstream
 from model.energy import energy_per_bit
 from model.eye import measure_eye
@@ -124,21 +122,9 @@ def write_deck(route, env, waveform_file):
 
     deck = [f"* viepp lane, {route.name} route"]
     deck += [f".include {path}" for path in includes]
-    deck += [
-        ".control",
-        "set num_threads=1",
-        f"pre_osdi {env['osdi']}",
-        # The supplies ramp from zero, because the operating point of the whole
-        # lane does not converge with its mid-biased clock receiver and loads
-        f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"wrdata {waveform_file} {' '.join(probes)}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    # The supplies ramp from zero, because the operating point of the whole
+    # lane does not converge with its mid-biased clock receiver and loads
+    deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic", waveform_file, probes)
     return "\n".join(deck) + "\n", probes, stop
 
 
@@ -166,84 +152,6 @@ def trained_codes(route, env):
 
 
 # COST
-
-def netlist_lines(path, seen=None):
-    """Element and dot lines of a deck and its includes, continuations joined, comments dropped."""
-    title = seen is None
-    seen = set() if seen is None else seen
-    path = Path(path).resolve()
-    if path in seen:
-        return []
-    seen.add(path)
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    joined = []
-    for line in text.splitlines()[1 if title else 0:]:
-        line = re.split(r"\s[$;]", line)[0].rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line.strip())
-    lines, control = [], False
-    for line in joined:
-        keyword = line.split()[0].lower()
-        if keyword == ".control":
-            control = True
-        elif keyword == ".endc":
-            control = False
-        elif control:
-            continue
-        elif keyword == ".include":
-            name = line.split(None, 1)[1].strip().strip("'\"")
-            lines += netlist_lines(path.parent / name, seen)
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuit_name(line):
-    names = [token for token in line.split()[1:] if "=" not in token and token.lower() != "params:"]
-    if not names:
-        raise BenchError(f"instance without a subcircuit: {line}")
-    return names[-1].lower()
-
-
-def count_devices(deck):
-    """BSIM-CMG devices (elements named N) in the flattened deck."""
-    bodies, top, current = {}, [], None
-    for line in netlist_lines(deck):
-        keyword = line.split()[0].lower()
-        if keyword == ".subckt":
-            current = line.split()[1].lower()
-            bodies[current] = []
-        elif keyword == ".ends":
-            current = None
-        else:
-            (top if current is None else bodies[current]).append(line)
-
-    totals = {}
-
-    def devices(lines, trail):
-        count = 0
-        for line in lines:
-            kind = line[0].lower()
-            if kind == "n":
-                count += 1
-            elif kind == "x":
-                name = subcircuit_name(line)
-                if name not in bodies:
-                    raise BenchError(f"subcircuit {name} is not defined")
-                if name in trail:
-                    raise BenchError(f"subcircuit {name} instances itself")
-                if name not in totals:
-                    totals[name] = devices(bodies[name], trail | {name})
-                count += totals[name]
-        return count
-
-    return devices(top, frozenset())
-
 
 def children_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

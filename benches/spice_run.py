@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -52,6 +53,23 @@ def pwl(name, node, times, levels, edge, high):
     return f"V{name} {node} 0 pwl({text})"
 
 
+def control(env, analysis, waveform_file, probes):
+    """The .control block of a bench deck: one thread, the OSDI model, one analysis, wrdata."""
+    return [
+        ".control",
+        "set num_threads=1",
+        f"pre_osdi {env['osdi']}",
+        analysis,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"wrdata {waveform_file} {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
 def run_ngspice(directory, name, text):
     path = directory / f"{name}.sp"
     path.write_text(text)
@@ -67,3 +85,91 @@ def run_ngspice(directory, name, text):
         if "error" in line.lower() and "no error" not in line.lower():
             raise BenchError(f"ngspice reported an error on {path}: {line.strip()}")
     return log
+
+
+# DEVICE COUNT
+
+def netlist_lines(path, seen=None, title=True):
+    """Element and dot lines of a file and its includes, continuations joined, comments dropped.
+
+    The first line of a deck is its title, so it is skipped unless title is False.
+    """
+    title = title and seen is None
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    joined = []
+    for line in text.splitlines()[1 if title else 0:]:
+        line = re.split(r"\s[$;]", line)[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    lines, control = [], False
+    for line in joined:
+        keyword = line.split()[0].lower()
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        elif control:
+            continue
+        elif keyword == ".include":
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            lines += netlist_lines(path.parent / name, seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit_name(line):
+    names = [token for token in line.split()[1:] if "=" not in token and token.lower() != "params:"]
+    if not names:
+        raise BenchError(f"instance without a subcircuit: {line}")
+    return names[-1].lower()
+
+
+def count_devices(path, subcircuit=None):
+    """BSIM-CMG devices (elements named N) of a deck's top level, or of one subcircuit of a netlist."""
+    bodies, top, current = {}, [], None
+    for line in netlist_lines(path, title=subcircuit is None):
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            current = line.split()[1].lower()
+            bodies[current] = []
+        elif keyword == ".ends":
+            current = None
+        else:
+            (top if current is None else bodies[current]).append(line)
+
+    totals = {}
+
+    def devices(lines, trail):
+        count = 0
+        for line in lines:
+            kind = line[0].lower()
+            if kind == "n":
+                count += 1
+            elif kind == "x":
+                name = subcircuit_name(line)
+                if name not in bodies:
+                    raise BenchError(f"subcircuit {name} is not defined")
+                if name in trail:
+                    raise BenchError(f"subcircuit {name} instances itself")
+                if name not in totals:
+                    totals[name] = devices(bodies[name], trail | {name})
+                count += totals[name]
+        return count
+
+    if subcircuit is None:
+        return devices(top, frozenset())
+    name = subcircuit.lower()
+    if name not in bodies:
+        raise BenchError(f"the netlist defines no subcircuit {name}")
+    return devices(bodies[name], frozenset({name}))

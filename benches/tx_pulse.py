@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.spice_run import BenchError, environment, run_ngspice
+from benches.spice_run import BenchError, count_devices, environment, run_ngspice
 from model.waveform import WaveformError, crossings, load
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -145,55 +145,6 @@ def build_deck(load, env, waveform_file):
     return "\n".join(lines) + "\n", stop
 
 
-# DEVICE COUNT
-
-def subcircuits(path):
-    """Bodies of every subcircuit in a netlist file, with continuation lines joined."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    bodies, current = {}, None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1].lower()
-            bodies[current] = []
-        elif keyword == ".ends":
-            current = None
-        elif current is not None:
-            bodies[current].append(words)
-    return bodies
-
-
-def count_devices(bodies, name, trail=frozenset()):
-    """BSIM-CMG devices (elements named N) in one subcircuit, through its instances."""
-    name = name.lower()
-    if name not in bodies:
-        raise BenchError(f"the netlist defines no subcircuit {name}")
-    if name in trail:
-        raise BenchError(f"subcircuit {name} instances itself")
-    count = 0
-    for words in bodies[name]:
-        kind = words[0][0].lower()
-        if kind == "n":
-            count += 1
-        elif kind == "x":
-            child = [word for word in words[1:] if "=" not in word and word.lower() != "params:"][-1]
-            count += count_devices(bodies, child, trail | {name})
-    return count
-
-
 # MEASUREMENTS
 
 def transitions(pattern=PATTERN):
@@ -300,14 +251,14 @@ def main(argv=None):
     notes = []
     try:
         env = environment()
-        figures["devices"] = f"{count_devices(subcircuits(env['netlist']), 'tx_predriver')}"
-        for load in LOADS.values():
-            result = run_load(load, env)
-            figures[f"{load.name}_one_width_ps"] = f"{result['one_width'] * 1e12:.3f}"
-            figures[f"{load.name}_zero_width_ps"] = f"{result['zero_width'] * 1e12:.3f}"
+        figures["devices"] = f"{count_devices(env['netlist'], 'tx_predriver')}"
+        for route_load in LOADS.values():
+            result = run_load(route_load, env)
+            figures[f"{route_load.name}_one_width_ps"] = f"{result['one_width'] * 1e12:.3f}"
+            figures[f"{route_load.name}_zero_width_ps"] = f"{result['zero_width'] * 1e12:.3f}"
             difference = result["one_width"] - result["zero_width"]
-            figures[f"{load.name}_width_difference_ps"] = f"{difference * 1e12:.3f}"
-            notes.append(f"{load.name}: steady {result['low'] * 1e3:.1f} to {result['high'] * 1e3:.1f} mV,"
+            figures[f"{route_load.name}_width_difference_ps"] = f"{difference * 1e12:.3f}"
+            notes.append(f"{route_load.name}: steady {result['low'] * 1e3:.1f} to {result['high'] * 1e3:.1f} mV,"
                          f" latency {result['latency'] * 1e12:.1f} ps from the ck edge")
     except (BenchError, WaveformError) as error:
         sys.exit(f"tx_pulse: error: {error}")

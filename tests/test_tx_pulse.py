@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import tx_pulse
-from benches.spice_run import BenchError
+from benches.spice_run import BenchError, count_devices
 from model.waveform import WaveformError
 
 UI = tx_pulse.UI
@@ -147,14 +147,14 @@ Xtwo a b
 def test_device_count_follows_instances(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
-    assert tx_pulse.count_devices(tx_pulse.subcircuits(path), "tx_predriver") == 5
+    assert count_devices(path, "tx_predriver") == 5
 
 
 def test_device_count_without_the_predriver_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST.replace("tx_predriver", "other"))
     with pytest.raises(BenchError, match="no subcircuit tx_predriver"):
-        tx_pulse.count_devices(tx_pulse.subcircuits(path), "tx_predriver")
+        count_devices(path, "tx_predriver")
 
 
 # STIMULUS
