@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.spice_run import BenchError, osdi_model, run_ngspice
-from model.waveform import crossings
+from model.waveform import WaveformError, crossings, load
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 
@@ -200,16 +200,12 @@ def code_figures(times, clock, output, current, vdd, codes=CODES):
 # RESULTS
 
 def read_waveforms(path):
-    """Time, ck, cko and the line's supply current from a wrdata file with one scale and names."""
+    """Time, ck, cko and the line's supply current from the run's wrdata file."""
     try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            values = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    if len(names) != 4 or values.shape[0] < 2 or values.shape[1] != 4 or not np.all(np.isfinite(values)):
-        raise BenchError(f"{path} does not hold four finite columns")
-    return values.T
+        wave = load(path, PROBES)
+    except WaveformError as error:
+        raise BenchError(str(error)) from None
+    return np.vstack([wave["time"]] + [wave[name] for name in PROBES])
 
 
 def delay_figures(delays):
@@ -233,6 +229,7 @@ def worst_magnitude(values):
 # DECK
 
 WAVEFORM_FILE = "deskew_steps.txt"
+PROBES = ["v(clock)", "v(output)", "i(vline)"]
 
 
 def pwl_text(points):
@@ -257,7 +254,7 @@ def build_deck(header, netlist, osdi, vdd, codes=CODES):
         ".control", "set num_threads=1", f"pre_osdi {osdi}",
         f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-        f"wrdata {WAVEFORM_FILE} v(clock) v(output) i(vline)",
+        f"wrdata {WAVEFORM_FILE} {' '.join(PROBES)}",
         "quit", ".endc",
     ]
     includes = [f".include {header}", f".include {netlist}"]
