@@ -188,18 +188,6 @@ def reference_offset(time, volts, eye, serial, threshold):
     return threshold - 0.5 * (np.mean(ones) + np.mean(zeros))
 
 
-def sampling_offset(time, clock, eye, vdd):
-    # Even slicer samples at the rising edge of the deskewed CK; the result is
-    # folded into one UI around the eye centre (positive: sampling late)
-    edges = crossings(time, clock, vdd / 2, rising=True)
-    edges = edges[edges > RX_VALID]
-    if len(edges) < 8:
-        raise BenchError("the deskewed clock has too few edges")
-    centre = FIRST_BIT + (eye.lag_ui + eye.phase_ui) * UI
-    folded = (edges - centre + UI / 2) % UI - UI / 2
-    return float(np.median(folded))
-
-
 def even_sampling_instants(time, wave, vdd, aperture):
     # The even slicer decides on the falling edge of the deskewed ckb
     edges = crossings(time, wave["v(xlane.xrx.ckbd)"], vdd / 2, rising=False)
@@ -228,7 +216,6 @@ def analyse(route, env, wave, serial, parameters=None, codes=None):
     eye = measure_eye(time, wave["v(rx_pad)"], UI, serial, FIRST_BIT, threshold,
                       (RX_VALID, time[-1]), max_lag_ui=32)
     offset = reference_offset(time, wave["v(rx_pad)"], eye, serial, threshold)
-    sampling = sampling_offset(time, wave["v(xlane.xrx.ckd)"], eye, env["vdd"])
 
     energy_stop = ENERGY_START + PRBS_PERIOD * UI
     supplies = {group: (env["vdd"], wave[f"i(v{group})"], 1.0) for group in DATA_GROUPS}
@@ -242,7 +229,6 @@ def analyse(route, env, wave, serial, parameters=None, codes=None):
         "eye_width_ui": f"{eye.width_ui:.4f}",
         "energy_pj_per_bit": f"{energy * 1e12:.4f}",
         "reference_offset_mv": f"{offset * 1e3:.2f}",
-        "sampling_offset_ps": f"{sampling * 1e12:.2f}",
     }
     figures.update({f"energy_{group}_fj": f"{value * 1e15:.2f}" for group, value in breakdown.items()})
     note = (f"prbs rotation {rotation}, eye lag {eye.lag_ui} UI, phase {eye.phase_ui:.3f} UI,"

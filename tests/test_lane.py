@@ -52,22 +52,21 @@ def test_words_need_enough_clock_edges():
 
 # SAMPLING INSTANT AGAINST THE EYE CENTRE
 
-@pytest.mark.parametrize("offset", [-12e-12, 7e-12])
-def test_sampling_offset_keeps_its_sign(offset):
-    eye = Eye(height_v=0.1, width_ui=0.7, phase_ui=0.25, lag_ui=6)
-    centre = lane_bench.FIRST_BIT + (eye.lag_ui + eye.phase_ui) * UI
-    time = np.arange(0, 6e-9, 0.5e-12)
-    clock = square(time, 2 * UI, centre + offset, edge=0)
-    measured = lane_bench.sampling_offset(time, clock, eye, VDD)
-    assert measured == pytest.approx(offset, abs=1e-12)
+def test_even_slicer_samples_on_falling_ckbd_plus_aperture():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    first_fall = 1.9e-9
+    # ckbd high for the half period before each fall
+    ckbd = square(time, 2 * UI, first_fall - UI, edge=0)
+    wave = {"v(xlane.xrx.ckbd)": ckbd}
+    instants = lane_bench.even_sampling_instants(time, wave, VDD, 3e-12)
+    assert instants[0] == pytest.approx(first_fall + 3e-12, abs=0.5e-12)
+    assert np.diff(instants) == pytest.approx(2 * UI, abs=0.5e-12)
 
 
-def test_sampling_offset_folds_into_one_ui():
-    eye = Eye(height_v=0.1, width_ui=0.7, phase_ui=0.5, lag_ui=3)
-    centre = lane_bench.FIRST_BIT + (eye.lag_ui + eye.phase_ui) * UI
-    time = np.arange(0, 6e-9, 0.5e-12)
-    clock = square(time, 2 * UI, centre + 3 * UI + 10e-12, edge=0)
-    assert lane_bench.sampling_offset(time, clock, eye, VDD) == pytest.approx(10e-12, abs=1e-12)
+def test_even_sampling_instants_need_clock_edges():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    with pytest.raises(lane_bench.BenchError, match="too few edges"):
+        lane_bench.even_sampling_instants(time, {"v(xlane.xrx.ckbd)": np.zeros_like(time)}, VDD, 0.0)
 
 
 # REFERENCE AGAINST THE STEADY LEVELS
