@@ -135,10 +135,10 @@ def subcircuit_name(line):
     return names[-1].lower()
 
 
-def count_devices(path, subcircuit=None):
-    """BSIM-CMG devices (elements named N) of a deck's top level, or of one subcircuit of a netlist."""
+def subcircuits(path, title=True):
+    """The top-level lines of a netlist and the body of each subcircuit, by lower-case name."""
     bodies, top, current = {}, [], None
-    for line in netlist_lines(path, title=subcircuit is None):
+    for line in netlist_lines(path, title=title):
         keyword = line.split()[0].lower()
         if keyword == ".subckt":
             current = line.split()[1].lower()
@@ -147,7 +147,12 @@ def count_devices(path, subcircuit=None):
             current = None
         else:
             (top if current is None else bodies[current]).append(line)
+    return top, bodies
 
+
+def count_devices(path, subcircuit=None):
+    """BSIM-CMG devices (elements named N) of a deck's top level, or of one subcircuit of a netlist."""
+    top, bodies = subcircuits(path, title=subcircuit is None)
     totals = {}
 
     def devices(lines, trail):
