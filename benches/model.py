@@ -19,6 +19,15 @@ def trained_codes(parameters, folder):
     return codes
 
 
+def clock_excess_s(parameters):
+    """How much later the even slicer samples at code 0 than the data edge reaches the slicer.
+
+    Both are counted from the same transmit clock edge, so this is the receive clock path's
+    silicon delay less the data path's, whose drift after training the deskew cannot see.
+    """
+    return parameters.sample_even_s[0] - parameters.data_crossing_s
+
+
 def route_figures(parameters, codes):
     """Budget at the trained deskew code, the worse of the two slicers."""
     results = [budget(parameters, sampling_phase(parameters, slicer, codes["deskew"])) for slicer in SLICERS]
@@ -49,6 +58,7 @@ def main():
                 f"{route}_aperture_ps = {parameters.aperture_s * 1e12:.2f}",
                 f"{route}_decision_time_ps = {parameters.decision_time_s * 1e12:.2f}",
                 f"{route}_data_crossing_ps = {parameters.data_crossing_s * 1e12:.2f}",
+                f"{route}_clock_excess_ps = {clock_excess_s(parameters) * 1e12:.2f}",
                 f"{route}_deskew_range_ps = {details['deskew_range_ps']:.2f}",
             ]
             lines += [f"{route}_{name}_code = {codes[name]}" for name in CODES]
