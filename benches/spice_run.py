@@ -54,11 +54,12 @@ def pwl(name, node, times, levels, edge, high):
 
 
 def control(env, analysis, waveform_file, probes):
-    """The .control block of a bench deck: one thread, the OSDI model, one analysis, wrdata."""
+    """The .control block of a bench deck: one thread, the OSDI model, KLU, one analysis, wrdata."""
     return [
         ".control",
         "set num_threads=1",
         f"pre_osdi {env['osdi']}",
+        "option klu",
         analysis,
         "set wr_singlescale",
         "set wr_vecnames",

@@ -278,5 +278,9 @@ Lane
   ``.ci/run`` took 48 minutes on 8 cores, over the specification's 30. The deskew line
   kept its 112 devices, because its range per load is set by each stage's settling and
   shared switches failed before.
+- **KLU.** Every bench deck built by ``benches/spice_run.py`` now runs with ``option klu``.
+  The tt lane_long deck cut to 3 ns took 158.9 CPU seconds with KLU against 167.7
+  without (5% less), both runs at the same time on a loaded machine, and gave the same
+  time points with the pad, ckd and ckbd within 7 uV.
 - **No default codes.** A lane run fails when training fails, because there is no code
   to fall back on. At ff_cold that stops both lane benches and the model bench.
