@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lane.toml
 
-.PHONY: all rtl setup test lane plots signoff clean
+.PHONY: all rtl setup test lane plots plots-corners signoff clean
 
 # The blocks are SPICE and the benches write their decks at run time, so only the logic is built
 all: rtl
@@ -37,6 +37,22 @@ plots: setup
 		--title "Long route at tt, slicer input (lane_long bench, schematic)"
 	$(PYTHON) -m benches.plot_eye $(RUNS)/lane_short/tt_wire_scale_1.0/lane_short.txt doc/plots/eye_short_tt.png \
 		--title "Short route at tt, slicer input (lane_short bench, schematic)"
+
+# Slow-corner eyes and the model's bathtubs, from the run folders of the last whole sign-off run
+WHOLE = build/signoff/lane/spec
+CORNERS = tt ss_hot ss_cold ff_cold
+plots-corners: setup
+	$(PYTHON) -m benches.plot_eye $(WHOLE)/lane_long/ss_hot_wire_scale_1.0/lane_long.txt doc/plots/eye_long_ss_hot.png \
+		--title "Long route at ss_hot, slicer input (lane_long bench, schematic)"
+	$(PYTHON) -m benches.plot_eye $(WHOLE)/lane_long/ss_cold_wire_scale_1.0/lane_long.txt doc/plots/eye_long_ss_cold.png \
+		--title "Long route at ss_cold, slicer input (lane_long bench, schematic)"
+	$(PYTHON) -m benches.plot_eye $(WHOLE)/lane_short/ss_hot_wire_scale_1.0/lane_short.txt doc/plots/eye_short_ss_hot.png \
+		--title "Short route at ss_hot, slicer input (lane_short bench, schematic)"
+	$(PYTHON) -m benches.plot_eye $(WHOLE)/lane_short/ss_cold_wire_scale_1.0/lane_short.txt doc/plots/eye_short_ss_cold.png \
+		--title "Short route at ss_cold, slicer input (lane_short bench, schematic)"
+	$(PYTHON) -m benches.plot_bathtub doc/plots/bathtub_long.png --route long \
+		$(foreach corner,$(CORNERS),--run $(WHOLE)/lane_long/$(corner)_wire_scale_1.0 --label $(corner)) \
+		--title "Long route bathtub from the model, block benches of each lane_long run"
 
 signoff: setup
 	$(SIGNOFF) run $(CONFIG)

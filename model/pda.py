@@ -5,6 +5,7 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import special
 
 from model.parameters import Parameters, cursor_sum_error_pct
 
@@ -256,6 +257,35 @@ def contour(parameters, threshold_v=None, noise_v=NOISE_V, jitter_s=JITTER_S, q=
     horizontal = q * jitter_s / parameters.ui_s
     height = float(np.max(scan.height_v)) - 2 * vertical
     return Contour(left + horizontal, right - horizontal, height)
+
+
+def bathtub(parameters, phases_ui, threshold_v=None, noise_v=NOISE_V, jitter_s=JITTER_S):
+    """Estimated error rate of the worst-case pattern against sampling phase.
+
+    At each phase the nearer of the lowest one and the highest zero meets Gaussian
+    noise of noise_v rms at the threshold, and Gaussian jitter of jitter_s rms then
+    spreads the sampling phase. Its 1e-15 crossings lie near the contour's edges.
+    """
+    if not (math.isfinite(noise_v) and noise_v > 0):
+        raise ValueError(f"noise_v must be finite and positive, got {noise_v}")
+    if not (math.isfinite(jitter_s) and jitter_s >= 0):
+        raise ValueError(f"jitter_s must be finite and not negative, got {jitter_s}")
+    phases_ui = np.asarray(phases_ui, dtype=float)
+    threshold_v = parameters.reference_v if threshold_v is None else threshold_v
+    sigma_ui = jitter_s / parameters.ui_s
+
+    # each phase averaged over its jitter, eight sigma each way
+    offsets = np.linspace(-8, 8, 161) if sigma_ui > 0 else np.zeros(1)
+    weights = np.exp(-offsets ** 2 / 2)
+    weights /= weights.sum()
+    grid = (phases_ui[:, None] + offsets[None, :] * sigma_ui).ravel()
+    unique, where = np.unique(grid, return_inverse=True)
+    if len(unique) == 1:
+        unique = np.append(unique, unique[0] + 1.0)  # the scan needs two phases
+    scan = eye_scan(parameters, unique)
+    margin = np.minimum(scan.top_v - threshold_v, threshold_v - scan.bottom_v)[where]
+    rate = 0.5 * special.erfc(margin / (noise_v * math.sqrt(2)))
+    return rate.reshape(len(phases_ui), len(offsets)) @ weights
 
 
 def clock_crosstalk_s(parameters):

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from model.pda import (Q_1E15, Pulse, budget, contour, eye_at, eye_height, eye_scan, eye_width,
+from model.pda import (Q_1E15, Pulse, bathtub, budget, contour, eye_at, eye_height, eye_scan, eye_width,
                        sampling_phase, timing_margin, victim_cursors, worst_crosstalk)
 from test_parameters import UI, make_parameters
 
@@ -214,3 +214,47 @@ def test_command_line_fails_on_a_missing_key(tmp_path, run_cli):
 
     assert result.returncode != 0
     assert "missing victim_v" in result.stderr
+
+
+# BATHTUB OF THE DIAMOND EYE
+# Near its left crossing the diamond's margin at the threshold is linear in phase,
+# so jitter and noise add in quadrature: Q(m / sqrt(noise^2 + (slope*jitter)^2)).
+
+def q_function(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def test_bathtub_without_jitter_is_q_of_the_margin():
+    parameters = diamond()
+    phases = [0.05, 0.1, 0.5]
+    scan = eye_scan(parameters, phases)
+    margins = [min(top - 0.2, 0.2 - bottom) for top, bottom in zip(scan.top_v, scan.bottom_v)]
+
+    rates = bathtub(parameters, phases, threshold_v=0.2, noise_v=2e-3, jitter_s=0)
+    for rate, margin in zip(rates, margins):
+        assert rate == pytest.approx(q_function(margin / 2e-3), rel=1e-9)
+
+
+def test_bathtub_adds_jitter_in_quadrature_on_a_linear_edge():
+    parameters = diamond()
+    slope = (eye_scan(parameters, [0.06, 0.08]).top_v - 0.2)
+    slope = float(slope[1] - slope[0]) / (0.02 * UI)  # volts a second
+    phase = 0.07
+    margin = float(eye_scan(parameters, [phase, 0.5]).top_v[0]) - 0.2
+    jitter = 0.4e-12
+    expected = q_function(margin / math.hypot(1e-3, slope * jitter))
+
+    rate = bathtub(parameters, [phase], threshold_v=0.2, noise_v=1e-3, jitter_s=jitter)[0]
+    assert rate == pytest.approx(expected, rel=0.02)
+    assert rate > bathtub(parameters, [phase], threshold_v=0.2, noise_v=1e-3, jitter_s=0)[0]
+
+
+def test_bathtub_is_lowest_inside_the_eye():
+    rates = bathtub(diamond(), [0.02, 0.5, 0.98], threshold_v=0.2)
+    assert rates[1] < 1e-15 < min(rates[0], rates[2])
+
+
+@pytest.mark.parametrize("noise, jitter", [(0, 0.4e-12), (-1e-3, 0.4e-12), (1e-3, -1e-12), (math.nan, 0)])
+def test_bathtub_rejects_bad_noise_or_jitter(noise, jitter):
+    with pytest.raises(ValueError):
+        bathtub(diamond(), [0.5], noise_v=noise, jitter_s=jitter)
