@@ -568,11 +568,21 @@ POWER_PERIODS = 2
 RECEIVER_NODES = ("xrx_clock.xreceiver.ap", "xrx_clock.xreceiver.an")
 
 
-# The other sixteen bits' clk_deskew inputs on one phase, lumped as in the lane bench
-def dummy_deskew_inputs(phase):
-    return [f"Nload_{phase}_p load_{phase} {phase} vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=16",
-            f"Nload_{phase}_n load_{phase} {phase} 0 0 nmos_lvt l=20n nfin=1 m=16",
-            f"Cload_{phase} load_{phase} 0 8f"]
+# The other sixteen bits' clk_deskew inputs on one phase, grouped on two spine taps as in
+# the lane bench, which reaches the taps inside rx_clock by their flattened names
+DUMMY_TAPS = (8, 9)
+DUMMIES_PER_TAP = 8
+
+
+def dummy_deskew_inputs(phase, instance="xrx_clock"):
+    lines = []
+    for tap in DUMMY_TAPS:
+        node = f"{instance}.{phase}_tap{tap}"
+        name = f"{phase}{tap}"
+        lines += [f"Nload_{name}_p load_{name} {node} vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m={DUMMIES_PER_TAP}",
+                  f"Nload_{name}_n load_{name} {node} 0 0 nmos_lvt l=20n nfin=1 m={DUMMIES_PER_TAP}",
+                  f"Cload_{name} load_{name} 0 {0.5 * DUMMIES_PER_TAP:g}f"]
+    return lines
 
 
 def code_sources(code, vdd, prefix="code"):

@@ -136,15 +136,22 @@ Raggressor3 aggressor3_source aggressor3_near 50
 Rclock_aggressor clock_aggressor_source clock_aggressor_near 50
 
 * SIXTEEN DUMMY BITS ON EACH CLOCK PHASE
-* The other bits' clk_deskew inputs, each a one-fin inverter loaded by 0.5 fF, are lumped into
-* one instance with m=16 a phase. The clock buffer sees the same gate load, and the multiplied
-* device gave the same charge and delay to 0.1 fs as sixteen separate ones at tt.
-Nload_ck_p load_ck ck vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=16
-Nload_ck_n load_ck ck 0 0 nmos_lvt l=20n nfin=1 m=16
-Cload_ck load_ck 0 8f
-Nload_ckb_p load_ckb ckb vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=16
-Nload_ckb_n load_ckb ckb 0 0 nmos_lvt l=20n nfin=1 m=16
-Cload_ckb load_ckb 0 8f
+* The other bits' clk_deskew inputs, each a one-fin inverter loaded by 0.5 fF, hang on the
+* spine taps inside rx_clock, which the lane's ports do not carry, so they reach the taps by
+* their flattened names. Eight with m=8 at tap 8 and eight at tap 9 match sixteen separate
+* ones at taps 1 to 16 in the mean tap, and moved the far-tap delay by 0.01 ps at tt and ss_hot.
+Nload_ck8_p load_ck8 xlane.xrx_clock.ck_tap8 vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=8
+Nload_ck8_n load_ck8 xlane.xrx_clock.ck_tap8 0 0 nmos_lvt l=20n nfin=1 m=8
+Cload_ck8 load_ck8 0 4f
+Nload_ck9_p load_ck9 xlane.xrx_clock.ck_tap9 vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=8
+Nload_ck9_n load_ck9 xlane.xrx_clock.ck_tap9 0 0 nmos_lvt l=20n nfin=1 m=8
+Cload_ck9 load_ck9 0 4f
+Nload_ckb8_p load_ckb8 xlane.xrx_clock.ckb_tap8 vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=8
+Nload_ckb8_n load_ckb8 xlane.xrx_clock.ckb_tap8 0 0 nmos_lvt l=20n nfin=1 m=8
+Cload_ckb8 load_ckb8 0 4f
+Nload_ckb9_p load_ckb9 xlane.xrx_clock.ckb_tap9 vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=8
+Nload_ckb9_n load_ckb9 xlane.xrx_clock.ckb_tap9 0 0 nmos_lvt l=20n nfin=1 m=8
+Cload_ckb9 load_ckb9 0 4f
 
 * SLOW BIAS NODES START AT THEIR OPERATING VALUES
 * The run starts from zero (uic), and the reference divider behind its decoupling, the

@@ -1,0 +1,326 @@
+import argparse
+import os
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from benches import blocks, mismatch
+from benches.spice_run import BenchError, environment, run_ngspice
+from model.waveform import WaveformError, crossings, load
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+
+UI = 62.5e-12
+PERIOD = 2 * UI  # ck8
+MAX_STEP = 2e-12  # as the lane; 4 ps moved the skew by 0.4 ps
+SUPPLY_RAMP = 100e-12
+
+# The long route delivers the forwarded clock as a near sine of about 180 mV a line at tt.
+# A sine source keeps the stimulus's own duty exact, so the skew is the receiving path's.
+SOURCE_OFFSET = 0.45  # of vdd, behind 50 ohm into the 50 ohm termination
+SOURCE_AMPLITUDE = 0.26
+SOURCE_RESISTANCE = 50.0
+PAD_CAP = 150e-15
+SLICER_INPUT = 0.225  # of vdd, both slicer inputs at the long route's reference tap
+
+CODES = (0, 32, 64, 96, 127)
+# Code 127 switches in every load of both lines. In a 30-seed run at codes 0 and 127 at tt
+# its skew was the larger on 26 seeds and its worst twice code 0's, so the run keeps it alone.
+MISMATCH_CODES = (127,)
+MISMATCH_CORNER = "tt"
+SEEDS = range(1, 31)
+MISMATCH_INSTANCES = ("Xrx_clock", "Xdsk_ck", "Xdsk_ckb")
+
+# TIMING
+# The receiver's bias loop settles to about 0.02 ps of skew within 0.35 ns at tt. The corner
+# run leaves more, the mismatch run at tt a little more. After a code change two periods are
+# left for the loads, and an edge is measured only if it entered the line after that and both
+# it and its partner left before the next change. DELAY_MARGIN covers the line's delay from
+# the deskew bench's sharper edge to the spine's.
+START_SETTLE = 1.0e-9
+MISMATCH_START_SETTLE = 0.4e-9
+CODE_SETTLE = 2 * PERIOD
+DELAY_MARGIN = 30e-12
+WINDOW = 2 * PERIOD  # holds two falling edges of ckd, one for each state of the divider
+PARTNER_LAG = 0.75 * PERIOD  # the partner edge of ckbd leaves within this of its ckd edge
+PERIOD_TOLERANCE = 1e-12  # ckd edges inside a window must be a period apart
+
+
+@dataclass
+class Window:
+    code: int
+    change: float  # time at which the code is applied
+    start: float  # ckd edges measured from here
+    stop: float
+    delay: float  # of the line at this code
+
+
+def schedule(codes, delays, start_settle=START_SETTLE):
+    """Code changes and measuring windows of one transient, from the line delay at each code."""
+    windows = []
+    change = 0.0
+    for index, code in enumerate(codes):
+        if code not in delays:
+            raise BenchError(f"no line delay for code {code}")
+        settle = start_settle if index == 0 else CODE_SETTLE
+        start = change + settle + delays[code] + DELAY_MARGIN
+        windows.append(Window(code, change, start, start + WINDOW, delays[code]))
+        change = start + WINDOW + PARTNER_LAG
+    return windows, change
+
+
+def code_sources(windows, vdd):
+    """PWL sources of the seven code bits, each changing at its window's change time."""
+    lines = []
+    for bit in reversed(range(blocks.DESKEW_BITS)):
+        points = [(0.0, (windows[0].code >> bit) & 1)]
+        for window in windows[1:]:
+            level = (window.code >> bit) & 1
+            if level != points[-1][1]:
+                points += [(window.change, points[-1][1]), (window.change + blocks.EDGE, level)]
+        text = " ".join(f"{time:.6e} {level * vdd:g}" for time, level in points)
+        lines.append(f"Vcode{bit} code{bit} 0 pwl({text})")
+    return lines
+
+
+# DECK
+
+def circuit(env, windows, receiver_start):
+    vdd = env["vdd"]
+    ramp = f"pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})"
+    lines = [
+        "* viepp clock skew bench, forwarded clock to the lane's bit at the far spine tap",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {REPOSITORY / 'spice' / 'rx_clock.sp'}",
+        "",
+        "* SUPPLIES, RAMPED AS IN THE LANE",
+        f"Vck_crx vdd_crx 0 {ramp}",
+        f"Vck_cbuf vdd_cbuf 0 {ramp}",
+        f"Vrx_dsk vdd_dsk 0 {ramp}",
+        f"Vrx_load vdd_load 0 {ramp}",
+        f"Vbench vdd_bench 0 {ramp}",
+        "",
+        "* FORWARDED CLOCK AT THE PADS",
+        f"Vclock_p clock_p 0 sin({{{SOURCE_OFFSET}*vdd}} {{{SOURCE_AMPLITUDE}*vdd}} {1 / PERIOD:.6e} 0 0 0)",
+        f"Vclock_n clock_n 0 sin({{{SOURCE_OFFSET}*vdd}} {{{SOURCE_AMPLITUDE}*vdd}} {1 / PERIOD:.6e} 0 0 180)",
+        f"Rclock_p clock_p rx_ckp {SOURCE_RESISTANCE:g}",
+        f"Rclock_n clock_n rx_ckn {SOURCE_RESISTANCE:g}",
+        f"Cpad_p rx_ckp 0 {PAD_CAP:.3e}",
+        f"Cpad_n rx_ckn 0 {PAD_CAP:.3e}",
+        "Vterm_en term_en 0 {vdd}",
+        "Xterm_ckp rx_ckp term_en vdd_crx 0 rx_termination",
+        "Xterm_ckn rx_ckn term_en vdd_crx 0 rx_termination",
+        "",
+        "* RECEIVER, BUFFERS AND SPINES",
+        "Xrx_clock rx_ckp rx_ckn ck ckb vdd_crx vdd_cbuf 0 rx_clock",
+        "",
+        "* SIXTEEN DUMMY BITS ON EACH PHASE",
+        *blocks.dummy_deskew_inputs("ck"),
+        *blocks.dummy_deskew_inputs("ckb"),
+        "",
+        "* THE LANE'S BIT AT THE FAR TAP, DESKEW LINES AND THEIR LOADS AS IN RX_BIT",
+        *code_sources(windows, vdd),
+        f"Xdsk_ck ck {blocks.code_pins()} ckd vdd_dsk 0 clk_deskew",
+        f"Xdsk_ckb ckb {blocks.code_pins()} ckbd vdd_dsk 0 clk_deskew",
+        f"Vslicer_in slicer_in 0 {{{SLICER_INPUT}*vdd}}",
+        "Vcal_en cal_en 0 0",
+        *blocks.trim_sources("te", blocks.TRIM_MIDDLE, vdd),
+        f"Xslc_even slicer_in slicer_in cal_en ckbd {blocks.trim_pins('te')} outp_even outn_even vdd_load 0 rx_slicer",
+        f"Xslc_odd slicer_in slicer_in cal_en ckd {blocks.trim_pins('te')} outp_odd outn_odd vdd_load 0 rx_slicer",
+        "Vrst rst 0 0",
+        "Xdiv4 ckd ckbd rst ck4 ck4b vdd_load 0 rx_divider2",
+        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ckd", "ckbd", "outp_even", "outn_even",
+                                                               "outp_odd", "outn_odd", "ck4", "ck4b")),
+        "",
+        # The clock path has no operating point, so the run starts from zero with the
+        # coupling nodes at the charge they hold with the clock running
+        ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in receiver_start.items()),
+        "",
+    ]
+    return lines
+
+
+PROBES = ["v(ck)", "v(ckb)", "v(ckd)", "v(ckbd)"]
+
+
+def control(env, stop, runs):
+    """One thread, the OSDI model, then for each run its alter lines, the transient and its file."""
+    lines = [".control", "set num_threads=1", f"pre_osdi {env['osdi']}",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"save {' '.join(PROBES)}"]
+    for alters, waveform_file in runs:
+        lines += alters
+        lines += [f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic", f"wrdata {waveform_file} {' '.join(PROBES)}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+# MEASUREMENTS
+
+def sampling_skews(time, ckd, ckbd, vdd, start, stop):
+    """Falling ckbd less the falling ckd before it, less half a period, for each ckd edge in a window."""
+    odd = crossings(time, ckd, vdd / 2, rising=False)
+    even = crossings(time, ckbd, vdd / 2, rising=False)
+    inside = odd[(odd >= start) & (odd < stop)]
+    if len(inside) < 2:
+        raise BenchError(f"{len(inside)} falling edges of ckd between {start * 1e12:.1f} and {stop * 1e12:.1f} ps,"
+                         " at least 2 expected")
+    spacing = np.diff(inside)
+    if np.any(np.abs(spacing - PERIOD) > PERIOD_TOLERANCE):
+        raise BenchError(f"falling edges of ckd between {start * 1e12:.1f} and {stop * 1e12:.1f} ps are"
+                         f" {', '.join(f'{value * 1e12:.2f}' for value in spacing)} ps apart, not one period")
+    skews = []
+    for edge in inside:
+        later = even[(even > edge + PERIOD / 4) & (even < edge + PARTNER_LAG)]
+        if len(later) != 1:
+            raise BenchError(f"no single falling edge of ckbd half a period after ckd at {edge * 1e12:.1f} ps")
+        skews.append(later[0] - edge - UI)
+    return skews
+
+
+def far_tap_skews(time, ck, ckb, vdd, start, stop):
+    """The same figure at the deskew inputs, the falling ckb less the falling ck before it."""
+    return sampling_skews(time, ck, ckb, vdd, start, stop)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise BenchError("no skew to take the worst of")
+    if not all(np.isfinite(values)):
+        raise BenchError("a skew is not a finite number")
+    return max(values, key=abs)
+
+
+def read_run(path, windows, vdd, stop):
+    """Worst sampling skew in each window and at the far tap, from one run's waveforms."""
+    wave = load(path, PROBES, stop_time=stop)
+    time = wave["time"]
+    by_code = {}
+    far_tap = []
+    for window in windows:
+        by_code[window.code] = worst(sampling_skews(time, wave["v(ckd)"], wave["v(ckbd)"], vdd,
+                                                    window.start, window.stop))
+        # the far tap is read where the measured edges entered the line
+        far_tap += far_tap_skews(time, wave["v(ck)"], wave["v(ckb)"], vdd, window.start - window.delay,
+                                 window.stop - window.delay)
+    return by_code, worst(far_tap)
+
+
+# LINE DELAY AND RECEIVER START
+
+def line_delays(env, codes):
+    """Falling-edge delay of one deskew line at each code, from the deskew block bench's deck."""
+    waveform = "clock_skew_delays.txt"
+    (env["folder"] / waveform).unlink(missing_ok=True)
+    deck, starts = blocks.deskew_deck(env, list(codes), [blocks.DESKEW_PROBE_SLOT] * len(codes), waveform)
+    run_ngspice(env["folder"], "clock_skew_delays", deck)
+    wave = load(env["folder"] / waveform, blocks.DESKEW_PROBES, stop_time=starts[-1])
+    return dict(zip(codes, blocks.slot_delays(wave, starts, env["vdd"])))
+
+
+def receiver_start(env):
+    """Trip points of the receiver's inputs less the pads' mean, as the coupling nodes' start values."""
+    deck = [
+        "* viepp clock skew bench, receiver trip points",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        "Vsupply vdd 0 {vdd}",
+        f"Vpad pad 0 {{{SOURCE_OFFSET / 2}*vdd}}",
+        "Xreceiver pad pad ckr ckbr vdd 0 clk_receiver",
+        ".control", "set num_threads=1", f"pre_osdi {env['osdi']}", "op",
+        "print v(xreceiver.ap) v(xreceiver.an)", "quit", ".endc", ".end",
+    ]
+    log = run_ngspice(env["folder"], "clock_skew_trip", "\n".join(deck) + "\n")
+    names = ["v(xreceiver.ap)", "v(xreceiver.an)"]
+    values = blocks.print_values(log, names)
+    if any(len(values[name]) != 1 for name in names):
+        raise BenchError(f"{log}: the receiver's trip points were not printed")
+    # the pads start at zero and charge to the source's mean through the termination
+    mean = SOURCE_OFFSET / 2 * env["vdd"]
+    return {"xrx_clock.xreceiver.ap": values[names[0]][0] - mean,
+            "xrx_clock.xreceiver.an": values[names[1]][0] - mean}
+
+
+# BENCH
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def nominal(env, delays, start):
+    windows, stop = schedule(CODES, delays)
+    waveform = "clock_skew_codes.txt"
+    (env["folder"] / waveform).unlink(missing_ok=True)
+    deck = circuit(env, windows, start) + control(env, stop, [([], waveform)])
+    run_ngspice(env["folder"], "clock_skew_codes", "\n".join(deck) + "\n")
+    return read_run(env["folder"] / waveform, windows, env["vdd"], stop)
+
+
+def with_mismatch(env, delays, start, seeds=SEEDS):
+    windows, stop = schedule(MISMATCH_CODES, delays, MISMATCH_START_SETTLE)
+    name = "clock_skew_mismatch"
+    lines = circuit(env, windows, start)
+    path = env["folder"] / f"{name}.sp"
+    path.write_text("\n".join(lines + [".end"]) + "\n")
+    devices = mismatch.transistors(path, MISMATCH_INSTANCES)
+    runs = []
+    for seed in seeds:
+        waveform = f"{name}_{seed}.txt"
+        (env["folder"] / waveform).unlink(missing_ok=True)
+        runs.append((mismatch.alter_lines(mismatch.offsets(devices, seed)), waveform))
+    run_ngspice(env["folder"], name, "\n".join(lines + control(env, stop, runs)) + "\n")
+    results = {}
+    for seed, (_, waveform) in zip(seeds, runs):
+        results[seed] = read_run(env["folder"] / waveform, windows, env["vdd"], stop)
+    return results, len(devices)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.clock_skew")
+    parser.parse_args(argv)
+    figures = {}
+    try:
+        env = environment()
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise BenchError("SIGNOFF_CORNER not set; run through signoff")
+        started = child_cpu()
+        delays = line_delays(env, CODES)
+        start = receiver_start(env)
+        by_code, far_tap = nominal(env, delays, start)
+        figures["skew_ps"] = worst(by_code.values()) * 1e12
+        for code, value in by_code.items():
+            figures[f"skew_code{code}_ps"] = value * 1e12
+        figures["far_tap_skew_ps"] = far_tap * 1e12
+        for code in CODES:
+            figures[f"line_delay_code{code}_ps"] = delays[code] * 1e12
+        figures["cpu_nominal_s"] = child_cpu() - started
+
+        if corner == MISMATCH_CORNER:
+            started = child_cpu()
+            results, devices = with_mismatch(env, delays, start)
+            figures["mismatch_skew_ps"] = worst(worst(codes.values()) for codes, _ in results.values()) * 1e12
+            for code in MISMATCH_CODES:
+                values = [codes[code] for codes, _ in results.values()]
+                figures[f"mismatch_skew_code{code}_sigma_ps"] = float(np.std(values)) * 1e12
+            figures["mismatch_far_tap_skew_ps"] = worst(tap for _, tap in results.values()) * 1e12
+            figures["mismatch_far_tap_sigma_ps"] = float(np.std([tap for _, tap in results.values()])) * 1e12
+            figures["mismatch_samples"] = len(results)
+            figures["mismatch_devices"] = devices
+            figures["cpu_mismatch_s"] = child_cpu() - started
+    except (BenchError, WaveformError) as error:
+        sys.exit(f"clock_skew: error: {error}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
