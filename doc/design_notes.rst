@@ -280,3 +280,49 @@ Lane
   shared switches failed before.
 - **No default codes.** A lane run fails when training fails, because there is no code
   to fall back on. At ff_cold that stops both lane benches and the model bench.
+
+Clock receiver and spine
+------------------------
+
+Figures marked scratch come from decks of the receiver, buffers, spines, stand-ins and the
+lane's two deskew lines with their slicer and divider loads, driven as in the ``clock_skew``
+bench, that are not kept in the project. All are schematic runs.
+
+- **Buffer against the spine.** With the estimated spine (150 fF and 80 ohm a phase in 17
+  sections) the 4-fin clock buffer swung the far tap only between 0.17 and 0.27 V at tt,
+  and the deskew lines stopped toggling (scratch, clock through the long channel). A
+  16-fin output stage still gave 0.16 to 0.37 V. The buffer is now a 32-fin stage into a
+  128-fin one, which gives a far-tap fall of 19.1 ps (20 to 80%) at tt, 25.5 ps at ss_hot,
+  23.2 ps at ss_cold and 15.1 ps at ff_cold (scratch).
+- **Stand-ins on two taps.** Sixteen separate dummy deskew inputs on taps 1 to 16 and two
+  groups of eight on taps 8 and 9 gave far-tap delays 0.01 ps apart at tt and ss_hot
+  (scratch), so the lane and clock-table decks use the two groups.
+- **Receiver mismatch.** With one-fin input inverters the receiver's own mismatch moved the
+  skew at the far tap by -3.3, -3.0, +1.7 and -0.9 ps over four seeds at tt (scratch). With
+  a large swing the bias loop holds the mean of bp at the input inverter's trip point, so a
+  trip-point offset moves bp's duty, by about the offset over vdd in half a period. The
+  input inverters gave about 2.0 ps sigma of it, the gain stage 1.0 ps and the cross-coupled
+  pair and output inverters about 0.4 ps each (six seeds each, scratch). The stages are now
+  32, 16, 8 and 16 fins. Over 30 seeds the skew at the far tap, with mismatch in every
+  device of the receiver, both buffers and both deskew lines, is 0.35 ps sigma and -0.60 ps
+  at worst (``clock_skew`` at tt, ``signoff sim signoff/lane.toml clock_skew --corner tt``).
+  The receiver costs 1.05 fJ/b on the long route and 0.85 fJ/b on the short one, and the
+  buffers with the spine 5.27 fJ/b (model bench at tt, already divided by 16).
+- **Bias loop settling.** With the 1 ns coupling time constant that 10 fF and 100k gave
+  (80 fF and 12.5k with the larger stages), the bias loop settled with a time constant of
+  about 290 ps at tt, so the skew took about 1.2 ns to come within 0.05 ps, which a
+  mismatch run would pay on every seed (scratch). With 80 fF and 3.2k the skew is within
+  0.02 ps 0.35 ns after the supplies ramp (scratch), and the loop's corner, near 2 GHz,
+  stays well below the clock. The 30-seed run then costs 4.6 CPU minutes at tt on a shared
+  machine.
+- **Deskew-line mismatch.** The two deskew lines set the sampling skew under mismatch. In
+  a first 30-seed run at codes 0 and 127 the skew at the slicers was 2.2 ps sigma and 5.1
+  ps at worst at code 0, and 4.0 ps sigma and 10.7 ps at worst at code 127, against 0.35
+  ps sigma at the far tap (``clock_skew`` at tt). Code 127 gave the larger skew on 26 of
+  the 30 seeds, so the bench now runs the seeds at code 127 alone, which halves its cost.
+  The lines' one-fin input inverters alone gave about 2 ps sigma at code 0 (six seeds,
+  scratch), and a 192-fin buffer stage, with a sharper far-tap edge, cut that part by only
+  about a quarter. The three-fin stages and their loads give the rest. Not fixed here: a
+  sigma near 0.8 ps needs about 25 times the fins in both lines, or the skew must be
+  trained out, for example with a separate code for each line set on its own slicer's
+  errors.
