@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import clock_skew
+from benches import blocks, clock_skew
 from benches.spice_run import BenchError
 from model.waveform import WaveformError
 
@@ -159,3 +159,46 @@ def test_bench_outside_signoff_fails(run_cli):
     result = run_cli("benches.clock_skew")
     assert result.returncode != 0
     assert "clock_skew: error" in result.stderr
+
+
+# SPINE AND DUMMY BITS
+
+def dummy_fins(lines):
+    """m of each PMOS dummy by its gate node."""
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if fields[0].lower().startswith("nload") and "pmos" in line:
+            multiplier = int(next(field for field in fields if field.startswith("m=")).split("=")[1])
+            found[fields[2]] = found.get(fields[2], 0) + multiplier
+    return found
+
+
+def test_clock_table_dummies_hang_on_spine_taps():
+    for phase in ("ck", "ckb"):
+        found = dummy_fins(blocks.dummy_deskew_inputs(phase))
+        assert set(found) == {f"xrx_clock.{phase}_tap{tap}" for tap in blocks.DUMMY_TAPS}
+        assert sum(found.values()) == 16
+
+
+def test_lane_dummies_match_the_clock_table(cases):
+    text = (cases.parent.parent / "benches" / "lane_common.sp").read_text()
+    found = dummy_fins(line for line in text.splitlines() if line.strip())
+    for phase in ("ck", "ckb"):
+        taps = {node: m for node, m in found.items() if node.startswith(f"xlane.xrx_clock.{phase}_tap")}
+        assert set(taps) == {f"xlane.xrx_clock.{phase}_tap{tap}" for tap in blocks.DUMMY_TAPS}
+        assert sum(taps.values()) == 16
+
+
+def test_spine_has_seventeen_sections_a_phase(cases):
+    lines = (cases.parent.parent / "spice" / "rx_clock.sp").read_text().splitlines()
+    for phase in ("ck", "ckb"):
+        resistors = [line.split() for line in lines if line.startswith(f"Rs_{phase}")
+                     and line.split()[1].startswith(f"{phase}_tap")]
+        assert len(resistors) == 17
+        assert resistors[-1][2] == phase  # the lane's bit sits at the far tap
+        assert all(fields[3] == "{80/17*rscale}" for fields in resistors)
+        capacitors = [line for line in lines if line.startswith(f"Cw_{phase}_tap") and "150f/17*wire_scale" in line]
+        assert len(capacitors) == 17
+        for tap in blocks.DUMMY_TAPS:
+            assert any(fields[2] == f"{phase}_tap{tap}" for fields in resistors)
