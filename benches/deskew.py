@@ -120,7 +120,7 @@ def clean_edges(clock_rises, output_rises, output_falls, offset, settled, ends):
 
 
 def code_figures(times, clock, output, current, vdd, codes=CODES):
-    """Settled delay, duty error and supply power of every code from the stepped run."""
+    """Settled rising and falling delay and supply power of every code from the stepped run."""
     times = np.asarray(times, dtype=float)
     stop = stop_time(codes)
     if times[-1] < stop * (1.0 - 1e-6):
@@ -184,7 +184,7 @@ def code_figures(times, clock, output, current, vdd, codes=CODES):
 
         output_fall = output_falls[output_falls > rise][0]
         clock_fall = clock_falls[clock_falls > clock_rises[last]][0]
-        duty_error = (output_fall - rise) - (clock_fall - clock_rises[last])
+        fall_delay = output_fall - clock_fall
 
         window = (times >= rise - CLOCK_PERIOD) & (times <= rise)
         span = times[window][-1] - times[window][0]
@@ -192,8 +192,8 @@ def code_figures(times, clock, output, current, vdd, codes=CODES):
         swing = output[(times >= earlier_rise) & (times <= output_fall)]
         if swing.max() < FULL_SWING * vdd or swing.min() > (1.0 - FULL_SWING) * vdd:
             raise BenchError(f"code {code}: cko swings only from {swing.min():.3f} to {swing.max():.3f} V")
-        results[code] = {"delay": delay, "duty_error": duty_error, "power": -charge * vdd / span,
-                         "pairing": offset}
+        results[code] = {"delay": delay, "fall_delay": fall_delay, "rise_fall": fall_delay - delay,
+                         "power": -charge * vdd / span, "pairing": offset}
     return results
 
 
@@ -222,8 +222,12 @@ def delay_figures(delays):
     }
 
 
-def worst_magnitude(values):
-    return max(abs(value) for value in values)
+def worst_rise_fall(results):
+    """Code whose falling delay differs most from its rising delay, and that signed difference."""
+    if not results:
+        raise BenchError("no code has a falling delay")
+    code = max(results, key=lambda code: abs(results[code]["rise_fall"]))
+    return code, results[code]["rise_fall"]
 
 
 # DECK
@@ -288,9 +292,10 @@ def sweep(directory, header, netlist, osdi, vdd, codes=CODES):
 
 
 def write_table(path, results):
-    lines = ["code,delay_ps,duty_error_ps,power_uw"]
+    lines = ["code,delay_ps,fall_delay_ps,rise_fall_ps,power_uw"]
     for code, row in sorted(results.items()):
-        lines.append(f"{code},{row['delay'] * 1e12:.3f},{row['duty_error'] * 1e12:.3f},{row['power'] * 1e6:.2f}")
+        lines.append(f"{code},{row['delay'] * 1e12:.3f},{row['fall_delay'] * 1e12:.3f},"
+                     f"{row['rise_fall'] * 1e12:.3f},{row['power'] * 1e6:.2f}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -301,6 +306,7 @@ def main():
         results = sweep(directory, header, netlist, osdi, vdd)
         write_table(directory / "deskew_delay.csv", results)
         figures = delay_figures({code: row["delay"] for code, row in results.items()})
+        worst_code, worst = worst_rise_fall(results)
     except BenchError as failure:
         print(f"deskew bench: {failure}", file=sys.stderr)
         return 1
@@ -308,11 +314,14 @@ def main():
     print(f"range_ps = {figures['range'] * 1e12:.3f}")
     print(f"max_step_ps = {figures['max_step'] * 1e12:.3f}")
     print(f"worst_decrease_ps = {figures['worst_decrease'] * 1e12:.3f}")
-    print(f"duty_error_ps = {worst_magnitude(row['duty_error'] for row in results.values()) * 1e12:.3f}")
+    print(f"rise_fall_ps = {abs(worst) * 1e12:.3f}")
     pairings = [row["pairing"] for _, row in sorted(results.items())]
     moved = sum(later != earlier for earlier, later in zip(pairings, pairings[1:]))
     print(f"deskew bench: {len(results)} codes in {time.monotonic() - start:.0f} s, {moved} code changes"
           " swallowed or added a pulse in flight", file=sys.stderr)
+    differences = [row["rise_fall"] * 1e12 for row in results.values()]
+    print(f"deskew bench: falling less rising delay from {min(differences):.2f} to {max(differences):.2f} ps,"
+          f" worst {worst * 1e12:+.2f} ps at code {worst_code}", file=sys.stderr)
     return 0
 
 

@@ -9,7 +9,7 @@ sys.path.insert(0, str(REPOSITORY))
 
 from benches.deskew import (CLOCK_PERIOD, CLOCK_START, CODE_BITS, CODE_LEAD, CODES, WINDOW, BenchError,  # noqa: E402
                             build_deck, clock_source, code_change, code_periods, code_figures, code_levels, code_sources,
-                            crossings, delay_figures, read_waveforms, stop_time, worst_magnitude)
+                            crossings, delay_figures, read_waveforms, stop_time, worst_rise_fall)
 
 VDD = 0.7
 PS = 1e-12
@@ -34,7 +34,7 @@ def stepped_waveforms(delay_of, codes=STEPPED, high=None, lost=None, drift=0.0, 
             continue
         position = max(p for p in range(len(codes)) if code_change(p, codes) <= rise)
         delay = delay_of(position) + drift * index
-        width = falls[falls > rise][0] - rise if high is None else high
+        width = falls[falls > rise][0] - rise if high is None else high(position) if callable(high) else high
         output += VDD * (ramp(times, rise + delay) - ramp(times, rise + delay + width))
     current = np.full_like(times, -1e-4)
     return times, clock, output, current
@@ -97,7 +97,8 @@ def test_stepped_delays_are_recovered_per_code():
     assert sorted(results) == list(STEPPED)
     for position, row in results.items():
         assert row["delay"] == pytest.approx((180 + 3 * position) * PS, abs=0.01 * PS)
-        assert row["duty_error"] == pytest.approx(0.0, abs=0.01 * PS)
+        assert row["fall_delay"] == pytest.approx((180 + 3 * position) * PS, abs=0.01 * PS)
+        assert row["rise_fall"] == pytest.approx(0.0, abs=0.01 * PS)
         assert row["power"] == pytest.approx(1e-4 * VDD, rel=1e-6)
 
 
@@ -106,9 +107,30 @@ def test_delay_longer_than_a_period_is_counted_from_its_own_edge():
     assert results[3]["delay"] == pytest.approx(310 * PS, abs=0.01 * PS)
 
 
-def test_duty_error_sign():
-    waves = stepped_waveforms(lambda position: 200 * PS, high=CLOCK_PERIOD / 2 + 3 * PS)
-    assert code_figures(*waves, VDD, STEPPED)[2]["duty_error"] == pytest.approx(3 * PS, abs=0.01 * PS)
+@pytest.mark.parametrize("shift", [3 * PS, -2 * PS])
+def test_late_fall_is_positive(shift):
+    waves = stepped_waveforms(lambda position: 200 * PS, high=CLOCK_PERIOD / 2 + shift)
+    row = code_figures(*waves, VDD, STEPPED)[2]
+    assert row["delay"] == pytest.approx(200 * PS, abs=0.01 * PS)
+    assert row["fall_delay"] == pytest.approx(200 * PS + shift, abs=0.01 * PS)
+    assert row["rise_fall"] == pytest.approx(shift, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("shifts", [{1: -2.5 * PS, 2: 1.5 * PS}, {1: 1.5 * PS, 2: -2.5 * PS}])
+def test_worst_rise_fall_over_codes(shifts):
+    waves = stepped_waveforms(lambda position: (180 + 3 * position) * PS,
+                              high=lambda position: CLOCK_PERIOD / 2 + shifts.get(position, 0.0))
+    results = code_figures(*waves, VDD, STEPPED)
+    code, worst = worst_rise_fall(results)
+    assert code == min(shifts, key=shifts.get)
+    assert worst == pytest.approx(-2.5 * PS, abs=0.01 * PS)
+
+
+def test_worst_rise_fall_keeps_the_larger_positive_value():
+    results = {0: {"rise_fall": 0.5 * PS}, 1: {"rise_fall": 1.25 * PS}, 2: {"rise_fall": -1.0 * PS}}
+    assert worst_rise_fall(results) == (1, 1.25 * PS)
+    with pytest.raises(BenchError):
+        worst_rise_fall({})
 
 
 def test_delay_too_long_for_the_window_is_caught():
@@ -200,10 +222,6 @@ def test_missing_code_is_rejected():
     del delays[127]
     with pytest.raises(BenchError, match="first is 127"):
         delay_figures(delays)
-
-
-def test_worst_magnitude_keeps_negative_errors():
-    assert worst_magnitude([0.5, -2.5, 1.0]) == 2.5
 
 
 def test_code_levels_are_msb_first():
