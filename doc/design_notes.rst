@@ -280,3 +280,63 @@ Lane
   shared switches failed before.
 - **No default codes.** A lane run fails when training fails, because there is no code
   to fall back on. At ff_cold that stops both lane benches and the model bench.
+
+Deskew line
+-----------
+
+The line was rebuilt for range at ff_cold and for equal rising and falling delays. The
+scratch runs named below are transients of the line at fixed codes with the deskew bench's
+kit drivers and 2 fF load, 12 clock periods long, on the schematic. They are not committed.
+
+- **Range at ff_cold.** The first line gave 112.8 ps at ff_cold in the block bench and
+  117.0 ps in the deskew bench, too little for the coarse sweep to bound a window at every
+  clock phase. The loads were raised by about 13% and then resized bit by bit (last entry).
+- **Rising and falling delays.** In the first line every bit's loads formed blocks that
+  began on an odd node. A gate load slows a falling node about 2.4 ps more than a rising
+  one at ss_hot, and the ends of the blocks did not cancel, so the deskew bench showed
+  cko's high time 4.6 ps short at ss_hot (code 43). The line is now two halves, the second
+  repeating the first one node later, so each load has a twin that the same clock edge
+  crosses the other way.
+- **Halves with loaded ends.** With every node loaded, the halves alone still spread the
+  difference from -2.0 to +1.7 ps at ss_hot (scratch run), and from -2.1 to +2.5 ps with
+  the light loads moved to the ends of each half. A scratch run that timed every node
+  showed the cause. The lvt input stage added +1.1 ps and the lvt output stage -3.3 ps at
+  code 0, and a loaded node feeding the output stage made the output stage's own
+  difference depend on the code (+1.3 ps at code 127). The input and output P devices are
+  now pmos_slvt (-0.6 ps at code 0, ss_hot), and neither the node between the halves nor
+  the node into the output stage carries a load.
+- **Difference grows along the loaded chain.** At ss_hot a loaded node does not reach its
+  high level within half a period, so a node that stays high longer also falls later. A
+  difference entering the loaded chain grows by about 0.05 ps a stage pair for each ps
+  (per-node scratch run, code 127). Stronger P stages (P4/N3) did not help, because the
+  first loaded stage then added 4.4 ps and 5.7 ps reached the output stage. A P4 trim on
+  the node between the halves moved code 0 by +1.4 ps but code 127 by +3.3 ps, so the
+  line carries no trim inside.
+- **Output stage trim.** P3/N2 in the output stage moved every code by about +6.4 ps at
+  ss_hot (scratch run), far more than the error, and was dropped.
+- **Unpaired low bits.** With a single load each, code 1 and code 0 moved the difference
+  by -0.7 and +0.4 ps at ss_hot (scratch run). Code 6 now has five loads a half (44 fins)
+  instead of six, which frees a twin for each low bit within the 112 devices.
+- **Steps after the rebuild.** The first resized line missed the step row in the deskew
+  bench (6.75 ps at ss_hot from 47 to 48, 5.0 ps at ff_cold), because a lone load adds less
+  per fin than one inside a block. Sizing each bit against its major transition then gave
+  -13 ps from 63 to 64 (scratch run, ss_hot), because the low bits' block added 10 to 14%
+  more than its loads did alone, and 5.8 ps from 95 to 96 once code 5 sat between code 6
+  and the low bits. Code 6 now sits between code 5 and the low bits.
+- **Result.** The deskew bench (``signoff sim signoff/lane.toml deskew --corner C``,
+  schematic) gives the figures below. The largest steps are at the code 2 transitions,
+  where code 2's node lies next to code 3's, and they reach 3.19 ps at ss_hot (43 to 44)
+  against the plan's 2.5 ps. Two steps are slightly negative (-0.21 ps from 83 to 84 at
+  ff_cold, -0.01 ps from 103 to 104 at ss_hot). The falling delay differs from the rising
+  one by 1.64 ps at worst (ss_hot, code 85), against the aim of about 1 ps. At tt the line
+  draws 165.3 uW at code 64 against 155.2 uW before, about 1.3 fJ/b for the two lines of a
+  bit.
+
+  ======== ========= ============ ================== =========================
+  corner   range, ps max step, ps worst decrease, ps worst fall less rise, ps
+  ======== ========= ============ ================== =========================
+  tt       152.46    2.58         0                  -0.82
+  ss_hot   183.35    3.19         0.01               -1.64
+  ss_cold  174.87    3.14         0                  -1.28
+  ff_cold  132.29    2.23         0.21               -0.49
+  ======== ========= ============ ================== =========================
