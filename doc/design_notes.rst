@@ -331,8 +331,9 @@ kit drivers and 2 fF load, 12 clock periods long, on the schematic. They are not
   one by 1.64 ps at worst (ss_hot, code 85), against the aim of about 1 ps. At tt the line
   draws 165.3 uW at code 64 against 155.2 uW before, about 1.3 fJ/b for the two lines of a
   bit. In the model bench (``signoff sim signoff/lane.toml model --corner C``) the block
-  bench's line spans 130.99 ps at ff_cold and 151.36 ps at tt, and training now finds a
-  window on every bit at ff_cold (codes 89 on the long route and 34 on the short one).
+  bench's line spans 130.99 ps at ff_cold and 151.36 ps at tt, and training now passes at
+  ff_cold on both routes (the lane bit's codes are 89 on the long route and 34 on the short
+  one).
 
   ======== ========= ============ ================== =========================
   corner   range, ps max step, ps worst decrease, ps worst fall less rise, ps
