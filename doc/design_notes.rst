@@ -343,3 +343,15 @@ kit drivers and 2 fF load, 12 clock periods long, on the schematic. They are not
   ss_cold  174.87    3.14         0                  -1.28
   ff_cold  132.29    2.23         0.21               -0.49
   ======== ========= ============ ================== =========================
+- **Integral nonlinearity after the rebuild.** The rebuilt line's delay bows below the
+  straight line between its ends by up to 4.3 ps at tt (code 48), against about 1 ps for
+  the first line (deskew bench, 4.8 ps peak to peak at tt, ss_hot and ff_cold). Each bit
+  alone adds 0.61 (code 0) to 0.97 (code 6) of its share of the range at tt, and the rest
+  of the range appears only when neighbouring loads switch on together. Eye centring takes
+  the middle code of a window, so over a window of 24 codes the middle code misses the
+  middle of the window in time by up to 2.1 ps at tt (from the deskew bench table at every
+  fourth code, as the model reads it). The model bench at tt gives a long-route timing
+  margin of 0.1184 UI with the rebuilt line and 0.1581 UI with the first line in the same
+  tree (``signoff sim signoff/lane.toml model --corner tt``, schematic), and 0.1534 and
+  0.1519 UI on the short route. Not fixed yet. Separating the low bits' loads from one
+  another and from code 6 would cut the gain from neighbours, but needs new sizes.
