@@ -1,12 +1,13 @@
+import resource
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
 from benches import mismatch
-from benches.blocks import ROUTES, includes, print_values, steady_levels
+from benches.blocks import ROUTES, includes, steady_levels
 from benches.spice_run import BenchError, environment, run_ngspice
-from model.waveform import WaveformError, load
+from model.waveform import WaveformError
 
 SEEDS = tuple(range(1, 31))
 SPLIT_TAP = 0.3675  # V, half the highest far supply
@@ -98,8 +99,6 @@ def slicer_deck(env, common_mode, clock=None):
         ".control",
         "set num_threads=1",
         f"pre_osdi {env['osdi']}",
-        # Source stepping finds these operating points in about half the time of gmin stepping
-        "option gminsteps=0",
     ]
     return deck
 
@@ -200,7 +199,10 @@ def measure(env, label, common_mode, samples):
     def record(steps, found):
         for step, result in zip(steps, found):
             gates[step.seed][step.code] = result["gate"]
-            currents[step.seed].append(result["current"])
+            # Far from vref the off input switch leaks between the pad and vref, which is
+            # not trim current
+            if abs(step.input_v) <= BRACKET:
+                currents[step.seed].append(result["current"])
 
     # Trim range ends, and the search on the decisions with both inputs at vref
     searches = {seed: TrimSearch() for seed in seeds}
@@ -277,8 +279,8 @@ def summary(results):
     """Worst figures over common modes, each a dict of per-seed arrays.
 
     trimmed and untrimmed are thresholds less vref (V), span_low and span_high the trim
-    range's ends less vref (V, span_low negative), current the net current into vref
-    at every code (A).
+    range's ends less vref (V, span_low negative), current each seed's largest net
+    current into vref over the codes measured (A).
     """
     if not results:
         raise BenchError("no common mode was measured")
@@ -334,6 +336,7 @@ def main(argv=None):
         print(f"{label}_trim_current_na = {np.max(np.abs(result['current'])) * 1e9:.3f}")
     for key, value in figures.items():
         print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":

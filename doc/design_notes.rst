@@ -280,3 +280,54 @@ Lane
   shared switches failed before.
 - **No default codes.** A lane run fails when training fails, because there is no code
   to fall back on. At ff_cold that stops both lane benches and the model bench.
+
+Slicer
+------
+
+- **Trim sinks set by a one-fin master.** The first trim DAC copied its 30 sink units
+  from two stacked one-fin NMOS in weak inversion with no degeneration, while the
+  sources carried about 110 mV of degeneration, so the sink-to-source ratio spread by
+  about 0.5 in log sigma and each slicer put about 0.5 uA sigma into vref. Every weight
+  now steers a degenerated PMOS source and an equal NMOS sink (two fins a unit) between
+  the reference gate node and vref, and both masters are sixteen-unit copies with the
+  same degeneration. The net current into vref is then the sources' total less the
+  sinks' at every code. Steering to a local return outside vref was rejected, because the
+  whole code-dependent current of Rtrim, up to 31 units, would then flow in vref.
+- **Masters below saturation.** With slvt masters at 10 to 20 nA a fin the sink master
+  sat at a gate voltage of about 53 mV (bias_n 77 mV), below saturation, and the sinks
+  ran up to 18% above the sources at 0.35 V (about -60 nA net, scratch
+  operating points at tt). The bias and weight devices are lvt and stacked two high, and
+  the sink master's copy resistor is about 6% above the master's, which centres the
+  remaining drain-voltage drift (sinks +4.5%, sources -2% from the long tap to 0.3675 V).
+- **Sinks out of compliance at the long tap.** At code 0 on the long tap the gate node
+  sits near 0.08 V and the stacked sinks leave saturation, so the net current there rises
+  by 20 to 40 nA and the trim range's low end is a few mV shorter than its high end.
+- **Decision time at the split-die tap.** With an 8-fin tail and a 4-fin pair a 5 mV
+  decision at 0.3675 V took 40.45 ps at ss_cold (slicer_decision at ss_cold, schematic).
+  The pair is now 6 fins and the tail 12, and the same bench gives 30.3 ps.
+- **Calibration reading another threshold.** With the 2-fin lvt input switches, the
+  threshold that calibration reads through the vref switch and the one that data meets
+  through the pad switch differed by several millivolts for some seeds, so seeds inside
+  the trim range kept up to 9.6 mV after trim at vdd/2 (slicer_offset at tt, schematic),
+  and one seed differed by about 12 mV in a scratch run. The switches' on-resistance at
+  mid-rail, and so the kickback that reaches the data gate, follows their threshold
+  spread. The switches and their copy at the reference gate are now 4-fin lvt, and the
+  same seed then differs by about 2 mV. 4-fin slvt switches closed most of the gap too,
+  but at ss_hot they leaked up to about 60 nA between the pad and vref with the pad at a
+  rail and vref at vdd/2 (scratch operating points, schematic).
+- **Offset at the long tap.** At the long tap the pair has its largest overdrive, and
+  the 2-fin cross-coupled PMOS moved the threshold by 1.3 mV per mV of their own
+  threshold, as much as the pair. The untrimmed offset reached 83 mV (sigma about
+  35 mV), and 3 of 30 seeds fell outside the trim range (slicer_offset at tt, schematic).
+  The cross-coupled PMOS are now 6 fins and the NMOS 4 fins.
+- **Trim node settling.** A step from code 16 to 8 at vdd/2 and tt (scratch transient,
+  schematic) leaves the reference gate 4.5 mV short of its final value 10 ns later and
+  within 0.5 mV after 17 ns, because Rtrim (205k) and the gate node's capacitance give a
+  time constant near 4.6 ns (128k and 30 fF gave about the same before). The
+  calibration slot waits SETTLE_WORDS (10 ns) after a code change. The offset bench
+  starts every decision from an operating point, so it does not see this.
+- **Bench cost.** Thirty slicer copies in one deck cost more than thirty runs of one copy,
+  and an operating point of one slicer with gmin stepping takes about 0.2 s. The offset
+  bench therefore runs one slicer and takes one step for all 30 seeds in each ngspice
+  session (threshold offsets by alter, then the code, the input and one 58 ps evaluation),
+  and the trim search advances between sessions. A corner takes about 6 to 8 minutes.

@@ -2,10 +2,10 @@
 * DATA INPUT SELECT
 Ncn cal_b cal_en vss vss nmos_lvt l=20n nfin=1 $ static, minimum
 Ncp cal_b cal_en vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Ndn in cal_b gate_data vss nmos_slvt l=20n nfin=4 $ strong at mid-rail, so its threshold spread moves the kickback little
-Ndp in cal_en gate_data vdd pmos_slvt l=20n nfin=4 $ same as the NMOS half
-Nkn vref cal_en gate_data vss nmos_slvt l=20n nfin=4 $ same as the data switch, so calibration sees the same kickback
-Nkp vref cal_b gate_data vdd pmos_slvt l=20n nfin=4 $ same as the data switch
+Ndn in cal_b gate_data vss nmos_lvt l=20n nfin=4 $ four fins, so its threshold spread moves the gate's kickback little
+Ndp in cal_en gate_data vdd pmos_lvt l=20n nfin=4 $ same as the NMOS half
+Nkn vref cal_en gate_data vss nmos_lvt l=20n nfin=4 $ same as the data switch, so calibration sees the same kickback
+Nkp vref cal_b gate_data vdd pmos_lvt l=20n nfin=4 $ same as the data switch
 
 * TRIM BIAS
 * One master current sets the sources and, through a copy, the sink master, and every device
@@ -102,8 +102,8 @@ Ctrim trim_out vss {20f*cscale}
 
 * REFERENCE GATE SWITCH
 * This always-on copy of the data switch gives both input gates the same source impedance, so the tail kickback stays common mode.
-Nrn trim_out vdd gate_ref vss nmos_slvt l=20n nfin=4 $ copy of the data switch
-Nrp trim_out vss gate_ref vdd pmos_slvt l=20n nfin=4 $ copy of the data switch
+Nrn trim_out vdd gate_ref vss nmos_lvt l=20n nfin=4 $ copy of the data switch
+Nrp trim_out vss gate_ref vdd pmos_lvt l=20n nfin=4 $ copy of the data switch
 
 * STRONGARM
 Ntail tail ck vdd vdd pmos_slvt l=20n nfin=12 $ twice the pair, keeps the pair in saturation at the split-die tap cold
