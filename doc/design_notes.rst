@@ -320,6 +320,13 @@ Slicer
   threshold, as much as the pair. The untrimmed offset reached 83 mV (sigma about
   35 mV), and 3 of 30 seeds fell outside the trim range (slicer_offset at tt, schematic).
   The cross-coupled PMOS are now 6 fins and the NMOS 4 fins.
+- **Threshold at code 16 above 5 mV.** Code 16 now sits one unit (about 2.1 mV) above
+  the trim range's centre, because the codes run in odd units from -31 to +31, and with
+  the kickback the untrimmed threshold at the long tap is 6.2 mV at tt without mismatch
+  (slicer_decision at tt, schematic). The slicer and latch review bench, which does not
+  calibrate, therefore decides its +5 mV input on the long route low once (decision 9,
+  1 of 32, slicer_latch at tt, schematic). Its rows count hold failures and cases and
+  stay met, and calibration takes the offset in the lane.
 - **Trim node settling.** A step from code 16 to 8 at vdd/2 and tt (scratch transient,
   schematic) leaves the reference gate 4.5 mV short of its final value 10 ns later and
   within 0.5 mV after 17 ns, because Rtrim (205k) and the gate node's capacitance give a
@@ -330,4 +337,6 @@ Slicer
   and an operating point of one slicer with gmin stepping takes about 0.2 s. The offset
   bench therefore runs one slicer and takes one step for all 30 seeds in each ngspice
   session (threshold offsets by alter, then the code, the input and one 58 ps evaluation),
-  and the trim search advances between sessions. A corner takes about 6 to 8 minutes.
+  and the trim search advances between sessions. A corner took 8.9 CPU minutes at
+  ss_hot and 11.9 at ff_cold, where vdd/2 equals the split-die tap and is run twice
+  (slicer_offset, ``signoff sim signoff/lane.toml slicer_offset --corner ...``).
