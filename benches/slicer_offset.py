@@ -321,7 +321,13 @@ def main(argv=None):
         devices = device_list(env)
         samples = {seed: mismatch.offsets(devices, seed) for seed in SEEDS}
         modes = common_modes(env)
-        results = {label: measure(env, label, volts, samples) for label, volts in modes.items()}
+        # At ff_cold vdd/2 is the split-die tap, and one run serves both
+        results, measured = {}, {}
+        for label, volts in modes.items():
+            key = round(volts, 6)
+            if key not in measured:
+                measured[key] = measure(env, label, volts, samples)
+            results[label] = measured[key]
         figures = summary(results)
         write_table(env["folder"] / "slicer_offset_seeds.csv", results)
     except (BenchError, WaveformError, ValueError) as error:

@@ -338,5 +338,6 @@ Slicer
   bench therefore runs one slicer and takes one step for all 30 seeds in each ngspice
   session (threshold offsets by alter, then the code, the input and one 58 ps evaluation),
   and the trim search advances between sessions. A corner took 8.9 CPU minutes at
-  ss_hot and 11.9 at ff_cold, where vdd/2 equals the split-die tap and is run twice
-  (slicer_offset, ``signoff sim signoff/lane.toml slicer_offset --corner ...``).
+  ss_hot and 11.9 at ff_cold, where vdd/2 equals the split-die tap and was run twice.
+  One run now serves both there, and ff_cold takes 7.8 CPU minutes with the same
+  figures (slicer_offset, ``signoff sim signoff/lane.toml slicer_offset --corner ...``).
