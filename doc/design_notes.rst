@@ -385,7 +385,7 @@ kit drivers and 2 fF load, 12 clock periods long, on the schematic. They are not
   ff_cold on both routes (the lane bit's codes are 89 on the long route and 34 on the short
   one).
 
-  ======== ========= ============ ================== =========================
+  ======== ========= ============ ================== ==================
   corner   range, ps max step, ps worst decrease, ps worst fall less rise, ps
   ======== ========= ============ ================== =========================
   tt       152.46    2.58         0                  -0.82
@@ -405,3 +405,64 @@ kit drivers and 2 fF load, 12 clock periods long, on the schematic. They are not
   tree (``signoff sim signoff/lane.toml model --corner tt``, schematic), and 0.1534 and
   0.1519 UI on the short route. Not fixed yet. Separating the low bits' loads from one
   another and from code 6 would cut the gain from neighbours, but needs new sizes.
+=======
+Slicer
+------
+
+- **Trim sinks set by a one-fin master.** The first trim DAC copied its 30 sink units
+  from two stacked one-fin NMOS in weak inversion with no degeneration, while the
+  sources carried about 110 mV of degeneration, so the sink-to-source ratio spread by
+  about 0.5 in log sigma and each slicer put about 0.5 uA sigma into vref. Every weight
+  now steers a degenerated PMOS source and an equal NMOS sink (two fins a unit) between
+  the reference gate node and vref, and both masters are sixteen-unit copies with the
+  same degeneration. The net current into vref is then the sources' total less the
+  sinks' at every code. Steering to a local return outside vref was rejected, because the
+  whole code-dependent current of Rtrim, up to 31 units, would then flow in vref.
+- **Masters below saturation.** With slvt masters at 10 to 20 nA a fin the sink master
+  sat at a gate voltage of about 53 mV (bias_n 77 mV), below saturation, and the sinks
+  ran up to 18% above the sources at 0.35 V (about -60 nA net, scratch
+  operating points at tt). The bias and weight devices are lvt and stacked two high, and
+  the sink master's copy resistor is about 6% above the master's, which centres the
+  remaining drain-voltage drift (sinks +4.5%, sources -2% from the long tap to 0.3675 V).
+- **Sinks out of compliance at the long tap.** At code 0 on the long tap the gate node
+  sits near 0.08 V and the stacked sinks leave saturation, so the net current there rises
+  by 20 to 40 nA and the trim range's low end is a few mV shorter than its high end.
+- **Decision time at the split-die tap.** With an 8-fin tail and a 4-fin pair a 5 mV
+  decision at 0.3675 V took 40.45 ps at ss_cold (slicer_decision at ss_cold, schematic).
+  The pair is now 6 fins and the tail 12, and the same bench gives 30.3 ps.
+- **Calibration reading another threshold.** With the 2-fin lvt input switches, the
+  threshold that calibration reads through the vref switch and the one that data meets
+  through the pad switch differed by several millivolts for some seeds, so seeds inside
+  the trim range kept up to 9.6 mV after trim at vdd/2 (slicer_offset at tt, schematic),
+  and one seed differed by about 12 mV in a scratch run. The switches' on-resistance at
+  mid-rail, and so the kickback that reaches the data gate, follows their threshold
+  spread. The switches and their copy at the reference gate are now 4-fin lvt, and the
+  same seed then differs by about 2 mV. 4-fin slvt switches closed most of the gap too,
+  but at ss_hot they leaked up to about 60 nA between the pad and vref with the pad at a
+  rail and vref at vdd/2 (scratch operating points, schematic).
+- **Offset at the long tap.** At the long tap the pair has its largest overdrive, and
+  the 2-fin cross-coupled PMOS moved the threshold by 1.3 mV per mV of their own
+  threshold, as much as the pair. The untrimmed offset reached 83 mV (sigma about
+  35 mV), and 3 of 30 seeds fell outside the trim range (slicer_offset at tt, schematic).
+  The cross-coupled PMOS are now 6 fins and the NMOS 4 fins.
+- **Threshold at code 16 above 5 mV.** Code 16 now sits one unit (about 2.1 mV) above
+  the trim range's centre, because the codes run in odd units from -31 to +31, and with
+  the kickback the untrimmed threshold at the long tap is 6.2 mV at tt without mismatch
+  (slicer_decision at tt, schematic). The slicer and latch review bench, which does not
+  calibrate, therefore decides its +5 mV input on the long route low once (decision 9,
+  1 of 32, slicer_latch at tt, schematic). Its rows count hold failures and cases and
+  stay met, and calibration takes the offset in the lane.
+- **Trim node settling.** A step from code 16 to 8 at vdd/2 and tt (scratch transient,
+  schematic) leaves the reference gate 4.5 mV short of its final value 10 ns later and
+  within 0.5 mV after 17 ns, because Rtrim (205k) and the gate node's capacitance give a
+  time constant near 4.6 ns (128k and 30 fF gave about the same before). The
+  calibration slot waits SETTLE_WORDS (10 ns) after a code change. The offset bench
+  starts every decision from an operating point, so it does not see this.
+- **Bench cost.** Thirty slicer copies in one deck cost more than thirty runs of one copy,
+  and an operating point of one slicer with gmin stepping takes about 0.2 s. The offset
+  bench therefore runs one slicer and takes one step for all 30 seeds in each ngspice
+  session (threshold offsets by alter, then the code, the input and one 58 ps evaluation),
+  and the trim search advances between sessions. A corner took 8.9 CPU minutes at
+  ss_hot and 11.9 at ff_cold, where vdd/2 equals the split-die tap and was run twice.
+  One run now serves both there, and ff_cold takes 7.8 CPU minutes with the same
+  figures (slicer_offset, ``signoff sim signoff/lane.toml slicer_offset --corner ...``).
