@@ -333,7 +333,8 @@ kit drivers and 2 fF load, 12 clock periods long, on the schematic. They are not
   bit. In the model bench (``signoff sim signoff/lane.toml model --corner C``) the block
   bench's line spans 130.99 ps at ff_cold and 151.36 ps at tt, and training now passes at
   ff_cold on both routes (the lane bit's codes are 89 on the long route and 34 on the short
-  one).
+  one). The long lane at ff_cold (``signoff sim signoff/lane.toml lane_long --corner
+  ff_cold``, schematic) then compared 128 bits with no error at both wire scales.
 
   ======== ========= ============ ================== =========================
   corner   range, ps max step, ps worst decrease, ps worst fall less rise, ps
