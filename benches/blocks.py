@@ -9,7 +9,8 @@ import numpy as np
 
 from benches.spice_run import BenchError, control, environment, pwl, run_ngspice
 from model.energy import energy_per_bit
-from model.parameters import Parameters, cursor_sum_error_pct
+from model.parameters import Parameters, edge_settling_pct
+from model.pda import Edge
 from model.waveform import WaveformError, crossings, load
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -40,18 +41,21 @@ class Route:
     name: str
     deck: str  # the lane's route deck, read for its settings and channel lines
     channel: str
-    victim_window_s: float  # stored length of the victim pulse
-    aggressor_window_s: float  # and of each crosstalk pulse
+    edge_periods: int  # ck8 periods each victim edge response is stored for
+    aggressor_window_s: float  # stored length of each crosstalk pulse
 
 
-# The long line's skin-effect ladder has a branch of about 1.2 ns, so the long pulse
-# keeps a slow tail worth about 1% of the cursor sum after 2.5 ns
+# Both edges of a route fit in the time that its isolated pulse and step took
+# before (1.8 ns short, 3.3 ns long), because the block benches run inside every
+# lane run. The long line's skin-effect ladder has a branch of about 1.2 ns, so
+# its edges are still about 2% short of the step after 1.375 ns, and each edge
+# carries an exponential tail fitted to its last 0.5 ns.
 ROUTES = {
-    "long": Route("long", "benches/lane_long.sp", "channel_long", 2.5e-9, 1.0e-9),
-    "short": Route("short", "benches/lane_short.sp", "channel_short", 1.0e-9, 0.75e-9),
+    "long": Route("long", "benches/lane_long.sp", "channel_long", 11, 1.0e-9),
+    "short": Route("short", "benches/lane_short.sp", "channel_short", 5, 0.75e-9),
 }
-SETTLE_PERIODS = 3  # ck8 periods before the pulse
-STEP_WINDOW = 0.3e-9  # after the step into ones
+SETTLE_PERIODS = 3  # ck8 periods before the rising edge
+EDGE_MARGIN = 20e-12  # run past the falling window, for the launch edge's own delay
 AGGRESSOR_LEAD = 50e-12  # operating point to the first aggressor edge
 
 
@@ -106,15 +110,15 @@ def includes(env, names):
     return lines
 
 
-# DATA PULSE
+# DATA EDGES
 
 @dataclass
 class DataPlan:
     """Times of the data and crosstalk benches, all in bench time."""
-    pulse_edge: int  # ck8 rising edge that launches the isolated 1
-    step_edge: int  # ck8 rising edge from which every bit is 1
+    rise_edge: int  # ck8 rising edge that launches the first 1
+    fall_edge: int  # ck8 rising edge that launches the first 0 after the ones
     stop: float
-    victim_window: float
+    edge_window: float
     aggressor_low: float  # start of the aggressor edges, in the crosstalk run
     aggressor_high: float
     aggressor_stop: float
@@ -122,25 +126,21 @@ class DataPlan:
 
 
 def data_plan(route):
-    victim_edges = int(np.ceil(route.victim_window_s / PERIOD))
     aggressor_edges = int(np.ceil(route.aggressor_window_s / PERIOD))
-    pulse_edge = SETTLE_PERIODS
-    step_edge = pulse_edge + victim_edges
-    stop = CLOCK_DELAY + step_edge * PERIOD + STEP_WINDOW
+    rise_edge = SETTLE_PERIODS
+    fall_edge = rise_edge + route.edge_periods
+    window = route.edge_periods * PERIOD
+    stop = CLOCK_DELAY + fall_edge * PERIOD + window + EDGE_MARGIN
     aggressor_low = AGGRESSOR_LEAD
     aggressor_high = aggressor_low + aggressor_edges * PERIOD
     aggressor_stop = aggressor_high + aggressor_edges * PERIOD
-    return DataPlan(pulse_edge, step_edge, stop, victim_edges * PERIOD,
+    return DataPlan(rise_edge, fall_edge, stop, window,
                     aggressor_low, aggressor_high, aggressor_stop, aggressor_edges * PERIOD)
 
 
 def serial_pattern(plan, count):
     """Serial bits by index: bit 2n leaves on rising edge n, bit 2n+1 on the falling edge after it."""
-    bits = [0] * count
-    bits[2 * plan.pulse_edge] = 1
-    for index in range(2 * plan.step_edge, count):
-        bits[index] = 1
-    return bits
+    return [int(2 * plan.rise_edge <= index < 2 * plan.fall_edge) for index in range(count)]
 
 
 def stream_sources(bits, vdd):
@@ -231,7 +231,7 @@ def data_deck(route, env, plan, waveform_file):
     bits = serial_pattern(plan, count)
     aggressors = ["Vaggressor1 aggressor1_source 0 0", "Vaggressor3 aggressor3_source 0 0"]
 
-    deck = [f"* viepp block bench, data pulse, {route.name} route"]
+    deck = [f"* viepp block bench, data edges, {route.name} route"]
     deck += includes(env, ["tx_driver", "channel_section", route.channel])
     deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
     deck += data_supplies()
@@ -966,42 +966,76 @@ BASELINE_TOLERANCE = 0.5e-3  # V, the line must sit this close to its steady zer
 
 
 def data_figures(wave, vdd, plan, zero_v, one_v):
+    """Rising and falling edge responses at the pad, and the data crossing of the rising edge.
+
+    The falling response is what is left of the pad once the rising response is
+    taken off, continued past its window along its fitted tail as the model does.
+    """
     time, pad = wave["time"], wave["v(rx_pad)"]
 
-    pulse_launch = launch_edge(time, wave["v(ck8)"], vdd, plan.pulse_edge)
-    before = mean_level(time, pad, pulse_launch - BASELINE_SPAN, pulse_launch)
+    rise_launch = launch_edge(time, wave["v(ck8)"], vdd, plan.rise_edge)
+    before = mean_level(time, pad, rise_launch - BASELINE_SPAN, rise_launch)
     if abs(before - zero_v) > BASELINE_TOLERANCE:
-        raise BenchError(f"the pad sits at {before * 1e3:.2f} mV before the pulse, its steady zero is"
+        raise BenchError(f"the pad sits at {before * 1e3:.2f} mV before the rising edge, its steady zero is"
                          f" {zero_v * 1e3:.2f} mV")
-    victim = window(time, pad, pulse_launch, plan.victim_window) - zero_v
+    fall_launch = launch_edge(time, wave["v(ck8)"], vdd, plan.fall_edge)
+    step = one_v - zero_v
+    rise = window(time, pad, rise_launch, plan.edge_window) - zero_v
+    rise_tail = tail_constant(rise, step)
+    held = Edge(0.0, STEP, rise, step, rise_tail)
+    fall = window(time, pad, fall_launch, plan.edge_window) - zero_v
+    fall -= held.at(fall_launch - rise_launch + STEP * np.arange(len(fall)))
+    fall_tail = tail_constant(fall, -step)
 
-    step_launch = launch_edge(time, wave["v(ck8)"], vdd, plan.step_edge)
     middle = 0.5 * (zero_v + one_v)
     rising = crossings(time, pad, middle, rising=True)
-    crossing = first_after(rising, step_launch, "data crossing after the step") - step_launch
+    crossing = first_after(rising, rise_launch, "data crossing after the rising edge") - rise_launch
     if crossing > 8 * UI:
         raise BenchError(f"the data crossing comes {crossing * 1e12:.1f} ps after its launch edge")
-    return {"pulse_launch": pulse_launch, "victim_v": victim, "data_crossing_s": crossing,
-            "victim_tail_v": float(np.max(np.abs(victim[-int(BASELINE_SPAN / STEP):])))}
+    return {"rise_launch": rise_launch, "fall_launch": fall_launch, "rise_v": rise, "fall_v": fall,
+            "rise_tail_s": rise_tail, "fall_tail_s": fall_tail, "data_crossing_s": crossing}
 
 
-def data_energy(wave, vdd, plan, pulse_launch, steady_one_power):
-    """PRBS energy per bit of the data groups from the pulse run.
+TAIL_SPAN = 3 * PERIOD  # between the two means of a tail fit
+TAIL_LIMIT = 2e-9
 
-    With P00 and P11 the steady powers and E the pulse's energy over steady zero,
-    a random bit costs UI*(3*P00 + P11)/4 + E/4: each bit holds each (d, dp) state a
-    quarter of the time and each of the pulse's four edges a quarter of the time.
+
+def tail_constant(response, step_v):
+    """Time constant of the response's approach to step_v over the end of its window.
+
+    The shortfall is averaged over the last ck8 period and over the period TAIL_SPAN
+    before it. A shortfall that does not shrink in the same sign gives 0 (no tail),
+    and a very slow one is held at TAIL_LIMIT.
+    """
+    period = int(round(PERIOD / STEP))
+    span = int(round(TAIL_SPAN / STEP))
+    if len(response) < period + span:
+        raise BenchError(f"an edge response of {len(response)} samples is too short for its tail fit")
+    late = step_v - float(np.mean(response[-period:]))
+    early = step_v - float(np.mean(response[-period - span:-span]))
+    if late == 0 or early / late <= 1:
+        return 0.0
+    return min(TAIL_SPAN / np.log(early / late), TAIL_LIMIT)
+
+
+def data_energy(wave, vdd, plan, rise_launch, fall_launch, steady_one_power):
+    """PRBS energy per bit of the data groups from the edge run.
+
+    With P00 and P11 the steady powers and Er, Ef the energy of each edge over the
+    steady level it ends in, a random bit costs UI*(P00 + P11)/2 + (Er + Ef)/4, since
+    each steady state takes half the bits and each edge a quarter of them.
     The final muxes (tx_ser) are clocked, so they have no operating point and their
     steady-one power is taken equal to their steady-zero power.
     """
-    zero = group_power(wave, DATA_GROUPS, vdd, pulse_launch - POWER_PERIODS * PERIOD, pulse_launch)
-    span = plan.victim_window
-    pulse = group_power(wave, DATA_GROUPS, vdd, pulse_launch, pulse_launch + span)
+    zero = group_power(wave, DATA_GROUPS, vdd, rise_launch - POWER_PERIODS * PERIOD, rise_launch)
+    held = fall_launch - rise_launch
+    rising = group_power(wave, DATA_GROUPS, vdd, rise_launch, fall_launch)
+    falling = group_power(wave, DATA_GROUPS, vdd, fall_launch, fall_launch + plan.edge_window)
     energy = {}
     for group in DATA_GROUPS:
         one = steady_one_power.get(group, zero[group])
-        extra = (pulse[group] - zero[group]) * span
-        energy[group] = UI * (3 * zero[group] + one) / 4 + extra / 4
+        extra = (rising[group] - one) * held + (falling[group] - zero[group]) * plan.edge_window
+        energy[group] = UI * (zero[group] + one) / 2 + extra / 4
     return energy
 
 
@@ -1051,7 +1085,7 @@ def characterise(route_name, env, command=None, figures=None):
     run_ngspice(folder, f"blocks_data_{route.name}", data_deck(route, env, plan, waveform.name))
     wave = load(waveform, DATA_PROBES, stop_time=plan.stop)
     data = data_figures(wave, vdd, plan, levels["zero_v"], levels["one_v"])
-    data_energy_fj = data_energy(wave, vdd, plan, data["pulse_launch"], levels["one_power"])
+    data_energy_fj = data_energy(wave, vdd, plan, data["rise_launch"], data["fall_launch"], levels["one_power"])
     cpu["data"] = child_cpu() - started
 
     started = child_cpu()
@@ -1120,8 +1154,11 @@ def characterise(route_name, env, command=None, figures=None):
         zero_v=levels["zero_v"],
         one_v=levels["one_v"],
         reference_v=levels["reference_v"],
-        victim_start_s=0.0,
-        victim_v=data["victim_v"],
+        edge_start_s=0.0,
+        rise_v=data["rise_v"],
+        fall_v=data["fall_v"],
+        rise_tail_s=data["rise_tail_s"],
+        fall_tail_s=data["fall_tail_s"],
         aggressor_start_s=0.0,
         aggressor_low_v=data["aggressor_low_v"],
         aggressor_high_v=data["aggressor_high_v"],
@@ -1139,11 +1176,13 @@ def characterise(route_name, env, command=None, figures=None):
     )
     parameters.validate()
 
+    settling = edge_settling_pct(parameters)
     anchor_even = edges["even"]["deskew"]
     anchor_odd = edges["odd"]["deskew"]
     figures.update({
-        "cursor_sum_error_pct": cursor_sum_error_pct(parameters),
-        "victim_tail_mv": data["victim_tail_v"] * 1e3,
+        "edge_settling_error_pct": max(settling, key=abs),
+        "rise_settling_error_pct": settling[0],
+        "fall_settling_error_pct": settling[1],
         "slicer_offset_mv": slicer["slicer_offset_v"] * 1e3,
         # review V4: falling ckbd less the falling ckd before it, less half a period
         "sampling_skew_ps": (anchor_even - (anchor_odd - PERIOD) - UI) * 1e12,

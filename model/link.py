@@ -3,7 +3,7 @@ import operator
 
 import numpy as np
 
-from model.pda import aggressor_pulses, sampling_phase, victim_pulse
+from model.pda import aggressor_pulses, sampling_phase, victim_edges, victim_kernels
 
 GROUP = 8  # serial bits a call
 REFERENCE_TRIM_CENTRE = 16
@@ -27,8 +27,10 @@ class LaneModel:
     same bit's eye, where the transistor receiver would slip a bit. The
     codes, calibrate and the offsets act on the group that the call returns.
 
-    Jitter moves every cursor along the local slope of its pulse (first
-    order), to keep a call at a few tens of microseconds. Crosstalk on the
+    The victim's edges enter as the isolated-1 pulse on each bit and the pair
+    pulse on each bit that follows a 1 (model.pda.victim_kernels), which sum
+    to one edge response at every transition. Jitter moves every cursor along
+    the local slope of its pulse (first order), to keep a call at a few tens of microseconds. Crosstalk on the
     forwarded clock is not modelled here but in the budget's timing margin.
     """
 
@@ -58,7 +60,8 @@ class LaneModel:
         self._trim_offset_v = np.asarray(parameters.trim_offset_v, dtype=float)
 
         # CURSOR RANGE OVER EVERY PHASE
-        self._pulses = (victim_pulse(parameters), *aggressor_pulses(parameters))
+        pulse, pair = victim_kernels(*victim_edges(parameters), parameters.ui_s)
+        self._pulses = (pulse, *aggressor_pulses(parameters), pair)
         ui, crossing = parameters.ui_s, parameters.data_crossing_s
         first = min(math.floor((pulse.start_s - crossing - ui) / ui) for pulse in self._pulses)
         last = max(math.ceil((pulse.end_s - crossing) / ui) for pulse in self._pulses)
@@ -72,12 +75,14 @@ class LaneModel:
         # HISTORY
         # Column i of the history holds serial bit (newest - length + 1 + i) of
         # the victim, line 1 and line 3. The gather table picks bit n - k of each
-        # for position j of the returned group, flattened to one row per position.
-        length = GROUP * (self.lag_groups + 1) + max(last, 0)
+        # for position j of the returned group, and bit n - k - 1 of the victim
+        # for its pair term, flattened to one row per position.
+        length = GROUP * (self.lag_groups + 1) + max(last, 0) + 1
         self._history = np.zeros((3, length))
         position = np.arange(GROUP)[:, None] - self._cursor_index[None, :]
         position = length - GROUP * (self.lag_groups + 1) + position
         self._gather = np.concatenate([line * length + position for line in range(3)], axis=1)
+        self._older = position - 1
 
         self._cursors = {}
 
@@ -91,15 +96,16 @@ class LaneModel:
             return table
 
         count = len(self._cursor_index)
-        table = np.empty((2, GROUP, 3 * count))
+        table = np.empty((2, GROUP, 4 * count))
         ui = self.parameters.ui_s
         for slicer, rows in (("odd", ODD_SLICER), ("even", EVEN_SLICER)):
             instant = self.parameters.data_crossing_s + self.phase_ui(slicer, deskew) * ui
             times = instant + self._cursor_index * ui
             for line, pulse in enumerate(self._pulses):
+                sign = -1.0 if line == 3 else 1.0  # the pair pulse is taken off
                 columns = slice(line * count, (line + 1) * count)
-                table[0, rows, columns] = pulse.at(times)
-                table[1, rows, columns] = pulse.slope_at(times)
+                table[0, rows, columns] = sign * pulse.at(times)
+                table[1, rows, columns] = sign * pulse.slope_at(times)
         self._cursors[deskew] = table
         return table
 
@@ -131,6 +137,8 @@ class LaneModel:
             decisions = noise - offset > 0
         else:
             bits = history.ravel()[self._gather]
+            victim = bits[:, :len(self._cursor_index)]
+            bits = np.concatenate([bits, victim * history[0][self._older]], axis=1)
             received, slope = np.einsum("ijk,jk->ij", self._cursor_table(deskew), bits)
             received += self.parameters.zero_v + jitter * slope
             threshold = (self.parameters.reference_v + self.reference_error_v

@@ -7,10 +7,10 @@ import numpy as np
 TRIM_CODES = 32
 DESKEW_CODES = 128
 ROUTES = ("long", "short")
-CURSOR_SUM_LIMIT_PCT = 2.0
+SETTLING_SPAN_UI = 2  # end value of an edge response, one ck8 period
 
 TEXT_FIELDS = ("route", "corner", "generated_by")
-PULSE_FIELDS = ("victim_v", "aggressor_low_v", "aggressor_high_v", "clock_aggressor_v")
+PULSE_FIELDS = ("rise_v", "fall_v", "aggressor_low_v", "aggressor_high_v", "clock_aggressor_v")
 TABLE_LENGTHS = {"trim_offset_v": TRIM_CODES,
                  "sample_even_s": DESKEW_CODES,
                  "sample_odd_s": DESKEW_CODES}
@@ -24,7 +24,10 @@ class Parameters:
     Every time is counted from the launch edge, the vdd/2 crossing of a rising
     ck8 edge at the input of tx_clock_buffer. Serial bit n leaves on the edge
     n*ui_s later. Each pulse holds samples step_s apart from its start time and
-    is zero outside them. Fields left at None count as missing.
+    is zero outside them. The victim is described by its two edge responses,
+    which are zero before their start and hold the step between the steady
+    levels after their last sample, reached along an exponential tail where
+    one is given. Fields left at None count as missing.
     """
 
     route: str = None
@@ -40,9 +43,14 @@ class Parameters:
     one_v: float = None
     reference_v: float = None
 
-    # PULSES, LESS ZERO_V
-    victim_start_s: float = None
-    victim_v: list = None
+    # VICTIM EDGES
+    edge_start_s: float = None
+    rise_v: list = None  # from steady zero, then one_v - zero_v
+    fall_v: list = None  # from steady one, then zero_v - one_v
+    rise_tail_s: float = None  # time constant from the last sample to the step, 0 for none
+    fall_tail_s: float = None
+
+    # CROSSTALK PULSES, LESS ZERO_V
     aggressor_start_s: float = None  # from the launch of the aggressor bit
     aggressor_low_v: list = None  # aggressor on line 1
     aggressor_high_v: list = None  # aggressor on line 3
@@ -92,8 +100,9 @@ class Parameters:
                              f" zero_v ({self.zero_v} V)")
         if self.clock_slope_v_per_s == 0:
             raise ValueError("parameters: clock_slope_v_per_s must not be zero")
-        if self.decision_time_s < 0:
-            raise ValueError("parameters: decision_time_s must not be negative")
+        for name in ("decision_time_s", "rise_tail_s", "fall_tail_s"):
+            if getattr(self, name) < 0:
+                raise ValueError(f"parameters: {name} must not be negative")
 
         # ARRAYS
         for name in PULSE_FIELDS:
@@ -180,29 +189,28 @@ def _finite_array(name, values):
     return array
 
 
-# CURSOR SUM
+# EDGE SETTLING
 
-def victim_at(parameters, times):
-    """Victim pulse at the given times from the launch edge, zero outside its window."""
-    pulse = np.asarray(parameters.victim_v, dtype=float)
-    position = (np.asarray(times, dtype=float) - parameters.victim_start_s) / parameters.step_s
-    return np.interp(position, np.arange(len(pulse)), pulse, left=0.0, right=0.0)
+def edge_settling_pct(parameters):
+    """End value of each edge response against the step between the steady levels, in percent.
 
-
-def cursor_sum_error_pct(parameters, time_s=None):
-    """Sum of the victim cursors against one_v - zero_v, in percent (signed).
-
-    The cursors are taken at time_s + k*ui_s for every k that reaches the
-    pulse. By default time_s is the pulse peak.
+    The end value is the mean over the last SETTLING_SPAN_UI of the stored
+    response. Returns (rise, fall), negative where the edge falls short.
     """
     parameters.validate()
-    pulse = np.asarray(parameters.victim_v, dtype=float)
-    ui, start = parameters.ui_s, parameters.victim_start_s
-    if time_s is None:
-        time_s = start + int(np.argmax(pulse)) * parameters.step_s
-    end = start + (len(pulse) - 1) * parameters.step_s
-    first = math.floor((start - time_s) / ui)
-    last = math.ceil((end - time_s) / ui)
-    total = float(victim_at(parameters, time_s + np.arange(first, last + 1) * ui).sum())
-    level = parameters.one_v - parameters.zero_v
-    return 100.0 * (total - level) / level
+    step = parameters.one_v - parameters.zero_v
+    count = int(round(SETTLING_SPAN_UI * parameters.ui_s / parameters.step_s)) + 1
+    errors = []
+    for values, sign in ((parameters.rise_v, 1.0), (parameters.fall_v, -1.0)):
+        values = np.asarray(values, dtype=float)
+        if len(values) < count:
+            raise ValueError(f"parameters: an edge response holds {len(values)} samples,"
+                             f" {count} are needed for its end value")
+        end = float(values[-count:].mean())
+        errors.append(100.0 * (sign * end - step) / step)
+    return tuple(errors)
+
+
+def edge_settling_error_pct(parameters):
+    """The larger in magnitude of the two edge settling errors, signed."""
+    return max(edge_settling_pct(parameters), key=abs)

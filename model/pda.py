@@ -7,13 +7,15 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import special
 
-from model.parameters import Parameters, cursor_sum_error_pct
+from model.parameters import Parameters, edge_settling_error_pct
 
 Q_1E15 = 7.94
 NOISE_V = 1e-3  # rms at the slicer
 JITTER_S = 0.4e-12  # rms, data against clock
 SCAN_UI = (-0.5, 1.5)  # phases scanned around the data crossing
 SLICERS = ("even", "odd")
+POSITION_TOLERANCE = 1e-6  # of a sample step
+KERNEL_TOLERANCE = 1e-4  # of the step between the steady levels
 
 
 @dataclass(frozen=True)
@@ -49,10 +51,85 @@ class Pulse:
         return (self.at(np.asarray(times) + half) - self.at(np.asarray(times) - half)) / self.step_s
 
 
-# PULSES OF A PARAMETER SET
+@dataclass(frozen=True)
+class Edge:
+    """Response to one transition, zero before its samples.
+
+    After the last sample it moves to end_v along an exponential of time
+    constant tail_s, or steps there when tail_s is 0.
+    """
+    start_s: float
+    step_s: float
+    volts: np.ndarray
+    end_v: float
+    tail_s: float = 0.0
+
+    def __post_init__(self):
+        pulse = Pulse(self.start_s, self.step_s, self.volts)
+        if not math.isfinite(self.end_v):
+            raise ValueError("edge end value must be finite")
+        if not (math.isfinite(self.tail_s) and self.tail_s >= 0):
+            raise ValueError("edge tail must be finite and not negative")
+        object.__setattr__(self, "volts", pulse.volts)
+        object.__setattr__(self, "_index", np.arange(len(pulse.volts), dtype=float))
+
+    @property
+    def end_s(self):
+        return self.start_s + (len(self.volts) - 1) * self.step_s
+
+    def at(self, times):
+        # Rounding would otherwise move an instant that falls on the last sample
+        # onto the end value, a jump wherever the response has not settled.
+        position = (np.asarray(times, dtype=float) - self.start_s) / self.step_s
+        values = np.interp(position, self._index, self.volts)
+        values = np.where(position < -POSITION_TOLERANCE, 0.0, values)
+        beyond = np.maximum(position - self._index[-1], 0.0) * self.step_s
+        tail = self.end_v
+        if self.tail_s > 0:
+            tail = self.end_v + (self.volts[-1] - self.end_v) * np.exp(-beyond / self.tail_s)
+        return np.where(position > self._index[-1] + POSITION_TOLERANCE, tail, values)
+
+    def settled_s(self, tolerance_v):
+        """Time after which the response stays within tolerance_v of end_v."""
+        if self.tail_s == 0:
+            return self.end_s
+        ratio = abs(self.volts[-1] - self.end_v) / tolerance_v
+        return self.end_s + self.tail_s * math.log(max(ratio, 1.0))
+
+
+# EDGES AND PULSES OF A PARAMETER SET
+
+def victim_edges(parameters):
+    step = parameters.one_v - parameters.zero_v
+    return (Edge(parameters.edge_start_s, parameters.step_s, parameters.rise_v, step, parameters.rise_tail_s),
+            Edge(parameters.edge_start_s, parameters.step_s, parameters.fall_v, -step, parameters.fall_tail_s))
+
+
+def victim_kernels(rise, fall, ui_s):
+    """The edges rewritten as two pulses of finite length, (pulse, pair).
+
+    With r and f the edge responses, a transition sum over bits b_n equals
+    sum b_n*p(t - n*ui) - sum b_n*b_(n-1)*q(t - n*ui), where p(t) = r(t) + f(t - ui)
+    is the isolated 1 and q = r + f. q is zero for a linear line (f = -r).
+    Both are cut where they stay within KERNEL_TOLERANCE of zero, once every
+    tail has come that close to its step.
+    """
+    if rise.step_s != fall.step_s:
+        raise ValueError("the two edges must share one sample step")
+    step = rise.step_s
+    start = min(rise.start_s, fall.start_s)
+    tolerance = KERNEL_TOLERANCE * abs(rise.end_v)
+    end = max(rise.settled_s(tolerance), fall.settled_s(tolerance) + ui_s)
+    times = start + np.arange(math.ceil((end - start) / step) + 2) * step
+    pulse = rise.at(times) + fall.at(times - ui_s)
+    pair = rise.at(times) + fall.at(times)
+    above = np.flatnonzero(np.maximum(np.abs(pulse), np.abs(pair)) >= tolerance)
+    count = min(len(times), (above[-1] if len(above) else 0) + 2)
+    return Pulse(start, step, pulse[:count]), Pulse(start, step, pair[:count])
+
 
 def victim_pulse(parameters):
-    return Pulse(parameters.victim_start_s, parameters.step_s, parameters.victim_v)
+    return victim_kernels(*victim_edges(parameters), parameters.ui_s)[0]
 
 
 def aggressor_pulses(parameters):
@@ -100,6 +177,42 @@ def victim_cursors(parameters, phase_ui):
     return cursors(victim_pulse(parameters), time_s, parameters.ui_s)
 
 
+def worst_levels(pulse_cursors, pair_cursors, index):
+    """Lowest one and highest zero over every bit pattern, from the zero level.
+
+    Cursor k acts on bit n - k (b_k) and pair cursor k on b_k*b_(k+1), so each
+    pair term couples a bit with its older neighbour. The worst pattern is found by a
+    two-state dynamic programme along the bits, oldest first, with b_0 held at 1
+    for the lowest one and at 0 for the highest zero. Without pair cursors it
+    reduces to taking every other cursor by its sign. The cursors may be 2-D,
+    one row per sampling instant.
+    """
+    pulse_cursors = np.atleast_2d(np.asarray(pulse_cursors, dtype=float))
+    pair_cursors = np.atleast_2d(np.asarray(pair_cursors, dtype=float))
+    index = np.asarray(index)
+    if pulse_cursors.shape != pair_cursors.shape or pulse_cursors.shape[1] != len(index):
+        raise ValueError("pulse and pair cursors must match the cursor index")
+    if np.count_nonzero(index == 0) != 1 or np.any(np.diff(index) != 1):
+        raise ValueError("the cursor index must be consecutive and hold the main cursor")
+
+    results = []
+    for choose, main_bit in ((np.minimum, 1), (np.maximum, 0)):
+        # best[b] over the older bits, given the bit at the column in hand is b
+        rows = len(pulse_cursors)
+        best = np.zeros((2, rows))
+        older = np.zeros((2, rows))  # bit beyond the oldest cursor, free
+        for column in range(len(index) - 1, -1, -1):
+            p, q = pulse_cursors[:, column], pair_cursors[:, column]
+            zero = choose(older[0], older[1])
+            one = p + choose(older[0], older[1] + q)
+            best = np.array([zero, one])
+            if index[column] == 0:
+                best[1 - main_bit] = np.inf if choose is np.minimum else -np.inf
+            older = best
+        results.append(choose(best[0], best[1]))
+    return results[0], results[1]
+
+
 def worst_crosstalk(pulse, ui_s):
     """Fall and rise that one aggressor adds to the eye at its worst alignment.
 
@@ -136,19 +249,26 @@ class Opening:
         return self.top_v - self.bottom_v
 
 
-def eye_at(victim, aggressors, time_s, ui_s):
-    """Worst-case eye of the bit sampled at time_s (from its launch)."""
-    index, values = cursors(victim, time_s, ui_s)
-    main = values[index == 0][0]
-    others = values[index != 0]
+def eye_at(edges, aggressors, time_s, ui_s):
+    """Worst-case eye of the bit sampled at time_s (from its launch), edges = (rise, fall)."""
+    pulse, pair = victim_kernels(*edges, ui_s)
+    index, pulse_values = _kernel_cursors(pulse, pair, time_s, ui_s)
+    pair_values = pair.at(time_s + index * ui_s)
+    lowest_one, highest_zero = worst_levels(pulse_values, -pair_values, index)
     fall, rise = _crosstalk(aggressors, ui_s)
-    top = main + np.minimum(others, 0).sum() - fall
-    bottom = np.maximum(others, 0).sum() + rise
-    return Opening(float(top), float(bottom))
+    return Opening(float(lowest_one[0]) - fall, float(highest_zero[0]) + rise)
 
 
-def eye_height(victim, aggressors, time_s, ui_s):
-    return eye_at(victim, aggressors, time_s, ui_s).height_v
+def eye_height(edges, aggressors, time_s, ui_s):
+    return eye_at(edges, aggressors, time_s, ui_s).height_v
+
+
+def _kernel_cursors(pulse, pair, time_s, ui_s):
+    # one spare cursor on the old side, so the oldest pair term meets a free bit
+    index, values = cursors(pulse, time_s, ui_s)
+    reach = math.ceil((pair.end_s - time_s) / ui_s)
+    index = np.arange(index[0], max(index[-1], reach) + 2)
+    return index, pulse.at(time_s + index * ui_s)
 
 
 @dataclass(frozen=True)
@@ -165,7 +285,7 @@ class EyeScan:
 def eye_scan(parameters, phases_ui=None):
     """Worst-case eye against phase, on the victim's sample grid unless phases are given."""
     parameters.validate()
-    victim = victim_pulse(parameters)
+    victim, pair = victim_kernels(*victim_edges(parameters), parameters.ui_s)
     aggressors = aggressor_pulses(parameters)
     ui, crossing = parameters.ui_s, parameters.data_crossing_s
     if phases_ui is None:
@@ -182,13 +302,12 @@ def eye_scan(parameters, phases_ui=None):
     fall, rise = _crosstalk(aggressors, ui)
     times = crossing + phases_ui * ui
     first = min(math.floor((victim.start_s - times[-1]) / ui), 0)
-    last = max(math.ceil((victim.end_s - times[0]) / ui), 0)
+    last = max(math.ceil((victim.end_s - times[0]) / ui), 0) + 1
     index = np.arange(first, last + 1)
-    table = victim.at(times[:, None] + index[None, :] * ui)
-    main = table[:, index == 0][:, 0]
-    others = table[:, index != 0]
-    top = parameters.zero_v + main + np.minimum(others, 0).sum(axis=1) - fall
-    bottom = parameters.zero_v + np.maximum(others, 0).sum(axis=1) + rise
+    instants = times[:, None] + index[None, :] * ui
+    lowest_one, highest_zero = worst_levels(victim.at(instants), -pair.at(instants), index)
+    top = parameters.zero_v + lowest_one - fall
+    bottom = parameters.zero_v + highest_zero + rise
     return EyeScan(phases_ui, top, bottom)
 
 
@@ -319,7 +438,7 @@ def budget(parameters, sampling_phase, noise_v=NOISE_V, jitter_s=JITTER_S):
         "eye_height_mv": edges.height_v * 1e3,
         "eye_width_ui": edges.width_ui,
         "timing_margin_ui": timing_margin(parameters, sampling_phase, edges),
-        "cursor_sum_error_pct": cursor_sum_error_pct(parameters),
+        "edge_settling_error_pct": edge_settling_error_pct(parameters),
         "pda_eye_height_mv": float(np.max(scan.height_v)) * 1e3,
         "pda_eye_width_ui": eye_width(scan, parameters.reference_v),
         "clock_crosstalk_ps": clock_crosstalk_s(parameters) * 1e12,

@@ -1,14 +1,16 @@
 import numpy as np
 
-from model.pda import aggressor_pulses, victim_pulse
+from model.pda import aggressor_pulses, victim_edges
 
 
 def waveform(parameters, victim_bits, aggressor_low_bits, aggressor_high_bits,
              aggressor_delay_s, times):
-    """Slicer input at times from the launch edge, built from the pulses of the set.
+    """Slicer input at times from the launch edge.
 
-    Victim bit n leaves at n*ui_s and aggressor bit m at m*ui_s plus
-    aggressor_delay_s, one delay for both lines or a pair (line 1, line 3).
+    The victim is the sum of its edge responses, one at every transition, and
+    each aggressor the sum of its pulses. Victim bit n leaves at n*ui_s and
+    aggressor bit m at m*ui_s plus aggressor_delay_s, one delay for both lines
+    or a pair (line 1, line 3).
     Every line holds zeros before its first bit and after its last.
     """
     parameters.validate()
@@ -21,13 +23,21 @@ def waveform(parameters, victim_bits, aggressor_low_bits, aggressor_high_bits,
     if not np.all(np.isfinite(delays)):
         raise ValueError("aggressor_delay_s must be finite")
 
-    low, high = aggressor_pulses(parameters)
-    lines = ((victim_pulse(parameters), victim_bits, 0.0, "victim_bits"),
-             (low, aggressor_low_bits, delays[0], "aggressor_low_bits"),
-             (high, aggressor_high_bits, delays[1], "aggressor_high_bits"))
-
     volts = np.full(len(times), float(parameters.zero_v))
-    for pulse, bits, delay, name in lines:
+
+    # VICTIM TRANSITIONS
+    bits = np.append(_binary(victim_bits, "victim_bits"), 0)
+    change = np.diff(np.append(0, bits))
+    for edge, transitions in zip(victim_edges(parameters), (change > 0, change < 0)):
+        for n in np.flatnonzero(transitions):
+            launch = n * parameters.ui_s
+            first = np.searchsorted(times, launch + edge.start_s)
+            volts[first:] += edge.at(times[first:] - launch)
+
+    # AGGRESSOR BITS
+    low, high = aggressor_pulses(parameters)
+    for pulse, bits, delay, name in ((low, aggressor_low_bits, delays[0], "aggressor_low_bits"),
+                                     (high, aggressor_high_bits, delays[1], "aggressor_high_bits")):
         for n in np.flatnonzero(_binary(bits, name)):
             launch = n * parameters.ui_s + delay
             first, last = np.searchsorted(times, [launch + pulse.start_s, launch + pulse.end_s])

@@ -3,7 +3,8 @@ import pytest
 
 from benches.blocks import (AGGRESSOR_EDGE, CLOCK_DELAY, DATA_GROUPS, DESKEW_CODES, PERIOD, ROUTES, STEP, UI, DataPlan,
                             bisect, clock_edges, crosstalk_figures, data_energy, data_figures, decision, deskew_table, launch_edge,
-                            held_segments, print_values, route_settings, slot_delays, window)
+                            held_segments, print_values, route_settings, serial_pattern, slot_delays, tail_constant,
+                            window)
 from benches.spice_run import BenchError
 from model.waveform import WaveformError, load
 
@@ -27,12 +28,14 @@ def square(times, first_rise, high_time, edge=10 * PS):
     return wave
 
 
-# PULSE AND STEP WITH KNOWN ANSWERS
+# EDGES WITH KNOWN ANSWERS
 
 ZERO, ONE = 0.04, 0.28
-PLAN = DataPlan(pulse_edge=2, step_edge=16, stop=2.6e-9, victim_window=0.5e-9, aggressor_low=1.2e-9,
+PLAN = DataPlan(rise_edge=2, fall_edge=10, stop=2.6e-9, edge_window=1.0e-9, aggressor_low=1.2e-9,
                 aggressor_high=1.6e-9, aggressor_stop=2.0e-9, aggressor_window=0.25e-9)
 LAUNCH = CLOCK_DELAY + 4 * PS  # kit-cell delay of the bench clock
+RISE_LAUNCH = LAUNCH + PLAN.rise_edge * PERIOD
+FALL_LAUNCH = LAUNCH + PLAN.fall_edge * PERIOD
 
 
 def triangle(times, start, rise, fall, height):
@@ -41,16 +44,14 @@ def triangle(times, start, rise, fall, height):
     return height * (up - down)
 
 
-def data_wave(pulse_height=0.2, baseline_error=0.0, low_height=0.01, high_height=-0.02):
-    pulse_launch = LAUNCH + PLAN.pulse_edge * PERIOD
-    step_launch = LAUNCH + PLAN.step_edge * PERIOD
+def data_wave(baseline_error=0.0, fall_end=ZERO):
+    # The rise crosses the mid-level 130 ps after its launch edge and overshoots by
+    # 30 mV at 190 ps; the fall starts 100 ps after its launch and ends at fall_end.
     pad = np.full_like(TIME, ZERO + baseline_error)
-    pad[TIME < pulse_launch - 150 * PS] = ZERO
-    pad += triangle(TIME, pulse_launch + 100 * PS, 80 * PS, 100 * PS, pulse_height)
-    pad += triangle(TIME, PLAN.aggressor_low + 80 * PS, 20 * PS, 20 * PS, low_height)
-    pad += triangle(TIME, PLAN.aggressor_high + 80 * PS, 20 * PS, 20 * PS, high_height)
-    # step crosses the mid-level 130 ps after its launch edge
-    pad += ramp(TIME, step_launch + 110 * PS, 40 * PS, 0.0, ONE - ZERO)
+    pad[TIME < RISE_LAUNCH - 150 * PS] = ZERO
+    pad += ramp(TIME, RISE_LAUNCH + 110 * PS, 40 * PS, 0.0, ONE - ZERO - baseline_error)
+    pad += triangle(TIME, RISE_LAUNCH + 150 * PS, 40 * PS, 60 * PS, 0.03)
+    pad -= ramp(TIME, FALL_LAUNCH + 100 * PS, 30 * PS, 0.0, ONE - fall_end)
     return {"time": TIME, "v(ck8)": square(TIME, LAUNCH, UI), "v(rx_pad)": pad}
 
 
@@ -64,45 +65,53 @@ def test_launch_edge_missing_fails():
         launch_edge(TIME, np.zeros_like(TIME), VDD, 3)
 
 
-def test_pulse_and_step_with_known_answers():
-    wave = data_wave()
-    figures = data_figures(wave, VDD, PLAN, ZERO, ONE)
-    figures.update(crosstalk_figures(crosstalk_wave(wave), PLAN, ZERO))
-    victim = figures["victim_v"]
+def test_edges_with_known_answers():
+    figures = data_figures(data_wave(fall_end=ZERO + 0.006), VDD, PLAN, ZERO, ONE)
+    rise, fall = figures["rise_v"], figures["fall_v"]
 
-    # the pulse is stored from its launch edge, zero_v taken off, one sample each STEP
-    assert len(victim) == round(PLAN.victim_window / STEP) + 1
-    assert np.argmax(victim) * STEP == pytest.approx(180 * PS, abs=STEP)
-    assert victim.max() == pytest.approx(0.2, rel=1e-9)
-    assert victim[0] == pytest.approx(0.0, abs=1e-12)
+    # each edge is stored from its launch edge, one sample each STEP
+    assert len(rise) == len(fall) == round(PLAN.edge_window / STEP) + 1
+    assert figures["rise_launch"] == pytest.approx(RISE_LAUNCH, abs=0.01 * PS)
+    assert figures["fall_launch"] == pytest.approx(FALL_LAUNCH, abs=0.01 * PS)
 
-    # cursors at the peak phase: 0.2 and the samples a UI either side
-    peak = int(np.argmax(victim))
-    cursors = victim[peak - 125::125][:3]
-    assert cursors == pytest.approx([0.2 * 17.5 / 80, 0.2, 0.2 * 37.5 / 100], abs=1e-9)
+    # the rise from the steady zero, with its overshoot at 190 ps
+    assert rise[0] == pytest.approx(0.0, abs=1e-12)
+    assert np.argmax(rise) * STEP == pytest.approx(190 * PS, abs=STEP)
+    assert rise.max() == pytest.approx(ONE - ZERO + 0.03, rel=1e-9)
+    assert rise[-1] == pytest.approx(ONE - ZERO, rel=1e-9)
 
-    assert figures["aggressor_low_v"].max() == pytest.approx(0.01, rel=1e-9)
-    assert figures["aggressor_high_v"].min() == pytest.approx(-0.02, rel=1e-9)
+    # the fall from the steady one, 6 mV short of the zero in the end
+    assert fall[0] == pytest.approx(0.0, abs=1e-12)
+    assert fall[round(115 * PS / STEP)] == pytest.approx(-(ONE - ZERO - 0.006) / 2, rel=1e-9)
+    assert fall[-1] == pytest.approx(ZERO + 0.006 - ONE, rel=1e-9)
+
     assert figures["data_crossing_s"] == pytest.approx(130 * PS, abs=0.01 * PS)
 
 
-def crosstalk_wave(wave):
-    """The aggressor part of a data wave, the victim held at its steady zero."""
+def crosstalk_wave(low_height=0.01, high_height=-0.02):
+    """One aggressor bit on each line, the victim held at its steady zero."""
     pad = np.full_like(TIME, ZERO)
-    inside = (TIME > PLAN.aggressor_low - 10 * PS) & (TIME < PLAN.aggressor_stop)
-    pad[inside] = wave["v(rx_pad)"][inside]
+    pad += triangle(TIME, PLAN.aggressor_low + 80 * PS, 20 * PS, 20 * PS, low_height)
+    pad += triangle(TIME, PLAN.aggressor_high + 80 * PS, 20 * PS, 20 * PS, high_height)
     return {"time": TIME, "v(rx_pad)": pad}
 
 
+def test_aggressors_with_known_answers():
+    figures = crosstalk_figures(crosstalk_wave(), PLAN, ZERO)
+    assert len(figures["aggressor_low_v"]) == round(PLAN.aggressor_window / STEP) + 1
+    assert figures["aggressor_low_v"].max() == pytest.approx(0.01, rel=1e-9)
+    assert figures["aggressor_high_v"].min() == pytest.approx(-0.02, rel=1e-9)
+
+
 def test_held_victim_off_its_steady_zero_fails():
-    wave = crosstalk_wave(data_wave())
+    wave = crosstalk_wave()
     wave["v(rx_pad)"] = wave["v(rx_pad)"] + 1e-3
     with pytest.raises(BenchError, match="held victim"):
         crosstalk_figures(wave, PLAN, ZERO)
 
 
 def test_swapped_aggressors_come_back_swapped():
-    figures = crosstalk_figures(crosstalk_wave(data_wave(low_height=-0.02, high_height=0.01)), PLAN, ZERO)
+    figures = crosstalk_figures(crosstalk_wave(low_height=-0.02, high_height=0.01), PLAN, ZERO)
     assert figures["aggressor_low_v"].min() == pytest.approx(-0.02, rel=1e-9)
     assert figures["aggressor_high_v"].max() == pytest.approx(0.01, rel=1e-9)
 
@@ -112,10 +121,18 @@ def test_pad_off_its_steady_zero_fails():
         data_figures(data_wave(baseline_error=2e-3), VDD, PLAN, ZERO, ONE)
 
 
-def test_step_that_never_crosses_fails():
+def test_rise_that_never_crosses_fails():
     wave = data_wave()
     wave["v(rx_pad)"] = np.minimum(wave["v(rx_pad)"], 0.5 * (ZERO + ONE) - 1e-3)
     with pytest.raises(BenchError):
+        data_figures(wave, VDD, PLAN, ZERO, ONE)
+
+
+def test_falling_window_past_the_run_fails():
+    wave = data_wave()
+    inside = TIME < FALL_LAUNCH + PLAN.edge_window - 10 * PS
+    wave = {name: values[inside] for name, values in wave.items()}
+    with pytest.raises(BenchError, match="outside the run"):
         data_figures(wave, VDD, PLAN, ZERO, ONE)
 
 
@@ -124,21 +141,79 @@ def test_window_outside_the_run_fails():
         window(TIME, np.zeros_like(TIME), TIME[-1] - 10 * PS, 20 * PS)
 
 
+def test_serial_pattern_holds_ones_between_the_edges():
+    bits = serial_pattern(PLAN, 24)
+    assert bits == [0] * 4 + [1] * 16 + [0] * 4
+
+
+# TAIL FIT
+
+def test_tail_constant_of_an_exponential():
+    # 0.2 V step approached from 10 mV short with a 1.1 ns time constant
+    times = np.arange(0, 1.375e-9 + STEP / 2, STEP)
+    response = 0.2 - 0.01 * np.exp(-times / 1.1e-9)
+    assert tail_constant(response, 0.2) == pytest.approx(1.1e-9, rel=1e-3)
+    assert tail_constant(-response, -0.2) == pytest.approx(1.1e-9, rel=1e-3)
+
+
+def test_tail_constant_without_a_shrinking_shortfall_is_zero():
+    times = np.arange(0, 1.375e-9 + STEP / 2, STEP)
+    growing = 0.2 - 0.01 * np.exp(times / 1.1e-9)
+    assert tail_constant(growing, 0.2) == 0
+    assert tail_constant(np.full_like(times, 0.2), 0.2) == 0
+    # a shortfall that changes sign over the span
+    assert tail_constant(0.2 - 0.01 * np.cos(times / 0.5e-9), 0.2) == 0
+
+
+def test_slow_tail_is_held_at_its_limit():
+    times = np.arange(0, 1.375e-9 + STEP / 2, STEP)
+    assert tail_constant(0.2 - 0.01 * np.exp(-times / 20e-9), 0.2) == pytest.approx(2e-9)
+
+
+def test_tail_fit_of_a_short_response_fails():
+    with pytest.raises(BenchError, match="too short"):
+        tail_constant(np.zeros(round(0.4e-9 / STEP)), 0.2)
+
+
+def test_fall_is_taken_net_of_the_rising_tail():
+    # A linear line: the rise ends 2% short with a 1.1 ns tail, which is still
+    # decaying when the fall is launched. The fall must come back as -rise.
+    tau, short = 1.1e-9, 0.02 * (ONE - ZERO)
+
+    def edge(times):
+        after = np.clip(times - 110 * PS, 0.0, None)
+        return ramp(times, 110 * PS, 40 * PS, 0.0, 1.0) * (ONE - ZERO - short * np.exp(-after / tau))
+
+    pad = ZERO + edge(TIME - RISE_LAUNCH) - edge(TIME - FALL_LAUNCH)
+    wave = {"time": TIME, "v(ck8)": square(TIME, LAUNCH, UI), "v(rx_pad)": pad}
+    figures = data_figures(wave, VDD, PLAN, ZERO, ONE)
+
+    assert figures["rise_tail_s"] == pytest.approx(tau, rel=0.01)
+    assert figures["fall_tail_s"] == pytest.approx(tau, rel=0.01)
+    assert figures["fall_v"] == pytest.approx(-figures["rise_v"], abs=2e-5)
+
+
 # ENERGY
 
-def test_prbs_energy_from_steady_and_pulse_powers():
-    # steady zero 1 mW, pulse adds 0.2 pJ, steady one 3 mW
-    pulse_launch = LAUNCH + PLAN.pulse_edge * PERIOD
-    extra = 0.2e-12 / PLAN.victim_window
-    current = np.full_like(TIME, -1e-3 / VDD)
-    inside = (TIME >= pulse_launch) & (TIME <= pulse_launch + PLAN.victim_window)
-    current[inside] -= extra / VDD
-    wave = {"time": TIME, **{f"i(v{group})": current for group in DATA_GROUPS}}
-    energy = data_energy(wave, VDD, PLAN, pulse_launch, {"tx_drv": 3e-3})
+def test_prbs_energy_from_steady_and_edge_powers():
+    # steady zero 1 mW, steady one 3 mW (tx_drv only), the rise adds 0.2 pJ over
+    # the steady one and the fall 0.1 pJ over the steady zero
+    held = FALL_LAUNCH - RISE_LAUNCH
+    rising = (TIME >= RISE_LAUNCH) & (TIME < FALL_LAUNCH)
+    falling = (TIME >= FALL_LAUNCH) & (TIME <= FALL_LAUNCH + PLAN.edge_window)
+    power = np.full_like(TIME, 1e-3)
+    power[rising] += 0.2e-12 / held
+    power[falling] += 0.1e-12 / PLAN.edge_window
+    currents = {f"i(v{group})": -power / VDD for group in DATA_GROUPS}
+    driver = power.copy()
+    driver[rising] += 2e-3
+    currents["i(vtx_drv)"] = -driver / VDD
+    wave = {"time": TIME, **currents}
+    energy = data_energy(wave, VDD, PLAN, RISE_LAUNCH, FALL_LAUNCH, {"tx_drv": 3e-3})
 
-    assert energy["tx_drv"] == pytest.approx(UI * (3 * 1e-3 + 3e-3) / 4 + 0.2e-12 / 4, rel=1e-3)
+    assert energy["tx_drv"] == pytest.approx(UI * (1e-3 + 3e-3) / 2 + 0.3e-12 / 4, rel=1e-3)
     # no steady-one power given: taken equal to steady zero
-    assert energy["tx_ser"] == pytest.approx(UI * 1e-3 + 0.2e-12 / 4, rel=1e-3)
+    assert energy["tx_ser"] == pytest.approx(UI * 1e-3 + 0.3e-12 / 4, rel=1e-3)
 
 
 # DESKEW TABLE

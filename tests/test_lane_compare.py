@@ -40,7 +40,8 @@ def test_model_against_itself_agrees(patterns):
 
 def test_larger_transistor_pulse_reads_as_height_error(patterns):
     parameters = make_parameters()
-    larger = make_parameters(victim_v=(1.25 * np.asarray(parameters.victim_v)).tolist(),
+    larger = make_parameters(rise_v=(1.25 * np.asarray(parameters.rise_v)).tolist(),
+                             fall_v=(1.25 * np.asarray(parameters.fall_v)).tolist(),
                              one_v=parameters.zero_v + 1.25 * (parameters.one_v - parameters.zero_v))
     eye, instants = lane_run(larger, patterns, latency_ui=5)
 

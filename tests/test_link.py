@@ -6,7 +6,7 @@ from model.eye import measure_eye
 from model.link import LaneModel
 from model.pda import sampling_phase
 from model.superpose import waveform
-from test_parameters import UI, make_parameters
+from test_parameters import UI, make_parameters, trapezoid
 
 GROUPS = 60
 LAG = 2 * 8
@@ -163,7 +163,7 @@ def test_code_out_of_range_is_rejected(parameters, name, value):
 
 
 def test_pulse_beyond_the_pipeline_is_rejected():
-    early = make_parameters(victim_start_s=-20 * UI)
+    early = make_parameters(edge_start_s=-20 * UI)
     with pytest.raises(ValueError, match="pipeline"):
         LaneModel(early, seed=1)
 
@@ -176,11 +176,67 @@ def test_invalid_parameters_are_rejected():
 # SUPERPOSED WAVEFORM
 
 def test_single_bit_gives_its_pulse(parameters):
-    volts = np.asarray(parameters.victim_v)
-    times = 3 * UI + parameters.victim_start_s + np.arange(len(volts)) * parameters.step_s
+    volts = trapezoid(parameters.one_v - parameters.zero_v)
+    times = 3 * UI + np.arange(len(volts)) * parameters.step_s
     wave = waveform(parameters, [0, 0, 0, 1, 0], [0], [0], 0.0, times)
 
     assert wave == pytest.approx(parameters.zero_v + volts)
+
+
+def test_transitions_of_asymmetric_edges_by_hand():
+    # edges sampled a UI apart, as in the peak-distortion test: bits 1 1 0 1 0 0
+    # read a UI after each launch give 0.4, 1.1, -0.2, 0.5, -0.1, 0.1 and then 0
+    parameters = make_parameters(step_s=UI, edge_start_s=0.0, rise_v=[0.0, 0.4, 1.1], fall_v=[0.0, -1.2, -0.9],
+                                 zero_v=0.1, one_v=1.1, aggressor_low_v=[0.0], aggressor_high_v=[0.0])
+    times = UI * np.arange(1, 9)
+    wave = waveform(parameters, [1, 1, 0, 1, 0, 0], [0], [0], 0.0, times)
+
+    assert wave - 0.1 == pytest.approx([0.4, 1.1, -0.2, 0.5, -0.1, 0.1, 0.0, 0.0], abs=1e-12)
+
+
+def test_run_of_ones_follows_the_rising_tail():
+    # 10 mV short at its last sample, then a one-UI tail; the fall has none
+    parameters = make_parameters(step_s=UI, edge_start_s=0.0, rise_v=[0.0, 0.1, 0.19], fall_v=[0.0, -0.1, -0.2],
+                                 rise_tail_s=UI, aggressor_low_v=[0.0], aggressor_high_v=[0.0])
+    wave = waveform(parameters, [1] * 10, [0], [0], 0.0, UI * np.array([2, 5, 11, 12]))
+
+    expected = [0.19, 0.2 - 0.01 * np.exp(-3), 0.2 - 0.01 * np.exp(-9) - 0.1, -0.01 * np.exp(-10)]
+    assert wave - parameters.zero_v == pytest.approx(expected, abs=1e-12)
+
+
+def test_last_bit_one_falls_after_the_pattern(parameters):
+    times = parameters.data_crossing_s + np.array([3.5, 12.5]) * UI
+    wave = waveform(parameters, [0, 1, 1], [0], [0], 0.0, times)
+
+    assert wave == pytest.approx([parameters.zero_v] * 2)
+
+
+def asymmetric():
+    # the hand-made ramp rises, and the fall is 3/8 UI quicker and overshoots by 20 mV
+    rise = np.asarray(make_parameters().rise_v)
+    step = rise[-1]
+    fall = -np.concatenate([rise[3:], [step] * 3])
+    fall[fall < -step] = -step
+    fall[np.argmax(fall < -0.9 * step) + 4] = -step - 0.02
+    return make_parameters(fall_v=fall.tolist())
+
+
+def test_lane_model_follows_asymmetric_edges(sent):
+    # the noise-free model must decide as the transition sum does, near the crossing
+    # where the pair terms matter
+    parameters = asymmetric()
+    for target in (0.85, 0.95):
+        shift = (target - sampling_phase(parameters, "odd", 0)) * UI
+        model = LaneModel(parameters, seed=1, clock_shift_s=shift, noise_v=0, jitter_s=0)
+        received = run(model, sent, deskew=0)[LAG:]
+
+        instants = parameters.data_crossing_s + (np.arange(len(received)) + target) * UI
+        wave = waveform(parameters, sent, [0], [0], 0.0, instants)
+        expected = (wave > parameters.reference_v).astype(int).tolist()
+        linear = waveform(make_parameters(), sent, [0], [0], 0.0, instants) > parameters.reference_v
+        assert received == expected
+        assert expected != sent[:-LAG]
+        assert expected != linear.astype(int).tolist()
 
 
 def test_run_of_ones_reaches_one_v(parameters):

@@ -358,10 +358,11 @@ def test_bench_without_parameter_sets_exits_non_zero(monkeypatch, tmp_path):
 
 def small_parameters():
     step = 0.5e-12
-    pulse = [0.0] * 20 + [0.2] * 125 + [0.0] * 20
+    rise = [0.0] * 20 + [0.2] * 20
     return Parameters(
         route="long", corner="tt", generated_by="tests/test_logic_bench.py", vdd=0.7, ui_s=UI, step_s=step,
-        zero_v=0.05, one_v=0.25, reference_v=0.15, victim_start_s=0.0, victim_v=pulse,
+        zero_v=0.05, one_v=0.25, reference_v=0.15, edge_start_s=0.0, rise_v=rise,
+        fall_v=[-value for value in rise], rise_tail_s=0.0, fall_tail_s=0.0,
         aggressor_start_s=0.0, aggressor_low_v=[0.0] * 8, aggressor_high_v=[0.0] * 8,
         clock_aggressor_start_s=0.0, clock_aggressor_v=[0.0] * 8, clock_slope_v_per_s=3e10,
         trim_offset_v=[(code - 15.5) * 3.2e-3 for code in range(32)], aperture_s=3e-12, decision_time_s=20e-12,

@@ -4,12 +4,18 @@ import math
 import numpy as np
 import pytest
 
-from model.parameters import Parameters, cursor_sum_error_pct
+from model.parameters import Parameters, edge_settling_error_pct, edge_settling_pct
 
 UI = 62.5e-12
 STEP = UI / 8
 ZERO, ONE = 0.1, 0.3
 RISE_START = 2 * UI  # on the sample grid, so the pulse is an exact trapezoid
+
+
+def ramp(height, length_ui=6):
+    # quarter-UI edge from RISE_START, then flat
+    time = np.arange(0, length_ui * UI + STEP / 2, STEP)
+    return height * np.clip((time - RISE_START) / (UI / 4), 0, 1)
 
 
 def trapezoid(height):
@@ -21,13 +27,14 @@ def trapezoid(height):
 
 
 def make_parameters(**changes):
-    # Hand-made set: a clean victim pulse of 0.2 V whose cursors sum to
-    # one_v - zero_v, small aggressors and a deskew line of 2 ps steps.
+    # Hand-made set: a linear victim whose edges are 0.2 V ramps (so its
+    # isolated 1 is the trapezoid), small aggressors and a deskew line of 2 ps steps.
     values = dict(
         route="long", corner="tt", generated_by="tests/test_parameters.py",
         vdd=0.7, ui_s=UI, step_s=STEP,
         zero_v=ZERO, one_v=ONE, reference_v=(ZERO + ONE) / 2,
-        victim_start_s=0.0, victim_v=trapezoid(ONE - ZERO).tolist(),
+        edge_start_s=0.0, rise_v=ramp(ONE - ZERO).tolist(), fall_v=(-ramp(ONE - ZERO)).tolist(),
+        rise_tail_s=0.0, fall_tail_s=0.0,
         aggressor_start_s=0.0,
         aggressor_low_v=trapezoid(0.01).tolist(),
         aggressor_high_v=(-trapezoid(0.005)).tolist(),
@@ -50,7 +57,7 @@ def test_valid_set_passes():
     assert make_parameters().validate() is not None
 
 
-@pytest.mark.parametrize("name", ["one_v", "victim_v", "sample_odd_s", "energy_breakdown_fj"])
+@pytest.mark.parametrize("name", ["one_v", "rise_v", "fall_v", "sample_odd_s", "energy_breakdown_fj"])
 def test_missing_field_is_rejected(name):
     with pytest.raises(ValueError, match=f"missing {name}"):
         make_parameters(**{name: None}).validate()
@@ -65,7 +72,7 @@ def test_wrong_table_length_is_rejected(name, length):
 @pytest.mark.parametrize("name, value", [
     ("reference_v", math.nan),
     ("ui_s", math.inf),
-    ("victim_v", [0.0, math.nan, 0.1]),
+    ("fall_v", [0.0, math.nan, 0.1]),
     ("trim_offset_v", [0.0] * 31 + [math.inf]),
 ])
 def test_non_finite_value_is_rejected(name, value):
@@ -87,12 +94,12 @@ def test_wrong_route_is_rejected():
 
 def test_save_and_load_round_trip(tmp_path):
     path = tmp_path / "long_tt.json"
-    original = make_parameters(victim_v=np.array(trapezoid(0.2)))
+    original = make_parameters(rise_v=np.array(ramp(0.2)))
     original.save(path)
     loaded = Parameters.load(path)
 
     assert loaded.to_dict() == original.to_dict()
-    assert loaded.victim_v == pytest.approx(trapezoid(0.2).tolist())
+    assert loaded.rise_v == pytest.approx(ramp(0.2).tolist())
 
 
 def test_file_with_missing_key_is_rejected(tmp_path):
@@ -107,11 +114,11 @@ def test_file_with_missing_key_is_rejected(tmp_path):
 
 def test_file_with_unknown_key_is_rejected(tmp_path):
     values = make_parameters().to_dict()
-    values["victim_V"] = values["victim_v"]
+    values["rise_V"] = values["rise_v"]
     path = tmp_path / "typo.json"
     path.write_text(json.dumps(values))
 
-    with pytest.raises(ValueError, match="unknown victim_V"):
+    with pytest.raises(ValueError, match="unknown rise_V"):
         Parameters.load(path)
 
 
@@ -123,21 +130,43 @@ def test_garbled_file_is_rejected(tmp_path):
         Parameters.load(path)
 
 
-# CURSOR SUM
+# EDGE SETTLING
 
-def test_cursor_sum_of_a_clean_pulse():
-    # any sampling time: the cursors of the trapezoid add up to its height
-    for time in (RISE_START + 0.3 * UI, RISE_START + 0.9 * UI, None):
-        assert cursor_sum_error_pct(make_parameters(), time) == pytest.approx(0, abs=1e-9)
+def test_settled_edges():
+    assert edge_settling_pct(make_parameters()) == pytest.approx((0.0, 0.0), abs=1e-9)
 
 
-def test_cursor_sum_of_a_cut_pulse():
-    # cursors 0.05, 0.2 and 0.05 V (a tail of two UI cut off) against a 0.3 V level
-    victim = [0.0] * 8 + [0.05] * 8 + [0.2] * 8 + [0.05] * 8
-    parameters = make_parameters(victim_v=victim, one_v=ZERO + 0.3)
+def short_of(rise_end, fall_end):
+    # ramps whose last 2 UI hold the given levels, from the zero and from the one
+    rise, fall = ramp(ONE - ZERO), -ramp(ONE - ZERO)
+    rise[-17:] = rise_end
+    fall[-17:] = fall_end
+    return make_parameters(rise_v=rise.tolist(), fall_v=fall.tolist())
 
-    assert cursor_sum_error_pct(parameters, 8 * STEP) == pytest.approx(0)
-    assert cursor_sum_error_pct(parameters, 8.5 * STEP) == pytest.approx(0)
 
-    short = make_parameters(victim_v=victim[:24], one_v=ZERO + 0.3)
-    assert cursor_sum_error_pct(short, 10 * STEP) == pytest.approx(100 * (0.25 - 0.3) / 0.3)
+def test_edges_short_of_the_step_are_negative():
+    # 0.19 V of a 0.2 V rise, -0.17 V of a 0.2 V fall
+    assert edge_settling_pct(short_of(0.19, -0.17)) == pytest.approx((-5.0, -15.0))
+
+
+def test_overshooting_fall_is_positive():
+    assert edge_settling_pct(short_of(0.2, -0.21)) == pytest.approx((0.0, 5.0))
+
+
+@pytest.mark.parametrize("rise_end, fall_end, worst", [(0.19, -0.206, -5.0), (0.206, -0.19, -5.0),
+                                                       (0.21, -0.194, 5.0), (0.196, -0.21, 5.0)])
+def test_worse_edge_is_reported_in_either_order(rise_end, fall_end, worst):
+    assert edge_settling_error_pct(short_of(rise_end, fall_end)) == pytest.approx(worst)
+
+
+def test_end_value_is_the_mean_of_the_last_two_ui():
+    # the last 17 samples span 2 UI; a ramp ending mid-way reads as its mean
+    rise = ramp(ONE - ZERO)
+    rise[-17:] = np.linspace(0.18, 0.2, 17)
+    parameters = make_parameters(rise_v=rise.tolist())
+    assert edge_settling_pct(parameters)[0] == pytest.approx(-5.0)
+
+
+def test_edge_shorter_than_its_end_span_fails():
+    with pytest.raises(ValueError, match="samples"):
+        edge_settling_pct(make_parameters(fall_v=[-0.2] * 16))

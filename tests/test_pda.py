@@ -3,9 +3,11 @@ import math
 
 import pytest
 
-from model.pda import (Q_1E15, Pulse, bathtub, budget, contour, eye_at, eye_height, eye_scan, eye_width,
-                       sampling_phase, timing_margin, victim_cursors, worst_crosstalk)
-from test_parameters import UI, make_parameters
+import numpy as np
+
+from model.pda import (Q_1E15, Edge, Pulse, bathtub, budget, contour, eye_at, eye_height, eye_scan, eye_width,
+                       sampling_phase, timing_margin, victim_cursors, victim_kernels, worst_crosstalk, worst_levels)
+from test_parameters import UI, ZERO, make_parameters
 
 STEP = UI / 8
 NOISE_UI = Q_1E15 * 1e-3 / 0.2  # 1e-15 noise on an eye edge of 0.2 V a UI
@@ -16,10 +18,32 @@ def sampled(*cursors, step=UI):
     return Pulse(0.0, step, list(cursors))
 
 
-# PEAK DISTORTION
+def step_of(pulse, step):
+    # sum of the pulse repeated every UI, until every copy has ended
+    per_ui = round(UI / step)
+    pulse = np.asarray(pulse, dtype=float)
+    length = len(pulse) + per_ui
+    rise = np.zeros(length)
+    for shift in range(0, length, per_ui):
+        part = pulse[:length - shift]
+        rise[shift:shift + len(part)] += part
+    return rise
+
+
+def linear(*cursors, step=UI):
+    """Rising and falling edges of a linear line whose isolated 1 has these samples."""
+    rise = step_of(cursors, step)
+    return Edge(0.0, step, rise, rise[-1]), Edge(0.0, step, -rise, -rise[-1])
+
+
+def edges(rise, fall, step=UI):
+    return Edge(0.0, step, rise[:-1], rise[-1]), Edge(0.0, step, fall[:-1], fall[-1])
+
+
+# PEAK DISTORTION OF A LINEAR LINE
 
 def test_three_cursors():
-    opening = eye_at(sampled(-0.02, 0.2, 0.05), [], UI, UI)
+    opening = eye_at(linear(-0.02, 0.2, 0.05), [], UI, UI)
 
     assert opening.top_v == pytest.approx(0.18)
     assert opening.bottom_v == pytest.approx(0.05)
@@ -27,7 +51,7 @@ def test_three_cursors():
 
 
 def test_negative_post_cursor():
-    victim = sampled(0.03, 0.25, -0.04, 0.01)
+    victim = linear(0.03, 0.25, -0.04, 0.01)
 
     assert eye_at(victim, [], UI, UI).top_v == pytest.approx(0.21)
     assert eye_height(victim, [], UI, UI) == pytest.approx(0.25 - 0.08)
@@ -35,9 +59,9 @@ def test_negative_post_cursor():
 
 def test_cursors_between_samples():
     # halfway between samples each cursor is the mean of its neighbours
-    victim = sampled(0.0, 0.1, 0.3, 0.1, 0.0, step=UI / 2)
+    victim = linear(0.0, 0.1, 0.2, 0.1, 0.0, step=UI / 2)
 
-    assert eye_height(victim, [], 1.25 * UI, UI) == pytest.approx(0.2 - 0.05)
+    assert eye_height(victim, [], 1.25 * UI, UI) == pytest.approx(0.15 - 0.05)
 
 
 # Line 1 is worst at half a UI (rise 10 mV), line 3 at whole UIs (fall 4 mV,
@@ -53,7 +77,7 @@ def test_worst_alignment_of_each_aggressor():
 
 @pytest.mark.parametrize("aggressors", [[LINE_1, LINE_3], [LINE_3, LINE_1]])
 def test_two_aggressors_in_either_order(aggressors):
-    opening = eye_at(sampled(-0.02, 0.2, 0.05), aggressors, UI, UI)
+    opening = eye_at(linear(-0.02, 0.2, 0.05), aggressors, UI, UI)
 
     assert opening.top_v == pytest.approx(0.18 - 0.004)
     assert opening.bottom_v == pytest.approx(0.05 + 0.012)
@@ -70,8 +94,127 @@ def test_bad_pulse_is_rejected(volts, message):
 def test_bad_pulse_in_a_set_is_rejected():
     with pytest.raises(ValueError, match="aggressor_high_v"):
         eye_scan(make_parameters(aggressor_high_v=[0.0, math.nan]))
-    with pytest.raises(ValueError, match="victim_v"):
-        contour(make_parameters(victim_v=[]))
+    with pytest.raises(ValueError, match="rise_v"):
+        contour(make_parameters(rise_v=[]))
+
+
+# PEAK DISTORTION OF EDGES
+# Edges sampled a UI apart, read one UI after the launch of the sampled bit:
+# a slow rise (0.4, then 1.1, then 1.0 V) and a fast fall (-1.2, then -0.9,
+# then -1.0 V). Counting the settled level of bit n-2 and the transitions at
+# bits n-1 and n, the patterns (b_n b_n-1 b_n-2) give
+#   ones:  111 1.0   110 1.1   101 1 - 0.9 + 0.4 = 0.5   100 0.4
+#   zeros: 011 -0.2  010 -0.1  001 0.1                   000 0.0
+# so the lowest one is 0.4 V and the highest zero 0.1 V. The isolated 1 of the
+# same edges has cursors 0.4, -0.1 and 0.1, from which the pulse method would
+# claim 0.3 and 0.1 V.
+
+RISE = [0.0, 0.4, 1.1, 1.0]
+FALL = [0.0, -1.2, -0.9, -1.0]
+
+
+def test_asymmetric_edges_by_hand():
+    opening = eye_at(edges(RISE, FALL), [], UI, UI)
+
+    assert opening.top_v == pytest.approx(0.4)
+    assert opening.bottom_v == pytest.approx(0.1)
+    assert opening.height_v == pytest.approx(0.3)
+
+
+def test_mirrored_edges_mirror_the_eye():
+    # the rise of one line is the fall of the other turned over, so a zero of
+    # one is the complement of a one of the other
+    mirrored = edges([-value for value in FALL], [-value for value in RISE])
+    opening = eye_at(mirrored, [], UI, UI)
+
+    assert opening.top_v == pytest.approx(1.0 - 0.1)
+    assert opening.bottom_v == pytest.approx(1.0 - 0.4)
+
+
+def test_kernels_of_the_asymmetric_edges():
+    pulse, pair = victim_kernels(*edges(RISE, FALL), UI)
+
+    assert pulse.at(UI * np.arange(1, 6)) == pytest.approx([0.4, -0.1, 0.1, 0.0, 0.0], abs=1e-12)
+    assert pair.at(UI * np.arange(1, 5)) == pytest.approx([-0.8, 0.2, 0.0, 0.0], abs=1e-12)
+
+
+def test_worst_levels_of_independent_cursors_take_each_by_sign():
+    lowest, highest = worst_levels([[0.03, 0.25, -0.04, 0.01]], [[0.0] * 4], [-1, 0, 1, 2])
+
+    assert lowest[0] == pytest.approx(0.25 - 0.04)
+    assert highest[0] == pytest.approx(0.03 + 0.01)
+
+
+@pytest.mark.parametrize("index", [[-1, 1, 2], [0, 2, 3]])
+def test_worst_levels_need_a_consecutive_index_with_a_main_cursor(index):
+    with pytest.raises(ValueError, match="index"):
+        worst_levels([[0.1, 0.2, 0.0]], [[0.0] * 3], index)
+
+
+def wavy_rise():
+    # a rise with a small pre-cursor, an overshoot and a ring, 0.2 V in the end
+    time = np.arange(0, 12 * UI, UI / 8)
+    rise = 0.2 * np.clip((time - 2 * UI) / (0.6 * UI), 0, 1)
+    rise += 0.004 * np.clip((time - 1.2 * UI) / UI, 0, 1) * (time < 2.2 * UI)
+    rise += 0.03 * np.exp(-(time - 3 * UI) / UI) * np.cos(2 * np.pi * (time - 3 * UI) / (2.5 * UI)) * (time > 3 * UI)
+    return rise
+
+
+def test_linear_edges_give_the_pulse_eye():
+    # f = -r: the eye must equal peak distortion of the isolated 1 by cursor signs
+    rise = wavy_rise()
+    parameters = make_parameters(rise_v=rise.tolist(), fall_v=(-rise).tolist(), aggressor_low_v=[0.0],
+                                 aggressor_high_v=[0.0])
+    phases = np.linspace(-0.4, 1.4, 37)
+    scan = eye_scan(parameters, phases)
+
+    held = np.concatenate([rise, [0.2] * 9])  # the model holds the steady step after the samples
+    pulse = Pulse(0.0, UI / 8, held - np.concatenate([np.zeros(8), held[:-8]]))
+    for phase, top, bottom in zip(phases, scan.top_v, scan.bottom_v):
+        index, values = victim_cursors(parameters, phase)
+        time = parameters.data_crossing_s + phase * UI + index * UI
+        cursors = pulse.at(time)
+        main = cursors[index == 0][0]
+        others = cursors[index != 0]
+        # the kernels are cut once they stay within 20 uV (1e-4 of the step)
+        assert top - ZERO == pytest.approx(main + np.minimum(others, 0).sum(), abs=1e-4)
+        assert bottom - ZERO == pytest.approx(np.maximum(others, 0).sum(), abs=1e-4)
+        assert values == pytest.approx(cursors[:len(values)], abs=2e-5)
+
+
+def test_asymmetric_fall_changes_the_eye():
+    # a fall 20% quicker than the rise: the pulse method on the isolated 1 no longer holds
+    rise = wavy_rise()
+    fall = -np.concatenate([rise[2:], [rise[-1]] * 2])
+    linear_scan = eye_scan(make_parameters(rise_v=rise.tolist(), fall_v=(-rise).tolist()))
+    scan = eye_scan(make_parameters(rise_v=rise.tolist(), fall_v=fall.tolist()))
+    assert np.max(np.abs(scan.height_v - linear_scan.height_v)) > 1e-3
+
+
+def test_edge_tail_is_exponential():
+    edge = Edge(0.0, UI, [0.0, 0.1, 0.18], 0.2, tail_s=2 * UI)
+
+    assert edge.at([2 * UI, 4 * UI, 6 * UI]) == pytest.approx([0.18, 0.2 - 0.02 / math.e, 0.2 - 0.02 / math.e ** 2])
+    assert Edge(0.0, UI, [0.0, 0.1, 0.18], 0.2).at(2.5 * UI) == pytest.approx(0.2)
+
+
+def test_negative_tail_is_rejected():
+    with pytest.raises(ValueError, match="tail"):
+        Edge(0.0, UI, [0.0, 0.1], 0.2, tail_s=-1e-12)
+
+
+def test_kernels_follow_the_tails():
+    # rise 10% and fall 5% short at their last samples, both with a one-UI tail
+    rise = Edge(0.0, UI, [0.0, 0.5, 0.9], 1.0, tail_s=UI)
+    fall = Edge(0.0, UI, [0.0, -0.7, -0.95], -1.0, tail_s=UI)
+    pulse, pair = victim_kernels(rise, fall, UI)
+    times = UI * np.array([1, 2, 3, 4])
+    decay = math.exp(-1)
+
+    assert pulse.at(times) == pytest.approx([0.5, 0.9 - 0.7, 1 - 0.1 * decay - 0.95,
+                                             -0.1 * decay ** 2 + 0.05 * decay], abs=1e-12)
+    assert pair.at(times) == pytest.approx([-0.2, -0.05, -0.05 * decay, -0.05 * decay ** 2], abs=1e-12)
+    assert abs(pulse.volts[-1]) < 1e-4 and abs(pair.volts[-1]) < 1e-4
 
 
 # EYE OF THE TRAPEZOID
@@ -117,7 +260,8 @@ def test_contour_noise_and_jitter_separately():
 def diamond(**changes):
     start = 2 * UI
     volts = [0.2 * min(index, 16 - index) / 8 for index in range(17)]
-    values = dict(victim_start_s=start, victim_v=volts, data_crossing_s=start + UI / 2,
+    rise = step_of(volts, UI / 8)
+    values = dict(edge_start_s=start, rise_v=rise.tolist(), fall_v=(-rise).tolist(), data_crossing_s=start + UI / 2,
                   aggressor_low_v=[0.0], aggressor_high_v=[0.0])
     values.update(changes)
     return make_parameters(**values)
@@ -135,8 +279,8 @@ def test_victim_cursors_at_a_phase():
     # three quarters up the rise, and a quarter down the fall one UI later
     index, values = victim_cursors(diamond(), 0.25)
 
-    assert index.tolist() == [-1, 0, 1, 2]
-    assert values == pytest.approx([0, 0.15, 0.05, 0])
+    assert index.tolist()[:4] == [-1, 0, 1, 2]
+    assert values == pytest.approx([0, 0.15, 0.05] + [0] * (len(values) - 3))
 
 
 def test_clock_crosstalk_takes_timing_margin():
@@ -154,7 +298,7 @@ def test_diamond_budget():
     assert figures["eye_height_mv"] == pytest.approx(200 - 2 * 7.94)
     assert figures["eye_width_ui"] == pytest.approx(1 - 2 * edge)
     assert figures["timing_margin_ui"] == pytest.approx(0.5 - edge)
-    assert figures["cursor_sum_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["edge_settling_error_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["pda_eye_height_mv"] == pytest.approx(200)
     assert figures["pda_eye_width_ui"] == pytest.approx(1)
     assert figures["clock_crosstalk_ps"] == 0
@@ -208,12 +352,12 @@ def test_command_line_prints_the_budget(tmp_path, run_cli, figures):
 def test_command_line_fails_on_a_missing_key(tmp_path, run_cli):
     path = tmp_path / "broken.json"
     values = diamond().to_dict()
-    del values["victim_v"]
+    del values["fall_v"]
     path.write_text(json.dumps(values))
     result = run_cli("model.pda", path, "--deskew", 3)
 
     assert result.returncode != 0
-    assert "missing victim_v" in result.stderr
+    assert "missing fall_v" in result.stderr
 
 
 # BATHTUB OF THE DIAMOND EYE
