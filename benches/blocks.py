@@ -319,8 +319,7 @@ def crosstalk_figures(wave, plan, zero_v):
     return {"aggressor_low_v": pulses[0], "aggressor_high_v": pulses[1]}
 
 
-LEVEL_PROBES = ["v(rx_pad)", "v(vref)", "i(vtx_pre)", "i(vtx_drv)", "i(vrx_fe)"]
-STATIC_GROUPS = ["tx_pre", "tx_drv", "rx_fe"]
+LEVEL_PROBES = ["v(rx_pad)", "v(vref)"]
 
 
 def steady_levels(route, env):
@@ -330,9 +329,7 @@ def steady_levels(route, env):
     if any(len(column) != 2 for column in values.values()):
         raise BenchError(f"{log}: the two steady operating points were not printed")
     pad, vref = values["v(rx_pad)"], values["v(vref)"]
-    currents = [values[f"i(v{group})"] for group in STATIC_GROUPS]
-    one_power = {group: -env["vdd"] * current[1] for group, current in zip(STATIC_GROUPS, currents)}
-    return {"zero_v": pad[0], "one_v": pad[1], "reference_v": vref[0], "one_power": one_power}
+    return {"zero_v": pad[0], "one_v": pad[1], "reference_v": vref[0]}
 
 
 def level_deck(route, env):
@@ -1018,24 +1015,27 @@ def tail_constant(response, step_v):
     return min(TAIL_SPAN / np.log(early / late), TAIL_LIMIT)
 
 
-def data_energy(wave, vdd, plan, rise_launch, fall_launch, steady_one_power):
+def data_energy(wave, vdd, plan, rise_launch, fall_launch):
     """PRBS energy per bit of the data groups from the edge run.
 
-    With P00 and P11 the steady powers and Er, Ef the energy of each edge over the
-    steady level it ends in, a random bit costs UI*(P00 + P11)/2 + (Er + Ef)/4, since
-    each steady state takes half the bits and each edge a quarter of them.
-    The final muxes (tx_ser) are clocked, so they have no operating point and their
-    steady-one power is taken equal to their steady-zero power.
+    With P00 and P11 the powers held at zero and at one and Er, Ef the energy of
+    each edge over the level it ends in, a random bit costs UI*(P00 + P11)/2 +
+    (Er + Ef)/4, since each held state takes half the bits and each edge a quarter.
+    P00 is read over the ck8 periods before the rise and P11 over the last period
+    before the fall, so that the long route's unsettled tail does not count as edge
+    energy. Supply power does not superpose (the pull-ups alone draw it), so this
+    overstates the short route's driver, whose transitions seldom start from a
+    settled level.
     """
     zero = group_power(wave, DATA_GROUPS, vdd, rise_launch - POWER_PERIODS * PERIOD, rise_launch)
+    one = group_power(wave, DATA_GROUPS, vdd, fall_launch - PERIOD, fall_launch)
     held = fall_launch - rise_launch
     rising = group_power(wave, DATA_GROUPS, vdd, rise_launch, fall_launch)
     falling = group_power(wave, DATA_GROUPS, vdd, fall_launch, fall_launch + plan.edge_window)
     energy = {}
     for group in DATA_GROUPS:
-        one = steady_one_power.get(group, zero[group])
-        extra = (rising[group] - one) * held + (falling[group] - zero[group]) * plan.edge_window
-        energy[group] = UI * (zero[group] + one) / 2 + extra / 4
+        extra = (rising[group] - one[group]) * held + (falling[group] - zero[group]) * plan.edge_window
+        energy[group] = UI * (zero[group] + one[group]) / 2 + extra / 4
     return energy
 
 
@@ -1085,7 +1085,7 @@ def characterise(route_name, env, command=None, figures=None):
     run_ngspice(folder, f"blocks_data_{route.name}", data_deck(route, env, plan, waveform.name))
     wave = load(waveform, DATA_PROBES, stop_time=plan.stop)
     data = data_figures(wave, vdd, plan, levels["zero_v"], levels["one_v"])
-    data_energy_fj = data_energy(wave, vdd, plan, data["rise_launch"], data["fall_launch"], levels["one_power"])
+    data_energy_fj = data_energy(wave, vdd, plan, data["rise_launch"], data["fall_launch"])
     cpu["data"] = child_cpu() - started
 
     started = child_cpu()

@@ -182,8 +182,8 @@ Model and block benches
   of ones on its first edge only. The cursors of the isolated 1 then sum to 10.9% more
   than the steady level at tt (R11 asks for 2%), and peak distortion on that pulse
   overstates the short route's inter-symbol interference (PDA width 0.25 UI at ss_hot
-  against 0.59 UI in the lane). A single pulse cannot carry this. The model needs the
-  response of each edge on its own, and that is not built yet.
+  against 0.59 UI in the lane). A single pulse cannot carry this, so the model now
+  takes the response of each edge (see Model edge responses).
 
 Logic
 -----
@@ -284,3 +284,35 @@ Lane
   time points with the pad, ckd and ckbd within 7 uV.
 - **No default codes.** A lane run fails when training fails, because there is no code
   to fall back on. At ff_cold that stops both lane benches and the model bench.
+
+Model edge responses
+--------------------
+
+- **Edges in place of the isolated 1.** The data bench launches a rising edge three ck8
+  periods in, holds the ones for 5 (short) or 11 (long) ck8 periods, launches a falling
+  edge and runs as long again. That is 1.765 and 3.265 ns of simulated time against 1.795
+  and 3.295 ns for the isolated 1 and the step before it. The rising response is read
+  from the steady zero and the falling response is what is left once the rising
+  response is taken off. The model adds the rising response at every 0-to-1 transition
+  and the falling one at every 1-to-0 transition. Over bits this is the isolated 1 on
+  every bit less a pair pulse (rise plus fall) on every bit that follows a 1, so peak
+  distortion finds the worst pattern with a two-state dynamic programme along the bits
+  rather than by taking each cursor by its sign. For a linear line the pair pulse is
+  zero and the eye is the one the pulse method gives.
+- **R11 on edges.** The cursors of the isolated 1 need not sum to the step once the
+  driver is not linear, so the R11 rows now read the mean of each edge response over the
+  last ck8 period of its window against the step between the steady levels. The worse
+  edge is reported, negative when it falls short.
+- **Step at the end of the long window.** The first edge run held each response at the
+  steady level after its window. The long rise was still 2.35% short after 1.375 ns at
+  tt, and the model bench's worst-case eye came out at 51.4 mV and 0.24 UI against 68.4
+  mV and 0.47 UI once the step was removed. Each edge now carries an exponential tail
+  fitted to its shortfall over the last 0.5 ns of its window (1.18 ns rising and 1.16 ns
+  falling for the long route at tt, close to the skin branch), and the falling response
+  is taken net of the rising tail.
+- **Energy from edges.** The data groups' PRBS energy is now estimated from the powers
+  held at zero and at one and the energy of the two edges. Supply power does not
+  superpose, because only the pull-ups draw it, so the short driver's transitions, which
+  seldom start from a settled level, are overstated. The energy rows read the lane's
+  own figure.
+

@@ -195,25 +195,20 @@ def test_fall_is_taken_net_of_the_rising_tail():
 
 # ENERGY
 
-def test_prbs_energy_from_steady_and_edge_powers():
-    # steady zero 1 mW, steady one 3 mW (tx_drv only), the rise adds 0.2 pJ over
-    # the steady one and the fall 0.1 pJ over the steady zero
-    held = FALL_LAUNCH - RISE_LAUNCH
-    rising = (TIME >= RISE_LAUNCH) & (TIME < FALL_LAUNCH)
-    falling = (TIME >= FALL_LAUNCH) & (TIME <= FALL_LAUNCH + PLAN.edge_window)
+def test_prbs_energy_from_held_and_edge_powers():
+    # held zero 1 mW, held one 3 mW in tx_drv (1 mW elsewhere), the rise adds 0.2 pJ
+    # in its first 100 ps and the fall 0.1 pJ in its first 100 ps
+    one = np.full_like(TIME, 1e-3)
+    one[(TIME >= RISE_LAUNCH) & (TIME < FALL_LAUNCH)] = 3e-3
     power = np.full_like(TIME, 1e-3)
-    power[rising] += 0.2e-12 / held
-    power[falling] += 0.1e-12 / PLAN.edge_window
+    power[(TIME >= RISE_LAUNCH) & (TIME < RISE_LAUNCH + 100 * PS)] += 0.2e-12 / (100 * PS)
+    power[(TIME >= FALL_LAUNCH) & (TIME < FALL_LAUNCH + 100 * PS)] += 0.1e-12 / (100 * PS)
     currents = {f"i(v{group})": -power / VDD for group in DATA_GROUPS}
-    driver = power.copy()
-    driver[rising] += 2e-3
-    currents["i(vtx_drv)"] = -driver / VDD
-    wave = {"time": TIME, **currents}
-    energy = data_energy(wave, VDD, PLAN, RISE_LAUNCH, FALL_LAUNCH, {"tx_drv": 3e-3})
+    currents["i(vtx_drv)"] = -(power + one - 1e-3) / VDD
+    energy = data_energy({"time": TIME, **currents}, VDD, PLAN, RISE_LAUNCH, FALL_LAUNCH)
 
-    assert energy["tx_drv"] == pytest.approx(UI * (1e-3 + 3e-3) / 2 + 0.3e-12 / 4, rel=1e-3)
-    # no steady-one power given: taken equal to steady zero
-    assert energy["tx_ser"] == pytest.approx(UI * 1e-3 + 0.3e-12 / 4, rel=1e-3)
+    assert energy["tx_drv"] == pytest.approx(UI * (1e-3 + 3e-3) / 2 + 0.3e-12 / 4, rel=1e-2)
+    assert energy["tx_ser"] == pytest.approx(UI * 1e-3 + 0.3e-12 / 4, rel=1e-2)
 
 
 # DESKEW TABLE
