@@ -198,9 +198,7 @@ def worst_levels(pulse_cursors, pair_cursors, index):
     results = []
     for choose, main_bit in ((np.minimum, 1), (np.maximum, 0)):
         # best[b] over the older bits, given the bit at the column in hand is b
-        rows = len(pulse_cursors)
-        best = np.zeros((2, rows))
-        older = np.zeros((2, rows))  # bit beyond the oldest cursor, free
+        older = np.zeros((2, len(pulse_cursors)))  # bit beyond the oldest cursor, free
         for column in range(len(index) - 1, -1, -1):
             p, q = pulse_cursors[:, column], pair_cursors[:, column]
             zero = choose(older[0], older[1])
@@ -252,7 +250,7 @@ class Opening:
 def eye_at(edges, aggressors, time_s, ui_s):
     """Worst-case eye of the bit sampled at time_s (from its launch), edges = (rise, fall)."""
     pulse, pair = victim_kernels(*edges, ui_s)
-    index, pulse_values = _kernel_cursors(pulse, pair, time_s, ui_s)
+    index, pulse_values = _kernel_cursors(pulse, time_s, ui_s)
     pair_values = pair.at(time_s + index * ui_s)
     lowest_one, highest_zero = worst_levels(pulse_values, -pair_values, index)
     fall, rise = _crosstalk(aggressors, ui_s)
@@ -263,11 +261,10 @@ def eye_height(edges, aggressors, time_s, ui_s):
     return eye_at(edges, aggressors, time_s, ui_s).height_v
 
 
-def _kernel_cursors(pulse, pair, time_s, ui_s):
+def _kernel_cursors(pulse, time_s, ui_s):
     # one spare cursor on the old side, so the oldest pair term meets a free bit
-    index, values = cursors(pulse, time_s, ui_s)
-    reach = math.ceil((pair.end_s - time_s) / ui_s)
-    index = np.arange(index[0], max(index[-1], reach) + 2)
+    index, _ = cursors(pulse, time_s, ui_s)
+    index = np.arange(index[0], index[-1] + 2)
     return index, pulse.at(time_s + index * ui_s)
 
 
