@@ -298,21 +298,33 @@ Model edge responses
   every bit less a pair pulse (rise plus fall) on every bit that follows a 1, so peak
   distortion finds the worst pattern with a two-state dynamic programme along the bits
   rather than by taking each cursor by its sign. For a linear line the pair pulse is
-  zero and the eye is the one the pulse method gives.
+  zero and the eye is the one the pulse method gives. Against the transistor lane
+  (``lane_short --at wire_scale=1``, schematic) the short route's model eye now differs
+  by 0.7% in height and 3.6% in width at tt and by 1.5% and 5.9% at ss_hot, against 14.1
+  and 18.2% and 25.0 and 45.1% with the isolated 1. The long route gives 0.4% and 0% at
+  tt (``lane_long``, schematic).
 - **R11 on edges.** The cursors of the isolated 1 need not sum to the step once the
   driver is not linear, so the R11 rows now read the mean of each edge response over the
   last ck8 period of its window against the step between the steady levels. The worse
-  edge is reported, negative when it falls short.
+  edge is reported, negative when it falls short. The model bench (schematic) gives
+  -0.06, -0.28 and -0.20% for the short route at tt, ss_hot and ss_cold.
+- **Long edges short of the step.** The long route's edges end -2.35, -1.93 and -2.01%
+  from the step at tt, ss_hot and ss_cold (model bench, schematic), so R11 is missed at
+  tt and ss_cold. The line's 1.2 ns skin branch is not done 1.375 ns after the launch,
+  and a longer window would cost more simulated time than the block benches have.
 - **Step at the end of the long window.** The first edge run held each response at the
   steady level after its window. The long rise was still 2.35% short after 1.375 ns at
-  tt, and the model bench's worst-case eye came out at 51.4 mV and 0.24 UI against 68.4
-  mV and 0.47 UI once the step was removed. Each edge now carries an exponential tail
+  tt, and the model bench's worst-case eye came out at 51.4 mV and 0.24 UI, against 68.4
+  mV and 0.47 UI with the tail below. Each edge now carries an exponential tail
   fitted to its shortfall over the last 0.5 ns of its window (1.18 ns rising and 1.16 ns
   falling for the long route at tt, close to the skin branch), and the falling response
   is taken net of the rising tail.
 - **Energy from edges.** The data groups' PRBS energy is now estimated from the powers
   held at zero and at one and the energy of the two edges. Supply power does not
   superpose, because only the pull-ups draw it, so the short driver's transitions, which
-  seldom start from a settled level, are overstated. The energy rows read the lane's
-  own figure.
+  seldom start from a settled level, are overstated and the long driver comes out low.
+  At tt the driver group comes out at 98.3 fJ/b short and 141.0 fJ/b long (model bench)
+  against 72.9 and 164.0 fJ/b in the lanes (``lane_short`` and ``lane_long`` at tt,
+  schematic), where the isolated 1 had given 75.4 and 163.2 fJ/b. The energy rows read
+  the lane's own figure.
 
