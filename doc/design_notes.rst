@@ -300,9 +300,17 @@ Model edge responses
   rather than by taking each cursor by its sign. For a linear line the pair pulse is
   zero and the eye is the one the pulse method gives. Against the transistor lane
   (``lane_short --at wire_scale=1``, schematic) the short route's model eye now differs
-  by 0.7% in height and 3.6% in width at tt and by 1.5% and 5.9% at ss_hot, against 14.1
-  and 18.2% and 25.0 and 45.1% with the isolated 1. The long route gives 0.4% and 0% at
-  tt (``lane_long``, schematic).
+  from the lane's as below. The long route gives 0.4% and 0% at tt and 4.5% and 1.9% at
+  ss_hot (``lane_long``, schematic), as it did with the isolated 1.
+
+  =======  ================  ===============  =========================
+  corner   height error (%)  width error (%)  with the isolated 1 (%)
+  =======  ================  ===============  =========================
+  tt       0.7               3.6              14.1 and 18.2
+  ss_hot   1.5               5.9              25.0 and 45.1
+  ss_cold  0.7               3.8              23.5 and 36.5
+  =======  ================  ===============  =========================
+
 - **R11 on edges.** The cursors of the isolated 1 need not sum to the step once the
   driver is not linear, so the R11 rows now read the mean of each edge response over the
   last ck8 period of its window against the step between the steady levels. The worse
