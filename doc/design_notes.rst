@@ -182,8 +182,8 @@ Model and block benches
   of ones on its first edge only. The cursors of the isolated 1 then sum to 10.9% more
   than the steady level at tt (R11 asks for 2%), and peak distortion on that pulse
   overstates the short route's inter-symbol interference (PDA width 0.25 UI at ss_hot
-  against 0.59 UI in the lane). A single pulse cannot carry this. The model needs the
-  response of each edge on its own, and that is not built yet.
+  against 0.59 UI in the lane). A single pulse cannot carry this, so the model now
+  takes the response of each edge (see Model edge responses).
 
 Logic
 -----
@@ -386,7 +386,7 @@ kit drivers and 2 fF load, 12 clock periods long, on the schematic. They are not
   one). The long lane at ff_cold (``signoff sim signoff/lane.toml lane_long --corner
   ff_cold``, schematic) then compared 128 bits with no error at both wire scales.
 
-  ======== ========= ============ ================== ==================
+  ======== ========= ============ ================== ===========
   corner   range, ps max step, ps worst decrease, ps worst fall less rise, ps
   ======== ========= ============ ================== =========================
   tt       152.46    2.58         0                  -0.82
@@ -467,3 +467,55 @@ Slicer
   ss_hot and 11.9 at ff_cold, where vdd/2 equals the split-die tap and was run twice.
   One run now serves both there, and ff_cold takes 7.8 CPU minutes with the same
   figures (slicer_offset, ``signoff sim signoff/lane.toml slicer_offset --corner ...``).
+=======
+Model edge responses
+--------------------
+
+- **Edges in place of the isolated 1.** The data bench launches a rising edge three ck8
+  periods in, holds the ones for 5 (short) or 11 (long) ck8 periods, launches a falling
+  edge and runs as long again. That is 1.765 and 3.265 ns of simulated time against 1.795
+  and 3.295 ns for the isolated 1 and the step before it. The rising response is read
+  from the steady zero and the falling response is what is left once the rising
+  response is taken off. The model adds the rising response at every 0-to-1 transition
+  and the falling one at every 1-to-0 transition. Over bits this is the isolated 1 on
+  every bit less a pair pulse (rise plus fall) on every bit that follows a 1, so peak
+  distortion finds the worst pattern with a two-state dynamic programme along the bits
+  rather than by taking each cursor by its sign. For a linear line the pair pulse is
+  zero and the eye is the one the pulse method gives. Against the transistor lane
+  (``lane_short --at wire_scale=1``, schematic) the short route's model eye now differs
+  from the lane's as below. The long route gives 0.4% and 0% at tt and 4.5% and 1.9% at
+  ss_hot (``lane_long``, schematic), as it did with the isolated 1.
+
+  =======  ================  ===============  =========================
+  corner   height error (%)  width error (%)  with the isolated 1 (%)
+  =======  ================  ===============  =========================
+  tt       0.7               3.6              14.1 and 18.2
+  ss_hot   1.5               5.9              25.0 and 45.1
+  ss_cold  0.7               3.8              23.5 and 36.5
+  =======  ================  ===============  =========================
+
+- **R11 on edges.** The cursors of the isolated 1 need not sum to the step once the
+  driver is not linear, so the R11 rows now read the mean of each edge response over the
+  last ck8 period of its window against the step between the steady levels. The worse
+  edge is reported, negative when it falls short. The model bench (schematic) gives
+  -0.06, -0.28 and -0.20% for the short route at tt, ss_hot and ss_cold.
+- **Long edges short of the step.** The long route's edges end -2.35, -1.93 and -2.01%
+  from the step at tt, ss_hot and ss_cold (model bench, schematic), so R11 is missed at
+  tt and ss_cold. The line's 1.2 ns skin branch is not done 1.375 ns after the launch,
+  and a longer window would cost more simulated time than the block benches have.
+- **Step at the end of the long window.** The first edge run held each response at the
+  steady level after its window. The long rise was still 2.35% short after 1.375 ns at
+  tt, and the model bench's worst-case eye came out at 51.4 mV and 0.24 UI, against 68.4
+  mV and 0.47 UI with the tail below. Each edge now carries an exponential tail
+  fitted to its shortfall over the last 0.5 ns of its window (1.18 ns rising and 1.16 ns
+  falling for the long route at tt, close to the skin branch), and the falling response
+  is taken net of the rising tail.
+- **Energy from edges.** The data groups' PRBS energy is now estimated from the powers
+  held at zero and at one and the energy of the two edges. Supply power does not
+  superpose, because only the pull-ups draw it, so the short driver's transitions, which
+  seldom start from a settled level, are overstated and the long driver comes out low.
+  At tt the driver group comes out at 98.3 fJ/b short and 141.0 fJ/b long (model bench)
+  against 72.9 and 164.0 fJ/b in the lanes (``lane_short`` and ``lane_long`` at tt,
+  schematic), where the isolated 1 had given 75.4 and 163.2 fJ/b. The energy rows read
+  the lane's own figure.
+
