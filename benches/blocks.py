@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import dies
 from benches.spice_run import BenchError, control, environment, pwl, run_ngspice
 from model.energy import energy_per_bit
 from model.parameters import Parameters, cursor_sum_error_pct
@@ -85,7 +86,7 @@ ANCHOR_CODE = 64
 
 
 def function_sources(prefix="fn"):
-    return [f"V{prefix}{bit} {prefix}{bit} 0 {{route_fn{bit}*vdd}}" for bit in reversed(range(16))]
+    return [f"V{prefix}{bit} {prefix}{bit} 0 {{route_fn{bit}*vdd_tx}}" for bit in reversed(range(16))]
 
 
 def function_pins(prefix="fn"):
@@ -101,9 +102,40 @@ def trim_pins(prefix):
 
 
 def includes(env, names):
-    lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    lines += [f".include {REPOSITORY / 'spice' / f'{name}.sp'}" for name in names]
+    lines = [f".include {env['header']}", f".include {env['netlist']}", f".include {env['dies']}"]
+    lines += [f".include {path}" for path in env["far_cells"]]
+    lines += [f".include {dies.parent(env, name)}" for name in names]
     return lines
+
+
+# REFERENCE
+
+# Every bit's rx_reference filters the clock pads through 50k each into 2 pF. Decks with
+# the clock pads lump the filters of the bits they do not hold into one.
+FILTER_OHMS = 50e3
+FILTER_FARADS = 2e-12
+BITS = 17
+
+
+def reference_lines(pads, supply, vdd, code=TRIM_MIDDLE):
+    """One bit's rx_reference on the given pads, with its trim code and route centring."""
+    return [
+        "Vref_sel ref_sel 0 {route_ref_sel*vdd}",
+        *trim_sources("vt", code, vdd),
+        f"Xref {pads} {trim_pins('vt')} ref_sel vref {supply} 0 rx_reference",
+        "Cw_vref vref 0 {0.15f*wire_scale}",
+    ]
+
+
+def held_pads(env):
+    """A bench source at the clock pads' midpoint, for decks without the clock lines."""
+    return [f"Vref_pads ref_pads 0 {env['clock_midpoint']:.6g}"]
+
+
+def lumped_filters(count, node="others_vref"):
+    return [f"Rothers_ckp rx_ckp {node} {{{FILTER_OHMS / count:.6g}*rscale}}",
+            f"Rothers_ckn rx_ckn {node} {{{FILTER_OHMS / count:.6g}*rscale}}",
+            f"Cothers {node} 0 {{{FILTER_FARADS * count:.6g}*cscale}}"]
 
 
 # DATA PULSE
@@ -161,10 +193,10 @@ def aggressor_source(name, start, vdd):
 
 def clock_sources():
     return [
-        f"Vck8_src ck8_src 0 pulse({{vdd}} 0 {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {UI - EDGE:.4e} {PERIOD:.4e})",
+        f"Vck8_src ck8_src 0 pulse({{vdd_tx}} 0 {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {UI - EDGE:.4e} {PERIOD:.4e})",
         # The complement starts high, so ck8 and ck8b are never low together (the lane's
         # source is low for its first 57.5 ps, which leaves the final muxes in a false state)
-        f"Vck8b_src ck8b_src 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {UI - EDGE:.4e} {PERIOD:.4e})",
+        f"Vck8b_src ck8b_src 0 pulse(0 {{vdd_tx}} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {UI - EDGE:.4e} {PERIOD:.4e})",
         "Xdrv_ck8 0 vdd_bench ck8_src ck8 INVx2_ASAP7_75t_SL",
         "Xdrv_ck8b 0 vdd_bench ck8b_src ck8b INVx2_ASAP7_75t_SL",
     ]
@@ -177,16 +209,16 @@ DATA_PROBES = ["v(ck8)", "v(rx_pad)"] + [f"i(v{group})" for group in DATA_GROUPS
 def data_supplies():
     return [
         "* SUPPLIES, ONE A BLOCK GROUP",
-        "Vtx_ser vdd_ser 0 {vdd}",
-        "Vtx_pre vdd_pre 0 {vdd}",
-        "Vtx_drv vdd_drv 0 {vdd}",
+        "Vtx_ser vdd_ser 0 {vdd_tx}",
+        "Vtx_pre vdd_pre 0 {vdd_tx}",
+        "Vtx_drv vdd_drv 0 {vdd_tx}",
         "Vrx_fe vdd_fe 0 {vdd}",
         "Vrx_slc vdd_slc 0 {vdd}",
-        "Vbench vdd_bench 0 {vdd}",
+        "Vbench vdd_bench 0 {vdd_tx}",
     ]
 
 
-def line_and_receiver(elements, vdd, aggressors, driver=None):
+def line_and_receiver(env, elements, vdd, aggressors, driver=None):
     """Driver, data channel with its aggressors, pads, front end and the slicers as the pad load."""
     if driver is None:
         driver = [f"Xdriver d dp {function_pins()} tx_pad vdd_pre vdd_drv 0 tx_driver", *function_sources()]
@@ -206,11 +238,10 @@ def line_and_receiver(elements, vdd, aggressors, driver=None):
         "Raggressor3 aggressor3_source aggressor3_near 50",
         "",
         "* RECEIVER FRONT END",
-        "Vref_sel ref_sel 0 {route_ref_sel*vdd}",
         "Vterm_en term_en 0 {route_term_en*vdd}",
         "Xterm rx_pad term_en vdd_fe 0 rx_termination",
-        "Xref ref_sel vref vdd_fe 0 rx_reference",
-        "Cw_vref vref 0 {0.15f*wire_scale}",
+        *held_pads(env),
+        *reference_lines("ref_pads ref_pads", "vdd_fe", vdd),
         "",
         "* SLICERS AS THE PAD LOAD",
         # Held in reset (ck high), so the pad sees their input switches and gates but
@@ -239,7 +270,7 @@ def data_deck(route, env, plan, waveform_file):
         "",
         "* BENCH CLOCK AND STREAMS",
         *clock_sources(),
-        *stream_sources(bits, vdd),
+        *stream_sources(bits, env["vdd_tx"]),
         "Xdrv_even 0 vdd_bench even_src even INVx2_ASAP7_75t_SL",
         "Xdrv_odd 0 vdd_bench odd_src odd INVx2_ASAP7_75t_SL",
         "",
@@ -256,7 +287,7 @@ def data_deck(route, env, plan, waveform_file):
                           for node in ("d0_latch", "d1_master", "d1_slave")),
         "",
     ]
-    deck += line_and_receiver(elements, vdd, aggressors)
+    deck += line_and_receiver(env, elements, vdd, aggressors)
     deck += control(env, f"tran 1p {plan.stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, DATA_PROBES)
     return "\n".join(deck) + "\n"
 
@@ -265,7 +296,7 @@ SEGMENTS = 8
 CROSSTALK_PROBES = ["v(rx_pad)"]
 
 
-def held_segments(params):
+def held_segments(params, segment_cell="tx_driver_segment"):
     """Gate levels of each segment while the line holds a steady zero (d = dp = 0).
 
     Main pulls down, post pulls up (dp low), assist and off drive neither leg.
@@ -279,7 +310,7 @@ def held_segments(params):
             raise BenchError(f"segment {segment} has function bits {function}")
         pu = "gate_low" if pull_up[function] else "gate_high"
         pd = "gate_high" if pull_down[function] else "gate_low"
-        lines.append(f"Xsegment{segment} {pu} {pd} tx_pad vdd_drv 0 tx_driver_segment")
+        lines.append(f"Xsegment{segment} {pu} {pd} tx_pad vdd_drv 0 {segment_cell}")
     return lines
 
 
@@ -287,22 +318,22 @@ def crosstalk_data_deck(route, env, plan, waveform_file):
     """Victim held at its steady zero while one aggressor bit passes on line 1, then one on line 3."""
     params, elements = route_settings(route)
     vdd = env["vdd"]
-    aggressors = [aggressor_source("aggressor1", plan.aggressor_low, vdd),
-                  aggressor_source("aggressor3", plan.aggressor_high, vdd)]
+    aggressors = [aggressor_source("aggressor1", plan.aggressor_low, env["vdd_tx"]),
+                  aggressor_source("aggressor3", plan.aggressor_high, env["vdd_tx"])]
     driver = [
         # Only the segments set the victim's source impedance while it is held, so kit
         # cells hold their gates in place of the idle predriver
-        "Vgate_low gate_low_src 0 {vdd}",
+        "Vgate_low gate_low_src 0 {vdd_tx}",
         "Vgate_high gate_high_src 0 0",
         "Xhold_low 0 vdd_bench gate_low_src gate_low INVx2_ASAP7_75t_SL",
         "Xhold_high 0 vdd_bench gate_high_src gate_high INVx2_ASAP7_75t_SL",
-        *held_segments(params),
+        *held_segments(params, env["segment"]),
     ]
     deck = [f"* viepp block bench, data-line crosstalk, {route.name} route"]
     deck += includes(env, ["channel_section", route.channel])
     deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
     deck += data_supplies() + [""]
-    deck += line_and_receiver(elements, vdd, aggressors, driver)
+    deck += line_and_receiver(env, elements, vdd, aggressors, driver)
     deck += control(env, f"tran 1p {plan.aggressor_stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, CROSSTALK_PROBES)
     return "\n".join(deck) + "\n"
 
@@ -353,13 +384,13 @@ def level_deck(route, env):
         "Xdrv_dp 0 vdd_bench data_src dp INVx2_ASAP7_75t_SL",
         "",
     ]
-    deck += line_and_receiver(elements, vdd, aggressors)
+    deck += line_and_receiver(env, elements, vdd, aggressors)
     deck += [
         ".control",
         "set num_threads=1",
         f"pre_osdi {env['osdi']}",
         # d and dp are the inverse of data_src
-        f"alter vdata_src dc={vdd:g}",
+        f"alter vdata_src dc={env['vdd_tx']:g}",
         "op",
         f"print {' '.join(LEVEL_PROBES)}",
         "alter vdata_src dc=0",
@@ -400,9 +431,8 @@ def slicer_deck(route, env, code, input_source, analysis, waveform_file=None, tr
         "Vbench vdd_bench 0 {vdd}",
         "",
         "* REFERENCE",
-        "Vref_sel ref_sel 0 {route_ref_sel*vdd}",
-        "Xref ref_sel vref vdd_fe 0 rx_reference",
-        "Cw_vref vref 0 {0.15f*wire_scale}",
+        *held_pads(env),
+        *reference_lines("ref_pads ref_pads", "vdd_fe", vdd),
         "",
         "* INPUT, THE PAD THROUGH 50 OHM",
         input_source,
@@ -570,7 +600,7 @@ RECEIVER_NODES = ("xrx_clock.xreceiver.ap", "xrx_clock.xreceiver.an")
 
 # The other sixteen bits' clk_deskew inputs on one phase, lumped as in the lane bench
 def dummy_deskew_inputs(phase):
-    return [f"Nload_{phase}_p load_{phase} {phase} vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=16",
+    return [f"Nload_{phase}_p load_{phase} {phase} vdd_bench_rx vdd_bench_rx pmos_lvt l=20n nfin=1 m=16",
             f"Nload_{phase}_n load_{phase} {phase} 0 0 nmos_lvt l=20n nfin=1 m=16",
             f"Cload_{phase} load_{phase} 0 8f"]
 
@@ -589,6 +619,7 @@ def clock_stop(anchor_delay):
 
 
 def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
+    transmit = {"ck_ser", "ck_pre", "ck_drv"}
     params, elements = route_settings(route)
     vdd = env["vdd"]
     deck = [f"* viepp block bench, forwarded clock to the slicers, {route.name} route"]
@@ -596,14 +627,16 @@ def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
     deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
     deck += [
         "* SUPPLIES, ONE A BLOCK GROUP, RAMPED AS IN THE LANE",
-        *(f"V{group} vdd_{group} 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})" for group in CLOCK_GROUPS),
-        f"Vbench vdd_bench 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
+        *(f"V{group} vdd_{group} 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{{'vdd_tx' if group in transmit else 'vdd'}}})"
+          for group in CLOCK_GROUPS),
+        f"Vbench vdd_bench 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd_tx}})",
+        f"Vbench_rx vdd_bench_rx 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
         "",
         "* BENCH CLOCK",
         *clock_sources(),
         "",
         "* TRANSMITTER",
-        *(f"Vcfn{bit} cfn{bit} 0 {level * vdd:g}" for bit, level in zip(reversed(range(16)), CLOCK_FUNCTIONS)),
+        *(f"Vcfn{bit} cfn{bit} 0 {level * env['vdd_tx']:g}" for bit, level in zip(reversed(range(16)), CLOCK_FUNCTIONS)),
         f"Xtx_clock ck8 ck8b {function_pins('cfn')} tx_ckp tx_ckn vdd_ck_ser vdd_ck_pre vdd_ck_drv 0 tx_clock",
         "",
         "* CHANNEL AND PADS",
@@ -619,6 +652,9 @@ def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
         "Xterm_ckn rx_ckn term_en vdd_ck_crx 0 rx_termination",
         "Xrx_clock rx_ckp rx_ckn ck ckb vdd_ck_crx vdd_ck_cbuf 0 rx_clock",
         "",
+        "* SIXTEEN DUMMY REFERENCE FILTERS",
+        *lumped_filters(BITS - 1),
+        "",
         "* SIXTEEN DUMMY BITS ON EACH PHASE",
         *dummy_deskew_inputs("ck"),
         *dummy_deskew_inputs("ckb"),
@@ -627,9 +663,8 @@ def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
         *code_sources(code, vdd),
         f"Xdsk_ck ck {code_pins()} ckd vdd_rx_dsk 0 clk_deskew",
         f"Xdsk_ckb ckb {code_pins()} ckbd vdd_rx_dsk 0 clk_deskew",
-        "Vref_sel ref_sel 0 {route_ref_sel*vdd}",
-        "Xref ref_sel vref vdd_bench 0 rx_reference",
-        "Vin in_src 0 {route_vref*vdd}",
+        *reference_lines("rx_ckp rx_ckn", "vdd_bench_rx", vdd),
+        f"Vin in_src 0 {env['clock_midpoint']:.6g}",
         f"Rin in_src in {PAD_SOURCE:g}",
         "Cpad_in in 0 150f",
         "Vcal_en cal_en 0 0",
@@ -640,17 +675,18 @@ def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
         "Xlat_odd outp_odd outn_odd q_odd vdd_rx_slc 0 rx_sr_latch",
         "Vrst rst 0 0",
         "Xdiv4 ckd ckbd rst ck4 ck4b vdd_rx_dmx 0 rx_divider2",
-        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("vref", "ckd", "ckbd", "outp_even", "outn_even",
+        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ckd", "ckbd", "outp_even", "outn_even",
                                                                "outp_odd", "outn_odd", "q_even", "q_odd", "ck4", "ck4b")),
         "",
     ]
     # The run starts from zero, as the lane does, because the clock path has no operating
     # point: with the clock stopped the self-biased receiver sits at its trip point and
     # every stage behind it with it. Slow bias nodes start at their operating values.
+    start = env["clock_midpoint"]
     deck += [
-        ".ic v(xref.half)={0.5*vdd} v(xref.long)={0.225*vdd} v(vref)={route_vref*vdd}",
-        ".ic v(xslc_even.trim_out)={route_vref*vdd} v(xslc_odd.trim_out)={route_vref*vdd}",
-        ".ic v(in)={route_vref*vdd}",
+        f".ic v(vref)={start:.6g} v(others_vref)={start:.6g}",
+        f".ic v(xslc_even.trim_out)={start:.6g} v(xslc_odd.trim_out)={start:.6g}",
+        f".ic v(in)={start:.6g}",
         ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in receiver_ic.items()),
         "",
     ]
@@ -667,15 +703,16 @@ def receiver_start(route, env):
     deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
     deck += [
         "Vsupply vdd 0 {vdd}",
+        "Vsupply_tx vdd_tx 0 {vdd_tx}",
         # The replica muxes hold their output on a dynamic node, which has no operating
         # point, so the two drivers take static inputs through kit cells here
-        "Vlow low_src 0 {vdd}",
+        "Vlow low_src 0 {vdd_tx}",
         "Vhigh high_src 0 0",
-        "Xdrv_low 0 vdd low_src clock_p INVx2_ASAP7_75t_SL",
-        "Xdrv_high 0 vdd high_src clock_n INVx2_ASAP7_75t_SL",
-        *(f"Vcfn{bit} cfn{bit} 0 {level * vdd:g}" for bit, level in zip(reversed(range(16)), CLOCK_FUNCTIONS)),
-        f"Xdriver_p clock_p 0 {function_pins('cfn')} tx_ckp vdd vdd 0 tx_driver",
-        f"Xdriver_n clock_n 0 {function_pins('cfn')} tx_ckn vdd vdd 0 tx_driver",
+        "Xdrv_low 0 vdd_tx low_src clock_p INVx2_ASAP7_75t_SL",
+        "Xdrv_high 0 vdd_tx high_src clock_n INVx2_ASAP7_75t_SL",
+        *(f"Vcfn{bit} cfn{bit} 0 {level * env['vdd_tx']:g}" for bit, level in zip(reversed(range(16)), CLOCK_FUNCTIONS)),
+        f"Xdriver_p clock_p 0 {function_pins('cfn')} tx_ckp vdd_tx vdd_tx 0 tx_driver",
+        f"Xdriver_n clock_n 0 {function_pins('cfn')} tx_ckn vdd_tx vdd_tx 0 tx_driver",
         elements["xclock_channel"],
         *(elements[name] for name in ("rclock_aggressor_far",) if name in elements),
         *(f"Cpad_{net} {net} 0 150f" for net in ("tx_ckp", "tx_ckn", "rx_ckp", "rx_ckn",
@@ -687,6 +724,7 @@ def receiver_start(route, env):
         "Xreceiver rx_ckp rx_ckn ckr ckbr vdd 0 clk_receiver",
         "Cw_ckr ckr 0 {0.15f*wire_scale}",
         "Cw_ckbr ckbr 0 {0.15f*wire_scale}",
+        *lumped_filters(BITS),
         ".control", "set num_threads=1", f"pre_osdi {env['osdi']}", "op",
         "print v(rx_ckp) v(rx_ckn) v(xreceiver.ap) v(xreceiver.an)",
         "quit", ".endc", ".end",
@@ -702,7 +740,7 @@ def receiver_start(route, env):
     # The pads start at zero, so each coupling capacitor starts at the charge it holds
     # with the clock running, the pads' mean less the trip point
     mean = 0.5 * (high + low)
-    return {RECEIVER_NODES[0]: trip_p - mean, RECEIVER_NODES[1]: trip_n - mean}
+    return {RECEIVER_NODES[0]: trip_p - mean, RECEIVER_NODES[1]: trip_n - mean}, mean
 
 
 # DESKEW LINE AGAINST CODE
@@ -862,12 +900,13 @@ def clock_slope(time, differential, instant, span=2e-12):
     return float(np.polyfit(time[inside], differential[inside], 1)[0])
 
 
-def clock_edges(wave, vdd, anchor_delay):
+def clock_edges(wave, vdd, anchor_delay, vdd_tx=None):
     """Launch edge and the deskew-output edges that it and the following ck8 fall cause."""
     time = wave["time"]
     half = vdd / 2
-    launch = launch_edge(time, wave["v(ck8)"], vdd, MEASURED_EDGE)
-    fall = first_after(crossings(time, wave["v(ck8)"], half, rising=False), launch, "falling ck8 edge")
+    vdd_tx = vdd if vdd_tx is None else vdd_tx
+    launch = launch_edge(time, wave["v(ck8)"], vdd_tx, MEASURED_EDGE)
+    fall = first_after(crossings(time, wave["v(ck8)"], vdd_tx / 2, rising=False), launch, "falling ck8 edge")
     transmit = wave["v(tx_ckp)"] - wave["v(tx_ckn)"]
     receive = wave["v(rx_ckp)"] - wave["v(rx_ckn)"]
 
@@ -895,6 +934,66 @@ def group_power(wave, groups, vdd, start, stop):
     return {group: value / (stop - start) for group, value in energy.items()}
 
 
+def pad_average(wave, start, stop):
+    """Mean of the receive clock pads over a window of whole periods: what the reference filter sees."""
+    time = wave["time"]
+    if start < time[0] or stop > time[-1]:
+        raise BenchError(f"pad window {start * 1e12:.1f} to {stop * 1e12:.1f} ps lies outside the run")
+    grid = np.linspace(start, stop, int(round((stop - start) / 0.1e-12)) + 1)
+    average = 0.5 * (np.interp(grid, time, wave["v(rx_ckp)"]) + np.interp(grid, time, wave["v(rx_ckn)"]))
+    return float(np.mean(average[:-1]))
+
+
+REFERENCE_PROBE = "v(vref)"
+
+
+def reference_deck(route, env, pads_v):
+    """rx_reference with its pads held at the running clock's average, both slicers on vref, all 32 codes."""
+    params, _ = route_settings(route)
+    vdd = env["vdd"]
+    deck = [f"* viepp block bench, reference against trim code, {route.name} route"]
+    deck += includes(env, [])
+    deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
+    deck += [
+        "Vfe vdd_fe 0 {vdd}",
+        "Vslc vdd_slc 0 {vdd}",
+        f"Vpads pads 0 {pads_v:.9g}",
+        *reference_lines("pads pads", "vdd_fe", vdd),
+        "",
+        "* SLICERS ON VREF, HELD IN RESET",
+        "Vcal_en cal_en 0 0",
+        *trim_sources("te", TRIM_MIDDLE, vdd),
+        f"Xslc_even pads vref cal_en vdd_slc {trim_pins('te')} outp_even outn_even vdd_slc 0 rx_slicer",
+        f"Xslc_odd pads vref cal_en vdd_slc {trim_pins('te')} outp_odd outn_odd vdd_slc 0 rx_slicer",
+        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp_even", "outn_even", "outp_odd", "outn_odd")),
+        ".control", "set num_threads=1", f"pre_osdi {env['osdi']}",
+    ]
+    for code in range(TRIM_CODES):
+        deck += [f"alter vvt{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in reversed(range(5))]
+        deck += ["op"]
+    # Printed after every operating point, because ngspice's notes on gmin stepping can
+    # land in the middle of a printed line
+    deck += [f"print {reference_plot(code)}" for code in range(TRIM_CODES)]
+    deck += ["quit", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def reference_plot(code):
+    return f"op{code + 1}.{REFERENCE_PROBE}"
+
+
+def reference_table(route, env, pads_v):
+    log = run_ngspice(env["folder"], f"blocks_reference_{route.name}", reference_deck(route, env, pads_v))
+    names = [reference_plot(code) for code in range(TRIM_CODES)]
+    values = print_values(log, names)
+    if any(len(values[name]) != 1 for name in names):
+        raise BenchError(f"{log}: the reference was not printed once at each of the {TRIM_CODES} codes")
+    table = np.array([values[name][0] for name in names])
+    if np.any(np.diff(table) <= 0):
+        raise BenchError(f"{log}: the reference does not rise with every trim code")
+    return table
+
+
 # CLOCK-LINE CROSSTALK
 
 CLOCK_CROSSTALK_PROBES = ["v(rx_ckp)", "v(rx_ckn)"]
@@ -911,23 +1010,24 @@ def crosstalk_deck(route, env, waveform_file):
     deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
     deck += [
         "Vsupply vdd 0 {vdd}",
+        "Vsupply_tx vdd_tx 0 {vdd_tx}",
         "",
         "* SEGMENTS WITH THEIR GATES HELD",
         # Only the segments set the pair's source impedance while the clock is held, so
         # kit cells hold their gates in place of the idle predrivers
         "Vgate_on gate_on_src 0 0",
-        "Vgate_off gate_off_src 0 {vdd}",
-        "Xhold_on 0 vdd gate_on_src gate_on INVx2_ASAP7_75t_SL",
-        "Xhold_off 0 vdd gate_off_src gate_off INVx2_ASAP7_75t_SL",
-        *(f"Xsegment_p{index} gate_on gate_on tx_ckp vdd 0 tx_driver_segment" for index in range(8)),
-        *(f"Xsegment_n{index} gate_off gate_off tx_ckn vdd 0 tx_driver_segment" for index in range(8)),
+        "Vgate_off gate_off_src 0 {vdd_tx}",
+        "Xhold_on 0 vdd_tx gate_on_src gate_on INVx2_ASAP7_75t_SL",
+        "Xhold_off 0 vdd_tx gate_off_src gate_off INVx2_ASAP7_75t_SL",
+        *(f"Xsegment_p{index} gate_on gate_on tx_ckp vdd_tx 0 {env['segment']}" for index in range(8)),
+        *(f"Xsegment_n{index} gate_off gate_off tx_ckn vdd_tx 0 {env['segment']}" for index in range(8)),
         "",
         "* CHANNEL, PADS AND AGGRESSOR",
         elements["xclock_channel"],
         *(elements[name] for name in ("rclock_aggressor_far",) if name in elements),
         *(f"Cpad_{net} {net} 0 150f" for net in ("tx_ckp", "tx_ckn", "rx_ckp", "rx_ckn",
                                                   "clock_aggressor_near", "clock_aggressor_far")),
-        aggressor_source("clock_aggressor", CROSSTALK_START, vdd),
+        aggressor_source("clock_aggressor", CROSSTALK_START, env["vdd_tx"]),
         "Rclock_aggressor clock_aggressor_source clock_aggressor_near 50",
         "",
         "* RECEIVER",
@@ -937,6 +1037,7 @@ def crosstalk_deck(route, env, waveform_file):
         "Xreceiver rx_ckp rx_ckn ckr ckbr vdd 0 clk_receiver",
         "Cw_ckr ckr 0 {0.15f*wire_scale}",
         "Cw_ckbr ckbr 0 {0.15f*wire_scale}",
+        *lumped_filters(BITS),
         "",
     ]
     deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, CLOCK_CROSSTALK_PROBES)
@@ -1035,13 +1136,20 @@ def characterise(route_name, env, command=None, figures=None):
         raise BenchError(f"unknown route {route_name}")
     route = ROUTES[route_name]
     anchor = ANCHOR_CODE
+    if "dies" not in env:
+        dies.prepare(env)
     vdd = env["vdd"]
+    vdd_tx = env["vdd_tx"]
     folder = env["folder"]
     cpu = {}
     figures = {} if figures is None else figures
 
-    # LEVELS
+    # CLOCK PADS WITH THE CLOCK STOPPED
+    # Their midpoint holds the reference inputs of the decks without the clock lines.
     started = child_cpu()
+    start_values, env["clock_midpoint"] = receiver_start(route, env)
+
+    # LEVELS
     levels = steady_levels(route, env)
 
     # DATA AND CROSSTALK PULSES
@@ -1050,8 +1158,8 @@ def characterise(route_name, env, command=None, figures=None):
     waveform.unlink(missing_ok=True)
     run_ngspice(folder, f"blocks_data_{route.name}", data_deck(route, env, plan, waveform.name))
     wave = load(waveform, DATA_PROBES, stop_time=plan.stop)
-    data = data_figures(wave, vdd, plan, levels["zero_v"], levels["one_v"])
-    data_energy_fj = data_energy(wave, vdd, plan, data["pulse_launch"], levels["one_power"])
+    data = data_figures(wave, vdd_tx, plan, levels["zero_v"], levels["one_v"])
+    data_energy_fj = data_energy(wave, vdd_tx, plan, data["pulse_launch"], levels["one_power"])
     cpu["data"] = child_cpu() - started
 
     started = child_cpu()
@@ -1074,19 +1182,24 @@ def characterise(route_name, env, command=None, figures=None):
 
     # CLOCK PATH
     started = child_cpu()
-    start_values = receiver_start(route, env)
     stop = clock_stop(line[anchor])
     waveform = folder / f"blocks_clock_{route.name}.txt"
     waveform.unlink(missing_ok=True)
     run_ngspice(folder, f"blocks_clock_{route.name}", clock_deck(route, env, anchor, waveform.name, stop, start_values))
     wave = load(waveform, CLOCK_PROBES, stop_time=stop)
-    launch, edges = clock_edges(wave, vdd, line[anchor])
+    launch, edges = clock_edges(wave, vdd, line[anchor], vdd_tx)
     shift = line - line[anchor]
     sample_even = edges["even"]["deskew"] - launch + slicer["aperture_s"] + shift
     sample_odd = edges["odd"]["deskew"] - launch + slicer["aperture_s"] + shift
     slope = 0.5 * (abs(edges["even"]["slope"]) + abs(edges["odd"]["slope"]))
     clock_power = group_power(wave, CLOCK_GROUPS, vdd, launch, launch + POWER_PERIODS * PERIOD)
+    clock_average = pad_average(wave, launch, launch + POWER_PERIODS * PERIOD)
     cpu["clock"] = child_cpu() - started
+
+    # REFERENCE AT EVERY TRIM CODE
+    started = child_cpu()
+    reference = reference_table(route, env, clock_average)
+    cpu["reference"] = child_cpu() - started
 
     # CLOCK-LINE CROSSTALK
     started = child_cpu()
@@ -1119,7 +1232,9 @@ def characterise(route_name, env, command=None, figures=None):
         step_s=STEP,
         zero_v=levels["zero_v"],
         one_v=levels["one_v"],
-        reference_v=levels["reference_v"],
+        reference_v=float(reference[TRIM_MIDDLE]),
+        reference_trim_v=reference - reference[TRIM_MIDDLE],
+        clock_average_v=clock_average,
         victim_start_s=0.0,
         victim_v=data["victim_v"],
         aggressor_start_s=0.0,
@@ -1148,6 +1263,9 @@ def characterise(route_name, env, command=None, figures=None):
         # review V4: falling ckbd less the falling ckd before it, less half a period
         "sampling_skew_ps": (anchor_even - (anchor_odd - PERIOD) - UI) * 1e12,
         "clock_anchor_code": anchor,
+        "clock_average_mv": clock_average * 1e3,
+        "clock_midpoint_mv": env["clock_midpoint"] * 1e3,
+        "reference_trim_step_mv": float(reference[-1] - reference[0]) / (TRIM_CODES - 1) * 1e3,
         "deskew_range_ps": (line[-1] - line[0]) * 1e12,
         "deskew_max_step_ps": float(np.max(np.diff(line))) * 1e12,
     })

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, lane_compare, train
+from benches import blocks, dies, lane_compare, train
 from benches.spice_run import BenchError, control, count_devices, environment, pwl, run_ngspice
 from model import bits as bitstream
 from model.energy import energy_per_bit
@@ -45,6 +45,7 @@ PRBS_PERIOD = 127
 
 DATA_GROUPS = ["tx_ser", "tx_pre", "tx_drv", "rx_fe", "rx_slc", "rx_dmx", "rx_dsk"]
 CLOCK_GROUPS = ["ck_ser", "ck_pre", "ck_drv", "ck_crx", "ck_cbuf"]
+TRANSMIT_GROUPS = {"tx_ser", "tx_pre", "tx_drv", "ck_ser", "ck_pre", "ck_drv"}
 
 
 @dataclass
@@ -114,8 +115,8 @@ def probe_names(route):
 
 def write_deck(route, env, waveform_file):
     stop = SIMULATED_BITS * UI
-    includes = [env["header"], env["netlist"]]
-    includes += [REPOSITORY / "spice" / f"{name}.sp" for name in PARENTS + CHANNELS]
+    includes = [env["header"], env["netlist"], env["dies"], *env["far_cells"]]
+    includes += [dies.parent(env, name) for name in PARENTS + CHANNELS]
     includes += [env["folder"] / "stimulus.sp", env["folder"] / "codes.sp", REPOSITORY / route.deck,
                  REPOSITORY / "benches" / "lane_common.sp"]
     probes = probe_names(route)
@@ -130,16 +131,28 @@ def write_deck(route, env, waveform_file):
 
 # TRAINED CODES
 
-def codes_deck(codes):
-    """The .param lines that set the lane's deskew and trim inputs from the trained codes."""
-    names = {"deskew": ("trained_code", 7), "trim_even": ("trained_te", 5), "trim_odd": ("trained_to", 5)}
+def codes_deck(codes, parameters):
+    """The .param lines that set the lane's deskew and trim inputs from the trained codes.
+
+    The reference filter and its lumped neighbours start at the values that the reference
+    bench gives for the trained code and that the clock bench gives for the pads' average.
+    """
+    names = {"deskew": ("trained_code", 7), "trim_even": ("trained_te", 5), "trim_odd": ("trained_to", 5),
+             "reference_trim": ("trained_vt", 5)}
     lines = ["* Trained by the logic on the model of this corner"]
     for key, (prefix, width) in names.items():
         code = int(codes[key])
         if not 0 <= code < 2 ** width:
             raise BenchError(f"trained {key} code {code} does not fit {width} bits")
         lines.append(".param " + " ".join(f"{prefix}{bit}={(code >> bit) & 1}" for bit in reversed(range(width))))
+    lines.append(f".param start_vref={trained_reference(parameters, codes):.6g}"
+                 f" start_clock_average={parameters.clock_average_v:.6g}")
     return "\n".join(lines) + "\n"
+
+
+def trained_reference(parameters, codes):
+    """The reference at the trained code, from the reference bench of the corner."""
+    return parameters.reference_v + parameters.reference_trim_v[int(codes["reference_trim"])]
 
 
 def trained_codes(route, env):
@@ -199,7 +212,7 @@ def even_sampling_instants(time, wave, vdd, aperture):
 
 def model_comparison(env, wave, eye, parameters, codes):
     time = wave["time"]
-    launch = lane_compare.launch_grid(time, wave["v(ck8)"], env["vdd"])
+    launch = lane_compare.launch_grid(time, wave["v(ck8)"], env["vdd_tx"])
     instants = even_sampling_instants(time, wave, env["vdd"], parameters.aperture_s)
     count = SIMULATED_BITS + 8
     figures, note = lane_compare.compare(parameters, patterns(count), FIRST_BIT, (RX_VALID, time[-1]),
@@ -218,8 +231,11 @@ def analyse(route, env, wave, serial, parameters=None, codes=None):
     offset = reference_offset(time, wave["v(rx_pad)"], eye, serial, threshold)
 
     energy_stop = ENERGY_START + PRBS_PERIOD * UI
-    supplies = {group: (env["vdd"], wave[f"i(v{group})"], 1.0) for group in DATA_GROUPS}
-    supplies.update({group: (env["vdd"], wave[f"i(v{group})"], 1 / 16) for group in CLOCK_GROUPS})
+    def supply(group):
+        return env["vdd_tx"] if group in TRANSMIT_GROUPS else env["vdd"]
+
+    supplies = {group: (supply(group), wave[f"i(v{group})"], 1.0) for group in DATA_GROUPS}
+    supplies.update({group: (supply(group), wave[f"i(v{group})"], 1 / 16) for group in CLOCK_GROUPS})
     energy, breakdown = energy_per_bit(time, supplies, ENERGY_START, energy_stop, PRBS_PERIOD)
 
     figures = {
@@ -250,8 +266,8 @@ def main(argv=None):
     route = ROUTES[args.route]
 
     try:
-        env = environment()
-        text, serial = stimulus(env["vdd"])
+        env = dies.prepare(environment())
+        text, serial = stimulus(env["vdd_tx"])
         stop = SIMULATED_BITS * UI
         cost = {}
         if args.waveform:
@@ -263,7 +279,7 @@ def main(argv=None):
             started = children_cpu_seconds()
             parameters, codes = trained_codes(route, env)
             cost["training_cpu_seconds"] = f"{children_cpu_seconds() - started:.1f}"
-            (env["folder"] / "codes.sp").write_text(codes_deck(codes))
+            (env["folder"] / "codes.sp").write_text(codes_deck(codes, parameters))
             (env["folder"] / "stimulus.sp").write_text(text)
             waveform_file = env["folder"] / f"lane_{route.name}.txt"
             deck, probes, stop = write_deck(route, env, waveform_file)
@@ -283,6 +299,8 @@ def main(argv=None):
             "trim_even_code": f"{int(codes['trim_even'])}",
             "trim_odd_code": f"{int(codes['trim_odd'])}",
             "reference_trim_code": f"{int(codes['reference_trim'])}",
+            "clock_average_mv": f"{parameters.clock_average_v * 1e3:.2f}",
+            "trained_reference_mv": f"{trained_reference(parameters, codes) * 1e3:.2f}",
             "training_time_us": f"{float(codes['training_time_us']):.3f}",
         })
         figures.update(cost)
@@ -291,6 +309,8 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value}")
+    if env["split"]:
+        note += f", transmitting die at {env['vdd_tx']:g} V and rscale {env['rscale_tx']:g}"
     if args.waveform:
         note += ", devices and CPU time are printed only by a simulated run"
     print(f"# {note}")

@@ -1,12 +1,13 @@
 * viepp lane bench, shared by both routes
 
 * SUPPLIES, ONE A BLOCK GROUP
-Vtx_ser vdd_ser 0 pwl(0 0 100p {vdd})
-Vtx_pre vdd_pre 0 pwl(0 0 100p {vdd})
-Vtx_drv vdd_drv 0 pwl(0 0 100p {vdd})
-Vck_ser vdd_cser 0 pwl(0 0 100p {vdd})
-Vck_pre vdd_cpre 0 pwl(0 0 100p {vdd})
-Vck_drv vdd_cdrv 0 pwl(0 0 100p {vdd})
+* The transmitting die runs from vdd_tx, which equals vdd unless the dies are split.
+Vtx_ser vdd_ser 0 pwl(0 0 100p {vdd_tx})
+Vtx_pre vdd_pre 0 pwl(0 0 100p {vdd_tx})
+Vtx_drv vdd_drv 0 pwl(0 0 100p {vdd_tx})
+Vck_ser vdd_cser 0 pwl(0 0 100p {vdd_tx})
+Vck_pre vdd_cpre 0 pwl(0 0 100p {vdd_tx})
+Vck_drv vdd_cdrv 0 pwl(0 0 100p {vdd_tx})
 Vrx_fe vdd_fe 0 pwl(0 0 100p {vdd})
 Vrx_slc vdd_slc 0 pwl(0 0 100p {vdd})
 Vrx_dmx vdd_dmx 0 pwl(0 0 100p {vdd})
@@ -15,17 +16,18 @@ Vck_crx vdd_crx 0 pwl(0 0 100p {vdd})
 Vck_cbuf vdd_cbuf 0 pwl(0 0 100p {vdd})
 
 * Bench drivers and the sixteen dummy bits are not the lane's, so their supply is not counted
-Vbench vdd_bench 0 pwl(0 0 100p {vdd})
+Vbench vdd_bench 0 pwl(0 0 100p {vdd_tx})
+Vbench_rx vdd_bench_rx 0 pwl(0 0 100p {vdd})
 
 * BENCH CLOCKS, 8, 4 AND 2 GHZ
 * Every bench source passes one INVx2 kit cell, so the sources are inverted. The kit's
 * BUFx2, with its extracted parasitics, slows ngspice by orders of magnitude.
-Vck8_src ck8_src 0 pulse({vdd} 0 120p 10p 10p 52.5p 125p)
-Vck8b_src ck8b_src 0 pulse({vdd} 0 57.5p 10p 10p 52.5p 125p)
-Vck4_src ck4_src 0 pulse({vdd} 0 69p 10p 10p 115p 250p)
-Vck4b_src ck4b_src 0 pulse({vdd} 0 194p 10p 10p 115p 250p)
-Vck2_src ck2_src 0 pulse({vdd} 0 174p 10p 10p 240p 500p)
-Vck2b_src ck2b_src 0 pulse({vdd} 0 424p 10p 10p 240p 500p)
+Vck8_src ck8_src 0 pulse({vdd_tx} 0 120p 10p 10p 52.5p 125p)
+Vck8b_src ck8b_src 0 pulse({vdd_tx} 0 57.5p 10p 10p 52.5p 125p)
+Vck4_src ck4_src 0 pulse({vdd_tx} 0 69p 10p 10p 115p 250p)
+Vck4b_src ck4b_src 0 pulse({vdd_tx} 0 194p 10p 10p 115p 250p)
+Vck2_src ck2_src 0 pulse({vdd_tx} 0 174p 10p 10p 240p 500p)
+Vck2b_src ck2b_src 0 pulse({vdd_tx} 0 424p 10p 10p 240p 500p)
 Xdrv_ck8 0 vdd_bench ck8_src ck8 INVx2_ASAP7_75t_SL
 Xdrv_ck8b 0 vdd_bench ck8b_src ck8b INVx2_ASAP7_75t_SL
 Xdrv_ck4 0 vdd_bench ck4_src ck4 INVx2_ASAP7_75t_SL
@@ -44,39 +46,38 @@ Xdrv_s6 0 vdd_bench stream6 s6 INVx2_ASAP7_75t_SL
 Xdrv_s7 0 vdd_bench stream7 s7 INVx2_ASAP7_75t_SL
 
 * STATIC SETTINGS
-Vhigh high 0 pwl(0 0 100p {vdd})
-Vfn15 fn15 0 {route_fn15*vdd}
-Vfn14 fn14 0 {route_fn14*vdd}
-Vfn13 fn13 0 {route_fn13*vdd}
-Vfn12 fn12 0 {route_fn12*vdd}
-Vfn11 fn11 0 {route_fn11*vdd}
-Vfn10 fn10 0 {route_fn10*vdd}
-Vfn9 fn9 0 {route_fn9*vdd}
-Vfn8 fn8 0 {route_fn8*vdd}
-Vfn7 fn7 0 {route_fn7*vdd}
-Vfn6 fn6 0 {route_fn6*vdd}
-Vfn5 fn5 0 {route_fn5*vdd}
-Vfn4 fn4 0 {route_fn4*vdd}
-Vfn3 fn3 0 {route_fn3*vdd}
-Vfn2 fn2 0 {route_fn2*vdd}
-Vfn1 fn1 0 {route_fn1*vdd}
-Vfn0 fn0 0 {route_fn0*vdd}
-Vcfn15 cfn15 0 {0*vdd}
-Vcfn14 cfn14 0 {1*vdd}
-Vcfn13 cfn13 0 {0*vdd}
-Vcfn12 cfn12 0 {1*vdd}
-Vcfn11 cfn11 0 {0*vdd}
-Vcfn10 cfn10 0 {1*vdd}
-Vcfn9 cfn9 0 {0*vdd}
-Vcfn8 cfn8 0 {1*vdd}
-Vcfn7 cfn7 0 {0*vdd}
-Vcfn6 cfn6 0 {1*vdd}
-Vcfn5 cfn5 0 {0*vdd}
-Vcfn4 cfn4 0 {1*vdd}
-Vcfn3 cfn3 0 {0*vdd}
-Vcfn2 cfn2 0 {1*vdd}
-Vcfn1 cfn1 0 {0*vdd}
-Vcfn0 cfn0 0 {1*vdd}
+Vfn15 fn15 0 {route_fn15*vdd_tx}
+Vfn14 fn14 0 {route_fn14*vdd_tx}
+Vfn13 fn13 0 {route_fn13*vdd_tx}
+Vfn12 fn12 0 {route_fn12*vdd_tx}
+Vfn11 fn11 0 {route_fn11*vdd_tx}
+Vfn10 fn10 0 {route_fn10*vdd_tx}
+Vfn9 fn9 0 {route_fn9*vdd_tx}
+Vfn8 fn8 0 {route_fn8*vdd_tx}
+Vfn7 fn7 0 {route_fn7*vdd_tx}
+Vfn6 fn6 0 {route_fn6*vdd_tx}
+Vfn5 fn5 0 {route_fn5*vdd_tx}
+Vfn4 fn4 0 {route_fn4*vdd_tx}
+Vfn3 fn3 0 {route_fn3*vdd_tx}
+Vfn2 fn2 0 {route_fn2*vdd_tx}
+Vfn1 fn1 0 {route_fn1*vdd_tx}
+Vfn0 fn0 0 {route_fn0*vdd_tx}
+Vcfn15 cfn15 0 {0*vdd_tx}
+Vcfn14 cfn14 0 {1*vdd_tx}
+Vcfn13 cfn13 0 {0*vdd_tx}
+Vcfn12 cfn12 0 {1*vdd_tx}
+Vcfn11 cfn11 0 {0*vdd_tx}
+Vcfn10 cfn10 0 {1*vdd_tx}
+Vcfn9 cfn9 0 {0*vdd_tx}
+Vcfn8 cfn8 0 {1*vdd_tx}
+Vcfn7 cfn7 0 {0*vdd_tx}
+Vcfn6 cfn6 0 {1*vdd_tx}
+Vcfn5 cfn5 0 {0*vdd_tx}
+Vcfn4 cfn4 0 {1*vdd_tx}
+Vcfn3 cfn3 0 {0*vdd_tx}
+Vcfn2 cfn2 0 {1*vdd_tx}
+Vcfn1 cfn1 0 {0*vdd_tx}
+Vcfn0 cfn0 0 {1*vdd_tx}
 
 * TRAINED CODES, FROM THE LOGIC ON THE MODEL OF THIS CORNER
 Vcode6 code6 0 {trained_code6*vdd}
@@ -96,6 +97,11 @@ Vto3 to3 0 {trained_to3*vdd}
 Vto2 to2 0 {trained_to2*vdd}
 Vto1 to1 0 {trained_to1*vdd}
 Vto0 to0 0 {trained_to0*vdd}
+Vvt4 vt4 0 {trained_vt4*vdd}
+Vvt3 vt3 0 {trained_vt3*vdd}
+Vvt2 vt2 0 {trained_vt2*vdd}
+Vvt1 vt1 0 {trained_vt1*vdd}
+Vvt0 vt0 0 {trained_vt0*vdd}
 Vcal_en cal_en 0 0
 Vref_sel ref_sel 0 {route_ref_sel*vdd}
 Vterm_en term_en 0 {route_term_en*vdd}
@@ -104,14 +110,14 @@ Vterm_en term_en 0 {route_term_en*vdd}
 * At tt the deskewed clock holds its period within 1 ps from about 0.9 ns. The release keeps the
 * phase against ckd that 1.5 ns had, four clock periods later.
 Vrst_src rst_src 0 pwl(0 0 1.0n 0 1.01n {vdd})
-Xdrv_rst 0 vdd_bench rst_src rst INVx2_ASAP7_75t_SL
+Xdrv_rst 0 vdd_bench_rx rst_src rst INVx2_ASAP7_75t_SL
 
 * THE LANE
 Xlane s0 s1 s2 s3 s4 s5 s6 s7 ck8 ck8b ck4 ck4b ck2 ck2b
 + fn15 fn14 fn13 fn12 fn11 fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
 + cfn15 cfn14 cfn13 cfn12 cfn11 cfn10 cfn9 cfn8 cfn7 cfn6 cfn5 cfn4 cfn3 cfn2 cfn1 cfn0
 + tx_pad tx_ckp tx_ckn rx_pad rx_ckp rx_ckn
-+ code6 code5 code4 code3 code2 code1 code0 te4 te3 te2 te1 te0 to4 to3 to2 to1 to0
++ code6 code5 code4 code3 code2 code1 code0 te4 te3 te2 te1 te0 to4 to3 to2 to1 to0 vt4 vt3 vt2 vt1 vt0
 + cal_en ref_sel term_en rst q0 q1 q2 q3 q4 q5 q6 q7 ck2o ck ckb
 + vdd_ser vdd_pre vdd_drv vdd_cser vdd_cpre vdd_cdrv
 + vdd_fe vdd_slc vdd_dmx vdd_dsk vdd_crx vdd_cbuf 0 lane
@@ -139,19 +145,27 @@ Rclock_aggressor clock_aggressor_source clock_aggressor_near 50
 * The other bits' clk_deskew inputs, each a one-fin inverter loaded by 0.5 fF, are lumped into
 * one instance with m=16 a phase. The clock buffer sees the same gate load, and the multiplied
 * device gave the same charge and delay to 0.1 fs as sixteen separate ones at tt.
-Nload_ck_p load_ck ck vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=16
+Nload_ck_p load_ck ck vdd_bench_rx vdd_bench_rx pmos_lvt l=20n nfin=1 m=16
 Nload_ck_n load_ck ck 0 0 nmos_lvt l=20n nfin=1 m=16
 Cload_ck load_ck 0 8f
-Nload_ckb_p load_ckb ckb vdd_bench vdd_bench pmos_lvt l=20n nfin=1 m=16
+Nload_ckb_p load_ckb ckb vdd_bench_rx vdd_bench_rx pmos_lvt l=20n nfin=1 m=16
 Nload_ckb_n load_ckb ckb 0 0 nmos_lvt l=20n nfin=1 m=16
 Cload_ckb load_ckb 0 8f
 
+* SIXTEEN DUMMY REFERENCE FILTERS ON THE CLOCK PADS
+* The other bits' rx_reference filters are lumped into one at a sixteenth of the resistance and
+* sixteen times the capacitance. Their trim ladders are left out, because they add only a few
+* microamps of common-mode current through 3k.
+Rothers_ckp rx_ckp others_vref {50k/16*rscale}
+Rothers_ckn rx_ckn others_vref {50k/16*rscale}
+Cothers others_vref 0 {32p*cscale}
+
 * SLOW BIAS NODES START AT THEIR OPERATING VALUES
-* The run starts from zero (uic), and the reference divider behind its decoupling, the
-* trim nodes behind 128k and the receiver's coupling nodes behind 100k would take
-* several nanoseconds to settle. Their DC values are given here instead.
-.ic v(xlane.xrx.xref.half)={0.5*vdd} v(xlane.xrx.xref.long)={0.225*vdd}
-.ic v(xlane.xrx.vref)={route_vref*vdd}
-.ic v(xlane.xrx.xslc_even.trim_out)={route_vref*vdd} v(xlane.xrx.xslc_odd.trim_out)={route_vref*vdd}
+* The run starts from zero (uic). The reference filters settle in about 45 ns, the trim nodes
+* behind 128k and the receiver's coupling nodes behind 100k in several nanoseconds, so their
+* values with the clock running are given here instead. The lane bench measures the pads'
+* average and the reference at the trained code in the clock and trim benches of its corner.
+.ic v(xlane.xrx.vref)={start_vref} v(others_vref)={start_clock_average}
+.ic v(xlane.xrx.xslc_even.trim_out)={start_vref} v(xlane.xrx.xslc_odd.trim_out)={start_vref}
 .ic v(xlane.xrx_clock.xreceiver.ap)={0.5*vdd} v(xlane.xrx_clock.xreceiver.an)={0.5*vdd}
 .ic v(xlane.xrx_clock.xreceiver.bp)={0.5*vdd} v(xlane.xrx_clock.xreceiver.bn)={0.5*vdd}

@@ -37,7 +37,8 @@ Cpad_l in_l 0 150f
 Cpad_s in_s 0 150f
 
 * LONG ROUTE CHAIN
-Xref_l vdd vref_l vdd 0 rx_reference
+Vpads_l pads_l 0 {0.225*vdd}
+Xref_l pads_l pads_l vdd 0 0 0 0 vdd vref_l vdd 0 rx_reference
 Xslc_l in_l vref_l 0 ck8b vdd 0 0 0 0 outp_l outn_l vdd 0 rx_slicer
 Xlat_l outp_l outn_l q_l vdd 0 rx_sr_latch
 Xdiv4_l ck8 ck8b rst ck4_l ck4b_l vdd 0 rx_divider2
@@ -47,7 +48,8 @@ Xdmx2e_l e_l ck2_l q0_l q2_l vdd 0 rx_demux2
 Xdmx2o_l o_l ck2_l q1_l q3_l vdd 0 rx_demux2
 
 * SHORT ROUTE CHAIN
-Xref_s 0 vref_s vdd 0 rx_reference
+Vpads_s pads_s 0 {0.5*vdd}
+Xref_s pads_s pads_s vdd 0 0 0 0 0 vref_s vdd 0 rx_reference
 Xslc_s in_s vref_s 0 ck8b vdd 0 0 0 0 outp_s outn_s vdd 0 rx_slicer
 Xlat_s outp_s outn_s q_s vdd 0 rx_sr_latch
 Xdiv4_s ck8 ck8b rst ck4_s ck4b_s vdd 0 rx_divider2

@@ -7,7 +7,6 @@ from model.pda import aggressor_pulses, sampling_phase, victim_pulse
 
 GROUP = 8  # serial bits a call
 REFERENCE_TRIM_CENTRE = 16
-REFERENCE_TRIM_STEP_V = 1e-3
 ODD_SLICER = np.array([True, False] * (GROUP // 2))  # q[0], q[2], q[4], q[6]
 EVEN_SLICER = ~ODD_SLICER
 
@@ -56,6 +55,7 @@ class LaneModel:
         self.jitter_s = float(jitter_s)
         self._rng = np.random.default_rng(seed)
         self._trim_offset_v = np.asarray(parameters.trim_offset_v, dtype=float)
+        self._reference_trim_v = np.asarray(parameters.reference_trim_v, dtype=float)
 
         # CURSOR RANGE OVER EVERY PHASE
         self._pulses = (victim_pulse(parameters), *aggressor_pulses(parameters))
@@ -108,7 +108,7 @@ class LaneModel:
         deskew = _code(deskew, "deskew", len(self.parameters.sample_even_s))
         trim_even = _code(trim_even, "trim_even", len(self._trim_offset_v))
         trim_odd = _code(trim_odd, "trim_odd", len(self._trim_offset_v))
-        reference_trim = _code(reference_trim, "reference_trim", 2 * REFERENCE_TRIM_CENTRE)
+        reference_trim = _code(reference_trim, "reference_trim", len(self._reference_trim_v))
 
         # PUSH
         for name, bits in (("sent", sent), ("aggressor_low", aggressor_low),
@@ -134,7 +134,7 @@ class LaneModel:
             received, slope = np.einsum("ijk,jk->ij", self._cursor_table(deskew), bits)
             received += self.parameters.zero_v + jitter * slope
             threshold = (self.parameters.reference_v + self.reference_error_v
-                         + (reference_trim - REFERENCE_TRIM_CENTRE) * REFERENCE_TRIM_STEP_V
+                         + self._reference_trim_v[reference_trim]
                          + offset)
             decisions = received + noise - threshold > 0
         return decisions.astype(int).tolist()

@@ -12,6 +12,7 @@ CURSOR_SUM_LIMIT_PCT = 2.0
 TEXT_FIELDS = ("route", "corner", "generated_by")
 PULSE_FIELDS = ("victim_v", "aggressor_low_v", "aggressor_high_v", "clock_aggressor_v")
 TABLE_LENGTHS = {"trim_offset_v": TRIM_CODES,
+                 "reference_trim_v": TRIM_CODES,
                  "sample_even_s": DESKEW_CODES,
                  "sample_odd_s": DESKEW_CODES}
 POSITIVE_FIELDS = ("vdd", "ui_s", "step_s")
@@ -38,7 +39,9 @@ class Parameters:
     # LEVELS AT THE SLICER INPUT
     zero_v: float = None
     one_v: float = None
-    reference_v: float = None
+    reference_v: float = None  # at the middle reference trim code
+    reference_trim_v: list = None  # reference at each trim code, less reference_v
+    clock_average_v: float = None  # mean of the receive clock pads, which the reference follows
 
     # PULSES, LESS ZERO_V
     victim_start_s: float = None

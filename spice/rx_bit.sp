@@ -1,5 +1,5 @@
-.subckt rx_bit pad ck ckb code6 code5 code4 code3 code2 code1 code0 te4 te3 te2 te1 te0
-+ to4 to3 to2 to1 to0 cal_en ref_sel term_en rst q0 q1 q2 q3 q4 q5 q6 q7 ck2o
+.subckt rx_bit pad padp padn ck ckb code6 code5 code4 code3 code2 code1 code0 te4 te3 te2 te1 te0
++ to4 to3 to2 to1 to0 vt4 vt3 vt2 vt1 vt0 cal_en ref_sel term_en rst q0 q1 q2 q3 q4 q5 q6 q7 ck2o
 + vdd_fe vdd_slc vdd_dmx vdd_dsk vss
 
 * OUTPUT TIMING
@@ -22,7 +22,7 @@
 
 * FRONT END
 Xterm pad term_en vdd_fe vss rx_termination
-Xref ref_sel vref vdd_fe vss rx_reference
+Xref padp padn vt4 vt3 vt2 vt1 vt0 ref_sel vref vdd_fe vss rx_reference
 
 * DESKEW
 Xdsk_ck ck code6 code5 code4 code3 code2 code1 code0 ckd vdd_dsk vss clk_deskew

@@ -303,3 +303,49 @@ def test_route_decks_give_the_segment_functions():
     short_lines = held_segments(short_params)
     assert all(line.split()[1:3] == ["gate_high", "gate_high"] for line in short_lines[:4])
     assert all(line.split()[1:3] == ["gate_high", "gate_low"] for line in short_lines[4:])
+
+
+# CLOCK PADS' AVERAGE AND THE REFERENCE TABLE
+
+def test_pad_average_takes_whole_periods_of_both_pads():
+    # ckp high 70 ps of 125 and ckn its complement: each pad averages its own duty,
+    # and the pair's mean is the midpoint of 0.05 and 0.35 V whatever the duty
+    from benches.blocks import pad_average
+    ckp = 0.05 + 0.3 * (np.mod(TIME, PERIOD) < 70 * PS)
+    wave = {"time": TIME, "v(rx_ckp)": ckp, "v(rx_ckn)": 0.4 - ckp}
+    assert pad_average(wave, 500 * PS, 500 * PS + 2 * PERIOD) == pytest.approx(0.2, abs=1e-4)
+
+    # both pads high for 70 ps of 125: the mean rises with the high time
+    wave = {"time": TIME, "v(rx_ckp)": ckp, "v(rx_ckn)": ckp}
+    assert pad_average(wave, 500 * PS, 500 * PS + 2 * PERIOD) == pytest.approx(0.05 + 0.3 * 70 / 125, abs=1e-3)
+
+
+def test_pad_average_window_must_lie_inside_the_run():
+    from benches.blocks import pad_average
+    wave = {"time": TIME, "v(rx_ckp)": np.zeros_like(TIME), "v(rx_ckn)": np.zeros_like(TIME)}
+    with pytest.raises(BenchError, match="outside the run"):
+        pad_average(wave, 2.9e-9, 2.9e-9 + 2 * PERIOD)
+
+
+def reference_log(tmp_path, values):
+    log = tmp_path / "reference.log"
+    log.write_text("".join(f"op{code + 1}.v(vref) = {value:.9e}\n" for code, value in enumerate(values)))
+    return log
+
+
+def test_reference_table_reads_every_code(tmp_path, monkeypatch):
+    from benches import blocks
+    values = [0.15 + (code - 16) * 1e-3 for code in range(32)]
+    monkeypatch.setattr(blocks, "reference_deck", lambda route, env, pads: "")
+    monkeypatch.setattr(blocks, "run_ngspice", lambda folder, name, deck: reference_log(tmp_path, values))
+    table = blocks.reference_table(ROUTES["long"], {"folder": tmp_path}, 0.15)
+    assert table[16] == pytest.approx(0.15) and table[31] - table[0] == pytest.approx(0.031)
+
+
+@pytest.mark.parametrize("values", [[0.15] * 31, [0.15 + (16 - code) * 1e-3 for code in range(32)]])
+def test_reference_table_must_hold_32_rising_codes(tmp_path, monkeypatch, values):
+    from benches import blocks
+    monkeypatch.setattr(blocks, "reference_deck", lambda route, env, pads: "")
+    monkeypatch.setattr(blocks, "run_ngspice", lambda folder, name, deck: reference_log(tmp_path, values))
+    with pytest.raises(BenchError):
+        blocks.reference_table(ROUTES["long"], {"folder": tmp_path}, 0.15)

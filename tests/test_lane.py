@@ -182,3 +182,22 @@ def test_run_holds_a_whole_energy_period_and_enough_words():
     assert lane_bench.ENERGY_START + lane_bench.PRBS_PERIOD * UI <= stop
     # a word is read every 8 UI after RX_VALID, and at least 127 bits must be compared
     assert (stop - lane_bench.RX_VALID) // (8 * UI) * 8 >= 127
+
+
+def test_codes_deck_sets_the_reference_trim_and_its_start():
+    from test_parameters import make_parameters
+    table = [(code - 16) * 1e-3 for code in range(32)]
+    parameters = make_parameters(reference_v=0.16, reference_trim_v=table, clock_average_v=0.158)
+    codes = {"deskew": 57, "trim_even": 15, "trim_odd": 14, "reference_trim": 19}
+    text = lane_bench.codes_deck(codes, parameters)
+
+    assert ".param trained_vt4=1 trained_vt3=0 trained_vt2=0 trained_vt1=1 trained_vt0=1" in text
+    assert ".param trained_code6=0 trained_code5=1 trained_code4=1 trained_code3=1" in text
+    assert ".param start_vref=0.163 start_clock_average=0.158" in text
+
+
+def test_codes_deck_rejects_a_reference_code_out_of_range():
+    from test_parameters import make_parameters
+    codes = {"deskew": 57, "trim_even": 15, "trim_odd": 14, "reference_trim": 32}
+    with pytest.raises(lane_bench.BenchError, match="reference_trim"):
+        lane_bench.codes_deck(codes, make_parameters())

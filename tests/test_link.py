@@ -114,6 +114,18 @@ def test_reference_error_moves_decisions(parameters, sent, error, expected):
     assert run(model, sent, deskew=centre_code(parameters)) == [expected] * len(sent)
 
 
+def test_reference_trim_follows_the_measured_table(sent):
+    # A table that moves the reference 0.15 V at code 0 and -0.15 V at code 31 decides
+    # every bit as 0 at the first and as 1 at the second, so the code reads the table.
+    table = [0.0] * 32
+    table[0], table[31] = 0.15, -0.15
+    parameters = make_parameters(reference_trim_v=table)
+    code = centre_code(parameters)
+
+    assert run(LaneModel(parameters, seed=5), sent, deskew=code, reference_trim=0) == [0] * len(sent)
+    assert run(LaneModel(parameters, seed=5), sent, deskew=code, reference_trim=31) == [1] * len(sent)
+
+
 def test_reference_trim_steps_one_millivolt(parameters, sent):
     # With quiet neighbours the upper eye sits at 0.3 V. A reference 10 mV below
     # it passes every bit, and 15 more steps put it 5 mV above.

@@ -362,6 +362,7 @@ def small_parameters():
     return Parameters(
         route="long", corner="tt", generated_by="tests/test_logic_bench.py", vdd=0.7, ui_s=UI, step_s=step,
         zero_v=0.05, one_v=0.25, reference_v=0.15, victim_start_s=0.0, victim_v=pulse,
+        reference_trim_v=[(code - 16) * 1e-3 for code in range(32)], clock_average_v=0.15,
         aggressor_start_s=0.0, aggressor_low_v=[0.0] * 8, aggressor_high_v=[0.0] * 8,
         clock_aggressor_start_s=0.0, clock_aggressor_v=[0.0] * 8, clock_slope_v_per_s=3e10,
         trim_offset_v=[(code - 15.5) * 3.2e-3 for code in range(32)], aperture_s=3e-12, decision_time_s=20e-12,

@@ -27,6 +27,7 @@ def make_parameters(**changes):
         route="long", corner="tt", generated_by="tests/test_parameters.py",
         vdd=0.7, ui_s=UI, step_s=STEP,
         zero_v=ZERO, one_v=ONE, reference_v=(ZERO + ONE) / 2,
+        reference_trim_v=[(code - 16) * 1e-3 for code in range(32)], clock_average_v=(ZERO + ONE) / 2,
         victim_start_s=0.0, victim_v=trapezoid(ONE - ZERO).tolist(),
         aggressor_start_s=0.0,
         aggressor_low_v=trapezoid(0.01).tolist(),
