@@ -677,7 +677,7 @@ def pda_centre_error(parameters, code, clock_shift_s, threshold_v):
 
 def reference_residual(parameters, reference_error_v, trim):
     """Threshold after the vertical scan less the midpoint of the steady one and zero (V)."""
-    threshold = parameters.reference_v + reference_error_v + (trim - 16) * 1e-3
+    threshold = parameters.reference_v + reference_error_v + parameters.reference_trim_v[trim]
     return threshold - (parameters.zero_v + parameters.one_v) / 2
 
 

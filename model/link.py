@@ -80,6 +80,7 @@ class LaneModel:
         self._gather = np.concatenate([line * length + position for line in range(3)], axis=1)
 
         self._cursors = {}
+        self._centring = {}
 
     def phase_ui(self, slicer, deskew):
         return sampling_phase(self.parameters, slicer, deskew, self.clock_shift_s)
@@ -101,6 +102,15 @@ class LaneModel:
                 table[0, rows, columns] = pulse.at(times)
                 table[1, rows, columns] = pulse.slope_at(times)
         self._cursors[deskew] = table
+
+        # The victim's cursors at a phase sum to the model's steady one. On the short
+        # route the isolated pulse does not superpose (the assist segments drive only
+        # after an edge), so that sum overshoots one_v and lifts the eye's crossing by
+        # half the excess, which would mislead the vertical scan. The received level is
+        # lowered by half the excess, so the steady levels are centred on their measured
+        # midpoint while the eye keeps its height.
+        level = self.parameters.one_v - self.parameters.zero_v
+        self._centring[deskew] = 0.5 * (table[0, :, :count].sum(axis=1) - level)
         return table
 
     def step(self, sent, aggressor_low, aggressor_high, *, deskew, trim_even, trim_odd,
@@ -132,7 +142,7 @@ class LaneModel:
         else:
             bits = history.ravel()[self._gather]
             received, slope = np.einsum("ijk,jk->ij", self._cursor_table(deskew), bits)
-            received += self.parameters.zero_v + jitter * slope
+            received += self.parameters.zero_v - self._centring[deskew] + jitter * slope
             threshold = (self.parameters.reference_v + self.reference_error_v
                          + self._reference_trim_v[reference_trim]
                          + offset)

@@ -6,7 +6,7 @@ from model.eye import measure_eye
 from model.link import LaneModel
 from model.pda import sampling_phase
 from model.superpose import waveform
-from test_parameters import UI, make_parameters
+from test_parameters import ONE, UI, ZERO, make_parameters
 
 GROUPS = 60
 LAG = 2 * 8
@@ -124,6 +124,21 @@ def test_reference_trim_follows_the_measured_table(sent):
 
     assert run(LaneModel(parameters, seed=5), sent, deskew=code, reference_trim=0) == [0] * len(sent)
     assert run(LaneModel(parameters, seed=5), sent, deskew=code, reference_trim=31) == [1] * len(sent)
+
+
+@pytest.mark.parametrize("steady, expected", [(0, 0), (1, 1)])
+def test_overshooting_pulse_is_centred_on_the_steady_levels(steady, expected):
+    # A pulse whose cursors sum to 1.2 times the 0.2 V step would put the model's steady
+    # one 40 mV above one_v. Centred, the steady zero sits 20 mV below zero_v and the
+    # steady one 20 mV above one_v, so thresholds 15 mV beyond them still decide right.
+    from test_parameters import trapezoid
+    parameters = make_parameters(victim_v=trapezoid(1.2 * (ONE - ZERO)).tolist())
+    midpoint = (ZERO + ONE) / 2
+    beyond = (ZERO - 0.015) if steady == 0 else (ONE + 0.015)
+    model = LaneModel(parameters, seed=7, reference_error_v=beyond - midpoint)
+    sent = [steady] * (8 * 10)
+
+    assert run(model, sent, deskew=centre_code(parameters))[LAG:] == [expected] * (len(sent) - LAG)
 
 
 def test_reference_trim_steps_one_millivolt(parameters, sent):
