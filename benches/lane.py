@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import blocks, dies, lane_compare, train
-from benches.spice_run import BenchError, control, count_devices, environment, pwl, run_ngspice
+from benches.spice_run import (BenchError, control, count_devices, environment, netlist_lines, pwl, run_ngspice,
+                               subcircuits)
 from model import bits as bitstream
 from model.energy import energy_per_bit
 from model.eye import measure_eye
@@ -117,7 +118,8 @@ def write_deck(route, env, waveform_file):
     stop = SIMULATED_BITS * UI
     includes = [env["header"], env["netlist"], env["dies"], *env["far_cells"]]
     includes += [dies.parent(env, name) for name in PARENTS + CHANNELS]
-    includes += [env["folder"] / "stimulus.sp", env["folder"] / "codes.sp", REPOSITORY / route.deck,
+    includes += [env["folder"] / "stimulus.sp", env["folder"] / "codes.sp", env["folder"] / "start.sp",
+                 REPOSITORY / route.deck,
                  REPOSITORY / "benches" / "lane_common.sp"]
     probes = probe_names(route)
 
@@ -145,14 +147,83 @@ def codes_deck(codes, parameters):
         if not 0 <= code < 2 ** width:
             raise BenchError(f"trained {key} code {code} does not fit {width} bits")
         lines.append(".param " + " ".join(f"{prefix}{bit}={(code >> bit) & 1}" for bit in reversed(range(width))))
-    lines.append(f".param start_vref={trained_reference(parameters, codes):.6g}"
-                 f" start_clock_average={parameters.clock_average_v:.6g}")
+    lines.append(f".param start_clock_average={parameters.clock_average_v:.6g}")
     return "\n".join(lines) + "\n"
 
 
 def trained_reference(parameters, codes):
     """The reference at the trained code, from the reference bench of the corner."""
     return parameters.reference_v + parameters.reference_trim_v[int(codes["reference_trim"])]
+
+
+# START OF THE FRONT END
+
+# The reference filter, the slicers' trim bias behind megohms, their trim nodes behind 128k
+# and the gate nodes that share charge with them take 10 to 50 ns to settle from zero, and
+# the lane run is 10 ns long. They start at the operating point of the trained codes,
+# which the lane's own rx_reference and both slicers give with the pads at their measured
+# average. The StrongARM nodes and the data gate follow the clock or the pad within a
+# period and start from zero with them.
+FRONT_END = {"xref": "rx_reference", "xslc_even": "rx_slicer", "xslc_odd": "rx_slicer"}
+FAST_NODES = {"tail", "x_data", "x_ref", "gate_data"}
+
+
+def internal_nodes(netlist, cell):
+    _, bodies = subcircuits(netlist, title=False)
+    lines = [line for line in netlist_lines(netlist, title=False)
+             if line.lower().startswith(f".subckt {cell} ")]
+    if cell not in bodies or len(lines) != 1:
+        raise BenchError(f"the netlist defines no single subcircuit {cell}")
+    ports = {name.lower() for name in lines[0].split()[2:]}
+    nodes = []
+    for line in bodies[cell]:
+        fields = line.split()
+        kind = fields[0][0].lower()
+        count = {"n": 4, "r": 2, "c": 2}.get(kind)
+        if count is None:
+            raise BenchError(f"{cell}: unexpected element {fields[0]}")
+        for node in fields[1:1 + count]:
+            node = node.lower()
+            if node not in ports and node not in ("0", "gnd") and node not in nodes:
+                nodes.append(node)
+    return [node for node in nodes if node not in FAST_NODES]
+
+
+def front_end_deck(route, env, parameters, codes):
+    vdd = env["vdd"]
+    params, _ = blocks.route_settings(blocks.ROUTES[route.name])
+    deck = [f"* viepp lane, operating point of the front end at the trained codes, {route.name} route"]
+    deck += blocks.includes(env, [])
+    deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
+    deck += [
+        "Vfe vdd_fe 0 {vdd}",
+        "Vslc vdd_slc 0 {vdd}",
+        f"Vpads pads 0 {parameters.clock_average_v:.9g}",
+        *blocks.reference_lines("pads pads", "vdd_fe", vdd, int(codes["reference_trim"])),
+        "Vcal_en cal_en 0 0",
+        *blocks.trim_sources("te", int(codes["trim_even"]), vdd),
+        *blocks.trim_sources("to", int(codes["trim_odd"]), vdd),
+        f"Xslc_even pads vref cal_en vdd_slc {blocks.trim_pins('te')} outp_even outn_even vdd_slc 0 rx_slicer",
+        f"Xslc_odd pads vref cal_en vdd_slc {blocks.trim_pins('to')} outp_odd outn_odd vdd_slc 0 rx_slicer",
+        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp_even", "outn_even", "outp_odd", "outn_odd")),
+        ".control", "set num_threads=1", f"pre_osdi {env['osdi']}", "op",
+    ]
+    probes = ["v(vref)"] + [f"v({instance}.{node})" for instance, cell in FRONT_END.items()
+                            for node in internal_nodes(env["netlist"], cell)]
+    deck += [f"print {probe}" for probe in probes] + ["quit", ".endc", ".end"]
+    return "\n".join(deck) + "\n", probes
+
+
+def front_end_start(route, env, parameters, codes):
+    """.ic lines that start the lane's reference and slicers at their operating point."""
+    deck, probes = front_end_deck(route, env, parameters, codes)
+    log = run_ngspice(env["folder"], f"lane_front_end_{route.name}", deck)
+    values = blocks.print_values(log, probes)
+    missing = [probe for probe in probes if len(values[probe]) != 1]
+    if missing:
+        raise BenchError(f"{log}: no operating value for {', '.join(missing[:3])}")
+    lines = [f".ic v(xlane.xrx.{probe[2:-1]})={values[probe][0]:.6g}" for probe in probes]
+    return "\n".join(lines) + "\n"
 
 
 def trained_codes(route, env):
@@ -280,6 +351,7 @@ def main(argv=None):
             parameters, codes = trained_codes(route, env)
             cost["training_cpu_seconds"] = f"{children_cpu_seconds() - started:.1f}"
             (env["folder"] / "codes.sp").write_text(codes_deck(codes, parameters))
+            (env["folder"] / "start.sp").write_text(front_end_start(route, env, parameters, codes))
             (env["folder"] / "stimulus.sp").write_text(text)
             waveform_file = env["folder"] / f"lane_{route.name}.txt"
             deck, probes, stop = write_deck(route, env, waveform_file)

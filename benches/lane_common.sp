@@ -161,11 +161,9 @@ Rothers_ckn rx_ckn others_vref {50k/16*rscale}
 Cothers others_vref 0 {32p*cscale}
 
 * SLOW BIAS NODES START AT THEIR OPERATING VALUES
-* The run starts from zero (uic). The reference filters settle in about 45 ns, the trim nodes
-* behind 128k and the receiver's coupling nodes behind 100k in several nanoseconds, so their
-* values with the clock running are given here instead. The lane bench measures the pads'
-* average and the reference at the trained code in the clock and trim benches of its corner.
-.ic v(xlane.xrx.vref)={start_vref} v(others_vref)={start_clock_average}
-.ic v(xlane.xrx.xslc_even.trim_out)={start_vref} v(xlane.xrx.xslc_odd.trim_out)={start_vref}
+* The run starts from zero (uic), and the receiver's coupling nodes behind 100k would take
+* several nanoseconds to settle. The lumped filters start at the pads' average from the clock
+* bench, and the reference and slicers at their own operating point (start.sp).
+.ic v(others_vref)={start_clock_average}
 .ic v(xlane.xrx_clock.xreceiver.ap)={0.5*vdd} v(xlane.xrx_clock.xreceiver.an)={0.5*vdd}
 .ic v(xlane.xrx_clock.xreceiver.bp)={0.5*vdd} v(xlane.xrx_clock.xreceiver.bn)={0.5*vdd}

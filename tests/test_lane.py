@@ -193,7 +193,7 @@ def test_codes_deck_sets_the_reference_trim_and_its_start():
 
     assert ".param trained_vt4=1 trained_vt3=0 trained_vt2=0 trained_vt1=1 trained_vt0=1" in text
     assert ".param trained_code6=0 trained_code5=1 trained_code4=1 trained_code3=1" in text
-    assert ".param start_vref=0.163 start_clock_average=0.158" in text
+    assert ".param start_clock_average=0.158" in text
 
 
 def test_codes_deck_rejects_a_reference_code_out_of_range():
@@ -201,3 +201,24 @@ def test_codes_deck_rejects_a_reference_code_out_of_range():
     codes = {"deskew": 57, "trim_even": 15, "trim_odd": 14, "reference_trim": 32}
     with pytest.raises(lane_bench.BenchError, match="reference_trim"):
         lane_bench.codes_deck(codes, make_parameters())
+
+
+def test_internal_nodes_leave_out_ports_ground_and_fast_nodes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rx_slicer in vref ck vdd vss\n"
+                       "Rbias vdd bias_p {3.2Meg*rscale}\n"
+                       "Nbias bias_p bias_p vss vss nmos_lvt l=20n nfin=1\n"
+                       "Ntail tail ck vdd vdd pmos_slvt l=20n nfin=8\n"
+                       "Ctrim trim_out 0 {30f*cscale}\n"
+                       "Rtrim vref trim_out {128k*rscale}\n"
+                       ".ends rx_slicer\n")
+    assert lane_bench.internal_nodes(netlist, "rx_slicer") == ["bias_p", "trim_out"]
+
+
+def test_internal_nodes_need_the_cell_and_known_elements(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rx_slicer in vss\nBsource in vss v=1\n.ends rx_slicer\n")
+    with pytest.raises(lane_bench.BenchError, match="unexpected element"):
+        lane_bench.internal_nodes(netlist, "rx_slicer")
+    with pytest.raises(lane_bench.BenchError, match="no single subcircuit rx_reference"):
+        lane_bench.internal_nodes(netlist, "rx_reference")
