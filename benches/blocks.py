@@ -945,6 +945,10 @@ def pad_average(wave, start, stop):
 
 
 REFERENCE_PROBE = "v(vref)"
+# With dynamic gmin stepping one code's operating point at the split-die corner ended on a
+# false solution (a trim inverter at 50 mV with megamperes in its supply). Source stepping
+# solved every code.
+OPERATING_POINT_OPTIONS = [".option gminsteps=0"]
 
 
 def reference_deck(route, env, pads_v):
@@ -966,6 +970,7 @@ def reference_deck(route, env, pads_v):
         f"Xslc_even pads vref cal_en vdd_slc {trim_pins('te')} outp_even outn_even vdd_slc 0 rx_slicer",
         f"Xslc_odd pads vref cal_en vdd_slc {trim_pins('te')} outp_odd outn_odd vdd_slc 0 rx_slicer",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp_even", "outn_even", "outp_odd", "outn_odd")),
+        *OPERATING_POINT_OPTIONS,
         ".control", "set num_threads=1", f"pre_osdi {env['osdi']}",
     ]
     for code in range(TRIM_CODES):

@@ -166,6 +166,7 @@ def trained_reference(parameters, codes):
 # period and start from zero with them.
 FRONT_END = {"xref": "rx_reference", "xslc_even": "rx_slicer", "xslc_odd": "rx_slicer"}
 FAST_NODES = {"tail", "x_data", "x_ref", "gate_data"}
+START_TOLERANCE_V = 2e-3  # the slicers' trims differ from the reference bench's middle code
 
 
 def internal_nodes(netlist, cell):
@@ -206,6 +207,7 @@ def front_end_deck(route, env, parameters, codes):
         f"Xslc_even pads vref cal_en vdd_slc {blocks.trim_pins('te')} outp_even outn_even vdd_slc 0 rx_slicer",
         f"Xslc_odd pads vref cal_en vdd_slc {blocks.trim_pins('to')} outp_odd outn_odd vdd_slc 0 rx_slicer",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp_even", "outn_even", "outp_odd", "outn_odd")),
+        *blocks.OPERATING_POINT_OPTIONS,
         ".control", "set num_threads=1", f"pre_osdi {env['osdi']}", "op",
     ]
     probes = ["v(vref)"] + [f"v({instance}.{node})" for instance, cell in FRONT_END.items()
@@ -222,6 +224,10 @@ def front_end_start(route, env, parameters, codes):
     missing = [probe for probe in probes if len(values[probe]) != 1]
     if missing:
         raise BenchError(f"{log}: no operating value for {', '.join(missing[:3])}")
+    expected = trained_reference(parameters, codes)
+    if abs(values["v(vref)"][0] - expected) > START_TOLERANCE_V:
+        raise BenchError(f"{log}: vref {values['v(vref)'][0] * 1e3:.2f} mV at the trained codes, the reference"
+                         f" bench gave {expected * 1e3:.2f} mV")
     lines = [f".ic v(xlane.xrx.{probe[2:-1]})={values[probe][0]:.6g}" for probe in probes]
     return "\n".join(lines) + "\n"
 

@@ -280,3 +280,77 @@ Lane
   shared switches failed before.
 - **No default codes.** A lane run fails when training fails, because there is no code
   to fall back on. At ff_cold that stops both lane benches and the model bench.
+
+Reference
+---------
+
+Each bit's ``rx_reference`` filters the received forwarded clock pair through 50k from each
+pad into 2 pF, so vref follows the far die's supply, resistors and line drop. A 5-bit R-2R
+trim (200k legs and 100k rungs, each leg driven by an inverter pair on the receiving die's
+supply, behind 400k) moves vref by about vdd/700 a code, and on the long route ``ref_sel``
+switches in a 400k leg to ground that brings the middle code back onto the pads' average.
+The vertical scan sets the code. Seventeen filters load each clock pad with about 2.9k,
+and the node settles in about 45 ns.
+
+The block benches measure the pads' running average in the clock bench and the reference
+at all 32 trim codes from operating points with both slicers on vref. The figures below
+are from the block benches of ``signoff sim signoff/lane.toml lane_long --corner tt`` and
+``lane_short`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - long route
+     - short route
+   * - clock pads with the clock stopped, midpoint
+     - 159.2 mV
+     - 350.0 mV
+   * - clock pads' running average
+     - 156.9 mV
+     - 368.7 mV
+   * - midpoint of the data's steady levels
+     - 158.1 mV
+     - 350.0 mV
+   * - vref at the middle code
+     - 156.6 mV
+     - 360.8 mV
+   * - trim span and mean step
+     - -15.1 to +14.3 mV, 0.95 mV
+     - -16.0 to +15.2 mV, 1.01 mV
+
+The short route's running average sits 18.7 mV above its static midpoint, because the
+clock's rising and falling edges at the pads differ (review V7, about 3.4 ps). The slicers'
+trim currents pull vref a further 7.9 mV down through the filter's 23k.
+
+- **One value lost in the reference sweep.** The first reference bench printed vref after
+  every operating point, and one value of 32 came out inside a note on gmin stepping, so
+  the sweep was rejected. Every value is now printed from its own operating point's plot
+  after the sweep.
+- **Four runs at once.** ``signoff sim`` runs every ``at`` value that a bench's rows name,
+  so with the split-die rows in place one lane command started three lane runs, and with
+  the doubled wire loads six. Single cases are run from a scratch copy of the configuration
+  that holds only their rows.
+- **Reference pulled up in the lane.** The first typical long-route lane with the filter
+  trained code 17 (157.6 mV on the model), yet vref climbed from 157.2 to 161.9 mV over the
+  10 ns run and the reference ended 3.3 mV above the steady midpoint (row limit 3 mV). The
+  slicers' trim bias sits behind megohms and started from zero with the run, so the trim
+  sources pushed up to 1.9 uA into vref for about 10 ns. With only the bias nodes started
+  at their operating values, the trim and gate nodes still shared charge at start-up and
+  pulled 1.1 uA out of vref. The lane bench now solves the operating point of its own
+  reference and slicers at the trained codes and starts every node of them there, except
+  the StrongARM and data-gate nodes, which follow the clock and the pad.
+- **The scan on the short route's model.** On the short route the isolated pulse's
+  cursors sum to 75 to 109 mV more than the step (the assist segments), so the model's
+  steady one and its eye crossing sat about 30 mV high, and the vertical scan trained the
+  highest code (376 mV on the model against a midpoint of 350 mV). The link model now
+  lowers the received level by half that excess at each phase, which centres the model's
+  steady levels on their measured midpoint and keeps the eye's height. The scan then
+  trains code 0 (344.8 mV): the model's crossing still sits below the midpoint, because
+  its eye is not symmetric either, and the right code (near 5) lies between the two. The
+  model needs the response of each edge on its own (review R11).
+- **Start-up of the filter in the lane.** The lane starts with the clock stopped, and the
+  pads sit near 0 V for about 200 ps before the first edges. Through the filter that
+  costs vref 2.4 mV on the long route and 4.2 mV on the short route, which the 45 ns node
+  recovers only slowly over the 10 ns run. The lane's reference offset carries that start-up
+  error.
