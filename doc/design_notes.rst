@@ -354,3 +354,93 @@ trim currents pull vref a further 7.9 mV down through the filter's 23k.
   costs vref 2.4 mV on the long route and 4.2 mV on the short route, which the 45 ns node
   recovers only slowly over the 10 ns run. The lane's reference offset carries that start-up
   error.
+- **False operating point at the split corner.** At the first split case (long route,
+  receiving die at 0.735 V) trim code 23 of the reference sweep ended on a false solution
+  under dynamic gmin stepping (one trim inverter at 50 mV with megamperes in its supply),
+  and the table's monotonic check stopped the run. The reference and start-up operating
+  points now use source stepping (``gminsteps=0``), which solved every code at tt and at
+  the split, and the lane checks its start against the reference bench within 2 mV.
+
+Split dies
+----------
+
+The split cases put the transmitting die at one extreme and the receiving die at the other,
+at typical process and temperature. Their rows in ``signoff/lane.toml`` set the receiving
+die through ``vdd`` and ``rscale`` in ``at`` and the transmitting die through ``tx_vdd`` and
+``tx_rscale``. The lane bench (``benches/dies.py``) then runs every transmit supply and
+the bench drivers that feed the transmitting die from ``vdd_tx``. The only resistors of
+the transmitting die are in ``tx_driver_segment``, so the bench writes a renamed copy of the
+netlist's cell with ``rscale`` replaced by ``rscale_tx`` into its run folder, with a copy
+of ``tx_driver`` that instances it. Every driver of the deck, the clock's included, takes
+that copy.
+
+Each split run trains its codes as a lane run at any corner does. The block benches run
+with the dies split the same way, and the logic trains on that model. No other bench is
+needed, and the training costs about 4.3 CPU minutes a case beside the lane's 10.5. The
+tt rows of the same route cannot stand in, because the deskew code and the reference trim
+both depend on the two supplies.
+
+The figures come from ``signoff sim`` of the lane benches at tt, each case alone
+(schematic). The trained reference is vref at the trained code from the reference bench,
+and the lane's vref is its mean over the compared bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - errors
+     - reference offset
+     - trained code
+     - pads' average
+     - trained reference
+     - lane's vref
+   * - long, tt
+     - 0 of 128
+     - -1.89 mV
+     - 18
+     - 156.9 mV
+     - 158.6 mV
+     - 156.1 mV
+   * - short, tt
+     - 0 of 128
+     - -12.26 mV
+     - 0
+     - 368.7 mV
+     - 344.8 mV
+     - 340.3 mV
+   * - long, far die slow (0.665 V, +15%)
+     - 0 of 128
+     - -0.92 mV
+     - 14
+     - 130.1 mV
+     - 132.6 mV
+     - 130.4 mV
+   * - short, far die slow
+     - 0 of 128
+     - -6.91 mV
+     - 4
+     - 351.0 mV
+     - 332.9 mV
+     - 328.4 mV
+   * - short, far die fast (0.735 V, -15%)
+     - 0 of 128
+     - -12.62 mV
+     - 0
+     - 387.4 mV
+     - 361.9 mV
+     - 357.4 mV
+
+Every case is error-free. The long route holds its reference within 2 mV of the steady
+midpoint. The short route misses the 5 mV of review S1 in both split cases and at tt, and
+the error adds up from three parts.
+
+- Its pads' average sits 18 to 20 mV above the data's midpoint (review V7), so the right
+  code lies near the bottom of the span (3 to 6 on the model). At tt and with the far die
+  fast the scan on the model trains code 0, because the model's crossing sits below its
+  centred steady midpoint (see the reference notes above). With the far die slow it
+  trains code 4, 0.4 mV from the model's midpoint.
+- The lane loses about 4.5 mV of vref in its first nanosecond (start-up of the filter).
+- On the open short line the lane's steady levels (the last bit of runs of four) sit 2.5
+  to 2.8 mV above the operating-point levels that the model trains on.
+
+The long route fast-far case was not finished when these notes were written.
