@@ -422,7 +422,14 @@ and the lane's vref is its mean over the compared bits.
      - 351.0 mV
      - 332.9 mV
      - 328.4 mV
-   * - short, far die fast (0.735 V, -15%)
+   * - long, far die fast (0.735 V, -15%)
+     - 0 of 128
+     - -3.09 mV
+     - 22
+     - 185.6 mV
+     - 186.0 mV
+     - 183.3 mV
+   * - short, far die fast
      - 0 of 128
      - -12.62 mV
      - 0
@@ -430,8 +437,8 @@ and the lane's vref is its mean over the compared bits.
      - 361.9 mV
      - 357.4 mV
 
-Every case is error-free. The long route holds its reference within 2 mV of the steady
-midpoint. The short route misses the 5 mV of review S1 in both split cases and at tt, and
+Every case is error-free. The long route holds its reference within 3.1 mV of the steady
+midpoint, about 2.5 mV of which the lane loses while its clock starts. The short route misses the 5 mV of review S1 in both split cases and at tt, and
 the error adds up from three parts.
 
 - Its pads' average sits 18 to 20 mV above the data's midpoint (review V7), so the right
@@ -442,5 +449,3 @@ the error adds up from three parts.
 - The lane loses about 4.5 mV of vref in its first nanosecond (start-up of the filter).
 - On the open short line the lane's steady levels (the last bit of runs of four) sit 2.5
   to 2.8 mV above the operating-point levels that the model trains on.
-
-The long route fast-far case was not finished when these notes were written.
