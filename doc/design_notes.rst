@@ -294,7 +294,7 @@ and the node settles in about 45 ns.
 
 The block benches measure the pads' running average in the clock bench and the reference
 at all 32 trim codes from operating points with both slicers on vref. The figures below
-are from the block benches of ``signoff sim signoff/lane.toml lane_long --corner tt`` and
+are from the block benches of ``signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1`` and
 ``lane_short`` (schematic).
 
 .. list-table::
