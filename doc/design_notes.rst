@@ -386,7 +386,7 @@ kit drivers and 2 fF load, 12 clock periods long, on the schematic. They are not
   one). The long lane at ff_cold (``signoff sim signoff/lane.toml lane_long --corner
   ff_cold``, schematic) then compared 128 bits with no error at both wire scales.
 
-  ======== ========= ============ ================== ===========
+  ======== ========= ============ ================== ====
   corner   range, ps max step, ps worst decrease, ps worst fall less rise, ps
   ======== ========= ============ ================== =========================
   tt       152.46    2.58         0                  -0.82
@@ -519,3 +519,172 @@ Model edge responses
   schematic), where the isolated 1 had given 75.4 and 163.2 fJ/b. The energy rows read
   the lane's own figure.
 
+=======
+Reference
+---------
+
+Each bit's ``rx_reference`` filters the received forwarded clock pair through 50k from each
+pad into 2 pF, so vref follows the far die's supply, resistors and line drop. A 5-bit R-2R
+trim (200k legs and 100k rungs, each leg driven by an inverter pair on the receiving die's
+supply, behind 400k) moves vref by about vdd/700 a code, and on the long route ``ref_sel``
+switches in a 400k leg to ground that brings the middle code back onto the pads' average.
+The vertical scan sets the code. Seventeen filters load each clock pad with about 2.9k,
+and the node settles in about 45 ns.
+
+The block benches measure the pads' running average in the clock bench and the reference
+at all 32 trim codes from operating points with both slicers on vref. The figures below
+are from the block benches of ``signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1`` and
+``lane_short`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - long route
+     - short route
+   * - clock pads with the clock stopped, midpoint
+     - 159.2 mV
+     - 350.0 mV
+   * - clock pads' running average
+     - 156.9 mV
+     - 368.7 mV
+   * - midpoint of the data's steady levels
+     - 158.1 mV
+     - 350.0 mV
+   * - vref at the middle code
+     - 156.6 mV
+     - 360.8 mV
+   * - trim span and mean step
+     - -15.1 to +14.3 mV, 0.95 mV
+     - -16.0 to +15.2 mV, 1.01 mV
+
+The short route's running average sits 18.7 mV above its static midpoint, because the
+clock's rising and falling edges at the pads differ (review V7, about 3.4 ps). The slicers'
+trim currents pull vref a further 7.9 mV down through the filter's 23k.
+
+- **One value lost in the reference sweep.** The first reference bench printed vref after
+  every operating point, and one value of 32 came out inside a note on gmin stepping, so
+  the sweep was rejected. Every value is now printed from its own operating point's plot
+  after the sweep.
+- **Four runs at once.** ``signoff sim`` runs every ``at`` value that a bench's rows name,
+  so with the split-die rows in place one lane command started three lane runs, and with
+  the doubled wire loads six. Single cases are run from a scratch copy of the configuration
+  that holds only their rows.
+- **Reference pulled up in the lane.** The first typical long-route lane with the filter
+  trained code 17 (157.6 mV on the model), yet vref climbed from 157.2 to 161.9 mV over the
+  10 ns run and the reference ended 3.3 mV above the steady midpoint (row limit 3 mV). The
+  slicers' trim bias sits behind megohms and started from zero with the run, so the trim
+  sources pushed up to 1.9 uA into vref for about 10 ns. With only the bias nodes started
+  at their operating values, the trim and gate nodes still shared charge at start-up and
+  pulled 1.1 uA out of vref. The lane bench now solves the operating point of its own
+  reference and slicers at the trained codes and starts every node of them there, except
+  the StrongARM and data-gate nodes, which follow the clock and the pad.
+- **The scan on the short route's model.** On the short route the isolated pulse's
+  cursors sum to 75 to 109 mV more than the step (the assist segments), so the model's
+  steady one and its eye crossing sat about 30 mV high, and the vertical scan trained the
+  highest code (376 mV on the model against a midpoint of 350 mV). The link model now
+  lowers the received level by half that excess at each phase, which centres the model's
+  steady levels on their measured midpoint and keeps the eye's height. The scan then
+  trains code 0 (344.8 mV): the model's crossing still sits below the midpoint, because
+  its eye is not symmetric either, and the right code (near 5) lies between the two. The
+  model needs the response of each edge on its own (review R11).
+- **Start-up of the filter in the lane.** The lane starts with the clock stopped, and the
+  pads sit near 0 V for about 200 ps before the first edges. Through the filter that
+  costs vref 2.4 mV on the long route and 4.2 mV on the short route, which the 45 ns node
+  recovers only slowly over the 10 ns run. The lane's reference offset carries that start-up
+  error.
+- **False operating point at the split corner.** At the first split case (long route,
+  receiving die at 0.735 V) trim code 23 of the reference sweep ended on a false solution
+  under dynamic gmin stepping (one trim inverter at 50 mV with megamperes in its supply),
+  and the table's monotonic check stopped the run. The reference and start-up operating
+  points now use source stepping (``gminsteps=0``), which solved every code at tt and at
+  the split, and the lane checks its start against the reference bench within 2 mV.
+
+Split dies
+----------
+
+The split cases put the transmitting die at one extreme and the receiving die at the other,
+at typical process and temperature. Their rows in ``signoff/lane.toml`` set the receiving
+die through ``vdd`` and ``rscale`` in ``at`` and the transmitting die through ``tx_vdd`` and
+``tx_rscale``. The lane bench (``benches/dies.py``) then runs every transmit supply and
+the bench drivers that feed the transmitting die from ``vdd_tx``. The only resistors of
+the transmitting die are in ``tx_driver_segment``, so the bench writes a renamed copy of the
+netlist's cell with ``rscale`` replaced by ``rscale_tx`` into its run folder, with a copy
+of ``tx_driver`` that instances it. Every driver of the deck, the clock's included, takes
+that copy.
+
+Each split run trains its codes as a lane run at any corner does. The block benches run
+with the dies split the same way, and the logic trains on that model. No other bench is
+needed, and the training costs about 4.3 CPU minutes a case beside the lane's 10.5. The
+tt rows of the same route cannot stand in, because the deskew code and the reference trim
+both depend on the two supplies.
+
+The figures come from ``signoff sim`` of the lane benches at tt, each case alone
+(schematic). The trained reference is vref at the trained code from the reference bench,
+and the lane's vref is its mean over the compared bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - errors
+     - reference offset
+     - trained code
+     - pads' average
+     - trained reference
+     - lane's vref
+   * - long, tt
+     - 0 of 128
+     - -1.89 mV
+     - 18
+     - 156.9 mV
+     - 158.6 mV
+     - 156.1 mV
+   * - short, tt
+     - 0 of 128
+     - -12.26 mV
+     - 0
+     - 368.7 mV
+     - 344.8 mV
+     - 340.3 mV
+   * - long, far die slow (0.665 V, +15%)
+     - 0 of 128
+     - -0.92 mV
+     - 14
+     - 130.1 mV
+     - 132.6 mV
+     - 130.4 mV
+   * - short, far die slow
+     - 0 of 128
+     - -6.91 mV
+     - 4
+     - 351.0 mV
+     - 332.9 mV
+     - 328.4 mV
+   * - long, far die fast (0.735 V, -15%)
+     - 0 of 128
+     - -3.09 mV
+     - 22
+     - 185.6 mV
+     - 186.0 mV
+     - 183.3 mV
+   * - short, far die fast
+     - 0 of 128
+     - -12.62 mV
+     - 0
+     - 387.4 mV
+     - 361.9 mV
+     - 357.4 mV
+
+Every case is error-free. The long route holds its reference within 3.1 mV of the steady
+midpoint, about 2.5 mV of which the lane loses while its clock starts. The short route misses the 5 mV of review S1 in both split cases and at tt, and
+the error adds up from three parts.
+
+- Its pads' average sits 18 to 20 mV above the data's midpoint (review V7), so the right
+  code lies near the bottom of the span (3 to 6 on the model). At tt and with the far die
+  fast the scan on the model trains code 0, because the model's crossing sits below its
+  centred steady midpoint (see the reference notes above). With the far die slow it
+  trains code 4, 0.4 mV from the model's midpoint.
+- The lane loses about 4.5 mV of vref in its first nanosecond (start-up of the filter).
+- On the open short line the lane's steady levels (the last bit of runs of four) sit 2.5
+  to 2.8 mV above the operating-point levels that the model trains on.
