@@ -106,6 +106,8 @@ def trim_pins(prefix):
 
 
 def includes(env, names):
+    if "dies" not in env:
+        dies.prepare(env)
     lines = [f".include {env['header']}", f".include {env['netlist']}", f".include {env['dies']}"]
     lines += [f".include {path}" for path in env["far_cells"]]
     lines += [f".include {dies.parent(env, name)}" for name in names]

@@ -103,6 +103,7 @@ def circuit(env, windows, receiver_start):
         f"Vrx_dsk vdd_dsk 0 {ramp}",
         f"Vrx_load vdd_load 0 {ramp}",
         f"Vbench vdd_bench 0 {ramp}",
+        f"Vbench_rx vdd_bench_rx 0 {ramp}",
         "",
         "* FORWARDED CLOCK AT THE PADS",
         f"Vclock_p clock_p 0 sin({{{SOURCE_OFFSET}*vdd}} {{{SOURCE_AMPLITUDE}*vdd}} {1 / PERIOD:.6e} 0 0 0)",
