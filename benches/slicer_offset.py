@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from benches import mismatch
-from benches.blocks import ROUTES, includes, steady_levels
+from benches.blocks import ROUTES, includes, receiver_start, steady_levels
 from benches.spice_run import BenchError, environment, run_ngspice
 from model.waveform import WaveformError
 
@@ -267,6 +267,8 @@ def measure(env, label, common_mode, samples):
 
 def common_modes(env):
     """The long-route tap (midpoint of its steady levels), half the supply and the split-die tap."""
+    # the levels deck holds the reference's pads at the clock pads' own midpoint
+    _, env["clock_midpoint"] = receiver_start(ROUTES["long"], env)
     levels = steady_levels(ROUTES["long"], env)
     return {
         "long_tap": 0.5 * (levels["zero_v"] + levels["one_v"]),
