@@ -25,9 +25,10 @@ First review of the plan
        zero as a one.
      - high
      - ``rx_sr_latch`` is a NOR latch.
-     - ``slicer_latch`` bench at tt (row ``review_r1_hold``), 5 mV and 300 mV of both
-       signs at both common modes. The slow and fast corners are open
-       (``review_r1_corners``).
+     - ``slicer_latch`` bench at every corner (rows ``review_r1_hold`` and
+       ``review_r1_cases``), 5 mV and 300 mV of both signs at both common modes. The
+       fault ``latch_nand`` draws the latch as a NAND latch and must fail
+       ``review_r1_hold``.
    * - R2
      - The model had no clock path, so a code trained on the model could put the
        transistor sample near the eye crossing. The clock pair skipped the predriver.
@@ -36,9 +37,11 @@ First review of the plan
        predriver and segments as the data. The block benches give the model each
        slicer's sampling instant at every deskew code and the data crossing, both from
        the same transmit clock edge, at the lane run's own corner.
-     - Rows ``model_sampling_long`` and ``model_sampling_short`` in the lane benches
-       (1.5 and 2.9 ps at tt). The fault that adds 15 ps in ``clk_buffer`` is open
-       (``fault_clk_buffer_delay``).
+     - Rows ``model_sampling_long`` and ``model_sampling_short`` in the lane benches.
+       The model bench prints the receive clock path's excess delay over the data path
+       (row ``review_v3_clock_excess``), and the fault ``clk_buffer_first_stage``, a
+       first buffer stage drawn at a quarter of its width, must fail it and moves the
+       trained code.
    * - R3
      - Four 400 ohm segments on the short route give only 0.61 VDD in the first wave
        at ss_hot, and the eye width falls to about 0.53 UI.
@@ -57,9 +60,9 @@ First review of the plan
      - ``deskew`` bench, all 128 codes in one transient, rows ``deskew_range`` at
        ff_cold and ``deskew_step`` at ss_hot and ss_cold. ``logic`` bench, case
        ``centring_sweep``: the clock delay moved across one UI in 1 ps steps, every
-       trained code within one step of the model's eye centre. At ff_cold the line's
-       112.8 ps holds only one eye crossing, so training finds no window there
-       (``deskew_range_fast``).
+       trained code within one step of the model's eye centre. The rebuilt line spans
+       about 131 ps at ff_cold (1.95 UI are needed), so training finds a window there,
+       and the lane benches run at ff_cold.
    * - R5
      - A coupling of 0.03 gives -31.6 dB between 50 ohm ports, outside the locked
        window.
@@ -88,8 +91,10 @@ First review of the plan
      - high
      - ss_cold is a corner, the slicer uses the lowest-threshold PMOS, and the trim is a
        voltage DAC at the reference input.
-     - Rows ``slicer_offset_trimmed``, ``slicer_offset_samples`` and
-       ``slicer_trim_span`` (open: the ``slicer_offset`` bench is not built).
+     - ``slicer_offset`` bench at every corner (rows ``slicer_offset_trimmed``,
+       ``slicer_offset_samples`` and ``slicer_trim_span``), 30 fixed seeds at three
+       common modes with the logic's trim search. ``slicer_decision`` bench (row
+       ``review_r8_decision_time`` at ss_hot and ss_cold).
    * - R9
      - Seventeen per-bit dividers with unknown phase feed one clock domain, so one bit
        lands in the capture window with a probability near 0.9.
@@ -112,10 +117,12 @@ First review of the plan
    * - R11
      - The voltage budget's cursors did not add up to the DC level.
      - medium
-     - The budget was rebuilt from a computed pulse.
-     - ``model`` bench, rows ``review_r11_cursor_sum_long`` (-0.4% at tt) and
-       ``review_r11_cursor_sum_short`` (open: 10.9% at tt, because the assist segments
-       do not superpose).
+     - The budget was rebuilt from computed responses. The model takes the rising and
+       falling edge responses at the slicer input, because the short route's assist
+       segments drive only after a transition and a single pulse does not superpose.
+     - ``model`` bench, rows ``review_r11_cursor_sum_long`` and
+       ``review_r11_cursor_sum_short``: each edge response settles to the step between
+       the steady levels within 2%. The long route is open (``signoff/pending``).
 
 Second review of the plan
 -------------------------
@@ -136,12 +143,13 @@ Second review of the plan
        42.5 ohm puts the eye centre at 127 mV and the reference at 166 mV, an error
        about as large as the half-eye at the slow corners.
      - high
-     - rx_reference is to take the received clock pair's common mode through a
-       low-pass filter on both routes, with a trained 5-bit trim. The logic already
-       runs the vertical scan of that trim, and the model carries it. The circuit is
-       not built yet.
-     - A lane case on each route with the two dies at opposite supply and resistor
-       extremes. Open (``review_s1_split_dies``).
+     - rx_reference takes the received clock pair's common mode through a 50k and 2 pF
+       low-pass filter on both routes, with a 5-bit trim of about 1 mV a code that the
+       logic's vertical scan sets.
+     - Lane benches at tt with the dies split each way on each route (rows
+       ``review_s1_*``): no error over 128 bits, and the reference within 5 mV of the
+       midpoint of the received steady levels. The short route's reference rows are
+       open (``signoff/pending``).
    * - S2
      - The long tap was defined as half the received one level with de-emphasis. With
        seven main and one post segment a steady zero is not 0 V, so the tap sat about
@@ -190,9 +198,10 @@ Review of the first lane at tt
      - The clock buffer drives its 17 deskew inputs as lumped gates with no spine wire,
        so the clock path's delay, spread and energy are understated.
      - high
-     - An estimated RC spine with 17 taps in rx_clock, the buffer sized for it and the
-       lane's bit at the far end. Not built yet.
-     - Open (``review_v2_spine``).
+     - An estimated RC spine with 17 taps in rx_clock (150 fF and 80 ohm a phase), the
+       buffer sized for it (32 and 128 fins) and the lane's bit at the far end.
+     - Every lane, model and ``clock_skew`` run carries the spine, and the energy
+       counts it.
    * - V3
      - The receive clock path holds about 180 ps more silicon delay than the data path,
        so after training the sampling point drifts with supply and temperature.
@@ -206,10 +215,11 @@ Review of the first lane at tt
        the whole 2 ps budget.
      - medium
      - The block benches give the model each slicer's own sampling instant at every
-       code, and the model bench prints their interval less half a period. The
-       mismatch run and its row are not built yet.
-     - ``model`` bench (information). Open (``clk_deskew_duty``,
-       ``review_v4_skew_mismatch``).
+       code. The receiver and buffer were widened for mismatch, and the deskew line
+       was rebuilt so that every load has a twin crossed by the opposite edge.
+     - ``clock_skew`` bench: row ``review_v4_skew`` at every corner, and the 30-seed
+       mismatch run at tt, row ``review_v4_skew_mismatch`` (open: the deskew lines'
+       own mismatch sets it, ``signoff/pending``).
    * - V5
      - At ss_hot the transmitter shrinks isolated zeros. With every wire load doubled
        an isolated 0 no longer reaches the pad.
@@ -232,20 +242,25 @@ Review of the first lane at tt
        transmit path, about 5.5 mV a ps on the short route.
      - high
      - A trained 5-bit reference trim of about plus or minus 16 mV, set by a vertical
-       eye scan at the trained phase. The logic and the model carry it. The circuit
-       comes with the tracking reference.
-     - ``logic`` bench, case ``reference_scan`` (a 12 mV reference error removed), and
-       the ``tx_pulse`` rows. The circuit is open (``review_s1_split_dies``).
+       eye scan at the trained phase, built into rx_reference.
+     - ``logic`` bench, case ``reference_scan`` (a 12 mV reference error removed), the
+       ``tx_pulse`` rows, and the split-die lane rows ``review_s1_*``.
    * - V8
      - The trim DAC's undegenerated sink mirror sets a random trim centre and pushes
        about 0.5 uA sigma into vref.
      - high
-     - Sinks degenerated like the sources and weights steered to a local return. Not
-       built yet.
-     - Open (``slicer_offset``, ``review_v8_trim_current``).
+     - Sinks degenerated like the sources from 16-unit masters. Each weight steers a
+       source and an equal sink together between the reference gate and vref, so the
+       current through the trim resistor returns inside vref at every code. Steering
+       to a local return was not used, because the whole code-dependent current would
+       then flow in vref.
+     - ``slicer_offset`` bench at every corner, with mismatch on every trim device
+       (row ``review_v8_trim_current``, at most 100 nA a slicer into vref).
    * - V9
      - The split-die short tap of 0.3675 V on a 0.665 V supply leaves the PMOS slicer
        little overdrive, so a 5 mV decision can outlast the evaluation phase.
      - medium
-     - The slicer is to be sized and benched at a third common mode. Not built yet.
-     - Open (``review_r8_decision_time``, ``slicer_offset``).
+     - The slicer is sized at the third common mode (6-fin pair, 12-fin tail).
+     - ``slicer_decision`` and ``slicer_offset`` benches at three common modes, the
+       split-die tap of 0.3675 V among them (row ``review_r8_decision_time`` at ss_hot
+       and ss_cold).
