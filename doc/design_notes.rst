@@ -406,7 +406,7 @@ kit drivers and 2 fF load, 12 clock periods long, on the schematic. They are not
   tree (``signoff sim signoff/lane.toml model --corner tt``, schematic), and 0.1534 and
   0.1519 UI on the short route. Not fixed yet. Separating the low bits' loads from one
   another and from code 6 would cut the gain from neighbours, but needs new sizes.
-=======
+
 Slicer
 ------
 
@@ -467,7 +467,7 @@ Slicer
   ss_hot and 11.9 at ff_cold, where vdd/2 equals the split-die tap and was run twice.
   One run now serves both there, and ff_cold takes 7.8 CPU minutes with the same
   figures (slicer_offset, ``signoff sim signoff/lane.toml slicer_offset --corner ...``).
-=======
+
 Model edge responses
 --------------------
 
@@ -519,7 +519,7 @@ Model edge responses
   schematic), where the isolated 1 had given 75.4 and 163.2 fJ/b. The energy rows read
   the lane's own figure.
 
-=======
+
 Reference
 ---------
 
@@ -688,3 +688,83 @@ the error adds up from three parts.
 - The lane loses about 4.5 mV of vref in its first nanosecond (start-up of the filter).
 - On the open short line the lane's steady levels (the last bit of runs of four) sit 2.5
   to 2.8 mV above the operating-point levels that the model trains on.
+
+Bringing the blocks together
+----------------------------
+
+- **Clock buffer too weak with doubled wire loads.** With the spine, the rebuilt deskew
+  line and the 32 and 128-fin buffer together, the short route's clock deck of the
+  block benches at ss_cold with every wire load doubled (``signoff sim
+  signoff/lane.toml lane_short --corner ss_cold --at wire_scale=2``, schematic) stopped
+  with no falling edge of ckbd. The buffer's output rose over about 60 ps and reached
+  only 0.56 V of 0.665 V, the far tap swung between 0.08 and 0.51 V, and the deskew
+  line's input, whose P device is now low-threshold, no longer toggled. Probed copies
+  of that clock deck (scratch runs, schematic) gave these far-tap swings and deskewed
+  clocks:
+
+  ==========================================  ===============  ==================
+  ss_cold, buffer first and output stage fins  far tap ck       ckd toggles
+  ==========================================  ===============  ==================
+  32 and 128, doubled loads                    0.08 to 0.51 V   no
+  48 and 192, doubled loads                    0.05 to 0.57 V   yes
+  64 and 256, doubled loads                    0.03 to 0.60 V   yes
+  32 and 128 with an slvt output P, doubled    0.09 to 0.55 V   yes
+  32 and 128, plain loads                      0.01 to 0.63 V   yes
+  64 and 256, plain loads                      0.00 to 0.67 V   yes
+  ==========================================  ===============  ==================
+
+  The buffer is now 64 and 256 fins, a fan-out of four from the receiver's 16-fin
+  output.
+- **Trim DAC start in the lane.** With doubled wire loads the short lane had read 62 of
+  128 bits wrong at ss_cold and 1 at ss_hot with the first trim DAC. In a rerun of that
+  case (schematic, probed copies of the deck over its first 4 ns) both slicers decided
+  every bit the right way, but a 1 took 56 ps to reach half supply on the winning output
+  and never set the NOR latch, while a 0 took 18 ps. A high input turns the data-side
+  PMOS off, so a 1 is carried by the reference side alone, whose overdrive is set by the
+  reference gate (trim_out). The lane starts from zero (``uic``) and the first DAC's
+  mirrors, behind 3.2 and 12.8 Mohm, took about 20 ns to settle, so trim_out sat 36 to
+  47 mV above vref through the whole run. A 20 ns pre-roll with nothing switching
+  cleared the errors at ss_cold (0 of 128, 1 decisions in 35 to 36 ps) but cost about
+  2.4 CPU seconds a bit, and it still gave 2 errors at ss_hot with doubled loads (1s read
+  as 0 on q0 and q1 of the first word after RX_VALID). It was not kept. The lane bench
+  now solves the front end's operating point at the trained codes and starts the slow
+  nodes of the reference and both slicers there, and the slicer carries the rebuilt trim
+  DAC. Whether that start holds the trim bias with doubled loads at the slow corners is
+  read from the whole sign-off run.
+- **Latch margin for a late 1.** Two-fin set and reset pull-downs in ``rx_sr_latch`` held
+  every decision of a copy of the slicer, latch and demux review deck at ss_cold with
+  doubled wire loads (scratch run, 3 of 32 not held with one fin), but with them the
+  short lane read 5 of 128 wrong there, all 1s read as 0 on q0 and q4, the outputs of
+  the early bit of the odd 4 GHz demux. The latch, the demux and their divider clocks
+  must be timed together before the latch is made faster, and that is not done.
+- **Centring on a nonlinear line.** With the rebuilt deskew line and the typical
+  parameter sets made after the merge, the logic bench's ``centring_sweep`` case fails
+  on one bit: at a 16 ps shift the logic trains code 41, 1.5 ps from the centre of the
+  model's window (codes 22 to 63), against the local step of the line there. The line's
+  delay sags up to 4.3 ps below a straight line between its ends, so its steps are
+  uneven, and the logic's window edges, counted over 64 words a code, land a code or two
+  from the noiseless replay's edges. The case stays as it is, and ``logic_failures`` is
+  listed in ``signoff/pending`` until the line's low bits are resized for linearity.
+
+Crossed corners
+---------------
+
+The shortest bench of each block was run once outside CI at corners that cross the
+locked ones: ff process at 105 C and 0.665 V with fast passives (ff_hot_low), ss
+transistors with passives at -15% and -10% (ss_cold and ss_hot with fast passives), ff
+transistors with passives at +15% and +10% (ff_cold with slow passives), and for benches
+with no passives ss_cold at 0.735 V and ff_cold at 0.665 V. Each run is ``signoff sim
+signoff/lane.toml BENCH --corner C --at NAME=VALUE ...`` (schematic).
+
+- ``tx_pulse``: every width difference within 3 ps except the long route at ss_cold with
+  fast passives, -3.055 ps against the ``review_v5_long_width`` limit of 3 ps. It is
+  listed (``crossed_tx_pulse_long``).
+- ``divider_phase``: 0 ps after reset at all three crossings.
+- ``deskew``: range 153.1 ps at ff_hot_low, 157.3 ps at ss_cold at 0.735 V and 146.4 ps
+  at ff_cold at 0.665 V, largest step 2.86 ps, and decreases of 0.38 ps at ff_hot_low
+  and 0.17 ps at ff_cold at 0.665 V. The line is not monotonic there, as it is not at
+  ff_cold (0.21 ps).
+- ``clock_skew``: sampling skew 0.18 to 0.32 ps at the four crossings. These runs used
+  the 32 and 128-fin buffer that came before the one above.
+- ``slicer_decision``: 5 mV decisions in 14.4 to 30.4 ps, the worst at the split-die tap
+  with ss_cold transistors and fast passives, against 40 ps.

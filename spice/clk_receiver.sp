@@ -37,7 +37,7 @@ Nxn_p cp cn vdd vdd pmos_lvt l=20n nfin=8
 Nxn_n cp cn vss vss nmos_lvt l=20n nfin=8
 
 * OUTPUT INVERTERS
-Nop_p ck cn vdd vdd pmos_lvt l=20n nfin=16 $ half the clock buffer's first stage
+Nop_p ck cn vdd vdd pmos_lvt l=20n nfin=16 $ a quarter of the clock buffer's first stage
 Nop_n ck cn vss vss nmos_lvt l=20n nfin=16
 Non_p ckb cp vdd vdd pmos_lvt l=20n nfin=16
 Non_n ckb cp vss vss nmos_lvt l=20n nfin=16
