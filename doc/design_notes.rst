@@ -743,8 +743,12 @@ Bringing the blocks together
   model's window (codes 22 to 63), against the local step of the line there. The line's
   delay sags up to 4.3 ps below a straight line between its ends, so its steps are
   uneven, and the logic's window edges, counted over 64 words a code, land a code or two
-  from the noiseless replay's edges. The case stays as it is, and ``logic_failures`` is
-  listed in ``signoff/pending`` until the line's low bits are resized for linearity.
+  from the noiseless replay's edges. With the parameter sets made after the clock buffer
+  was widened (``signoff sim signoff/lane.toml logic``), centring_sweep passes (worst
+  1.45 ps) but three other cases fail: a bit with no impairment (bit 13, and bits 10 and
+  15 in one run) finds no complete deskew window, so with the planted out-of-range
+  slicer two bits fail and the slice is flagged. The cause is not analysed. The cases
+  stay as they are, and ``logic_failures`` is listed in ``signoff/pending``.
 
 Crossed corners
 ---------------
