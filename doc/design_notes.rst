@@ -772,3 +772,6 @@ signoff/lane.toml BENCH --corner C --at NAME=VALUE ...`` (schematic).
   the 32 and 128-fin buffer that came before the one above.
 - ``slicer_decision``: 5 mV decisions in 14.4 to 30.4 ps, the worst at the split-die tap
   with ss_cold transistors and fast passives, against 40 ps.
+- ``slicer_latch``: 32 decisions and none lost at ff_hot_low. Its deck names neither
+  rscale nor cscale (only its cells hold resistors), and signoff refuses a parameter
+  that a deck does not use, so the passives crossings were not run for it.

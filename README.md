@@ -24,9 +24,10 @@ The long route runs seven main segments and one post segment (a 50 ohm source wi
 
                          channel: coupled three-line RLGC ladder, 150 fF pads, an aggressor each side
 
- pad --> rx_termination, rx_reference --> rx_slicer even (CK rise) --> rx_sr_latch --> rx_demux2 (4 GHz) --> rx_demux2 (2 GHz) x2 --> q0..q7
-                                      \-> rx_slicer odd (CK fall)  --> rx_sr_latch --> rx_demux2 (4 GHz) --> rx_demux2 (2 GHz) x2 -/
- padp, padn --> clk_receiver --> clk_buffer x2 (17 bits) --> clk_deskew x2 per bit --> slicers, rx_divider2 (8 to 4 to 2 GHz) --> ck2o
+ pad --> rx_termination --> rx_slicer even (ckbd fall) --> rx_sr_latch --> rx_demux2 (4 GHz) --> rx_demux2 (2 GHz) x2 --> q0..q7
+                        \-> rx_slicer odd (ckd fall)   --> rx_sr_latch --> rx_demux2 (4 GHz) --> rx_demux2 (2 GHz) x2 -/
+ padp, padn --> rx_reference (low-pass of the pair's average, 5-bit trim) --> vref of both slicers
+ padp, padn --> clk_receiver --> clk_buffer x2 --> spine (17 taps, RC) --> clk_deskew x2 per bit --> ckd, ckbd --> slicers, rx_divider2 (8 to 4 to 2 GHz) --> ck2o
 ```
 
 Each leaf block is one subcircuit in `spice/`, with the reason for each size beside the device. The parents `tx_driver`, `tx_bit`, `tx_clock`, `rx_bit`, `rx_clock` and `lane` group them.
@@ -150,7 +151,7 @@ The logic is SystemVerilog under `rtl/`, one module a file, with two separate to
 
 - The transmitting die takes a 16-bit word per data bit at 1 GHz, runs the outer 2:1 stage at 2 GHz into each bit's eight 2 Gb/s streams, and carries a PRBS7 generator per bit, the alignment frame, lane repair onto the spare and the route's segment functions.
 - The receiving die captures each bit's eight decisions on that bit's own 2 GHz clock (ck2o), pairs them into a word and passes it through a small FIFO with Gray pointers into the 1 GHz word clock. Word alignment, a self-synchronising PRBS7 checker per bit, the register block and the training sequencer follow.
-- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too), deskew by eye centring (a coarse sweep of every fourth code, then both window edges refined over 32 words a code), a reference scan that the model carries until the trim circuit is built, repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. Every state that waits has a time-out, and a write of the route mode restarts training.
+- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too), deskew by eye centring (a coarse sweep of every fourth code, then both window edges refined over 32 words a code), a vertical scan of the reference trim in rx_reference at the trained phase, repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. Every state that waits has a time-out, and a write of the route mode restarts training.
 
 The `logic` bench runs both tops in Icarus through cocotb, with the data path closed around the Python lane model of each of the 17 bits (`benches/logic_*.py`, `benches/logic_top.sv`) on the typical parameter sets in `tests/cases/`. `benches/train.py` runs the same logic on one route's parameter set, and the lane and model benches use the codes of bit 0 that it trains.
 
@@ -158,11 +159,15 @@ The `logic` bench runs both tops in Icarus through cocotb, with the data path cl
 
 The model is Python under `model/`. At each corner the block benches (`benches/blocks.py`) simulate the transistor blocks through the corner's header and netlist and fill one parameter set a route (`model/parameters.py`):
 
-- the victim pulse at the slicer input and the two crosstalk pulses, with the driver, predriver, final muxes, channel and front end on transistors in the route's segment functions, and the steady levels and reference;
+- the victim's rising and falling edge responses at the slicer input and the two crosstalk pulses, with the driver, predriver, final muxes, channel and front end on transistors in the route's segment functions, and the steady levels, the clock pads' average and the reference at each of its 32 trim codes;
 - the clock path from a transmit ck8 edge to each slicer's sampling instant at every deskew code (the forwarded clock path run whole at code 64 and the deskew line stepped through its codes in one transient), the data crossing from the same edge, and the clock line's crosstalk;
 - the slicer's offset at each trim code, its aperture and decision time, and the block energies.
 
-`model/pda.py` takes the cursors, the worst-case eye by peak distortion with both aggressors at their worst alignment, and the 1e-15 contour with 1 mV rms noise and 0.4 ps rms random jitter (Q = 7.94). The timing margin is the distance from the sampling point that the logic trained to the nearer edge of that contour, less the worst-case clock-line crosstalk. `model/link.py` is the lane model that the logic bench closes its loops around, and `model/superpose.py` builds the slicer input over a transistor run's exact victim and aggressor patterns. The lane benches measure that waveform's eye as they measure the transistor eye and print the differences in height, width and sampling point.
+The short route's assist segments drive only in the UI after a transition, so the driver is not linear in the data, and the model superposes transitions rather than bits: each rising edge adds the rising response and each falling edge the falling one. `model/pda.py` finds the worst-case pattern for those responses and both aggressors at their worst alignment, and the 1e-15 contour with 1 mV rms noise and 0.4 ps rms random jitter (Q = 7.94). The timing margin is the distance from the sampling point that the logic trained to the nearer edge of that contour, less the worst-case clock-line crosstalk. `model/pda.py` also gives a bathtub estimate (error rate of the worst-case pattern against phase, with the same noise and jitter), plotted by `make plots-corners` from the run folders of a whole sign-off run. `model/link.py` is the lane model that the logic bench closes its loops around, and `model/superpose.py` builds the slicer input over a transistor run's exact victim and aggressor patterns. The lane benches measure that waveform's eye as they measure the transistor eye and print the differences in height, width and sampling point.
+
+## Mismatch
+
+Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt.
 
 ## Use
 
