@@ -42,16 +42,16 @@ plots: setup
 WHOLE = build/signoff/lane/spec
 CORNERS = tt ss_hot ss_cold ff_cold
 plots-corners: setup
-	$(PYTHON) -m benches.plot_eye $(WHOLE)/lane_long/ss_hot_wire_scale_1.0/lane_long.txt doc/plots/eye_long_ss_hot.png \
+	$(PYTHON) -m benches.plot_eye $(WHOLE)/lane_long/ss_hot/lane_long.txt doc/plots/eye_long_ss_hot.png \
 		--title "Long route at ss_hot, slicer input (lane_long bench, schematic)"
-	$(PYTHON) -m benches.plot_eye $(WHOLE)/lane_long/ss_cold_wire_scale_1.0/lane_long.txt doc/plots/eye_long_ss_cold.png \
+	$(PYTHON) -m benches.plot_eye $(WHOLE)/lane_long/ss_cold/lane_long.txt doc/plots/eye_long_ss_cold.png \
 		--title "Long route at ss_cold, slicer input (lane_long bench, schematic)"
-	$(PYTHON) -m benches.plot_eye $(WHOLE)/lane_short/ss_hot_wire_scale_1.0/lane_short.txt doc/plots/eye_short_ss_hot.png \
+	$(PYTHON) -m benches.plot_eye $(WHOLE)/lane_short/ss_hot/lane_short.txt doc/plots/eye_short_ss_hot.png \
 		--title "Short route at ss_hot, slicer input (lane_short bench, schematic)"
-	$(PYTHON) -m benches.plot_eye $(WHOLE)/lane_short/ss_cold_wire_scale_1.0/lane_short.txt doc/plots/eye_short_ss_cold.png \
+	$(PYTHON) -m benches.plot_eye $(WHOLE)/lane_short/ss_cold/lane_short.txt doc/plots/eye_short_ss_cold.png \
 		--title "Short route at ss_cold, slicer input (lane_short bench, schematic)"
 	$(PYTHON) -m benches.plot_bathtub doc/plots/bathtub_long.png --route long \
-		$(foreach corner,$(CORNERS),--run $(WHOLE)/lane_long/$(corner)_wire_scale_1.0 --label $(corner)) \
+		$(foreach corner,$(CORNERS),--run $(WHOLE)/lane_long/$(corner) --label $(corner)) \
 		--title "Long route bathtub from the model, block benches of each lane_long run"
 
 signoff: setup
