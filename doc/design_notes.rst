@@ -775,3 +775,22 @@ signoff/lane.toml BENCH --corner C --at NAME=VALUE ...`` (schematic).
 - ``slicer_latch``: 32 decisions and none lost at ff_hot_low. Its deck names neither
   rscale nor cscale (only its cells hold resistors), and signoff refuses a parameter
   that a deck does not use, so the passives crossings were not run for it.
+
+Whole sign-off run after the merge
+----------------------------------
+
+One whole ``.ci/run`` on a clean clone of the merged design (schematic) left these
+failures, each listed in ``signoff/pending`` with its figures. None is analysed yet.
+
+- The model's sampling point lies 5.3 to 6.7 ps from the lane's at ss_hot and ss_cold on
+  the long route and at ss_hot and ff_cold on the short route (limit 4 ps). Before the
+  merge the long route gave 3.7 and 1.8 ps at ss_hot and ss_cold.
+- At ss_cold the long route's edge responses end 5.5% short of the step (-2.0% before),
+  the model's 1e-15 eye closes, and its eye over the lane's patterns is 37.5% too
+  narrow, while the lane is error-free with a 137 mV eye. The levels deck, whose
+  operating point was seen to give two different steady-one levels at tt, is the first
+  suspect.
+- With doubled wire loads both routes read 10 to 12 of 128 bits wrong at both slow
+  corners, with the model's sampling point 8 to 21 ps from the lane's.
+- The long route's split case with the far die slow puts the reference 6.8 mV below the
+  steady midpoint (limit 5 mV).

@@ -34,114 +34,111 @@ Each leaf block is one subcircuit in `spice/`, with the reason for each size bes
 
 ## Results
 
-The figures come from the schematic (ngspice 45 transient runs on the ASAP7 models) unless marked model. Every lane run trains its codes first: the block benches measure the model's parameters at the run's own corner, the logic trains the slicer trims and the deskew code on that model in Icarus, and the transistor lane then runs with the codes of bit 0. Each lane run simulates 160 bits of PRBS7 at 16 Gb/s, with true PRBS9 and PRBS15 aggressors, and compares 128 of them. It is a short run and shows no low error rate.
+The figures come from the schematic (ngspice 45 transient runs on the ASAP7 models) unless marked model. Every lane run trains its codes first: the block benches measure the model's parameters at the run's own corner, the logic trains the slicer trims, the deskew code and the reference trim on that model in Icarus, and the transistor lane then runs with the codes of bit 0. Each lane run simulates 160 bits of PRBS7 at 16 Gb/s, with true PRBS9 and PRBS15 aggressors, and compares 128 of them (136 where the first word already holds). It is a short run and shows no low error rate.
 
-The typical figures below come from the lane benches at tt of one whole `signoff run signoff/lane.toml` (the bench command is `python3 -m benches.lane long` or `short`), and the channel figures from its channel bench. `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs one of them alone, and `make lane` runs the same three and prints this table.
+Every figure below comes from one whole `signoff run signoff/lane.toml` on a clean clone (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs one lane alone, and `make lane` runs both typical lanes and the channel and prints the typical table.
 
-| figure at tt | long route (11 mm) | short route (3.5 mm) | source |
+### Lane at every corner
+
+| corner | long: errors, eye height, width, energy | short: errors, eye height, width, energy |
+|---|---|---|
+| tt (0.70 V, 25 C) | 0 of 128, 162.3 mV, 0.813 UI, 0.244 pJ/b | 0 of 128, 454.5 mV, 0.844 UI, 0.145 pJ/b |
+| ss_hot (0.665 V, 105 C) | 0 of 128, 119.9 mV, 0.891 UI, 0.189 pJ/b | 0 of 128, 308.4 mV, 0.813 UI, 0.116 pJ/b |
+| ss_cold (0.665 V, 0 C) | 0 of 128, 137.4 mV, 0.750 UI, 0.189 pJ/b | 0 of 128, 347.3 mV, 0.828 UI, 0.117 pJ/b |
+| ff_cold (0.735 V, 0 C) | 0 of 136, 176.0 mV, 0.828 UI, 0.308 pJ/b | 0 of 128, 587.0 mV, 0.859 UI, 0.178 pJ/b |
+
+The limits are 60 mV of long-route eye height and 0.6 UI of short-route width at the slow corners, and 0.6 and 0.5 pJ/b at tt (stretch 0.3 on the short route). The eyes are at the slicer input.
+
+| corner | long: trained deskew code, trims, reference trim, reference less the steady midpoint | short: the same |
+|---|---|---|
+| tt | 63, 14/14, 15, -2.4 mV | 58, 15/15, 0, -3.6 mV |
+| ss_hot | 61, 15/14, 15, -2.0 mV | 61, 15/15, 5, +2.6 mV |
+| ss_cold | 30, 14/14, 5, -11.5 mV | 73, 15/15, 0, -0.7 mV |
+| ff_cold | 40, 14/14, 16, -2.5 mV | 35, 15/15, 0, -7.3 mV |
+
+On the short route the clock pads average 14 to 19 mV above the data's steady midpoint (review V7), so the reference scan often ends at trim code 0.
+
+### Model against the lane
+
+| corner | long: height, width, sampling point | short: height, width, sampling point |
+|---|---|---|
+| tt | 0.4%, 1.9%, 2.4 ps | 0.6%, 0.0%, 2.8 ps |
+| ss_hot | 4.5%, 7.0%, 6.5 ps | 1.5%, 5.8%, 6.7 ps |
+| ss_cold | 12.1%, 37.5%, 5.3 ps | 0.6%, 1.9%, 2.8 ps |
+| ff_cold | 0.6%, 0.0%, 0.7 ps | 2.0%, 3.6%, 5.7 ps |
+
+The limits are 20% and 4 ps (model against schematic, over each lane run's own patterns). The model superposes rising and falling edge responses, which brought the short route from 14 to 45% down to within 6%. The sampling point misses at ss_hot on both routes, at ss_cold on the long route and at ff_cold on the short route, and the long route's model eye is too narrow at ss_cold, where its edge responses end 5.5% short of the step. These appeared when the spine, the wider clock buffer, the rebuilt deskew line and the tracking reference were brought together (3.7 and 1.8 ps on the long route at ss_hot and ss_cold before), and they are not analysed yet.
+
+| figure (model bench) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| long eye height at 1e-15 | 68.4 mV | 47.6 mV | -45.7 mV | 78.9 mV |
+| long eye width at 1e-15 | 0.474 UI | 0.376 UI | 0 | 0.492 UI |
+| long timing margin (limit 0.2 UI) | 0.158 UI | 0.058 UI | -0.169 UI | 0.135 UI |
+| long clock-line crosstalk, worst case | 4.7 ps | 5.5 ps | 5.2 ps | 4.0 ps |
+| short eye width at 1e-15 | 0.633 UI | 0.467 UI | 0.519 UI | 0.716 UI |
+| short timing margin | 0.226 UI | 0.135 UI | 0.161 UI | 0.306 UI |
+| edge settling against the step, long and short (limit 2%) | -2.35%, -0.06% | -1.93%, -0.28% | -5.47%, -0.20% | -2.82%, +0.02% |
+| receive clock path less data path at code 0, long | 146.5 ps | 193.9 ps | 179.5 ps | 114.9 ps |
+| training of 17 bits, long and short | 2.31 us, 2.39 us | 2.24 us, 2.39 us | 2.31 us, 2.39 us | 2.31 us, 2.32 us |
+
+The long route's timing margin misses its limit at every corner. The worst-case crosstalk of the clock line's aggressor takes 4 to 5.5 ps against the 1 to 1.5 ps that the plan budgeted, and peak distortion's 1e-15 eye is narrower than the transistor eye over 128 bits. The model bench's ss_cold long-route eye is closed only in the model: the lane there is error-free with 137 mV. `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners, with the trained sampling points.
+
+### Split dies
+
+Each case runs at tt process and temperature, with the transmitting die and the receiving die at opposite supply and resistor extremes (review S1). The blocks and the training run split the same way.
+
+| case | long: errors, eye height, reference less the steady midpoint (limit 5 mV) | short: the same |
+|---|---|---|
+| far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.9 mV, -6.8 mV | 0 of 128, 368.8 mV, -2.2 mV |
+| far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.5 mV, -3.5 mV | 0 of 128, 540.3 mV, -3.6 mV |
+
+The long route with the far die slow misses the reference row by 1.8 mV, and the cause is not analysed yet.
+
+### Doubled wire loads
+
+With every wire load doubled (`wire_scale = 2`, the specification's fourth step), the lanes train and run again from the block benches at the doubled loads (lane benches of the same whole run).
+
+| figure | plain loads | doubled loads | change |
 |---|---|---|---|
-| bits compared | 128 | 128 | schematic, lane run |
-| bit errors | 0 | 0 | schematic, lane run |
-| eye height at the slicer input | 162.3 mV | 454.6 mV | schematic, lane run |
-| eye width at the slicer input | 0.797 UI | 0.859 UI | schematic, lane run |
-| energy per bit | 0.239 pJ/b (limit 0.6) | 0.142 pJ/b (limit 0.5, stretch 0.3) | schematic, lane run |
-| reference less the midpoint of the steady levels | +1.8 mV | -2.2 mV | schematic, lane run |
-| trained deskew code, trims (even, odd), reference trim | 57, 15, 14, 15 | 64, 17, 17, 31 | logic on the model of the same run |
-| model eye height over the run's patterns, and its error | 161.3 mV, 0.6% | 390.6 mV, 14.1% | model against schematic (limit 20%) |
-| model eye width over the run's patterns, and its error | 0.797 UI, 0.0% | 0.703 UI, 18.2% | model against schematic (limit 20%) |
-| model sampling point against the lane's, from the eye centre | 1.5 ps | 2.9 ps | model against schematic (limit 4 ps) |
-| BSIM-CMG devices in the lane deck | 1,675 | 1,675 | 2,181 before this rebuild |
-| CPU seconds a bit of the lane run | 4.4 | 4.1 | ngspice process over 160 bits, inside the whole run on 8 cores |
+| long eye height at ss_hot | 119.9 mV | 104.3 mV | -15.5 mV |
+| long eye height at ss_cold | 137.4 mV | 127.3 mV | -10.1 mV |
+| short eye width at ss_hot | 0.813 UI | 0.797 UI | -0.016 UI |
+| short eye width at ss_cold | 0.828 UI | 0.844 UI | +0.016 UI |
+| long energy at tt | 0.2439 pJ/b | 0.2557 pJ/b | +0.0118 pJ/b |
+| short energy at tt | 0.1452 pJ/b | 0.1573 pJ/b | +0.0121 pJ/b |
+| long bit errors at tt, ss_hot, ss_cold | 0, 0, 0 of 128 | 0, 10, 10 of 128 | |
+| short bit errors at tt, ss_hot, ss_cold | 0, 0, 0 of 128 | 0, 12, 10 of 128 | |
 
-| channel figure | value | locked window | source |
-|---|---|---|---|
-| short route loss at 8 GHz | 2.06 dB | 2.0 to 2.2 dB | schematic RLGC model, channel run |
-| long route loss at 8 GHz | 6.46 dB | 6.0 to 6.6 dB | schematic RLGC model, channel run |
-| long route far-end crosstalk at 8 GHz | -26.0 dB | -27 to -25 dB | schematic RLGC model, channel run |
-| ladder pulse against the inverse FFT of its S21 | 0.008% | at most 5% | schematic RLGC model, channel run |
+With doubled loads both routes make errors at the slow corners although their eyes stay open, and the model's sampling point lies 8 to 21 ps from the lane's there, so the trained code misses the eye. This is not analysed yet (`signoff/pending`).
 
-The eyes at the slicer input are in `doc/plots/eye_long_tt.png` and `doc/plots/eye_short_tt.png` (`python3 -m benches.plot_eye` on the waveforms of the same two tt runs), and the channel's loss and crosstalk in `doc/plots/channel_loss.png`.
+### Energy at tt
 
-Energy at tt breaks down as follows (fJ/b, the clock groups already divided by 16), from the same two lane runs.
+Energy is one data bit's path plus one sixteenth of the forwarded clock path, clock buffers and spine included, from a separate supply source for each block group, over one PRBS period (127 UI) after start-up (fJ/b, clock groups already divided by 16). Bench drivers and the stand-ins for the other sixteen bits are not counted.
 
 | group | long | short |
 |---|---|---|
 | serializer and its clock buffers | 3.3 | 3.3 |
 | predriver | 21.5 | 21.1 |
 | driver segments (termination current on the long route) | 164.0 | 72.9 |
-| termination and reference | 4.4 | 4.4 |
-| slicers and latches | 1.2 | 1.1 |
+| termination and reference | 0.2 | 0.0 |
+| slicers, trim DACs and latches | 1.4 | 1.3 |
 | dividers and demux | 1.9 | 1.9 |
-| deskew lines | 18.0 | 18.9 |
-| forwarded clock path over 16 | 24.4 | 18.9 |
+| deskew lines | 20.1 | 19.3 |
+| forwarded clock path over 16 (receiver 1.2 and 1.0, buffers and spine 6.1) | 31.5 | 25.5 |
 
-Energy per bit is one data bit's path plus one sixteenth of the forwarded clock path, clock buffers included, from a separate supply source for each block group, over one PRBS period (127 UI) after start-up. Bench drivers and the sixteen dummy clock loads are not counted. The rebuilt predriver costs about 8 fJ/b more than the first one, and the cause is not analysed yet.
+### Block benches
 
-### Every corner
-
-The lane figures below come from the lane benches of one whole `signoff run signoff/lane.toml` (schematic, each run with the codes that the logic trained on the model of its own corner), and the model figures from the model bench of the same run (model, on parameters measured by the block benches at that corner). The eye figures are at the slicer input. The comparison rows measure the model's eye over each lane run's own patterns, and the model bench's eye height and width are at the 1e-15 contour.
-
-| corner | long route: errors, eye height, width, trained deskew code | short route: errors, eye height, width, trained deskew code |
+| bench | what it shows | result (schematic, same whole run) |
 |---|---|---|
-| tt (0.70 V, 25 C) | 0 of 128, 162.3 mV, 0.797 UI, 57 | 0 of 128, 454.6 mV, 0.859 UI, 64 |
-| ss_hot (0.665 V, 105 C) | 0 of 128, 119.9 mV, 0.844 UI, 52 | 0 of 128, 308.7 mV, 0.797 UI, 62 |
-| ss_cold (0.665 V, 0 C) | 0 of 128, 137.4 mV, 0.781 UI, 70 | 0 of 128, 347.5 mV, 0.813 UI, 25 |
-| ff_cold (0.735 V, 0 C) | not run: training finds no deskew window | not run: training finds no deskew window |
-
-| corner | long: model height, width and sampling point against the lane | short: model height, width and sampling point against the lane |
-|---|---|---|
-| tt | 0.6%, 0.0%, 1.5 ps | 14.1%, 18.2%, 2.9 ps |
-| ss_hot | 4.6%, 1.9%, 3.7 ps | 25.0%, 45.1%, 3.1 ps |
-| ss_cold | 2.7%, 0.0%, 1.8 ps | 23.5%, 36.5%, 1.9 ps |
-
-The limits are 20% and 4 ps. On the short route the model's eye over the run's own patterns is too small, because the assist segments drive only in the UI after a transition and a single isolated-1 pulse does not superpose (its cursors sum to 10.9 to 13.6% more than the steady level against the 2% of review R11). The model needs the response of each edge on its own, and that is not built yet.
-
-| figure (model bench) | tt | ss_hot | ss_cold |
-|---|---|---|---|
-| long eye height at 1e-15 | 70.3 mV | 49.2 mV | 61.3 mV |
-| long eye width at 1e-15 | 0.481 UI | 0.370 UI | 0.410 UI |
-| long timing margin at the trained point (limit 0.2 UI) | 0.158 UI | 0.032 UI | 0.116 UI |
-| long clock-line crosstalk, worst case | 4.6 ps | 5.5 ps | 5.2 ps |
-| long energy per bit | 0.236 pJ/b | 0.182 pJ/b | 0.186 pJ/b |
-| short eye height at 1e-15 | 317.6 mV | 141.3 mV | 180.7 mV |
-| short eye width at 1e-15 | 0.443 UI | 0.124 UI | 0.222 UI |
-| short timing margin at the trained point | 0.152 UI | -0.045 UI | -0.013 UI |
-| short energy per bit | 0.142 pJ/b | 0.113 pJ/b | 0.114 pJ/b |
-| cursor sum against the DC level, long and short | -0.4%, 10.9% | 0.1%, 13.4% | -3.6%, 13.6% |
-| sampling skew of the two slicers without mismatch, long | 0.45 ps | 0.38 ps | 0.50 ps |
-| training of 17 bits, long and short | 2.24 us, 2.39 us | 2.24 us, 2.39 us | 2.09 us, 2.39 us |
-
-The long route's timing margin misses its limit at every corner. The worst-case crosstalk of the clock line's aggressor takes 4.6 to 5.5 ps of it, against the 1 to 1.5 ps that the plan budgeted, and the model's eye at 1e-15 is narrower than the transistor eye over 128 bits (0.48 against 0.80 UI at tt) because peak distortion takes every aggressor at its worst alignment. The short-route model figures are pessimistic for the reason above. The model bench does not run at ff_cold, because training finds no window there. The energy of the model leaves out the 4:1 serializer trees, the ck4 and ck2 buffers, the demux and the second divider, so it sits a little below the lane's.
-
-At ff_cold the deskew line spans 112.8 ps in the block bench (117 ps in the deskew bench, 1.81 UI). At an eight-word count PRBS7 errs only near the eye crossings, so the coarse sweep bounds a window only between two crossings, and for about a tenth of the clock phases, the typical lane's among them, the range holds only one. Training then fails on every bit and the lane benches stop with that error. The range must grow to about 1.95 UI (122 ps) at ff_cold.
-
-The training time of 17 bits on the model is 2.09 to 2.39 us, over the 2 us stretch aim. The edge refinement of the deskew counts 64 words a code, because 32 words left the outer bit up to 1.5 ps off centre.
-
-With every wire load doubled (`wire_scale = 2`, the specification's fourth step), the lanes train and run again from the block benches at the doubled loads. The figures come from the lane benches of the same whole sign-off run (schematic).
-
-| figure | plain loads | doubled loads | change |
-|---|---|---|---|
-| long eye height at ss_hot | 119.9 mV | 104.4 mV | -15.5 mV |
-| long eye height at ss_cold | 137.4 mV | 127.3 mV | -10.1 mV |
-| short eye width at ss_hot | 0.797 UI | 0.781 UI | -0.016 UI |
-| short eye width at ss_cold | 0.813 UI | 0.828 UI | +0.016 UI |
-| long energy at tt | 0.2387 pJ/b | 0.2469 pJ/b | +0.0082 pJ/b |
-| short energy at tt | 0.1424 pJ/b | 0.1498 pJ/b | +0.0074 pJ/b |
-| long bit errors at tt, ss_hot, ss_cold | 0, 0, 0 of 128 | 0, 0, 0 of 128 | |
-| short bit errors at tt, ss_hot, ss_cold | 0, 0, 0 of 128 | 0, 1, 62 of 128 | |
-
-With doubled loads the short route makes errors at both slow corners although its eye at the slicer input stays 0.78 to 0.83 UI wide. The 62 errors in 128, about half the bits, suggest one slicer's path rather than the eye, and the case is not analysed yet.
-
-Block benches that CI runs beside the lane:
-
-| bench | what it shows | result (schematic) |
-|---|---|---|
-| `tx_pulse` | widths of an isolated 1 and an isolated 0 at the pad, long-route functions into 50 ohm and short-route functions at the far end of the open line, at every corner and both wire scales (review V5) | differences -2.7 to +2.4 ps, all within 3 ps; 238 devices in the predriver |
-| `slicer_latch` | slicer, NOR latch and 1:4 demux with 5 mV and 300 mV inputs of both signs at both common modes: each decision is held through the next reset phase and delivered | 32 decisions, 0 not held at tt |
-| `divider_phase` | two `rx_divider2` pairs started in opposite states are in phase after one reset | 0 ps apart after reset at tt |
-| `deskew` | delay of `clk_deskew` at all 128 codes, stepped through one transient | range 117.0 ps at ff_cold, largest step 1.88 ps at ss_hot, monotonic; duty error 4.6 ps at ss_hot |
-| `logic` | the logic of both dies in Icarus around the lane model, ten cases | 10 cases, 0 failures, 0 unknown outputs after reset |
-| `channel` | the bare ladders between 50 ohm ports, and the pulse check | the channel table above |
+| `channel` | the bare ladders between 50 ohm ports, and the pulse check | short loss 2.06 dB, long loss 6.46 dB, far-end crosstalk -26.0 dB, pulse error 0.008% |
+| `tx_pulse` | widths of an isolated 1 and an isolated 0 at the pad, both routes, every corner and both wire scales (review V5) | differences -2.67 to +2.42 ps, all within 3 ps |
+| `slicer_latch` | slicer, NOR latch and 1:4 demux, 5 mV and 300 mV of both signs at both common modes (review R1) | 32 decisions, none lost, at every corner |
+| `slicer_offset` | 30 fixed seeds at three common modes with the logic's trim search (review R8, V8, V9) | trimmed 8.8 to 10.0 mV (limit 12), trim span 53.2 to 64.9 mV (at least 50), untrimmed 51.3 to 61.5 mV, net trim current into vref 62 to 90 nA |
+| `slicer_decision` | 5 mV decision time at the long tap, VDD/2 and 0.3675 V (review R8, V9) | 25.5 ps at ss_hot, 30.3 ps at ss_cold (limit 40) |
+| `deskew` | delay of `clk_deskew` at all 128 codes in one transient | range 132.3 ps at ff_cold (limit 78), largest step 3.19 ps at ss_hot (limit 4); a decrease of 0.21 ps at ff_cold |
+| `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.18 to 0.22 ps at every corner without mismatch; -11.7 ps worst of 30 seeds at tt (limit 2, open) |
+| `divider_phase` | two `rx_divider2` pairs started in opposite states are in phase after one reset (review R9) | 0 ps at tt |
+| `logic` | the logic of both dies in Icarus around the lane model, ten cases | 10 cases, 3 failures (open), 0 unknown outputs after reset, training 2.31 us |
 
 Open rows, benches and faults are listed, each with its reason, in `signoff/pending`.
 
