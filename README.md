@@ -81,7 +81,7 @@ The limits are 20% and 4 ps (model against schematic, over each lane run's own p
 | receive clock path less data path at code 0, long | 146.5 ps | 193.9 ps | 179.5 ps | 114.9 ps |
 | training of 17 bits, long and short | 2.31 us, 2.39 us | 2.24 us, 2.39 us | 2.31 us, 2.39 us | 2.31 us, 2.32 us |
 
-The long route's timing margin misses its limit at every corner. The worst-case crosstalk of the clock line's aggressor takes 4 to 5.5 ps against the 1 to 1.5 ps that the plan budgeted, and peak distortion's 1e-15 eye is narrower than the transistor eye over 128 bits. The model bench's ss_cold long-route eye is closed only in the model: the lane there is error-free with 137 mV. `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners, with the trained sampling points.
+The long route's timing margin misses its limit at every corner. The worst-case crosstalk of the clock line's aggressor takes 4 to 5.5 ps against the 1 to 1.5 ps that the plan budgeted, and peak distortion's 1e-15 eye is narrower than the transistor eye over 128 bits. The model bench's ss_cold long-route eye is closed only in the model: the lane there is error-free with 137 mV. `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` on the parameter sets of `signoff sim signoff/lane.toml model --corner C` runs of the same design, each with its printed `long_deskew_code`; their figures equal the whole run's). At ss_cold the model's curve stays at 1.
 
 ### Split dies
 
