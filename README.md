@@ -56,7 +56,7 @@ The limits are 60 mV of long-route eye height and 0.6 UI of short-route width at
 | ss_cold | 30, 14/14, 5, -11.5 mV | 73, 15/15, 0, -0.7 mV |
 | ff_cold | 40, 14/14, 16, -2.5 mV | 35, 15/15, 0, -7.3 mV |
 
-On the short route the clock pads average 14 to 19 mV above the data's steady midpoint (review V7), so the reference scan often ends at trim code 0.
+On the short route the clock pads average 14 to 19 mV above the data's steady midpoint (review V7), so the reference scan often ends at trim code 0. `doc/plots/eye_long_ss_hot.png` and `doc/plots/eye_short_ss_cold.png` show the slicer input at the slow corners (`python3 -m benches.plot_eye` on the waveforms of `signoff sim signoff/lane.toml lane_long --corner ss_hot --at wire_scale=1` and `lane_short --corner ss_cold` runs of the same design, whose figures equal the whole run's). `doc/plots/eye_long_tt.png` and `doc/plots/eye_short_tt.png` come from the typical lanes of the previous design, before the spine, the new deskew line, slicer and reference, and are not remade yet. The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
 
 ### Model against the lane
 
