@@ -148,8 +148,8 @@ Second review of the plan
        logic's vertical scan sets.
      - Lane benches at tt with the dies split each way on each route (rows
        ``review_s1_*``): no error over 128 bits, and the reference within 5 mV of the
-       midpoint of the received steady levels. The short route's reference rows are
-       open (``signoff/pending``).
+       midpoint of the received steady levels. The long route's reference row with the
+       far die slow is open (``signoff/pending``).
    * - S2
      - The long tap was defined as half the received one level with de-emphasis. With
        seven main and one post segment a steady zero is not 0 V, so the tap sat about
