@@ -960,28 +960,40 @@ REFERENCE_PROBE = "v(vref)"
 OPERATING_POINT_OPTIONS = [".option gminsteps=0"]
 
 
-def reference_deck(route, env, pads_v):
-    """rx_reference with its pads held at the running clock's average, both slicers on vref, all 32 codes."""
+def front_end_deck_lines(route, env, title, pads_v, reference_code, trim_even, trim_odd):
+    """rx_reference on pads held at pads_v and both slicers on vref at their trim codes, up to the control block.
+
+    The reference table and the lane's start both solve this circuit's operating point.
+    """
     params, _ = route_settings(route)
     vdd = env["vdd"]
-    deck = [f"* viepp block bench, reference against trim code, {route.name} route"]
+    deck = [title]
     deck += includes(env, [])
     deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
     deck += [
         "Vfe vdd_fe 0 {vdd}",
         "Vslc vdd_slc 0 {vdd}",
         f"Vpads pads 0 {pads_v:.9g}",
-        *reference_lines("pads pads", "vdd_fe", vdd),
+        *reference_lines("pads pads", "vdd_fe", vdd, reference_code),
         "",
         "* SLICERS ON VREF, HELD IN RESET",
         "Vcal_en cal_en 0 0",
-        *trim_sources("te", TRIM_MIDDLE, vdd),
+        *trim_sources("te", trim_even, vdd),
+        *trim_sources("to", trim_odd, vdd),
         f"Xslc_even pads vref cal_en vdd_slc {trim_pins('te')} outp_even outn_even vdd_slc 0 rx_slicer",
-        f"Xslc_odd pads vref cal_en vdd_slc {trim_pins('te')} outp_odd outn_odd vdd_slc 0 rx_slicer",
+        f"Xslc_odd pads vref cal_en vdd_slc {trim_pins('to')} outp_odd outn_odd vdd_slc 0 rx_slicer",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp_even", "outn_even", "outp_odd", "outn_odd")),
         *OPERATING_POINT_OPTIONS,
         ".control", "set num_threads=1", f"pre_osdi {env['osdi']}",
     ]
+    return deck
+
+
+def reference_deck(route, env, pads_v):
+    """rx_reference with its pads held at the running clock's average, both slicers on vref, all 32 codes."""
+    vdd = env["vdd"]
+    deck = front_end_deck_lines(route, env, f"* viepp block bench, reference against trim code, {route.name} route",
+                                pads_v, TRIM_MIDDLE, TRIM_MIDDLE, TRIM_MIDDLE)
     for code in range(TRIM_CODES):
         deck += [f"alter vvt{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in reversed(range(5))]
         deck += ["op"]

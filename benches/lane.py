@@ -191,25 +191,11 @@ def internal_nodes(netlist, cell):
 
 
 def front_end_deck(route, env, parameters, codes):
-    vdd = env["vdd"]
-    params, _ = blocks.route_settings(blocks.ROUTES[route.name])
-    deck = [f"* viepp lane, operating point of the front end at the trained codes, {route.name} route"]
-    deck += blocks.includes(env, [])
-    deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
-    deck += [
-        "Vfe vdd_fe 0 {vdd}",
-        "Vslc vdd_slc 0 {vdd}",
-        f"Vpads pads 0 {parameters.clock_average_v:.9g}",
-        *blocks.reference_lines("pads pads", "vdd_fe", vdd, int(codes["reference_trim"])),
-        "Vcal_en cal_en 0 0",
-        *blocks.trim_sources("te", int(codes["trim_even"]), vdd),
-        *blocks.trim_sources("to", int(codes["trim_odd"]), vdd),
-        f"Xslc_even pads vref cal_en vdd_slc {blocks.trim_pins('te')} outp_even outn_even vdd_slc 0 rx_slicer",
-        f"Xslc_odd pads vref cal_en vdd_slc {blocks.trim_pins('to')} outp_odd outn_odd vdd_slc 0 rx_slicer",
-        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp_even", "outn_even", "outp_odd", "outn_odd")),
-        *blocks.OPERATING_POINT_OPTIONS,
-        ".control", "set num_threads=1", f"pre_osdi {env['osdi']}", "op",
-    ]
+    deck = blocks.front_end_deck_lines(
+        blocks.ROUTES[route.name], env,
+        f"* viepp lane, operating point of the front end at the trained codes, {route.name} route",
+        parameters.clock_average_v, int(codes["reference_trim"]), int(codes["trim_even"]), int(codes["trim_odd"]))
+    deck.append("op")
     probes = ["v(vref)"] + [f"v({instance}.{node})" for instance, cell in FRONT_END.items()
                             for node in internal_nodes(env["netlist"], cell)]
     deck += [f"print {probe}" for probe in probes] + ["quit", ".endc", ".end"]
