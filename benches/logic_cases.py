@@ -586,6 +586,9 @@ async def even_window(dut):
     harness = await begin(dut, impairments, noise_v=0.0, jitter_s=0.0)
     cycles = await harness.train("long")
     if outcome.check(cycles is not None, harness.no_link()):
+        status = await harness.status()
+        outcome.check(status is not None and status["failed"] == [],
+                      f"failed bits {status and status['failed']}, none expected")
         even = 0
         worst = 0.0
         for bit in range(LANES):
@@ -700,6 +703,10 @@ async def centring_sweep(dut):
         cycles = await harness.train("long")
         if not outcome.check(cycles is not None, harness.no_link(f"run {run + 1}")):
             continue
+        # Bits left without a shift in the last run must train as well, not hide on the spare.
+        status = await harness.status()
+        outcome.check(status is not None and status["failed"] == [],
+                      f"run {run + 1}: failed bits {status and status['failed']}, none expected")
         for bit, impairment in impairments.items():
             codes = harness.trained(bit)
             label = f"shift {impairment.clock_shift_s * 1e12:.1f} ps"

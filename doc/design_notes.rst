@@ -226,8 +226,8 @@ Logic
 - **Narrow crossings between coarse points.** The crossing test asks for 16 errors at one
   coarse point, and a narrow crossing can fall between two points that each show fewer
   (14 and 1, for example). On the noise-free typical model this rejects a bounded window
-  on 4 of 61 clock phases, which another window then serves. Counting the errors of the
-  whole errored run left of the window would fix it, and that is not built yet.
+  on 4 of 61 clock phases, which another window then serves. The errors of the whole
+  errored run are now counted (see Crossing test on the summed gap).
 - **Bench's reference window shorter than the logic's count.** The logic bench finds the
   model's own eye by replaying the training traffic noise-free. When the edge count grew,
   the replay (then 256 bits) covered less than half of the outer neighbour's PRBS9 period
@@ -239,6 +239,29 @@ Logic
   ``assign``. ``checker`` and ``cross`` are reserved words. ``$isunknown`` over a wide
   concatenation of packed two-dimensional outputs returned 1 while every part returned 0,
   so the reset test checks each output on its own.
+- **No deskew window on bits without impairment.** On the typical sets made after the
+  clock buffer was rebuilt, ``calibration_timeout_repair``, ``trim_range_ends`` and
+  ``sideband`` failed because a bit the case leaves alone (bit 13, or bits 10 and 15)
+  found no complete window, so with the planted bad slicer two bits failed. The line's
+  steps are not the cause. Its table at tt is monotonic with steps of 0.76 to 1.47 ps.
+  Every bit without a clock shift samples at the same phase, and on the new long set
+  their left crossing lies near code 34, midway between coarse points 32 and 36. Each of
+  the two points then read 14 to 24 errors, against the 16 that the crossing test asked
+  of a single point, so noise chose the bits that lost their window (bit 13 read 14 and
+  15). The sets made before the buffer change no longer load in the current model, so the
+  crossing's place on them was not measured. The same flaw failed bit 15 in the last run
+  of ``centring_sweep``, where it went unseen because the bit was repaired and the case
+  did not look at bits without a shift.
+- **Crossing test on the summed gap.** The search now sums the errors of each gap of
+  errored points between two runs, leaving code 0 out, and a gap with 16 or more is a
+  crossing whose worst point must lie within 16 codes of the window. The two points above
+  then hold 29 to 53 errors and a crossing on one point 20 to 32, while a lone noise hit
+  inside an eye adds one. The counts are from the logic bench's
+  ``calibration_timeout_repair`` case with a probe on each bit's deskew engine, run once
+  outside the bench (Icarus, model, typical long set). ``signoff sim signoff/lane.toml
+  logic`` (Icarus, model) then passed all 10 cases, with a worst centre error of 1.45 ps
+  in ``centring_sweep`` and 0.72 ps in ``even_window``. ``centring_sweep`` and
+  ``even_window`` now also require that no bit failed.
 
 Channel
 -------

@@ -44,6 +44,18 @@ module viepp_deskew_search
     logic [5:0] run_start;
     logic       crossing_seen;
     logic [5:0] crossing_point;
+
+    // CROSSING TRACKING
+    // The errors of a gap between two runs are summed, because a crossing that falls between
+    // two coarse points splits its errors over both and neither may reach CROSSING_ERRORS
+    // alone. The gap's worst point stands for the crossing.
+    logic [7:0] gap_errors, gap_peak_errors, next_gap_errors;
+    logic [5:0] gap_peak, next_gap_peak;
+    logic [8:0] gap_sum;
+
+    assign gap_sum         = 9'(gap_errors) + 9'(errors);
+    assign next_gap_errors = gap_sum[8] ? 8'hff : gap_sum[7:0];
+    assign next_gap_peak   = errors > gap_peak_errors ? point : gap_peak;
     logic       best_valid;
     logic [5:0] best_start, best_end;
     logic [6:0] best_length;
@@ -147,40 +159,45 @@ module viepp_deskew_search
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase          <= IDLE;
-            point          <= '0;
-            in_run         <= 1'b0;
-            run_bounded    <= 1'b0;
-            run_reachable  <= 1'b0;
-            run_start      <= '0;
-            crossing_seen  <= 1'b0;
-            crossing_point <= '0;
-            best_valid     <= 1'b0;
-            best_start     <= '0;
-            best_end       <= '0;
-            best_length    <= '0;
-            low            <= '0;
-            high           <= '0;
-            low_checked    <= 1'b0;
-            high_checked   <= 1'b0;
-            code           <= '0;
-            no_window      <= 1'b0;
-            left_edge      <= '0;
-            right_edge     <= '0;
+            phase           <= IDLE;
+            point           <= '0;
+            in_run          <= 1'b0;
+            run_bounded     <= 1'b0;
+            run_reachable   <= 1'b0;
+            run_start       <= '0;
+            crossing_seen   <= 1'b0;
+            crossing_point  <= '0;
+            gap_errors      <= '0;
+            gap_peak_errors <= '0;
+            gap_peak        <= '0;
+            best_valid      <= 1'b0;
+            best_start      <= '0;
+            best_end        <= '0;
+            best_length     <= '0;
+            low             <= '0;
+            high            <= '0;
+            low_checked     <= 1'b0;
+            high_checked    <= 1'b0;
+            code            <= '0;
+            no_window       <= 1'b0;
+            left_edge       <= '0;
+            right_edge      <= '0;
         end else if (clear) begin
             phase     <= IDLE;
             code      <= '0;
             no_window <= 1'b0;
         end else if (start) begin
-            phase         <= COARSE;
-            point         <= '0;
-            in_run        <= 1'b0;
-            crossing_seen <= 1'b0;
-            best_valid    <= 1'b0;
-            code          <= '0;
-            no_window     <= 1'b0;
-            left_edge     <= '0;
-            right_edge    <= '0;
+            phase           <= COARSE;
+            point           <= '0;
+            in_run          <= 1'b0;
+            crossing_seen   <= 1'b0;
+            gap_errors      <= '0;
+            gap_peak_errors <= '0;
+            best_valid      <= 1'b0;
+            code            <= '0;
+            no_window       <= 1'b0;
+            left_edge       <= '0;
+            right_edge      <= '0;
         end else if (slot_done) begin
             case (phase)
                 COARSE: begin
@@ -198,9 +215,17 @@ module viepp_deskew_search
                         in_run <= 1'b0;
                     end
                     // Code 0 may sit on the flank of a crossing that lies beyond the range.
-                    if (errors >= 8'(CROSSING_ERRORS) && point != 6'd0) begin
-                        crossing_seen  <= 1'b1;
-                        crossing_point <= point;
+                    if (clean) begin
+                        gap_errors      <= '0;
+                        gap_peak_errors <= '0;
+                    end else if (point != 6'd0) begin
+                        gap_errors <= next_gap_errors;
+                        gap_peak   <= next_gap_peak;
+                        if (errors > gap_peak_errors) gap_peak_errors <= errors;
+                        if (next_gap_errors >= 8'(CROSSING_ERRORS)) begin
+                            crossing_seen  <= 1'b1;
+                            crossing_point <= next_gap_peak;
+                        end
                     end
 
                     if (point != LAST_POINT) begin
