@@ -19,6 +19,7 @@ PARAMETER_SETS = {route: REPOSITORY / "tests" / "cases" / f"parameters_tt_{route
 CASES = [
     "routes_prbs",
     "calibration_timeout_repair",
+    "no_crossing_repair",
     "second_failure",
     "trim_range_ends",
     "even_window",

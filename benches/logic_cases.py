@@ -32,6 +32,7 @@ OUT_OF_RANGE_V = 0.12  # beyond the trim range and beyond the eye
 INSIDE_MARGIN_V = 1.5e-3  # inside the end of the trim range, as 48.5 mV is inside 50 mV
 BEYOND_MARGIN_V = 5e-3  # beyond it, as 55 mV is beyond 50 mV
 REFERENCE_ERROR_V = 12e-3
+CLOCK_STEP_UI = -0.26  # moves the left crossing past the scan's start while the trained code stays in the eye
 EDGE_TOLERANCE = 2  # codes between the logic's window edges and the replayed ones
 REFERENCE_TOLERANCE_V = 5e-3  # rx_reference target after the vertical scan
 PHASE_SEED = 2024
@@ -43,7 +44,7 @@ REGISTER_CONTROL = 0x00  # route in bit 0, and every write restarts training
 REGISTER_STATUS = 0x01
 REGISTER_REPAIR = 0x02
 REGISTER_WINDOW = 0x30  # a register a bit
-FAILURE_MASKS = {"failed": 0x03, "trim_out_of_range": 0x04, "no_window": 0x05}
+FAILURE_MASKS = {"failed": 0x03, "trim_out_of_range": 0x04, "no_window": 0x05, "no_crossing": 0x06}
 STATE_FAILED = 15
 POLL_WORDS = 128
 REGISTER_SETTLE_WORDS = 8  # after reset release
@@ -236,6 +237,12 @@ class Harness:
                 groups.append(pack(self.link.step(unpack(streams, LANES, 8), codes, route, matched), 8))
             dut.model_q.value = groups[0] | (groups[1] << (LANES * 8))
             self.write_phases([code["deskew"] for code in codes])
+
+    async def change_after_deskew(self, bit, impairment):
+        """A new impairment on one bit from the cycle deskew ends, before the vertical scan starts."""
+        await RisingEdge(self.dut.rx.deskew_done)
+        self.impairments[bit] = impairment
+        self.link.change(bit, impairment)
 
     # OBSERVATION
 
@@ -516,6 +523,33 @@ async def calibration_timeout_repair(dut):
         outcome.check(repaired == [bad], f"repair map {repaired}, bit {bad} expected")
         outcome.check(int(dut.slice_failed.value) == 0, "slice_failed is set")
         await check_data(outcome, harness, DATA_WORDS, random_words(11), "data")
+    outcome.write(harness)
+
+
+@cocotb.test()
+async def no_crossing_repair(dut):
+    """A bit whose clock path steps earlier once deskew ends, so that its vertical scan finds no crossing.
+
+    The step moves the bit's eye up the code range, so the scan walks left from the old window
+    through the previous eye and meets no crossing within its reach. The bit must fail and be
+    repaired onto the spare.
+    """
+    outcome = Outcome("no_crossing_repair")
+    bad = 7
+    step = Impairment(clock_shift_s=CLOCK_STEP_UI * load_parameters()["long"].ui_s)
+    harness = await begin(dut)
+    change = cocotb.start_soon(harness.change_after_deskew(bad, step))
+    cycles = await harness.train("long")
+    outcome.check(change.done(), "deskew never ended, so the clock path was not stepped")
+    if outcome.check(cycles is not None, harness.no_link()):
+        status = await harness.status()
+        outcome.check(status is not None and status["no_crossing"] == [bad] and status["failed"] == [bad],
+                      f"bits without a crossing {status and status['no_crossing']},"
+                      f" failed bits {status and status['failed']}, bit {bad} expected in both")
+        repaired = await harness.repaired()
+        outcome.check(repaired == [bad], f"repair map {repaired}, bit {bad} expected")
+        outcome.check(int(dut.slice_failed.value) == 0, "slice_failed is set")
+        await check_data(outcome, harness, DATA_WORDS, random_words(19), "data")
     outcome.write(harness)
 
 

@@ -126,25 +126,38 @@ class Link:
             from model.link import LaneModel as model_class
         impairments = impairments or {}
         self.parameters = parameters
-        self.models = {}
-        for route, route_parameters in parameters.items():
-            self.models[route] = [
-                model_class(route_parameters, seed + 101 * bit + (0 if route == "long" else 5003),
-                            noise_v=noise_v, jitter_s=jitter_s,
-                            **vars(impairments.get(bit, Impairment())))
-                for bit in range(LANES)]
+        self.seed = seed
+        self.noise_v = noise_v
+        self.jitter_s = jitter_s
+        self.model_class = model_class
+        self.models = {route: [self.model(route, bit, impairments.get(bit, Impairment())) for bit in range(LANES)]
+                       for route in parameters}
         self.lag = {route: models[0].lag_groups for route, models in self.models.items()}
         self.sent = {route: [[] for _ in range(LANES)] for route in self.models}
         self.logs = {route: [BitLog() for _ in range(LANES)] for route in self.models}
         self.steps = 0
         self.route_mismatches = 0
-        self.model_class = model_class
         self.impairments = impairments
         self.traffic = {route: [] for route in self.models}
         self.calibrated = {route: False for route in self.models}
 
         # bench PRBS aggressors beside the two outer bits
         self.outer = [prbs(9, 511), prbs(15, 32767)]
+
+    def model(self, route, bit, impairment):
+        seed = self.seed + 101 * bit + (0 if route == "long" else 5003)
+        return self.model_class(self.parameters[route], seed, noise_v=self.noise_v, jitter_s=self.jitter_s,
+                                **vars(impairment))
+
+    def change(self, bit, impairment):
+        """New lane models for one bit on every route, with another impairment, as from a step in its path.
+
+        The new models start from an idle line, so the bit's first lag_groups decisions after the
+        change do not follow the old history.
+        """
+        self.impairments[bit] = impairment
+        for route, models in self.models.items():
+            models[bit] = self.model(route, bit, impairment)
 
     def outer_group(self, side):
         pattern = self.outer[side]

@@ -262,6 +262,21 @@ Logic
   logic`` (Icarus, model) then passed all 10 cases, with a worst centre error of 1.45 ps
   in ``centring_sweep`` and 0.72 ps in ``even_window``. ``centring_sweep`` and
   ``even_window`` now also require that no bit failed.
+- **Bit without a crossing left in use.** A bit whose vertical scan met no crossing kept
+  reference code 16 and was flagged in ``NO_CROSSING``, but the repair was chosen before
+  the scan, so the bit stayed in use at an uncentred threshold. The sequencer now sends
+  deskew done and runs the scan first (state 4), adds the bits without a crossing to the
+  failed bits, and then chooses the repair (state 5). It sends the repair map only when a
+  bit moves, because training start already clears the far die's repair. The case
+  ``no_crossing_repair`` steps bit 7's clock path 0.26 UI earlier on the cycle deskew
+  ends. Its left crossing then lies past the scan's start while the trained code stays
+  inside the eye, so the scan walks 24 codes through the earlier eye and meets no
+  crossing. Steps from 0.17 to 0.36 UI gave that outcome, and 0.12 and 0.4 UI did not
+  (the case run once outside the bench with the step changed, Icarus, model, typical long
+  set). With the earlier sequencer the case fails with bit 7 flagged but not repaired.
+  ``signoff sim signoff/lane.toml logic`` (Icarus, model) then passed all 11 cases, and
+  the long route's training time in ``routes_prbs`` fell from 2.312 to 2.248 us, the map
+  message that a slice without a failed bit no longer sends.
 
 Channel
 -------

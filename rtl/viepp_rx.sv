@@ -88,6 +88,7 @@ module viepp_rx
         .deskew_busy      (deskew_busy),
         .deskew_no_window (no_window),
         .vscan_busy       (vscan_busy),
+        .vscan_no_crossing (no_crossing),
         .align_locked     (align_locked),
         .check_clean      (check_clean),
         .engine_clear     (engine_clear),

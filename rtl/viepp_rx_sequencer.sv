@@ -26,6 +26,7 @@ module viepp_rx_sequencer
     input  logic [LANES-1:0] deskew_busy,
     input  logic [LANES-1:0] deskew_no_window,
     input  logic [LANES-1:0] vscan_busy,
+    input  logic [LANES-1:0] vscan_no_crossing,
     input  logic [LANES-1:0] align_locked,
     input  logic [LANES-1:0] check_clean,
 
@@ -153,7 +154,7 @@ module viepp_rx_sequencer
 
     // SEQUENCE
     logic                 message_outstanding;
-    logic                 repair_pending;
+    logic                 repair_sent;
     logic [SLOT_BITS-1:0] settle_count;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -179,7 +180,7 @@ module viepp_rx_sequencer
             failed_lanes        <= '0;
             repair_valid        <= 1'b0;
             repair_index        <= '0;
-            repair_pending      <= 1'b0;
+            repair_sent         <= 1'b0;
             settle_count        <= '0;
             link_up             <= 1'b0;
             slice_failed        <= 1'b0;
@@ -231,7 +232,7 @@ module viepp_rx_sequencer
                 message_abort       <= 1'b1;
                 failed_lanes        <= '0;
                 repair_valid        <= 1'b0;
-                repair_pending      <= 1'b0;
+                repair_sent         <= 1'b0;
                 link_up             <= 1'b0;
                 slice_failed        <= 1'b0;
                 cal_done            <= 1'b0;
@@ -288,43 +289,46 @@ module viepp_rx_sequencer
 
                     STATE_DESKEW: if (!any_busy && !slot_active && hold == 2'd0
                                       && !message_outstanding) begin
-                        failed_lanes <= failed_lanes | deskew_no_window;
-                        deskew_done  <= 1'b1;
+                        failed_lanes        <= failed_lanes | deskew_no_window;
+                        deskew_done         <= 1'b1;
+                        message_request     <= 1'b1;
+                        message_type        <= MESSAGE_DESKEW_DONE;
+                        message_payload     <= count_ones(32'(failed_lanes | deskew_no_window));
+                        message_outstanding <= 1'b1;
+                        vscan_start         <= ~(failed_lanes | deskew_no_window);
+                        hold                <= 2'd2;
+                        state               <= STATE_VSCAN;
+                        timer               <= '0;
+                    end
+
+                    // A bit whose scan finds no crossing fails as one without a window does,
+                    // so the repair is chosen only once the scan is over.
+                    STATE_VSCAN: if (!any_busy && !slot_active && hold == 2'd0
+                                     && !message_outstanding) begin
+                        failed_lanes <= failed_lanes | vscan_no_crossing;
+                        vscan_done   <= 1'b1;
                         state        <= STATE_REPAIR;
                         timer        <= '0;
                     end
 
-                    // At most one data bit moves to the spare, and only if the spare trained.
+                    // At most one data bit moves to the spare, and only if the spare trained. Training
+                    // start clears the far die's repair, so a slice without a failed bit sends no map.
                     STATE_REPAIR: begin
-                        if (data_failed_count > 5'd1 || (data_failed_count == 5'd1 && spare_failed)) begin
+                        if (!repair_sent && (data_failed_count > 5'd1
+                                             || (data_failed_count == 5'd1 && spare_failed))) begin
                             slice_failed <= 1'b1;
                             failed_state <= STATE_REPAIR;
                             state        <= STATE_FAILED;
-                        end else begin
-                            repair_valid        <= data_failed_count == 5'd1;
+                        end else if (!repair_sent && data_failed_count == 5'd1) begin
+                            repair_valid        <= 1'b1;
                             repair_index        <= first_failed;
-                            repair_pending      <= 1'b1;
-                            message_request     <= 1'b1;
-                            message_type        <= MESSAGE_DESKEW_DONE;
-                            message_payload     <= count_ones(32'(failed_lanes));
-                            message_outstanding <= 1'b1;
-                            vscan_start         <= ~failed_lanes;
-                            hold                <= 2'd2;
-                            state               <= STATE_VSCAN;
-                            timer               <= '0;
-                        end
-                    end
-
-                    STATE_VSCAN: begin
-                        if (repair_pending && !message_outstanding) begin
+                            repair_sent         <= 1'b1;
                             message_request     <= 1'b1;
                             message_type        <= MESSAGE_REPAIR;
-                            message_payload     <= {repair_valid, 1'b0, repair_index};
+                            message_payload     <= {2'b10, first_failed};
                             message_outstanding <= 1'b1;
-                            repair_pending      <= 1'b0;
-                        end else if (!repair_pending && !message_outstanding && !any_busy
-                                     && !slot_active && hold == 2'd0) begin
-                            vscan_done          <= 1'b1;
+                        end else if (!message_outstanding) begin
+                            repair_sent         <= 1'b0;
                             settle_count        <= SLOT_BITS'(SETTLE_WORDS);
                             message_request     <= 1'b1;
                             message_type        <= MESSAGE_PATTERN;

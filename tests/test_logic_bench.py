@@ -158,6 +158,23 @@ def test_link_counts_errors_after_the_lag():
     assert logs[3].errors == 8 * GROUP
 
 
+def test_link_change_replaces_one_bit_on_every_route():
+    link = Link({"long": None, "short": None}, 1, model_class=EchoModel)
+    for _ in range(4):
+        link.step([0x00] * LANES, codes(), "long")
+    before = {route: list(models) for route, models in link.models.items()}
+    link.reset_logs()
+    link.change(3, Impairment(offset_even_v=0.1))
+    for _ in range(6):
+        link.step([0x00] * LANES, codes(), "long")
+    for route, models in link.models.items():
+        assert models[3] is not before[route][3] and models[3].flip
+        assert all(models[bit] is before[route][bit] for bit in range(LANES) if bit != 3)
+    assert link.impairments[3].offset_even_v == 0.1
+    logs = link.logs["long"]
+    assert logs[3].errors == 6 * GROUP and logs[2].errors == 0 and logs[2].bits == 6 * GROUP
+
+
 def test_link_skips_calibration_groups_and_closes_an_unknown_route():
     link = Link({"long": None}, 1, model_class=EchoModel)
     for _ in range(5):
