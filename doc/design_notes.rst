@@ -276,7 +276,9 @@ Logic
   set). With the earlier sequencer the case fails with bit 7 flagged but not repaired.
   ``signoff sim signoff/lane.toml logic`` (Icarus, model) then passed all 11 cases, and
   the long route's training time in ``routes_prbs`` fell from 2.312 to 2.248 us, the map
-  message that a slice without a failed bit no longer sends.
+  message that a slice without a failed bit no longer sends. With the window-edge fault's
+  patch applied to a copy of the same commit, the bench failed 8 of its 11 cases. The
+  faults check of signoff was not run, because it also runs the two SPICE faults.
 
 Channel
 -------

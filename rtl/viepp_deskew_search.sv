@@ -44,18 +44,6 @@ module viepp_deskew_search
     logic [5:0] run_start;
     logic       crossing_seen;
     logic [5:0] crossing_point;
-
-    // CROSSING TRACKING
-    // The errors of a gap between two runs are summed, because a crossing that falls between
-    // two coarse points splits its errors over both and neither may reach CROSSING_ERRORS
-    // alone. The gap's worst point stands for the crossing.
-    logic [7:0] gap_errors, gap_peak_errors, next_gap_errors;
-    logic [5:0] gap_peak, next_gap_peak;
-    logic [8:0] gap_sum;
-
-    assign gap_sum         = 9'(gap_errors) + 9'(errors);
-    assign next_gap_errors = gap_sum[8] ? 8'hff : gap_sum[7:0];
-    assign next_gap_peak   = errors > gap_peak_errors ? point : gap_peak;
     logic       best_valid;
     logic [5:0] best_start, best_end;
     logic [6:0] best_length;
@@ -78,6 +66,18 @@ module viepp_deskew_search
             next_best_length = run_length;
         end
     end
+
+    // CROSSING TRACKING
+    // The errors of a gap between two runs are summed, because a crossing that falls between
+    // two coarse points splits its errors over both and neither may reach CROSSING_ERRORS
+    // alone. The gap's worst point stands for the crossing.
+    logic [7:0] gap_errors, gap_peak_errors, next_gap_errors;
+    logic [5:0] gap_peak, next_gap_peak;
+    logic [8:0] gap_sum;
+
+    assign gap_sum         = 9'(gap_errors) + 9'(errors);
+    assign next_gap_errors = gap_sum[8] ? 8'hff : gap_sum[7:0];
+    assign next_gap_peak   = errors > gap_peak_errors ? point : gap_peak;
 
     // EDGE REFINEMENT
     // low and high bracket the edge, and a code passes with at most EDGE_ERRORS errors over
