@@ -226,8 +226,8 @@ Logic
 - **Narrow crossings between coarse points.** The crossing test asks for 16 errors at one
   coarse point, and a narrow crossing can fall between two points that each show fewer
   (14 and 1, for example). On the noise-free typical model this rejects a bounded window
-  on 4 of 61 clock phases, which another window then serves. Counting the errors of the
-  whole errored run left of the window would fix it, and that is not built yet.
+  on 4 of 61 clock phases, which another window then serves. The errors of the whole
+  errored run are now counted (see Crossing test on the summed gap).
 - **Bench's reference window shorter than the logic's count.** The logic bench finds the
   model's own eye by replaying the training traffic noise-free. When the edge count grew,
   the replay (then 256 bits) covered less than half of the outer neighbour's PRBS9 period
@@ -239,6 +239,46 @@ Logic
   ``assign``. ``checker`` and ``cross`` are reserved words. ``$isunknown`` over a wide
   concatenation of packed two-dimensional outputs returned 1 while every part returned 0,
   so the reset test checks each output on its own.
+- **No deskew window on bits without impairment.** On the typical sets made after the
+  clock buffer was rebuilt, ``calibration_timeout_repair``, ``trim_range_ends`` and
+  ``sideband`` failed because a bit the case leaves alone (bit 13, or bits 10 and 15)
+  found no complete window, so with the planted bad slicer two bits failed. The line's
+  steps are not the cause. Its table at tt is monotonic with steps of 0.76 to 1.47 ps.
+  Every bit without a clock shift samples at the same phase, and on the new long set
+  their left crossing lies near code 34, midway between coarse points 32 and 36. Each of
+  the two points then read 14 to 24 errors, against the 16 that the crossing test asked
+  of a single point, so noise chose the bits that lost their window (bit 13 read 14 and
+  15). The sets made before the buffer change no longer load in the current model, so the
+  crossing's place on them was not measured. The same flaw failed bit 15 in the last run
+  of ``centring_sweep``, where it went unseen because the bit was repaired and the case
+  did not look at bits without a shift.
+- **Crossing test on the summed gap.** The search now sums the errors of each gap of
+  errored points between two runs, leaving code 0 out, and a gap with 16 or more is a
+  crossing whose worst point must lie within 16 codes of the window. The two points above
+  then hold 29 to 53 errors and a crossing on one point 20 to 32, while a lone noise hit
+  inside an eye adds one. The counts are from the logic bench's
+  ``calibration_timeout_repair`` case with a probe on each bit's deskew engine, run once
+  outside the bench (Icarus, model, typical long set). ``signoff sim signoff/lane.toml
+  logic`` (Icarus, model) then passed all 10 cases, with a worst centre error of 1.45 ps
+  in ``centring_sweep`` and 0.72 ps in ``even_window``. ``centring_sweep`` and
+  ``even_window`` now also require that no bit failed.
+- **Bit without a crossing left in use.** A bit whose vertical scan met no crossing kept
+  reference code 16 and was flagged in ``NO_CROSSING``, but the repair was chosen before
+  the scan, so the bit stayed in use at an uncentred threshold. The sequencer now sends
+  deskew done and runs the scan first (state 4), adds the bits without a crossing to the
+  failed bits, and then chooses the repair (state 5). It sends the repair map only when a
+  bit moves, because training start already clears the far die's repair. The case
+  ``no_crossing_repair`` steps bit 7's clock path 0.26 UI earlier on the cycle deskew
+  ends. Its left crossing then lies past the scan's start while the trained code stays
+  inside the eye, so the scan walks 24 codes through the earlier eye and meets no
+  crossing. Steps from 0.17 to 0.36 UI gave that outcome, and 0.12 and 0.4 UI did not
+  (the case run once outside the bench with the step changed, Icarus, model, typical long
+  set). With the earlier sequencer the case fails with bit 7 flagged but not repaired.
+  ``signoff sim signoff/lane.toml logic`` (Icarus, model) then passed all 11 cases, and
+  the long route's training time in ``routes_prbs`` fell from 2.312 to 2.248 us, the map
+  message that a slice without a failed bit no longer sends. With the window-edge fault's
+  patch applied to a copy of the same commit, the bench failed 8 of its 11 cases. The
+  faults check of signoff was not run, because it also runs the two SPICE faults.
 
 Channel
 -------
