@@ -775,6 +775,74 @@ signoff/lane.toml BENCH --corner C --at NAME=VALUE ...`` (schematic).
 - ``slicer_latch``: 32 decisions and none lost at ff_hot_low. Its deck names neither
   rscale nor cscale (only its cells hold resistors), and signoff refuses a parameter
   that a deck does not use, so the passives crossings were not run for it.
+- ``clock_skew`` with the 64 and 256-fin buffer, no mismatch: worst sampling skew over
+  codes 0 to 127 of 0.21 ps at ff_hot_low (ff_cold at 105 C and 0.665 V, fast passives),
+  0.20 ps at ss_hot and at ss_cold with fast passives, and 0.26 ps at ff_cold with slow
+  passives. The far-tap skew stays within 0.03 ps at all four. Each was one run of
+  ``signoff sim signoff/lane.toml clock_skew --corner C --at ...`` (schematic), for
+  example ``--corner ff_cold --at temp=105 --at vdd=0.665 --at rscale=0.85 --at
+  cscale=0.90``, with one ``--at`` for each parameter.
+- ``tx_pulse`` at ss_cold with fast passives, analysed. The width difference of the
+  isolated 1 and 0 equals twice the mean falling delay less the mean rising delay at the
+  pad, because the pattern effects cancel between the two pulses. In a probed copy of
+  the bench's long-route deck at the crossing (scratch, schematic) the rising edges of
+  the pad come 1.53 ps later than the falling ones on average. The predriver is not the
+  cause. The pull-up gates of the main slices fall 0.55 ps before their pull-down gates
+  rise, and a, b and both gates move by less than 0.1 ps from the locked ss_cold. The
+  legs are the cause. From a main slice's gate edge to the pad's mid-level a rising
+  edge takes 6.79 ps and a falling one 4.71 ps at the crossing, 6.76 and 5.05 ps at
+  ss_cold, and 5.72 and 4.81 ps at tt. With the resistors 15% low more of each leg's
+  resistance lies in its transistor, and the falling edge gains 0.34 ps while the
+  rising edge does not move. The same crossing with every wire load doubled gives
+  -3.353 ps (``signoff sim signoff/lane.toml tx_pulse --corner ss_cold --at
+  rscale=0.85 --at cscale=0.90``, schematic).
+- The short route has the opposite sign (+0.84 to +2.42 ps at the locked corners, both
+  wire scales), and its worst, +2.418 ps at ss_hot with doubled loads, leaves only
+  0.58 ps. A change that moves both routes alike cannot centre them both. We tried five
+  single-device changes in scratch copies of the bench (schematic), each at the two
+  binding cases, the crossing with doubled loads on the long route and ss_hot with
+  doubled loads on the short route:
+
+  ===========================================  =======================  ======================
+  change                                       long, crossing, doubled  short, ss_hot, doubled
+  ===========================================  =======================  ======================
+  none                                         -3.353 ps                +2.418 ps
+  pull-up leg Nup 72 to 84 fins                -2.808 ps                +3.875 ps
+  pull-up gate data device Nu_a 18 to 22 fins  -1.703 ps                +3.946 ps
+  pull-down gate static Nd_pf1 12 to 8 fins    -3.257 ps                +2.566 ps
+  pull-up gate static Nu_f1b 24 to 32 fins     -3.067 ps                +2.571 ps
+  pull-up gate static Nu_f1b 24 to 44 fins     -2.777 ps                +2.717 ps
+  ===========================================  =======================  ======================
+
+- Proposed fix (not applied here): ``Nu_f1b`` in ``tx_predriver_slice`` at 44 fins. It
+  conducts only in a main slice, where it lies in parallel with the b device, so it
+  speeds the main slices' pull-up gates alone. The long route runs seven main slices
+  and the short route four, and in the short route's assist slices the device is off.
+  The long route then moves about twice as far as the short one. With it every case is
+  within 3 ps:
+
+  ===================  =====================  =====================
+  case                 long (1 less 0)        short (1 less 0)
+  ===================  =====================  =====================
+  tt                   -0.473 ps              +1.507 ps
+  ss_hot               -1.152 ps              +2.660 ps
+  ss_cold              -1.817 ps              +2.247 ps
+  ff_cold              +0.192 ps              +1.055 ps
+  tt, doubled          -0.842 ps              +1.467 ps
+  ss_hot, doubled      -1.476 ps              +2.717 ps
+  ss_cold, doubled     -2.102 ps              +2.357 ps
+  ff_cold, doubled     -0.016 ps              +1.001 ps
+  crossing             -2.516 ps              +2.084 ps
+  crossing, doubled    -2.777 ps              +2.173 ps
+  ===================  =====================  =====================
+
+  Without it the long route gives -0.903, -1.715, -2.343 and -0.138 ps at tt, ss_hot,
+  ss_cold and ff_cold, and -1.274, -2.060, -2.666 and -0.313 ps with doubled loads
+  (``signoff sim signoff/lane.toml tx_pulse``, schematic). The margins with the fix are
+  0.22 ps on the long route at the crossing and 0.28 ps on the short route at ss_hot,
+  both with doubled loads. The predriver's energy in the long-route tx_pulse pattern at
+  tt moved from 10.910 to 10.915 fJ/b. The lane, the model's edge responses and the
+  pull-up and pull-down gate edges in post and assist were not rerun with it.
 
 Whole sign-off run after the merge
 ----------------------------------
@@ -794,3 +862,94 @@ failures, each listed in ``signoff/pending`` with its figures. None is analysed 
   corners, with the model's sampling point 8 to 21 ps from the lane's.
 - The long route's split case with the far die slow puts the reference 6.8 mV below the
   steady midpoint (limit 5 mV).
+
+Sampling skew under mismatch
+----------------------------
+
+The odd slicer samples on the falling edge of ckd and the even slicer on the falling edge
+of ckbd, and each clock passes its own ``clk_deskew`` line from the far spine tap. Without
+mismatch the two lines track, and the ``clock_skew`` bench gives 0.18 to 0.22 ps at every
+corner (0.22 ps at tt in the run below). With mismatch the lines' own devices set the skew. The 30-seed run at tt
+(``signoff sim signoff/lane.toml clock_skew --corner tt``, schematic) gives -11.68 ps at
+worst and 4.83 ps sigma at code 127, against 0.35 ps sigma and -0.60 ps at worst at the
+far tap, and the row ``review_v4_skew_mismatch`` allows 2 ps.
+
+We found where the variance sits and what it would cost to size it away. The runs below
+are scratch copies of the ``clock_skew`` bench at tt, not kept in the project, with the
+bench's deck, seeds and draws (schematic). In the group runs every device keeps the draw
+of the full run, but only the devices of one group get their offset, so the group
+figures add as variances.
+
+- **Variance by device group.** The stage inverters carry most of it, and their NMOS
+  more than their PMOS. The input group holds the one-fin input inverters of both lines
+  and also the input stages of both clock buffers, and the output group the lines' and
+  the buffers' output stages. The buffers' share is small at 64 and 256 fins. The six
+  groups add to 4.66 ps at code 127, against 4.83 ps over 30 seeds with every device,
+  so the skew is close to linear in the offsets.
+
+  =======================================  =======  ===============  ==============
+  group (both lines)                       devices  code 127, sigma  code 64, sigma
+  =======================================  =======  ===============  ==============
+  input inverters and clock buffer inputs  8        1.41 ps          1.34 ps
+  stage PMOS (Np1 to Np26, 3 fins)         52       2.35 ps          1.56 ps
+  stage NMOS (Nn1 to Nn26, 3 fins)         52       3.75 ps          2.79 ps
+  gate loads (Nc, 4 to 44 fins)            56       0.17 ps          0.14 ps
+  code switches (Nsw, 1 to 3 fins)         56       0.11 ps          0.10 ps
+  output stages and clock buffer outputs   8        0.35 ps          not run
+  =======================================  =======  ===============  ==============
+
+  Code 127 used seeds 1 to 15 and code 64 seeds 1 to 10. At code 64 the groups add to
+  3.47 ps. The loads and switches hardly matter, because a threshold offset on a 37-fin
+  gate load only moves the voltage at which its capacitance engages. What the offsets
+  move is the current of the 3-fin stages that charge and discharge the loaded nodes,
+  so the stages' share grows with the loaded delay (code 127 against code 64).
+- **Scaling with fins.** Each group's sigma falls as the root of its fins. Doubling the
+  fins of every stage, load and switch (attempt 2 below) took the sigma from 4.83 to
+  3.65 ps, where the group figures predict 3.67 ps. The worst of 30 seeds is 2.2 to 2.6
+  times the sigma in these runs, so 2 ps needs a sigma near 0.8 ps. With the input
+  inverters at 16 fins and the receiver and buffers left at 0.35 ps, the stages, loads
+  and switches would need about 50 times their fins. Doubling them raised the lines'
+  energy from 20.06 to 36.66 fJ/b, so 50 times would cost about 1 pJ/b, beyond the
+  0.6 pJ/b allowed for the whole long-route lane.
+- **Sizing attempts.** Each attempt ran the 30-seed run at code 127 and a nominal run at
+  code 63 (the long lane's trained code at tt) in the scratch bench, with the sixteen
+  dummy deskew inputs on each phase resized with the lines' inputs. The energy is the
+  bit's two lines on the deskew supply plus a sixteenth of the clock buffers, at code
+  63, per bit at 16 Gb/s. Range and steps are from scratch sweeps of the deskew bench's
+  deck at a subset of codes (0, 32, 64, 96 and 127 at ff_cold, and 0, 3, 4, 43, 44, 47,
+  48, 63, 64, 95, 96 and 127 at the slow corners), which give 132.29 ps at ff_cold for
+  the present line, as the deskew bench does.
+
+  ====================================  ===========  =======  ===========  ==============  ==========================
+  line                                  worst of 30  sigma    energy       ff_cold range   largest step, ss_hot/cold
+  ====================================  ===========  =======  ===========  ==============  ==========================
+  present (1-fin inputs, P3/N3 stages)  -11.68 ps    4.83 ps  26.08 fJ/b   132.29 ps       3.14 and 3.19 ps
+  1: input inverters 4/4 fins           -9.98 ps     4.52 ps  +0.29 fJ/b   132.05 ps       3.12 and 3.55 ps
+  2: stages, loads, switches doubled    -9.38 ps     3.65 ps  +16.65 fJ/b  137.68 ps       3.06 and 2.81 ps
+  3: inputs 4/4, stage NMOS 6 fins      -5.89 ps     2.66 ps  +3.41 fJ/b   79.85 ps        1.90 and 1.91 ps
+  ====================================  ===========  =======  ===========  ==============  ==========================
+
+  Attempt 1 removes most of the input inverters' share for little energy, but the
+  stages dominate. Attempt 2 confirms the scaling and is far over the energy allowance
+  of 5 fJ/b, and its delay is no longer monotonic (-0.27 ps from 63 to 64 at ss_hot,
+  -0.20 ps from 47 to 48 at ss_cold). Attempt 3 gives the lowest skew, mostly because the
+  stronger NMOS shortens the loaded falling delay. The line then spans only 79.85 ps
+  at ff_cold, which meets the 78 ps row but lies well below the 112.8 ps at which the
+  first line was already too short for the coarse sweep (see Deskew line). Loads raised
+  to win the range back would lengthen the delay and the skew with it. That was not
+  tried.
+- **Result.** No attempt meets 2 ps, and none of them was committed. The line stays as it
+  was, and ``review_v4_skew_mismatch`` stays listed with -11.68 ps (best attempt -5.89 ps,
+  out of range).
+- **Separate code for each line.** Sizing cannot reach 2 ps within the energy budget, so
+  the skew has to be trained out. Each bit would carry two 7-bit codes, one for the ckd
+  line and one for the ckbd line. The deskew search already counts checker errors at
+  every code, and splitting the count by slicer (even and odd bit positions of the
+  deserialised word) lets one sweep find both windows, so training takes no longer. Each
+  line then sits at the centre of its own slicer's window, within half a step (up to
+  1.6 ps at the slow corners) whatever the mismatch. The cost is a second deskew search
+  and 7-bit code register for each of the 17 bits in the logic, an error count split by
+  slicer, 14 code pins on ``rx_bit``, a clock table and sampling point per slicer in the
+  model, and up to about 12 ps more range (the worst seed's skew) for the mismatch
+  itself. The lines' energy does not change, because the codes are static. The row
+  would then judge the skew left at the trained codes rather than at one shared code.
