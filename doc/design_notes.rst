@@ -841,8 +841,13 @@ signoff/lane.toml BENCH --corner C --at NAME=VALUE ...`` (schematic).
   (``signoff sim signoff/lane.toml tx_pulse``, schematic). The margins with the fix are
   0.22 ps on the long route at the crossing and 0.28 ps on the short route at ss_hot,
   both with doubled loads. The predriver's energy in the long-route tx_pulse pattern at
-  tt moved from 10.910 to 10.915 fJ/b. The lane, the model's edge responses and the
-  pull-up and pull-down gate edges in post and assist were not rerun with it.
+  tt moved from 10.910 to 10.915 fJ/b. In probed copies of both routes' decks at tt
+  (scratch, schematic) the main slices' pull-up gates fall 0.18 to 0.25 ps earlier with
+  it, and the pull-up gates of the post and assist slices switch up to 0.24 ps later,
+  since the wider device, off in those slices, adds its capacitance to their stack. The
+  post pull-up gate then follows the main one by up to 1.28 ps at tt instead of 0.85 ps.
+  The pull-down gates move by less than 0.06 ps. The lanes and the model's edge
+  responses were not rerun with it.
 
 Whole sign-off run after the merge
 ----------------------------------
