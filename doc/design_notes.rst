@@ -845,7 +845,8 @@ signoff/lane.toml BENCH --corner C --at NAME=VALUE ...`` (schematic).
   (scratch, schematic) the main slices' pull-up gates fall 0.18 to 0.25 ps earlier with
   it, and the pull-up gates of the post and assist slices switch up to 0.24 ps later,
   since the wider device, off in those slices, adds its capacitance to their stack. The
-  post pull-up gate then follows the main one by up to 1.28 ps at tt instead of 0.85 ps.
+  post pull-up gate then follows the main one by 1.28 ps on its falling edge and 1.77 ps
+  on its rising edge at tt, against 0.85 and 1.47 ps without it.
   The pull-down gates move by less than 0.06 ps. The lanes and the model's edge
   responses were not rerun with it.
 
