@@ -854,7 +854,7 @@ signoff/lane.toml BENCH --corner C --at NAME=VALUE ...`` (schematic).
   pull-up gate static Nu_f1b 24 to 44 fins     -2.777 ps                +2.717 ps
   ===========================================  =======================  ======================
 
-- Proposed fix (not applied here): ``Nu_f1b`` in ``tx_predriver_slice`` at 44 fins. It
+- Fix: ``Nu_f1b`` in ``tx_predriver_slice`` is now 44 fins, up from 24. It
   conducts only in a main slice, where it lies in parallel with the b device, so it
   speeds the main slices' pull-up gates alone. The long route runs seven main slices
   and the short route four, and in the short route's assist slices the device is off.
@@ -887,8 +887,11 @@ signoff/lane.toml BENCH --corner C --at NAME=VALUE ...`` (schematic).
   since the wider device, off in those slices, adds its capacitance to their stack. The
   post pull-up gate then follows the main one by 1.28 ps on its falling edge and 1.77 ps
   on its rising edge at tt, against 0.85 and 1.47 ps without it.
-  The pull-down gates move by less than 0.06 ps. The lanes and the model's edge
-  responses were not rerun with it.
+  The pull-down gates move by less than 0.06 ps. The product's own bench at the
+  crossing gives the same -2.516 and -2.777 ps on the long route and +2.084 and
+  +2.173 ps on the short route (``signoff sim signoff/lane.toml tx_pulse --corner
+  ss_cold --at rscale=0.85 --at cscale=0.90``, schematic). The lanes and the model first
+  ran with it in the whole sign-off run after this change.
 
 Whole sign-off run after the merge
 ----------------------------------

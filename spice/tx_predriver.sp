@@ -53,7 +53,7 @@ Nf1b_p f1b f1 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
 Nu_a pu a u1 vss nmos_lvt l=20n nfin=18 $ three in series with the static devices, about 8 fins
 Nu_f0b pu f0b u1 vss nmos_lvt l=20n nfin=24 $ static, no wider, since in post its inner node loads pu
 Nu_b u1 b u2 vss nmos_lvt l=20n nfin=18 $ same as the a device
-Nu_f1b u1 f1b u2 vss nmos_lvt l=20n nfin=24 $ static, same as the f0b device
+Nu_f1b u1 f1b u2 vss nmos_lvt l=20n nfin=44 $ static, on in main only; wider to speed the long route's rising pad edge
 Nu_f0 u2 f0 vss vss nmos_lvt l=20n nfin=40 $ static, wide to keep the stack fast
 Nu_f1 u2 f1 vss vss nmos_lvt l=20n nfin=40 $ static, wide to keep the stack fast
 Nu_pa pu a u3 vdd pmos_lvt l=20n nfin=18 $ two in series, about 12 fins
