@@ -815,6 +815,14 @@ signoff/lane.toml BENCH --corner C --at NAME=VALUE ...`` (schematic).
 - ``slicer_latch``: 32 decisions and none lost at ff_hot_low. Its deck names neither
   rscale nor cscale (only its cells hold resistors), and signoff refuses a parameter
   that a deck does not use, so the passives crossings were not run for it.
+- ``slicer_latch`` at the passives crossings, as an own check in place of signoff: the
+  deck that ``signoff sim signoff/lane.toml slicer_latch --corner C`` wrote at ss_cold,
+  ss_hot and ff_cold was copied, its ``.param rscale`` and ``.param cscale`` lines were
+  set to the crossing (0.85 and 0.90 at ss_cold and ss_hot, 1.15 and 1.10 at ff_cold),
+  and the copy was run by ``ngspice -b`` (schematic). Each gave 32 decisions with none
+  lost. One 5 mV decision at ss_cold with fast passives and three at ff_cold with slow
+  passives went against the input's sign, as three do at the locked ss_cold, because the
+  slicers run at the middle trim code with their untrimmed offset; no row counts those.
 - ``clock_skew`` with the 64 and 256-fin buffer, no mismatch: worst sampling skew over
   codes 0 to 127 of 0.21 ps at ff_hot_low (ff_cold at 105 C and 0.665 V, fast passives),
   0.20 ps at ss_hot and at ss_cold with fast passives, and 0.26 ps at ff_cold with slow
