@@ -16,7 +16,7 @@ CLOCK_PERIOD = 125e-12  # 8 GHz
 CLOCK_EDGE = 10e-12
 CLOCK_START = 20e-12
 LOAD = 2e-15
-MAX_STEP = 1e-12
+MAX_STEP = 1e-12  # 2 ps moved single delays by up to 1.4 ps at tt
 
 # The first clock pulse is held high for one and a half periods. It survives whatever state the line starts in,
 # so the first rising edge at cko belongs to the first one at ck and the edge count is never off by a period.
@@ -255,7 +255,7 @@ def build_deck(header, netlist, osdi, vdd, codes=CODES):
                     f"xcode{bit} 0 vdd code{bit}_source code{bit} INVx1_ASAP7_75t_SL"]
     circuit += [f"xline clock {pins} output vline 0 clk_deskew", f"cload output 0 {LOAD:g}"]
     control = [
-        ".control", "set num_threads=1", f"pre_osdi {osdi}",
+        ".control", "set num_threads=1", f"pre_osdi {osdi}", "option klu",
         f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
         f"wrdata {WAVEFORM_FILE} {' '.join(PROBES)}",

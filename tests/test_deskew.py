@@ -248,6 +248,7 @@ def test_deck_is_one_transient_over_every_code():
     assert deck.count("\ntran ") == 1
     assert f"tran 1e-12 {stop_time():.6g} " in deck
     assert "set num_threads=1" in deck
+    assert deck.index("\noption klu\n") < deck.index("\ntran ")
     assert "alter" not in deck
     for bit in range(CODE_BITS):
         assert f"\nxcode{bit} 0 vdd code{bit}_source code{bit} INVx1_ASAP7_75t_SL" in deck
