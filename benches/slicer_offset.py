@@ -29,6 +29,10 @@ BRACKET = 0.008  # V each way about vref, for the trimmed threshold
 WIDE_BRACKET = 0.2  # V, for a slicer whose threshold lies outside BRACKET
 RESOLUTION = 0.5e-3  # V, bracket width at which the bisection stops
 
+# Plain Newton never solves the slicer's operating point, and gmin stepping then takes about
+# half of each step's time. Source stepping alone reaches the same point within a few microvolts.
+OPERATING_POINT = "option gminsteps=0 noopiter"
+
 
 # TRIM SEARCH
 
@@ -99,6 +103,7 @@ def slicer_deck(env, common_mode, clock=None):
         ".control",
         "set num_threads=1",
         f"pre_osdi {env['osdi']}",
+        OPERATING_POINT,
     ]
     return deck
 

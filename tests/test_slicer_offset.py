@@ -161,3 +161,12 @@ def test_session_fails_on_a_bad_log(fake_ngspice, log_text):
     env = fake_ngspice(log_text)
     with pytest.raises(BenchError):
         session(env, "check", 0.35, [Step(seed=1, code=16)], {1: []})
+
+
+def test_deck_solves_operating_points_by_source_stepping(fake_ngspice):
+    env = fake_ngspice("")
+    deck = slicer_offset.slicer_deck(env, 0.3)
+    assert deck.index("option gminsteps=0 noopiter") > deck.index("pre_osdi model.osdi")
+    text = slicer_offset.finish(deck, slicer_offset.step_lines(
+        slicer_offset.Step(1, 16), 0.3, 0.7, {1: [("n.xslc.n1", 0.001)]}))
+    assert text.index("option gminsteps=0 noopiter") < text.index("\ntran ")
