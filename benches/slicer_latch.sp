@@ -71,7 +71,8 @@ Xld3_s 0 vdd q3_s ld3_s INVx1_ASAP7_75t_SL
 .control
 set num_threads=1
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-tran 0.5p 4.1n
+* Without its own limit ngspice would hold every step to the 0.5 ps print step
+tran 0.5p 4.1n 0 1p
 
 * RUN CHECK
 let tlast = time[length(time)-1]
