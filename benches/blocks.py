@@ -409,6 +409,9 @@ SLICER_STOP = SLICER_FALL + PERIOD + UI - 2e-12  # just before the second reset
 SLICER_EDGE = 10e-12
 SLICER_PROBES = ["v(ck)", "v(in)", "v(vref)", "v(outp)", "v(outn)"]
 PAD_SOURCE = 50.0  # ohm, the slicer input is the pad
+# Plain Newton fails on the slicer's operating point, and gmin stepping then took more than
+# half of the slicer runs. Source stepping alone lands within a few microvolts of it.
+SLICER_OPERATING_POINT = ".option gminsteps=0 noopiter"
 
 
 def slicer_clock(vdd):
@@ -449,6 +452,7 @@ def slicer_deck(route, env, code, input_source, analysis, waveform_file=None, tr
         "Xlat outp outn q vdd_slc 0 rx_sr_latch",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp", "outn", "q")),
         "",
+        SLICER_OPERATING_POINT,
     ]
     if trim_sweep:
         lines = [".control", "set num_threads=1", f"pre_osdi {env['osdi']}"]

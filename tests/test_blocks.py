@@ -419,3 +419,17 @@ def test_reference_table_must_hold_32_rising_codes(tmp_path, monkeypatch, values
     monkeypatch.setattr(blocks, "run_ngspice", lambda folder, name, deck: reference_log(tmp_path, values))
     with pytest.raises(BenchError):
         blocks.reference_table(ROUTES["long"], {"folder": tmp_path}, 0.15)
+
+
+# SLICER DECKS
+
+@pytest.mark.parametrize("trim_sweep", [False, True])
+def test_slicer_decks_solve_operating_points_by_source_stepping(monkeypatch, trim_sweep):
+    from benches import blocks
+    monkeypatch.setattr(blocks, "includes", lambda env, names: [])
+    env = {"vdd": VDD, "osdi": "model.osdi", "clock_midpoint": 0.15}
+    deck = blocks.slicer_deck(ROUTES["long"], env, 16, "Vin in_src 0 0.15", "tran 0.2p 285p 0 1p", "wave.txt",
+                              trim_sweep=trim_sweep)
+    option = deck.index("\n.option gminsteps=0 noopiter\n")
+    assert option < deck.index("\n.control\n")
+    assert deck.index("\nXslc ") < option
