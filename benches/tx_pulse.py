@@ -133,6 +133,8 @@ def build_deck(load, env, waveform_file):
         ".control",
         "set num_threads=1",
         f"pre_osdi {env['osdi']}",
+        # source stepping alone finds the operating point in far fewer iterations than gmin stepping
+        "option gminsteps=0 noopiter",
         f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}",
         "set wr_singlescale",
         "set wr_vecnames",

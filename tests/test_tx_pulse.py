@@ -174,3 +174,9 @@ def test_environment_is_required(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         tx_pulse.main([])
     assert stop.value.code not in (0, None)
+
+
+def test_deck_solves_the_operating_point_by_source_stepping():
+    env = {"vdd": 0.7, "header": "header.sp", "netlist": "netlist.sp", "osdi": "model.osdi"}
+    deck, _ = tx_pulse.build_deck(tx_pulse.LOADS["long"], env, "wave.txt")
+    assert deck.index("\noption gminsteps=0 noopiter\n") < deck.index("\ntran ")
