@@ -794,3 +794,208 @@ failures, each listed in ``signoff/pending`` with its figures. None is analysed 
   corners, with the model's sampling point 8 to 21 ps from the lane's.
 - The long route's split case with the far die slow puts the reference 6.8 mV below the
   steady midpoint (limit 5 mV).
+
+Cost of the sign-off run
+------------------------
+
+The whole run costs about 360 CPU minutes. signoff runs one job per bench, corner and
+``at`` case, eight at a time, so the wall time is about an eighth of that plus the tail
+of the last long jobs. The 18 lane runs hold two thirds of it. We timed one job of every
+other bench alone with ``signoff sim signoff/lane.toml BENCH --corner CORNER -j 1``
+(schematic, user and system time of the whole command, on a machine shared with other
+runs), and the lane and model figures come from the CPU figures that those benches print.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - jobs
+     - CPU minutes a job
+     - CPU minutes
+   * - lane_long, lane_short
+     - 18
+     - 12.3 to 14.1 (block benches 4.3, training 0.5, 160 bits at 2.8 to 3.5 s)
+     - 220 to 255
+   * - model
+     - 4
+     - about 8.5 (both routes, one deskew run)
+     - 34
+   * - slicer_offset
+     - 4
+     - 8.8 (tt)
+     - 35
+   * - deskew
+     - 3
+     - 7.2 (tt)
+     - 21
+   * - clock_skew
+     - 4
+     - 5.4 at tt with the 30 seeds (4.4 of it), about 1.0 elsewhere
+     - 8.4
+   * - slicer_latch
+     - 4
+     - 1.8 (tt) to 2.9 (ss_cold)
+     - 9
+   * - tx_pulse
+     - 8
+     - 0.67 (tt)
+     - 5.4
+   * - slicer_decision
+     - 2
+     - 0.65 (ss_hot)
+     - 1.3
+   * - divider_phase
+     - 1
+     - 0.25 (tt)
+     - 0.25
+   * - channel
+     - 1
+     - 0.15
+     - 0.15
+   * - logic
+     - 1
+     - not measured
+     -
+
+The lane job in that table is the long route's split case with the far die slow at tt:
+240 CPU seconds of block benches and training, then the 1,741-device transient at 3.55
+CPU seconds a bit (``lane_long`` with ``--at vdd=0.735 --at rscale=0.85 --at
+tx_vdd=0.665 --at tx_rscale=1.15``).
+
+Operating points
+~~~~~~~~~~~~~~~~
+
+Plain Newton never solves the slicer's operating point, so ngspice fell back to gmin
+stepping on every run, which took half or more of each short slicer run. Source stepping
+alone (``gminsteps=0 noopiter``) reaches the same point within a few microvolts in about
+a third of the iterations. The slicer decks of the block benches and of the offset and
+decision benches, and the pulse bench's decks, now use it. Skipping plain Newton while
+keeping gmin stepping saved nothing. KLU saved nothing on the block slicer, slicer-latch,
+pulse and clock-skew decks and made the offset bench's sessions
+a fifth slower, so those decks keep the solver they had.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - CPU s before
+     - CPU s after
+     - figures
+   * - ``slicer_offset --corner tt``
+     - 530
+     - 220
+     - Every trim code is the same. 13 of the 90 trimmed thresholds moved by one 0.5 mV
+       bisection step, which took worst_untrimmed_mv from 56.03 to 56.53 mV.
+       worst_trimmed_mv (8.789) and trim_span_mv (60.411) did not move, and the worst
+       trim current went from 74.99 to 74.98 nA.
+   * - ``slicer_offset --corner ff_cold``
+     - 468 (earlier code, see Slicer)
+     - 171
+     - All rows met over the 30 seeds.
+   * - ``slicer_decision --corner ss_hot``
+     - 39.1
+     - 38.9
+     - Thresholds moved by at most one 0.06 mV bisection step and the decision time from
+       25.53 to 25.49 ps.
+   * - characterise_slicer, long route, tt split-die netlist (far die slow)
+     - 78
+     - 27 to 34
+     - Aperture within 0.001 fs, decision time within 0.001 ps and trim offsets within
+       2.5 uV, with the same offset. The lane trained the same four codes.
+   * - the same at ss_cold (0.665 V, 0 C)
+     - 60
+     - 28
+     - Aperture within 0.001 ps. The decision time went from 15.39 to 15.34 ps and the
+       offset from 5.83 to 5.95 mV (two bisection steps).
+   * - ``tx_pulse --corner tt --at wire_scale=1``
+     - 40.1
+     - 29.7
+     - Every width the same to 1 fs.
+
+The decision benches move by a bisection step where a threshold lies within the operating
+point's own tolerance of a midpoint, which both methods have alike. The slicer
+characterisation ran outside signoff on the netlist of the split-die lane run, with the
+reference pads held at 0.45 of vdd over two.
+
+Deskew sweep and slicer-latch deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The deskew bench's 82 ns sweep now runs with KLU, which the shared control block
+  already had. At tt the sweep took 386 CPU seconds against 429 for the whole bench
+  before, with every delay within 0.3 fs. A 2 ps step limit would have halved it, but
+  it moved single delays by up to 1.4 ps and the largest step from 2.58 to 2.77 ps, so
+  the 1 ps limit stays.
+- The slicer-latch deck gave no step limit, so ngspice held every step to its 0.5 ps print
+  step (8,712 points for 4.1 ns). A 1 ps limit took the deck from 125 to 84 CPU seconds at
+  tt and from 172 to 86 at ss_cold. All 32 cases kept their decisions, and every latch
+  and demux output was the same. Edges moved by at most 0.12 ps and held levels by at
+  most 0.11 mV, and two outputs sampled 50 ps after a 5 mV decision at ss_cold, still
+  rising, read 631 and 650 mV in place of 613 and 647 mV. The deck prints
+  wrong_decisions = 1 at tt and 3 at ss_cold before and after, which no row judges.
+
+Lane transient
+~~~~~~~~~~~~~~
+
+The lane's cost is set by its Newton iterations, about four a time point, and 87% of it
+went to device evaluation in the 3 ps run below. Neither a longer step limit nor a
+looser tolerance cut the iterations by much.
+We reran the transient of the split-die case above with its trained codes and start,
+and judged each setting by the eye height (0.5 mV), eye width (0.005 UI), the even
+sampling point against the eye centre (0.3 ps) and every bit decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - iterations
+     - CPU s
+     - eye height
+     - eye width
+     - sampling point
+   * - 2 ps step, reltol 1e-3 (kept)
+     - not counted, 7,659 points
+     - 569
+     - 132.94 mV
+     - 0.7656 UI
+     - -1.639 ps
+   * - 2.5 ps step
+     - 28,045
+     - 615
+     - -0.44 mV
+     - +0.0156 UI
+     - +0.589 ps
+   * - 3 ps step
+     - 26,795
+     - 479
+     - -0.78 mV
+     - +0.0156 UI
+     - +0.287 ps
+   * - reltol 2e-3
+     - 28,581
+     - 561
+     - -0.08 mV
+     - 0
+     - +0.085 ps
+
+All 128 decisions were the same in every run, and the CPU times shifted with the
+machine's load by more than the settings moved them. Both longer limits move the eye
+width by one step of its 1/64 UI grid and the height or the sampling point past its
+bound. reltol 2e-3 took 1.4% less time, inside the load's scatter. The lane therefore
+keeps its settings.
+
+The start-up was not cut either. The reset release at 1 ns and RX_VALID at 1.8 ns could
+move one ck2 period earlier and save 8 of the 160 bits, but the eye would then be read
+over other aggressor bits, and the divider would be released on a clock that has not
+settled to 1 ps. That was not run.
+
+Order of the jobs
+~~~~~~~~~~~~~~~~~
+
+signoff's help does not say in which order it starts the jobs, so the ``[[bench]]``
+order in ``signoff/lane.toml`` is left as it was.
+
+After these changes the run should cost about 315 CPU minutes, about 40 minutes on eight
+cores before the tail and about 160 on two, over CI's 120. That estimate adds the
+savings above to the table and has not been checked in a whole run. The lane runs then
+hold about 230 of the 315 minutes. Each lane run repeats the block benches of its route
+and corner (about 3.7 CPU minutes), which the model bench also runs at the four corners.
