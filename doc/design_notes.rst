@@ -871,8 +871,8 @@ alone (``gminsteps=0 noopiter``) reaches the same point within a few microvolts 
 a third of the iterations. The slicer decks of the block benches and of the offset and
 decision benches, and the pulse bench's decks, now use it. Skipping plain Newton while
 keeping gmin stepping saved nothing. KLU saved nothing on the block slicer, slicer-latch,
-pulse and clock-skew decks and made the offset bench's sessions
-a fifth slower, so those decks keep the solver they had.
+pulse and clock-skew decks and made the offset bench's sessions a fifth slower, so those
+decks keep the solver they had.
 
 .. list-table::
    :header-rows: 1
