@@ -915,14 +915,19 @@ decks keep the solver they had.
 The decision benches move by a bisection step where a threshold lies within the operating
 point's own tolerance of a midpoint, which both methods have alike. The slicer
 characterisation ran outside signoff on the netlist of the split-die lane run, with the
-reference pads held at 0.45 of vdd over two.
+reference pads held at 0.45 of vdd over two. Inside that lane run the slicer part took
+33 s of wall time against 65, the trained codes and every lane figure were the same, and
+the bench's CPU figures (236.0 s for block benches and training, 3.715 s a bit) show
+more of the machine's load than of the change (239.7 s and 3.554 s a bit before, for an
+identical lane deck).
 
 Deskew sweep and slicer-latch deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - The deskew bench's 82 ns sweep now runs with KLU, which the shared control block
-  already had. At tt the sweep took 386 CPU seconds against 429 for the whole bench
-  before, with every delay within 0.3 fs. A 2 ps step limit would have halved it, but
+  already had. At tt the bench took 399 CPU seconds against 429 with the same four
+  figures (``deskew --corner tt``), and a copy of the sweep took 386, with every delay
+  within 0.3 fs of the one before. A 2 ps step limit would have halved it, but
   it moved single delays by up to 1.4 ps and the largest step from 2.58 to 2.77 ps, so
   the 1 ps limit stays.
 - The slicer-latch deck gave no step limit, so ngspice held every step to its 0.5 ps print
