@@ -960,8 +960,8 @@ def pad_average(wave, start, stop):
 REFERENCE_PROBE = "v(vref)"
 # With dynamic gmin stepping one code's operating point at the split-die corner ended on a
 # false solution (a trim inverter at 50 mV with megamperes in its supply). Source stepping
-# solved every code.
-OPERATING_POINT_OPTIONS = [".option gminsteps=0"]
+# solved every code. Plain Newton before it only adds time.
+OPERATING_POINT_OPTIONS = [".option gminsteps=0 noopiter"]
 
 
 def front_end_deck_lines(route, env, title, pads_v, reference_code, trim_even, trim_odd):

@@ -869,10 +869,11 @@ Plain Newton never solves the slicer's operating point, so ngspice fell back to 
 stepping on every run, which took half or more of each short slicer run. Source stepping
 alone (``gminsteps=0 noopiter``) reaches the same point within a few microvolts in about
 a third of the iterations. The slicer decks of the block benches and of the offset and
-decision benches, and the pulse bench's decks, now use it. Skipping plain Newton while
-keeping gmin stepping saved nothing. KLU saved nothing on the block slicer, slicer-latch,
-pulse and clock-skew decks and made the offset bench's sessions a fifth slower, so those
-decks keep the solver they had.
+decision benches, and the pulse bench's decks, now use it. The reference table and the
+lane's start already used source stepping and now skip plain Newton before it. Skipping
+plain Newton while keeping gmin stepping saved nothing. KLU saved nothing on the block
+slicer, slicer-latch, pulse and clock-skew decks and made the offset bench's sessions a
+fifth slower, so those decks keep the solver they had.
 
 .. list-table::
    :header-rows: 1
@@ -911,6 +912,10 @@ decks keep the solver they had.
      - 40.1
      - 29.7
      - Every width the same to 1 fs.
+   * - reference table, 32 codes, split-die netlist at tt, ss_hot, ss_cold and ff_cold
+     - 5.3 to 8.0
+     - 2.7 to 3.5
+     - vref within 55 nV at every code.
 
 The decision benches move by a bisection step where a threshold lies within the operating
 point's own tolerance of a midpoint, which both methods have alike. The slicer
@@ -919,7 +924,9 @@ reference pads held at 0.45 of vdd over two. Inside that lane run the slicer par
 33 s of wall time against 65, the trained codes and every lane figure were the same, and
 the bench's CPU figures (236.0 s for block benches and training, 3.715 s a bit) show
 more of the machine's load than of the change (239.7 s and 3.554 s a bit before, for an
-identical lane deck).
+identical lane deck). The lane's start values from the front end's operating point moved
+by at most 0.6 uV without plain Newton, and a rerun of that lane deck with them gave the
+same 7,660 time points and every figure the same.
 
 Deskew sweep and slicer-latch deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -433,3 +433,11 @@ def test_slicer_decks_solve_operating_points_by_source_stepping(monkeypatch, tri
     option = deck.index("\n.option gminsteps=0 noopiter\n")
     assert option < deck.index("\n.control\n")
     assert deck.index("\nXslc ") < option
+
+
+def test_reference_deck_solves_every_code_by_source_stepping(monkeypatch):
+    from benches import blocks
+    monkeypatch.setattr(blocks, "includes", lambda env, names: [])
+    deck = blocks.reference_deck(ROUTES["long"], {"vdd": VDD, "osdi": "model.osdi"}, 0.15)
+    assert deck.index("\n.option gminsteps=0 noopiter\n") < deck.index("\n.control\n")
+    assert deck.count("\nop\n") == 32
