@@ -866,9 +866,9 @@ Operating points
 ~~~~~~~~~~~~~~~~
 
 Plain Newton never solves the slicer's operating point, so ngspice fell back to gmin
-stepping on every run, which took half or more of each short slicer run. Source stepping
-alone (``gminsteps=0 noopiter``) reaches the same point within a few microvolts in about
-a third of the iterations. The slicer decks of the block benches and of the offset and
+stepping on every run, which took a third to a half of each short slicer run. Source
+stepping alone (``gminsteps=0 noopiter``) reaches the same point within a few microvolts
+in far fewer iterations. The slicer decks of the block benches and of the offset and
 decision benches, and the pulse bench's decks, now use it. The reference table and the
 lane's start already used source stepping and now skip plain Newton before it. Skipping
 plain Newton while keeping gmin stepping saved nothing. KLU saved nothing on the block
