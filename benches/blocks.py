@@ -409,6 +409,9 @@ SLICER_STOP = SLICER_FALL + PERIOD + UI - 2e-12  # just before the second reset
 SLICER_EDGE = 10e-12
 SLICER_PROBES = ["v(ck)", "v(in)", "v(vref)", "v(outp)", "v(outn)"]
 PAD_SOURCE = 50.0  # ohm, the slicer input is the pad
+# Plain Newton fails on the slicer's operating point, and gmin stepping then took more than
+# half of the slicer runs. Source stepping alone lands within a few microvolts of it.
+SLICER_OPERATING_POINT = ".option gminsteps=0 noopiter"
 
 
 def slicer_clock(vdd):
@@ -449,6 +452,7 @@ def slicer_deck(route, env, code, input_source, analysis, waveform_file=None, tr
         "Xlat outp outn q vdd_slc 0 rx_sr_latch",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp", "outn", "q")),
         "",
+        SLICER_OPERATING_POINT,
     ]
     if trim_sweep:
         lines = [".control", "set num_threads=1", f"pre_osdi {env['osdi']}"]
@@ -956,8 +960,8 @@ def pad_average(wave, start, stop):
 REFERENCE_PROBE = "v(vref)"
 # With dynamic gmin stepping one code's operating point at the split-die corner ended on a
 # false solution (a trim inverter at 50 mV with megamperes in its supply). Source stepping
-# solved every code.
-OPERATING_POINT_OPTIONS = [".option gminsteps=0"]
+# solved every code. Plain Newton before it only adds time.
+OPERATING_POINT_OPTIONS = [".option gminsteps=0 noopiter"]
 
 
 def front_end_deck_lines(route, env, title, pads_v, reference_code, trim_even, trim_odd):
