@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import blocks, dies, lane_compare, train
+from benches import model as model_bench
 from benches.spice_run import (BenchError, control, count_devices, environment, netlist_lines, pwl, run_ngspice,
                                subcircuits)
 from model import bits as bitstream
@@ -218,9 +219,9 @@ def front_end_start(route, env, parameters, codes):
     return "\n".join(lines) + "\n"
 
 
-def trained_codes(route, env):
+def trained_codes(route, env, details):
     """Block benches at this corner, then the logic's training on their model."""
-    parameters = blocks.characterise(route.name, env)
+    parameters = blocks.characterise(route.name, env, figures=details)
     parameters.save(env["folder"] / f"parameters_{route.name}.json")
     codes = train.train(parameters, env["folder"] / f"train_{route.name}")
     (env["folder"] / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
@@ -332,7 +333,7 @@ def main(argv=None):
         env = dies.prepare(environment())
         text, serial = stimulus(env["vdd_tx"])
         stop = SIMULATED_BITS * UI
-        cost = {}
+        cost, budget = {}, {}
         if args.waveform:
             waveform_file = args.waveform
             probes = probe_names(route)
@@ -340,8 +341,10 @@ def main(argv=None):
             codes = json.loads((args.waveform.parent / "codes.json").read_text())
         else:
             started = children_cpu_seconds()
-            parameters, codes = trained_codes(route, env)
+            details = {}
+            parameters, codes = trained_codes(route, env, details)
             cost["training_cpu_seconds"] = f"{children_cpu_seconds() - started:.1f}"
+            budget = model_bench.budget_figures(parameters, codes, details)
             (env["folder"] / "codes.sp").write_text(codes_deck(codes, parameters))
             (env["folder"] / "start.sp").write_text(front_end_start(route, env, parameters, codes))
             (env["folder"] / "stimulus.sp").write_text(text)
@@ -367,6 +370,7 @@ def main(argv=None):
             "trained_reference_mv": f"{trained_reference(parameters, codes) * 1e3:.2f}",
             "training_time_us": f"{float(codes['training_time_us']):.3f}",
         })
+        figures.update(budget)
         figures.update(cost)
     except (BenchError, WaveformError, ValueError, OSError) as error:
         sys.exit(f"lane_{args.route}: error: {error}")
@@ -376,7 +380,7 @@ def main(argv=None):
     if env["split"]:
         note += f", transmitting die at {env['vdd_tx']:g} V and rscale {env['rscale_tx']:g}"
     if args.waveform:
-        note += ", devices and CPU time are printed only by a simulated run"
+        note += ", devices, CPU time and the budget figures are printed only by a simulated run"
     print(f"# {note}")
 
 

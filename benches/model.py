@@ -34,11 +34,33 @@ def route_figures(parameters, codes):
     return min(results, key=lambda result: result["timing_margin_ui"])
 
 
+# The short route's block benches run in every lane_short job, which prints the same
+# settling and budget figures, so this bench characterises the long route only.
+ROUTES_HERE = ("long",)
+
+
+def budget_figures(parameters, codes, details):
+    """Settling of the edge responses and the 1e-15 budget at the trained codes."""
+    result = route_figures(parameters, codes)
+    return {
+        "edge_settling_error_pct": f"{details['edge_settling_error_pct']:.2f}",
+        "rise_settling_error_pct": f"{details['rise_settling_error_pct']:.2f}",
+        "fall_settling_error_pct": f"{details['fall_settling_error_pct']:.2f}",
+        "budget_eye_height_mv": f"{result['eye_height_mv']:.2f}",
+        "budget_eye_width_ui": f"{result['eye_width_ui']:.4f}",
+        "budget_timing_margin_ui": f"{result['timing_margin_ui']:.4f}",
+        "clock_crosstalk_ps": f"{result['clock_crosstalk_ps']:.2f}",
+        "clock_excess_ps": f"{clock_excess_s(parameters) * 1e12:.2f}",
+    }
+
+
 def main():
     lines = []
     try:
         env = environment()
-        for route in ROUTES:
+        for route in ROUTES_HERE:
+            if route not in ROUTES:
+                raise BenchError(f"unknown route {route}")
             details = {}
             parameters = characterise(route, env, command=f"{COMMAND} ({route} route)", figures=details)
             parameters.save(env["folder"] / f"parameters_{route}.json")

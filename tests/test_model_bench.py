@@ -2,7 +2,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from benches.model import clock_excess_s
+import benches.model as model_bench
+from benches.model import budget_figures, clock_excess_s
 
 
 def test_clock_excess_is_code_zero_less_data_crossing():
@@ -14,3 +15,22 @@ def test_clock_excess_is_code_zero_less_data_crossing():
 def test_clock_excess_sign_follows_the_later_edge():
     parameters = SimpleNamespace(sample_even_s=[100e-12], sample_odd_s=[40e-12], data_crossing_s=130e-12)
     assert clock_excess_s(parameters) == pytest.approx(-30e-12)
+
+
+def test_budget_figures_take_the_settling_and_the_worse_slicer(monkeypatch):
+    result = {"eye_height_mv": 41.5, "eye_width_ui": 0.3125, "timing_margin_ui": -0.0625, "clock_crosstalk_ps": 4.25}
+    monkeypatch.setattr(model_bench, "route_figures", lambda parameters, codes: result)
+    parameters = SimpleNamespace(sample_even_s=[300e-12], data_crossing_s=120e-12)
+    details = {"edge_settling_error_pct": -2.5, "rise_settling_error_pct": -2.5, "fall_settling_error_pct": 1.25}
+    figures = budget_figures(parameters, {"deskew": 0}, details)
+    assert figures["edge_settling_error_pct"] == "-2.50"
+    assert figures["fall_settling_error_pct"] == "1.25"
+    assert figures["budget_timing_margin_ui"] == "-0.0625"
+    assert figures["budget_eye_height_mv"] == "41.50"
+    assert figures["clock_excess_ps"] == "180.00"
+
+
+def test_budget_figures_need_the_settling_figures(monkeypatch):
+    monkeypatch.setattr(model_bench, "route_figures", lambda parameters, codes: {})
+    with pytest.raises(KeyError):
+        budget_figures(SimpleNamespace(sample_even_s=[0.0], data_crossing_s=0.0), {"deskew": 0}, {})
