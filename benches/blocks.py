@@ -592,7 +592,8 @@ CLOCK_FUNCTIONS = [1 - bit % 2 for bit in reversed(range(16))]  # every segment 
 SUPPLY_RAMP = 100e-12
 # The receiver's delay settles to 0.2 ps about 1.2 ns after the supplies ramp
 MEASURED_EDGE = 9  # ck8 rising edge whose sampling instants are taken
-CLOCK_PATH_BOUND = 400e-12  # launch to the deskew input, with room for the slow corners
+CLOCK_PATH_BOUND = 300e-12  # launch to the deskew input, about twice the slow corners' path
+DESKEW_BOUND = 400e-12  # the line at the anchor code, 280 ps at ss_hot with doubled wire loads
 POWER_PERIODS = 2
 RECEIVER_NODES = ("xrx_clock.xreceiver.ap", "xrx_clock.xreceiver.an")
 
@@ -622,9 +623,9 @@ def code_pins(prefix="code"):
     return " ".join(f"{prefix}{bit}" for bit in reversed(range(DESKEW_BITS)))
 
 
-def clock_stop(anchor_delay):
+def clock_stop():
     launch = CLOCK_DELAY + MEASURED_EDGE * PERIOD
-    return launch + UI + CLOCK_PATH_BOUND + anchor_delay + POWER_PERIODS * PERIOD
+    return launch + UI + CLOCK_PATH_BOUND + DESKEW_BOUND
 
 
 def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
@@ -754,15 +755,22 @@ def receiver_start(route, env):
 
 # DESKEW LINE AGAINST CODE
 
-DESKEW_STRIDE = 4  # codes measured: every fourth, both ends and the route's own
-DESKEW_LEAD = 20e-12  # slot start to the first falling input edge
+DESKEW_STRIDE = 4  # codes measured: every fourth, both ends and the group above the anchor
+DESKEW_LEAD = 20e-12  # slot start to the first falling input edge, or to the first replayed period
 DESKEW_MARGIN = 30e-12
 # A load switched off at a code change keeps its node at ground, and the first edge
-# through it comes out up to 14 ps late. The second edge is within 0.3 ps of the
-# fourth, so each slot sends one conditioning pulse and measures the second.
+# through it comes out up to 14 ps late. With kit-cell edges the second edge is within
+# 0.3 ps of the fourth, so each slot sends one conditioning pulse and measures the second.
 DESKEW_PULSES = 2
+# On the replayed spine tap the second edge is still up to 1.6 ps off at ss_hot (6 ps
+# with doubled wire loads), and the third within 0.3 ps, so the table's sweep sends two.
+TAP_PULSES = 3
 DESKEW_PROBE_SLOT = 800e-12  # slots of the first run, which finds the longest delay
 DESKEW_PROBES = ["v(line_in)", "v(cko)", "i(vrx_dsk)"]
+TAP_POINTS = 250  # samples of the recorded tap period, 0.5 ps apart
+# Every corner of the replayed source is a breakpoint that cuts the time step, so the
+# period keeps only the samples that a straight line between them would miss by this much
+TAP_TOLERANCE = 5e-3
 
 
 def measured_codes(extra=()):
@@ -770,8 +778,68 @@ def measured_codes(extra=()):
     return sorted(codes)
 
 
-def deskew_deck(env, codes, slots, waveform_file, pulses=DESKEW_PULSES):
-    """One clk_deskew loaded by a slicer clock pin, one clock pulse per code slot."""
+def tap_period(wave, node, vdd, after):
+    """One period of a spine tap from the clock run, from the middle of a high phase.
+
+    Returns the times from 0 to PERIOD, the levels, and the time of the falling
+    vdd/2 crossing within the period.
+    """
+    time, volts = wave["time"], wave[node]
+    rise = first_after(crossings(time, volts, vdd / 2, rising=True), after, f"rising {node}")
+    fall = first_after(crossings(time, volts, vdd / 2, rising=False), rise, f"falling {node}")
+    start = 0.5 * (rise + fall)
+    if start + PERIOD > time[-1]:
+        raise BenchError(f"{node} has no whole period after {after * 1e12:.1f} ps")
+    times = np.linspace(0.0, PERIOD, TAP_POINTS + 1)
+    levels = np.interp(start + times, time, volts)
+    # the two ends differ by the tap's last drift, which the replay would turn into a step
+    levels[0] = levels[-1] = 0.5 * (levels[0] + levels[-1])
+    if levels[0] < vdd / 2 or np.min(levels) > vdd / 2:
+        raise BenchError(f"{node} does not swing through vdd/2 within its period")
+    kept = corners(times, levels, TAP_TOLERANCE)
+    times, levels = times[kept], levels[kept]
+    offset = first_after(crossings(times, levels, vdd / 2, rising=False), 0.0, f"falling {node} in its period")
+    return times, levels, offset
+
+
+def corners(times, levels, tolerance):
+    """Indices of the samples that keep a piecewise-linear copy within tolerance of levels."""
+    kept = [0]
+    while kept[-1] < len(times) - 1:
+        first = kept[-1]
+        last = first + 1
+        while last + 1 < len(times):
+            span = slice(first, last + 2)
+            line = np.interp(times[span], [times[first], times[last + 1]], [levels[first], levels[last + 1]])
+            if np.max(np.abs(line - levels[span])) > tolerance:
+                break
+            last += 1
+        kept.append(last)
+    return np.array(kept)
+
+
+def tap_source(tap, starts, pulses):
+    """Bench source at the line input: each slot replays the tap period pulses times and holds its level between."""
+    times, levels, _ = tap
+    points = [(0.0, levels[0])]
+    for start in starts[:-1]:
+        begin = start + DESKEW_LEAD
+        if begin <= points[-1][0]:
+            raise BenchError("deskew slot shorter than its replayed clock periods")
+        points.append((begin, levels[0]))
+        for pulse in range(pulses):
+            points += [(begin + pulse * PERIOD + time, level) for time, level in zip(times[1:], levels[1:])]
+    pairs = [f"{time:.6e} {level:.5f}" for time, level in points]
+    rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return ["Vline line_in 0 pwl(" + rows[0], *(f"+ {row}" for row in rows[1:]), "+ )"]
+
+
+def deskew_deck(env, codes, slots, waveform_file, pulses=DESKEW_PULSES, tap=None):
+    """One clk_deskew loaded by a slicer clock pin, one clock pulse per code slot.
+
+    Without a tap the clock passes two kit cells. With one, a bench source replays
+    the spine tap's recorded period (tap_period) at the line input.
+    """
     vdd = env["vdd"]
     starts = np.concatenate(([0.0], np.cumsum(slots)))
     stop = starts[-1]
@@ -781,12 +849,21 @@ def deskew_deck(env, codes, slots, waveform_file, pulses=DESKEW_PULSES):
     for bit in reversed(range(DESKEW_BITS)):
         levels = [(code >> bit) & 1 for code in codes]
         code_lines.append(pwl(f"code{bit}", f"code{bit}", list(starts[:-1]), levels, EDGE, vdd))
-    points = [(0.0, vdd)]
-    for start in starts[:-1]:
-        for pulse in range(pulses):
-            fall = start + DESKEW_LEAD + pulse * PERIOD
-            points += [(fall, vdd), (fall + EDGE, 0.0), (fall + UI, 0.0), (fall + UI + EDGE, vdd)]
-    source = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    if tap is None:
+        points = [(0.0, vdd)]
+        for start in starts[:-1]:
+            for pulse in range(pulses):
+                fall = start + DESKEW_LEAD + pulse * PERIOD
+                points += [(fall, vdd), (fall + EDGE, 0.0), (fall + UI, 0.0), (fall + UI + EDGE, vdd)]
+        source = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+        clock = [
+            "* CLOCK PULSES THROUGH TWO KIT CELLS",
+            f"Vclock clock_src 0 pwl({source})",
+            "Xdrv1 0 vdd_bench clock_src clock_b INVx2_ASAP7_75t_SL",
+            "Xdrv2 0 vdd_bench clock_b line_in INVx2_ASAP7_75t_SL",
+        ]
+    else:
+        clock = ["* SPINE TAP PERIODS, REPLAYED", *tap_source(tap, starts, pulses)]
 
     deck = ["* viepp block bench, clk_deskew delay against code"]
     deck += includes(env, [])
@@ -795,10 +872,7 @@ def deskew_deck(env, codes, slots, waveform_file, pulses=DESKEW_PULSES):
         "Vrx_slc vdd_slc 0 {vdd}",
         "Vbench vdd_bench 0 {vdd}",
         "",
-        "* CLOCK PULSES THROUGH TWO KIT CELLS",
-        f"Vclock clock_src 0 pwl({source})",
-        "Xdrv1 0 vdd_bench clock_src clock_b INVx2_ASAP7_75t_SL",
-        "Xdrv2 0 vdd_bench clock_b line_in INVx2_ASAP7_75t_SL",
+        *clock,
         "",
         "* CODE",
         *code_lines,
@@ -817,26 +891,33 @@ def deskew_deck(env, codes, slots, waveform_file, pulses=DESKEW_PULSES):
     return "\n".join(deck) + "\n", starts
 
 
-def slot_delays(wave, starts, vdd, pulses=DESKEW_PULSES):
+def slot_delays(wave, starts, vdd, pulses=DESKEW_PULSES, codes=None):
     """Falling-edge delay of the line in each slot; the edge must leave within its slot."""
     time = wave["time"]
     inputs = crossings(time, wave["v(line_in)"], vdd / 2, rising=False)
     outputs = crossings(time, wave["v(cko)"], vdd / 2, rising=False)
     delays = []
     for index, (start, end) in enumerate(zip(starts[:-1], starts[1:])):
+        slot = f"deskew slot {index}" if codes is None else f"deskew code {codes[index]}"
         entering = inputs[(inputs > start) & (inputs < end)]
         if len(entering) != pulses:
-            raise BenchError(f"deskew slot {index}: {len(entering)} falling edges at the line input")
+            raise BenchError(f"{slot}: {len(entering)} falling edges at the line input")
         leaving = outputs[(outputs > entering[0]) & (outputs < end)]
         if len(leaving) != pulses:
-            raise BenchError(f"deskew slot {index}: {len(leaving)} of {pulses} falling edges leave the line"
+            raise BenchError(f"{slot}: {len(leaving)} of {pulses} falling edges leave the line"
                              " within the slot")
         delays.append(leaving[-1] - entering[-1])
     return np.array(delays)
 
 
 def deskew_table(codes, delays):
-    """Delay at all 128 codes from a monotonic subset, interpolated between the measured codes."""
+    """Delay at all 128 codes from the measured ones.
+
+    The multiples of DESKEW_STRIDE and both ends must rise with the code. Between them the
+    line's low bits do not step evenly (about 0.8, 2.9, 0.8 and 0 ps at ss_hot), so where
+    the group above the anchor code is measured whole, every group takes its steps from
+    its own base. Without that group the table is a straight line between measured codes.
+    """
     codes = np.asarray(codes)
     delays = np.asarray(delays, dtype=float)
     if len(codes) != len(delays) or len(codes) < 2:
@@ -845,32 +926,48 @@ def deskew_table(codes, delays):
         raise BenchError("the measured deskew codes must rise from 0 to 127")
     if not np.all(np.isfinite(delays)):
         raise BenchError("the deskew table holds a non-finite delay")
-    steps = np.diff(delays)
+    coarse = (codes % DESKEW_STRIDE == 0) | (codes == DESKEW_CODES - 1)
+    steps = np.diff(delays[coarse])
     if np.any(steps <= 0):
         bad = int(np.argmax(steps <= 0))
-        raise BenchError(f"deskew delay is not monotonic: {delays[bad] * 1e12:.2f} ps at code {codes[bad]},"
-                         f" {delays[bad + 1] * 1e12:.2f} ps at code {codes[bad + 1]}")
-    return np.interp(np.arange(DESKEW_CODES), codes, delays)
+        low, high = codes[coarse][bad], codes[coarse][bad + 1]
+        raise BenchError(f"deskew delay is not monotonic: {delays[coarse][bad] * 1e12:.2f} ps at code {low},"
+                         f" {delays[coarse][bad + 1] * 1e12:.2f} ps at code {high}")
+    table = np.interp(np.arange(DESKEW_CODES), codes, delays)
+    measured = dict(zip(codes.tolist(), delays))
+    group = [ANCHOR_CODE + low for low in range(DESKEW_STRIDE)]
+    if all(code in measured for code in group):
+        for code in range(DESKEW_CODES):
+            low = code % DESKEW_STRIDE
+            if code not in measured and code - low in measured:
+                table[code] = measured[code - low] + measured[ANCHOR_CODE + low] - measured[ANCHOR_CODE]
+    return table
 
 
-def characterise_deskew(env, extra_codes=()):
+def characterise_deskew(env, extra_codes=(), tap=None, name="blocks_deskew"):
+    """Line delay against code: both ends first, then the codes between in slots cut to fit."""
     vdd = env["vdd"]
     folder = env["folder"]
+    offset, pulses = (0.0, DESKEW_PULSES) if tap is None else (tap[2], TAP_PULSES)
 
-    # Longest delay first, so the slots of the sweep can be cut to fit
     ends = [0, DESKEW_CODES - 1]
-    deck, starts = deskew_deck(env, ends, [DESKEW_PROBE_SLOT] * 2, "blocks_deskew_ends.txt")
-    run_ngspice(folder, "blocks_deskew_ends", deck)
-    wave = load(folder / "blocks_deskew_ends.txt", DESKEW_PROBES, stop_time=starts[-1])
-    shortest, longest = slot_delays(wave, starts, vdd)
+    deck, starts = deskew_deck(env, ends, [DESKEW_PROBE_SLOT] * 2, f"{name}_ends.txt", pulses, tap)
+    run_ngspice(folder, f"{name}_ends", deck)
+    wave = load(folder / f"{name}_ends.txt", DESKEW_PROBES, stop_time=starts[-1])
+    shortest, longest = slot_delays(wave, starts, vdd, pulses, ends)
 
+    # Both ends come first in their run, as they would in the sweep, and neither
+    # switches a load off, so their delays are kept and the sweep holds the rest
     codes = measured_codes(extra_codes)
-    lead = DESKEW_LEAD + (DESKEW_PULSES - 1) * PERIOD
-    slots = [lead + shortest + (longest - shortest) * code / (DESKEW_CODES - 1) + DESKEW_MARGIN for code in codes]
-    deck, starts = deskew_deck(env, codes, slots, "blocks_deskew_sweep.txt")
-    run_ngspice(folder, "blocks_deskew_sweep", deck)
-    wave = load(folder / "blocks_deskew_sweep.txt", DESKEW_PROBES, stop_time=starts[-1])
-    delays = slot_delays(wave, starts, vdd)
+    inner = codes[1:-1]
+    lead = DESKEW_LEAD + offset + (pulses - 1) * PERIOD
+    # slots whole picoseconds long, so that no corner of the sources falls a hair from another
+    slots = [np.ceil(max(lead + shortest + (longest - shortest) * code / (DESKEW_CODES - 1) + DESKEW_MARGIN,
+                         DESKEW_LEAD + pulses * PERIOD + DESKEW_MARGIN) / 1e-12) * 1e-12 for code in inner]
+    deck, starts = deskew_deck(env, inner, slots, f"{name}_sweep.txt", pulses, tap)
+    run_ngspice(folder, f"{name}_sweep", deck)
+    wave = load(folder / f"{name}_sweep.txt", DESKEW_PROBES, stop_time=starts[-1])
+    delays = np.concatenate(([shortest], slot_delays(wave, starts, vdd, pulses, inner), [longest]))
     return codes, delays, deskew_table(codes, delays)
 
 
@@ -1174,10 +1271,11 @@ def data_energy(wave, vdd, plan, rise_launch, fall_launch):
 _deskew_runs = {}  # one deskew sweep serves both routes of a bench process
 
 
-def deskew_delays(env):
+def deskew_delays(env, tap):
+    """The line against code on the spine tap of the first route characterised at this corner."""
     key = (str(env["header"]), str(env["netlist"]), env["vdd"])
     if key not in _deskew_runs:
-        _deskew_runs[key] = characterise_deskew(env, [ANCHOR_CODE])
+        _deskew_runs[key] = characterise_deskew(env, range(ANCHOR_CODE, ANCHOR_CODE + DESKEW_STRIDE), tap)
     return _deskew_runs[key]
 
 
@@ -1238,18 +1336,23 @@ def characterise(route_name, env, command=None, figures=None):
     slicer = characterise_slicer(route, env)
     cpu["slicer"] = child_cpu() - started
 
-    # DESKEW LINE
+    # CLOCK PATH AT THE ANCHOR CODE
     started = child_cpu()
-    _, _, line = deskew_delays(env)
-    cpu["deskew"] = child_cpu() - started
-
-    # CLOCK PATH
-    started = child_cpu()
-    stop = clock_stop(line[anchor])
+    stop = clock_stop()
     waveform = folder / f"blocks_clock_{route.name}.txt"
     waveform.unlink(missing_ok=True)
     run_ngspice(folder, f"blocks_clock_{route.name}", clock_deck(route, env, anchor, waveform.name, stop, start_values))
     wave = load(waveform, CLOCK_PROBES, stop_time=stop)
+    cpu["clock"] = child_cpu() - started
+
+    # DESKEW LINE ON THE SPINE TAP
+    # The far tap does not swing rail to rail with doubled wire loads, and the line's delay
+    # steps follow the shape of its input, so the line bench replays a period of the tap.
+    started = child_cpu()
+    launch = launch_edge(wave["time"], wave["v(ck8)"], vdd_tx, MEASURED_EDGE)
+    _, _, line = deskew_delays(env, tap_period(wave, "v(ckb)", vdd, launch))
+    cpu["deskew"] = child_cpu() - started
+
     launch, edges = clock_edges(wave, vdd, line[anchor], vdd_tx)
     shift = line - line[anchor]
     sample_even = edges["even"]["deskew"] - launch + slicer["aperture_s"] + shift
@@ -1257,7 +1360,6 @@ def characterise(route_name, env, command=None, figures=None):
     slope = 0.5 * (abs(edges["even"]["slope"]) + abs(edges["odd"]["slope"]))
     clock_power = group_power(wave, CLOCK_GROUPS, vdd, launch, launch + POWER_PERIODS * PERIOD)
     clock_average = pad_average(wave, launch, launch + POWER_PERIODS * PERIOD)
-    cpu["clock"] = child_cpu() - started
 
     # REFERENCE AT EVERY TRIM CODE
     started = child_cpu()

@@ -4,9 +4,9 @@ import pytest
 from benches.blocks import (AGGRESSOR_EDGE, CLOCK_DELAY, DATA_GROUPS, DESKEW_CODES, PERIOD, ROUTES, STEP, UI, DataPlan,
                             bisect, clock_edges, crosstalk_figures, data_energy, data_figures, decision, deskew_table, launch_edge,
                             held_segments, print_values, route_settings, serial_pattern, slot_delays, tail_constant,
-                            window)
+                            tap_period, tap_source, window)
 from benches.spice_run import BenchError
-from model.waveform import WaveformError, load
+from model.waveform import WaveformError, crossings, load
 
 VDD = 0.7
 PS = 1e-12
@@ -224,6 +224,30 @@ def test_table_interpolates_between_measured_codes():
     assert table[127] == pytest.approx(250e-12)
 
 
+def test_table_takes_the_low_bit_steps_of_the_anchor_group():
+    # 8 ps a group of four, rising 1, 5 and 6 ps above its base, where a straight line gives 2, 4 and 6
+    low = [0.0, 1e-12, 5e-12, 6e-12]
+
+    def delay(code):
+        return 100e-12 + 2e-12 * (code - code % 4) + low[code % 4]
+
+    codes = sorted(set(range(0, 128, 4)) | {65, 66, 67, 127})
+    table = deskew_table(codes, [delay(code) for code in codes])
+    assert table == pytest.approx([delay(code) for code in range(128)], abs=1e-16)
+    assert table[9] - table[8] == pytest.approx(1e-12)
+    assert table[10] - table[8] == pytest.approx(5e-12)
+
+
+def test_low_bits_may_step_back_but_multiples_of_four_may_not():
+    codes = [0, 4, 8, 64, 65, 66, 67, 68, 127]
+    delays = [100e-12, 105e-12, 110e-12, 170e-12, 171e-12, 174e-12, 175e-12, 174.5e-12, 250e-12]
+    table = deskew_table(codes, delays)
+    assert table[68] < table[67]
+    delays[2] = 104e-12
+    with pytest.raises(BenchError, match="code 8"):
+        deskew_table(codes, delays)
+
+
 def test_table_that_steps_back_fails():
     with pytest.raises(BenchError, match="not monotonic"):
         deskew_table(CODES, [100e-12, 104e-12, 103e-12, 250e-12])
@@ -266,6 +290,71 @@ def test_edge_that_leaves_after_its_slot_fails():
     wave = slot_wave([120e-12, 260e-12], starts)
     with pytest.raises(BenchError, match="within the slot"):
         slot_delays(wave, starts, VDD)
+
+
+def test_a_line_that_loses_pulses_names_its_code():
+    # the second slot's line passes only its first pulse, as the line does when it swallows the clock
+    starts = np.array([0.0, 500e-12, 1000e-12])
+    wave = slot_wave([120e-12, 150e-12], starts, pulses=3)
+    wave["v(cko)"] = np.where(wave["time"] > 700e-12, VDD, wave["v(cko)"])
+    assert slot_delays(wave, starts[:2], VDD, 3, [4]) == pytest.approx([120e-12], abs=0.01 * PS)
+    with pytest.raises(BenchError, match="deskew code 68: 1 of 3"):
+        slot_delays(wave, starts, VDD, 3, [4, 68])
+
+
+# SPINE TAP REPLAY
+
+TAP_HIGH, TAP_LOW = 0.58, 0.04  # a tap that does not reach the rails
+TAP_RISE = 1000 * PS
+TAP_HIGH_TIME = 56 * PS
+
+
+def tap_wave():
+    time = np.arange(0.0, 1.6e-9, 0.25 * PS)
+    wave = TAP_LOW + (TAP_HIGH - TAP_LOW) / VDD * square(time, TAP_RISE, TAP_HIGH_TIME)
+    return {"time": time, "v(ckb)": wave}
+
+
+def test_tap_period_starts_half_way_through_the_high_phase():
+    times, levels, offset = tap_period(tap_wave(), "v(ckb)", VDD, 990 * PS)
+    assert times[0] == 0.0 and times[-1] == pytest.approx(PERIOD)
+    assert levels[0] == pytest.approx(TAP_HIGH) and levels[-1] == levels[0]
+    # vdd/2 lies above the middle of the tap's 10 ps edges, so it is high for a little less
+    late = ((VDD / 2 - TAP_LOW) / (TAP_HIGH - TAP_LOW) - 0.5) * 10 * PS
+    assert offset == pytest.approx(TAP_HIGH_TIME / 2 - late, abs=0.05 * PS)
+    assert np.min(levels) == pytest.approx(TAP_LOW)
+
+
+def test_tap_that_never_crosses_or_has_no_whole_period_fails():
+    wave = tap_wave()
+    with pytest.raises(BenchError):
+        tap_period({"time": wave["time"], "v(ckb)": np.full_like(wave["time"], TAP_HIGH)}, "v(ckb)", VDD, 0.0)
+    with pytest.raises(BenchError):
+        tap_period(wave, "v(ckb)", VDD, 1.45e-9)
+
+
+def source_points(lines):
+    text = " ".join(line.lstrip("+") for line in lines)
+    values = [float(field) for field in text[text.index("pwl(") + 4:text.rindex(")")].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_tap_source_replays_the_period_in_every_slot():
+    tap = tap_period(tap_wave(), "v(ckb)", VDD, 990 * PS)
+    starts = np.array([0.0, 600 * PS, 1200 * PS])
+    times, levels = source_points(tap_source(tap, starts, 3))
+    assert np.all(np.diff(times) > 0)
+    falls = crossings(times, levels, VDD / 2, rising=False)
+    expected = [start + 20 * PS + tap[2] + pulse * PERIOD for start in starts[:-1] for pulse in range(3)]
+    assert falls == pytest.approx(expected, abs=0.1 * PS)
+    # held at the high level between the slots
+    assert np.interp(550 * PS, times, levels) == pytest.approx(TAP_HIGH)
+
+
+def test_tap_source_with_slots_shorter_than_its_periods_fails():
+    tap = tap_period(tap_wave(), "v(ckb)", VDD, 990 * PS)
+    with pytest.raises(BenchError, match="shorter"):
+        tap_source(tap, np.array([0.0, 300 * PS, 600 * PS]), 3)
 
 
 # CLOCK CHAIN
