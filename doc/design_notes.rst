@@ -794,3 +794,84 @@ failures, each listed in ``signoff/pending`` with its figures. None is analysed 
   corners, with the model's sampling point 8 to 21 ps from the lane's.
 - The long route's split case with the far die slow puts the reference 6.8 mV below the
   steady midpoint (limit 5 mV).
+
+Clock table against the lane
+----------------------------
+
+The model's sampling instant at each deskew code (``sample_even_s``, ``sample_odd_s``) is
+the clock deck's instant at the anchor code 64 plus the line's delay at the code less its
+delay at 64, from a line bench. The logic trains the deskew code on that table, and the
+lane bench compares the model's trained sampling point with the lane's (limit 4 ps).
+
+We took the lanes of the last whole run at the failing slow corners and ran the clock
+deck of the same run at the trained code. The lane's deskewed clocks are measured against
+the steady ck8 grid, because the lane's first ck8 edge comes 3.9 ps early while its
+supplies ramp (``lane_compare`` is not affected, since the launch cancels there).
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane run
+     - trained code
+     - lane less clock deck
+     - clock deck less table
+   * - lane_short, ss_hot
+     - 61
+     - 0.13 ps
+     - 3.71 ps
+   * - lane_short, ss_hot, doubled wire loads
+     - 32
+     - 0.96 ps
+     - 18.05 ps
+   * - lane_long, ss_cold
+     - 30
+     - 0.57 ps
+     - 2.00 ps
+
+The clock deck follows the lane, so the table was wrong, and the line bench was the cause.
+It drove ``clk_deskew`` through two kit cells with full-swing 10 ps edges. The far spine
+tap swings 0 to 0.658 V with a 16.5 ps fall at ss_hot, and only 0.042 to 0.581 V with a
+31.8 ps fall and 68.5 ps of every 125 ps low with doubled wire loads. The line's delay
+steps depend on its input: with doubled loads at ss_hot the line inside the clock deck
+took 253.2 ps at code 32 and 277.9 ps at code 64, the kit-cell bench 250.0 and 292.7 ps.
+Replaying the tap's recorded waveform into the line bench gave 253.0 and 276.7 ps.
+
+The line bench now replays one recorded period of the far ckb tap from the clock deck,
+so the clock deck runs first:
+
+- The period starts half way through a high phase and keeps only the samples that a
+  straight line would miss by 5 mV (about 30 a period). With every 0.5 ps sample the
+  source's breakpoints tripled the run's time points.
+- With the replayed tap the second edge after a code change is still up to 1.6 ps off the
+  settled delay at ss_hot (6.6 ps at code 64 with doubled loads), and the third within
+  0.3 ps, so each code gets two conditioning periods. Gray-code order with one
+  conditioning period was tried and missed by up to 1.7 ps.
+- Codes 0 and 127 come from the first run, which sizes the sweep's slots, because there
+  they also come first and switch no load off.
+- A sweep of all 128 codes on the tap at ss_hot shows uneven low bits. Above each
+  multiple of four the line steps about 0.8, 2.9 and 0.8 ps, and the carry into bit 2
+  steps -0.94 to +0.4 ps (63 to 64 is 0.94 ps backwards, 99 to 100 0.50 ps), while
+  119 to 120 steps 5.3 ps. A straight line between every fourth code missed by up to
+  2.96 ps (rms 0.71 ps). Codes 65 to 67 are now measured as well, and every group of
+  four adds their steps above 64 to its own base, which misses by up to 1.47 ps (rms
+  0.50 ps). Only the multiples of four and both ends must rise with the code.
+- The clock deck now stops half a period after the measured launch edge plus a 300 ps
+  bound on the path and a 400 ps bound on the line. It no longer waits for a power
+  window after the deskew edge, since that window starts at the launch edge.
+- The model bench measures the line once, on the tap of the route it characterises
+  first (long), and the short route uses the same table. Each lane run measures its own.
+
+The remaining model error is mostly the data path's. At ss_hot on the short route the
+model's eye centre lies 2.6 to 2.9 ps later than the lane's against the launch edge, and
+at ss_cold on the long route 2.7 ps, while the table now puts the sampling point 1.06 ps
+(even) and 0.75 ps (odd) early at the trained code.
+
+**The line drops the clock at ss_hot with doubled wire loads.** On that tap the line
+passes the clock only at low codes. In the clock deck at code 69 ckd never crosses
+vdd/2 (it peaks at 0.13 V) while ckbd still passes, and at code 100 both stay flat. In
+the line bench codes 64 to 79 step back by up to 9.8 ps, and from code 80 one of four
+pulses leaves. The high phase at the tap is 56.5 ps, and the heavily loaded nodes shrink
+it to nothing. At ss_cold with doubled loads every code passes (348.9 ps at 127). The
+characterisation now stops there with "deskew code 127: 1 of 3 falling edges leave the
+line within the slot", where the kit-cell bench had given a table that the lane does not
+have. The fix belongs to ``clk_buffer``, the spine or ``clk_deskew``, and is not made.
