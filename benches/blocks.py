@@ -757,7 +757,7 @@ def receiver_start(route, env):
 
 DESKEW_STRIDE = 4  # codes measured: every fourth, both ends and the group above the anchor
 DESKEW_LEAD = 20e-12  # slot start to the first falling input edge, or to the first replayed period
-DESKEW_MARGIN = 30e-12
+DESKEW_MARGIN = 15e-12
 # A load switched off at a code change keeps its node at ground, and the first edge
 # through it comes out up to 14 ps late. With kit-cell edges the second edge is within
 # 0.3 ps of the fourth, so each slot sends one conditioning pulse and measures the second.
@@ -770,7 +770,7 @@ DESKEW_PROBES = ["v(line_in)", "v(cko)", "i(vrx_dsk)"]
 TAP_POINTS = 250  # samples of the recorded tap period, 0.5 ps apart
 # Every corner of the replayed source is a breakpoint that cuts the time step, so the
 # period keeps only the samples that a straight line between them would miss by this much
-TAP_TOLERANCE = 5e-3
+TAP_TOLERANCE = 10e-3
 
 
 def measured_codes(extra=()):

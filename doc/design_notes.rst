@@ -804,7 +804,8 @@ delay at 64, from a line bench. The logic trains the deskew code on that table, 
 lane bench compares the model's trained sampling point with the lane's (limit 4 ps).
 
 We took the lanes of the last whole run at the failing slow corners and ran the clock
-deck of the same run at the trained code. The lane's deskewed clocks are measured against
+deck of the same run at the trained code. This and the line decks below are scratch runs
+of the block benches' own decks, with the code or the line's source changed (schematic). The lane's deskewed clocks are measured against
 the steady ck8 grid, because the lane's first ck8 edge comes 3.9 ps early while its
 supplies ramp (``lane_compare`` is not affected, since the launch cancels there).
 
@@ -840,7 +841,7 @@ The line bench now replays one recorded period of the far ckb tap from the clock
 so the clock deck runs first:
 
 - The period starts half way through a high phase and keeps only the samples that a
-  straight line would miss by 5 mV (about 30 a period). With every 0.5 ps sample the
+  straight line would miss by 10 mV (about a dozen a period). With every 0.5 ps sample the
   source's breakpoints tripled the run's time points.
 - With the replayed tap the second edge after a code change is still up to 1.6 ps off the
   settled delay at ss_hot (6.6 ps at code 64 with doubled loads), and the third within
@@ -873,5 +874,5 @@ the line bench codes 64 to 79 step back by up to 9.8 ps, and from code 80 one of
 pulses leaves. The high phase at the tap is 56.5 ps, and the heavily loaded nodes shrink
 it to nothing. At ss_cold with doubled loads every code passes (348.9 ps at 127). The
 characterisation now stops there with "deskew code 127: 1 of 3 falling edges leave the
-line within the slot", where the kit-cell bench had given a table that the lane does not
-have. The fix belongs to ``clk_buffer``, the spine or ``clk_deskew``, and is not made.
+line within the slot", where the kit-cell bench had given delays at codes for which the
+lane has no clock. The fix belongs to ``clk_buffer``, the spine or ``clk_deskew``, and is not made.
