@@ -862,10 +862,89 @@ so the clock deck runs first:
 - The model bench measures the line once, on the tap of the route it characterises
   first (long), and the short route uses the same table. Each lane run measures its own.
 
-The remaining model error is mostly the data path's. At ss_hot on the short route the
-model's eye centre lies 2.6 to 2.9 ps later than the lane's against the launch edge, and
-at ss_cold on the long route 2.7 ps, while the table now puts the sampling point 1.06 ps
-(even) and 0.75 ps (odd) early at the trained code.
+The lanes below were run with ``signoff sim signoff/lane.toml lane_short --corner ss_hot``
+and the same for the other routes and corners (schematic). The clock column is the lane's
+deskewed ckb less the model's table at the trained code, from the lane's own waveform.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane run
+     - errors
+     - model sampling error
+     - before
+     - trained code
+     - clock
+   * - lane_short, ss_hot
+     - 0 of 128
+     - 3.65 ps
+     - 6.74 ps
+     - 60
+     - 1.06 ps
+   * - lane_long, ss_hot
+     - 0 of 128
+     - 3.59 ps
+     - 6.45 ps
+     - 59
+     - 0.69 ps
+   * - lane_long, ss_cold
+     - 0 of 128
+     - 4.49 ps
+     - 5.28 ps
+     - 75
+     - 1.79 ps
+   * - lane_short, ff_cold
+     - 0 of 128
+     - 4.43 ps
+     - 5.68 ps
+     - 35
+     - -0.24 ps
+   * - lane_long, ss_cold, doubled wire loads
+     - 10 of 128
+     - 4.72 ps
+     - 8.33 ps
+     - 35
+     - 1.04 ps
+   * - lane_short, ff_cold, doubled wire loads
+     - 0 of 128
+     - 9.13 ps
+     - not read
+     - 65
+     - 1.56 ps
+
+The table now follows the lane's clock within 1.8 ps at every trained code, and the rest
+of the model error is the data path's. Against the launch edge the model's eye centre
+lies later than the lane's by 2.6 ps (short, ss_hot), 2.9 ps (long, ss_hot), 2.7 ps
+(long, ss_cold), 4.7 ps (short, ff_cold) and 7.6 ps (short, ff_cold, doubled wire loads).
+That part comes from the edge responses and is not changed here, so the long route at
+ss_cold and the short route at ff_cold still miss the 4 ps limit.
+
+At ss_cold with doubled wire loads the long route still reads 10 bits wrong, all ones read
+as zero on q0 and q4, the same bits as at code 39 before the fix. The sampling point sits
+6.0 ps from the lane's eye centre, so the errors come from the latch and demux timing noted
+under "Whole sign-off run after the merge", not from the trained code.
+
+The table's two parts were timed side by side on the decks of the long route at ss_cold,
+the old code against the new one, with the same load on the machine (CPU seconds of
+ngspice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - before
+     - after
+   * - line sweep (``cpu_deskew_s``)
+     - 59.2
+     - 78.8
+   * - clock deck (``cpu_clock_s``)
+     - 62.4
+     - 53.2
+
+Each lane run measures its own line and pays about 10 s more. The model bench measures
+the line once for both routes, as before, so its cost does not change. A whole run with 18
+lane runs is about 3 CPU minutes dearer, so the goal of a cheaper run is not met. The
+sweep's third pulse and the three extra codes cost most of it.
 
 **The line drops the clock at ss_hot with doubled wire loads.** On that tap the line
 passes the clock only at low codes. In the clock deck at code 69 ckd never crosses
@@ -874,5 +953,6 @@ the line bench codes 64 to 79 step back by up to 9.8 ps, and from code 80 one of
 pulses leaves. The high phase at the tap is 56.5 ps, and the heavily loaded nodes shrink
 it to nothing. At ss_cold with doubled loads every code passes (348.9 ps at 127). The
 characterisation now stops there with "deskew code 127: 1 of 3 falling edges leave the
-line within the slot", where the kit-cell bench had given delays at codes for which the
-lane has no clock. The fix belongs to ``clk_buffer``, the spine or ``clk_deskew``, and is not made.
+line within the slot" on both routes, where the kit-cell bench had given delays at codes
+for which the lane has no clock. The fix belongs to ``clk_buffer``, the spine or
+``clk_deskew``, and is not made.
