@@ -805,9 +805,10 @@ lane bench compares the model's trained sampling point with the lane's (limit 4 
 
 We took the lanes of the last whole run at the failing slow corners and ran the clock
 deck of the same run at the trained code. This and the line decks below are scratch runs
-of the block benches' own decks, with the code or the line's source changed (schematic). The lane's deskewed clocks are measured against
-the steady ck8 grid, because the lane's first ck8 edge comes 3.9 ps early while its
-supplies ramp (``lane_compare`` is not affected, since the launch cancels there).
+of the block benches' own decks, with the code or the line's source changed (schematic).
+The lane's deskewed clocks are measured against the steady ck8 grid, because the lane's
+first ck8 edge comes 3.9 ps early while its supplies ramp (``lane_compare`` is not
+affected, since the launch cancels there).
 
 .. list-table::
    :header-rows: 1
@@ -912,8 +913,11 @@ deskewed ckb less the model's table at the trained code, from the lane's own wav
      - 65
      - 1.56 ps
 
-The table now follows the lane's clock within 1.8 ps at every trained code, and the rest
-of the model error is the data path's. Against the launch edge the model's eye centre
+The table now follows the lane's clock within 1.8 ps at every trained code. The replayed
+line came within 0.13 ps of the clock deck's at code 64 at ss_hot but 0.82 ps short at
+code 61, and 0.69 ps long at code 64 at ss_cold, and the lane's clock is 0.1 to 1.0 ps
+later than the clock deck's, which together make up that remainder. The rest of the
+model error is the data path's. Against the launch edge the model's eye centre
 lies later than the lane's by 2.6 ps (short, ss_hot), 2.9 ps (long, ss_hot), 2.7 ps
 (long, ss_cold), 4.7 ps (short, ff_cold) and 7.6 ps (short, ff_cold, doubled wire loads).
 That part comes from the edge responses and is not changed here, so the long route at
