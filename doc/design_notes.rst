@@ -866,6 +866,10 @@ so the clock deck runs first:
 The lanes below were run with ``signoff sim signoff/lane.toml lane_short --corner ss_hot``
 and the same for the other routes and corners (schematic). The clock column is the lane's
 deskewed ckb less the model's table at the trained code, from the lane's own waveform.
+These lanes ran with a 5 mV tolerance on the replayed period and a 30 ps slot margin.
+Raising the tolerance to 10 mV and cutting the margin to 15 ps afterwards moved the
+line's delays at ss_cold by 0.10 to 0.17 ps, nearly alike at every code, and the lanes
+were not rerun.
 
 .. list-table::
    :header-rows: 1
