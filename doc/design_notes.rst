@@ -1021,6 +1021,21 @@ other bench alone with ``signoff sim signoff/lane.toml BENCH --corner CORNER -j 
 (schematic, user and system time of the whole command, on a machine shared with other
 runs), and the lane and model figures come from the CPU figures that those benches print.
 
+Clock table against the lane
+----------------------------
+
+The model's sampling instant at each deskew code (``sample_even_s``, ``sample_odd_s``) is
+the clock deck's instant at the anchor code 64 plus the line's delay at the code less its
+delay at 64, from a line bench. The logic trains the deskew code on that table, and the
+lane bench compares the model's trained sampling point with the lane's (limit 4 ps).
+
+We took the lanes of the last whole run at the failing slow corners and ran the clock
+deck of the same run at the trained code. This and the line decks below are scratch runs
+of the block benches' own decks, with the code or the line's source changed (schematic).
+The lane's deskewed clocks are measured against the steady ck8 grid, because the lane's
+first ck8 edge comes 3.9 ps early while its supplies ramp (``lane_compare`` is not
+affected, since the launch cancels there).
+
 .. list-table::
    :header-rows: 1
 
@@ -1090,6 +1105,64 @@ lane's start already used source stepping and now skip plain Newton before it. S
 plain Newton while keeping gmin stepping saved nothing. KLU saved nothing on the block
 slicer, slicer-latch, pulse and clock-skew decks and made the offset bench's sessions a
 fifth slower, so those decks keep the solver they had.
+
+   * - lane run
+     - trained code
+     - lane less clock deck
+     - clock deck less table
+   * - lane_short, ss_hot
+     - 61
+     - 0.13 ps
+     - 3.71 ps
+   * - lane_short, ss_hot, doubled wire loads
+     - 32
+     - 0.96 ps
+     - 18.05 ps
+   * - lane_long, ss_cold
+     - 30
+     - 0.57 ps
+     - 2.00 ps
+
+The clock deck follows the lane, so the table was wrong, and the line bench was the cause.
+It drove ``clk_deskew`` through two kit cells with full-swing 10 ps edges. The far spine
+tap swings 0 to 0.658 V with a 16.5 ps fall at ss_hot, and only 0.042 to 0.581 V with a
+31.8 ps fall and 68.5 ps of every 125 ps low with doubled wire loads. The line's delay
+steps depend on its input: with doubled loads at ss_hot the line inside the clock deck
+took 253.2 ps at code 32 and 277.9 ps at code 64, the kit-cell bench 250.0 and 292.7 ps.
+Replaying the tap's recorded waveform into the line bench gave 253.0 and 276.7 ps.
+
+The line bench now replays one recorded period of the far ckb tap from the clock deck,
+so the clock deck runs first:
+
+- The period starts half way through a high phase and keeps only the samples that a
+  straight line would miss by 10 mV (about a dozen a period). With every 0.5 ps sample the
+  source's breakpoints tripled the run's time points.
+- With the replayed tap the second edge after a code change is still up to 1.6 ps off the
+  settled delay at ss_hot (6.6 ps at code 64 with doubled loads), and the third within
+  0.3 ps, so each code gets two conditioning periods. Gray-code order with one
+  conditioning period was tried and missed by up to 1.7 ps.
+- Codes 0 and 127 come from the first run, which sizes the sweep's slots, because there
+  they also come first and switch no load off.
+- A sweep of all 128 codes on the tap at ss_hot shows uneven low bits. Above each
+  multiple of four the line steps about 0.8, 2.9 and 0.8 ps, and the carry into bit 2
+  steps -0.94 to +0.4 ps (63 to 64 is 0.94 ps backwards, 99 to 100 0.50 ps), while
+  119 to 120 steps 5.3 ps. A straight line between every fourth code missed by up to
+  2.96 ps (rms 0.71 ps). Codes 65 to 67 are now measured as well, and every group of
+  four adds their steps above 64 to its own base, which misses by up to 1.47 ps (rms
+  0.50 ps). Only the multiples of four and both ends must rise with the code.
+- The clock deck now stops half a period after the measured launch edge plus a 300 ps
+  bound on the path and a 400 ps bound on the line. It no longer waits for a power
+  window after the deskew edge, since that window starts at the launch edge.
+- The model bench measures the line once, on the tap of the route it characterises
+  first (long), and the short route uses the same table. Each lane run measures its own.
+
+The lanes below were run with ``signoff sim signoff/lane.toml lane_short --corner ss_hot``
+and the same for the other routes and corners (schematic). The clock column is the lane's
+deskewed ckb less the model's table at the trained code, from the lane's own waveform.
+These lanes ran with a 5 mV tolerance on the replayed period and a 30 ps slot margin.
+Raising the tolerance to 10 mV and cutting the margin to 15 ps afterwards moved the
+line's delays at ss_cold by 0.10 to 0.17 ps, nearly alike at every code, and the lanes
+were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -1171,6 +1244,68 @@ We reran the transient of the split-die case above with its trained codes and st
 and judged each setting by the eye height (0.5 mV), eye width (0.005 UI), the even
 sampling point against the eye centre (0.3 ps) and every bit decision.
 
+   * - lane run
+     - errors
+     - model sampling error
+     - before
+     - trained code
+     - clock
+   * - lane_short, ss_hot
+     - 0 of 128
+     - 3.65 ps
+     - 6.74 ps
+     - 60
+     - 1.06 ps
+   * - lane_long, ss_hot
+     - 0 of 128
+     - 3.59 ps
+     - 6.45 ps
+     - 59
+     - 0.69 ps
+   * - lane_long, ss_cold
+     - 0 of 128
+     - 4.49 ps
+     - 5.28 ps
+     - 75
+     - 1.79 ps
+   * - lane_short, ff_cold
+     - 0 of 128
+     - 4.43 ps
+     - 5.68 ps
+     - 35
+     - -0.24 ps
+   * - lane_long, ss_cold, doubled wire loads
+     - 10 of 128
+     - 4.72 ps
+     - 8.33 ps
+     - 35
+     - 1.04 ps
+   * - lane_short, ff_cold, doubled wire loads
+     - 0 of 128
+     - 9.13 ps
+     - not read
+     - 65
+     - 1.56 ps
+
+The table now follows the lane's clock within 1.8 ps at every trained code. The replayed
+line came within 0.13 ps of the clock deck's at code 64 at ss_hot but 0.82 ps short at
+code 61, and 0.69 ps long at code 64 at ss_cold, and the lane's clock is 0.1 to 1.0 ps
+later than the clock deck's, which together make up that remainder. The rest of the
+model error is the data path's. Against the launch edge the model's eye centre
+lies later than the lane's by 2.6 ps (short, ss_hot), 2.9 ps (long, ss_hot), 2.7 ps
+(long, ss_cold), 4.7 ps (short, ff_cold) and 7.6 ps (short, ff_cold, doubled wire loads).
+That part comes from the edge responses and is not changed here, so the long route at
+ss_cold and the short route at ff_cold still miss the 4 ps limit.
+
+At ss_cold with doubled wire loads the long route still reads 10 bits wrong, all ones read
+as zero on q0 and q4, the same bits as at code 39 before the fix. The sampling point sits
+6.0 ps from the lane's eye centre, so the errors come from the latch and demux timing noted
+under "Whole sign-off run after the merge", not from the trained code.
+
+The table's two parts were timed side by side on the decks of the long route at ss_cold,
+the old code against the new one, with the same load on the machine (CPU seconds of
+ngspice):
+
 .. list-table::
    :header-rows: 1
 
@@ -1227,3 +1362,29 @@ cores before the tail and about 160 on two, over CI's 120. That estimate adds th
 savings above to the table and has not been checked in a whole run. The lane runs then
 hold about 230 of the 315 minutes. Each lane run repeats the block benches of its route
 and corner (about 3.7 CPU minutes), which the model bench also runs at the four corners.
+
+   * - part
+     - before
+     - after
+   * - line sweep (``cpu_deskew_s``)
+     - 59.2
+     - 78.8
+   * - clock deck (``cpu_clock_s``)
+     - 62.4
+     - 53.2
+
+Each lane run measures its own line and pays about 10 s more. The model bench measures
+the line once for both routes, as before, so its cost does not change. A whole run with 18
+lane runs is about 3 CPU minutes dearer, so the goal of a cheaper run is not met. The
+sweep's third pulse and the three extra codes cost most of it.
+
+**The line drops the clock at ss_hot with doubled wire loads.** On that tap the line
+passes the clock only at low codes. In the clock deck at code 69 ckd never crosses
+vdd/2 (it peaks at 0.13 V) while ckbd still passes, and at code 100 both stay flat. In
+the line bench codes 64 to 79 step back by up to 9.8 ps, and from code 80 one of four
+pulses leaves. The high phase at the tap is 56.5 ps, and the heavily loaded nodes shrink
+it to nothing. At ss_cold with doubled loads every code passes (348.9 ps at 127). The
+characterisation now stops there with "deskew code 127: 1 of 3 falling edges leave the
+line within the slot" on both routes, where the kit-cell bench had given delays at codes
+for which the lane has no clock. The fix belongs to ``clk_buffer``, the spine or
+``clk_deskew``, and is not made.
