@@ -426,7 +426,7 @@ kit drivers and 2 fF load, 12 clock periods long, on the schematic. They are not
   one). The long lane at ff_cold (``signoff sim signoff/lane.toml lane_long --corner
   ff_cold``, schematic) then compared 128 bits with no error at both wire scales.
 
-  ======== ========= ============ ================== ====
+  ======== ========= ============ ================== =========================
   corner   range, ps max step, ps worst decrease, ps worst fall less rise, ps
   ======== ========= ============ ================== =========================
   tt       152.46    2.58         0                  -0.82
@@ -742,16 +742,16 @@ Bringing the blocks together
   of that clock deck (scratch runs, schematic) gave these far-tap swings and deskewed
   clocks:
 
-  ==========================================  ===============  ==================
+  ===========================================  ===============  ==================
   ss_cold, buffer first and output stage fins  far tap ck       ckd toggles
-  ==========================================  ===============  ==================
+  ===========================================  ===============  ==================
   32 and 128, doubled loads                    0.08 to 0.51 V   no
   48 and 192, doubled loads                    0.05 to 0.57 V   yes
   64 and 256, doubled loads                    0.03 to 0.60 V   yes
   32 and 128 with an slvt output P, doubled    0.09 to 0.55 V   yes
   32 and 128, plain loads                      0.01 to 0.63 V   yes
   64 and 256, plain loads                      0.00 to 0.67 V   yes
-  ==========================================  ===============  ==================
+  ===========================================  ===============  ==================
 
   The buffer is now 64 and 256 fins, a fan-out of four from the receiver's 16-fin
   output.
@@ -1021,21 +1021,6 @@ other bench alone with ``signoff sim signoff/lane.toml BENCH --corner CORNER -j 
 (schematic, user and system time of the whole command, on a machine shared with other
 runs), and the lane and model figures come from the CPU figures that those benches print.
 
-Clock table against the lane
-----------------------------
-
-The model's sampling instant at each deskew code (``sample_even_s``, ``sample_odd_s``) is
-the clock deck's instant at the anchor code 64 plus the line's delay at the code less its
-delay at 64, from a line bench. The logic trains the deskew code on that table, and the
-lane bench compares the model's trained sampling point with the lane's (limit 4 ps).
-
-We took the lanes of the last whole run at the failing slow corners and ran the clock
-deck of the same run at the trained code. This and the line decks below are scratch runs
-of the block benches' own decks, with the code or the line's source changed (schematic).
-The lane's deskewed clocks are measured against the steady ck8 grid, because the lane's
-first ck8 edge comes 3.9 ps early while its supplies ramp (``lane_compare`` is not
-affected, since the launch cancels there).
-
 .. list-table::
    :header-rows: 1
 
@@ -1105,64 +1090,6 @@ lane's start already used source stepping and now skip plain Newton before it. S
 plain Newton while keeping gmin stepping saved nothing. KLU saved nothing on the block
 slicer, slicer-latch, pulse and clock-skew decks and made the offset bench's sessions a
 fifth slower, so those decks keep the solver they had.
-
-   * - lane run
-     - trained code
-     - lane less clock deck
-     - clock deck less table
-   * - lane_short, ss_hot
-     - 61
-     - 0.13 ps
-     - 3.71 ps
-   * - lane_short, ss_hot, doubled wire loads
-     - 32
-     - 0.96 ps
-     - 18.05 ps
-   * - lane_long, ss_cold
-     - 30
-     - 0.57 ps
-     - 2.00 ps
-
-The clock deck follows the lane, so the table was wrong, and the line bench was the cause.
-It drove ``clk_deskew`` through two kit cells with full-swing 10 ps edges. The far spine
-tap swings 0 to 0.658 V with a 16.5 ps fall at ss_hot, and only 0.042 to 0.581 V with a
-31.8 ps fall and 68.5 ps of every 125 ps low with doubled wire loads. The line's delay
-steps depend on its input: with doubled loads at ss_hot the line inside the clock deck
-took 253.2 ps at code 32 and 277.9 ps at code 64, the kit-cell bench 250.0 and 292.7 ps.
-Replaying the tap's recorded waveform into the line bench gave 253.0 and 276.7 ps.
-
-The line bench now replays one recorded period of the far ckb tap from the clock deck,
-so the clock deck runs first:
-
-- The period starts half way through a high phase and keeps only the samples that a
-  straight line would miss by 10 mV (about a dozen a period). With every 0.5 ps sample the
-  source's breakpoints tripled the run's time points.
-- With the replayed tap the second edge after a code change is still up to 1.6 ps off the
-  settled delay at ss_hot (6.6 ps at code 64 with doubled loads), and the third within
-  0.3 ps, so each code gets two conditioning periods. Gray-code order with one
-  conditioning period was tried and missed by up to 1.7 ps.
-- Codes 0 and 127 come from the first run, which sizes the sweep's slots, because there
-  they also come first and switch no load off.
-- A sweep of all 128 codes on the tap at ss_hot shows uneven low bits. Above each
-  multiple of four the line steps about 0.8, 2.9 and 0.8 ps, and the carry into bit 2
-  steps -0.94 to +0.4 ps (63 to 64 is 0.94 ps backwards, 99 to 100 0.50 ps), while
-  119 to 120 steps 5.3 ps. A straight line between every fourth code missed by up to
-  2.96 ps (rms 0.71 ps). Codes 65 to 67 are now measured as well, and every group of
-  four adds their steps above 64 to its own base, which misses by up to 1.47 ps (rms
-  0.50 ps). Only the multiples of four and both ends must rise with the code.
-- The clock deck now stops half a period after the measured launch edge plus a 300 ps
-  bound on the path and a 400 ps bound on the line. It no longer waits for a power
-  window after the deskew edge, since that window starts at the launch edge.
-- The model bench measures the line once, on the tap of the route it characterises
-  first (long), and the short route uses the same table. Each lane run measures its own.
-
-The lanes below were run with ``signoff sim signoff/lane.toml lane_short --corner ss_hot``
-and the same for the other routes and corners (schematic). The clock column is the lane's
-deskewed ckb less the model's table at the trained code, from the lane's own waveform.
-These lanes ran with a 5 mV tolerance on the replayed period and a 30 ps slot margin.
-Raising the tolerance to 10 mV and cutting the margin to 15 ps afterwards moved the
-line's delays at ss_cold by 0.10 to 0.17 ps, nearly alike at every code, and the lanes
-were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -1244,6 +1171,142 @@ We reran the transient of the split-die case above with its trained codes and st
 and judged each setting by the eye height (0.5 mV), eye width (0.005 UI), the even
 sampling point against the eye centre (0.3 ps) and every bit decision.
 
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - iterations
+     - CPU s
+     - eye height
+     - eye width
+     - sampling point
+   * - 2 ps step, reltol 1e-3 (kept)
+     - not counted, 7,659 points
+     - 569
+     - 132.94 mV
+     - 0.7656 UI
+     - -1.639 ps
+   * - 2.5 ps step
+     - 28,045
+     - 615
+     - -0.44 mV
+     - +0.0156 UI
+     - +0.589 ps
+   * - 3 ps step
+     - 26,795
+     - 479
+     - -0.78 mV
+     - +0.0156 UI
+     - +0.287 ps
+   * - reltol 2e-3
+     - 28,581
+     - 561
+     - -0.08 mV
+     - 0
+     - +0.085 ps
+
+All 128 decisions were the same in every run, and the CPU times shifted with the
+machine's load by more than the settings moved them. Both longer limits move the eye
+width by one step of its 1/64 UI grid and the height or the sampling point past its
+bound. reltol 2e-3 took 1.4% less time, inside the load's scatter. The lane therefore
+keeps its settings.
+
+The start-up was not cut either. The reset release at 1 ns and RX_VALID at 1.8 ns could
+move one ck2 period earlier and save 8 of the 160 bits, but the eye would then be read
+over other aggressor bits, and the divider would be released on a clock that has not
+settled to 1 ps. That was not run.
+
+Order of the jobs
+~~~~~~~~~~~~~~~~~
+
+signoff's help does not say in which order it starts the jobs, so the ``[[bench]]``
+order in ``signoff/lane.toml`` is left as it was.
+
+After these changes the run should cost about 315 CPU minutes, about 40 minutes on eight
+cores before the tail and about 160 on two, over CI's 120. That estimate adds the
+savings above to the table and has not been checked in a whole run. The lane runs then
+hold about 230 of the 315 minutes. Each lane run repeats the block benches of its route
+and corner (about 3.7 CPU minutes), which the model bench also runs at the four corners.
+
+Clock table against the lane
+----------------------------
+
+The model's sampling instant at each deskew code (``sample_even_s``, ``sample_odd_s``) is
+the clock deck's instant at the anchor code 64 plus the line's delay at the code less its
+delay at 64, from a line bench. The logic trains the deskew code on that table, and the
+lane bench compares the model's trained sampling point with the lane's (limit 4 ps).
+
+We took the lanes of the last whole run at the failing slow corners and ran the clock
+deck of the same run at the trained code. This and the line decks below are scratch runs
+of the block benches' own decks, with the code or the line's source changed (schematic).
+The lane's deskewed clocks are measured against the steady ck8 grid, because the lane's
+first ck8 edge comes 3.9 ps early while its supplies ramp (``lane_compare`` is not
+affected, since the launch cancels there).
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane run
+     - trained code
+     - lane less clock deck
+     - clock deck less table
+   * - lane_short, ss_hot
+     - 61
+     - 0.13 ps
+     - 3.71 ps
+   * - lane_short, ss_hot, doubled wire loads
+     - 32
+     - 0.96 ps
+     - 18.05 ps
+   * - lane_long, ss_cold
+     - 30
+     - 0.57 ps
+     - 2.00 ps
+
+The clock deck follows the lane, so the table was wrong, and the line bench was the cause.
+It drove ``clk_deskew`` through two kit cells with full-swing 10 ps edges. The far spine
+tap swings 0 to 0.658 V with a 16.5 ps fall at ss_hot, and only 0.042 to 0.581 V with a
+31.8 ps fall and 68.5 ps of every 125 ps low with doubled wire loads. The line's delay
+steps depend on its input: with doubled loads at ss_hot the line inside the clock deck
+took 253.2 ps at code 32 and 277.9 ps at code 64, the kit-cell bench 250.0 and 292.7 ps.
+Replaying the tap's recorded waveform into the line bench gave 253.0 and 276.7 ps.
+
+The line bench now replays one recorded period of the far ckb tap from the clock deck,
+so the clock deck runs first:
+
+- The period starts half way through a high phase and keeps only the samples that a
+  straight line would miss by 10 mV (about a dozen a period). With every 0.5 ps sample the
+  source's breakpoints tripled the run's time points.
+- With the replayed tap the second edge after a code change is still up to 1.6 ps off the
+  settled delay at ss_hot (6.6 ps at code 64 with doubled loads), and the third within
+  0.3 ps, so each code gets two conditioning periods. Gray-code order with one
+  conditioning period was tried and missed by up to 1.7 ps.
+- Codes 0 and 127 come from the first run, which sizes the sweep's slots, because there
+  they also come first and switch no load off.
+- A sweep of all 128 codes on the tap at ss_hot shows uneven low bits. Above each
+  multiple of four the line steps about 0.8, 2.9 and 0.8 ps, and the carry into bit 2
+  steps -0.94 to +0.4 ps (63 to 64 is 0.94 ps backwards, 99 to 100 0.50 ps), while
+  119 to 120 steps 5.3 ps. A straight line between every fourth code missed by up to
+  2.96 ps (rms 0.71 ps). Codes 65 to 67 are now measured as well, and every group of
+  four adds their steps above 64 to its own base, which misses by up to 1.47 ps (rms
+  0.50 ps). Only the multiples of four and both ends must rise with the code.
+- The clock deck now stops half a period after the measured launch edge plus a 300 ps
+  bound on the path and a 400 ps bound on the line. It no longer waits for a power
+  window after the deskew edge, since that window starts at the launch edge.
+- The model bench measures the line once, on the tap of the route it characterises
+  first (long), and the short route uses the same table. Each lane run measures its own.
+
+The lanes below were run with ``signoff sim signoff/lane.toml lane_short --corner ss_hot``
+and the same for the other routes and corners (schematic). The clock column is the lane's
+deskewed ckb less the model's table at the trained code, from the lane's own waveform.
+These lanes ran with a 5 mV tolerance on the replayed period and a 30 ps slot margin.
+Raising the tolerance to 10 mV and cutting the margin to 15 ps afterwards moved the
+line's delays at ss_cold by 0.10 to 0.17 ps, nearly alike at every code, and the lanes
+were not rerun.
+
+.. list-table::
+   :header-rows: 1
+
    * - lane run
      - errors
      - model sampling error
@@ -1308,60 +1371,6 @@ ngspice):
 
 .. list-table::
    :header-rows: 1
-
-   * - setting
-     - iterations
-     - CPU s
-     - eye height
-     - eye width
-     - sampling point
-   * - 2 ps step, reltol 1e-3 (kept)
-     - not counted, 7,659 points
-     - 569
-     - 132.94 mV
-     - 0.7656 UI
-     - -1.639 ps
-   * - 2.5 ps step
-     - 28,045
-     - 615
-     - -0.44 mV
-     - +0.0156 UI
-     - +0.589 ps
-   * - 3 ps step
-     - 26,795
-     - 479
-     - -0.78 mV
-     - +0.0156 UI
-     - +0.287 ps
-   * - reltol 2e-3
-     - 28,581
-     - 561
-     - -0.08 mV
-     - 0
-     - +0.085 ps
-
-All 128 decisions were the same in every run, and the CPU times shifted with the
-machine's load by more than the settings moved them. Both longer limits move the eye
-width by one step of its 1/64 UI grid and the height or the sampling point past its
-bound. reltol 2e-3 took 1.4% less time, inside the load's scatter. The lane therefore
-keeps its settings.
-
-The start-up was not cut either. The reset release at 1 ns and RX_VALID at 1.8 ns could
-move one ck2 period earlier and save 8 of the 160 bits, but the eye would then be read
-over other aggressor bits, and the divider would be released on a clock that has not
-settled to 1 ps. That was not run.
-
-Order of the jobs
-~~~~~~~~~~~~~~~~~
-
-signoff's help does not say in which order it starts the jobs, so the ``[[bench]]``
-order in ``signoff/lane.toml`` is left as it was.
-
-After these changes the run should cost about 315 CPU minutes, about 40 minutes on eight
-cores before the tail and about 160 on two, over CI's 120. That estimate adds the
-savings above to the table and has not been checked in a whole run. The lane runs then
-hold about 230 of the 315 minutes. Each lane run repeats the block benches of its route
-and corner (about 3.7 CPU minutes), which the model bench also runs at the four corners.
 
    * - part
      - before
