@@ -388,6 +388,9 @@ def level_deck(route, env):
         ".control",
         "set num_threads=1",
         f"pre_osdi {env['osdi']}",
+        # Solved with KLU, as the transient runs are. At ss_cold the default sparse solver
+        # returned a steady one 8.4 mV high, with no current in ten sections of the line.
+        "option klu",
         # d and dp are the inverse of data_src
         f"alter vdata_src dc={env['vdd_tx']:g}",
         "op",
@@ -1108,6 +1111,10 @@ def data_figures(wave, vdd, plan, zero_v, one_v):
     fall_launch = launch_edge(time, wave["v(ck8)"], vdd, plan.fall_edge)
     step = one_v - zero_v
     rise = window(time, pad, rise_launch, plan.edge_window) - zero_v
+    heading = approached_level(rise)
+    if abs(heading - step) > LEVEL_TOLERANCE * step:
+        raise BenchError(f"the rising edge heads for {heading * 1e3:.2f} mV above the steady zero, the levels"
+                         f" deck's step is {step * 1e3:.2f} mV")
     rise_tail = tail_constant(rise, step)
     held = Edge(0.0, STEP, rise, step, rise_tail)
     fall = window(time, pad, fall_launch, plan.edge_window) - zero_v
@@ -1125,6 +1132,28 @@ def data_figures(wave, vdd, plan, zero_v, one_v):
 
 TAIL_SPAN = 3 * PERIOD  # between the two means of a tail fit
 TAIL_LIMIT = 2e-9
+LEVEL_SPAN = 2 * PERIOD  # between the three means of an end level
+LEVEL_TOLERANCE = 0.015  # of the step, between the levels deck and the rising edge's end level
+
+
+def approached_level(response):
+    """Level that the response approaches, from its means over three ck8 periods.
+
+    The periods end with the window and lie LEVEL_SPAN apart, or closer in a short
+    window. For a geometric approach (shrinking steps of one sign) the level is
+    extrapolated as in Aitken's method, otherwise it is the last mean.
+    """
+    period = int(round(PERIOD / STEP))
+    span = min(int(round(LEVEL_SPAN / STEP)), (len(response) - period) // 2)
+    if span < period:
+        raise BenchError(f"an edge response of {len(response)} samples is too short for its end level")
+    early, middle, late = (float(np.mean(response[len(response) - period - lag:len(response) - lag]))
+                           for lag in (2 * span, span, 0))
+    change, previous = late - middle, middle - early
+    if change == 0 or previous == 0 or not 0 < change / previous < 1:
+        return late
+    ratio = change / previous
+    return late + change * ratio / (1 - ratio)
 
 
 def tail_constant(response, step_v):

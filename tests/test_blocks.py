@@ -1,10 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches.blocks import (AGGRESSOR_EDGE, CLOCK_DELAY, DATA_GROUPS, DESKEW_CODES, PERIOD, ROUTES, STEP, UI, DataPlan,
-                            bisect, clock_edges, crosstalk_figures, data_energy, data_figures, decision, deskew_table, launch_edge,
-                            held_segments, print_values, route_settings, serial_pattern, slot_delays, tail_constant,
-                            window)
+                            approached_level, bisect, clock_edges, crosstalk_figures, data_energy, data_figures, decision, deskew_table, launch_edge,
+                            held_segments, level_deck, print_values, route_settings, serial_pattern, slot_delays,
+                            tail_constant, window)
 from benches.spice_run import BenchError
 from model.waveform import WaveformError, load
 
@@ -175,22 +177,65 @@ def test_tail_fit_of_a_short_response_fails():
         tail_constant(np.zeros(round(0.4e-9 / STEP)), 0.2)
 
 
-def test_fall_is_taken_net_of_the_rising_tail():
-    # A linear line: the rise ends 2% short with a 1.1 ns tail, which is still
-    # decaying when the fall is launched. The fall must come back as -rise.
-    tau, short = 1.1e-9, 0.02 * (ONE - ZERO)
+def slow_line_wave(short_fraction):
+    """A linear line whose edges end short_fraction of the step short, with a 1.1 ns tail."""
+    tau, short = 1.1e-9, short_fraction * (ONE - ZERO)
 
     def edge(times):
         after = np.clip(times - 110 * PS, 0.0, None)
         return ramp(times, 110 * PS, 40 * PS, 0.0, 1.0) * (ONE - ZERO - short * np.exp(-after / tau))
 
     pad = ZERO + edge(TIME - RISE_LAUNCH) - edge(TIME - FALL_LAUNCH)
-    wave = {"time": TIME, "v(ck8)": square(TIME, LAUNCH, UI), "v(rx_pad)": pad}
-    figures = data_figures(wave, VDD, PLAN, ZERO, ONE)
+    return {"time": TIME, "v(ck8)": square(TIME, LAUNCH, UI), "v(rx_pad)": pad}
 
-    assert figures["rise_tail_s"] == pytest.approx(tau, rel=0.01)
-    assert figures["fall_tail_s"] == pytest.approx(tau, rel=0.01)
+
+def test_fall_is_taken_net_of_the_rising_tail():
+    # The rise's 1.1 ns tail is still decaying when the fall is launched, and the
+    # fall must come back as -rise.
+    figures = data_figures(slow_line_wave(0.02), VDD, PLAN, ZERO, ONE)
+    assert figures["rise_tail_s"] == pytest.approx(1.1e-9, rel=0.01)
+    assert figures["fall_tail_s"] == pytest.approx(1.1e-9, rel=0.01)
     assert figures["fall_v"] == pytest.approx(-figures["rise_v"], abs=2e-5)
+
+
+def test_approached_level_of_an_exponential():
+    # 10 mV short of 0.2 V with a 1.1 ns time constant, still 1.6 mV short after 2 ns
+    times = np.arange(0, 2e-9 + STEP / 2, STEP)
+    response = 0.2 - 0.01 * np.exp(-times / 1.1e-9)
+    assert response[-1] == pytest.approx(0.2 - 1.6e-3, abs=0.1e-3)
+    assert approached_level(response) == pytest.approx(0.2, abs=1e-6)
+    assert approached_level(-response) == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_approached_level_without_a_geometric_approach_is_the_last_mean():
+    times = np.arange(0, 2e-9 + STEP / 2, STEP)
+    assert approached_level(np.full_like(times, 0.2)) == pytest.approx(0.2)
+    growing = 0.2 + 1e-3 * times / 1e-9
+    period = round(PERIOD / STEP)
+    assert approached_level(growing) == pytest.approx(np.mean(growing[-period:]))
+
+
+def test_approached_level_of_a_short_response_fails():
+    with pytest.raises(BenchError, match="too short"):
+        approached_level(np.zeros(round(2.5 * PERIOD / STEP)))
+
+
+@pytest.mark.parametrize("error", [0.03, -0.03])
+def test_steady_one_off_the_rising_edge_fails(error):
+    # the levels deck's one 3% of the step above or below where the rise settles
+    wave = slow_line_wave(0.01)
+    data_figures(wave, VDD, PLAN, ZERO, ONE)
+    with pytest.raises(BenchError, match="heads for"):
+        data_figures(wave, VDD, PLAN, ZERO, ONE + error * (ONE - ZERO))
+
+
+def test_levels_deck_solves_both_points_with_klu():
+    env = {"header": "header.spice", "netlist": "cells.spice", "dies": "dies.sp", "far_cells": [],
+           "driver": Path("spice/tx_driver.sp"), "vdd": 0.7, "vdd_tx": 0.7, "osdi": "bsimcmg.osdi",
+           "clock_midpoint": 0.15}
+    lines = level_deck(ROUTES["long"], env).splitlines()
+    assert lines.count("op") == 2
+    assert "option klu" in lines[lines.index(".control"):lines.index("op")]
 
 
 # ENERGY
