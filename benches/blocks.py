@@ -46,13 +46,12 @@ class Route:
     aggressor_window_s: float  # stored length of each crosstalk pulse
 
 
-# Both edges of a route fit in the time that its isolated pulse and step took
-# before (1.8 ns short, 3.3 ns long), because the block benches run inside every
-# lane run. The long line's skin-effect ladder has a branch of about 1.2 ns, so
-# its edges are still about 2% short of the step after 1.375 ns, and each edge
-# carries an exponential tail fitted to its last 0.5 ns.
+# The long line's skin-effect ladder has a branch of about 1.2 ns, and its edges
+# were still 1.9 to 2.8% short of the step after 11 ck8 periods. The long route holds
+# each edge for 16 periods (2 ns), which costs about 40% more simulated time in its
+# data run. Each edge carries an exponential tail fitted to its last 0.5 ns.
 ROUTES = {
-    "long": Route("long", "benches/lane_long.sp", "channel_long", 11, 1.0e-9),
+    "long": Route("long", "benches/lane_long.sp", "channel_long", 16, 1.0e-9),
     "short": Route("short", "benches/lane_short.sp", "channel_short", 5, 0.75e-9),
 }
 SETTLE_PERIODS = 3  # ck8 periods before the rising edge
