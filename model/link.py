@@ -3,7 +3,7 @@ import operator
 
 import numpy as np
 
-from model.pda import aggressor_pulses, sampling_phase, victim_edges, victim_kernels
+from model.pda import aggressor_pulses, pattern_crossing_ui, sampling_phase, victim_edges, victim_kernels
 
 GROUP = 8  # serial bits a call
 REFERENCE_TRIM_CENTRE = 16
@@ -21,9 +21,10 @@ class LaneModel:
     neighbours' bits leave on the same ck8 edges as the victim's.
 
     The sampling instant of each slicer is folded onto the data eye, so bit n
-    is sampled at data_crossing_s + (n + phase)*ui_s. A deskew code that moves
-    the instant past the end of the eye therefore wraps to the start of the
-    same bit's eye, where the transistor receiver would slip a bit. The
+    is sampled at data_crossing_s + (n + phase)*ui_s with the phase in the UI
+    that starts at the crossing of the PRBS7 pattern's edges. A deskew code
+    that moves the instant past the end of the eye therefore wraps to the start
+    of the same bit's eye, where the transistor receiver would slip a bit. The
     codes, calibrate and the offsets act on the group that the call returns.
 
     The victim's edges enter as the isolated-1 pulse on each bit and the pair
@@ -64,7 +65,8 @@ class LaneModel:
         self._pulses = (pulse, *aggressor_pulses(parameters), pair)
         ui, crossing = parameters.ui_s, parameters.data_crossing_s
         first = min(math.floor((pulse.start_s - crossing - ui) / ui) for pulse in self._pulses)
-        last = max(math.ceil((pulse.end_s - crossing) / ui) for pulse in self._pulses)
+        self._crossing_ui = pattern_crossing_ui(parameters)
+        last = max(math.ceil((pulse.end_s - crossing) / ui - self._crossing_ui) for pulse in self._pulses)
         reach = self.lag_groups * GROUP
         if -first > reach:
             raise ValueError(
@@ -87,7 +89,7 @@ class LaneModel:
         self._cursors = {}
 
     def phase_ui(self, slicer, deskew):
-        return sampling_phase(self.parameters, slicer, deskew, self.clock_shift_s)
+        return sampling_phase(self.parameters, slicer, deskew, self.clock_shift_s, self._crossing_ui)
 
     def _cursor_table(self, deskew):
         # cursors and their slopes, one row of all three pulses per position

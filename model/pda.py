@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import math
 import operator
 import sys
@@ -7,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import special
 
+from model.bits import prbs7
 from model.parameters import Parameters, edge_settling_error_pct
 
 Q_1E15 = 7.94
@@ -14,6 +16,8 @@ NOISE_V = 1e-3  # rms at the slicer
 JITTER_S = 0.4e-12  # rms, data against clock
 SCAN_UI = (-0.5, 1.5)  # phases scanned around the data crossing
 SLICERS = ("even", "odd")
+PATTERN_BITS = 127  # PRBS7, whose crossings set the fold of the sampling phase
+CROSSING_GRID_S = 1e-12  # between the samples that locate a crossing
 POSITION_TOLERANCE = 1e-6  # of a sample step
 KERNEL_TOLERANCE = 1e-4  # of the step between the steady levels
 
@@ -142,8 +146,52 @@ def clock_aggressor_pulse(parameters):
                  parameters.clock_aggressor_v)
 
 
-def sampling_phase(parameters, slicer, code, clock_shift_s=0.0):
-    """Sampling instant of one slicer in UI after the data crossing, folded onto [0, 1)."""
+def pattern_crossing_ui(parameters):
+    """Median mid-level crossing of the victim's transitions in PRBS7, in UI after the data crossing.
+
+    An edge that follows a short run starts short of its steady level, so the pattern's
+    edges cross the mid-level a few ps before the isolated rising edge does.
+    """
+    # The model asks for the same set's crossing at every code, so each set's is kept by its content.
+    key = hashlib.sha1(repr([getattr(parameters, name) for name in CROSSING_FIELDS]).encode()).hexdigest()
+    if key not in _pattern_crossings:
+        _pattern_crossings[key] = _pattern_crossing_ui(parameters)
+    return _pattern_crossings[key]
+
+
+CROSSING_FIELDS = ("ui_s", "step_s", "zero_v", "one_v", "edge_start_s", "rise_v", "fall_v", "rise_tail_s",
+                   "fall_tail_s", "data_crossing_s")
+_pattern_crossings = {}
+
+
+def _pattern_crossing_ui(parameters):
+    rise, fall = victim_edges(parameters)
+    ui = parameters.ui_s
+    bits = np.tile(prbs7(PATTERN_BITS), 3)
+    change = np.diff(np.append(0, bits))
+    grid = CROSSING_GRID_S
+    times = parameters.data_crossing_s + np.arange(PATTERN_BITS * ui, 2 * PATTERN_BITS * ui, grid)
+    volts = np.full(len(times), -0.5 * rise.end_v)
+    for edge, transitions in ((rise, change > 0), (fall, change < 0)):
+        for n in np.flatnonzero(transitions):
+            volts += edge.at(times - n * ui)
+
+    above = volts > 0
+    index = np.flatnonzero(above[1:] != above[:-1])
+    instants = times[index] - volts[index] * grid / (volts[index + 1] - volts[index])
+    if len(instants) == 0:
+        raise ValueError("the victim never crosses its mid-level in PRBS7")
+    offsets = (instants - parameters.data_crossing_s) / ui
+    return float(np.median(offsets - np.round(offsets)))
+
+
+def sampling_phase(parameters, slicer, code, clock_shift_s=0.0, crossing_ui=None):
+    """Sampling instant of one slicer in UI after the data crossing.
+
+    The phase is folded onto one UI that starts at the pattern's crossing
+    (pattern_crossing_ui, which a caller may pass in), where the eye is closed and
+    a slicer reads about half the bits wrong whichever bit it is counted against.
+    """
     if slicer not in SLICERS:
         raise ValueError(f"slicer must be 'even' or 'odd', got {slicer!r}")
     table = parameters.sample_even_s if slicer == "even" else parameters.sample_odd_s
@@ -153,8 +201,10 @@ def sampling_phase(parameters, slicer, code, clock_shift_s=0.0):
         raise ValueError(f"deskew code must be a whole number, got {code!r}") from None
     if not 0 <= code < len(table):
         raise ValueError(f"deskew code must lie in 0 to {len(table) - 1}, got {code}")
+    if crossing_ui is None:
+        crossing_ui = pattern_crossing_ui(parameters)
     instant = table[code] + clock_shift_s
-    return ((instant - parameters.data_crossing_s) / parameters.ui_s) % 1.0
+    return ((instant - parameters.data_crossing_s) / parameters.ui_s - crossing_ui) % 1.0 + crossing_ui
 
 
 # CURSORS

@@ -4,7 +4,7 @@ import pytest
 from model.bits import prbs7
 from model.eye import measure_eye
 from model.link import LaneModel
-from model.pda import sampling_phase
+from model.pda import pattern_crossing_ui, sampling_phase
 from model.superpose import waveform
 from test_parameters import ONE, UI, ZERO, make_parameters, trapezoid
 
@@ -237,7 +237,9 @@ def test_lane_model_follows_asymmetric_edges(sent):
     # the noise-free model must decide as the transition sum does, near the crossing
     # where the pair terms matter
     parameters = asymmetric()
-    for target in (0.85, 0.95):
+    # the pattern's edges cross 3/16 UI early on average, so the fold lies there
+    assert pattern_crossing_ui(parameters) == pytest.approx(-3 / 16)
+    for target in (-0.15, -0.05):
         shift = (target - sampling_phase(parameters, "odd", 0)) * UI
         model = LaneModel(parameters, seed=1, clock_shift_s=shift, noise_v=0, jitter_s=0)
         received = run(model, sent, deskew=0)[LAG:]

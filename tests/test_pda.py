@@ -6,7 +6,7 @@ import pytest
 import numpy as np
 
 from model.pda import (Q_1E15, Edge, Pulse, bathtub, budget, contour, eye_at, eye_height, eye_scan, eye_width,
-                       sampling_phase, timing_margin, victim_cursors, victim_kernels, worst_crosstalk, worst_levels)
+                       pattern_crossing_ui, sampling_phase, timing_margin, victim_cursors, victim_kernels, worst_crosstalk, worst_levels)
 from test_parameters import UI, ZERO, make_parameters
 
 STEP = UI / 8
@@ -322,6 +322,33 @@ def test_closed_eye_gives_negative_margin():
 ])
 def test_sampling_phase_is_folded(slicer, code, phase):
     assert sampling_phase(make_parameters(), slicer, code) == pytest.approx(phase)
+
+
+def skewed_edges(delay_ui):
+    # the hand-made ramps, the fall delay_ui later than the rise (earlier when negative)
+    rise = np.asarray(make_parameters().rise_v)
+    shift = round(delay_ui * UI / STEP)
+    if shift >= 0:
+        fall = -np.concatenate([[0.0] * shift, rise[:len(rise) - shift]])
+    else:
+        fall = -np.concatenate([rise[-shift:], [rise[-1]] * -shift])
+    return make_parameters(fall_v=fall.tolist())
+
+
+@pytest.mark.parametrize("delay_ui", [0.25, -0.25])
+def test_pattern_crossing_is_the_median_edge(delay_ui):
+    # PRBS7 holds as many rising as falling edges, so the median lies halfway between them
+    assert pattern_crossing_ui(make_parameters()) == pytest.approx(0.0, abs=1e-3)
+    assert pattern_crossing_ui(skewed_edges(delay_ui)) == pytest.approx(delay_ui / 2, abs=1e-3)
+
+
+def test_sampling_phase_folds_at_the_pattern_crossing():
+    # with the fall a quarter UI early the fold lies at -1/8 UI, so an instant 1/16 UI
+    # before the rising crossing stays with its own bit
+    parameters = skewed_edges(-0.25)
+    shift = parameters.data_crossing_s - UI / 16 - parameters.sample_odd_s[0]
+    assert sampling_phase(parameters, "odd", 0, clock_shift_s=shift) == pytest.approx(-1 / 16)
+    assert sampling_phase(make_parameters(), "odd", 0, clock_shift_s=shift) == pytest.approx(15 / 16)
 
 
 def test_sampling_phase_follows_clock_shift():
