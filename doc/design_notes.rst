@@ -794,3 +794,154 @@ failures, each listed in ``signoff/pending`` with its figures. None is analysed 
   corners, with the model's sampling point 8 to 21 ps from the lane's.
 - The long route's split case with the far die slow puts the reference 6.8 mV below the
   steady midpoint (limit 5 mV).
+
+Edge responses at the slow corners
+----------------------------------
+
+The model takes each route's edge responses from the data bench and its steady zero and
+one from two operating points of the levels deck, and the logic trains its codes on that
+model. After the merge, the long route's edges at ss_cold ended 5.5% short of the step.
+The model's 1e-15 eye closed there, and its eye over the lane's patterns came out 37.5%
+too narrow, while the transistor lane was error-free with a 137 mV eye. Separately, the
+split-die case with the far die slow trained its reference 6.8 mV below the steady
+midpoint. We traced this to three faults, two in the block benches and one in the model.
+
+- **False steady one at ss_cold.** The levels deck solved its operating points with
+  ngspice's default sparse solver, while every transient deck uses KLU. At ss_cold the
+  sparse solver returned a steady one of 273.64 mV on the long route. Printing the victim
+  line's nodes showed no current in sections 4 to 11 (equal voltages across their 0.5 ohm
+  series resistors), so that solution is not a solution of the circuit. KLU gives
+  265.23 mV with 2.27 mV across every section, and a copy of the data deck that holds the
+  ones for 9.3 ns settles at 265.22 mV (scratch runs, ss_cold, schematic). Before the merge
+  the same deck solved to 265.2 mV. The merged reference and slicer changed the solver's
+  pivoting, and the one moved 8.4 mV, or 3.5% of the step. With the same netlist the two
+  solvers agree within 1 uV at tt, ss_hot and ff_cold and at the split-die case at tt. The
+  deck before the merge had given that split case a one 1.0 mV high (231.58 against
+  230.55 mV). The levels deck now runs KLU.
+- **The slow part is the line.** While the rising edge climbs at the receiver, the
+  transmit pad falls (319.7 mV 1.4 ns after launch, 315.2 mV settled), as the skin-effect
+  ladder's 1.2 ns branch lets the line's resistance fall to its DC value. The branch's
+  time constant does not follow the silicon corners, and the tails fitted to the edges
+  are 1.20 to 1.23 ns at all four corners, where the rising tail at ss_cold had been held
+  at the 2000 ps bound. Against the right level the long edges ended 1.9 to 2.8% short
+  after 11 ck8 periods, the ss_cold figure being -2.0%, as before the merge.
+- **Longer window on the long route.** The long route now holds each edge for 16 ck8
+  periods (2 ns). The data run's simulated time grows from 3.265 to 4.515 ns, its
+  stored points from 1949 to 2688, and its ngspice CPU time at ss_cold from 37.1 to
+  47.1 s (the two decks run side by side). The model bench's data part (the levels, the
+  clock pads' levels and the data run) took 60.0 s at ss_cold in the whole sign-off run
+  and 68.4 s with the longer window. The short route keeps 5 periods.
+- **Level check.** The data bench now extrapolates the level that the rising edge
+  approaches from its means over three ck8 periods 2 periods apart (Aitken's method) and
+  stops when it differs from the levels deck's step by more than 1.5%. On the ss_cold run
+  the extrapolated level lies 0.03% from the KLU step after 16 periods and 0.56% after 11,
+  and 3.6% from the false one.
+- **Fold of the sampling phase.** The model folds each slicer's sampling instant onto one
+  UI. It had folded it at the isolated rising edge's mid-level crossing, but in PRBS7 an
+  edge that follows a short run starts short of its steady level and crosses earlier.
+  The median crossing of the pattern's edges lies 3.0 to 3.6 ps before the isolated
+  edge's on the long route and 1.9 ps before it on the short route at tt. A code in that
+  gap sampled the next bit, and the model read every transition wrong where the slicers
+  read them right (64 wrong of 127 against none, split case at tt, at 1% of a UI before
+  the isolated crossing). The vertical scan's balance, which runs at the first code left
+  of the deskew window with 16 errors, therefore ran on the lower edge of the open eye
+  and trained the split case's reference at code 7 (125.3 mV) against a model midpoint
+  of 131.1 mV. The model now folds at the median crossing of the pattern's edges.
+
+The figures below come from ``signoff sim signoff/lane.toml model --corner C``
+(schematic) with the KLU levels and the longer window. The codes and margins with the
+new fold come from the same parameter sets, trained again and budgeted as the model
+bench does, since the fold changes neither block bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - long route, model bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - edge end against the step (rise, fall)
+     - -1.40%, -1.41%
+     - -1.14%, -1.16%
+     - -1.20%, -1.21%
+     - -1.70%, -1.69%
+   * - before (whole sign-off run)
+     - -2.35% worst
+     - -1.93% worst
+     - -5.47% worst
+     - -2.82% worst
+   * - eye height and width at 1e-15
+     - 68.0 mV, 0.472 UI
+     - 47.3 mV, 0.376 UI
+     - 53.9 mV, 0.407 UI
+     - 78.9 mV, 0.492 UI
+   * - timing margin
+     - 0.158 UI
+     - 0.058 UI
+     - 0.113 UI
+     - 0.135 UI
+   * - trained deskew and reference codes, new fold
+     - 63, 15
+     - 61, 15
+     - 29, 16
+     - 40, 19
+   * - the same, old fold
+     - no link
+     - 61, 15
+     - 29, 16
+     - 40, 17
+
+The timing margins are the whole sign-off run's except at ss_cold, where it was
+-0.169 UI. The remaining shortfall against 0.2 UI is the clock-line crosstalk (4.7 to
+5.5 ps), which the edges do not move. The short route's codes move only at ss_hot, where
+the reference code goes from 5 to 1.
+
+- **Training at tt with the old fold.** With the longer window and the old fold the
+  logic's training at tt found no deskew window on bits 13 and 14, and it failed in the
+  same way on the committed typical set with only its falling edge replaced by one within
+  0.07 mV of it (scratch training runs). With the new fold, where the error count no
+  longer jumps, both sets train at tt as the committed set does (deskew code 63,
+  reference code 15).
+- **Logic bench against the fold and the window.** The longer window changes the typical
+  long-route parameter set that the logic bench reads. We ran ``signoff sim
+  signoff/lane.toml logic`` from scratch copies with each combination. On the committed
+  sets with the old fold, 3 of 10 cases fail as listed in ``signoff/pending``. The new
+  fold on the committed sets, or the new long set with the old fold, fails 5 (adding
+  routes_prbs and route_change, with no deskew window on bits 1 and 15, or 13 and 14).
+  The new long set with the new fold fails the same 3 cases as before, each now on bit 15
+  alone. The typical sets must therefore be made again with the fold.
+
+The lanes below ran with all three changes (``signoff sim signoff/lane.toml lane_long
+--corner C --at wire_scale=1`` and the split case's own ``--at`` values, schematic). The
+ss_cold lane ran before the fold changed, and its codes are the ones the new fold trains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - long route lane
+     - tt
+     - ss_cold
+     - split, far die slow, tt
+   * - errors, eye height and width
+     - 0 of 128, 162.3 mV, 0.813 UI
+     - 0 of 128, 137.4 mV, 0.813 UI
+     - 0 of 128, 132.9 mV, 0.797 UI
+   * - model against lane: height, width, sampling point
+     - 0.3%, 1.9%, 2.4 ps
+     - 2.1%, 1.9%, 4.1 ps
+     - 0.0%, 2.0%, 2.8 ps
+   * - trained deskew and reference codes
+     - 63, 15
+     - 29, 16
+     - 74, 11
+   * - reference less the steady midpoint
+     - -2.4 mV
+     - -1.5 mV
+     - -2.8 mV
+
+Before these changes the ss_cold lane's model eye had been 12.1% low and 37.5% narrow
+with its reference 11.5 mV below the midpoint, and the split case had trained code 7 and
+sat 6.8 mV below it. With the KLU levels and the longer window but the old fold the split
+case still trained code 7 (-6.83 mV), so its offset came from the fold alone. The
+sampling point at ss_cold still lies 4.1 ps from the lane's (limit 4 ps).
