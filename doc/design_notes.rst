@@ -849,9 +849,10 @@ midpoint. We traced this to three faults, two in the block benches and one in th
   of 131.1 mV. The model now folds at the median crossing of the pattern's edges.
 
 The figures below come from ``signoff sim signoff/lane.toml model --corner C``
-(schematic) with the KLU levels and the longer window. The codes and margins with the
-new fold come from the same parameter sets, trained again and budgeted as the model
-bench does, since the fold changes neither block bench.
+(schematic) with the KLU levels and the longer window, at tt with the new fold as well.
+At the other corners the codes with the new fold come from the same parameter sets,
+trained again and budgeted as the model bench does, since the fold changes neither block
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -921,27 +922,33 @@ ss_cold lane ran before the fold changed, and its codes are the ones the new fol
 
    * - long route lane
      - tt
+     - ss_hot
      - ss_cold
      - split, far die slow, tt
    * - errors, eye height and width
      - 0 of 128, 162.3 mV, 0.813 UI
+     - 0 of 128, 119.9 mV, 0.891 UI
      - 0 of 128, 137.4 mV, 0.813 UI
      - 0 of 128, 132.9 mV, 0.797 UI
    * - model against lane: height, width, sampling point
      - 0.3%, 1.9%, 2.4 ps
+     - 4.6%, 5.3%, 6.5 ps
      - 2.1%, 1.9%, 4.1 ps
      - 0.0%, 2.0%, 2.8 ps
    * - trained deskew and reference codes
      - 63, 15
+     - 61, 15
      - 29, 16
      - 74, 11
    * - reference less the steady midpoint
      - -2.4 mV
+     - -2.0 mV
      - -1.5 mV
      - -2.8 mV
 
 Before these changes the ss_cold lane's model eye had been 12.1% low and 37.5% narrow
 with its reference 11.5 mV below the midpoint, and the split case had trained code 7 and
 sat 6.8 mV below it. With the KLU levels and the longer window but the old fold the split
-case still trained code 7 (-6.83 mV), so its offset came from the fold alone. The
-sampling point at ss_cold still lies 4.1 ps from the lane's (limit 4 ps).
+case still trained code 7 (-6.83 mV), so its offset came from the fold alone. The model's
+sampling point still lies 6.5 ps from the lane's at ss_hot and 4.1 ps at ss_cold (limit
+4 ps), which these changes do not address.
