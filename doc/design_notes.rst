@@ -924,26 +924,31 @@ ss_cold lane ran before the fold changed, and its codes are the ones the new fol
      - tt
      - ss_hot
      - ss_cold
+     - ff_cold
      - split, far die slow, tt
    * - errors, eye height and width
      - 0 of 128, 162.3 mV, 0.813 UI
      - 0 of 128, 119.9 mV, 0.891 UI
      - 0 of 128, 137.4 mV, 0.813 UI
+     - 0 of 136, 176.0 mV, 0.813 UI
      - 0 of 128, 132.9 mV, 0.797 UI
    * - model against lane: height, width, sampling point
      - 0.3%, 1.9%, 2.4 ps
      - 4.6%, 5.3%, 6.5 ps
      - 2.1%, 1.9%, 4.1 ps
+     - 0.7%, 1.9%, 0.7 ps
      - 0.0%, 2.0%, 2.8 ps
    * - trained deskew and reference codes
      - 63, 15
      - 61, 15
      - 29, 16
+     - 40, 19
      - 74, 11
    * - reference less the steady midpoint
      - -2.4 mV
      - -2.0 mV
      - -1.5 mV
+     - +0.6 mV
      - -2.8 mV
 
 Before these changes the ss_cold lane's model eye had been 12.1% low and 37.5% narrow
