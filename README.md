@@ -148,7 +148,7 @@ The logic is SystemVerilog under `rtl/`, one module a file, with two separate to
 
 - The transmitting die takes a 16-bit word per data bit at 1 GHz, runs the outer 2:1 stage at 2 GHz into each bit's eight 2 Gb/s streams, and carries a PRBS7 generator per bit, the alignment frame, lane repair onto the spare and the route's segment functions.
 - The receiving die captures each bit's eight decisions on that bit's own 2 GHz clock (ck2o), pairs them into a word and passes it through a small FIFO with Gray pointers into the 1 GHz word clock. Word alignment, a self-synchronising PRBS7 checker per bit, the register block and the training sequencer follow.
-- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too), deskew by eye centring (a coarse sweep of every fourth code, then both window edges refined over 32 words a code), a vertical scan of the reference trim in rx_reference at the trained phase, repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. Every state that waits has a time-out, and a write of the route mode restarts training.
+- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too), deskew by eye centring (a coarse sweep of every fourth code, then both window edges refined), a vertical scan of the reference trim in rx_reference at the trained phase, repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. In the coarse sweep the errors of each run of errored codes between two clean runs are summed, so an eye crossing that falls between two sweep points still counts as an edge. A bit whose deskew search or reference scan fails is moved onto the spare. Every state that waits has a time-out, and a write of the route mode restarts training.
 
 The `logic` bench runs both tops in Icarus through cocotb, with the data path closed around the Python lane model of each of the 17 bits (`benches/logic_*.py`, `benches/logic_top.sv`) on the typical parameter sets in `tests/cases/`. `benches/train.py` runs the same logic on one route's parameter set, and the lane and model benches use the codes of bit 0 that it trains.
 
@@ -157,10 +157,12 @@ The `logic` bench runs both tops in Icarus through cocotb, with the data path cl
 The model is Python under `model/`. At each corner the block benches (`benches/blocks.py`) simulate the transistor blocks through the corner's header and netlist and fill one parameter set a route (`model/parameters.py`):
 
 - the victim's rising and falling edge responses at the slicer input and the two crosstalk pulses, with the driver, predriver, final muxes, channel and front end on transistors in the route's segment functions, and the steady levels, the clock pads' average and the reference at each of its 32 trim codes;
-- the clock path from a transmit ck8 edge to each slicer's sampling instant at every deskew code (the forwarded clock path run whole at code 64 and the deskew line stepped through its codes in one transient), the data crossing from the same edge, and the clock line's crosstalk;
+- the clock path from a transmit ck8 edge to each slicer's sampling instant at every deskew code (the forwarded clock path run whole at code 64, and the deskew line stepped through its codes in one transient, driven by a replay of one recorded period of the spine's far tap), the data crossing from the same edge, and the clock line's crosstalk;
 - the slicer's offset at each trim code, its aperture and decision time, and the block energies.
 
-The short route's assist segments drive only in the UI after a transition, so the driver is not linear in the data, and the model superposes transitions rather than bits: each rising edge adds the rising response and each falling edge the falling one. `model/pda.py` finds the worst-case pattern for those responses and both aggressors at their worst alignment, and the 1e-15 contour with 1 mV rms noise and 0.4 ps rms random jitter (Q = 7.94). The timing margin is the distance from the sampling point that the logic trained to the nearer edge of that contour, less the worst-case clock-line crosstalk. `model/pda.py` also gives a bathtub estimate (error rate of the worst-case pattern against phase, with the same noise and jitter), plotted by `make plots-corners` from the run folders of a whole sign-off run. `model/link.py` is the lane model that the logic bench closes its loops around, and `model/superpose.py` builds the slicer input over a transistor run's exact victim and aggressor patterns. The lane benches measure that waveform's eye as they measure the transistor eye and print the differences in height, width and sampling point.
+The steady levels are two operating points with the data held, solved with KLU as every transient is. The edge responses are held for 2 ns on the long route, where the line's skin-effect branch settles over about 1.2 ns, and for 0.625 ns on the short route, and the data bench stops if the rising edge heads for a level more than 1.5% of the step away from the steady levels.
+
+The short route's assist segments drive only in the UI after a transition, so the driver is not linear in the data, and the model superposes transitions rather than bits: each rising edge adds the rising response and each falling edge the falling one. `model/pda.py` finds the worst-case pattern for those responses and both aggressors at their worst alignment, and the 1e-15 contour with 1 mV rms noise and 0.4 ps rms random jitter (Q = 7.94). The sampling phase is folded onto the data eye at the median crossing of the PRBS7 pattern's edges, which on the long route comes 3.0 to 3.6 ps before the isolated edge's. The timing margin is the distance from the sampling point that the logic trained to the nearer edge of that contour, less the worst-case clock-line crosstalk. The `model` bench characterises the long route. Each `lane_short` job runs the short route's block benches anyway and prints the short route's settling and budget figures itself. `model/pda.py` also gives a bathtub estimate (error rate of the worst-case pattern against phase, with the same noise and jitter), plotted by `make plots-corners` from the run folders of a whole sign-off run. `model/link.py` is the lane model that the logic bench closes its loops around, and `model/superpose.py` builds the slicer input over a transistor run's exact victim and aggressor patterns. The lane benches measure that waveform's eye as they measure the transistor eye and print the differences in height, width and sampling point.
 
 ## Mismatch
 
