@@ -412,8 +412,10 @@ SLICER_EDGE = 10e-12
 SLICER_PROBES = ["v(ck)", "v(in)", "v(vref)", "v(outp)", "v(outn)"]
 PAD_SOURCE = 50.0  # ohm, the slicer input is the pad
 # Plain Newton fails on the slicer's operating point, and gmin stepping then took more than
-# half of the slicer runs. Source stepping alone lands within a few microvolts of it.
+# half of the slicer runs. Source stepping alone lands within a few microvolts of it, but
+# it failed at ss_hot with doubled wire loads, so a failed run is repeated with the default.
 SLICER_OPERATING_POINT = ".option gminsteps=0 noopiter"
+STEPPING_FAILURES = ("timestep too small", "op failed")
 
 
 def slicer_clock(vdd):
@@ -423,7 +425,8 @@ def slicer_clock(vdd):
             f" {UI - SLICER_EDGE:.4e} {PERIOD:.4e})")
 
 
-def slicer_deck(route, env, code, input_source, analysis, waveform_file=None, trim_sweep=False):
+def slicer_deck(route, env, code, input_source, analysis, waveform_file=None, trim_sweep=False,
+                source_stepping=True):
     params, _ = route_settings(route)
     vdd = env["vdd"]
     deck = [f"* viepp block bench, slicer, {route.name} route"]
@@ -454,7 +457,7 @@ def slicer_deck(route, env, code, input_source, analysis, waveform_file=None, tr
         "Xlat outp outn q vdd_slc 0 rx_sr_latch",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp", "outn", "q")),
         "",
-        SLICER_OPERATING_POINT,
+        SLICER_OPERATING_POINT if source_stepping else "",
     ]
     if trim_sweep:
         lines = [".control", "set num_threads=1", f"pre_osdi {env['osdi']}"]
@@ -480,10 +483,21 @@ def print_values(log, names):
     return values
 
 
+def run_slicer_deck(folder, name, build):
+    """ngspice on build(True), or on build(False) with default gmin stepping where source stepping failed."""
+    try:
+        return run_ngspice(folder, name, build(True))
+    except BenchError as error:
+        if not any(failure in str(error).lower() for failure in STEPPING_FAILURES):
+            raise
+    return run_ngspice(folder, name, build(False))
+
+
 def trim_levels(route, env):
     """Reference gate node and vref at every trim code, from operating points."""
-    deck = slicer_deck(route, env, TRIM_MIDDLE, "Vin in_src 0 {route_vref*vdd}", None, trim_sweep=True)
-    log = run_ngspice(env["folder"], f"blocks_trim_{route.name}", deck)
+    log = run_slicer_deck(env["folder"], f"blocks_trim_{route.name}",
+                          lambda stepping: slicer_deck(route, env, TRIM_MIDDLE, "Vin in_src 0 {route_vref*vdd}",
+                                                       None, trim_sweep=True, source_stepping=stepping))
     values = print_values(log, ["v(xslc.trim_out)", "v(vref)"])
     gate, vref = values["v(xslc.trim_out)"], values["v(vref)"]
     if len(gate) != TRIM_CODES or len(vref) != TRIM_CODES:
@@ -502,9 +516,10 @@ def decision(wave, vdd):
 
 def slicer_run(route, env, name, input_source, code=TRIM_MIDDLE):
     waveform = f"{name}.txt"
-    deck = slicer_deck(route, env, code, input_source, f"tran 0.2p {SLICER_STOP:.4e} 0 1p", waveform)
     (env["folder"] / waveform).unlink(missing_ok=True)
-    run_ngspice(env["folder"], name, deck)
+    run_slicer_deck(env["folder"], name,
+                    lambda stepping: slicer_deck(route, env, code, input_source, f"tran 0.2p {SLICER_STOP:.4e} 0 1p",
+                                                 waveform, source_stepping=stepping))
     return load(env["folder"] / waveform, SLICER_PROBES, stop_time=SLICER_STOP)
 
 

@@ -62,7 +62,9 @@ First review of the plan
        ``centring_sweep``: the clock delay moved across one UI in 1 ps steps, every
        trained code within one step of the model's eye centre. The rebuilt line spans
        about 131 ps at ff_cold (1.95 UI are needed), so training finds a window there,
-       and the lane benches run at ff_cold.
+       and the lane benches run at ff_cold. The coarse sweep sums the errors of each run
+       of errored codes, so a crossing that falls between two sweep points still counts
+       (replay test ``tests/test_deskew_search.py``).
    * - R5
      - A coupling of 0.03 gives -31.6 dB between 50 ohm ports, outside the locked
        window.
@@ -191,7 +193,10 @@ Review of the first lane at tt
      - high
      - One predriver slice instanced eight times with fewer devices, leaner demux,
        divider and deskew, one equivalent load for the sixteen dummy deskew inputs a
-       phase, a shorter start-up, and the deskew bench in one ngspice session.
+       phase, a shorter start-up, and the deskew bench in one ngspice session. Later,
+       source stepping alone for the slicer, pulse and reference operating points, a
+       1 ps step limit in the slicer-latch deck, and a model bench that characterises
+       only the long route.
      - The lane benches print ``devices`` and ``cpu_seconds_per_bit``. The whole
        run's wall time is recorded with each landing.
    * - V2
@@ -199,9 +204,12 @@ Review of the first lane at tt
        so the clock path's delay, spread and energy are understated.
      - high
      - An estimated RC spine with 17 taps in rx_clock (150 fF and 80 ohm a phase), the
-       buffer sized for it (32 and 128 fins) and the lane's bit at the far end.
+       buffer sized for it (64 and 256 fins) and the lane's bit at the far end.
      - Every lane, model and ``clock_skew`` run carries the spine, and the energy
-       counts it.
+       counts it. The model's deskew table is measured on a replay of the far tap's
+       recorded clock. With every wire load doubled at ss_hot the far tap swings only
+       0.04 to 0.58 V and the deskew line drops the clock at its longer codes, so those
+       lane runs stop in their block benches (open, ``signoff/pending``).
    * - V3
      - The receive clock path holds about 180 ps more silicon delay than the data path,
        so after training the sampling point drifts with supply and temperature.
@@ -218,8 +226,11 @@ Review of the first lane at tt
        code. The receiver and buffer were widened for mismatch, and the deskew line
        was rebuilt so that every load has a twin crossed by the opposite edge.
      - ``clock_skew`` bench: row ``review_v4_skew`` at every corner, and the 30-seed
-       mismatch run at tt, row ``review_v4_skew_mismatch`` (open: the deskew lines'
-       own mismatch sets it, ``signoff/pending``).
+       mismatch run at tt, row ``review_v4_skew_mismatch``. It is open: the two deskew
+       lines' stage inverters set it (4.83 ps sigma at code 127), three sizing attempts
+       reached -5.89 ps at best, and 2 ps would need about 50 times their fins. A
+       separately trained code for each line is outlined in the design notes
+       (``signoff/pending``).
    * - V5
      - At ss_hot the transmitter shrinks isolated zeros. With every wire load doubled
        an isolated 0 no longer reaches the pad.
@@ -228,7 +239,9 @@ Review of the first lane at tt
        mux to the pad at the slow corners.
      - ``tx_pulse`` bench: widths of an isolated 1 and 0 at the pad, into 50 ohm and
        into the open short route, at every corner and both wire scales (rows
-       ``review_v5_*``).
+       ``review_v5_*``). A crossed run outside CI (ss_cold transistors with passives at
+       -15% and -10%) needed the main slices' static pull-up device widened, after which
+       it gives -2.52 and -2.78 ps on the long route.
    * - V6
      - The lane bench's aggressor generator took its taps from the newest end of the
        state, so the patterns named PRBS9 and PRBS15 repeated every 7, 3 and 21 bits.

@@ -576,3 +576,30 @@ def test_reference_deck_solves_every_code_by_source_stepping(monkeypatch):
     deck = blocks.reference_deck(ROUTES["long"], {"vdd": VDD, "osdi": "model.osdi"}, 0.15)
     assert deck.index("\n.option gminsteps=0 noopiter\n") < deck.index("\n.control\n")
     assert deck.count("\nop\n") == 32
+
+
+def test_slicer_deck_falls_back_to_gmin_stepping(monkeypatch, tmp_path):
+    from benches import blocks
+    decks = []
+
+    def fake_run(folder, name, deck):
+        decks.append(deck)
+        if "noopiter" in deck:
+            raise BenchError(f"ngspice reported an error on {name}.sp: Error: Transient op failed, timestep too small")
+        return tmp_path / f"{name}.log"
+
+    monkeypatch.setattr(blocks, "run_ngspice", fake_run)
+    log = blocks.run_slicer_deck(tmp_path, "slicer", lambda stepping: "deck\n" + (".option gminsteps=0 noopiter\n" if stepping else ""))
+    assert log == tmp_path / "slicer.log"
+    assert len(decks) == 2 and "noopiter" not in decks[1]
+
+
+def test_slicer_deck_keeps_other_errors(monkeypatch, tmp_path):
+    from benches import blocks
+
+    def fake_run(folder, name, deck):
+        raise BenchError("ngspice failed on slicer.sp with exit code 1")
+
+    monkeypatch.setattr(blocks, "run_ngspice", fake_run)
+    with pytest.raises(BenchError, match="exit code 1"):
+        blocks.run_slicer_deck(tmp_path, "slicer", lambda stepping: "deck\n")
