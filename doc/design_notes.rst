@@ -1560,3 +1560,40 @@ sat 6.8 mV below it. With the KLU levels and the longer window but the old fold 
 case still trained code 7 (-6.83 mV), so its offset came from the fold alone. The model's
 sampling point still lies 6.5 ps from the lane's at ss_hot and 4.1 ps at ss_cold (limit
 4 ps), which these changes do not address.
+
+Whole sign-off run after the second merge
+-----------------------------------------
+
+The deskew search's crossing sums, the repair after the vertical scan, the cheaper
+operating points, the replayed far tap, the KLU levels with 2 ns long-route holds, the
+model's fold at the pattern's crossing and the widened predriver device were merged, the
+typical parameter sets were made again, and one whole ``.ci/run`` ran on a clean clone of
+commit c94a6a3 (schematic, 48 min 44 s on 8 cores, 40.7 minutes of spec runs and 7.7 of
+faults).
+
+- Every plain-load lane is error-free at all four corners on both routes, and so are the
+  four split-die cases and both routes at tt with doubled loads.
+- Met now, after the last run's misses: ``model_sampling_long`` (2.2, 3.5, 3.0 and 0.1 ps
+  at tt, ss_hot, ss_cold and ff_cold), ``model_eye_width_long`` (1.9% at worst),
+  ``review_r11_cursor_sum_long`` (-1.16 to -1.70%) and
+  ``review_s1_long_slow_far_reference`` (+1.6 mV).
+- Still open: ``timing_margin_long`` (0.051 UI at worst, at ss_hot), and
+  ``model_sampling_short`` at ff_cold (4.70 ps).
+- New misses: ``review_s1_short_slow_far_reference`` at +5.84 mV (-2.2 mV in the last
+  run), and one logic case, ``centring_sweep``, whose trained code lies 2.1 ps from the
+  model's noise-free window centre at a 37.5 ps shift on the remade typical sets. The
+  window-edge fault then cannot be judged. Neither is analysed yet.
+- With doubled loads at ss_hot both lanes stopped in their block benches. The short
+  route stopped in the deskew line's sweep, where the line drops the clock. The long
+  route stopped earlier, in a slicer deck whose operating point source stepping alone
+  did not solve. Gmin stepping solves that deck, so a failed slicer deck is now run
+  again with it (commit after c94a6a3). Neither lane gives a figure there, so the two
+  goals of the change that need ss_hot figures have no value.
+- With doubled loads at ss_cold the long route read 10 and the short route 9 of 128
+  wrong, every one a 1 read as 0 on q0 or q4, as before the table was remade.
+
+The job folders of that run hold about 286 CPU minutes of jobs. The four split-die lane
+runs started last, after 26 to 28 minutes, and for the last 12 minutes of the spec runs
+only four jobs were left. Their rows now come first among the project's rows in
+``signoff/lane.toml``, because a whole run seemed to start jobs in the order of the rows
+that name them. No whole run has checked that.

@@ -37,8 +37,10 @@ First review of the plan
        predriver and segments as the data. The block benches give the model each
        slicer's sampling instant at every deskew code and the data crossing, both from
        the same transmit clock edge, at the lane run's own corner.
-     - Rows ``model_sampling_long`` and ``model_sampling_short`` in the lane benches.
-       The model bench prints the receive clock path's excess delay over the data path
+     - Rows ``model_sampling_long`` and ``model_sampling_short`` in the lane benches,
+       with the deskew table measured on a replay of the spine's far tap (met on the
+       long route at every corner; the short route is open at ff_cold with 4.70 ps,
+       ``signoff/pending``). The model bench prints the receive clock path's excess delay over the data path
        (row ``review_v3_clock_excess``), and the fault ``clk_buffer_first_stage``, a
        first buffer stage drawn at a quarter of its width, must fail it and moves the
        trained code.
@@ -85,8 +87,9 @@ First review of the plan
      - high
      - One duty target of 2 ps for receiver, buffer and deskew, a 7-bit deskew, the post
        segment, and clock-line crosstalk in the model.
-     - Row ``timing_margin_long`` (open: 0.153 UI at tt, with 4.6 ps of clock-line
-       crosstalk) and ``logic`` bench, case ``even_window``.
+     - Row ``timing_margin_long`` (open: 0.051 to 0.155 UI over the corners, with 4.0
+       to 5.6 ps of clock-line crosstalk, ``signoff/pending``) and ``logic`` bench,
+       case ``even_window``.
    * - R8
      - The PMOS slicer has little overdrive at the short route's common mode cold, and
        a capacitive trim loses span there.
@@ -122,9 +125,11 @@ First review of the plan
      - The budget was rebuilt from computed responses. The model takes the rising and
        falling edge responses at the slicer input, because the short route's assist
        segments drive only after a transition and a single pulse does not superpose.
-     - ``model`` bench, rows ``review_r11_cursor_sum_long`` and
-       ``review_r11_cursor_sum_short``: each edge response settles to the step between
-       the steady levels within 2%. The long route is open (``signoff/pending``).
+     - Rows ``review_r11_cursor_sum_long`` (``model`` bench) and
+       ``review_r11_cursor_sum_short`` (``lane_short``, from its own block benches):
+       each edge response settles to the step between the steady levels within 2%. The
+       long route holds its edges for 2 ns and solves the levels with KLU, and both
+       rows are met at every corner.
 
 Second review of the plan
 -------------------------
@@ -150,8 +155,9 @@ Second review of the plan
        logic's vertical scan sets.
      - Lane benches at tt with the dies split each way on each route (rows
        ``review_s1_*``): no error over 128 bits, and the reference within 5 mV of the
-       midpoint of the received steady levels. The long route's reference row with the
-       far die slow is open (``signoff/pending``).
+       midpoint of the received steady levels. The long route meets both. The short
+       route's reference row with the far die slow is open at +5.84 mV
+       (``signoff/pending``).
    * - S2
      - The long tap was defined as half the received one level with de-emphasis. With
        seven main and one post segment a steady zero is not 0 V, so the tap sat about

@@ -36,52 +36,52 @@ Each leaf block is one subcircuit in `spice/`, with the reason for each size bes
 
 The figures come from the schematic (ngspice 45 transient runs on the ASAP7 models) unless marked model. Every lane run trains its codes first: the block benches measure the model's parameters at the run's own corner, the logic trains the slicer trims, the deskew code and the reference trim on that model in Icarus, and the transistor lane then runs with the codes of bit 0. Each lane run simulates 160 bits of PRBS7 at 16 Gb/s, with true PRBS9 and PRBS15 aggressors, and compares 128 of them (136 where the first word already holds). It is a short run and shows no low error rate.
 
-Every figure below comes from one whole `signoff run signoff/lane.toml` on a clean clone (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs one lane alone, and `make lane` runs both typical lanes and the channel and prints the typical table.
+Every figure below comes from one whole `signoff run signoff/lane.toml` on a clean clone of commit c94a6a3 (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs one lane alone, and `make lane` runs both typical lanes and the channel and prints the typical table.
 
 ### Lane at every corner
 
 | corner | long: errors, eye height, width, energy | short: errors, eye height, width, energy |
 |---|---|---|
-| tt (0.70 V, 25 C) | 0 of 128, 162.3 mV, 0.813 UI, 0.244 pJ/b | 0 of 128, 454.5 mV, 0.844 UI, 0.145 pJ/b |
-| ss_hot (0.665 V, 105 C) | 0 of 128, 119.9 mV, 0.891 UI, 0.189 pJ/b | 0 of 128, 308.4 mV, 0.813 UI, 0.116 pJ/b |
-| ss_cold (0.665 V, 0 C) | 0 of 128, 137.4 mV, 0.750 UI, 0.189 pJ/b | 0 of 128, 347.3 mV, 0.828 UI, 0.117 pJ/b |
-| ff_cold (0.735 V, 0 C) | 0 of 136, 176.0 mV, 0.828 UI, 0.308 pJ/b | 0 of 128, 587.0 mV, 0.859 UI, 0.178 pJ/b |
+| tt (0.70 V, 25 C) | 0 of 128, 162.3 mV, 0.813 UI, 0.244 pJ/b | 0 of 128, 454.7 mV, 0.844 UI, 0.145 pJ/b |
+| ss_hot (0.665 V, 105 C) | 0 of 128, 120.3 mV, 0.828 UI, 0.189 pJ/b | 0 of 128, 308.7 mV, 0.828 UI, 0.116 pJ/b |
+| ss_cold (0.665 V, 0 C) | 0 of 128, 137.7 mV, 0.813 UI, 0.189 pJ/b | 0 of 128, 347.4 mV, 0.813 UI, 0.117 pJ/b |
+| ff_cold (0.735 V, 0 C) | 0 of 136, 175.9 mV, 0.828 UI, 0.308 pJ/b | 0 of 128, 587.4 mV, 0.859 UI, 0.178 pJ/b |
 
 The limits are 60 mV of long-route eye height and 0.6 UI of short-route width at the slow corners, and 0.6 and 0.5 pJ/b at tt (stretch 0.3 on the short route). The eyes are at the slicer input.
 
 | corner | long: trained deskew code, trims, reference trim, reference less the steady midpoint | short: the same |
 |---|---|---|
-| tt | 63, 14/14, 15, -2.4 mV | 58, 15/15, 0, -3.6 mV |
-| ss_hot | 61, 15/14, 15, -2.0 mV | 61, 15/15, 5, +2.6 mV |
-| ss_cold | 30, 14/14, 5, -11.5 mV | 73, 15/15, 0, -0.7 mV |
-| ff_cold | 40, 14/14, 16, -2.5 mV | 35, 15/15, 0, -7.3 mV |
+| tt | 63, 14/14, 16, -1.1 mV | 58, 15/15, 1, -1.8 mV |
+| ss_hot | 59, 14/14, 22, +4.8 mV | 59, 15/15, 0, -1.5 mV |
+| ss_cold | 28, 14/14, 16, -1.0 mV | 73, 15/15, 0, -0.0 mV |
+| ff_cold | 40, 14/14, 17, -1.1 mV | 35, 15/15, 1, -5.5 mV |
 
-On the short route the clock pads average 14 to 19 mV above the data's steady midpoint (review V7), so the reference scan often ends at trim code 0. `doc/plots/eye_long_ss_hot.png` and `doc/plots/eye_short_ss_cold.png` show the slicer input at the slow corners (`python3 -m benches.plot_eye` on the waveforms of `signoff sim signoff/lane.toml lane_long --corner ss_hot --at wire_scale=1` and `lane_short --corner ss_cold` runs of the same design, whose figures equal the whole run's). `doc/plots/eye_long_tt.png` and `doc/plots/eye_short_tt.png` come from the typical lanes of the previous design, before the spine, the new deskew line, slicer and reference, and are not remade yet. The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
+On the short route the clock pads average 14 to 19 mV above the data's steady midpoint (review V7), so the reference scan often ends at trim code 0 or 1. `doc/plots/eye_long_tt.png`, `doc/plots/eye_short_tt.png`, `doc/plots/eye_long_ss_hot.png` and `doc/plots/eye_short_ss_cold.png` show the slicer input of the whole run's lanes at those corners (`python3 -m benches.plot_eye` on each run's waveform). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
 
 ### Model against the lane
 
 | corner | long: height, width, sampling point | short: height, width, sampling point |
 |---|---|---|
-| tt | 0.4%, 1.9%, 2.4 ps | 0.6%, 0.0%, 2.8 ps |
-| ss_hot | 4.5%, 7.0%, 6.5 ps | 1.5%, 5.8%, 6.7 ps |
-| ss_cold | 12.1%, 37.5%, 5.3 ps | 0.6%, 1.9%, 2.8 ps |
-| ff_cold | 0.6%, 0.0%, 0.7 ps | 2.0%, 3.6%, 5.7 ps |
+| tt | 0.3%, 1.9%, 2.2 ps | 0.7%, 0.0%, 2.0 ps |
+| ss_hot | 4.5%, 0.0%, 3.5 ps | 1.4%, 7.5%, 3.4 ps |
+| ss_cold | 2.1%, 1.9%, 3.0 ps | 0.7%, 0.0%, 3.3 ps |
+| ff_cold | 0.8%, 0.0%, 0.1 ps | 2.0%, 3.6%, 4.7 ps |
 
-The limits are 20% and 4 ps (model against schematic, over each lane run's own patterns). The model superposes rising and falling edge responses, which brought the short route from 14 to 45% down to within 6%. The sampling point misses at ss_hot on both routes, at ss_cold on the long route and at ff_cold on the short route, and the long route's model eye is too narrow at ss_cold, where its edge responses end 5.5% short of the step. These appeared when the spine, the wider clock buffer, the rebuilt deskew line and the tracking reference were brought together (3.7 and 1.8 ps on the long route at ss_hot and ss_cold before), and they are not analysed yet.
+The limits are 20% and 4 ps (model against schematic, over each lane run's own patterns). Every figure is met except the short route's sampling point at ff_cold. The deskew table is within about 1.8 ps of the lane's own clock at the trained codes, and the remaining sampling error there comes from the data side: the model's eye centre lies about 4.7 ps later than the lane's.
 
-| figure (model bench) | tt | ss_hot | ss_cold | ff_cold |
+| figure (model bench for the long route, lane_short for the short route) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| long eye height at 1e-15 | 68.4 mV | 47.6 mV | -45.7 mV | 78.9 mV |
-| long eye width at 1e-15 | 0.474 UI | 0.376 UI | 0 | 0.492 UI |
-| long timing margin (limit 0.2 UI) | 0.158 UI | 0.058 UI | -0.169 UI | 0.135 UI |
-| long clock-line crosstalk, worst case | 4.7 ps | 5.5 ps | 5.2 ps | 4.0 ps |
-| short eye width at 1e-15 | 0.633 UI | 0.467 UI | 0.519 UI | 0.716 UI |
-| short timing margin | 0.226 UI | 0.135 UI | 0.161 UI | 0.306 UI |
-| edge settling against the step, long and short (limit 2%) | -2.35%, -0.06% | -1.93%, -0.28% | -5.47%, -0.20% | -2.82%, +0.02% |
-| receive clock path less data path at code 0, long | 146.5 ps | 193.9 ps | 179.5 ps | 114.9 ps |
-| training of 17 bits, long and short | 2.31 us, 2.39 us | 2.24 us, 2.39 us | 2.31 us, 2.39 us | 2.31 us, 2.32 us |
+| long eye height at 1e-15 | 68.1 mV | 47.4 mV | 54.0 mV | 79.0 mV |
+| long eye width at 1e-15 | 0.474 UI | 0.375 UI | 0.406 UI | 0.493 UI |
+| long timing margin (limit 0.2 UI) | 0.155 UI | 0.051 UI | 0.109 UI | 0.147 UI |
+| long clock-line crosstalk, worst case | 4.7 ps | 5.6 ps | 5.2 ps | 4.0 ps |
+| short eye width at 1e-15 | 0.635 UI | 0.468 UI | 0.521 UI | 0.717 UI |
+| short timing margin | 0.239 UI | 0.134 UI | 0.154 UI | 0.321 UI |
+| edge settling against the step, long and short (limit 2%) | -1.41%, -0.06% | -1.16%, -0.28% | -1.21%, -0.20% | -1.70%, +0.02% |
+| receive clock path less data path at code 0, long | 146.9 ps | 197.8 ps | 181.7 ps | 115.0 ps |
+| training of 17 bits, long and short | 2.29 us, 2.46 us | 1.92 us, 2.08 us | 1.94 us, 2.33 us | 2.19 us, 2.23 us |
 
-The long route's timing margin misses its limit at every corner. The worst-case crosstalk of the clock line's aggressor takes 4 to 5.5 ps against the 1 to 1.5 ps that the plan budgeted, and peak distortion's 1e-15 eye is narrower than the transistor eye over 128 bits. The model bench's ss_cold long-route eye is closed only in the model: the lane there is error-free with 137 mV. `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` on the parameter sets of `signoff sim signoff/lane.toml model --corner C` runs of the same design, each with its printed `long_deskew_code`; their figures equal the whole run's). At ss_cold the model's curve stays at 1.
+The long route's timing margin misses its limit at every corner. The worst-case crosstalk of the clock line's aggressor takes 4 to 5.6 ps against the 1 to 1.5 ps that the plan budgeted; without it the margins would be about 0.23, 0.14, 0.19 and 0.21 UI, so ss_hot would also need a wider eye. `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` as `make plots-corners` calls it, on the lane_long run folders of the whole sign-off run).
 
 ### Split dies
 
@@ -89,10 +89,10 @@ Each case runs at tt process and temperature, with the transmitting die and the 
 
 | case | long: errors, eye height, reference less the steady midpoint (limit 5 mV) | short: the same |
 |---|---|---|
-| far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.9 mV, -6.8 mV | 0 of 128, 368.8 mV, -2.2 mV |
-| far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.5 mV, -3.5 mV | 0 of 128, 540.3 mV, -3.6 mV |
+| far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.9 mV, +1.6 mV | 0 of 128, 368.7 mV, +5.8 mV |
+| far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.6 mV, -0.3 mV | 0 of 128, 540.7 mV, +1.1 mV |
 
-The long route with the far die slow misses the reference row by 1.8 mV, and the cause is not analysed yet.
+The long route with the far die slow had trained its reference four codes low, because the model folded its sampling phase at the isolated edge's crossing, 3.0 to 3.6 ps after the pattern's, and read every transition wrong. With the fold at the pattern's crossing it sits at +1.6 mV. The short route with the far die slow now misses the row by 0.8 mV (it was -2.2 mV before the same changes), and the cause is not analysed yet.
 
 ### Doubled wire loads
 
@@ -100,16 +100,19 @@ With every wire load doubled (`wire_scale = 2`, the specification's fourth step)
 
 | figure | plain loads | doubled loads | change |
 |---|---|---|---|
-| long eye height at ss_hot | 119.9 mV | 104.3 mV | -15.5 mV |
-| long eye height at ss_cold | 137.4 mV | 127.3 mV | -10.1 mV |
-| short eye width at ss_hot | 0.813 UI | 0.797 UI | -0.016 UI |
-| short eye width at ss_cold | 0.828 UI | 0.844 UI | +0.016 UI |
-| long energy at tt | 0.2439 pJ/b | 0.2557 pJ/b | +0.0118 pJ/b |
-| short energy at tt | 0.1452 pJ/b | 0.1573 pJ/b | +0.0121 pJ/b |
-| long bit errors at tt, ss_hot, ss_cold | 0, 0, 0 of 128 | 0, 10, 10 of 128 | |
-| short bit errors at tt, ss_hot, ss_cold | 0, 0, 0 of 128 | 0, 12, 10 of 128 | |
+| long eye height at ss_hot | 120.3 mV | no run | |
+| long eye height at ss_cold | 137.7 mV | 127.8 mV | -9.9 mV |
+| short eye width at ss_hot | 0.828 UI | no run | |
+| short eye width at ss_cold | 0.813 UI | 0.844 UI | +0.031 UI |
+| long energy at tt | 0.2441 pJ/b | 0.2562 pJ/b | +0.0121 pJ/b |
+| short energy at tt | 0.1454 pJ/b | 0.1575 pJ/b | +0.0121 pJ/b |
+| long bit errors at tt, ss_hot, ss_cold | 0, 0, 0 of 128 | 0, no run, 10 of 128 | |
+| short bit errors at tt, ss_hot, ss_cold | 0, 0, 0 of 128 | 0, no run, 9 of 128 | |
 
-With doubled loads both routes make errors at the slow corners although their eyes stay open, and the model's sampling point lies 8 to 21 ps from the lane's there, so the trained code misses the eye. This is not analysed yet (`signoff/pending`).
+Both failures are open (`signoff/pending`):
+
+- At ss_hot the spine's far tap swings only 0.04 to 0.58 V with doubled loads and is low for 68.5 ps of every 125, and the deskew line then drops the clock at its longer codes. The block benches stop in the line's sweep (short route) or, in this run, in the slicer's operating point (long route; the slicer decks now fall back to gmin stepping, and that run then stops in the same sweep), so neither lane runs. The fix belongs in the clock buffer, the spine or the line's input stage.
+- At ss_cold the model's sampling point lies 4.7 and 5.0 ps from the lane's, and every error on both routes is a 1 read as 0 on q0 or q4, the outputs that one slicer feeds through the demux (read from the runs' waveforms, codes 34 and 84). The long route failed the same way at code 39 before the deskew table was remade, so the latch and demux timing with doubled loads is the first suspect, not the trained code.
 
 ### Energy at tt
 
@@ -119,26 +122,26 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 |---|---|---|
 | serializer and its clock buffers | 3.3 | 3.3 |
 | predriver | 21.5 | 21.1 |
-| driver segments (termination current on the long route) | 164.0 | 72.9 |
-| termination and reference | 0.2 | 0.0 |
-| slicers, trim DACs and latches | 1.4 | 1.3 |
+| driver segments (termination current on the long route) | 164.2 | 72.9 |
+| termination and reference | 0.1 | 0.1 |
+| slicers, trim DAC and latches | 1.4 | 1.3 |
 | dividers and demux | 1.9 | 1.9 |
 | deskew lines | 20.1 | 19.3 |
-| forwarded clock path over 16 (receiver 1.2 and 1.0, buffers and spine 6.1) | 31.5 | 25.5 |
+| forwarded clock path over 16 (receiver 1.2 and 1.0, buffers and spine 6.1) | 31.6 | 25.5 |
 
 ### Block benches
 
 | bench | what it shows | result (schematic, same whole run) |
 |---|---|---|
 | `channel` | the bare ladders between 50 ohm ports, and the pulse check | short loss 2.06 dB, long loss 6.46 dB, far-end crosstalk -26.0 dB, pulse error 0.008% |
-| `tx_pulse` | widths of an isolated 1 and an isolated 0 at the pad, both routes, every corner and both wire scales (review V5) | differences -2.67 to +2.42 ps, all within 3 ps |
+| `tx_pulse` | widths of an isolated 1 and an isolated 0 at the pad, both routes, every corner and both wire scales (review V5) | differences -2.10 to +2.72 ps, all within 3 ps |
 | `slicer_latch` | slicer, NOR latch and 1:4 demux, 5 mV and 300 mV of both signs at both common modes (review R1) | 32 decisions, none lost, at every corner |
-| `slicer_offset` | 30 fixed seeds at three common modes with the logic's trim search (review R8, V8, V9) | trimmed 8.8 to 10.0 mV (limit 12), trim span 53.2 to 64.9 mV (at least 50), untrimmed 51.3 to 61.5 mV, net trim current into vref 62 to 90 nA |
+| `slicer_offset` | 30 fixed seeds at three common modes with the logic's trim search (review R8, V8, V9) | trimmed 8.8 to 10.0 mV (limit 12), trim span 53.0 to 64.9 mV (at least 50), untrimmed 43.1 to 62.0 mV, net trim current into vref 63 to 90 nA |
 | `slicer_decision` | 5 mV decision time at the long tap, VDD/2 and 0.3675 V (review R8, V9) | 25.5 ps at ss_hot, 30.3 ps at ss_cold (limit 40) |
 | `deskew` | delay of `clk_deskew` at all 128 codes in one transient | range 132.3 ps at ff_cold (limit 78), largest step 3.19 ps at ss_hot (limit 4); a decrease of 0.21 ps at ff_cold |
-| `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.18 to 0.22 ps at every corner without mismatch; -11.7 ps worst of 30 seeds at tt (limit 2, open) |
+| `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.18 to 0.22 ps at every corner without mismatch; -11.7 ps worst of 30 seeds at tt (limit 2, open after three sizing attempts) |
 | `divider_phase` | two `rx_divider2` pairs started in opposite states are in phase after one reset (review R9) | 0 ps at tt |
-| `logic` | the logic of both dies in Icarus around the lane model, ten cases | 10 cases, 3 failures (open), 0 unknown outputs after reset, training 2.31 us |
+| `logic` | the logic of both dies in Icarus around the lane model, ten cases | 11 cases, 1 failure (open: `centring_sweep`), 0 unknown outputs after reset, training 2.29 us |
 
 Open rows, benches and faults are listed, each with its reason, in `signoff/pending`.
 
@@ -166,7 +169,7 @@ The short route's assist segments drive only in the UI after a transition, so th
 
 ## Mismatch
 
-Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt.
+Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt. The clock path's worst skew over the 30 seeds is -11.7 ps at code 127 (4.8 ps sigma), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
 
 ## Use
 
