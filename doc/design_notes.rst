@@ -1587,7 +1587,9 @@ faults).
   route stopped in the deskew line's sweep, where the line drops the clock. The long
   route stopped earlier, in a slicer deck whose operating point source stepping alone
   did not solve. Gmin stepping solves that deck, so a failed slicer deck is now run
-  again with it (commit after c94a6a3). Neither lane gives a figure there, so the two
+  again with it (commit after c94a6a3), and the long route then stops in the same sweep
+  as the short one (``signoff sim signoff/lane.toml lane_long --corner ss_hot --at
+  wire_scale=2``, schematic). Neither lane gives a figure there, so the two
   goals of the change that need ss_hot figures have no value.
 - With doubled loads at ss_cold the long route read 10 and the short route 9 of 128
   wrong, every one a 1 read as 0 on q0 or q4, as before the table was remade.

@@ -141,7 +141,7 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 | `deskew` | delay of `clk_deskew` at all 128 codes in one transient | range 132.3 ps at ff_cold (limit 78), largest step 3.19 ps at ss_hot (limit 4); a decrease of 0.21 ps at ff_cold |
 | `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.18 to 0.22 ps at every corner without mismatch; -11.7 ps worst of 30 seeds at tt (limit 2, open after three sizing attempts) |
 | `divider_phase` | two `rx_divider2` pairs started in opposite states are in phase after one reset (review R9) | 0 ps at tt |
-| `logic` | the logic of both dies in Icarus around the lane model, ten cases | 11 cases, 1 failure (open: `centring_sweep`), 0 unknown outputs after reset, training 2.29 us |
+| `logic` | the logic of both dies in Icarus around the lane model, eleven cases | 11 cases, 1 failure (open: `centring_sweep`), 0 unknown outputs after reset, training 2.29 us |
 
 Open rows, benches and faults are listed, each with its reason, in `signoff/pending`.
 
