@@ -37,11 +37,15 @@ def figures(log):
     return found
 
 
+# The plain-load run's folder; rows that name split dies or doubled loads at tt add others
+PLAIN_RUN = re.compile(r"^tt(_wire_scale_1(\.0)?)?$")
+
+
 def bench_log(runs, bench):
-    """The bench's own output at tt, from a `signoff sim --corner tt` folder."""
-    logs = sorted((runs / "spec" / bench).glob("tt*/command.log"))
+    """The bench's own output at tt and plain loads, from a `signoff sim --corner tt` folder."""
+    logs = sorted(log for log in (runs / "spec" / bench).glob("tt*/command.log") if PLAIN_RUN.match(log.parent.name))
     if len(logs) > 1:
-        raise ValueError(f"{runs}: {len(logs)} tt runs of {bench}; give the folder of one plain-load run")
+        raise ValueError(f"{runs}: {len(logs)} plain-load tt runs of {bench}; give the folder of one run")
     return logs[0] if logs else None
 
 

@@ -60,11 +60,27 @@ def test_missing_bench_folder_fails(tmp_path):
     assert len(problems) == 2
 
 
-def test_two_tt_runs_of_one_bench_are_refused(runs):
-    write_run(runs, "lane_long", LANE.format(errors=0), folder="tt_wire_scale_2.0")
+def test_two_plain_tt_runs_of_one_bench_are_refused(runs):
+    write_run(runs, "lane_long", LANE.format(errors=0), folder="tt")
 
     with pytest.raises(SystemExit):
         main([str(runs)])
+
+
+@pytest.mark.parametrize("folder", ["tt_wire_scale_2.0", "tt_rscale_0.85_tx_rscale_1.15_tx_vdd_0.665_vdd_0.735_wire_scale_1.0"])
+def test_other_tt_cases_are_left_out(runs, folder):
+    write_run(runs, "lane_long", LANE.format(errors=5), folder=folder)
+
+    lines, problems = table(runs)
+    assert problems == []
+    assert "| bit errors | 0 | 0 |  |" in lines
+
+
+def test_only_other_tt_cases_give_no_run(tmp_path):
+    write_run(tmp_path, "lane_long", LANE.format(errors=0), folder="tt_wire_scale_2.0")
+
+    _, problems = table(tmp_path)
+    assert any("lane_long at tt did not finish" in problem for problem in problems)
 
 
 def test_make_lane_runs_the_benches_it_tabulates():

@@ -173,7 +173,7 @@ Mismatch runs draw a threshold offset for every device of the blocks under test 
 
 ## Use
 
-Two commands do the whole set-up on a fresh machine with the tools below installed. The first runs the typical lane on both routes side by side at the plain wire loads, and the channel bench, then prints the typical table above. It took 13 minutes on a fresh clone here (three cores) and fails only when a run does not finish or a bit is wrong. The second runs the tests of the model, the measurement code and the bench drivers.
+Two commands do the whole set-up on a fresh machine with the tools below installed. The first runs the typical lane on both routes at the plain wire loads, with the two split-die cases of each route that rows name at tt, and the channel bench, three at a time, then prints the typical table of the plain-load runs. Its runs took 26 minutes on a fresh clone here, and it fails only when a run does not finish or a bit is wrong. The second runs the tests of the model, the measurement code and the bench drivers.
 
 ```
 make lane
