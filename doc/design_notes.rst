@@ -1599,3 +1599,11 @@ runs started last, after 26 to 28 minutes, and for the last 12 minutes of the sp
 only four jobs were left. Their rows now come first among the project's rows in
 ``signoff/lane.toml``, because a whole run seemed to start jobs in the order of the rows
 that name them. No whole run has checked that.
+
+
+``make lane`` on a fresh clone with an empty HOME ran its seven runs in 26 minutes
+(three at a time), but its table step stopped, because ``signoff sim`` at tt now also
+runs the split-die cases that rows name there, and the table refused a bench with
+three tt folders. It now reads the plain-load folder alone, and on that clone's runs
+it printed the typical table (long route 0 of 128 wrong, 162.3 mV; short route 0 of
+128 wrong, 454.7 mV; schematic). ``make test`` passed on the same clone.
