@@ -1599,3 +1599,172 @@ runs started last, after 26 to 28 minutes, and for the last 12 minutes of the sp
 only four jobs were left. Their rows now come first among the project's rows in
 ``signoff/lane.toml``, because a whole run seemed to start jobs in the order of the rows
 that name them. No whole run has checked that.
+
+Short route: sampling point at ff_cold and the split-die reference
+------------------------------------------------------------------
+
+Two short-route rows missed in the whole sign-off run on c94a6a3:
+``model_sampling_short`` at ff_cold (4.70 ps) and
+``review_s1_short_slow_far_reference`` (+5.84 mV). We re-measured both from that run's
+folders (``lane_short`` at ff_cold and at tt with the far die at 0.665 V and +15%, and
+the other plain-load corners for comparison). The lane figures come from the run's
+waveform files (schematic). The model figures come from ``lane_compare.model_wave``,
+``model.eye`` and ``model.link`` on the run's parameter sets and patterns (model). Both
+were evaluated by scratch scripts on a 0.25 ps grid of sampling instants, counted from
+a launch on the steady ck8 grid. No lane was simulated again. The training was repeated
+once on the split case's parameter set with the lane model's codes logged at every call,
+and it gave the run's codes again (deskew 70, reference trim 8).
+
+Sampling point at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's edges and the table are right. The miss comes from the eye centre that
+``measure_eye`` reports, which is the instant of the largest vertical opening. At ff_cold
+the eye's top is flat, so single patterns that the model gets wrong by 10 to 18 mV move
+that instant by several picoseconds.
+
+- The model's transitions cross the mid-level (367.5 mV) where the lane's do. Lane less
+  model, the rising edges differ by +0.08 ps at the median (-1.12 to +2.22 ps, 33 edges)
+  and the falling edges by -0.32 ps (-1.22 to +1.16 ps, 32 edges). Bits launched on the
+  rising and on the falling ck8 edge differ by less than 1 ps.
+- The table matches the lane's clock. The even slicer's instants lie 0.00 ps (median,
+  2.2 ps spread) from the launch plus ``sample_even_s`` at the trained code 35. At tt,
+  ss_hot and ss_cold they lie 0.69, 0.54 and 1.55 ps from it.
+- The fold of ``model.pda.sampling_phase`` plays no part. ``lane_compare`` folds the
+  distance around each eye centre itself, and the trained phase (0.514 UI after the data
+  crossing) lies far from the fold at -0.006 UI.
+- The openings of both eyes peak 6.25 ps apart, while their widths at the threshold agree.
+
+==========================  =================  =========================  ===================
+eye at ff_cold              largest opening    within 5 mV of the peak    open at threshold
+==========================  =================  =========================  ===================
+lane (schematic)            103.00 ps          100.75 to 105.00 ps        76.75 to 130.50 ps
+model                       109.25 ps          104.25 to 111.75 ps        77.00 to 130.75 ps
+==========================  =================  =========================  ===================
+
+Times are counted from the launch. The model's open interval is taken at the trained
+reference. The trained sampling instant lies at 104.38 ps, 0.76 ps after the centre of
+the lane's open interval (103.62 ps), so the training placed it well. At 103 ps the
+model's highest zero is bit 54 (``11111[0]10``) at 84.4 mV, where the lane has 71.9 mV,
+and the lane's highest zero is bit 146 (``00001[0]10``) at 75.9 mV, where the model has
+57.6 mV. The first follows a long run and the second a single 1, whose edges the assist
+segments shape differently. The two held edge responses (0.625 ns each) cannot carry
+both.
+
+The launch in ``lane_compare`` has a fault of its own. ``launch_grid`` takes the first
+rising crossing of ck8, which comes at 0.07 ps while the supplies ramp and lies 2.75 ps
+before the steady grid (2.75 to 3.88 ps in the five short-route runs we checked). The
+launch cancels to first order, but the model's eye is searched on a phase grid fixed to
+the bench's first bit and the aggressors stay in bench time. Moving the launch onto the
+steady grid moves the model's distance from -3.14 to -4.30 ps at ff_cold.
+
+We propose three changes in ``lane_compare``, with the row unchanged.
+
+- Compare the centres of the two eyes' open intervals at the threshold, not the instants
+  of their largest opening.
+- Measure the model's eye at the trained reference rather than at ``reference_v``. The
+  middle code lies 15 to 16 mV above the trained one at the short route's plain-load
+  corners.
+- Take the launch grid from a ck8 rising edge after the supplies have settled, for
+  example the last one before ``RX_VALID``.
+
+Expected row values with all three, estimated on the 0.25 ps grid (schematic against
+model), are given below. The figures from ``measure_eye`` will differ by up to about a
+phase step (0.98 ps).
+
+==========  ==================  ============================
+corner      centre at the peak  centre of the open interval
+==========  ==================  ============================
+tt          3.94 ps             0.69 ps
+ss_hot      2.29 ps             1.79 ps
+ss_cold     2.30 ps             2.55 ps
+ff_cold     6.25 ps             0.25 ps
+==========  ==================  ============================
+
+The first column uses the same grid and launch, so it differs from the run's row (1.98,
+3.45, 3.26 and 4.70 ps). A model whose edges depend on the run length before them would
+also fix the peak, but would cost a data run for each run length.
+
+Split-die reference
+~~~~~~~~~~~~~~~~~~~
+
+The suspicion holds. The short route's pattern crosses above its steady midpoint, by
+4.8 mV in the lane and 7.2 mV in the model for this case, and the scan on the model found
+about the model's crossing. At the other runs the scan balanced at phases where the
+level is lower, which hid the same bias.
+
+The row is the sum of three parts, all from the split run at tt (far die at 0.665 V and
++15%, near die at 0.735 V and -15%).
+
+- The scan on the model put the reference at code 8 (343.46 mV), 7.12 mV above the
+  model's midpoint as the row defines it (336.34 mV, model).
+- The lane's reference averages 341.60 mV, 1.86 mV below the reference bench's value
+  at code 8 (schematic).
+- The lane's midpoint (335.75 mV, schematic) lies 0.59 mV below the model's.
+
+The logged training shows where the scan balanced. No reference code at the trained
+phase erred, so the scan moved left from the window's edge (code 50). At code 45 it
+counted 16 errors at the middle reference, and its binary search there tried codes 16,
+8, 12, 10 and 9 and kept 8. Code 45 samples 86.8 ps after the launch. The pattern's
+edges cross 4.4 to 5.3 ps earlier, at 81.5 ps (lane, median of both edge types) and 82.4
+ps (model). At the crossing the lane's rising and falling edges meet at 340.0 mV
+(schematic) and the model's at 339.5 mV (model), 4.2 and 3.2 mV above the midpoints,
+taking the median crossing time of each edge type. For the model's isolated edges the
+rise and fall sum to +7.7 mV at the crossing, which lifts their meeting point by 3.8 mV.
+For a linear channel that sum is zero.
+
+Away from the crossing the level that balances ones and zeros over one pattern period
+moves fast. Between 78 and 87 ps after the launch it lies between 338 and 354 mV in the
+lane (schematic) and between 340 and 354 mV in the model. By 90 ps it has risen to
+395 mV (lane) and 391 mV (model). At code 45 the count is also shallow. Over a long run
+the model reads 64.6 ones in 127 at code 0 and 59.5 at code 16, about 0.3 ones a code.
+During training, 128-decision windows in one slot at a single code held 57 to 65 ones at
+code 16 and 60 to 65 at code 8, so noise and jitter move the result by several codes.
+
+Summing the ones over a band of phases removes the dependence on the stop phase. Over 32
+ps centred on the model's pattern crossing, the balance lies above the midpoint at every
+run (table below). In the split case the scan's code 8 (343.46 mV) lies within 0.1 mV of
+the model's summed balance (343.54 mV), so the stop phase and the window's noise gave
+about the crossing level there. At the other short-route runs the scan ended 3 to 10
+codes below the summed balance, at codes 0 to 4 (-1.83 to +1.13 mV, and -5.52 mV at
+ff_cold, where no row applies).
+
+===================================  =============  =====================  ====================
+lane_short run                       row now        crossing, lane         crossing, model
+===================================  =============  =====================  ====================
+tt, far die 0.665 V and +15%         +5.84 mV       +4.78 mV               +7.19 mV
+tt, far die 0.735 V and -15%         +1.13 mV       +7.53 mV               +10.42 mV
+tt                                   -1.83 mV       +5.64 mV               +8.98 mV
+ss_hot                               -1.53 mV       +0.68 mV               +2.01 mV
+ss_cold                              -0.02 mV       +2.72 mV               +6.75 mV
+ff_cold                              -5.52 mV       +3.13 mV               +8.12 mV
+===================================  =============  =====================  ====================
+
+The crossing columns give the phase-summed balance less each one's own midpoint
+(schematic and model). The model's crossing lies 2.7 to 4.9 mV above the lane's, because
+its two edge responses overstate the rise and fall asymmetry for edges that follow short
+runs. The reference follows the clock pads' average, and on the short route the bottom of
+its trim span lies only 0 to 6.6 mV below the lane's midpoint (at the lane's reference),
+so ss_hot and ss_cold train to code 0.
+
+The row stays, so the fix belongs in the scan, and it needs two steps.
+
+- The balance must be summed over a band of phases that covers the whole crossing (about
+  32 codes around the code where the errors start), so that the result no longer depends
+  on the stop phase. Alone this raises the rows. Trained on the model, the split case
+  stays at code 8 (+5.8 mV), and tt and the other split case would reach +6.4 and
+  +8.0 mV.
+- The scan must then step down by the crossing's height above the midpoint, as a route
+  setting in the receive registers. With 5 codes on the short route and the model
+  training, the estimated rows are +0.47 mV for this case, +3.11 mV for the other split
+  case, +1.27 mV at tt, -1.53 mV at ss_hot (code 0, unchanged), +0.98 mV at ss_cold and
+  -0.07 mV at ff_cold.
+
+These estimates assume that the lane's reference lies as far from the reference bench at
+every code as it does at the trained one (1.57 to 2.28 mV below). The correction is sized
+on the model, whose crossing lies higher than the lane's. A scan on the lane's own
+waveform with the same 5 codes would end between -2.8 and +0.2 mV at five runs, but at
+-5.5 mV at ff_cold. The model's edges should therefore be fixed first, and the correction
+then sized on the lane. With 4 codes the lane's own scan would end between -4.4 and +1.1
+mV at all six runs. The long route's rows meet without any correction, and its setting
+stays at 0.
