@@ -67,7 +67,7 @@ On the short route the clock pads average 14 to 19 mV above the data's steady mi
 | ss_cold | 2.1%, 1.9%, 3.0 ps | 0.7%, 0.0%, 3.3 ps |
 | ff_cold | 0.8%, 0.0%, 0.1 ps | 2.0%, 3.6%, 4.7 ps |
 
-The limits are 20% and 4 ps (model against schematic, over each lane run's own patterns). Every figure is met except the short route's sampling point at ff_cold. The deskew table is within about 1.8 ps of the lane's own clock at the trained codes, and the remaining sampling error there comes from the data side: the model's eye centre lies about 4.7 ps later than the lane's.
+The limits are 20% and 4 ps (model against schematic, over each lane run's own patterns). Every figure is met except the short route's sampling point at ff_cold. There the model's edges and its deskew table agree with the lane (re-measured on the run's folder), but the eye's top is flat, and the centre is taken at the largest opening, which lies 6.25 ps later in the model while the open intervals' centres agree. The design notes propose comparing interval centres instead.
 
 | figure (model bench for the long route, lane_short for the short route) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ Each case runs at tt process and temperature, with the transmitting die and the 
 | far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.9 mV, +1.6 mV | 0 of 128, 368.7 mV, +5.8 mV |
 | far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.6 mV, -0.3 mV | 0 of 128, 540.7 mV, +1.1 mV |
 
-The long route with the far die slow had trained its reference four codes low, because the model folded its sampling phase at the isolated edge's crossing, 3.0 to 3.6 ps after the pattern's, and read every transition wrong. With the fold at the pattern's crossing it sits at +1.6 mV. The short route with the far die slow now misses the row by 0.8 mV (it was -2.2 mV before the same changes), and the cause is not analysed yet.
+The long route with the far die slow had trained its reference four codes low, because the model folded its sampling phase at the isolated edge's crossing, 3.0 to 3.6 ps after the pattern's, and read every transition wrong. With the fold at the pattern's crossing it sits at +1.6 mV. The short route with the far die slow now misses the row by 0.8 mV (it was -2.2 mV before the same changes). The vertical scan balances ones and zeros at the pattern's crossing, which the short route's edges lift 4.8 mV above the steady midpoint in the lane, and its count moves so little per code there that noise shifts the result by several codes (design notes).
 
 ### Doubled wire loads
 
