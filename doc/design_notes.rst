@@ -1599,3 +1599,118 @@ runs started last, after 26 to 28 minutes, and for the last 12 minutes of the sp
 only four jobs were left. Their rows now come first among the project's rows in
 ``signoff/lane.toml``, because a whole run seemed to start jobs in the order of the rows
 that name them. No whole run has checked that.
+
+Clock at the far tap with doubled loads
+---------------------------------------
+
+With every wire load doubled at ss_hot, the block benches' deskew deck lets only 1 of 3
+falling edges out of the line at code 127, so neither lane gives a figure there. We traced
+the clock from the receiver to the line's output in scratch copies of the short route's
+clock deck (``blocks_clock_short.sp`` of the whole run on commit c94a6a3, at each corner's
+own run folder), with more nodes probed and the deskew code held fixed, each run once with
+``ngspice -b`` (schematic). Low time is the time below vdd/2 in a 125 ps period, averaged
+over the last four periods of the 2 ns run, and the edges are 20 to 80% of each node's own
+swing.
+
+Where the duty goes
+~~~~~~~~~~~~~~~~~~~
+
+The table gives each node's swing and low time at code 64 (the deck's own code). The
+line's nodes s0, s13 and the output ckd are the first, middle and last of its chain.
+
+  ============================== ========================= ========================= =========================
+  node                           ss_hot, doubled loads     ss_cold, doubled loads    ss_hot, plain loads
+  ============================== ========================= ========================= =========================
+  receiver output (ckr)          -0.01 to 0.68 V, 63.5 ps  -0.02 to 0.68 V, 63.4 ps  -0.01 to 0.68 V, 63.4 ps
+  buffer first stage (mid)       -0.01 to 0.68 V, 61.6 ps  -0.01 to 0.68 V, 61.8 ps  -0.01 to 0.68 V, 61.7 ps
+  spine near end (tap 0)         0.013 to 0.623 V, 66.6 ps 0.006 to 0.640 V, 65.4 ps -0.007 to 0.671 V, 64.3 ps
+  tap 0 fall, rise               19.0, 24.5 ps             17.3, 22.1 ps             12.9, 16.9 ps
+  far tap (ck)                   0.041 to 0.583 V, 68.3 ps 0.033 to 0.604 V, 66.9 ps -0.001 to 0.660 V, 64.8 ps
+  far tap fall, rise             25.6, 28.0 ps             24.9, 27.0 ps             16.5, 19.5 ps
+  line input (s0), high time     72.9 ps                   70.7 ps                   67.1 ps
+  line middle (s13)              81.0 ps                   76.9 ps                   71.2 ps
+  line output (ckd)              100.5 ps                  79.5 ps                   73.0 ps
+  ckd at code 127                flat, no edge             87.5 ps                   77.6 ps
+  ============================== ========================= ========================= =========================
+
+- The receiver and the buffer's first stage swing rail to rail within 1 ps of an even duty
+  at all three corners, so neither is the cause.
+- The buffer's 256-fin output stage rises about 5.5 ps slower than it falls at ss_hot with
+  doubled loads, because its P and N have equal fins and the P is the weaker device (its
+  rise is slower at every corner run, by 1.5 ps even at ff_cold). The spine's low time
+  grows by 3.2 ps at tap 0 and by another 1.7 ps along the spine, to 68.3 ps (45% high).
+  The spine (92 ohm and 300 fF a phase at this corner) does not settle within half a
+  period, which leaves the 0.041 to 0.583 V swing. At ss_cold with doubled loads the far
+  tap is only 1.4 ps and 21 mV better, and with plain loads at ss_hot it swings rail to
+  rail with a 64.8 ps low time.
+- The line turns that 6 ps error into a lost clock. Its loaded stages have 16 to 19 ps
+  edges at ss_hot, and a phase shorter than half a period loses more at every stage, as
+  the deskew line notes describe for a difference along the loaded chain. At code 64 the
+  short phase of 56.7 ps at the far tap is 44.0 ps at the middle node and 24.5 ps at ckd.
+  At codes 100 and 127 the pulse peaks at 0.515 and 0.435 V on s17, the first code-6 node
+  of the second half, is gone by s21, and both ckd and ckbd stay flat.
+- At ss_cold with doubled loads the line still passes at code 127 but leaves only 37.5 ps
+  of high time at ckd, and at ss_hot with plain loads 47.4 ps. Neither corner has much
+  margin against the same mechanism.
+- A scratch copy of the run's own ``blocks_deskew_ends.sp`` gives the bench's result again
+  (1 of 3 falling edges at code 127, every edge at code 0). Replaying the far tap recorded
+  in the scratch clock deck instead gives 0 of 3.
+
+Attempted fixes
+~~~~~~~~~~~~~~~
+
+Three changes were tried in scratch copies of the cell file, one at a time, each in the
+same clock deck at codes 64, 100 and 127. The replay column counts the falling edges out
+of the line at code 127 in the ends deck, fed with the far tap each change gives (the
+run's own recorded tap where the buffer is unchanged). The energies are per 125 ps period
+from the supplies of the two buffers with their spines (vdd_ck_cbuf) and of the bit's two
+deskew lines (vdd_rx_dsk), at ss_hot with doubled loads and code 64. A lane bit's share is
+the first divided by 32 and the second by 2.
+
+  ===================== ========================== ======================== ========== ============= =============
+  change                far tap, ss_hot doubled    ckd low at 64, 100, 127  replay     buffers and   deskew lines
+                                                                                       spines
+  ===================== ========================== ======================== ========== ============= =============
+  none                  0.041 to 0.583 V, 68.3 ps  100.5, flat, flat        1 of 3     258.5 fJ      35.9 fJ
+  buffer P 352, N 256   0.049 to 0.616 V, 61.2 ps  68.0, 70.3, 70.1 ps      3 of 3     275.7 fJ      37.2 fJ
+  buffer 128 into 512   0.017 to 0.630 V, 67.0 ps  83.0, flat, flat         not run    328.1 fJ      36.7 fJ
+  line input N 2 fins   0.041 to 0.583 V, 68.3 ps  63.9, 62.8, 61.4 ps      3 of 3     258.5 fJ      37.3 fJ
+  ===================== ========================== ======================== ========== ============= =============
+
+At code 127 on the plain-load corners and at ss_cold with doubled loads, ckd's low time
+was as follows (the 125 ps period is even at 62.5 ps).
+
+  ===================== ================ ================= =====================
+  change                ss_hot, plain    ff_cold, plain    ss_cold, doubled
+  ===================== ================ ================= =====================
+  none                  77.6 ps          64.6 ps           87.5 ps
+  buffer P 352, N 256   63.0 ps          61.6 ps           65.7 ps
+  buffer 128 into 512   77.3 ps          not run           not run
+  line input N 2 fins   55.7 ps          59.0 ps           60.8 ps
+  ===================== ================ ================= =====================
+
+- **Buffer P to N ratio.** With 352 P fins against 256 N fins in the output stage the far
+  tap's rise and fall match (26.0 and 25.6 ps) and its low time is 61.2 ps at ss_hot with
+  doubled loads. Every tried code then passes, and the line's output stays within 8 ps of
+  an even duty at every corner run. The buffers and spines draw 17.2 fJ more a period
+  (6.7%, about 0.5 fJ/b) with doubled loads, 8.4 fJ more at ss_hot with plain loads and
+  10.1 fJ more at ff_cold. This is the change we propose, because it removes the error
+  where it starts and helps every corner.
+- **Stronger buffer.** A 128-fin stage into a 512-fin one sharpens the far tap (21.7 and
+  23.2 ps edges, 0.017 to 0.630 V) but keeps the P and N equal, so the low time only falls
+  to 67.0 ps. Codes 100 and 127 still lose the clock, and the buffers and spines draw 69.6
+  fJ more a period.
+- **Input trip point.** A second N fin in the line's input inverter lowers its trip point,
+  so the slow far tap reads about 6 ps longer high. It passes every tried code at ss_hot
+  with doubled loads, costs 1.4 fJ a period in the two lines and nothing in the buffers.
+  It overcorrects where the far tap is already even (55.7 ps low at ss_hot and 59.0 ps at
+  ff_cold with plain loads), and it leaves the spine's swing and edges as they are. It
+  also changes the line's input edges, so its fall-against-rise difference would need the
+  deskew bench again. The deck's stand-ins for the other bits' lines kept one N fin each,
+  so its buffer figures leave out 16 N fins a phase.
+
+None of these changes is in ``spice/``. The figures above come from single scratch runs
+and are not a sign-off result. The whole deskew sweep, the deskew and clock-skew benches
+and both lanes at every corner still need to be run with the chosen change. With the ratio
+change the line's delays move (at code 127 ckd falls about 12 ps later after the far tap
+at ss_cold with doubled loads), so the trained codes and the deskew table move with them.
