@@ -1689,13 +1689,29 @@ was as follows (the 125 ps period is even at 62.5 ps).
   line input N 2 fins   55.7 ps          59.0 ps           60.8 ps
   ===================== ================ ================= =====================
 
+The two changes that pass were also put through the bench's own line characterisation
+(the ends and the sweep of ``characterise_deskew`` in ``benches/blocks.py``), called from a
+scratch script with the scratch cell file and a period of ckb recorded in the scratch clock
+deck at code 64 or 127. With the unchanged cells at ss_hot with doubled loads the script
+stops with the bench's own message (code 127, 1 of 3 falling edges). The steps are per
+code between neighbouring measured codes, and no sweep below has a decrease.
+
+  ===================== ======================= ========= ===========================
+  change                corner                  range     largest step
+  ===================== ======================= ========= ===========================
+  none                  ss_hot, plain loads     176.25 ps 2.77 ps (65 to 66)
+  buffer P 352, N 256   ss_hot, doubled loads   162.33 ps 1.98 ps (65 to 66)
+  buffer P 352, N 256   ss_hot, plain loads     182.93 ps 2.60 ps (65 to 66)
+  line input N 2 fins   ss_hot, doubled loads   165.99 ps 1.96 ps (92 to 96)
+  ===================== ======================= ========= ===========================
+
 - **Buffer P to N ratio.** With 352 P fins against 256 N fins in the output stage the far
   tap's rise and fall match (26.0 and 25.6 ps) and its low time is 61.2 ps at ss_hot with
-  doubled loads. Every tried code then passes, and the line's output stays within 8 ps of
-  an even duty at every corner run. The buffers and spines draw 17.2 fJ more a period
-  (6.7%, about 0.5 fJ/b) with doubled loads, 8.4 fJ more at ss_hot with plain loads and
-  10.1 fJ more at ff_cold. This is the change we propose, because it removes the error
-  where it starts and helps every corner.
+  doubled loads. Every tried code then passes, the bench's sweep passes, and the line's
+  output stays within 8 ps of an even duty at every corner run. The buffers and spines
+  draw 17.2 fJ more a period (6.7%, about 0.5 fJ/b) with doubled loads, 8.4 fJ more at
+  ss_hot with plain loads and 10.1 fJ more at ff_cold. This is the change we propose,
+  because it removes the error where it starts and helps every corner.
 - **Stronger buffer.** A 128-fin stage into a 512-fin one sharpens the far tap (21.7 and
   23.2 ps edges, 0.017 to 0.630 V) but keeps the P and N equal, so the low time only falls
   to 67.0 ps. Codes 100 and 127 still lose the clock, and the buffers and spines draw 69.6
@@ -1710,7 +1726,7 @@ was as follows (the 125 ps period is even at 62.5 ps).
   so its buffer figures leave out 16 N fins a phase.
 
 None of these changes is in ``spice/``. The figures above come from single scratch runs
-and are not a sign-off result. The whole deskew sweep, the deskew and clock-skew benches
-and both lanes at every corner still need to be run with the chosen change. With the ratio
+and are not a sign-off result. The deskew and clock-skew benches, the model bench and
+both lanes at every corner still need to be run with the chosen change. With the ratio
 change the line's delays move (at code 127 ckd falls about 12 ps later after the far tap
 at ss_cold with doubled loads), so the trained codes and the deskew table move with them.
