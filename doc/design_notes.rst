@@ -1652,6 +1652,11 @@ line's nodes s0, s13 and the output ckd are the first, middle and last of its ch
 - At ss_cold with doubled loads the line still passes at code 127 but leaves only 37.5 ps
   of high time at ckd, and at ss_hot with plain loads 47.4 ps. Neither corner has much
   margin against the same mechanism.
+- The lanes at ss_cold with doubled loads trained codes 34 (long route) and 84 (short
+  route), where ckd is low for 72.7 and 81.6 ps in the scratch clock deck. The long
+  route's figure is close to the 73.0 ps of ss_hot with plain loads at code 64, where the
+  lanes read no errors, so the duty alone does not explain the errors read at ss_cold.
+  They were not analysed further here.
 - A scratch copy of the run's own ``blocks_deskew_ends.sp`` gives the bench's result again
   (1 of 3 falling edges at code 127, every edge at code 0). Replaying the far tap recorded
   in the scratch clock deck instead gives 0 of 3.
@@ -1710,8 +1715,11 @@ code between neighbouring measured codes, and no sweep below has a decrease.
   doubled loads. Every tried code then passes, the bench's sweep passes, and the line's
   output stays within 8 ps of an even duty at every corner run. The buffers and spines
   draw 17.2 fJ more a period (6.7%, about 0.5 fJ/b) with doubled loads, 8.4 fJ more at
-  ss_hot with plain loads and 10.1 fJ more at ff_cold. This is the change we propose,
-  because it removes the error where it starts and helps every corner.
+  ss_hot with plain loads and 10.1 fJ more at ff_cold. At tt with plain loads (code 64)
+  the far tap's low time goes from 62.9 to 60.7 ps, ckd's from 66.9 to 62.8 ps, and the
+  buffers and spines draw 8.1 fJ more a period (185.6 to 193.7 fJ, about 0.25 fJ/b). This
+  is the change we propose, because it removes the error where it starts and helps every
+  corner.
 - **Stronger buffer.** A 128-fin stage into a 512-fin one sharpens the far tap (21.7 and
   23.2 ps edges, 0.017 to 0.630 V) but keeps the P and N equal, so the low time only falls
   to 67.0 ps. Codes 100 and 127 still lose the clock, and the buffers and spines draw 69.6
