@@ -111,7 +111,7 @@ With every wire load doubled (`wire_scale = 2`, the specification's fourth step)
 
 Both failures are open (`signoff/pending`):
 
-- At ss_hot the spine's far tap swings only 0.04 to 0.58 V with doubled loads and is low for 68.5 ps of every 125, and the deskew line then drops the clock at its longer codes. The block benches stop in the line's sweep (short route) or, in this run, in the slicer's operating point (long route; the slicer decks now fall back to gmin stepping, and that run then stops in the same sweep), so neither lane runs. The fix belongs in the clock buffer, the spine or the line's input stage.
+- At ss_hot the spine's far tap swings only 0.04 to 0.58 V with doubled loads and is low for 68.5 ps of every 125, and the deskew line then drops the clock at its longer codes. The block benches stop in the line's sweep (short route) or, in this run, in the slicer's operating point (long route; the slicer decks now fall back to gmin stepping, and that run then stops in the same sweep), so neither lane runs. The clock buffer's output stage, with equal P and N fins, rises slower than it falls into the spine, and the line's loaded stages shrink the short high phase until it is gone. A 352-fin P against the 256-fin N passed the whole line sweep there in scratch runs and is not in the design yet (design notes).
 - At ss_cold the model's sampling point lies 4.7 and 5.0 ps from the lane's, and every error on both routes is a 1 read as 0 on q0 or q4, the outputs that one slicer feeds through the demux (read from the runs' waveforms, codes 34 and 84). The long route failed the same way at code 39 before the deskew table was remade, so the latch and demux timing with doubled loads is the first suspect, not the trained code.
 
 ### Energy at tt
