@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import dies
-from benches.spice_run import BenchError, control, environment, pwl, run_ngspice
+from benches.spice_run import SOURCE_STEPPING, BenchError, control, environment, pwl, run_ngspice
 from model.energy import energy_per_bit
 from model.parameters import Parameters, edge_settling_pct
 from model.pda import Edge
@@ -414,7 +414,7 @@ PAD_SOURCE = 50.0  # ohm, the slicer input is the pad
 # Plain Newton fails on the slicer's operating point, and gmin stepping then took more than
 # half of the slicer runs. Source stepping alone lands within a few microvolts of it, but
 # it failed at ss_hot with doubled wire loads, so a failed run is repeated with the default.
-SLICER_OPERATING_POINT = ".option gminsteps=0 noopiter"
+SLICER_OPERATING_POINT = f".option {SOURCE_STEPPING}"
 STEPPING_FAILURES = ("timestep too small", "op failed")
 
 
@@ -1075,7 +1075,7 @@ REFERENCE_PROBE = "v(vref)"
 # With dynamic gmin stepping one code's operating point at the split-die corner ended on a
 # false solution (a trim inverter at 50 mV with megamperes in its supply). Source stepping
 # solved every code. Plain Newton before it only adds time.
-OPERATING_POINT_OPTIONS = [".option gminsteps=0 noopiter"]
+OPERATING_POINT_OPTIONS = [f".option {SOURCE_STEPPING}"]
 
 
 def front_end_deck_lines(route, env, title, pads_v, reference_code, trim_even, trim_odd):
@@ -1315,17 +1315,6 @@ def data_energy(wave, vdd, plan, rise_launch, fall_launch):
 
 # PARAMETER SET
 
-_deskew_runs = {}  # one deskew sweep serves both routes of a bench process
-
-
-def deskew_delays(env, tap):
-    """The line against code on the spine tap of the first route characterised at this corner."""
-    key = (str(env["header"]), str(env["netlist"]), env["vdd"])
-    if key not in _deskew_runs:
-        _deskew_runs[key] = characterise_deskew(env, range(ANCHOR_CODE, ANCHOR_CODE + DESKEW_STRIDE), tap)
-    return _deskew_runs[key]
-
-
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -1397,7 +1386,8 @@ def characterise(route_name, env, command=None, figures=None):
     # steps follow the shape of its input, so the line bench replays a period of the tap.
     started = child_cpu()
     launch = launch_edge(wave["time"], wave["v(ck8)"], vdd_tx, MEASURED_EDGE)
-    _, _, line = deskew_delays(env, tap_period(wave, "v(ckb)", vdd, launch))
+    _, _, line = characterise_deskew(env, range(ANCHOR_CODE, ANCHOR_CODE + DESKEW_STRIDE),
+                                     tap_period(wave, "v(ckb)", vdd, launch))
     cpu["deskew"] = child_cpu() - started
 
     launch, edges = clock_edges(wave, vdd, line[anchor], vdd_tx)

@@ -6,7 +6,7 @@ import numpy as np
 
 from benches import mismatch
 from benches.blocks import ROUTES, includes, receiver_start, steady_levels
-from benches.spice_run import BenchError, environment, run_ngspice
+from benches.spice_run import SOURCE_STEPPING, BenchError, environment, run_ngspice
 from model.waveform import WaveformError
 
 SEEDS = tuple(range(1, 31))
@@ -29,9 +29,7 @@ BRACKET = 0.008  # V each way about vref, for the trimmed threshold
 WIDE_BRACKET = 0.2  # V, for a slicer whose threshold lies outside BRACKET
 RESOLUTION = 0.5e-3  # V, bracket width at which the bisection stops
 
-# Plain Newton never solves the slicer's operating point, and gmin stepping then takes about
-# half of each step's time. Source stepping alone reaches the same point within a few microvolts.
-OPERATING_POINT = "option gminsteps=0 noopiter"
+OPERATING_POINT = f"option {SOURCE_STEPPING}"
 
 
 # TRIM SEARCH

@@ -4,6 +4,9 @@ import subprocess
 from pathlib import Path
 
 OSDI_MODEL = "asap7/models/osdi/bsimcmg.osdi"
+# Plain Newton fails on the slicer's operating point and gmin stepping takes long, so
+# the benches that solve many operating points step the sources alone
+SOURCE_STEPPING = "gminsteps=0 noopiter"
 
 
 class BenchError(Exception):

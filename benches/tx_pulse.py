@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.spice_run import BenchError, count_devices, environment, run_ngspice
+from benches.spice_run import SOURCE_STEPPING, BenchError, count_devices, environment, run_ngspice
 from model.waveform import WaveformError, crossings, load
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -133,8 +133,7 @@ def build_deck(load, env, waveform_file):
         ".control",
         "set num_threads=1",
         f"pre_osdi {env['osdi']}",
-        # source stepping alone finds the operating point in far fewer iterations than gmin stepping
-        "option gminsteps=0 noopiter",
+        f"option {SOURCE_STEPPING}",
         f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}",
         "set wr_singlescale",
         "set wr_vecnames",

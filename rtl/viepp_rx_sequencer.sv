@@ -157,6 +157,14 @@ module viepp_rx_sequencer
     logic                 repair_sent;
     logic [SLOT_BITS-1:0] settle_count;
 
+    // SIDEBAND MESSAGE, held outstanding until the far die answers
+    task automatic send_message(input logic [2:0] kind, input logic [5:0] payload);
+        message_request     <= 1'b1;
+        message_type        <= kind;
+        message_payload     <= payload;
+        message_outstanding <= 1'b1;
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state               <= STATE_RESET;
@@ -263,10 +271,7 @@ module viepp_rx_sequencer
                     end
 
                     STATE_START: if (!message_outstanding) begin
-                        message_request     <= 1'b1;
-                        message_type        <= MESSAGE_TRAIN_START;
-                        message_payload     <= {3'b000, PATTERN_PRBS, route};
-                        message_outstanding <= 1'b1;
+                        send_message(MESSAGE_TRAIN_START, {3'b000, PATTERN_PRBS, route});
                         cal_start           <= 1'b1;
                         hold                <= 2'd2;
                         state               <= STATE_CALIBRATE;
@@ -277,10 +282,7 @@ module viepp_rx_sequencer
                                          && !message_outstanding) begin
                         failed_lanes        <= failed_lanes | cal_out_of_range;
                         cal_done            <= 1'b1;
-                        message_request     <= 1'b1;
-                        message_type        <= MESSAGE_CAL_DONE;
-                        message_payload     <= count_ones(32'(cal_out_of_range));
-                        message_outstanding <= 1'b1;
+                        send_message(MESSAGE_CAL_DONE, count_ones(32'(cal_out_of_range)));
                         deskew_start        <= ~(failed_lanes | cal_out_of_range);
                         hold                <= 2'd2;
                         state               <= STATE_DESKEW;
@@ -291,10 +293,7 @@ module viepp_rx_sequencer
                                       && !message_outstanding) begin
                         failed_lanes        <= failed_lanes | deskew_no_window;
                         deskew_done         <= 1'b1;
-                        message_request     <= 1'b1;
-                        message_type        <= MESSAGE_DESKEW_DONE;
-                        message_payload     <= count_ones(32'(failed_lanes | deskew_no_window));
-                        message_outstanding <= 1'b1;
+                        send_message(MESSAGE_DESKEW_DONE, count_ones(32'(failed_lanes | deskew_no_window)));
                         vscan_start         <= ~(failed_lanes | deskew_no_window);
                         hold                <= 2'd2;
                         state               <= STATE_VSCAN;
@@ -323,17 +322,11 @@ module viepp_rx_sequencer
                             repair_valid        <= 1'b1;
                             repair_index        <= first_failed;
                             repair_sent         <= 1'b1;
-                            message_request     <= 1'b1;
-                            message_type        <= MESSAGE_REPAIR;
-                            message_payload     <= {2'b10, first_failed};
-                            message_outstanding <= 1'b1;
+                            send_message(MESSAGE_REPAIR, {2'b10, first_failed});
                         end else if (!message_outstanding) begin
                             repair_sent         <= 1'b0;
                             settle_count        <= SLOT_BITS'(SETTLE_WORDS);
-                            message_request     <= 1'b1;
-                            message_type        <= MESSAGE_PATTERN;
-                            message_payload     <= {4'b0000, PATTERN_ALIGN};
-                            message_outstanding <= 1'b1;
+                            send_message(MESSAGE_PATTERN, {4'b0000, PATTERN_ALIGN});
                             state               <= STATE_ALIGN_SEND;
                             timer               <= '0;
                         end
@@ -352,10 +345,7 @@ module viepp_rx_sequencer
 
                     STATE_ALIGN: if ((align_locked & active_lanes) == active_lanes) begin
                         align_commit        <= 1'b1;
-                        message_request     <= 1'b1;
-                        message_type        <= MESSAGE_PATTERN;
-                        message_payload     <= {4'b0000, PATTERN_PRBS};
-                        message_outstanding <= 1'b1;
+                        send_message(MESSAGE_PATTERN, {4'b0000, PATTERN_PRBS});
                         state               <= STATE_CHECK_SEND;
                         timer               <= '0;
                     end
@@ -373,10 +363,7 @@ module viepp_rx_sequencer
                             failed_state <= STATE_CHECK;
                             state        <= STATE_FAILED;
                         end else begin
-                            message_request     <= 1'b1;
-                            message_type        <= MESSAGE_LINK_UP;
-                            message_payload     <= 6'b000001;
-                            message_outstanding <= 1'b1;
+                            send_message(MESSAGE_LINK_UP, 6'b000001);
                             state               <= STATE_LINK_SEND;
                             timer               <= '0;
                         end
