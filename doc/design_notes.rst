@@ -625,6 +625,7 @@ last 12 minutes of the spec runs          only the four split-die lane runs left
 ========================================  ================================================
 
 This is over the specification's 30 minutes, and a 2-core machine would take about 150
-minutes against CI's 120 (``ci_time``, design review W7). The split-die rows now come first
-among the project's rows, because a whole run seemed to start jobs in the order of the rows
-that name them. No whole run has checked that yet.
+minutes against CI's 120 (``ci_time``). The review of the corners counts about 305 CPU
+minutes for a whole run with its fault jobs (design review W7). The split-die rows now
+come first among the project's rows, because a whole run seemed to start jobs in the order
+of the rows that name them. No whole run has checked that yet.

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, with no circuit
-simulation. The table keeps each finding, its severity, the fix that the plan and the
-circuits now carry, and the bench or test that covers it. Where that bench or test is
+The plan was first reviewed before design work by reading and arithmetic, with no circuit
+simulation, and later reviews read the landed lane and its runs. Each table keeps the
+finding, its severity, the fix that the plan and the circuits now carry, and the bench or
+test that covers it. Where that bench or test is
 not built yet, the item stands in ``signoff/pending`` under the key given in the last
 column, and it is open.
 
@@ -51,8 +52,9 @@ First review of the plan
      - Four main and four assist segments on the short route (about 57 ohm in the UI
        after a transition, 100 ohm steady).
      - ``lane_short`` runs with the assist segments at every corner. Row
-       ``eye_width_short`` at ss_hot and ss_cold is open until it is met, and the
-       model's short-route width is open with the model.
+       ``eye_width_short`` is met at ss_hot and ss_cold (0.828 and 0.813 UI in the whole
+       run on c94a6a3). The model's short-route width at 1e-15 is 0.468 and 0.521 UI
+       there, which no row judges.
    * - R4
      - A 1.25 UI deskew range lets the centre of the widest window pick a cut-off eye
        at ff_cold.
@@ -80,7 +82,8 @@ First review of the plan
      - high
      - One post segment (seven main, one post) is the long-route baseline.
      - ``lane_long`` runs seven main and one post segment at every corner. Row
-       ``eye_height_long`` and the model's margins are open until met.
+       ``eye_height_long`` is met at ss_hot and ss_cold (120.3 and 137.7 mV in the whole
+       run on c94a6a3). The model's timing margin is open (R7).
    * - R7
      - The timing budget undercounted duty error, deskew quantisation and clock-line
        crosstalk, leaving about 0.16 UI.
@@ -203,8 +206,8 @@ Review of the first lane at tt
        source stepping alone for the slicer, pulse and reference operating points, a
        1 ps step limit in the slicer-latch deck, and a model bench that characterises
        only the long route.
-     - The lane benches print ``devices`` and ``cpu_seconds_per_bit``. The whole
-       run's wall time is recorded with each landing.
+     - The lane benches print ``devices`` and ``cpu_seconds_per_bit``. The design notes
+       (section Cost of the sign-off run) record the last whole run's wall time and CPU.
    * - V2
      - The clock buffer drives its 17 deskew inputs as lumped gates with no spine wire,
        so the clock path's delay, spread and energy are understated.
@@ -283,3 +286,122 @@ Review of the first lane at tt
      - ``slicer_decision`` and ``slicer_offset`` benches at three common modes, the
        split-die tap of 0.3675 V among them (row ``review_r8_decision_time`` at ss_hot
        and ss_cold).
+
+Review of the corners
+---------------------
+
+The landed slice was read at every corner, with one whole sign-off run on a clean clone
+(SIGNOFF OPEN, 28 of the 34 binding rows met) and the model's parameter sets of that run's
+long-route lanes, on which the timing budget was recomputed. Figures taken from the
+parameter sets are linear estimates, not simulations. W2 to W5 and W8 are built later, and
+each stands in ``signoff/pending`` with that reason under the key in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The model subtracts the clock line's crosstalk as the sum of its pull-down and
+       push-up over the clock slope (4.0 to 5.6 ps). Crosstalk moves a sampling instant by
+       at most the larger of the two, earlier on one side and later on the other (2.0 to
+       2.8 ps), so the timing margin is understated by 0.032 to 0.044 UI at every corner.
+     - medium
+     - Each side of the timing margin loses its own shift.
+     - A pytest case with an asymmetric clock crosstalk pulse against a hand-computed
+       margin, and the ``model`` bench's printed shift on each side at every corner.
+   * - W2
+     - The neighbours' far-end crosstalk sets the long route's timing margin. The 1e-15
+       contour at ss_hot is 0.727 UI wide without it and 0.375 UI with it, so even a
+       centred point with no clock crosstalk has 0.188 UI against 0.2. Six main and two
+       post segments give 0.449 UI at tt (0.474 now), a pre-cursor segment closes the eye,
+       and coupling capacitors between the pads remove at most a quarter of the crosstalk.
+     - high
+     - Two cancel segments in each driver, one for each neighbour, driven from that
+       neighbour's transitions. The clock line beside the clock lane's aggressor carries
+       one too.
+     - ``tx_crosstalk`` bench at every corner, and ``timing_margin_long`` at every corner
+       (at least 0.2 UI, aim 0.22). Built later (``review_w2_crosstalk_cancel``).
+   * - W3
+     - A cancel leg that is off at rest cannot pull a low victim lower. At tt a 900 ohm
+       leg moves a victim held at ground by +18.9 mV when it pulls up and by 0 mV when it
+       pulls down, so the zero that a falling neighbour lifts keeps its crosstalk, and the
+       ss_hot contour would reach only about 0.43 UI. A model pulse taken with the victim
+       at one level hides this.
+     - high
+     - Both legs of a cancel segment are on at rest and a neighbour's transition drops
+       one of them. The pull-down leg is about twice the pull-up, so both eye edges get
+       about the same step, for about 0.04 pJ/b and a tenth of the swing.
+     - ``tx_crosstalk`` with the victim held high and low, after a transition and steady,
+       for a rising and a falling neighbour, at every corner. The model takes the high
+       victim's pulse for the upper eye edge and the low victim's for the lower. Built
+       later (``review_w3_cancel_rest``).
+   * - W4
+     - Separate codes for the two slicers can centre them on windows a UI apart. At
+       ff_cold with the odd line 6 ps slower the only complete windows are 4 to 55 ps
+       (even) and 60.5 to 111.5 ps (odd), so the bit's words come out scrambled and a good
+       bit is repaired (about one training in two over 17 bits). A self-synchronising
+       checker also flags the bit seven later, which the other slicer decides, so each
+       window shrinks toward their overlap.
+     - high
+     - Both windows are chosen in the same period (both complete, the narrower one
+       widest) and each slicer is centred in its own. Errors are counted against a locked
+       PRBS7 reference. The range covers one UI, the widest window, the worst line offset
+       and two steps, about 127 ps at ff_cold.
+     - ``logic`` cases with the odd line 6 and 12 ps early and late and a one-code
+       difference between the windows, the clock delay stepped across one UI at the fast
+       and slow steps: every bit trains with both codes in one period and no repair, and
+       errors on the odd slicer alone count nothing on the even one. Row ``deskew_range``
+       at ff_cold. Built later (``review_w4_slicer_codes``).
+   * - W5
+     - The neighbour taps load each final mux output with about 18 fF of route (one bit
+       pitch each way) and two gates, which no deck carried. The final mux's 12 ps edge
+       into about 10 fF would slow to about 36 ps, on the path where V5 already lost
+       isolated zeros.
+     - high
+     - A small buffer beside each final mux drives the taps. Every deck carries it, the
+       estimated route and the far inverters, and the cancel slices are fed through them.
+     - ``tx_pulse`` and ``tx_crosstalk`` at ss_hot and ss_cold at both wire scales,
+       printing the mux edge into the predriver, the isolated 1 and 0 widths and the skew
+       between cancel and main slices. Built later (``review_w5_tap_buffer``).
+   * - W6
+     - The deskew line's steps are uneven (0.62, 2.03, 0.96 and 1.80 ps in every group of
+       four codes at tt, up to 3.19 ps at ss_hot), while the logic centres in codes. In the
+       ``logic`` bench's ``centring_sweep`` the trained code lies 2.1 ps from the window's
+       centre at one shift, so ``logic_failures`` fails. The trained point also lies
+       0.047 UI from the contour's centre at ss_hot, and with a whole slow step of error
+       the ss_hot budget closes at 0.196 UI even with cancellation.
+     - high
+     - Integral nonlinearity within half a mean step at every corner, so that the centre
+       in codes is the centre in time, and ``logic_failures`` met again with the case
+       unchanged.
+     - ``deskew`` bench's integral nonlinearity (``max_inl_steps``), held within 0.5 by a
+       project row at the bench's three corners (ss_hot, ss_cold and ff_cold), and the
+       ``logic`` bench (row ``logic_failures``).
+   * - W7
+     - CI cannot finish on a 2-core machine. A whole run holds about 305 CPU minutes of
+       jobs with the faults, about 153 minutes on 2 cores against CI's 120, before the
+       flow and the cancel segments.
+     - high
+     - The doubled wire loads leave the sign-off run for a longer sweep outside CI. Each
+       lane run falls to about 8 CPU minutes without sharing results between benches. The
+       job budget is 150 CPU minutes before the flow and 180 with it.
+     - The design notes' job table of the last whole run (section Cost of the sign-off
+       run), summing to the budget, and each lane bench's printed ``devices`` and
+       ``cpu_seconds_per_bit``. Open until a whole run meets it (``ci_time``).
+   * - W8
+     - The receive die's logic synthesises to about 66,000 generic cells (9,400 flops,
+       about 3,700 cells a lane, of which the deskew search takes 1,190, the vertical scan
+       900 and alignment 620), too large for one run of the stock flow within CI's budget
+       on 2 cores.
+     - high
+     - The flow hardens the transmitting die's logic, one receive lane and the receive
+       control as separate blocks, with registered crossings and input and output delays
+       of a third of a period.
+     - Flow rows on each block (setup and hold slack at both corners, route violations)
+       and the flow's CPU minutes in the job table. Built later (``flow`` and the
+       ``flow_*`` rows).
