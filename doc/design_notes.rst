@@ -207,8 +207,9 @@ Open
   and the short route 9 of 128 wrong, every one a 1 read as 0 on q0 or q4, the outputs of
   one slicer's demux path (whole run on c94a6a3, codes 34 and 84). The long route failed
   the same way at code 39 before the clock table was remade, so the trained code is not the
-  first suspect, and ckd's low time at those codes (72.7 and 81.6 ps, scratch clock deck)
-  is close to the 73.0 ps that gives no error at ss_hot with plain loads. Two-fin set and
+  first suspect. Duty alone does not explain them either, because ckd's low time at the
+  long route's code (72.7 ps, scratch clock deck) is close to the 73.0 ps that gives no
+  error at ss_hot with plain loads (81.6 ps at the short route's code). Two-fin set and
   reset pull-downs in ``rx_sr_latch`` held every decision of a scratch slicer-latch deck
   there, but the short lane still read 5 of 128 wrong with them, so the latch stays at one
   fin. The latch, the demux and their divider clocks must be timed together with doubled
@@ -291,8 +292,8 @@ Clocking and deskew
   bits. Code 6 now sits between code 5 and the low bits. The largest step is 3.19 ps
   (ss_hot, 43 to 44) against the plan's 2.5 ps and the row's 4 ps, two steps are slightly
   negative (-0.21 ps at ff_cold, -0.01 ps at ss_hot), and the falling delay differs from
-  the rising one by up to 1.64 ps against the aim of about 1 ps (deskew bench). The line
-  draws about 1.3 fJ/b more a bit at tt.
+  the rising one by up to 1.64 ps against the aim of about 1 ps (deskew bench). The two
+  lines of a bit draw about 1.3 fJ/b more at tt.
 
 Open
 ~~~~
@@ -434,8 +435,8 @@ Model
   (scratch). The levels deck runs KLU, as every transient deck does.
 - **Long edges short of the step.** The line's 1.2 ns skin branch keeps the transmit pad
   falling while the edge climbs, and after 11 ck8 periods the long edges ended 1.9 to 2.8%
-  short, missing R11. The long route holds each edge for 16 periods (2 ns), 37.1 to
-  47.1 CPU seconds for the ss_cold data run. The bench extrapolates the level the rising
+  short, missing R11. The long route holds each edge for 16 periods (2 ns), which raised
+  the ss_cold data run from 37.1 to 47.1 CPU seconds. The bench extrapolates the level the rising
   edge approaches (Aitken's method) and stops if it is more than 1.5% from the levels
   deck's step (the false ss_cold level lay 3.6% away).
 - **Fold of the sampling phase.** The model folded each sampling instant at the isolated
