@@ -104,12 +104,19 @@ def trim_pins(prefix):
     return " ".join(f"{prefix}{bit}" for bit in reversed(range(5)))
 
 
+def group_drivers(route, env):
+    """Group the data driver's slices and segments by the route's functions, and the clock's."""
+    params, _ = route_settings(route)
+    data = [int(params[f"route_fn{bit}"]) for bit in reversed(range(16))]
+    return dies.group(env, data, CLOCK_FUNCTIONS)
+
+
 def includes(env, names):
     if "dies" not in env:
         dies.prepare(env)
     lines = [f".include {env['header']}", f".include {env['netlist']}", f".include {env['dies']}"]
     lines += [f".include {path}" for path in env["far_cells"]]
-    lines += [f".include {dies.parent(env, name)}" for name in names]
+    lines += [f".include {path}" for path in dies.parents(env, names)]
     return lines
 
 
@@ -222,7 +229,8 @@ def data_supplies():
 def line_and_receiver(env, elements, vdd, aggressors, driver=None):
     """Driver, data channel with its aggressors, pads, front end and the slicers as the pad load."""
     if driver is None:
-        driver = [f"Xdriver d dp {function_pins()} tx_pad vdd_pre vdd_drv 0 tx_driver", *function_sources()]
+        driver = [f"Xdriver d dp {function_pins()} tx_pad vdd_pre vdd_drv 0 {dies.data_driver(env)}",
+                  *function_sources()]
     return [
         "* DRIVER",
         *driver,
@@ -249,11 +257,19 @@ def line_and_receiver(env, elements, vdd, aggressors, driver=None):
         # no kickback, which does not scale with the data and would spoil the superposition
         "Vcal_en cal_en 0 0",
         *trim_sources("te", TRIM_MIDDLE, vdd),
-        f"Xslc_even rx_pad vref cal_en vdd_slc {trim_pins('te')} outp_even outn_even vdd_slc 0 rx_slicer",
-        f"Xslc_odd rx_pad vref cal_en vdd_slc {trim_pins('te')} outp_odd outn_odd vdd_slc 0 rx_slicer",
-        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp_even", "outn_even", "outp_odd", "outn_odd")),
+        *slicer_load(env),
         "",
     ]
+
+
+def slicer_load(env):
+    if env.get("grouped"):
+        # Both slicers see the same inputs and loads here, so one instance of two in parallel stands for them
+        return [f"Xslc_pair rx_pad vref cal_en vdd_slc {trim_pins('te')} outp outn vdd_slc 0 {dies.SLICER_PAIR}",
+                *(f"Cw_{net} {net} 0 {{0.3f*wire_scale}}" for net in ("outp", "outn"))]
+    return [f"Xslc_even rx_pad vref cal_en vdd_slc {trim_pins('te')} outp_even outn_even vdd_slc 0 rx_slicer",
+            f"Xslc_odd rx_pad vref cal_en vdd_slc {trim_pins('te')} outp_odd outn_odd vdd_slc 0 rx_slicer",
+            *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("outp_even", "outn_even", "outp_odd", "outn_odd"))]
 
 
 def data_deck(route, env, plan, waveform_file):
@@ -264,7 +280,7 @@ def data_deck(route, env, plan, waveform_file):
     aggressors = ["Vaggressor1 aggressor1_source 0 0", "Vaggressor3 aggressor3_source 0 0"]
 
     deck = [f"* viepp block bench, data edges, {route.name} route"]
-    deck += includes(env, ["tx_driver", "channel_section", route.channel])
+    deck += includes(env, ["tx_driver", dies.SLICER_PAIR, "channel_section", route.channel])
     deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
     deck += data_supplies()
     deck += [
@@ -331,7 +347,7 @@ def crosstalk_data_deck(route, env, plan, waveform_file):
         *held_segments(params, env["segment"]),
     ]
     deck = [f"* viepp block bench, data-line crosstalk, {route.name} route"]
-    deck += includes(env, ["channel_section", route.channel])
+    deck += includes(env, [dies.SLICER_PAIR, "channel_section", route.channel])
     deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
     deck += data_supplies() + [""]
     deck += line_and_receiver(env, elements, vdd, aggressors, driver)
@@ -371,7 +387,7 @@ def level_deck(route, env):
     aggressors = ["Vaggressor1 aggressor1_source 0 0", "Vaggressor3 aggressor3_source 0 0"]
 
     deck = [f"* viepp block bench, steady levels, {route.name} route"]
-    deck += includes(env, ["tx_driver", "channel_section", route.channel])
+    deck += includes(env, ["tx_driver", dies.SLICER_PAIR, "channel_section", route.channel])
     deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
     deck += data_supplies()
     deck += [
@@ -742,8 +758,8 @@ def receiver_start(route, env):
         "Xdrv_low 0 vdd_tx low_src clock_p INVx2_ASAP7_75t_SL",
         "Xdrv_high 0 vdd_tx high_src clock_n INVx2_ASAP7_75t_SL",
         *(f"Vcfn{bit} cfn{bit} 0 {level * env['vdd_tx']:g}" for bit, level in zip(reversed(range(16)), CLOCK_FUNCTIONS)),
-        f"Xdriver_p clock_p 0 {function_pins('cfn')} tx_ckp vdd_tx vdd_tx 0 tx_driver",
-        f"Xdriver_n clock_n 0 {function_pins('cfn')} tx_ckn vdd_tx vdd_tx 0 tx_driver",
+        f"Xdriver_p clock_p 0 {function_pins('cfn')} tx_ckp vdd_tx vdd_tx 0 {dies.clock_driver(env)}",
+        f"Xdriver_n clock_n 0 {function_pins('cfn')} tx_ckn vdd_tx vdd_tx 0 {dies.clock_driver(env)}",
         elements["xclock_channel"],
         *(elements[name] for name in ("rclock_aggressor_far",) if name in elements),
         *(f"Cpad_{net} {net} 0 150f" for net in ("tx_ckp", "tx_ckn", "rx_ckp", "rx_ckn",
@@ -1335,6 +1351,7 @@ def characterise(route_name, env, command=None, figures=None):
     anchor = ANCHOR_CODE
     if "dies" not in env:
         dies.prepare(env)
+    group_drivers(route, env)
     vdd = env["vdd"]
     vdd_tx = env["vdd_tx"]
     folder = env["folder"]

@@ -117,14 +117,20 @@ def probe_names(route):
 
 def write_deck(route, env, waveform_file):
     stop = SIMULATED_BITS * UI
+    if "grouped" not in env:
+        blocks.group_drivers(blocks.ROUTES[route.name], env)
     includes = [env["header"], env["netlist"], env["dies"], *env["far_cells"]]
-    includes += [dies.parent(env, name) for name in PARENTS + CHANNELS]
+    includes += dies.parents(env, PARENTS + CHANNELS)
     includes += [env["folder"] / "stimulus.sp", env["folder"] / "codes.sp", env["folder"] / "start.sp",
                  REPOSITORY / route.deck,
                  REPOSITORY / "benches" / "lane_common.sp"]
     probes = probe_names(route)
 
     deck = [f"* viepp lane, {route.name} route"]
+    if "grouped" in env:
+        deck += ["* Each driver's slices and segments of one function are grouped into one instance",
+                 "* with m written on every element. They share inputs and output, so the circuit is",
+                 "* the same with about 600 fewer devices to evaluate."]
     deck += [f".include {path}" for path in includes]
     # The supplies ramp from zero, because the operating point of the whole
     # lane does not converge with its mid-biased clock receiver and loads
@@ -221,7 +227,9 @@ def front_end_start(route, env, parameters, codes):
 
 def trained_codes(route, env, details):
     """Block benches at this corner, then the logic's training on their model."""
+    started = children_cpu_seconds()
     parameters = blocks.characterise(route.name, env, figures=details)
+    details["blocks_cpu_seconds"] = children_cpu_seconds() - started
     parameters.save(env["folder"] / f"parameters_{route.name}.json")
     codes = train.train(parameters, env["folder"] / f"train_{route.name}")
     (env["folder"] / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
@@ -344,6 +352,8 @@ def main(argv=None):
             details = {}
             parameters, codes = trained_codes(route, env, details)
             cost["training_cpu_seconds"] = f"{children_cpu_seconds() - started:.1f}"
+            cost.update({name: f"{value:.1f}" for name, value in details.items()
+                         if name.startswith("cpu_") or name == "blocks_cpu_seconds"})
             budget = model_bench.budget_figures(parameters, codes, details)
             (env["folder"] / "codes.sp").write_text(codes_deck(codes, parameters))
             (env["folder"] / "start.sp").write_text(front_end_start(route, env, parameters, codes))

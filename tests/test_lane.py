@@ -222,3 +222,12 @@ def test_internal_nodes_need_the_cell_and_known_elements(tmp_path):
         lane_bench.internal_nodes(netlist, "rx_slicer")
     with pytest.raises(lane_bench.BenchError, match="no single subcircuit rx_reference"):
         lane_bench.internal_nodes(netlist, "rx_reference")
+
+
+# GROUPED CLOCK DRIVERS
+
+def test_lane_clock_functions_match_the_grouping():
+    # the clock drivers are grouped on blocks.CLOCK_FUNCTIONS, so the deck's sources must hold them
+    text = (lane_bench.REPOSITORY / "benches" / "lane_common.sp").read_text()
+    levels = dict(re.findall(r"^Vcfn(\d+) cfn\d+ 0 \{(\d)\*vdd_tx\}", text, flags=re.MULTILINE))
+    assert [int(levels[str(bit)]) for bit in reversed(range(16))] == lane_bench.blocks.CLOCK_FUNCTIONS
