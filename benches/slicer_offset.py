@@ -18,10 +18,13 @@ VOTES = 8
 
 # One evaluation from the reset state: the bench clock rises at once, so ck (behind its
 # INVx2) starts high and falls at CLOCK_FALL, and the run stops before the next reset.
-CLOCK_FALL = 30e-12
+CLOCK_FALL = 10e-12
 CLOCK_EDGE = 10e-12
 EVALUATION = 58e-12  # of the 62.5 ps low half
 STOP = CLOCK_FALL + EVALUATION
+# A transient ends once the outputs stand this far apart (of vdd), since the latched
+# decision can no longer turn. A run that stops earlier without it has failed.
+RESOLVED = 0.5
 PAD_SOURCE = 50.0
 PAD_CAPACITANCE = 150e-15
 
@@ -79,7 +82,7 @@ def clock_source(vdd):
     return f"Vck_src ck_src 0 pwl(0 0 {CLOCK_FALL - CLOCK_EDGE / 2:.4e} 0 {CLOCK_FALL + CLOCK_EDGE / 2:.4e} {vdd:g})"
 
 
-def slicer_deck(env, common_mode, clock=None):
+def slicer_deck(env, common_mode, clock=None, resolve=False):
     """One slicer with its own vref source, pad input, trim sources and clock driver."""
     vdd = env["vdd"]
     deck = ["* viepp slicer offset bench"]
@@ -97,12 +100,15 @@ def slicer_deck(env, common_mode, clock=None):
         f"Xslc in vref cal_en ck {' '.join(f'trim{bit}' for bit in reversed(range(TRIM_BITS)))} outp outn vdd 0 rx_slicer",
         "Xlat outp outn q vdd 0 rx_sr_latch",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ck", "outp", "outn", "q")),
+        *(["Bresolved resolved 0 v=abs(v(outp)-v(outn))"] if resolve else []),
         "",
         ".control",
         "set num_threads=1",
         f"pre_osdi {env['osdi']}",
         OPERATING_POINT,
     ]
+    if resolve:
+        deck.append(f"stop when v(resolved) > {RESOLVED * vdd:.4g}")
     return deck
 
 
@@ -165,7 +171,8 @@ def session(env, name, common_mode, steps, samples):
     lines = []
     for step in steps:
         lines += step_lines(step, common_mode, vdd, samples)
-    log = run_ngspice(env["folder"], name, finish(slicer_deck(env, common_mode), lines))
+    resolve = any(step.evaluate for step in steps)
+    log = run_ngspice(env["folder"], name, finish(slicer_deck(env, common_mode, resolve=resolve), lines))
     results = []
     for line in log.read_text(errors="replace").splitlines():
         if line.startswith("result "):
@@ -179,7 +186,8 @@ def session(env, name, common_mode, steps, samples):
     for step, (gate, current, reached, outp, outn) in zip(steps, results):
         decision = None
         if step.evaluate:
-            if reached < STOP * (1 - 1e-6):
+            resolved = reached > CLOCK_FALL and abs(outp - outn) >= RESOLVED * vdd * (1 - 1e-3)
+            if reached < STOP * (1 - 1e-6) and not resolved:
                 raise BenchError(f"{log}: seed {step.seed} stopped at {reached:.4e} s")
             if outp == outn:
                 raise BenchError(f"{log}: seed {step.seed} ends its evaluation with equal outputs")
@@ -222,33 +230,41 @@ def measure(env, label, common_mode, samples):
         slot += 1
     codes = {seed: search.trim for seed, search in searches.items()}
 
-    # Threshold at the trimmed code by bisection on the input, from a wider bracket if needed
-    bounds = {seed: (-BRACKET, BRACKET) for seed in seeds}
-    for attempt, span in enumerate((BRACKET, WIDE_BRACKET)):
-        steps = [Step(seed, codes[seed], input_v=value) for seed in bounds for value in bounds[seed]]
-        found = session(env, f"{name}_bracket{attempt}", common_mode, steps, samples)
+    # Threshold at the trimmed code by bisection on the input. A bracket end is run only
+    # for a seed whose bisection closed on it, and a seed beyond it starts again wide.
+    def bisect(bounds, label):
+        step_count = 0
+        while True:
+            open_seeds = [seed for seed, (low, high) in bounds.items() if high - low > RESOLUTION]
+            if not open_seeds:
+                return bounds
+            steps = [Step(seed, codes[seed], input_v=0.5 * sum(bounds[seed])) for seed in open_seeds]
+            found = session(env, f"{name}_{label}{step_count}", common_mode, steps, samples)
+            record(steps, found)
+            for step, result in zip(steps, found):
+                low, high = bounds[step.seed]
+                bounds[step.seed] = (low, step.input_v) if result["decision"] else (step.input_v, high)
+            step_count += 1
+
+    bounds = bisect({seed: (-BRACKET, BRACKET) for seed in seeds}, "bisect")
+    ends = {seed: (-BRACKET, 0) if low == -BRACKET else (BRACKET, 1)
+            for seed, (low, high) in bounds.items() if low == -BRACKET or high == BRACKET}
+    if ends:
+        steps = [Step(seed, codes[seed], input_v=value) for seed, (value, _) in ends.items()]
+        found = session(env, f"{name}_bracket", common_mode, steps, samples)
         record(steps, found)
-        outside = [seed for index, seed in enumerate(bounds)
-                   if (found[2 * index]["decision"], found[2 * index + 1]["decision"]) != (0, 1)]
-        if not outside:
-            break
-        if attempt == 1:
-            raise BenchError(f"{name}: seeds {outside} decide no boundary within"
-                             f" {WIDE_BRACKET * 1e3:.0f} mV of vref")
-        bounds = {seed: (-WIDE_BRACKET, WIDE_BRACKET) for seed in outside}
-    bounds = {seed: (-BRACKET, BRACKET) for seed in seeds} | bounds
-    step_count = 0
-    while True:
-        open_seeds = [seed for seed, (low, high) in bounds.items() if high - low > RESOLUTION]
-        if not open_seeds:
-            break
-        steps = [Step(seed, codes[seed], input_v=0.5 * sum(bounds[seed])) for seed in open_seeds]
-        found = session(env, f"{name}_bisect{step_count}", common_mode, steps, samples)
-        record(steps, found)
-        for step, result in zip(steps, found):
-            low, high = bounds[step.seed]
-            bounds[step.seed] = (low, step.input_v) if result["decision"] else (step.input_v, high)
-        step_count += 1
+        outside = [step.seed for step, result in zip(steps, found) if result["decision"] != ends[step.seed][1]]
+        if outside:
+            steps = [Step(seed, codes[seed], input_v=value) for seed in outside
+                     for value in (-WIDE_BRACKET, WIDE_BRACKET)]
+            found = session(env, f"{name}_wide", common_mode, steps, samples)
+            record(steps, found)
+            unbounded = [seed for index, seed in enumerate(outside)
+                         if (found[2 * index]["decision"], found[2 * index + 1]["decision"]) != (0, 1)]
+            if unbounded:
+                raise BenchError(f"{name}: seeds {unbounded} decide no boundary within"
+                                 f" {WIDE_BRACKET * 1e3:.0f} mV of vref")
+            bounds |= bisect({seed: (-WIDE_BRACKET, WIDE_BRACKET) for seed in outside}, "bisect_wide")
     trimmed = np.array([0.5 * sum(bounds[seed]) for seed in seeds])
 
     # The reference gate moves the threshold one for one, so the threshold at the reset

@@ -150,9 +150,24 @@ def test_session_decision_follows_the_outputs(fake_ngspice):
     assert session(env, "check", 0.35, [Step(seed=1, code=16)], {1: []})[0]["decision"] == 0
 
 
+def test_session_accepts_a_run_stopped_once_resolved(fake_ngspice):
+    stopped = slicer_offset.CLOCK_FALL + 20e-12
+    env = fake_ngspice(f"result 0.35 0 {stopped} 0.02 0.40\n")
+    assert session(env, "check", 0.35, [Step(seed=1, code=16)], {1: []})[0]["decision"] == 0
+
+
+def test_only_evaluating_decks_stop_once_resolved(fake_ngspice):
+    env = fake_ngspice("")
+    text = slicer_offset.finish(slicer_offset.slicer_deck(env, 0.35, resolve=True), [])
+    assert "Bresolved resolved 0 v=abs(v(outp)-v(outn))" in text
+    assert "stop when v(resolved) > 0.35" in text
+    assert "stop when" not in slicer_offset.finish(slicer_offset.slicer_deck(env, 0.35), [])
+
+
 @pytest.mark.parametrize("log_text", [
     "",  # no result
-    "result 0.35 0 1e-12 0.6 0.0\n",  # stopped early
+    "result 0.35 0 1e-12 0.6 0.0\n",  # stopped before the clock fell
+    f"result 0.35 0 {slicer_offset.CLOCK_FALL + 20e-12} 0.3 0.1\n",  # stopped early, unresolved
     "result 0.35 0 1 0.3 0.3\n",  # unresolved
     "result 0.35 zero 1 0.6 0.0\n",  # garbled
     "result 0.35 0 1 0.6\n",  # short line
