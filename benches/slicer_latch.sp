@@ -71,12 +71,14 @@ Xld3_s 0 vdd q3_s ld3_s INVx1_ASAP7_75t_SL
 .control
 set num_threads=1
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-* Without its own limit ngspice would hold every step to the 0.5 ps print step
-tran 0.5p 4.1n 0 1p
+* Without its own limit ngspice would hold every step to the 0.5 ps print step. A 2 ps
+* limit turns a 5 mV decision on the long route, so the limit stays at 1.5 ps.
+* The last demux capture falls near 3.08 ns at tt, and a later one reads as a failed measure.
+tran 0.5p 3.2n 0 1.5p
 
 * RUN CHECK
 let tlast = time[length(time)-1]
-if tlast lt 4.09n
+if tlast lt 3.19n
   echo "simulation stopped early at $&tlast"
   quit 1
 end
