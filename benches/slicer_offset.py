@@ -221,7 +221,14 @@ def measure(env, label, common_mode, samples):
     record(ends, session(env, f"{name}_ends", common_mode, ends, samples))
     slot = 0
     while any(search.busy for search in searches.values()):
+        # The final test can flag only a seed at code 0 or 31, and every other seed's code
+        # was run with the same inputs in an earlier slot, so those seeds end without it
+        for search in searches.values():
+            if search.busy and search.final_test and search.trim not in (0, TRIM_CODES - 1):
+                search.slot(0)
         steps = [Step(seed, search.trim, cal_en=True) for seed, search in searches.items() if search.busy]
+        if not steps:
+            break
         found = session(env, f"{name}_search{slot}", common_mode, steps, samples)
         record(steps, found)
         # The bench has no noise, so the eight decisions of a word agree and one stands for all
@@ -235,7 +242,8 @@ def measure(env, label, common_mode, samples):
     def bisect(bounds, label):
         step_count = 0
         while True:
-            open_seeds = [seed for seed, (low, high) in bounds.items() if high - low > RESOLUTION]
+            # the tolerance stops a bracket of exactly RESOLUTION from being halved once more
+            open_seeds = [seed for seed, (low, high) in bounds.items() if high - low > RESOLUTION * (1 + 1e-9)]
             if not open_seeds:
                 return bounds
             steps = [Step(seed, codes[seed], input_v=0.5 * sum(bounds[seed])) for seed in open_seeds]
