@@ -25,6 +25,9 @@ STOP = CLOCK_FALL + EVALUATION
 # A transient ends once the outputs stand this far apart (of vdd), since the latched
 # decision can no longer turn. A run that stops earlier without it has failed.
 RESOLVED = 0.5
+# The watch closes just before STOP. A stop met on the last time point left ngspice
+# paused, and the session's next transient was interrupted at once (ss_hot).
+WATCH_END = STOP - 0.5e-12
 PAD_SOURCE = 50.0
 PAD_CAPACITANCE = 150e-15
 
@@ -100,7 +103,8 @@ def slicer_deck(env, common_mode, clock=None, resolve=False):
         f"Xslc in vref cal_en ck {' '.join(f'trim{bit}' for bit in reversed(range(TRIM_BITS)))} outp outn vdd 0 rx_slicer",
         "Xlat outp outn q vdd 0 rx_sr_latch",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ck", "outp", "outn", "q")),
-        *(["Bresolved resolved 0 v=abs(v(outp)-v(outn))"] if resolve else []),
+        *([f"Bresolved resolved 0 v=(time < {WATCH_END:.4e}) ? (v(outp)-v(outn))*(v(outp)-v(outn)) : 0"]
+          if resolve else []),
         "",
         ".control",
         "set num_threads=1",
@@ -108,7 +112,7 @@ def slicer_deck(env, common_mode, clock=None, resolve=False):
         OPERATING_POINT,
     ]
     if resolve:
-        deck.append(f"stop when v(resolved) > {RESOLVED * vdd:.4g}")
+        deck.append(f"stop when v(resolved) > {(RESOLVED * vdd) ** 2:.6g}")
     return deck
 
 

@@ -159,8 +159,8 @@ def test_session_accepts_a_run_stopped_once_resolved(fake_ngspice):
 def test_only_evaluating_decks_stop_once_resolved(fake_ngspice):
     env = fake_ngspice("")
     text = slicer_offset.finish(slicer_offset.slicer_deck(env, 0.35, resolve=True), [])
-    assert "Bresolved resolved 0 v=abs(v(outp)-v(outn))" in text
-    assert "stop when v(resolved) > 0.35" in text
+    assert "Bresolved resolved 0 v=(time < 6.7500e-11) ? (v(outp)-v(outn))*(v(outp)-v(outn)) : 0" in text
+    assert "stop when v(resolved) > 0.1225" in text
     assert "stop when" not in slicer_offset.finish(slicer_offset.slicer_deck(env, 0.35), [])
 
 
