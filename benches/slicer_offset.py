@@ -259,13 +259,13 @@ def measure(env, label, common_mode, samples):
             step_count += 1
 
     bounds = bisect({seed: (-BRACKET, BRACKET) for seed in seeds}, "bisect")
-    ends = {seed: (-BRACKET, 0) if low == -BRACKET else (BRACKET, 1)
-            for seed, (low, high) in bounds.items() if low == -BRACKET or high == BRACKET}
-    if ends:
-        steps = [Step(seed, codes[seed], input_v=value) for seed, (value, _) in ends.items()]
+    closed = {seed: (-BRACKET, 0) if low == -BRACKET else (BRACKET, 1)
+              for seed, (low, high) in bounds.items() if low == -BRACKET or high == BRACKET}
+    if closed:
+        steps = [Step(seed, codes[seed], input_v=value) for seed, (value, _) in closed.items()]
         found = session(env, f"{name}_bracket", common_mode, steps, samples)
         record(steps, found)
-        outside = [step.seed for step, result in zip(steps, found) if result["decision"] != ends[step.seed][1]]
+        outside = [step.seed for step, result in zip(steps, found) if result["decision"] != closed[step.seed][1]]
         if outside:
             steps = [Step(seed, codes[seed], input_v=value) for seed in outside
                      for value in (-WIDE_BRACKET, WIDE_BRACKET)]

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import slicer_offset
-from benches.slicer_offset import Step, TrimSearch, session, summary
+from benches.slicer_offset import TRIM_MIDDLE, Step, TrimSearch, session, summary
 from benches.spice_run import BenchError
 from tests.conftest import ROOT
 
@@ -185,3 +185,33 @@ def test_deck_solves_operating_points_by_source_stepping(fake_ngspice):
     text = slicer_offset.finish(deck, slicer_offset.step_lines(
         slicer_offset.Step(1, 16), 0.3, 0.7, {1: [("n.xslc.n1", 0.001)]}))
     assert text.index("option gminsteps=0 noopiter") < text.index("\ntran ")
+
+
+# BISECTION
+
+def test_thresholds_inside_and_beyond_the_bracket(monkeypatch):
+    # the trim reaches zero for seeds 1 and 2, while seed 3's threshold lies beyond the
+    # bracket at every code, so it must start again wide
+    offsets = {1: 0.0031, 2: -0.0079, 3: 0.15}
+    sessions = []
+
+    def threshold(seed, code):
+        return offsets[seed] + 0.002 * (code - TRIM_MIDDLE)
+
+    def fake_session(env, name, common_mode, steps, samples):
+        sessions.append((name, [step.seed for step in steps]))
+        found = []
+        for step in steps:
+            decision = int(step.input_v > threshold(step.seed, step.code)) if step.evaluate else None
+            found.append({"gate": 0.002 * step.code, "current": 1e-9, "decision": decision})
+        return found
+
+    monkeypatch.setattr(slicer_offset, "session", fake_session)
+    result = slicer_offset.measure({}, "check", 0.35, {seed: [] for seed in offsets})
+    for index, seed in enumerate(offsets):
+        expected = threshold(seed, result["codes"][index])
+        assert abs(result["trimmed"][index] - expected) <= slicer_offset.RESOLUTION / 2
+    brackets = [seeds for name, seeds in sessions if name.endswith("_bracket")]
+    assert brackets == [[3]]
+    assert [seeds for name, seeds in sessions if name.endswith("_wide")] == [[3, 3]]
+
