@@ -9,7 +9,8 @@ sys.path.insert(0, str(REPOSITORY))
 
 from benches.deskew import (CLOCK_PERIOD, CLOCK_START, CODE_BITS, CODE_LEAD, CODES, WINDOW, BenchError,  # noqa: E402
                             build_deck, clock_source, code_change, code_periods, code_figures, code_levels, code_sources,
-                            crossings, delay_figures, read_waveforms, stop_time, worst_rise_fall)
+                            code_windows, crossings, delay_figures, read_waveforms, stop_time, window_periods,
+                            worst_rise_fall)
 
 VDD = 0.7
 PS = 1e-12
@@ -20,9 +21,9 @@ def ramp(times, start, edge=10 * PS):
     return np.clip((times - start + edge / 2) / edge, 0.0, 1.0)
 
 
-def stepped_waveforms(delay_of, codes=STEPPED, high=None, lost=None, drift=0.0, stop=None):
+def stepped_waveforms(delay_of, codes=STEPPED, high=None, lost=None, drift=0.0, stop=None, windows=None):
     """Clock from the bench source and a cko whose delay follows the code held when each edge enters."""
-    stop = stop_time(codes) if stop is None else stop
+    stop = stop_time(codes, windows) if stop is None else stop
     times = np.arange(0.0, stop + 0.25 * PS, 0.25 * PS)
     points = clock_source(VDD, stop)
     clock = np.interp(times, [time for time, _ in points], [level for _, level in points])
@@ -32,7 +33,7 @@ def stepped_waveforms(delay_of, codes=STEPPED, high=None, lost=None, drift=0.0, 
     for index, rise in enumerate(rises):
         if index == lost:
             continue
-        position = max(p for p in range(len(codes)) if code_change(p, codes) <= rise)
+        position = max(p for p in range(len(codes)) if code_change(p, codes, windows) <= rise)
         delay = delay_of(position) + drift * index
         width = falls[falls > rise][0] - rise if high is None else high(position) if callable(high) else high
         output += VDD * (ramp(times, rise + delay) - ramp(times, rise + delay + width))
@@ -88,8 +89,39 @@ def test_code_sources_hold_each_code_through_its_window():
     for position in (0, 1, 63, 64, 127):
         middle = code_change(position) + WINDOW * CLOCK_PERIOD / 2
         levels = [np.interp(middle, [t for t, _ in points], [v for _, v in points]) for points in sources]
-        # inverted, because each code source passes one kit inverter
-        assert levels == pytest.approx([VDD - level for level in code_levels(position, VDD)])
+        assert levels == pytest.approx(code_levels(position, VDD))
+
+
+def test_window_fits_two_edges_and_the_exit_margin():
+    # 25 ps lead, one period between the measured edges, the delay and 10 ps margin
+    assert window_periods(200 * PS) == 3
+    assert window_periods(215 * PS) == 3
+    assert window_periods(216 * PS) == 4
+
+
+def test_windows_follow_the_line_between_its_ends():
+    # slack 15 ps plus 8% of the 160 ps range
+    windows = code_windows(120 * PS, 280 * PS)
+    assert len(windows) == len(CODES)
+    assert windows[0] == 3 and windows[-1] == 4
+    assert windows.index(4) == 54
+    assert code_windows(280 * PS, 120 * PS)[0] == 4
+
+
+def test_stepped_delays_are_recovered_in_cut_windows():
+    windows = [3, 3, 4, 4]
+    waves = stepped_waveforms(lambda position: (200 + 10 * position) * PS, windows=windows)
+    results = code_figures(*waves, VDD, STEPPED, windows)
+    assert code_change(2, STEPPED, windows) - code_change(1, STEPPED, windows) == pytest.approx(3 * CLOCK_PERIOD)
+    for position, row in results.items():
+        assert row["delay"] == pytest.approx((200 + 10 * position) * PS, abs=0.01 * PS)
+        assert row["rise_fall"] == pytest.approx(0.0, abs=0.01 * PS)
+
+
+def test_cut_window_too_short_for_the_delay_is_caught():
+    windows = [3, 3, 3, 3]
+    with pytest.raises(BenchError, match="window too short"):
+        code_figures(*stepped_waveforms(lambda position: 230 * PS, windows=windows), VDD, STEPPED, windows)
 
 
 def test_stepped_delays_are_recovered_per_code():
@@ -135,7 +167,7 @@ def test_worst_rise_fall_keeps_the_larger_positive_value():
 
 def test_delay_too_long_for_the_window_is_caught():
     with pytest.raises(BenchError, match="window too short"):
-        code_figures(*stepped_waveforms(lambda position: 450 * PS), VDD, STEPPED)
+        code_figures(*stepped_waveforms(lambda position: 520 * PS), VDD, STEPPED)
 
 
 def first_edge_of(position, codes=STEPPED):
@@ -217,6 +249,40 @@ def test_decrease_at_the_last_code():
     assert figures["range"] == pytest.approx(124 * PS)
 
 
+def test_linear_line_has_no_nonlinearity():
+    figures = delay_figures(delays_with({}))
+    assert figures["max_inl_steps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_nonlinearity_of_one_large_step():
+    # steps of 1 ps with one of 1 + 3 ps into code 32: the mean step is 130/127 ps and code 32
+    # lies 3 - 3 * 32 / 127 ps above the end-point line, code 31 only 3 * 31 / 127 ps below it
+    figures = delay_figures(delays_with({32: 4 * PS}))
+    assert figures["max_inl_steps"] == pytest.approx(95 * 3 / 130, rel=1e-6)
+    assert figures["worst_inl_code"] == 32
+
+
+def test_nonlinearity_of_a_bow():
+    # a parabola through both ends lies 0.01 * 63.5 ** 2 ps below the line at its middle
+    delays = {code: (100 + code - 0.01 * code * (127 - code)) * PS for code in CODES}
+    figures = delay_figures(delays)
+    assert figures["max_inl_steps"] == pytest.approx(0.01 * 63 * 64, rel=1e-6)
+    assert figures["worst_inl_code"] in (63, 64)
+
+
+def test_line_without_range_is_rejected():
+    delays = {code: (200 - 0.5 * code) * PS for code in CODES}
+    with pytest.raises(BenchError, match="no later"):
+        delay_figures(delays)
+
+
+def test_garbled_delay_is_rejected():
+    delays = delays_with({})
+    delays[40] = float("nan")
+    with pytest.raises(BenchError):
+        delay_figures(delays)
+
+
 def test_missing_code_is_rejected():
     delays = delays_with({})
     del delays[127]
@@ -251,7 +317,8 @@ def test_deck_is_one_transient_over_every_code():
     assert deck.index("\noption klu\n") < deck.index("\ntran ")
     assert "alter" not in deck
     for bit in range(CODE_BITS):
-        assert f"\nxcode{bit} 0 vdd code{bit}_source code{bit} INVx1_ASAP7_75t_SL" in deck
+        assert f"\nvcode{bit} code{bit} 0 pwl(" in deck
+    assert "xcode" not in deck
 
 
 # COMMAND
