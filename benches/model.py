@@ -30,7 +30,7 @@ def clock_excess_s(parameters):
 
 def route_figures(parameters, codes):
     """Budget at the trained deskew code, the worse of the two slicers."""
-    results = [budget(parameters, sampling_phase(parameters, slicer, codes["deskew"])) for slicer in SLICERS]
+    results = [budget(parameters, sampling_phase(parameters, slicer, codes["deskew"]), slicer) for slicer in SLICERS]
     return min(results, key=lambda result: result["timing_margin_ui"])
 
 
@@ -50,6 +50,9 @@ def budget_figures(parameters, codes, details):
         "budget_eye_width_ui": f"{result['eye_width_ui']:.4f}",
         "budget_timing_margin_ui": f"{result['timing_margin_ui']:.4f}",
         "clock_crosstalk_ps": f"{result['clock_crosstalk_ps']:.2f}",
+        "clock_shift_early_ps": f"{result['clock_shift_early_ps']:.2f}",
+        "clock_shift_late_ps": f"{result['clock_shift_late_ps']:.2f}",
+        "centring_error_ui": f"{result['centring_error_ui']:.4f}",
         "clock_excess_ps": f"{clock_excess_s(parameters) * 1e12:.2f}",
     }
 
@@ -81,6 +84,9 @@ def main():
                 f"{route}_pda_eye_height_mv = {result['pda_eye_height_mv']:.2f}",
                 f"{route}_pda_eye_width_ui = {result['pda_eye_width_ui']:.4f}",
                 f"{route}_clock_crosstalk_ps = {result['clock_crosstalk_ps']:.2f}",
+                f"{route}_clock_shift_early_ps = {result['clock_shift_early_ps']:.2f}",
+                f"{route}_clock_shift_late_ps = {result['clock_shift_late_ps']:.2f}",
+                f"{route}_centring_error_ui = {result['centring_error_ui']:.4f}",
                 f"{route}_aperture_ps = {parameters.aperture_s * 1e12:.2f}",
                 f"{route}_decision_time_ps = {parameters.decision_time_s * 1e12:.2f}",
                 f"{route}_data_crossing_ps = {parameters.data_crossing_s * 1e12:.2f}",

@@ -270,13 +270,28 @@ def worst_crosstalk(pulse, ui_s):
     rise_v): the pull-down on the upper eye and the push-up on the lower eye,
     both positive.
     """
+    table = _alignments(pulse, ui_s)
+    worst = int(np.argmax(np.abs(table).sum(axis=1)))
+    return float(-np.minimum(table[worst], 0).sum()), float(np.maximum(table[worst], 0).sum())
+
+
+def worst_pulls(pulse, ui_s):
+    """Largest pull-down and largest push-up of one aggressor, each at its own worst alignment.
+
+    Both are positive. Within a stretch where every cursor moves linearly the sum of one
+    sign is convex in the alignment, so here too only sample alignments are tried.
+    """
+    table = _alignments(pulse, ui_s)
+    return float(-np.minimum(table, 0).sum(axis=1).min()), float(np.maximum(table, 0).sum(axis=1).max())
+
+
+def _alignments(pulse, ui_s):
+    # one row of cursors for every alignment that puts a cursor on a sample
     offsets = np.unique((pulse.start_s + np.arange(len(pulse.volts)) * pulse.step_s) % ui_s)
     first = math.floor((pulse.start_s - ui_s) / ui_s)
     last = math.ceil(pulse.end_s / ui_s)
     index = np.arange(first, last + 1)
-    table = pulse.at(offsets[:, None] + index[None, :] * ui_s)
-    worst = int(np.argmax(np.abs(table).sum(axis=1)))
-    return float(-np.minimum(table[worst], 0).sum()), float(np.maximum(table[worst], 0).sum())
+    return pulse.at(offsets[:, None] + index[None, :] * ui_s)
 
 
 def _crosstalk(aggressors, ui_s):
@@ -455,40 +470,65 @@ def bathtub(parameters, phases_ui, threshold_v=None, noise_v=NOISE_V, jitter_s=J
 
 
 def clock_crosstalk_s(parameters):
-    """Worst shift of the sampling instant by crosstalk on the forwarded clock."""
+    """Spread of the sampling instant by crosstalk on the forwarded clock, both ways together."""
     fall, rise = worst_crosstalk(clock_aggressor_pulse(parameters), parameters.ui_s)
     return (fall + rise) / abs(parameters.clock_slope_v_per_s)
 
 
-def timing_margin(parameters, phase_ui, edges=None, **contour_options):
-    """Smaller distance in UI from a sampling phase to either edge of the 1e-15 contour.
+def clock_shifts_s(parameters, slicer):
+    """Largest shifts (earlier, later) of one slicer's sampling instant by crosstalk on the clock.
 
-    The worst clock-line crosstalk is taken off, as a shift of the sampling
-    instant. A phase outside the contour gives a negative margin.
+    The even slicer samples after a rising crossing of the receive pair and the odd slicer
+    after a falling one, so a push-up moves the even instant earlier and the odd one later.
+    """
+    if slicer not in SLICERS:
+        raise ValueError(f"slicer must be 'even' or 'odd', got {slicer!r}")
+    down, up = worst_pulls(clock_aggressor_pulse(parameters), parameters.ui_s)
+    slope = abs(parameters.clock_slope_v_per_s)
+    if slicer == "even":
+        return up / slope, down / slope
+    return down / slope, up / slope
+
+
+def _folded(phase_ui, edges):
+    return phase_ui + round(edges.centre_ui - phase_ui)
+
+
+def timing_margin(parameters, phase_ui, slicer, edges=None, **contour_options):
+    """Smaller distance in UI from a slicer's sampling phase to either edge of the 1e-15 contour.
+
+    The distance to the early edge loses the clock crosstalk's largest shift earlier and
+    the distance to the late edge its largest shift later. A phase outside the contour
+    gives a negative margin.
     """
     if not math.isfinite(phase_ui):
         raise ValueError(f"phase must be finite, got {phase_ui}")
     edges = contour(parameters, **contour_options) if edges is None else edges
-    phase_ui += round(edges.centre_ui - phase_ui)
-    distance = min(phase_ui - edges.left_ui, edges.right_ui - phase_ui)
-    return distance - clock_crosstalk_s(parameters) / parameters.ui_s
+    early, late = clock_shifts_s(parameters, slicer)
+    phase_ui = _folded(phase_ui, edges)
+    return min(phase_ui - edges.left_ui - early / parameters.ui_s,
+               edges.right_ui - phase_ui - late / parameters.ui_s)
 
 
 # BUDGET
 
-def budget(parameters, sampling_phase, noise_v=NOISE_V, jitter_s=JITTER_S):
-    """Figures of the model bench for one route at one corner, at a trained phase in UI."""
+def budget(parameters, sampling_phase, slicer, noise_v=NOISE_V, jitter_s=JITTER_S):
+    """Figures of the model bench for one route at one corner, at a slicer's trained phase in UI."""
     parameters.validate()
     edges = contour(parameters, noise_v=noise_v, jitter_s=jitter_s)
     scan = eye_scan(parameters)
+    early, late = clock_shifts_s(parameters, slicer)
     return {
         "eye_height_mv": edges.height_v * 1e3,
         "eye_width_ui": edges.width_ui,
-        "timing_margin_ui": timing_margin(parameters, sampling_phase, edges),
+        "timing_margin_ui": timing_margin(parameters, sampling_phase, slicer, edges),
         "edge_settling_error_pct": edge_settling_error_pct(parameters),
         "pda_eye_height_mv": float(np.max(scan.height_v)) * 1e3,
         "pda_eye_width_ui": eye_width(scan, parameters.reference_v),
         "clock_crosstalk_ps": clock_crosstalk_s(parameters) * 1e12,
+        "clock_shift_early_ps": early * 1e12,
+        "clock_shift_late_ps": late * 1e12,
+        "centring_error_ui": _folded(sampling_phase, edges) - edges.centre_ui,  # later than the centre when positive
     }
 
 
@@ -496,17 +536,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.pda")
     parser.add_argument("parameters", help="parameter set of one route at one corner (JSON)")
     where = parser.add_mutually_exclusive_group(required=True)
-    where.add_argument("--phase", type=float, help="sampling phase, UI after the data crossing")
+    where.add_argument("--phase", type=float, help="sampling phase, UI after the data crossing, the worse slicer counts")
     where.add_argument("--deskew", type=int, help="deskew code, the worse slicer counts")
     args = parser.parse_args(argv)
 
     try:
         parameters = Parameters.load(args.parameters)
         if args.phase is not None:
-            phases = [args.phase]
+            phases = {slicer: args.phase for slicer in SLICERS}
         else:
-            phases = [sampling_phase(parameters, slicer, args.deskew) for slicer in SLICERS]
-        figures = min((budget(parameters, phase) for phase in phases),
+            phases = {slicer: sampling_phase(parameters, slicer, args.deskew) for slicer in SLICERS}
+        figures = min((budget(parameters, phase, slicer) for slicer, phase in phases.items()),
                       key=lambda result: result["timing_margin_ui"])
     except ValueError as error:
         sys.exit(f"model.pda: error: {error}")

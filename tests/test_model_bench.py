@@ -18,7 +18,8 @@ def test_clock_excess_sign_follows_the_later_edge():
 
 
 def test_budget_figures_take_the_settling_and_the_worse_slicer(monkeypatch):
-    result = {"eye_height_mv": 41.5, "eye_width_ui": 0.3125, "timing_margin_ui": -0.0625, "clock_crosstalk_ps": 4.25}
+    result = {"eye_height_mv": 41.5, "eye_width_ui": 0.3125, "timing_margin_ui": -0.0625, "clock_crosstalk_ps": 4.25,
+              "clock_shift_early_ps": 2.5, "clock_shift_late_ps": 1.75, "centring_error_ui": -0.03125}
     monkeypatch.setattr(model_bench, "route_figures", lambda parameters, codes: result)
     parameters = SimpleNamespace(sample_even_s=[300e-12], data_crossing_s=120e-12)
     details = {"edge_settling_error_pct": -2.5, "rise_settling_error_pct": -2.5, "fall_settling_error_pct": 1.25}
@@ -28,6 +29,9 @@ def test_budget_figures_take_the_settling_and_the_worse_slicer(monkeypatch):
     assert figures["budget_timing_margin_ui"] == "-0.0625"
     assert figures["budget_eye_height_mv"] == "41.50"
     assert figures["clock_excess_ps"] == "180.00"
+    assert figures["clock_shift_early_ps"] == "2.50"
+    assert figures["clock_shift_late_ps"] == "1.75"
+    assert figures["centring_error_ui"] == "-0.0312"
 
 
 def test_budget_figures_need_the_settling_figures(monkeypatch):

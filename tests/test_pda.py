@@ -6,7 +6,8 @@ import pytest
 import numpy as np
 
 from model.pda import (Q_1E15, Edge, Pulse, bathtub, budget, contour, eye_at, eye_height, eye_scan, eye_width,
-                       pattern_crossing_ui, sampling_phase, timing_margin, victim_cursors, victim_kernels, worst_crosstalk, worst_levels)
+                       clock_shifts_s, pattern_crossing_ui, sampling_phase, timing_margin, victim_cursors, victim_kernels,
+                       worst_crosstalk, worst_levels, worst_pulls)
 from test_parameters import UI, ZERO, make_parameters
 
 STEP = UI / 8
@@ -73,6 +74,12 @@ LINE_3 = sampled(-0.004, 0.001, 0.002, 0.0, step=UI / 2)
 def test_worst_alignment_of_each_aggressor():
     assert worst_crosstalk(LINE_1, UI) == pytest.approx((0.0, 0.01))
     assert worst_crosstalk(LINE_3, UI) == pytest.approx((0.004, 0.002))
+
+
+def test_each_pull_at_its_own_alignment():
+    # line 1 pulls down 6 mV at whole UIs and pushes up 10 mV at half a UI
+    assert worst_pulls(LINE_1, UI) == pytest.approx((0.006, 0.01))
+    assert worst_pulls(LINE_3, UI) == pytest.approx((0.004, 0.002))
 
 
 @pytest.mark.parametrize("aggressors", [[LINE_1, LINE_3], [LINE_3, LINE_1]])
@@ -272,7 +279,7 @@ def test_diamond_timing_margin(phase):
     edge = NOISE_UI + JITTER_UI
     expected = min(phase % 1 - edge, 1 - edge - phase % 1)
 
-    assert timing_margin(diamond(), phase) == pytest.approx(expected)
+    assert timing_margin(diamond(), phase, "even") == pytest.approx(expected)
 
 
 def test_victim_cursors_at_a_phase():
@@ -285,14 +292,43 @@ def test_victim_cursors_at_a_phase():
 
 def test_clock_crosstalk_takes_timing_margin():
     # 3 mV of crosstalk on a clock edge of 30 mV/ps moves the instant by 0.1 ps
-    quiet = timing_margin(diamond(), 0.5)
-    shaken = timing_margin(diamond(clock_aggressor_v=[0.0, 0.003, 0.0]), 0.5)
+    quiet = timing_margin(diamond(), 0.5, "even")
+    shaken = timing_margin(diamond(clock_aggressor_v=[0.0, 0.003, 0.0]), 0.5, "even")
 
     assert quiet - shaken == pytest.approx(0.1e-12 / UI)
 
 
+# CLOCK SHIFT ON EACH SIDE
+# 30 mV up and, one UI later, 9 mV down on a clock edge of 30 mV/ps. A push-up moves
+# the even slicer's instant 1.0 ps earlier and the odd slicer's 1.0 ps later, and the
+# pull-down moves each 0.3 ps the other way.
+
+ASYMMETRIC_CLOCK = [0.0, 0.030] + [0.0] * 7 + [-0.009, 0.0]
+
+
+@pytest.mark.parametrize("slicer, shifts", [("even", (1.0e-12, 0.3e-12)), ("odd", (0.3e-12, 1.0e-12))])
+def test_clock_shift_on_each_side(slicer, shifts):
+    assert clock_shifts_s(diamond(clock_aggressor_v=ASYMMETRIC_CLOCK), slicer) == pytest.approx(shifts)
+
+
+@pytest.mark.parametrize("slicer, phase, expected_ps", [
+    # contour edges at 5.657 ps and 56.843 ps (2.481 ps of noise and 3.176 ps of jitter
+    # in from 0 and 62.5 ps), the trained point at 28.125 ps (0.45 UI) or 34.375 ps
+    ("even", 0.45, 28.125 - 5.657 - 1.0),
+    ("even", 0.55, 56.843 - 34.375 - 0.3),
+    ("odd", 0.45, 28.125 - 5.657 - 0.3),
+    ("odd", 0.55, 56.843 - 34.375 - 1.0),
+])
+def test_each_side_loses_its_own_clock_shift(slicer, phase, expected_ps):
+    parameters = diamond(clock_aggressor_v=ASYMMETRIC_CLOCK)
+    expected = expected_ps * 1e-12 / UI
+
+    assert timing_margin(parameters, phase, slicer) == pytest.approx(expected, abs=1e-5)
+    assert timing_margin(parameters, phase + 3, slicer) == pytest.approx(expected, abs=1e-5)
+
+
 def test_diamond_budget():
-    figures = budget(diamond(), 0.5)
+    figures = budget(diamond(), 0.5, "even")
     edge = NOISE_UI + JITTER_UI
 
     assert figures["eye_height_mv"] == pytest.approx(200 - 2 * 7.94)
@@ -302,6 +338,18 @@ def test_diamond_budget():
     assert figures["pda_eye_height_mv"] == pytest.approx(200)
     assert figures["pda_eye_width_ui"] == pytest.approx(1)
     assert figures["clock_crosstalk_ps"] == 0
+    assert figures["clock_shift_early_ps"] == 0
+    assert figures["clock_shift_late_ps"] == 0
+    assert figures["centring_error_ui"] == pytest.approx(0)
+
+
+def test_budget_gives_each_shift_and_the_signed_centring_error():
+    figures = budget(diamond(clock_aggressor_v=ASYMMETRIC_CLOCK), 2.45, "odd")
+
+    assert figures["clock_shift_early_ps"] == pytest.approx(0.3)
+    assert figures["clock_shift_late_ps"] == pytest.approx(1.0)
+    assert figures["clock_crosstalk_ps"] == pytest.approx(1.3)
+    assert figures["centring_error_ui"] == pytest.approx(-0.05)
 
 
 def test_closed_eye_gives_negative_margin():
@@ -310,7 +358,7 @@ def test_closed_eye_gives_negative_margin():
     edges = contour(parameters)
 
     assert edges.width_ui == 0
-    assert timing_margin(parameters, 0.5, edges) < 0
+    assert timing_margin(parameters, 0.5, "even", edges) < 0
 
 
 # SAMPLING PHASE
