@@ -18,6 +18,7 @@ class Eye:
     width_ui: float
     phase_ui: float  # bit k is sampled at t_first + (k + lag_ui + phase_ui)*ui
     lag_ui: int
+    centre_ui: float = None  # middle of the open interval at the threshold, as lag_ui + phase_ui; None when closed
 
 
 def _longest_run(flags):
@@ -70,6 +71,7 @@ def measure_eye(time, volts, ui, bits, t_first, threshold, window, max_lag_ui=24
     # follow the eye across the end of the UI into the neighbouring lag.
     lags = np.arange(-1, max_lag_ui + 2)
     opening = np.empty((len(lags), phases))
+    margin = np.empty((len(lags), phases))
     is_open = np.empty((len(lags), phases), dtype=bool)
     for index, lag in enumerate(lags):
         bit = rows - lag
@@ -84,6 +86,7 @@ def measure_eye(time, volts, ui, bits, t_first, threshold, window, max_lag_ui=24
         lowest_one = np.where(ones, samples, np.inf).min(axis=0)
         highest_zero = np.where(zeros, samples, -np.inf).max(axis=0)
         opening[index] = lowest_one - highest_zero
+        margin[index] = np.minimum(lowest_one - threshold, threshold - highest_zero)
         is_open[index] = (lowest_one > threshold) & (highest_zero < threshold)
 
     # Lag and phase are read as one delay axis in steps of ui/phases, so that
@@ -111,7 +114,41 @@ def measure_eye(time, volts, ui, bits, t_first, threshold, window, max_lag_ui=24
     span = delay_open[centre - phases: centre + phases + 1]
     width = min(_longest_run(span), phases) / phases
 
-    return Eye(height_v=float(height), width_ui=width, phase_ui=phase / phases, lag_ui=lag)
+    # CENTRE OF THE OPEN INTERVAL
+    # The largest opening can sit anywhere on a flat top, so the sampling point is
+    # compared against the middle of the interval where the eye is open instead.
+    interval = _open_interval(margin.ravel(), best, phases)
+    open_centre = None if interval is None else sum(interval) / 2 / phases + int(lags[0])
+
+    return Eye(height_v=float(height), width_ui=width, phase_ui=phase / phases, lag_ui=lag, centre_ui=open_centre)
+
+
+def _open_interval(margin, best, phases):
+    """Edges of the open run within one UI of the largest opening, in delay steps, or None.
+
+    The run that holds the largest opening is taken, else the longest one nearby, and
+    each edge is interpolated to where the margin crosses zero.
+    """
+    first, last = max(best - phases, 0), min(best + phases, len(margin) - 1)
+    runs, start = [], None
+    for index in range(first, last + 2):
+        inside = index <= last and margin[index] > 0
+        if inside and start is None:
+            start = index
+        elif not inside and start is not None:
+            runs.append((start, index - 1))
+            start = None
+    if not runs:
+        return None
+    holding = [run for run in runs if run[0] <= best <= run[1]]
+    left, right = holding[0] if holding else max(runs, key=lambda run: run[1] - run[0])
+
+    def crossing(inside, outside):
+        return inside + margin[inside] / (margin[inside] - margin[outside]) * (outside - inside)
+
+    left_edge = crossing(left, left - 1) if left > 0 else float(left)
+    right_edge = crossing(right, right + 1) if right < len(margin) - 1 else float(right)
+    return float(left_edge), float(right_edge)
 
 
 def main(argv=None):
@@ -142,6 +179,8 @@ def main(argv=None):
     print(f"eye_width_ui = {eye.width_ui:.6g}")
     print(f"eye_phase_ui = {eye.phase_ui:.6g}")
     print(f"eye_lag_ui = {eye.lag_ui}")
+    if eye.centre_ui is not None:
+        print(f"eye_centre_ui = {eye.centre_ui:.6g}")
 
 
 if __name__ == "__main__":

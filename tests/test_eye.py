@@ -215,6 +215,36 @@ def test_best_phase(first, second, centre_ui):
     assert eye.width_ui >= 1 - PHASE_STEP
 
 
+# CENTRE OF THE OPEN INTERVAL
+
+@pytest.mark.parametrize("first, second", [(0.20, 0.15), (0.15, 0.20)])
+def test_centre_is_the_middle_of_the_open_interval(first, second):
+    # open from one bit boundary to the next, whichever hump is higher
+    eye = measure(*humps(3.3 * UI, first, second), threshold=0.35)
+
+    assert eye.centre_ui == pytest.approx(3.3 + 0.5, abs=0.01)
+    assert abs(delay_found(eye) - eye.centre_ui) > 0.15
+
+
+def test_centre_of_a_flat_top_with_its_largest_opening_at_one_end():
+    # a one climbs 4 mV over its flat top, so the opening peaks at its late end
+    levels = ideal_levels()
+    time, volts = nrz(levels, 5.2 * UI)
+    position = (time - T_FIRST - 5.2 * UI) / UI
+    index = np.clip(np.floor(position).astype(int), 0, COUNT - 1)
+    volts = volts + np.where(levels[index] == HIGH, 0.004 * (position % 1), 0.0)
+    eye = measure(time, volts)
+
+    # 50% crossings at 0.1 UI after each boundary
+    assert eye.centre_ui == pytest.approx(5.2 + 0.6, abs=0.005)
+    assert delay_found(eye) == pytest.approx(5.2 + 1 - PHASE_STEP, abs=PHASE_STEP + 1e-9)
+
+
+@pytest.mark.parametrize("threshold", [LOW - 0.01, HIGH + 0.01])
+def test_closed_eye_has_no_centre(threshold):
+    assert measure(*nrz(ideal_levels(), 3.3 * UI), threshold=threshold).centre_ui is None
+
+
 # REJECTED INPUTS
 
 def test_short_window():
