@@ -4,6 +4,7 @@ import pytest
 
 import benches.model as model_bench
 from benches.model import budget_figures, clock_excess_s
+from test_pda import ASYMMETRIC_CLOCK, diamond
 
 
 def test_clock_excess_is_code_zero_less_data_crossing():
@@ -38,3 +39,16 @@ def test_budget_figures_need_the_settling_figures(monkeypatch):
     monkeypatch.setattr(model_bench, "route_figures", lambda parameters, codes: {})
     with pytest.raises(KeyError):
         budget_figures(SimpleNamespace(sample_even_s=[0.0], data_crossing_s=0.0), {"deskew": 0}, {})
+
+
+def test_route_figures_take_each_slicer_with_its_own_shifts():
+    # Code 22 samples 100.25 ps after the launch, 0.604 UI (37.75 ps) into the diamond's eye
+    # for both slicers. The late edge at 56.843 ps is nearer, and the odd slicer loses
+    # 1.0 ps there where the even one loses 0.3 ps.
+    parameters = diamond(clock_aggressor_v=ASYMMETRIC_CLOCK)
+    result = model_bench.route_figures(parameters, {"deskew": 22})
+
+    assert result["timing_margin_ui"] * 62.5 == pytest.approx(56.843 - 37.75 - 1.0, abs=1e-3)
+    assert result["clock_shift_early_ps"] == pytest.approx(0.3)
+    assert result["clock_shift_late_ps"] == pytest.approx(1.0)
+    assert result["centring_error_ui"] == pytest.approx(0.104)
