@@ -95,7 +95,7 @@ def compare(parameters, patterns, first_bit, window, lane_eye, ck8_rise, sample_
         "model_sampling_distance_ps": model_distance * 1e12,
         "lane_sampling_distance_ps": lane_distance * 1e12,
     }
-    note = (f"model launch {launch * 1e12:.1f} ps, {round((launch - ck8_rise) / ui)} UI after the last ck8 rise,"
+    note = (f"model launch {launch * 1e12:.1f} ps on the grid of the ck8 rise at {ck8_rise * 1e12:.1f} ps,"
             f" model eye at {reference_v * 1e3:.1f} mV")
     return figures, note
 
