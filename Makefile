@@ -1,8 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/lane.toml
+JOBS ?= $(shell nproc)
 
-.PHONY: all rtl setup test lane plots plots-corners signoff clean
+.PHONY: all rtl setup test lane wire-loads plots plots-corners signoff clean
 
 # The blocks are SPICE and the benches write their decks at run time, so only the logic is built
 all: rtl
@@ -26,8 +27,17 @@ test: setup
 # whatever signoff says of the rows; it fails only on a run that did not finish or a wrong bit.
 LANE_RUNS = build/signoff/lane.tt
 lane: setup
-	-$(SIGNOFF) sim $(CONFIG) lane_long lane_short channel --corner tt --at wire_scale=1 -j 3 --out $(LANE_RUNS)
+	@$(PYTHON) -m benches.wire_loads lane-plan --jobs $(JOBS)
+	-$(SIGNOFF) sim $(CONFIG) lane_long lane_short channel --corner tt --at wire_scale=1 -j $(JOBS) --out $(LANE_RUNS)
 	$(PYTHON) -m benches.results_table $(LANE_RUNS)
+
+# Both lanes at tt, ss_hot and ss_cold with every wire load doubled, against the plain loads,
+# recorded in doc/wire_loads.rst. PLAIN=build/signoff/lane takes the plain-load runs from a
+# whole sign-off run in place of running them.
+WIRE_RUNS = build/wire_loads
+wire-loads: setup
+	$(PYTHON) -m benches.wire_loads sweep --jobs $(JOBS) --out $(WIRE_RUNS) --record doc/wire_loads.rst \
+		--signoff $(SIGNOFF) $(if $(PLAIN),--plain $(PLAIN)) --command "make wire-loads$(if $(PLAIN), PLAIN=$(PLAIN))"
 
 # Plots from the last typical runs of make lane
 RUNS = $(LANE_RUNS)/spec
