@@ -33,7 +33,13 @@ Xdsk_ckb ckb code6 code5 code4 code3 code2 code1 code0 ckbd vdd_dsk vss clk_desk
 Xslc_even pad vref cal_en ckbd te4 te3 te2 te1 te0 outp_even outn_even vdd_slc vss rx_slicer
 Xslc_odd pad vref cal_en ckd to4 to3 to2 to1 to0 outp_odd outn_odd vdd_slc vss rx_slicer
 Xlat_even outp_even outn_even q_even vdd_slc vss rx_sr_latch
-Xlat_odd outp_odd outn_odd q_odd vdd_slc vss rx_sr_latch
+Xlat_odd outp_odd outn_odd q_odd_latch vdd_slc vss rx_sr_latch
+
+* ODD HOLD DELAY
+* The odd decision reaches the 4 GHz demux while the master of its early-bit flop is still
+* open. The delay holds the old bit past that close at ss_cold with doubled wire loads, and
+* the even phase, which is captured late, keeps its own timing.
+Xhold_odd q_odd_latch q_odd vdd_dmx vss rx_hold_delay
 
 * DIVIDERS
 * The 2 GHz divider toggles on the falling edge of ck4, half a 4 GHz period away from the
@@ -60,7 +66,7 @@ Cw_outn_even outn_even vss {0.15f*wire_scale}
 Cw_outp_odd outp_odd vss {0.15f*wire_scale}
 Cw_outn_odd outn_odd vss {0.15f*wire_scale}
 Cw_q_even q_even vss {0.15f*wire_scale}
-Cw_q_odd q_odd vss {0.15f*wire_scale}
+Cw_q_odd_latch q_odd_latch vss {0.15f*wire_scale}
 Cw_ck4 ck4 vss {0.15f*wire_scale}
 Cw_ck4b ck4b vss {0.15f*wire_scale}
 Cw_ck2b ck2b vss {0.15f*wire_scale}
