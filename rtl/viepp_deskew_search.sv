@@ -90,10 +90,13 @@ module viepp_deskew_search
     logic [6:0] next_low, next_high;
     logic       next_low_checked, next_high_checked, settled, lost;
     logic [7:0] stepped_up;
+    logic [6:0] step_code;
 
+    // The select is taken outside always_comb, where Icarus warns that it is not fully supported.
     assign pass       = errors <= 8'(EDGE_ERRORS);
     assign inner      = point_code(best_end);
     assign stepped_up = 8'(high) + 8'd4;
+    assign step_code  = stepped_up[6:0];
 
     always_comb begin
         next_low          = low;
@@ -106,7 +109,7 @@ module viepp_deskew_search
                 lost              = code >= inner;
                 next_low          = code;
                 next_low_checked  = 1'b1;
-                next_high         = stepped_up >= 8'(inner) ? inner : stepped_up[6:0];
+                next_high         = stepped_up >= 8'(inner) ? inner : step_code;
                 next_high_checked = 1'b0;
             end else if (code == low && pass) begin
                 lost              = code == 7'd0;
@@ -131,7 +134,7 @@ module viepp_deskew_search
                 lost              = code == 7'd127;
                 next_low          = code;
                 next_low_checked  = 1'b1;
-                next_high         = stepped_up >= 8'd127 ? 7'd127 : stepped_up[6:0];
+                next_high         = stepped_up >= 8'd127 ? 7'd127 : step_code;
                 next_high_checked = 1'b0;
             end else if (pass) begin
                 next_low         = code;
