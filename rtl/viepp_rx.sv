@@ -54,6 +54,7 @@ module viepp_rx
 
     // SEQUENCER
     logic             route, restart;
+    logic [3:0]       reference_step;
     logic [LANES-1:0] lane_running, cal_busy, out_of_range, deskew_busy, no_window;
     logic [LANES-1:0] vscan_busy, no_crossing, at_trained_phase, align_locked, check_clean;
     logic             engine_clear, cal_start, calibrating;
@@ -262,6 +263,7 @@ module viepp_rx
             .errors         (errors),
             .ones_even      (ones_even),
             .ones_odd       (ones_odd),
+            .step_down      (reference_step),
             .phase_code     (phase_code[b]),
             .phase_active   (phase_active[b]),
             .reference_trim (reference_trim[b]),
@@ -346,6 +348,7 @@ module viepp_rx
         .reg_rdata       (reg_rdata),
         .route           (route),
         .restart         (restart),
+        .reference_step  (reference_step),
         .state           (state),
         .link_up         (link_up),
         .slice_failed    (slice_failed),

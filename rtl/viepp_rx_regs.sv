@@ -4,7 +4,9 @@
 module viepp_rx_regs
     import viepp_pkg::*;
 #(
-    parameter int LANES = 17
+    parameter int         LANES      = 17,
+    parameter logic [3:0] STEP_LONG  = 4'd0,
+    parameter logic [3:0] STEP_SHORT = 4'd5
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
@@ -16,6 +18,7 @@ module viepp_rx_regs
 
     output logic                   route,
     output logic                   restart,
+    output logic [3:0]             reference_step,  // of the route in use
 
     input  logic [3:0]             state,
     input  logic                   link_up,
@@ -55,6 +58,7 @@ module viepp_rx_regs
     localparam logic [7:0] ADDRESS_NO_CROSSING = 8'h06;
     localparam logic [7:0] ADDRESS_SLIPS       = 8'h07;
     localparam logic [7:0] ADDRESS_SPAN_SCAN   = 8'h08;
+    localparam logic [7:0] ADDRESS_REF_STEP    = 8'h09;
     localparam logic [7:0] BASE_CODES          = 8'h10;
     localparam logic [7:0] BASE_WINDOW         = 8'h30;
     localparam logic [7:0] BASE_ERRORS         = 8'h50;
@@ -74,9 +78,25 @@ module viepp_rx_regs
         end
     end
 
+    // REFERENCE STEP
+    // A write takes effect at the next vertical scan and does not restart training.
+    logic [3:0] step_long, step_short;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step_long  <= STEP_LONG;
+            step_short <= STEP_SHORT;
+        end else if (reg_write && reg_addr == ADDRESS_REF_STEP) begin
+            step_long  <= reg_wdata[3:0];
+            step_short <= reg_wdata[11:8];
+        end
+    end
+
+    assign reference_step = route == ROUTE_SHORT ? step_short : step_long;
+
     logic unused_write_bits;
 
-    assign unused_write_bits = |reg_wdata[31:1];
+    assign unused_write_bits = |{reg_wdata[31:12], reg_wdata[7:4]};
 
     // READ
     logic [7:0]  offset;
@@ -103,6 +123,7 @@ module viepp_rx_regs
             ADDRESS_NO_CROSSING: read_value = 32'(no_crossing);
             ADDRESS_SLIPS:       read_value = 32'(slips);
             ADDRESS_SPAN_SCAN:   read_value = 32'(at_trained_phase);
+            ADDRESS_REF_STEP:    read_value = {20'd0, step_short, 4'd0, step_long};
             default: begin
                 if (lane_valid && reg_addr >= BASE_ERRORS)
                     read_value = {16'd0, total_errors[lane]};

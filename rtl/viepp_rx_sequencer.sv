@@ -70,7 +70,7 @@ module viepp_rx_sequencer
     localparam int SLOT_BITS = 8;
 
     // Deskew takes 33 coarse slots and usually four to six long edge slots (12 are allowed), the
-    // vertical scan at most 31 slots, and each of the three states may also wait out one message.
+    // vertical scan at most 66 slots, and each of the three states may also wait out one message.
     localparam int SLOT_CYCLES      = SETTLE_WORDS + SCAN_WORDS + 2;
     localparam int EDGE_SLOT_CYCLES = SETTLE_WORDS + EDGE_WORDS + 2;
     localparam int TRAIN_TIMEOUT    = DESKEW_COARSE_POINTS * SLOT_CYCLES + 12 * EDGE_SLOT_CYCLES

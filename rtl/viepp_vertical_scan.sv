@@ -17,6 +17,7 @@ module viepp_vertical_scan
     input  logic [7:0] errors,
     input  logic [7:0] ones_even,
     input  logic [7:0] ones_odd,
+    input  logic [3:0] step_down,                      // codes taken off the crossing's balance
     output logic [6:0] phase_code,
     output logic       phase_active,
     output logic [4:0] reference_trim,
@@ -32,14 +33,31 @@ module viepp_vertical_scan
     logic [4:0] low, high, upper_onset, probe;
     logic [4:0] steps;
     logic [2:0] bit_index;
-    logic [4:0] kept, next_kept, step;
+    logic [4:0] kept, next_kept, step, lowered;
 
     assign clean     = errors == 8'd0;
     assign probe     = 5'((6'(low) + 6'(high)) >> 1);
-    // PRBS7 holds 64 ones in 127 bits, which sets the balance.
-    assign reads_low = 17'(ones_even) * 17'd127 + 17'(ones_odd) * 17'd127 > 17'(DECISIONS * 64);
     assign next_kept = reads_low ? reference_trim : kept;
     assign step      = bit_index == 3'd0 ? 5'd0 : 5'd1 << (bit_index - 3'd1);
+    assign lowered   = next_kept > 5'(step_down) ? next_kept - 5'(step_down) : 5'd0;
+
+    // BALANCE BAND
+    // Each reference code is counted at every BAND_STEP-th phase of the band, and the ones
+    // are summed. The band's lowest phase keeps its place on that grid when it is cut at code 0.
+    logic [6:0]  band_first, band_start;
+    logic [7:0]  band_last, band_top, band_next;
+    logic [11:0] ones_sum, next_ones_sum;
+    logic [3:0]  band_slots, next_band_slots;
+    logic        band_end;
+
+    assign band_start      = phase_code >= 7'(BAND_BELOW) ? phase_code - 7'(BAND_BELOW) : phase_code % 7'(BAND_STEP);
+    assign band_top        = 8'(phase_code) + 8'(BAND_ABOVE);
+    assign band_next       = 8'(phase_code) + 8'(BAND_STEP);
+    assign band_end        = band_next > band_last;
+    assign next_ones_sum   = ones_sum + 12'(ones_even) + 12'(ones_odd);
+    assign next_band_slots = band_slots + 4'd1;
+    // PRBS7 holds 64 ones in 127 bits, which sets the balance.
+    assign reads_low = 20'(next_ones_sum) * 20'd127 > 20'(next_band_slots) * 20'(DECISIONS * 64);
 
     assign busy         = phase != IDLE;
     assign phase_active = phase == FIND || phase == BALANCE;
@@ -54,6 +72,10 @@ module viepp_vertical_scan
             steps            <= '0;
             bit_index        <= '0;
             kept             <= '0;
+            band_first       <= '0;
+            band_last        <= '0;
+            ones_sum         <= '0;
+            band_slots       <= '0;
             phase_code       <= '0;
             reference_trim   <= 5'd16;
             at_trained_phase <= 1'b0;
@@ -126,6 +148,11 @@ module viepp_vertical_scan
                 // CROSSING LEFT OF THE WINDOW
                 FIND: begin
                     if (errors >= 8'(MIN_ERRORS)) begin
+                        band_first     <= band_start;
+                        band_last      <= band_top > 8'd127 ? 8'd127 : band_top;
+                        phase_code     <= band_start;
+                        ones_sum       <= '0;
+                        band_slots     <= '0;
                         bit_index      <= 3'd4;
                         kept           <= '0;
                         reference_trim <= 5'd16;
@@ -139,12 +166,25 @@ module viepp_vertical_scan
                     end
                 end
 
-                // Highest code at which the slicers still read more ones than the pattern holds
+                // Highest code at which the band still reads more ones than the pattern holds
                 BALANCE: begin
-                    kept           <= next_kept;
-                    reference_trim <= next_kept | step;
-                    if (bit_index == 3'd0) phase <= IDLE;
-                    else                   bit_index <= bit_index - 3'd1;
+                    if (!band_end) begin
+                        phase_code <= band_next[6:0];
+                        ones_sum   <= next_ones_sum;
+                        band_slots <= next_band_slots;
+                    end else begin
+                        phase_code <= band_first;
+                        ones_sum   <= '0;
+                        band_slots <= '0;
+                        kept       <= next_kept;
+                        if (bit_index == 3'd0) begin
+                            reference_trim <= lowered;
+                            phase          <= IDLE;
+                        end else begin
+                            reference_trim <= next_kept | step;
+                            bit_index      <= bit_index - 3'd1;
+                        end
+                    end
                 end
 
                 default: ;
