@@ -140,6 +140,7 @@ class Link:
         self.impairments = impairments
         self.traffic = {route: [] for route in self.models}
         self.calibrated = {route: False for route in self.models}
+        self.replays = {}  # noise-free model and traffic of a bit, by route and bit
 
         # bench PRBS aggressors beside the two outer bits
         self.outer = [prbs(9, 511), prbs(15, 32767)]
@@ -188,16 +189,13 @@ class Link:
         self.calibrated[route] |= calibrating
         if matched and self.calibrated[route] and not calibrating and len(self.traffic[route]) < TRAFFIC_GROUPS:
             self.traffic[route].append((groups, self.outer_group(0), self.outer_group(1)))
+        low = [self.outer_group(0)] + groups[:-1]
+        high = groups[1:] + [self.outer_group(1)]
+        received = self.model_class.step_all(models, groups, low, high, codes)
         decisions = []
         for bit in range(LANES):
-            low = groups[bit - 1] if bit > 0 else self.outer_group(0)
-            high = groups[bit + 1] if bit < LANES - 1 else self.outer_group(1)
             code = codes[bit]
-            received = models[bit].step(groups[bit], low, high, deskew=code["deskew"],
-                                        trim_even=code["trim_even"], trim_odd=code["trim_odd"],
-                                        reference_trim=code["reference_trim"],
-                                        calibrate=bool(code["calibrate"]))
-            decision = bits_group(received) if matched or code["calibrate"] else 0
+            decision = bits_group(received[bit]) if matched or code["calibrate"] else 0
             decisions.append(decision)
 
             # the codes of a call act on the group that it returns
@@ -216,27 +214,29 @@ class Link:
 
         settings holds (deskew, reference_trim) pairs and trims the slicer trims (even, odd).
         The traffic is the first TRAFFIC_GROUPS groups after calibration, which carry the
-        deskew patterns. A new model starts from an idle line, so the first WARM_UP_GROUPS
-        groups are not compared, to keep the idle line's ISI out of the count.
+        deskew patterns. Each setting is decided as by a new model started on an idle line,
+        so the first WARM_UP_GROUPS groups are not compared, to keep the idle line's ISI out
+        of the count.
         """
         traffic = self.traffic[route]
         if len(traffic) < TRAFFIC_GROUPS:
             raise ValueError(f"only {len(traffic)} groups of training traffic were recorded")
-        parameters = self.parameters[route]
         impairment = self.impairments.get(bit, Impairment())
+        key = (route, bit)
+        if key not in self.replays or self.replays[key][0] != impairment:
+            model = self.model_class(self.parameters[route], 1, **{**vars(impairment), "noise_v": 0.0, "jitter_s": 0.0})
+            sent = [groups[bit] for groups, _, _ in traffic]
+            low = [groups[bit - 1] if bit > 0 else low_outer for groups, low_outer, _ in traffic]
+            high = [groups[bit + 1] if bit < LANES - 1 else high_outer for groups, _, high_outer in traffic]
+            self.replays[key] = (Impairment(**vars(impairment)), model, np.array(sent), np.array(low), np.array(high))
+        _, model, sent, low, high = self.replays[key]
+        first = model.lag_groups + WARM_UP_GROUPS
+        expected = sent[first - model.lag_groups:len(sent) - model.lag_groups]
         counts = []
         for deskew, reference_trim in settings:
-            model = self.model_class(parameters, 1, **{**vars(impairment), "noise_v": 0.0, "jitter_s": 0.0})
-            lag = model.lag_groups
-            errors = 0
-            for index, (groups, low_outer, high_outer) in enumerate(traffic):
-                low = groups[bit - 1] if bit > 0 else low_outer
-                high = groups[bit + 1] if bit < LANES - 1 else high_outer
-                received = model.step(groups[bit], low, high, deskew=deskew, trim_even=trims[0],
-                                       trim_odd=trims[1], reference_trim=reference_trim, calibrate=False)
-                if index >= lag + WARM_UP_GROUPS:
-                    errors += sum(int(a != b) for a, b in zip(traffic[index - lag][0][bit], received))
-            counts.append(errors)
+            received = model.replay(sent, low, high, deskew=deskew, trim_even=trims[0], trim_odd=trims[1],
+                                    reference_trim=reference_trim)
+            counts.append(int(np.count_nonzero(received[first:] != expected)))
         return counts
 
     def reset_logs(self):

@@ -150,6 +150,120 @@ class LaneModel:
         return decisions.astype(int).tolist()
 
 
+    @staticmethod
+    def step_all(models, sent, aggressor_low, aggressor_high, codes):
+        """step on every model at once, each with its own groups and codes (a dict of step's codes).
+
+        Returns what each model's own step would return, from the same random draws. The
+        models must share one parameter set, and their histories are moved into one array
+        that stays shared until another list of models is stepped.
+        """
+        bank = getattr(models[0], "_bank", None)
+        if bank is None or bank.models != tuple(models):
+            bank = _Bank(models)
+        return bank.step(sent, aggressor_low, aggressor_high, codes)
+
+    def replay(self, sent, aggressor_low, aggressor_high, *, deskew, trim_even, trim_odd, reference_trim):
+        """Decisions of a new noise-free model stepped through whole streams at fixed codes.
+
+        The streams hold one group of eight bits a row. Row i of the result is what the
+        i-th call to step would return, so the first lag_groups rows are the idle line's.
+        """
+        if self.noise_v or self.jitter_s:
+            raise ValueError("LaneModel: replay is noise-free, so noise_v and jitter_s must be 0")
+        deskew = _code(deskew, "deskew", len(self.parameters.sample_even_s))
+        trim_even = _code(trim_even, "trim_even", len(self._trim_offset_v))
+        trim_odd = _code(trim_odd, "trim_odd", len(self._trim_offset_v))
+        reference_trim = _code(reference_trim, "reference_trim", len(self._reference_trim_v))
+        lines = np.array([sent, aggressor_low, aggressor_high], dtype=float)
+        if lines.ndim != 3 or lines.shape[2] != GROUP or not np.isin(lines, (0.0, 1.0)).all():
+            raise ValueError(f"LaneModel: replay takes rows of {GROUP} bits, each 0 or 1")
+
+        # Bit n of a line sits at column n + length of a stream that starts on the idle history.
+        groups = lines.shape[1]
+        length = self._history.shape[1]
+        streams = np.concatenate([np.zeros((3, length)), lines.reshape(3, -1)], axis=1)
+        position = (length + GROUP * (np.arange(groups)[:, None, None] - self.lag_groups)
+                    + np.arange(GROUP)[None, :, None] - self._cursor_index[None, None, :])
+        victim = streams[0][position]
+        bits = np.concatenate([victim, streams[1][position], streams[2][position],
+                               victim * streams[0][position - 1]], axis=2)
+
+        offset = np.empty(GROUP)
+        offset[0::2] = self._trim_offset_v[trim_odd] + self.offset_odd_v
+        offset[1::2] = self._trim_offset_v[trim_even] + self.offset_even_v
+        received = np.einsum("jk,ijk->ij", self._cursor_table(deskew)[0], bits) + self.parameters.zero_v
+        threshold = (self.parameters.reference_v + self.reference_error_v
+                     + self._reference_trim_v[reference_trim] + offset)
+        return (received - threshold > 0).astype(int)
+
+
+class _Bank:
+    """Lane models on one parameter set, stepped together."""
+
+    def __init__(self, models):
+        first = models[0]
+        if any(model.parameters is not first.parameters for model in models):
+            raise ValueError("LaneModel: models stepped together must share one parameter set")
+        self.models = tuple(models)
+        self.history = np.stack([model._history for model in models])
+        for index, model in enumerate(models):
+            model._history = self.history[index]
+            model._bank = self
+        self.gather = first._gather
+        self.older = first._older
+        self.count = len(first._cursor_index)
+        self.deskew = None
+        self.tables = None
+        self.noise_v = np.array([model.noise_v for model in models])[:, None]
+        self.jitter_s = np.array([model.jitter_s for model in models])[:, None]
+        self.offset_even_v = np.array([model.offset_even_v for model in models])
+        self.offset_odd_v = np.array([model.offset_odd_v for model in models])
+        self.reference_v = first.parameters.reference_v + np.array([model.reference_error_v for model in models])
+
+    def step(self, sent, aggressor_low, aggressor_high, codes):
+        models = self.models
+        first = models[0]
+        values = {name: np.array([code[name] for code in codes])
+                  for name in ("deskew", "trim_even", "trim_odd", "reference_trim")}
+        for name, count in (("deskew", len(first.parameters.sample_even_s)),
+                            ("trim_even", len(first._trim_offset_v)), ("trim_odd", len(first._trim_offset_v)),
+                            ("reference_trim", len(first._reference_trim_v))):
+            if values[name].min() < 0 or values[name].max() >= count:
+                raise ValueError(f"LaneModel: {name} must lie in 0 to {count - 1}, got {values[name].tolist()}")
+        calibrate = np.array([bool(code["calibrate"]) for code in codes])
+
+        # PUSH
+        pushed = np.array([sent, aggressor_low, aggressor_high], dtype=float)
+        if pushed.shape != (3, len(models), GROUP) or ((pushed != 0) & (pushed != 1)).any():
+            raise ValueError(f"LaneModel: every model must be given three groups of {GROUP} bits, each 0 or 1")
+        history = self.history
+        history[:, :, :-GROUP] = history[:, :, GROUP:]
+        history[:, :, -GROUP:] = pushed.transpose(1, 0, 2)
+
+        draws = np.stack([model._rng.standard_normal(2 * GROUP) for model in models])
+        jitter = draws[:, :GROUP] * self.jitter_s
+        noise = draws[:, GROUP:] * self.noise_v
+
+        offset = np.empty((len(models), GROUP))
+        offset[:, 0::2] = (first._trim_offset_v[values["trim_odd"]] + self.offset_odd_v)[:, None]
+        offset[:, 1::2] = (first._trim_offset_v[values["trim_even"]] + self.offset_even_v)[:, None]
+        decisions = noise - offset > 0
+        if not calibrate.all():
+            deskew = tuple(values["deskew"].tolist())
+            if deskew != self.deskew:
+                self.tables = np.stack([model._cursor_table(code) for model, code in zip(models, deskew)])
+                self.deskew = deskew
+            bits = history.reshape(len(models), -1)[:, self.gather]
+            victim = bits[:, :, :self.count]
+            bits = np.concatenate([bits, victim * history[:, 0][:, self.older]], axis=2)
+            received, slope = np.einsum("bijk,bjk->ibj", self.tables, bits)
+            received += first.parameters.zero_v + jitter * slope
+            threshold = (self.reference_v + first._reference_trim_v[values["reference_trim"]])[:, None] + offset
+            decisions = np.where(calibrate[:, None], decisions, received + noise - threshold > 0)
+        return decisions.astype(int).tolist()
+
+
 def _code(value, name, count):
     try:
         code = operator.index(value)

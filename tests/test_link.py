@@ -4,8 +4,10 @@ import pytest
 from model.bits import prbs7
 from model.eye import measure_eye
 from model.link import LaneModel
+from model.parameters import Parameters
 from model.pda import pattern_crossing_ui, sampling_phase
 from model.superpose import waveform
+from tests.conftest import ROOT
 from test_parameters import ONE, UI, ZERO, make_parameters, trapezoid
 
 GROUPS = 60
@@ -148,6 +150,45 @@ def test_fixed_seed_repeats(parameters, sent):
 
     assert first == again
     assert first != other
+
+
+# REPLAY
+
+@pytest.mark.parametrize("route", ["long", "short"])
+@pytest.mark.parametrize("deskew", [0, 40, 90])
+def test_replay_decides_as_a_stepped_model(sent, route, deskew):
+    parameters = Parameters.load(ROOT / "tests" / "cases" / f"parameters_tt_{route}.json")
+    low, high = prbs7(len(sent), 0x35), prbs7(len(sent), 0x5A)
+    options = dict(noise_v=0.0, jitter_s=0.0, offset_even_v=2e-3, clock_shift_s=7e-12)
+    codes = dict(deskew=deskew, trim_even=14, trim_odd=17, reference_trim=9)
+    stepped = run(LaneModel(parameters, seed=1, **options), sent, low, high, **codes)
+    rows = [np.reshape(bits, (-1, 8)) for bits in (sent, low, high)]
+    replayed = LaneModel(parameters, seed=1, **options).replay(*rows, **codes)
+
+    assert replayed.ravel().tolist() == stepped
+
+
+def test_models_stepped_together_decide_as_alone():
+    parameters = Parameters.load(ROOT / "tests" / "cases" / "parameters_tt_long.json")
+    generator = np.random.default_rng(5)
+    impairments = [dict(offset_even_v=3e-3 * (bit % 3 - 1), clock_shift_s=1e-12 * bit, reference_error_v=2e-3 * (bit % 2))
+                   for bit in range(4)]
+    alone = [LaneModel(parameters, 100 + bit, **impairments[bit]) for bit in range(4)]
+    together = [LaneModel(parameters, 100 + bit, **impairments[bit]) for bit in range(4)]
+    for step in range(200):
+        groups = generator.integers(0, 2, (3, 4, 8)).tolist()
+        if step % 20 == 0:
+            codes = [dict(deskew=int(generator.integers(0, 128)), trim_even=int(generator.integers(0, 32)),
+                          trim_odd=int(generator.integers(0, 32)), reference_trim=int(generator.integers(0, 32)),
+                          calibrate=step < 40 and bit % 2 == 0) for bit in range(4)]
+        expected = [model.step(*(line[bit] for line in groups), **codes[bit]) for bit, model in enumerate(alone)]
+        assert LaneModel.step_all(together, *groups, codes) == expected
+
+
+def test_replay_with_noise_is_rejected(parameters, sent):
+    rows = [np.reshape(sent, (-1, 8))] * 3
+    with pytest.raises(ValueError, match="noise-free"):
+        LaneModel(parameters, seed=1).replay(*rows, deskew=0, trim_even=16, trim_odd=16, reference_trim=16)
 
 
 # CHECKS

@@ -3,6 +3,7 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benches import logic, logic_cases, train as train_module
@@ -142,6 +143,14 @@ class EchoModel:
         self.history.append(list(sent))
         out = self.history.pop(0)
         return [bit ^ 1 for bit in out] if self.flip else out
+
+    @staticmethod
+    def step_all(models, sent, aggressor_low, aggressor_high, codes):
+        return [model.step(*groups, **code) for model, *groups, code in zip(models, sent, aggressor_low, aggressor_high, codes)]
+
+    def replay(self, sent, aggressor_low, aggressor_high, *, deskew, trim_even, trim_odd, reference_trim):
+        out = np.concatenate([np.zeros((self.lag_groups, GROUP), dtype=int), np.asarray(sent)[:-self.lag_groups]])
+        return out ^ 1 if self.flip else out
 
 
 def codes(deskew=40, calibrate=0):
