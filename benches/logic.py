@@ -24,6 +24,7 @@ CASES = [
     "trim_range_ends",
     "even_window",
     "centring_sweep",
+    "short_reference",
     "route_change",
     "sideband",
     "random_phases",

@@ -35,6 +35,8 @@ REFERENCE_ERROR_V = 12e-3
 CLOCK_STEP_UI = -0.26  # moves the left crossing past the scan's start while the trained code stays in the eye
 EDGE_TOLERANCE = 2  # codes between the logic's window edges and the replayed ones
 REFERENCE_TOLERANCE_V = 5e-3  # rx_reference target after the vertical scan
+BAND_STEP_CODES = 2  # deskew codes between the phases of the scan's band
+SHORT_STEP_CODES = 0  # REF_STEP after reset on the short route
 PHASE_SEED = 2024
 
 # REGISTERS OF THE RECEIVING DIE
@@ -44,6 +46,7 @@ REGISTER_CONTROL = 0x00  # route in bit 0, and every write restarts training
 REGISTER_STATUS = 0x01
 REGISTER_REPAIR = 0x02
 REGISTER_WINDOW = 0x30  # a register a bit
+REGISTER_REF_STEP = 0x09
 FAILURE_MASKS = {"failed": 0x03, "trim_out_of_range": 0x04, "no_window": 0x05, "no_crossing": 0x06}
 STATE_FAILED = 15
 POLL_WORDS = 128
@@ -761,6 +764,44 @@ async def centring_sweep(dut):
     outcome.figures.update(shifts=len(shifts), step_ps=step * 1e12, worst_centre_error_ps=worst_phase * 1e12,
                            worst_pda_centre_error_ps=worst_pda * 1e12,
                            worst_reference_residual_mv=worst_reference * 1e3)
+    outcome.write(harness)
+
+
+@cocotb.test()
+async def short_reference(dut):
+    """Short route with the reference 12 mV low and the clock shifted over two band steps across the 17 bits.
+
+    The vertical scan stops on different phases of the crossing, and its band sum must still
+    put the threshold of every bit between two training neighbours near the midpoint of the
+    steady levels. The outer bits sit beside the bench's own PRBS9 and PRBS15, whose crosstalk
+    at the crossing is not the pattern's, so their codes are reported but not judged.
+    """
+    outcome = Outcome("short_reference")
+    parameters = load_parameters()["short"]
+    step = deskew_step(parameters)
+    impairments = {bit: Impairment(clock_shift_s=2 * BAND_STEP_CODES * step * bit / LANES,
+                                   reference_error_v=-REFERENCE_ERROR_V)
+                   for bit in range(LANES)}
+    harness = await begin(dut, impairments)
+    cycles = await harness.train("short")
+    if outcome.check(cycles is not None, harness.no_link()):
+        status = await harness.status()
+        outcome.check(status is not None and status["failed"] == [],
+                      f"failed bits {status and status['failed']}, none expected")
+        setting = await harness.read_register(REGISTER_REF_STEP)
+        outcome.check(setting == SHORT_STEP_CODES << 8,
+                      f"REF_STEP reads {setting}, a short-route step of {SHORT_STEP_CODES} expected")
+        codes = [harness.trained(bit)["reference_trim"] for bit in range(LANES)]
+        residuals = [reference_residual(parameters, -REFERENCE_ERROR_V, code) for code in codes]
+        inner = range(1, LANES - 1)
+        outcome.figures.update(lowest_code=min(codes[bit] for bit in inner), highest_code=max(codes[bit] for bit in inner),
+                               worst_reference_residual_mv=max((residuals[bit] for bit in inner), key=abs) * 1e3,
+                               bit0_reference_residual_mv=residuals[0] * 1e3,
+                               bit16_reference_residual_mv=residuals[LANES - 1] * 1e3)
+        for bit in inner:
+            outcome.check(abs(residuals[bit]) <= REFERENCE_TOLERANCE_V + 1e-9,
+                          f"bit {bit}: reference trim {codes[bit]} leaves the threshold {residuals[bit] * 1e3:+.1f} mV"
+                          " from the midpoint of the steady levels")
     outcome.write(harness)
 
 

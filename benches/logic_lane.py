@@ -52,6 +52,7 @@ def bits_group(bits):
 
 
 GROUP_BITS = [[(group >> index) & 1 for index in range(GROUP)] for group in range(1 << GROUP)]
+GROUP_WEIGHTS = 1 << np.arange(GROUP)
 
 
 # CAPTURE MODEL
@@ -191,11 +192,11 @@ class Link:
             self.traffic[route].append((groups, self.outer_group(0), self.outer_group(1)))
         low = [self.outer_group(0)] + groups[:-1]
         high = groups[1:] + [self.outer_group(1)]
-        received = self.model_class.step_all(models, groups, low, high, codes)
+        received = (np.asarray(self.model_class.step_all(models, groups, low, high, codes)) @ GROUP_WEIGHTS).tolist()
         decisions = []
         for bit in range(LANES):
             code = codes[bit]
-            decision = bits_group(received[bit]) if matched or code["calibrate"] else 0
+            decision = received[bit] if matched or code["calibrate"] else 0
             decisions.append(decision)
 
             # the codes of a call act on the group that it returns

@@ -154,7 +154,8 @@ class LaneModel:
     def step_all(models, sent, aggressor_low, aggressor_high, codes):
         """step on every model at once, each with its own groups and codes (a dict of step's codes).
 
-        Returns what each model's own step would return, from the same random draws. The
+        Returns an array of the decisions that each model's own step would return (a row a
+        model), from the same random draws. The
         models must share one parameter set, and their histories are moved into one array
         that stays shared until another list of models is stepped.
         """
@@ -261,7 +262,7 @@ class _Bank:
             received += first.parameters.zero_v + jitter * slope
             threshold = (self.reference_v + first._reference_trim_v[values["reference_trim"]])[:, None] + offset
             decisions = np.where(calibrate[:, None], decisions, received + noise - threshold > 0)
-        return decisions.astype(int).tolist()
+        return decisions.astype(int)
 
 
 def _code(value, name, count):

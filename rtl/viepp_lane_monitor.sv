@@ -11,6 +11,7 @@ module viepp_lane_monitor
     input  logic        checked,
     input  logic        window_clear,
     input  logic        window,
+    input  logic        period_window,                 // drop the window's first two decisions from the ones
     input  logic        total_clear,
     input  logic        total_enable,
     output logic [7:0]  errors,                        // all checker errors
@@ -27,10 +28,18 @@ module viepp_lane_monitor
 
     // A word that never arrived counts as sixteen errors and as no votes.
     logic [15:0] error_mask, even_mask, odd_mask;
+    logic        counting, drop_first;
 
+    assign drop_first = period_window && window && !counting;
     assign error_mask = checked ? error : 16'hffff;
-    assign even_mask  = checked ? (received & 16'haaaa) : 16'h0000;
-    assign odd_mask   = checked ? (received & 16'h5555) : 16'h0000;
+    assign even_mask  = checked ? (received & (drop_first ? 16'haaa8 : 16'haaaa)) : 16'h0000;
+    assign odd_mask   = checked ? (received & (drop_first ? 16'h5554 : 16'h5555)) : 16'h0000;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)            counting <= 1'b0;
+        else if (window_clear) counting <= 1'b0;
+        else if (window)       counting <= 1'b1;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

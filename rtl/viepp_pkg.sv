@@ -97,9 +97,10 @@ package viepp_pkg;
     localparam int CROSSING_ERRORS      = 16;           // checker errors in one window at the eye crossing
     localparam int CROSSING_REACH       = 16;           // codes from a window to a coarse point at the crossing
     localparam int CROSSING_STEPS       = 24;           // codes the reference scan moves left of a window
-    localparam int BAND_BELOW           = 16;           // balance band, codes left of the crossing's first errors
-    localparam int BAND_ABOVE           = 12;           // and right of them
-    localparam int BAND_STEP            = 4;
+    localparam int BAND_BELOW           = 12;           // balance band, codes left of the crossing's first errors
+    localparam int BAND_ABOVE           = 8;            // and right of them
+    localparam int BAND_STEP            = 2;            // a power of two
+    localparam int BAND_PHASES          = (BAND_BELOW + BAND_ABOVE) / BAND_STEP + 1;
 
     // TRAINING STATES
     localparam logic [3:0] STATE_RESET       = 4'd0;

@@ -54,7 +54,7 @@ module viepp_rx
 
     // SEQUENCER
     logic             route, restart;
-    logic [3:0]       reference_step;
+    logic [4:0]       reference_step;
     logic [LANES-1:0] lane_running, cal_busy, out_of_range, deskew_busy, no_window;
     logic [LANES-1:0] vscan_busy, no_crossing, at_trained_phase, align_locked, check_clean;
     logic             engine_clear, cal_start, calibrating;
@@ -209,6 +209,7 @@ module viepp_rx
             .checked      (checked),
             .window_clear (window_clear),
             .window       (window),
+            .period_window (state == STATE_VSCAN),
             .total_clear  (total_clear),
             .total_enable (total_enable),
             .errors       (errors),
@@ -253,7 +254,10 @@ module viepp_rx
             .right_edge (right_edge[b])
         );
 
-        viepp_vertical_scan #(.DECISIONS(16 * SCAN_WORDS)) vertical_scan (
+        viepp_vertical_scan #(
+            .DECISIONS  (32 * SCAN_WORDS),
+            .MIN_ERRORS (2 * CROSSING_ERRORS)
+        ) vertical_scan (
             .clk            (clk_word),
             .rst_n          (word_rst_n),
             .clear          (engine_clear),

@@ -5,8 +5,8 @@ module viepp_rx_regs
     import viepp_pkg::*;
 #(
     parameter int         LANES      = 17,
-    parameter logic [3:0] STEP_LONG  = 4'd0,
-    parameter logic [3:0] STEP_SHORT = 4'd5
+    parameter logic [4:0] STEP_LONG  = 5'd0,             // two's complement
+    parameter logic [4:0] STEP_SHORT = 5'd0
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
@@ -18,7 +18,7 @@ module viepp_rx_regs
 
     output logic                   route,
     output logic                   restart,
-    output logic [3:0]             reference_step,  // of the route in use
+    output logic [4:0]             reference_step,  // of the route in use
 
     input  logic [3:0]             state,
     input  logic                   link_up,
@@ -80,15 +80,15 @@ module viepp_rx_regs
 
     // REFERENCE STEP
     // A write takes effect at the next vertical scan and does not restart training.
-    logic [3:0] step_long, step_short;
+    logic [4:0] step_long, step_short;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step_long  <= STEP_LONG;
             step_short <= STEP_SHORT;
         end else if (reg_write && reg_addr == ADDRESS_REF_STEP) begin
-            step_long  <= reg_wdata[3:0];
-            step_short <= reg_wdata[11:8];
+            step_long  <= reg_wdata[4:0];
+            step_short <= reg_wdata[12:8];
         end
     end
 
@@ -96,7 +96,7 @@ module viepp_rx_regs
 
     logic unused_write_bits;
 
-    assign unused_write_bits = |{reg_wdata[31:12], reg_wdata[7:4]};
+    assign unused_write_bits = |{reg_wdata[31:13], reg_wdata[7:5]};
 
     // READ
     logic [7:0]  offset;
@@ -123,7 +123,7 @@ module viepp_rx_regs
             ADDRESS_NO_CROSSING: read_value = 32'(no_crossing);
             ADDRESS_SLIPS:       read_value = 32'(slips);
             ADDRESS_SPAN_SCAN:   read_value = 32'(at_trained_phase);
-            ADDRESS_REF_STEP:    read_value = {20'd0, step_short, 4'd0, step_long};
+            ADDRESS_REF_STEP:    read_value = {19'd0, step_short, 3'd0, step_long};
             default: begin
                 if (lane_valid && reg_addr >= BASE_ERRORS)
                     read_value = {16'd0, total_errors[lane]};

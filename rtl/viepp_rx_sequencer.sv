@@ -70,10 +70,13 @@ module viepp_rx_sequencer
     localparam int SLOT_BITS = 8;
 
     // Deskew takes 33 coarse slots and usually four to six long edge slots (12 are allowed), the
-    // vertical scan at most 66 slots, and each of the three states may also wait out one message.
+    // vertical scan at most two span ends, the walk and five probes of the band, and each of
+    // the three states may also wait out one message.
     localparam int SLOT_CYCLES      = SETTLE_WORDS + SCAN_WORDS + 2;
     localparam int EDGE_SLOT_CYCLES = SETTLE_WORDS + EDGE_WORDS + 2;
     localparam int TRAIN_TIMEOUT    = DESKEW_COARSE_POINTS * SLOT_CYCLES + 12 * EDGE_SLOT_CYCLES
+                                      + MESSAGE_TIMEOUT;
+    localparam int SCAN_TIMEOUT     = (2 + CROSSING_STEPS + 5 * BAND_PHASES) * (SLOT_CYCLES + SCAN_WORDS)
                                       + MESSAGE_TIMEOUT;
 
     // STATE TIMER
@@ -83,7 +86,8 @@ module viepp_rx_sequencer
     always_comb begin
         case (state)
             STATE_RESET:                                     limit = TIMER_BITS'(RESET_TIMEOUT);
-            STATE_CALIBRATE, STATE_DESKEW, STATE_VSCAN:      limit = TIMER_BITS'(TRAIN_TIMEOUT);
+            STATE_CALIBRATE, STATE_DESKEW:                   limit = TIMER_BITS'(TRAIN_TIMEOUT);
+            STATE_VSCAN:                                     limit = TIMER_BITS'(SCAN_TIMEOUT);
             STATE_ALIGN:                                     limit = TIMER_BITS'(ALIGN_TIMEOUT);
             STATE_CHECK:                                     limit = TIMER_BITS'(CHECK_TIMEOUT);
             default:                                         limit = TIMER_BITS'(MESSAGE_TIMEOUT);
@@ -111,9 +115,10 @@ module viepp_rx_sequencer
                 window_words = deskew_slots < 6'(DESKEW_COARSE_POINTS) ? SLOT_BITS'(SCAN_WORDS)
                                                                         : SLOT_BITS'(EDGE_WORDS);
             end
+            // Two PRBS7 periods a window, so each slicer decides every pattern once.
             STATE_VSCAN: begin
                 any_busy     = |vscan_busy;
-                window_words = SLOT_BITS'(SCAN_WORDS);
+                window_words = SLOT_BITS'(2 * SCAN_WORDS);
             end
             default: begin
                 any_busy     = 1'b0;

@@ -17,7 +17,7 @@ module viepp_vertical_scan
     input  logic [7:0] errors,
     input  logic [7:0] ones_even,
     input  logic [7:0] ones_odd,
-    input  logic [3:0] step_down,                      // codes taken off the crossing's balance
+    input  logic [4:0] step_down,                      // codes taken off the crossing's balance, signed
     output logic [6:0] phase_code,
     output logic       phase_active,
     output logic [4:0] reference_trim,
@@ -34,30 +34,36 @@ module viepp_vertical_scan
     logic [4:0] steps;
     logic [2:0] bit_index;
     logic [4:0] kept, next_kept, step, lowered;
+    logic signed [6:0] lowered_wide;
 
     assign clean     = errors == 8'd0;
     assign probe     = 5'((6'(low) + 6'(high)) >> 1);
     assign next_kept = reads_low ? reference_trim : kept;
     assign step      = bit_index == 3'd0 ? 5'd0 : 5'd1 << (bit_index - 3'd1);
-    assign lowered   = next_kept > 5'(step_down) ? next_kept - 5'(step_down) : 5'd0;
+    assign lowered_wide = $signed({2'b00, next_kept}) - $signed({{2{step_down[4]}}, step_down});
+    assign lowered      = lowered_wide < 0 ? 5'd0 : lowered_wide > 7'sd31 ? 5'd31 : lowered_wide[4:0];
 
     // BALANCE BAND
-    // Each reference code is counted at every BAND_STEP-th phase of the band, and the ones
-    // are summed. The band's lowest phase keeps its place on that grid when it is cut at code 0.
-    logic [6:0]  band_first, band_start;
+    // Each reference code is counted at the band's phases, the codes on a fixed grid of
+    // BAND_STEP, and the ones are summed. A window holds two decisions less in this state,
+    // exactly two PRBS7 periods, so each slicer decides every pattern once, a phase inside
+    // the eye adds nothing to the balance, and the grid keeps the sum the same wherever the
+    // walk stopped.
+    logic [6:0]  band_first, band_start, band_lowest;
     logic [7:0]  band_last, band_top, band_next;
-    logic [11:0] ones_sum, next_ones_sum;
+    logic [12:0] ones_sum, next_ones_sum;
     logic [3:0]  band_slots, next_band_slots;
     logic        band_end;
 
-    assign band_start      = phase_code >= 7'(BAND_BELOW) ? phase_code - 7'(BAND_BELOW) : phase_code % 7'(BAND_STEP);
+    assign band_lowest     = phase_code >= 7'(BAND_BELOW) ? phase_code - 7'(BAND_BELOW) : 7'd0;
+    assign band_start      = (band_lowest + 7'(BAND_STEP - 1)) & ~7'(BAND_STEP - 1);
     assign band_top        = 8'(phase_code) + 8'(BAND_ABOVE);
     assign band_next       = 8'(phase_code) + 8'(BAND_STEP);
     assign band_end        = band_next > band_last;
-    assign next_ones_sum   = ones_sum + 12'(ones_even) + 12'(ones_odd);
+    assign next_ones_sum   = ones_sum + 13'(ones_even) + 13'(ones_odd);
     assign next_band_slots = band_slots + 4'd1;
     // PRBS7 holds 64 ones in 127 bits, which sets the balance.
-    assign reads_low = 20'(next_ones_sum) * 20'd127 > 20'(next_band_slots) * 20'(DECISIONS * 64);
+    assign reads_low = 20'(next_ones_sum) * 20'd127 > 20'(next_band_slots) * 20'((DECISIONS - 2) * 64);
 
     assign busy         = phase != IDLE;
     assign phase_active = phase == FIND || phase == BALANCE;

@@ -182,7 +182,7 @@ def test_models_stepped_together_decide_as_alone():
                           trim_odd=int(generator.integers(0, 32)), reference_trim=int(generator.integers(0, 32)),
                           calibrate=step < 40 and bit % 2 == 0) for bit in range(4)]
         expected = [model.step(*(line[bit] for line in groups), **codes[bit]) for bit, model in enumerate(alone)]
-        assert LaneModel.step_all(together, *groups, codes) == expected
+        assert LaneModel.step_all(together, *groups, codes).tolist() == expected
 
 
 def test_replay_with_noise_is_rejected(parameters, sent):
