@@ -1,0 +1,78 @@
+import shutil
+import subprocess
+
+import pytest
+
+from tests.conftest import ROOT
+
+PHASES = 128
+CODES = 32
+EYE_ONES = 128  # two PRBS7 periods less the two dropped decisions
+
+
+def scan(tmp_path, errors, ones, left, step=0):
+    """(reference_trim, no_crossing, at_trained_phase) that the RTL finds on tables per phase and code."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus (iverilog, vvp) is not on the path")
+    table = tmp_path / "table.txt"
+    rows = [str(count) for count in errors] + [" ".join(str(count) for count in row) for row in ones]
+    table.write_text("\n".join(rows) + "\n")
+    binary = tmp_path / "replay.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "viepp_pkg.sv"),
+                    str(ROOT / "rtl" / "viepp_vertical_scan.sv"), str(ROOT / "tests" / "vertical_scan_replay.sv")],
+                   check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+table={table}", f"+left={left}", f"+step={step & 31}"],
+                            check=True, capture_output=True, text=True)
+    rows = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("result ")]
+    assert len(rows) == 1
+    trim, no_crossing, at_trained_phase, busy = (int(field) for field in rows[0])
+    assert busy == 0, "the scan did not finish"
+    return trim, no_crossing, at_trained_phase
+
+
+def crossing(centre, levels, errors=40, slope=3):
+    """Tables of a crossing over the phases in levels, each phase balancing at its own code.
+
+    A phase reads slope more ones for every code its reference lies below the phase's level,
+    and the eye's exact 128 everywhere else.
+    """
+    error_table = [0] * PHASES
+    ones = [[EYE_ONES] * CODES for _ in range(PHASES)]
+    for offset, level in levels.items():
+        phase = centre + offset
+        error_table[phase] = errors
+        ones[phase] = [max(0, min(255, EYE_ONES + round(slope * (level - code)))) for code in range(CODES)]
+    return error_table, ones
+
+
+# The crossing's own level rises from 8 to 22 across its phases, so a single phase gives
+# anything from 8 to 22, and the band balances near the mean of 15.
+LEVELS = {-3: 8, -2: 10, -1: 12, 0: 14, 1: 16, 2: 18, 3: 20, 4: 22}
+
+
+@pytest.mark.parametrize("errors_end", [0, 2, 4])
+def test_band_balance_does_not_depend_on_where_the_walk_stops(tmp_path, errors_end):
+    # Errors stop errors_end codes right of the crossing, so the walk stops on another phase.
+    errors, ones = crossing(40, LEVELS)
+    for phase in range(44, 45 + errors_end):
+        errors[phase] = 40
+    trims = {scan(tmp_path, errors, ones, left=60)[0]}
+    assert trims == {15}
+
+
+@pytest.mark.parametrize("step, expected", [(5, 10), (-5, 20)])
+def test_route_step_moves_the_code(tmp_path, step, expected):
+    errors, ones = crossing(40, LEVELS)
+    assert scan(tmp_path, errors, ones, left=60, step=step)[0] == expected
+
+
+@pytest.mark.parametrize("shift, step, expected", [(6, -16, 31), (-6, 15, 0)])
+def test_route_step_holds_the_code_range(tmp_path, shift, step, expected):
+    errors, ones = crossing(40, {offset: level + shift for offset, level in LEVELS.items()})
+    assert scan(tmp_path, errors, ones, left=60, step=step)[0] == expected
+
+
+def test_walk_that_meets_no_errors_keeps_code_16(tmp_path):
+    errors, ones = crossing(40, LEVELS)
+    trim, no_crossing, _ = scan(tmp_path, errors, ones, left=80)
+    assert (trim, no_crossing) == (16, 1)
