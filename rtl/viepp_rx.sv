@@ -54,6 +54,7 @@ module viepp_rx
 
     // SEQUENCER
     logic             route, restart;
+    logic [4:0]       reference_step;
     logic [LANES-1:0] lane_running, cal_busy, out_of_range, deskew_busy, no_window;
     logic [LANES-1:0] vscan_busy, no_crossing, at_trained_phase, align_locked, check_clean;
     logic             engine_clear, cal_start, calibrating;
@@ -208,6 +209,7 @@ module viepp_rx
             .checked      (checked),
             .window_clear (window_clear),
             .window       (window),
+            .period_window (state == STATE_VSCAN),
             .total_clear  (total_clear),
             .total_enable (total_enable),
             .errors       (errors),
@@ -252,7 +254,10 @@ module viepp_rx
             .right_edge (right_edge[b])
         );
 
-        viepp_vertical_scan #(.DECISIONS(16 * SCAN_WORDS)) vertical_scan (
+        viepp_vertical_scan #(
+            .DECISIONS  (32 * SCAN_WORDS),
+            .MIN_ERRORS (2 * CROSSING_ERRORS)
+        ) vertical_scan (
             .clk            (clk_word),
             .rst_n          (word_rst_n),
             .clear          (engine_clear),
@@ -262,6 +267,7 @@ module viepp_rx
             .errors         (errors),
             .ones_even      (ones_even),
             .ones_odd       (ones_odd),
+            .step_down      (reference_step),
             .phase_code     (phase_code[b]),
             .phase_active   (phase_active[b]),
             .reference_trim (reference_trim[b]),
@@ -346,6 +352,7 @@ module viepp_rx
         .reg_rdata       (reg_rdata),
         .route           (route),
         .restart         (restart),
+        .reference_step  (reference_step),
         .state           (state),
         .link_up         (link_up),
         .slice_failed    (slice_failed),
