@@ -406,6 +406,8 @@ def level_deck(route, env):
         # Solved with KLU, as the transient runs are. At ss_cold the default sparse solver
         # returned a steady one 8.4 mV high, with no current in ten sections of the line.
         "option klu",
+        # Source stepping alone, because gmin stepping took ten times as long for the same levels
+        f"option {SOURCE_STEPPING}",
         # d and dp are the inverse of data_src
         f"alter vdata_src dc={env['vdd_tx']:g}",
         "op",
@@ -772,7 +774,7 @@ def receiver_start(route, env):
         "Cw_ckr ckr 0 {0.15f*wire_scale}",
         "Cw_ckbr ckbr 0 {0.15f*wire_scale}",
         *lumped_filters(BITS),
-        ".control", "set num_threads=1", f"pre_osdi {env['osdi']}", "op",
+        ".control", "set num_threads=1", f"pre_osdi {env['osdi']}", f"option {SOURCE_STEPPING}", "op",
         "print v(rx_ckp) v(rx_ckn) v(xreceiver.ap) v(xreceiver.an)",
         "quit", ".endc", ".end",
     ]

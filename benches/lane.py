@@ -288,7 +288,8 @@ def model_comparison(env, wave, eye, parameters, codes):
     instants = even_sampling_instants(time, wave, env["vdd"], parameters.aperture_s)
     count = SIMULATED_BITS + 8
     figures, note = lane_compare.compare(parameters, patterns(count), FIRST_BIT, (RX_VALID, time[-1]),
-                                         eye, launch, instants, int(codes["deskew"]))
+                                         eye, launch, instants, int(codes["deskew"]),
+                                         reference_v=trained_reference(parameters, codes))
     return figures, note
 
 

@@ -8,7 +8,7 @@ from benches.blocks import (AGGRESSOR_EDGE, CLOCK_DELAY, DATA_GROUPS, DESKEW_COD
                             decision, deskew_table, launch_edge, held_segments, level_deck, print_values,
                             route_settings, serial_pattern, slot_delays, tail_constant, tap_period, tap_source,
                             window)
-from benches.spice_run import BenchError
+from benches.spice_run import SOURCE_STEPPING, BenchError
 from model.waveform import WaveformError, crossings, load
 
 VDD = 0.7
@@ -230,13 +230,14 @@ def test_steady_one_off_the_rising_edge_fails(error):
         data_figures(wave, VDD, PLAN, ZERO, ONE + error * (ONE - ZERO))
 
 
-def test_levels_deck_solves_both_points_with_klu():
+def test_levels_deck_solves_both_points_with_klu_and_source_stepping():
     env = {"header": "header.spice", "netlist": "cells.spice", "dies": "dies.sp", "far_cells": [],
            "driver": Path("spice/tx_driver.sp"), "vdd": 0.7, "vdd_tx": 0.7, "osdi": "bsimcmg.osdi",
            "clock_midpoint": 0.15}
     lines = level_deck(ROUTES["long"], env).splitlines()
     assert lines.count("op") == 2
     assert "option klu" in lines[lines.index(".control"):lines.index("op")]
+    assert f"option {SOURCE_STEPPING}" in lines[lines.index(".control"):lines.index("op")]
 
 
 # ENERGY
