@@ -795,7 +795,10 @@ def receiver_start(route, env):
 # DESKEW LINE AGAINST CODE
 
 DESKEW_STRIDE = 4  # codes measured: every fourth, both ends and the group above the anchor
-DESKEW_LEAD = 20e-12  # slot start to the first falling input edge, or to the first replayed period
+DESKEW_LEAD = 20e-12  # slot start to the first falling input edge through the kit cells
+# The code changes this long before the first replayed falling edge, or at the start of
+# the replayed period where that edge comes later, as in the deskew bench
+TAP_CODE_LEAD = 25e-12
 DESKEW_MARGIN = 15e-12
 # A load switched off at a code change keeps its node at ground, and the first edge
 # through it comes out up to 14 ps late. With kit-cell edges the second edge is within
@@ -857,15 +860,21 @@ def corners(times, levels, tolerance):
     return np.array(kept)
 
 
+def replay_start(offset):
+    """Slot start to the start of its first replayed period, for a period that falls at offset."""
+    return max(TAP_CODE_LEAD - offset, 0.0)
+
+
 def tap_source(tap, starts, pulses):
     """Bench source at the line input: each slot replays the tap period pulses times and holds its level between."""
-    times, levels, _ = tap
+    times, levels, offset = tap
     points = [(0.0, levels[0])]
     for start in starts[:-1]:
-        begin = start + DESKEW_LEAD
-        if begin <= points[-1][0]:
+        begin = start + replay_start(offset)
+        if begin > points[-1][0]:
+            points.append((begin, levels[0]))
+        elif len(points) > 1:
             raise BenchError("deskew slot shorter than its replayed clock periods")
-        points.append((begin, levels[0]))
         for pulse in range(pulses):
             points += [(begin + pulse * PERIOD + time, level) for time, level in zip(times[1:], levels[1:])]
     pairs = [f"{time:.6e} {level:.5f}" for time, level in points]
@@ -987,7 +996,11 @@ def characterise_deskew(env, extra_codes=(), tap=None, name="blocks_deskew"):
     """Line delay against code: both ends first, then the codes between in slots cut to fit."""
     vdd = env["vdd"]
     folder = env["folder"]
-    offset, pulses = (0.0, DESKEW_PULSES) if tap is None else (tap[2], TAP_PULSES)
+    if tap is None:
+        first_fall, replayed, pulses = DESKEW_LEAD, DESKEW_LEAD, DESKEW_PULSES
+    else:
+        replayed = replay_start(tap[2])
+        first_fall, pulses = replayed + tap[2], TAP_PULSES
 
     ends = [0, DESKEW_CODES - 1]
     deck, starts = deskew_deck(env, ends, [DESKEW_PROBE_SLOT] * 2, f"{name}_ends.txt", pulses, tap)
@@ -999,10 +1012,10 @@ def characterise_deskew(env, extra_codes=(), tap=None, name="blocks_deskew"):
     # switches a load off, so their delays are kept and the sweep holds the rest
     codes = measured_codes(extra_codes)
     inner = codes[1:-1]
-    lead = DESKEW_LEAD + offset + (pulses - 1) * PERIOD
+    lead = first_fall + (pulses - 1) * PERIOD
     # slots whole picoseconds long, so that no corner of the sources falls a hair from another
     slots = [np.ceil(max(lead + shortest + (longest - shortest) * code / (DESKEW_CODES - 1) + DESKEW_MARGIN,
-                         DESKEW_LEAD + pulses * PERIOD + DESKEW_MARGIN) / 1e-12) * 1e-12 for code in inner]
+                         replayed + pulses * PERIOD + DESKEW_MARGIN) / 1e-12) * 1e-12 for code in inner]
     deck, starts = deskew_deck(env, inner, slots, f"{name}_sweep.txt", pulses, tap)
     run_ngspice(folder, f"{name}_sweep", deck)
     wave = load(folder / f"{name}_sweep.txt", DESKEW_PROBES, stop_time=starts[-1])

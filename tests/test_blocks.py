@@ -392,7 +392,7 @@ def test_tap_source_replays_the_period_in_every_slot():
     times, levels = source_points(tap_source(tap, starts, 3))
     assert np.all(np.diff(times) > 0)
     falls = crossings(times, levels, VDD / 2, rising=False)
-    expected = [start + 20 * PS + tap[2] + pulse * PERIOD for start in starts[:-1] for pulse in range(3)]
+    expected = [start + max(25 * PS, tap[2]) + pulse * PERIOD for start in starts[:-1] for pulse in range(3)]
     assert falls == pytest.approx(expected, abs=0.1 * PS)
     # held at the high level between the slots
     assert np.interp(550 * PS, times, levels) == pytest.approx(TAP_HIGH)
