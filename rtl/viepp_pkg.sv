@@ -63,32 +63,18 @@ package viepp_pkg;
         return next;
     endfunction
 
-    // Next sixteen bits of the sequence, bit 0 first. The last seven of them are the new state,
-    // newest (bit 15) in state bit 0.
-    function automatic logic [15:0] prbs7_word(input logic [6:0] state);
-        logic [6:0]  next;
-        logic [15:0] bits;
-        next = state;
-        bits = '0;
-        for (int i = 0; i < 16; i++) begin
-            bits[i] = next[6] ^ next[5];
-            next    = {next[5:0], bits[i]};
-        end
-        return bits;
-    endfunction
-
+    // Ones counted in pairs, nibbles, bytes and halves rather than in a loop, because Icarus
+    // runs a looped function several times slower and the monitors call this every word.
     function automatic logic [15:0] popcount_mask(input logic [15:0] value);
         logic [15:0] count;
-        count = '0;
-        for (int i = 0; i < 16; i++) count = count + 16'(value[i]);
-        return count;
+        count = value - ((value >> 1) & 16'h5555);
+        count = (count & 16'h3333) + ((count >> 2) & 16'h3333);
+        count = (count + (count >> 4)) & 16'h0f0f;
+        return (count + (count >> 8)) & 16'h001f;
     endfunction
 
     function automatic logic [5:0] count_ones(input logic [31:0] value);
-        logic [5:0] count;
-        count = '0;
-        for (int i = 0; i < 32; i++) count = count + 6'(value[i]);
-        return count;
+        return 6'(popcount_mask(value[15:0]) + popcount_mask(value[31:16]));
     endfunction
 
     // DESKEW AND REFERENCE SCAN

@@ -11,9 +11,18 @@ module viepp_prbs7_gen #(
 
     logic [6:0]  state, state_next;
     logic [15:0] bits;
+    logic [22:0] stream;                               // the state oldest first, then the word
 
-    assign bits       = viepp_pkg::prbs7_word(state);
-    assign state_next = viepp_pkg::prbs7_advance(state, 16);
+    // One gate a bit, because Icarus runs a looped function far slower than plain nets.
+    assign stream[6:0] = {state[0], state[1], state[2], state[3], state[4], state[5], state[6]};
+
+    for (genvar i = 0; i < 16; i++) begin : advance
+        assign stream[i+7] = stream[i] ^ stream[i+1];
+    end
+
+    // The newest seven bits are the next state, newest in bit 0.
+    assign bits       = stream[22:7];
+    assign state_next = {bits[9], bits[10], bits[11], bits[12], bits[13], bits[14], bits[15]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -22,10 +22,7 @@ module viepp_rx_deserializer #(
     endfunction
 
     function automatic logic [3:0] from_gray(input logic [3:0] value);
-        logic [3:0] result;
-        result[3] = value[3];
-        for (int i = 2; i >= 0; i--) result[i] = result[i+1] ^ value[i];
-        return result;
+        return value ^ (value >> 1) ^ (value >> 2) ^ (value >> 3);
     endfunction
 
     // CK2O DOMAIN RESET
