@@ -102,7 +102,8 @@ def run_case(runner, case, folder, parameter_sets, environment=None):
     case_dir.mkdir(parents=True, exist_ok=True)
     result = case_dir / "result.json"
     result.unlink(missing_ok=True)
-    settings = {"LOGIC_RESULT": str(result)}
+    # One BLAS thread, because the model's products are small and idle BLAS threads spin.
+    settings = {"LOGIC_RESULT": str(result), "OPENBLAS_NUM_THREADS": "1"}
     for route, path in parameter_sets.items():
         settings[f"LOGIC_PARAMETERS_{route.upper()}"] = str(path)
     settings.update(environment or {})

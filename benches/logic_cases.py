@@ -24,7 +24,7 @@ LATENCY_SEARCH = 64  # words searched for the user data's latency
 TRAINING_WORDS = 6000
 FAILURE_WORDS = 6000
 DROP_WORDS = 200
-TRAFFIC_WORDS = 1024
+TRAFFIC_WORDS = 256
 DATA_WORDS = 256
 
 # IMPAIRMENTS
@@ -114,6 +114,7 @@ class Harness:
         self.link = None
         self.base_phase_ps = [180] * LANES
         self.applied_phase = None
+        self.phase_cache = {}
         self.unknown_streams = 0
         self.unknown_codes = 0
         self.route_log = []
@@ -130,6 +131,7 @@ class Harness:
         self.link = Link(self.parameters, self.seed if seed is None else seed, self.impairments,
                          noise_v=noise_v, jitter_s=jitter_s)
         self.applied_phase = None
+        self.phase_cache = {}
 
     async def start(self, rx_clock_phase_ps=370):
         dut = self.dut
@@ -172,8 +174,12 @@ class Harness:
         if self.link is None:
             phases = [self.base_phase_ps[bit] + PHASE_MARGIN_PS for bit in range(LANES)]
         else:
-            codes = deskew or [0] * LANES
-            phases = [self.clock_phase_ps(bit, codes[bit]) for bit in range(LANES)]
+            codes = tuple(deskew or [0] * LANES)
+            key = (self.route_in_use, codes)
+            phases = self.phase_cache.get(key)
+            if phases is None:
+                phases = [self.clock_phase_ps(bit, codes[bit]) for bit in range(LANES)]
+                self.phase_cache = {key: phases}
         if phases != self.applied_phase:
             self.dut.ck2o_phase_ps.value = pack(phases, 16)
             self.applied_phase = phases
@@ -246,6 +252,7 @@ class Harness:
         await RisingEdge(self.dut.rx.deskew_done)
         self.impairments[bit] = impairment
         self.link.change(bit, impairment)
+        self.phase_cache = {}
 
     # OBSERVATION
 

@@ -211,11 +211,16 @@ class _Bank:
         for index, model in enumerate(models):
             model._history = self.history[index]
             model._bank = self
-        self.gather = first._gather
-        self.older = first._older
         self.count = len(first._cursor_index)
+        self.limits = {"deskew": len(first.parameters.sample_even_s), "trim_even": len(first._trim_offset_v),
+                       "trim_odd": len(first._trim_offset_v), "reference_trim": len(first._reference_trim_v)}
+
+        # One gather for the three lines and the victim's older bit, whose columns then
+        # take the pair product in place.
+        self.gather = np.concatenate([first._gather, first._older], axis=1)
         self.deskew = None
         self.tables = None
+        self.draws = np.empty((len(models), 2 * GROUP))
         self.noise_v = np.array([model.noise_v for model in models])[:, None]
         self.jitter_s = np.array([model.jitter_s for model in models])[:, None]
         self.offset_even_v = np.array([model.offset_even_v for model in models])
@@ -225,43 +230,48 @@ class _Bank:
     def step(self, sent, aggressor_low, aggressor_high, codes):
         models = self.models
         first = models[0]
-        values = {name: np.array([code[name] for code in codes])
-                  for name in ("deskew", "trim_even", "trim_odd", "reference_trim")}
-        for name, count in (("deskew", len(first.parameters.sample_even_s)),
-                            ("trim_even", len(first._trim_offset_v)), ("trim_odd", len(first._trim_offset_v)),
-                            ("reference_trim", len(first._reference_trim_v))):
-            if values[name].min() < 0 or values[name].max() >= count:
-                raise ValueError(f"LaneModel: {name} must lie in 0 to {count - 1}, got {values[name].tolist()}")
-        calibrate = np.array([bool(code["calibrate"]) for code in codes])
+        values = {}
+        for name, count in self.limits.items():
+            column = [code[name] for code in codes]
+            if min(column) < 0 or max(column) >= count:
+                raise ValueError(f"LaneModel: {name} must lie in 0 to {count - 1}, got {column}")
+            values[name] = column
+        calibrate = [bool(code["calibrate"]) for code in codes]
 
         # PUSH
         pushed = np.array([sent, aggressor_low, aggressor_high], dtype=float)
-        if pushed.shape != (3, len(models), GROUP) or ((pushed != 0) & (pushed != 1)).any():
+        if pushed.shape != (3, len(models), GROUP) or (pushed * (pushed - 1)).any():
             raise ValueError(f"LaneModel: every model must be given three groups of {GROUP} bits, each 0 or 1")
         history = self.history
         history[:, :, :-GROUP] = history[:, :, GROUP:]
         history[:, :, -GROUP:] = pushed.transpose(1, 0, 2)
 
-        draws = np.stack([model._rng.standard_normal(2 * GROUP) for model in models])
-        jitter = draws[:, :GROUP] * self.jitter_s
+        draws = self.draws
+        for index, model in enumerate(models):
+            model._rng.standard_normal(out=draws[index])
         noise = draws[:, GROUP:] * self.noise_v
 
         offset = np.empty((len(models), GROUP))
         offset[:, 0::2] = (first._trim_offset_v[values["trim_odd"]] + self.offset_odd_v)[:, None]
         offset[:, 1::2] = (first._trim_offset_v[values["trim_even"]] + self.offset_even_v)[:, None]
-        decisions = noise - offset > 0
-        if not calibrate.all():
-            deskew = tuple(values["deskew"].tolist())
-            if deskew != self.deskew:
-                self.tables = np.stack([model._cursor_table(code) for model, code in zip(models, deskew)])
-                self.deskew = deskew
-            bits = history.reshape(len(models), -1)[:, self.gather]
-            victim = bits[:, :, :self.count]
-            bits = np.concatenate([bits, victim * history[:, 0][:, self.older]], axis=2)
-            received, slope = np.einsum("bijk,bjk->ibj", self.tables, bits)
-            received += first.parameters.zero_v + jitter * slope
-            threshold = (self.reference_v + first._reference_trim_v[values["reference_trim"]])[:, None] + offset
-            decisions = np.where(calibrate[:, None], decisions, received + noise - threshold > 0)
+        if all(calibrate):
+            return (noise - offset > 0).astype(int)
+
+        deskew = tuple(values["deskew"])
+        if deskew != self.deskew:
+            # position, then cursor and slope, for one product a position
+            self.tables = np.ascontiguousarray(
+                np.stack([model._cursor_table(code) for model, code in zip(models, deskew)]).transpose(0, 2, 1, 3))
+            self.deskew = deskew
+        count = self.count
+        bits = history.reshape(len(models), -1)[:, self.gather]
+        bits[:, :, 3 * count:] *= bits[:, :, :count]
+        products = (self.tables @ bits[:, :, :, None])[..., 0]
+        received = products[:, :, 0] + (first.parameters.zero_v + draws[:, :GROUP] * self.jitter_s * products[:, :, 1])
+        threshold = (self.reference_v + first._reference_trim_v[values["reference_trim"]])[:, None] + offset
+        decisions = received + noise - threshold > 0
+        if any(calibrate):
+            decisions = np.where(np.array(calibrate)[:, None], noise - offset > 0, decisions)
         return decisions.astype(int)
 
 
