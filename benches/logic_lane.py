@@ -52,6 +52,7 @@ def bits_group(bits):
 
 
 GROUP_BITS = [[(group >> index) & 1 for index in range(GROUP)] for group in range(1 << GROUP)]
+GROUP_TABLE = np.array(GROUP_BITS)
 GROUP_WEIGHTS = 1 << np.arange(GROUP)
 
 
@@ -144,7 +145,7 @@ class Link:
         self.replays = {}  # noise-free model and traffic of a bit, by route and bit
 
         # bench PRBS aggressors beside the two outer bits
-        self.outer = [prbs(9, 511), prbs(15, 32767)]
+        self.outer = [np.asarray(prbs(9, 511)), np.asarray(prbs(15, 32767))]
 
     def model(self, route, bit, impairment):
         seed = self.seed + 101 * bit + (0 if route == "long" else 5003)
@@ -164,7 +165,7 @@ class Link:
     def outer_group(self, side):
         pattern = self.outer[side]
         start = (self.steps - 1) * GROUP
-        return [pattern[(start + index) % len(pattern)] for index in range(GROUP)]
+        return pattern[(start + np.arange(GROUP)) % len(pattern)]
 
     def step(self, streams, codes, route, matched=True):
         """One 2 GHz cycle: streams[b] is the transmitted group of bit b, codes[b] its receive codes.
@@ -175,7 +176,6 @@ class Link:
         With an unmatched route the bits that are not calibrating read zeros, as from a
         closed eye, while calibration, which does not see the channel, goes on.
         """
-        groups = [GROUP_BITS[stream] for stream in streams]
         self.steps += 1
         if route is None:
             self.route_mismatches += 1
@@ -188,10 +188,14 @@ class Link:
         # training traffic is what follows calibration
         calibrating = any(code["calibrate"] for code in codes)
         self.calibrated[route] |= calibrating
+        # the bench aggressors, the 17 bits, then the other aggressor, one row each
+        lines = np.empty((LANES + 2, GROUP), dtype=int)
+        lines[0] = self.outer_group(0)
+        lines[1:-1] = GROUP_TABLE[streams]
+        lines[-1] = self.outer_group(1)
+        groups, low, high = lines[1:-1], lines[:-2], lines[2:]
         if matched and self.calibrated[route] and not calibrating and len(self.traffic[route]) < TRAFFIC_GROUPS:
-            self.traffic[route].append((groups, self.outer_group(0), self.outer_group(1)))
-        low = [self.outer_group(0)] + groups[:-1]
-        high = groups[1:] + [self.outer_group(1)]
+            self.traffic[route].append((groups, lines[0], lines[-1]))
         received = (np.asarray(self.model_class.step_all(models, groups, low, high, codes)) @ GROUP_WEIGHTS).tolist()
         decisions = []
         for bit in range(LANES):
