@@ -98,14 +98,16 @@ def run_case(runner, case, folder, parameter_sets, environment=None):
     """One case in its own Icarus run; returns its parsed result."""
     from cocotb_tools.runner import get_results
 
-    case_dir = Path(folder) / case
+    # The simulator runs in the case's folder, so every path it is given must be absolute.
+    folder = Path(folder).resolve()
+    case_dir = folder / case
     case_dir.mkdir(parents=True, exist_ok=True)
     result = case_dir / "result.json"
     result.unlink(missing_ok=True)
     # One BLAS thread, because the model's products are small and idle BLAS threads spin.
     settings = {"LOGIC_RESULT": str(result), "OPENBLAS_NUM_THREADS": "1"}
     for route, path in parameter_sets.items():
-        settings[f"LOGIC_PARAMETERS_{route.upper()}"] = str(path)
+        settings[f"LOGIC_PARAMETERS_{route.upper()}"] = str(Path(path).resolve())
     settings.update(environment or {})
 
     # The runner hands the simulator this process's sys.path, not PYTHONPATH.
@@ -115,7 +117,7 @@ def run_case(runner, case, folder, parameter_sets, environment=None):
     log = case_dir / "simulation.log"
     try:
         results_xml = runner.test(test_module=CASE_MODULE, hdl_toplevel=TOPLEVEL, testcase=case,
-                                  build_dir=Path(folder) / "icarus", test_dir=case_dir,
+                                  build_dir=folder / "icarus", test_dir=case_dir,
                                   extra_env=settings, seed=1, log_file=log)
         tests, failed = get_results(Path(results_xml))
     except (Exception, SystemExit) as error:
