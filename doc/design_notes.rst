@@ -105,38 +105,22 @@ clock pad with about 2.9k, and the node settles in about 45 ns.
   start against the reference bench within 2 mV. One value of 32 had also come out inside
   a note on gmin stepping, so each is printed from its own plot after the sweep.
 
-Open
-~~~~
-
-- **Short-route reference with the far die slow** (``review_s1_short_slow_far_reference``,
-  +5.84 mV against 5 mV in the whole run on c94a6a3, -2.2 mV in the run before). We
-  re-measured it on that run's folders. The scan on the model put the reference at code 8,
-  7.12 mV above the model's midpoint, the lane's reference averages 1.86 mV below the
-  reference bench at that code, and the lane's midpoint lies 0.59 mV below the model's.
-  The scan balanced ones and zeros at code 45, 4.4 to 5.3 ps after the pattern's crossing,
-  where the short route's edges meet 4.2 mV (lane) and 3.2 mV (model) above the midpoint,
-  because the assist segments make rise and fall asymmetric. There the count moves only
-  about 0.3 ones a code, so noise moves the result by several codes. Summed over 32 ps
-  around the model's crossing, the balance lies above the midpoint at every short run:
-
-  ==============================  =========  ===============  ================
-  ``lane_short`` run              row now    crossing, lane   crossing, model
-  ==============================  =========  ===============  ================
-  tt, far die 0.665 V and +15%    +5.84 mV   +4.78 mV         +7.19 mV
-  tt, far die 0.735 V and -15%    +1.13 mV   +7.53 mV         +10.42 mV
-  tt                              -1.83 mV   +5.64 mV         +8.98 mV
-  ss_hot                          -1.53 mV   +0.68 mV         +2.01 mV
-  ss_cold                         -0.02 mV   +2.72 mV         +6.75 mV
-  ff_cold                         -5.52 mV   +3.13 mV         +8.12 mV
-  ==============================  =========  ===============  ================
-
-  We propose two steps in the scan. It sums the balance over about 32 codes around the
-  code where errors start (alone this would raise tt and the other split case to +6.4 and
-  +8.0 mV), and then steps down by the crossing's height, a route setting in the receive
-  registers. Sized on the model (5 codes) the six rows would read -1.53 to +3.11 mV, but
-  the model's crossing lies 2.7 to 4.9 mV above the lane's, so the model's short edges must
-  be mended first and the step sized on the lane (4 codes give -4.4 to +1.1 mV on the
-  lane's own scan). The long route needs no step. Not built.
+- **Short-route reference with the far die slow.** ``review_s1_short_slow_far_reference``
+  read +5.84 mV against 5 mV in the whole run on c94a6a3. The vertical scan balanced ones
+  and zeros at the single phase where its walk stopped, 4.4 to 5.3 ps after the pattern's
+  crossing, where the short route's edges meet 3 to 4 mV above the steady midpoint because
+  the assist segments make rise and fall asymmetric. The count there moves about 0.3 ones
+  a code, so noise moved the result by several codes. Each probe of the scan's binary search
+  now sums the ones over the even codes from 12 below to 8 above the phase where the errors
+  start, in windows of two PRBS7 periods (16 words less two decisions), and a route step
+  (``REF_STEP``) follows. With one-period windows each slicer met half the patterns, and
+  identical bits of the noise-free typical short model trained codes 8 to 13 (9 and 10 now).
+  The model shows no crossing offset left to remove, so both route steps are 0. The short
+  split cases at tt then read -2.80 and -2.80 mV (``signoff sim signoff/lane.toml lane_short
+  --corner tt --at wire_scale=1``, schematic), and the long case with the far die slow
+  +0.58 mV. Training grew from 2.29 to 3.81 us. Crosstalk that is not the training pattern
+  still moves the balance: in the logic bench the spare, beside the PRBS15 aggressor whose
+  pulse is 43 mV on the short route, ends +13.3 mV from its midpoint.
 
 Slicer
 ------
@@ -200,20 +184,22 @@ Slicer
   2.4 CPU seconds a bit and still left 2 errors at ss_hot. The lane now starts the front
   end at its operating point, and the slicer carries the rebuilt DAC.
 
-Open
-~~~~
-
-- **Errors with doubled loads at ss_cold** (``wire2_lane_errors``). The long route reads 10
-  and the short route 9 of 128 wrong, every one a 1 read as 0 on q0 or q4, the outputs of
-  one slicer's demux path (whole run on c94a6a3, codes 34 and 84). The long route failed
-  the same way at code 39 before the clock table was remade, so the trained code is not the
-  first suspect. Duty alone does not explain them either, because ckd's low time at the
-  long route's code (72.7 ps, scratch clock deck) is close to the 73.0 ps that gives no
-  error at ss_hot with plain loads (81.6 ps at the short route's code). Two-fin set and
-  reset pull-downs in ``rx_sr_latch`` held every decision of a scratch slicer-latch deck
-  there, but the short lane still read 5 of 128 wrong with them, so the latch stays at one
-  fin. The latch, the demux and their divider clocks must be timed together with doubled
-  loads, and that is not done.
+- **Errors with doubled loads at ss_cold.** The long route read 10 and the short route 9 of
+  128 wrong at codes 34 and 84, every one a 1 read as 0 on q0 or q4 (whole run on c94a6a3).
+  q0 and q4 come from the early-bit flop of the odd 4 GHz demux, whose master closes 20.4
+  to 21.3 ps after ck4 falls, 52.6 to 55.2 ps after the ckd fall that starts the next odd
+  decision. That decision reaches q_odd 37.0 to 39.8 ps after the same edge for a 0, so a
+  new 0 replaced a held 1 (a new 1 passes the NMOS only weakly, so no 0 was read as 1).
+  The divider's rvt stages take 52 of the 80 to 86 ps from ckd to ck4 there, against 27 of
+  46 to 49 ps at tt, and ckd is low for 71.8 of 125 ps. Moving ck4 earlier cleared the lanes
+  but broke ``review_r1_hold`` at every corner, because the even phase needs the late
+  capture. The odd decision now passes four minimum rvt inverters (``rx_hold_delay``)
+  before the demux, which slow with the divider's own stages. The long route at ss_cold
+  with doubled loads then reads 0 of 128 (``signoff sim signoff/lane.toml lane_long
+  --corner ss_cold --at wire_scale=2``, schematic). In scratch decks two of those inverters
+  gave a 31.6 ps hold and 82.3 ps setup margin at tt (13.3 and 96.4 ps before) for
+  0.07 fJ/b. ``slicer_latch`` clocks its one slicer on ck8b and never checks the odd phase,
+  so only the lanes cover this path.
 
 Clocking and deskew
 -------------------
@@ -298,15 +284,37 @@ Clocking and deskew
 Open
 ~~~~
 
-- **Integral nonlinearity** (design review W6). The rebuilt line bows below the straight
-  line between its ends by up to 4.3 ps at tt (code 48), against about 1 ps for the first
-  line, 4.8 ps peak to peak at tt, ss_hot and ff_cold. Each bit alone adds 0.61 (code 0) to
-  0.97 (code 6) of its share of the range, and the rest appears only when neighbouring
-  loads switch on together. Over 24 codes the middle code misses the middle of the window
-  in time by up to 2.1 ps at tt, and the model bench at tt gives a long-route timing margin
-  of 0.1184 UI with this line against 0.1581 UI with the first (0.1534 and 0.1519 UI on the
-  short route). Separating the low bits' loads from one another and from code 6 would cut
-  the gain from neighbours, but needs new sizes.
+- **Integral nonlinearity** (design review W6, ``review_w6_deskew_inl``). The deskew bench
+  gives ``max_inl_steps`` 4.26, 3.60, 3.81 and 4.75 at tt, ss_hot, ss_cold and ff_cold
+  against half a mean step (schematic), and the line bows below its end-point line by up to
+  4.3 ps at tt (code 53). Each bit alone adds 0.74, 1.80, 4.05, 8.03, 16.78, 36.80 and
+  74.57 ps at tt, 142.75 ps in all, while the range is 152.4 ps. A fit with one weight a bit
+  and one term a pair of bits leaves 0.08 ps rms, and the pair terms sit where two bits'
+  loads share a node or lie on neighbouring nodes (codes 5 and 6 2.97 ps, 4 and 6 2.22, 3
+  and 4 1.54, 2 and 3 1.31, 1 and 6 0.69, 1 and 4 0.42), each close to 2e-3 ps times the
+  product of the two loads' fins. Bit weights cannot size a pair term away, and a linear
+  program over the fit leaves about half of each, so this placement cannot do better than
+  about 3.7 steps at tt. Three attempts in scratch copies of the cell, with the bench's own
+  measurement:
+
+  ==========================================  ================================  =====================
+  placement                                   INL (steps)                       cost
+  ==========================================  ================================  =====================
+  an unloaded node between bits, 17 nodes a   pair terms 9.7 to 0.96 ps (tt,    code 0 +25.4 ps, with
+  half, 128 devices                           16 codes)                         5 ps left under
+                                                                                ``review_v3_clock_excess``
+  the same with slvt stage inverters          pair terms 1.21 ps                code 0 +6.3 ps, range
+                                                                                108.4 ps at tt
+  code[6:3] as fifteen thermometer units      1.35, 1.47 and 1.28 at tt,        code 0 +11.5 ps, a
+  behind a 108-device decoder, code[2:0] on   ss_hot and ff_cold after one      108-device decoder,
+  one node between unloaded nodes             resizing (19-code subsets)        settling check failed
+                                                                                after unit changes
+  ==========================================  ================================  =====================
+
+  The units differ by about 5% with their place on shared nodes, the corners move them by
+  0.3 to 0.6 steps, and the low-bit node loses 8 to 15% of its weight at high codes. Not
+  fixed. The last attempt is the lead: whole units on whole nodes, a lightly loaded low-bit
+  node, and unit sizes set over several rounds.
 
 Sampling skew under mismatch
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -387,17 +395,16 @@ buffer 128 into 512    0.017 to 0.630 V, 67.0 ps  83.0 ps, flat, flat      not r
 line input N 2 fins    0.041 to 0.583 V, 68.3 ps  63.9, 62.8, 61.4 ps      3 of 3   258.5 fJ  37.3 fJ
 =====================  =========================  =======================  =======  ========  ============
 
-We propose the ratio change. It matches the far tap's rise and fall (26.0 and 25.6 ps),
-and the bench's own line characterisation then passes at ss_hot with doubled loads
-(162.33 ps, largest step 1.98 ps) and with plain loads (182.93 ps, 2.60 ps). At code 127
-ckd is low for 63.0, 61.6 and 65.7 ps at ss_hot and ff_cold with plain loads and at ss_cold
-with doubled loads (77.6, 64.6 and 87.5 ps now). It costs about 0.5 fJ/b with doubled
-loads and about 0.25 fJ/b at tt. The stronger buffer keeps P and N equal and still loses
-the clock. The second N fin at the line input overcorrects where the tap is already even
-(55.7 ps low at ss_hot with plain loads) and would need the deskew bench again. None of
-these is in the design. The ratio change moves the line's delays (about 12 ps at ss_cold
-with doubled loads), so the deskew, clock-skew and model benches and both lanes must run
-again with it.
+The ratio change is now in the design. The output stage has 352 P fins against 256 N
+fins and the first stage 88 P and 64 N, a quarter of each output device, so it keeps its
+own rise and fall matched into 608 gate fins. With the old buffer ``clock_skew`` at ss_hot
+with doubled loads stops with no falling edge of ckd between 3988.2 and 4238.2 ps, and with
+the new one the skew there is 0.39 ps with line delays of 209.7 to 376.0 ps. At the locked
+corners the skew is 0.219, 0.194, 0.203 and 0.289 ps at tt, ss_hot, ss_cold and ff_cold
+(``signoff sim signoff/lane.toml clock_skew --corner C``, schematic). The buffers with their
+spines draw 204.2 fJ a period at tt against 195.2 fJ (about 0.28 fJ/b more), and the model
+bench's clock excess at tt is 146.96 ps against 146.5 ps. The planted first-stage fault
+(22 and 16 fins) gives 157.15 ps against the row's 152 ps.
 
 Model
 -----
@@ -457,28 +464,36 @@ Model
   (steps of about 0.8, 2.9 and 0.8 ps above each multiple of four at ss_hot), so codes 65
   to 67 are measured too and every group of four adds their steps (1.47 ps at most).
 
+- **Eye centre at the largest opening.** ``model_sampling_short`` read 4.70 ps against 4 ps
+  at ff_cold in the whole run on c94a6a3, because the eye centre was the instant of the
+  largest opening, which lies 6.25 ps apart in the model and the lane on the flat top there,
+  while their open intervals agree (76.75 to 130.50 ps and 77.00 to 130.75 ps). The launch
+  grid also came from the first ck8 rise, 2.67 ps before the steady grid, which launched
+  the model's victim early against aggressors that stay in bench time. Both eyes are now
+  centred on the middle of their open interval at the reference, the model's eye is taken
+  at the trained reference, and the launch grid comes from the last ck8 rise. The ff_cold
+  short lane then reads 0.61 ps, and the tt short lane 0.82 ps (``signoff sim``, schematic
+  against model).
+- **Clock crosstalk summed on both sides.** The model took the clock line's worst pull-down
+  and push-up together over the clock slope (4.7, 5.6, 5.2 and 4.0 ps at tt, ss_hot, ss_cold
+  and ff_cold) off both sides of the timing margin. One instant cannot move both ways at
+  once: the even slicer samples after a rising crossing of the receive pair and the odd
+  slicer after a falling one, so a push-up moves the even instant earlier and the odd one
+  later. The early contour edge now loses only the early shift and the late edge only the
+  late shift, each pull at its own worst alignment, for the worse slicer (design review W1).
+
 Open
 ~~~~
 
-- **Short-route sampling point at ff_cold** (``model_sampling_short``, 4.70 ps against 4 ps
-  in the run on c94a6a3). Re-measured on that run's folder, the model's edges cross where
-  the lane's do (median +0.08 ps rising, -0.32 ps falling) and the lane's instants lie
-  0.00 ps (median) from the table at code 35. The miss is in the eye centre, taken at the
-  largest opening. At ff_cold the eye's top is flat, and patterns that two held edge
-  responses cannot both carry (a zero after a long run, a zero after a single 1) move it.
-  The openings peak at 103.00 ps (lane) and 109.25 ps (model), while the open intervals
-  agree (76.75 to 130.50 ps and 77.00 to 130.75 ps). ``launch_grid`` also takes a ck8
-  crossing during the supply ramp, 2.75 to 3.88 ps before the steady grid. We propose open
-  interval centres (as the slice architecture now defines the centre), the model's eye at
-  the trained reference, and a launch after the supplies settle, which would read about
-  0.69, 1.79, 2.55 and 0.25 ps at tt, ss_hot, ss_cold and ff_cold. Not built.
-- **Long-route timing margin** (``timing_margin_long``, 0.155, 0.051, 0.109 and 0.147 UI at
-  tt, ss_hot, ss_cold and ff_cold against 0.2, run on c94a6a3). The KLU levels and the
-  2 ns window lifted ss_cold from -0.169 UI, and the rebuilt deskew line cost about 0.04 UI
-  at tt. What remains is the clock line's crosstalk, 4.0 to 5.6 ps against the plan's 1 to
-  1.5 ps. Without it the margins would be 0.230, 0.140, 0.193 and 0.211 UI, so ss_hot also
-  needs a wider eye. Each side should lose only its own crosstalk shift (design review W1),
-  and the neighbours' crosstalk is to be cancelled in the driver (W2, W3).
+- **Long-route timing margin** (``timing_margin_long``). With each side's own shift the
+  model bench gives 0.193, 0.095, 0.151 and 0.179 UI at tt, ss_hot, ss_cold and ff_cold
+  against 0.2, with 2.0 to 2.8 ps lost on each side and the trained point 0.048 UI early of
+  the contour's centre at ss_hot (model, ``signoff sim signoff/lane.toml model --corner
+  C``). Earlier the KLU levels and the 2 ns window lifted ss_cold from -0.169 UI, and the
+  rebuilt deskew line cost about 0.04 UI at tt. What remains is the neighbours' far-end
+  crosstalk: the ss_hot contour is 0.727 UI wide without it and 0.375 UI with it, so even a
+  centred point holds only 0.188 UI there. It is to be cancelled in the driver (design
+  review W2, W3).
 
 Logic
 -----
