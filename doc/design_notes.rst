@@ -540,17 +540,26 @@ Logic
   packed two-dimensional outputs returned 1 while every part returned 0, so the reset test
   checks each output alone.
 
-Open
-~~~~
-
-- **Centring on the uneven line** (``logic_failures``, 1 of 11 cases in the run on
-  c94a6a3). On the typical sets remade from the final blocks ``centring_sweep`` trains code
-  31 at a 37.5 ps shift, 2.1 ps from the centre of the model's noise-free window (codes 12
-  to 53), more than the 1.80 ps local step. The typical table steps 0.62, 2.03, 0.96 and
-  1.80 ps in every group of four codes (Integral nonlinearity under Clocking and deskew),
-  and the search's window edges under noise are the other suspect. While this row fails
-  the planted window-edge fault cannot be judged. On the sets before, with no failure, a
-  copy with its patch failed 8 of 11 cases.
+- **Constant selects in Icarus.** Building the logic printed 32 lines of "constant selects
+  in always_* processes are not fully supported" from the deskew search. The stepped code's
+  part-select is now a continuous assign outside ``always_comb``, and old and new RTL gave
+  the same results on 300 random error tables in the replay testbench.
+- **Looped functions in Icarus.** The logic bench cost 921 CPU s for 12 cases. A profile put
+  most of vvp's time in looped automatic functions (the PRBS7 generator's word, the
+  monitors' ones count, the FIFO's Gray decode), which Icarus runs through a forked context
+  with dynamic casts on every variable. They are now nets and bit-parallel sums, the 17
+  lane models step with one gather and one product, and ``routes_prbs`` checks 256 PRBS
+  words a route. The bench then cost 639 CPU s with every figure the same but the words
+  compared. Training (3.81 us, about 1,600 cycles of it in the scan's band) is most of what
+  is left.
+- **Centring on the uneven line** (``logic_failures``). On the typical sets of c94a6a3
+  ``centring_sweep`` trained code 31 at a 37.5 ps shift, 2.1 ps from the centre of the
+  model's noise-free window (codes 12 to 53), more than the 1.80 ps local step, because the
+  logic centres in codes and the line's steps are uneven (Integral nonlinearity under
+  Clocking and deskew). On the sets remade from the present blocks every case passes, with
+  a worst centre error of 2.29 ps over 72 shifts (``signoff sim signoff/lane.toml logic``).
+  The line is unchanged, so the row is met again by the sets and not by a fix, and another
+  clock path could fail the case again until the line is even.
 
 Lane benches and cost
 ---------------------
@@ -597,6 +606,44 @@ Lane benches and cost
   folders until its table read the plain-load folder alone (26 minutes for seven runs,
   three at a time, on a fresh clone). The doubled wire loads are now a longer sweep outside
   CI, and their rows left the locked limits.
+
+- **Multiplier on an X line.** The lane and the block benches simulate each driver with one
+  slice and one segment a function (seven main and one post on the long route, four main
+  and four assist on the short route, eight main in each forwarded-clock driver), and the
+  two pad-load slicers of the data decks as one copy of two. Slices of one function see
+  the same inputs and drive one pad, so the simulator solves the same circuit. ngspice 45
+  passes an X line's ``m`` to resistors and capacitors but not to the OSDI transistors:
+  four segments against one instance with ``m=4`` on its X line differed by 120 mV at a
+  50 ohm load. The bench therefore writes ``m`` on every element of its copies, and they
+  then agreed within 2 pV. The split-die lane deck, designed and grouped, ran to 3 ns with
+  the same 2,305 time points, the pads within 0.6 uV and ckd within 1.9 uV, in 131 CPU s
+  against 201. The lane deck falls from 1,741 to 1,141 simulated devices, and the netlists
+  in ``spice/`` are unchanged.
+- **Operating points of the block benches.** The steady-levels and clock-level decks solved
+  by gmin stepping in 4.3 and 2.5 CPU s at tt. Source stepping alone takes 0.4 and 0.1 s
+  with levels within 2 uV, and at ss_cold the steady one is 265.232 mV against 265.228 mV,
+  so the default solver's false steady one does not return.
+- **Deskew bench windows.** The bench held every code for a fixed number of periods and
+  drove its code pins through kit cells. Codes 0 and 127 now run alone first, every other
+  code holds the fewest periods that fit two edges at its interpolated delay plus 15 ps
+  and 8% of the range, and the code pins come straight from their sources (13% alone, with
+  delays within 0.03 ps). The bench costs 4.1 to 5.1 CPU minutes a corner against 8.6 to
+  8.9, with every delay within 0.20 ps at tt and codes 8 to 11 moved by 0.22 to 0.35 ps at
+  ss_cold (largest step 3.14 to 3.35 ps). A 1.5 ps step saved 35% but moved delays by up
+  to 0.42 ps, so the step stays at 1 ps. The block benches' sweep changes its code 25 ps
+  before the first replayed edge (51 ps before), for 3.3% of its CPU.
+- **Offset and latch benches.** The offset bench stops each evaluation once the outputs
+  stand half of vdd apart, runs the bracket ends only for seeds whose bisection closed on
+  one and the search's final test only at codes 0 and 31, and its bisection stops at its
+  0.5 mV (a rounding slip had added a sixth step). Its transients at tt fell from 1,213 to
+  952, and it costs 220 and 170 CPU s at tt and ss_hot against 330 and 340, with 15 of 90
+  trimmed thresholds moved by 0.125 mV and no printed figure moved. The watch closes 0.5 ps
+  before the evaluation ends, because a stop on the last time point left ngspice paused
+  and broke the next transient at ss_hot. The slicer-latch deck ends at 3.2 ns, after the
+  last demux capture, with a 1.5 ps step limit (71 CPU s against 111 to 121, every
+  decision the same). A 3 ps limit turned up to 4 of 30 offset decisions, a 2 ps limit
+  turned a 5 mV latch decision, and source stepping failed the latch deck's operating point
+  at ss_cold, so none of those is used.
 
 Crossed corners
 ~~~~~~~~~~~~~~~

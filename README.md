@@ -151,7 +151,7 @@ The logic is SystemVerilog under `rtl/`, one module a file, with two separate to
 
 - The transmitting die takes a 16-bit word per data bit at 1 GHz, runs the outer 2:1 stage at 2 GHz into each bit's eight 2 Gb/s streams, and carries a PRBS7 generator per bit, the alignment frame, lane repair onto the spare and the route's segment functions.
 - The receiving die captures each bit's eight decisions on that bit's own 2 GHz clock (ck2o), pairs them into a word and passes it through a small FIFO with Gray pointers into the 1 GHz word clock. Word alignment, a self-synchronising PRBS7 checker per bit, the register block and the training sequencer follow.
-- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too), deskew by eye centring (a coarse sweep of every fourth code, then both window edges refined), a vertical scan of the reference trim in rx_reference at the trained phase, repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. In the coarse sweep the errors of each run of errored codes between two clean runs are summed, so an eye crossing that falls between two sweep points still counts as an edge. A bit whose deskew search or reference scan fails is moved onto the spare. Every state that waits has a time-out, and a write of the route mode restarts training.
+- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too), deskew by eye centring (a coarse sweep of every fourth code, then both window edges refined), a vertical scan of the reference trim in rx_reference about the trained phase (each probe of its binary search sums the ones over the even deskew codes from 12 below to 8 above the phase where errors start, in windows of two PRBS7 periods, and a per-route step register `REF_STEP` follows, 0 on both routes), repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. In the coarse sweep the errors of each run of errored codes between two clean runs are summed, so an eye crossing that falls between two sweep points still counts as an edge. A bit whose deskew search or reference scan fails is moved onto the spare. Every state that waits has a time-out, and a write of the route mode restarts training.
 
 The `logic` bench runs both tops in Icarus through cocotb, with the data path closed around the Python lane model of each of the 17 bits (`benches/logic_*.py`, `benches/logic_top.sv`) on the typical parameter sets in `tests/cases/`. `benches/train.py` runs the same logic on one route's parameter set, and the lane and model benches use the codes of bit 0 that it trains.
 
@@ -165,22 +165,22 @@ The model is Python under `model/`. At each corner the block benches (`benches/b
 
 The steady levels are two operating points with the data held, solved with KLU as every transient is. The edge responses are held for 2 ns on the long route, where the line's skin-effect branch settles over about 1.2 ns, and for 0.625 ns on the short route, and the data bench stops if the rising edge heads for a level more than 1.5% of the step away from the steady levels.
 
-The short route's assist segments drive only in the UI after a transition, so the driver is not linear in the data, and the model superposes transitions rather than bits: each rising edge adds the rising response and each falling edge the falling one. `model/pda.py` finds the worst-case pattern for those responses and both aggressors at their worst alignment, and the 1e-15 contour with 1 mV rms noise and 0.4 ps rms random jitter (Q = 7.94). The sampling phase is folded onto the data eye at the median crossing of the PRBS7 pattern's edges, which on the long route comes 3.0 to 3.6 ps before the isolated edge's. The timing margin is the distance from the sampling point that the logic trained to the nearer edge of that contour, less the worst-case clock-line crosstalk. The `model` bench characterises the long route. Each `lane_short` job runs the short route's block benches anyway and prints the short route's settling and budget figures itself. `model/pda.py` also gives a bathtub estimate (error rate of the worst-case pattern against phase, with the same noise and jitter), plotted by `make plots-corners` from the run folders of a whole sign-off run. `model/link.py` is the lane model that the logic bench closes its loops around, and `model/superpose.py` builds the slicer input over a transistor run's exact victim and aggressor patterns. The lane benches measure that waveform's eye as they measure the transistor eye and print the differences in height, width and sampling point.
+The short route's assist segments drive only in the UI after a transition, so the driver is not linear in the data, and the model superposes transitions rather than bits: each rising edge adds the rising response and each falling edge the falling one. `model/pda.py` finds the worst-case pattern for those responses and both aggressors at their worst alignment, and the 1e-15 contour with 1 mV rms noise and 0.4 ps rms random jitter (Q = 7.94). The sampling phase is folded onto the data eye at the median crossing of the PRBS7 pattern's edges, which on the long route comes 3.0 to 3.6 ps before the isolated edge's. The timing margin is the smaller of two distances from the sampling point that the logic trained: to the early edge of that contour less the clock line's worst early shift, and to the late edge less its worst late shift. The even slicer samples after a rising crossing of the receive pair and the odd one after a falling crossing, so a push-up moves one earlier and the other later, and each shift is the larger pull that way over the clock's slope, for the worse slicer. The `model` bench characterises the long route. Each `lane_short` job runs the short route's block benches anyway and prints the short route's settling and budget figures itself. `model/pda.py` also gives a bathtub estimate (error rate of the worst-case pattern against phase, with the same noise and jitter), plotted by `make plots-corners` from the run folders of a whole sign-off run. `model/link.py` is the lane model that the logic bench closes its loops around, and `model/superpose.py` builds the slicer input over a transistor run's exact victim and aggressor patterns. The lane benches measure that waveform's eye, at the trained reference, as they measure the transistor eye and print the differences in height, width and sampling point. The eye centre of both is the middle of the interval where the eye is open at the reference, and both are launched from the last ck8 rise of the bench clock.
 
 ## Mismatch
 
-Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt. The clock path's worst skew over the 30 seeds is -11.7 ps at code 127 (4.8 ps sigma), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
+Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt. The clock path's worst skew over the 30 seeds is -11.72 ps at code 127 (4.82 ps sigma, with the 352-fin buffer), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
 
 ## Use
 
-Two commands do the whole set-up on a fresh machine with the tools below installed. The first runs the typical lane on both routes at the plain wire loads, with the two split-die cases of each route that rows name at tt, and the channel bench, three at a time, then prints the typical table of the plain-load runs. Its runs took 26 minutes on a fresh clone here, and it fails only when a run does not finish or a bit is wrong. The second runs the tests of the model, the measurement code and the bench drivers.
+Two commands do the whole set-up on a fresh machine with the tools below installed. The first runs the typical lane on both routes at the plain wire loads, with the two split-die cases of each route that rows name at tt, and the channel bench, as many at a time as the machine has cores, then prints the typical table of the plain-load runs. It says before it starts what it runs and about how long that takes here, and it fails only when a run does not finish or a bit is wrong. The second runs the tests of the model, the measurement code and the bench drivers.
 
 ```
 make lane
 make test
 ```
 
-`make rtl` elaborates the logic in Icarus and reads it with Yosys, and `make signoff` runs the whole sign-off, as CI does.
+`make rtl` elaborates the logic in Icarus and reads it with Yosys, and `make signoff` runs the whole sign-off, as CI does. `make wire-loads` is the longer sweep of the doubled wire loads (section Doubled wire loads), and `python3 -m benches.job_table build/signoff/lane` prints the job table of a whole sign-off run from its job folders.
 
 ## Tools
 
