@@ -3,8 +3,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# signoff writes these two first in every job folder, before the bench starts
-JOB_MARKERS = ("header.spice", "cells.spice")
+# signoff writes the cells first in every job folder, before the bench starts, and the
+# header too where a command bench runs
+JOB_MARKERS = ("cells.spice", "header.spice")
 
 
 def job_folders(run):

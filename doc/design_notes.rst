@@ -672,23 +672,45 @@ sign there, as at the locked ss_cold.
 Cost of the sign-off run
 ------------------------
 
-The table gives the cost of the last whole sign-off run, a ``.ci/run`` on a clean clone of
-c94a6a3. The CPU minutes come from the run's job folders and the lane benches' own figures.
+The job table below is that of the last whole run, a ``.ci/run`` on a clean clone of
+c7d83a6 with an empty HOME on 8 cores (``python3 -m benches.job_table build/signoff/lane``
+on its folder). signoff runs one job a core, so a job's minutes from its folder's first
+file to its last are its CPU minutes within the load of eight jobs. The whole ``.ci/run``
+took 38 min 32 s and 238.5 CPU minutes (user and system time, pytest and the RTL build
+included), against the 150 CPU minutes that let a 2-core machine finish within CI's 120
+minutes before the flow.
 
-========================================  ================================================
-part                                      figure
-========================================  ================================================
-wall time on 8 cores                      48 min 44 s (40.7 min of spec runs, 7.7 of faults)
-CPU minutes of jobs                       about 286
-16 lane runs that ran whole               about 200 CPU minutes, 3.4 to 3.8 CPU seconds a
-                                          bit and about 4 CPU minutes of block benches and
-                                          training each
-2 lane runs at ss_hot with doubled loads  stopped early in their block benches
-last 12 minutes of the spec runs          only the four split-die lane runs left
-========================================  ================================================
+===========================================  ====  ===========  =================================
+jobs                                         jobs  CPU minutes  per job
+===========================================  ====  ===========  =================================
+lane_long (four corners, two split dies)     6     76.1         12.3 to 12.9
+lane_short (four corners, two split dies)    6     71.6         11.1 to 12.6
+model                                        4     19.1         4.7 to 5.1
+deskew                                       3     17.1         5.3 to 5.9
+logic                                        1     11.9
+slicer_offset                                4     11.5         1.9 to 3.4
+clock_skew (30 seeds at tt)                  4     9.5          6.1 at tt, about 1.1 elsewhere
+tx_pulse                                     8     5.3          0.62 to 0.69
+slicer_latch                                 4     5.0          1.2 to 1.3
+slicer_decision, divider_phase, channel      4     1.7
+faults: logic_window_edge                    1     7.3
+faults: clk_buffer_first_stage (model, tt)   1     3.4
+faults: latch_nand (slicer_latch)            4     3.4
+total                                        50    242.9
+===========================================  ====  ===========  =================================
 
-This is over the specification's 30 minutes, and a 2-core machine would take about 150
-minutes against CI's 120 (``ci_time``). The review of the corners counts about 305 CPU
-minutes for a whole run with its fault jobs (design review W7). The split-die rows now
-come first among the project's rows, because a whole run seemed to start jobs in the order
-of the rows that name them. No whole run has checked that yet.
+- The lane runs inside the whole run cost 2.5 to 3.1 CPU seconds a bit over their 160 bits
+  and 228 to 282 CPU s of block benches and training, with 1,149 simulated devices. Single
+  runs on a loaded machine gave 2.3 to 2.9 s a bit, so the eight jobs at once slow each
+  one. The logic's training grew from 2.3 to 3.8 us with the reference scan's band, which
+  the lane's training and the logic bench both pay.
+- The run on c94a6a3 took 48 min 44 s and about 286 CPU minutes of spec jobs (305 with
+  the faults by the review of the corners), 57 of them in the six lane runs with doubled
+  loads that have now left CI. Like for like the new run saves about 10%, far short of
+  the 150.
+- A run pinned to two cores (``taskset -c 0,1``) was started on the previous commit and
+  stopped after 14 minutes with two lane jobs done (13.1 and 12.5 CPU minutes, at 3.2 and
+  3.1 s a bit while five cores ran the wire-load sweep), because at that rate it would not
+  have finished within the session. Its wall time was not measured.
+- The levers left are the lane's block benches (the deskew sweep is about 45% of them),
+  the logic's training time, and the deskew bench's 128 codes.

@@ -381,7 +381,10 @@ each stands in ``signoff/pending`` with that reason under the key in its last co
        unchanged.
      - ``deskew`` bench's integral nonlinearity (``max_inl_steps``), held within 0.5 by a
        project row at the bench's three corners (ss_hot, ss_cold and ff_cold), and the
-       ``logic`` bench (row ``logic_failures``).
+       ``logic`` bench (row ``logic_failures``). The line is not even yet (3.60 to 4.75
+       mean steps after three recorded placements, ``review_w6_deskew_inl`` open), and
+       ``logic_failures`` is met on the typical sets remade from the present blocks, not
+       by a fix of the line.
    * - W7
      - CI cannot finish on a 2-core machine. A whole run holds about 305 CPU minutes of
        jobs with the faults, about 153 minutes on 2 cores against CI's 120, before the
@@ -392,7 +395,8 @@ each stands in ``signoff/pending`` with that reason under the key in its last co
        job budget is 150 CPU minutes before the flow and 180 with it.
      - The design notes' job table of the last whole run (section Cost of the sign-off
        run), summing to the budget, and each lane bench's printed ``devices`` and
-       ``cpu_seconds_per_bit``. Open until a whole run meets it (``ci_time``).
+       ``cpu_seconds_per_bit``. Open until a whole run meets it (``ci_time``): the last
+       one took 238.5 CPU minutes.
    * - W8
      - The receive die's logic synthesises to about 66,000 generic cells (9,400 flops,
        about 3,700 cells a lane, of which the deskew search takes 1,190, the vertical scan

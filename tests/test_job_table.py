@@ -38,6 +38,19 @@ def test_output_sums_every_job(tmp_path, capsys):
     assert "total = 4.5 job minutes in 2 jobs" in out
 
 
+def test_deck_bench_without_header_counts(tmp_path):
+    folder = tmp_path / "spec" / "slicer_latch" / "tt"
+    folder.mkdir(parents=True)
+    for name, when in (("cells.spice", 100.0), ("run.log", 160.0)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (when, when))
+
+    rows, _ = table(tmp_path)
+
+    assert rows[0][1:3] == ("slicer_latch", "tt")
+    assert rows[0][3] == pytest.approx(1.0)
+
+
 def test_empty_or_missing_run_fails(tmp_path):
     with pytest.raises(SystemExit, match="no job folders"):
         main([str(tmp_path)])

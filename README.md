@@ -36,52 +36,53 @@ Each leaf block is one subcircuit in `spice/`, with the reason for each size bes
 
 The figures come from the schematic (ngspice 45 transient runs on the ASAP7 models) unless marked model. Every lane run trains its codes first: the block benches measure the model's parameters at the run's own corner, the logic trains the slicer trims, the deskew code and the reference trim on that model in Icarus, and the transistor lane then runs with the codes of bit 0. Each lane run simulates 160 bits of PRBS7 at 16 Gb/s, with true PRBS9 and PRBS15 aggressors, and compares 128 of them (136 where the first word already holds). It is a short run and shows no low error rate.
 
-Every figure below comes from one whole `signoff run signoff/lane.toml` on a clean clone of commit c94a6a3 (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs the typical long lane and, because rows name them at tt, its two split-die cases. `make lane` runs both typical lanes, their split-die cases and the channel, and prints the typical table.
+Every figure below comes from one whole `.ci/run` (`signoff run signoff/lane.toml`) on a clean clone of commit c7d83a6 with an empty HOME, unless another run is named (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs the typical long lane and, because rows name them at tt, its two split-die cases. `make lane` runs both typical lanes, their split-die cases and the channel, and prints the typical table.
 
 ### Lane at every corner
 
 | corner | long: errors, eye height, width, energy | short: errors, eye height, width, energy |
 |---|---|---|
-| tt (0.70 V, 25 C) | 0 of 128, 162.3 mV, 0.813 UI, 0.244 pJ/b | 0 of 128, 454.7 mV, 0.844 UI, 0.145 pJ/b |
-| ss_hot (0.665 V, 105 C) | 0 of 128, 120.3 mV, 0.828 UI, 0.189 pJ/b | 0 of 128, 308.7 mV, 0.828 UI, 0.116 pJ/b |
-| ss_cold (0.665 V, 0 C) | 0 of 128, 137.7 mV, 0.813 UI, 0.189 pJ/b | 0 of 128, 347.4 mV, 0.813 UI, 0.117 pJ/b |
-| ff_cold (0.735 V, 0 C) | 0 of 136, 175.9 mV, 0.828 UI, 0.308 pJ/b | 0 of 128, 587.4 mV, 0.859 UI, 0.178 pJ/b |
+| tt (0.70 V, 25 C) | 0 of 128, 162.3 mV, 0.797 UI, 0.245 pJ/b | 0 of 128, 454.7 mV, 0.844 UI, 0.146 pJ/b |
+| ss_hot (0.665 V, 105 C) | 0 of 128, 120.3 mV, 0.859 UI, 0.190 pJ/b | 0 of 128, 308.7 mV, 0.828 UI, 0.116 pJ/b |
+| ss_cold (0.665 V, 0 C) | 0 of 128, 137.6 mV, 0.812 UI, 0.189 pJ/b | 0 of 128, 347.4 mV, 0.812 UI, 0.118 pJ/b |
+| ff_cold (0.735 V, 0 C) | 0 of 136, 175.9 mV, 0.828 UI, 0.309 pJ/b | 0 of 128, 587.4 mV, 0.859 UI, 0.179 pJ/b |
 
 The limits are 60 mV of long-route eye height and 0.6 UI of short-route width at the slow corners, and 0.6 and 0.5 pJ/b at tt (stretch 0.3 on the short route). The eyes are at the slicer input.
 
 | corner | long: trained deskew code, trims, reference trim, reference less the steady midpoint | short: the same |
 |---|---|---|
-| tt | 63, 14/14, 16, -1.1 mV | 58, 15/15, 1, -1.8 mV |
-| ss_hot | 59, 14/14, 22, +4.8 mV | 59, 15/15, 0, -1.5 mV |
-| ss_cold | 28, 14/14, 16, -1.0 mV | 73, 15/15, 0, -0.0 mV |
-| ff_cold | 40, 14/14, 17, -1.1 mV | 35, 15/15, 1, -5.5 mV |
+| tt | 63, 14/14, 19, +1.8 mV | 58, 15/15, 1, -1.8 mV |
+| ss_hot | 59, 14/14, 19, +2.1 mV | 59, 15/15, 4, +2.4 mV |
+| ss_cold | 27, 14/14, 16, -1.0 mV | 73, 15/15, 0, -0.0 mV |
+| ff_cold | 40, 14/14, 17, -1.1 mV | 35, 15/15, 0, -6.6 mV |
 
-On the short route the clock pads average 14 to 19 mV above the data's steady midpoint (review V7), so the reference scan often ends at trim code 0 or 1. `doc/plots/eye_long_tt.png`, `doc/plots/eye_short_tt.png`, `doc/plots/eye_long_ss_hot.png` and `doc/plots/eye_short_ss_cold.png` show the slicer input of the whole run's lanes at those corners (`python3 -m benches.plot_eye` on each run's waveform). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
+On the short route the clock pads average 14 to 19 mV above the data's steady midpoint (review V7), so the reference scan often ends at trim code 0 or 1, and at ff_cold the bottom of the trim span leaves the short route 6.6 mV below its midpoint, where no row applies. `doc/plots/eye_long_tt.png`, `eye_short_tt.png` and the slow-corner eyes `eye_long_ss_hot.png`, `eye_long_ss_cold.png`, `eye_short_ss_hot.png` and `eye_short_ss_cold.png` show the slicer input of this run's lanes (`python3 -m benches.plot_eye` on each run's waveform, as `make plots` and `make plots-corners` call it). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
 
 ### Model against the lane
 
 | corner | long: height, width, sampling point | short: height, width, sampling point |
 |---|---|---|
-| tt | 0.3%, 1.9%, 2.2 ps | 0.7%, 0.0%, 2.0 ps |
-| ss_hot | 4.5%, 0.0%, 3.5 ps | 1.4%, 7.5%, 3.4 ps |
-| ss_cold | 2.1%, 1.9%, 3.0 ps | 0.7%, 0.0%, 3.3 ps |
-| ff_cold | 0.8%, 0.0%, 0.1 ps | 2.0%, 3.6%, 4.7 ps |
+| tt | 1.0%, 0.0%, 1.89 ps | 1.5%, 0.0%, 0.82 ps |
+| ss_hot | 2.5%, 1.8%, 2.25 ps | 0.3%, 5.7%, 2.00 ps |
+| ss_cold | 1.5%, 1.9%, 2.73 ps | 0.2%, 1.9%, 2.53 ps |
+| ff_cold | 0.1%, 1.9%, 0.94 ps | 0.2%, 0.0%, 0.33 ps |
 
-The limits are 20% and 4 ps (model against schematic, over each lane run's own patterns). Every figure is met except the short route's sampling point at ff_cold. There the model's edges and its deskew table agree with the lane (re-measured on the run's folder), but the eye's top is flat, and the centre is taken at the largest opening, which lies 6.25 ps later in the model while the open intervals' centres agree. The design notes propose comparing interval centres instead.
+The limits are 20% and 4 ps (model against schematic, over each lane run's own patterns), and every figure is met. Both eyes are centred on the middle of their open interval at the reference, and the model's eye is taken at the trained reference. With the centre at the largest opening the short route at ff_cold read 4.70 ps in the run on c94a6a3, because the eye's top is flat there.
 
 | figure (model bench for the long route, lane_short for the short route) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | long eye height at 1e-15 | 68.1 mV | 47.4 mV | 54.0 mV | 79.0 mV |
 | long eye width at 1e-15 | 0.474 UI | 0.375 UI | 0.406 UI | 0.493 UI |
-| long timing margin (limit 0.2 UI) | 0.155 UI | 0.051 UI | 0.109 UI | 0.147 UI |
-| long clock-line crosstalk, worst case | 4.7 ps | 5.6 ps | 5.2 ps | 4.0 ps |
-| short eye width at 1e-15 | 0.635 UI | 0.468 UI | 0.521 UI | 0.717 UI |
-| short timing margin | 0.239 UI | 0.134 UI | 0.154 UI | 0.321 UI |
+| long timing margin (limit 0.2 UI) | 0.194 UI | 0.101 UI | 0.115 UI | 0.183 UI |
+| long clock-line shift, early and late | 2.36, 2.34 ps | 2.78, 2.77 ps | 2.61, 2.63 ps | 1.99, 2.01 ps |
+| long trained point less the contour's centre | +0.005 UI | -0.042 UI | -0.047 UI | -0.032 UI |
+| short eye width at 1e-15 | 0.634 UI | 0.468 UI | 0.521 UI | 0.717 UI |
+| short timing margin | 0.260 UI | 0.163 UI | 0.182 UI | 0.327 UI |
 | edge settling against the step, long and short (limit 2%) | -1.41%, -0.06% | -1.16%, -0.28% | -1.21%, -0.20% | -1.70%, +0.02% |
-| receive clock path less data path at code 0, long | 146.9 ps | 197.8 ps | 181.7 ps | 115.0 ps |
-| training of 17 bits, long and short | 2.29 us, 2.46 us | 1.92 us, 2.08 us | 1.94 us, 2.33 us | 2.19 us, 2.23 us |
+| receive clock path less data path at code 0, long | 147.0 ps | 198.0 ps | 181.9 ps | 115.4 ps |
+| training of 17 bits, long and short | 3.81 us, 3.82 us | 3.39 us, 3.70 us | 2.98 us, 3.78 us | 3.39 us, 3.02 us |
 
-The long route's timing margin misses its limit at every corner. The worst-case crosstalk of the clock line's aggressor takes 4 to 5.6 ps against the 1 to 1.5 ps that the plan budgeted; without it the margins would be about 0.23, 0.14, 0.19 and 0.21 UI, so ss_hot would also need a wider eye. `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` as `make plots-corners` calls it, on the lane_long run folders of the whole sign-off run).
+The long route's timing margin misses its limit at every corner. Each side of the eye now loses only its own clock-line shift (2.0 to 2.8 ps), and what remains is the neighbours' far-end crosstalk: the 1e-15 contour at ss_hot is 0.727 UI wide without it and 0.375 UI with it, so even a centred point holds only 0.188 UI there. The plan cancels it in the driver, which is not built yet. Training grew from about 2.3 us to 3.8 us with the reference scan's band (stretch aim 2 us, which gates nothing). `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` as `make plots-corners` calls it, on the lane_long run folders of the same run).
 
 ### Split dies
 
@@ -89,30 +90,25 @@ Each case runs at tt process and temperature, with the transmitting die and the 
 
 | case | long: errors, eye height, reference less the steady midpoint (limit 5 mV) | short: the same |
 |---|---|---|
-| far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.9 mV, +1.6 mV | 0 of 128, 368.7 mV, +5.8 mV |
-| far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.6 mV, -0.3 mV | 0 of 128, 540.7 mV, +1.1 mV |
+| far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.9 mV, +0.58 mV | 0 of 128, 368.7 mV, -2.80 mV |
+| far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.6 mV, -1.21 mV | 0 of 128, 540.7 mV, -2.80 mV |
 
-The long route with the far die slow had trained its reference four codes low, because the model folded its sampling phase at the isolated edge's crossing, 3.0 to 3.6 ps after the pattern's, and read every transition wrong. With the fold at the pattern's crossing it sits at +1.6 mV. The short route with the far die slow now misses the row by 0.8 mV (it was -2.2 mV before the same changes). The vertical scan balances ones and zeros at the pattern's crossing, which the short route's edges lift 4.8 mV above the steady midpoint in the lane, and its count moves so little per code there that noise shifts the result by several codes (design notes).
+The short route with the far die slow read +5.84 mV in the run on c94a6a3, because the vertical scan balanced ones and zeros at the single phase where its walk stopped, close to the pattern's crossing, which the short route's edges lift above the steady midpoint. The scan now sums the balance over a band of phases around the crossing (section Logic and training), and both short cases end at trim code 0.
 
 ### Doubled wire loads
 
-With every wire load doubled (`wire_scale = 2`, the specification's fourth step), the lanes train and run again from the block benches at the doubled loads (lane benches of the same whole run).
+With every wire load doubled (`wire_scale = 2`, the specification's fourth step) both lanes train and run again from their block benches at the doubled loads. This is a longer sweep outside CI: `make wire-loads` runs both routes at tt, ss_hot and ss_cold at both loads and writes `doc/wire_loads.rst` with the command, date, commit and every run's outcome. The figures below are from its last run (2026-12-21, commit 0904d12, schematic, 128 bits compared in each finished run).
 
-| figure | plain loads | doubled loads | change |
-|---|---|---|---|
-| long eye height at ss_hot | 120.3 mV | no run | |
-| long eye height at ss_cold | 137.7 mV | 127.8 mV | -9.9 mV |
-| short eye width at ss_hot | 0.828 UI | no run | |
-| short eye width at ss_cold | 0.813 UI | 0.844 UI | +0.031 UI |
-| long energy at tt | 0.2441 pJ/b | 0.2562 pJ/b | +0.0121 pJ/b |
-| short energy at tt | 0.1454 pJ/b | 0.1575 pJ/b | +0.0121 pJ/b |
-| long bit errors at tt, ss_hot, ss_cold | 0, 0, 0 of 128 | 0, no run, 10 of 128 | |
-| short bit errors at tt, ss_hot, ss_cold | 0, 0, 0 of 128 | 0, no run, 9 of 128 | |
+| route and corner | eye height, plain to doubled | eye width, plain to doubled | energy, plain to doubled | bit errors, doubled |
+|---|---|---|---|---|
+| long, tt | 162.3 to 159.5 mV (-2.8) | 0.797 to 0.812 UI (+0.016) | 0.2446 to 0.2568 pJ/b (+0.0122) | 0 of 128 |
+| long, ss_hot | 120.3 mV, no doubled figure | 0.859 UI, no doubled figure | 0.1896 pJ/b, no doubled figure | did not run |
+| long, ss_cold | 137.6 to 127.8 mV (-9.9) | 0.812 to 0.875 UI (+0.062) | 0.1890 to 0.1982 pJ/b (+0.0092) | 0 of 128 |
+| short, tt | 454.7 to 450.4 mV (-4.3) | 0.844 to 0.859 UI (+0.016) | 0.1458 to 0.1578 pJ/b (+0.0120) | 0 of 128 |
+| short, ss_hot | 308.7 mV, no doubled figure | 0.828 UI, no doubled figure | 0.1162 pJ/b, no doubled figure | did not run |
+| short, ss_cold | 347.4 to 340.1 mV (-7.2) | 0.812 to 0.844 UI (+0.031) | 0.1177 to 0.1212 pJ/b (+0.0035) | 0 of 128 |
 
-Both failures are open (`signoff/pending`):
-
-- At ss_hot the spine's far tap swings only 0.04 to 0.58 V with doubled loads and is low for 68.5 ps of every 125, and the deskew line then drops the clock at its longer codes. The block benches stop in the line's sweep (short route) or, in this run, in the slicer's operating point (long route; the slicer decks now fall back to gmin stepping, and that run then stops in the same sweep), so neither lane runs. The clock buffer's output stage, with equal P and N fins, rises slower than it falls into the spine, and the line's loaded stages shrink the short high phase until it is gone. A 352-fin P against the 256-fin N passed the whole line sweep there in scratch runs and is not in the design yet (design notes).
-- At ss_cold the model's sampling point lies 4.7 and 5.0 ps from the lane's, and every error on both routes is a 1 read as 0 on q0 or q4, the outputs that one slicer feeds through the demux (read from the runs' waveforms, codes 34 and 84). The long route failed the same way at code 39 before the deskew table was remade, so the latch and demux timing with doubled loads is the first suspect, not the trained code.
+The clock buffer's output stage now has 352 P fins against 256 N fins, which brought the clock through the spine at ss_hot with doubled loads, and the odd decision passes a hold delay before the 4 GHz demux, which cleared the ss_cold errors (10 and 9 of 128 before). At ss_hot with doubled loads neither lane runs yet, and this failure is open (`wire2_lane_errors` in `signoff/pending`): the long route's block benches stop because the deskew table from the replayed far tap decreases by 1.38 ps from code 112 to 116, and the short route's because only 2 of 3 falling edges leave the line at code 127. The deskew bench's own line sweep there, with sharper edges, passes (range 165.5 ps, largest step 4.42 ps).
 
 ### Energy at tt
 
@@ -123,11 +119,11 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 | serializer and its clock buffers | 3.3 | 3.3 |
 | predriver | 21.5 | 21.1 |
 | driver segments (termination current on the long route) | 164.2 | 72.9 |
-| termination and reference | 0.1 | 0.1 |
-| slicers, trim DAC and latches | 1.4 | 1.3 |
-| dividers and demux | 1.9 | 1.9 |
+| termination and reference | 0.2 | 0.1 |
+| slicers, trim DAC and latches | 1.4 | 1.2 |
+| dividers, odd hold delay and demux | 2.0 | 2.0 |
 | deskew lines | 20.1 | 19.3 |
-| forwarded clock path over 16 (receiver 1.2 and 1.0, buffers and spine 6.1) | 31.6 | 25.5 |
+| forwarded clock path over 16 (receiver 1.2 and 1.0, buffers and spine 6.4) | 31.9 | 25.9 |
 
 ### Block benches
 
@@ -136,12 +132,12 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 | `channel` | the bare ladders between 50 ohm ports, and the pulse check | short loss 2.06 dB, long loss 6.46 dB, far-end crosstalk -26.0 dB, pulse error 0.008% |
 | `tx_pulse` | widths of an isolated 1 and an isolated 0 at the pad, both routes, every corner and both wire scales (review V5) | differences -2.10 to +2.72 ps, all within 3 ps |
 | `slicer_latch` | slicer, NOR latch and 1:4 demux, 5 mV and 300 mV of both signs at both common modes (review R1) | 32 decisions, none lost, at every corner |
-| `slicer_offset` | 30 fixed seeds at three common modes with the logic's trim search (review R8, V8, V9) | trimmed 8.8 to 10.0 mV (limit 12), trim span 53.0 to 64.9 mV (at least 50), untrimmed 43.1 to 62.0 mV, net trim current into vref 63 to 90 nA |
+| `slicer_offset` | 30 fixed seeds at three common modes with the logic's trim search (review R8, V8, V9) | trimmed 8.8 to 10.0 mV (limit 12), trim span 53.0 to 64.9 mV (at least 50), untrimmed 51.7 to 62.0 mV, net trim current into vref 63 to 90 nA |
 | `slicer_decision` | 5 mV decision time at the long tap, VDD/2 and 0.3675 V (review R8, V9) | 25.5 ps at ss_hot, 30.3 ps at ss_cold (limit 40) |
-| `deskew` | delay of `clk_deskew` at all 128 codes in one transient | range 132.3 ps at ff_cold (limit 78), largest step 3.19 ps at ss_hot (limit 4); a decrease of 0.21 ps at ff_cold |
-| `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.18 to 0.22 ps at every corner without mismatch; -11.7 ps worst of 30 seeds at tt (limit 2, open after three sizing attempts) |
+| `deskew` | delay of `clk_deskew` at all 128 codes in one transient, and its integral nonlinearity (review W6) | range 132.2 ps at ff_cold (limit 78), largest step 3.35 ps at ss_cold (limit 4), a decrease of 0.16 ps at ff_cold; nonlinearity 3.60 to 4.75 mean steps against 0.5 (open) |
+| `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.19 to 0.29 ps at every corner without mismatch; -11.72 ps worst of 30 seeds at tt (limit 2, open after three sizing attempts) |
 | `divider_phase` | two `rx_divider2` pairs started in opposite states are in phase after one reset (review R9) | 0 ps at tt |
-| `logic` | the logic of both dies in Icarus around the lane model, eleven cases | 11 cases, 1 failure (open: `centring_sweep`), 0 unknown outputs after reset, training 2.29 us |
+| `logic` | the logic of both dies in Icarus around the lane model, twelve cases | 12 cases, no failure, 0 unknown outputs after reset, training 3.81 us |
 
 Open rows, benches and faults are listed, each with its reason, in `signoff/pending`.
 
@@ -181,6 +177,10 @@ make test
 ```
 
 `make rtl` elaborates the logic in Icarus and reads it with Yosys, and `make signoff` runs the whole sign-off, as CI does. `make wire-loads` is the longer sweep of the doubled wire loads (section Doubled wire loads), and `python3 -m benches.job_table build/signoff/lane` prints the job table of a whole sign-off run from its job folders.
+
+## CI and its cost
+
+`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run (clean clone of c7d83a6, empty HOME, 8 cores) took 38 min 32 s and 238.5 CPU minutes, of which the twelve lane runs take 148 at about 12.3 each, so it does not yet fit 2 cores (`ci_time` in `signoff/pending`). The design notes keep its job table (section Cost of the sign-off run), and every lane bench prints its simulated device count and CPU seconds a bit.
 
 ## Tools
 
