@@ -313,7 +313,7 @@ Open
 
   The units differ by about 5% with their place on shared nodes, the corners move them by
   0.3 to 0.6 steps, and the low-bit node loses 8 to 15% of its weight at high codes. Not
-  fixed. The last attempt is the lead: whole units on whole nodes, a lightly loaded low-bit
+  fixed. The last attempt is the most promising: whole units on whole nodes, a lightly loaded low-bit
   node, and unit sizes set over several rounds.
 
 Sampling skew under mismatch
