@@ -5,11 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import dies
 from benches.spice_run import SOURCE_STEPPING, BenchError, count_devices, environment, run_ngspice
 from model.waveform import WaveformError, crossings, load
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-PARENTS = ["tx_driver", "channel_section", "channel_short"]
+PARENTS = ["channel_section", "channel_short"]
 
 UI = 62.5e-12
 PERIOD = 2 * UI  # ck8
@@ -90,10 +91,21 @@ def load_lines(load):
     ]
 
 
-def build_deck(load, env, waveform_file):
+def grouped_driver(load, env):
+    """The route's driver with one slice and one segment a function, as the lane simulates it."""
+    if "dies" not in env:
+        dies.prepare(env)
+    name = f"tx_driver_{load.name}"
+    bits = {pin: int(level) for pin, level in zip(dies.FUNCTIONS, load.functions)}
+    return name, dies.grouped_driver(env, bits, name)
+
+
+def build_deck(load, env, waveform_file, driver=None):
+    """The deck of one route's functions; driver is a (subcircuit, file) pair, tx_driver by default."""
     vdd = env["vdd"]
     stop = stop_time()
-    includes = [env["header"], env["netlist"]]
+    driver_name, driver_file = driver or ("tx_driver", REPOSITORY / "spice" / "tx_driver.sp")
+    includes = [env["header"], env["netlist"], driver_file]
     includes += [REPOSITORY / "spice" / f"{name}.sp" for name in PARENTS]
     functions = " ".join(f"fn{bit}" for bit in range(15, -1, -1))
     lines = [f"* tx_pulse, {load.name} route functions"]
@@ -126,7 +138,7 @@ def build_deck(load, env, waveform_file):
         *(f"Vfn{15 - index} fn{15 - index} 0 {int(level) * vdd:g}" for index, level in enumerate(load.functions)),
         "",
         "* DRIVER",
-        f"Xdriver d dp {functions} pad vdd_pre vdd_drv 0 tx_driver",
+        f"Xdriver d dp {functions} pad vdd_pre vdd_drv 0 {driver_name}",
         f"Cpad pad 0 {PAD_CAP:g}",
         *load_lines(load),
         "",
@@ -239,7 +251,7 @@ def read_pad(path, probe, stop):
 def run_load(load, env):
     waveform_file = env["folder"] / f"tx_pulse_{load.name}.txt"
     waveform_file.unlink(missing_ok=True)
-    deck, stop = build_deck(load, env, waveform_file)
+    deck, stop = build_deck(load, env, waveform_file, grouped_driver(load, env))
     run_ngspice(env["folder"], f"tx_pulse_{load.name}", deck)
     time, volts = read_pad(waveform_file, load.probe, stop)
     return pulse_widths(time, volts)

@@ -180,3 +180,11 @@ def test_deck_solves_the_operating_point_by_source_stepping():
     env = {"vdd": 0.7, "header": "header.sp", "netlist": "netlist.sp", "osdi": "model.osdi"}
     deck, _ = tx_pulse.build_deck(tx_pulse.LOADS["long"], env, "wave.txt")
     assert deck.index("\noption gminsteps=0 noopiter\n") < deck.index("\ntran ")
+
+
+def test_deck_drives_the_pad_through_the_given_driver():
+    env = {"vdd": 0.7, "header": "header.sp", "netlist": "netlist.sp", "osdi": "model.osdi"}
+    deck, _ = tx_pulse.build_deck(tx_pulse.LOADS["short"], env, "wave.txt", ("tx_driver_short", "grouped.sp"))
+    assert ".include grouped.sp" in deck
+    assert "tx_driver.sp" not in deck
+    assert any(line.startswith("Xdriver ") and line.endswith(" tx_driver_short") for line in deck.splitlines())
