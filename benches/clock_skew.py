@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, mismatch
+from benches import blocks, dies, mismatch
 from benches.spice_run import BenchError, environment, run_ngspice
 from model.waveform import WaveformError, crossings, load
 
@@ -15,7 +15,7 @@ REPOSITORY = Path(__file__).resolve().parent.parent
 
 UI = 62.5e-12
 PERIOD = 2 * UI  # ck8
-MAX_STEP = 2e-12  # as the lane; 4 ps moved the skew by 0.4 ps
+MAX_STEP = 2e-12  # as the lane; 4 ps moved the skew by 0.4 ps, 3 ps by 0.28 ps under mismatch
 SUPPLY_RAMP = 100e-12
 
 # The long route delivers the forwarded clock as a near sine of about 180 mV a line at tt.
@@ -36,10 +36,12 @@ MISMATCH_INSTANCES = ("Xrx_clock", "Xdsk_ck", "Xdsk_ckb")
 
 # TIMING
 # The receiver's bias loop settles to about 0.02 ps of skew within 0.35 ns at tt. The corner
-# run leaves more, the mismatch run at tt a little more. After a code change two periods are
-# left for the loads, and an edge is measured only if it entered the line after that and both
-# it and its partner left before the next change. DELAY_MARGIN covers the line's delay from
-# the deskew bench's sharper edge to the spine's.
+# run leaves more. After a code change two periods are left for the loads, and an edge is
+# measured only if it entered the line after that and both it and its partner left before
+# the next change. DELAY_MARGIN covers the line's delay from the deskew bench's sharper edge
+# to the spine's. Under mismatch at tt an edge that entered the line at 0.35 ns still came
+# out up to 0.15 ps from one entering 0.25 ns later, even with each seed's own receiver trip
+# points as start values, so the mismatch run keeps 0.4 ns.
 START_SETTLE = 1.0e-9
 MISMATCH_START_SETTLE = 0.4e-9
 CODE_SETTLE = 2 * PERIOD
@@ -47,6 +49,22 @@ DELAY_MARGIN = 30e-12
 WINDOW = 2 * PERIOD  # holds two falling edges of ckd, one for each state of the divider
 PARTNER_LAG = 0.75 * PERIOD  # the partner edge of ckbd leaves within this of its ckd edge
 PERIOD_TOLERANCE = 1e-12  # ckd edges inside a window must be a period apart
+# The mismatch run stops this long after the partner's latest place behind the last ckd edge
+# that the nominal run puts inside its window, for the seeds' own shift of that edge
+MISMATCH_STOP_MARGIN = 20e-12
+
+# SLICER STAND-IN
+# Here the slicers only load ckd and ckbd, so each is the StrongARM core of the netlist's
+# rx_slicer: the clocked tail, the pair, the cross-coupled devices and the resets. The trim
+# DAC, its bias and the input switches are left out and the pair's gates sit on sources,
+# the reference gate 2 mV above the data gate so that the core decides at once instead of
+# balancing (about the trim offset at code 16). Against the whole slicers the skew moved by
+# 0.005 ps under mismatch at tt, for a fifth less run time.
+CORE = "rx_slicer_core"
+CORE_DEVICES = ("ntail", "nin_data", "nin_ref", "npx_data", "npx_ref", "nnx_data", "nnx_ref",
+                "nrst_xd", "nrst_xr", "nrst_on", "nrst_op")
+CORE_PORTS = ("gate_data", "gate_ref", "ck", "outp", "outn", "vdd", "vss")
+CORE_OFFSET = 2e-3  # V
 
 
 @dataclass
@@ -88,6 +106,31 @@ def code_sources(windows, vdd):
 
 # DECK
 
+def slicer_core(env):
+    """A file holding the StrongARM core of the netlist's rx_slicer as CORE."""
+    text = Path(env["netlist"]).read_text(errors="replace")
+    lines = dies.joined_lines(dies.subcircuit_text(text, "rx_slicer"))
+    devices, nets = {}, set()
+    for line in lines[1:-1]:
+        fields = line.split()
+        if fields[0].lower() in CORE_DEVICES:
+            devices[fields[0].lower()] = line
+            nets.update(field.lower() for field in fields[1:5])
+    missing = [name for name in CORE_DEVICES if name not in devices]
+    if missing:
+        raise BenchError(f"rx_slicer holds no {', '.join(missing)} for its stand-in")
+    inner = nets - set(CORE_PORTS)
+    if inner - {"tail", "x_data", "x_ref"}:
+        raise BenchError(f"the slicer core reaches nets outside it: {', '.join(sorted(inner))}")
+    wires = [line for line in lines[1:-1]
+             if line.split()[0].lower().startswith("cw_") and line.split()[1].lower() in inner | {"outp", "outn"}]
+    body = [f".subckt {CORE} {' '.join(CORE_PORTS)}", *(devices[name] for name in CORE_DEVICES), *wires,
+            f".ends {CORE}"]
+    path = env["folder"] / f"{CORE}.sp"
+    path.write_text("\n".join(body) + "\n")
+    return path
+
+
 def circuit(env, windows, receiver_start):
     vdd = env["vdd"]
     ramp = f"pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})"
@@ -96,6 +139,7 @@ def circuit(env, windows, receiver_start):
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {REPOSITORY / 'spice' / 'rx_clock.sp'}",
+        f".include {slicer_core(env)}",
         "",
         "* SUPPLIES, RAMPED AS IN THE LANE",
         f"Vck_crx vdd_crx 0 {ramp}",
@@ -128,10 +172,9 @@ def circuit(env, windows, receiver_start):
         f"Xdsk_ck ck {blocks.code_pins()} ckd vdd_dsk 0 clk_deskew",
         f"Xdsk_ckb ckb {blocks.code_pins()} ckbd vdd_dsk 0 clk_deskew",
         f"Vslicer_in slicer_in 0 {{{SLICER_INPUT}*vdd}}",
-        "Vcal_en cal_en 0 0",
-        *blocks.trim_sources("te", blocks.TRIM_MIDDLE, vdd),
-        f"Xslc_even slicer_in slicer_in cal_en ckbd {blocks.trim_pins('te')} outp_even outn_even vdd_load 0 rx_slicer",
-        f"Xslc_odd slicer_in slicer_in cal_en ckd {blocks.trim_pins('te')} outp_odd outn_odd vdd_load 0 rx_slicer",
+        f"Vslicer_ref slicer_ref 0 {{{SLICER_INPUT}*vdd+{CORE_OFFSET:g}}}",
+        f"Xslc_even slicer_in slicer_ref ckbd outp_even outn_even vdd_load 0 {CORE}",
+        f"Xslc_odd slicer_in slicer_ref ckd outp_odd outn_odd vdd_load 0 {CORE}",
         "Vrst rst 0 0",
         "Xdiv4 ckd ckbd rst ck4 ck4b vdd_load 0 rx_divider2",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ckd", "ckbd", "outp_even", "outn_even",
@@ -150,7 +193,9 @@ PROBES = ["v(ck)", "v(ckb)", "v(ckd)", "v(ckbd)"]
 
 def control(env, stop, runs):
     """One thread, the OSDI model, then for each run its alter lines, the transient and its file."""
-    lines = [".control", "set num_threads=1", f"pre_osdi {env['osdi']}",
+    # KLU and the looser reltol and trtol cut a fifth of the run and moved the skew by
+    # 0.003 ps at most under mismatch at tt
+    lines = [".control", "set num_threads=1", f"pre_osdi {env['osdi']}", "option klu reltol=2e-3 trtol=14",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"save {' '.join(PROBES)}"]
     for alters, waveform_file in runs:
         lines += alters
@@ -255,17 +300,41 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def window_falls(path, window, vdd, stop):
+    """Falling edges of ckd inside one window of a run."""
+    wave = load(path, ["v(ckd)"], stop_time=stop)
+    falls = crossings(wave["time"], wave["v(ckd)"], vdd / 2, rising=False)
+    return falls[(falls >= window.start) & (falls < window.stop)]
+
+
 def nominal(env, delays, start):
+    """Worst skew at each code, the far tap's, and the ckd falls of the last code's window."""
     windows, stop = schedule(CODES, delays)
     waveform = "clock_skew_codes.txt"
     (env["folder"] / waveform).unlink(missing_ok=True)
     deck = circuit(env, windows, start) + control(env, stop, [([], waveform)])
     run_ngspice(env["folder"], "clock_skew_codes", "\n".join(deck) + "\n")
-    return read_run(env["folder"] / waveform, windows, env["vdd"], stop)
+    by_code, far_tap = read_run(env["folder"] / waveform, windows, env["vdd"], stop)
+    return by_code, far_tap, window_falls(env["folder"] / waveform, windows[-1], env["vdd"], stop)
 
 
-def with_mismatch(env, delays, start, seeds=SEEDS):
-    windows, stop = schedule(MISMATCH_CODES, delays, MISMATCH_START_SETTLE)
+def mismatch_stop(window, falls):
+    """End of a mismatch run: the nominal ckd falls, at their phase, put in its window."""
+    if not len(falls):
+        raise BenchError("the nominal run has no ckd fall to place the mismatch window by")
+    phase = falls[-1] % PERIOD
+    first = np.ceil((window.start - phase) / PERIOD) * PERIOD + phase
+    expected = np.arange(first, window.stop, PERIOD)
+    if len(expected) < 2:
+        raise BenchError(f"{len(expected)} ckd falls expected in the mismatch window, at least 2 needed")
+    return expected[-1] + PARTNER_LAG + MISMATCH_STOP_MARGIN
+
+
+def with_mismatch(env, delays, start, falls, seeds=SEEDS):
+    windows, _ = schedule(MISMATCH_CODES, delays, MISMATCH_START_SETTLE)
+    if MISMATCH_CODES[-1] != CODES[-1]:
+        raise BenchError("the mismatch run places its window by the nominal run's last code")
+    stop = mismatch_stop(windows[-1], falls)
     name = "clock_skew_mismatch"
     lines = circuit(env, windows, start)
     path = env["folder"] / f"{name}.sp"
@@ -295,7 +364,7 @@ def main(argv=None):
         started = child_cpu()
         delays = line_delays(env, CODES)
         start = receiver_start(env)
-        by_code, far_tap = nominal(env, delays, start)
+        by_code, far_tap, falls = nominal(env, delays, start)
         figures["skew_ps"] = worst(by_code.values()) * 1e12
         for code, value in by_code.items():
             figures[f"skew_code{code}_ps"] = value * 1e12
@@ -306,7 +375,7 @@ def main(argv=None):
 
         if corner == MISMATCH_CORNER:
             started = child_cpu()
-            results, devices = with_mismatch(env, delays, start)
+            results, devices = with_mismatch(env, delays, start, falls)
             figures["mismatch_skew_ps"] = worst(worst(codes.values()) for codes, _ in results.values()) * 1e12
             for code in MISMATCH_CODES:
                 values = [codes[code] for codes, _ in results.values()]

@@ -202,3 +202,50 @@ def test_spine_has_seventeen_sections_a_phase(cases):
         assert len(capacitors) == 17
         for tap in blocks.DUMMY_TAPS:
             assert any(fields[2] == f"{phase}_tap{tap}" for fields in resistors)
+
+
+def test_mismatch_stop_follows_the_nominal_phase():
+    window = clock_skew.Window(127, 0.0, 0.70e-9, 0.95e-9, 270e-12)
+    # nominal falls of the last code, whole periods away from the window
+    falls = np.array([4.619e-9, 4.744e-9])
+    stop = clock_skew.mismatch_stop(window, falls)
+    assert stop == pytest.approx(0.869e-9 + clock_skew.PARTNER_LAG + clock_skew.MISMATCH_STOP_MARGIN)
+    with pytest.raises(BenchError):
+        clock_skew.mismatch_stop(window, np.array([]))
+
+
+SLICER = """.subckt rx_slicer in vref cal_en ck trim4 trim3 trim2 trim1 trim0 outp outn vdd vss
+Rtrim vref trim_out 205k
+Ntail tail ck vdd vdd pmos_slvt l=20n nfin=12
+Nin_data x_data gate_data tail vdd pmos_slvt l=20n nfin=6
+Nin_ref x_ref gate_ref tail vdd pmos_slvt l=20n nfin=6
+Npx_data outn outp x_data vdd pmos_lvt l=20n nfin=6
+Npx_ref outp outn x_ref vdd pmos_lvt l=20n nfin=6
+Nnx_data outn outp vss vss nmos_lvt l=20n nfin=4
+Nnx_ref outp outn vss vss nmos_lvt l=20n nfin=4
+Nrst_xd x_data ck vss vss nmos_lvt l=20n nfin=1
+Nrst_xr x_ref ck vss vss nmos_lvt l=20n nfin=1
+Nrst_on outn ck vss vss nmos_lvt l=20n nfin=1
+Nrst_op outp ck vss vss nmos_lvt l=20n nfin=1 $ clears outp
+Cw_tail tail vss {0.15f*wire_scale}
+Cw_bias bias_p vss {0.15f*wire_scale}
+.ends rx_slicer
+"""
+
+
+def test_slicer_core_keeps_the_clocked_devices(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SLICER)
+    text = clock_skew.slicer_core({"netlist": netlist, "folder": tmp_path}).read_text()
+    lines = text.splitlines()
+    assert lines[0] == ".subckt rx_slicer_core gate_data gate_ref ck outp outn vdd vss"
+    assert sum(line.startswith("N") for line in lines) == len(clock_skew.CORE_DEVICES)
+    assert "Cw_tail tail vss {0.15f*wire_scale}" in lines
+    assert not any("bias_p" in line or "Rtrim" in line for line in lines)
+
+
+def test_slicer_core_needs_every_device(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SLICER.replace("Nrst_op", "Nreset_op"))
+    with pytest.raises(BenchError, match="nrst_op"):
+        clock_skew.slicer_core({"netlist": netlist, "folder": tmp_path})
