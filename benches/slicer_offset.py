@@ -30,12 +30,33 @@ RESOLVED = 0.5
 WATCH_END = STOP - 0.5e-12
 PAD_SOURCE = 50.0
 PAD_CAPACITANCE = 150e-15
+# Source stepping left the output latch high in 450 and low in 490 of the evaluations at tt,
+# and the state moves the threshold (seed 11 at the long tap decided -5.5 mV high with q low
+# and low with q high). A weak pull-down on q starts every evaluation with q low. It draws
+# 70 nA from a held high q and acts over microseconds.
+LATCH_LOW_OHMS = 10e6
 
-BRACKET = 0.008  # V each way about vref, for the trimmed threshold
-WIDE_BRACKET = 0.2  # V, for a slicer whose threshold lies outside BRACKET
-RESOLUTION = 0.5e-3  # V, bracket width at which the bisection stops
+# The trimmed threshold is walked to from vref in steps of STEP_V, and in doubling steps
+# beyond BRACKET. Two decisions of opposite sign at most STEP_V apart give it by
+# interpolation (see interpolated).
+BRACKET = 0.008  # V each way about vref
+STEP_V = 2e-3
+WIDE_BRACKET = 0.2  # V, no threshold is looked for beyond it
+RESOLUTION = 0.5e-3  # V, a pair this close that cannot be interpolated gives its midpoint
+# Output difference up to which the two runs of a pair are read as linear in the input. Over
+# 30 seeds at tt (long tap) against a 0.01 mV bisection, pairs up to 1 and 2 mV apart gave
+# errors within 0.09 and 0.13 mV (0.03 and 0.05 mV rms), where the former 0.5 mV bisection
+# had up to 0.25 mV.
+LINEAR_LIMIT = 0.25
+INTERPOLATION_STEP = 0.05e-12  # s
 
 OPERATING_POINT = f"option {SOURCE_STEPPING}"
+# With a .nodeset from an operating point at the same trim code and calibration select,
+# Newton alone finds another seed's operating point in about 5 iterations against about 80
+# by source stepping, and source stepping remains if it fails. A nodeset from another code
+# fails, so the steps of a session are grouped by code. The input nodes are left free.
+NODESET_OPERATING_POINT = "option gminsteps=0"
+NODESET_SKIP = {"in", "in_src", "xslc.gate_data", "resolved"}
 
 
 # TRIM SEARCH
@@ -85,9 +106,10 @@ def clock_source(vdd):
     return f"Vck_src ck_src 0 pwl(0 0 {CLOCK_FALL - CLOCK_EDGE / 2:.4e} 0 {CLOCK_FALL + CLOCK_EDGE / 2:.4e} {vdd:g})"
 
 
-def slicer_deck(env, common_mode, clock=None, resolve=False):
+def slicer_deck(env, common_mode, clock=None, resolve=False, nodeset=None, latch_low=False):
     """One slicer with its own vref source, pad input, trim sources and clock driver."""
     vdd = env["vdd"]
+    guesses = [f"v({node})={value:.9g}" for node, value in (nodeset or {}).items()]
     deck = ["* viepp slicer offset bench"]
     deck += includes(env, [])
     deck += [
@@ -102,14 +124,17 @@ def slicer_deck(env, common_mode, clock=None, resolve=False):
         f"Cpad in 0 {PAD_CAPACITANCE:.4g}",
         f"Xslc in vref cal_en ck {' '.join(f'trim{bit}' for bit in reversed(range(TRIM_BITS)))} outp outn vdd 0 rx_slicer",
         "Xlat outp outn q vdd 0 rx_sr_latch",
+        *([f"Rlatch_low q 0 {LATCH_LOW_OHMS:g}"] if latch_low else []),
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ck", "outp", "outn", "q")),
         *([f"Bresolved resolved 0 v=(time < {WATCH_END:.4e}) ? (v(outp)-v(outn))*(v(outp)-v(outn)) : 0"]
           if resolve else []),
+        *([".nodeset " + " ".join(guesses[:6])] + ["+ " + " ".join(guesses[index:index + 6])
+                                                  for index in range(6, len(guesses), 6)] if guesses else []),
         "",
         ".control",
         "set num_threads=1",
         f"pre_osdi {env['osdi']}",
-        OPERATING_POINT,
+        NODESET_OPERATING_POINT if guesses else OPERATING_POINT,
     ]
     if resolve:
         deck.append(f"stop when v(resolved) > {(RESOLVED * vdd) ** 2:.6g}")
@@ -127,8 +152,28 @@ def device_list(env):
     return mismatch.transistors(path, ["Xslc"])
 
 
+def node_names(env):
+    """The deck's nodes that a nodeset holds, from one operating point without mismatch."""
+    log = run_ngspice(env["folder"], "slicer_offset_nodes", finish(slicer_deck(env, 0.3), ["op", "print all"]))
+    names = []
+    for line in log.read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) != 3 or fields[1] != "=":
+            continue
+        try:
+            float(fields[2])
+        except ValueError:
+            continue
+        name = fields[0]
+        if not any(mark in name for mark in "#%") and not name.startswith("n.") and name not in NODESET_SKIP:
+            names.append(name)
+    if not {"outp", "outn", "xslc.trim_out", "xslc.tail"} <= set(names):
+        raise BenchError(f"{log}: the operating point printed no slicer nodes")
+    return names
+
+
 # SESSIONS
-# One ngspice session takes one step for every seed in turn: the seed's threshold offsets,
+# An ngspice session takes its steps in turn, each for one seed: the seed's threshold offsets,
 # then its trim code, calibration select and input, then an operating point or one evaluation.
 
 @dataclass
@@ -138,6 +183,7 @@ class Step:
     cal_en: bool = False
     input_v: float = 0.0  # above vref
     evaluate: bool = True  # an evaluation, else an operating point alone
+    record: bool = False  # the evaluation's output difference is read back
 
 
 def step_lines(step, common_mode, vdd, samples):
@@ -156,6 +202,9 @@ def step_lines(step, common_mode, vdd, samples):
             "let outp_end = v(outp)[final]",
             "let outn_end = v(outn)[final]",
         ]
+        if step.record:
+            lines += ["let moments = time", "let difference = v(outp) - v(outn)",
+                      "echo wave_time $&moments", "echo wave_difference $&difference"]
     else:
         lines += [
             "op",
@@ -169,25 +218,52 @@ def step_lines(step, common_mode, vdd, samples):
     return lines
 
 
-def session(env, name, common_mode, steps, samples):
-    """Reference gate less vref, current into vref (A) and decision of each step."""
+def probe_lines(nodes, transient):
+    """Each node's operating-point level, printed after a step (the first point of a transient)."""
+    lines = []
+    for node in nodes:
+        lines += [f"let level = v({node}){'[0]' if transient else ''}", f"echo node {node} $&level"]
+    return lines
+
+
+def session(env, name, common_mode, steps, samples, nodeset=None, probes=()):
+    """Reference gate less vref, current into vref (A) and decision of each step.
+
+    A step's result holds its operating-point level of each of probes as nodes.
+    """
     vdd = env["vdd"]
     lines = []
     for step in steps:
-        lines += step_lines(step, common_mode, vdd, samples)
+        step_text = step_lines(step, common_mode, vdd, samples)
+        lines += step_text[:-2] + probe_lines(probes, step.evaluate) + step_text[-2:]
     resolve = any(step.evaluate for step in steps)
-    log = run_ngspice(env["folder"], name, finish(slicer_deck(env, common_mode, resolve=resolve), lines))
-    results = []
+    log = run_ngspice(env["folder"], name,
+                      finish(slicer_deck(env, common_mode, resolve=resolve, nodeset=nodeset, latch_low=True), lines))
+    results, waves, wave, levels, nodes = [], [], {}, [], {}
     for line in log.read_text(errors="replace").splitlines():
-        if line.startswith("result "):
+        key = line.split(" ", 1)[0]
+        if key == "node":
+            fields = line.split()
             try:
-                results.append([float(field) for field in line.split()[1:]])
+                nodes[fields[1]] = float(fields[2])
+            except (IndexError, ValueError):
+                raise BenchError(f"{log}: garbled node line: {line.strip()[:80]}") from None
+        elif key in ("result", "wave_time", "wave_difference"):
+            try:
+                values = [float(field) for field in line.split()[1:]]
             except ValueError:
-                raise BenchError(f"{log}: garbled result line: {line.strip()}") from None
+                raise BenchError(f"{log}: garbled {key} line: {line.strip()[:80]}") from None
+            if key == "result":
+                results.append(values)
+                waves.append(wave)
+                levels.append(nodes)
+                wave, nodes = {}, {}
+            else:
+                wave[key] = np.array(values)
     if len(results) != len(steps) or any(len(row) != 5 for row in results):
         raise BenchError(f"{log}: {len(results)} results for {len(steps)} steps")
     found = []
-    for step, (gate, current, reached, outp, outn) in zip(steps, results):
+    for step, (gate, current, reached, outp, outn), wave, level in zip(steps, results, waves, levels):
         decision = None
         if step.evaluate:
             resolved = reached > CLOCK_FALL and abs(outp - outn) >= RESOLVED * vdd * (1 - 1e-3)
@@ -199,15 +275,120 @@ def session(env, name, common_mode, steps, samples):
             decision = 1 if outp > outn else 0
         # ngspice gives a source's current into its + node, which is the slicer's current into vref
         found.append({"gate": gate - common_mode, "current": current, "decision": decision})
+        if step.record:
+            times, differences = wave.get("wave_time"), wave.get("wave_difference")
+            if times is None or differences is None or len(times) != len(differences) or len(times) < 3:
+                raise BenchError(f"{log}: seed {step.seed} has no output difference to read")
+            found[-1]["wave"] = (times, differences)
+        if probes:
+            missing = [node for node in probes if node not in level]
+            if missing:
+                raise BenchError(f"{log}: seed {step.seed} printed no level for {', '.join(missing[:3])}")
+            found[-1]["nodes"] = {node: level[node] for node in probes}
     return found
+
+
+class Sessions:
+    """The sessions of one common mode, each step run beside others at its code and select.
+
+    The first step at a code and select runs by source stepping and prints its operating
+    point, which then serves as the nodeset of every later session at that code and select.
+    """
+
+    def __init__(self, env, name, common_mode, samples, nodes):
+        self.env = env
+        self.name = name
+        self.common_mode = common_mode
+        self.samples = samples
+        self.nodes = nodes
+        self.nodesets = {}
+
+    def run(self, label, steps):
+        keys = [(step.code, step.cal_en) for step in steps]
+        found = [None] * len(steps)
+        firsts = {}
+        for index, key in enumerate(keys):
+            if key not in self.nodesets and key not in firsts:
+                firsts[key] = index
+        if firsts:
+            indices = list(firsts.values())
+            results = session(self.env, f"{self.name}_{label}", self.common_mode, [steps[index] for index in indices],
+                              self.samples, probes=self.nodes)
+            for index, result in zip(indices, results):
+                found[index] = result
+                self.nodesets[keys[index]] = result["nodes"]
+        groups = {}
+        for index, key in enumerate(keys):
+            if found[index] is None:
+                groups.setdefault(key, []).append(index)
+        for (code, cal_en), indices in groups.items():
+            results = session(self.env, f"{self.name}_{label}_code{code}{'_cal' if cal_en else ''}",
+                              self.common_mode, [steps[index] for index in indices], self.samples,
+                              nodeset=self.nodesets[(code, cal_en)])
+            for index, result in zip(indices, results):
+                found[index] = result
+        return found
+
+
+# THRESHOLD
+
+def interpolated(below, above):
+    """Input at which the output difference passes zero, from an evaluation each side of it.
+
+    Each of below and above is (input, (times, output difference)). The two differences are
+    read at the last instant at which both lie within LINEAR_LIMIT, and must have opposite
+    signs there; None if they never do.
+    """
+    (low, (low_times, low_difference)), (high, (high_times, high_difference)) = below, above
+    grid = np.arange(CLOCK_FALL, min(low_times[-1], high_times[-1]), INTERPOLATION_STEP)
+    if not len(grid):
+        return None
+    under = np.interp(grid, low_times, low_difference)
+    over = np.interp(grid, high_times, high_difference)
+    linear = np.nonzero(np.maximum(np.abs(under), np.abs(over)) <= LINEAR_LIMIT)[0]
+    if not len(linear):
+        return None
+    index = linear[-1]
+    if not under[index] <= 0 <= over[index] or under[index] == over[index]:
+        return None
+    return low + (high - low) * under[index] / (under[index] - over[index])
+
+
+def next_input(points):
+    """The threshold from a seed's evaluations so far, or None and the input to try next.
+
+    points holds (input, decision, wave) of every evaluation at the trimmed code.
+    """
+    below = [point for point in points if point[1] == 0]
+    above = [point for point in points if point[1] == 1]
+    if below and above:
+        low = max(below, key=lambda point: point[0])
+        high = min(above, key=lambda point: point[0])
+        if high[0] <= low[0]:
+            raise BenchError(f"decisions do not follow the input: 0 at {low[0] * 1e3:.3f} mV,"
+                             f" 1 at {high[0] * 1e3:.3f} mV")
+        span = high[0] - low[0]
+        if span <= STEP_V * (1 + 1e-9):
+            value = interpolated((low[0], low[2]), (high[0], high[2]))
+            if value is not None:
+                return value, None
+            if span <= RESOLUTION * (1 + 1e-9):
+                return 0.5 * (low[0] + high[0]), None
+        return None, 0.5 * (low[0] + high[0])
+    last = points[-1][0]
+    direction = -1.0 if above else 1.0
+    if direction * last >= WIDE_BRACKET * (1 - 1e-9):
+        return None, None
+    step = STEP_V if abs(last) < BRACKET * (1 - 1e-9) else max(abs(last), STEP_V)
+    return None, direction * min(direction * last + step, WIDE_BRACKET)
 
 
 # MEASUREMENT
 
-def measure(env, label, common_mode, samples):
+def measure(env, label, common_mode, samples, nodes):
     """Trim range, current into vref, trim search and trimmed threshold of every seed."""
     seeds = list(samples)
-    name = f"slicer_offset_{label}"
+    sessions = Sessions(env, f"slicer_offset_{label}", common_mode, samples, nodes)
     gates = {seed: {} for seed in seeds}
     currents = {seed: [] for seed in seeds}
 
@@ -222,7 +403,7 @@ def measure(env, label, common_mode, samples):
     # Trim range ends, and the search on the decisions with both inputs at vref
     searches = {seed: TrimSearch() for seed in seeds}
     ends = [Step(seed, code, evaluate=False) for seed in seeds for code in (0, TRIM_CODES - 1)]
-    record(ends, session(env, f"{name}_ends", common_mode, ends, samples))
+    record(ends, sessions.run("ends", ends))
     slot = 0
     while any(search.busy for search in searches.values()):
         # The final test can flag only a seed at code 0 or 31, and every other seed's code
@@ -233,7 +414,7 @@ def measure(env, label, common_mode, samples):
         steps = [Step(seed, search.trim, cal_en=True) for seed, search in searches.items() if search.busy]
         if not steps:
             break
-        found = session(env, f"{name}_search{slot}", common_mode, steps, samples)
+        found = sessions.run(f"search{slot}", steps)
         record(steps, found)
         # The bench has no noise, so the eight decisions of a word agree and one stands for all
         for step, result in zip(steps, found):
@@ -241,43 +422,28 @@ def measure(env, label, common_mode, samples):
         slot += 1
     codes = {seed: search.trim for seed, search in searches.items()}
 
-    # Threshold at the trimmed code by bisection on the input. A bracket end is run only
-    # for a seed whose bisection closed on it, and a seed beyond it starts again wide.
-    def bisect(bounds, label):
-        step_count = 0
-        while True:
-            # the tolerance stops a bracket of exactly RESOLUTION from being halved once more
-            open_seeds = [seed for seed, (low, high) in bounds.items() if high - low > RESOLUTION * (1 + 1e-9)]
-            if not open_seeds:
-                return bounds
-            steps = [Step(seed, codes[seed], input_v=0.5 * sum(bounds[seed])) for seed in open_seeds]
-            found = session(env, f"{name}_{label}{step_count}", common_mode, steps, samples)
-            record(steps, found)
-            for step, result in zip(steps, found):
-                low, high = bounds[step.seed]
-                bounds[step.seed] = (low, step.input_v) if result["decision"] else (step.input_v, high)
-            step_count += 1
-
-    bounds = bisect({seed: (-BRACKET, BRACKET) for seed in seeds}, "bisect")
-    closed = {seed: (-BRACKET, 0) if low == -BRACKET else (BRACKET, 1)
-              for seed, (low, high) in bounds.items() if low == -BRACKET or high == BRACKET}
-    if closed:
-        steps = [Step(seed, codes[seed], input_v=value) for seed, (value, _) in closed.items()]
-        found = session(env, f"{name}_bracket", common_mode, steps, samples)
+    # Threshold at the trimmed code, walked to from vref and interpolated
+    points = {seed: [] for seed in seeds}
+    thresholds = {}
+    inputs = {seed: 0.0 for seed in seeds}
+    walk = 0
+    while inputs:
+        steps = [Step(seed, codes[seed], input_v=value, record=True) for seed, value in inputs.items()]
+        found = sessions.run(f"threshold{walk}", steps)
         record(steps, found)
-        outside = [step.seed for step, result in zip(steps, found) if result["decision"] != closed[step.seed][1]]
-        if outside:
-            steps = [Step(seed, codes[seed], input_v=value) for seed in outside
-                     for value in (-WIDE_BRACKET, WIDE_BRACKET)]
-            found = session(env, f"{name}_wide", common_mode, steps, samples)
-            record(steps, found)
-            unbounded = [seed for index, seed in enumerate(outside)
-                         if (found[2 * index]["decision"], found[2 * index + 1]["decision"]) != (0, 1)]
-            if unbounded:
-                raise BenchError(f"{name}: seeds {unbounded} decide no boundary within"
+        inputs = {}
+        for step, result in zip(steps, found):
+            points[step.seed].append((step.input_v, result["decision"], result["wave"]))
+            threshold, value = next_input(points[step.seed])
+            if threshold is not None:
+                thresholds[step.seed] = threshold
+            elif value is None:
+                raise BenchError(f"slicer_offset_{label}: seed {step.seed} decides no boundary within"
                                  f" {WIDE_BRACKET * 1e3:.0f} mV of vref")
-            bounds |= bisect({seed: (-WIDE_BRACKET, WIDE_BRACKET) for seed in outside}, "bisect_wide")
-    trimmed = np.array([0.5 * sum(bounds[seed]) for seed in seeds])
+            else:
+                inputs[step.seed] = value
+        walk += 1
+    trimmed = np.array([thresholds[seed] for seed in seeds])
 
     # The reference gate moves the threshold one for one, so the threshold at the reset
     # code follows from the trimmed one and the gate levels at the two codes
@@ -353,13 +519,14 @@ def main(argv=None):
         env = environment()
         devices = device_list(env)
         samples = {seed: mismatch.offsets(devices, seed) for seed in SEEDS}
+        nodes = node_names(env)
         modes = common_modes(env)
         # At ff_cold vdd/2 is the split-die tap, and one run serves both
         results, measured = {}, {}
         for label, volts in modes.items():
             key = round(volts, 6)
             if key not in measured:
-                measured[key] = measure(env, label, volts, samples)
+                measured[key] = measure(env, label, volts, samples, nodes)
             results[label] = measured[key]
         figures = summary(results)
         write_table(env["folder"] / "slicer_offset_seeds.csv", results)

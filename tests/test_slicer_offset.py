@@ -187,31 +187,68 @@ def test_deck_solves_operating_points_by_source_stepping(fake_ngspice):
     assert text.index("option gminsteps=0 noopiter") < text.index("\ntran ")
 
 
-# BISECTION
+# THRESHOLD
 
 def test_thresholds_inside_and_beyond_the_bracket(monkeypatch):
-    # the trim reaches zero for seeds 1 and 2, while seed 3's threshold lies beyond the
-    # bracket at every code, so it must start again wide
+    # seeds 1 and 2 lie inside the bracket at the reset code, seed 3 beyond it at every code
     offsets = {1: 0.0031, 2: -0.0079, 3: 0.15}
-    sessions = []
+    names = []
 
     def threshold(seed, code):
         return offsets[seed] + 0.002 * (code - TRIM_MIDDLE)
 
-    def fake_session(env, name, common_mode, steps, samples):
-        sessions.append((name, [step.seed for step in steps]))
+    def fake_session(env, name, common_mode, steps, samples, nodeset=None, probes=()):
+        names.append((name, nodeset is not None))
         found = []
         for step in steps:
-            decision = int(step.input_v > threshold(step.seed, step.code)) if step.evaluate else None
-            found.append({"gate": 0.002 * step.code, "current": 1e-9, "decision": decision})
+            result = {"gate": 0.002 * step.code, "current": 1e-9, "decision": None}
+            if step.evaluate:
+                difference = step.input_v - threshold(step.seed, step.code)
+                result["decision"] = int(difference > 0)
+                times = np.linspace(0.0, slicer_offset.STOP, 60)
+                result["wave"] = (times, difference * np.exp((times - slicer_offset.CLOCK_FALL) / 4e-12))
+            if probes:
+                result["nodes"] = {node: 0.1 for node in probes}
+            found.append(result)
         return found
 
     monkeypatch.setattr(slicer_offset, "session", fake_session)
-    result = slicer_offset.measure({}, "check", 0.35, {seed: [] for seed in offsets})
+    result = slicer_offset.measure({}, "check", 0.35, {seed: [] for seed in offsets}, ["outp"])
     for index, seed in enumerate(offsets):
-        expected = threshold(seed, result["codes"][index])
-        assert abs(result["trimmed"][index] - expected) <= slicer_offset.RESOLUTION / 2
-    brackets = [seeds for name, seeds in sessions if name.endswith("_bracket")]
-    assert brackets == [[3]]
-    assert [seeds for name, seeds in sessions if name.endswith("_wide")] == [[3, 3]]
+        assert result["trimmed"][index] == pytest.approx(threshold(seed, result["codes"][index]), abs=1e-6)
+    # a code and select met before takes that operating point as its nodeset
+    assert ("check_search0_code16_cal", True) in [(name.replace("slicer_offset_", ""), used) for name, used in names]
+    assert all(used == ("_code" in name) for name, used in names)
 
+
+def test_walk_steps_out_and_interpolates():
+    times = np.linspace(0.0, slicer_offset.STOP, 80)
+
+    def point(value, threshold):
+        difference = value - threshold
+        return (value, int(difference > 0), (times, difference * np.exp((times - slicer_offset.CLOCK_FALL) / 4e-12)))
+
+    step = slicer_offset.STEP_V
+    points = [point(0.0, -2.6 * step)]
+    assert slicer_offset.next_input(points) == (None, pytest.approx(-step))
+    points += [point(-step, -2.6 * step), point(-2 * step, -2.6 * step)]
+    assert slicer_offset.next_input(points)[1] == pytest.approx(-3 * step)
+    points.append(point(-3 * step, -2.6 * step))
+    threshold, value = slicer_offset.next_input(points)
+    assert value is None and threshold == pytest.approx(-2.6 * step, abs=1e-9)
+
+
+def test_walk_doubles_beyond_the_bracket_and_stops_at_the_wide_one():
+    times = np.linspace(0.0, slicer_offset.STOP, 10)
+    wave = (times, np.full(10, 0.7))
+    bracket = slicer_offset.BRACKET
+    assert slicer_offset.next_input([(bracket - 0.001, 0, wave)])[1] == pytest.approx(bracket - 0.001 + slicer_offset.STEP_V)
+    assert slicer_offset.next_input([(bracket, 0, wave)])[1] == pytest.approx(2 * bracket)
+    assert slicer_offset.next_input([(0.16, 0, wave)])[1] == pytest.approx(slicer_offset.WIDE_BRACKET)
+    assert slicer_offset.next_input([(slicer_offset.WIDE_BRACKET, 0, wave)]) == (None, None)
+
+
+def test_interpolation_needs_opposite_signs_in_the_linear_range():
+    times = np.linspace(0.0, slicer_offset.STOP, 40)
+    saturated = (times, np.full(40, 0.6))
+    assert slicer_offset.interpolated((0.0, saturated), (0.001, saturated)) is None
