@@ -27,6 +27,9 @@ PAD_CAP = 150e-15
 SLICER_INPUT = 0.225  # of vdd, both slicer inputs at the long route's reference tap
 
 CODES = (0, 32, 64, 96, 127)
+# Line delay bounds at codes 0 and 127 for the line deck's slots. With every wire load doubled
+# at ss_hot the line took 209.7 to 376.0 ps, and a slot too short stops the bench.
+LINE_BOUND = (250e-12, 500e-12)
 # Code 127 switches in every load of both lines. In a 30-seed run at codes 0 and 127 at tt
 # its skew was the larger on 26 seeds and its worst twice code 0's, so the run keeps it alone.
 MISMATCH_CODES = (127,)
@@ -260,11 +263,17 @@ def read_run(path, windows, vdd, stop):
 
 # LINE DELAY AND RECEIVER START
 
+def line_slot(code):
+    """Slot of one code in the line deck: both pulses, their rising edges and the bound on the delay."""
+    bound = LINE_BOUND[0] + (LINE_BOUND[1] - LINE_BOUND[0]) * code / (blocks.DESKEW_CODES - 1)
+    return blocks.DESKEW_LEAD + (blocks.DESKEW_PULSES - 1) * PERIOD + UI + bound + blocks.DESKEW_MARGIN
+
+
 def line_delays(env, codes):
     """Falling-edge delay of one deskew line at each code, from the deskew block bench's deck."""
     waveform = "clock_skew_delays.txt"
     (env["folder"] / waveform).unlink(missing_ok=True)
-    deck, starts = blocks.deskew_deck(env, list(codes), [blocks.DESKEW_PROBE_SLOT] * len(codes), waveform)
+    deck, starts = blocks.deskew_deck(env, list(codes), [line_slot(code) for code in codes], waveform)
     run_ngspice(env["folder"], "clock_skew_delays", deck)
     wave = load(env["folder"] / waveform, blocks.DESKEW_PROBES, stop_time=starts[-1])
     return dict(zip(codes, blocks.slot_delays(wave, starts, env["vdd"])))
