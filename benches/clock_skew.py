@@ -43,8 +43,8 @@ MISMATCH_INSTANCES = ("Xrx_clock", "Xdsk_ck", "Xdsk_ckb")
 # measured only if it entered the line after that and both it and its partner left before
 # the next change. DELAY_MARGIN covers the line's delay from the deskew bench's sharper edge
 # to the spine's. Under mismatch at tt an edge that entered the line at 0.35 ns still came
-# out up to 0.15 ps from one entering 0.25 ns later, even with each seed's own receiver trip
-# points as start values, so the mismatch run keeps 0.4 ns.
+# out up to 0.15 ps from one entering 0.25 ns later (0.12 ps with each seed's own receiver
+# trip points as start values), so the mismatch run keeps 0.4 ns.
 START_SETTLE = 1.0e-9
 MISMATCH_START_SETTLE = 0.4e-9
 CODE_SETTLE = 2 * PERIOD
@@ -61,8 +61,9 @@ MISMATCH_STOP_MARGIN = 20e-12
 # rx_slicer: the clocked tail, the pair, the cross-coupled devices and the resets. The trim
 # DAC, its bias and the input switches are left out and the pair's gates sit on sources,
 # the reference gate 2 mV above the data gate so that the core decides at once instead of
-# balancing (about the trim offset at code 16). Against the whole slicers the skew moved by
-# 0.005 ps under mismatch at tt, for a fifth less run time.
+# balancing (about the trim offset at code 16). The cores cut the device evaluation time by a
+# fifth, and with KLU and the looser tolerances no seed's skew at tt moved by more than
+# 0.013 ps.
 CORE = "rx_slicer_core"
 CORE_DEVICES = ("ntail", "nin_data", "nin_ref", "npx_data", "npx_ref", "nnx_data", "nnx_ref",
                 "nrst_xd", "nrst_xr", "nrst_on", "nrst_op")
@@ -196,8 +197,8 @@ PROBES = ["v(ck)", "v(ckb)", "v(ckd)", "v(ckbd)"]
 
 def control(env, stop, runs):
     """One thread, the OSDI model, then for each run its alter lines, the transient and its file."""
-    # KLU and the looser reltol and trtol cut a fifth of the run and moved the skew by
-    # 0.003 ps at most under mismatch at tt
+    # KLU and the looser reltol and trtol took a fifth off two mismatch seeds at tt and moved
+    # their skew by 0.003 ps at most
     lines = [".control", "set num_threads=1", f"pre_osdi {env['osdi']}", "option klu reltol=2e-3 trtol=14",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"save {' '.join(PROBES)}"]
     for alters, waveform_file in runs:
