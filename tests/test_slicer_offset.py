@@ -187,6 +187,26 @@ def test_deck_solves_operating_points_by_source_stepping(fake_ngspice):
     assert text.index("option gminsteps=0 noopiter") < text.index("\ntran ")
 
 
+def test_deck_with_a_nodeset_starts_from_newton(fake_ngspice):
+    env = fake_ngspice("")
+    nodes = {f"xslc.node{index}": 0.01 * index for index in range(8)}
+    deck = slicer_offset.slicer_deck(env, 0.3, nodeset=nodes, latch_low=True)
+    assert deck[deck.index(".control") + 3] == "option gminsteps=0"
+    nodeset = [line for line in deck if line.startswith((".nodeset", "+ "))]
+    assert len(nodeset) == 2 and "v(xslc.node7)=0.07" in nodeset[1]
+    assert any(line.startswith("Rlatch_low q 0 ") for line in deck)
+
+
+def test_session_reads_each_nodes_level(fake_ngspice):
+    stop = slicer_offset.STOP
+    env = fake_ngspice(f"node outp 0.01\nnode xslc.tail 0.69\nresult 0.36 2.5e-08 {stop} 0.69 0.01\n")
+    found = session(env, "check", 0.35, [Step(seed=1, code=20)], {1: []}, probes=["outp", "xslc.tail"])
+    assert found[0]["nodes"] == {"outp": 0.01, "xslc.tail": 0.69}
+    env = fake_ngspice(f"node outp 0.01\nresult 0.36 2.5e-08 {stop} 0.69 0.01\n")
+    with pytest.raises(BenchError, match="no level"):
+        session(env, "check", 0.35, [Step(seed=1, code=20)], {1: []}, probes=["outp", "xslc.tail"])
+
+
 # THRESHOLD
 
 def test_thresholds_inside_and_beyond_the_bracket(monkeypatch):
