@@ -796,17 +796,21 @@ def receiver_start(route, env):
 
 DESKEW_STRIDE = 4  # codes measured: every fourth, both ends and the group above the anchor
 DESKEW_LEAD = 20e-12  # slot start to the first falling input edge through the kit cells
-# The code changes this long before the first replayed falling edge, or at the start of
-# the replayed period where that edge comes later, as in the deskew bench
-TAP_CODE_LEAD = 25e-12
+# The code changes this long before the first replayed falling edge. That edge only
+# conditions the line, so the code's own 10 ps ramp may still be ending as it enters.
+TAP_CODE_LEAD = 10e-12
 DESKEW_MARGIN = 15e-12
 # A load switched off at a code change keeps its node at ground, and the first edge
 # through it comes out up to 14 ps late. With kit-cell edges the second edge is within
 # 0.3 ps of the fourth, so each slot sends one conditioning pulse and measures the second.
 DESKEW_PULSES = 2
-# On the replayed spine tap the second edge is still up to 1.6 ps off at ss_hot (6 ps
-# with doubled wire loads), and the third within 0.3 ps, so the table's sweep sends two.
+# On the replayed spine tap the line also drifts while its input is held between slots.
+# At ss_hot the second edge of codes 64 and up came out 0.2 to 1.4 ps after the third, and
+# at tt at most 0.29 ps after it. The ends run sends three pulses, and the sweep sends two
+# only where code 127's last two edges there lie within TAP_SETTLED of each other (0.15,
+# 0.27 and 0.69 ps at ff_cold, tt and ss_hot), which moved table entries by 0.28 ps at most.
 TAP_PULSES = 3
+TAP_SETTLED = 0.3e-12
 DESKEW_PROBE_SLOT = 800e-12  # slots of the first run, which finds the longest delay
 DESKEW_PROBES = ["v(line_in)", "v(cko)", "i(vrx_dsk)"]
 TAP_POINTS = 250  # samples of the recorded tap period, 0.5 ps apart
@@ -861,8 +865,12 @@ def corners(times, levels, tolerance):
 
 
 def replay_start(offset):
-    """Slot start to the start of its first replayed period, for a period that falls at offset."""
-    return max(TAP_CODE_LEAD - offset, 0.0)
+    """Slot start to the start of its first replayed period, for a period that falls at offset.
+
+    Negative where the period would fall later than TAP_CODE_LEAD into the slot; the part
+    of the first period before the slot start is then left out.
+    """
+    return TAP_CODE_LEAD - offset
 
 
 def tap_source(tap, starts, pulses):
@@ -870,23 +878,124 @@ def tap_source(tap, starts, pulses):
     times, levels, offset = tap
     points = [(0.0, levels[0])]
     for start in starts[:-1]:
-        begin = start + replay_start(offset)
-        if begin > points[-1][0]:
-            points.append((begin, levels[0]))
-        elif len(points) > 1:
+        if len(points) > 1 and start <= points[-1][0]:
             raise BenchError("deskew slot shorter than its replayed clock periods")
+        begin = start + replay_start(offset)
+        held = max(begin, start)
+        if held > points[-1][0]:
+            points.append((held, levels[0]))
         for pulse in range(pulses):
-            points += [(begin + pulse * PERIOD + time, level) for time, level in zip(times[1:], levels[1:])]
+            period = begin + pulse * PERIOD
+            points += [(period + time, level) for time, level in zip(times[1:], levels[1:])
+                       if period + time > points[-1][0]]
     pairs = [f"{time:.6e} {level:.5f}" for time, level in points]
     rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
     return ["Vline line_in 0 pwl(" + rows[0], *(f"+ {row}" for row in rows[1:]), "+ )"]
 
 
-def deskew_deck(env, codes, slots, waveform_file, pulses=DESKEW_PULSES, tap=None):
+# SLICER CLOCK PIN
+# The trim DAC and the input switches of the slicer hold the input pair's gates at fixed
+# levels, and evaluating their 64 devices took 40% of the sweep at ss_hot. The sweep's slicer
+# keeps only the devices reached from its clock pin through drain or source, and holds the
+# gates that those devices leave at their operating point. Delays moved by 0.04 ps.
+SLICER_CELL = "rx_slicer"
+SLICER_CLOCK_PIN = 3  # ck, in the cell's pin order
+CLOCK_PIN_CELL = "rx_slicer_clock_pin"
+RAILS = ("vdd", "vss", "0")
+
+
+def cell_lines(netlist_text, cell):
+    """Lines of a subcircuit with continuations joined and comments dropped, .subckt and .ends included."""
+    body = dies.subcircuit_text(netlist_text, cell)
+    lines = []
+    for line in body.splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def clock_pin_devices(lines):
+    """Elements reached from the clock pin through channels, resistors and capacitors, and the gates they leave."""
+    ports = lines[0].split()[2:]
+    elements = lines[1:-1]
+    reached = {ports[SLICER_CLOCK_PIN]}
+    kept = set()
+    grown = True
+    while grown:
+        grown = False
+        for index, line in enumerate(elements):
+            fields = line.split()
+            kind = fields[0][0].upper()
+            if kind == "N":
+                terminals, passing = fields[1:4], (fields[1], fields[3])
+            elif kind in "RC":
+                terminals = passing = fields[1:3]
+            else:
+                nodes = [field for field in fields[1:-1] if "=" not in field] if kind == "X" else fields[1:3]
+                if set(nodes) & reached:
+                    raise BenchError(f"{SLICER_CELL}: the clock pin reaches {fields[0]}, which is not a device,"
+                                     " resistor or capacitor")
+                continue
+            if index in kept or not set(terminals) & reached:
+                continue
+            kept.add(index)
+            grown = True
+            reached |= {node for node in passing if node.lower() not in RAILS}
+    held = sorted({elements[index].split()[2] for index in kept if elements[index][0].upper() == "N"}
+                  - reached - set(ports) - set(RAILS))
+    return ports, [elements[index] for index in sorted(kept)], held
+
+
+def clock_pin_cell(env, name):
+    """The slicer cut to what loads its clock pin, its other gates held at the line deck's operating point."""
+    vdd = env["vdd"]
+    lines = cell_lines(Path(env["netlist"]).read_text(errors="replace"), SLICER_CELL)
+    ports, kept, held = clock_pin_devices(lines)
+    if not held:
+        raise BenchError(f"{SLICER_CELL}: no gate to hold off the clock pin's devices")
+
+    # OPERATING POINT OF THE WHOLE SLICER
+    def deck(source_stepping):
+        return "\n".join([
+            "* viepp block bench, slicer gates held in the deskew sweep",
+            *includes(env, []),
+            "Vslc vdd_slc 0 {vdd}",
+            "Vck ck 0 {vdd}",
+            "Vref ref 0 {0.5*vdd}",
+            "Vcal_en cal_en 0 0",
+            *trim_sources("trim", TRIM_MIDDLE, vdd),
+            f"Xslc ref ref cal_en ck {trim_pins('trim')} outp outn vdd_slc 0 {SLICER_CELL}",
+            "Xlat outp outn q vdd_slc 0 rx_sr_latch",
+            SLICER_OPERATING_POINT if source_stepping else "",
+            ".control", "set num_threads=1", f"pre_osdi {env['osdi']}", "op",
+            *(f"print v(xslc.{node})" for node in held),
+            "quit", ".endc", ".end", "",
+        ])
+    log = run_slicer_deck(env["folder"], name, deck)
+    names = [f"v(xslc.{node})" for node in held]
+    values = print_values(log, names)
+    if any(len(values[node]) != 1 for node in names):
+        raise BenchError(f"{log}: the held slicer gates were not printed once each")
+
+    return [
+        f".subckt {CLOCK_PIN_CELL} {' '.join(ports)}",
+        *kept,
+        *(f"Vhold_{node} {node} {ports[-1]} {values[f'v(xslc.{node})'][0]:.6f}" for node in held),
+        f".ends {CLOCK_PIN_CELL}",
+    ]
+
+
+def deskew_deck(env, codes, slots, waveform_file, pulses=DESKEW_PULSES, tap=None, slicer=None):
     """One clk_deskew loaded by a slicer clock pin, one clock pulse per code slot.
 
     Without a tap the clock passes two kit cells. With one, a bench source replays
-    the spine tap's recorded period (tap_period) at the line input.
+    the spine tap's recorded period (tap_period) at the line input. slicer, from
+    clock_pin_cell, stands in for the whole slicer.
     """
     vdd = env["vdd"]
     starts = np.concatenate(([0.0], np.cumsum(slots)))
@@ -930,7 +1039,8 @@ def deskew_deck(env, codes, slots, waveform_file, pulses=DESKEW_PULSES, tap=None
         "Vref ref 0 {0.5*vdd}",
         "Vcal_en cal_en 0 0",
         *trim_sources("trim", TRIM_MIDDLE, vdd),
-        f"Xslc ref ref cal_en cko {trim_pins('trim')} outp outn vdd_slc 0 rx_slicer",
+        *(slicer or []),
+        f"Xslc ref ref cal_en cko {trim_pins('trim')} outp outn vdd_slc 0 {CLOCK_PIN_CELL if slicer else SLICER_CELL}",
         "Xlat outp outn q vdd_slc 0 rx_sr_latch",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("cko", "outp", "outn", "q")),
         "",
@@ -939,8 +1049,8 @@ def deskew_deck(env, codes, slots, waveform_file, pulses=DESKEW_PULSES, tap=None
     return "\n".join(deck) + "\n", starts
 
 
-def slot_delays(wave, starts, vdd, pulses=DESKEW_PULSES, codes=None):
-    """Falling-edge delay of the line in each slot; the edge must leave within its slot."""
+def slot_edges(wave, starts, vdd, pulses=DESKEW_PULSES, codes=None):
+    """Falling-edge delay of every pulse in each slot, one row a slot; every edge must leave within its slot."""
     time = wave["time"]
     inputs = crossings(time, wave["v(line_in)"], vdd / 2, rising=False)
     outputs = crossings(time, wave["v(cko)"], vdd / 2, rising=False)
@@ -954,8 +1064,13 @@ def slot_delays(wave, starts, vdd, pulses=DESKEW_PULSES, codes=None):
         if len(leaving) != pulses:
             raise BenchError(f"{slot}: {len(leaving)} of {pulses} falling edges leave the line"
                              " within the slot")
-        delays.append(leaving[-1] - entering[-1])
-    return np.array(delays)
+        delays.append(leaving - entering)
+    return np.array(delays).reshape(len(starts) - 1, pulses)
+
+
+def slot_delays(wave, starts, vdd, pulses=DESKEW_PULSES, codes=None):
+    """Falling-edge delay of the last pulse in each slot."""
+    return slot_edges(wave, starts, vdd, pulses, codes)[:, -1]
 
 
 def deskew_table(codes, delays):
@@ -996,18 +1111,24 @@ def characterise_deskew(env, extra_codes=(), tap=None, name="blocks_deskew"):
     """Line delay against code: both ends first, then the codes between in slots cut to fit."""
     vdd = env["vdd"]
     folder = env["folder"]
+    slicer = clock_pin_cell(env, f"{name}_slicer")
     if tap is None:
         first_fall, replayed, pulses = DESKEW_LEAD, DESKEW_LEAD, DESKEW_PULSES
     else:
         replayed = replay_start(tap[2])
         first_fall, pulses = replayed + tap[2], TAP_PULSES
 
+    # ENDS
     ends = [0, DESKEW_CODES - 1]
-    deck, starts = deskew_deck(env, ends, [DESKEW_PROBE_SLOT] * 2, f"{name}_ends.txt", pulses, tap)
+    deck, starts = deskew_deck(env, ends, [DESKEW_PROBE_SLOT] * 2, f"{name}_ends.txt", pulses, tap, slicer)
     run_ngspice(folder, f"{name}_ends", deck)
     wave = load(folder / f"{name}_ends.txt", DESKEW_PROBES, stop_time=starts[-1])
-    shortest, longest = slot_delays(wave, starts, vdd, pulses, ends)
+    edges = slot_edges(wave, starts, vdd, pulses, ends)
+    shortest, longest = edges[:, -1]
+    if tap is not None and abs(edges[-1, -1] - edges[-1, -2]) <= TAP_SETTLED:
+        pulses -= 1
 
+    # SWEEP
     # Both ends come first in their run, as they would in the sweep, and neither
     # switches a load off, so their delays are kept and the sweep holds the rest
     codes = measured_codes(extra_codes)
@@ -1016,7 +1137,7 @@ def characterise_deskew(env, extra_codes=(), tap=None, name="blocks_deskew"):
     # slots whole picoseconds long, so that no corner of the sources falls a hair from another
     slots = [np.ceil(max(lead + shortest + (longest - shortest) * code / (DESKEW_CODES - 1) + DESKEW_MARGIN,
                          replayed + pulses * PERIOD + DESKEW_MARGIN) / 1e-12) * 1e-12 for code in inner]
-    deck, starts = deskew_deck(env, inner, slots, f"{name}_sweep.txt", pulses, tap)
+    deck, starts = deskew_deck(env, inner, slots, f"{name}_sweep.txt", pulses, tap, slicer)
     run_ngspice(folder, f"{name}_sweep", deck)
     wave = load(folder / f"{name}_sweep.txt", DESKEW_PROBES, stop_time=starts[-1])
     delays = np.concatenate(([shortest], slot_delays(wave, starts, vdd, pulses, inner), [longest]))

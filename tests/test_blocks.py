@@ -5,9 +5,9 @@ import pytest
 
 from benches.blocks import (AGGRESSOR_EDGE, CLOCK_DELAY, DATA_GROUPS, DESKEW_CODES, PERIOD, ROUTES, STEP, UI, DataPlan,
                             approached_level, bisect, clock_edges, crosstalk_figures, data_energy, data_figures,
-                            decision, deskew_table, launch_edge, held_segments, level_deck, print_values,
-                            route_settings, serial_pattern, slot_delays, tail_constant, tap_period, tap_source,
-                            window)
+                            TAP_CODE_LEAD, cell_lines, clock_pin_devices, decision, deskew_table, launch_edge,
+                            held_segments, level_deck, print_values, route_settings, serial_pattern, slot_delays,
+                            slot_edges, tail_constant, tap_period, tap_source, window)
 from benches.spice_run import SOURCE_STEPPING, BenchError
 from model.waveform import WaveformError, crossings, load
 
@@ -349,6 +349,14 @@ def test_a_line_that_loses_pulses_names_its_code():
         slot_delays(wave, starts, VDD, 3, [4, 68])
 
 
+def test_slot_edges_give_every_pulse():
+    starts = np.array([0.0, 500e-12, 1000e-12])
+    wave = slot_wave([120e-12, 150e-12], starts, pulses=3)
+    edges = slot_edges(wave, starts, VDD, 3, [4, 68])
+    assert edges.shape == (2, 3)
+    assert edges == pytest.approx(np.array([[120e-12] * 3, [150e-12] * 3]), abs=0.01 * PS)
+
+
 # SPINE TAP REPLAY
 
 TAP_HIGH, TAP_LOW = 0.58, 0.04  # a tap that does not reach the rails
@@ -392,16 +400,67 @@ def test_tap_source_replays_the_period_in_every_slot():
     times, levels = source_points(tap_source(tap, starts, 3))
     assert np.all(np.diff(times) > 0)
     falls = crossings(times, levels, VDD / 2, rising=False)
-    expected = [start + max(25 * PS, tap[2]) + pulse * PERIOD for start in starts[:-1] for pulse in range(3)]
+    # the tap falls later in its period than the code lead, so each slot starts inside its first period
+    assert tap[2] > TAP_CODE_LEAD
+    expected = [start + TAP_CODE_LEAD + pulse * PERIOD for start in starts[:-1] for pulse in range(3)]
     assert falls == pytest.approx(expected, abs=0.1 * PS)
     # held at the high level between the slots
     assert np.interp(550 * PS, times, levels) == pytest.approx(TAP_HIGH)
+
+
+def test_tap_source_keeps_the_whole_period_when_it_falls_early():
+    # falls through vdd/2 at 5 ps, before the code lead
+    times = np.array([0.0, 2.0, 8.0, 65.0, 71.0, 125.0]) * PS
+    levels = np.array([0.6, 0.6, 0.1, 0.1, 0.6, 0.6])
+    offset = crossings(times, levels, VDD / 2, rising=False)[0]
+    source_times, source_levels = source_points(tap_source((times, levels, offset), np.array([0.0, 600 * PS]), 2))
+    falls = crossings(source_times, source_levels, VDD / 2, rising=False)
+    assert falls == pytest.approx([TAP_CODE_LEAD, TAP_CODE_LEAD + PERIOD], abs=0.01 * PS)
+    assert source_times[1] == pytest.approx(TAP_CODE_LEAD - offset)
 
 
 def test_tap_source_with_slots_shorter_than_its_periods_fails():
     tap = tap_period(tap_wave(), "v(ckb)", VDD, 990 * PS)
     with pytest.raises(BenchError, match="shorter"):
         tap_source(tap, np.array([0.0, 300 * PS, 600 * PS]), 3)
+
+
+# SLICER CLOCK PIN
+
+SLICER_TEXT = """
+.subckt rx_slicer in vref cal_en ck trim0 outp outn vdd vss
+* trim side
+Rtrim vref trim_out {205k*rscale}
+Nbias bias bias vdd vdd pmos_lvt l=20n nfin=4
+Nsteer trim_out trim0 bias vdd pmos_lvt l=20n nfin=2 $ a trim switch
+Nrp trim_out vss gate_ref vdd pmos_lvt l=20n
++ nfin=4
+Ndn in cal_en gate_data vss nmos_lvt l=20n nfin=4
+* clocked part
+Ntail tail ck vdd vdd pmos_slvt l=20n nfin=12
+Nin_data x_data gate_data tail vdd pmos_slvt l=20n nfin=6
+Nin_ref x_ref gate_ref tail vdd pmos_slvt l=20n nfin=6
+Npx outn outp x_data vdd pmos_lvt l=20n nfin=6
+Nrst outp ck vss vss nmos_lvt l=20n nfin=1
+Cw_tail tail vss {0.15f*wire_scale}
+Cw_trim_out trim_out vss {0.15f*wire_scale}
+.ends rx_slicer
+"""
+
+
+def test_clock_pin_keeps_what_the_clock_reaches_and_holds_the_gates_it_leaves():
+    lines = cell_lines(SLICER_TEXT, "rx_slicer")
+    ports, kept, held = clock_pin_devices(lines)
+    assert ports == ["in", "vref", "cal_en", "ck", "trim0", "outp", "outn", "vdd", "vss"]
+    assert [line.split()[0] for line in kept] == ["Ntail", "Nin_data", "Nin_ref", "Npx", "Nrst", "Cw_tail"]
+    assert held == ["gate_data", "gate_ref"]
+    assert all("$" not in line for line in kept)
+
+
+def test_clock_pin_stops_on_an_element_it_cannot_cut():
+    text = SLICER_TEXT.replace("Cw_tail tail", "Ltail tail")
+    with pytest.raises(BenchError, match="not a device"):
+        clock_pin_devices(cell_lines(text, "rx_slicer"))
 
 
 # CLOCK CHAIN
