@@ -804,13 +804,12 @@ DESKEW_MARGIN = 15e-12
 # through it comes out up to 14 ps late. With kit-cell edges the second edge is within
 # 0.3 ps of the fourth, so each slot sends one conditioning pulse and measures the second.
 DESKEW_PULSES = 2
-# On the replayed spine tap the line also drifts while its input is held between slots.
-# At ss_hot the second edge of codes 64 and up came out 0.2 to 1.4 ps after the third, and
-# at tt at most 0.29 ps after it. The ends run sends three pulses, and the sweep sends two
-# only where code 127's last two edges there lie within TAP_SETTLED of each other (0.15,
-# 0.27 and 0.69 ps at ff_cold, tt and ss_hot), which moved table entries by 0.28 ps at most.
+# On the replayed spine tap the line also drifts while its input is held between slots. At
+# ss_hot the second edge of codes 64 and up came out 0.2 to 1.4 ps after the third, at tt at
+# most 0.29 ps after it. Two pulses where the ends run's last two edges agreed within 0.3 ps
+# moved the tt table by 0.25 ps and the lane's trained reference from trim 19 to 17, so every
+# slot sends three.
 TAP_PULSES = 3
-TAP_SETTLED = 0.3e-12
 DESKEW_PROBE_SLOT = 800e-12  # slots of the first run, which finds the longest delay
 DESKEW_PROBES = ["v(line_in)", "v(cko)", "i(vrx_dsk)"]
 TAP_POINTS = 250  # samples of the recorded tap period, 0.5 ps apart
@@ -1049,8 +1048,8 @@ def deskew_deck(env, codes, slots, waveform_file, pulses=DESKEW_PULSES, tap=None
     return "\n".join(deck) + "\n", starts
 
 
-def slot_edges(wave, starts, vdd, pulses=DESKEW_PULSES, codes=None):
-    """Falling-edge delay of every pulse in each slot, one row a slot; every edge must leave within its slot."""
+def slot_delays(wave, starts, vdd, pulses=DESKEW_PULSES, codes=None):
+    """Falling-edge delay of the line in each slot; the edge must leave within its slot."""
     time = wave["time"]
     inputs = crossings(time, wave["v(line_in)"], vdd / 2, rising=False)
     outputs = crossings(time, wave["v(cko)"], vdd / 2, rising=False)
@@ -1064,13 +1063,8 @@ def slot_edges(wave, starts, vdd, pulses=DESKEW_PULSES, codes=None):
         if len(leaving) != pulses:
             raise BenchError(f"{slot}: {len(leaving)} of {pulses} falling edges leave the line"
                              " within the slot")
-        delays.append(leaving - entering)
-    return np.array(delays).reshape(len(starts) - 1, pulses)
-
-
-def slot_delays(wave, starts, vdd, pulses=DESKEW_PULSES, codes=None):
-    """Falling-edge delay of the last pulse in each slot."""
-    return slot_edges(wave, starts, vdd, pulses, codes)[:, -1]
+        delays.append(leaving[-1] - entering[-1])
+    return np.array(delays)
 
 
 def deskew_table(codes, delays):
@@ -1123,10 +1117,7 @@ def characterise_deskew(env, extra_codes=(), tap=None, name="blocks_deskew"):
     deck, starts = deskew_deck(env, ends, [DESKEW_PROBE_SLOT] * 2, f"{name}_ends.txt", pulses, tap, slicer)
     run_ngspice(folder, f"{name}_ends", deck)
     wave = load(folder / f"{name}_ends.txt", DESKEW_PROBES, stop_time=starts[-1])
-    edges = slot_edges(wave, starts, vdd, pulses, ends)
-    shortest, longest = edges[:, -1]
-    if tap is not None and abs(edges[-1, -1] - edges[-1, -2]) <= TAP_SETTLED:
-        pulses -= 1
+    shortest, longest = slot_delays(wave, starts, vdd, pulses, ends)
 
     # SWEEP
     # Both ends come first in their run, as they would in the sweep, and neither

@@ -3,11 +3,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.blocks import (AGGRESSOR_EDGE, CLOCK_DELAY, DATA_GROUPS, DESKEW_CODES, PERIOD, ROUTES, STEP, UI, DataPlan,
-                            approached_level, bisect, clock_edges, crosstalk_figures, data_energy, data_figures,
-                            TAP_CODE_LEAD, cell_lines, clock_pin_devices, decision, deskew_table, launch_edge,
+from benches.blocks import (AGGRESSOR_EDGE, CLOCK_DELAY, DATA_GROUPS, DESKEW_CODES, PERIOD, ROUTES, STEP, TAP_CODE_LEAD, UI,
+                            DataPlan, approached_level, bisect, cell_lines, clock_edges, clock_pin_devices,
+                            crosstalk_figures, data_energy, data_figures, decision, deskew_table, launch_edge,
                             held_segments, level_deck, print_values, route_settings, serial_pattern, slot_delays,
-                            slot_edges, tail_constant, tap_period, tap_source, window)
+                            tail_constant, tap_period, tap_source, window)
 from benches.spice_run import SOURCE_STEPPING, BenchError
 from model.waveform import WaveformError, crossings, load
 
@@ -347,14 +347,6 @@ def test_a_line_that_loses_pulses_names_its_code():
     assert slot_delays(wave, starts[:2], VDD, 3, [4]) == pytest.approx([120e-12], abs=0.01 * PS)
     with pytest.raises(BenchError, match="deskew code 68: 1 of 3"):
         slot_delays(wave, starts, VDD, 3, [4, 68])
-
-
-def test_slot_edges_give_every_pulse():
-    starts = np.array([0.0, 500e-12, 1000e-12])
-    wave = slot_wave([120e-12, 150e-12], starts, pulses=3)
-    edges = slot_edges(wave, starts, VDD, 3, [4, 68])
-    assert edges.shape == (2, 3)
-    assert edges == pytest.approx(np.array([[120e-12] * 3, [150e-12] * 3]), abs=0.01 * PS)
 
 
 # SPINE TAP REPLAY
