@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.blocks import (AGGRESSOR_EDGE, CLOCK_DELAY, DATA_GROUPS, DESKEW_CODES, PERIOD, ROUTES, STEP, TAP_CODE_LEAD, UI,
-                            DataPlan, approached_level, bisect, cell_lines, clock_edges, clock_pin_devices,
+from benches.blocks import (AGGRESSOR_EDGE, CLOCK_DELAY, DATA_GROUPS, DESKEW_CODES, PERIOD, ROUTES, STEP, TAP_CODE_LEAD,
+                            UI, DataPlan, approached_level, bisect, cell_lines, clock_edges, clock_pin_devices,
                             crosstalk_figures, data_energy, data_figures, decision, deskew_table, launch_edge,
                             held_segments, level_deck, print_values, route_settings, serial_pattern, slot_delays,
                             tail_constant, tap_period, tap_source, window)
