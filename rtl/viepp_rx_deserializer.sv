@@ -17,14 +17,6 @@ module viepp_rx_deserializer #(
 
     localparam int DEPTH = 8;
 
-    function automatic logic [3:0] to_gray(input logic [3:0] value);
-        return value ^ (value >> 1);
-    endfunction
-
-    function automatic logic [3:0] from_gray(input logic [3:0] value);
-        return value ^ (value >> 1) ^ (value >> 2) ^ (value >> 3);
-    endfunction
-
     // CK2O DOMAIN RESET
     // rx_q changes just after the rising edge of ck2o, so this domain runs on the falling edge.
     logic [1:0] reset_pipe;
@@ -42,6 +34,9 @@ module viepp_rx_deserializer #(
     logic        second;
     logic [3:0]  write_binary, write_gray;
     logic [15:0] storage [DEPTH];
+    logic [3:0]  next_binary;
+
+    assign next_binary = write_binary + 1'b1;
 
     always_ff @(negedge ck2o or negedge lane_rst_n) begin
         if (!lane_rst_n) begin
@@ -56,8 +51,8 @@ module viepp_rx_deserializer #(
                 first_group <= rx_q;
             end else begin
                 storage[write_binary[2:0]] <= {rx_q, first_group};
-                write_binary <= write_binary + 1'b1;
-                write_gray   <= to_gray(write_binary + 1'b1);
+                write_binary <= next_binary;
+                write_gray   <= next_binary ^ (next_binary >> 1);
             end
         end
     end
@@ -72,7 +67,9 @@ module viepp_rx_deserializer #(
         .q     (write_gray_synced)
     );
 
-    assign write_synced = from_gray(write_gray_synced);
+    // Gray decode written out, because Icarus runs a function call on every word far slower
+    assign write_synced = write_gray_synced ^ (write_gray_synced >> 1) ^ (write_gray_synced >> 2)
+                          ^ (write_gray_synced >> 3);
     assign level = write_synced - read_binary;
 
     // An empty FIFO stops reading until START_LEVEL words are back, and a nearly full one
