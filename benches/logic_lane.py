@@ -135,8 +135,11 @@ class Link:
         self.models = {route: [self.model(route, bit, impairments.get(bit, Impairment())) for bit in range(LANES)]
                        for route in parameters}
         self.lag = {route: models[0].lag_groups for route, models in self.models.items()}
-        self.sent = {route: [[] for _ in range(LANES)] for route in self.models}
-        self.logs = {route: [BitLog() for _ in range(LANES)] for route in self.models}
+        # the groups sent over the last lag + 1 steps on each route, a row a step
+        self.sent = {route: np.zeros((self.lag[route] + 1, LANES), dtype=np.uint8) for route in self.models}
+        self.sent_steps = {route: 0 for route in self.models}
+        self.errors = {route: np.zeros(LANES, dtype=np.int64) for route in self.models}
+        self.bits = {route: np.zeros(LANES, dtype=np.int64) for route in self.models}
         self.steps = 0
         self.route_mismatches = 0
         self.impairments = impairments
@@ -144,8 +147,11 @@ class Link:
         self.calibrated = {route: False for route in self.models}
         self.replays = {}  # noise-free model and traffic of a bit, by route and bit
 
-        # bench PRBS aggressors beside the two outer bits
-        self.outer = [np.asarray(prbs(9, 511)), np.asarray(prbs(15, 32767))]
+        # bench PRBS aggressors beside the two outer bits, as the groups of one whole repeat
+        # of each pattern (its length in groups, since the length is odd)
+        self.outer = []
+        for pattern in (np.asarray(prbs(9, 511)), np.asarray(prbs(15, 32767))):
+            self.outer.append(np.tile(pattern, GROUP).reshape(len(pattern), GROUP))
 
     def model(self, route, bit, impairment):
         seed = self.seed + 101 * bit + (0 if route == "long" else 5003)
@@ -162,10 +168,15 @@ class Link:
         for route, models in self.models.items():
             models[bit] = self.model(route, bit, impairment)
 
+    @property
+    def logs(self):
+        """Errors and bits of every bit on each route since the last reset_logs."""
+        return {route: [BitLog(int(errors), int(bits)) for errors, bits in zip(self.errors[route], self.bits[route])]
+                for route in self.models}
+
     def outer_group(self, side):
-        pattern = self.outer[side]
-        start = (self.steps - 1) * GROUP
-        return pattern[(start + np.arange(GROUP)) % len(pattern)]
+        groups = self.outer[side]
+        return groups[(self.steps - 1) % len(groups)]
 
     def step(self, streams, codes, route, matched=True):
         """One 2 GHz cycle: streams[b] is the transmitted group of bit b, codes[b] its receive codes.
@@ -186,8 +197,9 @@ class Link:
         models = self.models[route]
         lag = self.lag[route]
         # training traffic is what follows calibration
-        calibrating = any(code["calibrate"] for code in codes)
-        self.calibrated[route] |= calibrating
+        calibrate = np.fromiter((code["calibrate"] for code in codes), dtype=bool, count=LANES)
+        calibrating = calibrate.any()
+        self.calibrated[route] |= bool(calibrating)
         # the bench aggressors, the 17 bits, then the other aggressor, one row each
         lines = np.empty((LANES + 2, GROUP), dtype=int)
         lines[0] = self.outer_group(0)
@@ -196,23 +208,20 @@ class Link:
         groups, low, high = lines[1:-1], lines[:-2], lines[2:]
         if matched and self.calibrated[route] and not calibrating and len(self.traffic[route]) < TRAFFIC_GROUPS:
             self.traffic[route].append((groups, lines[0], lines[-1]))
-        received = (np.asarray(self.model_class.step_all(models, groups, low, high, codes)) @ GROUP_WEIGHTS).tolist()
-        decisions = []
-        for bit in range(LANES):
-            code = codes[bit]
-            decision = received[bit] if matched or code["calibrate"] else 0
-            decisions.append(decision)
+        received = np.asarray(self.model_class.step_all(models, groups, low, high, codes)) @ GROUP_WEIGHTS
+        decisions = received if matched else np.where(calibrate, received, 0)
 
-            # the codes of a call act on the group that it returns
-            history = self.sent[route][bit]
-            history.append(streams[bit])
-            if len(history) > lag:
-                if matched and not code["calibrate"]:
-                    log = self.logs[route][bit]
-                    log.errors += (history[-1 - lag] ^ decision).bit_count()
-                    log.bits += GROUP
-                del history[:-lag - 1]
-        return decisions
+        # the codes of a call act on the group that it returns
+        sent = self.sent[route]
+        count = self.sent_steps[route]
+        sent[count % (lag + 1)] = streams
+        self.sent_steps[route] = count + 1
+        if count >= lag:
+            counted = ~calibrate if matched else np.zeros(LANES, dtype=bool)
+            wrong = np.bitwise_count(sent[(count + 1) % (lag + 1)] ^ decisions.astype(np.uint8))
+            self.errors[route] += np.where(counted, wrong, 0)
+            self.bits[route] += counted * GROUP
+        return decisions.tolist()
 
     def replay(self, route, bit, settings, trims):
         """Bit errors of one bit over the recorded training traffic, noise-free, at each setting.
@@ -233,19 +242,23 @@ class Link:
             sent = [groups[bit] for groups, _, _ in traffic]
             low = [groups[bit - 1] if bit > 0 else low_outer for groups, low_outer, _ in traffic]
             high = [groups[bit + 1] if bit < LANES - 1 else high_outer for groups, _, high_outer in traffic]
-            self.replays[key] = (Impairment(**vars(impairment)), model, np.array(sent), np.array(low), np.array(high))
-        _, model, sent, low, high = self.replays[key]
+            sent = np.array(sent)
+            self.replays[key] = (Impairment(**vars(impairment)), model, sent,
+                                 model.replay_lines(sent, np.array(low), np.array(high)))
+        _, model, sent, bits = self.replays[key]
         first = model.lag_groups + WARM_UP_GROUPS
         expected = sent[first - model.lag_groups:len(sent) - model.lag_groups]
         counts = []
         for deskew, reference_trim in settings:
-            received = model.replay(sent, low, high, deskew=deskew, trim_even=trims[0], trim_odd=trims[1],
-                                    reference_trim=reference_trim)
+            received = model.replay_bits(bits, deskew=deskew, trim_even=trims[0], trim_odd=trims[1],
+                                         reference_trim=reference_trim)
             counts.append(int(np.count_nonzero(received[first:] != expected)))
         return counts
 
     def reset_logs(self):
-        self.logs = {route: [BitLog() for _ in range(LANES)] for route in self.models}
+        for route in self.models:
+            self.errors[route][:] = 0
+            self.bits[route][:] = 0
 
 
 # USER DATA

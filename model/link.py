@@ -170,12 +170,13 @@ class LaneModel:
         The streams hold one group of eight bits a row. Row i of the result is what the
         i-th call to step would return, so the first lag_groups rows are the idle line's.
         """
+        return self.replay_bits(self.replay_lines(sent, aggressor_low, aggressor_high), deskew=deskew,
+                                trim_even=trim_even, trim_odd=trim_odd, reference_trim=reference_trim)
+
+    def replay_lines(self, sent, aggressor_low, aggressor_high):
+        """The bits that every position of a replay weighs, which do not depend on the codes."""
         if self.noise_v or self.jitter_s:
             raise ValueError("LaneModel: replay is noise-free, so noise_v and jitter_s must be 0")
-        deskew = _code(deskew, "deskew", len(self.parameters.sample_even_s))
-        trim_even = _code(trim_even, "trim_even", len(self._trim_offset_v))
-        trim_odd = _code(trim_odd, "trim_odd", len(self._trim_offset_v))
-        reference_trim = _code(reference_trim, "reference_trim", len(self._reference_trim_v))
         lines = np.array([sent, aggressor_low, aggressor_high], dtype=float)
         if lines.ndim != 3 or lines.shape[2] != GROUP or not np.isin(lines, (0.0, 1.0)).all():
             raise ValueError(f"LaneModel: replay takes rows of {GROUP} bits, each 0 or 1")
@@ -187,9 +188,15 @@ class LaneModel:
         position = (length + GROUP * (np.arange(groups)[:, None, None] - self.lag_groups)
                     + np.arange(GROUP)[None, :, None] - self._cursor_index[None, None, :])
         victim = streams[0][position]
-        bits = np.concatenate([victim, streams[1][position], streams[2][position],
+        return np.concatenate([victim, streams[1][position], streams[2][position],
                                victim * streams[0][position - 1]], axis=2)
 
+    def replay_bits(self, bits, *, deskew, trim_even, trim_odd, reference_trim):
+        """Decisions of a replay at fixed codes, from the bits of replay_lines."""
+        deskew = _code(deskew, "deskew", len(self.parameters.sample_even_s))
+        trim_even = _code(trim_even, "trim_even", len(self._trim_offset_v))
+        trim_odd = _code(trim_odd, "trim_odd", len(self._trim_offset_v))
+        reference_trim = _code(reference_trim, "reference_trim", len(self._reference_trim_v))
         offset = np.empty(GROUP)
         offset[0::2] = self._trim_offset_v[trim_odd] + self.offset_odd_v
         offset[1::2] = self._trim_offset_v[trim_even] + self.offset_even_v
@@ -202,6 +209,8 @@ class LaneModel:
 class _Bank:
     """Lane models on one parameter set, stepped together."""
 
+    CODE_NAMES = ("deskew", "trim_even", "trim_odd", "reference_trim", "calibrate")
+
     def __init__(self, models):
         first = models[0]
         if any(model.parameters is not first.parameters for model in models):
@@ -212,14 +221,16 @@ class _Bank:
             model._history = self.history[index]
             model._bank = self
         self.count = len(first._cursor_index)
-        self.limits = {"deskew": len(first.parameters.sample_even_s), "trim_even": len(first._trim_offset_v),
-                       "trim_odd": len(first._trim_offset_v), "reference_trim": len(first._reference_trim_v)}
+        self.limits = np.array([len(first.parameters.sample_even_s), len(first._trim_offset_v),
+                                len(first._trim_offset_v), len(first._reference_trim_v), 2])
 
         # One gather for the three lines and the victim's older bit, whose columns then
-        # take the pair product in place.
-        self.gather = np.concatenate([first._gather, first._older], axis=1)
+        # take the pair product in place. Rows are ordered odd slicer first (positions 0, 2,
+        # 4, 6), then even, so that each slicer's four positions meet its one kernel.
+        self.order = np.concatenate([np.flatnonzero(ODD_SLICER), np.flatnonzero(EVEN_SLICER)])
+        self.gather = np.concatenate([first._gather, first._older], axis=1)[self.order]
         self.deskew = None
-        self.tables = None
+        self.kernels = None
         self.draws = np.empty((len(models), 2 * GROUP))
         self.noise_v = np.array([model.noise_v for model in models])[:, None]
         self.jitter_s = np.array([model.jitter_s for model in models])[:, None]
@@ -230,13 +241,13 @@ class _Bank:
     def step(self, sent, aggressor_low, aggressor_high, codes):
         models = self.models
         first = models[0]
-        values = {}
-        for name, count in self.limits.items():
-            column = [code[name] for code in codes]
-            if min(column) < 0 or max(column) >= count:
-                raise ValueError(f"LaneModel: {name} must lie in 0 to {count - 1}, got {column}")
-            values[name] = column
-        calibrate = [bool(code["calibrate"]) for code in codes]
+        table = np.array([[code[name] for name in self.CODE_NAMES] for code in codes])
+        if table.shape != (len(models), len(self.CODE_NAMES)) or (table < 0).any() or (table >= self.limits).any():
+            bad = next(name for column, name in enumerate(self.CODE_NAMES)
+                       if (table[:, column] < 0).any() or (table[:, column] >= self.limits[column]).any())
+            raise ValueError(f"LaneModel: {bad} must lie in 0 to {self.limits[self.CODE_NAMES.index(bad)] - 1},"
+                             f" got {table[:, self.CODE_NAMES.index(bad)].tolist()}")
+        deskew, trim_even, trim_odd, reference_trim, calibrate = table.T
 
         # PUSH
         pushed = np.array([sent, aggressor_low, aggressor_high], dtype=float)
@@ -252,26 +263,29 @@ class _Bank:
         noise = draws[:, GROUP:] * self.noise_v
 
         offset = np.empty((len(models), GROUP))
-        offset[:, 0::2] = (first._trim_offset_v[values["trim_odd"]] + self.offset_odd_v)[:, None]
-        offset[:, 1::2] = (first._trim_offset_v[values["trim_even"]] + self.offset_even_v)[:, None]
-        if all(calibrate):
+        offset[:, 0::2] = (first._trim_offset_v[trim_odd] + self.offset_odd_v)[:, None]
+        offset[:, 1::2] = (first._trim_offset_v[trim_even] + self.offset_even_v)[:, None]
+        if calibrate.all():
             return (noise - offset > 0).astype(int)
 
-        deskew = tuple(values["deskew"])
-        if deskew != self.deskew:
-            # position, then cursor and slope, for one product a position
-            self.tables = np.ascontiguousarray(
-                np.stack([model._cursor_table(code) for model, code in zip(models, deskew)]).transpose(0, 2, 1, 3))
-            self.deskew = deskew
+        key = deskew.tobytes()
+        if key != self.deskew:
+            # a kernel of cursors and slopes for each model and slicer
+            self.kernels = np.ascontiguousarray(np.stack(
+                [model._cursor_table(code)[:, [0, 1]].transpose(1, 2, 0) for model, code in zip(models, deskew)]))
+            self.deskew = key
         count = self.count
         bits = history.reshape(len(models), -1)[:, self.gather]
         bits[:, :, 3 * count:] *= bits[:, :, :count]
-        products = (self.tables @ bits[:, :, :, None])[..., 0]
+        products = np.empty((len(models), GROUP, 2))
+        # batches of three dimensions, which numpy multiplies far faster than four
+        products[:, self.order] = np.matmul(bits.reshape(2 * len(models), GROUP // 2, -1),
+                                            self.kernels.reshape(2 * len(models), -1, 2)).reshape(len(models), GROUP, 2)
         received = products[:, :, 0] + (first.parameters.zero_v + draws[:, :GROUP] * self.jitter_s * products[:, :, 1])
-        threshold = (self.reference_v + first._reference_trim_v[values["reference_trim"]])[:, None] + offset
+        threshold = (self.reference_v + first._reference_trim_v[reference_trim])[:, None] + offset
         decisions = received + noise - threshold > 0
-        if any(calibrate):
-            decisions = np.where(np.array(calibrate)[:, None], noise - offset > 0, decisions)
+        if calibrate.any():
+            decisions = np.where(calibrate[:, None] != 0, noise - offset > 0, decisions)
         return decisions.astype(int)
 
 

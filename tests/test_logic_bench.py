@@ -148,8 +148,11 @@ class EchoModel:
     def step_all(models, sent, aggressor_low, aggressor_high, codes):
         return [model.step(*groups, **code) for model, *groups, code in zip(models, sent, aggressor_low, aggressor_high, codes)]
 
-    def replay(self, sent, aggressor_low, aggressor_high, *, deskew, trim_even, trim_odd, reference_trim):
-        out = np.concatenate([np.zeros((self.lag_groups, GROUP), dtype=int), np.asarray(sent)[:-self.lag_groups]])
+    def replay_lines(self, sent, aggressor_low, aggressor_high):
+        return np.asarray(sent)
+
+    def replay_bits(self, bits, *, deskew, trim_even, trim_odd, reference_trim):
+        out = np.concatenate([np.zeros((self.lag_groups, GROUP), dtype=int), bits[:-self.lag_groups]])
         return out ^ 1 if self.flip else out
 
 
