@@ -509,6 +509,8 @@ async def routes_prbs(dut):
     outcome = Outcome("routes_prbs")
     harness = await begin(dut)
     for route in ("long", "short"):
+        if outcome.misses:
+            break
         if route != "long":
             await restart(harness)
         start = harness.released_ps
@@ -595,6 +597,8 @@ async def trim_range_ends(dut):
     ]
     harness = None
     for index, impairments in enumerate(runs):
+        if outcome.misses:
+            break
         if harness is None:
             harness = await begin(dut, impairments)
         else:
@@ -738,6 +742,9 @@ async def centring_sweep(dut):
     harness = None
     worst_phase = worst_pda = worst_reference = 0.0
     for run, first in enumerate(range(0, len(shifts), LANES)):
+        # A failed run already fails the case, so the runs after it are not simulated.
+        if outcome.misses:
+            break
         impairments = {bit: Impairment(clock_shift_s=shift, reference_error_v=REFERENCE_ERROR_V)
                        for bit, shift in enumerate(shifts[first:first + LANES])}
         if harness is None:
