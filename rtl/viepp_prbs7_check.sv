@@ -18,9 +18,8 @@ module viepp_prbs7_check (
     assign stream = {word[9:0], history[0], history[1], history[2], history[3],
                      history[4], history[5], history[6]};
 
-    for (genvar i = 0; i < 16; i++) begin : predict
-        assign predicted[i] = stream[i] ^ stream[i+1];
-    end
+    // x[n] = x[n-7] ^ x[n-6] for every bit of the word at once
+    assign predicted = stream[15:0] ^ stream[16:1];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
