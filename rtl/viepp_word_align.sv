@@ -22,21 +22,20 @@ module viepp_word_align
     assign pair = {word, previous};
 
     // MARKER SEARCH
-    logic [15:0] match;
-    logic [3:0]  match_rotation;
-    logic        match_found;
-
-    for (genvar r = 0; r < 16; r++) begin : windows
-        assign match[r] = pair[r +: 16] == ALIGN_MARKER;
-    end
+    // One process over all rotations, idle outside the search, because Icarus re-evaluates a
+    // vector of separately assigned matches, and every process that reads it, once a bit.
+    logic [3:0] match_rotation;
+    logic       match_found;
 
     always_comb begin
         match_found    = 1'b0;
         match_rotation = '0;
-        for (int r = 15; r >= 0; r--) begin
-            if (match[r]) begin
-                match_found    = 1'b1;
-                match_rotation = 4'(r);
+        if (search) begin
+            for (int r = 15; r >= 0; r--) begin
+                if (pair[r +: 16] == ALIGN_MARKER) begin
+                    match_found    = 1'b1;
+                    match_rotation = 4'(r);
+                end
             end
         end
     end
