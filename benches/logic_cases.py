@@ -237,14 +237,13 @@ class Harness:
             if (route, matched) != (self.route_in_use, self.route_matched):
                 self.route_log.append((now_ps(), route, matched))
                 self.route_in_use, self.route_matched = route, matched
-            groups = []
+            streams = []
             for name in ("stream_early", "stream_late"):
-                streams = fields[name]
-                if streams is None:
+                if fields[name] is None:
                     self.unknown_streams += 1
-                    streams = 0
-                groups.append(pack(self.link.step(unpack(streams, LANES, 8), codes, route, matched), 8))
-            dut.model_q.value = groups[0] | (groups[1] << (LANES * 8))
+                streams.append(unpack(fields[name] or 0, LANES, 8))
+            early, late = self.link.step_groups(streams, codes, route, matched)
+            dut.model_q.value = pack(early + late, 8)
             self.write_phases([code["deskew"] for code in codes])
 
     async def change_after_deskew(self, bit, impairment):

@@ -174,10 +174,6 @@ class Link:
         return {route: [BitLog(int(errors), int(bits)) for errors, bits in zip(self.errors[route], self.bits[route])]
                 for route in self.models}
 
-    def outer_group(self, side):
-        groups = self.outer[side]
-        return groups[(self.steps - 1) % len(groups)]
-
     def step(self, streams, codes, route, matched=True):
         """One 2 GHz cycle: streams[b] is the transmitted group of bit b, codes[b] its receive codes.
 
@@ -187,12 +183,16 @@ class Link:
         With an unmatched route the bits that are not calibrating read zeros, as from a
         closed eye, while calibration, which does not see the channel, goes on.
         """
-        self.steps += 1
+        return self.step_groups([streams], codes, route, matched)[0]
+
+    def step_groups(self, groups, codes, route, matched=True):
+        """step for several 2 GHz cycles in turn under the same codes, one list of streams a cycle."""
+        self.steps += len(groups)
         if route is None:
-            self.route_mismatches += 1
-            return [0] * LANES
+            self.route_mismatches += len(groups)
+            return [[0] * LANES for _ in groups]
         if not matched:
-            self.route_mismatches += 1
+            self.route_mismatches += len(groups)
 
         models = self.models[route]
         lag = self.lag[route]
@@ -201,26 +201,32 @@ class Link:
         calibrating = calibrate.any()
         self.calibrated[route] |= bool(calibrating)
         # the bench aggressors, the 17 bits, then the other aggressor, one row each
-        lines = np.empty((LANES + 2, GROUP), dtype=int)
-        lines[0] = self.outer_group(0)
-        lines[1:-1] = GROUP_TABLE[streams]
-        lines[-1] = self.outer_group(1)
-        groups, low, high = lines[1:-1], lines[:-2], lines[2:]
-        if matched and self.calibrated[route] and not calibrating and len(self.traffic[route]) < TRAFFIC_GROUPS:
-            self.traffic[route].append((groups, lines[0], lines[-1]))
-        received = np.asarray(self.model_class.step_all(models, groups, low, high, codes)) @ GROUP_WEIGHTS
+        lines = np.empty((len(groups), LANES + 2, GROUP), dtype=int)
+        for index, streams in enumerate(groups):
+            step = self.steps - len(groups) + index + 1
+            lines[index, 0] = self.outer[0][(step - 1) % len(self.outer[0])]
+            lines[index, 1:-1] = GROUP_TABLE[streams]
+            lines[index, -1] = self.outer[1][(step - 1) % len(self.outer[1])]
+            if matched and self.calibrated[route] and not calibrating and len(self.traffic[route]) < TRAFFIC_GROUPS:
+                self.traffic[route].append((lines[index, 1:-1], lines[index, 0], lines[index, -1]))
+        sent, low, high = lines[:, 1:-1], lines[:, :-2], lines[:, 2:]
+        if len(groups) == 1:
+            sent, low, high = sent[0], low[0], high[0]
+        received = np.asarray(self.model_class.step_all(models, sent, low, high, codes)) @ GROUP_WEIGHTS
+        received = received.reshape(len(groups), LANES)
         decisions = received if matched else np.where(calibrate, received, 0)
 
-        # the codes of a call act on the group that it returns
-        sent = self.sent[route]
-        count = self.sent_steps[route]
-        sent[count % (lag + 1)] = streams
-        self.sent_steps[route] = count + 1
-        if count >= lag:
-            counted = ~calibrate if matched else np.zeros(LANES, dtype=bool)
-            wrong = np.bitwise_count(sent[(count + 1) % (lag + 1)] ^ decisions.astype(np.uint8))
-            self.errors[route] += np.where(counted, wrong, 0)
-            self.bits[route] += counted * GROUP
+        # the codes of a call act on the groups that it returns
+        history = self.sent[route]
+        counted = ~calibrate if matched else np.zeros(LANES, dtype=bool)
+        for index, streams in enumerate(groups):
+            count = self.sent_steps[route]
+            history[count % (lag + 1)] = streams
+            self.sent_steps[route] = count + 1
+            if count >= lag:
+                wrong = np.bitwise_count(history[(count + 1) % (lag + 1)] ^ decisions[index].astype(np.uint8))
+                self.errors[route] += np.where(counted, wrong, 0)
+                self.bits[route] += counted * GROUP
         return decisions.tolist()
 
     def replay(self, route, bit, settings, trims):

@@ -228,10 +228,11 @@ class _Bank:
         # take the pair product in place. Rows are ordered odd slicer first (positions 0, 2,
         # 4, 6), then even, so that each slicer's four positions meet its one kernel.
         self.order = np.concatenate([np.flatnonzero(ODD_SLICER), np.flatnonzero(EVEN_SLICER)])
-        self.gather = np.concatenate([first._gather, first._older], axis=1)[self.order]
+        gather = np.concatenate([first._gather, first._older], axis=1)[self.order]
+        # one flat index over every model's history, so that the gathered bits come out contiguous
+        self.gather = np.arange(len(models))[:, None, None] * self.history[0].size + gather[None]
         self.deskew = None
         self.kernels = None
-        self.draws = np.empty((len(models), 2 * GROUP))
         self.noise_v = np.array([model.noise_v for model in models])[:, None]
         self.jitter_s = np.array([model.jitter_s for model in models])[:, None]
         self.offset_even_v = np.array([model.offset_even_v for model in models])
@@ -239,6 +240,8 @@ class _Bank:
         self.reference_v = first.parameters.reference_v + np.array([model.reference_error_v for model in models])
 
     def step(self, sent, aggressor_low, aggressor_high, codes):
+        """Decisions of every model, a row a model, or for groups of rows (groups, models, bits),
+        which are pushed one after another under the same codes."""
         models = self.models
         first = models[0]
         table = np.array([[code[name] for name in self.CODE_NAMES] for code in codes])
@@ -249,44 +252,56 @@ class _Bank:
                              f" got {table[:, self.CODE_NAMES.index(bad)].tolist()}")
         deskew, trim_even, trim_odd, reference_trim, calibrate = table.T
 
-        # PUSH
         pushed = np.array([sent, aggressor_low, aggressor_high], dtype=float)
-        if pushed.shape != (3, len(models), GROUP) or (pushed * (pushed - 1)).any():
+        single = pushed.ndim == 3
+        if single:
+            pushed = pushed[:, None]
+        if pushed.shape[2:] != (len(models), GROUP) or (pushed * (pushed - 1)).any():
             raise ValueError(f"LaneModel: every model must be given three groups of {GROUP} bits, each 0 or 1")
-        history = self.history
-        history[:, :, :-GROUP] = history[:, :, GROUP:]
-        history[:, :, -GROUP:] = pushed.transpose(1, 0, 2)
+        count = pushed.shape[1]
 
-        draws = self.draws
+        # Each model draws for its groups in turn, as from one call a group.
+        draws = np.empty((len(models), count, 2 * GROUP))
         for index, model in enumerate(models):
             model._rng.standard_normal(out=draws[index])
-        noise = draws[:, GROUP:] * self.noise_v
+        noise = draws[:, :, GROUP:].transpose(1, 0, 2) * self.noise_v
 
         offset = np.empty((len(models), GROUP))
         offset[:, 0::2] = (first._trim_offset_v[trim_odd] + self.offset_odd_v)[:, None]
         offset[:, 1::2] = (first._trim_offset_v[trim_even] + self.offset_even_v)[:, None]
-        if calibrate.all():
-            return (noise - offset > 0).astype(int)
 
-        key = deskew.tobytes()
-        if key != self.deskew:
-            # a kernel of cursors and slopes for each model and slicer
-            self.kernels = np.ascontiguousarray(np.stack(
-                [model._cursor_table(code)[:, [0, 1]].transpose(1, 2, 0) for model, code in zip(models, deskew)]))
-            self.deskew = key
-        count = self.count
-        bits = history.reshape(len(models), -1)[:, self.gather]
-        bits[:, :, 3 * count:] *= bits[:, :, :count]
-        products = np.empty((len(models), GROUP, 2))
-        # batches of three dimensions, which numpy multiplies far faster than four
-        products[:, self.order] = np.matmul(bits.reshape(2 * len(models), GROUP // 2, -1),
-                                            self.kernels.reshape(2 * len(models), -1, 2)).reshape(len(models), GROUP, 2)
-        received = products[:, :, 0] + (first.parameters.zero_v + draws[:, :GROUP] * self.jitter_s * products[:, :, 1])
-        threshold = (self.reference_v + first._reference_trim_v[reference_trim])[:, None] + offset
-        decisions = received + noise - threshold > 0
-        if calibrate.any():
-            decisions = np.where(calibrate[:, None] != 0, noise - offset > 0, decisions)
-        return decisions.astype(int)
+        # PUSH AND GATHER, a group at a time
+        history = self.history
+        cursors = self.count
+        bits = np.empty((len(models), 2, count, GROUP // 2, 4 * cursors))
+        for group in range(count):
+            history[:, :, :-GROUP] = history[:, :, GROUP:]
+            history[:, :, -GROUP:] = pushed[:, group].transpose(1, 0, 2)
+            bits[:, :, group] = history.ravel()[self.gather].reshape(len(models), 2, GROUP // 2, -1)
+        if calibrate.all():
+            decisions = noise - offset > 0
+        else:
+            key = deskew.tobytes()
+            if key != self.deskew:
+                # a kernel of cursors and slopes for each model and slicer
+                self.kernels = np.ascontiguousarray(np.stack(
+                    [model._cursor_table(code)[:, [0, 1]].transpose(1, 2, 0) for model, code in zip(models, deskew)]))
+                self.deskew = key
+            bits[..., 3 * cursors:] *= bits[..., :cursors]
+            # batches of three dimensions, which numpy multiplies far faster than four
+            ordered = np.matmul(bits.reshape(2 * len(models), count * GROUP // 2, -1),
+                                self.kernels.reshape(2 * len(models), -1, 2))
+            products = np.empty((count, len(models), GROUP, 2))
+            products[:, :, self.order] = ordered.reshape(len(models), 2, count, GROUP // 2, 2).transpose(
+                2, 0, 1, 3, 4).reshape(count, len(models), GROUP, 2)
+            jitter = draws[:, :, :GROUP].transpose(1, 0, 2) * self.jitter_s
+            received = products[..., 0] + (first.parameters.zero_v + jitter * products[..., 1])
+            threshold = (self.reference_v + first._reference_trim_v[reference_trim])[:, None] + offset
+            decisions = received + noise - threshold > 0
+            if calibrate.any():
+                decisions = np.where(calibrate[:, None] != 0, noise - offset > 0, decisions)
+        decisions = decisions.astype(int)
+        return decisions[0] if single else decisions
 
 
 def _code(value, name, count):
