@@ -128,15 +128,7 @@ module viepp_logic_top #(
 
     always @(negedge clk_half) stream_pair <= {tx_stream, stream_pair[1]};
 
-    always @(negedge clk_word_tx) begin
-        for (int g = 0; g < 2; g++) begin
-            for (int b = 0; b < LANES; b++) begin
-                queue[b][write_count % DEPTH] = model_q[(g*LANES + b)*8 +: 8];
-                if (write_count + 1 - read_count[b] > DEPTH) queue_faults = queue_faults + 1;
-            end
-            write_count = write_count + 1;
-        end
-    end
+    always @(negedge clk_word_tx) write_count <= write_count + 2;
 
     // CK2O AND CAPTURE MODEL
 
@@ -149,6 +141,14 @@ module viepp_logic_top #(
         longint period_start;
         longint rise;
         logic [7:0] group;
+
+        // Each bit stores its own two groups with constant selects, which Icarus runs faster
+        // than one loop over every bit.
+        always @(negedge clk_word_tx) begin
+            queue[b][write_count % DEPTH] = model_q[b*8 +: 8];
+            queue[b][(write_count + 1) % DEPTH] = model_q[(LANES + b)*8 +: 8];
+            if (write_count + 2 - read_count[b] > DEPTH) queue_faults = queue_faults + 1;
+        end
 
         initial begin
             ck2o[b] = 1'b0;
