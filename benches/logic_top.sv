@@ -140,6 +140,7 @@ module viepp_logic_top #(
     for (genvar b = 0; b < LANES; b++) begin : bits
         longint period_start;
         longint rise;
+        longint now;                                     // this process's own time, kept without $time calls
         logic [7:0] group;
 
         // Each bit stores its own two groups with constant selects, which Icarus runs faster
@@ -155,14 +156,16 @@ module viepp_logic_top #(
             rx_q[b] = 8'h00;
             period_start = 0;
             wait (clocks_on);
+            now = $time;
             forever begin
                 period_start = period_start + 500;
                 rise = period_start + ck2o_phase_ps[b*16 +: 16];
-                while (rise <= $time) begin
+                while (rise <= now) begin
                     period_start = period_start + 500;
                     rise = rise + 500;
                 end
-                #(rise - $time);
+                #(rise - now);
+                now = rise + 250;
                 ck2o[b] = 1'b1;
 
                 if (read_count[b] >= write_count) begin
