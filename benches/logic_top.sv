@@ -176,9 +176,10 @@ module viepp_logic_top #(
                 end
                 read_count[b] = read_count[b] + 1;
 
-                #(unknown_start_ps) rx_q[b] = 8'hxx;
-                #(unknown_end_ps - unknown_start_ps) rx_q[b] = group;
-                #(250 - unknown_end_ps) ck2o[b] = 1'b0;
+                // scheduled from the rising edge, so that the process wakes twice a period
+                rx_q[b] <= #(unknown_start_ps) 8'hxx;
+                rx_q[b] <= #(unknown_end_ps) group;
+                #250 ck2o[b] = 1'b0;
             end
         end
     end
