@@ -237,14 +237,13 @@ class Harness:
             if (route, matched) != (self.route_in_use, self.route_matched):
                 self.route_log.append((now_ps(), route, matched))
                 self.route_in_use, self.route_matched = route, matched
-            groups = []
+            streams = []
             for name in ("stream_early", "stream_late"):
-                streams = fields[name]
-                if streams is None:
+                if fields[name] is None:
                     self.unknown_streams += 1
-                    streams = 0
-                groups.append(pack(self.link.step(unpack(streams, LANES, 8), codes, route, matched), 8))
-            dut.model_q.value = groups[0] | (groups[1] << (LANES * 8))
+                streams.append(unpack(fields[name] or 0, LANES, 8))
+            early, late = self.link.step_groups(streams, codes, route, matched)
+            dut.model_q.value = pack(early + late, 8)
             self.write_phases([code["deskew"] for code in codes])
 
     async def change_after_deskew(self, bit, impairment):
@@ -509,6 +508,8 @@ async def routes_prbs(dut):
     outcome = Outcome("routes_prbs")
     harness = await begin(dut)
     for route in ("long", "short"):
+        if outcome.misses:
+            break
         if route != "long":
             await restart(harness)
         start = harness.released_ps
@@ -595,6 +596,8 @@ async def trim_range_ends(dut):
     ]
     harness = None
     for index, impairments in enumerate(runs):
+        if outcome.misses:
+            break
         if harness is None:
             harness = await begin(dut, impairments)
         else:
@@ -738,6 +741,9 @@ async def centring_sweep(dut):
     harness = None
     worst_phase = worst_pda = worst_reference = 0.0
     for run, first in enumerate(range(0, len(shifts), LANES)):
+        # A failed run already fails the case, so the runs after it are not simulated.
+        if outcome.misses:
+            break
         impairments = {bit: Impairment(clock_shift_s=shift, reference_error_v=REFERENCE_ERROR_V)
                        for bit, shift in enumerate(shifts[first:first + LANES])}
         if harness is None:

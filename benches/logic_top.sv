@@ -128,15 +128,7 @@ module viepp_logic_top #(
 
     always @(negedge clk_half) stream_pair <= {tx_stream, stream_pair[1]};
 
-    always @(negedge clk_word_tx) begin
-        for (int g = 0; g < 2; g++) begin
-            for (int b = 0; b < LANES; b++) begin
-                queue[b][write_count % DEPTH] = model_q[(g*LANES + b)*8 +: 8];
-                if (write_count + 1 - read_count[b] > DEPTH) queue_faults = queue_faults + 1;
-            end
-            write_count = write_count + 1;
-        end
-    end
+    always @(negedge clk_word_tx) write_count <= write_count + 2;
 
     // CK2O AND CAPTURE MODEL
 
@@ -148,21 +140,32 @@ module viepp_logic_top #(
     for (genvar b = 0; b < LANES; b++) begin : bits
         longint period_start;
         longint rise;
+        longint now;                                     // this process's own time, kept without $time calls
         logic [7:0] group;
+
+        // Each bit stores its own two groups with constant selects, which Icarus runs faster
+        // than one loop over every bit.
+        always @(negedge clk_word_tx) begin
+            queue[b][write_count % DEPTH] = model_q[b*8 +: 8];
+            queue[b][(write_count + 1) % DEPTH] = model_q[(LANES + b)*8 +: 8];
+            if (write_count + 2 - read_count[b] > DEPTH) queue_faults = queue_faults + 1;
+        end
 
         initial begin
             ck2o[b] = 1'b0;
             rx_q[b] = 8'h00;
             period_start = 0;
             wait (clocks_on);
+            now = $time;
             forever begin
                 period_start = period_start + 500;
                 rise = period_start + ck2o_phase_ps[b*16 +: 16];
-                while (rise <= $time) begin
+                while (rise <= now) begin
                     period_start = period_start + 500;
                     rise = rise + 500;
                 end
-                #(rise - $time);
+                #(rise - now);
+                now = rise + 250;
                 ck2o[b] = 1'b1;
 
                 if (read_count[b] >= write_count) begin
@@ -173,9 +176,10 @@ module viepp_logic_top #(
                 end
                 read_count[b] = read_count[b] + 1;
 
-                #(unknown_start_ps) rx_q[b] = 8'hxx;
-                #(unknown_end_ps - unknown_start_ps) rx_q[b] = group;
-                #(250 - unknown_end_ps) ck2o[b] = 1'b0;
+                // scheduled from the rising edge, so that the process wakes twice a period
+                rx_q[b] <= #(unknown_start_ps) 8'hxx;
+                rx_q[b] <= #(unknown_end_ps) group;
+                #250 ck2o[b] = 1'b0;
             end
         end
     end
