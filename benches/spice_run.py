@@ -56,13 +56,25 @@ def pwl(name, node, times, levels, edge, high):
     return f"V{name} {node} 0 pwl({text})"
 
 
-def control(env, analysis, waveform_file, probes):
-    """The .control block of a bench deck: one thread, the OSDI model, KLU, one analysis, wrdata."""
+# Looser Newton and truncation tolerances for the lane and the block decks that the model
+# compares with it. On the tt long lane they moved the deskewed clock by 0.2 ps and the pad
+# by 1 mV, where a 4 ps step limit moved the clock by 3.7 ps, so the 2 ps limit stays.
+LOOSE_TOLERANCES = "reltol=2e-3 trtol=14 abstol=1e-9 vntol=1e-5"
+
+
+def control(env, analysis, waveform_file, probes, tolerances=None):
+    """The .control block of a bench deck: one thread, the OSDI model, KLU, one analysis, wrdata.
+
+    With tolerances the deck sets those options and keeps only the probed vectors.
+    """
+    options = "option klu" + (f" {tolerances}" if tolerances else "")
+    saved = [f"save {' '.join(probes)}"] if tolerances else []
     return [
         ".control",
         "set num_threads=1",
         f"pre_osdi {env['osdi']}",
-        "option klu",
+        options,
+        *saved,
         analysis,
         "set wr_singlescale",
         "set wr_vecnames",
