@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import dies
-from benches.spice_run import SOURCE_STEPPING, BenchError, control, environment, pwl, run_ngspice
+from benches.spice_run import (LOOSE_TOLERANCES, SOURCE_STEPPING, BenchError, control, environment, pwl,
+                               run_ngspice)
 from model.energy import energy_per_bit
 from model.parameters import Parameters, edge_settling_pct
 from model.pda import Edge
@@ -19,7 +20,7 @@ REPOSITORY = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 PERIOD = 2 * UI  # ck8
 STEP = 0.5e-12  # sample spacing of every stored pulse
-MAX_STEP = 2e-12  # as the lane
+MAX_STEP = 2e-12  # as the lane, and with its tolerances where the model compares with the lane
 EDGE = 10e-12  # bench PWL edges into the kit-cell drivers
 AGGRESSOR_EDGE = 15e-12
 
@@ -305,7 +306,7 @@ def data_deck(route, env, plan, waveform_file):
         "",
     ]
     deck += line_and_receiver(env, elements, vdd, aggressors)
-    deck += control(env, f"tran 1p {plan.stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, DATA_PROBES)
+    deck += control(env, f"tran 1p {plan.stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, DATA_PROBES, LOOSE_TOLERANCES)
     return "\n".join(deck) + "\n"
 
 
@@ -351,7 +352,8 @@ def crosstalk_data_deck(route, env, plan, waveform_file):
     deck += [".param " + " ".join(f"{name}={value:g}" for name, value in params.items()), ""]
     deck += data_supplies() + [""]
     deck += line_and_receiver(env, elements, vdd, aggressors, driver)
-    deck += control(env, f"tran 1p {plan.aggressor_stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, CROSSTALK_PROBES)
+    deck += control(env, f"tran 1p {plan.aggressor_stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, CROSSTALK_PROBES,
+                    LOOSE_TOLERANCES)
     return "\n".join(deck) + "\n"
 
 
@@ -549,15 +551,20 @@ def second_fall(wave, vdd):
 
 
 def bisect(decide, low, high, steps):
-    """Boundary between decide(low) == 0 and decide(high) == 1."""
-    if decide(low) != 0 or decide(high) != 1:
-        raise BenchError(f"no decision boundary between {low:.4g} and {high:.4g}")
+    """Boundary between decide(low) == 0 and decide(high) == 1.
+
+    An end is run only if every step went the same way, because a step on each side
+    already brackets the boundary.
+    """
+    ends = (low, high)
     for _ in range(steps):
         middle = 0.5 * (low + high)
         if decide(middle):
             high = middle
         else:
             low = middle
+    if (low == ends[0] and decide(low) != 0) or (high == ends[1] and decide(high) != 1):
+        raise BenchError(f"no decision boundary between {ends[0]:.4g} and {ends[1]:.4g}")
     return 0.5 * (low + high)
 
 
@@ -629,10 +636,11 @@ CLOCK_PROBES = (["v(ck8)", "v(tx_ckp)", "v(tx_ckn)", "v(rx_ckp)", "v(rx_ckn)", "
                 + [f"i(v{group})" for group in CLOCK_GROUPS])
 CLOCK_FUNCTIONS = [1 - bit % 2 for bit in reversed(range(16))]  # every segment main (01), cfn15 first
 SUPPLY_RAMP = 100e-12
-# The receiver's delay settles to 0.2 ps about 1.2 ns after the supplies ramp
-MEASURED_EDGE = 9  # ck8 rising edge whose sampling instants are taken
-CLOCK_PATH_BOUND = 300e-12  # launch to the deskew input, about twice the slow corners' path
-DESKEW_BOUND = 400e-12  # the line at the anchor code, 280 ps at ss_hot with doubled wire loads
+# The deskewed edges of ck8 edge 7 came within 0.07 ps of edge 9's at tt and ss_cold. The
+# odd line's delay alternates by up to 0.35 ps between ck4 phases, so the edge keeps its parity.
+MEASURED_EDGE = 7  # ck8 rising edge whose sampling instants are taken
+CLOCK_PATH_BOUND = 250e-12  # launch to the deskew input, 170 ps at ss_cold
+DESKEW_BOUND = 300e-12  # the line at the anchor code, 280 ps at ss_hot with doubled wire loads
 POWER_PERIODS = 2
 RECEIVER_NODES = ("xrx_clock.xreceiver.ap", "xrx_clock.xreceiver.an")
 
@@ -739,7 +747,7 @@ def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
         ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in receiver_ic.items()),
         "",
     ]
-    deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic", waveform_file, CLOCK_PROBES)
+    deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic", waveform_file, CLOCK_PROBES, LOOSE_TOLERANCES)
     return "\n".join(deck) + "\n"
 
 
@@ -1215,7 +1223,8 @@ def crosstalk_deck(route, env, waveform_file):
         *lumped_filters(BITS),
         "",
     ]
-    deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, CLOCK_CROSSTALK_PROBES)
+    deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", waveform_file, CLOCK_CROSSTALK_PROBES,
+                    LOOSE_TOLERANCES)
     return "\n".join(deck) + "\n", stop
 
 

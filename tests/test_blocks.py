@@ -8,6 +8,7 @@ from benches.blocks import (AGGRESSOR_EDGE, CLOCK_DELAY, DATA_GROUPS, DESKEW_COD
                             decision, deskew_table, launch_edge, held_segments, level_deck, print_values,
                             route_settings, serial_pattern, slot_delays, tail_constant, tap_period, tap_source,
                             window)
+from benches.blocks import MEASURED_EDGE
 from benches.spice_run import SOURCE_STEPPING, BenchError
 from model.waveform import WaveformError, crossings, load
 
@@ -420,7 +421,7 @@ def test_clock_chain_follows_each_edge_causally():
             "v(ckd)": ckd, "v(ckbd)": VDD - ckd}
     found, edges = clock_edges(wave, VDD, 170 * PS)
 
-    measured = launch + 9 * PERIOD
+    measured = launch + MEASURED_EDGE * PERIOD
     assert found == pytest.approx(measured, abs=0.01 * PS)
     # even slicer: falling ckbd caused by the launch edge itself
     assert edges["even"]["deskew"] - found == pytest.approx(350 * PS, abs=0.01 * PS)
