@@ -9,8 +9,8 @@ import numpy as np
 
 from benches import blocks, dies, lane_compare, train
 from benches import model as model_bench
-from benches.spice_run import (BenchError, control, count_devices, environment, netlist_lines, pwl, run_ngspice,
-                               subcircuits)
+from benches.spice_run import (LOOSE_TOLERANCES, BenchError, control, count_devices, environment, netlist_lines,
+                               pwl, run_ngspice, subcircuits)
 from model import bits as bitstream
 from model.energy import energy_per_bit
 from model.eye import measure_eye
@@ -22,7 +22,7 @@ PARENTS = ["tx_driver", "tx_bit", "tx_clock", "rx_clock", "rx_bit", "lane"]
 CHANNELS = ["channel_section", "channel_short", "channel_long"]
 
 UI = 62.5e-12
-SIMULATED_BITS = 160  # the run's bound, start-up and pipeline included
+SIMULATED_BITS = 149  # the run's bound, start-up and pipeline included
 MAX_STEP = 2e-12
 EDGE = 10e-12  # bench PWL edges into the kit-cell drivers
 AGGRESSOR_EDGE = 15e-12
@@ -37,12 +37,15 @@ FIRST_BIT = 174e-12
 
 # Receive side: q0..q7 change just after a rising edge of ck2o and are read at
 # its falling edges after RX_VALID, q0 the earliest bit of the word. Reset is released
-# at 1 ns. At tt the first falling edge of ck2o after it (1.57 ns) still holds a stale
-# bit and the second (2.07 ns) holds a whole word, and RX_VALID sits half way between,
-# so the run keeps its 16 words (128 bits) if the clock path moves by up to 230 ps either way.
-RX_VALID = 1.8e-9
+# at 0.5 ns. The first falling edge of ck2o after it (1.07 ns at tt) still holds a stale
+# bit and the second (1.58 ns at tt, 1.61 ns at ss_cold) holds a whole word. RX_VALID
+# sits between them, and the run's stop lies 8 ns after it, so sixteen falling edges of
+# ck2o follow it wherever they fall. The sixteenth word is read at 9.11 ns at ss_cold.
+RESET_RELEASE = 0.5e-9
+RESET_EDGE = 10e-12
+RX_VALID = 1.3e-9
 
-ENERGY_START = 2.0e-9  # one whole PRBS period from here, ending before the run's stop
+ENERGY_START = 1.35e-9  # one whole PRBS period from here, ending before the run's stop
 PRBS_PERIOD = 127
 
 DATA_GROUPS = ["tx_ser", "tx_pre", "tx_drv", "rx_fe", "rx_slc", "rx_dmx", "rx_dsk"]
@@ -103,6 +106,9 @@ def stimulus(vdd):
     lines.append("* AGGRESSORS, 15 ps edges")
     for name in AGGRESSORS:
         lines.append(pwl(name, f"{name}_source", times, aggressors[name], AGGRESSOR_EDGE, vdd))
+
+    lines.append("* RESET RELEASE")
+    lines.append(f".param reset_release={RESET_RELEASE:.4e} reset_released={RESET_RELEASE + RESET_EDGE:.4e}")
     return "\n".join(lines) + "\n", serial
 
 
@@ -134,7 +140,7 @@ def write_deck(route, env, waveform_file):
     deck += [f".include {path}" for path in includes]
     # The supplies ramp from zero, because the operating point of the whole
     # lane does not converge with its mid-biased clock receiver and loads
-    deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic", waveform_file, probes)
+    deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic", waveform_file, probes, LOOSE_TOLERANCES)
     return "\n".join(deck) + "\n", probes, stop
 
 

@@ -106,10 +106,11 @@ Vcal_en cal_en 0 0
 Vref_sel ref_sel 0 {route_ref_sel*vdd}
 Vterm_en term_en 0 {route_term_en*vdd}
 
-* RESET, RELEASED ONCE THE FORWARDED CLOCK HAS SETTLED
-* At tt the deskewed clock holds its period within 1 ps from about 0.9 ns. The release keeps the
-* phase against ckd that 1.5 ns had, four clock periods later.
-Vrst_src rst_src 0 pwl(0 0 1.0n 0 1.01n {vdd})
+* RESET, RELEASED ONCE THE FORWARDED CLOCK RUNS
+* The release time comes with the stimulus. At 0.5 ns the deskewed edges at tt and ss_cold lie
+* within 5 ps of their settled times, and the release falls about 30 ps from the ckd and ckbd
+* edges on either side, as it did at 1 ns, four clock periods later.
+Vrst_src rst_src 0 pwl(0 0 {reset_release} 0 {reset_released} {vdd})
 Xdrv_rst 0 vdd_bench_rx rst_src rst INVx2_ASAP7_75t_SL
 
 * THE LANE

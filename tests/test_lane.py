@@ -54,7 +54,7 @@ def test_words_need_enough_clock_edges():
 
 def test_even_slicer_samples_on_falling_ckbd_plus_aperture():
     time = np.arange(0, 4e-9, 0.5e-12)
-    first_fall = 1.9e-9
+    first_fall = lane_bench.RX_VALID + 0.1e-9
     # ckbd high for the half period before each fall
     ckbd = square(time, 2 * UI, first_fall - UI, edge=0)
     wave = {"v(xlane.xrx.ckbd)": ckbd}
