@@ -27,6 +27,21 @@ MAX_STEP = 2e-12
 EDGE = 10e-12  # bench PWL edges into the kit-cell drivers
 AGGRESSOR_EDGE = 15e-12
 
+# Bench stand-ins. The streams, ck4, ck2 and the reset come as ramps behind 100 ohm, placed
+# where the INVx2 kit cell put its output at tt (2.0 to 2.9 ps after the middle of its 10 ps
+# input edge, 2.5 to 3.0 ps from 20% to 80%). They save the cells' 52 devices. ck8 and ck8b
+# keep their kit cells, because the block benches time every launch from ck8.
+STAND_IN_DELAY = 2.5e-12
+STAND_IN_RAMP = 4.5e-12
+STAND_IN_OHMS = 100
+STAND_IN_SHIFT = EDGE / 2 + STAND_IN_DELAY - STAND_IN_RAMP / 2  # source edge start to ramp start
+CLOCK_SOURCES = {  # first falling edge of the source, its low time and period, as ck8's in lane_common.sp
+    "ck4": (69e-12, 115e-12, 250e-12),
+    "ck4b": (194e-12, 115e-12, 250e-12),
+    "ck2": (174e-12, 240e-12, 500e-12),
+    "ck2b": (424e-12, 240e-12, 500e-12),
+}
+
 # Bench timing. The streams change on the falling edges of ck2 (424 ps plus
 # whole periods) and word m is taken by the ck2 rising edge near 174 ps + m*500 ps,
 # so serial bit k leaves the final mux near FIRST_BIT + k*UI plus the
@@ -37,12 +52,16 @@ FIRST_BIT = 174e-12
 
 # Receive side: q0..q7 change just after a rising edge of ck2o and are read at
 # its falling edges after RX_VALID, q0 the earliest bit of the word. Reset is released
-# at 0.5 ns. The first falling edge of ck2o after it (1.07 ns at tt) still holds a stale
-# bit and the second (1.58 ns at tt, 1.61 ns at ss_cold) holds a whole word. RX_VALID
-# sits between them, and the run's stop lies 8 ns after it, so sixteen falling edges of
-# ck2o follow it wherever they fall. The sixteenth word is read at 9.11 ns at ss_cold.
-RESET_RELEASE = 0.5e-9
+# at 0.5 ns, where the deskewed edges at tt and ss_cold lie within 5 ps of their settled
+# times and the release falls about 30 ps from the ckd and ckbd edges on either side, as
+# it did at 1 ns, four clock periods later. The first falling edge of ck2o after it
+# (1.07 ns at tt) still holds a stale bit and the second (1.58 ns at tt, 1.61 ns at
+# ss_cold) holds a whole word. RX_VALID sits between them, and the run's stop lies 8 ns
+# after it, so sixteen falling edges of ck2o follow it wherever they fall. The sixteenth
+# word is read at 9.11 ns at ss_cold.
+RESET_RELEASE = 0.5e-9  # start of the source edge, as the kit cell would see it
 RESET_EDGE = 10e-12
+SUPPLY_RAMP = 100e-12  # as lane_common.sp
 RX_VALID = 1.3e-9
 
 ENERGY_START = 1.35e-9  # one whole PRBS period from here, ending before the run's stop
@@ -88,17 +107,28 @@ def serial_bits(count):
     return patterns(count)["victim"]
 
 
+def stand_in(name, node, source):
+    return [source, f"Rdrv_{name} {node}_src {node} {STAND_IN_OHMS}"]
+
+
 def stimulus(vdd):
     words = SIMULATED_BITS // 8 + 2
     serial = serial_bits(words * 8)
     lines = ["* DATA STREAMS, 2 Gb/s"]
     for stream in range(8):
         position = SERIAL_ORDER.index(stream)
-        # inverted, because each stream passes one INVx2 kit cell
-        levels = [1 - serial[8 * word + position] for word in range(words)]
-        times = [STREAM_SHIFT + (word - 1) * 8 * UI for word in range(words)]
+        levels = [serial[8 * word + position] for word in range(words)]
+        times = [STREAM_SHIFT + STAND_IN_SHIFT + (word - 1) * 8 * UI for word in range(words)]
         times[0] = 0.0
-        lines.append(pwl(f"stream{stream}", f"stream{stream}", times, levels, EDGE, vdd))
+        lines += stand_in(f"s{stream}", f"s{stream}",
+                          pwl(f"stream{stream}", f"s{stream}_src", times, levels, STAND_IN_RAMP, vdd))
+
+    lines.append("* SERIALIZER CLOCKS, 4 AND 2 GHZ")
+    for name, (fall, low, period) in CLOCK_SOURCES.items():
+        # the ramp keeps the kit cell's high time, the source's low time between edge middles
+        high = low + EDGE - STAND_IN_RAMP
+        lines += stand_in(name, name, f"V{name}_src {name}_src 0 pulse(0 {vdd:g} {fall + STAND_IN_SHIFT:.4e}"
+                                      f" {STAND_IN_RAMP:.4e} {STAND_IN_RAMP:.4e} {high:.4e} {period:.4e})")
 
     count = SIMULATED_BITS + 8
     times = [FIRST_BIT + bit * UI for bit in range(count)]
@@ -107,8 +137,11 @@ def stimulus(vdd):
     for name in AGGRESSORS:
         lines.append(pwl(name, f"{name}_source", times, aggressors[name], AGGRESSOR_EDGE, vdd))
 
-    lines.append("* RESET RELEASE")
-    lines.append(f".param reset_release={RESET_RELEASE:.4e} reset_released={RESET_RELEASE + RESET_EDGE:.4e}")
+    # high with the receiving die's supply ramp, then released
+    lines.append("* RESET")
+    release = RESET_RELEASE + RESET_EDGE / 2 + STAND_IN_DELAY - STAND_IN_RAMP / 2
+    lines += stand_in("rst", "rst", f"Vrst_src rst_src 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}} {release:.4e} {{vdd}}"
+                                    f" {release + STAND_IN_RAMP:.4e} 0)")
     return "\n".join(lines) + "\n", serial
 
 

@@ -19,31 +19,14 @@ Vck_cbuf vdd_cbuf 0 pwl(0 0 100p {vdd})
 Vbench vdd_bench 0 pwl(0 0 100p {vdd_tx})
 Vbench_rx vdd_bench_rx 0 pwl(0 0 100p {vdd})
 
-* BENCH CLOCKS, 8, 4 AND 2 GHZ
-* Every bench source passes one INVx2 kit cell, so the sources are inverted. The kit's
-* BUFx2, with its extracted parasitics, slows ngspice by orders of magnitude.
+* BENCH CLOCKS, 8 GHZ
+* ck8 and ck8b pass one INVx2 kit cell each, so their sources are inverted. The kit's
+* BUFx2, with its extracted parasitics, slows ngspice by orders of magnitude. The streams,
+* the 4 and 2 GHz clocks and the reset come from stand-ins in the stimulus.
 Vck8_src ck8_src 0 pulse({vdd_tx} 0 120p 10p 10p 52.5p 125p)
 Vck8b_src ck8b_src 0 pulse({vdd_tx} 0 57.5p 10p 10p 52.5p 125p)
-Vck4_src ck4_src 0 pulse({vdd_tx} 0 69p 10p 10p 115p 250p)
-Vck4b_src ck4b_src 0 pulse({vdd_tx} 0 194p 10p 10p 115p 250p)
-Vck2_src ck2_src 0 pulse({vdd_tx} 0 174p 10p 10p 240p 500p)
-Vck2b_src ck2b_src 0 pulse({vdd_tx} 0 424p 10p 10p 240p 500p)
 Xdrv_ck8 0 vdd_bench ck8_src ck8 INVx2_ASAP7_75t_SL
 Xdrv_ck8b 0 vdd_bench ck8b_src ck8b INVx2_ASAP7_75t_SL
-Xdrv_ck4 0 vdd_bench ck4_src ck4 INVx2_ASAP7_75t_SL
-Xdrv_ck4b 0 vdd_bench ck4b_src ck4b INVx2_ASAP7_75t_SL
-Xdrv_ck2 0 vdd_bench ck2_src ck2 INVx2_ASAP7_75t_SL
-Xdrv_ck2b 0 vdd_bench ck2b_src ck2b INVx2_ASAP7_75t_SL
-
-* DATA STREAMS, CHANGING ON THE FALLING EDGE OF CK2
-Xdrv_s0 0 vdd_bench stream0 s0 INVx2_ASAP7_75t_SL
-Xdrv_s1 0 vdd_bench stream1 s1 INVx2_ASAP7_75t_SL
-Xdrv_s2 0 vdd_bench stream2 s2 INVx2_ASAP7_75t_SL
-Xdrv_s3 0 vdd_bench stream3 s3 INVx2_ASAP7_75t_SL
-Xdrv_s4 0 vdd_bench stream4 s4 INVx2_ASAP7_75t_SL
-Xdrv_s5 0 vdd_bench stream5 s5 INVx2_ASAP7_75t_SL
-Xdrv_s6 0 vdd_bench stream6 s6 INVx2_ASAP7_75t_SL
-Xdrv_s7 0 vdd_bench stream7 s7 INVx2_ASAP7_75t_SL
 
 * STATIC SETTINGS
 Vfn15 fn15 0 {route_fn15*vdd_tx}
@@ -105,13 +88,6 @@ Vvt0 vt0 0 {trained_vt0*vdd}
 Vcal_en cal_en 0 0
 Vref_sel ref_sel 0 {route_ref_sel*vdd}
 Vterm_en term_en 0 {route_term_en*vdd}
-
-* RESET, RELEASED ONCE THE FORWARDED CLOCK RUNS
-* The release time comes with the stimulus. At 0.5 ns the deskewed edges at tt and ss_cold lie
-* within 5 ps of their settled times, and the release falls about 30 ps from the ckd and ckbd
-* edges on either side, as it did at 1 ns, four clock periods later.
-Vrst_src rst_src 0 pwl(0 0 {reset_release} 0 {reset_released} {vdd})
-Xdrv_rst 0 vdd_bench_rx rst_src rst INVx2_ASAP7_75t_SL
 
 * THE LANE
 Xlane s0 s1 s2 s3 s4 s5 s6 s7 ck8 ck8b ck4 ck4b ck2 ck2b

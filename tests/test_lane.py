@@ -85,16 +85,29 @@ def test_reference_offset_is_threshold_less_midpoint(one, zero):
 
 # STIMULUS
 
-def test_streams_are_inverted_and_take_the_serial_order():
+def test_streams_take_the_serial_order_behind_their_stand_ins():
     text, serial = lane_bench.stimulus(VDD)
+    lines = text.splitlines()
     for stream in (0, 3, 7):
-        line = next(line for line in text.splitlines() if line.startswith(f"Vstream{stream} "))
+        line = next(line for line in lines if line.startswith(f"Vstream{stream} s{stream}_src 0 "))
         points = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
         times, levels = points[0::2], points[1::2]
         for word in (2, 5, 9):
             middle = lane_bench.STREAM_SHIFT + (word - 0.5) * 8 * UI
             level = np.interp(middle, times, levels)
-            assert level == pytest.approx((1 - serial[8 * word + stream]) * VDD)
+            assert level == pytest.approx(serial[8 * word + stream] * VDD)
+        assert f"Rdrv_s{stream} s{stream}_src s{stream} {lane_bench.STAND_IN_OHMS}" in lines
+
+
+def test_stand_in_clocks_switch_where_the_kit_cell_did():
+    text, _ = lane_bench.stimulus(VDD)
+    line = next(line for line in text.splitlines() if line.startswith("Vck4_src "))
+    low, high, delay, rise, fall, width, period = (float(value) for value in
+                                                   re.search(r"pulse\((.*)\)", line).group(1).split())
+    # the source fell over 69 to 79 ps and its INVx2 put the middle of ck4's rise 2.5 ps later
+    assert (low, high, period) == (0.0, VDD, 250e-12)
+    assert delay + rise / 2 == pytest.approx(74e-12 + lane_bench.STAND_IN_DELAY)
+    assert rise / 2 + width + fall / 2 == pytest.approx(125e-12)
 
 
 def test_missing_environment_is_an_error(monkeypatch):
