@@ -639,6 +639,9 @@ SUPPLY_RAMP = 100e-12
 # The deskewed edges of ck8 edge 7 came within 0.07 ps of edge 9's at tt and ss_cold. The
 # odd line's delay alternates by up to 0.35 ps between ck4 phases, so the edge keeps its parity.
 MEASURED_EDGE = 7  # ck8 rising edge whose sampling instants are taken
+# The clock pads' average still rose by 0.8 mV from edge 7 to edge 9 at ss_cold, so it and
+# the clock power are read over the periods from edge 9
+AVERAGE_EDGE = 9
 CLOCK_PATH_BOUND = 250e-12  # launch to the deskew input, 170 ps at ss_cold
 DESKEW_BOUND = 300e-12  # the line at the anchor code, 280 ps at ss_hot with doubled wire loads
 POWER_PERIODS = 2
@@ -672,7 +675,8 @@ def code_pins(prefix="code"):
 
 def clock_stop():
     launch = CLOCK_DELAY + MEASURED_EDGE * PERIOD
-    return launch + UI + CLOCK_PATH_BOUND + DESKEW_BOUND
+    average = CLOCK_DELAY + (AVERAGE_EDGE + POWER_PERIODS) * PERIOD + EDGE_MARGIN
+    return max(launch + UI + CLOCK_PATH_BOUND + DESKEW_BOUND, average)
 
 
 def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
@@ -1436,8 +1440,9 @@ def characterise(route_name, env, command=None, figures=None):
     sample_even = edges["even"]["deskew"] - launch + slicer["aperture_s"] + shift
     sample_odd = edges["odd"]["deskew"] - launch + slicer["aperture_s"] + shift
     slope = 0.5 * (abs(edges["even"]["slope"]) + abs(edges["odd"]["slope"]))
-    clock_power = group_power(wave, CLOCK_GROUPS, vdd, launch, launch + POWER_PERIODS * PERIOD)
-    clock_average = pad_average(wave, launch, launch + POWER_PERIODS * PERIOD)
+    steady = launch_edge(wave["time"], wave["v(ck8)"], vdd_tx, AVERAGE_EDGE)
+    clock_power = group_power(wave, CLOCK_GROUPS, vdd, steady, steady + POWER_PERIODS * PERIOD)
+    clock_average = pad_average(wave, steady, steady + POWER_PERIODS * PERIOD)
 
     # REFERENCE AT EVERY TRIM CODE
     started = child_cpu()
