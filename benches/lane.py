@@ -22,6 +22,7 @@ PARENTS = ["tx_driver", "tx_bit", "tx_clock", "rx_clock", "rx_bit", "lane"]
 CHANNELS = ["channel_section", "channel_short", "channel_long"]
 
 UI = 62.5e-12
+PERIOD = 2 * UI  # ck8
 SIMULATED_BITS = 149  # the run's bound, start-up and pipeline included
 MAX_STEP = 2e-12
 EDGE = 10e-12  # bench PWL edges into the kit-cell drivers
@@ -51,16 +52,20 @@ SERIAL_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]  # s index of serial bit k within its wo
 FIRST_BIT = 174e-12
 
 # Receive side: q0..q7 change just after a rising edge of ck2o and are read at
-# its falling edges after RX_VALID, q0 the earliest bit of the word. Reset is released
-# at 0.5 ns, where the deskewed edges at tt and ss_cold lie within 5 ps of their settled
-# times and the release falls about 30 ps from the ckd and ckbd edges on either side, as
-# it did at 1 ns, four clock periods later. The first falling edge of ck2o after it
-# (1.07 ns at tt) still holds a stale bit and the second (1.58 ns at tt, 1.61 ns at
-# ss_cold) holds a whole word. RX_VALID sits between them, and the run's stop lies 8 ns
-# after it, so sixteen falling edges of ck2o follow it wherever they fall. The sixteenth
-# word is read at 9.11 ns at ss_cold.
-RESET_RELEASE = 0.5e-9  # start of the source edge, as the kit cell would see it
-RESET_EDGE = 10e-12
+# its falling edges after RX_VALID, q0 the earliest bit of the word. The reset is
+# released in the high half of ckd that ends between 0.52 and 0.645 ns, and the divider
+# counts the next ckd rise as its first. The first falling edge of ck2o after it (1.07 ns
+# at tt) still holds a stale bit and the second (1.58 ns at tt, 1.61 ns at ss_cold) holds
+# a whole word. RX_VALID sits between them, and the run's stop lies 8 ns after it, so
+# sixteen falling edges of ck2o follow it wherever they fall. The sixteenth word is read
+# at 9.11 ns at ss_cold.
+RESET_WINDOW = 0.52e-9  # earliest ckd fall that ends the reset
+# A release 21 ps or less before the ckd fall left the divider stopped with the dies split
+# (receiving die slow), and 17 ps after the ckd rise was still counted right at ss_cold.
+# The release therefore follows the trained ckd edge, whose phase the block benches give
+# within 1.3 ps of the lane's, and lands near the middle of its high half.
+RESET_LEAD = 27e-12  # middle of the release before the ckd fall
+CK8_RISE = 128.2e-12  # first rising crossing of ck8 behind its INVx2 at tt
 SUPPLY_RAMP = 100e-12  # as lane_common.sp
 RX_VALID = 1.3e-9
 
@@ -137,12 +142,22 @@ def stimulus(vdd):
     for name in AGGRESSORS:
         lines.append(pwl(name, f"{name}_source", times, aggressors[name], AGGRESSOR_EDGE, vdd))
 
-    # high with the receiving die's supply ramp, then released
-    lines.append("* RESET")
-    release = RESET_RELEASE + RESET_EDGE / 2 + STAND_IN_DELAY - STAND_IN_RAMP / 2
-    lines += stand_in("rst", "rst", f"Vrst_src rst_src 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}} {release:.4e} {{vdd}}"
-                                    f" {release + STAND_IN_RAMP:.4e} 0)")
     return "\n".join(lines) + "\n", serial
+
+
+def reset_release(parameters, codes):
+    """Middle of the reset's release, RESET_LEAD before the first ckd fall after RESET_WINDOW."""
+    fall = parameters.sample_odd_s[int(codes["deskew"])] - parameters.aperture_s  # ck8 rise to a ckd fall
+    first = CK8_RISE + fall
+    first += np.ceil((RESET_WINDOW - first) / PERIOD) * PERIOD
+    return first - RESET_LEAD
+
+
+def reset_stimulus(release):
+    # high with the receiving die's supply ramp, then released
+    start = release - STAND_IN_RAMP / 2
+    return "\n".join(["* RESET", *stand_in("rst", "rst", f"Vrst_src rst_src 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}}"
+                                                         f" {start:.4e} {{vdd}} {start + STAND_IN_RAMP:.4e} 0)")]) + "\n"
 
 
 # DECK
@@ -397,7 +412,9 @@ def main(argv=None):
             budget = model_bench.budget_figures(parameters, codes, details)
             (env["folder"] / "codes.sp").write_text(codes_deck(codes, parameters))
             (env["folder"] / "start.sp").write_text(front_end_start(route, env, parameters, codes))
-            (env["folder"] / "stimulus.sp").write_text(text)
+            release = reset_release(parameters, codes)
+            cost["reset_release_ps"] = f"{release * 1e12:.1f}"
+            (env["folder"] / "stimulus.sp").write_text(text + reset_stimulus(release))
             waveform_file = env["folder"] / f"lane_{route.name}.txt"
             deck, probes, stop = write_deck(route, env, waveform_file)
             deck_file = env["folder"] / f"lane_{route.name}.sp"

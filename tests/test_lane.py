@@ -197,6 +197,25 @@ def test_run_holds_a_whole_energy_period_and_enough_words():
     assert (stop - lane_bench.RX_VALID) // (8 * UI) * 8 >= 127
 
 
+@pytest.mark.parametrize("odd_delay", [407.4e-12, 470e-12, 530e-12])
+def test_reset_is_released_before_a_ckd_fall_in_its_window(odd_delay):
+    from test_parameters import make_parameters
+    parameters = make_parameters()
+    code = 40
+    parameters.sample_odd_s[code] = odd_delay + parameters.aperture_s
+    release = lane_bench.reset_release(parameters, {"deskew": code})
+    fall = release + lane_bench.RESET_LEAD
+    assert lane_bench.RESET_WINDOW <= fall < lane_bench.RESET_WINDOW + lane_bench.PERIOD
+    # a whole number of ck8 periods after a ck8 rise, as the trained ckd falls
+    periods = (fall - lane_bench.CK8_RISE - odd_delay) / lane_bench.PERIOD
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+
+    line = next(line for line in lane_bench.reset_stimulus(release).splitlines() if line.startswith("Vrst_src "))
+    points = [value for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    assert float(points[4]) + lane_bench.STAND_IN_RAMP / 2 == pytest.approx(release)
+    assert points[3] == points[5] == "{vdd}" and float(points[7]) == 0
+
+
 def test_codes_deck_sets_the_reference_trim_and_its_start():
     from test_parameters import make_parameters
     table = [(code - 16) * 1e-3 for code in range(32)]
