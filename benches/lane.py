@@ -102,10 +102,16 @@ PATTERNS = {
     "clock_aggressor": (9, 0x0F3),
 }
 AGGRESSORS = ["aggressor1", "aggressor3", "clock_aggressor"]
+# Every pattern starts one word into its sequence. The run starts a word earlier than the
+# 160-bit run before it, so its measured window holds the same victim and aggressor bits.
+# The aggressors do not repeat with the victim, so the reference offset, read from a few
+# steady runs of the victim, moved by 1.1 mV at tt when the window took other instances.
+PATTERN_START = 8
 
 
 def patterns(count):
-    return {name: bitstream.prbs(order, count, seed) for name, (order, seed) in PATTERNS.items()}
+    return {name: bitstream.prbs(order, PATTERN_START + count, seed)[PATTERN_START:]
+            for name, (order, seed) in PATTERNS.items()}
 
 
 def serial_bits(count):

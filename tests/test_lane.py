@@ -125,13 +125,14 @@ def smallest_period(sequence):
 def test_victim_and_aggressors_are_true_prbs():
     count = lane_bench.SIMULATED_BITS + 8
     patterns = lane_bench.patterns(count)
-    assert patterns["victim"] == prbs(7, count, 0x7F)
+    start = lane_bench.PATTERN_START
+    assert patterns["victim"] == prbs(7, start + count, 0x7F)[start:]
     assert smallest_period(patterns["victim"]) == 127
     orders = {name: order for name, (order, _) in lane_bench.PATTERNS.items()}
     assert orders == {"victim": 7, "aggressor1": 9, "aggressor3": 15, "clock_aggressor": 9}
     for name in lane_bench.AGGRESSORS:
         order, seed = lane_bench.PATTERNS[name]
-        assert patterns[name] == prbs(order, count, seed)
+        assert patterns[name] == prbs(order, start + count, seed)[start:]
         # no aggressor repeats within the run
         assert smallest_period(patterns[name]) > count // 2
     seeds = [seed for _, seed in lane_bench.PATTERNS.values()]
