@@ -102,10 +102,10 @@ PATTERNS = {
     "clock_aggressor": (9, 0x0F3),
 }
 AGGRESSORS = ["aggressor1", "aggressor3", "clock_aggressor"]
-# Every pattern starts one word into its sequence. The run starts a word earlier than the
-# 160-bit run before it, so its measured window holds the same victim and aggressor bits.
-# The aggressors do not repeat with the victim, so the reference offset, read from a few
-# steady runs of the victim, moved by 1.1 mV at tt when the window took other instances.
+# Every pattern starts one word into its sequence, so that the measured window holds the
+# same victim and aggressor bits as with the reset released 0.5 ns later. The aggressors do
+# not repeat with the victim, and the reference offset, read from a few steady runs of the
+# victim, moved by 1.1 mV at tt when the window took other instances of them.
 PATTERN_START = 8
 
 
@@ -147,7 +147,6 @@ def stimulus(vdd):
     lines.append("* AGGRESSORS, 15 ps edges")
     for name in AGGRESSORS:
         lines.append(pwl(name, f"{name}_source", times, aggressors[name], AGGRESSOR_EDGE, vdd))
-
     return "\n".join(lines) + "\n", serial
 
 
