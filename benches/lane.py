@@ -9,8 +9,8 @@ import numpy as np
 
 from benches import blocks, dies, lane_compare, train
 from benches import model as model_bench
-from benches.spice_run import (BenchError, control, count_devices, environment, netlist_lines, pwl, run_ngspice,
-                               subcircuits)
+from benches.spice_run import (LOOSE_TOLERANCES, BenchError, control, count_devices, environment, netlist_lines,
+                               pwl, run_ngspice, subcircuits)
 from model import bits as bitstream
 from model.energy import energy_per_bit
 from model.eye import measure_eye
@@ -22,10 +22,26 @@ PARENTS = ["tx_driver", "tx_bit", "tx_clock", "rx_clock", "rx_bit", "lane"]
 CHANNELS = ["channel_section", "channel_short", "channel_long"]
 
 UI = 62.5e-12
-SIMULATED_BITS = 160  # the run's bound, start-up and pipeline included
+PERIOD = 2 * UI  # ck8
+SIMULATED_BITS = 149  # the run's bound, start-up and pipeline included
 MAX_STEP = 2e-12
 EDGE = 10e-12  # bench PWL edges into the kit-cell drivers
 AGGRESSOR_EDGE = 15e-12
+
+# Bench stand-ins. The streams, ck4, ck2 and the reset come as ramps behind 100 ohm, placed
+# where the INVx2 kit cell put its output at tt (2.0 to 2.9 ps after the middle of its 10 ps
+# input edge, 2.5 to 3.0 ps from 20% to 80%). They save the cells' 52 devices. ck8 and ck8b
+# keep their kit cells, because the block benches time every launch from ck8.
+STAND_IN_DELAY = 2.5e-12
+STAND_IN_RAMP = 4.5e-12
+STAND_IN_OHMS = 100
+STAND_IN_SHIFT = EDGE / 2 + STAND_IN_DELAY - STAND_IN_RAMP / 2  # source edge start to ramp start
+CLOCK_SOURCES = {  # first falling edge of the source, its low time and period, as ck8's in lane_common.sp
+    "ck4": (69e-12, 115e-12, 250e-12),
+    "ck4b": (194e-12, 115e-12, 250e-12),
+    "ck2": (174e-12, 240e-12, 500e-12),
+    "ck2b": (424e-12, 240e-12, 500e-12),
+}
 
 # Bench timing. The streams change on the falling edges of ck2 (424 ps plus
 # whole periods) and word m is taken by the ck2 rising edge near 174 ps + m*500 ps,
@@ -36,13 +52,24 @@ SERIAL_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]  # s index of serial bit k within its wo
 FIRST_BIT = 174e-12
 
 # Receive side: q0..q7 change just after a rising edge of ck2o and are read at
-# its falling edges after RX_VALID, q0 the earliest bit of the word. Reset is released
-# at 1 ns. At tt the first falling edge of ck2o after it (1.57 ns) still holds a stale
-# bit and the second (2.07 ns) holds a whole word, and RX_VALID sits half way between,
-# so the run keeps its 16 words (128 bits) if the clock path moves by up to 230 ps either way.
-RX_VALID = 1.8e-9
+# its falling edges after RX_VALID, q0 the earliest bit of the word. The reset is
+# released in the high half of ckd that ends between 0.52 and 0.645 ns, and the divider
+# counts the next ckd rise as its first. The first falling edge of ck2o after it (1.07 ns
+# at tt) still holds a stale bit and the second (1.58 ns at tt, 1.61 ns at ss_cold) holds
+# a whole word. RX_VALID sits between them, and the run's stop lies 8 ns after it, so
+# sixteen falling edges of ck2o follow it wherever they fall. The sixteenth word is read
+# at 9.11 ns at ss_cold.
+RESET_WINDOW = 0.52e-9  # earliest ckd fall that ends the reset
+# A release 21 ps or less before the ckd fall left the divider stopped with the dies split
+# (receiving die slow), and 17 ps after the ckd rise was still counted right at ss_cold.
+# The release therefore follows the trained ckd edge, whose phase the block benches give
+# within 1.3 ps of the lane's, and lands near the middle of its high half.
+RESET_LEAD = 27e-12  # middle of the release before the ckd fall
+CK8_RISE = 128.2e-12  # first rising crossing of ck8 behind its INVx2 at tt
+SUPPLY_RAMP = 100e-12  # as lane_common.sp
+RX_VALID = 1.3e-9
 
-ENERGY_START = 2.0e-9  # one whole PRBS period from here, ending before the run's stop
+ENERGY_START = 1.35e-9  # one whole PRBS period from here, ending before the run's stop
 PRBS_PERIOD = 127
 
 DATA_GROUPS = ["tx_ser", "tx_pre", "tx_drv", "rx_fe", "rx_slc", "rx_dmx", "rx_dsk"]
@@ -75,14 +102,24 @@ PATTERNS = {
     "clock_aggressor": (9, 0x0F3),
 }
 AGGRESSORS = ["aggressor1", "aggressor3", "clock_aggressor"]
+# Every pattern starts one word into its sequence, so that the measured window holds the
+# same victim and aggressor bits as with the reset released 0.5 ns later. The aggressors do
+# not repeat with the victim, and the reference offset, read from a few steady runs of the
+# victim, moved by 1.1 mV at tt when the window took other instances of them.
+PATTERN_START = 8
 
 
 def patterns(count):
-    return {name: bitstream.prbs(order, count, seed) for name, (order, seed) in PATTERNS.items()}
+    return {name: bitstream.prbs(order, PATTERN_START + count, seed)[PATTERN_START:]
+            for name, (order, seed) in PATTERNS.items()}
 
 
 def serial_bits(count):
     return patterns(count)["victim"]
+
+
+def stand_in(name, node, source):
+    return [source, f"Rdrv_{name} {node}_src {node} {STAND_IN_OHMS}"]
 
 
 def stimulus(vdd):
@@ -91,11 +128,18 @@ def stimulus(vdd):
     lines = ["* DATA STREAMS, 2 Gb/s"]
     for stream in range(8):
         position = SERIAL_ORDER.index(stream)
-        # inverted, because each stream passes one INVx2 kit cell
-        levels = [1 - serial[8 * word + position] for word in range(words)]
-        times = [STREAM_SHIFT + (word - 1) * 8 * UI for word in range(words)]
+        levels = [serial[8 * word + position] for word in range(words)]
+        times = [STREAM_SHIFT + STAND_IN_SHIFT + (word - 1) * 8 * UI for word in range(words)]
         times[0] = 0.0
-        lines.append(pwl(f"stream{stream}", f"stream{stream}", times, levels, EDGE, vdd))
+        lines += stand_in(f"s{stream}", f"s{stream}",
+                          pwl(f"stream{stream}", f"s{stream}_src", times, levels, STAND_IN_RAMP, vdd))
+
+    lines.append("* SERIALIZER CLOCKS, 4 AND 2 GHZ")
+    for name, (fall, low, period) in CLOCK_SOURCES.items():
+        # the ramp keeps the kit cell's high time, the source's low time between edge middles
+        high = low + EDGE - STAND_IN_RAMP
+        lines += stand_in(name, name, f"V{name}_src {name}_src 0 pulse(0 {vdd:g} {fall + STAND_IN_SHIFT:.4e}"
+                                      f" {STAND_IN_RAMP:.4e} {STAND_IN_RAMP:.4e} {high:.4e} {period:.4e})")
 
     count = SIMULATED_BITS + 8
     times = [FIRST_BIT + bit * UI for bit in range(count)]
@@ -104,6 +148,21 @@ def stimulus(vdd):
     for name in AGGRESSORS:
         lines.append(pwl(name, f"{name}_source", times, aggressors[name], AGGRESSOR_EDGE, vdd))
     return "\n".join(lines) + "\n", serial
+
+
+def reset_release(parameters, codes):
+    """Middle of the reset's release, RESET_LEAD before the first ckd fall after RESET_WINDOW."""
+    fall = parameters.sample_odd_s[int(codes["deskew"])] - parameters.aperture_s  # ck8 rise to a ckd fall
+    first = CK8_RISE + fall
+    first += np.ceil((RESET_WINDOW - first) / PERIOD) * PERIOD
+    return first - RESET_LEAD
+
+
+def reset_stimulus(release):
+    # high with the receiving die's supply ramp, then released
+    start = release - STAND_IN_RAMP / 2
+    return "\n".join(["* RESET", *stand_in("rst", "rst", f"Vrst_src rst_src 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}}"
+                                                         f" {start:.4e} {{vdd}} {start + STAND_IN_RAMP:.4e} 0)")]) + "\n"
 
 
 # DECK
@@ -134,7 +193,7 @@ def write_deck(route, env, waveform_file):
     deck += [f".include {path}" for path in includes]
     # The supplies ramp from zero, because the operating point of the whole
     # lane does not converge with its mid-biased clock receiver and loads
-    deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic", waveform_file, probes)
+    deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic", waveform_file, probes, LOOSE_TOLERANCES)
     return "\n".join(deck) + "\n", probes, stop
 
 
@@ -358,7 +417,9 @@ def main(argv=None):
             budget = model_bench.budget_figures(parameters, codes, details)
             (env["folder"] / "codes.sp").write_text(codes_deck(codes, parameters))
             (env["folder"] / "start.sp").write_text(front_end_start(route, env, parameters, codes))
-            (env["folder"] / "stimulus.sp").write_text(text)
+            release = reset_release(parameters, codes)
+            cost["reset_release_ps"] = f"{release * 1e12:.1f}"
+            (env["folder"] / "stimulus.sp").write_text(text + reset_stimulus(release))
             waveform_file = env["folder"] / f"lane_{route.name}.txt"
             deck, probes, stop = write_deck(route, env, waveform_file)
             deck_file = env["folder"] / f"lane_{route.name}.sp"

@@ -54,7 +54,7 @@ def test_words_need_enough_clock_edges():
 
 def test_even_slicer_samples_on_falling_ckbd_plus_aperture():
     time = np.arange(0, 4e-9, 0.5e-12)
-    first_fall = 1.9e-9
+    first_fall = lane_bench.RX_VALID + 0.1e-9
     # ckbd high for the half period before each fall
     ckbd = square(time, 2 * UI, first_fall - UI, edge=0)
     wave = {"v(xlane.xrx.ckbd)": ckbd}
@@ -85,16 +85,29 @@ def test_reference_offset_is_threshold_less_midpoint(one, zero):
 
 # STIMULUS
 
-def test_streams_are_inverted_and_take_the_serial_order():
+def test_streams_take_the_serial_order_behind_their_stand_ins():
     text, serial = lane_bench.stimulus(VDD)
+    lines = text.splitlines()
     for stream in (0, 3, 7):
-        line = next(line for line in text.splitlines() if line.startswith(f"Vstream{stream} "))
+        line = next(line for line in lines if line.startswith(f"Vstream{stream} s{stream}_src 0 "))
         points = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
         times, levels = points[0::2], points[1::2]
         for word in (2, 5, 9):
             middle = lane_bench.STREAM_SHIFT + (word - 0.5) * 8 * UI
             level = np.interp(middle, times, levels)
-            assert level == pytest.approx((1 - serial[8 * word + stream]) * VDD)
+            assert level == pytest.approx(serial[8 * word + stream] * VDD)
+        assert f"Rdrv_s{stream} s{stream}_src s{stream} {lane_bench.STAND_IN_OHMS}" in lines
+
+
+def test_stand_in_clocks_switch_where_the_kit_cell_did():
+    text, _ = lane_bench.stimulus(VDD)
+    line = next(line for line in text.splitlines() if line.startswith("Vck4_src "))
+    low, high, delay, rise, fall, width, period = (float(value) for value in
+                                                   re.search(r"pulse\((.*)\)", line).group(1).split())
+    # the source fell over 69 to 79 ps and its INVx2 put the middle of ck4's rise 2.5 ps later
+    assert (low, high, period) == (0.0, VDD, 250e-12)
+    assert delay + rise / 2 == pytest.approx(74e-12 + lane_bench.STAND_IN_DELAY)
+    assert rise / 2 + width + fall / 2 == pytest.approx(125e-12)
 
 
 def test_missing_environment_is_an_error(monkeypatch):
@@ -112,13 +125,14 @@ def smallest_period(sequence):
 def test_victim_and_aggressors_are_true_prbs():
     count = lane_bench.SIMULATED_BITS + 8
     patterns = lane_bench.patterns(count)
-    assert patterns["victim"] == prbs(7, count, 0x7F)
+    start = lane_bench.PATTERN_START
+    assert patterns["victim"] == prbs(7, start + count, 0x7F)[start:]
     assert smallest_period(patterns["victim"]) == 127
     orders = {name: order for name, (order, _) in lane_bench.PATTERNS.items()}
     assert orders == {"victim": 7, "aggressor1": 9, "aggressor3": 15, "clock_aggressor": 9}
     for name in lane_bench.AGGRESSORS:
         order, seed = lane_bench.PATTERNS[name]
-        assert patterns[name] == prbs(order, count, seed)
+        assert patterns[name] == prbs(order, start + count, seed)[start:]
         # no aggressor repeats within the run
         assert smallest_period(patterns[name]) > count // 2
     seeds = [seed for _, seed in lane_bench.PATTERNS.values()]
@@ -182,6 +196,25 @@ def test_run_holds_a_whole_energy_period_and_enough_words():
     assert lane_bench.ENERGY_START + lane_bench.PRBS_PERIOD * UI <= stop
     # a word is read every 8 UI after RX_VALID, and at least 127 bits must be compared
     assert (stop - lane_bench.RX_VALID) // (8 * UI) * 8 >= 127
+
+
+@pytest.mark.parametrize("odd_delay", [407.4e-12, 470e-12, 530e-12])
+def test_reset_is_released_before_a_ckd_fall_in_its_window(odd_delay):
+    from test_parameters import make_parameters
+    parameters = make_parameters()
+    code = 40
+    parameters.sample_odd_s[code] = odd_delay + parameters.aperture_s
+    release = lane_bench.reset_release(parameters, {"deskew": code})
+    fall = release + lane_bench.RESET_LEAD
+    assert lane_bench.RESET_WINDOW <= fall < lane_bench.RESET_WINDOW + lane_bench.PERIOD
+    # a whole number of ck8 periods after a ck8 rise, as the trained ckd falls
+    periods = (fall - lane_bench.CK8_RISE - odd_delay) / lane_bench.PERIOD
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+
+    line = next(line for line in lane_bench.reset_stimulus(release).splitlines() if line.startswith("Vrst_src "))
+    points = [value for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    assert float(points[4]) + lane_bench.STAND_IN_RAMP / 2 == pytest.approx(release)
+    assert points[3] == points[5] == "{vdd}" and float(points[7]) == 0
 
 
 def test_codes_deck_sets_the_reference_trim_and_its_start():
