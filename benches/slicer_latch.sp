@@ -74,10 +74,10 @@ pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 * Without its own limit ngspice would hold every step to the 0.5 ps print step. A 2 ps
 * limit turns a 5 mV decision on the long route, so the limit stays at 1.5 ps.
 * The last demux capture falls near 3.08 ns at tt, and a later one reads as a failed measure.
-* KLU and the looser reltol and trtol took about a fifth off the run at tt, though the steps
-* stay at the limit, and moved no decision level by more than 1.5 mV. Starting the reset and
-* the pattern two periods earlier turned another 5 mV decision at tt, so they keep their times.
-option klu reltol=2e-3 trtol=14
+* The deck keeps the default solver. KLU took about a fifth off the run at tt, but with the
+* latch's NAND fault planted it failed the operating point at ss_cold, and the looser reltol
+* and trtol alone saved nothing. Starting the reset and the pattern two periods earlier
+* turned another 5 mV decision at tt, so they keep their times.
 tran 0.5p 3.2n 0 1.5p
 
 * RUN CHECK

@@ -406,6 +406,23 @@ spines draw 204.2 fJ a period at tt against 195.2 fJ (about 0.28 fJ/b more), and
 bench's clock excess at tt is 146.96 ps against 146.5 ps. The planted first-stage fault
 (22 and 16 fins) gives 157.15 ps against the row's 152 ps.
 
+With the new buffer both lanes still stop in the block benches' deskew sweep at ss_hot with
+doubled loads, and the line is the cause. We replayed each route's far tap (0.047 to 0.608 V
+on the long route, high for 59.9 of 125 ps at vdd/2) with five pulses in 1.1 ns slots
+(scratch). The rising delay exceeds the falling one by about 3 ps at code 0 and by 21 to
+33 ps at codes 100 to 127, so cko's high time falls from 56.7 ps at code 0 to 25.7 ps at
+code 116, and a narrower high phase lets the next falling edge out early. The long route's
+settled delays at codes 100 to 124 in steps of four and at 127 are 330.47, 339.63, 341.89,
+344.52, 342.48, 359.29, 359.72 and 360.27 ps, a fall of 2.04 ps from 112 to 116. On the
+short route the high phase shrinks to 11.1 ps at code 112 and vanishes beyond it, and at
+codes 112, 116, 124 and 127 only two or three of five pulses leave, in a 1.5 ns slot too,
+while code 120 passes with 31.0 ps. With four or five pulses the long table still falls.
+Two single-device changes at the line input, replayed on the same taps, did worse: a 2-fin
+input N lost a pulse at code 64 (short) and 112 (long), and a 2-fin input P let only 1 of 3
+edges out at code 127 on both routes. This is not fixed: the line needs rising and falling
+delays that stay balanced under doubled loads at ss_hot, which its redesign for integral
+nonlinearity must also give (``wire2_lane_errors``).
+
 Model
 -----
 
@@ -561,6 +578,40 @@ Logic
   The line is unchanged, so the row is met again by the sets and not by a fix, and another
   clock path could fail the case again until the line is even.
 
+- **Vectors assigned a bit at a time.** After the looped functions were gone the logic bench
+  still cost 592 CPU s (on 8ac6e10), about 55% of it in vvp. Callgrind on a scratch
+  testbench of both dies showed that a vector driven by one assign a bit is sent again whole
+  to every reader whenever one bit changes. The PRBS7 generator chained 16 such XORs, so
+  every word rippled through 16 stages in each of 17 generators, and the checker's
+  prediction and the marker search were built the same way. They are now whole-vector
+  expressions, and the marker search runs only while it is enabled. vvp then executed
+  1.76 G instead of 2.75 G instructions over the same 300 ns of training. Ones counts on
+  nets, one process for the serializer's halves and per-bit sources on the transmitting die
+  each cost more instructions and were not kept.
+- **Lane model and testbench queue.** The gathered bits came out non-contiguous, so numpy
+  copied them at every reshape, and the products ran as 136 small matrix-vector products in
+  two calls a word. A contiguous gather, one kernel for each slicer and both groups of a
+  word in one call took a scratch loop from about 1 to 0.65 ms a group with the same
+  decisions. The testbench pushes each bit's groups from the bit's own process, and each
+  ck2o process keeps its own time and schedules its capture window at the rising edge. In
+  back-to-back runs the bench cost 336 CPU s against 595, every figure unchanged.
+- **Fault run.** Under ``logic_window_edge`` the bench cost 544 CPU s, 212 of them in
+  ``centring_sweep``, whose five runs still trained to link-up after the first had failed.
+  A case of several runs now stops at its first failed run, and the fault run cost 216 CPU
+  s with the same nine cases failing.
+- **Training time.** Training stays at 3.81 us. In the bench the first word sampled at a new
+  deskew code reaches the checker 9 to 10 words after the change and the window opens 11 to
+  12 words after it, so the settle cannot shrink. A narrower or coarser scan band trades the
+  reference (scratch runs on the noise-free typical short model, reference 12 mV low, bits
+  1 to 15): even codes 12 below to 8 above in steps of 2 (the band used, 3.79 us) trained
+  codes 10 and 11, 12 and 4 or 10 and 6 (3.51 us) 9 to 11, 8 and 4 (3.23 us) 9 to 11, and
+  steps of 4 (3.09 us) 7 to 10. The band is kept for the split-die reference rows.
+- **Reference filter against the scan** (found by reading, not simulated). The rx_reference
+  filter node has a time constant of about 48 ns (2 pF behind about 24 kohm), while the scan
+  starts counting ``SETTLE_WORDS`` (10 ns) after a trim change and the model applies the
+  trim at once. The first phases of each band probe would see vref still moving on silicon.
+  This is open.
+
 Lane benches and cost
 ---------------------
 
@@ -582,18 +633,43 @@ Lane benches and cost
   the deck from 2,181 to 1,675 devices, and a shorter start-up brought a run to 160 bits.
   The deskew line keeps its 112 devices. Decks on the common control block run with KLU
   (158.9 against 167.7 CPU seconds on a 3 ns lane).
-- **Lane transient settings.** Step limits of 2.5 and 3 ps moved the eye width by one
-  1/64 UI step and the height or sampling point past 0.5 mV or 0.3 ps, and reltol 2e-3
-  saved 1.4%, inside the load scatter, so the lane keeps 2 ps and 1e-3. A start-up one ck2
-  period shorter (8 bits) would read other aggressor bits and release the divider on a
-  clock not settled to 1 ps. It was not run.
+- **Lane tolerances.** Side by side on 4 ns copies of the tt long lane deck, reltol 2e-3,
+  trtol 14, abstol 1e-9 and vntol 1e-5 with only the probes saved took 169.6 CPU s, reltol
+  and trtol alone 179.8 s and abstol and vntol alone 181.5 s (scratch). Against the deck as
+  it was, ckd moved by 0.21 ps, q0 by 0.08 ps and the pad by 1.04 mV. A 4 ps step limit
+  moved ckd by 3.7 ps, so the step stays at 2 ps. The lane and the block benches' data,
+  aggressor, clock and clock-crosstalk decks use these options; the slicer deck keeps the
+  defaults. At ss_cold the stored pulses moved by at most 0.09 mV and the sampling table by
+  0.12 ps.
+- **Bench stand-ins.** In a 3 ns scratch pair, ramps behind 100 ohm in place of thirteen of
+  the fifteen INVx2 drivers cut 127.6 to 120.9 CPU s. The ramps sit where the kit cell
+  switched at tt (2.0 to 2.9 ps after the middle of its input edge, 2.5 to 3.0 ps from 20%
+  to 80%). ck8 and ck8b keep their kit cells, because the block benches time every launch
+  from ck8. The lane holds 1,097 devices.
+- **Reset release.** With the release moved from 1 ns to 0.5 ns and the INVx2 driver kept,
+  ck2o never switched in the fast-far split case ("only 0 falling ck2o edges after
+  1.3e-09 s"): the release came about 21 ps before the ckd fall that ends ckd's high half,
+  against about 23 ps at 1 ns. The block benches predict the trained ckd fall within 1.3 ps
+  of the lane's at tt, ss_cold and both split cases, so the lane releases its reset 27 ps
+  before the first such fall after 0.52 ns (504 to 514 ps on the long route) and simulates
+  149 bits, with RX_VALID at 1.3 ns and the energy period from 1.35 ns.
+- **Reference offset and the measured window.** With the run 0.5 ns earlier the tt long
+  reference offset read 2.90 mV against 1.82 mV (limit 3 mV), and the old waveform gives
+  2.91 mV when read from 1.3 ns. The offset comes from the last bit of a few runs of four or
+  more, and the aggressors do not repeat with the victim, so other instances of those runs
+  carry other crosstalk. Every pattern now starts one word into its sequence, so the window
+  holds the bits of the 160-bit run, and the offset reads 1.77 mV.
+- **Clock pads' average.** Taking the clock path at ck8 edge 7 instead of 9 moved the
+  sampling instants by at most 0.07 ps but the pads' average by -0.8 mV at ss_cold (trained
+  reference 150.81 to 150.09 mV). The average and the clock power are still read from
+  edge 9, and the clock deck stops at 1.61 ns against 2.01 ns.
 - **Small decks.** Plain Newton never solves the slicer's operating point, so the slicer,
   offset, decision and pulse decks use source stepping alone, and a block slicer deck that
   it does not solve (one at ss_hot with doubled loads) runs again with gmin stepping.
   ``slicer_offset`` at tt went from 530 to 220 CPU seconds (13 of 90 thresholds moved by one
   0.5 mV step) and ``tx_pulse`` from 40.1 to 29.7. KLU slowed the offset sessions by a
-  fifth and saved nothing on the slicer-latch, pulse and clock-skew decks, which keep the
-  default solver. The offset bench takes one search step for all 30 seeds a session. The
+  fifth and saved nothing on the pulse deck. The slicer-latch and clock-skew decks later
+  took KLU with the looser tolerances (below). The offset bench takes one search step for all 30 seeds a session. The
   deskew sweep keeps a 1 ps step limit, because 2 ps moved delays by up to 1.4 ps, and a
   1 ps limit halved the slicer-latch deck at ss_cold (172 to 86 s).
 - **Split dies in the bench.** The rows set the receiving die through ``vdd`` and ``rscale``
@@ -630,12 +706,13 @@ Lane benches and cost
   delays within 0.03 ps). The bench costs 4.1 to 5.1 CPU minutes a corner against 8.6 to
   8.9, with every delay within 0.20 ps at tt and codes 8 to 11 moved by 0.22 to 0.35 ps at
   ss_cold (largest step 3.14 to 3.35 ps). A 1.5 ps step saved 35% but moved delays by up
-  to 0.42 ps, so the step stays at 1 ps. The block benches' sweep changes its code 25 ps
-  before the first replayed edge (51 ps before), for 3.3% of its CPU.
+  to 0.42 ps, so the step stays at 1 ps. The block benches' sweep changes its code 10 ps
+  before the first replayed edge (51 ps at first), for about 7% of its CPU.
 - **Offset and latch benches.** The offset bench stops each evaluation once the outputs
   stand half of vdd apart, runs the bracket ends only for seeds whose bisection closed on
-  one and the search's final test only at codes 0 and 31, and its bisection stops at its
-  0.5 mV (a rounding slip had added a sixth step). Its transients at tt fell from 1,213 to
+  one and the search's final test only at codes 0 and 31, and its bisection stopped at its
+  0.5 mV (a rounding slip had added a sixth step; the bisection has since given way to
+  interpolation, below). Its transients at tt fell from 1,213 to
   952, and it costs 220 and 170 CPU s at tt and ss_hot against 330 and 340, with 15 of 90
   trimmed thresholds moved by 0.125 mV and no printed figure moved. The watch closes 0.5 ps
   before the evaluation ends, because a stop on the last time point left ngspice paused
@@ -644,6 +721,54 @@ Lane benches and cost
   decision the same). A 3 ps limit turned up to 4 of 30 offset decisions, a 2 ps limit
   turned a 5 mV latch decision, and source stepping failed the latch deck's operating point
   at ss_cold, so none of those is used.
+
+- **Offset bench operating points.** Each evaluation spent about as many Newton iterations
+  on its operating point (about 80, by source stepping) as on its transient. The steps of a
+  session are grouped by trim code and calibration select, and every step after the first
+  of a group starts from a ``.nodeset`` of that first operating point, after which Newton
+  needs about 5 iterations (a nodeset from another code failed). The trimmed threshold is
+  walked to from vref in 2 mV steps and interpolated between the two runs either side of it,
+  within 0.13 mV of a 0.01 mV bisection over 30 seeds at tt. At tt the bench ran 757
+  transients instead of 952 and took 105 CPU s instead of 188, at ss_cold 128 s instead of
+  219 (``signoff sim signoff/lane.toml slicer_offset --corner C``, loaded machine).
+- **Latch state in the offset bench.** Source stepping left the output latch high in 450 and
+  low in 490 of the 940 evaluations at tt, and the state moves the threshold (seed 11 at the
+  long tap decided -5.5 mV high with q low and low with q high, scratch). The bench holds q
+  low through 10 Mohm. In the former bench this alone moved 10 of the 90 trimmed thresholds
+  at tt by up to 0.5 mV and took seed 8 at the long tap from code 15 to 16, where its
+  calibration decision had taken 42 ps to resolve. Against that bench the interpolating one
+  moved no code and no trimmed threshold by more than 0.38 mV.
+- **Clock skew bench.** The mismatch run is bound by its 2 ps step limit, and 3 ps moved the
+  skew by up to 0.28 ps. The slicer loads on ckd and ckbd are the StrongARM cores of
+  rx_slicer (11 devices instead of 75), KLU with the looser tolerances is used, each seed
+  stops 114 ps after the last ckd fall that the nominal run places in its window, and the
+  line deck's slots fit each code's delay bound. A 0.3 ns settle moved seeds by up to
+  0.15 ps, so the mismatch run keeps 0.4 ns. In paired runs the bench took 266 CPU s
+  instead of 373 at tt and 55 instead of 81 at ss_hot, no seed moved by more than
+  0.013 ps and no line delay by more than 0.04 ps.
+- **Transmit pulse bench.** tx_pulse simulates each route's driver with one predriver slice
+  and one segment a function, as the lane does: 33 CPU s instead of 77 at tt for both wire
+  scales, every width within 0.001 ps.
+- **Slicer-latch deck.** The deck stays at its 1.5 ps step limit (2,561 time points at tt
+  and ss_cold). KLU with the looser tolerances took 40 CPU s instead of 53 at tt with every
+  decision as before and levels within 1.5 mV. Starting the reset and pattern two periods
+  earlier turned another 5 mV decision at tt, and extra breakpoints around the decisions
+  doubled the time points, so neither is used.
+- **Deskew sweep of the block benches.** Every lane run and model-bench corner characterises
+  the line on the replayed spine tap, 61 to 121 CPU s a call, about 30 CPU minutes of a
+  whole run. Of the deck's 195 devices the slicer held 75, and 11 of them reach its clock
+  pin through drain or source. The sweep's slicer is cut to those, with the input pair's
+  gates held at the whole slicer's operating point (a 0.2 CPU s op run). At ss_hot that
+  took 102.3 to 61.6 CPU s at the same 12,813 time points and moved every delay by
+  -0.04 ps. In paired runs the sweep took 40.0 instead of 70.1 CPU s at tt and 38.5 instead
+  of 60.7 at ss_hot, every table entry within 0.08 ps, and the long lane at tt and ss_hot
+  trained and measured as before. Two pulses a slot where the ends run looked settled
+  saved about a quarter at tt but moved entries by 0.25 ps and the tt lane's trained
+  reference from trim 19 to 17, so every slot keeps three. A 3 ps step moved delays by
+  +0.5 to +1.3 ps, a 30 mV tap tolerance saved 11% of the points and moved entries by
+  0.20 ps, and fewer codes (every eighth, or a bit-pair fit) missed the table by up to
+  0.71 and 0.30 ps, so none of those is used. The deskew bench keeps its 1 ps step (1.5 ps
+  saved 13% and lowered the range by 0.44 ps).
 
 Crossed corners
 ~~~~~~~~~~~~~~~

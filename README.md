@@ -34,7 +34,7 @@ Each leaf block is one subcircuit in `spice/`, with the reason for each size bes
 
 ## Results
 
-The figures come from the schematic (ngspice 45 transient runs on the ASAP7 models) unless marked model. Every lane run trains its codes first: the block benches measure the model's parameters at the run's own corner, the logic trains the slicer trims, the deskew code and the reference trim on that model in Icarus, and the transistor lane then runs with the codes of bit 0. Each lane run simulates 160 bits of PRBS7 at 16 Gb/s, with true PRBS9 and PRBS15 aggressors, and compares 128 of them (136 where the first word already holds). It is a short run and shows no low error rate.
+The figures come from the schematic (ngspice 45 transient runs on the ASAP7 models) unless marked model. Every lane run trains its codes first: the block benches measure the model's parameters at the run's own corner, the logic trains the slicer trims, the deskew code and the reference trim on that model in Icarus, and the transistor lane then runs with the codes of bit 0. Each lane run simulates 149 bits of PRBS7 at 16 Gb/s, with true PRBS9 and PRBS15 aggressors, and compares 128 of them. It is a short run and shows no low error rate.
 
 Every figure below comes from one whole `.ci/run` (`signoff run signoff/lane.toml`) on a clean clone of commit c7d83a6 with an empty HOME, unless another run is named (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs the typical long lane and, because rows name them at tt, its two split-die cases. `make lane` runs both typical lanes, their split-die cases and the channel, and prints the typical table.
 
