@@ -809,8 +809,9 @@ def receiver_start(route, env):
 DESKEW_STRIDE = 4  # codes measured: every fourth, both ends and the group above the anchor
 DESKEW_LEAD = 20e-12  # slot start to the first falling input edge through the kit cells
 # The code changes this long before the first replayed falling edge. That edge only
-# conditions the line, so the code's own 10 ps ramp may still be ending as it enters.
-TAP_CODE_LEAD = 10e-12
+# conditions the line, but with 10 ps, where the code's own ramp ends as the edge enters,
+# the long route's fast-far split case stopped on "timestep too small" at 10.13 ns.
+TAP_CODE_LEAD = 25e-12
 DESKEW_MARGIN = 15e-12
 # A load switched off at a code change keeps its node at ground, and the first edge
 # through it comes out up to 14 ps late. With kit-cell edges the second edge is within

@@ -668,8 +668,8 @@ Lane benches and cost
   it does not solve (one at ss_hot with doubled loads) runs again with gmin stepping.
   ``slicer_offset`` at tt went from 530 to 220 CPU seconds (13 of 90 thresholds moved by one
   0.5 mV step) and ``tx_pulse`` from 40.1 to 29.7. KLU slowed the offset sessions by a
-  fifth and saved nothing on the pulse deck. The slicer-latch and clock-skew decks later
-  took KLU with the looser tolerances (below). The offset bench takes one search step for all 30 seeds a session. The
+  fifth and saved nothing on the pulse deck. The clock-skew deck later took KLU with the
+  looser tolerances (below). The offset bench takes one search step for all 30 seeds a session. The
   deskew sweep keeps a 1 ps step limit, because 2 ps moved delays by up to 1.4 ps, and a
   1 ps limit halved the slicer-latch deck at ss_cold (172 to 86 s).
 - **Split dies in the bench.** The rows set the receiving die through ``vdd`` and ``rscale``
@@ -706,8 +706,11 @@ Lane benches and cost
   delays within 0.03 ps). The bench costs 4.1 to 5.1 CPU minutes a corner against 8.6 to
   8.9, with every delay within 0.20 ps at tt and codes 8 to 11 moved by 0.22 to 0.35 ps at
   ss_cold (largest step 3.14 to 3.35 ps). A 1.5 ps step saved 35% but moved delays by up
-  to 0.42 ps, so the step stays at 1 ps. The block benches' sweep changes its code 10 ps
-  before the first replayed edge (51 ps at first), for about 7% of its CPU.
+  to 0.42 ps, so the step stays at 1 ps. The block benches' sweep changes its code 25 ps
+  before the first replayed edge (51 ps at first), for 3.3% of its CPU. At 10 ps, where
+  the code's ramp ends as the edge enters, the long route's fast-far split case stopped on
+  "timestep too small" at 10.13 ns in the whole run on 2 cores (f5bbae9), with the whole
+  slicer as the load too, and 15 and 25 ps both ran it (scratch), so the lead is 25 ps.
 - **Offset and latch benches.** The offset bench stops each evaluation once the outputs
   stand half of vdd apart, runs the bracket ends only for seeds whose bisection closed on
   one and the search's final test only at codes 0 and 31, and its bisection stopped at its
@@ -751,9 +754,13 @@ Lane benches and cost
   scales, every width within 0.001 ps.
 - **Slicer-latch deck.** The deck stays at its 1.5 ps step limit (2,561 time points at tt
   and ss_cold). KLU with the looser tolerances took 40 CPU s instead of 53 at tt with every
-  decision as before and levels within 1.5 mV. Starting the reset and pattern two periods
-  earlier turned another 5 mV decision at tt, and extra breakpoints around the decisions
-  doubled the time points, so neither is used.
+  decision as before and levels within 1.5 mV, but in the whole run on 2 cores (f5bbae9)
+  the latch_nand fault's deck at ss_cold failed its operating point on KLU ("timestep too
+  small"), so the fault gave no value there and signoff failed it. The looser tolerances
+  alone took 45.7 CPU s against 46.0 on that deck, and it now keeps the default solver
+  (the patched deck then gives 20 hold failures at ss_cold). Starting the reset and
+  pattern two periods earlier turned another 5 mV decision at tt, and extra breakpoints
+  around the decisions doubled the time points, so neither is used.
 - **Deskew sweep of the block benches.** Every lane run and model-bench corner characterises
   the line on the replayed spine tap, 61 to 121 CPU s a call, about 30 CPU minutes of a
   whole run. Of the deck's 195 devices the slicer held 75, and 11 of them reach its clock
