@@ -20,9 +20,10 @@ ROUTES = ["long", "short"]
 SCALES = {"plain": 1, "doubled": 2}
 MIN_BITS = 127
 
-# CPU minutes of one lane run (block benches, training and 160 bits). The job table of the
-# design notes gives 12.3 to 14.1 for the lane runs of a whole sign-off run, eight jobs at a time.
-LANE_MINUTES = 13.0
+# CPU minutes of one lane run (block benches, training and 149 bits). The job table of the
+# design notes gives 7.5 to 9.2 for the lane runs of a whole sign-off run on two cores, and
+# with every core of a larger machine busy each run costs more.
+LANE_MINUTES = 9.0
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")

@@ -710,7 +710,7 @@ Lane benches and cost
   before the first replayed edge (51 ps at first), for 3.3% of its CPU. At 10 ps, where
   the code's ramp ends as the edge enters, the long route's fast-far split case stopped on
   "timestep too small" at 10.13 ns in the whole run on 2 cores (f5bbae9), with the whole
-  slicer as the load too, and 15 and 25 ps both ran it (scratch), so the lead is 25 ps.
+  slicer as the load too, and 15 and 25 ps both ran it (scratch), so the code changes 25 ps ahead.
 - **Offset and latch benches.** The offset bench stops each evaluation once the outputs
   stand half of vdd apart, runs the bracket ends only for seeds whose bisection closed on
   one and the search's final test only at codes 0 and 31, and its bisection stopped at its
@@ -804,45 +804,55 @@ sign there, as at the locked ss_cold.
 Cost of the sign-off run
 ------------------------
 
-The job table below is that of the last whole run, a ``.ci/run`` on a clean clone of
-c7d83a6 with an empty HOME on 8 cores (``python3 -m benches.job_table build/signoff/lane``
-on its folder). signoff runs one job a core, so a job's minutes from its folder's first
-file to its last are its CPU minutes within the load of eight jobs. The whole ``.ci/run``
-took 38 min 32 s and 238.5 CPU minutes (user and system time, pytest and the RTL build
-included), against the 150 CPU minutes that let a 2-core machine finish within CI's 120
-minutes before the flow.
+The job table below is that of a whole ``.ci/run`` on a clean clone of f5bbae9 with an empty
+HOME, pinned to two cores (``taskset -c 0,1``), read with ``python3 -m benches.job_table
+build/signoff/lane`` on its folder. signoff runs one job a core, so a job's minutes from its
+folder's first file to its last are its CPU minutes. The run took 70 min 42 s and 138.3 CPU
+minutes (user and system time of ``.ci/run``, pytest and the RTL build included), against CI's
+120 minutes and the 150 CPU minutes before the flow.
 
 ===========================================  ====  ===========  =================================
 jobs                                         jobs  CPU minutes  per job
 ===========================================  ====  ===========  =================================
-lane_long (four corners, two split dies)     6     76.1         12.3 to 12.9
-lane_short (four corners, two split dies)    6     71.6         11.1 to 12.6
-model                                        4     19.1         4.7 to 5.1
-deskew                                       3     17.1         5.3 to 5.9
-logic                                        1     11.9
-slicer_offset                                4     11.5         1.9 to 3.4
-clock_skew (30 seeds at tt)                  4     9.5          6.1 at tt, about 1.1 elsewhere
-tx_pulse                                     8     5.3          0.62 to 0.69
-slicer_latch                                 4     5.0          1.2 to 1.3
-slicer_decision, divider_phase, channel      4     1.7
-faults: logic_window_edge                    1     7.3
-faults: clk_buffer_first_stage (model, tt)   1     3.4
-faults: latch_nand (slicer_latch)            4     3.4
-total                                        50    242.9
+lane_long (four corners, two split dies)     6     45.1         7.5 to 9.2, one stopped at 1.9
+lane_short (four corners, two split dies)    6     43.5         5.3 to 8.3
+deskew                                       3     12.7         4.0 to 4.7
+model                                        4     8.7          2.1 to 2.5
+slicer_offset                                4     7.2          1.2 to 2.1
+logic                                        1     5.9
+clock_skew (30 seeds at tt)                  4     3.8          2.4 at tt, 0.4 to 0.5 elsewhere
+slicer_latch                                 4     2.3          0.5 to 0.7
+tx_pulse                                     8     1.1          0.1 to 0.2
+slicer_decision, divider_phase, channel      4     1.0
+faults: logic_window_edge                    1     2.6
+faults: clk_buffer_first_stage (model, tt)   1     2.0
+faults: latch_nand (slicer_latch)            4     3.7
+total                                        50    139.6
 ===========================================  ====  ===========  =================================
 
-- The lane runs inside the whole run cost 2.5 to 3.1 CPU seconds a bit over their 160 bits
-  and 228 to 282 CPU s of block benches and training, with 1,149 simulated devices. Single
-  runs on a loaded machine gave 2.3 to 2.9 s a bit, so the eight jobs at once slow each
-  one. The logic's training grew from 2.3 to 3.8 us with the reference scan's band, which
-  the lane's training and the logic bench both pay.
-- The run on c94a6a3 took 48 min 44 s and about 286 CPU minutes of spec jobs (305 with
-  the faults by the review of the corners), 57 of them in the six lane runs with doubled
-  loads that have now left CI. Like for like the new run saves about 10%, far short of
-  the 150.
-- A run pinned to two cores (``taskset -c 0,1``) was started on the previous commit and
-  stopped after 14 minutes with two lane jobs done (13.1 and 12.5 CPU minutes, at 3.2 and
-  3.1 s a bit while five cores ran the wire-load sweep), because at that rate it would not
-  have finished within the session. Its wall time was not measured.
-- The levers left are the lane's block benches (the deskew sweep is about 45% of them),
-  the logic's training time, and the deskew bench's 128 codes.
+- That run ended SIGNOFF FAIL on two slips, both mended before the next whole run. The long
+  route's fast-far split case stopped in its deskew sweep after 1.9 minutes (code lead,
+  Lane benches and cost), and the latch_nand fault gave no value at ss_cold (Slicer-latch
+  deck). A whole split lane costs about 8.5 minutes and the latch deck about a third more
+  on the default solver, so the mended run should come to about 147 CPU minutes on two
+  cores. That is an estimate from this table, not a measured run.
+- The mended commit a17ba61 then ran whole on 8 cores (clean clone, empty HOME): SIGNOFF
+  OPEN with exit 0, spec 56 of 62 and faults 3 of 3, in 37 min 20 s and 149.0 CPU minutes
+  (user and system time of ``.ci/run``). For its first 31 minutes a stray earlier
+  ``.ci/run``, whose clone had been deleted and made again at the same path, ran beside it
+  and wrote into the same build paths, so it is not a clean run, and its folders' file
+  times (about 245 job minutes, jobs waiting for cores) do not give its CPU.
+- With every core busy a job costs more CPU than on a quiet machine: the same deskew corner
+  took 5.3 to 5.9 minutes in the 8-core run on c7d83a6 and 4.0 to 4.7 here, and single runs
+  of one bench varied by up to 40% with the machine's load. The table of an 8-core run
+  therefore sums higher than the 2-core one that the budget is for.
+- Inside the 2-core run a lane costs 2.1 to 2.5 CPU seconds a bit over 149 bits, with 1,097
+  simulated devices, plus about 3 minutes of block benches and training.
+- The savings came from the looser tolerances (lane, block and clock-skew decks), fewer
+  simulated bits and stand-ins for the bench drivers in the lane, the slicer cut to its
+  clock pin in the block benches' deskew sweep, the offset bench's grouped operating points
+  and interpolated thresholds, the logic bench's whole-vector RTL and numpy kernels, and a
+  fault case that stops at its first failed run (sections above).
+- The levers left are the lane transient (the deskew lines and slicers are a third of its
+  devices, and the 2 ps step limit stays), the deskew bench's 1 ps step over 128 codes, and
+  the slicer search's per-run start-up.

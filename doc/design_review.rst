@@ -395,8 +395,9 @@ each stands in ``signoff/pending`` with that reason under the key in its last co
        job budget is 150 CPU minutes before the flow and 180 with it.
      - The design notes' job table of the last whole run (section Cost of the sign-off
        run), summing to the budget, and each lane bench's printed ``devices`` and
-       ``cpu_seconds_per_bit``. Open until a whole run meets it (``ci_time``): the last
-       one took 238.5 CPU minutes.
+       ``cpu_seconds_per_bit``. Open until one green whole run meets it (``ci_time``): the
+       run pinned to two cores on f5bbae9 took 70 min 42 s and 138.3 CPU minutes but
+       stopped one split lane and one fault corner on slips mended since.
    * - W8
      - The receive die's logic synthesises to about 66,000 generic cells (9,400 flops,
        about 3,700 cells a lane, of which the deskew search takes 1,190, the vertical scan

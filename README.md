@@ -108,7 +108,7 @@ With every wire load doubled (`wire_scale = 2`, the specification's fourth step)
 | short, ss_hot | 308.7 mV, no doubled figure | 0.828 UI, no doubled figure | 0.1162 pJ/b, no doubled figure | did not run |
 | short, ss_cold | 347.4 to 340.1 mV (-7.2) | 0.812 to 0.844 UI (+0.031) | 0.1177 to 0.1212 pJ/b (+0.0035) | 0 of 128 |
 
-The clock buffer's output stage now has 352 P fins against 256 N fins, which brought the clock through the spine at ss_hot with doubled loads, and the odd decision passes a hold delay before the 4 GHz demux, which cleared the ss_cold errors (10 and 9 of 128 before). At ss_hot with doubled loads neither lane runs yet, and this failure is open (`wire2_lane_errors` in `signoff/pending`): the long route's block benches stop because the deskew table from the replayed far tap decreases by 1.38 ps from code 112 to 116, and the short route's because only 2 of 3 falling edges leave the line at code 127. The deskew bench's own line sweep there, with sharper edges, passes (range 165.5 ps, largest step 4.42 ps).
+The clock buffer's output stage now has 352 P fins against 256 N fins, which brought the clock through the spine at ss_hot with doubled loads, and the odd decision passes a hold delay before the 4 GHz demux, which cleared the ss_cold errors (10 and 9 of 128 before). At ss_hot with doubled loads neither lane runs yet, and this failure is open (`wire2_lane_errors` in `signoff/pending`): both lanes stop in their block benches' deskew sweep on the replayed far tap, where the deskew line's rising delay exceeds its falling delay by 21 to 33 ps at codes 100 to 127. cko's high phase shrinks (25.7 ps at code 116), so the long route's table falls by 2.04 ps from code 112 to 116 and the short route loses pulses from code 112 up; longer slots and more pulses change neither (scratch runs, design notes). The deskew bench's own line sweep there, with sharper edges, passes (range 165.5 ps, largest step 4.42 ps).
 
 ### Energy at tt
 
@@ -180,7 +180,7 @@ make test
 
 ## CI and its cost
 
-`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run (clean clone of c7d83a6, empty HOME, 8 cores) took 38 min 32 s and 238.5 CPU minutes, of which the twelve lane runs take 148 at about 12.3 each, so it does not yet fit 2 cores (`ci_time` in `signoff/pending`). The design notes keep its job table (section Cost of the sign-off run), and every lane bench prints its simulated device count and CPU seconds a bit.
+`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. A whole run pinned to two cores (clean clone of f5bbae9, empty HOME, `taskset -c 0,1`) took 70 min 42 s and 138.3 CPU minutes, of which the twelve lane runs take about 89 at 7.5 to 9.2 each; it stopped one split-die lane and one fault corner on two slips that were then mended, which adds an estimated 8 minutes. The mended commit a17ba61 then ended SIGNOFF OPEN on 8 cores (clean clone, empty HOME) in 37 min 20 s and 149.0 CPU minutes, but a stray earlier run shared its build paths for most of that time, so no clean green run has yet shown the budget (`ci_time` in `signoff/pending`). The design notes keep the 2-core job table (section Cost of the sign-off run), and every lane bench prints its simulated device count and CPU seconds a bit.
 
 ## Tools
 
