@@ -918,17 +918,7 @@ RAILS = ("vdd", "vss", "0")
 
 def cell_lines(netlist_text, cell):
     """Lines of a subcircuit with continuations joined and comments dropped, .subckt and .ends included."""
-    body = dies.subcircuit_text(netlist_text, cell)
-    lines = []
-    for line in body.splitlines():
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    return dies.joined_lines(dies.subcircuit_text(netlist_text, cell))
 
 
 def clock_pin_devices(lines):

@@ -652,7 +652,10 @@ Lane benches and cost
   against about 23 ps at 1 ns. The block benches predict the trained ckd fall within 1.3 ps
   of the lane's at tt, ss_cold and both split cases, so the lane releases its reset 27 ps
   before the first such fall after 0.52 ns (504 to 514 ps on the long route) and simulates
-  149 bits, with RX_VALID at 1.3 ns and the energy period from 1.35 ns.
+  149 bits, with RX_VALID at 1.3 ns and the energy period from 1.35 ns. This times the
+  bench around a start-up race of the divider rather than mending it: a release at any
+  phase of ckd, as on silicon, is not checked, and the item stays open
+  (``divider_reset_release``).
 - **Reference offset and the measured window.** With the run 0.5 ns earlier the tt long
   reference offset read 2.90 mV against 1.82 mV (limit 3 mV), and the old waveform gives
   2.91 mV when read from 1.3 ns. The offset comes from the last bit of a few runs of four or
