@@ -71,6 +71,7 @@ RX_VALID = 1.3e-9
 
 ENERGY_START = 1.35e-9  # one whole PRBS period from here, ending before the run's stop
 PRBS_PERIOD = 127
+WORD = 8 * UI
 
 DATA_GROUPS = ["tx_ser", "tx_pre", "tx_drv", "rx_fe", "rx_slc", "rx_dmx", "rx_dsk"]
 CLOCK_GROUPS = ["ck_ser", "ck_pre", "ck_drv", "ck_crx", "ck_cbuf"]
@@ -109,22 +110,80 @@ AGGRESSORS = ["aggressor1", "aggressor3", "clock_aggressor"]
 PATTERN_START = 8
 
 
-def patterns(count):
-    return {name: bitstream.prbs(order, PATTERN_START + count, seed)[PATTERN_START:]
+@dataclass(frozen=True)
+class Start:
+    """Reset window, read window, energy window and run length, late_words words after the plain ones.
+
+    With doubled wire loads at ss_hot the spine's far tap settled only about 0.46 ns into the
+    run, ckd ran periodically only from about 0.88 ns, and a release at 0.53 ns left the first
+    ck2o fall after RX_VALID on a stale word (2 and 1 wrong bits on the two routes). Runs with
+    doubled loads therefore release the reset a word later and simulate a word more, and their
+    patterns start a word earlier, so their window holds the same bits as a plain run's.
+    """
+    late_words: int = 0
+
+    @property
+    def shift(self):
+        return self.late_words * WORD
+
+    @property
+    def reset_window(self):
+        return RESET_WINDOW + self.shift
+
+    @property
+    def rx_valid(self):
+        return RX_VALID + self.shift
+
+    @property
+    def energy_start(self):
+        return ENERGY_START + self.shift
+
+    @property
+    def bits(self):
+        return SIMULATED_BITS + 8 * self.late_words
+
+    @property
+    def pattern_start(self):
+        return PATTERN_START - 8 * self.late_words
+
+    @property
+    def stop(self):
+        return self.bits * UI
+
+
+PLAIN_START = Start()
+LATE_START = Start(1)
+
+
+def wire_scale(header):
+    """The wire_scale parameter of a signoff header."""
+    values = [line.split("=", 1)[1] for line in Path(header).read_text(errors="replace").splitlines()
+              if line.replace(" ", "").lower().startswith(".paramwire_scale=")]
+    if len(values) != 1:
+        raise BenchError(f"{header}: {len(values)} wire_scale parameters, 1 expected")
+    return float(values[0])
+
+
+def start_for(env):
+    return LATE_START if wire_scale(env["header"]) > 1 else PLAIN_START
+
+
+def patterns(count, start=PLAIN_START):
+    return {name: bitstream.prbs(order, start.pattern_start + count, seed)[start.pattern_start:]
             for name, (order, seed) in PATTERNS.items()}
 
 
-def serial_bits(count):
-    return patterns(count)["victim"]
+def serial_bits(count, start=PLAIN_START):
+    return patterns(count, start)["victim"]
 
 
 def stand_in(name, node, source):
     return [source, f"Rdrv_{name} {node}_src {node} {STAND_IN_OHMS}"]
 
 
-def stimulus(vdd):
-    words = SIMULATED_BITS // 8 + 2
-    serial = serial_bits(words * 8)
+def stimulus(vdd, start=PLAIN_START):
+    words = start.bits // 8 + 2
+    serial = serial_bits(words * 8, start)
     lines = ["* DATA STREAMS, 2 Gb/s"]
     for stream in range(8):
         position = SERIAL_ORDER.index(stream)
@@ -141,20 +200,20 @@ def stimulus(vdd):
         lines += stand_in(name, name, f"V{name}_src {name}_src 0 pulse(0 {vdd:g} {fall + STAND_IN_SHIFT:.4e}"
                                       f" {STAND_IN_RAMP:.4e} {STAND_IN_RAMP:.4e} {high:.4e} {period:.4e})")
 
-    count = SIMULATED_BITS + 8
+    count = start.bits + 8
     times = [FIRST_BIT + bit * UI for bit in range(count)]
-    aggressors = patterns(count)
+    aggressors = patterns(count, start)
     lines.append("* AGGRESSORS, 15 ps edges")
     for name in AGGRESSORS:
         lines.append(pwl(name, f"{name}_source", times, aggressors[name], AGGRESSOR_EDGE, vdd))
     return "\n".join(lines) + "\n", serial
 
 
-def reset_release(parameters, codes):
-    """Middle of the reset's release, RESET_LEAD before the first ckd fall after RESET_WINDOW."""
+def reset_release(parameters, codes, start=PLAIN_START):
+    """Middle of the reset's release, RESET_LEAD before the first ckd fall after the start's reset window."""
     fall = parameters.sample_odd_s[int(codes["deskew"])] - parameters.aperture_s  # ck8 rise to a ckd fall
     first = CK8_RISE + fall
-    first += np.ceil((RESET_WINDOW - first) / PERIOD) * PERIOD
+    first += np.ceil((start.reset_window - first) / PERIOD) * PERIOD
     return first - RESET_LEAD
 
 
@@ -174,8 +233,8 @@ def probe_names(route):
     return probes
 
 
-def write_deck(route, env, waveform_file):
-    stop = SIMULATED_BITS * UI
+def write_deck(route, env, waveform_file, start=PLAIN_START):
+    stop = start.stop
     if "grouped" not in env:
         blocks.group_drivers(blocks.ROUTES[route.name], env)
     includes = [env["header"], env["netlist"], env["dies"], *env["far_cells"]]
@@ -318,10 +377,10 @@ def recover_words(time, wave, t_from, vdd):
     return received
 
 
-def reference_offset(time, volts, eye, serial, threshold):
+def reference_offset(time, volts, eye, serial, threshold, start=PLAIN_START):
     # Midpoint of the steady levels: the last bit of every run of four or more
     sampling = FIRST_BIT + (np.arange(len(serial)) + eye.lag_ui + eye.phase_ui) * UI
-    inside = (sampling > RX_VALID) & (sampling < time[-1])
+    inside = (sampling > start.rx_valid) & (sampling < time[-1])
     ones, zeros = [], []
     for index in range(4, len(serial)):
         run = serial[index - 3:index + 1]
@@ -332,43 +391,44 @@ def reference_offset(time, volts, eye, serial, threshold):
     return threshold - 0.5 * (np.mean(ones) + np.mean(zeros))
 
 
-def even_sampling_instants(time, wave, vdd, aperture):
+def even_sampling_instants(time, wave, vdd, aperture, start=PLAIN_START):
     # The even slicer decides on the falling edge of the deskewed ckb
     edges = crossings(time, wave["v(xlane.xrx.ckbd)"], vdd / 2, rising=False)
-    edges = edges[edges > RX_VALID]
+    edges = edges[edges > start.rx_valid]
     if len(edges) < 8:
         raise BenchError("the deskewed ckb has too few edges")
     return edges + aperture
 
 
-def model_comparison(env, wave, eye, parameters, codes):
+def model_comparison(env, wave, eye, parameters, codes, start=PLAIN_START):
     time = wave["time"]
     launch = lane_compare.launch_grid(time, wave["v(ck8)"], env["vdd_tx"])
-    instants = even_sampling_instants(time, wave, env["vdd"], parameters.aperture_s)
-    count = SIMULATED_BITS + 8
-    figures, note = lane_compare.compare(parameters, patterns(count), FIRST_BIT, (RX_VALID, time[-1]),
+    instants = even_sampling_instants(time, wave, env["vdd"], parameters.aperture_s, start)
+    count = start.bits + 8
+    figures, note = lane_compare.compare(parameters, patterns(count, start), FIRST_BIT, (start.rx_valid, time[-1]),
                                          eye, launch, instants, int(codes["deskew"]),
                                          reference_v=trained_reference(parameters, codes))
     return figures, note
 
 
-def analyse(route, env, wave, serial, parameters=None, codes=None):
+def analyse(route, env, wave, serial, parameters=None, codes=None, start=PLAIN_START):
     time = wave["time"]
-    received = recover_words(time, wave, RX_VALID, env["vdd"])
+    received = recover_words(time, wave, start.rx_valid, env["vdd"])
     errors, compared, rotation = bitstream.compare(received, serial[:PRBS_PERIOD])
 
-    threshold = float(np.mean(wave[f"v({route.reference})"][time > RX_VALID]))
+    threshold = float(np.mean(wave[f"v({route.reference})"][time > start.rx_valid]))
     eye = measure_eye(time, wave["v(rx_pad)"], UI, serial, FIRST_BIT, threshold,
-                      (RX_VALID, time[-1]), max_lag_ui=32)
-    offset = reference_offset(time, wave["v(rx_pad)"], eye, serial, threshold)
+                      (start.rx_valid, time[-1]), max_lag_ui=32)
+    offset = reference_offset(time, wave["v(rx_pad)"], eye, serial, threshold, start)
 
-    energy_stop = ENERGY_START + PRBS_PERIOD * UI
+    energy_start = start.energy_start
+    energy_stop = energy_start + PRBS_PERIOD * UI
     def supply(group):
         return env["vdd_tx"] if group in TRANSMIT_GROUPS else env["vdd"]
 
     supplies = {group: (supply(group), wave[f"i(v{group})"], 1.0) for group in DATA_GROUPS}
     supplies.update({group: (supply(group), wave[f"i(v{group})"], 1 / 16) for group in CLOCK_GROUPS})
-    energy, breakdown = energy_per_bit(time, supplies, ENERGY_START, energy_stop, PRBS_PERIOD)
+    energy, breakdown = energy_per_bit(time, supplies, energy_start, energy_stop, PRBS_PERIOD)
 
     figures = {
         "bits_compared": f"{compared}",
@@ -383,7 +443,7 @@ def analyse(route, env, wave, serial, parameters=None, codes=None):
             f" threshold {threshold * 1e3:.1f} mV")
 
     if parameters is not None:
-        compared, model_note = model_comparison(env, wave, eye, parameters, codes)
+        compared, model_note = model_comparison(env, wave, eye, parameters, codes, start)
         figures.update({name: f"{value:.3f}" for name, value in compared.items()})
         note += ", " + model_note
     return figures, note
@@ -399,8 +459,9 @@ def main(argv=None):
 
     try:
         env = dies.prepare(environment())
-        text, serial = stimulus(env["vdd_tx"])
-        stop = SIMULATED_BITS * UI
+        start = start_for(env)
+        text, serial = stimulus(env["vdd_tx"], start)
+        stop = start.stop
         cost, budget = {}, {}
         if args.waveform:
             waveform_file = args.waveform
@@ -417,11 +478,11 @@ def main(argv=None):
             budget = model_bench.budget_figures(parameters, codes, details)
             (env["folder"] / "codes.sp").write_text(codes_deck(codes, parameters))
             (env["folder"] / "start.sp").write_text(front_end_start(route, env, parameters, codes))
-            release = reset_release(parameters, codes)
+            release = reset_release(parameters, codes, start)
             cost["reset_release_ps"] = f"{release * 1e12:.1f}"
             (env["folder"] / "stimulus.sp").write_text(text + reset_stimulus(release))
             waveform_file = env["folder"] / f"lane_{route.name}.txt"
-            deck, probes, stop = write_deck(route, env, waveform_file)
+            deck, probes, stop = write_deck(route, env, waveform_file, start)
             deck_file = env["folder"] / f"lane_{route.name}.sp"
             deck_file.write_text(deck)
             cost["devices"] = f"{count_devices(deck_file)}"
@@ -430,9 +491,9 @@ def main(argv=None):
             # operating system's account of the ngspice process
             cpu_before = children_cpu_seconds()
             run_ngspice(env["folder"], f"lane_{route.name}", deck)
-            cost["cpu_seconds_per_bit"] = f"{(children_cpu_seconds() - cpu_before) / SIMULATED_BITS:.3f}"
+            cost["cpu_seconds_per_bit"] = f"{(children_cpu_seconds() - cpu_before) / start.bits:.3f}"
         wave = load(waveform_file, probes, stop_time=stop)
-        figures, note = analyse(route, env, wave, serial, parameters, codes)
+        figures, note = analyse(route, env, wave, serial, parameters, codes, start)
         figures.update({
             "deskew_code": f"{int(codes['deskew'])}",
             "trim_even_code": f"{int(codes['trim_even'])}",

@@ -190,12 +190,47 @@ def test_undefined_subcircuit_is_an_error(tmp_path):
 
 # START-UP
 
-def test_run_holds_a_whole_energy_period_and_enough_words():
-    stop = lane_bench.SIMULATED_BITS * UI
-    assert lane_bench.ENERGY_START >= lane_bench.RX_VALID
-    assert lane_bench.ENERGY_START + lane_bench.PRBS_PERIOD * UI <= stop
+@pytest.mark.parametrize("start", [lane_bench.PLAIN_START, lane_bench.LATE_START])
+def test_run_holds_a_whole_energy_period_and_enough_words(start):
+    assert start.energy_start >= start.rx_valid
+    assert start.energy_start + lane_bench.PRBS_PERIOD * UI <= start.stop
     # a word is read every 8 UI after RX_VALID, and at least 127 bits must be compared
-    assert (stop - lane_bench.RX_VALID) // (8 * UI) * 8 >= 127
+    assert (start.stop - start.rx_valid) // (8 * UI) * 8 >= 127
+
+
+def test_plain_start_keeps_the_bench_constants():
+    start = lane_bench.PLAIN_START
+    assert (start.reset_window, start.rx_valid, start.energy_start, start.bits, start.pattern_start) == (
+        lane_bench.RESET_WINDOW, lane_bench.RX_VALID, lane_bench.ENERGY_START, lane_bench.SIMULATED_BITS,
+        lane_bench.PATTERN_START)
+
+
+def test_late_start_reads_the_same_bits_a_word_later():
+    late, plain = lane_bench.LATE_START, lane_bench.PLAIN_START
+    assert late.rx_valid - plain.rx_valid == pytest.approx(8 * UI)
+    assert late.stop - plain.stop == pytest.approx(8 * UI)
+    count = plain.bits + 8
+    early = lane_bench.patterns(count, plain)
+    shifted = lane_bench.patterns(count + 8, late)
+    # bit k of a plain run is bit k + 8 of a late one, a word later on the same grid
+    for name in early:
+        assert shifted[name][8:] == early[name]
+
+
+@pytest.mark.parametrize("text, start", [(".param wire_scale=1\n", lane_bench.PLAIN_START),
+                                         (".param wire_scale=2.0\n", lane_bench.LATE_START),
+                                         (".param wire_scale = 1.5\n", lane_bench.LATE_START)])
+def test_start_follows_the_wire_scale_of_the_header(tmp_path, text, start):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n" + text)
+    assert lane_bench.start_for({"header": header}) == start
+
+
+def test_header_without_wire_scale_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    with pytest.raises(lane_bench.BenchError, match="0 wire_scale"):
+        lane_bench.start_for({"header": header})
 
 
 @pytest.mark.parametrize("odd_delay", [407.4e-12, 470e-12, 530e-12])
