@@ -285,9 +285,12 @@ Open
 ~~~~
 
 - **Integral nonlinearity** (design review W6, ``review_w6_deskew_inl``). The deskew bench
-  gives ``max_inl_steps`` 4.26, 3.60, 3.81 and 4.75 at tt, ss_hot, ss_cold and ff_cold
-  against half a mean step (schematic), and the line bows below its end-point line by up to
-  4.3 ps at tt (code 53). Each bit alone adds 0.74, 1.80, 4.05, 8.03, 16.78, 36.80 and
+  gives ``max_inl_steps`` 3.15, 2.59 and 2.49 at ff_cold, ss_hot and ss_cold against half a
+  mean step with the present line (schematic). The lvt line before it gave 4.75, 3.60 and
+  3.81 there and 4.26 at tt (not run at tt since), and the analysis below was made on it;
+  the resize of the present line from the same fit cut the pair terms by about a quarter
+  (codes 5 and 6 from 3.19 to 2.33 ps at ss_hot). The lvt line bowed below its end-point
+  line by up to 4.3 ps at tt (code 53). Each bit alone adds 0.74, 1.80, 4.05, 8.03, 16.78, 36.80 and
   74.57 ps at tt, 142.75 ps in all, while the range is 152.4 ps. A fit with one weight a bit
   and one term a pair of bits leaves 0.08 ps rms, and the pair terms sit where two bits'
   loads share a node or lie on neighbouring nodes (codes 5 and 6 2.97 ps, 4 and 6 2.22, 3
@@ -320,10 +323,11 @@ Sampling skew under mismatch
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The odd slicer samples on the falling edge of ckd and the even slicer on the falling edge
-of ckbd, each through its own line. Without mismatch ``clock_skew`` gives 0.18 to 0.22 ps
-at every corner. With mismatch the 30-seed run at tt gives -11.68 ps at worst and 4.83 ps
-sigma at code 127 (``review_v4_skew_mismatch``, 2 ps), against 0.35 ps sigma at the far
-tap. A first run gave 2.2 ps sigma at code 0 and 4.0 ps at code 127, and code 127 was the
+of ckbd, each through its own line. Without mismatch ``clock_skew`` gives 0.22 to 0.48 ps
+at every corner. With mismatch the 30-seed run at tt gave -11.68 ps at worst and 4.83 ps
+sigma at code 127 with the lvt line (``review_v4_skew_mismatch``, 2 ps), against 0.35 ps
+sigma at the far tap, and gives -8.71 ps and 3.45 ps with the slvt stage P devices and
+loads of the present line (Clock lost at the far tap with doubled loads). A first run gave 2.2 ps sigma at code 0 and 4.0 ps at code 127, and code 127 was the
 worse on 26 of 30 seeds, so the bench runs it alone. The lines' one-fin input inverters
 gave about 2 ps sigma at code 0, and a 192-fin buffer stage cut that by only a quarter.
 The runs below are scratch copies of the bench at tt. In the group runs only one group
@@ -349,10 +353,11 @@ lines and a sixteenth of the buffers at code 63, range and steps from scratch sw
 ====================================  ===========  =======  ===========  =============  ====================
 line                                  worst of 30  sigma    energy       ff_cold range  step, ss_hot/ss_cold
 ====================================  ===========  =======  ===========  =============  ====================
-present (1-fin inputs, P3/N3 stages)  -11.68 ps    4.83 ps  26.08 fJ/b   132.29 ps      3.14, 3.19 ps
+lvt line, 1-fin inputs, P3/N3 stages  -11.68 ps    4.83 ps  26.08 fJ/b   132.29 ps      3.14, 3.19 ps
 1: input inverters 4/4 fins           -9.98 ps     4.52 ps  +0.29 fJ/b   132.05 ps      3.12, 3.55 ps
 2: stages, loads, switches doubled    -9.38 ps     3.65 ps  +16.65 fJ/b  137.68 ps      3.06, 2.81 ps
 3: inputs 4/4, stage NMOS 6 fins      -5.89 ps     2.66 ps  +3.41 fJ/b   79.85 ps       1.90, 1.91 ps
+present: slvt P and loads, 6-fin sw.  -8.71 ps     3.45 ps  +0.47 fJ/b   133.59 ps      2.58, 2.40 ps
 ====================================  ===========  =======  ===========  =============  ====================
 
 Attempt 2 confirms the scaling but is far over the 5 fJ/b allowance and steps back 0.27 ps
@@ -419,9 +424,56 @@ codes 112, 116, 124 and 127 only two or three of five pulses leave, in a 1.5 ns 
 while code 120 passes with 31.0 ps. With four or five pulses the long table still falls.
 Two single-device changes at the line input, replayed on the same taps, did worse: a 2-fin
 input N lost a pulse at code 64 (short) and 112 (long), and a 2-fin input P let only 1 of 3
-edges out at code 127 on both routes. This is not fixed: the line needs rising and falling
-delays that stay balanced under doubled loads at ss_hot, which its redesign for integral
-nonlinearity must also give (``wire2_lane_errors``).
+edges out at code 127 on both routes.
+
+A scratch replay of the short route's far tap (high for 59.2 ps) at code 112 with every
+node probed showed the cause. The short high phase lost 1 to 2 ps at each loaded node of
+the first half and 3 to 10 ps a node pair in the second, down to 19.8 ps at s25, and the
+odd loaded nodes s17 to s23 peaked at 0.601 to 0.487 V before they fell again. A node
+still short of the rail lets its next edge out early, so a phase shrinks faster the
+shorter it gets. The node behind each three-fin code switch bounced by about 0.1 V, so the
+switch's resistance sat in series with the top of every rising edge, where the stage P is
+in triode. The attempts below are scratch replays of both far taps at eight codes with
+three pulses a code (loads scaled by s to keep the range; range and code-0 delay from the
+deskew bench's end decks; "low at 116" is cko's third low phase at code 116 against
+65.8 ps at the input).
+
+==========================================  =============  ==========  ===========================  =====================  =========================================
+change                                      ff_cold range  code 0, tt  fall less rise, 127, ss_hot  short tap, low at 116  long tap, low at 116
+==========================================  =============  ==========  ===========================  =====================  =========================================
+none                                        132.66 ps      121.22 ps   0.24 ps                      lost at 116, 124, 127  falls 344.84 to 343.48 ps from 112 to 116
+slvt stage P, s 1.12                        131.81 ps      113.42 ps   2.84 ps                      84.7 ps                80.5 ps
+stage P 4 fins, s 1.14                      132.75 ps      117.65 ps   3.53 ps                      85.8 ps                81.2 ps
+slvt stage P and N, s 1.28                  130.90 ps      106.25 ps   0.88 ps                      lost at 100 to 127     lost at 116 and 127
+slvt loads                                  145.16 ps      121.93 ps   0.24 ps                      lost at 100 to 127     lost at 100 to 127
+slvt stage P 4 fins, s 1.2                  123.54 ps      110.38 ps   5.28 ps                      73.9 ps                71.5 ps
+slvt stage P and loads, s 1.03              133.07 ps      113.81 ps   2.31 ps                      81.8 ps                78.3 ps
+switches doubled                            149.31 ps      123.96 ps   -0.06 ps                     88.1 ps                83.4 ps
+slvt P and loads, switches doubled, s 0.88  133.40 ps      116.00 ps   0.79 ps                      71.6 ps                70.3 ps
+the same with switches tripled, s 0.85      129.16 ps      118.18 ps   0.59 ps                      70.3 ps                69.1 ps
+==========================================  =============  ==========  ===========================  =====================  =========================================
+
+A stronger P shortens the tail but unbalances the rising and falling delays beyond what the
+twins cancel, and an slvt N needs more load fins for the range, which undoes the gain. The
+line now has slvt stage P devices, slvt gate loads and six-fin switches on every large load.
+The first resize (s 0.88) stepped 4.30 ps from 63 to 64 and fell 0.48 ps from 47 to 48 at
+ss_hot, so each bit was sized again from a fit of the deskew bench's delays with one weight
+a bit and one term a pair of bits, with one twin a fin larger where a bit needed half a fin.
+The device count is unchanged (196). The deskew bench gives 133.59 ps of range at ff_cold,
+largest steps of 2.58 and 2.40 ps at ss_hot and ss_cold, no decrease at any of its three
+corners and rising and falling delays within 1.08 ps (``signoff sim signoff/lane.toml deskew
+--corner C``, schematic). ``clock_skew`` gives 0.289, 0.220, 0.296 and 0.480 ps at tt,
+ss_hot, ss_cold and ff_cold, the line is 5.5 ps faster at code 0 (tt), and the model bench's
+clock excess at tt is 141.89 ps against 146.97 ps. The two lines draw 0.47 fJ/b more (model
+bench, tt).
+
+With doubled loads at ss_hot both lanes then passed the block benches and finished, but
+read 2 and 1 wrong bits (long, short), all in the first two words. At that corner ckd runs
+periodically only from about 0.88 ns, and the reset, released at 0.53 ns inside a 221 ps
+high phase of ckd, left the first ck2o fall after ``RX_VALID`` on a stale word. Scratch
+copies of both lane decks with the release 500 ps later read no error in the 120 bits
+after 1.8 ns. The lane bench now releases the reset a word later in runs with doubled
+loads, and simulates a word more (Lane benches and cost).
 
 Model
 -----
@@ -656,6 +708,12 @@ Lane benches and cost
   bench around a start-up race of the divider rather than mending it: a release at any
   phase of ckd, as on silicon, is not checked, and the item stays open
   (``divider_reset_release``).
+- **Late clock with doubled loads.** At ss_hot with doubled loads ckd ran periodically only
+  from about 0.88 ns, and a release at 0.53 ns left the first word after ``RX_VALID`` stale
+  (Clock lost at the far tap with doubled loads). Runs whose header sets ``wire_scale``
+  above 1 release the reset, open the read window and start the energy period a word
+  (0.5 ns) later, simulate 157 bits, and start their patterns a word earlier, so the window
+  holds the same bits as a plain run's. Plain runs keep the timing above.
 - **Reference offset and the measured window.** With the run 0.5 ns earlier the tt long
   reference offset read 2.90 mV against 1.82 mV (limit 3 mV), and the old waveform gives
   2.91 mV when read from 1.3 ns. The offset comes from the last bit of a few runs of four or
