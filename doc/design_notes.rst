@@ -453,6 +453,29 @@ slvt P and loads, switches doubled, s 0.88  133.40 ps      116.00 ps   0.79 ps  
 the same with switches tripled, s 0.85      129.16 ps      118.18 ps   0.59 ps                      70.3 ps                69.1 ps
 ==========================================  =============  ==========  ===========================  =====================  =========================================
 
+A second series changed the switch or the load instead (scratch replays of the long tap at
+code 116 with eight periods a code, ss_hot, doubled loads). It showed the same cause from
+the switch node, which rose by 0.09 V on a rising edge, fell by 0.10 to 0.14 V on a
+falling one and took about 40 ps to recover.
+
+=======================================  ================================  ============  ===================================
+change                                   rise less fall, cko high          code 0 at tt  other
+=======================================  ================================  ============  ===================================
+none                                     34.3 ps, 25.6 ps                  117.8 ps      196 devices
+lvt switches, 6 fins on large loads      18.8 ps, 41.1 ps                  120.4 ps      range 166.9 ps at tt
+lvt switches, 12 fins                    15.0 ps, 44.9 ps                  not run
+slvt 3-fin switches, no bleed resistors  29.1 ps, 30.8 ps                  117.4 ps      168 devices
+load on a code complement, no switch     not run                           194.1 ps      range 101.6 ps at tt
+NMOS and PMOS halves a load              16.4 ps, 43.5 ps                  133.4 ps      322 devices
+slvt 6-fin switches, no bleed resistors  10.7 to 11.7 ps, 47.5 to 49.6 ps  120.1 ps      168 devices, clock excess 149.02 ps
+=======================================  ================================  ============  ===================================
+
+The last row also carries both lanes at ss_hot with doubled loads, but its model timing
+margin at tt is 0.168 UI against 0.198 UI for the line kept, whose clock excess, steps,
+integral nonlinearity and mismatch are also smaller. One resize of that series (codes 6 and 5
+at 40 and 34 fins, 155 ps of range at tt) trained no deskew window on 14 of 17 bits at tt,
+while the same tables shifted by 1.5 ps either way trained (``deskew_training_band``).
+
 A stronger P shortens the tail but unbalances the rising and falling delays beyond what the
 twins cancel, and an slvt N needs more load fins for the range, which undoes the gain. The
 line now has slvt stage P devices, slvt gate loads and six-fin switches on every large load.

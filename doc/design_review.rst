@@ -381,10 +381,10 @@ each stands in ``signoff/pending`` with that reason under the key in its last co
        unchanged.
      - ``deskew`` bench's integral nonlinearity (``max_inl_steps``), held within 0.5 by a
        project row at the bench's three corners (ss_hot, ss_cold and ff_cold), and the
-       ``logic`` bench (row ``logic_failures``). The line is not even yet (3.60 to 4.75
-       mean steps after three recorded placements, ``review_w6_deskew_inl`` open), and
-       ``logic_failures`` is met on the typical sets remade from the present blocks, not
-       by a fix of the line.
+       ``logic`` bench (row ``logic_failures``). The line is not even yet (2.49 to 3.15
+       mean steps after its resize with slvt stage P devices and loads, three recorded
+       placements before it, ``review_w6_deskew_inl`` open), and ``logic_failures`` is met
+       on the typical sets remade from the present blocks, not by a fix of the line.
    * - W7
      - CI cannot finish on a 2-core machine. A whole run holds about 305 CPU minutes of
        jobs with the faults, about 153 minutes on 2 cores against CI's 120, before the
