@@ -888,55 +888,62 @@ sign there, as at the locked ss_cold.
 Cost of the sign-off run
 ------------------------
 
-The job table below is that of a whole ``.ci/run`` on a clean clone of f5bbae9 with an empty
+The job table below is that of a whole ``.ci/run`` on a clean clone of 6e4a5a9 with an empty
 HOME, pinned to two cores (``taskset -c 0,1``), read with ``python3 -m benches.job_table
 build/signoff/lane`` on its folder. signoff runs one job a core, so a job's minutes from its
-folder's first file to its last are its CPU minutes. The run took 70 min 42 s and 138.3 CPU
-minutes (user and system time of ``.ci/run``, pytest and the RTL build included), against CI's
-120 minutes and the 150 CPU minutes before the flow.
+folder's first file to its last are its CPU minutes. The run ended SIGNOFF OPEN with exit 0
+(spec 56 of 62, faults 3 of 3) after 86 min 2 s and 167.4 CPU minutes (user and system time
+of ``.ci/run``, pytest and the RTL build included), against CI's 120 minutes and the 150 CPU
+minutes before the flow, so the budget is missed by about 17 minutes.
 
 ===========================================  ====  ===========  =================================
 jobs                                         jobs  CPU minutes  per job
 ===========================================  ====  ===========  =================================
-lane_long (four corners, two split dies)     6     45.1         7.5 to 9.2, one stopped at 1.9
-lane_short (four corners, two split dies)    6     43.5         5.3 to 8.3
-deskew                                       3     12.7         4.0 to 4.7
-model                                        4     8.7          2.1 to 2.5
-slicer_offset                                4     7.2          1.2 to 2.1
-logic                                        1     5.9
-clock_skew (30 seeds at tt)                  4     3.8          2.4 at tt, 0.4 to 0.5 elsewhere
-slicer_latch                                 4     2.3          0.5 to 0.7
-tx_pulse                                     8     1.1          0.1 to 0.2
-slicer_decision, divider_phase, channel      4     1.0
-faults: logic_window_edge                    1     2.6
-faults: clk_buffer_first_stage (model, tt)   1     2.0
-faults: latch_nand (slicer_latch)            4     3.7
-total                                        50    139.6
+lane_long (four corners, two split dies)     6     54.4         8.4 to 9.8
+lane_short (four corners, two split dies)    6     51.7         7.7 to 9.0
+deskew                                       3     13.6         4.5 to 4.6
+model                                        4     12.4         2.6 to 3.5
+logic                                        1     6.4
+clock_skew (30 seeds at tt)                  4     6.2          4.0 at tt, 0.7 to 0.8 elsewhere
+slicer_offset                                4     5.4          0.8 to 1.5
+slicer_latch                                 4     4.6          1.1 to 1.2
+tx_pulse                                     8     1.8          0.2 to 0.3
+slicer_decision, divider_phase, channel      4     0.9
+faults: logic_window_edge                    1     3.1
+faults: clk_buffer_first_stage (model, tt)   1     2.8
+faults: latch_nand (slicer_latch)            4     5.6
+total                                        50    169.4
 ===========================================  ====  ===========  =================================
 
-- That run ended SIGNOFF FAIL on two slips, both mended before the next whole run. The long
-  route's fast-far split case stopped in its deskew sweep after 1.9 minutes (code lead,
-  Lane benches and cost), and the latch_nand fault gave no value at ss_cold (Slicer-latch
-  deck). A whole split lane costs about 8.5 minutes and the latch deck about a third more
-  on the default solver, so the mended run should come to about 147 CPU minutes on two
-  cores. That is an estimate from this table, not a measured run.
-- The mended commit a17ba61 then ran whole on 8 cores (clean clone, empty HOME): SIGNOFF
-  OPEN with exit 0, spec 56 of 62 and faults 3 of 3, in 37 min 20 s and 149.0 CPU minutes
-  (user and system time of ``.ci/run``). For its first 31 minutes a stray earlier
-  ``.ci/run``, whose clone had been deleted and made again at the same path, ran beside it
-  and wrote into the same build paths, so it is not a clean run, and its folders' file
-  times (about 245 job minutes, jobs waiting for cores) do not give its CPU.
+- Against the 2-core run on f5bbae9 (138.3 CPU minutes, one split lane stopped after 1.9
+  minutes and one fault corner without a value) the lanes average 8.8 minutes against 7.9,
+  the model bench 3.1 against 2.2, the clock-skew bench 6.2 against 3.8 and the latch deck
+  and its fault 10.2 against 6.0, while the offset bench fell from 7.2 to 5.4. The latch
+  deck is back on the default solver (Slicer-latch deck), which accounts for about 4 of
+  those minutes. The lanes' block benches and training took 153 to 200 CPU s each and their transients
+  2.0 to 2.6 CPU s a bit, as before within the spread seen. The deskew line changed between
+  the runs (slvt stage P devices and loads, same device count), and no run separated its
+  share from the machine's spread.
+- The same bench at the same corner costs 10 to 40% more or less CPU from run to run on this
+  machine (for example the model bench at tt took 2.58 minutes in the run above and 3.2 in a
+  single run with the same deskew line beside other jobs), so a run near the budget can land on
+  either side of it. The budget needs a cut of about 20 CPU minutes with margin, not a
+  lucky run.
 - With every core busy a job costs more CPU than on a quiet machine: the same deskew corner
-  took 5.3 to 5.9 minutes in the 8-core run on c7d83a6 and 4.0 to 4.7 here, and single runs
-  of one bench varied by up to 40% with the machine's load. The table of an 8-core run
-  therefore sums higher than the 2-core one that the budget is for.
-- Inside the 2-core run a lane costs 2.1 to 2.5 CPU seconds a bit over 149 bits, with 1,097
-  simulated devices, plus about 3 minutes of block benches and training.
-- The savings came from the looser tolerances (lane, block and clock-skew decks), fewer
-  simulated bits and stand-ins for the bench drivers in the lane, the slicer cut to its
-  clock pin in the block benches' deskew sweep, the offset bench's grouped operating points
-  and interpolated thresholds, the logic bench's whole-vector RTL and numpy kernels, and a
-  fault case that stops at its first failed run (sections above).
-- The levers left are the lane transient (the deskew lines and slicers are a third of its
-  devices, and the 2 ps step limit stays), the deskew bench's 1 ps step over 128 codes, and
-  the slicer search's per-run start-up.
+  took 5.3 to 5.9 minutes in the 8-core run on c7d83a6 and 4.0 to 4.7 in the 2-core run on
+  f5bbae9. The table of an 8-core run therefore sums higher than the 2-core one that the
+  budget is for. An 8-core run of a17ba61 was spoiled by a stray earlier run that wrote into
+  the same build paths, so its 149.0 CPU minutes are not a figure of the design.
+- Inside the 2-core run a lane costs 2.0 to 2.6 CPU seconds a bit over 149 bits, with 1,097
+  simulated devices, plus about 2.5 to 3.3 minutes of block benches and training.
+- The savings so far came from the looser tolerances (lane, block and clock-skew decks),
+  fewer simulated bits and stand-ins for the bench drivers in the lane, the slicer cut to
+  its clock pin in the block benches' deskew sweep, the offset bench's grouped operating
+  points and interpolated thresholds, the logic bench's whole-vector RTL and numpy kernels,
+  and a fault case that stops at its first failed run (sections above).
+- The levers left are the lanes' block benches (about 32 CPU minutes over twelve lanes, and
+  the model bench runs the same benches at each corner), of which the replayed deskew sweep
+  with three pulses a code is the largest part (54 to 77 CPU s a lane), the latch deck's
+  solver, the lane transient (the deskew lines and slicers are a third of its devices, and
+  the 2 ps step limit stays), the deskew bench's 1 ps step over 128 codes, and the slicer
+  search's per-run start-up.

@@ -396,8 +396,7 @@ each stands in ``signoff/pending`` with that reason under the key in its last co
      - The design notes' job table of the last whole run (section Cost of the sign-off
        run), summing to the budget, and each lane bench's printed ``devices`` and
        ``cpu_seconds_per_bit``. Open until one green whole run meets it (``ci_time``): the
-       run pinned to two cores on f5bbae9 took 70 min 42 s and 138.3 CPU minutes but
-       stopped one split lane and one fault corner on slips mended since.
+       green run pinned to two cores on 6e4a5a9 took 86 min 2 s and 167.4 CPU minutes.
    * - W8
      - The receive die's logic synthesises to about 66,000 generic cells (9,400 flops,
        about 3,700 cells a lane, of which the deskew search takes 1,190, the vertical scan

@@ -36,53 +36,53 @@ Each leaf block is one subcircuit in `spice/`, with the reason for each size bes
 
 The figures come from the schematic (ngspice 45 transient runs on the ASAP7 models) unless marked model. Every lane run trains its codes first: the block benches measure the model's parameters at the run's own corner, the logic trains the slicer trims, the deskew code and the reference trim on that model in Icarus, and the transistor lane then runs with the codes of bit 0. Each lane run simulates 149 bits of PRBS7 at 16 Gb/s, with true PRBS9 and PRBS15 aggressors, and compares 128 of them. It is a short run and shows no low error rate.
 
-Every figure below comes from one whole `.ci/run` (`signoff run signoff/lane.toml`) on a clean clone of commit c7d83a6 with an empty HOME, unless another run is named (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs the typical long lane and, because rows name them at tt, its two split-die cases. `make lane` runs both typical lanes, their split-die cases and the channel, and prints the typical table.
+Every figure below comes from one whole `.ci/run` (`signoff run signoff/lane.toml`) on a clean clone of commit 6e4a5a9 with an empty HOME, pinned to two cores, unless another run is named (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs the typical long lane and, because rows name them at tt, its two split-die cases. `make lane` runs both typical lanes, their split-die cases and the channel, and prints the typical table.
 
 ### Lane at every corner
 
 | corner | long: errors, eye height, width, energy | short: errors, eye height, width, energy |
 |---|---|---|
-| tt (0.70 V, 25 C) | 0 of 128, 162.3 mV, 0.797 UI, 0.245 pJ/b | 0 of 128, 454.7 mV, 0.844 UI, 0.146 pJ/b |
-| ss_hot (0.665 V, 105 C) | 0 of 128, 120.3 mV, 0.859 UI, 0.190 pJ/b | 0 of 128, 308.7 mV, 0.828 UI, 0.116 pJ/b |
-| ss_cold (0.665 V, 0 C) | 0 of 128, 137.6 mV, 0.812 UI, 0.189 pJ/b | 0 of 128, 347.4 mV, 0.812 UI, 0.118 pJ/b |
-| ff_cold (0.735 V, 0 C) | 0 of 136, 175.9 mV, 0.828 UI, 0.309 pJ/b | 0 of 128, 587.4 mV, 0.859 UI, 0.179 pJ/b |
+| tt (0.70 V, 25 C) | 0 of 128, 162.2 mV, 0.797 UI, 0.245 pJ/b | 0 of 128, 455.1 mV, 0.844 UI, 0.147 pJ/b |
+| ss_hot (0.665 V, 105 C) | 0 of 128, 120.3 mV, 0.875 UI, 0.191 pJ/b | 0 of 128, 308.6 mV, 0.828 UI, 0.117 pJ/b |
+| ss_cold (0.665 V, 0 C) | 0 of 128, 137.7 mV, 0.812 UI, 0.195 pJ/b | 0 of 128, 347.1 mV, 0.812 UI, 0.114 pJ/b |
+| ff_cold (0.735 V, 0 C) | 0 of 128, 175.0 mV, 0.812 UI, 0.321 pJ/b | 0 of 128, 587.0 mV, 0.859 UI, 0.180 pJ/b |
 
 The limits are 60 mV of long-route eye height and 0.6 UI of short-route width at the slow corners, and 0.6 and 0.5 pJ/b at tt (stretch 0.3 on the short route). The eyes are at the slicer input.
 
 | corner | long: trained deskew code, trims, reference trim, reference less the steady midpoint | short: the same |
 |---|---|---|
-| tt | 63, 14/14, 19, +1.8 mV | 58, 15/15, 1, -1.8 mV |
-| ss_hot | 59, 14/14, 19, +2.1 mV | 59, 15/15, 4, +2.4 mV |
-| ss_cold | 27, 14/14, 16, -1.0 mV | 73, 15/15, 0, -0.0 mV |
-| ff_cold | 40, 14/14, 17, -1.1 mV | 35, 15/15, 0, -6.6 mV |
+| tt | 67, 14/14, 18, +0.8 mV | 63, 15/15, 1, -1.8 mV |
+| ss_hot | 65, 14/14, 18, +0.8 mV | 65, 15/15, 5, +3.4 mV |
+| ss_cold | 83, 14/14, 15, -1.8 mV | 32, 15/15, 0, -0.1 mV |
+| ff_cold | 100, 14/14, 18, +0.2 mV | 36, 15/15, 0, -6.5 mV |
 
-On the short route the clock pads average 14 to 19 mV above the data's steady midpoint (review V7), so the reference scan often ends at trim code 0 or 1, and at ff_cold the bottom of the trim span leaves the short route 6.6 mV below its midpoint, where no row applies. `doc/plots/eye_long_tt.png`, `eye_short_tt.png` and the slow-corner eyes `eye_long_ss_hot.png`, `eye_long_ss_cold.png`, `eye_short_ss_hot.png` and `eye_short_ss_cold.png` show the slicer input of this run's lanes (`python3 -m benches.plot_eye` on each run's waveform, as `make plots` and `make plots-corners` call it). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
+On the short route the clock pads average 14 to 19 mV above the data's steady midpoint (review V7), so the reference scan often ends at trim code 0 or 1, and at ff_cold the bottom of the trim span leaves the short route 6.5 mV below its midpoint, where no row applies. `doc/plots/eye_long_tt.png`, `eye_short_tt.png` and the slow-corner eyes `eye_long_ss_hot.png`, `eye_long_ss_cold.png`, `eye_short_ss_hot.png` and `eye_short_ss_cold.png` show the slicer input of this run's lanes (`python3 -m benches.plot_eye` on each run's waveform, as `make plots` and `make plots-corners` call it). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
 
 ### Model against the lane
 
 | corner | long: height, width, sampling point | short: height, width, sampling point |
 |---|---|---|
-| tt | 1.0%, 0.0%, 1.89 ps | 1.5%, 0.0%, 0.82 ps |
-| ss_hot | 2.5%, 1.8%, 2.25 ps | 0.3%, 5.7%, 2.00 ps |
-| ss_cold | 1.5%, 1.9%, 2.73 ps | 0.2%, 1.9%, 2.53 ps |
-| ff_cold | 0.1%, 1.9%, 0.94 ps | 0.2%, 0.0%, 0.33 ps |
+| tt | 0.9%, 0.0%, 1.52 ps | 1.7%, 1.9%, 0.64 ps |
+| ss_hot | 2.5%, 1.8%, 1.97 ps | 0.2%, 3.8%, 1.95 ps |
+| ss_cold | 1.5%, 1.9%, 2.30 ps | 0.3%, 1.9%, 2.17 ps |
+| ff_cold | 0.5%, 0.0%, 0.93 ps | 1.4%, 0.0%, 0.81 ps |
 
 The limits are 20% and 4 ps (model against schematic, over each lane run's own patterns), and every figure is met. Both eyes are centred on the middle of their open interval at the reference, and the model's eye is taken at the trained reference. With the centre at the largest opening the short route at ff_cold read 4.70 ps in the run on c94a6a3, because the eye's top is flat there.
 
 | figure (model bench for the long route, lane_short for the short route) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| long eye height at 1e-15 | 68.1 mV | 47.4 mV | 54.0 mV | 79.0 mV |
-| long eye width at 1e-15 | 0.474 UI | 0.375 UI | 0.406 UI | 0.493 UI |
-| long timing margin (limit 0.2 UI) | 0.194 UI | 0.101 UI | 0.115 UI | 0.183 UI |
-| long clock-line shift, early and late | 2.36, 2.34 ps | 2.78, 2.77 ps | 2.61, 2.63 ps | 1.99, 2.01 ps |
-| long trained point less the contour's centre | +0.005 UI | -0.042 UI | -0.047 UI | -0.032 UI |
-| short eye width at 1e-15 | 0.634 UI | 0.468 UI | 0.521 UI | 0.717 UI |
-| short timing margin | 0.260 UI | 0.163 UI | 0.182 UI | 0.327 UI |
+| long eye height at 1e-15 | 68.1 mV | 47.5 mV | 54.1 mV | 79.0 mV |
+| long eye width at 1e-15 | 0.474 UI | 0.377 UI | 0.408 UI | 0.495 UI |
+| long timing margin (limit 0.2 UI) | 0.198 UI | 0.088 UI | 0.142 UI | 0.171 UI |
+| long clock-line shift, early and late | 2.36, 2.35 ps | 2.78, 2.79 ps | 2.64, 2.64 ps | 2.05, 2.03 ps |
+| long trained point less the contour's centre | -0.002 UI | -0.056 UI | -0.019 UI | -0.044 UI |
+| short eye width at 1e-15 | 0.634 UI | 0.468 UI | 0.521 UI | 0.716 UI |
+| short timing margin | 0.276 UI | 0.149 UI | 0.196 UI | 0.322 UI |
 | edge settling against the step, long and short (limit 2%) | -1.41%, -0.06% | -1.16%, -0.28% | -1.21%, -0.20% | -1.70%, +0.02% |
-| receive clock path less data path at code 0, long | 147.0 ps | 198.0 ps | 181.9 ps | 115.4 ps |
-| training of 17 bits, long and short | 3.81 us, 3.82 us | 3.39 us, 3.70 us | 2.98 us, 3.78 us | 3.39 us, 3.02 us |
+| receive clock path less data path at code 0, long | 141.9 ps | 189.9 ps | 173.0 ps | 112.2 ps |
+| training of 17 bits, long and short | 3.55 us, 3.93 us | 3.59 us, 3.73 us | 3.75 us, 3.46 us | 3.49 us, 3.16 us |
 
-The long route's timing margin misses its limit at every corner. Each side of the eye now loses only its own clock-line shift (2.0 to 2.8 ps), and what remains is the neighbours' far-end crosstalk: the 1e-15 contour at ss_hot is 0.727 UI wide without it and 0.375 UI with it, so even a centred point holds only 0.188 UI there. The plan cancels it in the driver, which is not built yet. Training grew from about 2.3 us to 3.8 us with the reference scan's band (stretch aim 2 us, which gates nothing). `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` as `make plots-corners` calls it, on the lane_long run folders of the same run).
+The long route's timing margin misses its limit at every corner. Each side of the eye now loses only its own clock-line shift (2.0 to 2.8 ps), and what remains is the neighbours' far-end crosstalk: the 1e-15 contour at ss_hot was 0.727 UI wide without it and 0.375 UI with it in the run on c7d83a6, so even a centred point holds only about 0.188 UI there, and the trained point now lies 0.056 UI early of the centre. The plan cancels it in the driver, which is not built yet. Training grew from about 2.3 us to 3.5 to 3.9 us with the reference scan's band (stretch aim 2 us, which gates nothing). `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` as `make plots-corners` calls it, on the lane_long run folders of the same run).
 
 ### Split dies
 
@@ -90,10 +90,10 @@ Each case runs at tt process and temperature, with the transmitting die and the 
 
 | case | long: errors, eye height, reference less the steady midpoint (limit 5 mV) | short: the same |
 |---|---|---|
-| far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.9 mV, +0.58 mV | 0 of 128, 368.7 mV, -2.80 mV |
-| far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.6 mV, -1.21 mV | 0 of 128, 540.7 mV, -2.80 mV |
+| far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.8 mV, +0.40 mV | 0 of 128, 369.1 mV, -2.76 mV |
+| far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.5 mV, +0.76 mV | 0 of 128, 542.0 mV, -0.63 mV |
 
-The short route with the far die slow read +5.84 mV in the run on c94a6a3, because the vertical scan balanced ones and zeros at the single phase where its walk stopped, close to the pattern's crossing, which the short route's edges lift above the steady midpoint. The scan now sums the balance over a band of phases around the crossing (section Logic and training), and both short cases end at trim code 0.
+The short route with the far die slow read +5.84 mV in the run on c94a6a3, because the vertical scan balanced ones and zeros at the single phase where its walk stopped, close to the pattern's crossing, which the short route's edges lift above the steady midpoint. The scan now sums the balance over a band of phases around the crossing (section Logic and training), and the short cases end at trim codes 0 and 2.
 
 ### Doubled wire loads
 
@@ -118,11 +118,11 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 |---|---|---|
 | serializer and its clock buffers | 3.3 | 3.3 |
 | predriver | 21.5 | 21.1 |
-| driver segments (termination current on the long route) | 164.2 | 72.9 |
+| driver segments (termination current on the long route) | 164.1 | 72.9 |
 | termination and reference | 0.2 | 0.1 |
 | slicers, trim DAC and latches | 1.4 | 1.2 |
 | dividers, odd hold delay and demux | 2.0 | 2.0 |
-| deskew lines | 20.1 | 19.3 |
+| deskew lines | 21.1 | 20.6 |
 | forwarded clock path over 16 (receiver 1.2 and 1.0, buffers and spine 6.4) | 31.9 | 25.9 |
 
 ### Block benches
@@ -132,12 +132,12 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 | `channel` | the bare ladders between 50 ohm ports, and the pulse check | short loss 2.06 dB, long loss 6.46 dB, far-end crosstalk -26.0 dB, pulse error 0.008% |
 | `tx_pulse` | widths of an isolated 1 and an isolated 0 at the pad, both routes, every corner and both wire scales (review V5) | differences -2.10 to +2.72 ps, all within 3 ps |
 | `slicer_latch` | slicer, NOR latch and 1:4 demux, 5 mV and 300 mV of both signs at both common modes (review R1) | 32 decisions, none lost, at every corner |
-| `slicer_offset` | 30 fixed seeds at three common modes with the logic's trim search (review R8, V8, V9) | trimmed 8.8 to 10.0 mV (limit 12), trim span 53.0 to 64.9 mV (at least 50), untrimmed 51.7 to 62.0 mV, net trim current into vref 63 to 90 nA |
+| `slicer_offset` | 30 fixed seeds at three common modes with the logic's trim search (review R8, V8, V9) | trimmed 8.7 to 9.9 mV (limit 12), trim span 53.0 to 64.9 mV (at least 50), untrimmed 51.4 to 61.8 mV, net trim current into vref 63 to 90 nA |
 | `slicer_decision` | 5 mV decision time at the long tap, VDD/2 and 0.3675 V (review R8, V9) | 25.5 ps at ss_hot, 30.3 ps at ss_cold (limit 40) |
-| `deskew` | delay of `clk_deskew` at all 128 codes in one transient, and its integral nonlinearity (review W6) | range 132.2 ps at ff_cold (limit 78), largest step 3.35 ps at ss_cold (limit 4), a decrease of 0.16 ps at ff_cold; nonlinearity 3.60 to 4.75 mean steps against 0.5 (open) |
-| `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.19 to 0.29 ps at every corner without mismatch; -11.72 ps worst of 30 seeds at tt (limit 2, open after three sizing attempts) |
+| `deskew` | delay of `clk_deskew` at all 128 codes in one transient, and its integral nonlinearity (review W6) | range 133.6 ps at ff_cold (limit 78), largest step 2.58 ps at ss_hot (limit 4), no decrease; nonlinearity 2.49 to 3.15 mean steps against 0.5 (open) |
+| `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.22 to 0.48 ps at every corner without mismatch; -8.71 ps worst of 30 seeds at tt (limit 2, open after three sizing attempts) |
 | `divider_phase` | two `rx_divider2` pairs started in opposite states are in phase after one reset (review R9) | 0 ps at tt |
-| `logic` | the logic of both dies in Icarus around the lane model, twelve cases | 12 cases, no failure, 0 unknown outputs after reset, training 3.81 us |
+| `logic` | the logic of both dies in Icarus around the lane model, twelve cases | 12 cases, no failure, 0 unknown outputs after reset, training 3.55 us |
 
 Open rows, benches and faults are listed, each with its reason, in `signoff/pending`.
 
@@ -165,7 +165,7 @@ The short route's assist segments drive only in the UI after a transition, so th
 
 ## Mismatch
 
-Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt. The clock path's worst skew over the 30 seeds is -11.72 ps at code 127 (4.82 ps sigma, with the 352-fin buffer), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
+Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt. The clock path's worst skew over the 30 seeds is -8.71 ps at code 127 (3.45 ps sigma, with the 352-fin buffer and the deskew line's slvt stage P devices and loads), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts of the earlier lvt line reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
 
 ## Use
 
@@ -180,7 +180,7 @@ make test
 
 ## CI and its cost
 
-`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. A whole run pinned to two cores (clean clone of f5bbae9, empty HOME, `taskset -c 0,1`) took 70 min 42 s and 138.3 CPU minutes, of which the twelve lane runs take about 89 at 7.5 to 9.2 each; it stopped one split-die lane and one fault corner on two slips that were then mended, which adds an estimated 8 minutes. The mended commit a17ba61 then ended SIGNOFF OPEN on 8 cores (clean clone, empty HOME) in 37 min 20 s and 149.0 CPU minutes, but a stray earlier run shared its build paths for most of that time, so no clean green run has yet shown the budget (`ci_time` in `signoff/pending`). The design notes keep the 2-core job table (section Cost of the sign-off run), and every lane bench prints its simulated device count and CPU seconds a bit.
+`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run, pinned to two cores (clean clone of 6e4a5a9, empty HOME, `taskset -c 0,1`), ended `SIGNOFF OPEN` with exit 0 after 86 min 2 s and 167.4 CPU minutes, of which the twelve lane runs took 106 at 7.7 to 9.8 each. That is within CI's 120 minutes but about 17 CPU minutes over the budget, and the same benches cost 10 to 40% more or less from run to run on this machine, so the budget is not met yet (`ci_time` in `signoff/pending`). The design notes keep the 2-core job table (section Cost of the sign-off run), and every lane bench prints its simulated device count and CPU seconds a bit.
 
 ## Tools
 
