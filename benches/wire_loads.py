@@ -241,9 +241,13 @@ def result_rows(runs):
 
 
 def shown(path):
+    """A run folder as the command named it, relative to the repository where it lies inside it.
+
+    Links are not followed, so a build folder linked to another clone keeps its name here.
+    """
     if path is None:
         return "none"
-    path = Path(path).resolve()
+    path = Path(os.path.abspath(path))
     return str(path.relative_to(REPOSITORY)) if path.is_relative_to(REPOSITORY) else str(path)
 
 

@@ -218,3 +218,15 @@ def test_make_targets_call_the_sweep_and_the_plan():
     assert plan < sim and "-j 3" in lane[sim]
     assert "benches.wire_loads sweep" in sweep_lines and "--plain build/signoff/lane" in sweep_lines
     assert '--command "make wire-loads PLAIN=build/signoff/lane"' in sweep_lines
+
+
+def test_a_linked_run_folder_keeps_its_name(tmp_path, monkeypatch):
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    link = tmp_path / "repository" / "build" / "runs"
+    link.parent.mkdir(parents=True)
+    link.symlink_to(elsewhere)
+    monkeypatch.setattr(wire_loads, "REPOSITORY", tmp_path / "repository")
+    assert wire_loads.shown(link) == "build/runs"
+    assert wire_loads.shown(elsewhere) == str(elsewhere)
+    assert wire_loads.shown(None) == "none"
