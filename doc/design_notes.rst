@@ -370,8 +370,9 @@ carries (section Data path of one bit, design review W4). It is not built.
 Clock lost at the far tap with doubled loads
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-At ss_hot with every wire load doubled only 1 of 3 falling edges leaves the deskew line at
-code 127, so neither lane gives a figure there (``wire2_lane_errors``). We probed scratch
+At ss_hot with every wire load doubled only 1 of 3 falling edges left the deskew line at
+code 127 with equal P and N fins in the buffer's output stage, so neither lane gave a figure
+there. We probed scratch
 copies of the short route's clock deck of the run on c94a6a3 at ss_hot and ss_cold with
 doubled loads and at ss_hot with plain loads (low time below vdd/2 in a 125 ps period).
 
@@ -496,7 +497,11 @@ periodically only from about 0.88 ns, and the reset, released at 0.53 ns inside 
 high phase of ckd, left the first ck2o fall after ``RX_VALID`` on a stale word. Scratch
 copies of both lane decks with the release 500 ps later read no error in the 120 bits
 after 1.8 ns. The lane bench now releases the reset a word later in runs with doubled
-loads, and simulates a word more (Lane benches and cost).
+loads, and simulates a word more (Lane benches and cost). Both lanes then read 0 of 128 at
+tt, ss_hot and ss_cold with doubled loads (``make wire-loads PLAIN=build/signoff/lane``,
+``doc/wire_loads.rst``, schematic). At ss_hot with doubled loads the model's sampling point
+lies 4.51 ps (long) and 4.21 ps (short) from the lane's, beyond the 4 ps that the plain-load
+rows allow; no row applies to the doubled loads, and this was not analysed.
 
 Model
 -----

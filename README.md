@@ -97,18 +97,18 @@ The short route with the far die slow read +5.84 mV in the run on c94a6a3, becau
 
 ### Doubled wire loads
 
-With every wire load doubled (`wire_scale = 2`, the specification's fourth step) both lanes train and run again from their block benches at the doubled loads. This is a longer sweep outside CI: `make wire-loads` runs both routes at tt, ss_hot and ss_cold at both loads and writes `doc/wire_loads.rst` with the command, date, commit and every run's outcome. The figures below are from its last run (2026-12-21, commit 0904d12, schematic, 128 bits compared in each finished run).
+With every wire load doubled (`wire_scale = 2`, the specification's fourth step) both lanes train and run again from their block benches at the doubled loads. This is a longer sweep outside CI: `make wire-loads` runs both routes at tt, ss_hot and ss_cold at both loads, or takes the plain-load runs from a whole sign-off run (`PLAIN=build/signoff/lane`), and writes `doc/wire_loads.rst` with the command, date, commit and every run's outcome. The figures below are from its last run (2026-12-21, `make wire-loads PLAIN=build/signoff/lane` on commit a2a6209, whose tree held edits of the README and design notes only, with the plain-load runs of the whole run on 6e4a5a9 and the same blocks, schematic, 128 bits compared in each run). Runs with doubled loads release the lane's reset a word later and simulate 157 bits, because at ss_hot ckd runs periodically only from about 0.88 ns; their read window holds the same bits as a plain run's.
 
 | route and corner | eye height, plain to doubled | eye width, plain to doubled | energy, plain to doubled | bit errors, doubled |
 |---|---|---|---|---|
-| long, tt | 162.3 to 159.5 mV (-2.8) | 0.797 to 0.812 UI (+0.016) | 0.2446 to 0.2568 pJ/b (+0.0122) | 0 of 128 |
-| long, ss_hot | 120.3 mV, no doubled figure | 0.859 UI, no doubled figure | 0.1896 pJ/b, no doubled figure | did not run |
-| long, ss_cold | 137.6 to 127.8 mV (-9.9) | 0.812 to 0.875 UI (+0.062) | 0.1890 to 0.1982 pJ/b (+0.0092) | 0 of 128 |
-| short, tt | 454.7 to 450.4 mV (-4.3) | 0.844 to 0.859 UI (+0.016) | 0.1458 to 0.1578 pJ/b (+0.0120) | 0 of 128 |
-| short, ss_hot | 308.7 mV, no doubled figure | 0.828 UI, no doubled figure | 0.1162 pJ/b, no doubled figure | did not run |
-| short, ss_cold | 347.4 to 340.1 mV (-7.2) | 0.812 to 0.844 UI (+0.031) | 0.1177 to 0.1212 pJ/b (+0.0035) | 0 of 128 |
+| long, tt | 162.2 to 159.5 mV (-2.7) | 0.797 to 0.812 UI (+0.016) | 0.2455 to 0.2583 pJ/b (+0.0128) | 0 of 128 |
+| long, ss_hot | 120.3 to 105.0 mV (-15.4) | 0.875 to 0.906 UI (+0.031) | 0.1908 to 0.2001 pJ/b (+0.0093) | 0 of 128 |
+| long, ss_cold | 137.7 to 127.8 mV (-9.9) | 0.812 to 0.875 UI (+0.062) | 0.1952 to 0.2047 pJ/b (+0.0095) | 0 of 128 |
+| short, tt | 455.1 to 450.2 mV (-4.9) | 0.844 to 0.859 UI (+0.016) | 0.1471 to 0.1592 pJ/b (+0.0121) | 0 of 128 |
+| short, ss_hot | 308.6 to 297.9 mV (-10.8) | 0.828 to 0.797 UI (-0.031) | 0.1175 to 0.1262 pJ/b (+0.0087) | 0 of 128 |
+| short, ss_cold | 347.1 to 340.6 mV (-6.5) | 0.812 to 0.844 UI (+0.031) | 0.1139 to 0.1230 pJ/b (+0.0091) | 0 of 128 |
 
-The clock buffer's output stage now has 352 P fins against 256 N fins, which brought the clock through the spine at ss_hot with doubled loads, and the odd decision passes a hold delay before the 4 GHz demux, which cleared the ss_cold errors (10 and 9 of 128 before). At ss_hot with doubled loads neither lane runs yet, and this failure is open (`wire2_lane_errors` in `signoff/pending`): both lanes stop in their block benches' deskew sweep on the replayed far tap, where the deskew line's rising delay exceeds its falling delay by 21 to 33 ps at codes 100 to 127. cko's high phase shrinks (25.7 ps at code 116), so the long route's table falls by 2.04 ps from code 112 to 116 and the short route loses pulses from code 112 up; longer slots and more pulses change neither (scratch runs, design notes). The deskew bench's own line sweep there, with sharper edges, passes (range 165.5 ps, largest step 4.42 ps).
+The clock buffer's output stage has 352 P fins against 256 N fins, which brought the clock through the spine at ss_hot with doubled loads, and the odd decision passes a hold delay before the 4 GHz demux, which cleared the ss_cold errors (10 and 9 of 128 before). The deskew line then still lost the far tap's short phase at ss_hot with doubled loads: a loaded node that had not reached the rail let its next edge out early, and the node behind each three-fin code switch bounced by about 0.1 V on every edge. Its stage P devices and gate loads are now slvt and every large load has a six-fin switch, with the device count unchanged (design notes, Clock lost at the far tap with doubled loads). The lanes' model agreement at ss_hot with doubled loads is 4.51 ps (long) and 4.21 ps (short) for the sampling point against the plain-load rows' 4 ps; no row applies to the doubled loads.
 
 ### Energy at tt
 
