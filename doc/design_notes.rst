@@ -405,12 +405,15 @@ The ratio change is now in the design. The output stage has 352 P fins against 2
 fins and the first stage 88 P and 64 N, a quarter of each output device, so it keeps its
 own rise and fall matched into 608 gate fins. With the old buffer ``clock_skew`` at ss_hot
 with doubled loads stops with no falling edge of ckd between 3988.2 and 4238.2 ps, and with
-the new one the skew there is 0.39 ps with line delays of 209.7 to 376.0 ps. At the locked
-corners the skew is 0.219, 0.194, 0.203 and 0.289 ps at tt, ss_hot, ss_cold and ff_cold
-(``signoff sim signoff/lane.toml clock_skew --corner C``, schematic). The buffers with their
-spines draw 204.2 fJ a period at tt against 195.2 fJ (about 0.28 fJ/b more), and the model
-bench's clock excess at tt is 146.96 ps against 146.5 ps. The planted first-stage fault
-(22 and 16 fins) gives 157.15 ps against the row's 152 ps.
+the new one the skew there was 0.39 ps with line delays of 209.7 to 376.0 ps. At the locked
+corners the skew was 0.219, 0.194, 0.203 and 0.289 ps at tt, ss_hot, ss_cold and ff_cold
+(``signoff sim signoff/lane.toml clock_skew --corner C``, schematic, lvt deskew line). The
+buffers with their spines draw 204.2 fJ a period at tt against 195.2 fJ (about 0.28 fJ/b
+more), and the model bench's clock excess at tt was 146.96 ps against 146.5 ps. The planted
+first-stage fault (22 and 16 fins) gave 157.15 ps against the row's 152 ps. With the slvt
+deskew line the clock excess is 141.89 ps and the same fault gives 152.16 ps (fault run of
+the whole run on 6e4a5a9), so the fault still fails its row, but by only 0.16 ps. The patch
+was left as it is.
 
 With the new buffer both lanes still stop in the block benches' deskew sweep at ss_hot with
 doubled loads, and the line is the cause. We replayed each route's far tap (0.047 to 0.608 V
