@@ -955,3 +955,10 @@ total                                        50    169.4
   solver, the lane transient (the deskew lines and slicers are a third of its devices, and
   the 2 ps step limit stays), the deskew bench's 1 ps step over 128 codes, and the slicer
   search's per-run start-up.
+- One lever measured after the run and not adopted: two replayed pulses a code instead of
+  three cut the model bench's deskew sweep from 62.9 to 45.7 CPU s at tt and from 75.0 to
+  49.6 CPU s at ss_hot (``signoff sim signoff/lane.toml model --corner C`` on a scratch copy
+  with ``TAP_PULSES = 2``, against the whole run). The sampling table moved by at most 0.17
+  ps at tt and 0.42 ps at ss_hot, the trained deskew codes stayed, and the ss_hot reference
+  trim moved from 18 to 20. Over twelve lanes and five model runs it would save about 6 CPU
+  minutes.
