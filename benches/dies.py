@@ -13,7 +13,7 @@ TX_RSCALE = "SIGNOFF_TX_RSCALE"
 FAR_SEGMENT = "tx_driver_segment_far"
 
 
-def _number(name):
+def environment_number(name):
     text = os.environ.get(name)
     if text is None:
         return None
@@ -25,7 +25,7 @@ def _number(name):
 
 def transmit_die(env):
     """Supply and resistor scale of the transmitting die, and whether they differ from the corner's."""
-    vdd_tx, rscale_tx = _number(TX_VDD), _number(TX_RSCALE)
+    vdd_tx, rscale_tx = environment_number(TX_VDD), environment_number(TX_RSCALE)
     if (vdd_tx is None) != (rscale_tx is None):
         raise BenchError(f"a split case needs both {TX_VDD} and {TX_RSCALE}")
     if vdd_tx is None:

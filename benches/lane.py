@@ -155,17 +155,15 @@ PLAIN_START = Start()
 LATE_START = Start(1)
 
 
-def wire_scale(header):
-    """The wire_scale parameter of a signoff header."""
-    values = [line.split("=", 1)[1] for line in Path(header).read_text(errors="replace").splitlines()
-              if line.replace(" ", "").lower().startswith(".paramwire_scale=")]
-    if len(values) != 1:
-        raise BenchError(f"{header}: {len(values)} wire_scale parameters, 1 expected")
-    return float(values[0])
+WIRE_SCALE = "SIGNOFF_WIRE_SCALE"
 
 
-def start_for(env):
-    return LATE_START if wire_scale(env["header"]) > 1 else PLAIN_START
+def start_for():
+    """The start of a run at the wire scale that signoff gives it."""
+    scale = dies.environment_number(WIRE_SCALE)
+    if scale is None:
+        raise BenchError(f"{WIRE_SCALE} not set; run through signoff")
+    return LATE_START if scale > 1 else PLAIN_START
 
 
 def patterns(count, start=PLAIN_START):
@@ -459,7 +457,7 @@ def main(argv=None):
 
     try:
         env = dies.prepare(environment())
-        start = start_for(env)
+        start = start_for()
         text, serial = stimulus(env["vdd_tx"], start)
         stop = start.stop
         cost, budget = {}, {}

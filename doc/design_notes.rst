@@ -741,7 +741,7 @@ Lane benches and cost
   (``divider_reset_release``).
 - **Late clock with doubled loads.** At ss_hot with doubled loads ckd ran periodically only
   from about 0.88 ns, and a release at 0.53 ns left the first word after ``RX_VALID`` stale
-  (Clock lost at the far tap with doubled loads). Runs whose header sets ``wire_scale``
+  (Clock lost at the far tap with doubled loads). Runs whose ``wire_scale`` (``SIGNOFF_WIRE_SCALE``) lies
   above 1 release the reset, open the read window and start the energy period a word
   (0.5 ns) later, simulate 157 bits, and start their patterns a word earlier, so the window
   holds the same bits as a plain run's. Plain runs keep the timing above.

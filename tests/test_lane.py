@@ -217,20 +217,20 @@ def test_late_start_reads_the_same_bits_a_word_later():
         assert shifted[name][8:] == early[name]
 
 
-@pytest.mark.parametrize("text, start", [(".param wire_scale=1\n", lane_bench.PLAIN_START),
-                                         (".param wire_scale=2.0\n", lane_bench.LATE_START),
-                                         (".param wire_scale = 1.5\n", lane_bench.LATE_START)])
-def test_start_follows_the_wire_scale_of_the_header(tmp_path, text, start):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=0.7\n" + text)
-    assert lane_bench.start_for({"header": header}) == start
+@pytest.mark.parametrize("text, start", [("1", lane_bench.PLAIN_START), ("1.0", lane_bench.PLAIN_START),
+                                         ("2", lane_bench.LATE_START), ("1.5", lane_bench.LATE_START)])
+def test_start_follows_the_wire_scale(monkeypatch, text, start):
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", text)
+    assert lane_bench.start_for() == start
 
 
-def test_header_without_wire_scale_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=0.7\n")
-    with pytest.raises(lane_bench.BenchError, match="0 wire_scale"):
-        lane_bench.start_for({"header": header})
+def test_missing_or_garbled_wire_scale_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_WIRE_SCALE", raising=False)
+    with pytest.raises(lane_bench.BenchError, match="not set"):
+        lane_bench.start_for()
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "two")
+    with pytest.raises(lane_bench.BenchError, match="not a number"):
+        lane_bench.start_for()
 
 
 @pytest.mark.parametrize("odd_delay", [407.4e-12, 470e-12, 530e-12])
