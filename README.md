@@ -149,6 +149,8 @@ The logic is SystemVerilog under `rtl/`, one module a file, with two separate to
 - The receiving die captures each bit's eight decisions on that bit's own 2 GHz clock (ck2o), pairs them into a word and passes it through a small FIFO with Gray pointers into the 1 GHz word clock. Word alignment, a self-synchronising PRBS7 checker per bit, the register block and the training sequencer follow.
 - Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too), deskew by eye centring (a coarse sweep of every fourth code, then both window edges refined), a vertical scan of the reference trim in rx_reference about the trained phase (each probe of its binary search sums the ones over the even deskew codes from 12 below to 8 above the phase where errors start, in windows of two PRBS7 periods, and a per-route step register `REF_STEP` follows, 0 on both routes), repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. In the coarse sweep the errors of each run of errored codes between two clean runs are summed, so an eye crossing that falls between two sweep points still counts as an edge. A bit whose deskew search or reference scan fails is moved onto the spare. Every state that waits has a time-out, and a write of the route mode restarts training.
 
+The trained codes hold only near the die temperature at which training ran. A link trained at 0 C and then run at 105 C fails at the slow corner on both routes, so training must be repeated, by a write of the control register, after the die temperature has changed.
+
 The `logic` bench runs both tops in Icarus through cocotb, with the data path closed around the Python lane model of each of the 17 bits (`benches/logic_*.py`, `benches/logic_top.sv`) on the typical parameter sets in `tests/cases/`. `benches/train.py` runs the same logic on one route's parameter set, and the lane and model benches use the codes of bit 0 that it trains.
 
 ## Model
