@@ -13,8 +13,12 @@ SOURCES = REPOSITORY / "rtl" / "sources.f"
 WRAPPER = REPOSITORY / "benches" / "logic_top.sv"
 TOPLEVEL = "viepp_logic_top"
 CASE_MODULE = "benches.logic_cases"
-PARAMETER_SETS = {route: REPOSITORY / "tests" / "cases" / f"parameters_tt_{route}.json"
-                  for route in ("long", "short")}
+# Each key names the variable a case reads its set from (LOGIC_PARAMETERS_<KEY>).
+PARAMETER_SETS = {
+    "long": REPOSITORY / "tests" / "cases" / "parameters_tt_long.json",
+    "short": REPOSITORY / "tests" / "cases" / "parameters_tt_short.json",
+    "ff_cold_long": REPOSITORY / "tests" / "cases" / "parameters_ff_cold_long.json",
+}
 
 CASES = [
     "routes_prbs",
@@ -29,7 +33,11 @@ CASES = [
     "sideband",
     "random_phases",
     "reset",
+    "window_shifts_tt_long",
+    "window_shifts_ff_cold_long",
 ]
+# judged by their own row on the bits that missed, not by the count of failed cases
+SHIFT_CASES = ("window_shifts_tt_long", "window_shifts_ff_cold_long")
 
 
 # BUILD AND RUN
@@ -182,14 +190,20 @@ def main(argv=None):
         sys.exit("logic: error: " + "; ".join(errors))
 
     figures = {result["case"]: result["figures"] for result in results}
+    shifted = [case for case in SHIFT_CASES if case in figures]
+    unjudged = [case for case in shifted if "misses" not in figures[case]]
+    if unjudged:
+        sys.exit(f"logic: error: case {', '.join(unjudged)} gave no count of missed bits")
     print(f"cases = {len(results)}")
-    print(f"failures = {sum(not result['passed'] for result in results)}")
+    print(f"failures = {sum(not result['passed'] for result in results if result['case'] not in SHIFT_CASES)}")
+    if shifted:
+        print(f"window_shift_misses = {sum(figures[case]['misses'] for case in shifted):g}")
     if "reset" in figures:
         print(f"reset_unknown_outputs = {figures['reset']['unknown_outputs']:g}")
     if "routes_prbs" in figures and "long_training_time_us" in figures["routes_prbs"]:
         print(f"training_time_us = {figures['routes_prbs']['long_training_time_us']:.3f}")
     print("# from the RTL in Icarus with its data path closed around the model,"
-          f" on {' and '.join(path.name for path in parameter_sets.values())}")
+          f" on {', '.join(path.name for path in parameter_sets.values())}")
 
 
 if __name__ == "__main__":

@@ -38,6 +38,8 @@ REFERENCE_TOLERANCE_V = 5e-3  # rx_reference target after the vertical scan
 BAND_STEP_CODES = 2  # deskew codes between the phases of the scan's band
 SHORT_STEP_CODES = 0  # REF_STEP after reset on the short route
 PHASE_SEED = 2024
+SHIFT_STEP_S = 1e-12
+SHIFT_TRAININGS = 4  # 68 shifts, more than one UI at 1 ps apart
 
 # REGISTERS OF THE RECEIVING DIE
 DEFAULT_ROUTE = "long"
@@ -93,6 +95,14 @@ def load_parameters():
     if not sets:
         raise ValueError("no parameter set given (LOGIC_PARAMETERS_LONG or LOGIC_PARAMETERS_SHORT)")
     return sets
+
+
+def load_set(name):
+    """A parameter set that a case names, from LOGIC_PARAMETERS_<NAME>."""
+    path = os.environ.get(f"LOGIC_PARAMETERS_{name.upper()}")
+    if not path:
+        raise ValueError(f"no parameter set given for {name} (LOGIC_PARAMETERS_{name.upper()})")
+    return Parameters.load(path)
 
 
 def write_result(values):
@@ -448,8 +458,8 @@ class Outcome:
                       "figures": self.figures})
 
 
-async def begin(dut, impairments=None, **options):
-    harness = Harness(dut, load_parameters(), seed=options.pop("seed", 1))
+async def begin(dut, impairments=None, parameters=None, **options):
+    harness = Harness(dut, parameters or load_parameters(), seed=options.pop("seed", 1))
     harness.configure(impairments, **options)
     await harness.start()
     await harness.reset()
@@ -778,6 +788,74 @@ async def centring_sweep(dut):
                            worst_pda_centre_error_ps=worst_pda * 1e12,
                            worst_reference_residual_mv=worst_reference * 1e3)
     outcome.write(harness)
+
+
+async def window_shifts(dut, case, parameters, first_shift_s):
+    """Four trainings on the long route, each bit on its own clock shift, 1 ps apart over more than one UI.
+
+    A bit misses when it fails or when its code lies more than a step from the centre of
+    the model's window.
+    """
+    outcome = Outcome(case)
+    shifts = [first_shift_s + index * SHIFT_STEP_S for index in range(SHIFT_TRAININGS * LANES)]
+    harness = None
+    failed_links = 0
+    worst = 0.0
+    no_window, failed, off_centre = [], [], []
+    for run, first in enumerate(range(0, len(shifts), LANES)):
+        impairments = {bit: Impairment(clock_shift_s=shift) for bit, shift in enumerate(shifts[first:first + LANES])}
+        if harness is None:
+            harness = await begin(dut, impairments, parameters={"long": parameters})
+        else:
+            await restart(harness, impairments)
+        cycles = await harness.train("long")
+        failed_links += cycles is None
+        status = await harness.status()
+        if not outcome.check(status is not None, f"run {run + 1}: the status register reads unknown"):
+            continue
+
+        for bit, impairment in impairments.items():
+            shift_ps = impairment.clock_shift_s * 1e12
+            if bit in status["no_window"]:
+                no_window.append(shift_ps)
+                continue
+            if bit in status["failed"]:
+                failed.append(shift_ps)
+                continue
+            code = harness.trained(bit)["deskew"]
+            window, error = true_centre_error(harness, bit, code)
+            if window is None:
+                off_centre.append(f"{shift_ps:+.1f} ps at code {code}, no complete window on the model")
+                continue
+            worst = max(worst, abs(error))
+            if abs(error) > local_step(parameters, code):
+                measured = await harness.window(bit)
+                off_centre.append(f"{shift_ps:+.1f} ps at code {code}, {error * 1e12:+.1f} ps from the centre of"
+                                  f" {window[0]} to {window[1]} (measured {measured[0]} to {measured[1]})")
+
+    def listed(values):
+        return ", ".join(f"{value:+.1f}" for value in values)
+
+    outcome.check(not no_window, f"no deskew window at {len(no_window)} shifts ({listed(no_window)} ps)")
+    outcome.check(not failed, f"failed otherwise at {len(failed)} shifts ({listed(failed)} ps)")
+    outcome.check(not off_centre, f"off centre at {len(off_centre)} shifts ({'; '.join(off_centre)})")
+    outcome.check(failed_links == 0, f"{failed_links} of {SHIFT_TRAININGS} trainings without link-up")
+    outcome.figures.update(shifts=len(shifts), misses=len(no_window) + len(failed) + len(off_centre),
+                           no_window=len(no_window), failed_links=failed_links,
+                           worst_centre_error_ps=worst * 1e12)
+    outcome.write(harness)
+
+
+# The grids put -4.5 ps (tt) and -7 and -12 ps (ff_cold) on a shift, where a shift of every
+# bit of these sets left bits without a deskew window.
+@cocotb.test()
+async def window_shifts_tt_long(dut):
+    await window_shifts(dut, "window_shifts_tt_long", load_parameters()["long"], -34.5e-12)
+
+
+@cocotb.test()
+async def window_shifts_ff_cold_long(dut):
+    await window_shifts(dut, "window_shifts_ff_cold_long", load_set("ff_cold_long"), -34e-12)
 
 
 @cocotb.test()

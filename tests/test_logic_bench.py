@@ -330,6 +330,8 @@ def fake_results(failing=()):
             figures["unknown_outputs"] = 0
         if case == "routes_prbs":
             figures["long_training_time_us"] = 1.25
+        if case in logic.SHIFT_CASES:
+            figures["misses"] = 0
         passed = case not in failing
         results[case] = {"case": case, "passed": passed, "reason": "" if passed else "window edge taken",
                          "figures": figures}
@@ -364,9 +366,27 @@ def run_main(monkeypatch, capsys, tmp_path, results, errors=()):
 def test_bench_counts_failed_cases(monkeypatch, capsys, tmp_path):
     code, figures, out = run_main(monkeypatch, capsys, tmp_path, fake_results(failing=["even_window"]))
     assert code == 0
-    assert figures == {"cases": len(logic.CASES), "failures": 1, "reset_unknown_outputs": 0,
-                       "training_time_us": 1.25}
+    assert figures == {"cases": len(logic.CASES), "failures": 1, "window_shift_misses": 0,
+                       "reset_unknown_outputs": 0, "training_time_us": 1.25}
     assert "# case even_window: FAIL window edge taken" in out
+
+
+def test_bench_counts_missed_shifts_apart_from_failed_cases(monkeypatch, capsys, tmp_path):
+    results = fake_results()
+    for misses, case in enumerate(logic.SHIFT_CASES, start=2):
+        results[case].update(passed=False, reason="no deskew window", figures={"misses": misses})
+    code, figures, out = run_main(monkeypatch, capsys, tmp_path, results)
+    assert code == 0
+    assert figures["failures"] == 0
+    assert figures["window_shift_misses"] == 5
+
+
+def test_shift_case_without_its_count_exits_non_zero(monkeypatch, capsys, tmp_path):
+    results = fake_results()
+    results[logic.SHIFT_CASES[0]]["figures"] = {}
+    code, figures, out = run_main(monkeypatch, capsys, tmp_path, results)
+    assert code not in (0, None)
+    assert "window_shift_misses" not in figures
 
 
 def test_bench_with_a_case_that_cannot_run_exits_non_zero(monkeypatch, capsys, tmp_path):

@@ -151,7 +151,7 @@ The logic is SystemVerilog under `rtl/`, one module a file, with two separate to
 
 The trained codes hold only near the die temperature at which training ran. A link trained at 0 C and then run at 105 C fails at the slow corner on both routes, so training must be repeated, by a write of the control register, after the die temperature has changed.
 
-The `logic` bench runs both tops in Icarus through cocotb, with the data path closed around the Python lane model of each of the 17 bits (`benches/logic_*.py`, `benches/logic_top.sv`) on the typical parameter sets in `tests/cases/`. `benches/train.py` runs the same logic on one route's parameter set, and the lane and model benches use the codes of bit 0 that it trains.
+The `logic` bench runs both tops in Icarus through cocotb, with the data path closed around the Python lane model of each of the 17 bits (`benches/logic_*.py`, `benches/logic_top.sv`) on the typical parameter sets in `tests/cases/`. Its two clock-shift cases train the long route on the typical set and on one ff_cold set, each bit on its own shift of the clock path, 1 ps apart over more than one UI, and the row `logic_window_shifts` counts the bits that find no deskew window or train more than one step from the model's eye centre. `benches/train.py` runs the same logic on one route's parameter set, and the lane and model benches use the codes of bit 0 that it trains.
 
 ## Model
 
