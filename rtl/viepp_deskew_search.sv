@@ -17,11 +17,12 @@ module viepp_deskew_search
     output logic [6:0] right_edge                      // last code of the window
 );
 
-    localparam logic [5:0] LAST_POINT = 6'(DESKEW_COARSE_POINTS - 1);
+    localparam logic [6:0] LAST_POINT = 7'(DESKEW_COARSE_POINTS - 1);
+    localparam logic [6:0] STEP       = 7'(COARSE_STEP);
 
-    // Coarse points are every fourth code, and the last one is code 127.
-    function automatic logic [6:0] point_code(input logic [5:0] point);
-        return point == LAST_POINT ? 7'd127 : {point[4:0], 2'b00};
+    // Coarse points are every second code, and the last one is code 127.
+    function automatic logic [6:0] point_code(input logic [6:0] point);
+        return point == LAST_POINT ? 7'd127 : {point[5:0], 1'b0};
     endfunction
 
     function automatic logic [6:0] middle(input logic [6:0] low, input logic [6:0] high);
@@ -31,53 +32,44 @@ module viepp_deskew_search
     typedef enum logic [2:0] {IDLE, COARSE, LEFT, RIGHT, DONE} phase_t;
 
     phase_t     phase;
-    logic [5:0] point;
+    logic [6:0] point;
     logic       clean;
 
     assign clean = errors == 8'd0;
 
     // WINDOW TRACKING
-    // A run of error-free points counts only when errored points bound it on both sides,
-    // and only when a point at the eye crossing lies close enough on its left for the
-    // reference scan to reach.
-    logic       in_run, run_bounded, run_reachable;
-    logic [5:0] run_start;
-    logic       crossing_seen;
-    logic [5:0] crossing_point;
-    logic       best_valid;
-    logic [5:0] best_start, best_end;
+    // A run of error-free points is a window when errored points bound it on both sides.
+    // Errors at code 0 or code 127 alone may be the flank of a crossing beyond the range, so
+    // a window bounded by errored points inside the range is taken before a wider one that
+    // is not.
+    logic       in_run, run_inside;
+    logic [6:0] run_start;
+    logic       best_valid, best_inside;
+    logic [6:0] best_start, best_end;
     logic [6:0] best_length;
 
-    logic       next_best_valid;
-    logic [5:0] next_best_start, next_best_end;
+    logic       next_best_valid, next_best_inside;
+    logic [6:0] next_best_start, next_best_end;
     logic [6:0] next_best_length, run_length;
 
-    assign run_length = point_code(point - 6'd1) - point_code(run_start);
+    assign run_length = point_code(point - 7'd1) - point_code(run_start);
+    assign run_inside = run_start >= 7'd2 && point != LAST_POINT;
 
     always_comb begin
         next_best_valid  = best_valid;
+        next_best_inside = best_inside;
         next_best_start  = best_start;
         next_best_end    = best_end;
         next_best_length = best_length;
-        if (!clean && in_run && run_bounded && run_reachable && (!best_valid || run_length > best_length)) begin
+        if (!clean && in_run && run_start != 7'd0
+            && (!best_valid || {run_inside, run_length} > {best_inside, best_length})) begin
             next_best_valid  = 1'b1;
+            next_best_inside = run_inside;
             next_best_start  = run_start;
-            next_best_end    = point - 6'd1;
+            next_best_end    = point - 7'd1;
             next_best_length = run_length;
         end
     end
-
-    // CROSSING TRACKING
-    // The errors of a gap between two runs are summed, because a crossing that falls between
-    // two coarse points splits its errors over both and neither may reach CROSSING_ERRORS
-    // alone. The gap's worst point stands for the crossing.
-    logic [7:0] gap_errors, gap_peak_errors, next_gap_errors;
-    logic [5:0] gap_peak, next_gap_peak;
-    logic [8:0] gap_sum;
-
-    assign gap_sum         = 9'(gap_errors) + 9'(errors);
-    assign next_gap_errors = gap_sum[8] ? 8'hff : gap_sum[7:0];
-    assign next_gap_peak   = errors > gap_peak_errors ? point : gap_peak;
 
     // EDGE REFINEMENT
     // low and high bracket the edge, and a code passes with at most EDGE_ERRORS errors over
@@ -95,7 +87,7 @@ module viepp_deskew_search
     // The select is taken outside always_comb, where Icarus warns that it is not fully supported.
     assign pass       = errors <= 8'(EDGE_ERRORS);
     assign inner      = point_code(best_end);
-    assign stepped_up = 8'(high) + 8'd4;
+    assign stepped_up = 8'(high) + 8'(STEP);
     assign step_code  = stepped_up[6:0];
 
     always_comb begin
@@ -115,7 +107,7 @@ module viepp_deskew_search
                 lost              = code == 7'd0;
                 next_high         = code;
                 next_high_checked = 1'b1;
-                next_low          = code >= 7'd4 ? code - 7'd4 : 7'd0;
+                next_low          = code >= STEP ? code - STEP : 7'd0;
                 next_low_checked  = 1'b0;
             end else if (pass) begin
                 next_high         = code;
@@ -128,8 +120,8 @@ module viepp_deskew_search
             if (code == low && !pass) begin
                 next_high         = code;
                 next_high_checked = 1'b1;
-                next_low          = code >= left_edge + 7'd4 ? code - 7'd4 : left_edge;
-                next_low_checked  = code < left_edge + 7'd4;
+                next_low          = code >= left_edge + STEP ? code - STEP : left_edge;
+                next_low_checked  = code < left_edge + STEP;
             end else if (code == high && pass) begin
                 lost              = code == 7'd127;
                 next_low          = code;
@@ -165,15 +157,9 @@ module viepp_deskew_search
             phase           <= IDLE;
             point           <= '0;
             in_run          <= 1'b0;
-            run_bounded     <= 1'b0;
-            run_reachable   <= 1'b0;
             run_start       <= '0;
-            crossing_seen   <= 1'b0;
-            crossing_point  <= '0;
-            gap_errors      <= '0;
-            gap_peak_errors <= '0;
-            gap_peak        <= '0;
             best_valid      <= 1'b0;
+            best_inside     <= 1'b0;
             best_start      <= '0;
             best_end        <= '0;
             best_length     <= '0;
@@ -193,9 +179,6 @@ module viepp_deskew_search
             phase           <= COARSE;
             point           <= '0;
             in_run          <= 1'b0;
-            crossing_seen   <= 1'b0;
-            gap_errors      <= '0;
-            gap_peak_errors <= '0;
             best_valid      <= 1'b0;
             code            <= '0;
             no_window       <= 1'b0;
@@ -205,42 +188,27 @@ module viepp_deskew_search
             case (phase)
                 COARSE: begin
                     best_valid  <= next_best_valid;
+                    best_inside <= next_best_inside;
                     best_start  <= next_best_start;
                     best_end    <= next_best_end;
                     best_length <= next_best_length;
                     if (clean && !in_run) begin
-                        in_run        <= 1'b1;
-                        run_start     <= point;
-                        run_bounded   <= point != 6'd0;
-                        run_reachable <= crossing_seen
-                                         && point_code(point) - point_code(crossing_point) <= 7'(CROSSING_REACH);
+                        in_run    <= 1'b1;
+                        run_start <= point;
                     end else if (!clean) begin
                         in_run <= 1'b0;
                     end
-                    // Code 0 may sit on the flank of a crossing that lies beyond the range.
-                    if (clean) begin
-                        gap_errors      <= '0;
-                        gap_peak_errors <= '0;
-                    end else if (point != 6'd0) begin
-                        gap_errors <= next_gap_errors;
-                        gap_peak   <= next_gap_peak;
-                        if (errors > gap_peak_errors) gap_peak_errors <= errors;
-                        if (next_gap_errors >= 8'(CROSSING_ERRORS)) begin
-                            crossing_seen  <= 1'b1;
-                            crossing_point <= next_gap_peak;
-                        end
-                    end
 
                     if (point != LAST_POINT) begin
-                        point <= point + 6'd1;
-                        code  <= point_code(point + 6'd1);
+                        point <= point + 7'd1;
+                        code  <= point_code(point + 7'd1);
                     end else if (next_best_valid) begin
                         phase        <= LEFT;
-                        low          <= point_code(next_best_start - 6'd1);
+                        low          <= point_code(next_best_start - 7'd1);
                         high         <= point_code(next_best_start);
                         low_checked  <= 1'b0;
                         high_checked <= 1'b0;
-                        code         <= middle(point_code(next_best_start - 6'd1), point_code(next_best_start));
+                        code         <= middle(point_code(next_best_start - 7'd1), point_code(next_best_start));
                     end else begin
                         phase     <= DONE;
                         no_window <= 1'b1;
@@ -257,10 +225,10 @@ module viepp_deskew_search
                         left_edge    <= next_high;
                         phase        <= RIGHT;
                         low          <= inner;
-                        high         <= point_code(best_end + 6'd1);
+                        high         <= point_code(best_end + 7'd1);
                         low_checked  <= 1'b0;
                         high_checked <= 1'b0;
-                        code         <= middle(inner, point_code(best_end + 6'd1));
+                        code         <= middle(inner, point_code(best_end + 7'd1));
                     end else begin
                         low          <= next_low;
                         high         <= next_high;

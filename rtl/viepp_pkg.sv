@@ -78,11 +78,11 @@ package viepp_pkg;
     endfunction
 
     // DESKEW AND REFERENCE SCAN
-    localparam int DESKEW_COARSE_POINTS = 33;           // codes 0, 4, ..., 124 and 127
+    localparam int COARSE_STEP          = 2;            // codes between coarse deskew points
+    localparam int DESKEW_COARSE_POINTS = 65;           // codes 0, 2, ..., 126 and 127
     localparam int EDGE_ERRORS          = 1;            // errors a code may show in the long edge count
     localparam int CROSSING_ERRORS      = 16;           // checker errors in one window at the eye crossing
-    localparam int CROSSING_REACH       = 16;           // codes from a window to a coarse point at the crossing
-    localparam int CROSSING_STEPS       = 24;           // codes the reference scan moves left of a window
+    localparam int CROSSING_STEPS       = 24;           // codes the reference scan moves from a window, each side
     localparam int BAND_BELOW           = 12;           // balance band, codes left of the crossing's first errors
     localparam int BAND_ABOVE           = 8;            // and right of them
     localparam int BAND_STEP            = 2;            // a power of two

@@ -264,6 +264,7 @@ module viepp_rx
             .start          (vscan_start[b]),
             .slot_done      (slot_done),
             .left_edge      (left_edge[b]),
+            .right_edge     (right_edge[b]),
             .errors         (errors),
             .ones_even      (ones_even),
             .ones_odd       (ones_odd),

@@ -69,14 +69,14 @@ module viepp_rx_sequencer
     localparam int TIMER_BITS = 16;
     localparam int SLOT_BITS = 8;
 
-    // Deskew takes 33 coarse slots and usually four to six long edge slots (12 are allowed), the
-    // vertical scan at most two span ends, the walk and five probes of the band, and each of
-    // the three states may also wait out one message.
+    // Deskew takes 65 coarse slots and usually four to six long edge slots (12 are allowed), the
+    // vertical scan at most two span ends, a walk on each side of the window and five probes of
+    // the band, and each of the three states may also wait out one message.
     localparam int SLOT_CYCLES      = SETTLE_WORDS + SCAN_WORDS + 2;
     localparam int EDGE_SLOT_CYCLES = SETTLE_WORDS + EDGE_WORDS + 2;
     localparam int TRAIN_TIMEOUT    = DESKEW_COARSE_POINTS * SLOT_CYCLES + 12 * EDGE_SLOT_CYCLES
                                       + MESSAGE_TIMEOUT;
-    localparam int SCAN_TIMEOUT     = (2 + CROSSING_STEPS + 5 * BAND_PHASES) * (SLOT_CYCLES + SCAN_WORDS)
+    localparam int SCAN_TIMEOUT     = (2 + 2 * CROSSING_STEPS + 5 * BAND_PHASES) * (SLOT_CYCLES + SCAN_WORDS)
                                       + MESSAGE_TIMEOUT;
 
     // STATE TIMER
@@ -100,7 +100,7 @@ module viepp_rx_sequencer
     logic [SLOT_BITS-1:0] slot_count, window_words;
     logic [1:0]           hold;                        // lets the engines raise busy after a start
     logic                 any_busy, slot_start;
-    logic [5:0]           deskew_slots;                // slots since deskew started, saturating
+    logic [6:0]           deskew_slots;                // slots since deskew started, saturating
 
     always_comb begin
         case (state)
@@ -112,7 +112,7 @@ module viepp_rx_sequencer
             // refinement of all bits begins on the same slot.
             STATE_DESKEW: begin
                 any_busy     = |deskew_busy;
-                window_words = deskew_slots < 6'(DESKEW_COARSE_POINTS) ? SLOT_BITS'(SCAN_WORDS)
+                window_words = deskew_slots < 7'(DESKEW_COARSE_POINTS) ? SLOT_BITS'(SCAN_WORDS)
                                                                         : SLOT_BITS'(EDGE_WORDS);
             end
             // Two PRBS7 periods a window, so each slicer decides every pattern once.
@@ -222,7 +222,7 @@ module viepp_rx_sequencer
             if (state != STATE_DESKEW)
                 deskew_slots <= '0;
             else if (slot_done && deskew_slots != '1)
-                deskew_slots <= deskew_slots + 6'd1;
+                deskew_slots <= deskew_slots + 7'd1;
 
             if (slot_start) begin
                 slot_active <= 1'b1;

@@ -1,12 +1,12 @@
 `timescale 1ps/1ps
 
-// Vertical scan of one bit's reference trim, at the trained phase or, when the eye is taller than the span, at its crossing.
+// Vertical scan of one bit's reference trim, at the trained phase or, when the eye is taller than the span, at a crossing.
 module viepp_vertical_scan
     import viepp_pkg::*;
 #(
     parameter int DECISIONS  = 128,                    // decisions of both slicers in one window
     parameter int MIN_ERRORS = CROSSING_ERRORS,        // checker errors that mark the crossing
-    parameter int MAX_STEPS  = CROSSING_STEPS          // codes moved left of the window at most
+    parameter int MAX_STEPS  = CROSSING_STEPS          // codes moved from the window at most, on each side
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -14,6 +14,7 @@ module viepp_vertical_scan
     input  logic       start,
     input  logic       slot_done,
     input  logic [6:0] left_edge,
+    input  logic [6:0] right_edge,
     input  logic [7:0] errors,
     input  logic [7:0] ones_even,
     input  logic [7:0] ones_odd,
@@ -29,7 +30,7 @@ module viepp_vertical_scan
     typedef enum logic [2:0] {IDLE, END_LOW, END_HIGH, ONSET_UP, ONSET_DOWN, FIND, BALANCE} phase_t;
 
     phase_t     phase;
-    logic       clean, low_end_errors, reads_low;
+    logic       clean, low_end_errors, reads_low, rightward;
     logic [4:0] low, high, upper_onset, probe;
     logic [4:0] steps;
     logic [2:0] bit_index;
@@ -48,16 +49,22 @@ module viepp_vertical_scan
     // BAND_STEP, and the ones are summed. A window holds two decisions less in this state,
     // exactly two PRBS7 periods, so each slicer decides every pattern once, a phase inside
     // the eye adds nothing to the balance, and the grid keeps the sum the same wherever the
-    // walk stopped.
+    // walk stopped. A walk to the right meets the crossing from its other side, so the band
+    // is mirrored there.
     logic [6:0]  band_first, band_start, band_lowest;
     logic [7:0]  band_last, band_top, band_next;
     logic [12:0] ones_sum, next_ones_sum;
     logic [3:0]  band_slots, next_band_slots;
     logic        band_end;
 
-    assign band_lowest     = phase_code >= 7'(BAND_BELOW) ? phase_code - 7'(BAND_BELOW) : 7'd0;
+    logic [6:0] band_before;
+    logic [7:0] band_after;
+
+    assign band_before     = rightward ? 7'(BAND_ABOVE) : 7'(BAND_BELOW);
+    assign band_after      = rightward ? 8'(BAND_BELOW) : 8'(BAND_ABOVE);
+    assign band_lowest     = phase_code >= band_before ? phase_code - band_before : 7'd0;
     assign band_start      = (band_lowest + 7'(BAND_STEP - 1)) & ~7'(BAND_STEP - 1);
-    assign band_top        = 8'(phase_code) + 8'(BAND_ABOVE);
+    assign band_top        = 8'(phase_code) + band_after;
     assign band_next       = 8'(phase_code) + 8'(BAND_STEP);
     assign band_end        = band_next > band_last;
     assign next_ones_sum   = ones_sum + 13'(ones_even) + 13'(ones_odd);
@@ -68,10 +75,25 @@ module viepp_vertical_scan
     assign busy         = phase != IDLE;
     assign phase_active = phase == FIND || phase == BALANCE;
 
+    // First phase of a walk, next to the window on the side given. A window that ends at
+    // code 127 leaves no phase on its right.
+    task automatic walk_from(input logic right);
+        rightward <= right;
+        steps     <= '0;
+        if (right && right_edge == 7'd127) begin
+            no_crossing <= 1'b1;
+            phase       <= IDLE;
+        end else begin
+            phase_code <= right ? right_edge + 7'd1 : left_edge - 7'd1;
+            phase      <= FIND;
+        end
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase            <= IDLE;
             low_end_errors   <= 1'b0;
+            rightward        <= 1'b0;
             low              <= '0;
             high             <= '0;
             upper_onset      <= '0;
@@ -93,6 +115,7 @@ module viepp_vertical_scan
             no_crossing      <= 1'b0;
         end else if (start) begin
             phase            <= END_LOW;
+            rightward        <= 1'b0;
             reference_trim   <= 5'd0;
             at_trained_phase <= 1'b0;
             no_crossing      <= 1'b0;
@@ -111,15 +134,9 @@ module viepp_vertical_scan
                         high           <= 5'd31;
                         reference_trim <= 5'd23;
                         phase          <= ONSET_UP;
-                    end else if (left_edge == 7'd0) begin
-                        reference_trim <= 5'd16;
-                        no_crossing    <= 1'b1;
-                        phase          <= IDLE;
                     end else begin
                         reference_trim <= 5'd16;
-                        phase_code     <= left_edge - 7'd1;
-                        steps          <= '0;
-                        phase          <= FIND;
+                        walk_from(left_edge == 7'd0);
                     end
                 end
 
@@ -151,7 +168,9 @@ module viepp_vertical_scan
                     end
                 end
 
-                // CROSSING LEFT OF THE WINDOW
+                // CROSSING NEXT TO THE WINDOW
+                // The walk goes left first, and turns right from the window when it reaches
+                // code 0, because the left crossing may then lie below the range.
                 FIND: begin
                     if (errors >= 8'(MIN_ERRORS)) begin
                         band_first     <= band_start;
@@ -163,11 +182,13 @@ module viepp_vertical_scan
                         kept           <= '0;
                         reference_trim <= 5'd16;
                         phase          <= BALANCE;
-                    end else if (phase_code == 7'd0 || steps == 5'(MAX_STEPS - 1)) begin
+                    end else if (!rightward && phase_code == 7'd0) begin
+                        walk_from(1'b1);
+                    end else if ((rightward && phase_code == 7'd127) || steps == 5'(MAX_STEPS - 1)) begin
                         no_crossing <= 1'b1;
                         phase       <= IDLE;
                     end else begin
-                        phase_code <= phase_code - 7'd1;
+                        phase_code <= rightward ? phase_code + 7'd1 : phase_code - 7'd1;
                         steps      <= steps + 5'd1;
                     end
                 end

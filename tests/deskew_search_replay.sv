@@ -16,18 +16,36 @@ module deskew_search_replay;
 
     always #500 clk = !clk;
 
-    integer file, fields, index, value, slots;
+    integer file, first_file, index, slots;
     integer table_errors [0:127];
-    string  path;
+    integer first_errors [0:127];                       // the first count of each code
+    logic   visited [0:127];
+    string  path, first_path;
 
+    function automatic integer open_table(input string name);
+        integer handle;
+        handle = $fopen(name, "r");
+        if (handle == 0) $fatal(1, "cannot open %s", name);
+        return handle;
+    endfunction
+
+    function automatic integer next_count(input integer handle, input string name);
+        integer fields, value;
+        fields = $fscanf(handle, "%d", value);
+        if (fields != 1) $fatal(1, "short error table in %s", name);
+        return value;
+    endfunction
+
+    // +first, when given, holds each code's first count, as from a noise hit
     initial begin
         if (!$value$plusargs("errors=%s", path)) $fatal(1, "no +errors file");
-        file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "cannot open %s", path);
+        if (!$value$plusargs("first=%s", first_path)) first_path = path;
+        file       = open_table(path);
+        first_file = open_table(first_path);
         for (index = 0; index < 128; index++) begin
-            fields = $fscanf(file, "%d", value);
-            if (fields != 1) $fatal(1, "short error table in %s", path);
-            table_errors[index] = value;
+            table_errors[index] = next_count(file, path);
+            first_errors[index] = next_count(first_file, first_path);
+            visited[index]      = 1'b0;
         end
 
         repeat (2) @(negedge clk);
@@ -38,7 +56,8 @@ module deskew_search_replay;
         // One slot a cycle, each counting the errors of the code in hand
         slots = 0;
         while (busy && slots < 200) begin
-            errors    = table_errors[code][7:0];
+            errors        = visited[code] ? table_errors[code][7:0] : first_errors[code][7:0];
+            visited[code] = 1'b1;
             slot_done = 1'b1;
             @(negedge clk) slot_done = 1'b0;
             slots++;

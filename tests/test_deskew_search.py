@@ -8,19 +8,26 @@ from tests.conftest import ROOT
 CODES = 128
 
 
-def search(tmp_path, errors):
-    """(no_window, left edge, right edge, code) that the RTL finds on a table of errors per code."""
+def search(tmp_path, errors, first=None):
+    """(no_window, left edge, right edge, code) that the RTL finds on a table of errors per code.
+
+    first, when given, holds the errors of each code's first count, as from a noise hit.
+    """
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus (iverilog, vvp) is not on the path")
-    assert len(errors) == CODES
-    table = tmp_path / "errors.txt"
-    table.write_text("\n".join(str(count) for count in errors) + "\n")
+    arguments = []
+    for name, table in (("errors", errors), ("first", first)):
+        if table is None:
+            continue
+        assert len(table) == CODES
+        path = tmp_path / f"{name}.txt"
+        path.write_text("\n".join(str(count) for count in table) + "\n")
+        arguments.append(f"+{name}={path}")
     binary = tmp_path / "replay.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "viepp_pkg.sv"),
                     str(ROOT / "rtl" / "viepp_deskew_search.sv"), str(ROOT / "tests" / "deskew_search_replay.sv")],
                    check=True, capture_output=True)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+errors={table}"], check=True, capture_output=True,
-                            text=True)
+    result = subprocess.run(["vvp", "-n", str(binary), *arguments], check=True, capture_output=True, text=True)
     rows = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("result ")]
     assert len(rows) == 1
     no_window, left, right, code, busy = (int(field) for field in rows[0])
@@ -52,29 +59,58 @@ def test_crossing_on_a_coarse_point_bounds_the_window(tmp_path):
     assert code == 59
 
 
-def test_crossing_between_coarse_points_bounds_the_window(tmp_path):
-    # 15 and 15 errors at codes 32 and 36 with the peak at 34, as on the typical long route
-    errors = profile([crossing(34, peak=30, width=4), crossing(88)])
-    assert errors[32] < 16 and errors[36] < 16 and errors[32] + errors[36] >= 16
+def test_narrow_crossing_between_coarse_points_bounds_the_window(tmp_path):
+    # Errors only one code either side of a crossing at an odd code, as at ff_cold
+    errors = profile([{34: 3, 35: 40, 36: 3}, {94: 3, 95: 40, 96: 3}])
     no_window, left, right, code = search(tmp_path, errors)
     assert no_window == 0
-    assert (left, right) == (38, 85)
-    assert code == 61
+    assert (left, right) == (37, 93)
+    assert code == 65
 
 
-def test_noise_hit_is_not_a_crossing(tmp_path):
-    # Two errors at code 60 split the eye. The part right of the hit is wider but has no
-    # crossing within reach, so the search keeps the part left of it.
-    no_window, left, right, code = search(tmp_path, profile([crossing(20), crossing(110)], noise=[60]))
+def test_noise_hit_next_to_the_window_moves_the_bracket(tmp_path):
+    # Two errors at code 40 in the coarse count alone. The edge search counts code 40 again,
+    # finds it clean and moves down a coarse step at a time to the crossing.
+    errors = profile([crossing(32), crossing(86)])
+    first = profile([crossing(32), crossing(86)], noise=[40])
+    no_window, left, right, code = search(tmp_path, errors, first)
     assert no_window == 0
-    assert (left, right) == (23, 59)
+    assert (left, right) == (35, 83)
+    assert code == 59
 
 
-def test_crossing_only_at_code_zero_does_not_count(tmp_path):
-    # Errors at codes 0 and 1 alone may be the flank of a crossing below the range.
+def test_window_at_the_low_end_of_the_range(tmp_path):
+    no_window, left, right, code = search(tmp_path, profile([crossing(2), crossing(62)]))
+    assert no_window == 0
+    assert (left, right) == (5, 59)
+    assert code == 32
+
+
+def test_window_bounded_inside_the_range_is_taken_before_a_wider_one(tmp_path):
+    # Errors at codes 0 and 1 alone may be the flank of a crossing below the range, so the
+    # wider window from code 2 yields to the one bounded by crossings at 61 and 121.
+    errors = profile([{0: 20, 1: 8}, crossing(61), crossing(121)])
+    no_window, left, right, code = search(tmp_path, errors)
+    assert no_window == 0
+    assert (left, right) == (64, 118)
+    assert code == 91
+
+
+def test_errors_at_code_zero_bound_the_only_window(tmp_path):
     errors = profile([{0: 40, 1: 20}, crossing(100)])
     no_window, left, right, code = search(tmp_path, errors)
-    assert no_window == 1
+    assert no_window == 0
+    assert (left, right) == (2, 97)
+    assert code == 49
+
+
+def test_window_reaching_code_127(tmp_path):
+    # Errors at code 127 alone bound the window, which is the only complete one.
+    errors = profile([crossing(66), {127: 30}])
+    no_window, left, right, code = search(tmp_path, errors)
+    assert no_window == 0
+    assert (left, right) == (69, 126)
+    assert code == 97
 
 
 def test_window_open_to_the_top_of_the_range_does_not_count(tmp_path):

@@ -10,7 +10,7 @@ CODES = 32
 EYE_ONES = 128  # two PRBS7 periods less the two dropped decisions
 
 
-def scan(tmp_path, errors, ones, left, step=0):
+def scan(tmp_path, errors, ones, left, step=0, right=127):
     """(reference_trim, no_crossing, at_trained_phase) that the RTL finds on tables per phase and code."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus (iverilog, vvp) is not on the path")
@@ -21,7 +21,8 @@ def scan(tmp_path, errors, ones, left, step=0):
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "viepp_pkg.sv"),
                     str(ROOT / "rtl" / "viepp_vertical_scan.sv"), str(ROOT / "tests" / "vertical_scan_replay.sv")],
                    check=True, capture_output=True)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+table={table}", f"+left={left}", f"+step={step & 31}"],
+    result = subprocess.run(["vvp", "-n", str(binary), f"+table={table}", f"+left={left}", f"+right={right}",
+                             f"+step={step & 31}"],
                             check=True, capture_output=True, text=True)
     rows = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("result ")]
     assert len(rows) == 1
@@ -76,3 +77,28 @@ def test_walk_that_meets_no_errors_keeps_code_16(tmp_path):
     errors, ones = crossing(40, LEVELS)
     trim, no_crossing, _ = scan(tmp_path, errors, ones, left=80)
     assert (trim, no_crossing) == (16, 1)
+
+
+@pytest.mark.parametrize("errors_start", [0, 2, 4])
+def test_walk_that_reaches_code_zero_turns_right_with_the_band_mirrored(tmp_path, errors_start):
+    # The window starts at code 10 and its left crossing lies below the range. The walk to the
+    # right meets the crossing at 100 from its early side, errors_start codes before its phases.
+    errors, ones = crossing(100, LEVELS)
+    for phase in range(97 - errors_start, 97):
+        errors[phase] = 40
+    assert scan(tmp_path, errors, ones, left=10, right=90)[:2] == (15, 0)
+
+
+def test_walk_without_a_crossing_on_either_side_keeps_code_16(tmp_path):
+    errors, ones = crossing(100, LEVELS)
+    trim, no_crossing, _ = scan(tmp_path, errors, ones, left=10, right=60)
+    assert (trim, no_crossing) == (16, 1)
+
+
+def test_walk_that_runs_out_of_steps_on_the_left_does_not_turn(tmp_path):
+    # A crossing within reach on the right does not stand in for one that moved out of reach
+    # on the left, as when the clock path steps after deskew.
+    errors, ones = crossing(100, LEVELS)
+    trim, no_crossing, _ = scan(tmp_path, errors, ones, left=80, right=90)
+    assert (trim, no_crossing) == (16, 1)
+

@@ -9,6 +9,7 @@ module vertical_scan_replay;
     logic       start = 1'b0;
     logic       slot_done = 1'b0;
     logic [6:0] left_edge = '0;
+    logic [6:0] right_edge = 7'd127;
     logic [7:0] errors = '0;
     logic [7:0] ones_even = '0;
     logic [7:0] ones_odd = '0;
@@ -22,7 +23,7 @@ module vertical_scan_replay;
     always #500 clk = !clk;
 
     // errors at reference code 16 by phase, then ones of both slicers by phase and code
-    integer file, fields, index, code, value, slots, step_value, left_value;
+    integer file, fields, index, code, value, slots, step_value, left_value, right_value;
     integer table_errors [0:127];
     integer table_ones [0:127][0:31];
     string  path;
@@ -31,6 +32,7 @@ module vertical_scan_replay;
         if (!$value$plusargs("table=%s", path)) $fatal(1, "no +table file");
         if (!$value$plusargs("left=%d", left_value)) $fatal(1, "no +left");
         if (!$value$plusargs("step=%d", step_value)) $fatal(1, "no +step");
+        if (!$value$plusargs("right=%d", right_value)) right_value = 127;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "cannot open %s", path);
         for (index = 0; index < 128; index++) begin
@@ -45,7 +47,8 @@ module vertical_scan_replay;
                 table_ones[index][code] = value;
             end
         end
-        left_edge = 7'(left_value);
+        left_edge  = 7'(left_value);
+        right_edge = 7'(right_value);
         step_down = 5'(step_value);
 
         repeat (2) @(negedge clk);
