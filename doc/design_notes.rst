@@ -478,7 +478,9 @@ The last row also carries both lanes at ss_hot with doubled loads, but its model
 margin at tt is 0.168 UI against 0.198 UI for the line kept, whose clock excess, steps,
 integral nonlinearity and mismatch are also smaller. One resize of that series (codes 6 and 5
 at 40 and 34 fins, 155 ps of range at tt) trained no deskew window on 14 of 17 bits at tt,
-while the same tables shifted by 1.5 ps either way trained (``deskew_training_band``).
+while the same tables shifted by 1.5 ps either way trained. The present line later lost
+windows the same way at other shifts, through the deskew search's coarse rules (Logic, No
+deskew window near the range ends). The scratch line was not run again after the fix.
 
 A stronger P shortens the tail but unbalances the rising and falling delays beyond what the
 twins cancel, and an slvt N needs more load fins for the range, which undoes the gain. The
@@ -616,7 +618,9 @@ Logic
 - **No deskew window at ff_cold.** At eight words PRBS7 errs only within about 0.06 UI of the
   crossing, so a window runs from crossing to crossing and needs about 1.95 UI (122 ps).
   The first line's 112.8 ps held one crossing for about a tenth of the phases, and no bit
-  trained. The rebuilt line spans about 131 ps, and training passes at ff_cold.
+  trained. The rebuilt line spans about 131 ps, so two complete windows fit at ff_cold,
+  but the search still missed them near the ends of the range (No deskew window near the
+  range ends, below).
 - **Bench window shorter than the logic's count.** The bench's noise-free replay (256 bits)
   covered less than half a PRBS9 period, so a correct code failed ``centring_sweep``. It
   covers twice the bits the logic counts at an edge.
@@ -627,7 +631,25 @@ Logic
   noise chose which bits lost their window. The search sums the errors of each gap of
   errored points (code 0 left out), and a gap of 16 or more is a crossing whose worst point
   lies within 16 codes of the window. The split crossings then hold 29 to 53 errors, one on
-  a single point 20 to 32, and a lone noise hit adds one. ``centring_sweep`` and ``even_window`` also require that no bit failed.
+  a single point 20 to 32, and a lone noise hit adds one. ``centring_sweep`` and
+  ``even_window`` also require that no bit failed. The sum was later dropped with the
+  reach rule (next note).
+- **No deskew window near the range ends** (``logic_window_shifts``). The ff_cold
+  long-route set of the whole run on 90ba92b with both clock tables moved by -7 and -12 ps
+  left 8 and 15 bits without a window, and the typical long set moved by -4.5 ps 5 bits,
+  each training ending FAILED in state 5 (``python3 -m benches.train``, model). The left
+  crossing of the only complete window fell between two coarse points whose counts summed
+  to 12 errors (ff_cold) or 15 (tt) against 16, so the window was out of the scan's reach
+  and rejected, and the other runs reached code 0 or 127 clean. The clock-shift cases (68
+  shifts a set, 1 ps apart) read 17 misses on the old RTL. The search now takes every
+  window bounded by errors, those bounded inside the range first, and the scan turns right
+  with a mirrored band when its walk reaches code 0. With the sweep still at every fourth
+  code one bit at -15 ps (ff_cold) kept no window, because its right crossing, about three
+  codes wide, fell between codes 84 and 88, both clean. The sweep now takes every second
+  code, both cases read no miss (``signoff sim signoff/lane.toml logic``), and the typical
+  long training takes 4.18 against 3.55 us. The unshifted ff_cold set trains code 41, one
+  UI earlier than 100, at the same model timing margin (0.171 UI at both, ``python3 -m
+  model.pda``), and ``lane_long`` at ff_cold read 0 of 128 errors at code 41 (schematic).
 - **Bit without a crossing left in use.** The repair was chosen before the vertical scan,
   so a bit whose scan met no crossing stayed in use. The sequencer runs the scan first
   (state 4), adds those bits to the failed ones and then repairs (state 5), sending the map

@@ -409,3 +409,26 @@ each stands in ``signoff/pending`` with that reason under the key in its last co
      - Flow rows on each block (setup and hold slack at both corners, route violations)
        and the flow's CPU minutes in the job table. Built later (``flow`` and the
        ``flow_*`` rows).
+
+Review of the landed slice
+--------------------------
+
+The slice of 90ba92b was trained on the model with its parameter sets' clock tables moved
+as mismatch, drift and another route length move them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Bits found no deskew window when the eye lay near either end of the line's range
+       (ff_cold, tt at -4.5 ps).
+     - high
+     - Every window bounded by errors counts, and the coarse sweep takes every second code.
+     - ``logic`` cases ``window_shifts_tt_long`` and ``window_shifts_ff_cold_long`` (row
+       ``logic_window_shifts``).

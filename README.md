@@ -137,7 +137,7 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 | `deskew` | delay of `clk_deskew` at all 128 codes in one transient, and its integral nonlinearity (review W6) | range 133.6 ps at ff_cold (limit 78), largest step 2.58 ps at ss_hot (limit 4), no decrease; nonlinearity 2.49 to 3.15 mean steps against 0.5 (open) |
 | `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.22 to 0.48 ps at every corner without mismatch; -8.71 ps worst of 30 seeds at tt (limit 2, open after three sizing attempts) |
 | `divider_phase` | two `rx_divider2` pairs started in opposite states are in phase after one reset (review R9) | 0 ps at tt |
-| `logic` | the logic of both dies in Icarus around the lane model, twelve cases | 12 cases, no failure, 0 unknown outputs after reset, training 3.55 us |
+| `logic` | the logic of both dies in Icarus around the lane model, twelve cases in that run (two clock-shift cases were added since) | 12 cases, no failure, 0 unknown outputs after reset, training 3.55 us |
 
 Open rows, benches and faults are listed, each with its reason, in `signoff/pending`.
 
@@ -147,7 +147,7 @@ The logic is SystemVerilog under `rtl/`, one module a file, with two separate to
 
 - The transmitting die takes a 16-bit word per data bit at 1 GHz, runs the outer 2:1 stage at 2 GHz into each bit's eight 2 Gb/s streams, and carries a PRBS7 generator per bit, the alignment frame, lane repair onto the spare and the route's segment functions.
 - The receiving die captures each bit's eight decisions on that bit's own 2 GHz clock (ck2o), pairs them into a word and passes it through a small FIFO with Gray pointers into the 1 GHz word clock. Word alignment, a self-synchronising PRBS7 checker per bit, the register block and the training sequencer follow.
-- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too), deskew by eye centring (a coarse sweep of every fourth code, then both window edges refined), a vertical scan of the reference trim in rx_reference about the trained phase (each probe of its binary search sums the ones over the even deskew codes from 12 below to 8 above the phase where errors start, in windows of two PRBS7 periods, and a per-route step register `REF_STEP` follows, 0 on both routes), repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. In the coarse sweep the errors of each run of errored codes between two clean runs are summed, so an eye crossing that falls between two sweep points still counts as an edge. A bit whose deskew search or reference scan fails is moved onto the spare. Every state that waits has a time-out, and a write of the route mode restarts training.
+- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too), deskew by eye centring (a coarse sweep of every second code, then both window edges refined), a vertical scan of the reference trim in rx_reference about the trained phase (each probe of its binary search sums the ones over the even deskew codes from 12 below to 8 above the phase where errors start, in windows of two PRBS7 periods, and a per-route step register `REF_STEP` follows, 0 on both routes), repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. Every run of clean codes with errored codes on both sides is a deskew window, wherever it lies in the range. A window bounded by errors inside the range is taken before one bounded only by errors at code 0 or 127, and the widest of them is centred. The reference scan walks from the window to the crossing on its left, or on its right with the band mirrored when the walk reaches code 0. A bit whose deskew search or reference scan fails is moved onto the spare. The coarse sweep of every second code takes 32 more slots than one of every fourth, so the training of 17 bits on the typical long-route set now takes 4.18 us against the 3.55 us of the table above (`python3 -m benches.train tests/cases/parameters_tt_long.json`, model). Every state that waits has a time-out, and a write of the route mode restarts training.
 
 The trained codes hold only near the die temperature at which training ran. A link trained at 0 C and then run at 105 C fails at the slow corner on both routes, so training must be repeated, by a write of the control register, after the die temperature has changed.
 
