@@ -383,6 +383,32 @@ def next_input(points):
     return None, direction * min(direction * last + step, WIDE_BRACKET)
 
 
+def trimmed_thresholds(sessions, codes, record=None):
+    """Threshold less vref of every seed at its code in codes, walked to from vref and interpolated."""
+    points = {seed: [] for seed in codes}
+    thresholds = {}
+    inputs = {seed: 0.0 for seed in codes}
+    walk = 0
+    while inputs:
+        steps = [Step(seed, codes[seed], input_v=value, record=True) for seed, value in inputs.items()]
+        found = sessions.run(f"threshold{walk}", steps)
+        if record:
+            record(steps, found)
+        inputs = {}
+        for step, result in zip(steps, found):
+            points[step.seed].append((step.input_v, result["decision"], result["wave"]))
+            threshold, value = next_input(points[step.seed])
+            if threshold is not None:
+                thresholds[step.seed] = threshold
+            elif value is None:
+                raise BenchError(f"{sessions.name}: seed {step.seed} decides no boundary within"
+                                 f" {WIDE_BRACKET * 1e3:.0f} mV of vref")
+            else:
+                inputs[step.seed] = value
+        walk += 1
+    return thresholds
+
+
 # MEASUREMENT
 
 def measure(env, label, common_mode, samples, nodes):
@@ -422,27 +448,7 @@ def measure(env, label, common_mode, samples, nodes):
         slot += 1
     codes = {seed: search.trim for seed, search in searches.items()}
 
-    # Threshold at the trimmed code, walked to from vref and interpolated
-    points = {seed: [] for seed in seeds}
-    thresholds = {}
-    inputs = {seed: 0.0 for seed in seeds}
-    walk = 0
-    while inputs:
-        steps = [Step(seed, codes[seed], input_v=value, record=True) for seed, value in inputs.items()]
-        found = sessions.run(f"threshold{walk}", steps)
-        record(steps, found)
-        inputs = {}
-        for step, result in zip(steps, found):
-            points[step.seed].append((step.input_v, result["decision"], result["wave"]))
-            threshold, value = next_input(points[step.seed])
-            if threshold is not None:
-                thresholds[step.seed] = threshold
-            elif value is None:
-                raise BenchError(f"slicer_offset_{label}: seed {step.seed} decides no boundary within"
-                                 f" {WIDE_BRACKET * 1e3:.0f} mV of vref")
-            else:
-                inputs[step.seed] = value
-        walk += 1
+    thresholds = trimmed_thresholds(sessions, codes, record)
     trimmed = np.array([thresholds[seed] for seed in seeds])
 
     # The reference gate moves the threshold one for one, so the threshold at the reset
