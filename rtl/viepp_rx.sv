@@ -7,6 +7,7 @@ module viepp_rx
     parameter int LANES           = 17,
     parameter int SIDEBAND_DIVIDE = 4,
     parameter int SETTLE_WORDS    = 10,
+    parameter int CAL_SETTLE_WORDS = 48,
     parameter int VOTE_WORDS      = 1,
     parameter int SCAN_WORDS      = 8,
     parameter int CHECK_WORDS     = 16,
@@ -74,6 +75,7 @@ module viepp_rx
     viepp_rx_sequencer #(
         .LANES        (LANES),
         .SETTLE_WORDS (SETTLE_WORDS),
+        .CAL_SETTLE_WORDS (CAL_SETTLE_WORDS),
         .VOTE_WORDS   (VOTE_WORDS),
         .SCAN_WORDS   (SCAN_WORDS),
         .CHECK_WORDS  (CHECK_WORDS),

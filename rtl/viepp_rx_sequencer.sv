@@ -6,6 +6,7 @@ module viepp_rx_sequencer
 #(
     parameter int LANES           = 17,
     parameter int SETTLE_WORDS    = 10,
+    parameter int CAL_SETTLE_WORDS = 48,               // covers the path and seven trim DAC time constants at ss
     parameter int VOTE_WORDS      = 1,
     parameter int SCAN_WORDS      = 8,
     parameter int EDGE_WORDS      = 64,                // eight PRBS7 periods, so each slicer meets every pattern four times
@@ -71,7 +72,8 @@ module viepp_rx_sequencer
 
     // Deskew takes 33 coarse slots and usually four to six long edge slots (12 are allowed), the
     // vertical scan at most two span ends, the walk and five probes of the band, and each of
-    // the three states may also wait out one message.
+    // the three states may also wait out one message. Calibration's six slots of
+    // CAL_SETTLE_WORDS + VOTE_WORDS + 2 cycles and its message stay well inside TRAIN_TIMEOUT.
     localparam int SLOT_CYCLES      = SETTLE_WORDS + SCAN_WORDS + 2;
     localparam int EDGE_SLOT_CYCLES = SETTLE_WORDS + EDGE_WORDS + 2;
     localparam int TRAIN_TIMEOUT    = DESKEW_COARSE_POINTS * SLOT_CYCLES + 12 * EDGE_SLOT_CYCLES
@@ -95,9 +97,10 @@ module viepp_rx_sequencer
     end
 
     // MEASUREMENT SLOTS
-    // A slot waits SETTLE_WORDS for new codes to reach the counters, then counts for its window.
+    // A slot waits settle_words for new codes to reach the counters, then counts for its window.
+    // Calibration waits longer, because trim_out settles behind Rtrim and Ctrim.
     logic                 slot_active;
-    logic [SLOT_BITS-1:0] slot_count, window_words;
+    logic [SLOT_BITS-1:0] slot_count, window_words, settle_words;
     logic [1:0]           hold;                        // lets the engines raise busy after a start
     logic                 any_busy, slot_start;
     logic [5:0]           deskew_slots;                // slots since deskew started, saturating
@@ -107,21 +110,25 @@ module viepp_rx_sequencer
             STATE_CALIBRATE: begin
                 any_busy     = |cal_busy;
                 window_words = SLOT_BITS'(VOTE_WORDS);
+                settle_words = SLOT_BITS'(CAL_SETTLE_WORDS);
             end
             // Every engine starts together and sweeps the same coarse points, so the edge
             // refinement of all bits begins on the same slot.
             STATE_DESKEW: begin
                 any_busy     = |deskew_busy;
+                settle_words = SLOT_BITS'(SETTLE_WORDS);
                 window_words = deskew_slots < 6'(DESKEW_COARSE_POINTS) ? SLOT_BITS'(SCAN_WORDS)
                                                                         : SLOT_BITS'(EDGE_WORDS);
             end
             // Two PRBS7 periods a window, so each slicer decides every pattern once.
             STATE_VSCAN: begin
                 any_busy     = |vscan_busy;
+                settle_words = SLOT_BITS'(SETTLE_WORDS);
                 window_words = SLOT_BITS'(2 * SCAN_WORDS);
             end
             default: begin
                 any_busy     = 1'b0;
+                settle_words = SLOT_BITS'(SETTLE_WORDS);
                 window_words = SLOT_BITS'(CHECK_WORDS);
             end
         endcase
@@ -129,9 +136,9 @@ module viepp_rx_sequencer
 
     assign slot_start   = any_busy && !slot_active && hold == 2'd0;
     assign window_clear = slot_active && slot_count == '0;
-    assign window       = slot_active && slot_count >= SLOT_BITS'(SETTLE_WORDS)
-                          && slot_count < SLOT_BITS'(SETTLE_WORDS) + window_words;
-    assign slot_done    = slot_active && slot_count == SLOT_BITS'(SETTLE_WORDS) + window_words;
+    assign window       = slot_active && slot_count >= settle_words
+                          && slot_count < settle_words + window_words;
+    assign slot_done    = slot_active && slot_count == settle_words + window_words;
     assign total_enable = state == STATE_CHECK && window;
 
     // REPAIR DECISION

@@ -23,12 +23,13 @@ def test_every_slot_counts_one_word_after_its_trim_change(plan):
     changes = sorted({time for bit, time, *_ in plan["trims"] if bit == 0})
     timing = plan["timing"]
     assert len(slots) == 6
-    for groups in slots:
+    for slot, groups in enumerate(slots):
         assert groups[1] == groups[0] + 1
         first = timing["first_fall_ps"] + 4 * timing["ck8_ps"] * groups[0]
         change = max(time for time in changes if time < first)
-        # the word is counted after the wait, less the path from the slicer to the counters
-        assert 0 < first - change < 1000 * 64
+        # seven trim node time constants at ss_cold after each step of the search
+        if slot > 0:
+            assert first - change > 7 * 5800
 
 
 def test_clock_rises_only_inside_the_spans(plan):
