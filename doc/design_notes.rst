@@ -165,10 +165,27 @@ Slicer
   is 6.2 mV at tt. ``slicer_latch``, which does not calibrate, therefore decides its +5 mV
   long-route input low at tt (1 of 32), and three 5 mV decisions go against their sign at
   ss_cold. No row counts those.
-- **Trim node settling.** After a step from code 16 to 8 the reference gate is 4.5 mV short
-  10 ns later and within 0.5 mV after 17 ns (scratch, tt), a time constant near 4.6 ns
-  from Rtrim (205k). The calibration slot waits ``SETTLE_WORDS`` (10 ns). The offset bench
-  starts every decision from an operating point and does not see this.
+- **Calibration voting before the trim node settled.** ``trim_settle`` read 14.34, 26.09,
+  19.53 and 18.30 mV after trim at tt, ss_hot, ss_cold and ff_cold against 12 mV
+  (``signoff sim signoff/lane.toml trim_settle --corner CORNER``, schematic), with three
+  or four of its four slicers at code 7 where their settled codes are 8 to 11. Each slot
+  waited ``SETTLE_WORDS`` (10) plus two words, and the path from the slicer to the
+  counters takes about seven, so the vote was taken on decisions made 3.9 to 4.8 ns after
+  the trim change. The reference gate settles behind Rtrim with 4.65 ns at tt, 5.5 ns at
+  ss_hot, 5.8 ns at ss_cold and 3.65 ns at ff_cold (scratch transients of one slicer
+  stepped from code 16 to 8, held in reset), so after code 16 read low code 8 was judged
+  11 to 19 mV short of its level. The slicer_offset bench starts every decision from an
+  operating point at its code, and the model applies a trim at once, so neither saw it.
+  A calibration slot now waits ``CAL_SETTLE_WORDS`` (48), the votes fall 41.9 to 42.8 ns
+  after each change, and the bench reads 5.85, 7.12, 3.98 and 6.81 mV at codes 8 to 11.
+  Training in the logic bench grew from 3.55 to 3.87 us (``signoff sim signoff/lane.toml
+  logic``). A trim DAC fast enough for the old slot was not tried, because Rtrim sets the
+  trim step and Ctrim holds the trim node against kickback, and both enter every lane,
+  model and offset bench and the committed parameter sets. The bench's first cut clocked
+  six slicers from eight ck8 periods before each counted word and cost 257 CPU seconds at
+  tt, and steps above 20 ps stopped the transient (trapezoidal everywhere, Gear inside a
+  clocked span without PWL points), so it runs four slicers with a two-period lead under
+  Gear and costs 80 to 94 CPU seconds a corner.
 - **Comparisons in the control language.** The first ``slicer_latch`` run reported 32 false
   hold failures, because ngspice reads ``let decision = vp > vn`` as output redirection and
   a settled -0.15 mV matched the -1 failure marker. The deck compares with ``gt`` and

@@ -286,6 +286,11 @@ Review of the first lane at tt
      - ``slicer_decision`` and ``slicer_offset`` benches at three common modes, the
        split-die tap of 0.3675 V among them (row ``review_r8_decision_time`` at ss_hot
        and ss_cold).
+   * - V10
+     - Calibration voted 4 to 5 ns after each trim change, before the trim node settled.
+     - high
+     - Calibration slots wait 48 words.
+     - ``trim_settle`` bench at every corner (row ``review_v8_trim_settled``).
 
 Review of the corners
 ---------------------

@@ -133,6 +133,7 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 | `tx_pulse` | widths of an isolated 1 and an isolated 0 at the pad, both routes, every corner and both wire scales (review V5) | differences -2.10 to +2.72 ps, all within 3 ps |
 | `slicer_latch` | slicer, NOR latch and 1:4 demux, 5 mV and 300 mV of both signs at both common modes (review R1) | 32 decisions, none lost, at every corner |
 | `slicer_offset` | 30 fixed seeds at three common modes with the logic's trim search (review R8, V8, V9) | trimmed 8.7 to 9.9 mV (limit 12), trim span 53.0 to 64.9 mV (at least 50), untrimmed 51.4 to 61.8 mV, net trim current into vref 63 to 90 nA |
+| `trim_settle` | four of those seeds calibrated in one transient by the receive logic in Icarus through d_cosim, each vote on the decisions that its slot counts | see section Mismatch |
 | `slicer_decision` | 5 mV decision time at the long tap, VDD/2 and 0.3675 V (review R8, V9) | 25.5 ps at ss_hot, 30.3 ps at ss_cold (limit 40) |
 | `deskew` | delay of `clk_deskew` at all 128 codes in one transient, and its integral nonlinearity (review W6) | range 133.6 ps at ff_cold (limit 78), largest step 2.58 ps at ss_hot (limit 4), no decrease; nonlinearity 2.49 to 3.15 mean steps against 0.5 (open) |
 | `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.22 to 0.48 ps at every corner without mismatch; -8.71 ps worst of 30 seeds at tt (limit 2, open after three sizing attempts) |
@@ -147,7 +148,9 @@ The logic is SystemVerilog under `rtl/`, one module a file, with two separate to
 
 - The transmitting die takes a 16-bit word per data bit at 1 GHz, runs the outer 2:1 stage at 2 GHz into each bit's eight 2 Gb/s streams, and carries a PRBS7 generator per bit, the alignment frame, lane repair onto the spare and the route's segment functions.
 - The receiving die captures each bit's eight decisions on that bit's own 2 GHz clock (ck2o), pairs them into a word and passes it through a small FIFO with Gray pointers into the 1 GHz word clock. Word alignment, a self-synchronising PRBS7 checker per bit, the register block and the training sequencer follow.
-- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too), deskew by eye centring (a coarse sweep of every fourth code, then both window edges refined), a vertical scan of the reference trim in rx_reference about the trained phase (each probe of its binary search sums the ones over the even deskew codes from 12 below to 8 above the phase where errors start, in windows of two PRBS7 periods, and a per-route step register `REF_STEP` follows, 0 on both routes), repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. In the coarse sweep the errors of each run of errored codes between two clean runs are summed, so an eye crossing that falls between two sweep points still counts as an edge. A bit whose deskew search or reference scan fails is moved onto the spare. Every state that waits has a time-out, and a write of the route mode restarts training.
+- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too, each vote 48 words after its trim change so that the trim node has settled), deskew by eye centring (a coarse sweep of every fourth code, then both window edges refined), a vertical scan of the reference trim in rx_reference about the trained phase (each probe of its binary search sums the ones over the even deskew codes from 12 below to 8 above the phase where errors start, in windows of two PRBS7 periods, and a per-route step register `REF_STEP` follows, 0 on both routes), repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. In the coarse sweep the errors of each run of errored codes between two clean runs are summed, so an eye crossing that falls between two sweep points still counts as an edge. A bit whose deskew search or reference scan fails is moved onto the spare. Every state that waits has a time-out, and a write of the route mode restarts training.
+
+The calibration wait (`CAL_SETTLE_WORDS`) covers the path from the slicer to the counters and more than seven time constants of the slicer's trim node at every corner (4.65 ns at tt and 5.8 ns at ss_cold in scratch transients of one slicer, schematic), so the lane model applies a trim code at once. The `trim_settle` bench runs the search of the logic on transistor slicers, and with the general wait of 10 words three or four of its four slicers ended at code 7 (section Mismatch). The longer wait lengthened training in the logic bench from 3.55 to 3.87 us (`signoff sim signoff/lane.toml logic`, on the change that added it).
 
 The trained codes hold only near the die temperature at which training ran. A link trained at 0 C and then run at 105 C fails at the slow corner on both routes, so training must be repeated, by a write of the control register, after the die temperature has changed.
 
@@ -167,7 +170,9 @@ The short route's assist segments drive only in the UI after a transition, so th
 
 ## Mismatch
 
-Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt. The clock path's worst skew over the 30 seeds is -8.71 ps at code 127 (3.45 ps sigma, with the 352-fin buffer and the deskew line's slvt stage P devices and loads), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts of the earlier lvt line reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
+Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt.
+
+The `slicer_offset` bench judges each trim code from an operating point, so its trim node has always settled. The `trim_settle` bench calibrates four slicers (seeds 1 and 3 at the long-route tap, 4 and 18 at vdd/2, the first two at each common mode whose settled code in the `slicer_offset` run at tt lay between 8 and 11) in one transient around the receive logic of two bits in Icarus (sequencer, deserializer, checker, lane monitor and `viepp_offset_cal`). The slicers are clocked at 8 GHz from two ck8 periods before each word that the logic counts to one period after it, and the bench checks that the counted decisions fall inside those spans. The offset after trim is then measured at the final codes as in `slicer_offset`. With the calibration wait of 48 words it reads 5.85, 7.12, 3.98 and 6.81 mV at tt, ss_hot, ss_cold and ff_cold (limit 12, `signoff sim signoff/lane.toml trim_settle --corner CORNER`, schematic), and with the former 10 words it read 14.34, 26.09, 19.53 and 18.30 mV. The clock path's worst skew over the 30 seeds is -8.71 ps at code 127 (3.45 ps sigma, with the 352-fin buffer and the deskew line's slvt stage P devices and loads), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts of the earlier lvt line reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
 
 ## Use
 
@@ -182,13 +187,13 @@ make test
 
 ## CI and its cost
 
-`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run, pinned to two cores (clean clone of 6e4a5a9, empty HOME, `taskset -c 0,1`), ended `SIGNOFF OPEN` with exit 0 after 86 min 2 s and 167.4 CPU minutes, of which the twelve lane runs took 106 at 7.7 to 9.8 each. That is within CI's 120 minutes but about 17 CPU minutes over the budget, and the same benches cost 10 to 40% more or less from run to run on this machine, so the budget is not met yet (`ci_time` in `signoff/pending`). The design notes keep the 2-core job table (section Cost of the sign-off run), and every lane bench prints its simulated device count and CPU seconds a bit.
+`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run, pinned to two cores (clean clone of 6e4a5a9, empty HOME, `taskset -c 0,1`), ended `SIGNOFF OPEN` with exit 0 after 86 min 2 s and 167.4 CPU minutes, of which the twelve lane runs took 106 at 7.7 to 9.8 each. That is within CI's 120 minutes but about 17 CPU minutes over the budget, before the `trim_settle` bench, which adds 80 to 94 CPU seconds a corner (about 6 CPU minutes a run), and the same benches cost 10 to 40% more or less from run to run on this machine, so the budget is not met yet (`ci_time` in `signoff/pending`). The design notes keep the 2-core job table (section Cost of the sign-off run), and every lane bench prints its simulated device count and CPU seconds a bit.
 
 ## Tools
 
 - ngspice 45, with the ASAP7 kit under `$PDK_ROOT` (models and the OSDI build of BSIM-CMG).
 - Python 3.11 with the packages pinned in `requirements.txt` (numpy, scipy, scikit-rf, cocotb, matplotlib, pytest), which `make` installs.
-- Icarus Verilog (the logic bench runs cocotb on it; Icarus 13 was used here, and `.ci/run` installs Debian's where the machine has none) and Yosys with its built-in `read_slang`.
+- Icarus Verilog (the logic bench runs cocotb on it; Icarus 13 was used here, and `.ci/run` installs Debian's where the machine has none) and Yosys with its built-in `read_slang`. The `trim_settle` bench runs Icarus inside ngspice through d_cosim, which loads ngspice's `ivlng.so` and the `libvvp.so` beside it, so the `iverilog` on the path must be the same Icarus version (13 here).
 - `signoff`, the sign-off command installed on the machine. It runs the project's benches at the corners of `signoff/lane.limits.toml` and holds every figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Repository
