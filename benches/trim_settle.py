@@ -29,7 +29,9 @@ CLOCK_EDGE = 10e-12
 # one period after it, since a continuous 8 GHz clock over the whole search costs about
 # 0.7 CPU seconds a slicer and nanosecond. Between those spans ck stays high (reset) and
 # the trim DAC settles alone. A clock started after a pause kicks trim_out by up to about
-# 1 mV over the next few nanoseconds (tt), so the lead is kept short.
+# 1 mV over the next few nanoseconds (tt), so the lead is kept short. The spans see the
+# one-shot threshold that slicer_offset sees. With the clock running through the search a
+# slicer can end a code higher (running_clock_offset in the pending list).
 LEAD_CYCLES = 2
 TAIL_CYCLES = 1
 LEAD_IN = 100e-12

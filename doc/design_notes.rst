@@ -185,7 +185,13 @@ Slicer
   six slicers from eight ck8 periods before each counted word and cost 257 CPU seconds at
   tt, and steps above 20 ps stopped the transient (trapezoidal everywhere, Gear inside a
   clocked span without PWL points), so it runs four slicers with a two-period lead under
-  Gear and costs 80 to 94 CPU seconds a corner.
+  Gear and costs 80 to 94 CPU seconds a corner. Scratch copies of the bench with the clock
+  running through the whole search (trapezoidal, 2 ps steps, 6.4 CPU minutes on the old
+  wait and 21 on the new) ended three of the four slicers at code 7 at ss_hot on the old
+  wait, and one code higher than the bench on three slicers at tt and two at ss_hot on the
+  new wait. The slicer's threshold under a running clock thus differs from the one-shot
+  threshold that ``slicer_offset`` and the bench's short spans see by up to about a code.
+  That is not analysed (``running_clock_offset`` in the pending list).
 - **Comparisons in the control language.** The first ``slicer_latch`` run reported 32 false
   hold failures, because ngspice reads ``let decision = vp > vn`` as output redirection and
   a settled -0.15 mV matched the -1 failure marker. The deck compares with ``gt`` and

@@ -172,7 +172,7 @@ The short route's assist segments drive only in the UI after a transition, so th
 
 Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt.
 
-The `slicer_offset` bench judges each trim code from an operating point, so its trim node has always settled. The `trim_settle` bench calibrates four slicers (seeds 1 and 3 at the long-route tap, 4 and 18 at vdd/2, the first two at each common mode whose settled code in the `slicer_offset` run at tt lay between 8 and 11) in one transient around the receive logic of two bits in Icarus (sequencer, deserializer, checker, lane monitor and `viepp_offset_cal`). The slicers are clocked at 8 GHz from two ck8 periods before each word that the logic counts to one period after it, and the bench checks that the counted decisions fall inside those spans. The offset after trim is then measured at the final codes as in `slicer_offset`. With the calibration wait of 48 words it reads 5.85, 7.12, 3.98 and 6.81 mV at tt, ss_hot, ss_cold and ff_cold (limit 12, `signoff sim signoff/lane.toml trim_settle --corner CORNER`, schematic), and with the former 10 words it read 14.34, 26.09, 19.53 and 18.30 mV. The clock path's worst skew over the 30 seeds is -8.71 ps at code 127 (3.45 ps sigma, with the 352-fin buffer and the deskew line's slvt stage P devices and loads), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts of the earlier lvt line reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
+The `slicer_offset` bench judges each trim code from an operating point, so its trim node has always settled. The `trim_settle` bench calibrates four slicers (seeds 1 and 3 at the long-route tap, 4 and 18 at vdd/2, the first two at each common mode whose settled code in the `slicer_offset` run at tt lay between 8 and 11) in one transient around the receive logic of two bits in Icarus (sequencer, deserializer, checker, lane monitor and `viepp_offset_cal`). The slicers are clocked at 8 GHz from two ck8 periods before each word that the logic counts to one period after it, and the bench checks that the counted decisions fall inside those spans. The offset after trim is then measured at the final codes as in `slicer_offset`. With the calibration wait of 48 words it reads 5.85, 7.12, 3.98 and 6.81 mV at tt, ss_hot, ss_cold and ff_cold (limit 12, `signoff sim signoff/lane.toml trim_settle --corner CORNER`, schematic), and with the former 10 words it read 14.34, 26.09, 19.53 and 18.30 mV. With the clock running through the whole search (scratch copies of the bench at tt and ss_hot) two or three of the four slicers ended one code higher on the 48-word wait, so the threshold under a running clock differs from the one-shot threshold by up to about a code, which is open (`running_clock_offset` in `signoff/pending`). The clock path's worst skew over the 30 seeds is -8.71 ps at code 127 (3.45 ps sigma, with the 352-fin buffer and the deskew line's slvt stage P devices and loads), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts of the earlier lvt line reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
 
 ## Use
 
