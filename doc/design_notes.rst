@@ -654,7 +654,8 @@ Logic
   noise chose which bits lost their window. The search sums the errors of each gap of
   errored points (code 0 left out), and a gap of 16 or more is a crossing whose worst point
   lies within 16 codes of the window. The split crossings then hold 29 to 53 errors, one on
-  a single point 20 to 32, and a lone noise hit adds one. ``centring_sweep`` and
+  a single point 20 to 32, and a lone noise hit adds three (the checker flags a wrong bit
+  three times). ``centring_sweep`` and
   ``even_window`` also require that no bit failed. The sum was later dropped with the
   reach rule (next note).
 - **No deskew window near the range ends** (``logic_window_shifts``). The ff_cold
@@ -673,6 +674,17 @@ Logic
   long training takes 4.18 against 3.55 us. The unshifted ff_cold set trains code 41, one
   UI earlier than 100, at the same model timing margin (0.171 UI at both, ``python3 -m
   model.pda``), and ``lane_long`` at ff_cold read 0 of 128 errors at code 41 (schematic).
+- **Spare bit off centre after the calibration wait** (``logic_window_shifts``). With the
+  longer calibration the noise draws moved, and bit 16 at -18.5 ps of the typical long set
+  trained code 27, 2.3 ps early of its noise-free window (6 to 52) against one step,
+  because its count read 4 to 50 (``signoff sim signoff/lane.toml logic``, model). Codes 3
+  to 5 err only through rare patterns of the bench's PRBS15 neighbour (none with it held
+  steady), which the 64-word counts at codes 4 and 5 did not meet, and single noise hits,
+  three checker flags each, took codes 51 and 52. Over 30 noise seeds replayed on the
+  run's edge-slot traffic about one training in five lands on code 27 there. Scratch
+  copies with one bit error allowed at an edge (a new miss at ff_cold, bit 15 at -2 ps),
+  128-word edge counts (the same miss) and the centre rounded up (two misses at tt) did
+  not mend it. Listed as a miss, not mended.
 - **Bit without a crossing left in use.** The repair was chosen before the vertical scan,
   so a bit whose scan met no crossing stayed in use. The sequencer runs the scan first
   (state 4), adds those bits to the failed ones and then repairs (state 5), sending the map
