@@ -953,69 +953,81 @@ sign there, as at the locked ss_cold.
 Cost of the sign-off run
 ------------------------
 
-The job table below is that of a whole ``.ci/run`` on a clean clone of 6e4a5a9 with an empty
-HOME, pinned to two cores (``taskset -c 0,1``), read with ``python3 -m benches.job_table
-build/signoff/lane`` on its folder. signoff runs one job a core, so a job's minutes from its
-folder's first file to its last are its CPU minutes. The run ended SIGNOFF OPEN with exit 0
-(spec 56 of 62, faults 3 of 3) after 86 min 2 s and 167.4 CPU minutes (user and system time
-of ``.ci/run``, pytest and the RTL build included), against CI's 120 minutes and the 150 CPU
-minutes before the flow, so the budget is missed by about 17 minutes.
+The job table below is that of a whole ``.ci/run`` on a clean clone of 3225a17 with an empty
+HOME and ``CI=true``, on an 8-core machine (AMD EPYC) and not pinned, read with ``python3 -m
+benches.job_table build/signoff/lane`` on its folder. signoff runs one job a core, so a job's
+minutes from its folder's first file to its last are its CPU minutes. The run ended SIGNOFF
+OPEN with exit 0 (spec 57 of 64, faults 3 of 3, pytest 671 passed) after 13 min 17 s and 82.8
+CPU minutes (user and system time of ``.ci/run``, pytest and the RTL build included).
+
+This run was not pinned to two cores, and its machine differs from the machines of the
+earlier runs. The lanes cost 3.4 to 4.4 CPU minutes each here against 7.7 to 9.8 in the run
+pinned to two cores on 6e4a5a9, so its sum is no figure for the two-core budget. That budget
+was last measured at 167.4 CPU minutes on 6e4a5a9 (86 min 2 s, job table 169.4), about 17
+over the 150 CPU minutes before the flow, and before the ``trim_settle`` bench, which costs
+1.5 to 1.6 CPU minutes a corner here.
 
 ===========================================  ====  ===========  =================================
 jobs                                         jobs  CPU minutes  per job
 ===========================================  ====  ===========  =================================
-lane_long (four corners, two split dies)     6     54.4         8.4 to 9.8
-lane_short (four corners, two split dies)    6     51.7         7.7 to 9.0
-deskew                                       3     13.6         4.5 to 4.6
-model                                        4     12.4         2.6 to 3.5
-logic                                        1     6.4
-clock_skew (30 seeds at tt)                  4     6.2          4.0 at tt, 0.7 to 0.8 elsewhere
-slicer_offset                                4     5.4          0.8 to 1.5
-slicer_latch                                 4     4.6          1.1 to 1.2
-tx_pulse                                     8     1.8          0.2 to 0.3
-slicer_decision, divider_phase, channel      4     0.9
-faults: logic_window_edge                    1     3.1
-faults: clk_buffer_first_stage (model, tt)   1     2.8
-faults: latch_nand (slicer_latch)            4     5.6
-total                                        50    169.4
+lane_long (four corners, two split dies)     6     23.9         3.6 to 4.4
+lane_short (four corners, two split dies)    6     22.1         3.4 to 4.0
+deskew                                       3     6.1          2.0 to 2.1
+trim_settle                                  4     6.2          1.5 to 1.6
+model                                        4     4.8          1.2
+logic                                        1     3.4
+clock_skew (30 seeds at tt)                  4     2.7          1.7 at tt, 0.3 to 0.4 elsewhere
+slicer_offset                                4     3.3          0.6 to 0.9
+slicer_latch                                 4     1.8          0.4 to 0.5
+tx_pulse                                     8     0.9          0.1
+slicer_decision, divider_phase, channel      4     0.8
+faults: logic_window_edge                    1     2.9
+faults: clk_buffer_first_stage (model, tt)   1     1.3
+faults: latch_nand (slicer_latch)            4     1.8
+total                                        54    82.1
 ===========================================  ====  ===========  =================================
 
-- Against the 2-core run on f5bbae9 (138.3 CPU minutes, one split lane stopped after 1.9
-  minutes and one fault corner without a value) the lanes average 8.8 minutes against 7.9,
-  the model bench 3.1 against 2.2, the clock-skew bench 6.2 against 3.8 and the latch deck
-  and its fault 10.2 against 6.0, while the offset bench fell from 7.2 to 5.4. The latch
-  deck is back on the default solver (Slicer-latch deck), which accounts for about 4 of
-  those minutes. The lanes' block benches and training took 153 to 200 CPU s each and their transients
-  2.0 to 2.6 CPU s a bit, as before within the spread seen. The deskew line changed between
-  the runs (slvt stage P devices and loads, same device count), and no run separated its
-  share from the machine's spread.
-- The same bench at the same corner costs 10 to 40% more or less CPU from run to run on this
-  machine (for example the model bench at tt took 2.58 minutes in the run above and 3.2 in a
-  single run with the same deskew line beside other jobs), so a run near the budget can land on
-  either side of it. The budget needs a cut of about 20 CPU minutes with margin, not a
-  lucky run.
-- With every core busy a job costs more CPU than on a quiet machine: the same deskew corner
-  took 5.3 to 5.9 minutes in the 8-core run on c7d83a6 and 4.0 to 4.7 in the 2-core run on
-  f5bbae9. The table of an 8-core run therefore sums higher than the 2-core one that the
-  budget is for. An 8-core run of a17ba61 was spoiled by a stray earlier run that wrote into
-  the same build paths, so its 149.0 CPU minutes are not a figure of the design.
-- Inside the 2-core run a lane costs 2.0 to 2.6 CPU seconds a bit over 149 bits, with 1,097
-  simulated devices, plus about 2.5 to 3.3 minutes of block benches and training.
+- In the 2-core run on 6e4a5a9, against the 2-core run on f5bbae9 (138.3 CPU minutes, one
+  split lane stopped after 1.9 minutes and one fault corner without a value), the lanes
+  averaged 8.8 minutes against 7.9, the model bench 3.1 against 2.2, the clock-skew bench
+  6.2 against 3.8 and the latch deck and its fault 10.2 against 6.0, while the offset bench
+  fell from 7.2 to 5.4. The latch deck is back on the default solver (Slicer-latch deck),
+  which accounts for about 4 of those minutes. The lanes' block benches and training took
+  153 to 200 CPU s each and their transients 2.0 to 2.6 CPU s a bit, as before within the
+  spread seen. The deskew line changed between the runs (slvt stage P devices and loads,
+  same device count), and no run separated its share from the machine's spread.
+- The same bench at the same corner cost 10 to 40% more or less CPU from run to run in the
+  earlier runs (for example the model bench at tt took 2.58 minutes in the 2-core run on
+  6e4a5a9 and 3.2 in a single run with the same deskew line beside other jobs), so a run
+  near the budget can land on either side of it. The budget needs a cut of about 20 CPU
+  minutes with margin, not a lucky run.
+- In the earlier runs a job cost more CPU with every core busy than on a quiet machine: the
+  same deskew corner took 5.3 to 5.9 minutes in the 8-core run on c7d83a6 and 4.0 to 4.7 in
+  the 2-core run on f5bbae9, so an 8-core table there sums higher than the 2-core one that
+  the budget is for. The run above, on another machine, took 2.0 to 2.1 minutes a deskew
+  corner and sums to less than half of the 2-core run on 6e4a5a9, so a sum from one machine
+  does not carry over to another. An 8-core run of a17ba61 was spoiled by a stray earlier
+  run that wrote into the same build paths, so its 149.0 CPU minutes are not a figure of the
+  design.
+- Inside the 2-core run on 6e4a5a9 a lane cost 2.0 to 2.6 CPU seconds a bit over 149 bits,
+  with 1,097 simulated devices, plus about 2.5 to 3.3 minutes of block benches and training.
+  In the run above a lane costs 0.90 to 1.23 CPU seconds a bit plus 66.6 to 78.3 CPU s of
+  block benches and training (``cpu_seconds_per_bit`` and ``training_cpu_seconds``).
 - The savings so far came from the looser tolerances (lane, block and clock-skew decks),
   fewer simulated bits and stand-ins for the bench drivers in the lane, the slicer cut to
   its clock pin in the block benches' deskew sweep, the offset bench's grouped operating
   points and interpolated thresholds, the logic bench's whole-vector RTL and numpy kernels,
   and a fault case that stops at its first failed run (sections above).
-- The levers left are the lanes' block benches (about 32 CPU minutes over twelve lanes, and
-  the model bench runs the same benches at each corner), of which the replayed deskew sweep
-  with three pulses a code is the largest part (54 to 77 CPU s a lane), the latch deck's
-  solver, the lane transient (the deskew lines and slicers are a third of its devices, and
-  the 2 ps step limit stays), the deskew bench's 1 ps step over 128 codes, and the slicer
-  search's per-run start-up.
-- One lever measured after the run and not adopted: two replayed pulses a code instead of
-  three cut the model bench's deskew sweep from 62.9 to 45.7 CPU s at tt and from 75.0 to
-  49.6 CPU s at ss_hot (``signoff sim signoff/lane.toml model --corner C`` on a scratch copy
-  with ``TAP_PULSES = 2``, against the whole run). The sampling table moved by at most 0.17
-  ps at tt and 0.42 ps at ss_hot, the trained deskew codes stayed, and the ss_hot reference
-  trim moved from 18 to 20. Over twelve lanes and five model runs it would save about 6 CPU
-  minutes.
+- The levers left are the lanes' block benches (about 32 CPU minutes over twelve lanes in
+  the 2-core run on 6e4a5a9, and the model bench runs the same benches at each corner), of
+  which the replayed deskew sweep with three pulses a code is the largest part (54 to 77 CPU
+  s a lane there), the latch deck's solver, the lane transient (the deskew lines and slicers
+  are a third of its devices, and the 2 ps step limit stays), the deskew bench's 1 ps step
+  over 128 codes, and the slicer search's per-run start-up.
+- One lever measured after the 2-core run on 6e4a5a9 and not adopted: two replayed pulses a
+  code instead of three cut the model bench's deskew sweep from 62.9 to 45.7 CPU s at tt and
+  from 75.0 to 49.6 CPU s at ss_hot (``signoff sim signoff/lane.toml model --corner C`` on a
+  scratch copy with ``TAP_PULSES = 2``, against that run). The sampling table moved by at
+  most 0.17 ps at tt and 0.42 ps at ss_hot, the trained deskew codes stayed, and the ss_hot
+  reference trim moved from 18 to 20. Over twelve lanes and five model runs it would save
+  about 6 CPU minutes.

@@ -36,53 +36,53 @@ Each leaf block is one subcircuit in `spice/`, with the reason for each size bes
 
 The figures come from the schematic (ngspice 45 transient runs on the ASAP7 models) unless marked model. Every lane run trains its codes first: the block benches measure the model's parameters at the run's own corner, the logic trains the slicer trims, the deskew code and the reference trim on that model in Icarus, and the transistor lane then runs with the codes of bit 0. Each lane run simulates 149 bits of PRBS7 at 16 Gb/s, with true PRBS9 and PRBS15 aggressors, and compares 128 of them. It is a short run and shows no low error rate.
 
-Every figure below comes from one whole `.ci/run` (`signoff run signoff/lane.toml`) on a clean clone of commit 6e4a5a9 with an empty HOME, pinned to two cores, unless another run is named (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs the typical long lane and, because rows name them at tt, its two split-die cases. `make lane` runs both typical lanes, their split-die cases and the channel, and prints the typical table.
+Every figure below comes from one whole `.ci/run` (`signoff run signoff/lane.toml`) on a clean clone of commit 3225a17 with an empty HOME, on 8 cores and not pinned, unless another run is named (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs the typical long lane and, because rows name them at tt, its two split-die cases. `make lane` runs both typical lanes, their split-die cases and the channel, and prints the typical table.
 
 ### Lane at every corner
 
 | corner | long: errors, eye height, width, energy | short: errors, eye height, width, energy |
 |---|---|---|
-| tt (0.70 V, 25 C) | 0 of 128, 162.2 mV, 0.797 UI, 0.245 pJ/b | 0 of 128, 455.1 mV, 0.844 UI, 0.147 pJ/b |
-| ss_hot (0.665 V, 105 C) | 0 of 128, 120.3 mV, 0.875 UI, 0.191 pJ/b | 0 of 128, 308.6 mV, 0.828 UI, 0.117 pJ/b |
-| ss_cold (0.665 V, 0 C) | 0 of 128, 137.7 mV, 0.812 UI, 0.195 pJ/b | 0 of 128, 347.1 mV, 0.812 UI, 0.114 pJ/b |
-| ff_cold (0.735 V, 0 C) | 0 of 128, 175.0 mV, 0.812 UI, 0.321 pJ/b | 0 of 128, 587.0 mV, 0.859 UI, 0.180 pJ/b |
+| tt (0.70 V, 25 C) | 0 of 128, 162.2 mV, 0.797 UI, 0.2454 pJ/b | 0 of 128, 455.1 mV, 0.844 UI, 0.1471 pJ/b |
+| ss_hot (0.665 V, 105 C) | 0 of 128, 120.3 mV, 0.875 UI, 0.1908 pJ/b | 0 of 128, 308.6 mV, 0.812 UI, 0.1175 pJ/b |
+| ss_cold (0.665 V, 0 C) | 0 of 128, 137.7 mV, 0.812 UI, 0.1906 pJ/b | 0 of 128, 347.1 mV, 0.828 UI, 0.1141 pJ/b |
+| ff_cold (0.735 V, 0 C) | 0 of 128, 175.1 mV, 0.812 UI, 0.3095 pJ/b | 0 of 128, 587.0 mV, 0.859 UI, 0.1798 pJ/b |
 
 The limits are 60 mV of long-route eye height and 0.6 UI of short-route width at the slow corners, and 0.6 and 0.5 pJ/b at tt (stretch 0.3 on the short route). The eyes are at the slicer input.
 
 | corner | long: trained deskew code, trims, reference trim, reference less the steady midpoint | short: the same |
 |---|---|---|
-| tt | 67, 14/14, 18, +0.8 mV | 63, 15/15, 1, -1.8 mV |
-| ss_hot | 65, 14/14, 18, +0.8 mV | 65, 15/15, 5, +3.4 mV |
-| ss_cold | 83, 14/14, 15, -1.8 mV | 32, 15/15, 0, -0.1 mV |
-| ff_cold | 100, 14/14, 18, +0.2 mV | 36, 15/15, 0, -6.5 mV |
+| tt | 66, 14/14, 18, +0.74 mV | 63, 15/15, 1, -1.75 mV |
+| ss_hot | 65, 14/15, 17, -0.09 mV | 65, 15/15, 6, +4.41 mV |
+| ss_cold | 36, 14/14, 15, -1.73 mV | 33, 15/15, 3, +2.89 mV |
+| ff_cold | 41, 14/14, 17, -0.87 mV | 36, 15/15, 1, -5.43 mV |
 
-On the short route the clock pads average 14 to 19 mV above the data's steady midpoint (review V7), so the reference scan often ends at trim code 0 or 1, and at ff_cold the bottom of the trim span leaves the short route 6.5 mV below its midpoint, where no row applies. `doc/plots/eye_long_tt.png`, `eye_short_tt.png` and the slow-corner eyes `eye_long_ss_hot.png`, `eye_long_ss_cold.png`, `eye_short_ss_hot.png` and `eye_short_ss_cold.png` show the slicer input of this run's lanes (`python3 -m benches.plot_eye` on each run's waveform, as `make plots` and `make plots-corners` call it). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
+On the short route the clock pads average 17 to 25 mV above the data's steady midpoint in the block benches of the four corner lane_short runs (review V7), so the reference scan ends low in its trim span (codes 1 to 6), and at ff_cold it leaves the short route 5.43 mV below its midpoint, where no row applies. The deskew search now takes every window bounded by errors, so the long route trains code 36 at ss_cold and 41 at ff_cold, where the run on 6e4a5a9 trained 83 and 100. At ff_cold that window lies one UI earlier, at the same model timing margin of 0.171 UI. `doc/plots/eye_long_tt.png`, `eye_short_tt.png` and the slow-corner eyes `eye_long_ss_hot.png`, `eye_long_ss_cold.png`, `eye_short_ss_hot.png` and `eye_short_ss_cold.png` show the slicer input of this run's lanes (`python3 -m benches.plot_eye` on each run's waveform, as `make plots` and `make plots-corners` call it). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
 
 ### Model against the lane
 
 | corner | long: height, width, sampling point | short: height, width, sampling point |
 |---|---|---|
-| tt | 0.9%, 0.0%, 1.52 ps | 1.7%, 1.9%, 0.64 ps |
-| ss_hot | 2.5%, 1.8%, 1.97 ps | 0.2%, 3.8%, 1.95 ps |
-| ss_cold | 1.5%, 1.9%, 2.30 ps | 0.3%, 1.9%, 2.17 ps |
-| ff_cold | 0.5%, 0.0%, 0.93 ps | 1.4%, 0.0%, 0.81 ps |
+| tt | 0.9%, 0.0%, 1.477 ps | 1.7%, 1.9%, 0.637 ps |
+| ss_hot | 2.5%, 1.8%, 2.003 ps | 0.2%, 1.9%, 1.936 ps |
+| ss_cold | 1.5%, 1.9%, 2.302 ps | 0.3%, 1.9%, 2.234 ps |
+| ff_cold | 0.4%, 0.0%, 1.305 ps | 1.4%, 0.0%, 0.806 ps |
 
 The limits are 20% and 4 ps (model against schematic, over each lane run's own patterns), and every figure is met. Both eyes are centred on the middle of their open interval at the reference, and the model's eye is taken at the trained reference. With the centre at the largest opening the short route at ff_cold read 4.70 ps in the run on c94a6a3, because the eye's top is flat there.
 
 | figure (model bench for the long route, lane_short for the short route) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| long eye height at 1e-15 | 68.1 mV | 47.5 mV | 54.1 mV | 79.0 mV |
+| long eye height at 1e-15 | 68.09 mV | 47.55 mV | 54.10 mV | 78.97 mV |
 | long eye width at 1e-15 | 0.474 UI | 0.377 UI | 0.408 UI | 0.495 UI |
-| long timing margin (limit 0.2 UI) | 0.198 UI | 0.088 UI | 0.142 UI | 0.171 UI |
+| long timing margin (limit 0.2 UI) | 0.180 UI | 0.088 UI | 0.151 UI | 0.171 UI |
 | long clock-line shift, early and late | 2.36, 2.35 ps | 2.78, 2.79 ps | 2.64, 2.64 ps | 2.05, 2.03 ps |
-| long trained point less the contour's centre | -0.002 UI | -0.056 UI | -0.019 UI | -0.044 UI |
+| long trained point less the contour's centre | -0.0197 UI | -0.0555 UI | +0.0106 UI | -0.0437 UI |
 | short eye width at 1e-15 | 0.634 UI | 0.468 UI | 0.521 UI | 0.716 UI |
-| short timing margin | 0.276 UI | 0.149 UI | 0.196 UI | 0.322 UI |
+| short timing margin | 0.276 UI | 0.149 UI | 0.211 UI | 0.322 UI |
 | edge settling against the step, long and short (limit 2%) | -1.41%, -0.06% | -1.16%, -0.28% | -1.21%, -0.20% | -1.70%, +0.02% |
 | receive clock path less data path at code 0, long | 141.9 ps | 189.9 ps | 173.0 ps | 112.2 ps |
-| training of 17 bits, long and short | 3.55 us, 3.93 us | 3.59 us, 3.73 us | 3.75 us, 3.46 us | 3.49 us, 3.16 us |
+| training of 17 bits, long and short | 4.36 us, 4.27 us | 4.19 us, 4.36 us | 4.46 us, 4.32 us | 4.12 us, 3.95 us |
 
-The long route's timing margin misses its limit at every corner. Each side of the eye now loses only its own clock-line shift (2.0 to 2.8 ps), and what remains is the neighbours' far-end crosstalk: the 1e-15 contour at ss_hot was 0.727 UI wide without it and 0.375 UI with it in the run on c7d83a6, so even a centred point holds only about 0.188 UI there, and the trained point now lies 0.056 UI early of the centre. The plan cancels it in the driver, which is not built yet. Training grew from about 2.3 us to 3.5 to 3.9 us with the reference scan's band (stretch aim 2 us, which gates nothing). `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` as `make plots-corners` calls it, on the lane_long run folders of the same run).
+The long route's timing margin misses its limit at every corner. Each side of the eye now loses only its own clock-line shift (2.0 to 2.8 ps), and what remains is the neighbours' far-end crosstalk: the 1e-15 contour at ss_hot was 0.727 UI wide without it and 0.375 UI with it in the run on c7d83a6, so even a centred point holds only about 0.188 UI there, and the trained point now lies 0.0555 UI early of the centre. The plan cancels it in the driver, which is not built yet. Training grew from about 2.3 us to 3.16 to 3.93 us with the reference scan's band (run on 6e4a5a9), and to 3.95 to 4.46 us here with the sweep of every second code and the 48-word calibration wait (stretch aim 2 us, which gates nothing). `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` as `make plots-corners` calls it, on the lane_long run folders of the same run).
 
 ### Split dies
 
@@ -90,10 +90,10 @@ Each case runs at tt process and temperature, with the transmitting die and the 
 
 | case | long: errors, eye height, reference less the steady midpoint (limit 5 mV) | short: the same |
 |---|---|---|
-| far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.8 mV, +0.40 mV | 0 of 128, 369.1 mV, -2.76 mV |
-| far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.5 mV, +0.76 mV | 0 of 128, 542.0 mV, -0.63 mV |
+| far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.9 mV, -0.60 mV | 0 of 128, 369.1 mV, -1.66 mV |
+| far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.5 mV, +0.73 mV | 0 of 128, 542.0 mV, -0.63 mV |
 
-The short route with the far die slow read +5.84 mV in the run on c94a6a3, because the vertical scan balanced ones and zeros at the single phase where its walk stopped, close to the pattern's crossing, which the short route's edges lift above the steady midpoint. The scan now sums the balance over a band of phases around the crossing (section Logic and training), and the short cases end at trim codes 0 and 2.
+The short route with the far die slow read +5.84 mV in the run on c94a6a3, because the vertical scan balanced ones and zeros at the single phase where its walk stopped, close to the pattern's crossing, which the short route's edges lift above the steady midpoint. The scan now sums the balance over a band of phases around the crossing (section Logic and training), and the short cases end at trim codes 1 and 2.
 
 ### Doubled wire loads
 
@@ -122,7 +122,7 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 | termination and reference | 0.2 | 0.1 |
 | slicers, trim DAC and latches | 1.4 | 1.2 |
 | dividers, odd hold delay and demux | 2.0 | 2.0 |
-| deskew lines | 21.1 | 20.6 |
+| deskew lines | 21.0 | 20.6 |
 | forwarded clock path over 16 (receiver 1.2 and 1.0, buffers and spine 6.4) | 31.9 | 25.9 |
 
 ### Block benches
@@ -138,7 +138,7 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 | `deskew` | delay of `clk_deskew` at all 128 codes in one transient, and its integral nonlinearity (review W6) | range 133.6 ps at ff_cold (limit 78), largest step 2.58 ps at ss_hot (limit 4), no decrease; nonlinearity 2.49 to 3.15 mean steps against 0.5 (open) |
 | `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.22 to 0.48 ps at every corner without mismatch; -8.71 ps worst of 30 seeds at tt (limit 2, open after three sizing attempts) |
 | `divider_phase` | two `rx_divider2` pairs started in opposite states are in phase after one reset (review R9) | 0 ps at tt |
-| `logic` | the logic of both dies in Icarus around the lane model, twelve cases in that run (two clock-shift cases were added since) | 12 cases, no failure, 0 unknown outputs after reset, training 3.55 us |
+| `logic` | the logic of both dies in Icarus around the lane model, with two clock-shift cases of 68 shifts each | 14 cases, no failure, 0 unknown outputs after reset, 1 window-shift miss (listed), training 4.36 us |
 
 Open rows, benches and faults are listed, each with its reason, in `signoff/pending`.
 
@@ -148,7 +148,7 @@ The logic is SystemVerilog under `rtl/`, one module a file, with two separate to
 
 - The transmitting die takes a 16-bit word per data bit at 1 GHz, runs the outer 2:1 stage at 2 GHz into each bit's eight 2 Gb/s streams, and carries a PRBS7 generator per bit, the alignment frame, lane repair onto the spare and the route's segment functions.
 - The receiving die captures each bit's eight decisions on that bit's own 2 GHz clock (ck2o), pairs them into a word and passes it through a small FIFO with Gray pointers into the 1 GHz word clock. Word alignment, a self-synchronising PRBS7 checker per bit, the register block and the training sequencer follow.
-- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too, each vote 48 words after its trim change so that the trim node has settled), deskew by eye centring (a coarse sweep of every second code, then both window edges refined), a vertical scan of the reference trim in rx_reference about the trained phase (each probe of its binary search sums the ones over the even deskew codes from 12 below to 8 above the phase where errors start, in windows of two PRBS7 periods, and a per-route step register `REF_STEP` follows, 0 on both routes), repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. Every run of clean codes with errored codes on both sides is a deskew window, wherever it lies in the range. A window bounded by errors inside the range is taken before one bounded only by errors at code 0 or 127, and the widest of them is centred. The reference scan walks from the window to the crossing on its left, or on its right with the band mirrored when the walk reaches code 0. A bit whose deskew search or reference scan fails is moved onto the spare. The coarse sweep of every second code takes 32 more slots than one of every fourth, and with the longer calibration wait the training of 17 bits on the typical long-route set takes 4.36 us against the 3.55 us of the table above (`python3 -m benches.train tests/cases/parameters_tt_long.json`, model). Every state that waits has a time-out, and a write of the route mode restarts training.
+- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too, each vote 48 words after its trim change so that the trim node has settled), deskew by eye centring (a coarse sweep of every second code, then both window edges refined), a vertical scan of the reference trim in rx_reference about the trained phase (each probe of its binary search sums the ones over the even deskew codes from 12 below to 8 above the phase where errors start, in windows of two PRBS7 periods, and a per-route step register `REF_STEP` follows, 0 on both routes), repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. Every run of clean codes with errored codes on both sides is a deskew window, wherever it lies in the range. A window bounded by errors inside the range is taken before one bounded only by errors at code 0 or 127, and the widest of them is centred. The reference scan walks from the window to the crossing on its left, or on its right with the band mirrored when the walk reaches code 0. A bit whose deskew search or reference scan fails is moved onto the spare. The coarse sweep of every second code takes 32 more slots than one of every fourth, and with the longer calibration wait the training of 17 bits on the typical long-route set takes 4.36 us against 3.55 us in the run on 6e4a5a9 (`python3 -m benches.train tests/cases/parameters_tt_long.json`, model, and the model bench at tt in section Results). Every state that waits has a time-out, and a write of the route mode restarts training.
 
 The calibration wait (`CAL_SETTLE_WORDS`) covers the path from the slicer to the counters and more than seven time constants of the slicer's trim node at every corner (4.65 ns at tt and 5.8 ns at ss_cold in scratch transients of one slicer, schematic), so the lane model applies a trim code at once. The `trim_settle` bench runs the search of the logic on transistor slicers, and with the general wait of 10 words three or four of its four slicers ended at code 7 (section Mismatch).
 
@@ -172,7 +172,7 @@ The short route's assist segments drive only in the UI after a transition, so th
 
 Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt.
 
-The `slicer_offset` bench judges each trim code from an operating point, so its trim node has always settled. The `trim_settle` bench calibrates four slicers (seeds 1 and 3 at the long-route tap, 4 and 18 at vdd/2, the first two at each common mode whose settled code in the `slicer_offset` run at tt lay between 8 and 11) in one transient around the receive logic of two bits in Icarus (sequencer, deserializer, checker, lane monitor and `viepp_offset_cal`). The slicers are clocked at 8 GHz from two ck8 periods before each word that the logic counts to one period after it, and the bench checks that the counted decisions fall inside those spans. The offset after trim is then measured at the final codes as in `slicer_offset`. With the calibration wait of 48 words it reads 5.85, 7.12, 3.98 and 6.81 mV at tt, ss_hot, ss_cold and ff_cold (limit 12, `signoff sim signoff/lane.toml trim_settle --corner CORNER`, schematic), and with the former 10 words it read 14.34, 26.09, 19.53 and 18.30 mV. With the clock running through the whole search (scratch copies of the bench at tt and ss_hot) two or three of the four slicers ended one code higher on the 48-word wait, so the threshold under a running clock differs from the one-shot threshold by up to about a code, which is open (`running_clock_offset` in `signoff/pending`). The clock path's worst skew over the 30 seeds is -8.71 ps at code 127 (3.45 ps sigma, with the 352-fin buffer and the deskew line's slvt stage P devices and loads), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts of the earlier lvt line reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
+The `slicer_offset` bench judges each trim code from an operating point, so its trim node has always settled. The `trim_settle` bench calibrates four slicers (seeds 1 and 3 at the long-route tap, 4 and 18 at vdd/2, the first two at each common mode whose settled code in the `slicer_offset` run at tt lay between 8 and 11) in one transient around the receive logic of two bits in Icarus (sequencer, deserializer, checker, lane monitor and `viepp_offset_cal`). The slicers are clocked at 8 GHz from two ck8 periods before each word that the logic counts to one period after it, and the bench checks that the counted decisions fall inside those spans. The offset after trim is then measured at the final codes as in `slicer_offset`. With the calibration wait of 48 words it reads 5.845, 7.122, 3.981 and 6.810 mV at tt, ss_hot, ss_cold and ff_cold (limit 12, schematic, the `trim_settle` jobs of the whole run on 3225a17 named in section Results), and with the former 10 words it read 14.34, 26.09, 19.53 and 18.30 mV (`signoff sim signoff/lane.toml trim_settle --corner CORNER`). With the clock running through the whole search (scratch copies of the bench at tt and ss_hot) two or three of the four slicers ended one code higher on the 48-word wait, so the threshold under a running clock differs from the one-shot threshold by up to about a code, which is open (`running_clock_offset` in `signoff/pending`). The clock path's worst skew over the 30 seeds is -8.71 ps at code 127 (3.45 ps sigma, with the 352-fin buffer and the deskew line's slvt stage P devices and loads), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts of the earlier lvt line reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
 
 ## Use
 
@@ -187,7 +187,7 @@ make test
 
 ## CI and its cost
 
-`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run, pinned to two cores (clean clone of 6e4a5a9, empty HOME, `taskset -c 0,1`), ended `SIGNOFF OPEN` with exit 0 after 86 min 2 s and 167.4 CPU minutes, of which the twelve lane runs took 106 at 7.7 to 9.8 each. That is within CI's 120 minutes but about 17 CPU minutes over the budget, before the `trim_settle` bench, which adds 80 to 94 CPU seconds a corner (about 6 CPU minutes a run), and the same benches cost 10 to 40% more or less from run to run on this machine, so the budget is not met yet (`ci_time` in `signoff/pending`). The design notes keep the 2-core job table (section Cost of the sign-off run), and every lane bench prints its simulated device count and CPU seconds a bit.
+`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run pinned to two cores (clean clone of 6e4a5a9, empty HOME, `taskset -c 0,1`) ended `SIGNOFF OPEN` with exit 0 after 86 min 2 s and 167.4 CPU minutes, of which the twelve lane runs took 106 at 7.7 to 9.8 each. That is within CI's 120 minutes but about 17 CPU minutes over the budget, before the `trim_settle` bench, which adds 80 to 94 CPU seconds a corner (about 6 CPU minutes a run), and the same benches cost 10 to 40% more or less from run to run on that machine, so the budget is not met yet (`ci_time` in `signoff/pending`). The whole run on 3225a17 of section Results, on another machine with 8 cores and not pinned, took 13 min 17 s and 82.8 CPU minutes, with the lanes at 3.4 to 4.4 CPU minutes each. Its machine and core count differ from those of the pinned run, so its sum is no figure for the two-core budget. The design notes keep its job table (section Cost of the sign-off run), and every lane bench prints its simulated device count and CPU seconds a bit.
 
 ## Tools
 
