@@ -56,7 +56,7 @@ The limits are 60 mV of long-route eye height and 0.6 UI of short-route width at
 | ss_cold | 36, 14/14, 15, -1.73 mV | 33, 15/15, 3, +2.89 mV |
 | ff_cold | 41, 14/14, 17, -0.87 mV | 36, 15/15, 1, -5.43 mV |
 
-On the short route the clock pads average 17 to 25 mV above the data's steady midpoint in the block benches of the four corner lane_short runs (review V7), so the reference scan ends low in its trim span (codes 1 to 6), and at ff_cold it leaves the short route 5.43 mV below its midpoint, where no row applies. The deskew search now takes every window bounded by errors, so the long route trains code 36 at ss_cold and 41 at ff_cold, where the run on 6e4a5a9 trained 83 and 100. At ff_cold that window lies one UI earlier, at the same model timing margin of 0.171 UI. `doc/plots/eye_long_tt.png`, `eye_short_tt.png` and the slow-corner eyes `eye_long_ss_hot.png`, `eye_long_ss_cold.png`, `eye_short_ss_hot.png` and `eye_short_ss_cold.png` show the slicer input of this run's lanes (`python3 -m benches.plot_eye` on each run's waveform, as `make plots` and `make plots-corners` call it). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
+On the short route the clock pads average 17 to 25 mV above the data's steady midpoint (review V7; `clock_average_v` less the mean of `zero_v` and `one_v` in the parameter sets of the four corner lane_short runs), so the reference scan ends low in its trim span (codes 1 to 6), and at ff_cold it leaves the short route 5.43 mV below its midpoint, where no row applies. The deskew search now takes every window bounded by errors, so the long route trains code 36 at ss_cold and 41 at ff_cold, where the run on 6e4a5a9 trained 83 and 100. At ff_cold that window lies one UI earlier, at the same model timing margin of 0.171 UI. `doc/plots/eye_long_tt.png`, `eye_short_tt.png` and the slow-corner eyes `eye_long_ss_hot.png`, `eye_long_ss_cold.png`, `eye_short_ss_hot.png` and `eye_short_ss_cold.png` show the slicer input of this run's lanes (`python3 -m benches.plot_eye` on each run's waveform, as `make plots` and `make plots-corners` call it). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
 
 ### Model against the lane
 
@@ -82,7 +82,7 @@ The limits are 20% and 4 ps (model against schematic, over each lane run's own p
 | receive clock path less data path at code 0, long | 141.9 ps | 189.9 ps | 173.0 ps | 112.2 ps |
 | training of 17 bits, long and short | 4.36 us, 4.27 us | 4.19 us, 4.36 us | 4.46 us, 4.32 us | 4.12 us, 3.95 us |
 
-The long route's timing margin misses its limit at every corner. Each side of the eye now loses only its own clock-line shift (2.0 to 2.8 ps), and what remains is the neighbours' far-end crosstalk: the 1e-15 contour at ss_hot was 0.727 UI wide without it and 0.375 UI with it in the run on c7d83a6, so even a centred point holds only about 0.188 UI there, and the trained point now lies 0.0555 UI early of the centre. The plan cancels it in the driver, which is not built yet. Training grew from about 2.3 us to 3.16 to 3.93 us with the reference scan's band (run on 6e4a5a9), and to 3.95 to 4.46 us here with the sweep of every second code and the 48-word calibration wait (stretch aim 2 us, which gates nothing). `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` as `make plots-corners` calls it, on the lane_long run folders of the same run).
+The long route's timing margin misses its limit at every corner. Each side of the eye now loses only its own clock-line shift (2.0 to 2.8 ps), and what remains is the neighbours' far-end crosstalk: the 1e-15 contour at ss_hot was 0.727 UI wide without it and 0.375 UI with it in the run on c7d83a6, so even a centred point holds only about 0.188 UI there, and the trained point now lies 0.0555 UI early of the centre. At tt the trained code is 66, one step early of the contour's centre, where the run on 6e4a5a9 trained 67 and read 0.198 UI, because the longer calibration wait moved the noise draws of the deskew counts. The plan cancels it in the driver, which is not built yet. Training grew from about 2.3 us to 3.16 to 3.93 us with the reference scan's band (run on 6e4a5a9), and to 3.95 to 4.46 us here with the sweep of every second code and the 48-word calibration wait (stretch aim 2 us, which gates nothing). `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` as `make plots-corners` calls it, on the lane_long run folders of the same run).
 
 ### Split dies
 
