@@ -689,7 +689,9 @@ Logic
   66 (``python3 -m benches.train tests/cases/parameters_tt_long.json``, model), and the
   model bench at tt now reads a timing margin of 0.180 UI against 0.198 UI in the run on
   6e4a5a9, with the point 0.020 UI early of the contour's centre (whole run on 3225a17).
-  The deskew search alone still trained 67 there. No rule of the search was changed for it.
+  The deskew search alone still trained 67 there, and so did a scratch copy of the merged
+  logic with the former 10-word calibration wait, at the same trims (14/14). No rule of the
+  search was changed for it.
 - **Bit without a crossing left in use.** The repair was chosen before the vertical scan,
   so a bit whose scan met no crossing stayed in use. The sequencer runs the scan first
   (state 4), adds those bits to the failed ones and then repairs (state 5), sending the map
