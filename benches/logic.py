@@ -42,7 +42,8 @@ SHIFT_CASES = ("window_shifts_tt_long", "window_shifts_ff_cold_long")
 
 # BUILD AND RUN
 
-def sources(listing=SOURCES):
+def rtl_sources(listing=SOURCES):
+    """The RTL files that listing names, in its order."""
     if not listing.is_file():
         raise BenchError(f"{listing} is missing")
     files = []
@@ -56,7 +57,11 @@ def sources(listing=SOURCES):
         files.append(path)
     if not files:
         raise BenchError(f"{listing} lists no sources")
-    return files + [WRAPPER]
+    return files
+
+
+def sources(listing=SOURCES):
+    return rtl_sources(listing) + [WRAPPER]
 
 
 def build(folder):

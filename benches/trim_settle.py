@@ -8,6 +8,7 @@ import numpy as np
 
 from benches import mismatch, slicer_offset
 from benches.blocks import includes
+from benches.logic import rtl_sources
 from benches.spice_run import BenchError, environment, run_ngspice
 from benches.slicer_offset import Sessions, trimmed_thresholds
 from model.waveform import WaveformError
@@ -25,16 +26,16 @@ SLICERS = (
 BITS = len(SLICERS) // 2
 
 CLOCK_EDGE = 10e-12
-# The slicers are clocked only from LEAD_CYCLES ck8 periods before each counted group to
+# The slicers are clocked only from RUN_IN_CYCLES ck8 periods before each counted group to
 # one period after it, since a continuous 8 GHz clock over the whole search costs about
 # 0.7 CPU seconds a slicer and nanosecond. Between those spans ck stays high (reset) and
 # the trim DAC settles alone. A clock started after a pause kicks trim_out by up to about
-# 1 mV over the next few nanoseconds (tt), so the lead is kept short. The spans see the
+# 1 mV over the next few nanoseconds (tt), so the run-in is kept short. The spans see the
 # one-shot threshold that slicer_offset sees. With the clock running through the search a
 # slicer can end a code higher (running_clock_offset in the pending list).
-LEAD_CYCLES = 2
+RUN_IN_CYCLES = 2
 TAIL_CYCLES = 1
-LEAD_IN = 100e-12
+PWL_RUN_IN = 100e-12
 SPAN_STEP = 5e-12
 # Gear integration with a 100 ps step limit. Trapezoidal steps of 20 ps stopped on a time
 # step too small in the idle stretches, and Gear's inside a span without the PWL points.
@@ -47,8 +48,7 @@ TAG_GROUPS = 256
 
 def compile_logic(env):
     """The wrapper around the receive logic, built as the co-simulated top and as a stand-alone plan."""
-    sources = [str(REPOSITORY / line.strip()) for line in (REPOSITORY / "rtl" / "sources.f").read_text().splitlines()
-               if line.strip()]
+    sources = [str(path) for path in rtl_sources()]
     built = {}
     for kind, top in (("cosim", "viepp_trim_settle_top"), ("plan", "viepp_trim_settle_plan")):
         output = env["folder"] / f"trim_settle_{kind}.vvp"
@@ -115,7 +115,7 @@ def clocked_spans(log):
     ck8 = timing["ck8_ps"]
     spans = []
     for groups in counted_groups(log):
-        start = timing["first_fall_ps"] + 4 * ck8 * min(groups) - LEAD_CYCLES * ck8
+        start = timing["first_fall_ps"] + 4 * ck8 * min(groups) - RUN_IN_CYCLES * ck8
         end = timing["first_fall_ps"] + 4 * ck8 * (max(groups) + 1) + TAIL_CYCLES * ck8
         spans.append((start * 1e-12, end * 1e-12))
     return spans
@@ -126,7 +126,7 @@ def clocked_spans(log):
 def clock_source(name, spans, first_fall, period, lag, vdd):
     """PWL of a slicer clock's source: rises (slicer clock falls) every period inside the spans.
 
-    From LEAD_IN before each span to its end the PWL also holds a point every SPAN_STEP, on
+    From PWL_RUN_IN before each span to its end the PWL also holds a point every SPAN_STEP, on
     the lattice of the edges, which bounds the time step there.
     """
     corners = [(0.0, 0.0)]
@@ -135,7 +135,7 @@ def clock_source(name, spans, first_fall, period, lag, vdd):
     for start, end in spans:
         fall = first_fall + lag + math.ceil((start - first_fall - lag) / period) * period
         lattice = fall - CLOCK_EDGE / 2
-        grid.append(lattice + SPAN_STEP * np.arange(-round(LEAD_IN / SPAN_STEP), round((end - lattice) / SPAN_STEP)))
+        grid.append(lattice + SPAN_STEP * np.arange(-round(PWL_RUN_IN / SPAN_STEP), round((end - lattice) / SPAN_STEP)))
         while fall + half < end:
             corners += [(fall - CLOCK_EDGE / 2, 0.0), (fall + CLOCK_EDGE / 2, vdd),
                         (fall + half - CLOCK_EDGE / 2, vdd), (fall + half + CLOCK_EDGE / 2, 0.0)]
@@ -220,7 +220,7 @@ def cosim_deck(env, vvp, modes, samples, spans, timing, stop):
 # CHECKS
 
 def check_counted(log, spans):
-    """Every decision that a slot counted was made inside a clocked stretch, after its lead."""
+    """Every decision that a slot counted was made inside a clocked stretch, after its run-in."""
     timing = log["timing"]
     ck8 = timing["ck8_ps"] * 1e-12
     first_fall = timing["first_fall_ps"] * 1e-12
@@ -228,7 +228,7 @@ def check_counted(log, spans):
         for group in groups:
             start = first_fall + 4 * ck8 * group
             end = start + 4 * ck8
-            if not any(low + LEAD_CYCLES * ck8 * (1 - 1e-6) <= start and end <= high for low, high in spans):
+            if not any(low + RUN_IN_CYCLES * ck8 * (1 - 1e-6) <= start and end <= high for low, high in spans):
                 raise BenchError(f"group {group} ({start * 1e9:.3f} ns) was counted outside the clocked stretches")
 
 

@@ -184,7 +184,7 @@ Slicer
   model and offset bench and the committed parameter sets. The bench's first cut clocked
   six slicers from eight ck8 periods before each counted word and cost 257 CPU seconds at
   tt, and steps above 20 ps stopped the transient (trapezoidal everywhere, Gear inside a
-  clocked span without PWL points), so it runs four slicers with a two-period lead under
+  clocked span without PWL points), so it runs four slicers with a two-period run-in under
   Gear and costs 80 to 94 CPU seconds a corner. Scratch copies of the bench with the clock
   running through the whole search (trapezoidal, 2 ps steps, 6.4 CPU minutes on the old
   wait and 21 on the new) ended three of the four slicers at code 7 at ss_hot on the old

@@ -111,30 +111,27 @@ module viepp_rx_sequencer
             STATE_CALIBRATE: begin
                 any_busy     = |cal_busy;
                 window_words = SLOT_BITS'(VOTE_WORDS);
-                settle_words = SLOT_BITS'(CAL_SETTLE_WORDS);
             end
             // Every engine starts together and sweeps the same coarse points, so the edge
             // refinement of all bits begins on the same slot.
             STATE_DESKEW: begin
                 any_busy     = |deskew_busy;
-                settle_words = SLOT_BITS'(SETTLE_WORDS);
                 window_words = deskew_slots < 7'(DESKEW_COARSE_POINTS) ? SLOT_BITS'(SCAN_WORDS)
                                                                         : SLOT_BITS'(EDGE_WORDS);
             end
             // Two PRBS7 periods a window, so each slicer decides every pattern once.
             STATE_VSCAN: begin
                 any_busy     = |vscan_busy;
-                settle_words = SLOT_BITS'(SETTLE_WORDS);
                 window_words = SLOT_BITS'(2 * SCAN_WORDS);
             end
             default: begin
                 any_busy     = 1'b0;
-                settle_words = SLOT_BITS'(SETTLE_WORDS);
                 window_words = SLOT_BITS'(CHECK_WORDS);
             end
         endcase
     end
 
+    assign settle_words = state == STATE_CALIBRATE ? SLOT_BITS'(CAL_SETTLE_WORDS) : SLOT_BITS'(SETTLE_WORDS);
     assign slot_start   = any_busy && !slot_active && hold == 2'd0;
     assign window_clear = slot_active && slot_count == '0;
     assign window       = slot_active && slot_count >= settle_words

@@ -36,13 +36,16 @@ def search(tmp_path, errors, first=None):
 
 
 def profile(crossings, noise=()):
-    """Errors per code: each crossing is {code: errors}, and each noise hit adds two errors at its code."""
+    """Errors per code: each crossing is {code: errors}, and each noise hit adds three errors at its code.
+
+    The checker flags a wrong bit three times.
+    """
     errors = [0] * CODES
     for crossing in crossings:
         for code, count in crossing.items():
             errors[code] = count
     for code in noise:
-        errors[code] = 2
+        errors[code] = 3
     return errors
 
 
@@ -69,7 +72,7 @@ def test_narrow_crossing_between_coarse_points_bounds_the_window(tmp_path):
 
 
 def test_noise_hit_next_to_the_window_moves_the_bracket(tmp_path):
-    # Two errors at code 40 in the coarse count alone. The edge search counts code 40 again,
+    # Three errors at code 40 in the coarse count alone. The edge search counts code 40 again,
     # finds it clean and moves down a coarse step at a time to the crossing.
     errors = profile([crossing(32), crossing(86)])
     first = profile([crossing(32), crossing(86)], noise=[40])
