@@ -20,9 +20,9 @@ ROUTES = ["long", "short"]
 SCALES = {"plain": 1, "doubled": 2}
 MIN_BITS = 127
 
-# CPU minutes of one lane run (block benches, training and 149 bits). The job table of the
-# design notes gives 7.5 to 9.2 for the lane runs of a whole sign-off run on two cores, and
-# with every core of a larger machine busy each run costs more.
+# CPU minutes of one lane run (block benches, training and 149 bits) on the slower of the
+# machines in the design notes: 7.7 to 9.8 in the whole run on 6e4a5a9 pinned to two cores,
+# against 3.4 to 4.4 in the 8-core run on 3225a17 on a faster machine.
 LANE_MINUTES = 9.0
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -170,7 +170,7 @@ def lane_plan(jobs):
     minutes = math.ceil(6 / min(at_once, 6)) * LANE_MINUTES
     return (f"make lane runs lane_long and lane_short at tt with plain wire loads, their four split-die cases"
             f" and the channel bench, 7 runs, {at_once} at a time on {jobs} cores. A lane run costs about"
-            f" {LANE_MINUTES:g} CPU minutes (job table of the design notes), so the table follows in about"
+            f" {LANE_MINUTES:g} CPU minutes on the slower machines of the design notes, so the table follows in about"
             f" {minutes:.0f} minutes. signoff prints nothing until then.")
 
 
@@ -180,7 +180,7 @@ def sweep_plan(jobs, plain):
     corners = ", ".join(CORNERS[:-1]) + f" and {CORNERS[-1]}"
     return (f"make wire-loads runs lane_long and lane_short at {corners} with every wire load doubled,"
             f" {read}. That is {runs} lane runs on {jobs} cores, two to a signoff call. A lane run costs about"
-            f" {LANE_MINUTES:g} CPU minutes (job table of the design notes), so the table follows in about"
+            f" {LANE_MINUTES:g} CPU minutes on the slower machines of the design notes, so the table follows in about"
             f" {wall_minutes(runs, jobs):.0f} minutes.")
 
 
