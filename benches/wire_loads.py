@@ -22,7 +22,7 @@ MIN_BITS = 127
 
 # CPU minutes of one lane run (block benches, training and 149 bits) on the slower of the
 # machines in the design notes: 7.7 to 9.8 in the whole run on 6e4a5a9 pinned to two cores,
-# against 3.4 to 4.4 in the 8-core run on 3225a17 on a faster machine.
+# against 3.4 to 4.6 in the 8-core run on 913969f on a faster machine.
 LANE_MINUTES = 9.0
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")

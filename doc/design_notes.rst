@@ -960,38 +960,40 @@ sign there, as at the locked ss_cold.
 Cost of the sign-off run
 ------------------------
 
-The job table below is that of a whole ``.ci/run`` on a clean clone of 3225a17 with an empty
-HOME and ``CI=true``, on an 8-core machine (AMD EPYC) and not pinned, read with ``python3 -m
-benches.job_table build/signoff/lane`` on its folder. signoff runs one job a core, so a job's
-minutes from its folder's first file to its last are its CPU minutes. The run ended SIGNOFF
-OPEN with exit 0 (spec 57 of 64, faults 3 of 3, pytest 671 passed) after 13 min 17 s and 82.8
-CPU minutes (user and system time of ``.ci/run``, pytest and the RTL build included).
+The job table below is that of the last whole ``.ci/run``, on a clean clone of 913969f with
+an empty HOME and ``CI=true``, on an 8-core machine (AMD EPYC) and not pinned, read with
+``python3 -m benches.job_table build/signoff/lane`` on its folder. signoff runs one job a
+core, so a job's minutes from its folder's first file to its last are its CPU minutes. The
+run ended SIGNOFF OPEN with exit 0 (spec 57 of 64, faults 3 of 3, pytest 671 passed) after
+13 min 42 s and 84.7 CPU minutes (user and system time of ``.ci/run``, pytest and the RTL
+build included). The run on 3225a17 on the same machine read the same figures in 13 min 17 s
+and 82.8 CPU minutes.
 
-This run was not pinned to two cores, and its machine differs from the machines of the
-earlier runs. The lanes cost 3.4 to 4.4 CPU minutes each here against 7.7 to 9.8 in the run
-pinned to two cores on 6e4a5a9, so its sum is no figure for the two-core budget. That budget
-was last measured at 167.4 CPU minutes on 6e4a5a9 (86 min 2 s, job table 169.4), about 17
-over the 150 CPU minutes before the flow, and before the ``trim_settle`` bench, which costs
-1.5 to 1.6 CPU minutes a corner here.
+These runs were not pinned to two cores, and their machine differs from the machines of
+the earlier runs. The lanes cost 3.4 to 4.6 CPU minutes each here (0.94 to 1.33 CPU s a bit)
+against 7.7 to 9.8 in the run pinned to two cores on 6e4a5a9, so their sums are no figure
+for the two-core budget. That budget was last measured at 167.4 CPU minutes on 6e4a5a9 (86
+min 2 s, job table 169.4), about 17 over the 150 CPU minutes before the flow, and before the
+``trim_settle`` bench, which costs 1.6 to 2.3 CPU minutes a corner here.
 
 ===========================================  ====  ===========  =================================
 jobs                                         jobs  CPU minutes  per job
 ===========================================  ====  ===========  =================================
-lane_long (four corners, two split dies)     6     23.9         3.6 to 4.4
-lane_short (four corners, two split dies)    6     22.1         3.4 to 4.0
-deskew                                       3     6.1          2.0 to 2.1
-trim_settle                                  4     6.2          1.5 to 1.6
-model                                        4     4.8          1.2
-logic                                        1     3.4
-clock_skew (30 seeds at tt)                  4     2.7          1.7 at tt, 0.3 to 0.4 elsewhere
-slicer_offset                                4     3.3          0.6 to 0.9
+lane_long (four corners, two split dies)     6     24.1         3.6 to 4.6
+lane_short (four corners, two split dies)    6     22.3         3.4 to 4.3
+trim_settle                                  4     7.2          1.6 to 2.3
+deskew                                       3     5.9          1.9 to 2.0
+model                                        4     4.7          1.2
+logic                                        1     3.9
+clock_skew (30 seeds at tt)                  4     3.4          2.2 at tt, 0.4 to 0.5 elsewhere
+slicer_offset                                4     2.7          0.5 to 0.8
 slicer_latch                                 4     1.8          0.4 to 0.5
-tx_pulse                                     8     0.9          0.1
-slicer_decision, divider_phase, channel      4     0.8
+tx_pulse                                     8     0.8          0.1
+slicer_decision, divider_phase, channel      4     0.9
 faults: logic_window_edge                    1     2.9
-faults: clk_buffer_first_stage (model, tt)   1     1.3
-faults: latch_nand (slicer_latch)            4     1.8
-total                                        54    82.1
+faults: clk_buffer_first_stage (model, tt)   1     1.4
+faults: latch_nand (slicer_latch)            4     2.0
+total                                        54    84.1
 ===========================================  ====  ===========  =================================
 
 - In the 2-core run on 6e4a5a9, against the 2-core run on f5bbae9 (138.3 CPU minutes, one
@@ -1011,15 +1013,16 @@ total                                        54    82.1
 - In the earlier runs a job cost more CPU with every core busy than on a quiet machine: the
   same deskew corner took 5.3 to 5.9 minutes in the 8-core run on c7d83a6 and 4.0 to 4.7 in
   the 2-core run on f5bbae9, so an 8-core table there sums higher than the 2-core one that
-  the budget is for. The run above, on another machine, took 2.0 to 2.1 minutes a deskew
+  the budget is for. The run on 3225a17, on another machine, took 2.0 to 2.1 minutes a deskew
   corner and sums to less than half of the 2-core run on 6e4a5a9, so a sum from one machine
   does not carry over to another. An 8-core run of a17ba61 was spoiled by a stray earlier
   run that wrote into the same build paths, so its 149.0 CPU minutes are not a figure of the
   design.
 - Inside the 2-core run on 6e4a5a9 a lane cost 2.0 to 2.6 CPU seconds a bit over 149 bits,
   with 1,097 simulated devices, plus about 2.5 to 3.3 minutes of block benches and training.
-  In the run above a lane costs 0.90 to 1.23 CPU seconds a bit plus 66.6 to 78.3 CPU s of
-  block benches and training (``cpu_seconds_per_bit`` and ``training_cpu_seconds``).
+  In the run on 3225a17 a lane cost 0.90 to 1.23 CPU seconds a bit plus 66.6 to 78.3 CPU s
+  of block benches and training (``cpu_seconds_per_bit`` and ``training_cpu_seconds``), and
+  0.94 to 1.33 CPU seconds a bit in the run above.
 - The savings so far came from the looser tolerances (lane, block and clock-skew decks),
   fewer simulated bits and stand-ins for the bench drivers in the lane, the slicer cut to
   its clock pin in the block benches' deskew sweep, the offset bench's grouped operating

@@ -187,7 +187,7 @@ make test
 
 ## CI and its cost
 
-`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run pinned to two cores (clean clone of 6e4a5a9, empty HOME, `taskset -c 0,1`) ended `SIGNOFF OPEN` with exit 0 after 86 min 2 s and 167.4 CPU minutes, of which the twelve lane runs took 106 at 7.7 to 9.8 each. That is within CI's 120 minutes but about 17 CPU minutes over the budget, before the `trim_settle` bench, which adds 80 to 94 CPU seconds a corner (about 6 CPU minutes a run), and the same benches cost 10 to 40% more or less from run to run on that machine, so the budget is not met yet (`ci_time` in `signoff/pending`). The whole run on 3225a17 of section Results, on another machine with 8 cores and not pinned, took 13 min 17 s and 82.8 CPU minutes, with the lanes at 3.4 to 4.4 CPU minutes each. Its machine and core count differ from those of the pinned run, so its sum is no figure for the two-core budget. The design notes keep its job table (section Cost of the sign-off run), and every lane bench prints its simulated device count and CPU seconds a bit.
+`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run pinned to two cores (clean clone of 6e4a5a9, empty HOME, `taskset -c 0,1`) ended `SIGNOFF OPEN` with exit 0 after 86 min 2 s and 167.4 CPU minutes, of which the twelve lane runs took 106 at 7.7 to 9.8 each. That is within CI's 120 minutes but about 17 CPU minutes over the budget, before the `trim_settle` bench, which adds 80 to 94 CPU seconds a corner (about 6 CPU minutes a run), and the same benches cost 10 to 40% more or less from run to run on that machine, so the budget is not met yet (`ci_time` in `signoff/pending`). The whole run on 3225a17 of section Results, on another machine with 8 cores and not pinned, took 13 min 17 s and 82.8 CPU minutes, with the lanes at 3.4 to 4.4 CPU minutes each, and the last whole run, on 913969f on the same machine, took 13 min 42 s and 84.7 CPU minutes with the same figures. Their machine and core count differ from those of the pinned run, so their sums are no figure for the two-core budget. The design notes keep the job table of the run on 913969f (section Cost of the sign-off run), and every lane bench prints its simulated device count and CPU seconds a bit.
 
 ## Tools
 
