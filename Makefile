@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/lane.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl setup test lane wire-loads plots plots-corners signoff clean
+.PHONY: all rtl setup test lane wire-loads crossed-corners plots plots-corners signoff clean FORCE
 
 # The blocks are SPICE and the benches write their decks at run time, so only the logic is built
 all: rtl
@@ -38,6 +38,31 @@ WIRE_RUNS = build/wire_loads
 wire-loads: setup
 	$(PYTHON) -m benches.wire_loads sweep --jobs $(JOBS) --out $(WIRE_RUNS) --record doc/wire_loads.rst \
 		--signoff $(SIGNOFF) $(if $(PLAIN),--plain $(PLAIN)) --command "make wire-loads$(if $(PLAIN), PLAIN=$(PLAIN))"
+
+# Every block bench, the model and both lanes once at each crossing of the specification's
+# ranges that the locked corners leave out. The crossings are corners of a copy of the
+# sign-off configuration under build/, so CI never runs them. signoff prints each row's
+# verdict, and each crossing's log is kept beside its runs. The results are recorded in
+# doc/crossed_corners.rst.
+CROSSED_RUNS = build/crossed
+CROSSED_CONFIG = $(CROSSED_RUNS)/crossed.toml
+CROSSED_BENCHES = tx_pulse deskew clock_skew slicer_latch divider_phase slicer_offset slicer_decision \
+	trim_settle model lane_long lane_short
+CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossed_corners.toml)
+crossed-corners: setup
+	@echo "$(words $(CROSSED_BENCHES)) benches at $(words $(CROSSINGS)) crossings, about 16 CPU minutes a crossing\
+	 (two lanes, trim_settle and deskew are most of it), one crossing at a time on $(JOBS) cores"
+	@mkdir -p $(CROSSED_RUNS)
+	{ sed '1a name = "crossed"' $(CONFIG); echo; cat benches/crossed_corners.toml; } > $(CROSSED_CONFIG)
+	@$(MAKE) --no-print-directory $(CROSSINGS:%=$(CROSSED_RUNS)/%.log)
+
+# A crossing whose rows fail still writes its log, so the others run on
+$(CROSSED_RUNS)/%.log: FORCE
+	-$(SIGNOFF) sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $* -j $(JOBS) --out $(CROSSED_RUNS)/$* > $@ 2>&1
+	@grep -E "^row " $@ | grep -v ", met " || true
+	@tail -n 1 $@
+
+FORCE:
 
 # Plots from the last typical runs of make lane
 RUNS = $(LANE_RUNS)/spec
