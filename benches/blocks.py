@@ -374,7 +374,8 @@ LEVEL_PROBES = ["v(rx_pad)", "v(vref)"]
 
 def steady_levels(route, env):
     """Steady zero and one at the pad, vref, and the static groups' power at steady one."""
-    log = run_ngspice(env["folder"], f"blocks_levels_{route.name}", level_deck(route, env))
+    log = run_stepped_deck(env["folder"], f"blocks_levels_{route.name}",
+                           lambda stepping: level_deck(route, env, stepping))
     values = print_values(log, LEVEL_PROBES)
     if any(len(column) != 2 for column in values.values()):
         raise BenchError(f"{log}: the two steady operating points were not printed")
@@ -382,7 +383,7 @@ def steady_levels(route, env):
     return {"zero_v": pad[0], "one_v": pad[1], "reference_v": vref[0]}
 
 
-def level_deck(route, env):
+def level_deck(route, env, source_stepping=True):
     """Steady zero and one at the slicer input, as operating points with d and dp held."""
     params, elements = route_settings(route)
     vdd = env["vdd"]
@@ -408,8 +409,10 @@ def level_deck(route, env):
         # Solved with KLU, as the transient runs are. At ss_cold the default sparse solver
         # returned a steady one 8.4 mV high, with no current in ten sections of the line.
         "option klu",
-        # Source stepping alone, because gmin stepping took ten times as long for the same levels
-        f"option {SOURCE_STEPPING}",
+        # Source stepping alone, because gmin stepping took ten times as long for the same levels.
+        # KLU with source stepping failed the short route's split case with the far die slow
+        # at ff and 105 C, where the default stepping solves it.
+        *([f"option {SOURCE_STEPPING}"] if source_stepping else []),
         # d and dp are the inverse of data_src
         f"alter vdata_src dc={env['vdd_tx']:g}",
         "op",
@@ -503,7 +506,7 @@ def print_values(log, names):
     return values
 
 
-def run_slicer_deck(folder, name, build):
+def run_stepped_deck(folder, name, build):
     """ngspice on build(True), or on build(False) with default gmin stepping where source stepping failed."""
     try:
         return run_ngspice(folder, name, build(True))
@@ -515,7 +518,7 @@ def run_slicer_deck(folder, name, build):
 
 def trim_levels(route, env):
     """Reference gate node and vref at every trim code, from operating points."""
-    log = run_slicer_deck(env["folder"], f"blocks_trim_{route.name}",
+    log = run_stepped_deck(env["folder"], f"blocks_trim_{route.name}",
                           lambda stepping: slicer_deck(route, env, TRIM_MIDDLE, "Vin in_src 0 {route_vref*vdd}",
                                                        None, trim_sweep=True, source_stepping=stepping))
     values = print_values(log, ["v(xslc.trim_out)", "v(vref)"])
@@ -537,7 +540,7 @@ def decision(wave, vdd):
 def slicer_run(route, env, name, input_source, code=TRIM_MIDDLE):
     waveform = f"{name}.txt"
     (env["folder"] / waveform).unlink(missing_ok=True)
-    run_slicer_deck(env["folder"], name,
+    run_stepped_deck(env["folder"], name,
                     lambda stepping: slicer_deck(route, env, code, input_source, f"tran 0.2p {SLICER_STOP:.4e} 0 1p",
                                                  waveform, source_stepping=stepping))
     return load(env["folder"] / waveform, SLICER_PROBES, stop_time=SLICER_STOP)
@@ -978,7 +981,7 @@ def clock_pin_cell(env, name):
             *(f"print v(xslc.{node})" for node in held),
             "quit", ".endc", ".end", "",
         ])
-    log = run_slicer_deck(env["folder"], name, deck)
+    log = run_stepped_deck(env["folder"], name, deck)
     names = [f"v(xslc.{node})" for node in held]
     values = print_values(log, names)
     if any(len(values[node]) != 1 for node in names):

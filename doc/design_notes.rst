@@ -855,6 +855,13 @@ Lane benches and cost
   by gmin stepping in 4.3 and 2.5 CPU s at tt. Source stepping alone takes 0.4 and 0.1 s
   with levels within 2 uV, and at ss_cold the steady one is 265.232 mV against 265.228 mV,
   so the default solver's false steady one does not return.
+- **Steady levels at ff and 105 C.** At the crossing ff_hot_low (``make crossed-corners``)
+  the short route's split case with the far die slow stopped in the levels deck, where KLU
+  with source stepping gave "timestep too small" at the transmit cell's output. KLU with
+  gmin stepping solves it, so the deck is repeated that way when source stepping fails, as
+  the slicer decks are. The case then ran error-free with the reference 0.74 mV above the
+  midpoint (``signoff sim`` of ``lane_short`` at ff_hot_low on the crossed configuration,
+  schematic).
 - **Deskew bench windows.** The bench held every code for a fixed number of periods and
   drove its code pins through kit cells. Codes 0 and 127 now run alone first, every other
   code holds the fewest periods that fit two edges at its interpolated delay plus 15 ps

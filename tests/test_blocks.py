@@ -240,6 +240,15 @@ def test_levels_deck_solves_both_points_with_klu_and_source_stepping():
     assert f"option {SOURCE_STEPPING}" in lines[lines.index(".control"):lines.index("op")]
 
 
+def test_levels_deck_falls_back_to_default_stepping_on_klu():
+    env = {"header": "header.spice", "netlist": "cells.spice", "dies": "dies.sp", "far_cells": [],
+           "driver": Path("spice/tx_driver.sp"), "vdd": 0.7, "vdd_tx": 0.7, "osdi": "bsimcmg.osdi",
+           "clock_midpoint": 0.15}
+    lines = level_deck(ROUTES["long"], env, source_stepping=False).splitlines()
+    assert "option klu" in lines[lines.index(".control"):lines.index("op")]
+    assert not any(SOURCE_STEPPING in line for line in lines)
+
+
 # ENERGY
 
 def test_prbs_energy_from_held_and_edge_powers():
@@ -641,7 +650,7 @@ def test_slicer_deck_falls_back_to_gmin_stepping(monkeypatch, tmp_path):
         return tmp_path / f"{name}.log"
 
     monkeypatch.setattr(blocks, "run_ngspice", fake_run)
-    log = blocks.run_slicer_deck(tmp_path, "slicer", lambda stepping: "deck\n" + (".option gminsteps=0 noopiter\n" if stepping else ""))
+    log = blocks.run_stepped_deck(tmp_path, "slicer", lambda stepping: "deck\n" + (".option gminsteps=0 noopiter\n" if stepping else ""))
     assert log == tmp_path / "slicer.log"
     assert len(decks) == 2 and "noopiter" not in decks[1]
 
@@ -654,4 +663,4 @@ def test_slicer_deck_keeps_other_errors(monkeypatch, tmp_path):
 
     monkeypatch.setattr(blocks, "run_ngspice", fake_run)
     with pytest.raises(BenchError, match="exit code 1"):
-        blocks.run_slicer_deck(tmp_path, "slicer", lambda stepping: "deck\n")
+        blocks.run_stepped_deck(tmp_path, "slicer", lambda stepping: "deck\n")
