@@ -145,6 +145,50 @@ Slicer
 - **Sinks out of compliance at the long tap.** At code 0 the gate node sits near 0.08 V and
   the sinks leave saturation, so the net current rises by 20 to 40 nA and the trim range's
   low end is a few mV shorter than its high end.
+- **Trim current at the hot crossings.** ``review_v8_trim_current`` read 103.0 nA at the
+  crossing ss_hot_fast_rc and 97.3 nA at ff_hot_low (limit 100), against 63 to 90 nA at the
+  locked corners (``signoff sim build/crossed/crossed.toml slicer_offset --corner C`` on
+  c97dd47, schematic, with the configuration that ``make crossed-corners`` writes). The
+  worst seed at ss_hot_fast_rc sat at code 0 on the long-route tap (139 mV). The gate node
+  is then near 72 mV, and the sinks' upper devices keep about 32 mV of drain voltage against
+  74 mV in their master, so even without mismatch the slicer puts +67 nA into vref there,
+  against +9 to +11 nA at codes 16 and 31 (scratch operating points). Heat raises the drain
+  voltage that saturation needs, the low supply and resistors put the tap at 139 mV (147 mV
+  at ss_hot), and the low resistors raise every weight by 1/rscale, so both this shortfall
+  and the mismatch grow in nanoamperes. At ff_hot_low the worst seed sat at the split-die
+  tap, where the sinks gain on the sources.
+
+  Every resistor of the trim DAC is now 1.5 times its former value, and Rtrim 300k instead
+  of 205k keeps the step at tt (4.6 mV a code). A unit carries about 7.8 nA at tt instead
+  of 11.5 nA (scratch operating points). The same command on the new DAC gives:
+
+  ==============  ====================  ==============  ===============
+  corner          trim current          trimmed offset  trim span
+  ==============  ====================  ==============  ===============
+  tt              74.98 to 49.74 nA     8.885 to 8.948  60.41 to 60.44
+  ss_hot          69.09 to 44.11 nA     9.900 to 8.102  64.89 to 66.16
+  ss_cold         62.84 to 42.00 nA     8.729 to 8.803  53.01 to 52.98
+  ff_cold         89.71 to 59.63 nA     8.745 to 8.795  62.03 to 61.87
+  ss_hot_fast_rc  103.03 to 67.16 nA    9.309 to 9.693  61.66 to 62.64
+  ff_hot_low      97.30 to 76.01 nA     8.945 to 8.650  67.29 to 69.01
+  ==============  ====================  ==============  ===============
+
+  Offsets and spans are in mV. Twice the resistors (Rtrim 410k) gave 50.9 and 65.1 nA at the
+  two crossings but left 0.95 mV of a step from code 16 to 8 at the calibration vote at
+  ss_cold, so it was not kept. With 1.5 times the trim node settles with about 8.6 ns at
+  ss_hot and ss_cold and leaves at most 0.32 mV of that step (scratch transients of one
+  slicer in reset). ``trim_settle`` (``signoff sim signoff/lane.toml trim_settle --corner
+  C``) ends on the same four codes as before at every locked corner and reads 5.849, 7.750,
+  3.967 and 6.731 mV at tt, ss_hot, ss_cold and ff_cold (5.845, 7.122, 3.981 and 6.810 mV
+  before). The ss_hot figure moved with the level of code 11.
+
+  In the lanes the DAC draws about 0.23 uA less a slicer at tt, about 0.02 fJ/b for a bit's
+  two slicers. Without mismatch the net current at the trained codes (14 to 16) falls by 5
+  to 7 nA a slicer at the long-route tap and moves by -0.4 to +1.8 nA at vdd/2 (scratch
+  operating points at the four locked corners), so a bit's vref, behind about 23k, moves by
+  at most 0.33 mV, less than a reference trim code. Ctrim is unchanged, and under a running
+  8 GHz clock the trim node still averages within 0.12 mV of its operating point (scratch
+  transients at tt and ss_hot). The lanes were not run on the new DAC.
 - **Offset at code 16.** Degenerating the gate sink to even out the code-16 offset between
   the common modes (+2.2 mV long, -6.0 mV short) cut the spread only from 8.2 to 6.7 mV for
   nine more fins. Calibration takes it instead.

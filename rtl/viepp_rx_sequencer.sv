@@ -6,7 +6,7 @@ module viepp_rx_sequencer
 #(
     parameter int LANES           = 17,
     parameter int SETTLE_WORDS    = 10,
-    parameter int CAL_SETTLE_WORDS = 48,               // covers the path and seven trim DAC time constants at ss
+    parameter int CAL_SETTLE_WORDS = 48,               // covers the path and about five trim DAC time constants at ss
     parameter int VOTE_WORDS      = 1,
     parameter int SCAN_WORDS      = 8,
     parameter int EDGE_WORDS      = 64,                // eight PRBS7 periods, so each slicer meets every pattern four times
