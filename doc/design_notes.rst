@@ -224,6 +224,42 @@ Slicer
   0.07 fJ/b. ``slicer_latch`` clocks its one slicer on ck8b and never checks the odd phase,
   so only the lanes cover this path.
 
+- **Late even decision at ff with slow passives.** ``slicer_latch`` lost one decision at
+  the crossing ff_cold_slow_rc (ff, 0.735 V, 0 C, passives at +15% and +10%), run with
+  ``signoff sim`` on the configuration that ``make crossed-corners`` writes (schematic).
+  The untrimmed long-route slicer's threshold sits near +5 mV there, so a +5 mV input
+  (decision 17) took 29.4 ps to decide and reached q 43.9 ps after its clock edge. The
+  4 GHz demux's early-bit master closes 46.4 ps after that edge at ff (ckp at half
+  supply), so the 1 was missed and q0 delivered the 0 before it. At ff_cold the bench's
+  slowest decision reached q after 32.2 ps, so no locked corner showed the race. With the
+  slicers' clock delayed in a scratch copy of the bench at ff_cold, every decision was
+  delivered at 4 ps of delay and one was lost at 8 ps.
+
+  Every rx_demux2 now clocks its flops through four minimum rvt inverters, and
+  ``rx_hold_delay`` grows from four to eight of the same inverters, so the odd phase keeps
+  its margins. Scratch copies of the bench gave these results (schematic, plain loads
+  unless stated):
+
+  - The master now closes 64.7 ps after the clock edge at ff_cold (46.3 ps before), 83.1 ps
+    at tt (58.9), 105.5 ps at ss_cold (74.1) and 113.9 ps at ss_hot (80.4).
+  - With the slicers' clock delayed at ff_cold, every decision was delivered up to 24 ps of
+    delay, and the first was lost at 28 ps.
+  - At ff_cold_slow_rc with the input raised by 8 uV, decision 17 decided 1 after 36.7 ps,
+    reached q at 51.2 ps and was delivered.
+  - An odd-phase copy (slicer on ck8, pattern 62.5 ps later, ``rx_hold_delay`` behind the
+    latch) lost exactly the same decisions before and after the change over slicer-clock
+    shifts of -40 to +40 ps at ff_cold and -60 to +30 ps at ss_cold with doubled loads.
+  - At ss_hot with doubled loads, the even phase's hold margin (slicers' clock advanced)
+    now lies between 10 and 20 ps, where it was above 30 ps.
+  - The demux outputs change 44 to 77 ps after the ck2 rise from ff_cold to ss_hot, where
+    they changed after 26 to 43 ps.
+
+  ``signoff sim`` of ``slicer_latch`` at the four locked corners and the six crossings
+  reads 32 cases and no hold failure at each (schematic). The untrimmed long-route slicer
+  now decides two +5 mV inputs against their sign at ss_hot, where it decided none before,
+  which no row counts. The lanes were not rerun after this change, so the lane figures and
+  the energy of the added inverters are not measured yet.
+
 Clocking and deskew
 -------------------
 
@@ -951,6 +987,10 @@ clock_skew        0.20 to 0.26 ps with the 64 and 256-fin buffer, far tap within
 slicer_decision   5 mV in 14.4 to 30.4 ps
 slicer_latch      32 decisions, none lost, at ff_hot_low and the passives crossings
 ================  ==========================================================================
+
+A later run of ``make crossed-corners`` lost one ``slicer_latch`` decision at ff_cold with
+slow passives, which the demux's capture delay mends (Slicer, Late even decision at ff with
+slow passives).
 
 signoff refuses a parameter that a deck does not use, and the slicer-latch deck names
 neither ``rscale`` nor ``cscale``, so its passives crossings ran on copies of its deck with

@@ -6,7 +6,7 @@
 * Rising edges of the deskewed CK (ckd) are counted from 0, the first one after rst falls.
 * E(k) is the bit that the even slicer decides at rising edge k, O(k) the bit that the odd
 * slicer decides at the falling edge after it. ck2o rises about 96 ps (tt) after rising
-* edges 1, 5, 9 and so on. q0 to q7 change about 25 ps after every rising edge of ck2o and
+* edges 1, 5, 9 and so on. q0 to q7 change about 55 ps after every rising edge of ck2o and
 * are captured at the next falling edge of ck2o. Group p is the one captured at the first
 * falling edge of ck2o after rising edge 7+4p:
 *
@@ -38,7 +38,8 @@ Xlat_odd outp_odd outn_odd q_odd_latch vdd_slc vss rx_sr_latch
 * ODD HOLD DELAY
 * The odd decision reaches the 4 GHz demux while the master of its early-bit flop is still
 * open. The delay holds the old bit past that close at ss_cold with doubled wire loads, and
-* the even phase, which is captured late, keeps its own timing.
+* its second half matches the capture delay inside every rx_demux2, which gives the even
+* phase its late capture.
 Xhold_odd q_odd_latch q_odd vdd_dmx vss rx_hold_delay
 
 * DIVIDERS

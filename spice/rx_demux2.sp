@@ -4,9 +4,22 @@
 * most 250 ps. Each storage node has a 100 Mohm bleed to vss, because without a DC path the
 * operating point failed at ss_cold. It moves a held high level by about 5 mV in 250 ps.
 
+* CAPTURE DELAY
+* Four minimum rvt inverters move every capture later, because at ff a slow even decision
+* reached the 4 GHz stage after its master had closed. rx_hold_delay carries four more of
+* the same stages, so the odd phase keeps its margins.
+Nd1p late1 ck vdd vdd pmos_rvt l=20n nfin=1 $ the only load on the divider output
+Nd1n late1 ck vss vss nmos_rvt l=20n nfin=1 $ the only load on the divider output
+Nd2p late2 late1 vdd vdd pmos_rvt l=20n nfin=1
+Nd2n late2 late1 vss vss nmos_rvt l=20n nfin=1
+Nd3p late3 late2 vdd vdd pmos_rvt l=20n nfin=1
+Nd3n late3 late2 vss vss nmos_rvt l=20n nfin=1
+Nd4p late4 late3 vdd vdd pmos_rvt l=20n nfin=1
+Nd4n late4 late3 vss vss nmos_rvt l=20n nfin=1
+
 * LOCAL CLOCK
-Nc1p ckn ck vdd vdd pmos_lvt l=20n nfin=1 $ the only load on the divider output
-Nc1n ckn ck vss vss nmos_lvt l=20n nfin=1 $ the only load on the divider output
+Nc1p ckn late4 vdd vdd pmos_lvt l=20n nfin=1
+Nc1n ckn late4 vss vss nmos_lvt l=20n nfin=1
 Nc2p ckp ckn vdd vdd pmos_lvt l=20n nfin=2 $ five transmission-gate inputs
 Nc2n ckp ckn vss vss nmos_lvt l=20n nfin=2
 
@@ -50,6 +63,10 @@ Rb_xb2 xb2 vss {100meg*rscale}
 Rb_xb3 xb3 vss {100meg*rscale}
 
 * WIRE LOADS
+Cw_late1 late1 vss {0.15f*wire_scale}
+Cw_late2 late2 vss {0.15f*wire_scale}
+Cw_late3 late3 vss {0.15f*wire_scale}
+Cw_late4 late4 vss {0.15f*wire_scale}
 Cw_ckn ckn vss {0.15f*wire_scale}
 Cw_ckp ckp vss {0.15f*wire_scale}
 Cw_xa1 xa1 vss {0.15f*wire_scale}
