@@ -50,7 +50,7 @@ CROSSED_BENCHES = tx_pulse deskew clock_skew slicer_latch divider_phase slicer_o
 	trim_settle model lane_long lane_short
 CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossed_corners.toml)
 crossed-corners: setup
-	@echo "$(words $(CROSSED_BENCHES)) benches at $(words $(CROSSINGS)) crossings, about 16 CPU minutes a crossing\
+	@echo "$(words $(CROSSED_BENCHES)) benches at $(words $(CROSSINGS)) crossings, about 26 CPU minutes a crossing\
 	 (two lanes, trim_settle and deskew are most of it), one crossing at a time on $(JOBS) cores"
 	@mkdir -p $(CROSSED_RUNS)
 	{ sed '1a name = "crossed"' $(CONFIG); echo; cat benches/crossed_corners.toml; } > $(CROSSED_CONFIG)

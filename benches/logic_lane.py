@@ -65,7 +65,7 @@ class CaptureTiming:
     A flop that samples it needs setup_ps before its clock edge and hold_ps after,
     so rx_q reads X from hold_ps before the change until setup_ps after it.
     """
-    clock_to_output_ps: int = 40
+    clock_to_output_ps: int = 55  # rx_demux2 at tt, behind its four capture-delay inverters
     setup_ps: int = 40
     hold_ps: int = 20
 
