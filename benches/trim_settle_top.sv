@@ -68,6 +68,10 @@ module viepp_trim_settle_top
     logic            word_rst_n;
     logic [BITS-1:0] lane_running, cal_busy, out_of_range;
     logic            engine_clear, cal_start, window_clear, window, slot_done;
+    logic            route;
+
+    // Icarus 13 would read a package constant at the port as a new implicit wire at z
+    assign route = ROUTE_LONG;
 
     viepp_reset_sync reset_word (
         .clk        (clk_word),
@@ -79,7 +83,7 @@ module viepp_trim_settle_top
         .clk               (clk_word),
         .rst_n             (word_rst_n),
         .restart           (1'b0),
-        .route             (ROUTE_LONG),
+        .route             (route),
         .lane_running      (lane_running),
         .cal_busy          (cal_busy),
         .cal_out_of_range  (out_of_range),

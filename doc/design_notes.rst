@@ -758,6 +758,75 @@ Logic
   starts counting ``SETTLE_WORDS`` (10 ns) after a trim change and the model applies the
   trim at once. The first phases of each band probe would see vref still moving on silicon.
   This is open.
+- **Scan windows of 256 decisions in Icarus.** At the crossing corners
+  ``review_s1_short_slow_far_reference`` read +8.33 mV at ss_cold_high (ss, 0 C, 0.735 V,
+  resistors +15%, capacitors +10%, reference trim 8) and ``review_s2_reference`` +3.96 mV
+  at ss_hot_fast_rc (ss, 105 C, 0.665 V, resistors -15%, capacitors -10%, trim 21), against
+  5 and 3 mV (``signoff sim`` of ``lane_short`` and ``lane_long`` on the crossed
+  configuration, schematic). The lane monitor's ``period_window`` port was tied to
+  ``state == STATE_VSCAN``. Icarus 13 declares a package constant inside a port expression
+  as a new implicit wire, which reads z, so the monitor never dropped the first two
+  decisions and every scan window counted 256 decisions against the 254 that the balance
+  expects. A phase inside the eye then read 128 to 130 ones instead of exactly 128, about
+  129 on average in both cases when traced on their models, and the scan took the surplus
+  for a reference below the crossing. It ended 6 codes high in the split case (band of 10
+  phases) and 4 codes high on the long route (band of 5 phases, cut at code 0). The flag is
+  now decoded in its own assign, the ``trim_settle`` top passes its route constant the same
+  way, and a test builds both tops with ``-Wimplicit`` and fails on any implicit wire. The
+  band figures in Short-route reference with the far die slow and in Training time were
+  taken with the longer window.
+
+  Trained reference codes and the reference less the steady midpoint, before and after the
+  fix. Codes and model figures come from ``python3 -m benches.train`` on each run's
+  parameter set. The lane figures are schematic, from ``signoff sim signoff/lane.toml
+  lane_short --corner tt -j 1`` (and ``lane_long``) and the same benches on the crossed
+  configuration at ss_cold_high and ss_hot_fast_rc, each run on c97dd47 and again with the
+  fix, and at ss_cold_fast_rc with the fix. The figures before the fix at tt are those of
+  the whole run on 3225a17 (README, section Split dies), and the one at ss_cold_fast_rc is
+  that of the ``make crossed-corners`` survey.
+
+  ====================================  =========  ===============  ==============
+  case                                  trim code  model            lane
+  ====================================  =========  ===============  ==============
+  short, ss_cold_high, far die slow     8 to 2     +15.39 to +8.92  +8.33 to +1.88
+  short, ss_cold_high                   3 to 0     +7.10 to +3.81   +1.38 to -1.90
+  short, ss_cold_high, far die fast     0 to 0     +6.62            +2.33 to +2.33
+  short, ss_cold_fast_rc, far die slow  6 to 2     +13.26 to +8.90  +5.83 to +1.49
+  long, ss_hot_fast_rc                  21 to 17   +6.11 to +2.40   +3.96 to +0.27
+  long, ss_hot_fast_rc, far die slow    16 to 15   +4.75 to +3.96   +2.61 to +1.83
+  long, ss_hot_fast_rc, far die fast    22 to 20   +2.98 to +1.10   +1.13 to -0.74
+  short, tt                             1 to 0     +2.76 to +1.72   -1.75 to -2.79
+  short, tt, far die slow               1 to 0     +3.26 to +2.16   -1.66 to -2.76
+  short, tt, far die fast               2 to 0     +3.78 to +1.80   -0.63 to -2.60
+  long, tt                              18 to 16   +1.72 to -0.24   +0.74 to -1.22
+  long, tt, far die slow                13 to 13   +0.55            -0.60 to -0.60
+  long, tt, far die fast                22 to 20   +1.59 to -0.29   +0.73 to -1.13
+  ====================================  =========  ===============  ==============
+
+  Figures are in mV. The split-die limit is 5 mV and ``review_s2_reference`` (long, no
+  split) 3 mV. Every lane in the table carried 128 bits without an error.
+
+  At the locked ss_hot (``--corner ss_hot`` with ``signoff/lane.toml``, schematic) the
+  short route trains code 2 against 6 in the whole run on 3225a17 and reads +0.48 mV
+  against +4.41 mV, with the split cases at +0.97 and -0.42 mV. The long route trains 16
+  against 17 and reads -1.03 mV against -0.09 mV, with the split cases at +2.77 and
+  -1.49 mV. Eye heights moved by less than 0.1 mV and widths by at most one step of the
+  eye's phase grid. The logic bench (``signoff sim signoff/lane.toml logic``, model) kept
+  every row (14 cases, no failure, one listed window-shift miss, 4.356 us), and in
+  ``short_reference`` the inner bits now train codes 6 to 10 with a worst residual of
+  -4.05 mV, against 9 to 12 and +2.13 mV before.
+- **Short-route reference against the model's levels.** With the window mended the short
+  route trains code 0 at tt and at ss_cold_high (2 with the far die slow there) and codes 1
+  to 3 at ss_hot. The model puts those codes +1.72 to +9.25 mV above its midpoint, which
+  it takes from the DC steady levels, while the lane reads -2.79 to +2.33 mV (the runs
+  above, and ``lane_short`` at ss_hot with ``signoff/lane.toml``, schematic). The lane's
+  steady bits, the last of each run of four or more at the eye centre, sit 2.6 to 7.2 mV
+  above the DC levels, and its vref sits 1.6 to 1.9 mV below the reference bench's
+  (start-up of the filter, Receiver front end). Where the scan ends at code 0 it has run out
+  of span, because the clock pads average 19.0 to 25.9 mV above the DC midpoint and the
+  span reaches only 15.6 to 17.3 mV below its middle code. A longer span would move the
+  lane's figure further below its midpoint, so which midpoint holds on silicon decides the
+  span, and that is open.
 
 Lane benches and cost
 ---------------------

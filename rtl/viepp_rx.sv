@@ -61,6 +61,7 @@ module viepp_rx
     logic             engine_clear, cal_start, calibrating;
     logic [LANES-1:0] deskew_start, vscan_start;
     logic             window_clear, window, slot_done;
+    logic             scan_window;
     logic             align_search, align_commit, total_clear, total_enable;
     logic             message_abort, message_request, message_done, message_failed;
     logic [2:0]       message_type;
@@ -161,6 +162,10 @@ module viepp_rx
     end
 
     // BITS
+    // Icarus 13 takes a package constant inside a port expression for a new implicit net, which
+    // reads z, so the scan's window flag is decoded here and not at the monitor's port.
+    assign scan_window = state == STATE_VSCAN;
+
     logic [1:0] frame_phase;
 
     always_ff @(posedge clk_word or negedge word_rst_n) begin
@@ -211,7 +216,7 @@ module viepp_rx
             .checked      (checked),
             .window_clear (window_clear),
             .window       (window),
-            .period_window (state == STATE_VSCAN),
+            .period_window (scan_window),
             .total_clear  (total_clear),
             .total_enable (total_enable),
             .errors       (errors),

@@ -93,7 +93,7 @@ Each case runs at tt process and temperature, with the transmitting die and the 
 | far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.9 mV, -0.60 mV | 0 of 128, 369.1 mV, -1.66 mV |
 | far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.5 mV, +0.73 mV | 0 of 128, 542.0 mV, -0.63 mV |
 
-The short route with the far die slow read +5.84 mV in the run on c94a6a3, because the vertical scan balanced ones and zeros at the single phase where its walk stopped, close to the pattern's crossing, which the short route's edges lift above the steady midpoint. The scan now sums the balance over a band of phases around the crossing (section Logic and training), and the short cases end at trim codes 1 and 2.
+The short route with the far die slow read +5.84 mV in the run on c94a6a3, because the vertical scan balanced ones and zeros at the single phase where its walk stopped, close to the pattern's crossing, which the short route's edges lift above the steady midpoint. The scan now sums the balance over a band of phases around the crossing (section Logic and training), and the short cases end at trim codes 1 and 2. In that run each scan window still counted two decisions more than the balance expects, because Icarus read the monitor's flag as an implicit wire, and at the crossing ss_cold_high (ss, 0 C, 0.735 V, resistors +15%, capacitors +10%) the short route with the far die slow read +8.33 mV at code 8. With the flag mended both short cases train code 0 and read -2.76 and -2.60 mV at tt, and that crossing case trains code 2 and reads +1.88 mV (schematic, `signoff sim signoff/lane.toml lane_short --corner tt` and the same bench at the crossing; design notes, Scan windows of 256 decisions in Icarus).
 
 ### Doubled wire loads
 
