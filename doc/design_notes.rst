@@ -806,12 +806,14 @@ Logic
   Figures are in mV. The split-die limit is 5 mV and ``review_s2_reference`` (long, no
   split) 3 mV. Every lane in the table carried 128 bits without an error.
 
-  At the locked ss_hot (``--corner ss_hot`` with ``signoff/lane.toml``, schematic) the
+  At the locked ss_hot (``--corner ss_hot -j 1`` with ``signoff/lane.toml``, schematic) the
   short route trains code 2 against 6 in the whole run on 3225a17 and reads +0.48 mV
   against +4.41 mV, with the split cases at +0.97 and -0.42 mV. The long route trains 16
   against 17 and reads -1.03 mV against -0.09 mV, with the split cases at +2.77 and
-  -1.49 mV. Eye heights moved by less than 0.1 mV and widths by at most one step of the
-  eye's phase grid. The logic bench (``signoff sim signoff/lane.toml logic``, model) kept
+  -1.49 mV. At the locked ss_cold the short route trains code 0 against 3 and reads
+  -0.08 mV against +2.89 mV, with the split cases at +2.33 and +1.88 mV (the long route was
+  not run there). Eye heights moved by less than 0.1 mV and widths by at most one step of
+  the eye's phase grid. The logic bench (``signoff sim signoff/lane.toml logic``, model) kept
   every row (14 cases, no failure, one listed window-shift miss, 4.356 us), and in
   ``short_reference`` the inner bits now train codes 6 to 10 with a worst residual of
   -4.05 mV, against 9 to 12 and +2.13 mV before.
@@ -819,14 +821,14 @@ Logic
   route trains code 0 at tt and at ss_cold_high (2 with the far die slow there) and codes 1
   to 3 at ss_hot. The model puts those codes +1.72 to +9.25 mV above its midpoint, which
   it takes from the DC steady levels, while the lane reads -2.79 to +2.33 mV (the runs
-  above, and ``lane_short`` at ss_hot with ``signoff/lane.toml``, schematic). The lane's
-  steady bits, the last of each run of four or more at the eye centre, sit 2.6 to 7.2 mV
-  above the DC levels, and its vref sits 1.6 to 1.9 mV below the reference bench's
-  (start-up of the filter, Receiver front end). Where the scan ends at code 0 it has run out
-  of span, because the clock pads average 19.0 to 25.9 mV above the DC midpoint and the
-  span reaches only 15.6 to 17.3 mV below its middle code. A longer span would move the
-  lane's figure further below its midpoint, so which midpoint holds on silicon decides the
-  span, and that is open.
+  above, and ``lane_short`` at ss_hot with ``signoff/lane.toml``, schematic). The midpoint
+  of the lane's steady bits, the last of each run of four or more at the eye centre, sits
+  2.6 to 7.2 mV above the DC one, and the lane's vref sits 1.6 to 1.9 mV below the
+  reference bench's (start-up of the filter, Receiver front end). Where the scan ends at
+  code 0 it has run out of span, because the clock pads average 19.0 to 25.9 mV above the
+  DC midpoint and the span reaches only 15.6 to 17.3 mV below its middle code. A longer
+  span would move the lane's figure further below its midpoint, so which midpoint holds on
+  silicon decides the span, and that is open.
 
 Lane benches and cost
 ---------------------
