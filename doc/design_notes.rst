@@ -188,7 +188,8 @@ Slicer
   operating points at the four locked corners), so a bit's vref, behind about 23k, moves by
   at most 0.33 mV, less than a reference trim code. Ctrim is unchanged, and under a running
   8 GHz clock the trim node still averages within 0.12 mV of its operating point (scratch
-  transients at tt and ss_hot). The lanes were not run on the new DAC.
+  transients at tt and ss_hot). Both lanes ran on the new DAC at the six crossings without
+  an error (doc/crossed_corners.rst).
 - **Offset at code 16.** Degenerating the gate sink to even out the code-16 offset between
   the common modes (+2.2 mV long, -6.0 mV short) cut the spread only from 8.2 to 6.7 mV for
   nine more fins. Calibration takes it instead.
@@ -301,8 +302,9 @@ Slicer
   ``signoff sim`` of ``slicer_latch`` at the four locked corners and the six crossings
   reads 32 cases and no hold failure at each (schematic). The untrimmed long-route slicer
   now decides two +5 mV inputs against their sign at ss_hot, where it decided none before,
-  which no row counts. The lanes were not rerun after this change, so the lane figures and
-  the energy of the added inverters are not measured yet.
+  which no row counts. Both lanes, with their split-die cases, ran after this change at the
+  six crossings without an error (doc/crossed_corners.rst). The energy of the added
+  inverters was not separated.
 
 Clocking and deskew
 -------------------
@@ -1094,10 +1096,10 @@ Lane benches and cost
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-The shortest bench of each block ran once outside CI at corners that cross the locked ones:
-ff at 105 C and 0.665 V with fast passives (ff_hot_low), ss transistors with passives at
--15% and -10%, ff transistors with passives at +15% and +10%, and without passives ss_cold
-at 0.735 V and ff_cold at 0.665 V. Only ``tx_pulse`` failed (Transmitter).
+The shortest bench of each block first ran outside CI at corners that cross the locked
+ones: ff at 105 C and 0.665 V with fast passives (ff_hot_low), ss transistors with passives
+at -15% and -10%, ff transistors with passives at +15% and +10%, and without passives
+ss_cold at 0.735 V and ff_cold at 0.665 V. Only ``tx_pulse`` failed (Transmitter).
 
 ================  ==========================================================================
 bench             result at the crossings
@@ -1110,14 +1112,19 @@ slicer_decision   5 mV in 14.4 to 30.4 ps
 slicer_latch      32 decisions, none lost, at ff_hot_low and the passives crossings
 ================  ==========================================================================
 
-A later run of ``make crossed-corners`` lost one ``slicer_latch`` decision at ff_cold with
-slow passives, which the demux's capture delay mends (Slicer, Late even decision at ff with
-slow passives).
-
 signoff refuses a parameter that a deck does not use, and the slicer-latch deck names
 neither ``rscale`` nor ``cscale``, so its passives crossings ran on copies of its deck with
 those values set by hand. Its untrimmed slicers decided a few 5 mV inputs against their
 sign there, as at the locked ss_cold.
+
+``make crossed-corners`` now runs every block bench, the model bench and both lanes with
+their split-die cases at six crossings, as named corners of a copy of the sign-off
+configuration, so the passives reach every deck through the corner. Its first run found
+five failed cases with four causes that the locked corners do not show: the steady-levels
+deck at ff and 105 C (Steady levels at ff and 105 C, above), the scan window in Icarus
+(Logic, two reference rows), the trim current (Slicer, Trim current at the hot crossings)
+and a late even decision (Slicer, Late even decision at ff with slow passives).
+``doc/crossed_corners.rst`` records both runs and every figure.
 
 Cost of the sign-off run
 ------------------------

@@ -110,6 +110,10 @@ With every wire load doubled (`wire_scale = 2`, the specification's fourth step)
 
 The clock buffer's output stage has 352 P fins against 256 N fins, which brought the clock through the spine at ss_hot with doubled loads, and the odd decision passes a hold delay before the 4 GHz demux, which cleared the ss_cold errors (10 and 9 of 128 before). The deskew line then still lost the far tap's short phase at ss_hot with doubled loads: a loaded node that had not reached the rail let its next edge out early, and the node behind each three-fin code switch bounced by about 0.1 V on every edge. Its stage P devices and gate loads are now slvt and every large load has a six-fin switch, with the device count unchanged (design notes, Clock lost at the far tap with doubled loads). The lanes' model agreement at ss_hot with doubled loads is 4.51 ps (long) and 4.21 ps (short) for the sampling point against the plain-load rows' 4 ps; no row applies to the doubled loads.
 
+### Crossed corners
+
+`make crossed-corners` runs every block bench, the model bench and both lanes with their split-die cases once at six crossings of the specification's ranges that the locked corners leave out (ff at 105 C and 0.665 V with fast and with slow passives, ss with fast passives hot and cold, ff cold at 0.735 V with slow passives, and ss cold at 0.735 V), outside CI, and `doc/crossed_corners.rst` records its runs. Its first run found five failed cases that the locked corners do not show, and each is mended (design notes, Crossed corners). In the run after the mends (commits f5421ef and d73e523, schematic) every lane case carried its 128 bits without an error at every crossing, Every other row met its limit there, except the long route's timing margin and the deskew line's nonlinearity, which are open at the locked corners too, and the reference of three short-route split cases at the ff crossings, 5.23 to 5.86 mV below the midpoint of the steady bits against 5 mV, which is listed (`crossed_short_reference` in `signoff/pending`).
+
 ### Energy at tt
 
 Energy is one data bit's path plus one sixteenth of the forwarded clock path, clock buffers and spine included, from a separate supply source for each block group, over one PRBS period (127 UI) after start-up (fJ/b, clock groups already divided by 16). Bench drivers and the stand-ins for the other sixteen bits are not counted.
@@ -183,7 +187,7 @@ make lane
 make test
 ```
 
-`make rtl` elaborates the logic in Icarus and reads it with Yosys, and `make signoff` runs the whole sign-off, as CI does. `make wire-loads` is the longer sweep of the doubled wire loads (section Doubled wire loads), and `python3 -m benches.job_table build/signoff/lane` prints the job table of a whole sign-off run from its job folders.
+`make rtl` elaborates the logic in Icarus and reads it with Yosys, and `make signoff` runs the whole sign-off, as CI does. `make wire-loads` is the longer sweep of the doubled wire loads (section Doubled wire loads), `make crossed-corners` runs the crossed corners (section Crossed corners), and `python3 -m benches.job_table build/signoff/lane` prints the job table of a whole sign-off run from its job folders.
 
 ## CI and its cost
 
