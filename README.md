@@ -36,53 +36,55 @@ Each leaf block is one subcircuit in `spice/`, with the reason for each size bes
 
 The figures come from the schematic (ngspice 45 transient runs on the ASAP7 models) unless marked model. Every lane run trains its codes first: the block benches measure the model's parameters at the run's own corner, the logic trains the slicer trims, the deskew code and the reference trim on that model in Icarus, and the transistor lane then runs with the codes of bit 0. Each lane run simulates 149 bits of PRBS7 at 16 Gb/s, with true PRBS9 and PRBS15 aggressors, and compares 128 of them. It is a short run and shows no low error rate.
 
-Every figure below comes from one whole `.ci/run` (`signoff run signoff/lane.toml`) on a clean clone of commit 3225a17 with an empty HOME, on 8 cores and not pinned, unless another run is named (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs the typical long lane and, because rows name them at tt, its two split-die cases. `make lane` runs both typical lanes, their split-die cases and the channel, and prints the typical table.
+Every figure below comes from one whole `.ci/run` (`signoff run signoff/lane.toml`) on a clean clone of commit e64331f with an empty HOME and `CI=true`, on 8 cores and not pinned, unless another run is named (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs the typical long lane and, because rows name them at tt, its two split-die cases. `make lane` runs both typical lanes, their split-die cases and the channel, and prints the typical table.
+
+Since the whole run on 3225a17 the slicer's trim DAC runs at two thirds of its current, every rx_demux2 clocks its flops through four inverters and the odd hold delay has eight, the vertical scan's window flag was mended, and the steady-levels deck falls back to gmin stepping (design notes, Slicer, Logic and Lane benches and cost).
 
 ### Lane at every corner
 
 | corner | long: errors, eye height, width, energy | short: errors, eye height, width, energy |
 |---|---|---|
-| tt (0.70 V, 25 C) | 0 of 128, 162.2 mV, 0.797 UI, 0.2454 pJ/b | 0 of 128, 455.1 mV, 0.844 UI, 0.1471 pJ/b |
-| ss_hot (0.665 V, 105 C) | 0 of 128, 120.3 mV, 0.875 UI, 0.1908 pJ/b | 0 of 128, 308.6 mV, 0.812 UI, 0.1175 pJ/b |
-| ss_cold (0.665 V, 0 C) | 0 of 128, 137.7 mV, 0.812 UI, 0.1906 pJ/b | 0 of 128, 347.1 mV, 0.828 UI, 0.1141 pJ/b |
-| ff_cold (0.735 V, 0 C) | 0 of 128, 175.1 mV, 0.812 UI, 0.3095 pJ/b | 0 of 128, 587.0 mV, 0.859 UI, 0.1798 pJ/b |
+| tt (0.70 V, 25 C) | 0 of 128, 162.2 mV, 0.812 UI, 0.2460 pJ/b | 0 of 128, 455.1 mV, 0.844 UI, 0.1477 pJ/b |
+| ss_hot (0.665 V, 105 C) | 0 of 128, 120.3 mV, 0.875 UI, 0.1913 pJ/b | 0 of 128, 308.6 mV, 0.828 UI, 0.1180 pJ/b |
+| ss_cold (0.665 V, 0 C) | 0 of 128, 137.7 mV, 0.812 UI, 0.1911 pJ/b | 0 of 128, 347.1 mV, 0.812 UI, 0.1146 pJ/b |
+| ff_cold (0.735 V, 0 C) | 0 of 128, 175.1 mV, 0.812 UI, 0.3102 pJ/b | 0 of 128, 587.0 mV, 0.859 UI, 0.1804 pJ/b |
 
 The limits are 60 mV of long-route eye height and 0.6 UI of short-route width at the slow corners, and 0.6 and 0.5 pJ/b at tt (stretch 0.3 on the short route). The eyes are at the slicer input.
 
 | corner | long: trained deskew code, trims, reference trim, reference less the steady midpoint | short: the same |
 |---|---|---|
-| tt | 66, 14/14, 18, +0.74 mV | 63, 15/15, 1, -1.75 mV |
-| ss_hot | 65, 14/15, 17, -0.09 mV | 65, 15/15, 6, +4.41 mV |
-| ss_cold | 36, 14/14, 15, -1.73 mV | 33, 15/15, 3, +2.89 mV |
-| ff_cold | 41, 14/14, 17, -0.87 mV | 36, 15/15, 1, -5.43 mV |
+| tt | 66, 14/14, 16, -1.50 mV | 63, 15/15, 0, -2.72 mV |
+| ss_hot | 65, 14/15, 16, -1.29 mV | 65, 15/15, 1, -0.36 mV |
+| ss_cold | 36, 14/14, 14, -2.94 mV | 33, 15/15, 0, -0.05 mV |
+| ff_cold | 41, 14/14, 17, -1.19 mV | 36, 15/15, 0, -6.48 mV |
 
-On the short route the clock pads average 17 to 25 mV above the data's steady midpoint (review V7; `clock_average_v` less the mean of `zero_v` and `one_v` in the parameter sets of the four corner lane_short runs), so the reference scan ends low in its trim span (codes 1 to 6), and at ff_cold it leaves the short route 5.43 mV below its midpoint, where no row applies. The deskew search now takes every window bounded by errors, so the long route trains code 36 at ss_cold and 41 at ff_cold, where the run on 6e4a5a9 trained 83 and 100. At ff_cold that window lies one UI earlier, at the same model timing margin of 0.171 UI. `doc/plots/eye_long_tt.png`, `eye_short_tt.png` and the slow-corner eyes `eye_long_ss_hot.png`, `eye_long_ss_cold.png`, `eye_short_ss_hot.png` and `eye_short_ss_cold.png` show the slicer input of this run's lanes (`python3 -m benches.plot_eye` on each run's waveform, as `make plots` and `make plots-corners` call it). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
+On the short route the clock pads average 17 to 25 mV above the data's steady midpoint (review V7; `clock_average_v` less the mean of `zero_v` and `one_v` in the parameter sets of the four corner lane_short runs), while the reference trim reaches only 15.6 to 17.3 mV below its middle code (`reference_trim_v` in the same sets). The reference scan ends at or next to the bottom of that span (code 0, and code 1 at ss_hot), and at ff_cold it leaves the short route 6.48 mV below its midpoint, where no row applies. The run on 3225a17 ended at codes 1 to 6, while each scan window still counted two decisions more than the balance expects (section Split dies). Which midpoint holds on silicon, and with it the span, is open (`short_reference_span` in `signoff/pending`). The deskew search now takes every window bounded by errors, so the long route trains code 36 at ss_cold and 41 at ff_cold, where the run on 6e4a5a9 trained 83 and 100. At ff_cold that window lies one UI earlier, and the run on 3225a17 read the same model timing margin there as the run on 6e4a5a9 (0.171 UI). `doc/plots/eye_long_tt.png`, `eye_short_tt.png` and the slow-corner eyes `eye_long_ss_hot.png`, `eye_long_ss_cold.png`, `eye_short_ss_hot.png` and `eye_short_ss_cold.png` show the slicer input of the lanes of the whole run on 3225a17, before the changes above, and were not made again from this run (`python3 -m benches.plot_eye` on each run's waveform, as `make plots` and `make plots-corners` call it). The channel's loss and crosstalk are in `doc/plots/channel_loss.png`.
 
 ### Model against the lane
 
 | corner | long: height, width, sampling point | short: height, width, sampling point |
 |---|---|---|
-| tt | 0.9%, 0.0%, 1.477 ps | 1.7%, 1.9%, 0.637 ps |
-| ss_hot | 2.5%, 1.8%, 2.003 ps | 0.2%, 1.9%, 1.936 ps |
-| ss_cold | 1.5%, 1.9%, 2.302 ps | 0.3%, 1.9%, 2.234 ps |
-| ff_cold | 0.4%, 0.0%, 1.305 ps | 1.4%, 0.0%, 0.806 ps |
+| tt | 0.9%, 1.9%, 1.594 ps | 1.7%, 1.9%, 0.637 ps |
+| ss_hot | 2.5%, 1.8%, 1.977 ps | 0.2%, 3.8%, 1.794 ps |
+| ss_cold | 1.5%, 1.9%, 2.194 ps | 0.3%, 1.9%, 2.251 ps |
+| ff_cold | 0.4%, 0.0%, 1.347 ps | 1.4%, 0.0%, 0.806 ps |
 
 The limits are 20% and 4 ps (model against schematic, over each lane run's own patterns), and every figure is met. Both eyes are centred on the middle of their open interval at the reference, and the model's eye is taken at the trained reference. With the centre at the largest opening the short route at ff_cold read 4.70 ps in the run on c94a6a3, because the eye's top is flat there.
 
 | figure (model bench for the long route, lane_short for the short route) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| long eye height at 1e-15 | 68.09 mV | 47.55 mV | 54.10 mV | 78.97 mV |
-| long eye width at 1e-15 | 0.474 UI | 0.377 UI | 0.408 UI | 0.495 UI |
-| long timing margin (limit 0.2 UI) | 0.180 UI | 0.088 UI | 0.151 UI | 0.171 UI |
+| long eye height at 1e-15 | 68.09 mV | 47.55 mV | 54.10 mV | 78.96 mV |
+| long eye width at 1e-15 | 0.4734 UI | 0.3795 UI | 0.4107 UI | 0.4928 UI |
+| long timing margin (limit 0.2 UI) | 0.1781 UI | 0.0890 UI | 0.1522 UI | 0.1683 UI |
 | long clock-line shift, early and late | 2.36, 2.35 ps | 2.78, 2.79 ps | 2.64, 2.64 ps | 2.05, 2.03 ps |
-| long trained point less the contour's centre | -0.0197 UI | -0.0555 UI | +0.0106 UI | -0.0437 UI |
-| short eye width at 1e-15 | 0.634 UI | 0.468 UI | 0.521 UI | 0.716 UI |
-| short timing margin | 0.276 UI | 0.149 UI | 0.211 UI | 0.322 UI |
-| edge settling against the step, long and short (limit 2%) | -1.41%, -0.06% | -1.16%, -0.28% | -1.21%, -0.20% | -1.70%, +0.02% |
-| receive clock path less data path at code 0, long | 141.9 ps | 189.9 ps | 173.0 ps | 112.2 ps |
-| training of 17 bits, long and short | 4.36 us, 4.27 us | 4.19 us, 4.36 us | 4.46 us, 4.32 us | 4.12 us, 3.95 us |
+| long trained point less the contour's centre | -0.0209 UI | -0.0563 UI | +0.0110 UI | -0.0453 UI |
+| short eye width at 1e-15 | 0.6339 UI | 0.4676 UI | 0.5209 UI | 0.7163 UI |
+| short timing margin | 0.2755 UI | 0.1480 UI | 0.2113 UI | 0.3221 UI |
+| edge settling against the step, long and short (limit 2%) | -1.41%, -0.06% | -1.17%, -0.28% | -1.21%, -0.20% | -1.70%, +0.02% |
+| receive clock path less data path at code 0, long | 141.9 ps | 189.8 ps | 173.0 ps | 112.1 ps |
+| training of 17 bits, long and short | 4.36 us, 4.27 us | 4.30 us, 4.36 us | 4.46 us, 4.32 us | 4.20 us, 3.95 us |
 
-The long route's timing margin misses its limit at every corner. Each side of the eye now loses only its own clock-line shift (2.0 to 2.8 ps), and what remains is the neighbours' far-end crosstalk: the 1e-15 contour at ss_hot was 0.727 UI wide without it and 0.375 UI with it in the run on c7d83a6, so even a centred point holds only about 0.188 UI there, and the trained point now lies 0.0555 UI early of the centre. At tt the trained code is 66, one step early of the contour's centre, where the run on 6e4a5a9 trained 67 and read 0.198 UI, because the longer calibration wait moved the noise draws of the deskew counts. The plan cancels it in the driver, which is not built yet. Training grew from about 2.3 us to 3.16 to 3.93 us with the reference scan's band (run on 6e4a5a9), and to 3.95 to 4.46 us here with the sweep of every second code and the 48-word calibration wait (stretch aim 2 us, which gates nothing). `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` as `make plots-corners` calls it, on the lane_long run folders of the same run).
+The long route's timing margin misses its limit at every corner. Each side of the eye now loses only its own clock-line shift (2.0 to 2.8 ps), and what remains is the neighbours' far-end crosstalk: the 1e-15 contour at ss_hot was 0.727 UI wide without it and 0.375 UI with it in the run on c7d83a6, so even a centred point holds only about 0.188 UI there, and the trained point lies 0.0563 UI early of the centre in this run. At tt the trained code is 66, one step early of the contour's centre, where the run on 6e4a5a9 trained 67 and read 0.198 UI, because the longer calibration wait moved the noise draws of the deskew counts. The plan cancels it in the driver, which is not built yet. Training grew from about 2.3 us to 3.16 to 3.93 us with the reference scan's band (run on 6e4a5a9), and to 3.95 to 4.46 us with the sweep of every second code and the 48-word calibration wait (runs on 3225a17 and e64331f, stretch aim 2 us, which gates nothing). `doc/plots/bathtub_long.png` shows the model's bathtubs at the four corners with the trained sampling points (model, `python3 -m benches.plot_bathtub` as `make plots-corners` calls it, on the lane_long run folders of the whole run on 3225a17, not made again from this run).
 
 ### Split dies
 
@@ -90,14 +92,14 @@ Each case runs at tt process and temperature, with the transmitting die and the 
 
 | case | long: errors, eye height, reference less the steady midpoint (limit 5 mV) | short: the same |
 |---|---|---|
-| far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.9 mV, -0.60 mV | 0 of 128, 369.1 mV, -1.66 mV |
-| far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.5 mV, +0.73 mV | 0 of 128, 542.0 mV, -0.63 mV |
+| far die slow (0.665 V, resistors +15%) against near die fast (0.735 V, -15%) | 0 of 128, 132.8 mV, -1.03 mV | 0 of 128, 369.1 mV, -2.77 mV |
+| far die fast (0.735 V, -15%) against near die slow (0.665 V, +15%) | 0 of 128, 195.5 mV, -0.35 mV | 0 of 128, 542.0 mV, -2.45 mV |
 
-The short route with the far die slow read +5.84 mV in the run on c94a6a3, because the vertical scan balanced ones and zeros at the single phase where its walk stopped, close to the pattern's crossing, which the short route's edges lift above the steady midpoint. The scan now sums the balance over a band of phases around the crossing (section Logic and training), and the short cases end at trim codes 1 and 2. In that run each scan window still counted two decisions more than the balance expects, because Icarus read the monitor's flag as an implicit wire, and at the crossing ss_cold_high (ss, 0 C, 0.735 V, resistors +15%, capacitors +10%) the short route with the far die slow read +8.33 mV at code 8. With the flag mended both short cases train code 0 and read -2.76 and -2.60 mV at tt, and that crossing case trains code 2 and reads +1.88 mV (schematic, `signoff sim signoff/lane.toml lane_short --corner tt` and the same bench at the crossing; design notes, Scan windows of 256 decisions in Icarus).
+The short route with the far die slow read +5.84 mV in the run on c94a6a3, because the vertical scan balanced ones and zeros at the single phase where its walk stopped, close to the pattern's crossing, which the short route's edges lift above the steady midpoint. The scan now sums the balance over a band of phases around the crossing (section Logic and training). Up to the run on 3225a17 each scan window also counted two decisions more than the balance expects, because Icarus read the monitor's flag as an implicit wire. The short cases ended at trim codes 1 and 2 in that run (-1.66 and -0.63 mV), and at the crossing ss_cold_high (ss, 0 C, 0.735 V, resistors +15%, capacitors +10%) the short route with the far die slow read +8.33 mV at code 8. With the flag mended both short cases train code 0 in this run. That crossing case trained code 2 and read +1.88 mV with the mended flag on the former trim DAC (`signoff sim` of `lane_short` at the crossing, design notes, Scan windows of 256 decisions in Icarus), and +1.82 mV in the crossed-corner run after all the mends (Crossed corners record, Run after the mends), both schematic.
 
 ### Doubled wire loads
 
-With every wire load doubled (`wire_scale = 2`, the specification's fourth step) both lanes train and run again from their block benches at the doubled loads. This is a longer sweep outside CI: `make wire-loads` runs both routes at tt, ss_hot and ss_cold at both loads, or takes the plain-load runs from a whole sign-off run (`PLAIN=build/signoff/lane`), and writes `doc/wire_loads.rst` with the command, date, commit and every run's outcome. The figures below are from its last run (2026-12-21, `make wire-loads PLAIN=build/signoff/lane` on commit a2a6209, whose tree held edits of the README and design notes only, with the plain-load runs of the whole run on 6e4a5a9 and the same blocks, schematic, 128 bits compared in each run). Runs with doubled loads release the lane's reset a word later and simulate 157 bits, because at ss_hot ckd runs periodically only from about 0.88 ns; their read window holds the same bits as a plain run's.
+With every wire load doubled (`wire_scale = 2`, the specification's fourth step) both lanes train and run again from their block benches at the doubled loads. This is a longer sweep outside CI: `make wire-loads` runs both routes at tt, ss_hot and ss_cold at both loads, or takes the plain-load runs from a whole sign-off run (`PLAIN=build/signoff/lane`), and writes `doc/wire_loads.rst` with the command, date, commit and every run's outcome. The figures below are from its last run (2026-12-21, `make wire-loads PLAIN=build/signoff/lane` on commit a2a6209, whose tree held edits of the README and design notes only, with the plain-load runs of the whole run on 6e4a5a9 and the same blocks, schematic, 128 bits compared in each run). Runs with doubled loads release the lane's reset a word later and simulate 157 bits, because at ss_hot ckd runs periodically only from about 0.88 ns; their read window holds the same bits as a plain run's. The sweep has not run since, so the later changes to the training logic, the trim DAC and the demux capture are not in these figures.
 
 | route and corner | eye height, plain to doubled | eye width, plain to doubled | energy, plain to doubled | bit errors, doubled |
 |---|---|---|---|---|
@@ -112,7 +114,7 @@ The clock buffer's output stage has 352 P fins against 256 N fins, which brought
 
 ### Crossed corners
 
-`make crossed-corners` runs every block bench, the model bench and both lanes with their split-die cases once at six crossings of the specification's ranges that the locked corners leave out (ff at 105 C and 0.665 V with fast and with slow passives, ss with fast passives hot and cold, ff cold at 0.735 V with slow passives, and ss cold at 0.735 V), outside CI, and `doc/crossed_corners.rst` records its runs. Its first run found five failed cases that the locked corners do not show, and each is mended (design notes, Crossed corners). In the run after the mends (commits f5421ef and d73e523, schematic) every lane case carried its 128 bits without an error at every crossing, Every other row met its limit there, except the long route's timing margin and the deskew line's nonlinearity, which are open at the locked corners too, and the reference of three short-route split cases at the ff crossings, 5.23 to 5.86 mV below the midpoint of the steady bits against 5 mV, which is listed (`crossed_short_reference` in `signoff/pending`).
+`make crossed-corners` runs every block bench, the model bench and both lanes with their split-die cases once at six crossings of the specification's ranges that the locked corners leave out (ff at 105 C and 0.665 V with fast and with slow passives, ss with fast passives hot and cold, ff cold at 0.735 V with slow passives, and ss cold at 0.735 V), outside CI, and `doc/crossed_corners.rst` records its runs. Its first run found five failed cases that the locked corners do not show, and each is mended (design notes, Crossed corners). In the run after the mends (commits f5421ef and d73e523, schematic) every lane case carried its 128 bits without an error at every crossing. Every other row met its limit there, except the long route's timing margin and the deskew line's nonlinearity, which are open at the locked corners too, and the reference of three short-route split cases at the ff crossings, 5.23 to 5.86 mV below the midpoint of the steady bits against 5 mV, which is listed (`crossed_short_reference` in `signoff/pending`).
 
 ### Energy at tt
 
@@ -123,11 +125,13 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 | serializer and its clock buffers | 3.3 | 3.3 |
 | predriver | 21.5 | 21.1 |
 | driver segments (termination current on the long route) | 164.1 | 72.9 |
-| termination and reference | 0.2 | 0.1 |
+| termination and reference | 0.1 | 0.0 |
 | slicers, trim DAC and latches | 1.4 | 1.2 |
-| dividers, odd hold delay and demux | 2.0 | 2.0 |
+| dividers, odd hold delay and demux | 2.6 | 2.7 |
 | deskew lines | 21.0 | 20.6 |
 | forwarded clock path over 16 (receiver 1.2 and 1.0, buffers and spine 6.4) | 31.9 | 25.9 |
+
+The dividers, hold delay and demux read 2.0 fJ/b on both routes in the run on 3225a17. Their only change since is the four inverters that now clock each rx_demux2 and the four added to the odd hold delay.
 
 ### Block benches
 
@@ -136,7 +140,7 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 | `channel` | the bare ladders between 50 ohm ports, and the pulse check | short loss 2.06 dB, long loss 6.46 dB, far-end crosstalk -26.0 dB, pulse error 0.008% |
 | `tx_pulse` | widths of an isolated 1 and an isolated 0 at the pad, both routes, every corner and both wire scales (review V5) | differences -2.10 to +2.72 ps, all within 3 ps |
 | `slicer_latch` | slicer, NOR latch and 1:4 demux, 5 mV and 300 mV of both signs at both common modes (review R1) | 32 decisions, none lost, at every corner |
-| `slicer_offset` | 30 fixed seeds at three common modes with the logic's trim search (review R8, V8, V9) | trimmed 8.7 to 9.9 mV (limit 12), trim span 53.0 to 64.9 mV (at least 50), untrimmed 51.4 to 61.8 mV, net trim current into vref 63 to 90 nA |
+| `slicer_offset` | 30 fixed seeds at three common modes with the logic's trim search (review R8, V8, V9) | trimmed 8.1 to 8.9 mV (limit 12), trim span 53.0 to 66.2 mV (at least 50), untrimmed 51.1 to 61.3 mV, net trim current into vref 42 to 60 nA (limit 100) |
 | `trim_settle` | four of those seeds calibrated in one transient by the receive logic in Icarus through d_cosim, each vote on the decisions that its slot counts | see section Mismatch |
 | `slicer_decision` | 5 mV decision time at the long tap, VDD/2 and 0.3675 V (review R8, V9) | 25.5 ps at ss_hot, 30.3 ps at ss_cold (limit 40) |
 | `deskew` | delay of `clk_deskew` at all 128 codes in one transient, and its integral nonlinearity (review W6) | range 133.6 ps at ff_cold (limit 78), largest step 2.58 ps at ss_hot (limit 4), no decrease; nonlinearity 2.49 to 3.15 mean steps against 0.5 (open) |
@@ -168,7 +172,7 @@ The model is Python under `model/`. At each corner the block benches (`benches/b
 - the clock path from a transmit ck8 edge to each slicer's sampling instant at every deskew code (the forwarded clock path run whole at code 64, and the deskew line stepped through its codes in one transient, driven by a replay of one recorded period of the spine's far tap), the data crossing from the same edge, and the clock line's crosstalk;
 - the slicer's offset at each trim code, its aperture and decision time, and the block energies.
 
-The steady levels are two operating points with the data held, solved with KLU as every transient is. The edge responses are held for 2 ns on the long route, where the line's skin-effect branch settles over about 1.2 ns, and for 0.625 ns on the short route, and the data bench stops if the rising edge heads for a level more than 1.5% of the step away from the steady levels.
+The steady levels are two operating points with the data held, solved with KLU as every transient is, by source stepping and, where that fails, by gmin stepping (design notes, Steady levels at ff and 105 C). The edge responses are held for 2 ns on the long route, where the line's skin-effect branch settles over about 1.2 ns, and for 0.625 ns on the short route, and the data bench stops if the rising edge heads for a level more than 1.5% of the step away from the steady levels.
 
 The short route's assist segments drive only in the UI after a transition, so the driver is not linear in the data, and the model superposes transitions rather than bits: each rising edge adds the rising response and each falling edge the falling one. `model/pda.py` finds the worst-case pattern for those responses and both aggressors at their worst alignment, and the 1e-15 contour with 1 mV rms noise and 0.4 ps rms random jitter (Q = 7.94). The sampling phase is folded onto the data eye at the median crossing of the PRBS7 pattern's edges, which on the long route comes 3.0 to 3.6 ps before the isolated edge's. The timing margin is the smaller of two distances from the sampling point that the logic trained: to the early edge of that contour less the clock line's worst early shift, and to the late edge less its worst late shift. The even slicer samples after a rising crossing of the receive pair and the odd one after a falling crossing, so a push-up moves one earlier and the other later, and each shift is the larger pull that way over the clock's slope, for the worse slicer. The `model` bench characterises the long route. Each `lane_short` job runs the short route's block benches anyway and prints the short route's settling and budget figures itself. `model/pda.py` also gives a bathtub estimate (error rate of the worst-case pattern against phase, with the same noise and jitter), plotted by `make plots-corners` from the run folders of a whole sign-off run. `model/link.py` is the lane model that the logic bench closes its loops around, and `model/superpose.py` builds the slicer input over a transistor run's exact victim and aggressor patterns. The lane benches measure that waveform's eye, at the trained reference, as they measure the transistor eye and print the differences in height, width and sampling point. The eye centre of both is the middle of the interval where the eye is open at the reference, and both are launched from the last ck8 rise of the bench clock.
 
@@ -176,7 +180,7 @@ The short route's assist segments drive only in the UI after a transition, so th
 
 Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt.
 
-The `slicer_offset` bench judges each trim code from an operating point, so its trim node has always settled. The `trim_settle` bench calibrates four slicers (seeds 1 and 3 at the long-route tap, 4 and 18 at vdd/2, the first two at each common mode whose settled code in the `slicer_offset` run at tt lay between 8 and 11) in one transient around the receive logic of two bits in Icarus (sequencer, deserializer, checker, lane monitor and `viepp_offset_cal`). The slicers are clocked at 8 GHz from two ck8 periods before each word that the logic counts to one period after it, and the bench checks that the counted decisions fall inside those spans. The offset after trim is then measured at the final codes as in `slicer_offset`. With the calibration wait of 48 words it reads 5.845, 7.122, 3.981 and 6.810 mV at tt, ss_hot, ss_cold and ff_cold (limit 12, schematic, the `trim_settle` jobs of the whole run on 3225a17 named in section Results), and with the former 10 words it read 14.34, 26.09, 19.53 and 18.30 mV (`signoff sim signoff/lane.toml trim_settle --corner CORNER`). With the clock running through the whole search (scratch copies of the bench at tt and ss_hot) two or three of the four slicers ended one code higher on the 48-word wait, so the threshold under a running clock differs from the one-shot threshold by up to about a code, which is open (`running_clock_offset` in `signoff/pending`). The clock path's worst skew over the 30 seeds is -8.71 ps at code 127 (3.45 ps sigma, with the 352-fin buffer and the deskew line's slvt stage P devices and loads), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts of the earlier lvt line reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
+The `slicer_offset` bench judges each trim code from an operating point, so its trim node has always settled. The `trim_settle` bench calibrates four slicers (seeds 1 and 3 at the long-route tap, 4 and 18 at vdd/2, the first two at each common mode whose settled code in the `slicer_offset` run at tt lay between 8 and 11) in one transient around the receive logic of two bits in Icarus (sequencer, deserializer, checker, lane monitor and `viepp_offset_cal`). The slicers are clocked at 8 GHz from two ck8 periods before each word that the logic counts to one period after it, and the bench checks that the counted decisions fall inside those spans. The offset after trim is then measured at the final codes as in `slicer_offset`. With the calibration wait of 48 words it reads 5.849, 7.750, 3.967 and 6.731 mV at tt, ss_hot, ss_cold and ff_cold (limit 12, schematic, the `trim_settle` jobs of the whole run on e64331f named in section Results), where the run on 3225a17 read 5.845, 7.122, 3.981 and 6.810 mV with the former trim DAC. With the former 10 words and the former DAC it read 14.34, 26.09, 19.53 and 18.30 mV (`signoff sim signoff/lane.toml trim_settle --corner CORNER`, design notes, Calibration voting before the trim node settled). With the clock running through the whole search (scratch copies of the bench at tt and ss_hot, with the former DAC) two or three of the four slicers ended one code higher on the 48-word wait, so the threshold under a running clock differs from the one-shot threshold by up to about a code, which is open (`running_clock_offset` in `signoff/pending`). The clock path's worst skew over the 30 seeds is -8.71 ps at code 127 (3.45 ps sigma, with the 352-fin buffer and the deskew line's slvt stage P devices and loads, `clock_skew` at tt in the same run, schematic), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts of the earlier lvt line reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
 
 ## Use
 
@@ -191,7 +195,9 @@ make test
 
 ## CI and its cost
 
-`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run pinned to two cores (clean clone of 6e4a5a9, empty HOME, `taskset -c 0,1`) ended `SIGNOFF OPEN` with exit 0 after 86 min 2 s and 167.4 CPU minutes, of which the twelve lane runs took 106 at 7.7 to 9.8 each. That is within CI's 120 minutes but about 17 CPU minutes over the budget, before the `trim_settle` bench, which adds 80 to 94 CPU seconds a corner (about 6 CPU minutes a run), and the same benches cost 10 to 40% more or less from run to run on that machine, so the budget is not met yet (`ci_time` in `signoff/pending`). The whole run on 3225a17 of section Results, on another machine with 8 cores and not pinned, took 13 min 17 s and 82.8 CPU minutes, with the lanes at 3.4 to 4.4 CPU minutes each, and the last whole run, on 913969f on the same machine, took 13 min 42 s and 84.7 CPU minutes with the same figures. Their machine and core count differ from those of the pinned run, so their sums are no figure for the two-core budget. The design notes keep the job table of the run on 913969f (section Cost of the sign-off run), and every lane bench prints its simulated device count and CPU seconds a bit.
+`.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run pinned to two cores (clean clone of 6e4a5a9, empty HOME, `taskset -c 0,1`) ended `SIGNOFF OPEN` with exit 0 after 86 min 2 s and 167.4 CPU minutes, of which the twelve lane runs took 106 at 7.7 to 9.8 each. That is within CI's 120 minutes but about 17 CPU minutes over the budget, before the `trim_settle` bench, which adds 80 to 94 CPU seconds a corner (about 6 CPU minutes a run), and the same benches cost 10 to 40% more or less from run to run on that machine, so the budget is not met yet (`ci_time` in `signoff/pending`).
+
+The whole run on e64331f of section Results, on 8 cores and not pinned, ended `SIGNOFF OPEN` with exit 0 (spec 57 of 64, faults 3 of 3, pytest 675 passed) after 16 min 48 s and 112.8 CPU minutes (user and system time of `.ci/run`, job table 112.0 in 54 jobs), with the lanes at 4.5 to 6.6 CPU minutes each (1.21 to 1.93 CPU s a bit). The runs on 3225a17 (13 min 17 s, 82.8 CPU minutes) and 913969f (13 min 42 s, 84.7 CPU minutes) ran on another 8-core machine, with the lanes at 3.4 to 4.6 CPU minutes each. The two machines differ in speed, so the rise cannot be read as a cost of the design changes since. The deskew and tx_pulse benches, whose design did not change, cost about 40% more in this run (8.5 job minutes against 5.9 in the run on 913969f, and 1.2 against 0.8), while `clock_skew` cost 2.9 against 3.4, and the lane deck grew only from 1,097 devices (run on 6e4a5a9) to 1,153 with the demux capture inverters. An A/B run of one lane on one machine is in the design notes (section Cost of the sign-off run). None of these 8-core runs matches the machine and core count of the pinned run, so their sums are no figure for the two-core budget. The design notes keep the job table of the run on 913969f, and every lane bench prints its simulated device count and CPU seconds a bit.
 
 ## Tools
 
