@@ -854,7 +854,9 @@ Logic
   for a reference below the crossing. It ended 6 codes high in the split case (band of 10
   phases) and 4 codes high on the long route (band of 5 phases, cut at code 0). The flag is
   now decoded in its own assign, the ``trim_settle`` top passes its route constant the same
-  way, and a test builds both tops with ``-Wimplicit`` and fails on any implicit wire. The
+  way, and a test builds both tops with ``-Wimplicit`` and fails on any implicit wire. Every
+  RTL file also sets ``default_nettype none``, under which Icarus binds such a constant and
+  any undeclared name stops the build. The
   band figures in Short-route reference with the far die slow and in Training time were
   taken with the longer window.
 

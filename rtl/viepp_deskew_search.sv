@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Deskew of one bit by eye centring: coarse sweep, refinement of both window edges, centre.
 module viepp_deskew_search
@@ -266,3 +267,5 @@ module viepp_deskew_search
     assign busy = phase == COARSE || phase == LEFT || phase == RIGHT;
 
 endmodule
+
+`default_nettype wire

@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Per-bit counts over one measurement window, and the bit's running error count.
 module viepp_lane_monitor
@@ -71,3 +72,5 @@ module viepp_lane_monitor
     end
 
 endmodule
+
+`default_nettype wire

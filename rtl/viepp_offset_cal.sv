@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Offset calibration of both slicers of one bit: binary search on the trim, then a test of the final code.
 module viepp_offset_cal #(
@@ -83,3 +84,5 @@ module viepp_offset_cal #(
     end
 
 endmodule
+
+`default_nettype wire

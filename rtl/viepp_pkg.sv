@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Constants and helpers shared by both dies of the slice.
 package viepp_pkg;
@@ -106,3 +107,5 @@ package viepp_pkg;
     /* verilator lint_on UNUSEDPARAM */
 
 endpackage
+
+`default_nettype wire

@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Self-synchronising PRBS7 checker: each bit is predicted from the seven received before it.
 module viepp_prbs7_check (
@@ -38,3 +39,5 @@ module viepp_prbs7_check (
     end
 
 endmodule
+
+`default_nettype wire

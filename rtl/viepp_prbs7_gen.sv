@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // PRBS7 source, sixteen bits a word clock, bit 0 first in time.
 module viepp_prbs7_gen #(
@@ -34,3 +35,5 @@ module viepp_prbs7_gen #(
     end
 
 endmodule
+
+`default_nettype wire

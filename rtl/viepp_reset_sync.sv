@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Reset synchronizer: asserts at once, releases two clock edges after rst_n rises.
 module viepp_reset_sync (
@@ -17,3 +18,5 @@ module viepp_reset_sync (
     assign sync_rst_n = pipe[1];
 
 endmodule
+
+`default_nettype wire

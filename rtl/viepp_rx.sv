@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Receiving die of the slice: capture, alignment, training, repair, registers and sideband.
 module viepp_rx
@@ -390,3 +391,5 @@ module viepp_rx
     );
 
 endmodule
+
+`default_nettype wire

@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // One bit's 1:2 stage on its own ck2o and the Gray-pointer FIFO into clk_word.
 module viepp_rx_deserializer #(
@@ -101,3 +102,5 @@ module viepp_rx_deserializer #(
     end
 
 endmodule
+
+`default_nettype wire

@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Register block of the receiving die.
 module viepp_rx_regs
@@ -143,3 +144,5 @@ module viepp_rx_regs
     end
 
 endmodule
+
+`default_nettype wire

@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Training sequencer of the receiving die, with the measurement-slot timer shared by all bits.
 module viepp_rx_sequencer
@@ -393,3 +394,5 @@ module viepp_rx_sequencer
     assign calibrating = state == STATE_CALIBRATE;
 
 endmodule
+
+`default_nettype wire

@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Sideband frame receiver, sampling the far clock and data through synchronizers.
 module viepp_sb_receiver
@@ -62,3 +63,5 @@ module viepp_sb_receiver
     assign crc_ok       = crc8(shift[17:8]) == shift[7:0];
 
 endmodule
+
+`default_nettype wire

@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Receiving-die end of the sideband: sends one message at a time and waits for its answer.
 module viepp_sb_requester
@@ -125,3 +126,5 @@ module viepp_sb_requester
     end
 
 endmodule
+
+`default_nettype wire

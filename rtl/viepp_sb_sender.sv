@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Sideband frame sender: start bit, tag, type, payload, CRC-8 and a stop bit on a divided clock.
 module viepp_sb_sender
@@ -77,3 +78,5 @@ module viepp_sb_sender
     end
 
 endmodule
+
+`default_nettype wire

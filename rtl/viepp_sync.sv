@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Two-flop synchronizer for a level or a Gray-coded bus.
 module viepp_sync #(
@@ -23,3 +24,5 @@ module viepp_sync #(
     end
 
 endmodule
+
+`default_nettype wire

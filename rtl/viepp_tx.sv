@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Transmitting die of the slice: pattern sources, lane repair, 2:1 stage and sideband answers.
 module viepp_tx
@@ -112,3 +113,5 @@ module viepp_tx
     );
 
 endmodule
+
+`default_nettype wire

@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Transmitting-die end of the sideband: applies each message and answers it.
 module viepp_tx_control
@@ -117,3 +118,5 @@ module viepp_tx_control
     end
 
 endmodule
+
+`default_nettype wire

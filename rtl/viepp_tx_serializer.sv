@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Outer 2:1 stage of the serializer, from 16-bit words at clk_word to 8-bit groups at clk_half.
 module viepp_tx_serializer #(
@@ -63,3 +64,5 @@ module viepp_tx_serializer #(
     end
 
 endmodule
+
+`default_nettype wire

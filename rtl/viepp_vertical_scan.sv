@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Vertical scan of one bit's reference trim, at the trained phase or, when the eye is taller than the span, at a crossing.
 module viepp_vertical_scan
@@ -220,3 +221,5 @@ module viepp_vertical_scan
     end
 
 endmodule
+
+`default_nettype wire

@@ -1,4 +1,5 @@
 `timescale 1ps/1ps
+`default_nettype none
 
 // Word alignment of one bit: bit rotation from the marker, then a delay of up to three words.
 module viepp_word_align
@@ -90,3 +91,5 @@ module viepp_word_align
     assign aligned = delay == 2'd0 ? rotated : line[delay - 2'd1];
 
 endmodule
+
+`default_nettype wire

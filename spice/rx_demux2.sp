@@ -6,7 +6,8 @@
 
 * CAPTURE DELAY
 * Four minimum rvt inverters move every capture later, because at ff a slow even decision
-* reached the 4 GHz stage after its master had closed. rx_hold_delay carries four more of
+* reached the 4 GHz stage after its master had closed. Every stage carries them, so the 4 GHz
+* and 2 GHz stages keep their timing to each other, and rx_hold_delay carries four more of
 * the same stages, so the odd phase keeps its margins.
 Nd1p late1 ck vdd vdd pmos_rvt l=20n nfin=1 $ the only load on the divider output
 Nd1n late1 ck vss vss nmos_rvt l=20n nfin=1 $ the only load on the divider output
