@@ -197,7 +197,7 @@ make test
 
 `.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run pinned to two cores (clean clone of 6e4a5a9, empty HOME, `taskset -c 0,1`) ended `SIGNOFF OPEN` with exit 0 after 86 min 2 s and 167.4 CPU minutes, of which the twelve lane runs took 106 at 7.7 to 9.8 each. That is within CI's 120 minutes but about 17 CPU minutes over the budget, before the `trim_settle` bench, which adds 80 to 94 CPU seconds a corner (about 6 CPU minutes a run), and the same benches cost 10 to 40% more or less from run to run on that machine, so the budget is not met yet (`ci_time` in `signoff/pending`).
 
-The whole run on e64331f of section Results, on 8 cores and not pinned, ended `SIGNOFF OPEN` with exit 0 (spec 57 of 64, faults 3 of 3, pytest 675 passed) after 16 min 48 s and 112.8 CPU minutes (user and system time of `.ci/run`, job table 112.0 in 54 jobs), with the lanes at 4.5 to 6.6 CPU minutes each (1.21 to 1.93 CPU s a bit). The last whole run, on 684cc76 with the same circuits, benches and logic, on the same machine an hour later, ended the same way after 13 min 59 s and 88.3 CPU minutes (job table 87.5), with the lanes at 3.9 to 4.5 CPU minutes each, so the same tree cost 28% more in one run than in the next. The runs on 3225a17 (13 min 17 s, 82.8 CPU minutes) and 913969f (13 min 42 s, 84.7 CPU minutes) ran on another 8-core machine, with the lanes at 3.4 to 4.6 CPU minutes each. Run side by side on one machine, `lane_long` at tt with its two split cases cost 13.6 job minutes on 5a9db0d and 14.5 on e64331f, so the mends since (56 more devices a lane, the demux capture inverters and the longer odd hold delay) cost the lanes about 7% (design notes, section Cost of the sign-off run). None of these 8-core runs matches the machine and core count of the pinned run, so their sums are no figure for the two-core budget. The design notes keep the job table of the run on 684cc76, and every lane bench prints its simulated device count and CPU seconds a bit.
+The whole run on e64331f of section Results, on 8 cores and not pinned, ended `SIGNOFF OPEN` with exit 0 (spec 57 of 64, faults 3 of 3, pytest 675 passed) after 16 min 48 s and 112.8 CPU minutes (user and system time of `.ci/run`, job table 112.0 in 54 jobs), with the lanes at 4.5 to 6.6 CPU minutes each (1.21 to 1.93 CPU s a bit). Later whole runs of the same circuits and benches on that machine ended the same way after 13 min 59 s and 88.3 CPU minutes on 684cc76 and, with `default_nettype none` added to every RTL file, after 13 min 5 s and 82.8 CPU minutes (job table 82.2, lanes 3.5 to 4.1 CPU minutes each, 0.99 to 1.15 CPU s a bit) on 78a1461, the last whole run, so the same circuits cost up to 36% more in one run than in another. The runs on 3225a17 (13 min 17 s, 82.8 CPU minutes) and 913969f (13 min 42 s, 84.7 CPU minutes) ran on another 8-core machine, with the lanes at 3.4 to 4.6 CPU minutes each. Run side by side on one machine, `lane_long` at tt with its two split cases cost 13.6 job minutes on 5a9db0d and 14.5 on e64331f, so the mends since (56 more devices a lane, the demux capture inverters and the longer odd hold delay) cost the lanes about 7% (design notes, section Cost of the sign-off run). None of these 8-core runs matches the machine and core count of the pinned run, so their sums are no figure for the two-core budget. The design notes keep the job table of the run on 78a1461, and every lane bench prints its simulated device count and CPU seconds a bit.
 
 ## Tools
 
