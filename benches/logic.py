@@ -29,6 +29,7 @@ CASES = [
     "even_window",
     "centring_sweep",
     "short_reference",
+    "reference_settling",
     "route_change",
     "sideband",
     "random_phases",
@@ -38,6 +39,8 @@ CASES = [
 ]
 # judged by their own row on the bits that missed, not by the count of failed cases
 SHIFT_CASES = ("window_shifts_tt_long", "window_shifts_ff_cold_long")
+# every case counts the deskew code changes and the divider resets behind them
+DIVIDER_FIGURES = {"code_changes", "code_changes_without_reset", "early_window_words"}
 
 
 # BUILD AND RUN
@@ -199,12 +202,18 @@ def main(argv=None):
     unjudged = [case for case in shifted if "misses" not in figures[case]]
     if unjudged:
         sys.exit(f"logic: error: case {', '.join(unjudged)} gave no count of missed bits")
+    unwatched = [case for case in figures if not DIVIDER_FIGURES <= figures[case].keys()]
+    if unwatched:
+        sys.exit(f"logic: error: case {', '.join(unwatched)} gave no count of divider resets")
     print(f"cases = {len(results)}")
     print(f"failures = {sum(not result['passed'] for result in results if result['case'] not in SHIFT_CASES)}")
     if shifted:
         print(f"window_shift_misses = {sum(figures[case]['misses'] for case in shifted):g}")
     if "reset" in figures:
         print(f"reset_unknown_outputs = {figures['reset']['unknown_outputs']:g}")
+    print(f"# code_changes = {sum(figures[case]['code_changes'] for case in figures):g}")
+    print(f"code_changes_without_reset = {sum(figures[case]['code_changes_without_reset'] for case in figures):g}")
+    print(f"# early_window_words = {sum(figures[case]['early_window_words'] for case in figures):g}")
     if "routes_prbs" in figures and "long_training_time_us" in figures["routes_prbs"]:
         print(f"training_time_us = {figures['routes_prbs']['long_training_time_us']:.3f}")
     print("# from the RTL in Icarus with its data path closed around the model,"

@@ -10,7 +10,8 @@ from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from benches.logic_lane import (CK2O_PERIOD_PS, DATA_BITS, LANES, SPARE, CaptureTiming, Impairment, Link, compare_words,
-                                pack, prbs_words, random_words, route_of, unknown_captures, unpack)
+                                corner_passives, pack, prbs_words, random_words, reference_tau_s, route_of,
+                                unknown_captures, unpack)
 from model.parameters import Parameters
 from model.pda import contour, sampling_phase
 
@@ -21,8 +22,8 @@ PHASE_MARGIN_PS = 150  # added to every ck2o phase, so a negative clock shift st
 LATENCY_SEARCH = 64  # words searched for the user data's latency
 
 # BOUNDS, IN RECEIVE WORD CYCLES
-TRAINING_WORDS = 6000
-FAILURE_WORDS = 6000
+TRAINING_WORDS = 10000
+FAILURE_WORDS = 10000
 DROP_WORDS = 200
 TRAFFIC_WORDS = 256
 DATA_WORDS = 256
@@ -40,6 +41,8 @@ SHORT_STEP_CODES = 0  # REF_STEP after reset on the short route
 PHASE_SEED = 2024
 SHIFT_STEP_S = 1e-12
 SHIFT_TRAININGS = 4  # 68 shifts, more than one UI at 1 ps apart
+SETTLING_ERROR_V = 10e-3  # reference errors from -10 to +10 mV across the bits
+SLOW_CORNER = "ss_hot"
 
 # REGISTERS OF THE RECEIVING DIE
 DEFAULT_ROUTE = "long"
@@ -69,7 +72,7 @@ for _name, _width in [("stream_early", LANES * 8), ("stream_late", LANES * 8)] +
     _low += _width
 
 TX_OUTPUTS = ["tx_stream", "segment_fn", "sb_out_clk", "sb_out_data", "link_up"]
-RX_OUTPUTS = ["rx_word", "trim_even", "trim_odd", "deskew", "reference_trim", "calibrate", "term_en",
+RX_OUTPUTS = ["rx_word", "trim_even", "trim_odd", "deskew", "reference_trim", "calibrate", "divider_reset", "term_en",
               "ref_sel", "reg_rdata", "sb_out_clk", "sb_out_data", "link_up", "slice_failed"]
 
 
@@ -130,18 +133,23 @@ class Harness:
         self.route_log = []
         self.route_in_use = None
         self.route_matched = False
+        self.trim_field = None
+        self.trim_changes = [[] for _ in range(LANES)]  # times (ps) of each bit's reference trim changes
 
     # SET-UP
 
-    def configure(self, impairments=None, *, base_phase_ps=None, noise_v=1e-3, jitter_s=0.4e-12, seed=None):
+    def configure(self, impairments=None, *, base_phase_ps=None, noise_v=1e-3, jitter_s=0.4e-12, seed=None,
+                  reference_tau_s=None):
         """New lane models for every bit; call while both dies are held in reset."""
         self.impairments = impairments or {}
         if base_phase_ps is not None:
             self.base_phase_ps = list(base_phase_ps)
         self.link = Link(self.parameters, self.seed if seed is None else seed, self.impairments,
-                         noise_v=noise_v, jitter_s=jitter_s)
+                         noise_v=noise_v, jitter_s=jitter_s, reference_tau_s=reference_tau_s)
         self.applied_phase = None
         self.phase_cache = {}
+        self.trim_field = None
+        self.trim_changes = [[] for _ in range(LANES)]
 
     async def start(self, rx_clock_phase_ps=370):
         dut = self.dut
@@ -243,6 +251,8 @@ class Harness:
             fields = self.observe()
             codes = self.codes_from(fields)
             self.last_codes = codes
+            if fields["reference_trim"] != self.trim_field:
+                self.log_trim_changes(fields["reference_trim"])
             route, matched = self.route_from(fields)
             if (route, matched) != (self.route_in_use, self.route_matched):
                 self.route_log.append((now_ps(), route, matched))
@@ -255,6 +265,14 @@ class Harness:
             early, late = self.link.step_groups(streams, codes, route, matched)
             dut.model_q.value = pack(early + late, 8)
             self.write_phases([code["deskew"] for code in codes])
+
+    def log_trim_changes(self, field):
+        if self.trim_field is not None and field is not None:
+            before, after = unpack(self.trim_field, LANES, 5), unpack(field, LANES, 5)
+            for bit in range(LANES):
+                if before[bit] != after[bit]:
+                    self.trim_changes[bit].append(now_ps())
+        self.trim_field = field
 
     async def change_after_deskew(self, bit, impairment):
         """A new impairment on one bit from the cycle deskew ends, before the vertical scan starts."""
@@ -454,6 +472,19 @@ class Outcome:
             self.check(harness.unknown_codes == 0, f"X or Z on the receive codes in {harness.unknown_codes} words")
             faults = int(harness.dut.queue_faults.value)
             self.check(faults == 0, f"{faults} decision-queue underflows or overflows in the testbench")
+            dut = harness.dut
+            changes, unreset = int(dut.code_changes.value), int(dut.changes_without_reset.value)
+            in_window = int(dut.resets_in_window.value)
+            self.figures.update(code_changes=changes, code_changes_without_reset=unreset,
+                                divider_resets_in_window=in_window, ck2o_periods_stopped=int(dut.divider_stops.value))
+            self.check(unreset == 0, f"{unreset} of {changes} deskew code changes had no divider reset")
+            early = int(dut.early_window_words.value)
+            margin = int(dut.recovery_margin.value)
+            self.figures.update(early_window_words=early)
+            if margin < 1 << 30:
+                self.figures.update(recovery_margin_words=margin)
+            self.check(early == 0, f"{early} words counted before a bit recovered from its divider reset")
+            self.check(in_window == 0, f"a divider reset fell inside a counting window on {in_window} words")
         write_result({"case": self.case, "passed": not self.misses, "reason": "; ".join(self.misses),
                       "figures": self.figures})
 
@@ -492,7 +523,8 @@ async def train(dut):
         raise ValueError("training takes exactly one parameter set")
     route = next(iter(parameters))
     outcome = Outcome("train")
-    harness = await begin(dut)
+    tau = os.environ.get("LOGIC_REFERENCE_TAU_S")
+    harness = await begin(dut, reference_tau_s=None if tau is None else float(tau))
     cycles = await harness.train(route)
     if outcome.check(cycles is not None, harness.no_link()):
         outcome.check(int(dut.slice_failed.value) == 0, "slice_failed is set")
@@ -527,6 +559,9 @@ async def routes_prbs(dut):
         if not outcome.check(cycles is not None, harness.no_link(f"{route} route")):
             continue
         outcome.figures[f"{route}_training_time_us"] = (now_ps() - start) * 1e-6
+        status = await harness.status()
+        outcome.check(status is not None and status["failed"] == [],
+                      f"{route} route: failed bits {status and status['failed']}, none expected")
         outcome.check(harness.route_in_use == route and harness.route_matched,
                       f"{route} route: front end on {harness.route_in_use}, transmitter matched {harness.route_matched}")
         await check_data(outcome, harness, TRAFFIC_WORDS, prbs_words(), route)
@@ -897,6 +932,57 @@ async def short_reference(dut):
 
 
 @cocotb.test()
+async def reference_settling(dut):
+    """The reference through rx_reference's filter against one that settles at once.
+
+    The long route trains twice on the same seeds, once with the model's reference following
+    the filter at the slowest time constant (ss passives without the centring leg, which the
+    scan's waits are sized for) and once with each trim applied at once. Reference errors and
+    clock shifts spread over the bits make their scans change trims on different slots. Every
+    bit's trained reference must lie within one code of the settled run's.
+    """
+    outcome = Outcome("reference_settling")
+    parameters = load_parameters()
+    step = deskew_step(parameters["long"])
+    impairments = {bit: Impairment(clock_shift_s=2 * BAND_STEP_CODES * step * bit / LANES,
+                                   reference_error_v=SETTLING_ERROR_V * (2 * bit / (LANES - 1) - 1))
+                   for bit in range(LANES)}
+    slowest = reference_tau_s("short", *corner_passives(SLOW_CORNER))
+    outcome.figures["filter_tau_ns"] = slowest * 1e9
+    trims, ends = {}, {}
+    harness = None
+    for label, tau in (("filtered", slowest), ("settled", 0.0)):
+        if outcome.misses:
+            break
+        if harness is None:
+            harness = await begin(dut, dict(impairments), reference_tau_s=tau)
+        else:
+            await restart(harness, dict(impairments), reference_tau_s=tau)
+        start = harness.released_ps
+        cycles = await harness.train("long")
+        if not outcome.check(cycles is not None, harness.no_link(label)):
+            continue
+        outcome.figures[f"{label}_training_time_us"] = (now_ps() - start) * 1e-6
+        status = await harness.status()
+        outcome.check(status is not None and status["failed"] == [],
+                      f"{label}: failed bits {status and status['failed']}, none expected")
+        trims[label] = [harness.trained(bit)["reference_trim"] for bit in range(LANES)]
+        ends[label] = [(changes[-1] - start) / WORD_PS if changes else 0.0 for changes in harness.trim_changes]
+    if len(trims) == 2:
+        differences = [filtered - settled for filtered, settled in zip(trims["filtered"], trims["settled"])]
+        worst = max(differences, key=abs)
+        outcome.figures.update(worst_code_difference=worst, bits_differing=sum(value != 0 for value in differences),
+                               last_trim_change_spread_words=max(ends["filtered"]) - min(ends["filtered"]),
+                               distinct_last_trim_changes=len(set(ends["filtered"])))
+        for bit, difference in enumerate(differences):
+            outcome.check(abs(difference) <= 1, f"bit {bit}: reference trim {trims['filtered'][bit]} through the filter,"
+                                                f" {trims['settled'][bit]} settled at once")
+        outcome.check(len(set(ends["filtered"])) > 1, "every bit ended its scan on the same word, so the case proves"
+                                                      " nothing about waits on different slots")
+    outcome.write(harness)
+
+
+@cocotb.test()
 async def route_change(dut):
     outcome = Outcome("route_change")
     harness = await begin(dut)
@@ -956,6 +1042,9 @@ async def random_phases(dut):
     await harness.reset()
     cycles = await harness.train("long")
     if outcome.check(cycles is not None, harness.no_link()):
+        status = await harness.status()
+        outcome.check(status is not None and status["failed"] == [],
+                      f"failed bits {status and status['failed']}, none expected")
         await check_data(outcome, harness, DATA_WORDS, random_words(17), "data")
     hits = harness.x_window_hits()
     outcome.figures["bits_unknown_at_word_clock"] = len(hits)

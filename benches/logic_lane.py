@@ -1,8 +1,12 @@
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from model.bits import prbs
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "lane.limits.toml"
 
 LANES = 17
 DATA_BITS = 16
@@ -94,6 +98,39 @@ def unknown_captures(timing, capture_ps, rises_ps):
     return [bit for bit, rise in enumerate(rises_ps) if timing.reads_unknown(capture_ps, rise)]
 
 
+# REFERENCE FILTER
+# rx_reference's vref node: its capacitor behind the two pad resistors in parallel with the trim
+# path (Rtrim and the R-2R ladder's own 100 kohm) and, on the long route, the centring leg. The
+# switches in the ladder legs and the centring leg add well under 1%.
+PAD_OHMS = 50e3
+TRIM_PATH_OHMS = 400e3 + 100e3
+CENTRE_OHMS = 400e3
+FILTER_FARADS = 2e-12
+
+
+def reference_tau_s(route, rscale=1.0, cscale=1.0):
+    conductance = 2 / PAD_OHMS + 1 / TRIM_PATH_OHMS + (1 / CENTRE_OHMS if route == "long" else 0.0)
+    return rscale * cscale * FILTER_FARADS / conductance
+
+
+def corner_passives(corner, limits=LIMITS):
+    """rscale and cscale of a corner of the sign-off configuration."""
+    for entry in tomllib.loads(Path(limits).read_text())["corner"]:
+        if entry["name"] == corner:
+            params = entry.get("params", {})
+            if "rscale" not in params or "cscale" not in params:
+                raise ValueError(f"corner {corner} gives no rscale or cscale in {limits}")
+            return float(params["rscale"]), float(params["cscale"])
+    raise ValueError(f"{limits} has no corner {corner}")
+
+
+def corner_reference_tau_s(parameters):
+    """The filter's time constant at the corner that a parameter set was made at."""
+    if not parameters.corner:
+        raise ValueError("the parameter set names no corner, so the reference filter has no time constant")
+    return reference_tau_s(parameters.route, *corner_passives(parameters.corner))
+
+
 # IMPAIRMENTS
 
 @dataclass
@@ -123,7 +160,9 @@ class Link:
     """The 17 bits' lane models of both routes, driven by the transmit streams."""
 
     def __init__(self, parameters, seed, impairments=None, model_class=None, *,
-                 noise_v=1e-3, jitter_s=0.4e-12):
+                 noise_v=1e-3, jitter_s=0.4e-12, reference_tau_s=None):
+        """reference_tau_s is the reference filter's time constant on every route, or None for
+        each route's own at the corner of its set; 0 applies each trim at once."""
         if model_class is None:
             from model.link import LaneModel as model_class
         impairments = impairments or {}
@@ -131,6 +170,8 @@ class Link:
         self.seed = seed
         self.noise_v = noise_v
         self.jitter_s = jitter_s
+        self.reference_tau_s = {route: corner_reference_tau_s(values) if reference_tau_s is None else reference_tau_s
+                                for route, values in parameters.items()}
         self.model_class = model_class
         self.models = {route: [self.model(route, bit, impairments.get(bit, Impairment())) for bit in range(LANES)]
                        for route in parameters}
@@ -156,7 +197,7 @@ class Link:
     def model(self, route, bit, impairment):
         seed = self.seed + 101 * bit + (0 if route == "long" else 5003)
         return self.model_class(self.parameters[route], seed, noise_v=self.noise_v, jitter_s=self.jitter_s,
-                                **vars(impairment))
+                                reference_tau_s=self.reference_tau_s[route], **vars(impairment))
 
     def change(self, bit, impairment):
         """New lane models for one bit on every route, with another impairment, as from a step in its path.

@@ -62,7 +62,7 @@ module viepp_logic_top #(
     logic [15:0][15:0]     rx_word;
     logic [LANES-1:0][4:0] trim_even, trim_odd, reference_trim;
     logic [LANES-1:0][6:0] deskew;
-    logic [LANES-1:0]      calibrate;
+    logic [LANES-1:0]      calibrate, divider_reset;
     logic                  term_en, ref_sel;
     logic [31:0]           reg_rdata;
     logic                  rx_link_up, slice_failed;
@@ -92,6 +92,7 @@ module viepp_logic_top #(
         .deskew         (deskew),
         .reference_trim (reference_trim),
         .calibrate      (calibrate),
+        .divider_reset  (divider_reset),
         .term_en        (term_en),
         .ref_sel        (ref_sel),
         .reg_addr       (reg_addr),
@@ -137,11 +138,17 @@ module viepp_logic_top #(
     // falling edge moves on by a whole period.
     // rx_q is X over the setup and hold window around each change, so a capture clocked
     // by anything but the bit's own ck2o can read X.
+    // The analog side retimes divider_reset, which is taken here at each rising edge's place
+    // and acts one period later. A held divider gives no ck2o edge and its groups are lost,
+    // and after release it restarts on its own rising edge.
+    int unsigned divider_stops = 0;                      // ck2o periods left out
+
     for (genvar b = 0; b < LANES; b++) begin : bits
         longint period_start;
         longint rise;
         longint now;                                     // this process's own time, kept without $time calls
         logic [7:0] group;
+        logic retimed_reset, stopped;
 
         // Each bit stores its own two groups with constant selects, which Icarus runs faster
         // than one loop over every bit.
@@ -154,6 +161,7 @@ module viepp_logic_top #(
         initial begin
             ck2o[b] = 1'b0;
             rx_q[b] = 8'h00;
+            retimed_reset = 1'b0;
             period_start = 0;
             wait (clocks_on);
             now = $time;
@@ -166,6 +174,14 @@ module viepp_logic_top #(
                 end
                 #(rise - now);
                 now = rise + 250;
+                stopped = retimed_reset;
+                retimed_reset = divider_reset[b] !== 1'b0;
+                if (stopped) begin
+                    divider_stops = divider_stops + 1;
+                    read_count[b] = read_count[b] + 1;
+                    #250;
+                    continue;
+                end
                 ck2o[b] = 1'b1;
 
                 if (read_count[b] >= write_count) begin
@@ -180,6 +196,72 @@ module viepp_logic_top #(
                 rx_q[b] <= #(unknown_start_ps) 8'hxx;
                 rx_q[b] <= #(unknown_end_ps) group;
                 #250 ck2o[b] = 1'b0;
+            end
+        end
+    end
+
+    // CODE CHANGES AND DIVIDER RESETS
+    // Every change of a bit's deskew code must be followed by its divider reset within two
+    // words, and no reset may fall inside a counting window. Both are read at the falling
+    // edge, away from the die's own updates.
+    int unsigned code_changes = 0;
+    int unsigned changes_without_reset = 0;
+    int unsigned resets_in_window = 0;
+
+    for (genvar b = 0; b < LANES; b++) begin : resets
+        logic [6:0] code_before;
+        int unsigned words_left = 0;
+
+        always @(negedge clk_word_rx) begin
+            if (!rst_n_rx) begin
+                words_left = 0;
+            end else if (deskew[b] !== code_before) begin
+                if (words_left != 0 && divider_reset[b] !== 1'b1) changes_without_reset = changes_without_reset + 1;
+                code_changes = code_changes + 1;
+                words_left = 2;
+            end else if (words_left != 0) begin
+                if (divider_reset[b] === 1'b1) begin
+                    words_left = 0;
+                end else begin
+                    words_left = words_left - 1;
+                    if (words_left == 0) changes_without_reset = changes_without_reset + 1;
+                end
+            end
+            if (rst_n_rx && rx.window && divider_reset[b] === 1'b1) resets_in_window = resets_in_window + 1;
+            code_before = deskew[b];
+        end
+    end
+
+    // RECOVERY AFTER A DIVIDER RESET
+    // After a stop the first word that a bit's checker takes joins a stale history to the
+    // new groups, and can hold a group from before the stop, so a counting window must begin
+    // with the second word checked after the restart or later. recovery_margin holds the
+    // fewest words between that word and the opening of the next window.
+    int unsigned early_window_words = 0;
+    int recovery_margin = 1 << 30;
+
+    for (genvar b = 0; b < LANES; b++) begin : recovery
+        int unsigned checked_words = 2;
+        int words_since = 0;
+        logic waiting = 1'b0;
+
+        always @(negedge clk_word_rx) begin
+            if (!rst_n_rx || divider_reset[b] === 1'b1 || bits[b].stopped === 1'b1 || rx.lane_running[b] !== 1'b1) begin
+                checked_words = 0;
+                words_since = 0;
+                waiting = 1'b1;
+            end else begin
+                if (rx.bits[b].checked === 1'b1 && checked_words < 2) checked_words = checked_words + 1;
+                if (rx.window === 1'b1) begin
+                    if (checked_words < 2) begin
+                        early_window_words = early_window_words + 1;
+                    end else if (waiting) begin
+                        if (words_since < recovery_margin) recovery_margin = words_since;
+                        waiting = 1'b0;
+                    end
+                end else if (checked_words == 2 && waiting) begin
+                    words_since = words_since + 1;
+                end
             end
         end
     end

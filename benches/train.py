@@ -1,12 +1,28 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
 from benches.logic import build, run_case
+from benches.logic_lane import corner_reference_tau_s, reference_tau_s
 from benches.spice_run import BenchError
 from model.parameters import Parameters
 
 CODES = ("trim_even", "trim_odd", "deskew", "reference_trim")
+
+
+def training_tau_s(parameters):
+    """The reference filter's time constant for a training: the run's own passives under
+    signoff, which may differ from the set's corner (as for a split die), else the set's corner."""
+    passives = [os.environ.get(f"SIGNOFF_{name}") for name in ("RSCALE", "CSCALE")]
+    try:
+        if any(value is not None for value in passives):
+            if None in passives:
+                raise ValueError("signoff sets only one of SIGNOFF_RSCALE and SIGNOFF_CSCALE")
+            return reference_tau_s(parameters.route, *(float(value) for value in passives))
+        return corner_reference_tau_s(parameters)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"no time constant for the reference filter ({error})") from None
 
 
 def train(parameters, folder):
@@ -23,7 +39,8 @@ def train(parameters, folder):
     parameters.save(path)
 
     runner = build(folder)
-    result = run_case(runner, "train", folder, {parameters.route: path})
+    environment = {"LOGIC_REFERENCE_TAU_S": repr(training_tau_s(parameters))}
+    result = run_case(runner, "train", folder, {parameters.route: path}, environment)
     if not result["passed"]:
         raise BenchError(f"training on the {parameters.route} route failed: {result['reason']}")
     figures = result["figures"]

@@ -93,6 +93,7 @@ module viepp_trim_settle_top
         .vscan_no_crossing ('0),
         .align_locked      ('0),
         .check_clean       ('0),
+        .divider_hold      (),
         .engine_clear      (engine_clear),
         .cal_start         (cal_start),
         .deskew_start      (),

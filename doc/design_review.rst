@@ -437,3 +437,23 @@ as mismatch, drift and another route length move them.
      - Every window bounded by errors counts, and the coarse sweep takes every second code.
      - ``logic`` cases ``window_shifts_tt_long`` and ``window_shifts_ff_cold_long`` (row
        ``logic_window_shifts``).
+   * - X3
+     - The vertical scan read the reference before it settled. It counted 10 ns after each
+       trim change, while the filter node of ``rx_reference`` has a time constant of about
+       48 ns at tt and up to 60 ns at ss, and the model applied each trim at once, so no
+       bench could see it.
+     - medium
+     - After a step of n codes each bit waits ceil(60.24 ns * ln(4n)) words, until the step
+       has settled to a quarter of a code at the slowest corner, and the model's reference
+       follows the filter's time constant from each corner's rscale and cscale.
+     - ``logic`` case ``reference_settling``.
+   * - X4
+     - A longer settle could not go into the shared slot timer, whose 8-bit counter would
+       wrap, the scan's time-out counted no waits, and a shared wait would be taken at every
+       trim change of any of the 17 bits.
+     - high
+     - Each bit's scan has its own wait counter (9 bits) that holds only its own counting,
+       the slot timer is unchanged, and the scan's time-out adds 13 of the longest waits
+       and a slot each.
+     - ``logic`` cases ``reference_settling`` (bits whose scans end up to 540 words apart)
+       and ``reset``, and the replay test of the scan's waits.

@@ -32,22 +32,26 @@ class LaneModel:
     to one edge response at every transition. Jitter moves every cursor along
     the local slope of its pulse (first order), to keep a call at a few tens of microseconds. Crosstalk on the
     forwarded clock is not modelled here but in the budget's timing margin.
+
+    With reference_tau_s above zero the reference trim reaches the threshold through
+    rx_reference's filter, one step of the filter a group, starting settled at the first
+    code it is given. Replays always take the trim as settled.
     """
 
     lag_groups = 2
 
     def __init__(self, parameters, seed, *, offset_even_v=0.0, offset_odd_v=0.0,
                  clock_shift_s=0.0, reference_error_v=0.0,
-                 noise_v=1e-3, jitter_s=0.4e-12):
+                 noise_v=1e-3, jitter_s=0.4e-12, reference_tau_s=0.0):
         parameters.validate()
         settings = {"offset_even_v": offset_even_v, "offset_odd_v": offset_odd_v,
                     "clock_shift_s": clock_shift_s, "reference_error_v": reference_error_v,
-                    "noise_v": noise_v, "jitter_s": jitter_s}
+                    "noise_v": noise_v, "jitter_s": jitter_s, "reference_tau_s": reference_tau_s}
         for name, value in settings.items():
             if not math.isfinite(value):
                 raise ValueError(f"LaneModel: {name} must be finite, got {value}")
-        if noise_v < 0 or jitter_s < 0:
-            raise ValueError("LaneModel: noise_v and jitter_s must not be negative")
+        if noise_v < 0 or jitter_s < 0 or reference_tau_s < 0:
+            raise ValueError("LaneModel: noise_v, jitter_s and reference_tau_s must not be negative")
 
         self.parameters = parameters
         self.offset_even_v = float(offset_even_v)
@@ -59,6 +63,11 @@ class LaneModel:
         self._rng = np.random.default_rng(seed)
         self._trim_offset_v = np.asarray(parameters.trim_offset_v, dtype=float)
         self._reference_trim_v = np.asarray(parameters.reference_trim_v, dtype=float)
+        self.reference_tau_s = float(reference_tau_s)
+        # fraction of the remaining step left after one group
+        self._reference_decay = (math.exp(-GROUP * parameters.ui_s / self.reference_tau_s)
+                                 if self.reference_tau_s > 0 else 0.0)
+        self._reference_now_v = np.full(1, np.nan)  # trim part of the threshold, unset until the first call
 
         # CURSOR RANGE OVER EVERY PHASE
         pulse, pair = victim_kernels(*victim_edges(parameters), parameters.ui_s)
@@ -135,6 +144,7 @@ class LaneModel:
         offset = np.empty(GROUP)
         offset[0::2] = self._trim_offset_v[trim_odd] + self.offset_odd_v
         offset[1::2] = self._trim_offset_v[trim_even] + self.offset_even_v
+        reference_trim_v = self._filter_reference(self._reference_trim_v[reference_trim])
         if calibrate:
             decisions = noise - offset > 0
         else:
@@ -144,10 +154,18 @@ class LaneModel:
             received, slope = np.einsum("ijk,jk->ij", self._cursor_table(deskew), bits)
             received += self.parameters.zero_v + jitter * slope
             threshold = (self.parameters.reference_v + self.reference_error_v
-                         + self._reference_trim_v[reference_trim]
+                         + reference_trim_v
                          + offset)
             decisions = received + noise - threshold > 0
         return decisions.astype(int).tolist()
+
+    def _filter_reference(self, target_v):
+        now = self._reference_now_v
+        if np.isnan(now[0]):
+            now[0] = target_v
+        else:
+            now[0] = target_v + (now[0] - target_v) * self._reference_decay
+        return now[0]
 
 
     @staticmethod
@@ -238,6 +256,11 @@ class _Bank:
         self.offset_even_v = np.array([model.offset_even_v for model in models])
         self.offset_odd_v = np.array([model.offset_odd_v for model in models])
         self.reference_v = first.parameters.reference_v + np.array([model.reference_error_v for model in models])
+        # each model's filter state, shared with the model as its history is
+        self.reference_now_v = np.concatenate([model._reference_now_v for model in models])
+        for index, model in enumerate(models):
+            model._reference_now_v = self.reference_now_v[index:index + 1]
+        self.reference_decay = np.array([model._reference_decay for model in models])
 
     def step(self, sent, aggressor_low, aggressor_high, codes):
         """Decisions of every model, a row a model, or for groups of rows (groups, models, bits),
@@ -270,6 +293,15 @@ class _Bank:
         offset[:, 0::2] = (first._trim_offset_v[trim_odd] + self.offset_odd_v)[:, None]
         offset[:, 1::2] = (first._trim_offset_v[trim_even] + self.offset_even_v)[:, None]
 
+        # REFERENCE FILTER, a step a group
+        target = first._reference_trim_v[reference_trim]
+        now = self.reference_now_v
+        now[:] = np.where(np.isnan(now), target, now)
+        reference_trim_v = np.empty((count, len(models)))
+        for group in range(count):
+            now += (target - now) * (1.0 - self.reference_decay)
+            reference_trim_v[group] = now
+
         # PUSH AND GATHER, a group at a time
         history = self.history
         cursors = self.count
@@ -296,7 +328,7 @@ class _Bank:
                 2, 0, 1, 3, 4).reshape(count, len(models), GROUP, 2)
             jitter = draws[:, :, :GROUP].transpose(1, 0, 2) * self.jitter_s
             received = products[..., 0] + (first.parameters.zero_v + jitter * products[..., 1])
-            threshold = (self.reference_v + first._reference_trim_v[reference_trim])[:, None] + offset
+            threshold = (self.reference_v + reference_trim_v)[..., None] + offset
             decisions = received + noise - threshold > 0
             if calibrate.any():
                 decisions = np.where(calibrate[:, None] != 0, noise - offset > 0, decisions)

@@ -89,6 +89,17 @@ package viepp_pkg;
     localparam int BAND_STEP            = 2;            // a power of two
     localparam int BAND_PHASES          = (BAND_BELOW + BAND_ABOVE) / BAND_STEP + 1;
 
+    // REFERENCE SETTLING
+    // rx_reference's filter node at ss on the short route: 2 pF * 1.10 behind 1.15 * (25 kohm
+    // of the pad resistors in parallel with the 500 kohm trim path). The long route's centring
+    // leg lowers it to 56.9 ns.
+    localparam int WORD_PS           = 1000;
+    localparam int REFERENCE_TAU_PS  = 60240;
+    localparam int REFERENCE_QUARTER = 4;            // settled to a quarter of a trim code
+    // The longest wait, for a step across the whole trim range
+    localparam int REFERENCE_WAIT_LONGEST = int'($ceil(real'(REFERENCE_TAU_PS)
+                                                       * $ln(real'(REFERENCE_QUARTER * 31)) / WORD_PS));
+
     // TRAINING STATES
     localparam logic [3:0] STATE_RESET       = 4'd0;
     localparam logic [3:0] STATE_START       = 4'd1;

@@ -7,11 +7,12 @@ module viepp_rx
 #(
     parameter int LANES           = 17,
     parameter int SIDEBAND_DIVIDE = 4,
-    parameter int SETTLE_WORDS    = 10,
+    parameter int SETTLE_WORDS    = 12,
     parameter int CAL_SETTLE_WORDS = 48,
     parameter int VOTE_WORDS      = 1,
     parameter int SCAN_WORDS      = 8,
     parameter int CHECK_WORDS     = 16,
+    parameter int DIVIDER_RESET_WORDS = 4,
     parameter bit TRIM_RAISES     = 1'b1
 ) (
     input  logic                       clk_word,
@@ -24,6 +25,7 @@ module viepp_rx
     output logic [LANES-1:0][6:0]      deskew,
     output logic [LANES-1:0][4:0]      reference_trim,
     output logic [LANES-1:0]           calibrate,
+    output logic [LANES-1:0]           divider_reset,
     output logic                       term_en,
     output logic                       ref_sel,
     input  logic [7:0]                 reg_addr,
@@ -59,7 +61,7 @@ module viepp_rx
     logic [4:0]       reference_step;
     logic [LANES-1:0] lane_running, cal_busy, out_of_range, deskew_busy, no_window;
     logic [LANES-1:0] vscan_busy, no_crossing, at_trained_phase, align_locked, check_clean;
-    logic             engine_clear, cal_start, calibrating;
+    logic             engine_clear, cal_start, calibrating, divider_hold;
     logic [LANES-1:0] deskew_start, vscan_start;
     logic             window_clear, window, slot_done;
     logic             scan_window;
@@ -96,6 +98,7 @@ module viepp_rx
         .vscan_no_crossing (no_crossing),
         .align_locked     (align_locked),
         .check_clean      (check_clean),
+        .divider_hold     (divider_hold),
         .engine_clear     (engine_clear),
         .cal_start        (cal_start),
         .deskew_start     (deskew_start),
@@ -179,7 +182,7 @@ module viepp_rx
     logic [LANES-1:0][3:0]  rotation;
     logic [LANES-1:0][6:0]  deskew_code, phase_code, left_edge, right_edge;
     logic [LANES-1:0][15:0] total_errors;
-    logic [LANES-1:0]       slipped, slips, phase_active;
+    logic [LANES-1:0]       slipped, slip_counted, slips, phase_active;
 
     for (genvar b = 0; b < LANES; b++) begin : bits
         logic        word_valid, checked;
@@ -270,6 +273,7 @@ module viepp_rx
             .rst_n          (word_rst_n),
             .clear          (engine_clear),
             .start          (vscan_start[b]),
+            .window_clear   (window_clear),
             .slot_done      (slot_done),
             .left_edge      (left_edge[b]),
             .right_edge     (right_edge[b]),
@@ -286,6 +290,46 @@ module viepp_rx
         );
 
         assign deskew[b] = phase_active[b] ? phase_code[b] : deskew_code[b];
+
+        // DIVIDER RESET
+        // A code change can leave a short phase on the deskewed clock, so the bit's dividers are
+        // reset after every change and restart on a fixed edge once the analog side has retimed
+        // the release. Its FIFO runs empty meanwhile, and refills within the slot's settle.
+        logic [6:0] deskew_before;
+        logic [$clog2(DIVIDER_RESET_WORDS + 1)-1:0] reset_left;
+        logic       code_changed;
+
+        assign code_changed = deskew[b] != deskew_before;
+
+        always_ff @(posedge clk_word or negedge word_rst_n) begin
+            if (!word_rst_n) begin
+                deskew_before    <= '0;
+                reset_left       <= '0;
+                divider_reset[b] <= 1'b1;
+            end else begin
+                deskew_before <= deskew[b];
+                if (divider_hold || code_changed) begin
+                    reset_left       <= $bits(reset_left)'(DIVIDER_RESET_WORDS - 1);
+                    divider_reset[b] <= 1'b1;
+                end else if (reset_left != '0) begin
+                    reset_left <= reset_left - 1'b1;
+                end else begin
+                    divider_reset[b] <= 1'b0;
+                end
+            end
+        end
+
+        // The slip of a FIFO that a divider reset drains is expected, so none is recorded
+        // until the settle after the reset is over.
+        logic [$clog2(SETTLE_WORDS + 1)-1:0] recovery_left;
+
+        always_ff @(posedge clk_word or negedge word_rst_n) begin
+            if (!word_rst_n)           recovery_left <= '0;
+            else if (divider_reset[b]) recovery_left <= $bits(recovery_left)'(SETTLE_WORDS);
+            else if (recovery_left != '0) recovery_left <= recovery_left - 1'b1;
+        end
+
+        assign slip_counted[b] = slipped[b] && !divider_reset[b] && recovery_left == '0;
 
         viepp_word_align word_align (
             .clk         (clk_word),
@@ -305,7 +349,7 @@ module viepp_rx
     always_ff @(posedge clk_word or negedge word_rst_n) begin
         if (!word_rst_n)  slips <= '0;
         else if (restart) slips <= '0;
-        else              slips <= slips | slipped;
+        else              slips <= slips | slip_counted;
     end
 
     // WORD DELAYS

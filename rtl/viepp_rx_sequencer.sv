@@ -6,7 +6,7 @@ module viepp_rx_sequencer
     import viepp_pkg::*;
 #(
     parameter int LANES           = 17,
-    parameter int SETTLE_WORDS    = 10,
+    parameter int SETTLE_WORDS    = 12,
     parameter int CAL_SETTLE_WORDS = 48,               // covers the path and about five trim DAC time constants at ss
     parameter int VOTE_WORDS      = 1,
     parameter int SCAN_WORDS      = 8,
@@ -14,6 +14,7 @@ module viepp_rx_sequencer
     parameter int CHECK_WORDS     = 16,
     parameter int MESSAGE_TIMEOUT = 1024,              // all tries of one message
     parameter int RESET_TIMEOUT   = 128,
+    parameter int DIVIDER_HOLD_WORDS = 16,             // every FIFO runs empty while its divider is held
     parameter int ALIGN_TIMEOUT   = 256,
     parameter int CHECK_TIMEOUT   = 256
 ) (
@@ -32,6 +33,7 @@ module viepp_rx_sequencer
     input  logic [LANES-1:0] align_locked,
     input  logic [LANES-1:0] check_clean,
 
+    output logic             divider_hold,
     output logic             engine_clear,
     output logic             cal_start,
     output logic [LANES-1:0] deskew_start,
@@ -80,7 +82,12 @@ module viepp_rx_sequencer
     localparam int EDGE_SLOT_CYCLES = SETTLE_WORDS + EDGE_WORDS + 2;
     localparam int TRAIN_TIMEOUT    = DESKEW_COARSE_POINTS * SLOT_CYCLES + 12 * EDGE_SLOT_CYCLES
                                       + MESSAGE_TIMEOUT;
+    // A scan changes its reference trim at most 13 times (start, two span ends, four probes
+    // on each onset and the final code), and each change may cost its wait and the slot in
+    // progress when the wait ends.
+    localparam int SCAN_TRIM_CHANGES = 13;
     localparam int SCAN_TIMEOUT     = (2 + 2 * CROSSING_STEPS + 5 * BAND_PHASES) * (SLOT_CYCLES + SCAN_WORDS)
+                                      + SCAN_TRIM_CHANGES * (REFERENCE_WAIT_LONGEST + SLOT_CYCLES + SCAN_WORDS)
                                       + MESSAGE_TIMEOUT;
 
     // STATE TIMER
@@ -274,8 +281,8 @@ module viepp_rx_sequencer
                 failed_state  <= state;
             end else begin
                 case (state)
-                    // Wait for every bit's FIFO, and fail the bits that never start.
-                    STATE_RESET: if (&lane_running || timer == limit - 1'b1) begin
+                    // Hold the dividers, then wait for every bit's FIFO, and fail the bits that never start.
+                    STATE_RESET: if ((&lane_running && !divider_hold) || timer == limit - 1'b1) begin
                         failed_lanes <= ~lane_running;
                         state        <= STATE_START;
                         timer        <= '0;
@@ -391,7 +398,8 @@ module viepp_rx_sequencer
         end
     end
 
-    assign calibrating = state == STATE_CALIBRATE;
+    assign calibrating  = state == STATE_CALIBRATE;
+    assign divider_hold = state == STATE_RESET && timer < TIMER_BITS'(DIVIDER_HOLD_WORDS);
 
 endmodule
 

@@ -7,12 +7,14 @@ module viepp_vertical_scan
 #(
     parameter int DECISIONS  = 128,                    // decisions of both slicers in one window
     parameter int MIN_ERRORS = CROSSING_ERRORS,        // checker errors that mark the crossing
-    parameter int MAX_STEPS  = CROSSING_STEPS          // codes moved from the window at most, on each side
+    parameter int MAX_STEPS  = CROSSING_STEPS,         // codes moved from the window at most, on each side
+    parameter int TAU_PS     = REFERENCE_TAU_PS        // reference filter, slowest corner
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       clear,
     input  logic       start,
+    input  logic       window_clear,                   // first cycle of every slot
     input  logic       slot_done,
     input  logic [6:0] left_edge,
     input  logic [6:0] right_edge,
@@ -73,7 +75,43 @@ module viepp_vertical_scan
     // PRBS7 holds 64 ones in 127 bits, which sets the balance.
     assign reads_low = 20'(next_ones_sum) * 20'd127 > 20'(next_band_slots) * 20'((DECISIONS - 2) * 64);
 
-    assign busy         = phase != IDLE;
+    // REFERENCE SETTLING
+    // After each trim change this bit ignores the shared slots until vref has settled to a
+    // quarter of a trim code, ln(4 * step) time constants. A slot counts only if the wait was
+    // over when it began, because its settle already covers the path from the slicers.
+    localparam int WAIT_LONGEST = int'($ceil(real'(TAU_PS) * $ln(real'(REFERENCE_QUARTER * 31)) / WORD_PS));
+    localparam int WAIT_BITS    = $clog2(WAIT_LONGEST + 1);
+
+    logic [WAIT_BITS-1:0] wait_words [32];
+    logic [WAIT_BITS-1:0] wait_left;
+    logic [4:0]           trim_before, trim_step;
+    logic                 settled, slot_settled, slot_counts;
+
+    assign wait_words[0] = '0;
+    for (genvar s = 1; s < 32; s++) begin : waits
+        localparam int WORDS = int'($ceil(real'(TAU_PS) * $ln(real'(REFERENCE_QUARTER * s)) / WORD_PS));
+        assign wait_words[s] = WAIT_BITS'(WORDS);
+    end
+
+    assign trim_step   = reference_trim > trim_before ? reference_trim - trim_before : trim_before - reference_trim;
+    assign settled     = wait_left == '0 && trim_step == '0;
+    assign slot_counts = slot_done && slot_settled;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim_before  <= 5'd16;
+            wait_left    <= '0;
+            slot_settled <= 1'b0;
+        end else begin
+            trim_before <= reference_trim;
+            if (trim_step != '0)       wait_left <= wait_words[trim_step];
+            else if (wait_left != '0)  wait_left <= wait_left - 1'b1;
+            if (window_clear)          slot_settled <= settled;
+            else if (!settled)         slot_settled <= 1'b0;
+        end
+    end
+
+    assign busy         = phase != IDLE || !settled;
     assign phase_active = phase == FIND || phase == BALANCE;
 
     // First phase of a walk, next to the window on the side given. A window that ends at
@@ -120,7 +158,7 @@ module viepp_vertical_scan
             reference_trim   <= 5'd0;
             at_trained_phase <= 1'b0;
             no_crossing      <= 1'b0;
-        end else if (slot_done) begin
+        end else if (slot_counts) begin
             case (phase)
                 // SPAN ENDS AT THE TRAINED PHASE
                 END_LOW: begin

@@ -185,6 +185,46 @@ def test_models_stepped_together_decide_as_alone():
         assert LaneModel.step_all(together, *groups, codes).tolist() == expected
 
 
+def test_models_stepped_together_follow_the_reference_filter_as_alone():
+    parameters = Parameters.load(ROOT / "tests" / "cases" / "parameters_tt_long.json")
+    generator = np.random.default_rng(6)
+    alone = [LaneModel(parameters, 200 + bit, reference_tau_s=(40 + 10 * bit) * 1e-9) for bit in range(3)]
+    together = [LaneModel(parameters, 200 + bit, reference_tau_s=(40 + 10 * bit) * 1e-9) for bit in range(3)]
+    for step in range(150):
+        groups = generator.integers(0, 2, (3, 3, 8)).tolist()
+        if step % 30 == 0:
+            codes = [dict(deskew=40, trim_even=16, trim_odd=16, reference_trim=int(generator.integers(0, 32)),
+                          calibrate=False) for _ in range(3)]
+        expected = [model.step(*(line[bit] for line in groups), **codes[bit]) for bit, model in enumerate(alone)]
+        assert LaneModel.step_all(together, *groups, codes).tolist() == expected
+
+
+def test_reference_follows_the_filter_after_a_trim_step(parameters):
+    # Every bit is a one at 0.3 V against a reference at 0.2 V. Code 31 lifts the reference by
+    # 250 mV, so the ones read as zeros once it has risen 100 mV, which a 50 ns filter takes
+    # -ln(1 - 0.1 / 0.25) time constants to do, and a settled reference at once.
+    table = [0.0] * 32
+    table[31] = 0.25
+    parameters = make_parameters(reference_trim_v=table)
+    code = centre_code(parameters)
+    tau = 50e-9
+    model = LaneModel(parameters, seed=5, noise_v=0.0, jitter_s=0.0, reference_tau_s=tau)
+    ones = [1] * 8
+    settings = dict(deskew=code, trim_even=16, trim_odd=16, calibrate=False)
+    for _ in range(4):
+        model.step(ones, [0] * 8, [0] * 8, reference_trim=0, **settings)
+    flips = None
+    for group in range(400):
+        if model.step(ones, [0] * 8, [0] * 8, reference_trim=31, **settings) == [0] * 8:
+            flips = group
+            break
+    expected = -tau * np.log(1 - (ONE - parameters.reference_v) / 0.25) / (8 * UI)
+    assert flips is not None and abs(flips - expected) <= 1
+    settled = LaneModel(parameters, seed=5, noise_v=0.0, jitter_s=0.0)
+    settled.step(ones, [0] * 8, [0] * 8, reference_trim=0, **settings)
+    assert settled.step(ones, [0] * 8, [0] * 8, reference_trim=31, **settings) == [0] * 8
+
+
 def test_replay_with_noise_is_rejected(parameters, sent):
     rows = [np.reshape(sent, (-1, 8))] * 3
     with pytest.raises(ValueError, match="noise-free"):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import logic, logic_cases, train as train_module
+from benches import logic, logic_cases, logic_lane, train as train_module
 from benches.logic_lane import (GROUP, LANES, SEGMENTS, TRAFFIC_GROUPS, WARM_UP_GROUPS, CaptureTiming, Impairment, Link, bits_group,
                                 compare_words, group_bits, pack, route_of, unknown_captures, unpack)
 from benches.spice_run import BenchError
@@ -132,7 +132,7 @@ class EchoModel:
     lag_groups = 2
 
     def __init__(self, parameters, seed, *, offset_even_v=0.0, offset_odd_v=0.0, clock_shift_s=0.0,
-                 reference_error_v=0.0, noise_v=0.0, jitter_s=0.0):
+                 reference_error_v=0.0, noise_v=0.0, jitter_s=0.0, reference_tau_s=0.0):
         self.flip = offset_even_v != 0.0
         self.history = [[0] * GROUP, [0] * GROUP]
         self.calls = []
@@ -161,7 +161,7 @@ def codes(deskew=40, calibrate=0):
 
 
 def test_link_counts_errors_after_the_lag():
-    link = Link({"long": None}, 1, {3: Impairment(offset_even_v=0.1)}, model_class=EchoModel)
+    link = Link({"long": None}, 1, {3: Impairment(offset_even_v=0.1)}, model_class=EchoModel, reference_tau_s=0.0)
     for step in range(10):
         streams = [(step * 29 + bit) & 0xFF for bit in range(LANES)]
         link.step(streams, codes(deskew=step % 2), "long")
@@ -171,7 +171,7 @@ def test_link_counts_errors_after_the_lag():
 
 
 def test_link_change_replaces_one_bit_on_every_route():
-    link = Link({"long": None, "short": None}, 1, model_class=EchoModel)
+    link = Link({"long": None, "short": None}, 1, model_class=EchoModel, reference_tau_s=0.0)
     for _ in range(4):
         link.step([0x00] * LANES, codes(), "long")
     before = {route: list(models) for route, models in link.models.items()}
@@ -188,7 +188,7 @@ def test_link_change_replaces_one_bit_on_every_route():
 
 
 def test_link_skips_calibration_groups_and_closes_an_unknown_route():
-    link = Link({"long": None}, 1, model_class=EchoModel)
+    link = Link({"long": None}, 1, model_class=EchoModel, reference_tau_s=0.0)
     for _ in range(5):
         link.step([0x55] * LANES, codes(calibrate=1), "long")
     assert link.logs["long"][0].bits == 0
@@ -197,7 +197,7 @@ def test_link_skips_calibration_groups_and_closes_an_unknown_route():
 
 
 def test_unmatched_route_closes_the_eye_but_not_calibration():
-    link = Link({"long": None}, 1, model_class=EchoModel)
+    link = Link({"long": None}, 1, model_class=EchoModel, reference_tau_s=0.0)
     for _ in range(3):
         link.step([0x55] * LANES, codes(), "long")
     assert link.step([0x55] * LANES, codes(), "long", matched=False) == [0] * LANES
@@ -206,7 +206,7 @@ def test_unmatched_route_closes_the_eye_but_not_calibration():
 
 
 def test_link_takes_neighbours_as_aggressors():
-    link = Link({"long": None}, 1, model_class=EchoModel)
+    link = Link({"long": None}, 1, model_class=EchoModel, reference_tau_s=0.0)
     streams = [bit for bit in range(LANES)]
     link.step(streams, codes(), "long")
     low, high = link.models["long"][5].calls[0]
@@ -217,7 +217,7 @@ def test_link_takes_neighbours_as_aggressors():
 
 
 def test_replay_uses_the_traffic_after_calibration():
-    link = Link({"long": None}, 1, {3: Impairment(offset_even_v=0.1)}, model_class=EchoModel)
+    link = Link({"long": None}, 1, {3: Impairment(offset_even_v=0.1)}, model_class=EchoModel, reference_tau_s=0.0)
     link.step([0x00] * LANES, codes(), "long")
     assert link.traffic["long"] == []
     link.step([0x00] * LANES, codes(calibrate=1), "long")
@@ -325,7 +325,7 @@ def test_sources_listing_a_missing_file_fails(tmp_path):
 def fake_results(failing=()):
     results = {}
     for case in logic.CASES:
-        figures = {}
+        figures = {"code_changes": 10, "code_changes_without_reset": 0, "early_window_words": 0}
         if case == "reset":
             figures["unknown_outputs"] = 0
         if case == "routes_prbs":
@@ -367,14 +367,16 @@ def test_bench_counts_failed_cases(monkeypatch, capsys, tmp_path):
     code, figures, out = run_main(monkeypatch, capsys, tmp_path, fake_results(failing=["even_window"]))
     assert code == 0
     assert figures == {"cases": len(logic.CASES), "failures": 1, "window_shift_misses": 0,
-                       "reset_unknown_outputs": 0, "training_time_us": 1.25}
+                       "reset_unknown_outputs": 0, "training_time_us": 1.25, "code_changes_without_reset": 0}
+    assert f"# code_changes = {10 * len(logic.CASES)}" in out
     assert "# case even_window: FAIL window edge taken" in out
 
 
 def test_bench_counts_missed_shifts_apart_from_failed_cases(monkeypatch, capsys, tmp_path):
     results = fake_results()
     for misses, case in enumerate(logic.SHIFT_CASES, start=2):
-        results[case].update(passed=False, reason="no deskew window", figures={"misses": misses})
+        results[case].update(passed=False, reason="no deskew window")
+        results[case]["figures"]["misses"] = misses
     code, figures, out = run_main(monkeypatch, capsys, tmp_path, results)
     assert code == 0
     assert figures["failures"] == 0
@@ -383,10 +385,26 @@ def test_bench_counts_missed_shifts_apart_from_failed_cases(monkeypatch, capsys,
 
 def test_shift_case_without_its_count_exits_non_zero(monkeypatch, capsys, tmp_path):
     results = fake_results()
-    results[logic.SHIFT_CASES[0]]["figures"] = {}
+    del results[logic.SHIFT_CASES[0]]["figures"]["misses"]
     code, figures, out = run_main(monkeypatch, capsys, tmp_path, results)
     assert code not in (0, None)
     assert "window_shift_misses" not in figures
+
+
+def test_case_without_its_divider_counts_exits_non_zero(monkeypatch, capsys, tmp_path):
+    results = fake_results()
+    del results["even_window"]["figures"]["code_changes_without_reset"]
+    code, figures, out = run_main(monkeypatch, capsys, tmp_path, results)
+    assert code not in (0, None)
+    assert "code_changes_without_reset" not in figures
+
+
+def test_bench_sums_code_changes_without_a_reset(monkeypatch, capsys, tmp_path):
+    results = fake_results()
+    results["reset"]["figures"]["code_changes_without_reset"] = 2
+    code, figures, out = run_main(monkeypatch, capsys, tmp_path, results)
+    assert code == 0
+    assert figures["code_changes_without_reset"] == 2
 
 
 def test_bench_with_a_case_that_cannot_run_exits_non_zero(monkeypatch, capsys, tmp_path):
@@ -401,6 +419,66 @@ def test_bench_without_parameter_sets_exits_non_zero(monkeypatch, tmp_path):
     with pytest.raises(SystemExit) as exit:
         logic.main([])
     assert exit.value.code not in (0, None)
+
+
+# REFERENCE FILTER
+
+def netlist_value(text, name):
+    """The value of an element of rx_reference, before its scale parameter."""
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([kp])\*[rc]scale\}}", text, flags=re.MULTILINE)
+    assert match, f"{name} not found in rx_reference"
+    return float(match.group(1)) * {"k": 1e3, "p": 1e-12}[match.group(2)]
+
+
+def test_reference_filter_matches_the_netlist():
+    text = (ROOT / "spice" / "rx_reference.sp").read_text()
+    assert netlist_value(text, "Rckp") == netlist_value(text, "Rckn") == logic_lane.PAD_OHMS
+    assert netlist_value(text, "Cfilter") == logic_lane.FILTER_FARADS
+    assert netlist_value(text, "Rcentre") == logic_lane.CENTRE_OHMS
+    # the ladder's rungs are half its legs, so it looks like one rung from its top node
+    rung, leg = netlist_value(text, "Rrung3"), netlist_value(text, "Rleg4")
+    assert leg == 2 * rung
+    assert netlist_value(text, "Rtrim") + rung == logic_lane.TRIM_PATH_OHMS
+
+
+def test_reference_time_constants():
+    assert logic_lane.reference_tau_s("short") == pytest.approx(47.62e-9, rel=1e-3)
+    assert logic_lane.reference_tau_s("long") == pytest.approx(44.94e-9, rel=1e-3)
+    assert logic_lane.reference_tau_s("short", 1.15, 1.10) == pytest.approx(60.24e-9, rel=1e-3)
+    assert logic_lane.reference_tau_s("long", *logic_lane.corner_passives("ss_hot")) == pytest.approx(56.85e-9, rel=1e-3)
+    assert logic_lane.corner_passives("ff_cold") == (0.85, 0.90)
+    with pytest.raises(ValueError, match="no corner"):
+        logic_lane.corner_passives("nokit_corner")
+
+
+def test_scan_waits_are_sized_for_the_slowest_filter():
+    package = (ROOT / "rtl" / "viepp_pkg.sv").read_text()
+    tau_ps = int(re.search(r"REFERENCE_TAU_PS\s*=\s*(\d+);", package).group(1))
+    slowest = max(logic_lane.reference_tau_s(route, *logic_lane.corner_passives(corner))
+                  for route in ("long", "short") for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"))
+    assert slowest <= tau_ps * 1e-12 < slowest + 10e-12
+
+
+def test_training_takes_the_passives_of_the_run(monkeypatch):
+    parameters = small_parameters()
+    monkeypatch.delenv("SIGNOFF_RSCALE", raising=False)
+    monkeypatch.delenv("SIGNOFF_CSCALE", raising=False)
+    assert train_module.training_tau_s(parameters) == pytest.approx(logic_lane.reference_tau_s("long"))
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1.15")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1.10")
+    assert train_module.training_tau_s(parameters) == pytest.approx(logic_lane.reference_tau_s("long", 1.15, 1.10))
+    monkeypatch.delenv("SIGNOFF_CSCALE")
+    with pytest.raises(BenchError, match="only one"):
+        train_module.training_tau_s(parameters)
+
+
+def test_training_on_a_set_without_a_corner_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RSCALE", raising=False)
+    monkeypatch.delenv("SIGNOFF_CSCALE", raising=False)
+    parameters = small_parameters()
+    parameters.corner = "nokit_corner"
+    with pytest.raises(BenchError, match="reference filter"):
+        train_module.training_tau_s(parameters)
 
 
 # TRAINING

@@ -1,3 +1,4 @@
+import math
 import shutil
 import subprocess
 
@@ -8,10 +9,18 @@ from tests.conftest import ROOT
 PHASES = 128
 CODES = 32
 EYE_ONES = 128  # two PRBS7 periods less the two dropped decisions
+# rx_reference at ss on the short route: 2 pF * 1.10 behind 1.15 * (50k || 50k || 500k)
+REFERENCE_TAU_PS = 2e-12 * 1.10 * 1.15 / (2 / 50e3 + 1 / 500e3) * 1e12
+WORD_PS = 1000
 
 
 def scan(tmp_path, errors, ones, left, step=0, right=127):
     """(reference_trim, no_crossing, at_trained_phase) that the RTL finds on tables per phase and code."""
+    return scan_log(tmp_path, errors, ones, left, step, right)[0]
+
+
+def scan_log(tmp_path, errors, ones, left, step=0, right=127):
+    """scan's result, with the trim changes (cycle, old, new) and the slots (start cycle, counted) of the run."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus (iverilog, vvp) is not on the path")
     table = tmp_path / "table.txt"
@@ -28,7 +37,16 @@ def scan(tmp_path, errors, ones, left, step=0, right=127):
     assert len(rows) == 1
     trim, no_crossing, at_trained_phase, busy = (int(field) for field in rows[0])
     assert busy == 0, "the scan did not finish"
-    return trim, no_crossing, at_trained_phase
+    changes = [tuple(int(field) for field in line.split()[1:]) for line in result.stdout.splitlines()
+               if line.startswith("change ")]
+    slots = [tuple(int(field) for field in line.split()[1:]) for line in result.stdout.splitlines()
+             if line.startswith("slot ")]
+    return (trim, no_crossing, at_trained_phase), changes, slots
+
+
+def settling_words(step):
+    """Words for a trim step to settle to a quarter of a code behind rx_reference's filter at ss."""
+    return math.ceil(REFERENCE_TAU_PS * math.log(4 * step) / WORD_PS)
 
 
 def crossing(centre, levels, errors=40, slope=3):
@@ -102,3 +120,22 @@ def test_walk_that_runs_out_of_steps_on_the_left_does_not_turn(tmp_path):
     trim, no_crossing, _ = scan(tmp_path, errors, ones, left=80, right=90)
     assert (trim, no_crossing) == (16, 1)
 
+
+
+def test_scan_counts_only_after_each_trim_step_has_settled(tmp_path):
+    errors, ones = crossing(40, LEVELS)
+    _, changes, slots = scan_log(tmp_path, errors, ones, left=60)
+    assert len(changes) >= 7
+    # the last change ends the scan, which then only waits before it drops busy
+    for cycle, old, new in changes[:-1]:
+        wait = settling_words(abs(new - old))
+        following = [start for start, counted in slots if counted and start > cycle]
+        # slots come every two cycles, so the first after the wait begins within two of it
+        assert wait < following[0] - cycle <= wait + 3
+        refused = [start for start, counted in slots if not counted and cycle < start < following[0]]
+        assert all(start - cycle <= wait for start in refused)
+
+
+def test_settling_waits_span_the_trim_range():
+    assert REFERENCE_TAU_PS == pytest.approx(60240, abs=10)
+    assert settling_words(1) == 84 and settling_words(31) == 291

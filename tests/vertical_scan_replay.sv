@@ -7,6 +7,7 @@ module vertical_scan_replay;
     logic       rst_n = 1'b0;
     logic       clear = 1'b0;
     logic       start = 1'b0;
+    logic       window_clear = 1'b0;
     logic       slot_done = 1'b0;
     logic [6:0] left_edge = '0;
     logic [6:0] right_edge = 7'd127;
@@ -24,6 +25,15 @@ module vertical_scan_replay;
 
     // errors at reference code 16 by phase, then ones of both slicers by phase and code
     integer file, fields, index, code, value, slots, step_value, left_value, right_value;
+    integer cycle = 0, slot_start = 0;
+    logic [4:0] trim_seen = 5'd16;
+
+    // the trim and the slots that the scan takes, for the settling waits
+    always @(negedge clk) begin
+        cycle <= cycle + 1;
+        if (reference_trim != trim_seen) $display("change %0d %0d %0d", cycle, trim_seen, reference_trim);
+        trim_seen <= reference_trim;
+    end
     integer table_errors [0:127];
     integer table_ones [0:127][0:31];
     string  path;
@@ -56,9 +66,13 @@ module vertical_scan_replay;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
 
-        // One slot a cycle. Away from the crossing phases the trained phase stands in, which is clean.
+        // One slot every two cycles. Away from the crossing phases the trained phase stands in,
+        // which is clean. The scan ignores the slots that begin before its reference has settled.
         slots = 0;
-        while (busy && slots < 400) begin
+        while (busy && slots < 20000) begin
+            window_clear = 1'b1;
+            slot_start = cycle;
+            @(negedge clk) window_clear = 1'b0;
             if (phase_active) begin
                 errors    = 8'(table_errors[phase_code]);
                 ones_even = 8'(table_ones[phase_code][reference_trim] / 2);
@@ -69,6 +83,7 @@ module vertical_scan_replay;
                 ones_odd  = 8'd64;
             end
             slot_done = 1'b1;
+            $strobe("slot %0d %0d", slot_start, dut.slot_counts);
             @(negedge clk) slot_done = 1'b0;
             slots++;
         end
