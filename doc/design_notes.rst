@@ -835,11 +835,72 @@ Logic
   1 to 15): even codes 12 below to 8 above in steps of 2 (the band used, 3.79 us) trained
   codes 10 and 11, 12 and 4 or 10 and 6 (3.51 us) 9 to 11, 8 and 4 (3.23 us) 9 to 11, and
   steps of 4 (3.09 us) 7 to 10. The band is kept for the split-die reference rows.
-- **Reference filter against the scan** (found by reading, not simulated). The rx_reference
-  filter node has a time constant of about 48 ns (2 pF behind about 24 kohm), while the scan
-  starts counting ``SETTLE_WORDS`` (10 ns) after a trim change and the model applies the
-  trim at once. The first phases of each band probe would see vref still moving on silicon.
-  This is open.
+- **Reference filter against the scan** (design review X3 and X4). The scan counted 10
+  words after a trim change, while the filter node of ``rx_reference`` settles with a time
+  constant of 44.9 ns on the long route and 47.6 ns on the short one at tt, and 56.9 and
+  60.2 ns at ss. We take it from the block's elements: 2 pF times cscale behind rscale
+  times the two 50 kohm pad resistors in parallel with the 500 kohm trim path (Rtrim and
+  the 100 kohm that the R-2R ladder shows from its top node), and on the long route the
+  400 kohm centring leg in parallel as well. The switches in the legs add under 1%. The
+  model applied each trim at once, so no bench saw the error. A longer settle could not go
+  into the shared slot timer either, because its 8-bit count wraps at 250 words plus a
+  window, and a shared wait would be taken at the trim changes of every bit.
+
+  Each bit's scan now waits ``ceil(60.24 ns * ln(4n))`` words after a step of n codes, 84
+  for one code and 291 for 31, so the step has settled to a quarter of a code at the
+  slowest corner. The wait runs on the bit's own 9-bit counter, the bit takes only slots
+  that begin after it, and ``busy`` stays high until the last step has settled. The scan's
+  time-out adds 13 of the longest waits with a slot each (8,347 cycles in all). The lane
+  model's reference now follows the filter, one step a group of eight bits, at the corner
+  of its parameter set, and during training under signoff at the run's own rscale and
+  cscale.
+
+  The case ``reference_settling`` trains the long set twice on the same seeds, once with
+  the model's reference through the filter at 60.2 ns and once with each trim applied at
+  once. Reference errors of -10 to +10 mV and clock shifts over four deskew codes across
+  the bits end their scans on 10 different words, up to 540 words apart. Every bit trained
+  within one code of the settled run, and 4 of the 17 one code apart (``signoff sim
+  signoff/lane.toml logic -j 1`` on 41f4ff0, model). A scratch copy with the waits cut to
+  one word put 11 bits apart, bit 0 by two codes (25 against 27). The long training in
+  ``routes_prbs`` takes 6.252 us against 4.356 us before (with the longer settle of the
+  next note), so the 2 us stretch row stays missed.
+- **Divider reset after every deskew change** (design review X5). A deskew code change can
+  leave a short phase on the deskewed clock that stops a divider, which then starves its
+  FIFO. ``viepp_rx`` now drives ``divider_reset`` high for four words after every change
+  of a bit's code and for the first 16 words of every training, and the analog side
+  retimes it on the bit's own clock and restarts the dividers on a fixed edge. The logic
+  bench stops the bit's ``ck2o`` while the reset, taken at each rising edge's place, was
+  high one period earlier, drops the groups that the held demux misses, and restarts
+  ``ck2o`` on the bit's own edge. The first word that the checker takes after a restart
+  joins a stale history and may pair a group from before the stop, so no window may count
+  it. With a settle of 11 words every bit of ``routes_prbs`` lost its window and the slice
+  failed (scratch, 1,088 words counted before their bit recovered), at 12 words the second
+  word checked after each restart reaches the counters exactly as the window opens, and at
+  15 words three words earlier (scratch). The settle is 12 words. Over the bench's 15
+  cases 57,368 code changes were each followed by a reset, none fell inside a counting
+  window, no word was counted before its bit recovered, and every case that expects no
+  failed bit had none (``routes_prbs`` and ``random_phases`` now check it too), on the
+  same run as above. The margin rests on the bench's retiming of a full ``ck2o`` period at
+  each end, which is longer than two flops on the 8 GHz clock, and on the circuit
+  restarting within it. The ``SLIPS`` register no longer records the slips that follow a
+  reset.
+- **Cost and rows after the waits and resets.** The logic bench cost 334.5 CPU s in the
+  run above against 218.5 for the tree before (``python3 -m benches.logic`` on 0a424dc, on
+  the same machine), because every training takes 6.25 instead of 4.36 us and
+  ``reference_settling`` adds two trainings (20.8 CPU s). ``logic_failures`` and
+  ``logic_reset_unknowns`` stay at 0, and ``logic_cases`` reads 15 with the new case.
+  ``logic_window_shifts`` still reads one miss in 136 shifts, now bit 14 of the typical
+  long set at +30.5 ps, which trained code 92, 1.8 ps early of the centre of its
+  noise-free window (71 to 116) against a local step of 1.43 ps, because its own edge
+  count ended at 114. The miss at -18.5 ps of the earlier run trains within a step now.
+  The model bench (``signoff sim signoff/lane.toml model --corner tt`` and ``--corner
+  ss_hot`` on 41f4ff0 and on 0a424dc, schematic blocks and model) trained the same codes
+  at tt (66, trims 14 and 14, reference 16, 0.1781 UI). At ss_hot the deskew code stayed
+  65 and the margin 0.089 UI, while the even trim went from 14 to 15 and the reference
+  from 16 to 13. Six noise seeds on that run's parameter set (scratch trainings) gave
+  references of 13 to 16 on the new logic and 13 to 17 on the old, with trims of 14 and 15
+  on both, and the new logic also trained 13 with each trim applied at once, so the move
+  comes from the noise draws that the longer slots shift, not from the filter.
 - **Scan windows of 256 decisions in Icarus.** At the crossing corners
   ``review_s1_short_slow_far_reference`` read +8.33 mV at ss_cold_high (ss, 0 C, 0.735 V,
   resistors +15%, capacitors +10%, reference trim 8) and ``review_s2_reference`` +3.96 mV

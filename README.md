@@ -156,7 +156,7 @@ The logic is SystemVerilog under `rtl/`, one module a file, with two separate to
 
 - The transmitting die takes a 16-bit word per data bit at 1 GHz, runs the outer 2:1 stage at 2 GHz into each bit's eight 2 Gb/s streams, and carries a PRBS7 generator per bit, the alignment frame, lane repair onto the spare and the route's segment functions.
 - The receiving die captures each bit's eight decisions on that bit's own 2 GHz clock (ck2o), pairs them into a word and passes it through a small FIFO with Gray pointers into the 1 GHz word clock. Word alignment, a self-synchronising PRBS7 checker per bit, the register block and the training sequencer follow.
-- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too, each vote 48 words after its trim change so that the trim node has settled), deskew by eye centring (a coarse sweep of every second code, then both window edges refined), a vertical scan of the reference trim in rx_reference about the trained phase (each probe of its binary search sums the ones over the even deskew codes from 12 below to 8 above the phase where errors start, in windows of two PRBS7 periods, and a per-route step register `REF_STEP` follows, 0 on both routes), repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. Every run of clean codes with errored codes on both sides is a deskew window, wherever it lies in the range. A window bounded by errors inside the range is taken before one bounded only by errors at code 0 or 127, and the widest of them is centred. The reference scan walks from the window to the crossing on its left, or on its right with the band mirrored when the walk reaches code 0. A bit whose deskew search or reference scan fails is moved onto the spare. The coarse sweep of every second code takes 32 more slots than one of every fourth, and with the longer calibration wait the training of 17 bits on the typical long-route set takes 4.36 us against 3.55 us in the run on 6e4a5a9 (`python3 -m benches.train tests/cases/parameters_tt_long.json`, model, and the model bench at tt in section Results). Every state that waits has a time-out, and a write of the route mode restarts training.
+- Training runs offset calibration on all 34 slicers (a binary search with a majority vote per step, and the final code tested too, each vote 48 words after its trim change so that the trim node has settled), deskew by eye centring (a coarse sweep of every second code, then both window edges refined), a vertical scan of the reference trim in rx_reference about the trained phase (each probe of its binary search sums the ones over the even deskew codes from 12 below to 8 above the phase where errors start, in windows of two PRBS7 periods, and a per-route step register `REF_STEP` follows, 0 on both routes), repair of a failed bit onto the spare, word alignment, a PRBS7 check and link-up. Every run of clean codes with errored codes on both sides is a deskew window, wherever it lies in the range. A window bounded by errors inside the range is taken before one bounded only by errors at code 0 or 127, and the widest of them is centred. The reference scan walks from the window to the crossing on its left, or on its right with the band mirrored when the walk reaches code 0. A bit whose deskew search or reference scan fails is moved onto the spare. After each reference trim change every bit's scan waits on its own counter until the step has settled to a quarter of a code behind rx_reference's filter at the slowest corner (60.2 ns, 84 to 291 words), and the lane model's reference follows that filter at the corner's passives. After each deskew code change the logic pulses the bit's divider reset (`divider_reset`, four words), which the analog side retimes before it restarts the bit's dividers on a fixed edge, and each slot waits 12 words before it counts so that the bit's FIFO and checker have recovered. The coarse sweep of every second code takes 32 more slots than one of every fourth, and with the longer calibration wait the training of 17 bits on the typical long-route set took 4.36 us against 3.55 us in the run on 6e4a5a9 (`python3 -m benches.train tests/cases/parameters_tt_long.json`, model, and the model bench at tt in section Results); with the reference waits and the divider resets it takes 6.25 us (`signoff sim signoff/lane.toml model --corner tt` on 41f4ff0, model). Every state that waits has a time-out, and a write of the route mode restarts training.
 
 The calibration wait (`CAL_SETTLE_WORDS`) covers the path from the slicer to the counters and about five time constants of the slicer's trim node at the slow corners (about 7 ns at tt and 8.6 ns at ss_hot and ss_cold), so a step from code 16 to 8 has at most 0.32 mV left at the vote (scratch transients of one slicer, schematic) and the lane model applies a trim code at once. The `trim_settle` bench runs the search of the logic on transistor slicers, and with the general wait of 10 words three or four of its four slicers ended at code 7 (section Mismatch).
 
