@@ -900,7 +900,12 @@ Logic
   from 16 to 13. Six noise seeds on that run's parameter set (scratch trainings) gave
   references of 13 to 16 on the new logic and 13 to 17 on the old, with trims of 14 and 15
   on both, and the new logic also trained 13 with each trim applied at once, so the move
-  comes from the noise draws that the longer slots shift, not from the filter.
+  comes from the noise draws that the longer slots shift, not from the filter. The
+  ``trim_settle`` bench, whose logic now holds the dividers for 16 words before it
+  calibrates, read the same codes and 5.849 and 7.75 mV at tt and ss_hot on 41f4ff0 and
+  on 0a424dc (``signoff sim signoff/lane.toml trim_settle``, schematic). With the
+  ``logic_window_edge`` fault applied to a scratch copy of 41f4ff0 the logic bench still
+  read 11 failed cases.
 - **Scan windows of 256 decisions in Icarus.** At the crossing corners
   ``review_s1_short_slow_far_reference`` read +8.33 mV at ss_cold_high (ss, 0 C, 0.735 V,
   resistors +15%, capacitors +10%, reference trim 8) and ``review_s2_reference`` +3.96 mV
