@@ -23,11 +23,15 @@ DATA_CHANGE = 95e-12
 MAX_STEP = 2e-12
 PAD_CAP = 150e-15
 
-# Serial pattern: an isolated 1 at an even and an odd position between runs of
-# zeros, then an isolated 0 at an even and an odd position between runs of ones
+# Serial pattern: isolated ones at bits 5 and 12, isolated zeros at bits 23 and 30
+# Even bits pass the d0 latch and leave while ck is high, odd bits pass the d1 master and
+# slave and leave while ck is low. A run one bit longer before the second isolated bit of
+# each kind puts it at the other parity, so the mux's even/odd difference is seen apart
+# from the rise-fall difference.
 RUN = 5
-PATTERN = ([0] * RUN + [1] + [0] * RUN + [1] + [0] * RUN
-           + [1] * RUN + [0] + [1] * RUN + [0] + [1] * RUN)
+PATTERN = ([0] * RUN + [1] + [0] * (RUN + 1) + [1] + [0] * RUN
+           + [1] * RUN + [0] + [1] * (RUN + 1) + [0] + [1] * RUN)
+PARITIES = ("even", "odd")
 STEADY_BITS = 3  # bits at the end of a run whose centres set a steady level
 MAX_LATENCY_UI = 4  # from the clock edge that starts a bit to its edge at the pad
 
@@ -226,19 +230,27 @@ def pulse_widths(time, volts, pattern=PATTERN):
                              f" {centre * 1e12:.1f} ps is not found alone at the mid-level ({found or 'no crossing'})")
         edges[index] = inside[0][0]
 
-    ones, zeros = [], []
+    widths = {(value, parity): [] for value in ("one", "zero") for parity in PARITIES}
     for index in range(1, len(pattern) - 1):
         if pattern[index - 1] == pattern[index + 1] != pattern[index]:
-            (ones if pattern[index] else zeros).append(edges[index + 1] - edges[index])
-    if not ones or not zeros:
-        raise BenchError("the pattern has no isolated one or no isolated zero")
-    return {
-        "one_width": float(np.mean(ones)),
-        "zero_width": float(np.mean(zeros)),
-        "high": high,
-        "low": low,
-        "latency": latency,
-    }
+            value = "one" if pattern[index] else "zero"
+            widths[value, PARITIES[index % 2]].append(edges[index + 1] - edges[index])
+    missing = [f"isolated {value} at an {parity} bit" for (value, parity), found in widths.items() if not found]
+    if missing:
+        raise BenchError(f"the pattern has no {', no '.join(missing)}")
+
+    result = {"high": high, "low": low, "latency": latency}
+    for (value, parity), found in widths.items():
+        result[f"{value}_width_{parity}"] = float(np.mean(found))
+    for parity in PARITIES:
+        result[f"difference_{parity}"] = result[f"one_width_{parity}"] - result[f"zero_width_{parity}"]
+    result["difference"] = worst_difference([result[f"difference_{parity}"] for parity in PARITIES])
+    return result
+
+
+def worst_difference(differences):
+    """The difference farthest from zero, the first of equals."""
+    return max(differences, key=abs)
 
 
 def read_pad(path, probe, stop):
@@ -267,11 +279,15 @@ def main(argv=None):
         figures["devices"] = f"{count_devices(env['netlist'], 'tx_predriver')}"
         for route_load in LOADS.values():
             result = run_load(route_load, env)
-            figures[f"{route_load.name}_one_width_ps"] = f"{result['one_width'] * 1e12:.3f}"
-            figures[f"{route_load.name}_zero_width_ps"] = f"{result['zero_width'] * 1e12:.3f}"
-            difference = result["one_width"] - result["zero_width"]
-            figures[f"{route_load.name}_width_difference_ps"] = f"{difference * 1e12:.3f}"
-            notes.append(f"{route_load.name}: steady {result['low'] * 1e3:.1f} to {result['high'] * 1e3:.1f} mV,"
+            route = route_load.name
+            for parity in PARITIES:
+                figures[f"{route}_one_width_{parity}_ps"] = f"{result[f'one_width_{parity}'] * 1e12:.3f}"
+                figures[f"{route}_zero_width_{parity}_ps"] = f"{result[f'zero_width_{parity}'] * 1e12:.3f}"
+                figures[f"{route}_width_difference_{parity}_ps"] = f"{result[f'difference_{parity}'] * 1e12:.3f}"
+
+            # the row figure is the parity farther from zero
+            figures[f"{route}_width_difference_ps"] = f"{result['difference'] * 1e12:.3f}"
+            notes.append(f"{route}: steady {result['low'] * 1e3:.1f} to {result['high'] * 1e3:.1f} mV,"
                          f" latency {result['latency'] * 1e12:.1f} ps from the ck edge")
     except (BenchError, WaveformError) as error:
         sys.exit(f"tx_pulse: error: {error}")

@@ -12,14 +12,18 @@ HIGH = 0.30
 RAMP = 12e-12
 
 
-def synthetic_pad(pattern, skew=0.0, low=LOW, high=HIGH):
-    """PWL pad waveform of a pattern, rising edges skew early and falling edges skew late."""
+def synthetic_pad(pattern, skew=0.0, low=LOW, high=HIGH, moves=None):
+    """PWL pad waveform of a pattern, rising edges skew early and falling edges skew late.
+
+    moves maps the bit that an edge starts to a further delay of that edge alone.
+    """
+    moves = moves or {}
     levels = [low if bit == 0 else high for bit in pattern]
     points = [(0.0, levels[0])]
     for index in range(1, len(pattern)):
         if pattern[index] == pattern[index - 1]:
             continue
-        centre = tx_pulse.bit_start(index) + LATENCY + (-skew if pattern[index] else skew)
+        centre = tx_pulse.bit_start(index) + LATENCY + (-skew if pattern[index] else skew) + moves.get(index, 0.0)
         points += [(centre - RAMP / 2, levels[index - 1]), (centre + RAMP / 2, levels[index])]
     stop = tx_pulse.stop_time(pattern)
     points.append((stop, levels[-1]))
@@ -30,17 +34,75 @@ def synthetic_pad(pattern, skew=0.0, low=LOW, high=HIGH):
 
 # KNOWN WIDTHS
 
+WIDTHS = [f"{value}_width_{parity}" for value in ("one", "zero") for parity in tx_pulse.PARITIES]
+
+
+def isolated(pattern, value):
+    return [index for index in range(1, len(pattern) - 1)
+            if pattern[index] == value and pattern[index - 1] == pattern[index + 1] != value]
+
+
+def at_parity(pattern, value, parity):
+    return next(index for index in isolated(pattern, value) if index % 2 == tx_pulse.PARITIES.index(parity))
+
+
+def test_pattern_has_isolated_bits_at_both_parities():
+    for value in (0, 1):
+        assert sorted(index % 2 for index in isolated(tx_pulse.PATTERN, value)) == [0, 1]
+
+
 def test_balanced_pulses_are_one_ui():
     result = tx_pulse.pulse_widths(*synthetic_pad(tx_pulse.PATTERN))
-    assert result["one_width"] == pytest.approx(UI, abs=0.05e-12)
-    assert result["zero_width"] == pytest.approx(UI, abs=0.05e-12)
+    for name in WIDTHS:
+        assert result[name] == pytest.approx(UI, abs=0.05e-12)
+    assert result["difference"] == pytest.approx(0.0, abs=0.05e-12)
     assert result["latency"] == pytest.approx(LATENCY, abs=0.5e-12)
 
 
 def test_skew_widens_ones_and_narrows_zeros():
     result = tx_pulse.pulse_widths(*synthetic_pad(tx_pulse.PATTERN, skew=1.5e-12))
-    assert result["one_width"] == pytest.approx(UI + 3e-12, abs=0.05e-12)
-    assert result["zero_width"] == pytest.approx(UI - 3e-12, abs=0.05e-12)
+    for parity in tx_pulse.PARITIES:
+        assert result[f"one_width_{parity}"] == pytest.approx(UI + 3e-12, abs=0.05e-12)
+        assert result[f"zero_width_{parity}"] == pytest.approx(UI - 3e-12, abs=0.05e-12)
+        assert result[f"difference_{parity}"] == pytest.approx(6e-12, abs=0.1e-12)
+    assert result["difference"] == pytest.approx(6e-12, abs=0.1e-12)
+
+
+def moved_ends(one_even, one_odd, zero_even, zero_odd):
+    """Moves of the closing edge of each isolated bit that set its width to UI plus the move."""
+    pattern = tx_pulse.PATTERN
+    moves = {}
+    for value, parity, move in ((1, "even", one_even), (1, "odd", one_odd),
+                                (0, "even", zero_even), (0, "odd", zero_odd)):
+        moves[at_parity(pattern, value, parity) + 1] = move
+    return moves
+
+
+@pytest.mark.parametrize("moves, even, odd, worst", [
+    ((1.0, -2.0, 0.0, 0.0), 1.0, -2.0, -2.0),  # odd parity farther from zero
+    ((0.0, 0.5, 2.5, 0.0), -2.5, 0.5, -2.5),  # even parity farther from zero
+    ((0.0, 0.0, -1.5, 1.0), 1.5, -1.0, 1.5),
+    ((0.0, 2.0, 0.0, 0.0), 0.0, 2.0, 2.0),
+])
+def test_worse_parity_sets_the_row_figure(moves, even, odd, worst):
+    ends = moved_ends(*(move * 1e-12 for move in moves))
+    result = tx_pulse.pulse_widths(*synthetic_pad(tx_pulse.PATTERN, moves=ends))
+    for name, move in zip(WIDTHS, moves):
+        assert result[name] == pytest.approx(UI + move * 1e-12, abs=0.05e-12)
+    assert result["difference_even"] == pytest.approx(even * 1e-12, abs=0.1e-12)
+    assert result["difference_odd"] == pytest.approx(odd * 1e-12, abs=0.1e-12)
+    assert result["difference"] == pytest.approx(worst * 1e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("differences, worst", [
+    ([1.0, -2.0], -2.0),
+    ([-2.0, 1.0], -2.0),
+    ([2.5, -0.5], 2.5),
+    ([-0.5, 2.5], 2.5),
+    ([-1.0, 1.0], -1.0),
+])
+def test_worst_difference_is_farther_from_zero_in_either_order(differences, worst):
+    assert tx_pulse.worst_difference(differences) == worst
 
 
 def test_mid_level_follows_the_steady_levels():
@@ -51,9 +113,13 @@ def test_mid_level_follows_the_steady_levels():
 
 # FAULTS THAT MUST STOP THE BENCH
 
-def isolated(pattern, value):
-    return [index for index in range(1, len(pattern) - 1)
-            if pattern[index] == value and pattern[index - 1] == pattern[index + 1] != value]
+@pytest.mark.parametrize("value, parity", [(1, "even"), (1, "odd"), (0, "even"), (0, "odd")])
+def test_pattern_without_an_isolated_bit_fails(value, parity):
+    pattern = list(tx_pulse.PATTERN)
+    pattern[at_parity(pattern, value, parity)] = 1 - value
+    name = "one" if value else "zero"
+    with pytest.raises(BenchError, match=f"no isolated {name} at an {parity} bit"):
+        tx_pulse.pulse_widths(*synthetic_pad(pattern), pattern=pattern)
 
 
 def test_swapped_edge_fails():
