@@ -76,7 +76,7 @@ Nd_pf0 pd f0 w4 vdd pmos_lvt l=20n nfin=12 $ static, no wider, since in post its
 Nd_pb w4 b w5 vdd pmos_lvt l=20n nfin=26 $ wider than the a device, as in post it also drives the inner node
 Nd_pf1 w4 f1 w5 vdd pmos_lvt l=20n nfin=12 $ static, same as the f0 device
 Nd_pf0b w5 f0b vdd vdd pmos_lvt l=20n nfin=28 $ static, wide to keep the stack fast
-Nd_pf1b w5 f1b vdd vdd pmos_lvt l=20n nfin=28 $ static, wide to keep the stack fast
+Nd_pf1b w5 f1b vdd vdd pmos_lvt l=20n nfin=56 $ static, on in post and assist only; wider to speed the short route's falling pad edge
 
 Cw_f0b f0b vss {0.15f*wire_scale}
 Cw_f1b f1b vss {0.15f*wire_scale}
