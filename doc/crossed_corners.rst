@@ -110,6 +110,26 @@ The clock-path budget holds at tt only, so its figures at the ss crossings (156.
 186.8 ps) fail no row. ``divider_phase`` read 0 ps, ``clock_skew`` 0.18 to 0.31 ps without
 mismatch, and the edge settling rows lay between -1.62 and +0.02% (limit 2%), at every crossing.
 
+Isolated bits at both parities
+------------------------------
+
+``tx_pulse`` now measures an isolated 1 and an isolated 0 at an even and at an odd serial
+bit, and the short route's assist pull-down gate was widened for it (design notes,
+Transmitter). The bench ran again at the six crossings with ``make crossed-corners
+CROSSED_BENCHES=tx_pulse JOBS=2`` on 8c00292 (2026-12-23, schematic). The table gives the
+widest row figure over both routes and both wire scales.
+
+==================  ==========================  =====================
+crossing            widest width difference     case
+==================  ==========================  =====================
+ff_hot_low          +0.993 ps                   short
+ff_hot_low_slow_rc  +1.349 ps                   short
+ss_hot_fast_rc      -2.532 ps                   long, doubled loads
+ss_cold_fast_rc     -2.870 ps                   long, doubled loads
+ff_cold_slow_rc     +1.130 ps                   short
+ss_cold_high        +2.047 ps                   short
+==================  ==========================  =====================
+
 Open at the crossings
 ---------------------
 

@@ -58,6 +58,71 @@ Transmitter
   case is within 3 ps. The device adds its capacitance to the post and assist stacks, so
   the post pull-up gate follows the main one by 1.28 ps falling and 1.77 ps rising at tt
   (0.85 and 1.47 ps before). The predriver's energy moved from 10.910 to 10.915 fJ/b.
+- **Isolated bits at both serial parities.** Even bits leave the final mux through its d0
+  latch while ck is high, and odd bits through the d1 master and slave while ck is low.
+  The first ``tx_pulse`` pattern held both isolated ones at odd bits (5 and 11) and both
+  isolated zeros at even bits (22 and 28), so each row figure also carried any even/odd
+  difference of the mux. The pattern now has isolated ones at bits 5 and 12 and isolated
+  zeros at bits 23 and 30. The bench prints the four widths and the difference at each
+  parity, and each ``review_v5_*`` row takes the parity farther from zero. On 0eaa233 the
+  short route then gave +3.077 ps at ss_hot with doubled loads (+2.280 ps at the odd
+  parity), against +2.717 ps from the old pattern on 124fa25, so
+  ``review_v5_short_width_wire2`` failed.
+
+  The mux is not the cause. In the bench's waveform of its output d from the same run,
+  the four isolated widths lie between 62.18 and 62.60 ps, and even and odd edges leave
+  within 0.09 ps of each other. A scratch run at that case with the whole pattern one bit
+  later moved the larger difference to the odd parity (+2.963 against +2.388 ps), so it follows each bit's place
+  in the pattern. Compared bit for bit, the two runs put 0.11 ps of the difference on the
+  parity with doubled loads and 0.03 ps with plain loads. The rest comes from the
+  neighbours of each isolated bit on the open short route. The zero at bit 30 is about
+  0.4 ps narrower than the one at bit 23, and the one at bit 12 about 0.25 ps wider than
+  the one at bit 5, while on the terminated long route the two parities stay within
+  0.11 ps of each other at every corner.
+
+  The assist segments (four of the short route's eight) drive both edges of every isolated
+  bit, so the short route's balance follows their leg gates. Scratch copies of 0eaa233
+  with one predriver device changed gave these row figures at the two cases nearest the
+  limit:
+
+  ==================  ============================  ============================
+  change              short, ss_hot, doubled loads  long, ss_cold, doubled loads
+  ==================  ============================  ============================
+  none                +3.077 ps                     -2.184 ps
+  Nu_f1 40 to 24      +2.956 ps                     -2.309 ps
+  Nu_b 18 to 16       +2.730 ps                     -2.305 ps
+  Nu_b 18 to 14       +2.294 ps                     -2.444 ps
+  Nd_pf1b 28 to 40    +2.935 ps                     -2.207 ps
+  Nd_pf1b 28 to 56    +2.814 ps                     -2.224 ps
+  ==================  ============================  ============================
+
+  ``Nu_f1`` and ``Nu_b`` also slow the post segment's rising edge, and ``Nu_b`` sits beside
+  ``Nu_f1b`` in every main slice, so the long route loses as much as the short one gains
+  (``Nu_f1``) or a third as much (``Nu_b``). ``Nd_pf1b`` conducts in post and assist only and
+  shares its node with ``Nd_pf0b`` in assist, so it moves the short route about six times
+  as far as the long one. It is now 56 fins (8c00292). The crossed case that set ``Nu_f1b``
+  gives -2.870 ps on the long route (ss_cold_fast_rc with doubled loads, -2.823 ps on
+  0eaa233), and every crossing lies within 3 ps (``make crossed-corners
+  CROSSED_BENCHES=tx_pulse JOBS=2`` on 8c00292, schematic).
+
+  Row figures on 8c00292 (``signoff sim signoff/lane.toml tx_pulse --corner C -j 2``,
+  schematic), even and odd parity, the row taking the one farther from zero:
+
+  =======  ==============  ==============  ==============  ==============
+  corner   long            long, doubled   short           short, doubled
+  =======  ==============  ==============  ==============  ==============
+  tt       -0.642, -0.738  -0.993, -0.953  +1.244, +1.190  +1.227, +1.217
+  ss_hot   -1.328, -1.311  -1.537, -1.604  +2.609, +1.941  +2.814, +2.019
+  ss_cold  -1.899, -1.886  -2.123, -2.224  +2.186, +1.783  +2.350, +1.865
+  ff_cold  +0.033, +0.074  -0.243, -0.194  +0.831, +0.935  +0.698, +0.817
+  =======  ==============  ==============  ==============  ==============
+
+  Both lanes at tt on 8c00292 (``signoff sim signoff/lane.toml lane_long --corner tt
+  --at wire_scale=1 -j 1`` and the same for ``lane_short``, schematic, with their split-die
+  cases) carried 128 bits without an error. Energy is 0.2460 pJ/b on the long route and
+  0.1479 pJ/b on the short one, against 0.2460 and 0.1477 pJ/b in the last whole run
+  (README, section Results). The
+  lanes at the other corners and the model bench were not run on this change.
 
 Channel
 -------

@@ -246,11 +246,14 @@ Review of the first lane at tt
      - high
      - The rebuilt predriver balances the rising and falling delays from the half-rate
        mux to the pad at the slow corners.
-     - ``tx_pulse`` bench: widths of an isolated 1 and 0 at the pad, into 50 ohm and
-       into the open short route, at every corner and both wire scales (rows
-       ``review_v5_*``). A crossed run outside CI (ss_cold transistors with passives at
-       -15% and -10%) needed the main slices' static pull-up device widened, after which
-       it gives -2.52 and -2.78 ps on the long route.
+     - ``tx_pulse`` bench: widths of an isolated 1 and 0 at an even and at an odd
+       serial bit at the pad, into 50 ohm and into the open short route, at every corner
+       and both wire scales (rows ``review_v5_*``, each on the parity farther from zero).
+       A crossed run outside CI (ss_cold transistors with passives at -15% and -10%)
+       needed the main slices' static pull-up device widened, and the isolated bits at
+       both parities needed the assist pull-down gate's ``Nd_pf1b`` widened on the short
+       route. That crossed run now gives -2.62 and -2.87 ps on the long route (8c00292,
+       design notes, Transmitter).
    * - V6
      - The lane bench's aggressor generator took its taps from the newest end of the
        state, so the patterns named PRBS9 and PRBS15 repeated every 7, 3 and 21 bits.
