@@ -580,26 +580,22 @@ INPUT_EDGE = 5e-12
 DECISION_INPUT = 5e-3
 
 
-def characterise_slicer(route, env):
-    vdd = env["vdd"]
-    gate, vref = trim_levels(route, env)
-    reference = vref[TRIM_MIDDLE]
-    name = f"blocks_slicer_{route.name}"
-
-    # Intrinsic offset at the middle code, against the reference at that code
+def slicer_offset(route, env, reference, name, around=0.0, span=OFFSET_SPAN, steps=OFFSET_STEPS):
+    """Intrinsic offset at the middle code against reference, and the deciding clock fall of the last run."""
     clocks = []
 
     def decide_level(offset):
         wave = slicer_run(route, env, name, f"Vin in_src 0 {reference + offset:.9g}")
-        clocks.append(second_fall(wave, vdd))
-        return decision(wave, vdd)
+        clocks.append(second_fall(wave, env["vdd"]))
+        return decision(wave, env["vdd"])
 
-    offset = bisect(decide_level, -OFFSET_SPAN, OFFSET_SPAN, OFFSET_STEPS)
-    threshold = reference + offset
-    trim_offset = offset + (gate - gate[TRIM_MIDDLE])
+    offset = bisect(decide_level, around - span, around + span, steps)
+    return offset, clocks[-1]
 
-    # Aperture: time of a rising input step, at the slicer pin, that decides exactly at the threshold
-    clock = clocks[-1]
+
+def slicer_aperture(route, env, threshold, clock, name, around=0.0, span=APERTURE_SPAN, steps=APERTURE_STEPS):
+    """Time of a rising input step, at the slicer pin, that decides exactly at the threshold, after the clock fall."""
+    vdd = env["vdd"]
     low, high = threshold - APERTURE_STEP_V, threshold + APERTURE_STEP_V
 
     def step_source(start):
@@ -609,11 +605,21 @@ def characterise_slicer(route, env):
     def decide_time(delay):
         return 1 - decision(slicer_run(route, env, name, step_source(clock + delay)), vdd)
 
-    delay = bisect(decide_time, -APERTURE_SPAN, APERTURE_SPAN, APERTURE_STEPS)
+    delay = bisect(decide_time, around - span, around + span, steps)
     wave = slicer_run(route, env, name, step_source(clock + delay))
     arrival = first_after(crossings(wave["time"], wave["v(in)"], threshold, rising=True), clock + delay,
                           "input step at the threshold")
-    aperture = arrival - second_fall(wave, vdd)
+    return arrival - second_fall(wave, vdd), delay
+
+
+def characterise_slicer(route, env):
+    vdd = env["vdd"]
+    gate, vref = trim_levels(route, env)
+    name = f"blocks_slicer_{route.name}"
+    offset, clock = slicer_offset(route, env, vref[TRIM_MIDDLE], name)
+    threshold = vref[TRIM_MIDDLE] + offset
+    trim_offset = offset + (gate - gate[TRIM_MIDDLE])
+    aperture, delay = slicer_aperture(route, env, threshold, clock, name)
 
     # Decision time for 5 mV either side of the threshold
     times = []
@@ -629,7 +635,7 @@ def characterise_slicer(route, env):
             raise BenchError("the winning slicer output never reaches vdd/2")
         times.append(edges[0] - fall)
     return {"trim_offset_v": trim_offset, "aperture_s": aperture, "decision_time_s": max(times),
-            "slicer_offset_v": offset}
+            "slicer_offset_v": offset, "aperture_delay_s": delay}
 
 
 # CLOCK PATH
@@ -756,6 +762,15 @@ def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
     ]
     deck += control(env, f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic", waveform_file, CLOCK_PROBES, LOOSE_TOLERANCES)
     return "\n".join(deck) + "\n"
+
+
+def clock_run(route, env, start_values, name):
+    """The clock deck at the anchor code, run and loaded."""
+    stop = clock_stop()
+    waveform = env["folder"] / f"{name}.txt"
+    waveform.unlink(missing_ok=True)
+    run_ngspice(env["folder"], name, clock_deck(route, env, ANCHOR_CODE, waveform.name, stop, start_values))
+    return load(waveform, CLOCK_PROBES, stop_time=stop)
 
 
 def receiver_start(route, env):
@@ -1360,6 +1375,28 @@ BASELINE_SPAN = 100e-12
 BASELINE_TOLERANCE = 0.5e-3  # V, the line must sit this close to its steady zero before the pulse
 
 
+CROSSING_BOUND = 8 * UI  # launch to the data crossing
+
+
+def rise_crossing(wave, vdd, plan, zero_v, one_v):
+    """Launch of the first 1 and the time from it to the pad's crossing of the mid-level.
+
+    The pad must sit at its steady zero before the launch.
+    """
+    time, pad = wave["time"], wave["v(rx_pad)"]
+    rise_launch = launch_edge(time, wave["v(ck8)"], vdd, plan.rise_edge)
+    before = mean_level(time, pad, rise_launch - BASELINE_SPAN, rise_launch)
+    if abs(before - zero_v) > BASELINE_TOLERANCE:
+        raise BenchError(f"the pad sits at {before * 1e3:.2f} mV before the rising edge, its steady zero is"
+                         f" {zero_v * 1e3:.2f} mV")
+    middle = 0.5 * (zero_v + one_v)
+    rising = crossings(time, pad, middle, rising=True)
+    crossing = first_after(rising, rise_launch, "data crossing after the rising edge") - rise_launch
+    if crossing > CROSSING_BOUND:
+        raise BenchError(f"the data crossing comes {crossing * 1e12:.1f} ps after its launch edge")
+    return rise_launch, crossing
+
+
 def data_figures(wave, vdd, plan, zero_v, one_v):
     """Rising and falling edge responses at the pad, and the data crossing of the rising edge.
 
@@ -1367,12 +1404,7 @@ def data_figures(wave, vdd, plan, zero_v, one_v):
     taken off, continued past its window along its fitted tail as the model does.
     """
     time, pad = wave["time"], wave["v(rx_pad)"]
-
-    rise_launch = launch_edge(time, wave["v(ck8)"], vdd, plan.rise_edge)
-    before = mean_level(time, pad, rise_launch - BASELINE_SPAN, rise_launch)
-    if abs(before - zero_v) > BASELINE_TOLERANCE:
-        raise BenchError(f"the pad sits at {before * 1e3:.2f} mV before the rising edge, its steady zero is"
-                         f" {zero_v * 1e3:.2f} mV")
+    rise_launch, crossing = rise_crossing(wave, vdd, plan, zero_v, one_v)
     fall_launch = launch_edge(time, wave["v(ck8)"], vdd, plan.fall_edge)
     step = one_v - zero_v
     rise = window(time, pad, rise_launch, plan.edge_window) - zero_v
@@ -1385,12 +1417,6 @@ def data_figures(wave, vdd, plan, zero_v, one_v):
     fall = window(time, pad, fall_launch, plan.edge_window) - zero_v
     fall -= held.at(fall_launch - rise_launch + STEP * np.arange(len(fall)))
     fall_tail = tail_constant(fall, -step)
-
-    middle = 0.5 * (zero_v + one_v)
-    rising = crossings(time, pad, middle, rising=True)
-    crossing = first_after(rising, rise_launch, "data crossing after the rising edge") - rise_launch
-    if crossing > 8 * UI:
-        raise BenchError(f"the data crossing comes {crossing * 1e12:.1f} ps after its launch edge")
     return {"rise_launch": rise_launch, "fall_launch": fall_launch, "rise_v": rise, "fall_v": fall,
             "rise_tail_s": rise_tail, "fall_tail_s": fall_tail, "data_crossing_s": crossing}
 
@@ -1521,15 +1547,12 @@ def characterise(route_name, env, command=None, figures=None):
     # SLICER
     started = child_cpu()
     slicer = characterise_slicer(route, env)
+    env["aperture_delay"] = slicer["aperture_delay_s"]  # for the drift runs, as is the clock tap below
     cpu["slicer"] = child_cpu() - started
 
     # CLOCK PATH AT THE ANCHOR CODE
     started = child_cpu()
-    stop = clock_stop()
-    waveform = folder / f"blocks_clock_{route.name}.txt"
-    waveform.unlink(missing_ok=True)
-    run_ngspice(folder, f"blocks_clock_{route.name}", clock_deck(route, env, anchor, waveform.name, stop, start_values))
-    wave = load(waveform, CLOCK_PROBES, stop_time=stop)
+    wave = clock_run(route, env, start_values, f"blocks_clock_{route.name}")
     cpu["clock"] = child_cpu() - started
 
     # DESKEW LINE ON THE SPINE TAP
@@ -1537,8 +1560,8 @@ def characterise(route_name, env, command=None, figures=None):
     # steps follow the shape of its input, so the line bench replays a period of the tap.
     started = child_cpu()
     launch = launch_edge(wave["time"], wave["v(ck8)"], vdd_tx, MEASURED_EDGE)
-    _, _, line = characterise_deskew(env, range(ANCHOR_CODE, ANCHOR_CODE + DESKEW_STRIDE),
-                                     tap_period(wave, "v(ckb)", vdd, launch))
+    env["clock_tap"] = tap_period(wave, "v(ckb)", vdd, launch)
+    _, _, line = characterise_deskew(env, range(ANCHOR_CODE, ANCHOR_CODE + DESKEW_STRIDE), env["clock_tap"])
     cpu["deskew"] = child_cpu() - started
 
     launch, edges = clock_edges(wave, vdd, line[anchor], vdd_tx)

@@ -69,12 +69,10 @@ def prepare(env):
     die = transmit_die(env)
     env.update(die)
     folder = env["folder"]
-    lines = [f".param vdd_tx={die['vdd_tx']:.6g}"]
     env["driver"] = REPOSITORY / "spice" / "tx_driver.sp"
     env["segment"] = "tx_driver_segment"
     env["far_cells"] = []
     if die["split"]:
-        lines.append(f".param rscale_tx={die['rscale_tx']:.6g}")
         segment = folder / "tx_driver_segment_far.sp"
         segment.write_text(far_segment(Path(env["netlist"]).read_text(errors="replace")) + "\n")
         driver = folder / "tx_driver_far.sp"
@@ -82,10 +80,18 @@ def prepare(env):
         env["driver"] = driver
         env["segment"] = FAR_SEGMENT
         env["far_cells"] = [segment]
-    dies = folder / "dies.sp"
-    dies.write_text("\n".join(lines) + "\n")
-    env["dies"] = dies
+    write_parameters(env)
     return env
+
+
+def write_parameters(env):
+    """The transmitting die's .param file in env's folder, from env's vdd_tx and rscale_tx."""
+    lines = [f".param vdd_tx={env['vdd_tx']:.6g}"]
+    if env["split"]:
+        lines.append(f".param rscale_tx={env['rscale_tx']:.6g}")
+    env["dies"] = Path(env["folder"]) / "dies.sp"
+    env["dies"].write_text("\n".join(lines) + "\n")
+    return env["dies"]
 
 
 def parent(env, name):

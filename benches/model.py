@@ -1,5 +1,6 @@
 import sys
 
+from benches import drift
 from benches.blocks import ROUTES, characterise
 from benches.spice_run import BenchError, environment
 from benches.train import train
@@ -57,6 +58,20 @@ def budget_figures(parameters, codes, details):
     }
 
 
+# precision of each drift figure, by the first marker found in its name
+DRIFT_FORMATS = (("_ui", ".4f"), ("_ps", ".2f"), ("_step_", ".0f"), ("cpu_", ".1f"))
+
+
+def drift_lines(route, figures):
+    lines = []
+    for name, value in figures.items():
+        form = next((form for marker, form in DRIFT_FORMATS if marker in name), None)
+        if form is None:
+            raise BenchError(f"drift figure {name} has no known unit")
+        lines.append(f"{route}_{name} = {value:{form}}")
+    return lines
+
+
 def main():
     lines = []
     try:
@@ -95,6 +110,7 @@ def main():
             ]
             lines += [f"{route}_{name}_code = {codes[name]}" for name in CODES]
             lines.append(f"{route}_training_time_us = {codes['training_time_us']:.3f}")
+            lines += drift_lines(route, drift.measure(ROUTES[route], env, parameters, codes["deskew"]))
             lines += [f"{route}_{name} = {value:.1f}" for name, value in details.items() if name.startswith("cpu_")]
     except (BenchError, WaveformError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -52,3 +52,15 @@ def test_route_figures_take_each_slicer_with_its_own_shifts():
     assert result["clock_shift_early_ps"] == pytest.approx(0.3)
     assert result["clock_shift_late_ps"] == pytest.approx(1.0)
     assert result["centring_error_ui"] == pytest.approx(0.104)
+
+
+def test_drift_lines_print_each_unit_at_its_precision():
+    lines = model_bench.drift_lines("long", {"drift_ps_per_10mv": -2.976, "drift_ui_per_10c": 0.03318,
+                                             "drift_supply_step_mv": -10.0, "cpu_drift_s": 61.44})
+    assert lines == ["long_drift_ps_per_10mv = -2.98", "long_drift_ui_per_10c = 0.0332",
+                     "long_drift_supply_step_mv = -10", "long_cpu_drift_s = 61.4"]
+
+
+def test_drift_lines_refuse_a_figure_without_a_unit():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.drift_lines("long", {"drift": 1.0})
