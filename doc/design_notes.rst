@@ -689,6 +689,57 @@ Model
   later. The early contour edge now loses only the early shift and the late edge only the
   late shift, each pull at its own worst alignment, for the worse slicer (design review W1).
 
+Drift after training
+~~~~~~~~~~~~~~~~~~~~
+
+The receive clock path holds more silicon delay than the data path (design review V3). At
+code 0 the clock excess is 141.89 ps at tt and 112.09 to 189.84 ps over the four corners in
+the runs below. Training removes the static part at each corner, so what matters afterwards is
+how far the sampling point moves against the data when the supply or the temperature
+changes while the code is held. The model bench measures this at the trained deskew code
+on the long route. The figure is the sampling instant less the data crossing at the slicer
+input, both counted from the same transmit clock edge, as the clock excess row takes it at
+code 0. It is found at the corner itself, with both dies' supplies 10 mV higher, and at a
+temperature 10 C higher. Where the corner sits at the end of the specification's range
+(0.665 to 0.735 V, 0 to 105 C) the step goes the other way, so ff_cold runs at 0.725 V and
+ss_hot at 95 C, and the figure is still given for a rise.
+
+Each shifted point reruns the block bench's own decks with only the header's ``vdd``,
+``.temp`` and the transmitting die's ``vdd_tx`` changed: the clock pad levels, the steady
+levels, the slicer's trim levels, offset and aperture, and the clock deck at the anchor
+code with its far tap replayed into the deskew line at the anchor and the trained code.
+The data crossing comes from the data deck cut off 4 UI after the first launched 1. The
+base point takes the corner's own clock deck, slicer and levels, and reruns the line and
+the short data deck, so that each drift is a difference of like runs. Both dies move
+together, so a split of the two dies' supplies after training is not covered. The offset
+and aperture searches stay within 5 mV and 8 ps of the corner's own results, at about the
+block bench's resolution.
+
+The figures below are the worse of the two slicers, with later sampling against the data
+positive (model bench, long route, ``signoff sim signoff/lane.toml model --corner C -j 1
+--out build/sim_model_C`` on 8a6c15f, transistor block benches feeding the model). The even
+and odd slicers agree within 0.02 ps except for the supply drift at ss_hot (-3.90 and
+-3.63 ps).
+
+=======  =======  ======  ============  ===========  =============  =================  ===========
+corner   supply   temp.   per 10 mV     per 10 C     trained code   excess even, odd   drift CPU
+=======  =======  ======  ============  ===========  =============  =================  ===========
+tt       +10 mV   +10 C   -2.98 ps      +2.07 ps     66             217.25, 279.75 ps  62.2 s
+ss_hot   +10 mV   -10 C   -3.90 ps      +1.62 ps     65             277.95, 340.16 ps  73.5 s
+ss_cold  +10 mV   +10 C   -3.61 ps      +2.24 ps     35             217.79, 280.32 ps  73.9 s
+ff_cold  -10 mV   +10 C   -1.68 ps      +1.64 ps     41             153.21, 215.70 ps  62.6 s
+=======  =======  ======  ============  ===========  =============  =================  ===========
+
+In UI the supply drift is -0.048, -0.062, -0.058 and -0.027 UI per 10 mV and the
+temperature drift 0.033, 0.026, 0.036 and 0.026 UI per 10 C. A higher supply shortens the
+clock path's extra delay, so the point moves early, and heat moves it late. Taken as
+linear, which was not run, 30 mV after training moves the point by 8.9 to 11.7 ps at tt and
+the slow corners and 40 C by 6.5 to 9.0 ps, against the long route's timing margin of
+0.089 to 0.178 UI (5.6 to 11.1 ps) at those corners. The rows ``review_v3_drift_supply`` and
+``review_v3_drift_temperature`` record the two figures as stretch rows without a limit,
+because the specification sets none. The drift runs add 62 to 74 CPU seconds of ngspice to
+the model bench at each corner, against the aim of one minute.
+
 Open
 ~~~~
 
@@ -1278,6 +1329,12 @@ total                                        54    82.2
   s a lane there), the latch deck's solver, the lane transient (the deskew lines and slicers
   are a third of its devices, and the 2 ps step limit stays), the deskew bench's 1 ps step
   over 128 codes, and the slicer search's per-run start-up.
+- The model bench's drift runs (Model, Drift after training) took 62 to 74 CPU s of ngspice
+  a corner on 8a6c15f. On this machine the whole model bench at ss_hot, ss_cold and ff_cold
+  took 99.8, 78.5 and 76.4 CPU s on 124fa25 and 168.5, 155.8 and 143.5 with them (``signoff
+  sim``, one job at a time, user time), with every other printed figure unchanged at all
+  four corners. They add about 4.5 CPU minutes over the four corners and about one more in the ``clk_buffer_first_stage``
+  fault, which reruns the model bench at tt.
 - One lever measured after the 2-core run on 6e4a5a9 and not adopted: two replayed pulses a
   code instead of three cut the model bench's deskew sweep from 62.9 to 45.7 CPU s at tt and
   from 75.0 to 49.6 CPU s at ss_hot (``signoff sim signoff/lane.toml model --corner C`` on a
