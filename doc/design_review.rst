@@ -223,9 +223,13 @@ Review of the first lane at tt
      - The receive clock path holds about 180 ps more silicon delay than the data path,
        so after training the sampling point drifts with supply and temperature.
      - medium
-     - The model is to print the drift at the trained code per 10 mV and per 10 C, and
-       the datasheet the retraining interval. Not built yet.
-     - Open (``review_v3_drift``).
+     - The model bench measures the sampling instant less the data crossing at the
+       trained code at each corner, with both dies 10 mV higher and 10 C higher (lower
+       at the range's ends), and prints the drift per 10 mV and per 10 C. The datasheet
+       is to state it with the retraining it implies.
+     - ``model`` bench at every corner, stretch rows ``review_v3_drift_supply`` and
+       ``review_v3_drift_temperature`` with no limit: -1.68 to -3.90 ps per 10 mV and
+       +1.62 to +2.24 ps per 10 C (design notes, Model, Drift after training).
    * - V4
      - The interval between the falling edges of ckd and ckbd, not either clock's high
        time, sets the two sampling points, and mismatch at the spine's far tap can use
