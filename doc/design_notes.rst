@@ -738,7 +738,10 @@ the slow corners and 40 C by 6.5 to 9.0 ps, against the long route's timing marg
 0.089 to 0.178 UI (5.6 to 11.1 ps) at those corners. The rows ``review_v3_drift_supply`` and
 ``review_v3_drift_temperature`` record the two figures as stretch rows without a limit,
 because the specification sets none. The drift runs add 62 to 74 CPU seconds of ngspice to
-the model bench at each corner, against the aim of one minute.
+the model bench at each corner, against the aim of one minute. With the
+``clk_buffer_first_stage`` fault's patch applied to a copy of 5eba75d, the model bench at tt
+still ran through its drift runs (-2.80 ps per 10 mV, +1.95 ps per 10 C, trained code 57)
+and gave a clock excess of 152.16 ps against the row's 152 ps, as it did before them.
 
 Open
 ~~~~
