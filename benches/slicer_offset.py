@@ -106,8 +106,11 @@ def clock_source(vdd):
     return f"Vck_src ck_src 0 pwl(0 0 {CLOCK_FALL - CLOCK_EDGE / 2:.4e} 0 {CLOCK_FALL + CLOCK_EDGE / 2:.4e} {vdd:g})"
 
 
-def slicer_deck(env, common_mode, clock=None, resolve=False, nodeset=None, latch_low=False):
-    """One slicer with its own vref source, pad input, trim sources and clock driver."""
+def slicer_deck(env, common_mode, clock=None, resolve=False, nodeset=None, latch_low=False, source=None):
+    """One slicer with its own vref source, pad input, trim sources and clock driver.
+
+    source replaces the pad's DC source (Vin, from in_src to ground) when given.
+    """
     vdd = env["vdd"]
     guesses = [f"v({node})={value:.9g}" for node, value in (nodeset or {}).items()]
     deck = ["* viepp slicer offset bench"]
@@ -119,7 +122,7 @@ def slicer_deck(env, common_mode, clock=None, resolve=False, nodeset=None, latch
         "Xdrv 0 vdd ck_src ck INVx2_ASAP7_75t_SL",
         *(f"Vtrim{bit} trim{bit} 0 0" for bit in reversed(range(TRIM_BITS))),
         f"Vref vref 0 {common_mode:.9g}",
-        f"Vin in_src 0 {common_mode:.9g}",
+        source or f"Vin in_src 0 {common_mode:.9g}",
         f"Rsrc in_src in {PAD_SOURCE:g}",
         f"Cpad in 0 {PAD_CAPACITANCE:.4g}",
         f"Xslc in vref cal_en ck {' '.join(f'trim{bit}' for bit in reversed(range(TRIM_BITS)))} outp outn vdd 0 rx_slicer",

@@ -10,8 +10,8 @@ from benches import mismatch, slicer_offset
 from benches.blocks import includes
 from benches.logic import rtl_sources
 from benches.spice_run import BenchError, environment, run_ngspice
-from benches.slicer_offset import Sessions, trimmed_thresholds
-from model.waveform import WaveformError
+from benches.slicer_offset import Sessions, Step, trimmed_thresholds
+from model.waveform import WaveformError, crossings, load
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 TOP = REPOSITORY / "benches" / "trim_settle_top.sv"
@@ -29,10 +29,10 @@ CLOCK_EDGE = 10e-12
 # The slicers are clocked only from RUN_IN_CYCLES ck8 periods before each counted group to
 # one period after it, since a continuous 8 GHz clock over the whole search costs about
 # 0.7 CPU seconds a slicer and nanosecond. Between those spans ck stays high (reset) and
-# the trim DAC settles alone. A clock started after a pause kicks trim_out by up to about
-# 1 mV over the next few nanoseconds (tt), so the run-in is kept short. The spans see the
-# one-shot threshold that slicer_offset sees. With the clock running through the search a
-# slicer can end a code higher (running_clock_offset in the pending list).
+# the trim DAC settles alone. Before the slicer's kickback cancel a clock started after a
+# pause moved trim_out by up to about 1 mV over the next few nanoseconds (tt), so the run-in
+# is kept short. The spans see the one-shot threshold that slicer_offset sees, and the
+# free-clock run below measures how far one slicer's threshold moves from it.
 RUN_IN_CYCLES = 2
 TAIL_CYCLES = 1
 PWL_RUN_IN = 100e-12
@@ -42,6 +42,24 @@ SPAN_STEP = 5e-12
 MAX_STEP = 100e-12
 DAC_EDGE = 20e-12
 TAG_GROUPS = 256
+
+# One slicer also runs at its final code under a free 8 GHz clock. Its pad input is held
+# RUNNING_SPAN below the one-shot threshold through the run-in, then stepped once a cycle up
+# to RUNNING_SPAN above it and back. The 20 ns run-in is about 2.3 time constants of the trim
+# node at ss_hot and ss_cold, so a drift of that node shows at 90%. The run-in may take 5 ps
+# steps, since the trim node's level at 4 ps stayed within 0.05 mV of its level at 0.5 ps,
+# but the decisions need 2 ps (3 ps moved the threshold by 1 mV), so PWL points every
+# RUNNING_STEP bound the step in the evaluation half of every step cycle.
+RUNNING_SLICER = 0
+RUNNING_RUN_IN_CYCLES = 160
+RUNNING_RAMP_CYCLES = 12
+RUNNING_SPAN = 6e-3  # V
+RUNNING_FIRST = 100e-12  # s, first rise of the clock source
+RUNNING_RUN_IN_STEP = 5e-12
+RUNNING_STEP = 2e-12
+# Read where the slicer_offset bench stops, about 54 ps after the clock fall and before the
+# reset edge. An input within about 0.1 mV of the threshold is not yet resolved there at ss_hot.
+RUNNING_READ = 54e-12
 
 
 # LOGIC
@@ -217,6 +235,139 @@ def cosim_deck(env, vvp, modes, samples, spans, timing, stop):
     return "\n".join(deck) + "\n"
 
 
+# RUNNING CLOCK
+
+def running_levels(threshold):
+    """Pad input (V above vref) of every step cycle, up from threshold - RUNNING_SPAN and back."""
+    low, high = threshold - RUNNING_SPAN, threshold + RUNNING_SPAN
+    up = [low + (high - low) * step / RUNNING_RAMP_CYCLES for step in range(RUNNING_RAMP_CYCLES + 1)]
+    return up + up[-2::-1]
+
+
+def running_sources(vdd, period, common_mode, threshold):
+    """The free clock's source, the pad input's source and the stop time (s)."""
+    levels = running_levels(threshold)
+    cycles = RUNNING_RUN_IN_CYCLES + len(levels)
+    rises = RUNNING_FIRST + period * np.arange(cycles)
+    corners = [(0.0, 0.0)]
+    for rise in rises:
+        corners += [(rise - CLOCK_EDGE / 2, 0.0), (rise + CLOCK_EDGE / 2, vdd),
+                    (rise + period / 2 - CLOCK_EDGE / 2, vdd), (rise + period / 2 + CLOCK_EDGE / 2, 0.0)]
+    stop = rises[-1] + period / 2
+    # the evaluation halves of the step cycles, from just before each clock edge
+    grids = [rise - CLOCK_EDGE + RUNNING_STEP * np.arange(round((period / 2 + CLOCK_EDGE) / RUNNING_STEP) + 1)
+             for rise in rises[RUNNING_RUN_IN_CYCLES:]]
+    times = np.unique(np.round(np.concatenate([[time for time, _ in corners], *grids]) / 1e-15) * 1e-15)
+    clock = np.interp(times, [time for time, _ in corners], [level for _, level in corners])
+    clock_text = " ".join(f"{time:.7e} {level:.4g}" for time, level in zip(times, clock))
+
+    # the input moves in the middle of each reset half, before the rise that starts a step cycle
+    inputs = [(0.0, levels[0])]
+    for index, level in enumerate(levels[1:], 1):
+        change = rises[RUNNING_RUN_IN_CYCLES + index] - period / 4
+        inputs += [(change - CLOCK_EDGE / 4, levels[index - 1]), (change + CLOCK_EDGE / 4, level)]
+    input_text = " ".join(f"{time:.7e} {common_mode + level:.9g}" for time, level in inputs)
+    return f"Vck_src ck_src 0 pwl({clock_text})", f"Vin in_src 0 pwl({input_text})", stop
+
+
+def running_deck(env, common_mode, sample, code, threshold, period, waveform_file):
+    vdd = env["vdd"]
+    clock, source, stop = running_sources(vdd, period, common_mode, threshold)
+    deck = slicer_offset.slicer_deck(env, common_mode, clock=clock, latch_low=True, source=source)
+    lines = mismatch.alter_lines(sample)
+    lines += [f"alter vtrim{bit} dc={level:g}" for bit, level in
+              zip(reversed(range(slicer_offset.TRIM_BITS)), slicer_offset.trim_levels(code, vdd))]
+    lines += [
+        "save v(ck) v(outp) v(outn)",
+        f"tran 0.5p {stop:.6e} 0 {RUNNING_RUN_IN_STEP:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"wrdata {waveform_file} v(ck) v(outp) v(outn)",
+    ]
+    return slicer_offset.finish(deck, lines), stop
+
+
+def evaluations(wave, vdd):
+    """Decision and output difference (times from the clock fall, shifted to CLOCK_FALL) of every evaluation."""
+    falls = crossings(wave["time"], wave["v(ck)"], vdd / 2, rising=False)
+    difference = wave["v(outp)"] - wave["v(outn)"]
+    found = []
+    for fall in falls:
+        inside = (wave["time"] >= fall) & (wave["time"] <= fall + RUNNING_READ)
+        if fall + RUNNING_READ > wave["time"][-1] or np.count_nonzero(inside) < 3:
+            raise BenchError(f"no whole evaluation after the clock fall at {fall * 1e9:.4f} ns")
+        read = np.interp(fall + RUNNING_READ, wave["time"], difference)
+        if read == 0:
+            raise BenchError(f"the evaluation after {fall * 1e9:.4f} ns ends with equal outputs")
+        times = wave["time"][inside] - fall + slicer_offset.CLOCK_FALL
+        found.append((fall, 1 if read > 0 else 0, (times, difference[inside])))
+    return found
+
+
+def crossing(inputs, decided, name):
+    """Threshold at the one change of decision, from the inputs and evaluations of a run of steps."""
+    decisions = [decision for _, decision, _ in decided]
+    changes = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
+    if len(changes) != 1 or decisions[0] == decisions[-1]:
+        raise BenchError(f"the decisions {name} do not change once between {inputs[0] * 1e3:.3f} and"
+                         f" {inputs[-1] * 1e3:.3f} mV: {''.join(str(decision) for decision in decisions)}")
+    before, after = changes[0] - 1, changes[0]
+    pair = sorted([(inputs[before], decided[before]), (inputs[after], decided[after])], key=lambda item: item[0])
+    (low, (_, low_decision, low_wave)), (high, (_, high_decision, high_wave)) = pair
+    if (low_decision, high_decision) != (0, 1):
+        raise BenchError(f"the decisions {name} fall as the input rises about {low * 1e3:.3f} mV")
+    value = slicer_offset.interpolated((low, low_wave), (high, high_wave))
+    if value is None:
+        if high - low > slicer_offset.RESOLUTION * (1 + 1e-9):
+            raise BenchError(f"the evaluations {name} about {low * 1e3:.3f} mV cannot be interpolated")
+        value = 0.5 * (low + high)
+    return value
+
+
+def running_thresholds(wave, vdd, period, threshold):
+    """Thresholds (V above vref) under the free clock after a 0 (steps up) and after a 1 (steps down)."""
+    levels = running_levels(threshold)
+    found = evaluations(wave, vdd)
+    cycles = np.round((np.array([fall for fall, _, _ in found]) - RUNNING_FIRST) / period).astype(int)
+    if len(found) != RUNNING_RUN_IN_CYCLES + len(levels) or np.any(cycles != np.arange(len(found))):
+        raise BenchError(f"the free clock gave {len(found)} evaluations, {RUNNING_RUN_IN_CYCLES + len(levels)}"
+                         " expected, one a cycle")
+    if found[RUNNING_RUN_IN_CYCLES - 1][1] != 0:
+        raise BenchError(f"the run-in, {RUNNING_SPAN * 1e3:.0f} mV below the one-shot threshold, decided 1")
+    steps = found[RUNNING_RUN_IN_CYCLES:]
+    middle = RUNNING_RAMP_CYCLES
+    up = crossing(levels[:middle + 1], steps[:middle + 1], "stepping up")
+    down = crossing(levels[middle:], steps[middle:], "stepping down")
+    return up, down
+
+
+def worst_shift(one_shot, after_zero, after_one):
+    """The running-clock threshold less the one-shot threshold, the larger of the two in magnitude."""
+    return max([after_zero - one_shot, after_one - one_shot], key=abs)
+
+
+def running_measure(env, label, common_mode, seed, sample, code, threshold, period, nodes):
+    """Thresholds after a 0 and after a 1 under the free clock, and the mean trim step (V)."""
+    folder = env["folder"]
+    waveform_file = "trim_settle_running.txt"
+    (folder / waveform_file).unlink(missing_ok=True)
+    text, stop = running_deck(env, common_mode, sample, code, threshold, period, waveform_file)
+    run_ngspice(folder, "trim_settle_running", text)
+    wave = load(folder / waveform_file, ["v(ck)", "v(outp)", "v(outn)"], stop_time=stop)
+    after_zero, after_one = running_thresholds(wave, env["vdd"], period, threshold)
+
+    # The reference gate moves the threshold one for one, so a code is the gate's mean step
+    # over the span. Neighbouring codes differ from it (3.86 mV from code 9 to 10 against a
+    # mean of 4.51 mV, seed 1 at tt).
+    sessions = Sessions(env, f"trim_settle_running_{label}", common_mode, {seed: sample}, nodes)
+    ends = sessions.run("span", [Step(seed, 0, evaluate=False), Step(seed, slicer_offset.TRIM_CODES - 1, evaluate=False)])
+    step = (ends[1]["gate"] - ends[0]["gate"]) / (slicer_offset.TRIM_CODES - 1)
+    if not step > 0:
+        raise BenchError(f"the reference gate falls from code 0 to code {slicer_offset.TRIM_CODES - 1}")
+    return after_zero, after_one, step
+
+
 # CHECKS
 
 def check_counted(log, spans):
@@ -290,6 +441,12 @@ def main(argv=None):
             for index, (name, seed) in enumerate(SLICERS):
                 if name == label:
                     offsets[index] = found[seed]
+
+        label, seed = SLICERS[RUNNING_SLICER]
+        after_zero, after_one, step = running_measure(env, label, modes[label], seed, samples[seed],
+                                                      codes[RUNNING_SLICER], offsets[RUNNING_SLICER],
+                                                      plan["timing"]["ck8_ps"] * 1e-12, nodes)
+        shift = worst_shift(offsets[RUNNING_SLICER], after_zero, after_one)
     except (BenchError, WaveformError, ValueError, OSError) as error:
         sys.exit(f"trim_settle: error: {error}")
 
@@ -301,6 +458,11 @@ def main(argv=None):
         print(f"{slicer}_trimmed_mv = {offsets[index] * 1e3:.3f}")
     print(f"slicers = {len(SLICERS)}")
     print(f"worst_trimmed_mv = {max(abs(value) for value in offsets.values()) * 1e3:.3f}")
+    print(f"running_after_zero_mv = {after_zero * 1e3:.3f}")
+    print(f"running_after_one_mv = {after_one * 1e3:.3f}")
+    print(f"running_trim_step_mv = {step * 1e3:.3f}")
+    print(f"running_shift_mv = {shift * 1e3:.3f}")
+    print(f"running_shift_codes = {shift / step:.3f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

@@ -120,8 +120,16 @@ Nnx_ref outp outn vss vss nmos_lvt l=20n nfin=4 $ regenerates against the latch 
 * RESET
 Nrst_xd x_data ck vss vss nmos_lvt l=20n nfin=1 $ clears x_data within the high half
 Nrst_xr x_ref ck vss vss nmos_lvt l=20n nfin=1 $ clears x_ref within the high half
-Nrst_on outn ck vss vss nmos_lvt l=20n nfin=1 $ clears outn within the high half
-Nrst_op outp ck vss vss nmos_lvt l=20n nfin=1 $ clears outp within the high half
+Nrst_on outn ck vss vss nmos_lvt l=20n nfin=2 $ two fins, since one left the last decision's 2 mV on the outputs at ss_hot
+Nrst_op outp ck vss vss nmos_lvt l=20n nfin=2 $ two fins, since one left the last decision's 2 mV on the outputs at ss_hot
+Nrst_tail tail ck vss vss nmos_lvt l=20n nfin=1 $ empties the tail, which otherwise starts each evaluation at a level set by the clock rate
+
+* KICKBACK CANCEL
+* Each evaluation pushes charge from the pair's gate through its switch into Ctrim and each
+* reset draws it back, so under a running clock trim_out sat about 4 mV (tt) below its
+* stopped-clock level at every clock fall. A copy of the input device with source and drain
+* on ck moves the opposite charge at each edge.
+Ncancel ck trim_out ck vdd pmos_slvt l=20n nfin=6 $ six fins as the pair, since ck swings as the pair's tail and drains do, inverted
 
 * WIRE LOAD
 Cw_cal_b cal_b vss {0.15f*wire_scale}
