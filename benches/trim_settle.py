@@ -46,16 +46,17 @@ TAG_GROUPS = 256
 # One slicer also runs at its final code under a free 8 GHz clock. Its pad input is held
 # RUNNING_SPAN below the one-shot threshold through the run-in, then stepped once a cycle up
 # to RUNNING_SPAN above it and back. The 20 ns run-in is about 2.3 time constants of the trim
-# node at ss_hot and ss_cold, so a drift of that node shows at 90%. The run-in may take 5 ps
-# steps, since the trim node's level at 4 ps stayed within 0.05 mV of its level at 0.5 ps,
-# but the decisions need 2 ps (3 ps moved the threshold by 1 mV), so PWL points every
-# RUNNING_STEP bound the step in the evaluation half of every step cycle.
+# node at ss_hot and ss_cold, so a drift of that node shows at 90%. The run-in may take 4 ps
+# steps, since the trim node's level at 4 ps stayed within 0.05 mV of its level at 0.5 ps.
+# Plain 5 ps steps stopped on a time step too small at ff_cold, and PWL points every 5 ps
+# doubled the run's cost. The decisions need 2 ps (3 ps moved the threshold by 1 mV), so
+# PWL points every RUNNING_STEP bound the step in the evaluation half of every step cycle.
 RUNNING_SLICER = 0
 RUNNING_RUN_IN_CYCLES = 160
 RUNNING_RAMP_CYCLES = 12
 RUNNING_SPAN = 6e-3  # V
 RUNNING_FIRST = 100e-12  # s, first rise of the clock source
-RUNNING_RUN_IN_STEP = 5e-12
+RUNNING_RUN_IN_STEP = 4e-12
 RUNNING_STEP = 2e-12
 # Read where the slicer_offset bench stops, about 54 ps after the clock fall and before the
 # reset edge. An input within about 0.1 mV of the threshold is not yet resolved there at ss_hot.
@@ -333,9 +334,9 @@ def running_thresholds(wave, vdd, period, threshold):
     if len(found) != RUNNING_RUN_IN_CYCLES + len(levels) or np.any(cycles != np.arange(len(found))):
         raise BenchError(f"the free clock gave {len(found)} evaluations, {RUNNING_RUN_IN_CYCLES + len(levels)}"
                          " expected, one a cycle")
-    if found[RUNNING_RUN_IN_CYCLES - 1][1] != 0:
-        raise BenchError(f"the run-in, {RUNNING_SPAN * 1e3:.0f} mV below the one-shot threshold, decided 1")
     steps = found[RUNNING_RUN_IN_CYCLES:]
+    if steps[0][1] != 0:
+        raise BenchError(f"the first step, {RUNNING_SPAN * 1e3:.0f} mV below the one-shot threshold, decided 1")
     middle = RUNNING_RAMP_CYCLES
     up = crossing(levels[:middle + 1], steps[:middle + 1], "stepping up")
     down = crossing(levels[middle:], steps[middle:], "stepping down")

@@ -100,7 +100,7 @@ def test_free_clock_without_a_change_of_decision_fails(monkeypatch):
 
 def test_free_clock_decided_high_in_the_run_in_fails(monkeypatch):
     wave = free_clock_wave(monkeypatch, after_zero=-20e-3, after_one=-20e-3)
-    with pytest.raises(trim_settle.BenchError, match="run-in"):
+    with pytest.raises(trim_settle.BenchError, match="first step"):
         trim_settle.running_thresholds(wave, VDD, PERIOD, 1e-3)
 
 
