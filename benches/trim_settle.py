@@ -45,21 +45,25 @@ TAG_GROUPS = 256
 
 # One slicer also runs at its final code under a free 8 GHz clock. Its pad input is held
 # RUNNING_SPAN below the one-shot threshold through the run-in, then stepped once a cycle up
-# to RUNNING_SPAN above it and back. The 20 ns run-in is about 2.3 time constants of the trim
-# node at ss_hot and ss_cold, so a drift of that node shows at 90%. The run-in may take 4 ps
-# steps, since the trim node's level at 4 ps stayed within 0.05 mV of its level at 0.5 ps.
-# Plain 5 ps steps stopped on a time step too small at ff_cold, and PWL points every 5 ps
-# doubled the run's cost. The decisions need 2 ps (3 ps moved the threshold by 1 mV), so
-# PWL points every RUNNING_STEP bound the step in the evaluation half of every step cycle.
+# to RUNNING_SPAN above it and back, so a threshold that moved further (about two thirds of
+# a code) stops the bench. With 1 mV steps a step next to the threshold at ss_hot stayed
+# undecided for 40 ps and could not be interpolated.
+#
+# The 20 ns run-in is about 2.3 time constants of the trim node at ss_hot and ss_cold, so a
+# drift of that node shows at 90%. The run-in may take 4 ps steps, since the trim node's
+# level at 4 ps stayed within 0.05 mV of its level at 0.5 ps. Plain 5 ps steps stopped on a
+# time step too small at ff_cold, and PWL points every 5 ps doubled the run's cost. The
+# decisions need 2 ps (3 ps moved the threshold by 1 mV), so PWL points every RUNNING_STEP
+# bound the step in the evaluation half of every step cycle.
 RUNNING_SLICER = 0
 RUNNING_RUN_IN_CYCLES = 160
 RUNNING_RAMP_CYCLES = 12
-RUNNING_SPAN = 6e-3  # V
+RUNNING_SPAN = 3e-3  # V, in steps of 0.5 mV, which slicer_offset reads by their midpoint if need be
 RUNNING_FIRST = 100e-12  # s, first rise of the clock source
 RUNNING_RUN_IN_STEP = 4e-12
 RUNNING_STEP = 2e-12
 # Read where the slicer_offset bench stops, about 54 ps after the clock fall and before the
-# reset edge. An input within about 0.1 mV of the threshold is not yet resolved there at ss_hot.
+# reset edge. A step within about 0.1 mV of the threshold is not yet resolved there at ss_hot.
 RUNNING_READ = 54e-12
 
 
