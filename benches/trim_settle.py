@@ -366,10 +366,11 @@ def running_measure(env, label, common_mode, seed, sample, code, threshold, peri
     # over the span. Neighbouring codes differ from it (3.86 mV from code 9 to 10 against a
     # mean of 4.51 mV, seed 1 at tt).
     sessions = Sessions(env, f"trim_settle_running_{label}", common_mode, {seed: sample}, nodes)
-    ends = sessions.run("span", [Step(seed, 0, evaluate=False), Step(seed, slicer_offset.TRIM_CODES - 1, evaluate=False)])
-    step = (ends[1]["gate"] - ends[0]["gate"]) / (slicer_offset.TRIM_CODES - 1)
+    top = slicer_offset.TRIM_CODES - 1
+    ends = sessions.run("span", [Step(seed, 0, evaluate=False), Step(seed, top, evaluate=False)])
+    step = (ends[1]["gate"] - ends[0]["gate"]) / top
     if not step > 0:
-        raise BenchError(f"the reference gate falls from code 0 to code {slicer_offset.TRIM_CODES - 1}")
+        raise BenchError(f"the reference gate falls from code 0 to code {top}")
     return after_zero, after_one, step
 
 

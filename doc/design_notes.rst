@@ -234,9 +234,115 @@ Slicer
   running through the whole search (trapezoidal, 2 ps steps, 6.4 CPU minutes on the old
   wait and 21 on the new) ended three of the four slicers at code 7 at ss_hot on the old
   wait, and one code higher than the bench on three slicers at tt and two at ss_hot on the
-  new wait. The slicer's threshold under a running clock thus differs from the one-shot
-  threshold that ``slicer_offset`` and the bench's short spans see by up to about a code.
-  That is not analysed (``running_clock_offset`` in the pending list).
+  new wait. The slicer's threshold under a running clock thus differed from the one-shot
+  threshold that ``slicer_offset`` and the bench's short spans see by up to about a code
+  (Threshold under a running clock, below).
+- **Threshold under a running clock.** We ran one slicer with its trim DAC, SR latch and
+  latch load in scratch decks, the pad input at a DC level or stepped by 0.04 mV a cycle
+  after a 40 ns run-in, once as a single evaluation from the operating point and once under
+  the running 8 GHz clock (trapezoidal, 2 ps step limit, schematic). At tt seed 1 at code 9
+  on the long-route tap decided at -1.58 mV one-shot and at -6.30 mV under the clock (input
+  less vref). Three causes were found.
+
+  - Every evaluation pushes charge from the reference gate through its switch into Ctrim,
+    and every reset draws it back. Under the clock trim_out therefore steps by about
+    7.5 mV between the two halves. Its average stays within 0.06 mV of the operating point,
+    since Rtrim carries no extra current, so at each clock fall trim_out sat 4.0 mV below
+    the level that a one-shot evaluation starts from. The data gate's charge goes to the
+    150 fF pad or to vref, which hardly move. Without mismatch at code 16 the two thresholds
+    differed by -3.79 mV, and by +0.08 mV with Ctrim raised to 20 pF in a scratch copy.
+  - The tail has no reset device. From the operating point an evaluation starts with the
+    tail at 120 mV, under the clock at 184 mV (seed 1, code 9), which changes how much each
+    device's mismatch counts. With trim_out held by the 20 pF, seed 1 still moved by
+    -1.05 mV at code 9 and -0.77 mV at code 16, and the slicer without mismatch by less than
+    0.1 mV.
+  - At ss_hot the one-fin output reset left about 1 mV on each output at the end of the
+    reset half, 2 mV apart in favour of the last decision. The threshold after a run of ones
+    then sat 1.48 mV below the one after a run of zeros (seed 1, code 9, long tap). At tt the
+    two agreed within the 0.1 mV of the ramp.
+
+  The slicer now carries a copy of the input device (slvt, six fins as the pair) with its
+  gate on trim_out and source and drain on ck, which moves the opposite charge at every
+  clock edge, since ck swings as the pair's tail and drains do, inverted. A one-fin NMOS
+  empties the tail in the reset half, and the output reset devices have two fins. With four
+  and eight fins the cancel device left -1.19 and +1.50 mV at tt (code 16, no mismatch,
+  one-fin output reset), and six fins +0.14 mV. The same scratch decks on the mended slicer
+  give these running thresholds less the one-shot ones (mV, after a run of zeros and after
+  a run of ones):
+
+  ========  ================  ================  ================  ================
+  corner    long tap, mended  long tap, before  vdd/2, mended     vdd/2, before
+  ========  ================  ================  ================  ================
+  tt        +0.10, +0.14      -4.78, -4.74      +0.14, +0.22      -2.42, -2.34
+  ss_hot    +0.06, +0.14      -2.74, -4.22      +0.06, +0.18      -1.82, -2.22
+  ss_cold   +0.06, +0.10      -3.82, -4.06      +0.10, +0.26      -1.86, -1.86
+  ff_cold   +0.18, +0.22      -4.90, -4.86      +0.26, +0.30      -2.98, -2.94
+  ========  ================  ================  ================  ================
+
+  The long tap is seed 1 at code 9 and vdd/2 seed 18 at code 11. A quarter of a trim code
+  is 1.0 to 1.2 mV over the four corners.
+
+  The one-shot threshold at code 16 moved with the change, because trim_out no longer rises
+  inside the evaluation. ``slicer_decision`` (``signoff sim signoff/lane.toml
+  slicer_decision --corner tt`` on 1f05fac, schematic) reads 0.09 mV at the long-route tap
+  and -1.03 mV at vdd/2, against 6.12 and 3.43 mV on 0a424dc. Its decision time is 20.23,
+  26.76, 31.33 and 14.89 ps at tt, ss_hot, ss_cold and ff_cold (19.53 ps at tt before).
+  The same command for ``slicer_offset`` reads 9.11, 7.58, 8.56 and 8.68 mV after trim at
+  tt, ss_hot, ss_cold and ff_cold (8.95, 8.10, 8.80 and 8.80 mV in Trim current at the hot
+  crossings), with the same trim spans and trim currents. ``slicer_latch`` delivers its 32
+  decisions at the four corners and now decides none against its sign.
+
+  ``trim_settle`` now runs its first slicer (seed 1 at the long-route tap, where the shift
+  was largest in the scratch decks before the change) at
+  its final code under a free clock after the calibration: a 20 ns run-in 3 mV below its
+  one-shot threshold, then steps of 0.5 mV once a cycle up to 3 mV above it and back. Each
+  threshold comes from the two step cycles about the change of decision, read as
+  ``slicer_offset`` reads a pair of one-shot evaluations. The larger difference from the
+  bench's one-shot threshold, in mean trim steps of that slicer, is the project row
+  ``running_clock_threshold`` (within a quarter of a code). On the former slicer the run
+  stops, since its first step, 3 mV below the one-shot threshold, decides 1 (tt, the bench's
+  code on a scratch deck). On 1f16230 (``signoff sim signoff/lane.toml trim_settle --corner
+  C``, schematic) it reads:
+
+  ========  ==============  ==============  ========  =======  =======  =====  ===========
+  corner    final codes     worst trimmed   one-shot  after 0  after 1  step   shift
+  ========  ==============  ==============  ========  =======  =======  =====  ===========
+  tt        10, 11, 11, 12  3.44 (5.85)     -3.44     -3.57    -3.35    4.51   -0.03 codes
+  ss_hot    10, 11, 11, 12  3.94 (7.75)     -2.31     -2.47    -2.06    4.83   +0.05 codes
+  ss_cold   10, 11, 11, 11  7.27 (3.97)     -0.23     -0.55    -0.41    4.02   -0.08 codes
+  ff_cold   11, 12, 11, 12  4.31 (6.73)     -2.26     -1.60    -1.40    4.63   +0.19 codes
+  ========  ==============  ==============  ========  =======  =======  =====  ===========
+
+  Offsets are in mV, with the bench's ``review_v8_trim_settled`` figure before the change
+  (0a424dc) in brackets. The final codes are one or two higher than before on all but one
+  slicer, as the code-16 threshold fell. The step is the mean trim step of the measured
+  slicer. The free-clock run costs 14 to 15 CPU seconds a corner. The bench took 91 to 119
+  CPU seconds a corner on a shared machine (load about 6 on eight cores), against 82 to 99
+  before on a quiet one.
+
+  The threshold depends on the time step. Before the change at tt (seed 1, code 9) the
+  one-shot threshold read -1.58, -1.22, -0.88 and -0.86 mV at step limits of 2, 1, 0.5 and
+  0.25 ps, and the running one -6.22, -4.97 and -4.72 mV at 2, 1 and 0.5 ps (24 ns run-in),
+  so the shift was -3.84 mV at 0.5 ps against -4.64 mV at 2 ps. After the change (code 10)
+  the shift was +0.04 mV at 0.5 ps and +0.11 mV at 2 ps, as the mean of the two running
+  thresholds. The one-shot thresholds of ``slicer_offset``, with their 2 ps limit, thus
+  carry about 0.3 to 0.7 mV of step error at tt, which was not pursued.
+- **Long-route reference after the kickback cancel.** ``lane_long`` at tt (``signoff sim
+  signoff/lane.toml lane_long --corner tt -j 1`` on 1f05fac, schematic) carried 128 bits
+  without an error in all three cases, but ``review_s2_reference`` read -4.29 mV against
+  3 mV (-1.50 mV on 0a424dc), and the split cases -4.05 and -4.96 mV against 5 mV (-1.03
+  and -0.35 mV). The lane's slicers take the codes that training finds on the model. Before
+  the change the model's slicer read +6.24 mV at code 16 and trained to code 14 at
+  -2.99 mV. Now it reads +0.09 mV at code 16 and keeps that code. The vertical scan sets the
+  decision threshold, vref plus that trimmed offset, which sat 4.5 mV before and 4.2 mV
+  after below the lane's steady midpoint, so vref now sits 2.9 mV lower (reference code 13
+  against 16). The row thus depends on where the slicer trim happens to land within a code
+  of about 4.5 mV, while the threshold itself sits more than 3 mV from the steady midpoint.
+  It is on the pending list and not mended. ``lane_short`` at tt kept every row (reference -2.65,
+  -2.71 and -2.48 mV). The long route's energy is 0.2462 pJ/b against 0.2460 (slicers 1.51
+  against 1.38 fJ/b), and the clock excess that the lane prints rose from 141.89 to
+  144.85 ps with the added clock load. The parameter sets in ``tests/cases`` were made with
+  the former slicer and were not regenerated.
 - **Comparisons in the control language.** The first ``slicer_latch`` run reported 32 false
   hold failures, because ngspice reads ``let decision = vp > vn`` as output redirection and
   a settled -0.15 mV matched the -1 failure marker. The deck compares with ``gt`` and

@@ -75,7 +75,8 @@ def free_clock_wave(monkeypatch, after_zero, after_one, threshold=1e-3, levels=N
         growth = (inputs[cycle] - threshold_now) * np.exp((time[active] - fall) / 5e-12)
         difference[active] = np.clip(growth, -VDD, VDD)
         last = 1 if inputs[cycle] > threshold_now else 0
-    return {"time": time, "v(ck)": clock, "v(outp)": np.maximum(difference, 0.0), "v(outn)": np.maximum(-difference, 0.0)}
+    return {"time": time, "v(ck)": clock,
+            "v(outp)": np.maximum(difference, 0.0), "v(outn)": np.maximum(-difference, 0.0)}
 
 
 def test_free_clock_thresholds_known_answer(monkeypatch):

@@ -180,7 +180,7 @@ The short route's assist segments drive only in the UI after a transition, so th
 
 Mismatch runs draw a threshold offset for every device of the blocks under test from a normal distribution of 20 mV sigma on one fin, over the root of the device's fin count (nfin times m), and set it as the device's `delvtrand` (`benches/mismatch.py`). The seeds are fixed: seeds 1 to 30, one sample each. The `slicer_offset` bench runs them on the slicer and its trim DAC (bias masters and sinks included) at every corner, and the `clock_skew` bench on the clock receiver, both buffers and both deskew lines at tt.
 
-The `slicer_offset` bench judges each trim code from an operating point, so its trim node has always settled. The `trim_settle` bench calibrates four slicers (seeds 1 and 3 at the long-route tap, 4 and 18 at vdd/2, the first two at each common mode whose settled code in the `slicer_offset` run at tt lay between 8 and 11) in one transient around the receive logic of two bits in Icarus (sequencer, deserializer, checker, lane monitor and `viepp_offset_cal`). The slicers are clocked at 8 GHz from two ck8 periods before each word that the logic counts to one period after it, and the bench checks that the counted decisions fall inside those spans. The offset after trim is then measured at the final codes as in `slicer_offset`. With the calibration wait of 48 words it reads 5.849, 7.750, 3.967 and 6.731 mV at tt, ss_hot, ss_cold and ff_cold (limit 12, schematic, the `trim_settle` jobs of the whole run on e64331f named in section Results), where the run on 3225a17 read 5.845, 7.122, 3.981 and 6.810 mV with the former trim DAC. With the former 10 words and the former DAC it read 14.34, 26.09, 19.53 and 18.30 mV (`signoff sim signoff/lane.toml trim_settle --corner CORNER`, design notes, Calibration voting before the trim node settled). With the clock running through the whole search (scratch copies of the bench at tt and ss_hot, with the former DAC) two or three of the four slicers ended one code higher on the 48-word wait, so the threshold under a running clock differs from the one-shot threshold by up to about a code, which is open (`running_clock_offset` in `signoff/pending`). The clock path's worst skew over the 30 seeds is -8.71 ps at code 127 (3.45 ps sigma, with the 352-fin buffer and the deskew line's slvt stage P devices and loads, `clock_skew` at tt in the same run, schematic), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts of the earlier lvt line reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
+The `slicer_offset` bench judges each trim code from an operating point, so its trim node has always settled. The `trim_settle` bench calibrates four slicers (seeds 1 and 3 at the long-route tap, 4 and 18 at vdd/2, the first two at each common mode whose settled code in the `slicer_offset` run at tt lay between 8 and 11) in one transient around the receive logic of two bits in Icarus (sequencer, deserializer, checker, lane monitor and `viepp_offset_cal`). The slicers are clocked at 8 GHz from two ck8 periods before each word that the logic counts to one period after it, and the bench checks that the counted decisions fall inside those spans. The offset after trim is then measured at the final codes as in `slicer_offset`. With the calibration wait of 48 words it reads 5.849, 7.750, 3.967 and 6.731 mV at tt, ss_hot, ss_cold and ff_cold (limit 12, schematic, the `trim_settle` jobs of the whole run on e64331f named in section Results), where the run on 3225a17 read 5.845, 7.122, 3.981 and 6.810 mV with the former trim DAC. With the former 10 words and the former DAC it read 14.34, 26.09, 19.53 and 18.30 mV (`signoff sim signoff/lane.toml trim_settle --corner CORNER`, design notes, Calibration voting before the trim node settled). With the clock running through the whole search (scratch copies of the bench at tt and ss_hot, with the former DAC) two or three of the four slicers ended one code higher on the 48-word wait, so the threshold under a running clock differed from the one-shot threshold by up to about a code. The slicer now cancels the charge that each evaluation pushed into its trim node, empties its tail in reset and clears its outputs with two-fin devices (design notes, Threshold under a running clock). The bench also runs its first slicer at its final code under a free clock, and the threshold there differs from the one-shot one by -0.03, +0.05, -0.08 and +0.19 trim codes at tt, ss_hot, ss_cold and ff_cold (row `running_clock_threshold`, at most a quarter of a code), with 3.44, 3.94, 7.27 and 4.31 mV after trim (`signoff sim signoff/lane.toml trim_settle --corner CORNER` on 1f16230, schematic). The clock path's worst skew over the 30 seeds is -8.71 ps at code 127 (3.45 ps sigma, with the 352-fin buffer and the deskew line's slvt stage P devices and loads, `clock_skew` at tt in the same run, schematic), against 2 ps. The deskew lines' stage inverters carry most of it, three sizing attempts of the earlier lvt line reached -5.9 ps at best, and 2 ps would need about 50 times their fins, so the row stays open. A separately trained code for each line, outlined in `doc/design_notes.rst`, is the fix that fits.
 
 ## Use
 
