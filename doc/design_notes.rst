@@ -316,9 +316,9 @@ Slicer
   Offsets are in mV, with the bench's ``review_v8_trim_settled`` figure before the change
   (0a424dc) in brackets. The final codes are one or two higher than before on all but one
   slicer, as the code-16 threshold fell. The step is the mean trim step of the measured
-  slicer. The free-clock run costs 14 to 15 CPU seconds a corner. The bench took 91 to 119
-  CPU seconds a corner on a shared machine (load about 6 on eight cores), against 82 to 99
-  before on a quiet one.
+  slicer. The free-clock run costs 14 to 15 CPU seconds a corner, and the whole bench took
+  94.5 CPU seconds at tt on 8e708e6 against 92.3 on 0a424dc. The calibration transient
+  alone varied from 80 to 105 CPU seconds a corner between runs on the shared machine.
 
   The threshold depends on the time step. Before the change at tt (seed 1, code 9) the
   one-shot threshold read -1.58, -1.22, -0.88 and -0.86 mV at step limits of 2, 1, 0.5 and
