@@ -63,7 +63,8 @@ RUNNING_FIRST = 100e-12  # s, first rise of the clock source
 RUNNING_RUN_IN_STEP = 4e-12
 RUNNING_STEP = 2e-12
 # Read where the slicer_offset bench stops, about 54 ps after the clock fall and before the
-# reset edge. A step within about 0.1 mV of the threshold is not yet resolved there at ss_hot.
+# reset edge. No resolved level is asked for, since at ss_hot a step next to the threshold
+# still stood at 205 mV of output difference 50 ps after the clock fall.
 RUNNING_READ = 54e-12
 
 
