@@ -252,10 +252,10 @@ Slicer
     150 fF pad or to vref, which hardly move. Without mismatch at code 16 the two thresholds
     differed by -3.79 mV, and by +0.08 mV with Ctrim raised to 20 pF in a scratch copy.
   - The tail has no reset device. From the operating point an evaluation starts with the
-    tail at 120 mV, under the clock at 184 mV (seed 1, code 9), which changes how much each
-    device's mismatch counts. With trim_out held by the 20 pF, seed 1 still moved by
-    -1.05 mV at code 9 and -0.77 mV at code 16, and the slicer without mismatch by less than
-    0.1 mV.
+    tail at 120 mV, under the clock at 184 mV (seed 1, code 9). With trim_out held by the
+    20 pF, seed 1 still moved by -1.05 mV at code 9 and -0.77 mV at code 16, the slicer
+    without mismatch by less than 0.1 mV, and seed 1 at code 16 by +0.08 mV once a scratch
+    device emptied the tail in reset.
   - At ss_hot the one-fin output reset left about 1 mV on each output at the end of the
     reset half, 2 mV apart in favour of the last decision. The threshold after a run of ones
     then sat 1.48 mV below the one after a run of zeros (seed 1, code 9, long tap). At tt the
