@@ -738,8 +738,9 @@ def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
         "Xlat_even outp_even outn_even q_even vdd_rx_slc 0 rx_sr_latch",
         "Xlat_odd outp_odd outn_odd q_odd vdd_rx_slc 0 rx_sr_latch",
         "Vrst rst 0 0",
-        "Xdiv4 ckd ckbd rst ck4 ck4b vdd_rx_dmx 0 rx_divider2",
-        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ckd", "ckbd", "outp_even", "outn_even",
+        "Xret rst ckd ckdb rst_div vdd_rx_dmx 0 rx_reset_retime",
+        "Xdiv4 ckd ckdb rst_div ck4 ck4b vdd_rx_dmx 0 rx_divider2",
+        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ckd", "ckbd", "ckdb", "rst_div", "outp_even", "outn_even",
                                                                "outp_odd", "outn_odd", "q_even", "q_odd", "ck4", "ck4b")),
         "",
     ]

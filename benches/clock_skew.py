@@ -180,8 +180,9 @@ def circuit(env, windows, receiver_start):
         f"Xslc_even slicer_in slicer_ref ckbd outp_even outn_even vdd_load 0 {CORE}",
         f"Xslc_odd slicer_in slicer_ref ckd outp_odd outn_odd vdd_load 0 {CORE}",
         "Vrst rst 0 0",
-        "Xdiv4 ckd ckbd rst ck4 ck4b vdd_load 0 rx_divider2",
-        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ckd", "ckbd", "outp_even", "outn_even",
+        "Xret rst ckd ckdb rst_div vdd_load 0 rx_reset_retime",
+        "Xdiv4 ckd ckdb rst_div ck4 ck4b vdd_load 0 rx_divider2",
+        *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ckd", "ckbd", "ckdb", "rst_div", "outp_even", "outn_even",
                                                                "outp_odd", "outn_odd", "ck4", "ck4b")),
         "",
         # The clock path has no operating point, so the run starts from zero with the

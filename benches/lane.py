@@ -52,20 +52,14 @@ SERIAL_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]  # s index of serial bit k within its wo
 FIRST_BIT = 174e-12
 
 # Receive side: q0..q7 change just after a rising edge of ck2o and are read at
-# its falling edges after RX_VALID, q0 the earliest bit of the word. The reset is
-# released in the high half of ckd that ends between 0.52 and 0.645 ns, and the divider
-# counts the next ckd rise as its first. The first falling edge of ck2o after it (1.07 ns
-# at tt) still holds a stale bit and the second (1.58 ns at tt, 1.61 ns at ss_cold) holds
-# a whole word. RX_VALID sits between them, and the run's stop lies 8 ns after it, so
-# sixteen falling edges of ck2o follow it wherever they fall. The sixteenth word is read
-# at 9.11 ns at ss_cold.
-RESET_WINDOW = 0.52e-9  # earliest ckd fall that ends the reset
-# A release 21 ps or less before the ckd fall left the divider stopped with the dies split
-# (receiving die slow), and 17 ps after the ckd rise was still counted right at ss_cold.
-# The release therefore follows the trained ckd edge, whose phase the block benches give
-# within 1.3 ps of the lane's, and lands near the middle of its high half.
-RESET_LEAD = 27e-12  # middle of the release before the ckd fall
-CK8_RISE = 128.2e-12  # first rising crossing of ck8 behind its INVx2 at tt
+# its falling edges after RX_VALID, q0 the earliest bit of the word. The bench releases the
+# bit's reset at RESET_RELEASE, at no particular phase of ckd, and rx_reset_retime releases
+# the dividers after the second or third rising edge of ckd that follows, between about 0.5
+# and 0.65 ns. The divider counts the next ckd rise as its first. The first falling edge of
+# ck2o after it (about 1.1 to 1.25 ns) still holds a stale bit and the second holds a whole
+# word. RX_VALID sits between them, and the run's stop lies 8 ns after it, so sixteen
+# falling edges of ck2o follow it wherever they fall.
+RESET_RELEASE = 0.345e-9  # middle of the release
 SUPPLY_RAMP = 100e-12  # as lane_common.sp
 RX_VALID = 1.3e-9
 
@@ -127,8 +121,8 @@ class Start:
         return self.late_words * WORD
 
     @property
-    def reset_window(self):
-        return RESET_WINDOW + self.shift
+    def reset_release(self):
+        return RESET_RELEASE + self.shift
 
     @property
     def rx_valid(self):
@@ -205,14 +199,6 @@ def stimulus(vdd, start=PLAIN_START):
     for name in AGGRESSORS:
         lines.append(pwl(name, f"{name}_source", times, aggressors[name], AGGRESSOR_EDGE, vdd))
     return "\n".join(lines) + "\n", serial
-
-
-def reset_release(parameters, codes, start=PLAIN_START):
-    """Middle of the reset's release, RESET_LEAD before the first ckd fall after the start's reset window."""
-    fall = parameters.sample_odd_s[int(codes["deskew"])] - parameters.aperture_s  # ck8 rise to a ckd fall
-    first = CK8_RISE + fall
-    first += np.ceil((start.reset_window - first) / PERIOD) * PERIOD
-    return first - RESET_LEAD
 
 
 def reset_stimulus(release):
@@ -476,9 +462,7 @@ def main(argv=None):
             budget = model_bench.budget_figures(parameters, codes, details)
             (env["folder"] / "codes.sp").write_text(codes_deck(codes, parameters))
             (env["folder"] / "start.sp").write_text(front_end_start(route, env, parameters, codes))
-            release = reset_release(parameters, codes, start)
-            cost["reset_release_ps"] = f"{release * 1e12:.1f}"
-            (env["folder"] / "stimulus.sp").write_text(text + reset_stimulus(release))
+            (env["folder"] / "stimulus.sp").write_text(text + reset_stimulus(start.reset_release))
             waveform_file = env["folder"] / f"lane_{route.name}.txt"
             deck, probes, stop = write_deck(route, env, waveform_file, start)
             deck_file = env["folder"] / f"lane_{route.name}.sp"

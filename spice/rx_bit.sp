@@ -3,7 +3,9 @@
 + vdd_fe vdd_slc vdd_dmx vdd_dsk vss
 
 * OUTPUT TIMING
-* Rising edges of the deskewed CK (ckd) are counted from 0, the first one after rst falls.
+* Rising edges of the deskewed CK (ckd) are counted from 0, the first one after the retimed
+* reset (rst_div) falls. rst_div falls about 20 ps (tt) after the second rising edge of ckd
+* that finds rst low, so edge 0 comes two or three periods after the release of rst.
 * E(k) is the bit that the even slicer decides at rising edge k, O(k) the bit that the odd
 * slicer decides at the falling edge after it. ck2o rises about 96 ps (tt) after rising
 * edges 1, 5, 9 and so on. q0 to q7 change about 55 ps after every rising edge of ck2o and
@@ -42,11 +44,15 @@ Xlat_odd outp_odd outn_odd q_odd_latch vdd_slc vss rx_sr_latch
 * phase its late capture.
 Xhold_odd q_odd_latch q_odd vdd_dmx vss rx_hold_delay
 
-* DIVIDERS
+* RESET RETIMING AND DIVIDERS
+* The logic releases rst at any phase, so the retimer releases the dividers early in a high
+* half of ckd. The retimer and the first divider take ckd and the retimer's own inversion of
+* it (ckdb), never ckbd, whose edges can lie several picoseconds off at equal codes.
 * The 2 GHz divider toggles on the falling edge of ck4, half a 4 GHz period away from the
 * moment the first demux stage changes its outputs.
-Xdiv4 ckd ckbd rst ck4 ck4b vdd_dmx vss rx_divider2
-Xdiv2 ck4b ck4 rst ck2o ck2b vdd_dmx vss rx_divider2
+Xret rst ckd ckdb rst_div vdd_dmx vss rx_reset_retime
+Xdiv4 ckd ckdb rst_div ck4 ck4b vdd_dmx vss rx_divider2
+Xdiv2 ck4b ck4 rst_div ck2o ck2b vdd_dmx vss rx_divider2
 
 * DEMUX, 4 GHZ
 Xdmx4_even q_even ck4 even_a even_b vdd_dmx vss rx_demux2
@@ -62,6 +68,8 @@ Xdmx2_even_b even_b ck2o q3 q7 vdd_dmx vss rx_demux2
 Cw_vref vref vss {0.15f*wire_scale}
 Cw_ckd ckd vss {0.15f*wire_scale}
 Cw_ckbd ckbd vss {0.15f*wire_scale}
+Cw_ckdb ckdb vss {0.15f*wire_scale}
+Cw_rst_div rst_div vss {0.15f*wire_scale}
 Cw_outp_even outp_even vss {0.15f*wire_scale}
 Cw_outn_even outn_even vss {0.15f*wire_scale}
 Cw_outp_odd outp_odd vss {0.15f*wire_scale}

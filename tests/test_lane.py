@@ -200,8 +200,8 @@ def test_run_holds_a_whole_energy_period_and_enough_words(start):
 
 def test_plain_start_keeps_the_bench_constants():
     start = lane_bench.PLAIN_START
-    assert (start.reset_window, start.rx_valid, start.energy_start, start.bits, start.pattern_start) == (
-        lane_bench.RESET_WINDOW, lane_bench.RX_VALID, lane_bench.ENERGY_START, lane_bench.SIMULATED_BITS,
+    assert (start.reset_release, start.rx_valid, start.energy_start, start.bits, start.pattern_start) == (
+        lane_bench.RESET_RELEASE, lane_bench.RX_VALID, lane_bench.ENERGY_START, lane_bench.SIMULATED_BITS,
         lane_bench.PATTERN_START)
 
 
@@ -233,19 +233,10 @@ def test_missing_or_garbled_wire_scale_fails(monkeypatch):
         lane_bench.start_for()
 
 
-@pytest.mark.parametrize("odd_delay", [407.4e-12, 470e-12, 530e-12])
-def test_reset_is_released_before_a_ckd_fall_in_its_window(odd_delay):
-    from test_parameters import make_parameters
-    parameters = make_parameters()
-    code = 40
-    parameters.sample_odd_s[code] = odd_delay + parameters.aperture_s
-    release = lane_bench.reset_release(parameters, {"deskew": code})
-    fall = release + lane_bench.RESET_LEAD
-    assert lane_bench.RESET_WINDOW <= fall < lane_bench.RESET_WINDOW + lane_bench.PERIOD
-    # a whole number of ck8 periods after a ck8 rise, as the trained ckd falls
-    periods = (fall - lane_bench.CK8_RISE - odd_delay) / lane_bench.PERIOD
-    assert periods == pytest.approx(round(periods), abs=1e-6)
-
+@pytest.mark.parametrize("start", [lane_bench.PLAIN_START, lane_bench.LATE_START])
+def test_reset_is_released_at_a_fixed_time(start):
+    release = start.reset_release
+    assert release == pytest.approx(lane_bench.RESET_RELEASE + start.shift)
     line = next(line for line in lane_bench.reset_stimulus(release).splitlines() if line.startswith("Vrst_src "))
     points = [value for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
     assert float(points[4]) + lane_bench.STAND_IN_RAMP / 2 == pytest.approx(release)
