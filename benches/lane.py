@@ -23,7 +23,7 @@ CHANNELS = ["channel_section", "channel_short", "channel_long"]
 
 UI = 62.5e-12
 PERIOD = 2 * UI  # ck8
-SIMULATED_BITS = 149  # the run's bound, start-up and pipeline included
+SIMULATED_BITS = 157  # the run's bound, start-up and pipeline included
 MAX_STEP = 2e-12
 EDGE = 10e-12  # bench PWL edges into the kit-cell drivers
 AGGRESSOR_EDGE = 15e-12
@@ -54,16 +54,19 @@ FIRST_BIT = 174e-12
 # Receive side: q0..q7 change just after a rising edge of ck2o and are read at
 # its falling edges after RX_VALID, q0 the earliest bit of the word. The bench releases the
 # bit's reset at RESET_RELEASE, at no particular phase of ckd, and rx_reset_retime releases
-# the dividers after the second or third rising edge of ckd that follows, between about 0.5
-# and 0.65 ns. The divider counts the next ckd rise as its first. The first falling edge of
-# ck2o after it (about 1.1 to 1.25 ns) still holds a stale bit and the second holds a whole
-# word. RX_VALID sits between them, and the run's stop lies 8 ns after it, so sixteen
-# falling edges of ck2o follow it wherever they fall.
+# the dividers after the second rising edge of ckd that follows a low half of ckd. The
+# divider counts the next ckd rise as its first. The first falling edge of ck2o after it
+# still holds a stale bit and the second holds a whole word. The retimer waits for the
+# clock, so the stale fall moves with the clock's start: 1.15 to 1.24 ns at the locked
+# corners and 1.29 ns at ss_cold with the receiving die slow, where ckd first ran at
+# 0.55 ns, and about 0.9 ns later with doubled wire loads at ss_hot, where ckd ran
+# periodically only from about 0.88 ns. RX_VALID lies after all of them, and the run's stop
+# 8 ns after it, so sixteen falling edges of ck2o follow it wherever they fall.
 RESET_RELEASE = 0.345e-9  # middle of the release
 SUPPLY_RAMP = 100e-12  # as lane_common.sp
-RX_VALID = 1.3e-9
+RX_VALID = 1.8e-9
 
-ENERGY_START = 1.35e-9  # one whole PRBS period from here, ending before the run's stop
+ENERGY_START = 1.85e-9  # one whole PRBS period from here, ending before the run's stop
 PRBS_PERIOD = 127
 WORD = 8 * UI
 
@@ -97,48 +100,28 @@ PATTERNS = {
     "clock_aggressor": (9, 0x0F3),
 }
 AGGRESSORS = ["aggressor1", "aggressor3", "clock_aggressor"]
-# Every pattern starts one word into its sequence, so that the measured window holds the
-# same victim and aggressor bits as with the reset released 0.5 ns later. The aggressors do
-# not repeat with the victim, and the reference offset, read from a few steady runs of the
-# victim, moved by 1.1 mV at tt when the window took other instances of them.
-PATTERN_START = 8
+# The read window opens 0.5 ns later than in the runs whose release the bench timed from the
+# trained phase, and every pattern starts a word earlier in its sequence, at its first bit,
+# so the window holds the same victim and aggressor bits. The aggressors do not repeat with
+# the victim, and the reference offset, read from a few steady runs of the victim, moved by
+# 1.1 mV at tt when the window took other instances of them.
+PATTERN_START = 0
 
 
 @dataclass(frozen=True)
 class Start:
-    """Reset window, read window, energy window and run length, late_words words after the plain ones.
+    """Reset release, read window, energy window and run length of a lane run.
 
-    With doubled wire loads at ss_hot the spine's far tap settled only about 0.46 ns into the
-    run, ckd ran periodically only from about 0.88 ns, and a release at 0.53 ns left the first
-    ck2o fall after RX_VALID on a stale word (2 and 1 wrong bits on the two routes). Runs with
-    doubled loads therefore release the reset a word later and simulate a word more, and their
-    patterns start a word earlier, so their window holds the same bits as a plain run's.
+    With doubled wire loads at ss_hot ckd ran periodically only from about 0.88 ns, and a
+    release at 0.53 ns left the first ck2o fall after a read window that opened at 1.3 ns on
+    a stale word (2 and 1 wrong bits on the two routes). Such runs once released a word later
+    than plain ones. The retimer now waits for the clock, so every run keeps one timing.
     """
-    late_words: int = 0
-
-    @property
-    def shift(self):
-        return self.late_words * WORD
-
-    @property
-    def reset_release(self):
-        return RESET_RELEASE + self.shift
-
-    @property
-    def rx_valid(self):
-        return RX_VALID + self.shift
-
-    @property
-    def energy_start(self):
-        return ENERGY_START + self.shift
-
-    @property
-    def bits(self):
-        return SIMULATED_BITS + 8 * self.late_words
-
-    @property
-    def pattern_start(self):
-        return PATTERN_START - 8 * self.late_words
+    reset_release: float = RESET_RELEASE
+    rx_valid: float = RX_VALID
+    energy_start: float = ENERGY_START
+    bits: int = SIMULATED_BITS
+    pattern_start: int = PATTERN_START
 
     @property
     def stop(self):
@@ -146,18 +129,6 @@ class Start:
 
 
 PLAIN_START = Start()
-LATE_START = Start(1)
-
-
-WIRE_SCALE = "SIGNOFF_WIRE_SCALE"
-
-
-def start_for():
-    """The start of a run at the wire scale that signoff gives it."""
-    scale = dies.environment_number(WIRE_SCALE)
-    if scale is None:
-        raise BenchError(f"{WIRE_SCALE} not set; run through signoff")
-    return LATE_START if scale > 1 else PLAIN_START
 
 
 def patterns(count, start=PLAIN_START):
@@ -443,7 +414,7 @@ def main(argv=None):
 
     try:
         env = dies.prepare(environment())
-        start = start_for()
+        start = PLAIN_START
         text, serial = stimulus(env["vdd_tx"], start)
         stop = start.stop
         cost, budget = {}, {}

@@ -190,53 +190,35 @@ def test_undefined_subcircuit_is_an_error(tmp_path):
 
 # START-UP
 
-@pytest.mark.parametrize("start", [lane_bench.PLAIN_START, lane_bench.LATE_START])
-def test_run_holds_a_whole_energy_period_and_enough_words(start):
+def test_run_holds_a_whole_energy_period_and_enough_words():
+    start = lane_bench.PLAIN_START
     assert start.energy_start >= start.rx_valid
     assert start.energy_start + lane_bench.PRBS_PERIOD * UI <= start.stop
     # a word is read every 8 UI after RX_VALID, and at least 127 bits must be compared
     assert (start.stop - start.rx_valid) // (8 * UI) * 8 >= 127
 
 
-def test_plain_start_keeps_the_bench_constants():
+def test_start_keeps_the_bench_constants():
     start = lane_bench.PLAIN_START
     assert (start.reset_release, start.rx_valid, start.energy_start, start.bits, start.pattern_start) == (
         lane_bench.RESET_RELEASE, lane_bench.RX_VALID, lane_bench.ENERGY_START, lane_bench.SIMULATED_BITS,
         lane_bench.PATTERN_START)
 
 
-def test_late_start_reads_the_same_bits_a_word_later():
-    late, plain = lane_bench.LATE_START, lane_bench.PLAIN_START
-    assert late.rx_valid - plain.rx_valid == pytest.approx(8 * UI)
-    assert late.stop - plain.stop == pytest.approx(8 * UI)
-    count = plain.bits + 8
-    early = lane_bench.patterns(count, plain)
-    shifted = lane_bench.patterns(count + 8, late)
-    # bit k of a plain run is bit k + 8 of a late one, a word later on the same grid
-    for name in early:
-        assert shifted[name][8:] == early[name]
+def test_window_holds_the_bits_of_the_earlier_timing():
+    # the earlier runs opened the window a word sooner, with every pattern a word into its sequence
+    start = lane_bench.PLAIN_START
+    assert start.rx_valid - 1.3e-9 == pytest.approx(8 * UI)
+    count = 149 + 8
+    shifted = lane_bench.patterns(count + 8, start)
+    for name, (order, seed) in lane_bench.PATTERNS.items():
+        earlier = prbs(order, 8 + count, seed)[8:]
+        assert shifted[name][8:] == earlier
 
 
-@pytest.mark.parametrize("text, start", [("1", lane_bench.PLAIN_START), ("1.0", lane_bench.PLAIN_START),
-                                         ("2", lane_bench.LATE_START), ("1.5", lane_bench.LATE_START)])
-def test_start_follows_the_wire_scale(monkeypatch, text, start):
-    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", text)
-    assert lane_bench.start_for() == start
-
-
-def test_missing_or_garbled_wire_scale_fails(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_WIRE_SCALE", raising=False)
-    with pytest.raises(lane_bench.BenchError, match="not set"):
-        lane_bench.start_for()
-    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "two")
-    with pytest.raises(lane_bench.BenchError, match="not a number"):
-        lane_bench.start_for()
-
-
-@pytest.mark.parametrize("start", [lane_bench.PLAIN_START, lane_bench.LATE_START])
-def test_reset_is_released_at_a_fixed_time(start):
-    release = start.reset_release
-    assert release == pytest.approx(lane_bench.RESET_RELEASE + start.shift)
+def test_reset_is_released_at_a_fixed_time():
+    release = lane_bench.PLAIN_START.reset_release
+    assert release == lane_bench.RESET_RELEASE
     line = next(line for line in lane_bench.reset_stimulus(release).splitlines() if line.startswith("Vrst_src "))
     points = [value for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
     assert float(points[4]) + lane_bench.STAND_IN_RAMP / 2 == pytest.approx(release)
