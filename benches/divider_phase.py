@@ -18,9 +18,8 @@ PERIOD = 125e-12  # ck8
 CLOCK_START = 100e-12
 EDGE = 10e-12
 RESET_EDGE = 15e-12
-# Larger step limits (3, 5 and 8 ps, with Gear or the looser tolerances too) stopped some
-# decks on a time step too small in a kit inverter of the clock drivers, so every deck
-# keeps 2 ps.
+# 3 and 5 ps step limits (5 ps with Gear or the looser tolerances too) stopped decks on a
+# time step too small in a kit inverter of the clock drivers, so every deck keeps 2 ps.
 MAX_STEP = 2e-12
 DEMUX_LOAD = "0.6f"  # a demux stage's clock input on each divider output
 

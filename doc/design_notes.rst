@@ -386,6 +386,108 @@ Clocking and deskew
   the rising one by up to 1.64 ps against the aim of about 1 ps (deskew bench). The two
   lines of a bit draw about 1.3 fJ/b more at tt.
 
+Divider reset
+~~~~~~~~~~~~~
+
+The logic releases each bit's reset from its 1 GHz domain at any phase of the deskewed
+clock, and a release 21 ps or less before a ckd fall stopped ck2o in the fast-far split case
+(Lane benches and cost, Reset release). ``rx_reset_retime`` now sits between the bit's
+``rst`` and both dividers (design review X2). It sets the dividers' reset at once when
+``rst`` rises, and releases it shortly after the second rising edge of ckd that finds
+``rst`` low, early in ckd's high half, where the divider takes a release without a race.
+Its two flops are static latches set by ``rst``, so a release that lands on a sampling
+edge has a whole period to resolve before it reaches the dividers. The retimer also
+inverts ckd locally (``ckdb``), and the first divider takes ckd and ``ckdb``, never
+``ckbd``, because the bit's two lines differ by up to 11.7 ps under mismatch at equal
+codes. The retimer holds 45 devices.
+
+``divider_phase`` releases sixteen pairs of bits at sixteen phases over one ck8 period.
+The two bits of a pair start with their dividers in opposite states, share one release
+and are judged on every ck4 and ck2o edge over the last 0.55 ns of the run. The bench
+takes the retimer and divider instances from ``rx_bit`` itself, and runs again with the
+bit's other line (``ckbd``) 12 ps early and 12 ps late. All runs are schematic, with
+``signoff sim signoff/lane.toml divider_phase --corner C`` on 42c84e2 (ss_hot and ff_cold)
+and 75e6eea (tt and ss_cold), whose bench and blocks are the same.
+
+=======  ===================  ===========  ===================================  ===========
+corner   pairs judged/failed  worst phase  retimed release after the ckd rise   CPU seconds
+=======  ===================  ===========  ===================================  ===========
+tt       48 / 0               0 ps         19.89 to 20.49 ps                    356
+ss_hot   48 / 0               0.0005 ps    26.25 to 26.87 ps                    396
+ss_cold  48 / 0               0.0001 ps    24.48 to 25.15 ps                    673
+ff_cold  48 / 0               0 ps         16.14 to 16.69 ps                    394
+=======  ===================  ===========  ===================================  ===========
+
+In every run steps 0 to 11 released the dividers on one ckd edge and steps 12 to 15 on the
+next, and the three ``ckbd`` offsets gave the same edges within 0.06 ps, since nothing in
+the dividers' path is wired to ``ckbd``.
+
+- **Step limit of the divider decks.** With a 5 ps step limit the sweep took a third less
+  CPU and moved no pair's figures by more than 0.2 ps at tt, but the deck with ``ckbd``
+  12 ps early stopped on a time step too small inside a kit inverter of the clock driver.
+  3 ps, 5 ps with Gear and 5 ps with the lane's looser tolerances stopped the same way,
+  while 4 ps ran and 8 ps with Gear ran no faster, so every divider deck keeps 2 ps. The
+  sweep then costs 356 to 396 CPU seconds a corner (673 at ss_cold on a loaded machine)
+  against an aim of about 90, and the two offset runs are two thirds of it. The cost is
+  open (``divider_phase_cost`` in ``signoff/pending``).
+- **Read window after a late clock.** The lane bench had timed its release 27 ps before a
+  trained ckd fall. It now releases ``rst`` at 0.345 ns, from no trained figure. The
+  retimer waits for two rising edges of ckd, and at ss_cold with the receiving die slow
+  (vdd 0.665 V, rscale 1.15) ckd first ran at 0.55 ns, so the dividers started at 0.79 ns
+  and the stale first ck2o fall came at 1.293 ns, 7 ps before the read window of 1.3 ns
+  (``lane_long`` at ss_cold on 42c84e2, no bit error). At tt the stale fall came at 1.15
+  to 1.20 ns on both routes. Every run now opens its read window at 1.8 ns and simulates
+  157 bits, with its patterns a word earlier in their sequences, so the window holds the
+  same bits. This is the timing that runs with doubled wire loads already had, and they
+  now release at 0.345 ns too, since the retimer waits for their late clock. The lanes
+  cost 8 bits more (about 5% of their CPU time).
+
+With the retimer and the later window ``lane_long`` and ``lane_short`` read 0 of 128 bits
+at tt, ss_hot, ss_cold and ff_cold, each with both split-die cases, and every row that
+they print at a corner that names it was met (``signoff sim signoff/lane.toml lane_long``
+and ``lane_short --corner C`` on 75e6eea, schematic). The stale ck2o fall came at 1.06 to
+1.29 ns, at least 0.5 ns before the window. Against the same runs with the 1.3 ns window
+on 42c84e2 (tt both routes, ss_hot and ss_cold long) no eye height moved by more than
+0.13 mV, no reference offset by more than 0.08 mV and no model sampling error by more than
+0.08 ps. The lane holds 1,198 devices, 45 more than before, and its dividers, hold delay
+and demux draw 2.99 fJ/b (long, tt).
+
+Code changes
+~~~~~~~~~~~~
+
+A code change of the deskew line switches many loads at once and sends short phases to the
+dividers (design review X5). ``divider_code_change`` drives a running ``clk_deskew`` line,
+loaded as in ``rx_bit`` with the odd slicer's StrongARM core, the retimer and both
+dividers, through four code changes, while a reference line with the same loads holds the
+new code. Both bits are reset together before each change and again about 1.1 ns after it,
+as the logic is to do inside the slot's settling wait. The table gives the shortest ckd
+phase after each change, the first divider's slips (a ckd crossing with no ck4 edge one
+divider delay later, or a ck4 edge without one) and the test bit's state against the
+reference bit before and after the second reset. Runs are schematic, with ``signoff sim
+signoff/lane.toml divider_code_change --corner C`` on 42c84e2 (about 75 CPU seconds each).
+
+========  =================  ===============  ==================  ====================
+change    shortest phase     slips, no reset  in phase, no reset  in phase after reset
+========  =================  ===============  ==================  ====================
+127 to 2  20.00 / 18.73 ps   0 / 1            no / yes            yes / yes
+127 to 0  22.36 / 19.35 ps   0 / 0            no / no             yes / yes
+63 to 0   33.84 / 36.34 ps   0 / 0            yes / no            yes / yes
+63 to 64  60.04 / 43.73 ps   0 / 0            yes / yes           yes / yes
+========  =================  ===============  ==================  ====================
+
+Figures are ff_cold / ss_hot, and a pair is in phase when its matching ck4 and ck2o edges
+lie within 1 ps. After the second reset every pair was within 0.2 ps. Without the reset
+the dividers never stopped, but they did not keep their phase. At ss_hot after 127 to 2
+the first divider made one ck4 edge for two ckd rises 59 ps apart, the first of them after
+a low phase of 18.7 ps. After 127 to 0 and 63 to 0 at ss_hot, and 127 to 2 and 127 to 0 at
+ff_cold, the divider followed every crossing of its clock and still ended out of phase
+with the reference bit, because the line itself let out an edge more or fewer than the
+reference line while its delay changed. So the divider does not come through a code change
+in phase without the reset, and the logic must reset the dividers through the retimer
+after every code change (not built in the logic yet). A first run with a 5 ps step limit
+gave 19.6 to 42.9 ps phases at ss_hot and stopped on a time step too small at ff_cold, so
+this deck keeps 2 ps as well.
+
 Open
 ~~~~
 
@@ -518,7 +620,12 @@ more), and the model bench's clock excess at tt was 146.96 ps against 146.5 ps. 
 first-stage fault (22 and 16 fins) gave 157.15 ps against the row's 152 ps. With the slvt
 deskew line the clock excess is 141.89 ps and the same fault gives 152.16 ps (fault run of
 the whole run on 6e4a5a9), so the fault still fails its row, but by only 0.16 ps. The patch
-was left as it is.
+was left as it is. With the divider reset retimer the first divider no longer loads
+``ckbd``, the long route's clock excess at tt came to 141.53 ps (block benches of
+``lane_long`` at tt on 75e6eea) and the planted fault gave 151.81 ps, inside the row, so the
+fault run would have passed its row. The patch now draws the first stage at 11 and 8 fins,
+a thirty-second of each output device, and gives 158.34 ps (``signoff sim`` of ``model`` at
+tt on a copy of 75e6eea with the patch applied, schematic).
 
 With the new buffer both lanes still stop in the block benches' deskew sweep at ss_hot with
 doubled loads, and the line is the cause. We replayed each route's far tap (0.047 to 0.608 V
@@ -955,15 +1062,17 @@ Lane benches and cost
   of the lane's at tt, ss_cold and both split cases, so the lane releases its reset 27 ps
   before the first such fall after 0.52 ns (504 to 514 ps on the long route) and simulates
   149 bits, with RX_VALID at 1.3 ns and the energy period from 1.35 ns. This times the
-  bench around a start-up race of the divider rather than mending it: a release at any
-  phase of ckd, as on silicon, is not checked, and the item stays open
-  (``divider_reset_release``).
+  bench around a start-up race of the divider rather than mending it, since a release at
+  any phase of ckd, as on silicon, was not checked. The race is now mended by the retimer
+  (Clocking and deskew, Divider reset), and the lane releases its reset at 0.345 ns,
+  a fixed time that no trained figure moves.
 - **Late clock with doubled loads.** At ss_hot with doubled loads ckd ran periodically only
   from about 0.88 ns, and a release at 0.53 ns left the first word after ``RX_VALID`` stale
-  (Clock lost at the far tap with doubled loads). Runs whose ``wire_scale`` (``SIGNOFF_WIRE_SCALE``) lies
-  above 1 release the reset, open the read window and start the energy period a word
-  (0.5 ns) later, simulate 157 bits, and start their patterns a word earlier, so the window
-  holds the same bits as a plain run's. Plain runs keep the timing above.
+  (Clock lost at the far tap with doubled loads). Runs whose ``wire_scale`` lay above 1
+  then released the reset, opened the read window and started the energy period a word
+  (0.5 ns) later, simulated 157 bits, and started their patterns a word earlier, so the
+  window held the same bits as a plain run's. Since the retimer every run keeps that read
+  window and energy period and releases at 0.345 ns (Clocking and deskew, Divider reset).
 - **Reference offset and the measured window.** With the run 0.5 ns earlier the tt long
   reference offset read 2.90 mV against 1.82 mV (limit 3 mV), and the old waveform gives
   2.91 mV when read from 1.3 ns. The offset comes from the last bit of a few runs of four or

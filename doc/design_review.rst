@@ -437,3 +437,16 @@ as mismatch, drift and another route length move them.
      - Every window bounded by errors counts, and the coarse sweep takes every second code.
      - ``logic`` cases ``window_shifts_tt_long`` and ``window_shifts_ff_cold_long`` (row
        ``logic_window_shifts``).
+   * - X2
+     - A divider's start depended on when its reset was released. A release 21 ps or less
+       before the ckd fall stopped ck2o in the fast-far split case, so the lane bench timed
+       its release from the trained clock phase, which nothing on silicon knows.
+     - high
+     - ``rx_reset_retime`` releases both dividers of a bit shortly after the second rising
+       edge of that bit's ckd that finds the reset low. The retimer and the first divider
+       take ckd and a local inversion of it, never ``ckbd``. The lane benches release the
+       reset at a fixed time.
+     - ``divider_phase`` at every corner, 16 release phases over one ck8 period with
+       ``ckbd`` at 0, -12 and +12 ps (rows ``review_x2_divider_pairs``,
+       ``review_x2_divider_cases`` and ``review_x2_divider_phase``), and ``lane_long`` and
+       ``lane_short`` with the fixed release.

@@ -27,14 +27,15 @@ The long route runs seven main segments and one post segment (a 50 ohm source wi
  pad --> rx_termination --> rx_slicer even (ckbd fall) --> rx_sr_latch --> rx_demux2 (4 GHz) --> rx_demux2 (2 GHz) x2 --> q0..q7
                         \-> rx_slicer odd (ckd fall)   --> rx_sr_latch --> rx_demux2 (4 GHz) --> rx_demux2 (2 GHz) x2 -/
  padp, padn --> rx_reference (low-pass of the pair's average, 5-bit trim) --> vref of both slicers
- padp, padn --> clk_receiver --> clk_buffer x2 --> spine (17 taps, RC) --> clk_deskew x2 per bit --> ckd, ckbd --> slicers, rx_divider2 (8 to 4 to 2 GHz) --> ck2o
+ padp, padn --> clk_receiver --> clk_buffer x2 --> spine (17 taps, RC) --> clk_deskew x2 per bit --> ckd, ckbd --> slicers
+ rst --> rx_reset_retime (on ckd, with its local inversion) --> rx_divider2 (8 to 4 to 2 GHz) --> ck2o
 ```
 
 Each leaf block is one subcircuit in `spice/`, with the reason for each size beside the device. The parents `tx_driver`, `tx_bit`, `tx_clock`, `rx_bit`, `rx_clock` and `lane` group them.
 
 ## Results
 
-The figures come from the schematic (ngspice 45 transient runs on the ASAP7 models) unless marked model. Every lane run trains its codes first: the block benches measure the model's parameters at the run's own corner, the logic trains the slicer trims, the deskew code and the reference trim on that model in Icarus, and the transistor lane then runs with the codes of bit 0. Each lane run simulates 149 bits of PRBS7 at 16 Gb/s, with true PRBS9 and PRBS15 aggressors, and compares 128 of them. It is a short run and shows no low error rate.
+The figures come from the schematic (ngspice 45 transient runs on the ASAP7 models) unless marked model. Every lane run trains its codes first: the block benches measure the model's parameters at the run's own corner, the logic trains the slicer trims, the deskew code and the reference trim on that model in Icarus, and the transistor lane then runs with the codes of bit 0. Each lane run simulates 157 bits of PRBS7 at 16 Gb/s, with true PRBS9 and PRBS15 aggressors, and compares 128 of them. It is a short run and shows no low error rate.
 
 Every figure below comes from one whole `.ci/run` (`signoff run signoff/lane.toml`) on a clean clone of commit e64331f with an empty HOME and `CI=true`, on 8 cores and not pinned, unless another run is named (the lane benches are `python3 -m benches.lane long` and `short`, the model bench `python3 -m benches.model`). `signoff sim signoff/lane.toml lane_long --corner tt --at wire_scale=1` runs the typical long lane and, because rows name them at tt, its two split-die cases. `make lane` runs both typical lanes, their split-die cases and the channel, and prints the typical table.
 
@@ -99,7 +100,7 @@ The short route with the far die slow read +5.84 mV in the run on c94a6a3, becau
 
 ### Doubled wire loads
 
-With every wire load doubled (`wire_scale = 2`, the specification's fourth step) both lanes train and run again from their block benches at the doubled loads. This is a longer sweep outside CI: `make wire-loads` runs both routes at tt, ss_hot and ss_cold at both loads, or takes the plain-load runs from a whole sign-off run (`PLAIN=build/signoff/lane`), and writes `doc/wire_loads.rst` with the command, date, commit and every run's outcome. The figures below are from its last run (2026-12-21, `make wire-loads PLAIN=build/signoff/lane` on commit a2a6209, whose tree held edits of the README and design notes only, with the plain-load runs of the whole run on 6e4a5a9 and the same blocks, schematic, 128 bits compared in each run). Runs with doubled loads release the lane's reset a word later and simulate 157 bits, because at ss_hot ckd runs periodically only from about 0.88 ns; their read window holds the same bits as a plain run's. The sweep has not run since, so the later changes to the training logic, the trim DAC and the demux capture are not in these figures.
+With every wire load doubled (`wire_scale = 2`, the specification's fourth step) both lanes train and run again from their block benches at the doubled loads. This is a longer sweep outside CI: `make wire-loads` runs both routes at tt, ss_hot and ss_cold at both loads, or takes the plain-load runs from a whole sign-off run (`PLAIN=build/signoff/lane`), and writes `doc/wire_loads.rst` with the command, date, commit and every run's outcome. The figures below are from its last run (2026-12-21, `make wire-loads PLAIN=build/signoff/lane` on commit a2a6209, whose tree held edits of the README and design notes only, with the plain-load runs of the whole run on 6e4a5a9 and the same blocks, schematic, 128 bits compared in each run). Runs with doubled loads then released the lane's reset a word later and simulated 157 bits, because at ss_hot ckd runs periodically only from about 0.88 ns. Every run now keeps that read window and run length, with the reset released at 0.345 ns, because the divider reset retimer waits for the clock (design notes, Divider reset). The sweep has not run since, so the later changes to the training logic, the trim DAC and the demux capture are not in these figures.
 
 | route and corner | eye height, plain to doubled | eye width, plain to doubled | energy, plain to doubled | bit errors, doubled |
 |---|---|---|---|---|
@@ -131,7 +132,7 @@ Energy is one data bit's path plus one sixteenth of the forwarded clock path, cl
 | deskew lines | 21.0 | 20.6 |
 | forwarded clock path over 16 (receiver 1.2 and 1.0, buffers and spine 6.4) | 31.9 | 25.9 |
 
-The dividers, hold delay and demux read 2.0 fJ/b on both routes in the run on 3225a17. Their only change since is the four inverters that now clock each rx_demux2 and the four added to the odd hold delay.
+The dividers, hold delay and demux read 2.0 fJ/b on both routes in the run on 3225a17. Since then each rx_demux2 is clocked through four inverters, the odd hold delay has four more, and the divider reset retimer (45 devices, clocked at 8 GHz) was added, and the group reads 2.99 fJ/b (long) and 3.00 fJ/b (short) at tt (`signoff sim` of `lane_long` and `lane_short` on 75e6eea, schematic).
 
 ### Block benches
 
@@ -145,7 +146,8 @@ The dividers, hold delay and demux read 2.0 fJ/b on both routes in the run on 32
 | `slicer_decision` | 5 mV decision time at the long tap, VDD/2 and 0.3675 V (review R8, V9) | 25.5 ps at ss_hot, 30.3 ps at ss_cold (limit 40) |
 | `deskew` | delay of `clk_deskew` at all 128 codes in one transient, and its integral nonlinearity (review W6) | range 133.6 ps at ff_cold (limit 78), largest step 2.58 ps at ss_hot (limit 4), no decrease; nonlinearity 2.49 to 3.15 mean steps against 0.5 (open) |
 | `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.22 to 0.48 ps at every corner without mismatch; -8.71 ps worst of 30 seeds at tt (limit 2, open after three sizing attempts) |
-| `divider_phase` | two `rx_divider2` pairs started in opposite states are in phase after one reset (review R9) | 0 ps at tt |
+| `divider_phase` | 16 pairs of bits started in opposite states, released together through `rx_reset_retime` at 16 phases over one ck8 period, with `ckbd` at 0, -12 and +12 ps (review R9, X2) | 48 pairs, none stopped or out of phase, at every corner (`signoff sim` on 42c84e2) |
+| `divider_code_change` | a running deskew line through the codes 127 to 2, 127 to 0, 63 to 0 and 63 to 64 into the retimer and both dividers, reset after each change (review X5) | every change back in phase after the reset at ff_cold and ss_hot, shortest ckd phase 18.7 ps (`signoff sim` on 42c84e2) |
 | `logic` | the logic of both dies in Icarus around the lane model, with two clock-shift cases of 68 shifts each | 14 cases, no failure, 0 unknown outputs after reset, 1 window-shift miss (listed), training 4.36 us |
 
 Open rows, benches and faults are listed, each with its reason, in `signoff/pending`.
