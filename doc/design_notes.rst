@@ -442,6 +442,16 @@ the dividers' path is wired to ``ckbd``.
   now release at 0.345 ns too, since the retimer waits for their late clock. The lanes
   cost 8 bits more (about 5% of their CPU time).
 
+- **Load on ckd against ckbd.** The retimer's local inverter and output pass gate and the
+  first divider put 8 gate fins on ckd and none on ckbd, where the divider alone put 2
+  and 3. ``clock_skew`` then read -1.44, -1.75, -1.62 and -1.31 ps at tt, ss_hot, ss_cold
+  and ff_cold against 0.22 to 0.48 ps before, within the 2 ps of ``review_v4_skew`` but
+  with 0.25 ps left at ss_hot, and -10.15 ps worst of 30 seeds at tt against -8.71 ps
+  (``signoff sim signoff/lane.toml clock_skew --corner C`` on 75e6eea, schematic). The
+  model bench's long timing margin at tt read 0.172 UI, against 0.180 UI in the run on
+  3225a17. A matched load on ckbd, or a one-fin inverter with the pass gate on the
+  retimer's delayed clock, is not built (``ckd_load_balance`` in ``signoff/pending``).
+
 With the retimer and the later window ``lane_long`` and ``lane_short`` read 0 of 128 bits
 at tt, ss_hot, ss_cold and ff_cold, each with both split-die cases, and every row that
 they print at a corner that names it was met (``signoff sim signoff/lane.toml lane_long``
