@@ -146,7 +146,7 @@ The dividers, hold delay and demux read 2.0 fJ/b on both routes in the run on 32
 | `slicer_decision` | 5 mV decision time at the long tap, VDD/2 and 0.3675 V (review R8, V9) | 25.5 ps at ss_hot, 30.3 ps at ss_cold (limit 40) |
 | `deskew` | delay of `clk_deskew` at all 128 codes in one transient, and its integral nonlinearity (review W6) | range 133.6 ps at ff_cold (limit 78), largest step 2.58 ps at ss_hot (limit 4), no decrease; nonlinearity 2.49 to 3.15 mean steps against 0.5 (open) |
 | `clock_skew` | falling ckbd less falling ckd less half a period through receiver, buffers, spine and both deskew lines (review V4) | 0.22 to 0.48 ps at every corner without mismatch; -8.71 ps worst of 30 seeds at tt (limit 2, open after three sizing attempts); with the divider reset retimer on ckd, -1.31 to -1.75 ps and -10.15 ps (`signoff sim` on 75e6eea) |
-| `divider_phase` | 16 pairs of bits started in opposite states, released together through `rx_reset_retime` at 16 phases over one ck8 period, with `ckbd` at 0, -12 and +12 ps (review R9, X2) | 48 pairs, none stopped or out of phase, at every corner (`signoff sim` on 42c84e2) |
+| `divider_phase` | 16 pairs of bits started in opposite states, released together through `rx_reset_retime` at 16 phases over one ck8 period, with `ckbd` at 0, -12 and +12 ps (review R9, X2) | 48 pairs, none stopped or out of phase, at every corner (`signoff sim` on 42c84e2 and 75e6eea) |
 | `divider_code_change` | a running deskew line through the codes 127 to 2, 127 to 0, 63 to 0 and 63 to 64 into the retimer and both dividers, reset after each change (review X5) | every change back in phase after the reset at ff_cold and ss_hot, shortest ckd phase 18.7 ps (`signoff sim` on 42c84e2) |
 | `logic` | the logic of both dies in Icarus around the lane model, with two clock-shift cases of 68 shifts each | 14 cases, no failure, 0 unknown outputs after reset, 1 window-shift miss (listed), training 4.36 us |
 
