@@ -42,7 +42,7 @@ SWEEP_STOP = 1.9e-9
 # CODE CHANGES (design review X5)
 # A test line runs through each change while a reference line holds the new code. Both bits
 # are reset together before the change, so the test bit's dividers run through it, and
-# again after it, as the logic does inside the slot's settling wait.
+# again after it, as the logic is to do inside the slot's settling wait.
 CHANGES = ((127, 2), (127, 0), (63, 0), (63, 64))
 SETTLE = 400e-12  # both lines take their codes in reset, then the bits are released
 CHANGE = 1000e-12  # after the segment's start
@@ -53,7 +53,7 @@ FINAL_CHECK = (2850e-12, 3400e-12)
 SEGMENT = 3400e-12
 PHASE_WINDOW = 600e-12  # ckd phases after the change, covering the line's delay
 # Each rise of the test line's ckd must give one ck4 edge this close to the divider's delay
-# before the change. Rises at least 60 ps apart keep the windows apart.
+# before the change. Rises more than 50 ps apart keep the windows apart.
 SLIP_TOLERANCE = 25e-12
 SLIP_WINDOW = (CHANGE - 2 * PERIOD, 2000e-12)
 SLICER_INPUT = 0.3  # of vdd on both inputs of the odd slicer's core, 2 mV apart

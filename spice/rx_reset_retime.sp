@@ -1,11 +1,10 @@
 .subckt rx_reset_retime rst_in ck ckb rst vdd vss
 
-* rst_in comes from the logic at any phase of ck. rst rises with it at once and falls shortly
-* after the second rising edge of ck that finds rst_in low, early in ck's high half, where
-* rx_divider2 takes a release without a race. Two flops, so that a release that lands on a
-* sampling edge has a whole period to settle before it reaches the dividers.
-* ckb is an output. The dividers take both phases from ck and this inversion, never from the
-* bit's other deskew line, whose edges can lie several picoseconds off at equal codes.
+* rst falls early in a high half of ck, where rx_divider2 takes a release without a race.
+* Two flops, so that a release of rst_in that lands on a sampling edge has a whole period
+* to settle before it reaches the dividers.
+* ckb is an output. The first divider takes ck and this inversion, never the bit's other
+* deskew line, whose edges can lie several picoseconds off at equal codes.
 
 * LOCAL CLOCK
 Nckb_p ckb ck vdd vdd pmos_lvt l=20n nfin=2 $ first divider's ckb gates and ckr, keeps the lag behind ck near one gate
