@@ -444,6 +444,19 @@ as mismatch, drift and another route length move them.
      - Every window bounded by errors counts, and the coarse sweep takes every second code.
      - ``logic`` cases ``window_shifts_tt_long`` and ``window_shifts_ff_cold_long`` (row
        ``logic_window_shifts``).
+   * - X2
+     - A divider's start depended on when its reset was released. A release 21 ps or less
+       before the ckd fall stopped ck2o in the fast-far split case, so the lane bench timed
+       its release from the trained clock phase, which nothing on silicon knows.
+     - high
+     - ``rx_reset_retime`` releases both dividers of a bit shortly after the second rising
+       edge of that bit's ckd that finds the reset low. The retimer and the first divider
+       take ckd and a local inversion of it, never ``ckbd``. The lane benches release the
+       reset at a fixed time.
+     - ``divider_phase`` at every corner, 16 release phases over one ck8 period with
+       ``ckbd`` at 0, -12 and +12 ps (rows ``review_x2_divider_pairs``,
+       ``review_x2_divider_cases`` and ``review_x2_divider_phase``), and ``lane_long`` and
+       ``lane_short`` with the fixed release.
    * - X3
      - The vertical scan read the reference before it settled. It counted 10 ns after each
        trim change, while the filter node of ``rx_reference`` has a time constant of about
@@ -464,3 +477,19 @@ as mismatch, drift and another route length move them.
        and a slot each.
      - ``logic`` cases ``reference_settling`` (bits whose scans end up to 540 words apart)
        and ``reset``, and the replay test of the scan's waits.
+   * - X5
+     - A code change of the deskew line sent short phases to the dividers. With the line
+       loaded as in ``rx_bit`` the shortest ckd phase was 20.0 ps at ff_cold and 18.7 ps at
+       ss_hot, after 127 to 2. Without a second reset the dividers ran on but lost their
+       phase: one divider made a single edge for two ckd rises 59 ps apart, and in 2 of the 4
+       changes at each corner the bit ended out of phase with a line that held the new code.
+     - high
+     - The logic pulses each bit's ``divider_reset`` for four words after every change of
+       that bit's deskew code, at the start of the slot's 12-word settle, and holds it for
+       the first 16 words of training. ``rx_reset_retime`` restarts both dividers on a fixed
+       ckd edge.
+     - ``divider_code_change`` at ff_cold and ss_hot, 127 to 2, 127 to 0, 63 to 0 and 63 to
+       64, each followed by a retimed reset, every bit back in phase with the reference line
+       (rows ``review_x5_code_change_failures`` and ``review_x5_code_change_cases``), and every
+       ``logic`` case, whose link stops ck2o while the reset is high and prints
+       ``code_changes_without_reset`` (0).
