@@ -1,5 +1,6 @@
 import argparse
 import json
+import os
 import resource
 import sys
 from dataclasses import dataclass
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, dies, lane_compare, train
+from benches import blocks, dies, lane_compare, logic_lane, train
 from benches import model as model_bench
 from benches.spice_run import (LOOSE_TOLERANCES, BenchError, control, count_devices, environment, netlist_lines,
                                pwl, run_ngspice, subcircuits)
@@ -294,8 +295,46 @@ def front_end_start(route, env, parameters, codes):
     if abs(values["v(vref)"][0] - expected) > START_TOLERANCE_V:
         raise BenchError(f"{log}: vref {values['v(vref)'][0] * 1e3:.2f} mV at the trained codes, the reference"
                          f" bench gave {expected * 1e3:.2f} mV")
-    lines = [f".ic v(xlane.xrx.{probe[2:-1]})={values[probe][0]:.6g}" for probe in probes]
+    starts = {probe: values[probe][0] for probe in probes}
+    starts["v(vref)"] += start_charge_v(route, env, parameters)
+    lines = [f".ic v(xlane.xrx.{probe[2:-1]})={value:.6g}" for probe, value in starts.items()]
     return "\n".join(lines) + "\n"
+
+
+# START-UP CHARGE OF THE FILTER
+# The pads sit near 0 V until the transmitter's clock starts and reach their average about
+# 0.5 ns later, which takes about 0.9 mV off vref on the long route at tt. The filter gives
+# it back with its 45 to 60 ns time constant, far slower than the run, while on silicon the
+# training alone lasts microseconds. vref therefore starts above its operating point by
+# exactly the charge that the pads of the clock bench, ramped and started as in the lane,
+# take from the filter over that bench's run.
+def filter_start_v(time, pads_average, average_v, tau_s, pad_ohms, farads):
+    """Start of the filter node above its settled value, so that it is settled at the end of the pads' record."""
+    time = np.asarray(time, dtype=float)
+    pads_average = np.asarray(pads_average, dtype=float)
+    if time.ndim != 1 or time.shape != pads_average.shape or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise BenchError("the pads' record needs rising times and one average for each")
+    if not all(np.isfinite(value) and value > 0 for value in (tau_s, pad_ohms, farads)):
+        raise BenchError("the filter's time constant, pad resistance and capacitance must be positive")
+    # each pad feeds the node through its own resistor, so their average drives half of one
+    current = (pads_average - average_v) / (pad_ohms / 2)
+    return -float(np.trapezoid(current * np.exp((time - time[0]) / tau_s), time)) / farads
+
+
+def passive_scales():
+    try:
+        return tuple(float(os.environ[f"SIGNOFF_{name}"]) for name in ("RSCALE", "CSCALE"))
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_RSCALE and SIGNOFF_CSCALE must both be set to numbers") from None
+
+
+def start_charge_v(route, env, parameters):
+    waveform = env["folder"] / f"blocks_clock_{route.name}.txt"
+    wave = load(waveform, ["v(rx_ckp)", "v(rx_ckn)"])
+    rscale, cscale = passive_scales()
+    tau_s = logic_lane.reference_tau_s(route.name, rscale, cscale)
+    return filter_start_v(wave["time"], 0.5 * (wave["v(rx_ckp)"] + wave["v(rx_ckn)"]), parameters.clock_average_v,
+                          tau_s, logic_lane.PAD_OHMS * rscale, logic_lane.FILTER_FARADS * cscale)
 
 
 def trained_codes(route, env, details):

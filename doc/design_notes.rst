@@ -163,7 +163,11 @@ clock pad with about 2.9k, and the node settles in about 45 ns.
   node of them there, except the StrongARM and data-gate nodes.
 - **Start-up of the filter.** The pads sit near 0 V for about 200 ps before the clock
   starts, which costs vref 2.4 mV on the long route and 4.2 mV on the short route, and the
-  45 ns node recovers only slowly over the run. The lane's reference offset carries it.
+  45 ns node recovers only slowly over the run. The lane's reference offset carried it
+  until the bench started vref above its operating point by the charge that the clock
+  bench's pads, ramped and started as in the lane, take from the filter over their 1.6 ns
+  run (0.92 mV on the long route at tt). See Long-route reference after the kickback
+  cancel in Slicer.
 - **Reference sweep.** In the first long split case trim code 23 ended on a false solution
   under dynamic gmin stepping (one trim inverter at 50 mV with megamperes in its supply).
   The reference and start-up operating points use source stepping, and the lane checks its
@@ -396,18 +400,66 @@ Slicer
   signoff/lane.toml lane_long --corner tt -j 1`` on 1f05fac, schematic) carried 128 bits
   without an error in all three cases, but ``review_s2_reference`` read -4.29 mV against
   3 mV (-1.50 mV on 0a424dc), and the split cases -4.05 and -4.96 mV against 5 mV (-1.03
-  and -0.35 mV). The lane's slicers take the codes that training finds on the model. Before
-  the change the model's slicer read +6.24 mV at code 16 and trained to code 14 at
-  -2.99 mV. Now it reads +0.09 mV at code 16 and keeps that code. The vertical scan sets the
-  decision threshold, vref plus that trimmed offset, which sat 4.5 mV before and 4.2 mV
-  after below the lane's steady midpoint, so vref now sits 2.9 mV lower (reference code 13
-  against 16). The row thus depends on where the slicer trim happens to land within a code
-  of about 4.5 mV, while the threshold itself sits more than 3 mV from the steady midpoint.
-  It is on the pending list and not mended. ``lane_short`` at tt kept every row (reference -2.65,
-  -2.71 and -2.48 mV). The long route's energy is 0.2462 pJ/b against 0.2460 (slicers 1.51
+  and -0.35 mV). The long route's energy was 0.2462 pJ/b against 0.2460 (slicers 1.51
   against 1.38 fJ/b), and the clock excess that the lane prints rose from 141.89 to
-  144.85 ps with the added clock load. The parameter sets in ``tests/cases`` were made with
-  the former slicer and were not regenerated.
+  144.85 ps with the added clock load.
+
+  The row reads the lane's vref, averaged over the read window, less the midpoint of its
+  steady bits. The scan sets the decision threshold, which is vref plus the slicer's
+  trimmed offset, so vref also carries that offset. The offset calibration keeps the
+  highest code whose threshold lies below the input, and with a trim step of about 4.6 mV
+  the trimmed offset lies between -4.6 and 0 mV. Before the cancel both slicers trained to
+  -2.99 mV. On 1f05fac both kept code 16 at +0.09 mV, so vref fell by about 3 mV (code 13
+  against 16).
+
+  We split the figure on the tree before the mend (``signoff sim signoff/lane.toml
+  lane_long --corner tt -j 3`` on 8ac274e, schematic, and ``python3 -m benches.train`` on
+  each run's parameter set, model). That tree trains the even slicer to code 15
+  (-4.52 mV) and the odd one to 16 (+0.09 mV) in all three cases, and every case passed.
+  The parts, in mV, add up to the row:
+
+  ===========================================  ======  =============  =============
+  part                                         tt      far die slow   far die fast
+  ===========================================  ======  =============  =============
+  balance of the scan, less the DC midpoint    -2.72   -2.22          -2.70
+  mean trimmed offset, taken off               +2.22   +2.42          +2.23
+  vref in the window, less the trained value   -0.91   -0.72          -0.95
+  DC midpoint, less the lane's steady one      -0.05   -0.36          +0.24
+  ``reference_offset_mv``                      -1.46   -0.88          -1.18
+  ===========================================  ======  =============  =============
+
+  The first two lines come from the model and its training, the DC midpoint being the mean
+  of the steady levels that the block benches give. With the slicer offsets replaced by a
+  ramp of 0.5 mV a code the balance read -2.59, -2.10 and -3.51 mV, so it does not come
+  from the trim steps. The lane's slicer thresholds were not measured in the lane.
+
+  The vref line is the start-up of the filter (Receiver front end). vref fell by 1.0 mV
+  within 2 ns of the start, while the pads were still below their average, and the clock
+  bench's pads, ramped and started as in the lane, account for 0.92 mV of it. The lane
+  bench now starts vref above its operating point by exactly that charge, from the clock
+  bench's pad waveform of the same run and the filter's pad resistors, capacitor and time
+  constant at the run's rscale and cscale. On silicon the training alone lasts
+  microseconds, so the filter has settled before any bit is judged. The row then read
+  -0.66 mV at tt and the split cases -0.12 and -0.34 mV, each with 128 bits and no error,
+  with the same codes (same command on the mended tree, schematic), and vref in the window
+  sat -0.11, +0.08 and -0.15 mV from its trained value.
+
+  Two parts remain and are not mended:
+
+  - The balance lies 2.1 to 3.5 mV below the DC midpoint, and the row holds because the
+    trimmed offsets lift vref by 0 to 4.6 mV. With both slicers on a code just above zero,
+    as on 1f05fac, the tt row would read about -2.8 mV with the start mended (from the
+    parts above, not run).
+  - The clock bench reads the pads' average (157.44 mV at tt) at edges 9 and 10, while its
+    pads still rise by about 0.4 mV a period. In the lane they average 160.4 to 162.1 mV a
+    ck8 period from 3.6 ns on, and the slicers' net current into vref went from about
+    -250 nA at 1 to 2 ns to +140 nA at 8 to 9 ns (scratch copy of the tt deck with the pads
+    and the filter's resistor currents probed). vref thus rises by 0.4 to 0.5 mV over
+    the last 6 ns of the run, and its value settled under the running clock is not known. The
+    pads alone would put it about 3.4 mV above the model's table.
+
+  The parameter sets in ``tests/cases`` were made with the former slicer and were not
+  regenerated.
 - **Comparisons in the control language.** The first ``slicer_latch`` run reported 32 false
   hold failures, because ngspice reads ``let decision = vp > vn`` as output redirection and
   a settled -0.15 mV matched the -1 failure marker. The deck compares with ``gt`` and

@@ -272,3 +272,59 @@ def test_lane_clock_functions_match_the_grouping():
     text = (lane_bench.REPOSITORY / "benches" / "lane_common.sp").read_text()
     levels = dict(re.findall(r"^Vcfn(\d+) cfn\d+ 0 \{(\d)\*vdd_tx\}", text, flags=re.MULTILINE))
     assert [int(levels[str(bit)]) for bit in reversed(range(16))] == lane_bench.blocks.CLOCK_FUNCTIONS
+
+
+# START-UP CHARGE OF THE FILTER
+
+def settle(time, pads, average, tau, pad_ohms, farads, start):
+    # the filter node against its settled value, stepped forward in time
+    offset = start
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        drive = (pads[index - 1] - average) / (pad_ohms / 2) / farads
+        offset += step * (drive - offset / tau)
+    return offset
+
+
+def test_filter_start_puts_the_node_back_on_its_value_after_the_pads_start():
+    time = np.linspace(0, 1.6e-9, 16001)
+    pads = np.where(time < 0.2e-9, 0.0, 0.157)
+    start = lane_bench.filter_start_v(time, pads, 0.157, 44.9e-9, 50e3, 2e-12)
+
+    assert start == pytest.approx(0.157 * 0.2e-9 / (25e3 * 2e-12), rel=0.01)
+    assert settle(time, pads, 0.157, 44.9e-9, 50e3, 2e-12, start) == pytest.approx(0, abs=2e-6)
+    assert settle(time, pads, 0.157, 44.9e-9, 50e3, 2e-12, 0.0) < -0.5e-3
+
+
+def test_filter_start_is_zero_for_pads_at_their_average():
+    time = np.linspace(0, 1e-9, 101)
+    assert lane_bench.filter_start_v(time, np.full(101, 0.2), 0.2, 45e-9, 50e3, 2e-12) == pytest.approx(0)
+
+
+def test_filter_start_scales_with_the_passives():
+    time = np.linspace(0, 1e-9, 1001)
+    pads = np.where(time < 0.3e-9, 0.0, 0.15)
+    plain = lane_bench.filter_start_v(time, pads, 0.15, 45e-9, 50e3, 2e-12)
+    assert lane_bench.filter_start_v(time, pads, 0.15, 45e-9 * 1.15, 50e3 * 1.15, 2e-12) == pytest.approx(
+        plain / 1.15, rel=1e-3)
+
+
+@pytest.mark.parametrize("time, pads, tau", [
+    ([0.0], [0.1], 45e-9),
+    ([0.0, 1e-9, 0.5e-9], [0.1, 0.1, 0.1], 45e-9),
+    ([0.0, 1e-9], [0.1], 45e-9),
+    ([0.0, 1e-9], [0.1, 0.1], 0.0),
+    ([0.0, 1e-9], [0.1, 0.1], float("nan")),
+])
+def test_filter_start_rejects_a_bad_record_or_filter(time, pads, tau):
+    with pytest.raises(lane_bench.BenchError):
+        lane_bench.filter_start_v(time, pads, 0.1, tau, 50e3, 2e-12)
+
+
+def test_passive_scales_need_both_settings(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RSCALE", "0.85")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1.1")
+    assert lane_bench.passive_scales() == (0.85, 1.1)
+    monkeypatch.delenv("SIGNOFF_CSCALE")
+    with pytest.raises(lane_bench.BenchError, match="CSCALE"):
+        lane_bench.passive_scales()
