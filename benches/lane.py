@@ -243,8 +243,9 @@ def trained_reference(parameters, codes):
 # and the gate nodes that share charge with them take 10 to 50 ns to settle from zero, and
 # the lane run is 10 ns long. They start at the operating point of the trained codes,
 # which the lane's own rx_reference and both slicers give with the pads at their measured
-# average. The StrongARM nodes and the data gate follow the clock or the pad within a
-# period and start from zero with them.
+# average, and vref also takes back the filter's start-up charge (below). The StrongARM
+# nodes and the data gate follow the clock or the pad within a period and start from zero
+# with them.
 FRONT_END = {"xref": "rx_reference", "xslc_even": "rx_slicer", "xslc_odd": "rx_slicer"}
 FAST_NODES = {"tail", "x_data", "x_ref", "gate_data"}
 START_TOLERANCE_V = 2e-3  # the slicers' trims differ from the reference bench's middle code
@@ -303,9 +304,9 @@ def front_end_start(route, env, parameters, codes):
 
 # START-UP CHARGE OF THE FILTER
 # The pads sit near 0 V until the transmitter's clock starts and reach their average about
-# 0.5 ns later, which takes about 0.9 mV off vref on the long route at tt. The filter gives
-# it back with its 45 to 60 ns time constant, far slower than the run, while on silicon the
-# training alone lasts microseconds. vref therefore starts above its operating point by
+# 0.5 ns later, which takes charge off vref. The filter gives it back with its 45 to 60 ns
+# time constant, far slower than the run, while on silicon the training alone lasts
+# microseconds. vref therefore starts above its operating point by
 # exactly the charge that the pads of the clock bench, ramped and started as in the lane,
 # take from the filter over that bench's run.
 def filter_start_v(time, pads_average, average_v, tau_s, pad_ohms, farads):

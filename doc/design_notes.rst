@@ -441,8 +441,12 @@ Slicer
   constant at the run's rscale and cscale. On silicon the training alone lasts
   microseconds, so the filter has settled before any bit is judged. The row then read
   -0.66 mV at tt and the split cases -0.12 and -0.34 mV, each with 128 bits and no error,
-  with the same codes (same command on the mended tree, schematic), and vref in the window
-  sat -0.11, +0.08 and -0.15 mV from its trained value.
+  with the same codes (same command on 72c8aff, schematic), and vref in the window
+  sat -0.11, +0.08 and -0.15 mV from its trained value. ``lane_short`` at tt
+  (``signoff sim signoff/lane.toml lane_short --corner tt -j 1`` on 72c8aff, schematic)
+  kept every row, its reference at -1.28, -1.11 and -1.32 mV against -2.65, -2.71 and
+  -2.48 mV on 1f05fac. Its vref starts 1.37 to 1.76 mV above the operating point and still
+  sits 0.44 to 0.68 mV below its trained value in the window.
 
   Two parts remain and are not mended:
 
@@ -454,8 +458,8 @@ Slicer
     pads still rise by about 0.4 mV a period. In the lane they average 160.4 to 162.1 mV a
     ck8 period from 3.6 ns on, and the slicers' net current into vref went from about
     -250 nA at 1 to 2 ns to +140 nA at 8 to 9 ns (scratch copy of the tt deck with the pads
-    and the filter's resistor currents probed). vref thus rises by 0.4 to 0.5 mV over
-    the last 6 ns of the run, and its value settled under the running clock is not known. The
+    and the filter's resistor currents probed). vref thus rises by 0.4 to 0.5 mV over the
+    last 6 ns of the run, and its value settled under the running clock is not known. The
     pads alone would put it about 3.4 mV above the model's table.
 
   The parameter sets in ``tests/cases`` were made with the former slicer and were not
@@ -1251,7 +1255,9 @@ Logic
   above, and ``lane_short`` at ss_hot with ``signoff/lane.toml``, schematic). The midpoint
   of the lane's steady bits, the last of each run of four or more at the eye centre, sits
   2.6 to 7.2 mV above the DC one, and the lane's vref sits 1.6 to 1.9 mV below the
-  reference bench's (start-up of the filter, Receiver front end). Where the scan ends at
+  reference bench's (start-up of the filter, Receiver front end). With the start-up charge
+  in the lane's start (Long-route reference after the kickback cancel, Slicer) that gap
+  fell to 0.44 to 0.68 mV in the three tt cases, and the other cases were not rerun. Where the scan ends at
   code 0 it has run out of span, because the clock pads average 19.0 to 25.9 mV above the
   DC midpoint and the span reaches only 15.6 to 17.3 mV below its middle code. A longer
   span would move the lane's figure further below its midpoint, so which midpoint holds on
