@@ -448,6 +448,13 @@ Slicer
   -2.48 mV on 1f05fac. Its vref starts 1.37 to 1.76 mV above the operating point and still
   sits 0.44 to 0.68 mV below its trained value in the window.
 
+  At ss_hot (``--corner ss_hot -j 1`` of both benches on f552c8b, schematic) every case
+  carried 128 bits without an error. The long route read -2.47 mV, and 0.11 and -2.84 mV
+  in the split cases (their rows are held at tt only), the short route -0.21, 1.19 and
+  1.43 mV. On the long route vref sat -0.16 to +0.01 mV from its trained value, the
+  balance lay 0.60 to 2.93 mV below the DC midpoint, and the lane's steady midpoint sat
+  0.85 to 1.72 mV above the DC one, which is what brings the plain case near -2.5 mV.
+
   Two parts remain and are not mended:
 
   - The balance lies 2.1 to 3.5 mV below the DC midpoint, and the row holds because the
