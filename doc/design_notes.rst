@@ -455,6 +455,15 @@ Slicer
   balance lay 0.60 to 2.93 mV below the DC midpoint, and the lane's steady midpoint sat
   0.85 to 1.72 mV above the DC one, which is what brings the plain case near -2.5 mV.
 
+  At ss_cold and ff_cold (same commands on c7bf6f1, schematic) every case also carried 128
+  bits without an error. The long route read -2.30, -1.14 and -0.51 mV at ss_cold and
+  -1.20, -1.25 and -2.15 mV at ff_cold (plain, far die slow, far die fast), with vref
+  within 0.26 mV of its trained value. The short route read 1.27, 1.33 and 3.63 mV at
+  ss_cold and -4.98, -4.07 and -5.04 mV at ff_cold. At ff_cold it trains code 0, the
+  lane's steady midpoint sits 2.57 to 2.68 mV above the DC one and vref 0.71 to 0.89 mV
+  below its trained value, so the fast-far case lies outside the 5 mV that its row holds
+  at tt.
+
   Two parts remain and are not mended:
 
   - The balance lies 2.1 to 3.5 mV below the DC midpoint, and the row holds because the
