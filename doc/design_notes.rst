@@ -448,15 +448,16 @@ Slicer
   -2.48 mV on 1f05fac. Its vref starts 1.37 to 1.76 mV above the operating point and still
   sits 0.44 to 0.68 mV below its trained value in the window.
 
-  At ss_hot (``--corner ss_hot -j 1`` of both benches on f552c8b, schematic) every case
+  At ss_hot (``--corner ss_hot -j 1`` of both benches on 72c8aff, schematic) every case
   carried 128 bits without an error. The long route read -2.47 mV, and 0.11 and -2.84 mV
   in the split cases (their rows are held at tt only), the short route -0.21, 1.19 and
   1.43 mV. On the long route vref sat -0.16 to +0.01 mV from its trained value, the
   balance lay 0.60 to 2.93 mV below the DC midpoint, and the lane's steady midpoint sat
   0.85 to 1.72 mV above the DC one, which is what brings the plain case near -2.5 mV.
 
-  At ss_cold and ff_cold (same commands on c7bf6f1, schematic) every case also carried 128
-  bits without an error. The long route read -2.30, -1.14 and -0.51 mV at ss_cold and
+  At ss_cold and ff_cold (same commands, the long route at ss_cold on 72c8aff and the
+  rest on c7bf6f1, whose bench differs only in comments, schematic) every case also
+  carried 128 bits without an error. The long route read -2.30, -1.14 and -0.51 mV at ss_cold and
   -1.20, -1.25 and -2.15 mV at ff_cold (plain, far die slow, far die fast), with vref
   within 0.26 mV of its trained value. The short route read 1.27, 1.33 and 3.63 mV at
   ss_cold and -4.98, -4.07 and -5.04 mV at ff_cold. At ff_cold it trains code 0, the
