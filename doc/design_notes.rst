@@ -1274,7 +1274,8 @@ Logic
   2.6 to 7.2 mV above the DC one, and the lane's vref sits 1.6 to 1.9 mV below the
   reference bench's (start-up of the filter, Receiver front end). With the start-up charge
   in the lane's start (Long-route reference after the kickback cancel, Slicer) that gap
-  fell to 0.44 to 0.68 mV in the three tt cases, and the other cases were not rerun. Where the scan ends at
+  fell to 0.44 to 0.68 mV in the three tt cases (figures at the locked corners in that
+  entry), and the crossed cases were not rerun. Where the scan ends at
   code 0 it has run out of span, because the clock pads average 19.0 to 25.9 mV above the
   DC midpoint and the span reaches only 15.6 to 17.3 mV below its middle code. A longer
   span would move the lane's figure further below its midpoint, so which midpoint holds on
