@@ -746,6 +746,7 @@ def clock_deck(route, env, code, waveform_file, stop, receiver_ic):
         "Vrst rst 0 0",
         "Xret rst ckd ckdb rst_div vdd_rx_dmx 0 rx_reset_retime",
         "Xdiv4 ckd ckdb rst_div ck4 ck4b vdd_rx_dmx 0 rx_divider2",
+        "Xbal ckbd vdd_rx_dmx 0 rx_clock_balance",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ckd", "ckbd", "ckdb", "rst_div", "outp_even", "outn_even",
                                                                "outp_odd", "outn_odd", "q_even", "q_odd", "ck4", "ck4b")),
         "",

@@ -182,6 +182,7 @@ def circuit(env, windows, receiver_start):
         "Vrst rst 0 0",
         "Xret rst ckd ckdb rst_div vdd_load 0 rx_reset_retime",
         "Xdiv4 ckd ckdb rst_div ck4 ck4b vdd_load 0 rx_divider2",
+        "Xbal ckbd vdd_load 0 rx_clock_balance",
         *(f"Cw_{net} {net} 0 {{0.15f*wire_scale}}" for net in ("ckd", "ckbd", "ckdb", "rst_div", "outp_even", "outn_even",
                                                                "outp_odd", "outn_odd", "ck4", "ck4b")),
         "",

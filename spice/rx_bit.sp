@@ -53,6 +53,9 @@ Xhold_odd q_odd_latch q_odd vdd_dmx vss rx_hold_delay
 Xret rst ckd ckdb rst_div vdd_dmx vss rx_reset_retime
 Xdiv4 ckd ckdb rst_div ck4 ck4b vdd_dmx vss rx_divider2
 Xdiv2 ck4b ck4 rst_div ck2o ck2b vdd_dmx vss rx_divider2
+* ckbd gets a copy of the gates that the retimer and the first divider put on ckd, so the two
+* slicer clocks carry equal loads and their skew does not move with the retimer.
+Xbal ckbd vdd_dmx vss rx_clock_balance
 
 * DEMUX, 4 GHZ
 Xdmx4_even q_even ck4 even_a even_b vdd_dmx vss rx_demux2

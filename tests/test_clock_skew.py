@@ -249,3 +249,44 @@ def test_slicer_core_needs_every_device(tmp_path):
     netlist.write_text(SLICER.replace("Nrst_op", "Nreset_op"))
     with pytest.raises(BenchError, match="nrst_op"):
         clock_skew.slicer_core({"netlist": netlist, "folder": tmp_path})
+
+
+# LOADS
+
+def gate_fins(text, cell, port, cells):
+    """Gate fins that a port of a cell drives, through its instances."""
+    from benches import dies
+    lines = dies.joined_lines(dies.subcircuit_text(text, cell))
+    ports = lines[0].split()[2:]
+    total = 0
+    for line in lines[1:-1]:
+        fields = line.split()
+        if fields[0][0] in "Nn" and fields[2] == port:
+            total += int(next(field for field in fields if field.startswith("nfin=")).split("=")[1])
+        elif fields[0][0] in "Xx" and fields[-1] in cells and port in fields[1:-1]:
+            inner = dies.joined_lines(dies.subcircuit_text(text, fields[-1]))[0].split()[2:]
+            for position, net in enumerate(fields[1:-1]):
+                if net == port:
+                    total += gate_fins(text, fields[-1], inner[position], cells)
+    return total
+
+
+def test_both_slicer_clocks_carry_the_same_gate_fins():
+    from pathlib import Path
+    spice = Path(clock_skew.REPOSITORY) / "spice"
+    cells = ["rx_bit", "rx_slicer", "rx_reset_retime", "rx_divider2", "rx_clock_balance", "rx_sr_latch",
+             "rx_hold_delay", "rx_demux2"]
+    text = "\n".join((spice / f"{cell}.sp").read_text() for cell in cells)
+    ckd = gate_fins(text, "rx_bit", "ckd", cells)
+    assert ckd > gate_fins(text, "rx_slicer", "ck", cells)
+    assert ckd == gate_fins(text, "rx_bit", "ckbd", cells)
+
+
+def test_skew_deck_loads_ckbd_as_rx_bit(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SLICER)
+    env = {"netlist": netlist, "folder": tmp_path, "header": "header.sp", "vdd": VDD}
+    windows, _ = clock_skew.schedule(clock_skew.CODES, {code: 200e-12 for code in clock_skew.CODES})
+    lines = clock_skew.circuit(env, windows, {})
+    balance = [line for line in lines if line.endswith(" rx_clock_balance")]
+    assert len(balance) == 1 and balance[0].split()[1] == "ckbd"

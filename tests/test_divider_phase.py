@@ -161,3 +161,42 @@ def test_reset_source_pulses():
     line = divider_phase.reset_source("rst", [(0.0, 0.4e-9), (2.1e-9, 2.35e-9)])
     times = [float(field) for field in line.split("pwl(")[1].rstrip(")").split()[0::2]]
     assert times == sorted(times) and len(times) == len(set(times))
+
+
+# RELEASE SWEEP DECK
+
+ENV = {"header": "header.sp", "netlist": "cells.sp", "osdi": "bsimcmg.osdi"}
+
+
+def test_sweep_spreads_the_steps_over_the_three_lines():
+    counts = [sum(1 for step in range(divider_phase.STEPS) if divider_phase.step_offset(step) == index)
+              for index in range(len(divider_phase.OFFSETS))]
+    assert counts == [6, 5, 5]
+    assert sorted(divider_phase.OFFSETS) == [-12e-12, 0.0, 12e-12]
+
+
+def test_sweep_deck_holds_every_step_and_line():
+    deck, probes = divider_phase.sweep_deck(ENV, "sweep.txt", divider_phase.divider_wiring())
+    lines = deck.splitlines()
+    sources = [line for line in lines if line.startswith("Vckb")]
+    delays = sorted(float(line.split("pulse(")[1].split()[2]) - divider_phase.CLOCK_START for line in sources)
+    assert delays == pytest.approx([-12e-12, 0.0, 12e-12])
+    releases = [line for line in lines if line.startswith("Vrst")]
+    assert len(releases) == divider_phase.STEPS
+    for step in range(divider_phase.STEPS):
+        for side in "ab":
+            assert f"v(ck4_{side}{step})" in probes and f"v(ck2o_{side}{step})" in probes
+            assert any(line.lower().startswith(f"xret_{side}{step} ") for line in lines)
+    assert sum(line.startswith("tran ") for line in lines) == 1
+
+
+def test_sweep_deck_puts_both_bits_of_a_pair_on_one_line():
+    wiring = divider_phase.divider_wiring()
+    wiring.append("Xload ckbd vdd_dmx vss some_load")  # a load on ckbd, as a later rx_bit might carry
+    deck, _ = divider_phase.sweep_deck(ENV, "sweep.txt", wiring)
+    lines = deck.splitlines()
+    for step in range(divider_phase.STEPS):
+        line = f"ckbd{divider_phase.step_offset(step)}"
+        for side in "ab":
+            load = next(text for text in lines if text.lower().startswith(f"xload_{side}{step} "))
+            assert load.split()[1] == line
