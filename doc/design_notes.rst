@@ -570,37 +570,52 @@ Its two flops are static latches set by ``rst``, so a release that lands on a sa
 edge has a whole period to resolve before it reaches the dividers. The retimer also
 inverts ckd locally (``ckdb``), and the first divider takes ckd and ``ckdb``, never
 ``ckbd``, because the bit's two lines differ by up to 11.7 ps under mismatch at equal
-codes. The retimer holds 45 devices.
+codes. The retimer holds 45 devices. ``rx_clock_balance`` puts a copy of the gates that the
+retimer and the first divider hang on ckd onto ``ckbd`` (7 devices, 8 gate fins), so the two
+slicer clocks carry the same load.
 
-``divider_phase`` releases sixteen pairs of bits at sixteen phases over one ck8 period.
-The two bits of a pair start with their dividers in opposite states, share one release
-and are judged on every ck4 and ck2o edge over the last 0.55 ns of the run. The bench
-takes the retimer and divider instances from ``rx_bit`` itself, and runs again with the
-bit's other line (``ckbd``) 12 ps early and 12 ps late. All runs are schematic, with
-``signoff sim signoff/lane.toml divider_phase --corner C`` on 42c84e2 (ss_hot and ff_cold)
-and 75e6eea (tt and ss_cold), whose bench and blocks are the same.
+``divider_phase`` releases sixteen pairs of bits at sixteen phases over one ck8 period in
+one transient. The two bits of a pair start with their dividers in opposite states, share
+one release and are judged on every ck4 and ck2o edge over the last 0.55 ns of the run. The
+bench takes the retimer and divider instances from ``rx_bit`` itself. The deck carries the
+bit's other line (``ckbd``) on time, 12 ps early and 12 ps late, and the steps take the
+three in turn, so steps 0, 3, ..., 15 sit on the line on time (6 pairs), steps 1, 4, ..., 13
+on the early line (5 pairs) and steps 2, 5, ..., 14 on the late one (5 pairs). Every release
+phase is run once, and every offset over the whole period at a third of the phases. The
+earlier form ran the whole sweep once for each offset (48 pairs in three transients), and
+the three gave the same edges within 0.06 ps, since nothing in the dividers' path is wired
+to ``ckbd``. ``review_x2_divider_cases`` now asks for 16 pairs, one for each release step,
+because the three offsets share the steps. The sweep takes the lane's looser tolerances (``reltol=2e-3 trtol=14``), and its timeline is 75 ps shorter.
+All runs are schematic, with ``signoff sim signoff/lane.toml divider_phase --corner C`` on
+6296046.
 
 =======  ===================  ===========  ===================================  ===========
 corner   pairs judged/failed  worst phase  retimed release after the ckd rise   CPU seconds
 =======  ===================  ===========  ===================================  ===========
-tt       48 / 0               0 ps         19.89 to 20.49 ps                    356
-ss_hot   48 / 0               0.0005 ps    26.25 to 26.87 ps                    396
-ss_cold  48 / 0               0.0001 ps    24.48 to 25.15 ps                    673
-ff_cold  48 / 0               0 ps         16.14 to 16.69 ps                    394
+tt       16 / 0               0 ps         20.08 to 20.81 ps                    141
+ss_hot   16 / 0               0 ps         26.49 to 27.29 ps                    167
+ss_cold  16 / 0               0 ps         24.72 to 25.52 ps                    240
+ff_cold  16 / 0               0 ps         16.34 to 17.04 ps                    150
 =======  ===================  ===========  ===================================  ===========
 
-In every run steps 0 to 11 released the dividers on one ckd edge and steps 12 to 15 on the
-next, and the three ``ckbd`` offsets gave the same edges within 0.06 ps, since nothing in
-the dividers' path is wired to ``ckbd``.
+The three-transient sweep cost 356, 396, 673 and 394 CPU seconds at tt, ss_hot, ss_cold and
+ff_cold (ss_cold on a loaded machine, runs on 42c84e2 and 75e6eea), so the one transient
+takes about 40% of it. Both were run while the machine carried about seven other jobs on
+eight cores. The single transient is still above the aim of about 90 CPU seconds
+(``divider_phase_cost`` in ``signoff/pending``). Its operating point needs dynamic gmin
+stepping over the whole deck, and about 36 s passed at ss_hot before the transient began.
 
 - **Step limit of the divider decks.** With a 5 ps step limit the sweep took a third less
   CPU and moved no pair's figures by more than 0.2 ps at tt, but the deck with ``ckbd``
   12 ps early stopped on a time step too small inside a kit inverter of the clock driver.
   3 ps, 5 ps with Gear and 5 ps with the lane's looser tolerances stopped the same way,
-  while 4 ps ran and 8 ps with Gear ran no faster, so every divider deck keeps 2 ps. The
-  sweep then costs 356 to 396 CPU seconds a corner (673 at ss_cold on a loaded machine)
-  against an aim of about 90, and the two offset runs are two thirds of it. The cost is
-  open (``divider_phase_cost`` in ``signoff/pending``).
+  while 4 ps ran and 8 ps with Gear ran no faster, so every divider deck keeps 2 ps.
+- **Operating point of the sweep.** Every pair sits in the same state at time 0, so we
+  seeded the sweep's operating point with the node voltages of one pair, taken from the
+  initial transient solution of a one-pair deck and set on every pair as ``.nodeset``
+  lines. The sweep still fell back to gmin stepping, and its transient began about 55 s
+  after the start at tt instead of about 36 s, so the seed was dropped (scratch run, not
+  committed).
 - **Read window after a late clock.** The lane bench had timed its release 27 ps before a
   trained ckd fall. It now releases ``rst`` at 0.345 ns, from no trained figure. The
   retimer waits for two rising edges of ckd, and at ss_cold with the receiving die slow
@@ -614,14 +629,24 @@ the dividers' path is wired to ``ckbd``.
   cost 8 bits more (about 5% of their CPU time).
 
 - **Load on ckd against ckbd.** The retimer's local inverter and output pass gate and the
-  first divider put 8 gate fins on ckd and none on ckbd, where the divider alone put 2
-  and 3. ``clock_skew`` then read -1.44, -1.75, -1.62 and -1.31 ps at tt, ss_hot, ss_cold
-  and ff_cold against 0.22 to 0.48 ps before, within the 2 ps of ``review_v4_skew`` but
-  with 0.25 ps left at ss_hot, and -10.15 ps worst of 30 seeds at tt against -8.71 ps
+  first divider put 8 gate fins on ckd and none on ``ckbd``, where the divider alone had
+  put 2 and 3. ``clock_skew`` then read -1.44, -1.75, -1.62 and -1.31 ps at tt, ss_hot,
+  ss_cold and ff_cold against 0.22 to 0.48 ps before, with 0.25 ps left under
+  ``review_v4_skew`` at ss_hot, and -10.15 ps worst of 30 seeds at tt against -8.71 ps
   (``signoff sim signoff/lane.toml clock_skew --corner C`` on 75e6eea, schematic). The
   model bench's long timing margin at tt read 0.172 UI, against 0.180 UI in the run on
-  3225a17. A matched load on ckbd, or a one-fin inverter with the pass gate on the
-  retimer's delayed clock, is not built (``ckd_load_balance`` in ``signoff/pending``).
+  3225a17. ``rx_clock_balance`` now copies those gates onto ``ckbd``: a 2-fin inverter
+  with a 1-fin inverter behind it, as the retimer's local clock, a 2-fin NMOS with source
+  and drain high, as the retimer's output pass gate, whose nodes rest high after release,
+  and a 1-fin NMOS and PMOS on the rails, as the divider's pass gates. Both lines then
+  carry 27 gate fins. ``clock_skew`` reads 0.386, 0.292, 0.377 and 0.500 ps at tt, ss_hot,
+  ss_cold and ff_cold, and -8.76 ps worst of 30 seeds at tt with 3.47 ps sigma (same
+  command on 6296046, schematic, clock_skew's own copy of the loads). Each bit's copy
+  draws about 0.44 fJ a ck8 period at tt, its own supply and the extra charge of an INVx4
+  driving it (a scratch deck, not a bench), about 0.23 fJ/b over the lane's 17 bits.
+  In ``lane_long`` at tt the dividers, hold delay, demux and the copy draw 3.14 fJ/b
+  against 2.99 fJ/b on 75e6eea, and the lane run's budget figure for the long timing
+  margin reads 0.185 UI (the model bench read 0.172 UI on 75e6eea and was not run again).
 
 With the retimer and the later window ``lane_long`` and ``lane_short`` read 0 of 128 bits
 at tt, ss_hot, ss_cold and ff_cold, each with both split-die cases, and every row that
@@ -632,6 +657,14 @@ on 42c84e2 (tt both routes, ss_hot and ss_cold long) no eye height moved by more
 0.13 mV, no reference offset by more than 0.08 mV and no model sampling error by more than
 0.08 ps. The lane holds 1,198 devices, 45 more than before, and its dividers, hold delay
 and demux draw 2.99 fJ/b (long, tt).
+
+With the copy on ``ckbd`` ``lane_long`` and ``lane_short`` read 0 of 128 bits at tt in the
+plain case and both split-die cases, and every row that they print at tt was met (16 long,
+17 short; ``signoff sim signoff/lane.toml lane_long`` and ``lane_short --corner tt -j 1``
+on 6296046, schematic). The lane holds 1,209 devices. The long eye height is 162.02 mV and
+the long reference offset -2.32 mV, the short split cases read their references -2.66 and
+-2.53 mV from the steady bits' midpoint, and the lanes took 1.37 (long) and 1.17 (short)
+CPU seconds a bit. The lanes were not run at the other corners.
 
 Code changes
 ~~~~~~~~~~~~
@@ -711,11 +744,11 @@ Sampling skew under mismatch
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The odd slicer samples on the falling edge of ckd and the even slicer on the falling edge
-of ckbd, each through its own line. Without mismatch ``clock_skew`` gives 0.22 to 0.48 ps
-at every corner. With mismatch the 30-seed run at tt gave -11.68 ps at worst and 4.83 ps
+of ckbd, each through its own line. Without mismatch ``clock_skew`` gives 0.29 to 0.50 ps
+at every corner, with the retimer's load on ckd copied onto ckbd (Divider reset). With mismatch the 30-seed run at tt gave -11.68 ps at worst and 4.83 ps
 sigma at code 127 with the lvt line (``review_v4_skew_mismatch``, 2 ps), against 0.35 ps
 sigma at the far tap, and gives -8.71 ps and 3.45 ps with the slvt stage P devices and
-loads of the present line (Clock lost at the far tap with doubled loads). A first run gave 2.2 ps sigma at code 0 and 4.0 ps at code 127, and code 127 was the
+loads of the present line (-8.76 ps and 3.47 ps with the balanced loads) (Clock lost at the far tap with doubled loads). A first run gave 2.2 ps sigma at code 0 and 4.0 ps at code 127, and code 127 was the
 worse on 26 of 30 seeds, so the bench runs it alone. The lines' one-fin input inverters
 gave about 2 ps sigma at code 0, and a 192-fin buffer stage cut that by only a quarter.
 The runs below are scratch copies of the bench at tt. In the group runs only one group

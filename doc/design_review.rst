@@ -453,8 +453,8 @@ as mismatch, drift and another route length move them.
        edge of that bit's ckd that finds the reset low. The retimer and the first divider
        take ckd and a local inversion of it, never ``ckbd``. The lane benches release the
        reset at a fixed time.
-     - ``divider_phase`` at every corner, 16 release phases over one ck8 period with
-       ``ckbd`` at 0, -12 and +12 ps (rows ``review_x2_divider_pairs``,
+     - ``divider_phase`` at every corner, 16 release phases over one ck8 period in one
+       transient, the steps taking ``ckbd`` at 0, -12 and +12 ps in turn (rows ``review_x2_divider_pairs``,
        ``review_x2_divider_cases`` and ``review_x2_divider_phase``), and ``lane_long`` and
        ``lane_short`` with the fixed release.
    * - X3
