@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/lane.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl setup test lane wire-loads crossed-corners plots plots-corners signoff clean FORCE
+.PHONY: all rtl setup test lane wire-loads crossed-corners training-shifts plots plots-corners signoff clean FORCE
 
 # The blocks are SPICE and the benches write their decks at run time, so only the logic is built
 all: rtl
@@ -63,6 +63,15 @@ $(CROSSED_RUNS)/%.log: FORCE
 	@tail -n 1 $@
 
 FORCE:
+
+# Training of the RTL on the model at every clock shift over one UI, on each parameter set that
+# a whole sign-off run or make lane left under build/signoff (SETS names others). A training that
+# crashes fails the target, and a shift that trains badly is listed in the table. The results
+# are recorded in doc/training_shifts.rst.
+STEP ?= 0.25
+SHIFT_RUNS = build/training_shifts
+training-shifts: setup
+	$(PYTHON) -m benches.training_shifts $(SETS) --step-ps $(STEP) --jobs $(JOBS) --out $(SHIFT_RUNS)
 
 # Plots from the last typical runs of make lane
 RUNS = $(LANE_RUNS)/spec

@@ -531,7 +531,46 @@ async def train(dut):
         codes = harness.trained(0)
         outcome.figures = {name: codes[name] for name in ("trim_even", "trim_odd", "deskew", "reference_trim")}
         outcome.figures["training_time_us"] = (now_ps() - harness.released_ps) * 1e-6
+    # Only the shift sweep asks for these, so the benches that train keep their run length.
+    if os.environ.get("LOGIC_TRAIN_DETAILS"):
+        outcome.figures.update(await training_details(harness, route, linked=cycles is not None))
     outcome.write(harness)
+
+
+async def training_details(harness, route, linked):
+    """Every bit's outcome after a training: failures, repair and distance from the model's window centre."""
+    status = await harness.status()
+    repair = await harness.repaired()
+    if status is None or None in (status["failed"], status["no_window"]) or repair is None:
+        raise ValueError("the status or repair register reads unknown after training")
+    figures = {"link_up": int(linked), "failed_bits": len(status["failed"]), "no_window_bits": len(status["no_window"]),
+               "trim_out_of_range_bits": len(status["trim_out_of_range"] or []), "repaired_bits": len(repair)}
+    for bit in status["no_window"]:
+        figures[f"no_window_bit_{bit}"] = 1
+    if not linked:
+        return figures
+
+    parameters = harness.parameters[route]
+    worst_codes = worst_steps = 0.0
+    unmeasured = off_centre = 0
+    for bit in range(LANES):
+        if bit in status["failed"]:
+            continue
+        code = harness.trained(bit)["deskew"]
+        window, error = true_centre_error(harness, bit, code)
+        if window is None:
+            unmeasured += 1
+            continue
+        distance = code - (window[0] + window[1]) / 2
+        if abs(distance) > abs(worst_codes):
+            worst_codes = distance
+        steps = error / local_step(parameters, code)
+        if abs(steps) > abs(worst_steps):
+            worst_steps = steps
+        off_centre += int(abs(steps) > 1)
+    figures.update(worst_centre_error_codes=float(worst_codes), worst_centre_error_steps=float(worst_steps),
+                   off_centre_bits=off_centre, no_model_window_bits=unmeasured)
+    return figures
 
 
 async def check_data(outcome, harness, words, source, label):
