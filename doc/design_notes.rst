@@ -875,6 +875,17 @@ Logic
   long training takes 4.18 against 3.55 us. The unshifted ff_cold set trains code 41, one
   UI earlier than 100, at the same model timing margin (0.171 UI at both, ``python3 -m
   model.pda``), and ``lane_long`` at ff_cold read 0 of 128 errors at code 41 (schematic).
+- **Off centre over one UI on every set** (design review X1). ``make training-shifts
+  STEP=1 JOBS=3`` on 22c45d6 trained the RTL on the model at 63 shifts of both clock tables
+  (-31 to +31 ps) on 15 sets: the three committed sets, the model bench's long sets at the
+  four corners, the block benches' short sets at the four corners and both routes of the two
+  split-die cases. All 945 trainings linked, no bit lost its window and none was repaired.
+  At 102 shifts at least one bit trained more than one local step from the centre of its
+  noise-free window (175 bits in all), 0 to 18 shifts a set, mostly one bit just over a
+  step early. The worst was 3.33 steps early (committed typical long set at -3 ps), and
+  -13 ps on both typical long sets and -2 ps on both ff_cold long sets put 5 to 10 bits off
+  centre. The cause is not analysed, and 0.25 ps steps were not run (record: Training at
+  shifted clock tables).
 - **Spare bit off centre after the calibration wait** (``logic_window_shifts``). With the
   longer calibration the noise draws moved, and bit 16 at -18.5 ps of the typical long set
   trained code 27, 2.3 ps early of its noise-free window (6 to 52) against one step,

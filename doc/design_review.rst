@@ -443,7 +443,9 @@ as mismatch, drift and another route length move them.
      - high
      - Every window bounded by errors counts, and the coarse sweep takes every second code.
      - ``logic`` cases ``window_shifts_tt_long`` and ``window_shifts_ff_cold_long`` (row
-       ``logic_window_shifts``).
+       ``logic_window_shifts``). ``make training-shifts`` trains on each parameter set at
+       every clock shift over one UI, outside CI, recorded with its failures in Training at
+       shifted clock tables.
    * - X3
      - The vertical scan read the reference before it settled. It counted 10 ns after each
        trim change, while the filter node of ``rx_reference`` has a time constant of about
