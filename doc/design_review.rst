@@ -443,7 +443,9 @@ as mismatch, drift and another route length move them.
      - high
      - Every window bounded by errors counts, and the coarse sweep takes every second code.
      - ``logic`` cases ``window_shifts_tt_long`` and ``window_shifts_ff_cold_long`` (row
-       ``logic_window_shifts``).
+       ``logic_window_shifts``). ``make training-shifts`` trains on each parameter set at
+       every clock shift over one UI, outside CI, recorded with its failures in Training at
+       shifted clock tables.
    * - X2
      - A divider's start depended on when its reset was released. A release 21 ps or less
        before the ckd fall stopped ck2o in the fast-far split case, so the lane bench timed
