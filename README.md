@@ -117,6 +117,8 @@ The clock buffer's output stage has 352 P fins against 256 N fins, which brought
 
 `make crossed-corners` runs every block bench, the model bench and both lanes with their split-die cases once at six crossings of the specification's ranges that the locked corners leave out (ff at 105 C and 0.665 V with fast and with slow passives, ss with fast passives hot and cold, ff cold at 0.735 V with slow passives, and ss cold at 0.735 V), outside CI, and `doc/crossed_corners.rst` records its runs. Its first run found five failed cases that the locked corners do not show, and each is mended (design notes, Crossed corners). In the run after the mends (commits f5421ef and d73e523, schematic) every lane case carried its 128 bits without an error at every crossing. Every other row met its limit there, except the long route's timing margin and the deskew line's nonlinearity, which are open at the locked corners too, and the reference of three short-route split cases at the ff crossings, 5.23 to 5.86 mV below the midpoint of the steady bits against 5 mV, which is listed (`crossed_short_reference` in `signoff/pending`).
 
+`make training-shifts` trains the RTL on the model at every shift of both slicers' clock tables over one UI (0.25 ps steps by default, `STEP` and `JOBS` can be set) on each parameter set that a sign-off run or `make lane` left under `build/signoff`, or on the sets named by `SETS`, outside CI, and `doc/training_shifts.rst` records its runs, failures included. In its first run (1 ps steps, 15 sets, commit 22c45d6, model) every one of 945 trainings brought the link up with no bit lost or repaired, and 102 shifts left at least one bit more than one deskew step from the centre of its window.
+
 ### Energy at tt
 
 Energy is one data bit's path plus one sixteenth of the forwarded clock path, clock buffers and spine included, from a separate supply source for each block group, over one PRBS period (127 UI) after start-up (fJ/b, clock groups already divided by 16). Bench drivers and the stand-ins for the other sixteen bits are not counted.
