@@ -600,7 +600,7 @@ ff_cold  16 / 0               0 ps         16.34 to 17.04 ps                    
 
 The three-transient sweep cost 356, 396, 673 and 394 CPU seconds at tt, ss_hot, ss_cold and
 ff_cold (ss_cold on a loaded machine, runs on 42c84e2 and 75e6eea), so the one transient
-takes about 40% of it. Both were run while the machine carried about seven other jobs on
+takes 36 to 42% of it. All four were run while the machine carried about seven other jobs on
 eight cores. The single transient is still above the aim of about 90 CPU seconds
 (``divider_phase_cost`` in ``signoff/pending``). Its operating point needs dynamic gmin
 stepping over the whole deck, and about 36 s passed at ss_hot before the transient began.
