@@ -10,6 +10,8 @@ REPOSITORY = Path(__file__).resolve().parent.parent
 # parameters. The receiving die keeps the corner's own vdd and rscale.
 TX_VDD = "SIGNOFF_TX_VDD"
 TX_RSCALE = "SIGNOFF_TX_RSCALE"
+RSCALE = "SIGNOFF_RSCALE"
+CSCALE = "SIGNOFF_CSCALE"
 FAR_SEGMENT = "tx_driver_segment_far"
 
 
@@ -21,6 +23,16 @@ def environment_number(name):
         return float(text)
     except ValueError:
         raise BenchError(f"{name} is not a number: {text}") from None
+
+
+def passives():
+    """rscale and cscale that signoff gives the run, or None outside signoff."""
+    values = environment_number(RSCALE), environment_number(CSCALE)
+    if values == (None, None):
+        return None
+    if None in values:
+        raise BenchError(f"signoff sets only one of {RSCALE} and {CSCALE}")
+    return values
 
 
 def transmit_die(env):

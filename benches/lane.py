@@ -1,6 +1,5 @@
 import argparse
 import json
-import os
 import resource
 import sys
 from dataclasses import dataclass
@@ -323,10 +322,10 @@ def filter_start_v(time, pads_average, average_v, tau_s, pad_ohms, farads):
 
 
 def passive_scales():
-    try:
-        return tuple(float(os.environ[f"SIGNOFF_{name}"]) for name in ("RSCALE", "CSCALE"))
-    except (KeyError, ValueError):
-        raise BenchError("SIGNOFF_RSCALE and SIGNOFF_CSCALE must both be set to numbers") from None
+    values = dies.passives()
+    if values is None:
+        raise BenchError(f"{dies.RSCALE} and {dies.CSCALE} must both be set; run through signoff")
+    return values
 
 
 def start_charge_v(route, env, parameters):

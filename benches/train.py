@@ -1,8 +1,8 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
+from benches import dies
 from benches.logic import build, run_case
 from benches.logic_lane import corner_reference_tau_s, reference_tau_s
 from benches.spice_run import BenchError
@@ -14,12 +14,10 @@ CODES = ("trim_even", "trim_odd", "deskew", "reference_trim")
 def training_tau_s(parameters):
     """The reference filter's time constant for a training: the run's own passives under
     signoff, which may differ from the set's corner (as for a split die), else the set's corner."""
-    passives = [os.environ.get(f"SIGNOFF_{name}") for name in ("RSCALE", "CSCALE")]
+    passives = dies.passives()
+    if passives is not None:
+        return reference_tau_s(parameters.route, *passives)
     try:
-        if any(value is not None for value in passives):
-            if None in passives:
-                raise ValueError("signoff sets only one of SIGNOFF_RSCALE and SIGNOFF_CSCALE")
-            return reference_tau_s(parameters.route, *(float(value) for value in passives))
         return corner_reference_tau_s(parameters)
     except (OSError, ValueError) as error:
         raise BenchError(f"no time constant for the reference filter ({error})") from None
