@@ -1661,19 +1661,21 @@ and a late even decision (Slicer, Late even decision at ff with slow passives).
 Cost of the sign-off run
 ------------------------
 
-The job table below is that of the last whole ``.ci/run``, on a clean clone of 4357762 with
+The job table below is that of the last whole ``.ci/run``, on a clean clone of 9c462b8 with
 an empty HOME and ``CI=true``, on an 8-core machine (AMD EPYC) and not pinned, read with
 ``python3 -m benches.job_table build/signoff/lane`` on its folder. signoff runs one job a
 core, so a job's minutes from its folder's first file to its last are its CPU minutes. The
 run ended SIGNOFF OPEN with exit 0 (spec 63 of 70, faults 3 of 3, pytest 780 passed) after
-16 min 22 s and 101.1 CPU minutes (user and system time of ``.ci/run``, pytest and the RTL
-build included). Against the run on 78a1461 (13 min 5 s, 82.8 CPU minutes, job table 82.2
-in 54 jobs) it adds the divider reset retimer and the balance load in every lane (1,209
-devices against 1,153), the release sweep and the code-change case of the dividers, the
-drift runs of the model bench, the free-clock run of ``trim_settle``, and the logic's
-reference waits and divider resets. The release sweep (10.3 job minutes) is above its aim
-(``divider_phase_cost`` in ``signoff/pending``). On the same machine the whole runs on
-e64331f and 684cc76 took 112.8 and 88.3 CPU minutes, so the same circuits cost up to 36%
+16 min 23 s and 103.4 CPU minutes (user and system time of ``.ci/run``, pytest and the RTL
+build included). The whole run on 4357762, whose circuits and benches are the same (9c462b8
+only reads the run's rscale and cscale in one place), took 16 min 22 s and 101.1 CPU
+minutes (job table 100.8). Against the run on 78a1461 (13 min 5 s, 82.8 CPU minutes, job
+table 82.2 in 54 jobs) these add the divider reset retimer and the balance load in every
+lane (1,209 devices against 1,153), the release sweep and the code-change case of the
+dividers, the drift runs of the model bench, the free-clock run of ``trim_settle``, and the
+logic's reference waits and divider resets. The release sweep (10.2 job minutes) is above
+its aim (``divider_phase_cost`` in ``signoff/pending``). On the same machine the whole runs
+on e64331f and 684cc76 took 112.8 and 88.3 CPU minutes, so the same circuits cost up to 36%
 more in one run than in another.
 
 The mends between 913969f and e64331f added 56 devices to each lane (1,153 against 1,097,
@@ -1688,26 +1690,26 @@ over the 150 CPU minutes before the flow, and before the ``trim_settle`` bench.
 ===========================================  ====  ===========  =================================
 jobs                                         jobs  CPU minutes  per job
 ===========================================  ====  ===========  =================================
-lane_long (four corners, two split dies)     6     24.4         3.9 to 4.3
-lane_short (four corners, two split dies)    6     22.4         3.6 to 3.8
-divider_phase (release sweep)                4     10.3         2.2 to 2.3, 3.7 at ss_cold
-model                                        4     8.5          2.0 to 2.4
-trim_settle                                  4     6.5          1.6 to 1.7
-deskew                                       3     5.5          1.8 to 1.9
-logic                                        1     4.8
-clock_skew (30 seeds at tt)                  4     2.8          1.8 at tt, 0.3 elsewhere
-slicer_offset                                4     2.6          0.4 to 0.7
-divider_code_change                          2     2.3          1.1 to 1.2
-slicer_latch                                 4     1.6          0.4
-tx_pulse                                     8     0.8          0.1
-slicer_decision, channel                     3     0.5
-faults: logic_window_edge                    1     3.8
-faults: clk_buffer_first_stage (model, tt)   1     2.4
-faults: latch_nand (slicer_latch)            4     1.8          0.4 to 0.5
-total                                        59    100.8
+lane_long (four corners, two split dies)     6     24.7         4.0 to 4.2
+lane_short (four corners, two split dies)    6     22.9         3.8 to 3.9
+divider_phase (release sweep)                4     10.2         2.1 to 2.3, 3.6 at ss_cold
+model                                        4     8.6          2.0 to 2.4
+trim_settle                                  4     7.2          1.7 to 1.9
+deskew                                       3     5.8          1.8 to 2.0
+logic                                        1     4.6
+clock_skew (30 seeds at tt)                  4     3.1          2.0 at tt, 0.3 to 0.4 elsewhere
+slicer_offset                                4     2.9          0.5 to 0.8
+divider_code_change                          2     2.2          1.1 to 1.2
+slicer_latch                                 4     1.7          0.4
+tx_pulse                                     8     0.7          0.1
+slicer_decision, channel                     3     0.7
+faults: logic_window_edge                    1     3.5
+faults: clk_buffer_first_stage (model, tt)   1     2.2
+faults: latch_nand (slicer_latch)            4     1.9          0.5
+total                                        59    102.9
 ===========================================  ====  ===========  =================================
 
-The lanes took 0.94 to 1.18 CPU seconds a bit (``cpu_seconds_per_bit`` of the twelve lane
+The lanes took 1.02 to 1.14 CPU seconds a bit (``cpu_seconds_per_bit`` of the twelve lane
 jobs).
 
 - In the 2-core run on 6e4a5a9, against the 2-core run on f5bbae9 (138.3 CPU minutes, one

@@ -207,7 +207,7 @@ make test
 
 `.ci/run` installs the pinned Python packages (and Debian's Icarus where the machine has none), runs `make test`, prints the pending list, builds the RTL and runs `signoff run signoff/lane.toml` whole. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. CI stops at 120 minutes and a machine may have only 2 cores, so the jobs of a whole run must add up to at most 150 CPU minutes before the OpenROAD flow (180 with it), with no job over 30 minutes. The last whole run pinned to two cores (clean clone of 6e4a5a9, empty HOME, `taskset -c 0,1`) ended `SIGNOFF OPEN` with exit 0 after 86 min 2 s and 167.4 CPU minutes, of which the twelve lane runs took 106 at 7.7 to 9.8 each. That is within CI's 120 minutes but about 17 CPU minutes over the budget, before the `trim_settle` bench, which adds 80 to 94 CPU seconds a corner (about 6 CPU minutes a run), and the same benches cost 10 to 40% more or less from run to run on that machine. No whole run since 6e4a5a9 has been pinned to two cores, so the two-core budget is open (`ci_time` in `signoff/pending`).
 
-The whole run on 4357762 of section Results, on 8 cores and not pinned, ended `SIGNOFF OPEN` with exit 0 (spec 63 of 70, faults 3 of 3, pytest 780 passed) after 16 min 22 s and 101.1 CPU minutes (user and system time of `.ci/run`, job table 100.8 in 59 jobs), with the lanes at 3.6 to 4.3 CPU minutes each (0.94 to 1.18 CPU s a bit, 1,209 simulated devices). Against the run on 78a1461 (13 min 5 s, 82.8 CPU minutes, job table 82.2 in 54 jobs, lanes 3.5 to 4.1 CPU minutes each and 0.99 to 1.15 CPU s a bit, with `default_nettype none` added to every RTL file) it adds the divider reset retimer and the balance load in every lane, the release sweep and the code-change bench of the dividers, the model bench's drift runs, the free-clock run of `trim_settle` and the logic's reference waits and divider resets. The release sweep alone took 10.3 job minutes, above its aim (`divider_phase_cost` in `signoff/pending`). On the same machine the circuits and benches of 78a1461 also took 16 min 48 s and 112.8 CPU minutes on e64331f (job table 112.0 in 54 jobs, lanes 4.5 to 6.6 CPU minutes each, 1.21 to 1.93 CPU s a bit) and 13 min 59 s and 88.3 CPU minutes on 684cc76, so the same circuits cost up to 36% more in one run than in another. The runs on 3225a17 (13 min 17 s, 82.8 CPU minutes) and 913969f (13 min 42 s, 84.7 CPU minutes) ran on another 8-core machine, with the lanes at 3.4 to 4.6 CPU minutes each. Run side by side on one machine, `lane_long` at tt with its two split cases cost 13.6 job minutes on 5a9db0d and 14.5 on e64331f, so the mends between them (56 more devices a lane, the demux capture inverters and the longer odd hold delay) cost the lanes about 7% (design notes, section Cost of the sign-off run). None of these 8-core runs matches the machine and core count of the pinned run, so their sums are no figure for the two-core budget. The design notes keep the job table of the run on 4357762, and every lane bench prints its simulated device count and CPU seconds a bit.
+The whole run on 4357762 of section Results, on 8 cores and not pinned, ended `SIGNOFF OPEN` with exit 0 (spec 63 of 70, faults 3 of 3, pytest 780 passed) after 16 min 22 s and 101.1 CPU minutes (user and system time of `.ci/run`, job table 100.8 in 59 jobs), with the lanes at 3.6 to 4.3 CPU minutes each (0.94 to 1.18 CPU s a bit, 1,209 simulated devices). Against the run on 78a1461 (13 min 5 s, 82.8 CPU minutes, job table 82.2 in 54 jobs, lanes 3.5 to 4.1 CPU minutes each and 0.99 to 1.15 CPU s a bit, with `default_nettype none` added to every RTL file) it adds the divider reset retimer and the balance load in every lane, the release sweep and the code-change bench of the dividers, the model bench's drift runs, the free-clock run of `trim_settle` and the logic's reference waits and divider resets. The release sweep alone took 10.3 job minutes, above its aim (`divider_phase_cost` in `signoff/pending`). On the same machine the circuits and benches of 78a1461 also took 16 min 48 s and 112.8 CPU minutes on e64331f (job table 112.0 in 54 jobs, lanes 4.5 to 6.6 CPU minutes each, 1.21 to 1.93 CPU s a bit) and 13 min 59 s and 88.3 CPU minutes on 684cc76, so the same circuits cost up to 36% more in one run than in another. The runs on 3225a17 (13 min 17 s, 82.8 CPU minutes) and 913969f (13 min 42 s, 84.7 CPU minutes) ran on another 8-core machine, with the lanes at 3.4 to 4.6 CPU minutes each. Run side by side on one machine, `lane_long` at tt with its two split cases cost 13.6 job minutes on 5a9db0d and 14.5 on e64331f, so the mends between them (56 more devices a lane, the demux capture inverters and the longer odd hold delay) cost the lanes about 7% (design notes, section Cost of the sign-off run). None of these 8-core runs matches the machine and core count of the pinned run, so their sums are no figure for the two-core budget. The last whole run, on a clean clone of 9c462b8 (the same circuits and benches, with the run's rscale and cscale read in one place), ended `SIGNOFF OPEN` with exit 0 (spec 63 of 70, faults 3 of 3, pytest 780 passed) after 16 min 23 s and 103.4 CPU minutes (job table 102.9 in 59 jobs, lanes 3.8 to 4.2 CPU minutes each and 1.02 to 1.14 CPU s a bit), and every lane case carried its 128 bits without an error. The design notes keep its job table, and every lane bench prints its simulated device count and CPU seconds a bit.
 
 ## Tools
 
